@@ -1,0 +1,41 @@
+# polyphase-ilcm build and checks
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all check test lint sim sizing clean
+
+all: cosim
+
+-include mk/cosim.mk
+
+# unit tests of the measurement code and the logic
+test: cosim
+	$(PYTHON) -m pytest -v tests
+
+# lint the logic
+lint:
+	verilator --lint-only -Wall -Irtl $(wildcard rtl/*.sv) --top-module ilcm_ctrl
+
+# locked loop at the typical corner, ratio 16
+sim: cosim
+	signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16
+
+# the test command: build, test, sign off, list what is open
+check: cosim lint test
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+# gm/ID and delay tables from kit sweeps
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+clean:
+	rm -rf build

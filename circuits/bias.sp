@@ -1,0 +1,41 @@
+* ring DAC bias
+.subckt bias vdd vss bias_en vbp
+
+* enable buffer
+XMIP en_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
+XMIN en_n bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter
+XMEP en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives two gates
+XMEN en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two gates
+
+* beta multiplier
+XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L of 2 keeps the core current flat across corners, 128 um2 for matching
+XM2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 $ four times M1
+XM3 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ mirror, 128 um2 for matching
+XM4 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ mirror, 128 um2 for matching
+XR1 vr vss vss sky130_fd_pr__res_high_po w=1 l=26 $ 8 kohm, sets 9.5 uA in the core
+
+* output branch
+XM6 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 mult=6 $ six times the core current for a faster gate line
+XM7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=108 mult=108 $ reference for the DAC, same device as its coarse unit
+
+* start-up
+XMS1 st en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long to keep its current small
+XMS2 st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers MS1 once the core runs
+XMS3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror on from the zero-current state
+XMS4 st en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the start-up off while disabled
+
+* power-down
+XMD1 vp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the mirror off
+XMD2 vn en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the core and output NMOS off
+XMD3 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the DAC gate line to vdd
+
+* wire
+Cbias_en bias_en vss 7f $ wire
+Cen_n en_n vss 4f $ wire
+Cen en vss 5f $ wire
+Cvn vn vss 8f $ wire
+Cvp vp vss 8f $ wire
+Cvr vr vss 4f $ wire
+Cst st vss 3f $ wire
+Cvbp vbp vss 12f $ wire
+.ends bias

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. Every fix below is in the architecture, and no requirement was eased.
+
+The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 15 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - The top code was budgeted at 900 MHz, but a drawn ring can run at 0.8 of its schematic, which leaves 720 MHz at the slow corner and ratio 16 out of reach. A 3:1 current range with 30% bias spread and a ring gain below 1 cannot span 560 to 900 MHz.
+     - serious
+     - f(63, 127) of at least 1000 MHz at slow and slow-cold, a range of at least 2.4 at each corner, the coarse unit sized from the measured ring gain, and a segmented coarse DAC if the spread cannot be held.
+     - tuning rows range_low and range_high at every corner, the crossing runs, and the same rows on the extracted ring
+     - tuning bench: yes. Crossings and extraction: no
+   * - R2
+     - With the fine unit at 1/2000 of the base current, band 1 at the fast corner steps 0.046% before mismatch and 0.066% with 0.5 LSB of DNL at the fine MSB, over the 0.06% limit.
+     - serious
+     - Fine step budget of 0.035% with DNL included, fine DNL of at most 0.25 LSB at the MSB transition under mismatch, and a coarse unit of 80 fine units.
+     - tuning row fine_step, dac row dac_msb_dnl (fixed-seed mismatch)
+     - yes
+   * - R3
+     - With an injection strength of 0.7 and the code applied a cycle late, the bang-bang limit cycle spans 1.4 steps (12.5 ps) and up to 21.5 ps for some target positions, and a lock rule of four sign changes in 16 cycles never fires on a 10-cycle pattern.
+     - serious
+     - Injection strength of at least 0.85, a fine step of 0.035%, logic on the falling clock edge (half a cycle of latency), and LOCKED on a code span of 2 over 32 cycles with 2 sign changes in 16.
+     - loop row edge_deviation at ratios 12 and 16; a model sweep of the target position within one fine step
+     - loop row: yes. Model sweep: no
+   * - R4
+     - The loop start of the specification (fine code 8 steps off, 100 ps phase error) gives a false bb sign change on the second edge, so the tracking gain drops to a quarter step with 9 steps still to go and the last ten cycles are not locked.
+     - serious
+     - The first two bb samples after injection turns on are ignored, and the gain shifts after the second sign change.
+     - loop rows lock_tt and lock_all; model cases for both signs of code and phase error
+     - lock_tt: yes. lock_all and the model: no
+   * - R5
+     - Loop and step runs on transistors, plus a planted circuit fault on the loop row, exceed the 30-minute aim for CI, and the device count and points per cycle were underestimated.
+     - moderate
+     - The step response is appended to the loop run, planted circuit faults aim at block benches, and points per cycle and time per point are measured on the first deck.
+     - loop CPU time and CI wall time, recorded in the README
+     - yes
+   * - R6
+     - After lock at 27 °C a rise of a few kelvin puts the fine code on a rail, and the search that follows starts at band 32 and drives clk_out near 1 GHz.
+     - serious
+     - Band hops with injection on, rail loss of lock only at bands 0 and 63, a new search within 2 bands, and clk_out held low outside LOCKED.
+     - model case with a temperature ramp; logic band-hop case
+     - band hop in the logic: yes. Its test cases: no
+   * - R7
+     - The corners pair resistor spread with temperature so that a beta multiplier's spread cancels, but at the crossings the bias spread reaches 2.5 to 3.6:1, beyond the DAC.
+     - serious
+     - The bias temperature coefficient is chosen so that the ring frequency at a fixed code stays within 1.35:1 over all corners and crossings.
+     - tuning bench at the crossings (make target, recorded); mid-code frequency printed at every corner
+     - mid-code frequency: yes. Crossings: no
+   * - R8
+     - A band search ending on the closer of the last two bands takes bands 6 and 5 when the answer is 4 or 5, the fine code needed is below 0, and ACQUIRE hangs with no exit.
+     - serious
+     - Compare the last band kept with the last band rejected. ACQUIRE moves one band after 16 cycles on a rail and returns to SEARCH after 10 µs.
+     - logic cases for the four endings of the search
+     - no
+   * - R9
+     - Range error judged at fine code 64, with band 0 never measured, lets a ring with f(0, 0) of 565 to 600 MHz or f(63, 127) of 800 to 805 MHz meet the tuning rows yet never lock.
+     - serious
+     - A seventh trial on band 0, and range error only on band 0 or 63 with the fine code at its far rail and the phase error growing.
+     - logic cases with targets 0.5% inside and outside each end band
+     - no
+   * - R10
+     - With buffer B on vring and the tracking clock's replica on VDD, the flip point moves 26 to 37 ps between N = 12 and 16 and the edge deviation exceeds 27 ps.
+     - serious
+     - trk_clk passes through a vring-supplied replica of buffer B, and the flip point is budgeted at the ring node at N = 12 and 16.
+     - dnl bench prints the untrimmed flip-point offset at both ratios; loop row edge_deviation at both ratios
+     - loop row: yes. dnl bench: no
+   * - R11
+     - Sampling at the pulse centre is not the instant of zero correction (0.09 to 0.44 of the pulse width away, moving with the injection strength), and the loop magnifies a clock error 1.7 to 3.2 times.
+     - serious
+     - A 4-bit trk_trim and a CAL state that trims until the tracking mean code equals the acquisition mean code.
+     - model case with a 20 ps sampler offset calibrated out; loop row edge_deviation at every corner
+     - trim hardware: yes. CAL and the model case: no
+   * - R12
+     - NMOS-input sense amplifiers decide with their pair at 0.45 to 0.6 V at the fast corner and -40 °C, below an NMOS threshold, so bb goes stale over a dead zone of 20 to 60 ps.
+     - serious
+     - PMOS-input sense-amplifier flops for the tracking sampler and the TDC.
+     - sampler row sampler_resolve (2 mV within 2 ns at 0.4 to 0.6 of the lowest ring supply, fast corner); the cold crossing
+     - fast corner: yes. Crossing: no
+   * - R13
+     - Near the top of the slow-corner range one band is 1.9 counts in a window of 256, and a count error of 2 can end the search one band off so that ACQUIRE rails.
+     - moderate
+     - Each search window measures the count plus the TDC fraction.
+     - logic case at the top band with the slow corner's gain
+     - no
+   * - R14
+     - Sampling tdc and bb on the edge that also clocks the flops that overwrite them leaves no hold margin, and the latency can differ by a cycle between corners and between co-simulation and transistors.
+     - moderate
+     - The logic runs on the falling edge of clk_ctrl.
+     - flow timing with the analog interface constrained; loop bench
+     - loop bench: yes. Flow: no
+   * - R15
+     - LOCKED needs 32 cycles of history, so in a 40-cycle loop run it cannot be set by cycle 31, and a lock row on the logic's flag would fail a locked loop.
+     - moderate
+     - locked_cycles counts the last ten cycles with exactly N output cycles and a phase within 1 LSB of its mean, and the flag is judged by the model's lock time.
+     - loop rows lock_tt and lock_all
+     - lock_tt: yes. lock_all: no

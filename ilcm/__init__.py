@@ -1,0 +1,1 @@
+"""polyphase-ilcm bench and measurement code."""

@@ -1,0 +1,132 @@
+"""ngspice runs for the benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set wr_singlescale
+set wr_vecnames
+"""
+
+# lines of an ngspice log that void a run
+FAILURE_PATTERNS = [
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"failed to load", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"measure.*failed", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    """A simulation or its output that can't be used."""
+
+
+def signoff_path(name):
+    """Path named by a SIGNOFF_* variable, which must exist."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run the bench through signoff")
+    path = Path(value)
+    if not path.exists():
+        raise SimulationError(f"{name} points to a missing file: {path}")
+    return path
+
+
+def header():
+    return signoff_path("SIGNOFF_HEADER")
+
+
+def netlist():
+    return signoff_path("SIGNOFF_NETLIST")
+
+
+def run_folder():
+    """The bench's own folder, from signoff."""
+    folder = signoff_path("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def run(deck, name, folder=None, timeout=3600):
+    """Run one deck in batch mode and return its log; fail on any error."""
+    folder = Path(folder) if folder else run_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    print(f"running {name}", flush=True)
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log_path}")
+    for line in log.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{name}: '{line.strip()}' in {log_path}")
+    return log
+
+
+def measures(log, names):
+    """Values of 'name = number' lines; every name must be there and numeric."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b", line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None:
+            raise SimulationError(f"measure {name} missing from the log")
+        try:
+            values[name] = float(text)
+        except ValueError as exc:
+            raise SimulationError(f"measure {name} is not a number: {text}") from exc
+    return values
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable data ({exc})") from exc
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
