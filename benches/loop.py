@@ -112,6 +112,24 @@ def transient(stop, step_max, vectors, name):
     ]) + "\n"
 
 
+def wire_loads():
+    """The top level's wire loads on the nets that the free-running deck keeps.
+
+    The phase buffers run from vring, so every femtofarad on their outputs
+    takes current from the ring and lowers its frequency.
+    """
+    kept = {"vring", "vbp", "pbo", "nbo", "clk_int", "ref_b", "inj", "trk_clk"}
+    kept |= {f"{side}a{stage}" for side in "pn" for stage in range(1, 5)}
+    lines = []
+    for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[1] in kept:
+            lines.append(line)
+    if len(lines) != len(kept):
+        raise SimulationError(f"found {len(lines)} wire loads for {len(kept)} nets in ilcm_analog.sp")
+    return "\n".join(lines)
+
+
 def free_run(coarse, fine, name, vring_guess):
     """Free-running frequency and ring supply at one code.
 
@@ -134,6 +152,7 @@ def free_run(coarse, fine, name, vring_guess):
         "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
         "cload clk_out 0 100f",
         "ccounter clk_int 0 20f",
+        wire_loads(),
         "vref ref_b 0 0",
         "vinj inj 0 0",
         "vtrk trk_clk 0 0",

@@ -67,14 +67,15 @@ def transient_deck(coarse, fine):
     for port, level in code_levels(coarse, fine).items():
         lines += drive(port, level)
 
-    # input loads of the TDC, the output buffer and the logic
-    for phase in PHASES[:8]:
-        lines += [f"XL{phase} vdd {phase} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-                  f"Cw{phase} {phase} 0 6f"]
-    for phase in PHASES[8:]:
-        lines += [f"XLP{phase} x{phase} {phase} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-                  f"XLN{phase} x{phase} {phase} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-                  f"Cw{phase} {phase} 0 6f"]
+    # TDC, output buffer and the top level's wire loads on the phase buffers
+    lines += ["Xtdc vdd 0 ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+              "Xoutbuf vdd 0 vring pbo nbo out_en clk_out clk_int outbuf",
+              "Cload clk_out 0 100f",
+              "Ccounter clk_int 0 20f",
+              "Cwvring vring 0 12f"]
+    lines += drive("ref_b", 0) + drive("out_en", 1)
+    for phase in PHASES:
+        lines.append(f"Cw{phase} {phase} 0 6f")
     lines.append("Cwbb bb 0 12f")
 
     # Hold two ring nodes and vring in the operating point only, so the ring

@@ -1,5 +1,5 @@
 * ring phase buffer
 .subckt phasebuf vring vss in out
-XMP out in vring vring sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ full swing into a sampler input at 1.3 GHz
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a third of the PMOS, so the outputs cross near mid-vring at every corner
+XMP out in vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reaches three quarters of vring into a sampler input at the fast corner
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a third of the PMOS, so the outputs cross near mid-vring at every corner
 .ends phasebuf

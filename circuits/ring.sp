@@ -37,17 +37,17 @@ XMX4P p4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.1
 XMX4N n4 p4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ a quarter of the inverter NMOS, holds the stage differential
 
 * injection switch
-XMINJ p1 inj n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts stage 1 within a 120 ps pulse
+XMINJ p1 inj n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same beta at 6 um, so the smallest gate load
 
 * enable input
 XMENP en_b ring_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives two 3 um gates in 50 ps
 XMENN en_b ring_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
 
-* Hold p1 and n2 low while disabled, so two edges half a loop apart start the
-* differential mode. With both nodes of a stage free, the ring can settle into
-* its static common-mode state (p and n equal, alternating 0 and 1).
-XMST1P p1 en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the node below 0.2 V against the ring PMOS at full current
-XMST2N n2 en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the node below 0.2 V against the ring PMOS at full current
+* Hold p1 and n2 low while disabled, which parks the ring in a differential
+* state. Released from a symmetric state, the ring can rest in its static
+* common-mode state instead (p and n equal, alternating 0 and 1 along the loop).
+XMST1P p1 en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the node low against the ring PMOS at full DAC current
+XMST2N n2 en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the node low against the ring PMOS at full DAC current
 
 * dummy holds, equal load on every ring node
 XMSD1N n1 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the hold on p1
