@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim sizing clean
+.PHONY: all check test lint sim sizing plots clean
 
 all: cosim
 
@@ -39,3 +39,7 @@ sizing:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last bench runs
+plots:
+	$(PYTHON) doc/plots.py

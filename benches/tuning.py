@@ -269,6 +269,10 @@ def main():
     if not freq.min() <= 800e6 <= freq.max():
         print(f"note: 800 MHz lies outside the range, alpha taken at {np.exp(np.polyval(fit, at)) / 1e6:.0f} MHz")
 
+    # keep the frequency of every code for the datasheet's plot
+    np.savetxt(run_folder() / "tuning_codes.csv", f_code / 1e6, delimiter=",", fmt="%.4f",
+               header="frequency in MHz, one row a coarse code, one column a fine code")
+
     # find the highest vring that 800 MHz needs
     reaching = f_code >= 800e6
     vring_800 = float(code_vring[reaching].min()) if reaching.any() else float(code_vring.max())

@@ -16,7 +16,7 @@ XR1 vr vss vss sky130_fd_pr__res_high_po w=1 l=26 $ 8 kohm, sets 9.5 uA in the c
 
 * output branch
 XM6 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 mult=6 $ six times the core current for a faster gate line
-XM7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=108 mult=108 $ reference for the DAC, same device as its coarse unit
+XM7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=77 mult=77 $ reference for the DAC, same device as its coarse unit, 77 units set the DAC full scale
 
 * start-up
 XMS1 st en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long to keep its current small

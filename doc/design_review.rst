@@ -105,3 +105,33 @@ The last column says whether the test or run that covers a finding exists in the
      - locked_cycles counts the last ten cycles with exactly N output cycles and a phase within 1 LSB of its mean, and the flag is judged by the model's lock time.
      - loop rows lock_tt and lock_all
      - lock_tt: yes. lock_all: no
+   * - S1
+     - Shorting stage 1 makes its two nodes equal, so injection locks on the rising or the falling crossing, four TDC steps apart, and on the wrong one bb has the opposite sign and tracking drives the fine code away. Only the phase target selects the crossing, and no single target serves N = 12 and 16. The loop bench, which starts 100 ps from the right crossing, cannot show it. A related case was seen on transistors: with the ring 2.3% slow the injection alternated between the two crossings and the ring locked at 15.5 times the reference.
+     - serious
+     - After injection settles, INJECT checks from the TDC which crossing was taken, and on the wrong one turns injection off, moves the phase target by four steps and acquires again (see the lock sequence rules).
+     - logic and model cases on both crossings
+     - no
+   * - S2
+     - A band hop while LOCKED moves the fine code by 80 with no change of frequency, but the lock rule (fine code within 2 of its mean) then fails, out_en drops and the SoC loses its clock, with no loss-of-lock condition to say what comes next. CAL compares codes across a hop in the same way.
+     - serious
+     - The lock detector and CAL use 80 × coarse + fine, and out_en drops only on loss of lock, a ratio write or reset.
+     - logic band-hop case that requires an unbroken clk_out
+     - no
+   * - S3
+     - The mean fine code stored at the end of ACQUIRE is taken while the phase still moves by 1 to 2 LSB, so it is 6.5 to 13 ps a reference cycle off zero detuning. CAL then trims the sampler to hold that detuning, and the edge deviation reaches 19.5 to 26 ps before the trim step.
+     - serious
+     - The zero-detuning code is the mean over 128 cycles after the phase has settled, and the loop deck runs with the trim that CAL returns.
+     - loop bench with the calibrated trim; model case
+     - the loop bench searches the trim itself until CAL exists. The model case: no
+   * - S4
+     - vbp carries the gate of the whole DAC. The plan put it at 1.7 nF and the bias start-up at about 14 us, against 0.64 us allowed for BIAS. The schematic has 0.24 nF, and vbp settles within 1 mV in 4.4 to 5.8 us, still far beyond 0.64 us, and the model's lock time would omit it.
+     - serious
+     - BIAS waits for vbp to settle within one fine step, measured on the bias with the whole DAC as its load, and that time enters the model's lock time. A fast-charge path is added if the lock-time row needs it.
+     - bias settling bench; model row lock_time
+     - no
+   * - S5
+     - The sampler trim is found once at start-up. A chip that calibrates at -40 °C and warms to 125 °C while locked can see its flip point move by about 8 ps, which adds about 8 ps of detuning a cycle to a 16 ps budget.
+     - moderate
+     - A limit on the change of the sampler's offset over temperature at a fixed trim, and runs that keep the trim found at -40 °C when running at 125 °C and the reverse.
+     - loop runs with the trim of the other temperature
+     - no
