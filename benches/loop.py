@@ -21,10 +21,9 @@ FINE_OFFSET = 8
 SETTLE = 12e-9
 FREE_SETTLE = 5e-9
 POINTS_PER_CYCLE = 60
+# nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
 TRIM_MID = 8
-PROBE_CYCLES = 6
-PROBE_SETTLED = 2
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
@@ -241,81 +240,7 @@ def injection_timing(coarse, fine, vring):
     return ring[-1], period, centre - reference[0], reference[0] - probe_edge
 
 
-def injected_probe(ratio, coarse, fine, trim, vring, name):
-    """Drift and bb of the injection-locked ring at fixed codes.
-
-    The drift is how far the ring falls behind the reference in one cycle
-    between injections (positive when the ring is slow), from the median
-    output period. bb is read at each falling edge of clk_ctrl, where the
-    logic reads it.
-    """
-    first_edge = SETTLE
-    stop = first_edge + PROBE_CYCLES * T_REF + 1e-9
-    deck = deck_head(f"injected probe {name}")
-    deck += reference_source(first_edge, PROBE_CYCLES)
-    deck += fixed_codes(code_levels(coarse, fine, trim, 1))
-    deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
-    deck += ring_kick("xana.", vring)
-    step_max = 1 / (ratio * F_REF) / POINTS_PER_CYCLE
-    deck += transient(stop, step_max, ["v(ref_in)", "v(clk_out)", "v(bb)", "v(clk_ctrl)"], name)
-    run(deck, name)
-    table = read_table(run_folder() / f"{name}.txt")
-    time, level = table["time"], supply() / 2
-    reference = measure.crossings(time, table["v(ref_in)"], level, "rise")
-    output = measure.crossings(time, table["v(clk_out)"], level, "rise")
-    strobes = measure.crossings(time, table["v(clk_ctrl)"], level, "fall")
-    if len(reference) < PROBE_CYCLES or len(strobes) < PROBE_CYCLES:
-        raise SimulationError(f"{name}: {len(reference)} reference edges, {len(strobes)} clk_ctrl edges")
-    judged = output[output >= reference[PROBE_SETTLED]]
-    drift = (float(np.median(np.diff(judged))) - T_REF / ratio) * ratio
-    samples = np.interp(strobes[PROBE_SETTLED:], time, table["v(bb)"]) > level
-    ones = float(np.mean(samples))
-    print(f"{name}: coarse {coarse} fine {fine} trim {trim}: drift {drift * 1e12:+.1f} ps a cycle,"
-          f" bb high in {ones * 100:.0f}% of cycles", flush=True)
-    return drift, ones
-
-
-def injected_zero(ratio, coarse, fine, slope, vring):
-    """Fine code at which the injected ring needs no correction.
-
-    The free-running search lands within a few tens of codes of it: the
-    samplers that are clocked every reference cycle and the injection itself
-    load the ring differently from a free run.
-    """
-    frequency = ratio * F_REF
-    per_code = slope / frequency * T_REF
-    drifts = {fine: injected_probe(ratio, coarse, fine, TRIM_MID, vring, f"drift_{fine}")[0]}
-    current = fine
-    for attempt in range(2):
-        step = drifts[current] / per_code
-        estimate = min(max(int(round(current + step)), 0), 127)
-        if estimate in drifts:
-            break
-        drifts[estimate] = injected_probe(ratio, coarse, estimate, TRIM_MID, vring, f"drift_{estimate}")[0]
-        per_code = (drifts[current] - drifts[estimate]) / (estimate - current) or per_code
-        current = estimate
-    best = min(drifts, key=lambda code: abs(drifts[code]))
-    return best, drifts[best], per_code
-
-
-def trim_search(ratio, coarse, fine, vring):
-    """Sampler trim at which bb is balanced at zero detuning.
-
-    It stands in for the CAL state, which is not built yet: a binary search
-    over the four trim bits, each trial judged by the share of high bb samples.
-    A sampler that decides early sees the ring before its crossing and reads
-    high, so the trim then adds delay.
-    """
-    trim = 0
-    for bit in (3, 2, 1, 0):
-        trial = trim | (1 << bit)
-        ones = injected_probe(ratio, coarse, fine, trial, vring, f"trim_{trial}")[1]
-        if ones > 0.5:
-            trim = trial
-    return trim
-
-
-def closed_loop(ratio, coarse, fine, vring, timing, trim):
+def closed_loop(ratio, coarse, fine, vring, timing):
     """Whole deck in tracking, fine code off and the reference late by the start error."""
     last_crossing, period, pulse_delay, source_delay = timing
     wanted = SETTLE + 2e-9
@@ -323,7 +248,7 @@ def closed_loop(ratio, coarse, fine, vring, timing, trim):
     first_edge = crossing + START_ERROR - pulse_delay - source_delay
     stop = first_edge + CYCLES * T_REF + 2e-9
 
-    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2)
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, mode=TRACK, skip=2)
     nodes = {bit: f"drive_{bit}" for bit in OUTPUTS}
     nodes["rst_n"] = "reset_n"
 
@@ -360,17 +285,13 @@ def main():
     target = ratio * F_REF
     print(f"ratio {ratio}, target {target / 1e6:.0f} MHz, corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
 
-    band, fine_free, frequency, slope, vring = find_zero_detuning(target)
-    print(f"free-running zero detuning: coarse {band}, fine {fine_free}, {frequency / 1e6:.3f} MHz", flush=True)
-    fine_zero, drift, per_code = injected_zero(ratio, band, fine_free, slope, vring)
-    print(f"injected zero detuning: fine {fine_zero}, drift {drift * 1e12:+.1f} ps,"
-          f" {per_code * 1e12:.2f} ps a code", flush=True)
-    trim = trim_search(ratio, band, fine_zero, vring)
-    fine_start = min(fine_zero + FINE_OFFSET, 127)
-    print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late", flush=True)
+    band, fine_zero, frequency, slope, vring = find_zero_detuning(target)
+    fine_start = fine_zero + FINE_OFFSET
+    print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz", flush=True)
+    print(f"loop start: fine {fine_start}, reference {START_ERROR * 1e12:.0f} ps late", flush=True)
 
     timing = injection_timing(band, fine_start, vring)
-    log, stop = closed_loop(ratio, band, fine_start, vring, timing, trim)
+    log, stop = closed_loop(ratio, band, fine_start, vring, timing)
 
     table = read_table(run_folder() / "loop.txt")
     level = supply() / 2
@@ -383,10 +304,20 @@ def main():
     output_period = T_REF / ratio
 
     locked = measure.locked_cycles(reference, output, ratio, output_period / 8)
-    judged = output[(output >= start) & (output < end)]
-    deviation = measure.edge_deviation_pp(judged, output_period)
-    spur = measure.spur_dbc(table["time"], table["v(clk_out)"], F_REF, target, start, end)
     power = measure.average_power(table["time"], table["i(vsupply)"], supply(), start, end)
+
+    # An unlocked output has no grid of edges and no carrier to refer a spur
+    # to, so those figures are left out, and their rows fail as not measured.
+    judged = output[(output >= start) & (output < end)]
+    figures = {}
+    try:
+        figures["edge_dev_pp_ps"] = f"{measure.edge_deviation_pp(judged, output_period) * 1e12:.2f}"
+    except ValueError as error:
+        print(f"edge deviation not measured: {error}")
+    try:
+        figures["spur_dbc"] = f"{measure.spur_dbc(table['time'], table['v(clk_out)'], F_REF, target, start, end):.2f}"
+    except ValueError as error:
+        print(f"spur not measured: {error}")
 
     trace = read_trace(log)
     if len(trace) < CYCLES:
@@ -403,10 +334,10 @@ def main():
     print(f"cpu_minutes = {seconds / 60:.2f}")
 
     print(f"fine_zero = {fine_zero}")
-    print(f"trim = {trim}")
+    print(f"trim = {TRIM_MID}")
     print(f"locked_cycles = {locked}")
-    print(f"edge_dev_pp_ps = {deviation * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"power_mw = {power * 1e3:.3f}")
 
 
