@@ -17,11 +17,46 @@ A four-stage pseudo-differential ring, fed by 6-bit coarse and 7-bit fine curren
 
 Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet, and there is no model yet. A row marked open stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+All figures come from the CI run of `signoff run signoff/ilcm.toml` on this commit (schematic). Where a row holds at several corners or ratios, the worst figure is given.
+
+| Row | Limit | Figure | Source and run | Status |
+| --- | --- | --- | --- | --- |
+| range_low | f(0,0) at most 600 MHz | 540.9 MHz (fast) | schematic, tuning bench, tt, slow, fast | met |
+| range_high | f(63,127) at least 800 MHz | 1063.3 MHz (slow) | schematic, tuning bench, tt, slow, fast | met |
+| band_overlap | at least 0.25 of the fine range | 0.381 (fast) | schematic, tuning bench, tt, slow, fast | met |
+| fine_step | at most 0.06% | 0.0287% (fast) | schematic, tuning bench, tt, slow, fast | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | none | dnl bench not built | open |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | none | dnl bench not built | open |
+| lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
+| lock_all | 10 of 10, every corner | LOCK_ALL | schematic, loop bench, tt, slow, fast | open |
+| edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt) | schematic, loop bench | open |
+| reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt) | schematic, loop bench | open |
+| power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | STRETCH | schematic until the ring is drawn, loop bench | stretch, gates nothing |
+| lock_time | at most 20 us | none | model not built | open |
+| random_jitter | at most 10 ps rms | none | model not built | open |
+| model_agreement | within 20% | none | model not built | open |
+| logic_bench | no failed case | none | cocotb bench not built | open |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
+| route_violations | none | none | flow script not built | open |
+| dac_msb_dnl (plan budget) | at most 0.25 LSB, 10 mismatch samples | 0.101 LSB | schematic, dac bench, tt | met |
+| sampler_resolve (plan budget) | 2 mV within 2 ns | 0.354 ns at 0.4 to 0.6 of 1.068 V | schematic, sampler bench, fast | met |
 
 The plan's own budgets, judged beside the specification's rows:
 
-BUDGET_TABLE
+| Budget | Plan | Figure | Source and run |
+| --- | --- | --- | --- |
+| f(0,0), fast corner | at most 560 MHz | 540.9 MHz | schematic, tuning bench |
+| f(63,127), slow corner | at least 1000 MHz | 1063.3 MHz | schematic, tuning bench |
+| f(32,64) spread over the corners | at most 1.35 | 1.09 (825.9 to 899.8 MHz) | schematic, tuning bench; crossings not run |
+| range at one corner | at least 2.4 | 2.04 to 2.21 | schematic, tuning bench (missed) |
+| fine step with mismatch | at most 0.035% | 0.0287% nominal, 0.032% with the worst DNL | schematic, tuning and dac benches |
+| band overlap | at least 37% | 38.1 to 39.0% | schematic, tuning bench |
+| DAC power with steered-off current | 1.3 mW | 2.06 to 2.24 mW | schematic, tuning bench (missed) |
+| bias power | 0.2 mW | 0.14 to 0.15 mW | schematic, tuning bench |
+| vring at the highest code | at most VDD - 0.35 V | 1.366 V at slow (limit 1.36 V) | schematic, tuning bench (missed by 6 mV) |
+
+Budgets that the schematic misses stand in `signoff/pending` as the project's own rows. The design notes in `doc/notes/` record every design failure met so far, with its cause and fix, and `doc/notes/edge-deviation-attempts.md` records the attempts on the two open loop rows.
 
 ## Getting started
 
@@ -43,7 +78,9 @@ make check
 
 ## Simulation cost
 
-SIM_COST
+The loop deck holds 709 transistors (the counter alone has 231) and the co-simulated logic. Its 40-cycle transient uses the trap method with at most 1/60 of an output period a step. In the CI run at tt, with the six loop runs and the other benches sharing eight cores, the transient took 72 points a ring cycle at N = 16 and 84 at N = 12, 16.3 and 17.0 ms a point, and 12.8 and 11.7 CPU minutes. The whole loop bench at tt and N = 16, with its search for the zero-detuning code, took 15.4 minutes of wall time. Run alone on an idle machine, the same transient took 10.7 to 11.9 ms a point and 8.3 to 8.5 CPU minutes (`signoff sim signoff/ilcm.toml loop --corner tt`). The whole CI run took CI_WALL minutes of wall time on eight cores.
+
+The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run should the transistor loop ever take more than 30 minutes a corner.
 
 ## Layout of the repository
 
