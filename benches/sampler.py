@@ -74,13 +74,6 @@ def ring_deck():
     return "\n".join(lines)
 
 
-def window_mean(time, value, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
-
-
 def lowest_vring():
     """Mean vring over whole ring cycles at codes 0,0."""
     run(ring_deck(), "ring")
@@ -92,7 +85,7 @@ def lowest_vring():
         raise SimulationError(f"ring: {edges.size} cycles after {START * 1e9:.0f} ns, {CYCLES + 1} edges needed")
     first, last = edges[0], edges[CYCLES]
     freq = measure.frequency(time, diff, 0.0, first, last)
-    vring = window_mean(time, table["v(vring)"], first, last)
+    vring = measure.window_mean(time, table["v(vring)"], first, last)
     print(f"ring at codes 0,0: {freq / 1e6:.2f} MHz, vring {vring:.4f} V", flush=True)
     return vring
 

@@ -95,13 +95,6 @@ def transient_deck(coarse, fine):
     return "\n".join(lines)
 
 
-def window_mean(time, value, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
-
-
 def ring_point(coarse, fine):
     """Frequency, mean vring and mean ring current at one code."""
     name = code_name(coarse, fine)
@@ -117,8 +110,8 @@ def ring_point(coarse, fine):
                               f"{CYCLES + 1} edges needed")
     first, last = edges[0], edges[CYCLES]
     freq = measure.frequency(time, diff, 0.0, first, last)
-    vring = window_mean(time, table["v(vring)"], first, last)
-    current = window_mean(time, table["iring"], first, last)
+    vring = measure.window_mean(time, table["v(vring)"], first, last)
+    current = measure.window_mean(time, table["iring"], first, last)
     print(f"  {name}: {freq / 1e6:.3f} MHz, {current * 1e6:.2f} uA, vring {vring:.4f} V", flush=True)
     return freq, vring, current
 
