@@ -28,11 +28,11 @@ All figures come from the CI run of `signoff run signoff/ilcm.toml` on this comm
 | tdc_dnl | at most 0.3 LSB, 10 mismatch samples | none | dnl bench not built | open |
 | tdc_dnl_corners | at most 0.3 LSB, every corner | none | dnl bench not built | open |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
-| lock_all | 10 of 10, every corner | LOCK_ALL | schematic, loop bench, tt, slow, fast | open |
-| edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt) | schematic, loop bench | open |
-| reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt) | schematic, loop bench | open |
+| lock_all | 10 of 10, every corner | tt 10 and 10, fast 10 and 9 (N = 12 and 16); slow not finished within 60 minutes | schematic, loop bench, tt, slow, fast | open |
+| edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt); 67.0 and 65.4 ps (fast) | schematic, loop bench | open |
+| reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt); -26.5 and -39.0 dBc (fast) | schematic, loop bench | open |
 | power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | STRETCH | schematic until the ring is drawn, loop bench | stretch, gates nothing |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | none, the slow loop run did not finish | loop bench, slow | stretch, gates nothing |
 | lock_time | at most 20 us | none | model not built | open |
 | random_jitter | at most 10 ps rms | none | model not built | open |
 | model_agreement | within 20% | none | model not built | open |
@@ -78,7 +78,7 @@ make check
 
 ## Simulation cost
 
-The loop deck holds 709 transistors (the counter alone has 231) and the co-simulated logic. Its 40-cycle transient uses the trap method with at most 1/60 of an output period a step. In the CI run at tt, with the six loop runs and the other benches sharing eight cores, the transient took 72 points a ring cycle at N = 16 and 84 at N = 12, 16.3 and 17.0 ms a point, and 12.8 and 11.7 CPU minutes. The whole loop bench at tt and N = 16, with its search for the zero-detuning code, took 15.4 minutes of wall time. Run alone on an idle machine, the same transient took 10.7 to 11.9 ms a point and 8.3 to 8.5 CPU minutes (`signoff sim signoff/ilcm.toml loop --corner tt`). The whole CI run took CI_WALL minutes of wall time on eight cores.
+The loop deck holds 709 transistors (the counter alone has 231) and the co-simulated logic. Its 40-cycle transient uses the trap method with at most 1/60 of an output period a step. In the CI run at tt, with the six loop runs and the other benches sharing eight cores, the transient took 72 points a ring cycle at N = 16 and 84 at N = 12, 16.3 and 17.0 ms a point, and 12.8 and 11.7 CPU minutes. The whole loop bench at tt and N = 16, with its search for the zero-detuning code, took 15.4 minutes of wall time. Run alone on an idle machine, the same transient took 10.7 to 11.9 ms a point and 8.3 to 8.5 CPU minutes (`signoff sim signoff/ilcm.toml loop --corner tt`). At the slow corner the same loop runs had not finished after 60 minutes, the bench's limit, so the specification's fallback (a behavioural settling run and ten cycles on transistors) is needed there. The whole CI run took 60 minutes of wall time on eight cores, most of it waiting for those two runs.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run should the transistor loop ever take more than 30 minutes a corner.
 

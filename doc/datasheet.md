@@ -30,12 +30,12 @@ The logic's registers are described in `doc/registers.md`.
 | bias power | 0.144 mW | 0.140 mW | 0.154 mW | tuning |
 | fine DNL at the MSB, worst of 10 mismatch samples | 0.101 LSB | | | dac |
 | sampler resolving 2 mV at 0.4 to 0.6 of the lowest vring | | | 0.354 ns | sampler |
-| last ten cycles locked, N = 12 and 16 | 10, 10 | LOCK_SLOW | 10, 9 | loop |
-| edge deviation, N = 12 and 16 | 53.8 ps, 133.8 ps | EDGE_SLOW | 67.0 ps, 65.4 ps | loop |
-| reference spur, N = 12 and 16 | -41.6 dBc, -31.5 dBc | SPUR_SLOW | -26.5 dBc, -39.0 dBc | loop |
-| supply power at 800 MHz | 3.47 mW | POWER_SLOW | 3.76 mW | loop |
+| last ten cycles locked, N = 12 and 16 | 10, 10 | not finished | 10, 9 | loop |
+| edge deviation, N = 12 and 16 | 53.8 ps, 133.8 ps | not finished | 67.0 ps, 65.4 ps | loop |
+| reference spur, N = 12 and 16 | -41.6 dBc, -31.5 dBc | not finished | -26.5 dBc, -39.0 dBc | loop |
+| supply power at 800 MHz | 3.47 mW | not finished | 3.76 mW | loop |
 
-The loop starts in tracking from the free-running zero-detuning code plus eight, with the reference 100 ps late and the sampler trim at mid-code, and the figures are read over reference cycles 31 to 40. The edge deviation and the spur miss their limits. `doc/notes/edge-deviation-attempts.md` gives the causes that were found.
+The slow-corner loop runs had not finished after the bench's 60-minute limit in the CI run. The loop starts in tracking from the free-running zero-detuning code plus eight, with the reference 100 ps late and the sampler trim at mid-code, and the figures are read over reference cycles 31 to 40. The edge deviation and the spur miss their limits. `doc/notes/edge-deviation-attempts.md` gives the causes that were found.
 
 ## Plots
 
