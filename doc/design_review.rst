@@ -124,7 +124,7 @@ The last column says whether the test or run that covers a finding exists in the
      - loop bench with the calibrated trim; model case
      - the loop bench searches the trim itself until CAL exists. The model case: no
    * - S4
-     - vbp carries the gate of the whole DAC. The plan put it at 1.7 nF and the bias start-up at about 14 us, against 0.64 us allowed for BIAS. The schematic has 0.24 nF, and vbp settles within 1 mV in 4.4 to 5.8 us, still far beyond 0.64 us, and the model's lock time would omit it.
+     - vbp carries the gate of the whole DAC. The plan put it at 1.7 nF and the bias start-up at about 14 us, against 0.64 us allowed for BIAS. The schematic has 0.24 nF, and in exploratory runs of the first bias vbp settled within 1 mV in 4.4 to 5.8 us, still far beyond 0.64 us, and the model's lock time would omit it.
      - serious
      - BIAS waits for vbp to settle within one fine step, measured on the bias with the whole DAC as its load, and that time enters the model's lock time. A fast-charge path is added if the lock-time row needs it.
      - bias settling bench; model row lock_time

@@ -10,7 +10,7 @@ After reset the bias starts, then the ring runs at codes 32 and 64, and a succes
 
 | Rule | Reason |
 | --- | --- |
-| BIAS lasts until vbp is within one fine step of its final value, as measured on the bias bench with the whole DAC as its load, and the model's lock time uses that figure. A fast-charge path on vbp is needed if this exceeds about 1 us. | vbp carries the gate of the whole DAC (0.24 nF in the schematic), and the present bias takes 4.4 to 5.8 us to settle within 1 mV. |
+| BIAS lasts until vbp is within one fine step of its final value, as measured on the bias bench with the whole DAC as its load, and the model's lock time uses that figure. A fast-charge path on vbp is needed if this exceeds about 1 us. | vbp carries the gate of the whole DAC (0.24 nF in the schematic), and in exploratory runs of the first bias (before its reference was resized for the DAC full scale) it took 4.4 to 5.8 us to settle within 1 mV. |
 | After injection has settled in INJECT, the TDC state shows which crossing of stage 1 the ring took. On the wrong crossing the logic turns injection off, moves the phase target by four TDC steps and acquires again. Both crossings are test cases. | Shorting stage 1 makes its two nodes equal, so the ring locks on either crossing, four TDC steps apart. On the wrong one bb has the opposite sign and tracking drives the fine code away. |
 | The lock detector and CAL compare 80 × coarse + fine, never the fine code alone. | A band hop moves the fine code by 80 with no change of frequency. |
 | out_en drops only on loss of lock, a ratio write or reset, never on a band hop. The band-hop test requires an unbroken clk_out. | The SoC must keep its clock through the drift that band hops follow. |
