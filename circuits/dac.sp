@@ -1,4 +1,5 @@
 * steered-current ring supply DAC
+* Written by circuits/make_dac.py (python3 circuits/make_dac.py 15 564 circuits/dac.sp 3); edit the script, not this file.
 .subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring
 
 * base cell, always on

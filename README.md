@@ -86,7 +86,7 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 
 | Folder | Contents |
 | --- | --- |
-| circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf) and the analog top ilcm_analog.sp |
+| circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
 | benches/ | the sign-off benches (tuning, dac, sampler, loop) and the behavioural loop |
 | ilcm/ | measurement code and the ngspice runner that the benches share |
