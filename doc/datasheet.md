@@ -1,13 +1,13 @@
 # polyphase-ilcm datasheet
 
-polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. Every figure on this page comes from the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models) and names the bench that made it. Nothing is drawn yet, so no figure is extracted and no area is given. There is no model yet.
+polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. Every figure on this page comes from the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models) and names the bench that made it, in one CI run of `make check` on a fresh clone (`signoff run signoff/ilcm.toml`). Nothing is drawn yet, so no figure is extracted and no area is given. There is no model yet.
 
 ## Ports
 
 | Port | Direction | Meaning |
 | --- | --- | --- |
 | vdd, vss | supply | 1.8 V ±5% |
-| ref_in | input | 50 MHz CMOS reference, 1.9 fF |
+| ref_in | input | 50 MHz CMOS reference |
 | clk_out | output | 600 to 800 MHz into 100 fF, held low while out_en is low |
 | clk_ctrl | output | buffered reference, the logic's clock |
 | coarse[5:0], fine[6:0], trk_trim[3:0] | input | DAC codes and sampler trim, from the logic |
