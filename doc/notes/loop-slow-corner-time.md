@@ -1,6 +1,6 @@
 # Loop bench past its time limit at the slow corner
 
-In the CI run, both loop runs at the slow corner had not finished after the bench's 60-minute limit, while the tt runs took 15 minutes and the fast runs about 20.
+In the CI run, both loop runs at the slow corner had not finished after the bench's 60-minute limit, while the tt and fast runs took 15 to 17 minutes each.
 
 Cause: at the slow corner the 709-transistor deck takes several times more CPU a simulated nanosecond than at tt (over 55 CPU minutes without finishing, against 12.8 at tt).
 
