@@ -12,7 +12,7 @@ module ilcm_ctrl (
     output logic [15:0] rdata,
     output logic [5:0]  coarse,
     output logic [6:0]  fine,
-    output logic [3:0]  trk_trim,
+    output logic [5:0]  trk_trim,
     output logic        bias_en,
     output logic        ring_en,
     output logic        inj_en,
@@ -53,11 +53,13 @@ module ilcm_ctrl (
     // The band search and the lock detector will read these. Until then
     // they are only stored and read back.
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [7:0]  window, lock_threshold, loss_threshold;
+    logic [7:0]  window, bias_time;
+    logic [3:0]  settle_threshold, span_threshold, loss_threshold, sign_threshold;
+    logic        ratio_written, trim_invert;
     /* verilator lint_on UNUSEDSIGNAL */
     logic [5:0]  manual_coarse;
     logic [6:0]  manual_fine;
-    logic [3:0]  manual_trim;
+    logic [5:0]  manual_trim;
     logic [2:0]  target;
 
     logic        error_valid;
@@ -81,12 +83,14 @@ module ilcm_ctrl (
     ilcm_regs registers (
         .clk_ctrl, .rst_n, .addr, .wdata, .we, .rdata,
         .mode, .bias_en(bias_enable), .ring_en(ring_enable),
-        .inj_en(inj_enable), .out_en(out_enable), .bb_invert,
-        .ratio, .kp, .ki, .kbb_acquire, .kbb_track,
-        .window, .lock_threshold, .loss_threshold,
+        .inj_en(inj_enable), .out_en(out_enable), .bb_invert, .trim_invert,
+        .ratio, .ratio_written, .kp, .ki, .kbb_acquire, .kbb_track,
+        .window, .bias_time, .settle_threshold, .span_threshold,
+        .loss_threshold, .sign_threshold,
         .manual_coarse, .manual_fine, .manual_trim, .target,
         .coarse, .fine, .trim(trk_trim), .tdc, .state(state), .locked(1'b0),
-        .range_error, .phase_error(phase_error), .integrator(integrator)
+        .range_error, .calibration_error(1'b0), .crossing_moved(1'b0),
+        .phase_error(phase_error), .integrator(integrator), .zero_code(13'd0)
     );
 
     ilcm_phase phase (
