@@ -8,6 +8,7 @@ module ilcm_phase (
     input  logic [2:0]         target,
     input  logic [3:0]         tdc,
     input  logic [4:0]         count,
+    output logic [7:0]         measured,
     output logic               error_valid,
     output logic signed [15:0] error
 );
@@ -15,7 +16,6 @@ module ilcm_phase (
     logic [3:0]  johnson;
     logic [2:0]  slot;
     logic [2:0]  ones;
-    logic [7:0]  measured;
     logic [15:0] phase_q, step_q, reference_q;
     logic        started_q;
     logic [15:0] predicted;
