@@ -148,6 +148,7 @@ module ilcm_ctrl (
     logic [12:0] code_low, code_high, block_low, block_high, block_mean;
     logic        signs_enough;
     logic [3:0]  half_changes;
+    logic [4:0]  half_total;
     logic [15:0] drift_reference;
     logic        drift_valid;
     logic        half_end, block_end, qualified, lost;
@@ -352,6 +353,7 @@ module ilcm_ctrl (
 
     // lock rule over blocks of 32 cycles and loss of lock over 16
     assign half_end = block_count[3:0] == 4'd15;
+    assign half_total = 5'(half_changes) + 5'(bb_change);
     assign block_end = block_count == 5'd31;
     assign block_low = block_count == 5'd0 || code < code_low ? code : code_low;
     assign block_high = block_count == 5'd0 || code > code_high ? code : code_high;
@@ -360,7 +362,7 @@ module ilcm_ctrl (
         ? 16'(phase_error - $signed(drift_reference)) : 16'($signed(drift_reference) - phase_error);
     assign qualified = block_high <= block_mean + 13'(span_threshold)
         && block_low + 13'(span_threshold) >= block_mean
-        && signs_enough && half_changes + 4'(bb_change) >= sign_threshold;
+        && signs_enough && half_total >= 5'(sign_threshold);
     assign lost = (half_end && drift_valid && drift > 16'(loss_threshold))
         || (at_end_band && loss_rail_count == RAIL_CYCLES - 5'd1);
 
@@ -371,7 +373,10 @@ module ilcm_ctrl (
             if (mode == MODE_ACQUIRE)
                 state_next = ACQUIRE;
             else if (mode == MODE_TRACK)
-                state_next = inj_enable && skip == 2'd0 ? TRACK : INJECT;
+                if (inj_enable && skip == 2'd0)
+                    state_next = TRACK;
+                else
+                    state_next = INJECT;
             else
                 state_next = MANUAL;
         end else if (!sequence_active) begin
@@ -408,8 +413,10 @@ module ilcm_ctrl (
                 CAL:
                     if (cal_done)
                         state_next = TRACK;
+                    else if (cal_failed && calibration_error)
+                        state_next = FAIL;
                     else if (cal_failed)
-                        state_next = calibration_error ? FAIL : ACQUIRE;
+                        state_next = ACQUIRE;
                 TRACK:
                     if (lost)
                         state_next = SEARCH;
@@ -727,7 +734,7 @@ module ilcm_ctrl (
                     code_low <= block_low;
                     code_high <= block_high;
                     half_changes <= half_end ? '0 : half_changes + 4'(bb_change);
-                    if (half_end && half_changes + 4'(bb_change) < sign_threshold)
+                    if (half_end && half_total < 5'(sign_threshold))
                         signs_enough <= 1'b0;
                     if (half_end) begin
                         drift_reference <= phase_error;
