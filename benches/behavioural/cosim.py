@@ -17,11 +17,14 @@ INPUTS = (
 OUTPUTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
     + [f"fine{bit}" for bit in range(6, -1, -1)]
-    + [f"trk_trim{bit}" for bit in range(3, -1, -1)]
+    + [f"trk_trim{bit}" for bit in range(5, -1, -1)]
     + ["bias_en", "ring_en", "inj_en", "out_en"]
 )
 
-MANUAL, ACQUIRE, TRACK = 0, 1, 2
+MANUAL, ACQUIRE, TRACK, SEQUENCE = 0, 1, 2, 3
+
+# where a preset starts the logic
+START_RESET, START_CAL, START_MODE = 0, 1, 2
 
 # enables in control register order (bias_en, ring_en, inj_en, out_en from bit 0)
 ALL_ENABLES = 0b1111
@@ -35,12 +38,18 @@ INPUT_DELAY = "1p"
 
 @dataclass
 class Preset:
-    """Register and loop state that the logic holds at time 0."""
+    """Register and loop state that the logic holds at time 0.
+
+    start is START_RESET (the sequence from BIAS, with the reset codes),
+    START_CAL (CAL holding coarse and fine as the zero-detuning code, the
+    trim starting at trim) or START_MODE (mode and enables as given).
+    """
 
     ratio: int = 16
     coarse: int = 32
     fine: int = 64
-    trim: int = 8
+    trim: int = 32
+    start: int = START_MODE
     mode: int = TRACK
     enables: int = ALL_ENABLES
     bb_invert: int = 0
@@ -51,16 +60,27 @@ class Preset:
     target: int = 0
     skip: int = 0
     sign_changes: int = 0
+    window: int = 16
+    bias_time: int = 75
+    trim_invert: int = 0
 
     def output_word(self):
         """The output vector at time 0, coarse in the top bits."""
-        enables = int(f"{self.enables:04b}"[::-1], 2)
-        return (self.coarse << 15) | (self.fine << 8) | (self.trim << 4) | enables
+        if self.start == START_RESET:
+            enables = 0
+        elif self.start == START_CAL:
+            enables = 0b1110
+        else:
+            enables = int(f"{self.enables:04b}"[::-1], 2)
+        return (self.coarse << 17) | (self.fine << 10) | (self.trim << 4) | enables
 
     def arguments(self):
+        if self.start == START_RESET and (self.coarse, self.fine) != (32, 64):
+            raise ValueError("the sequence starts at coarse 32 and fine 64")
         fields = [
-            "ratio", "coarse", "fine", "trim", "mode", "enables", "bb_invert", "kp",
-            "ki", "kbb_acquire", "kbb_track", "target", "skip", "sign_changes",
+            "start", "ratio", "coarse", "fine", "trim", "mode", "enables", "bb_invert",
+            "trim_invert", "kp", "ki", "kbb_acquire", "kbb_track", "target", "skip",
+            "sign_changes", "window", "bias_time",
         ]
         return ["+ilcm_preset"] + [f"+ilcm_{name}={getattr(self, name)}" for name in fields]
 

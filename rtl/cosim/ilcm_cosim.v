@@ -2,7 +2,7 @@
 
 module ilcm_cosim (
     input  logic [11:0] in_vec,
-    output logic [20:0] out_vec
+    output logic [22:0] out_vec
 );
 
     logic        clk_ctrl, rst_n, bb;
@@ -14,10 +14,12 @@ module ilcm_cosim (
     logic [15:0] rdata;
     logic [5:0]  coarse;
     logic [6:0]  fine;
-    logic [3:0]  trk_trim;
+    logic [5:0]  trk_trim;
     logic        bias_en, ring_en, inj_en, out_en;
 
-    logic [20:0] invert;
+    logic [22:0] invert;
+    logic [22:0] start_word;
+    integer      start;
     logic        trace;
     integer      cycle;
     integer      write_cycle;
@@ -52,7 +54,7 @@ module ilcm_cosim (
         wdata = '0;
         we = 1'b0;
         if ($value$plusargs("ilcm_invert=%d", value))
-            invert = value[20:0];
+            invert = value[22:0];
         if ($test$plusargs("ilcm_trace"))
             trace = 1'b1;
         if ($value$plusargs("ilcm_write_cycle=%d", value))
@@ -64,31 +66,46 @@ module ilcm_cosim (
         if ($value$plusargs("ilcm_read_address=%d", value))
             read_address = value[3:0];
         if ($test$plusargs("ilcm_preset")) begin
+            start = 2;
+            if ($value$plusargs("ilcm_start=%d", value))
+                start = value;
             logic_top.registers.mode = 2'd2;
             logic_top.registers.bias_en = 1'b1;
             logic_top.registers.ring_en = 1'b1;
             logic_top.registers.inj_en = 1'b1;
             logic_top.registers.out_en = 1'b1;
             logic_top.registers.bb_invert = 1'b0;
+            logic_top.registers.trim_invert = 1'b0;
             logic_top.registers.ratio = 5'd16;
+            logic_top.registers.ratio_written = 1'b0;
             logic_top.registers.kp = 10'd151;
             logic_top.registers.ki = 8'd4;
             logic_top.registers.kbb_acquire = 8'd64;
             logic_top.registers.kbb_track = 8'd16;
             logic_top.registers.window = 8'd16;
-            logic_top.registers.lock_threshold = 8'd2;
-            logic_top.registers.loss_threshold = 8'd6;
+            logic_top.registers.bias_time = 8'd75;
+            logic_top.registers.settle_threshold = 4'd1;
+            logic_top.registers.span_threshold = 4'd2;
+            logic_top.registers.loss_threshold = 4'd2;
+            logic_top.registers.sign_threshold = 4'd2;
             logic_top.registers.manual_coarse = 6'd32;
             logic_top.registers.manual_fine = 7'd64;
-            logic_top.registers.manual_trim = 4'd8;
+            logic_top.registers.manual_trim = 6'd32;
             logic_top.registers.target = 3'd0;
-            if ($value$plusargs("ilcm_mode=%d", value))
+            if (start == 0) begin
+                logic_top.registers.mode = 2'd3;
+                {logic_top.registers.out_en, logic_top.registers.inj_en,
+                 logic_top.registers.ring_en, logic_top.registers.bias_en} = 4'd0;
+            end
+            if ($value$plusargs("ilcm_mode=%d", value) && start == 2)
                 logic_top.registers.mode = value[1:0];
-            if ($value$plusargs("ilcm_enables=%d", value))
+            if ($value$plusargs("ilcm_enables=%d", value) && start == 2)
                 {logic_top.registers.out_en, logic_top.registers.inj_en,
                  logic_top.registers.ring_en, logic_top.registers.bias_en} = value[3:0];
             if ($value$plusargs("ilcm_bb_invert=%d", value))
                 logic_top.registers.bb_invert = value[0];
+            if ($value$plusargs("ilcm_trim_invert=%d", value))
+                logic_top.registers.trim_invert = value[0];
             if ($value$plusargs("ilcm_ratio=%d", value))
                 logic_top.registers.ratio = value[4:0];
             if ($value$plusargs("ilcm_kp=%d", value))
@@ -99,38 +116,64 @@ module ilcm_cosim (
                 logic_top.registers.kbb_acquire = value[7:0];
             if ($value$plusargs("ilcm_kbb_track=%d", value))
                 logic_top.registers.kbb_track = value[7:0];
+            if ($value$plusargs("ilcm_window=%d", value))
+                logic_top.registers.window = value[7:0];
+            if ($value$plusargs("ilcm_bias_time=%d", value))
+                logic_top.registers.bias_time = value[7:0];
             if ($value$plusargs("ilcm_coarse=%d", value))
                 logic_top.registers.manual_coarse = value[5:0];
             if ($value$plusargs("ilcm_fine=%d", value))
                 logic_top.registers.manual_fine = value[6:0];
             if ($value$plusargs("ilcm_trim=%d", value))
-                logic_top.registers.manual_trim = value[3:0];
+                logic_top.registers.manual_trim = value[5:0];
             if ($value$plusargs("ilcm_target=%d", value))
                 logic_top.registers.target = value[2:0];
 
             // start the loop state where the manual codes leave it
+            logic_top.state = logic_top.MANUAL;
+            logic_top.sequence_active = 1'b0;
             logic_top.coarse = logic_top.registers.manual_coarse;
             logic_top.fine = logic_top.registers.manual_fine;
+            logic_top.trim = logic_top.registers.manual_trim;
             logic_top.integrator = 16'({9'd0, logic_top.registers.manual_fine}) <<< 6;
-            logic_top.state = logic_top.MANUAL;
+            {logic_top.bias_en, logic_top.ring_en, logic_top.inj_en, logic_top.out_en} =
+                {logic_top.registers.bias_en, logic_top.registers.ring_en,
+                 logic_top.registers.inj_en, logic_top.registers.out_en};
             logic_top.skip = 2'd0;
             logic_top.sign_changes = 2'd0;
             logic_top.last_bb = 1'b0;
+            logic_top.bb_valid = 1'b0;
             logic_top.range_error = 1'b0;
+            logic_top.calibration_error = 1'b0;
+            logic_top.locked = 1'b0;
+            logic_top.timer = '0;
             if ($value$plusargs("ilcm_skip=%d", value))
                 logic_top.skip = value[1:0];
             if ($value$plusargs("ilcm_sign_changes=%d", value))
                 logic_top.sign_changes = value[1:0];
+
+            // CAL at the given codes, which become the zero-detuning code
+            if (start == 1) begin
+                logic_top.registers.mode = 2'd3;
+                logic_top.sequence_active = 1'b1;
+                logic_top.state = logic_top.CAL;
+                logic_top.zero_code = 13'(80 * logic_top.coarse + logic_top.fine);
+                {logic_top.bias_en, logic_top.ring_en, logic_top.inj_en, logic_top.out_en} = 4'b1110;
+                logic_top.skip = 2'd2;
+                logic_top.cal_changes = '0;
+                logic_top.cal_sum = '0;
+                logic_top.trim_end_count = '0;
+                if ($value$plusargs("ilcm_skip=%d", value))
+                    logic_top.skip = value[1:0];
+            end
         end
 
         // the deck's bridge polarity must match the starting outputs
-        if ({logic_top.coarse, logic_top.fine, logic_top.registers.manual_trim,
-             logic_top.registers.bias_en, logic_top.registers.ring_en,
-             logic_top.registers.inj_en, logic_top.registers.out_en} != invert)
+        start_word = {logic_top.coarse, logic_top.fine, logic_top.trim, logic_top.bias_en,
+                      logic_top.ring_en, logic_top.inj_en, logic_top.out_en};
+        if (start_word != invert)
             $display("error: ilcm_cosim starts with outputs %0d but ilcm_invert is %0d",
-                     {logic_top.coarse, logic_top.fine, logic_top.registers.manual_trim,
-                      logic_top.registers.bias_en, logic_top.registers.ring_en,
-                      logic_top.registers.inj_en, logic_top.registers.out_en}, invert);
+                     start_word, invert);
     end
 
     // Drive the register write from the rising edge, half a cycle ahead of
@@ -145,9 +188,10 @@ module ilcm_cosim (
     always @(negedge clk_ctrl) begin
         cycle <= cycle + 1;
         if (trace)
-            $strobe("ilcm_trace cycle %0d state %0d coarse %0d fine %0d integrator %0d bb %0d slot %0d count %0d phase_error %0d rdata %h",
-                    cycle, logic_top.state, coarse, fine, logic_top.integrator, bb,
-                    logic_top.phase.slot, count, logic_top.phase_error, rdata);
+            $strobe("ilcm_trace cycle %0d state %0d coarse %0d fine %0d integrator %0d trim %0d bb %0d slot %0d count %0d phase_error %0d lock %0d calibration_error %0d rdata %h",
+                    cycle, logic_top.state, coarse, fine, logic_top.integrator, trk_trim, bb,
+                    logic_top.phase.slot, count, logic_top.phase_error, logic_top.locked,
+                    logic_top.calibration_error, rdata);
     end
 
 endmodule

@@ -5,7 +5,7 @@ ilcm_cosim wraps ilcm_ctrl for the d_cosim code model of ngspice, so that a tran
 | Vector | Bits, most significant first |
 | --- | --- |
 | in_vec[11:0] | clk_ctrl, rst_n, tdc[3:0], count[4:0], bb |
-| out_vec[20:0] | coarse[5:0], fine[6:0], trk_trim[3:0], bias_en, ring_en, inj_en, out_en |
+| out_vec[22:0] | coarse[5:0], fine[6:0], trk_trim[5:0], bias_en, ring_en, inj_en, out_en |
 
 ## Building
 
@@ -34,22 +34,33 @@ alogic [...] [...] logic
 
 ## Plusargs
 
-Without `+ilcm_preset` the logic starts with every register at 0 and waits for rst_n. With it, the wrapper loads the registers and the loop state at time 0, as if the logic had been set up in manual mode and then switched to the given mode.
+Without `+ilcm_preset` the logic starts with every register at 0 and waits for rst_n. With it, the wrapper loads the registers and the loop state at time 0 in one of three ways, chosen by `+ilcm_start`:
+
+| Start | Logic at time 0 | Use |
+| --- | --- | --- |
+| 0 | the reset state in mode 3, so the sequence begins at BIAS on the first falling edge with codes 32 and 64 | the full sequence from reset |
+| 1 | CAL with injection on, coarse and fine held as the zero-detuning code and the trim starting at `+ilcm_trim` | finding the trim |
+| 2 | the given mode and enables, with the loop state where the manual codes leave it | tracking with injection on, acquisition, manual runs |
+
+Starts 0 and 1 ignore `+ilcm_mode` and `+ilcm_enables`. After CAL the sequencer goes on to TRACK and LOCKED. For the loop bench, you run start 1 to find the trim, then start 2 in track mode with that trim.
 
 | Plusarg | Default | Meaning |
 | --- | --- | --- |
 | +ilcm_preset | off | load the values below at time 0 |
-| +ilcm_mode=M | 2 | 0 manual, 1 acquire, 2 track |
+| +ilcm_start=S | 2 | 0 reset, 1 CAL, 2 mode as given |
+| +ilcm_mode=M | 2 | 0 manual, 1 acquire, 2 track, 3 sequence |
 | +ilcm_enables=E | 15 | bias_en, ring_en, inj_en, out_en in bits 0 to 3 |
 | +ilcm_ratio=N | 16 | ratio register |
 | +ilcm_coarse=C | 32 | coarse code and manual coarse register |
 | +ilcm_fine=F | 64 | fine code, integrator (F x 64) and manual fine register |
-| +ilcm_trim=T | 8 | trim register |
+| +ilcm_trim=T | 32 | trim register and trim at time 0 |
 | +ilcm_bb_invert=B | 0 | bb invert bit |
+| +ilcm_trim_invert=B | 0 | trim direction bit of CAL |
+| +ilcm_window=W, +ilcm_bias_time=B | 16, 75 | search window and BIAS time in units of 4 cycles |
 | +ilcm_kp=K, +ilcm_ki=K | 151, 4 | PI gains |
 | +ilcm_kbb_acquire=K, +ilcm_kbb_track=K | 64, 16 | tracking steps |
 | +ilcm_target=S | 0 | phase target slot |
-| +ilcm_skip=S | 0 | bb samples still to ignore; 2 models injection switched on at time 0 |
+| +ilcm_skip=S | 0 | bb samples still to ignore, in track mode and in CAL; 2 models injection switched on at time 0 |
 | +ilcm_sign_changes=S | 0 | bb sign changes already seen; 2 starts with the kbb_track step |
 | +ilcm_invert=W | 0 | output bits to flip, as a decimal word in out_vec order |
 | +ilcm_trace | off | print one trace line at every falling edge of clk_ctrl |
@@ -59,10 +70,10 @@ Without `+ilcm_preset` the logic starts with every register at 0 and waits for r
 
 ## Trace
 
-Each line reports the state after the update at that falling edge, with the bb, slot and count that the edge sampled:
+Each line reports the state after the update at that falling edge, with the bb, slot and count that the edge sampled. lock and calibration_error are the status bits of the same names.
 
 ```
-ilcm_trace cycle 12 state 7 coarse 32 fine 64 integrator 4096 bb 1 slot 0 count 19 phase_error 0 rdata 0748
+ilcm_trace cycle 12 state 7 coarse 32 fine 64 integrator 4096 trim 32 bb 1 slot 0 count 19 phase_error 0 lock 0 calibration_error 0 rdata 0007
 ```
 
 `read_trace(log)` in benches/behavioural/cosim.py turns these lines into rows.
