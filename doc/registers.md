@@ -4,7 +4,7 @@ The control logic (ilcm_ctrl) runs every state element on the falling edge of cl
 
 ## Modes
 
-The mode field resets to 3, so the sequencer starts as soon as you release rst_n and takes the IP from reset to a locked clock with no register write. Write the ratio within the BIAS time (300 reference cycles at the reset value). A later write restarts the band search. The sequence is described in the lock sequence guide.
+The mode field resets to 3, so the sequencer starts as soon as you release rst_n and takes the IP from reset to a locked clock with no register write. Write the ratio within the BIAS time (300 reference cycles at the reset value). A later write restarts the band search. The states, their exits and their timing are described in the lock sequence document.
 
 | Mode | Name | Use |
 | --- | --- | --- |
@@ -19,7 +19,7 @@ In acquire mode the phase detector compares the ring phase with a reference accu
 
 In track mode with inj_en set, the proportional path stops and the integrator adds kbb_acquire, then kbb_track after the second sign change of bb, on every bb sample. bb high means the ring is slow and raises the fine code, unless bb_invert is set. The first two samples after injection is enabled are ignored. The integrator keeps six fractional bits, and the fine code is its integer part.
 
-In both bench modes, a fine code outside 16 to 111 moves the coarse code one band and the integrator 80 codes back in the same cycle. At coarse 0 or 63 the fine code is clamped to 0 to 127 instead, and the range error bit is set until you return to manual mode. The sequencer uses the stricter range error rule of the lock sequence guide.
+In both bench modes, a fine code outside 16 to 111 moves the coarse code one band and the integrator 80 codes back in the same cycle. At coarse 0 or 63 the fine code is clamped to 0 to 127 instead, and the range error bit is set until you return to manual mode. The sequencer uses the stricter range error rule of the lock sequence document (ACQUIRE).
 
 ## Register map
 
