@@ -80,7 +80,7 @@ module ilcm_ctrl (
 
     // loop state
     state_t      state, state_next;
-    logic        sequence_mode, sequence_active;
+    logic        sequence_mode, sequence_active, sequencing;
     logic signed [15:0] integrator;
     logic [5:0]  trim;
     logic [1:0]  skip;
@@ -177,13 +177,14 @@ module ilcm_ctrl (
 
     // select the loop path of the mode and state
     assign sequence_mode = mode == MODE_SEQUENCE;
-    assign acquiring = mode == MODE_ACQUIRE || (sequence_active && state == ACQUIRE);
+    assign sequencing = sequence_mode && sequence_active;
+    assign acquiring = mode == MODE_ACQUIRE || (sequencing && state == ACQUIRE);
     assign tracking = (mode == MODE_TRACK && inj_enable)
-        || (sequence_active && (state == INJECT || state == TRACK || state == LOCKED));
-    assign hopping = !(sequence_active && state == ACQUIRE);
+        || (sequencing && (state == INJECT || state == TRACK || state == LOCKED));
+    assign hopping = !(sequencing && state == ACQUIRE);
     assign loop_running = mode == MODE_ACQUIRE || mode == MODE_TRACK
-        || (sequence_active && (state == ACQUIRE || state == INJECT || state == CAL
-                                || state == TRACK || state == LOCKED));
+        || (sequencing && (state == ACQUIRE || state == INJECT || state == CAL
+                           || state == TRACK || state == LOCKED));
     assign phase_enable = loop_running && !phase_hold;
     assign phase_target = crossing_moved ? target + 3'd4 : target;
 

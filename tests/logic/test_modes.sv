@@ -87,6 +87,21 @@ module test_modes;
         read(4'h9, value); check("trim", value, 16'h2020);
         read(4'h0, value); check("mode", value, 3);
 
+        read(4'h5, value); check("window and BIAS time", value, 16'h4B10);
+        read(4'h6, value); check("lock thresholds", value, 16'h2221);
+        read(4'hF, value); check("zero-detuning code", value, 0);
+
+        $display("new fields");
+        write(4'h6, 16'h4321);
+        read(4'h6, value); check("lock thresholds written", value, 16'h4321);
+        write(4'h5, 16'h9A20);
+        read(4'h5, value); check("window written", value, 16'h9A20);
+        write(4'h9, 16'hFFFF);
+        read(4'h9, value); check("trim field", value[5:0], 63);
+        write(4'h0, 16'hFFFF);
+        read(4'h0, value); check("control field", value, 16'h00FF);
+        write(4'h0, 16'h0000);
+
         $display("TDC decode");
         for (slot = 0; slot < 8; slot++) begin
             drive(slot, 1'b0);

@@ -59,7 +59,7 @@ module test_sequence;
     // an offset for drift. Injection holds the phase at a crossing of stage 1,
     // the one nearest the ring phase, or the other one when pull is 4.
     real phase = 0.0, offset = 0.0, frequency;
-    integer null_trim = 40, pull = 0;
+    integer null_trim = 40, pull = 0, trim_sign = 1;
     logic injection_works = 1'b1, injected = 1'b0, late_counts = 1'b1;
     integer edges = 0, eighths;
     real detune, position;
@@ -98,7 +98,7 @@ module test_sequence;
         end
         eighths = $rtoi($floor(phase));
         drive(eighths, late_counts && edges % 5 == 3);
-        detune = frequency - 50.0 * dut.ratio + 0.2 * (integer'(trk_trim) - null_trim);
+        detune = frequency - 50.0 * dut.ratio + 0.2 * trim_sign * (integer'(trk_trim) - null_trim);
         bb = inj_en && detune < 0.0;
         edges = edges + 1;
     end
@@ -157,6 +157,7 @@ module test_sequence;
         offset = 0.0;
         pull = 0;
         null_trim = 40;
+        trim_sign = 1;
         injection_works = 1'b1;
         @(posedge clk_ctrl);
         #2 rst_n = 1'b1;
@@ -286,6 +287,64 @@ module test_sequence;
         check("band 0 measured", zero_trial, 1);
         check("band 0 chosen", acquire_band, 0);
         check_within("code at band 0", 80 * coarse + fine, 76, 81);
+
+        $display("fine code on its rail in ACQUIRE");
+        restart();
+        write(4'h5, 16'h0110);
+        wait_state(ACQUIRE, 300, taken);
+        offset = -15.0;
+        wait_state(LOCKED, 3000, taken);
+        check_within("band moved up", coarse, 30, 31);
+        check_within("code past the first band", 80 * coarse + fine, 2503, 2511);
+
+        $display("ACQUIRE gives up after 500 cycles");
+        restart();
+        write(4'h5, 16'h0110);
+        wait_state(ACQUIRE, 300, taken);
+        taken = 0;
+        while (dut.state == ACQUIRE && taken < 600) begin
+            offset = (taken / 10) % 2 ? 3.0 : -3.0;
+            cycles(1);
+            taken = taken + 1;
+        end
+        check("cycles in ACQUIRE", taken, 500);
+        check("back to SEARCH", dut.state, SEARCH);
+        offset = 0.0;
+        wait_state(LOCKED, 3000, taken);
+
+        $display("sampler null below the starting trim");
+        restart();
+        null_trim = 20;
+        write(4'h5, 16'h0110);
+        wait_state(LOCKED, 3000, taken);
+        check_within("trim at a low null", trk_trim, 19, 21);
+
+        $display("trim stepped the other way");
+        restart();
+        trim_sign = -1;
+        write(4'h0, 16'h0083);
+        write(4'h5, 16'h0110);
+        wait_state(LOCKED, 3000, taken);
+        check_within("trim with trim_invert", trk_trim, 39, 41);
+        read(4'hC, value);
+        check("no calibration error", value[10], 0);
+
+        $display("manual mode and back to the sequence");
+        write(4'h7, 16'd20);
+        write(4'h8, 16'd100);
+        write(4'h9, 16'd5);
+        write(4'h0, 16'h00A4);
+        cycles(1);
+        check("MANUAL state", dut.state, MANUAL);
+        check("manual codes", {coarse, fine}, {6'd20, 7'd100});
+        check("manual trim", trk_trim, 5);
+        check("manual enables", {bias_en, ring_en, inj_en, out_en}, 4'b1001);
+        write(4'h0, 16'h0083);
+        cycles(1);
+        check("sequence from BIAS", dut.state, BIAS);
+        check("BIAS enables", {bias_en, ring_en, inj_en, out_en}, 4'b1000);
+        wait_state(LOCKED, 3000, taken);
+        check_within("trim from the manual start", trk_trim, 39, 41);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
