@@ -47,7 +47,7 @@ module ilcm_ctrl (
 
     // sequence timing in reference cycles
     localparam logic [9:0] RING_CYCLES = 10'd8;
-    localparam logic [9:0] SEARCH_SETTLE = 10'd2;
+    localparam logic [9:0] SEARCH_SETTLE = 10'd3;
     localparam logic [9:0] ACQUIRE_LIMIT = 10'd500;
     localparam logic [5:0] SETTLED_CYCLES = 6'd32;
     localparam logic [9:0] INJECT_CYCLES = 10'd16;
@@ -94,15 +94,21 @@ module ilcm_ctrl (
     // loop filter
     logic        acquiring, tracking, hopping, loop_running, slow, bb_change;
     logic signed [10:0] error_clipped;
-    logic signed [21:0] integral_step, proportional, integrator_sum;
+    logic signed [21:0] integral_step, proportional, integral_q, proportional_q;
+    logic        product_valid;
+    // Kept apart in synthesis, so that bb only drives the final select.
+    (* keep *) logic [28:0] held_step, up_step, down_step;
+    (* keep *) logic [5:0] trim_up, trim_down;
+    logic [28:0] step;
     logic signed [21:0] integrator_next, fine_sum;
     logic [5:0]  coarse_next;
-    logic        at_limit;
+    logic [6:0]  fine_next;
+    logic        at_limit, bang_bang;
     logic [7:0]  kbb;
 
     // band search
     logic [7:0]  last_measured, increment;
-    logic [17:0] window_sum, window_total;
+    logic [17:0] window_sum, target_total;
     logic signed [18:0] trial_error;
     logic [17:0] trial_distance;
     logic        trial_end, trial_kept, local_search, zero_trial;
@@ -133,7 +139,9 @@ module ilcm_ctrl (
     logic [2:0]  cal_changes;
     logic [7:0]  cal_sum;
     logic [3:0]  trim_end_count;
-    logic        cal_done, cal_failed;
+    logic        cal_done, cal_failed, cal_complete;
+    logic        cal_change_q, track_change_q;
+    logic [5:0]  trim_previous;
     logic signed [14:0] held_fine;
     logic [5:0]  held_coarse;
     logic [6:0]  held_fine_code;
@@ -201,51 +209,76 @@ module ilcm_ctrl (
     assign integral_step = 22'(error_clipped) * 22'($signed({1'b0, ki}));
     assign proportional = 22'(error_clipped) * 22'($signed({1'b0, kp}));
 
+    // Register the products, so that the multipliers and the integrator
+    // each get a whole cycle at the slow corner.
+    always_ff @(negedge clk_ctrl or negedge rst_n) begin
+        if (!rst_n) begin
+            integral_q <= '0;
+            proportional_q <= '0;
+            product_valid <= 1'b0;
+        end else begin
+            integral_q <= integral_step;
+            proportional_q <= proportional;
+            product_valid <= error_valid && phase_enable;
+        end
+    end
+
     // bb high means the ring is slow
     assign slow = bb ^ bb_invert;
     assign kbb = sign_changes == 2'd2 ? kbb_track : kbb_acquire;
     assign bb_change = bb_valid && slow != last_bb;
 
-    // integrate the phase error or the bang-bang sign
-    always_comb begin
-        integrator_sum = 22'(integrator);
-        if (acquiring && error_valid)
-            integrator_sum = 22'(integrator) + integral_step;
-        else if (tracking && skip == 2'd0)
-            integrator_sum = slow ? 22'(integrator) + 22'(kbb) : 22'(integrator) - 22'(kbb);
-    end
+    // One integrator step with the band hop and the clamp, packed as
+    // {at_limit, coarse, integrator}.
+    function automatic logic [28:0] advance(input logic signed [21:0] sum,
+                                            input logic [5:0] band, input logic hop_on);
+        logic signed [21:0] next;
+        logic [5:0] next_band;
+        logic limit;
+        next = sum;
+        next_band = band;
+        limit = 1'b0;
+        if (hop_on && sum < FINE_LOW && band != 6'd0) begin
+            next = sum + HOP;
+            next_band = band - 6'd1;
+        end else if (hop_on && sum >= FINE_HIGH && band != 6'd63) begin
+            next = sum - HOP;
+            next_band = band + 6'd1;
+        end
+        if (next < 22'sd0) begin
+            next = '0;
+            limit = 1'b1;
+        end else if (next > FINE_MAX) begin
+            next = FINE_MAX;
+            limit = 1'b1;
+        end
+        return {limit, next_band, next};
+    endfunction
 
-    // hop one coarse band when the fine code leaves its middle range
-    always_comb begin
-        integrator_next = integrator_sum;
-        coarse_next = coarse;
-        at_limit = 1'b0;
-        if (hopping && integrator_sum < FINE_LOW && coarse != 6'd0) begin
-            integrator_next = integrator_sum + HOP;
-            coarse_next = coarse - 6'd1;
-        end else if (hopping && integrator_sum >= FINE_HIGH && coarse != 6'd63) begin
-            integrator_next = integrator_sum - HOP;
-            coarse_next = coarse + 6'd1;
-        end
-        if (integrator_next < 22'sd0) begin
-            integrator_next = '0;
-            at_limit = 1'b1;
-        end else if (integrator_next > FINE_MAX) begin
-            integrator_next = FINE_MAX;
-            at_limit = 1'b1;
-        end
-    end
+    // Work out both bang-bang steps ahead and let bb pick one, which keeps
+    // the path from bb to the codes within the half cycle after the sample.
+    assign held_step = advance(acquiring && product_valid ? 22'(integrator) + integral_q
+                               : 22'(integrator), coarse, hopping);
+    assign up_step = advance(22'(integrator) + 22'(kbb), coarse, hopping);
+    assign down_step = advance(22'(integrator) - 22'(kbb), coarse, hopping);
+    assign bang_bang = tracking && skip == 2'd0;
+    assign step = bang_bang ? (slow ? up_step : down_step) : held_step;
+    assign integrator_next = $signed(step[21:0]);
+    assign coarse_next = step[27:22];
+    assign at_limit = step[28];
 
     // add the proportional path while acquiring
     always_comb begin
-        fine_sum = integrator_next;
-        if (acquiring && error_valid)
-            fine_sum = integrator_next + proportional;
+        fine_sum = $signed(held_step[21:0]);
+        if (acquiring && product_valid)
+            fine_sum = $signed(held_step[21:0]) + proportional_q;
         if (fine_sum < 22'sd0)
             fine_sum = '0;
         else if (fine_sum > FINE_MAX)
             fine_sum = FINE_MAX;
     end
+
+    assign fine_next = bang_bang ? 7'(integrator_next >>> FRACTION) : 7'(fine_sum >>> FRACTION);
 
     // combined code, which a band hop leaves unchanged
     assign code = 13'({coarse, 6'd0}) + 13'({coarse, 4'd0}) + 13'(fine);
@@ -254,10 +287,9 @@ module ilcm_ctrl (
     // Measure a search trial by adding raw increments modulo 256, so that a
     // count captured one cycle late adds 8 and then takes it back.
     assign increment = measured - last_measured;
-    assign window_total = window_sum + 18'(increment);
-    assign trial_error = $signed({1'b0, window_total}) - $signed(19'({13'(ratio) * 13'(window), 3'd0}));
+    assign trial_error = $signed({1'b0, window_sum}) - $signed({1'b0, target_total});
     assign trial_distance = trial_error < 0 ? 18'(-trial_error) : 18'(trial_error);
-    assign trial_end = state == SEARCH && timer == SEARCH_SETTLE + 10'(window) - 10'd1;
+    assign trial_end = state == SEARCH && timer == SEARCH_SETTLE + 10'(window);
     assign trial_kept = trial_error <= 0;
 
     // keep the trial band or reject it, then pick the next trial
@@ -336,25 +368,19 @@ module ilcm_ctrl (
     end
 
     // step the trim toward the sampler null, saturating at its ends
-    always_comb begin
-        trim_step = trim;
-        if (slow ^ trim_invert) begin
-            if (trim != 6'd63)
-                trim_step = trim + 6'd1;
-        end else if (trim != 6'd0) begin
-            trim_step = trim - 6'd1;
-        end
-    end
+    assign trim_up = trim == 6'd63 ? trim : trim + 6'd1;
+    assign trim_down = trim == 6'd0 ? trim : trim - 6'd1;
+    assign trim_step = slow ^ trim_invert ? trim_up : trim_down;
 
-    assign trim_mean = 6'((cal_sum + 8'(trim) + 8'd2) >> 2);
-    assign cal_done = state == CAL && skip == 2'd0 && bb_change && cal_changes == CAL_CHANGES - 3'd1;
-    assign cal_failed = state == CAL && !cal_done
+    assign trim_mean = 6'((cal_sum + 8'(trim_previous) + 8'd2) >> 2);
+    assign cal_done = state == CAL && cal_complete;
+    assign cal_failed = state == CAL && !cal_complete
         && (timer == CAL_LIMIT - 10'd1
             || ((trim == 6'd0 || trim == 6'd63) && trim_end_count == TRIM_END_LIMIT - 4'd1));
 
     // lock rule over blocks of 32 cycles and loss of lock over 16
     assign half_end = block_count[3:0] == 4'd15;
-    assign half_total = 5'(half_changes) + 5'(bb_change);
+    assign half_total = 5'(half_changes) + 5'(track_change_q);
     assign block_end = block_count == 5'd31;
     assign block_low = block_count == 5'd0 || code < code_low ? code : code_low;
     assign block_high = block_count == 5'd0 || code > code_high ? code : code_high;
@@ -421,7 +447,7 @@ module ilcm_ctrl (
                 TRACK:
                     if (lost)
                         state_next = SEARCH;
-                    else if (block_end && qualified)
+                    else if (locked)
                         state_next = LOCKED;
                 LOCKED:
                     if (lost)
@@ -469,7 +495,11 @@ module ilcm_ctrl (
             zero_code <= '0;
             phase_hold <= 1'b0;
             last_measured <= '0;
+            trim_previous <= '0;
+            cal_change_q <= 1'b0;
+            track_change_q <= 1'b0;
             window_sum <= '0;
+            target_total <= '0;
             local_search <= 1'b0;
             zero_trial <= 1'b0;
             search_bit <= 3'd0;
@@ -488,6 +518,7 @@ module ilcm_ctrl (
             rail_start_error <= '0;
             cal_changes <= '0;
             cal_sum <= '0;
+            cal_complete <= 1'b0;
             trim_end_count <= '0;
             block_count <= '0;
             block_sum <= '0;
@@ -504,6 +535,12 @@ module ilcm_ctrl (
             timer <= state_next != state ? '0 : timer + 10'd1;
             phase_hold <= 1'b0;
             last_measured <= measured;
+            trim_previous <= trim;
+            cal_change_q <= sequencing && state == CAL && state_next == CAL && skip == 2'd0
+                && !cal_complete && bb_change;
+            track_change_q <= sequencing && (state == TRACK || state == LOCKED) && skip == 2'd0
+                && bb_change;
+            target_total <= 18'({13'(ratio) * 13'(window), 3'd0});
 
             // bench modes and manual mode
             if (!sequence_mode) begin
@@ -515,7 +552,7 @@ module ilcm_ctrl (
                 if (loop_running) begin
                     integrator <= 16'(integrator_next);
                     coarse <= coarse_next;
-                    fine <= 7'(fine_sum >>> FRACTION);
+                    fine <= fine_next;
                     if (at_limit)
                         range_error <= 1'b1;
                     if (!tracking) begin
@@ -586,7 +623,7 @@ module ilcm_ctrl (
             // leave SEARCH at the chosen band
             end else if (state == SEARCH) begin
                 if (timer >= SEARCH_SETTLE)
-                    window_sum <= window_total;
+                    window_sum <= window_sum + 18'(increment);
                 if (trial_end) begin
                     kept_valid <= keep_valid_now;
                     kept_band <= keep_band_now;
@@ -624,7 +661,7 @@ module ilcm_ctrl (
             end else if (state == ACQUIRE) begin
                 integrator <= 16'(integrator_next);
                 coarse <= coarse_next;
-                fine <= 7'(fine_sum >>> FRACTION);
+                fine <= fine_next;
 
                 if (settled_sample) begin
                     if (settle_count != SETTLED_CYCLES) begin
@@ -679,25 +716,29 @@ module ilcm_ctrl (
                 bb_valid <= 1'b0;
                 cal_changes <= '0;
                 cal_sum <= '0;
+                cal_complete <= 1'b0;
                 trim_end_count <= '0;
+                locked <= 1'b0;
 
             // step the trim, keeping those at the sign changes
             end else if (state == CAL) begin
-                if (skip != 2'd0) begin
+                if (cal_complete) begin
+                    skip <= SKIPPED_SAMPLES;
+                    sign_changes <= 2'd0;
+                    bb_valid <= 1'b0;
+                end else if (skip != 2'd0) begin
                     skip <= skip - 2'd1;
                 end else begin
                     last_bb <= slow;
                     bb_valid <= 1'b1;
                     trim <= trim_step;
-                    if (bb_change) begin
-                        cal_changes <= cal_changes + 3'd1;
-                        cal_sum <= cal_sum + 8'(trim);
-                    end
-                    if (cal_done) begin
+                end
+                if (cal_change_q && !cal_complete) begin
+                    cal_changes <= cal_changes + 3'd1;
+                    cal_sum <= cal_sum + 8'(trim_previous);
+                    if (cal_changes == CAL_CHANGES - 3'd1) begin
                         trim <= trim_mean;
-                        skip <= SKIPPED_SAMPLES;
-                        sign_changes <= 2'd0;
-                        bb_valid <= 1'b0;
+                        cal_complete <= 1'b1;
                     end
                 end
                 if (trim == 6'd0 || trim == 6'd63)
@@ -709,7 +750,7 @@ module ilcm_ctrl (
             end else if (state == INJECT || state == TRACK || state == LOCKED) begin
                 integrator <= 16'(integrator_next);
                 coarse <= coarse_next;
-                fine <= 7'(fine_sum >>> FRACTION);
+                fine <= fine_next;
                 if (state_next == FAIL)
                     calibration_error <= 1'b1;
 
@@ -734,7 +775,7 @@ module ilcm_ctrl (
                     block_sum <= block_end ? '0 : block_sum + 18'(code);
                     code_low <= block_low;
                     code_high <= block_high;
-                    half_changes <= half_end ? '0 : half_changes + 4'(bb_change);
+                    half_changes <= half_end ? '0 : half_changes + 4'(track_change_q);
                     if (half_end && half_total < 5'(sign_threshold))
                         signs_enough <= 1'b0;
                     if (half_end) begin

@@ -13,15 +13,15 @@ module ilcm_phase (
     output logic signed [15:0] error
 );
 
+    logic [7:0]  sample_q;
     logic [3:0]  johnson;
     logic [2:0]  slot;
     logic [2:0]  ones;
-    logic [15:0] phase_q, step_q, reference_q;
+    logic [15:0] predicted_q, step_q, gap_q;
     logic        started_q;
-    logic [15:0] predicted;
     logic signed [7:0] offset;
     logic signed [8:0] nearest;
-    logic [15:0] phase_d, reference_d;
+    logic [15:0] near_wide, ahead, base;
     logic [2:0]  start_offset;
     logic [15:0] ratio_step;
 
@@ -29,12 +29,11 @@ module ilcm_phase (
     assign johnson = {~tdc[0], tdc[1], ~tdc[2], tdc[3]};
     assign ones = 3'(johnson[0]) + 3'(johnson[1]) + 3'(johnson[2]) + 3'(johnson[3]);
     assign slot = johnson[3] ? ones - 3'd1 : 3'd7 - ones;
-    assign measured = {count, slot};
+    assign measured = sample_q;
     assign ratio_step = {8'd0, ratio, 3'd0};
 
     // pick the count, as captured or one either side, nearest the prediction
-    assign predicted = phase_q + step_q;
-    assign offset = $signed(measured - predicted[7:0]);
+    assign offset = $signed(measured - predicted_q[7:0]);
     always_comb begin
         if (offset > 8'sd4)
             nearest = 9'(offset) - 9'sd8;
@@ -43,39 +42,50 @@ module ilcm_phase (
         else
             nearest = 9'(offset);
     end
+    assign near_wide = 16'($signed(nearest));
 
     // align the reference to the target slot on the first sample
-    assign start_offset = target - slot;
+    assign start_offset = target - measured[2:0];
 
-    always_comb begin
-        if (started_q) begin
-            phase_d = predicted + 16'($signed(nearest));
-            reference_d = reference_q + ratio_step;
-        end else begin
-            phase_d = {8'd0, measured};
-            reference_d = phase_d + 16'($signed(start_offset));
-        end
+    // The registers hold the prediction of the next phase and the reference
+    // minus that prediction, so that only one adder follows the count choice.
+    assign ahead = gap_q + ratio_step;
+    assign base = ahead - step_q;
+
+    // Register the TDC and the count first, so that only the slot decode
+    // lies between the analog inputs and a flop.
+    always_ff @(negedge clk_ctrl or negedge rst_n) begin
+        if (!rst_n)
+            sample_q <= '0;
+        else
+            sample_q <= {count, slot};
     end
 
     always_ff @(negedge clk_ctrl or negedge rst_n) begin
         if (!rst_n) begin
             started_q <= 1'b0;
-            phase_q <= '0;
+            predicted_q <= '0;
             step_q <= '0;
-            reference_q <= '0;
+            gap_q <= '0;
             error_valid <= 1'b0;
             error <= '0;
         end else if (!enable) begin
             started_q <= 1'b0;
             error_valid <= 1'b0;
             error <= '0;
-        end else begin
+        end else if (!started_q) begin
             started_q <= 1'b1;
-            phase_q <= phase_d;
-            step_q <= started_q ? phase_d - phase_q : ratio_step;
-            reference_q <= reference_d;
+            predicted_q <= {8'd0, measured} + ratio_step;
+            step_q <= ratio_step;
+            gap_q <= 16'($signed(start_offset)) - ratio_step;
             error_valid <= 1'b1;
-            error <= $signed(reference_d - phase_d);
+            error <= 16'($signed(start_offset));
+        end else begin
+            predicted_q <= predicted_q + step_q + (near_wide << 1);
+            step_q <= step_q + near_wide;
+            gap_q <= base - (near_wide << 1);
+            error_valid <= 1'b1;
+            error <= $signed(ahead - near_wide);
         end
     end
 
