@@ -100,7 +100,7 @@ module ilcm_ctrl (
     (* keep *) logic [28:0] held_step, up_step, down_step;
     (* keep *) logic [5:0] trim_up, trim_down;
     logic [28:0] step;
-    logic signed [21:0] integrator_next, fine_sum;
+    logic signed [21:0] integrator_next, fine_sum, held_integrator;
     logic [5:0]  coarse_next;
     logic [6:0]  fine_next;
     logic        at_limit, bang_bang;
@@ -268,10 +268,12 @@ module ilcm_ctrl (
     assign at_limit = step[28];
 
     // add the proportional path while acquiring
+    assign held_integrator = $signed(held_step[21:0]);
+
     always_comb begin
-        fine_sum = $signed(held_step[21:0]);
+        fine_sum = held_integrator;
         if (acquiring && product_valid)
-            fine_sum = $signed(held_step[21:0]) + proportional_q;
+            fine_sum = held_integrator + proportional_q;
         if (fine_sum < 22'sd0)
             fine_sum = '0;
         else if (fine_sum > FINE_MAX)

@@ -17,7 +17,7 @@ If you need another ratio than 16, write it within the BIAS time. A ratio write 
 | TRACK | bias_en, ring_en, inj_en | tracking while the lock rule is qualified | after a 32-cycle block that meets the lock rule, to LOCKED |
 | LOCKED | all four | tracking with clk_out running | on loss of lock, to SEARCH |
 
-In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 708 cycles (14.2 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit.
+In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 736 cycles (14.7 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit.
 
 ### BIAS
 
@@ -25,7 +25,7 @@ The BIAS time is held in the window register (bias_time, in units of four cycles
 
 ### SEARCH
 
-Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. A trial therefore takes W + 2 cycles and the search 6 x 18 = 108 cycles at reset.
+Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. Because the TDC and the count are registered before use and the window is judged one cycle after its last increment, a trial takes W + 4 cycles and the search 6 x 20 = 120 cycles at reset.
 
 When every one of the six trials was too fast, a seventh trial measures band 0. The band chosen is the nearer to 8 x N x W of the last band kept and the last band rejected (R8). When the answer lies between bands 4 and 5, for example, the last band kept is 4 and the last rejected 5, so both candidates are measured. A tie goes to the band kept.
 
@@ -47,7 +47,7 @@ After 16 cycles the TDC slot shows which crossing of stage 1 the ring took, beca
 
 ### CAL
 
-CAL holds the fine code at the stored zero-detuning code, converted back to the band in use, with injection on. At zero detuning the injection settles the ring at the null whatever the trim, so bb reads the sign of the sampler's own offset. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim of that cycle is kept, and after the fourth the trim is set to the rounded mean of those four and the state goes on to TRACK.
+CAL holds the fine code at the stored zero-detuning code, converted back to the band in use, with injection on. At zero detuning the injection settles the ring at the null whatever the trim, so bb reads the sign of the sampler's own offset. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim at which that sample was taken is kept. One cycle after the fourth change the trim is set to the rounded mean of those four, and one cycle later the state goes on to TRACK.
 
 CAL fails when 64 cycles pass without the fourth sign change, or when the trim has sat at 0 or 63 for 8 cycles, which means that the null lies outside the trim range (U3). The first failure sets the calibration error and acquires once more from the present codes. A second failure goes to FAIL. The calibration error stays set until the ratio is written, so a lock after one failed CAL still shows it.
 
@@ -55,7 +55,7 @@ The trim is found once. The change of the sampler offset over temperature at a f
 
 ### TRACK and LOCKED
 
-Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 80 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 80 with no change of frequency (S2). A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 32 cycles.
+Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 80 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 80 with no change of frequency (S2). A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule sets the lock bit, and the next cycle takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 33 cycles.
 
 In LOCKED a band hop (the integer fine code leaving 16 to 111) moves the coarse code one band and the integrator 80 codes the other way in the same cycle, and out_en stays high (R6). A block that misses the lock rule clears the lock bit but leaves out_en high, because out_en drops only on loss of lock, a ratio write or reset.
 
