@@ -92,5 +92,5 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | ilcm/ | measurement code and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, register map, lock sequence rules, design notes, plots |
-| tests/ | pytest tests of the measurements and the logic |
+| doc/ | design review, register map, lock sequence guide, design notes, plots |
+| tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |

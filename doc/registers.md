@@ -15,7 +15,7 @@ The mode field resets to 3, so the sequencer starts as soon as you release rst_n
 
 In manual mode the loop state follows the manual codes, so a change to acquire or track mode starts from them. Writing mode 3 from another mode starts the sequence at BIAS.
 
-In acquire mode the phase detector compares the ring phase with a reference accumulator that advances by 8N eighths of a ring cycle each reference cycle. The first sample aligns the reference to the target slot. A PI filter (KP, KI) on the phase error drives the fine code. The defaults give a closed-loop bandwidth of about 1 MHz at damping 1 for N = 16 and a ring gain of 0.035% per fine step.
+In acquire mode the phase detector compares the ring phase with a reference accumulator that advances by 8N eighths of a ring cycle each reference cycle. The first sample aligns the reference to the target slot. A PI filter (KP, KI) on the phase error drives the fine code. The TDC and the count are registered before the phase detector, and the filter products are registered too, so the fine code moves 2.5 cycles after the reference edge that it answers. The defaults give a closed-loop bandwidth of about 1 MHz at damping 1 for N = 16 and a ring gain of 0.035% per fine step.
 
 In track mode with inj_en set, the proportional path stops and the integrator adds kbb_acquire, then kbb_track after the second sign change of bb, on every bb sample. bb high means the ring is slow and raises the fine code, unless bb_invert is set. The first two samples after injection is enabled are ignored. The integrator keeps six fractional bits, and the fine code is its integer part.
 
@@ -51,7 +51,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0xB | coarse | 5:0 | 32 | coarse code in use (read only) |
 | 0xB | fine | 14:8 | 64 | fine code in use (read only) |
 | 0xC | state | 3:0 | 0 | state code, see below (read only) |
-| 0xC | tdc | 7:4 | 0 | TDC bits as last sampled (read only) |
+| 0xC | tdc | 7:4 | 0 | TDC bits at the input (read only) |
 | 0xC | lock | 8 | 0 | the last 32 cycles met the lock rule (read only) |
 | 0xC | range_error | 9 | 0 | the ring cannot reach N x 50 MHz in band 0 or 63 (read only) |
 | 0xC | calibration_error | 10 | 0 | CAL found no trim (read only) |
@@ -66,14 +66,14 @@ Bits that are not listed read 0 and ignore writes. The errors and crossing_moved
 
 | Code | State | Outputs |
 | --- | --- | --- |
-| 0 | MANUAL | modes 0 and 1 outside the sequence, and the cycle after reset |
+| 0 | MANUAL | mode 0, and mode 3 until the first falling edge after reset |
 | 1 | BIAS | bias_en |
 | 2 | RING | bias_en, ring_en, codes 32 and 64 |
 | 3 | SEARCH | bias_en, ring_en, trial coarse codes at fine 64 |
-| 4 | ACQUIRE | bias_en, ring_en, PI loop (also acquire mode) |
-| 5 | INJECT | inj_en added, bb integrating (also track mode while bb samples are ignored) |
+| 4 | ACQUIRE | bias_en, ring_en, PI loop (also mode 1) |
+| 5 | INJECT | inj_en added, bb integrating (also mode 2 while bb samples are ignored or inj_en is low) |
 | 6 | CAL | inj_en, fine held at the zero-detuning code, trim stepping |
-| 7 | TRACK | inj_en, bb integrating while the lock rule qualifies (also track mode) |
+| 7 | TRACK | inj_en, bb integrating while the lock rule qualifies (also mode 2) |
 | 8 | LOCKED | inj_en, out_en, bb integrating |
 | 9 | FAIL | bias_en, ring_en, codes held, waiting for a ratio write |
 
