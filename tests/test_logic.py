@@ -63,3 +63,64 @@ def test_modes(tmp_path):
 
 def test_sequence(tmp_path):
     simulate("test_sequence", tmp_path, 40)
+
+
+COSIM_DECK = """cosim preset {name}
+vclock ref 0 PULSE(0 1.8 5n 100p 100p 9.9n 20n)
+vreset rst_n 0 1.8
+vbb bb 0 {bb}
+vtdc0 tdc0 0 1.8
+vtdc1 tdc1 0 0
+vtdc2 tdc2 0 0
+vtdc3 tdc3 0 0
+vcount0 count0 0 0
+vcount1 count1 0 0
+vcount2 count2 0 0
+vcount3 count3 0 0
+vcount4 count4 0 0
+{logic}
+.control
+tran 1n 1.2u
+.endc
+.end
+"""
+
+
+def cosim_trace(name, preset, bb, folder):
+    """Trace rows of the co-simulated logic with fixed inputs."""
+    from benches.behavioural.cosim import logic_lines, read_trace
+    from ilcm import spice
+
+    need("ngspice")
+    logic = logic_lines(preset, nodes={"clk_ctrl": "ref"})
+    log = spice.run(COSIM_DECK.format(name=name, bb=bb, logic=logic), name, folder=folder)
+    rows = read_trace(log)
+    assert len(rows) >= 55, f"{len(rows)} trace lines"
+    return rows
+
+
+def test_cosim_reset_preset(tmp_path):
+    from benches.behavioural.cosim import START_RESET, Preset
+
+    rows = cosim_trace("reset", Preset(start=START_RESET, bias_time=2), 0.0, tmp_path)
+    states = [row["state"] for row in rows]
+    assert states[:8] == [1] * 8, states[:10]
+    assert states[8:16] == [2] * 8, states[:20]
+    assert states[16] == 3, states[:20]
+    assert rows[0]["trim"] == 32 and rows[0]["fine"] == 64
+
+
+def test_cosim_cal_preset(tmp_path):
+    from benches.behavioural.cosim import START_CAL, Preset
+
+    preset = Preset(start=START_CAL, coarse=29, fine=80, trim=20, skip=2)
+    rows = cosim_trace("cal", preset, 1.8, tmp_path)
+    assert [row["state"] for row in rows[:3]] == [6, 6, 6]
+    assert [row["trim"] for row in rows[:4]] == [20, 20, 21, 22]
+    assert all((row["coarse"], row["fine"]) == (29, 80) for row in rows[:40])
+
+    # bb never changes sign, so the trim sits at 63 and CAL gives up
+    failed = next(index for index, row in enumerate(rows) if row["state"] != 6)
+    assert rows[failed]["state"] == 4
+    assert rows[failed]["calibration_error"] == 1
+    assert rows[failed - 1]["trim"] == 63
