@@ -25,7 +25,7 @@ The BIAS time is held in the window register (bias_time, in units of four cycles
 
 ### SEARCH
 
-Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. Because the TDC and the count are registered before use and the window is judged one cycle after its last increment, a trial takes W + 4 cycles and the search 6 x 20 = 120 cycles at reset.
+Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. The increments are exact while the ring runs fewer than 32 cycles a reference cycle (1.6 GHz), far above the top of the tuning range. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. Because the TDC and the count are registered before use and the window is judged one cycle after its last increment, a trial takes W + 4 cycles and the search 6 x 20 = 120 cycles at reset.
 
 When every one of the six trials was too fast, a seventh trial measures band 0. The band chosen is the nearer to 8 x N x W of the last band kept and the last band rejected (R8). When the answer lies between bands 4 and 5, for example, the last band kept is 4 and the last rejected 5, so both candidates are measured. A tie goes to the band kept.
 
