@@ -45,6 +45,13 @@ def test_lint():
     assert done.returncode == 0, done.stdout + done.stderr
 
 
+def test_cosim_lint():
+    need("verilator")
+    wrapper = str(ROOT / "rtl" / "cosim" / "ilcm_cosim.v")
+    done = run(["verilator", "--lint-only", "-Wall", "--top-module", "ilcm_cosim", wrapper] + SOURCES, ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
 def test_synthesis():
     need("yosys")
     script = f"read_slang {' '.join(SOURCES)}; synth -top ilcm_ctrl; check -assert"
