@@ -1,6 +1,6 @@
 * steered-current DAC for the ring supply regulator
 * Written by circuits/make_dac.py (python3 circuits/make_dac.py 3 113 circuits/dac.sp 1.8 6); edit the script, not this file.
-.subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac
+.subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dump
 
 * base cell, always on
 XMB idac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=113 mult=113 $ sets f(0,0) through the replica, same device as the coarse unit
@@ -19,7 +19,7 @@ XMTfine63 fine6_m3 vbp fine6_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine64 fine6_m4 vbp fine6_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
 XMTfine65 fine6_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
 XMOfine6 idac fine6_o fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine6 vss fine6_d fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine6 dump fine6_d fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine6_in fine6 vss 7f $ wire
 Cfine6_n fine6_n vss 3f $ wire
 Cfine6_d fine6_d vss 28.6f $ wire
@@ -45,7 +45,7 @@ XMTfine53 fine5_m3 vbp fine5_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine54 fine5_m4 vbp fine5_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
 XMTfine55 fine5_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
 XMOfine5 idac fine5_o fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine5 vss fine5_d fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine5 dump fine5_d fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine5_in fine5 vss 7f $ wire
 Cfine5_n fine5_n vss 3f $ wire
 Cfine5_d fine5_d vss 15.8f $ wire
@@ -71,7 +71,7 @@ XMTfine43 fine4_m3 vbp fine4_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine44 fine4_m4 vbp fine4_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
 XMTfine45 fine4_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
 XMOfine4 idac fine4_o fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine4 vss fine4_d fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine4 dump fine4_d fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine4_in fine4 vss 7f $ wire
 Cfine4_n fine4_n vss 3f $ wire
 Cfine4_d fine4_d vss 9.4f $ wire
@@ -97,7 +97,7 @@ XMTfine33 fine3_m3 vbp fine3_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine34 fine3_m4 vbp fine3_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
 XMTfine35 fine3_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
 XMOfine3 idac fine3_o fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine3 vss fine3_d fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine3 dump fine3_d fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine3_in fine3 vss 7f $ wire
 Cfine3_n fine3_n vss 3f $ wire
 Cfine3_d fine3_d vss 6.2f $ wire
@@ -123,7 +123,7 @@ XMTfine23 fine2_m3 vbp fine2_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine24 fine2_m4 vbp fine2_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
 XMTfine25 fine2_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
 XMOfine2 idac fine2_o fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine2 vss fine2_d fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine2 dump fine2_d fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine2_in fine2 vss 7f $ wire
 Cfine2_n fine2_n vss 3f $ wire
 Cfine2_d fine2_d vss 4.6f $ wire
@@ -149,7 +149,7 @@ XMTfine13 fine1_m3 vbp fine1_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine14 fine1_m4 vbp fine1_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
 XMTfine15 fine1_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
 XMOfine1 idac fine1_o fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine1 vss fine1_d fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine1 dump fine1_d fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine1_in fine1 vss 7f $ wire
 Cfine1_n fine1_n vss 3f $ wire
 Cfine1_d fine1_d vss 3.8f $ wire
@@ -175,7 +175,7 @@ XMTfine03 fine0_m3 vbp fine0_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 
 XMTfine04 fine0_m4 vbp fine0_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
 XMTfine05 fine0_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
 XMOfine0 idac fine0_o fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
-XMXfine0 vss fine0_d fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXfine0 dump fine0_d fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine0_in fine0 vss 7f $ wire
 Cfine0_n fine0_n vss 3f $ wire
 Cfine0_d fine0_d vss 3.4f $ wire
@@ -196,7 +196,7 @@ XMEcoarse5P coarse5_o coarse5_d vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad
 XMEcoarse5N coarse5_o coarse5_d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x minimum for the switch gates
 XMScoarse5 coarse5_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=96 mult=96 $ 32 coarse units
 XMOcoarse5 idac coarse5_o coarse5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ output switch, drop under 10 mV at full current
-XMXcoarse5 vss coarse5_d coarse5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ dump switch, same as the output switch
+XMXcoarse5 dump coarse5_d coarse5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ dump switch, same as the output switch
 Ccoarse5_in coarse5 vss 7f $ wire
 Ccoarse5_n coarse5_n vss 3f $ wire
 Ccoarse5_d coarse5_d vss 16f $ wire
@@ -212,7 +212,7 @@ XMEcoarse4P coarse4_o coarse4_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad
 XMEcoarse4N coarse4_o coarse4_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum for the switch gates
 XMScoarse4 coarse4_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=48 mult=48 $ 16 coarse units
 XMOcoarse4 idac coarse4_o coarse4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ output switch, drop under 10 mV at full current
-XMXcoarse4 vss coarse4_d coarse4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ dump switch, same as the output switch
+XMXcoarse4 dump coarse4_d coarse4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ dump switch, same as the output switch
 Ccoarse4_in coarse4 vss 7f $ wire
 Ccoarse4_n coarse4_n vss 3f $ wire
 Ccoarse4_d coarse4_d vss 9.6f $ wire
@@ -228,7 +228,7 @@ XMEcoarse3P coarse3_o coarse3_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMEcoarse3N coarse3_o coarse3_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMScoarse3 coarse3_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=24 mult=24 $ 8 coarse units
 XMOcoarse3 idac coarse3_o coarse3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ output switch, drop under 10 mV at full current
-XMXcoarse3 vss coarse3_d coarse3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ dump switch, same as the output switch
+XMXcoarse3 dump coarse3_d coarse3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ dump switch, same as the output switch
 Ccoarse3_in coarse3 vss 7f $ wire
 Ccoarse3_n coarse3_n vss 3f $ wire
 Ccoarse3_d coarse3_d vss 6.4f $ wire
@@ -244,7 +244,7 @@ XMEcoarse2P coarse2_o coarse2_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMEcoarse2N coarse2_o coarse2_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMScoarse2 coarse2_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 $ 4 coarse units
 XMOcoarse2 idac coarse2_o coarse2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 10 mV at full current
-XMXcoarse2 vss coarse2_d coarse2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXcoarse2 dump coarse2_d coarse2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Ccoarse2_in coarse2 vss 7f $ wire
 Ccoarse2_n coarse2_n vss 3f $ wire
 Ccoarse2_d coarse2_d vss 4.8f $ wire
@@ -260,7 +260,7 @@ XMEcoarse1P coarse1_o coarse1_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMEcoarse1N coarse1_o coarse1_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMScoarse1 coarse1_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6 $ 2 coarse units
 XMOcoarse1 idac coarse1_o coarse1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 10 mV at full current
-XMXcoarse1 vss coarse1_d coarse1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXcoarse1 dump coarse1_d coarse1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Ccoarse1_in coarse1 vss 7f $ wire
 Ccoarse1_n coarse1_n vss 3f $ wire
 Ccoarse1_d coarse1_d vss 4f $ wire
@@ -276,7 +276,7 @@ XMEcoarse0P coarse0_o coarse0_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMEcoarse0N coarse0_o coarse0_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMScoarse0 coarse0_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3 $ coarse unit, 3 devices make about 77 fine units so bands overlap by 39%
 XMOcoarse0 idac coarse0_o coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 10 mV at full current
-XMXcoarse0 vss coarse0_d coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
+XMXcoarse0 dump coarse0_d coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Ccoarse0_in coarse0 vss 7f $ wire
 Ccoarse0_n coarse0_n vss 3f $ wire
 Ccoarse0_d coarse0_d vss 3.6f $ wire
@@ -284,6 +284,7 @@ Ccoarse0_o coarse0_o vss 3.6f $ wire
 Ccoarse0_s coarse0_s vss 3.6f $ wire
 
 * shared routes
+Cdump dump vss 20f $ wire
 Cvbp vbp vss 40f $ wire
 Cidac idac vss 20f $ wire
 .ends dac

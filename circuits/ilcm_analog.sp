@@ -15,7 +15,7 @@ xpulsegen vdd vss vring ref_b inj_en trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj
 * bias, DAC, regulator and ring
 xbias vdd vss bias_en vbp bias
 xdac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dac
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac vring dac
 xvreg vdd vss vbp bias_en idac vring vreg
 xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring
 

@@ -28,7 +28,7 @@ def fet(name, d, g, s, b, kind, w, l, m=1, note=""):
 lines = ["* steered-current DAC for the ring supply regulator",
          f"* Written by circuits/make_dac.py ({COMMAND}); edit the script, not this file.",
          ".subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 "
-         "fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac", ""]
+         "fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dump", ""]
 
 lines += ["* base cell, always on",
           fet("MB", "idac", "vbp", "vdd", "vdd", "pfet", COARSE_W, COARSE_L, BASE_M,
@@ -57,8 +57,11 @@ def bit(name, weight, src_w, src_l, src_m, sw_w, sw_m, drv_scale, route_um, src_
     for k in range(1, stack):
         out.append(fet(f"MT{name}{k}", nodes[k], "vbp", nodes[k + 1], "vdd", "pfet", src_w, src_l, src_m,
                        "next device of the stack"))
+    # Steer the unused current into dump, which the top level ties to vring. The
+    # cell's source node then stays at the same level in both states, so a
+    # switching bit shares no charge with the small idac node.
     out.append(fet(f"MO{name}", "idac", f"{name}_o", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, sw_note))
-    out.append(fet(f"MX{name}", "vss", f"{name}_d", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, "dump switch, same as the output switch"))
+    out.append(fet(f"MX{name}", "dump", f"{name}_d", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, "dump switch, same as the output switch"))
     # wire
     wire = num(round(2 + 0.1 * route_um, 1))
     out.append(f"C{name}_in {name} vss 7f $ wire")
@@ -88,6 +91,7 @@ for b in range(5, -1, -1):
                  "output switch, drop under 10 mV at full current")
 
 lines += ["* shared routes",
+          "Cdump dump vss 20f $ wire",
           "Cvbp vbp vss 40f $ wire",
           "Cidac idac vss 20f $ wire",
           ".ends dac"]

@@ -12,7 +12,7 @@ XMEN en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * its supply over the corners better than either device alone.
 XMRP vss vss idac idac sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.58 ps=3.58 $ ring PMOS at 0.14 of its width, a fifth of the ring current with the NMOS
 XMRN idac idac vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two ring NMOS at 0.14 of their width
-XCF idac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, keeps the replica pole near 1 ns
+XCF idac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside the amplifier's input, keeps the replica pole near 1 ns
 XMOFF idac en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the filter capacitor while disabled
 
 * amplifier bias
@@ -21,21 +21,28 @@ XMBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XMBD nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the tail off while disabled
 
 * error amplifier
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the mirror input, 60 uA
-XM1 d1 vring tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold, so the tail keeps its headroom at a 1.36 V input
-XM2 gate idac tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as M1
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-threshold load, leaves the input pair out of triode at the top code
-XM4 gate d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-threshold load, leaves the input pair out of triode at the top code
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the mirror input, 120 uA for gm within the power budget
+XM1 d1 vring tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold keeps the output above the tail at the top code, L = 2 um for gain
+XM2 amp idac tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as M1
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide and low threshold so it saturates with 0.35 V across it, L = 2 um for gain
+XM4 amp d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide and low threshold so it saturates with 0.35 V across it, L = 2 um for gain
 
-* Lower the amplifier's gain to gm times 12 kohm above about 3 MHz, so the
-* pass gate stays a far pole and the output capacitor sets the bandwidth.
-XRZ gate zero vss sky130_fd_pr__res_high_po w=1 l=39 $ 12 kohm
-XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, zero near 3 MHz
+* The amplifier keeps its full gain only below a few megahertz. Above that its
+* load is the resistor, so the loop crosses over on the output capacitor with
+* the other poles well beyond it.
+XRZ amp zero vss sky130_fd_pr__res_high_po w=1 l=98 $ 30 kohm, gain of about 11 above the zero
+XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 3.5 MHz so the last tenth of a step settles in 50 ns
+
+* gate buffer
+* The follower's body is tied to its source in a deep n-well. With its body
+* on vss the level shift grows by 0.2 V and pushes the mirror into triode.
+XMF vdd amp gate gate sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so it shifts by about 0.5 V and drives the pass gate from a low impedance
+XMFS gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the mirror input, 24 uA slews the pass gate at 80 V/us
 
 * pass device and decoupling
 XMP vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ 1.5 mA with 0.35 V across it at the slow corner
 XMPOFF gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off while disabled
-XMCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 mult=300 $ 100 pF, takes the ring's cycle current
+XMCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=600 mult=600 $ 200 pF, takes the ring's cycle current and sets the loop's dominant pole
 
 * wire
 Cbias_en bias_en vss 7f $ wire
@@ -45,6 +52,7 @@ Cvctl idac vss 6f $ wire
 Cnbias nbias vss 4f $ wire
 Ctail tail vss 3f $ wire
 Cd1 d1 vss 3f $ wire
+Camp amp vss 3f $ wire
 Cgate gate vss 8f $ wire
 Czero zero vss 3f $ wire
 Cvring vring vss 20f $ wire
