@@ -11,10 +11,10 @@ FINE_CODES = [0, 63, 64, 127]
 FINE_TOP = 127
 DRIVE_OHMS = 1000
 
-# Hold vring at the ring's operating voltage near coarse code 32. The tuning
-# bench puts it at 1.18 to 1.23 V at every corner, and in saturation the DAC's
-# current moves by less than a part in 10^4 over that span.
-VRING_HELD = 1.2
+# Hold the DAC's output and dump nodes at the replica's voltage near coarse
+# code 32, about 1.2 V at every corner. In saturation the DAC's current moves
+# by less than a part in 10^4 over the spread of that voltage.
+VCTL_HELD = 1.2
 
 CODE_PORTS = ([f"coarse{bit}" for bit in range(5, -1, -1)]
               + [f"fine{bit}" for bit in range(6, -1, -1)])
@@ -37,17 +37,18 @@ def deck():
              "Vbias_en bias_en_src 0 {vdd}",
              f"Rbias_en bias_en_src bias_en {DRIVE_OHMS}",
              "Xbias vdd 0 bias_en vbp bias",
-             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " vring dac",
-             "Vring vring 0 1"]
+             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac dump dac",
+             "Vidac idac 0 1",
+             "Vdump dump 0 1"]
     for port in CODE_PORTS:
         lines += [f"V{port} {port}_src 0 0", f"R{port} {port}_src {port} {DRIVE_OHMS}"]
 
     # one operating point a code, each printed at once
     lines.append(".control")
     for fine in FINE_CODES:
-        lines.append(f"alter Vring dc={VRING_HELD}")
+        lines += [f"alter Vidac dc={VCTL_HELD}", f"alter Vdump dc={VCTL_HELD}"]
         lines += [f"alter V{port} dc={high * level}" for port, level in levels(fine).items()]
-        lines += ["op", f"let i_fine{fine} = i(vring)", f"print i_fine{fine}"]
+        lines += ["op", f"let i_fine{fine} = i(vidac)", f"print i_fine{fine}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -90,15 +90,13 @@ def fixed_codes(levels):
 
 
 def ring_kick(prefix, vring):
-    """Start the ring from one side, with its supply near the running value.
+    """Start the ring from one side.
 
-    A ring held still at the operating point draws little current, so its
-    supply would rise until the DAC leaves saturation and disturb vbp.
+    The regulator holds vring whether the ring runs or not, so vring is left
+    to the operating point. Forcing it there would upset the regulator's
+    integrator for a few hundred nanoseconds.
     """
-    return (
-        f".ic v({prefix}xring.p1)=0 v({prefix}xring.n1)={{vdd}}"
-        f" v({prefix}vring)={vring:.4f}\n"
-    )
+    return f".ic v({prefix}xring.p1)=0 v({prefix}xring.n1)={{vdd}}\n"
 
 
 def transient(stop, step_max, vectors, name):
@@ -147,7 +145,8 @@ def free_run(coarse, fine, name, vring_guess):
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "xbias vdd vss bias_en vbp bias",
-        "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " vring dac",
+        "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " idac vring dac",
+        "xvreg vdd vss vbp bias_en idac vring vreg",
         "xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring",
         "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
         "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",

@@ -13,12 +13,11 @@ PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
 DRIVE_OHMS = 1000
 
 # ring at codes 0,0
-START = 20e-9
+START = 60e-9
 CYCLES = 24
 LOWEST_MHZ = 300
 HIGHEST_MHZ = 1400
 STEPS_PER_CYCLE = 50
-VRING_START = 0.72
 
 # sampler cases
 INPUT_MV = 2.0
@@ -41,13 +40,14 @@ def drive(port, level):
 def ring_deck():
     stop = START + (CYCLES + 2) / (LOWEST_MHZ * 1e6)
     step = 1 / (HIGHEST_MHZ * 1e6 * STEPS_PER_CYCLE)
-    lines = ["* ring through the DAC at codes 0,0",
+    lines = ["* ring through the DAC and the regulator at codes 0,0",
              f".include {header()}",
              f".include {netlist()}",
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
-             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " vring dac",
+             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring dac",
+             "Xvreg vdd 0 vbp bias_en idac vring vreg",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring"]
     lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
     for port in CODE_PORTS:
@@ -61,8 +61,8 @@ def ring_deck():
     lines += drive("ref_b", 0)
     lines += ["Cpbo pbo 0 24f", "Cnbo nbo 0 24f", "Cbb bb 0 14f"]
 
-    # Start the ring at once from two held nodes, and the DAC saturated.
-    lines.append(f".ic v(xring.p1)=0 v(xring.n1)={{vdd}} v(vring)={{{VRING_START}*vdd}}")
+    # Start the ring at once from two held nodes.
+    lines.append(".ic v(xring.p1)=0 v(xring.n1)={vdd}")
 
     lines += [".control",
               "save v(pa1) v(na1) v(vring)",

@@ -21,14 +21,19 @@ CURVE_CODES = [(0, 0), (6, 64), (13, 64), (21, 64), (32, 64), (42, 64), (53, 64)
 # bands whose fine MSB transition is simulated directly
 MSB_BANDS = [0, 32, 63]
 
-START = 20e-9
+# The regulator's integrator takes the ring's start-up step out within about
+# 60 ns, so the cycles are counted after that.
+START = 60e-9
 CYCLES = 24
 LOWEST_MHZ = 350
 STEPS_PER_CYCLE = 50
 HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
-VRING_START = 0.72
 WORKERS = 2
+
+# held replica voltages for the DC runs, below and above the ring curve
+HELD_POINTS = 25
+HELD_MARGIN = 0.08
 
 CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
               + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
@@ -60,8 +65,9 @@ def transient_deck(coarse, fine):
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
-             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " vring_dac dac",
-             "Vsense vring_dac vring 0",
+             "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring_reg dac",
+             "Xvreg vdd 0 vbp bias_en idac vring_reg vreg",
+             "Vsense vring_reg vring 0",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
     lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
     for port, level in code_levels(coarse, fine).items():
@@ -78,25 +84,23 @@ def transient_deck(coarse, fine):
         lines.append(f"Cw{phase} {phase} 0 6f")
     lines.append("Cwbb bb 0 12f")
 
-    # Hold two ring nodes and vring in the operating point only, so the ring
-    # starts at once and the DAC starts saturated. A stopped ring would let vring
-    # rise until the DAC falls into triode, and the channel charge it gives back
-    # on starting moves vbp by tens of millivolts for microseconds.
-    lines.append(f".ic v(xring.p1)=0 v(xring.n1)={{vdd}} v(vring)={{{VRING_START}*vdd}}")
+    # Hold two ring nodes in the operating point only, so the ring starts at
+    # once. The replica sets vctl whether the ring runs or not.
+    lines.append(".ic v(xring.p1)=0 v(xring.n1)={vdd}")
 
     lines += [".control",
-              "save v(pa1) v(na1) v(vring) i(vsense)",
+              "save v(pa1) v(na1) v(vring) v(idac) i(vsense)",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               "let diff = v(pa1) - v(na1)",
               "let iring = i(vsense)",
-              f"wrdata {code_name(coarse, fine)}.txt diff v(vring) iring",
+              f"wrdata {code_name(coarse, fine)}.txt diff v(vring) v(idac) iring",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
 def ring_point(coarse, fine):
-    """Frequency, mean vring and mean ring current at one code."""
+    """Frequency, mean vring, mean vctl and mean ring current at one code."""
     name = code_name(coarse, fine)
     run(transient_deck(coarse, fine), name)
     table = read_table(run_folder() / f"{name}.txt")
@@ -111,37 +115,48 @@ def ring_point(coarse, fine):
     first, last = edges[0], edges[CYCLES]
     freq = measure.frequency(time, diff, 0.0, first, last)
     vring = measure.window_mean(time, table["v(vring)"], first, last)
+    vctl = measure.window_mean(time, table["v(idac)"], first, last)
     current = measure.window_mean(time, table["iring"], first, last)
-    print(f"  {name}: {freq / 1e6:.3f} MHz, {current * 1e6:.2f} uA, vring {vring:.4f} V", flush=True)
-    return freq, vring, current
+    print(f"  {name}: {freq / 1e6:.3f} MHz, {current * 1e6:.2f} uA, vring {vring:.4f} V, "
+          f"vctl {vctl:.4f} V", flush=True)
+    return freq, vring, vctl, current
 
 
-def dc_deck(vrings):
-    """DAC output current of each bit alone, at each held vring."""
-    lines = ["* DAC bit currents at held ring supplies",
+def dc_deck(helds):
+    """DAC bit currents and the replica's current at each held vctl."""
+    lines = ["* DAC bit currents and replica load at held control voltages",
              f".include {header()}",
              f".include {netlist()}",
              # Tighten the tolerances, because a fine LSB is a few parts in 10^4 of the total.
              ".options reltol=1e-7 abstol=1e-16 vntol=1e-10",
              "Vdd vdd 0 {vdd}",
              "Vdac vdd_dac 0 {vdd}",
+             "Vreg vdd_reg 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
-             "Xdac vdd_dac 0 vbp " + " ".join(CODE_PORTS) + " vring dac",
-             "Vring vring 0 1"]
-    lines += drive("bias_en", 1)
+             "Xdac vdd_dac 0 vbp " + " ".join(CODE_PORTS) + " hold dump dac",
+             "Vhold hold 0 1",
+             "Vdump dump 0 1",
+             "Xvreg vdd_reg 0 vbp bias_en replica vring_reg vreg",
+             "Vreplica replica 0 1",
+             "Vpass vring_reg vring 0",
+             "Vlogic vdd_ring 0 {vdd}",
+             "Xring vdd_ring 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
+    lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
     for port in CODE_PORTS:
         lines += drive(port, 0)
     high = supply()
     names = []
 
     # Print each result at once, because every op starts a new plot.
-    def record(name, expression="i(vring)"):
+    def record(name, expression="i(vhold)"):
         names.append(name)
         return [f"let {name} = {expression}", f"print {name}"]
 
     lines.append(".control")
-    for index, vring in enumerate(vrings):
-        lines += [f"alter Vring dc={vring:.6f}", "op"] + record(f"i{index}_base")
+    for index, held in enumerate(helds):
+        lines += [f"alter {source} dc={held:.6f}" for source in ("Vhold", "Vdump", "Vreplica")]
+        lines += ["op"] + record(f"i{index}_base") + record(f"i{index}_replica", "-i(vreplica)")
+        lines += record(f"i{index}_regulator", "-i(vreg) - i(vpass)")
         for port in CODE_PORTS:
             lines += [f"alter V{port} dc={high}", "op"] + record(f"i{index}_{port}")
             lines.append(f"alter V{port} dc=0")
@@ -153,35 +168,48 @@ def dc_deck(vrings):
     return "\n".join(lines), names
 
 
-def bit_currents(vrings):
-    """Base and bit currents, one row per held vring; DAC current is into vring."""
-    deck, names = dc_deck(vrings)
+def bit_currents(helds):
+    """Base and bit currents, replica current and supply currents, one row
+    per held vctl; DAC current is into the held node."""
+    deck, names = dc_deck(helds)
     log = run(deck, "dac_bits")
     values = measures(log, names)
-    base, bits, whole, drawn = [], [], [], []
-    for index in range(len(vrings)):
+    base, bits, whole, replica, drawn = [], [], [], [], []
+    for index in range(len(helds)):
         # the held source sinks the DAC current, so its branch current is positive
         base.append(values[f"i{index}_base"])
         bits.append([values[f"i{index}_{port}"] - values[f"i{index}_base"] for port in CODE_PORTS])
         whole.append(values[f"i{index}_all"])
-        drawn.append((values[f"i{index}_supply"], values[f"i{index}_bias"]))
-    return np.array(base), np.array(bits), np.array(whole), np.array(drawn)
+        replica.append(values[f"i{index}_replica"])
+        drawn.append((values[f"i{index}_supply"], values[f"i{index}_bias"], values[f"i{index}_regulator"]))
+    replica = np.array(replica)
+    if np.any(replica <= 0) or np.any(np.diff(replica) <= 0):
+        raise SimulationError("the replica's current does not rise with vctl")
+    return np.array(base), np.array(bits), np.array(whole), replica, np.array(drawn)
 
 
 def ring_curve(results):
-    """Frequency, vring and current of the curve codes, by rising current."""
+    """Frequency, vring, vctl and ring current of the curve codes, by rising vring."""
     curve = np.array([results[code] for code in CURVE_CODES])
-    curve = curve[np.argsort(curve[:, 2])]
-    freq, vring, current = curve.T
+    curve = curve[np.argsort(curve[:, 1])]
+    freq, vring, vctl, current = curve.T
     if np.any(np.diff(freq) <= 0):
-        raise SimulationError("ring frequency does not rise with current")
-    if np.any(np.diff(vring) <= 0):
-        raise SimulationError("vring does not rise with ring current")
-    return freq, vring, current
+        raise SimulationError("ring frequency does not rise with vring")
+    if np.any(np.diff(vctl) <= 0):
+        raise SimulationError("vctl does not rise with vring")
+    return freq, vring, vctl, current
 
 
-def code_currents(held, base, bits, vring, current):
-    """Each code's current and vring where the DAC and the ring agree."""
+def fit_logarithm(x, y, degree, label):
+    """Polynomial fit of log(y) against x, with its largest relative residual."""
+    fit = np.polyfit(x, np.log(y), degree)
+    residual = float(np.max(np.abs(np.exp(np.polyval(fit, x)) / y - 1)))
+    print(f"{label} fit residual {residual * 100:.4f} %", flush=True)
+    return fit, residual
+
+
+def code_vctl(held, base, bits, replica_fit):
+    """Each code's DAC current and vctl, where the DAC and the replica agree."""
     weights = 1 << np.arange(FINE_BITS - 1, -1, -1)
     coarse_on = (np.arange(COARSE_TOP + 1)[:, None] & weights[None, -COARSE_BITS:]) > 0
     fine_on = (np.arange(FINE_TOP + 1)[:, None] & weights[None, :]) > 0
@@ -194,73 +222,81 @@ def code_currents(held, base, bits, vring, current):
             total = total + np.interp(v, held, bits[:, COARSE_BITS + k]) * fine_on[:, k][None, :]
         return total
 
-    def ring_current(v):
-        inside = np.interp(v, vring, current)
-        below = current[0] + (v - vring[0]) * (current[1] - current[0]) / (vring[1] - vring[0])
-        above = current[-1] + (v - vring[-1]) * (current[-1] - current[-2]) / (vring[-1] - vring[-2])
-        return np.where(v < vring[0], below, np.where(v > vring[-1], above, inside))
+    def replica_current(v):
+        return np.exp(np.polyval(replica_fit, v))
 
-    # Bisect for the vring at which the DAC and the ring carry the same
-    # current: the DAC's falls and the ring's rises with vring.
+    # Bisect for the vctl at which the DAC and the replica carry the same
+    # current: the DAC's falls and the replica's rises with vctl.
     low = np.full((COARSE_TOP + 1, FINE_TOP + 1), held[0])
     high = np.full_like(low, held[-1])
-    if np.any(dac_current(low) < ring_current(low)) or np.any(dac_current(high) > ring_current(high)):
-        raise SimulationError("a code's operating point lies outside the held vring range")
-    for _ in range(40):
+    if np.any(dac_current(low) < replica_current(low)) or np.any(dac_current(high) > replica_current(high)):
+        raise SimulationError("a code's operating point lies outside the held vctl range")
+    for _ in range(48):
         middle = (low + high) / 2
-        above = dac_current(middle) > ring_current(middle)
+        above = dac_current(middle) > replica_current(middle)
         low = np.where(above, middle, low)
         high = np.where(above, high, middle)
     operating = (low + high) / 2
-    total = dac_current(operating)
-    if total.min() < 0.97 * current[0] or total.max() > 1.03 * current[-1]:
-        raise SimulationError(f"code currents of {total.min() * 1e6:.1f} to {total.max() * 1e6:.1f} uA "
-                              f"fall outside the ring curve, {current[0] * 1e6:.1f} to {current[-1] * 1e6:.1f} uA")
-    return total, operating
+    return dac_current(operating), operating
 
 
 def main():
     print(f"tuning bench, corner {corner()}, vdd {supply()} V", flush=True)
 
-    # simulate the ring through the DAC
+    # simulate the ring through the DAC and the regulator
     codes = list(dict.fromkeys(CURVE_CODES + [(band, fine) for band in MSB_BANDS
                                                for fine in (FINE_MSB - 1, FINE_MSB)]))
     print(f"simulating {len(codes)} ring transients", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip(codes, pool.map(lambda code: ring_point(*code), codes)))
-    freq, vring, current = ring_curve(results)
+    freq, vring, vctl, current = ring_curve(results)
 
-    # fit f(I) in log-log
-    log_i, log_f = np.log(current), np.log(freq)
-    fit = np.polyfit(log_i, log_f, 3)
-    residual = np.max(np.abs(np.exp(np.polyval(fit, log_i) - log_f) - 1))
-    print(f"f(I) fit residual {residual * 100:.3f} %", flush=True)
+    # fit f(vring) and the regulator's offset
+    frequency_fit, residual = fit_logarithm(vring, freq, 3, "f(vring)")
+    offset_fit = np.polyfit(vctl, vring - vctl, 2)
+    print(f"regulator offset {np.min(vring - vctl) * 1e3:.2f} to {np.max(vring - vctl) * 1e3:.2f} mV", flush=True)
 
-    # measure bit currents at held vring
-    held = np.linspace(vring.min() - 0.1, vring.max() + 0.1, 7)
-    print("simulating DAC bit currents", flush=True)
-    base, bits, whole, drawn = bit_currents(held)
+    # measure bit and replica currents at held vctl
+    held = np.linspace(vctl.min() - HELD_MARGIN, vctl.max() + HELD_MARGIN, HELD_POINTS)
+    print("simulating DAC bit and replica currents", flush=True)
+    base, bits, whole, replica, drawn = bit_currents(held)
     superposition = np.max(np.abs(base + bits.sum(axis=1) - whole) / whole)
     print(f"superposition error {superposition * 100:.4f} %", flush=True)
+    replica_fit, replica_residual = fit_logarithm(held, replica, 4, "replica I(vctl)")
 
     # solve every code's operating point
-    code_current, code_vring = code_currents(held, base, bits, vring, current)
-    agreement = max(abs(code_current[code] / results[code][2] - 1) for code in codes)
-    print(f"DC against transient current {agreement * 100:.3f} %", flush=True)
+    code_current, code_control = code_vctl(held, base, bits, replica_fit)
+    agreement = max(abs(code_control[code] - results[code][2]) for code in codes)
+    print(f"DC against transient vctl {agreement * 1e3:.3f} mV", flush=True)
 
-    # map codes to frequency
-    log_fc = np.polyval(fit, np.log(code_current))
+    # map codes to vring and frequency
+    code_vring = code_control + np.polyval(offset_fit, code_control)
+    if code_vring.min() < vring.min() - 0.02 or code_vring.max() > vring.max() + 0.02:
+        raise SimulationError(f"code vring of {code_vring.min():.4f} to {code_vring.max():.4f} V falls "
+                              f"outside the ring curve, {vring.min():.4f} to {vring.max():.4f} V")
+    log_fc = np.polyval(frequency_fit, code_vring)
     f_code = np.exp(log_fc)
+    model_error = max(abs(f_code[code] / results[code][0] - 1) for code in codes)
+    print(f"model against transient frequency {model_error * 100:.4f} %", flush=True)
     fine_step = np.expm1(np.diff(log_fc, axis=1))
     coarse_step = np.expm1(np.diff(log_fc[:, 0]))
     overlap = (f_code[:-1, FINE_TOP] - f_code[1:, 0]) / (f_code[:-1, FINE_TOP] - f_code[:-1, 0])
 
-    # take alpha where the fit crosses 800 MHz
-    grid = np.linspace(log_i.min(), log_i.max(), 2001)
-    at = grid[int(np.argmin(np.abs(np.polyval(fit, grid) - np.log(800e6))))]
-    alpha = float(np.polyval(np.polyder(fit), at))
-    if not freq.min() <= 800e6 <= freq.max():
-        print(f"note: 800 MHz lies outside the range, alpha taken at {np.exp(np.polyval(fit, at)) / 1e6:.0f} MHz")
+    # take alpha against DAC current where the codes cross 800 MHz
+    order = np.argsort(code_current, axis=None)
+    log_i = np.log(code_current.ravel()[order])
+    log_f = log_fc.ravel()[order]
+    gain_fit = np.polyfit(log_i, log_f, 3)
+    grid = np.linspace(log_i[0], log_i[-1], 2001)
+    at = grid[int(np.argmin(np.abs(np.polyval(gain_fit, grid) - np.log(800e6))))]
+    alpha = float(np.polyval(np.polyder(gain_fit), at))
+    if not f_code.min() <= 800e6 <= f_code.max():
+        print(f"note: 800 MHz lies outside the range, alpha taken at {np.exp(np.polyval(gain_fit, at)) / 1e6:.0f} MHz")
+
+    # the ring's own gain against its supply current, for comparison
+    ring_fit = np.polyfit(np.log(current), np.log(freq), 2)
+    ring_at = np.log(np.interp(800e6, freq, current))
+    alpha_ring = float(np.polyval(np.polyder(ring_fit), ring_at))
 
     # keep the frequency of every code for the datasheet's plot
     np.savetxt(run_folder() / "tuning_codes.csv", f_code / 1e6, delimiter=",", fmt="%.4f",
@@ -269,6 +305,10 @@ def main():
     # find the highest vring that 800 MHz needs
     reaching = f_code >= 800e6
     vring_800 = float(code_vring[reaching].min()) if reaching.any() else float(code_vring.max())
+
+    # check that the DAC is still saturated at the top code
+    top = float(code_control.max())
+    droop = 1 - np.interp(top, held, whole) / np.interp(top - 0.05, held, whole)
 
     # compare the fine MSB transitions with the model
     for band in MSB_BANDS:
@@ -280,24 +320,33 @@ def main():
     # Take supply power with every bit on, because steering keeps it for every code.
     dac_power = float(np.max(drawn[:, 0])) * supply()
     bias_power = float(np.max(drawn[:, 1])) * supply()
+    regulator_power = float(np.max(drawn[:, 2])) * supply()
 
-    print(f"dc_transient_pct = {agreement * 100:.4f}")
+    print(f"dc_transient_mv = {agreement * 1e3:.4f}")
+    print(f"model_transient_pct = {model_error * 100:.4f}")
+    print(f"fit_residual_pct = {residual * 100:.4f}")
     print(f"superposition_pct = {superposition * 100:.4f}")
     print(f"bottom_coarse_step_pct = {coarse_step[0] * 100:.4f}")
     print(f"max_coarse_step_pct = {np.max(coarse_step) * 100:.4f}")
+    print(f"vctl_max_v = {top:.4f}")
     print(f"vring_max_v = {code_vring.max():.4f}")
+    print(f"headroom_v = {supply() - code_vring.max():.4f}")
+    print(f"dac_droop_pct = {droop * 100:.4f}")
     print(f"vring_800_v = {vring_800:.4f}")
     print(f"headroom_800_v = {supply() - vring_800:.4f}")
     print(f"vring_c32_f0_v = {code_vring[32, 0]:.4f}")
     print(f"vring_c32_f127_v = {code_vring[32, FINE_TOP]:.4f}")
-    print(f"dac_full_scale_ua = {code_current.max() * 1e6:.2f}")
+    print(f"dac_full_scale_ua = {code_current.max() * 1e6:.3f}")
+    print(f"ring_current_max_ua = {current.max() * 1e6:.2f}")
     print(f"dac_power_mw = {dac_power * 1e3:.4f}")
+    print(f"regulator_power_mw = {regulator_power * 1e3:.4f}")
     print(f"bias_power_mw = {bias_power * 1e3:.4f}")
     print(f"f_min_mhz = {f_code[0, 0] / 1e6:.3f}")
     print(f"f_max_mhz = {f_code[COARSE_TOP, FINE_TOP] / 1e6:.3f}")
     print(f"f_mid_mhz = {f_code[32, FINE_MSB] / 1e6:.3f}")
     print(f"range_ratio = {f_code[COARSE_TOP, FINE_TOP] / f_code[0, 0]:.4f}")
     print(f"alpha = {alpha:.4f}")
+    print(f"alpha_ring = {alpha_ring:.4f}")
     print(f"overlap_frac = {np.min(overlap):.4f}")
     print(f"fine_step_pct = {np.max(fine_step) * 100:.5f}")
 

@@ -21,7 +21,7 @@ XMBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XMBD nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the tail off while disabled
 
 * error amplifier
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the mirror input, 120 uA for gm within the power budget
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine times the mirror input, 108 uA for gm within the power budget
 XM1 d1 vring tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold keeps the output above the tail at the top code, L = 2 um for gain
 XM2 amp idac tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as M1
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide and low threshold so it saturates with 0.35 V across it, L = 2 um for gain
@@ -37,7 +37,7 @@ XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 3.5 MHz so
 * The follower's body is tied to its source in a deep n-well. With its body
 * on vss the level shift grows by 0.2 V and pushes the mirror into triode.
 XMF vdd amp gate gate sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so it shifts by about 0.5 V and drives the pass gate from a low impedance
-XMFS gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the mirror input, 24 uA slews the pass gate at 80 V/us
+XMFS gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 18 uA slews the pass gate at about 70 V/us
 
 * pass device and decoupling
 XMP vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ 1.5 mA with 0.35 V across it at the slow corner
