@@ -27,11 +27,11 @@ TOP_CODE = (63, 127)
 LOAD_UA = 50.0
 EDGE = 100e-12
 
-# timing: the regulator's integrator takes the ring's start-up out by about 100 ns
+# Subtract a run without a step from each stepped run, because vring still
+# creeps by a few tenths of a millivolt a hundred nanoseconds after the ring
+# starts while the regulator's integrator takes out the start-up.
 STEP_AT = 150e-9
-STEP_STOP = 230e-9
-LOAD_AT = 150e-9
-LOAD_STOP = 300e-9
+STOP = 300e-9
 TOP_STOP = 150e-9
 BEFORE = 30e-9
 FINAL = 30e-9
@@ -130,6 +130,14 @@ def window(means, key, start, stop):
     return means[key][inside]
 
 
+def relative(means, reference):
+    """Cycle means of a stepped run less those of the same run without the step."""
+    result = dict(means)
+    for key in ("vring", "vctl", "current"):
+        result[key] = means[key] - np.interp(means["time"], reference["time"], reference[key])
+    return result
+
+
 def step_response(means, at, stop):
     """Settling time to a share of the final value, and overshoot, of a step."""
     initial = float(np.mean(window(means, "vring", at - BEFORE, at)))
@@ -198,20 +206,21 @@ def main():
 
     print("simulating the fine step, the load step and the top code", flush=True)
     load = chain(MID_CODE)
-    load += [f"Iload vring 0 pwl(0 0 {LOAD_AT:.4e} 0 {LOAD_AT + EDGE:.4e} {LOAD_UA * 1e-6:.4e})"]
-    jobs = [("fine_step", chain(MID_CODE, STEP_CODE, STEP_AT), STEP_STOP),
-            ("load_step", load, LOAD_STOP),
+    load += [f"Iload vring 0 pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + EDGE:.4e} {LOAD_UA * 1e-6:.4e})"]
+    jobs = [("mid_code", chain(MID_CODE), STOP),
+            ("fine_step", chain(MID_CODE, STEP_CODE, STEP_AT), STOP),
+            ("load_step", load, STOP),
             ("top_code", chain(TOP_CODE), TOP_STOP)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        fine, loaded, top = pool.map(lambda job: transient(*job), jobs)
+        reference, fine, loaded, top = pool.map(lambda job: transient(*job), jobs)
 
-    settle, overshoot, size = step_response(fine, STEP_AT, STEP_STOP)
+    settle, overshoot, size = step_response(relative(fine, reference), STEP_AT, STOP)
     print(f"fine step of {size * 1e3:.3f} mV on vring", flush=True)
-    z_low, z_peak = load_response(loaded, LOAD_AT, LOAD_STOP)
+    z_low, z_peak = load_response(relative(loaded, reference), STEP_AT, STOP)
     vring_top = float(np.mean(window(top, "vring", TOP_STOP - FINAL, TOP_STOP)))
     vctl_top = float(np.mean(window(top, "vctl", TOP_STOP - FINAL, TOP_STOP)))
-    mid = float(np.mean(window(fine, "vring", STEP_AT - BEFORE, STEP_AT)))
-    mid_vctl = float(np.mean(window(fine, "vctl", STEP_AT - BEFORE, STEP_AT)))
+    mid = float(np.mean(window(reference, "vring", STOP - FINAL, STOP)))
+    mid_vctl = float(np.mean(window(reference, "vctl", STOP - FINAL, STOP)))
 
     print(f"vring_mid_v = {mid:.4f}")
     print(f"offset_mid_mv = {(mid - mid_vctl) * 1e3:.3f}")

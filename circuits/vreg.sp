@@ -24,14 +24,14 @@ XMBD nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine times the mirror input, 108 uA for gm within the power budget
 XM1 d1 vring tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold keeps the output above the tail at the top code, L = 2 um for gain
 XM2 amp idac tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as M1
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide and low threshold so it saturates with 0.35 V across it, L = 2 um for gain
-XM4 amp d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide and low threshold so it saturates with 0.35 V across it, L = 2 um for gain
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low threshold, saturates with 0.35 V across it, short so its pole stays above 200 MHz
+XM4 amp d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low threshold, saturates with 0.35 V across it, short so its pole stays above 200 MHz
 
 * The amplifier keeps its full gain only below a few megahertz. Above that its
 * load is the resistor, so the loop crosses over on the output capacitor with
 * the other poles well beyond it.
-XRZ amp zero vss sky130_fd_pr__res_high_po w=1 l=98 $ 30 kohm, gain of about 11 above the zero
-XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 3.5 MHz so the last tenth of a step settles in 50 ns
+XRZ amp zero vss sky130_fd_pr__res_high_po w=1 l=82 $ 25 kohm, gain of about 10 above the zero
+XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 4 MHz so the last tenth of a step settles in about 40 ns
 
 * gate buffer
 * The follower's body is tied to its source in a deep n-well. With its body

@@ -9,7 +9,7 @@ from benches import vreg
 from ilcm.spice import SimulationError
 
 AT = 150e-9
-STOP = 230e-9
+STOP = 300e-9
 CYCLE = 0.2e-9
 
 
@@ -23,6 +23,7 @@ def cycles(response, current=None):
     after = np.clip(time - AT, 0, None)
     means = {"time": time, "vring": 1.2 + response(after) * (time > AT)}
     means["current"] = np.zeros_like(time) if current is None else current(after) * (time > AT)
+    means["vctl"] = np.full_like(time, 1.2)
     return means
 
 
@@ -106,3 +107,20 @@ def test_load_impedance_and_peak():
 def test_load_with_no_current_fails():
     with pytest.raises(SimulationError):
         vreg.load_response(cycles(lambda t: -1e-4 + 0 * t, lambda t: 0 * t), AT, STOP)
+
+
+def test_reference_run_removes_a_creep():
+    tau = 4e-9
+
+    def creep(t):
+        return 0.5e-3 * (1 - np.exp(-t / 60e-9))
+    stepped = cycles(lambda t: creep(t) + first_order(1e-3, tau)(t))
+    reference = cycles(creep)
+
+    # drawn on a shifted grid, as a run without the step has its own cycles
+    reference = {key: value for key, value in reference.items()}
+    reference["time"] = reference["time"] + CYCLE / 3
+    settle, _, size = vreg.step_response(vreg.relative(stepped, reference), AT, STOP)
+    assert size == pytest.approx(1e-3, rel=0.02)
+    assert settle == pytest.approx(tau * math.log(10), abs=2 * CYCLE)
+    assert vreg.step_response(stepped, AT, STOP)[2] > 1.3e-3
