@@ -8,7 +8,7 @@ A four-stage pseudo-differential ring, fed by 6-bit coarse and 7-bit fine curren
  ref_in ─► refbuf ──ref_b──┬──► pulsegen ──inj──► ring: NMOS switch across stage 1
            └─clk_ctrl─►logic├──► tdc: 4 PMOS-input SA flops ◄── buffer A of each ring node
                             └──► counter: retimer ─► ckr ─► count capture
- bias ─vbp─► dac ─vring─► ring (4 stages, 8 nodes, 16 phase buffers) ─buffer B─► outbuf ─► clk_out (100 fF)
+ bias ─vbp─► dac ─idac─► vreg ─vring─► ring (4 stages, 8 nodes, 16 phase buffers) ─buffer B─► outbuf ─► clk_out (100 fF)
              ▲ coarse[5:0] fine[6:0]   trk_clk (trk_trim) ─► tracking SA flop ─► bb    └─clk_int─► counter
  logic (ilcm_ctrl, falling edge of clk_ctrl): phase detector, PI filter, tracking integrator, registers
 ```

@@ -1,0 +1,7 @@
+# Regulator ringing on a fine step
+
+With the error amplifier's mirror at W = 64 um, L = 2 um and a 30 kohm load above the integrator's zero, a 16 LSB fine step at codes 32,64 overshot by 23.5% on vring and took 17.5 ns to stay within 10% of its final value (`signoff sim signoff/ilcm.toml vreg --corner tt`, schematic).
+
+Cause: the mirror's gate capacitance and the amplifier's output node put two poles between 70 and 110 MHz, close to the loop's 45 MHz crossover, which left about 40 degrees of phase margin at mid band (exploratory AC deck).
+
+Fix: the mirror is W = 32 um, L = 1 um and the resistor 25 kohm. The same run then gives 9.2 ns and 2.6% overshoot. The shorter mirror costs about 2 dB of loop gain at DC, see the note on the regulator's loop gain.
