@@ -12,7 +12,7 @@ XMEN en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * its supply over the corners better than either device alone.
 XMRP vss vss idac idac sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.58 ps=3.58 $ ring PMOS at 0.14 of its width, a fifth of the ring current with the NMOS
 XMRN idac idac vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two ring NMOS at 0.14 of their width
-XCF idac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside the amplifier's input, keeps the replica pole near 1 ns
+XCF idac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside the amplifier's input, so vctl follows a fine step within about 6 ns
 XMOFF idac en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the filter capacitor while disabled
 
 * amplifier bias
@@ -31,7 +31,7 @@ XM4 amp d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58
 * load is the resistor, so the loop crosses over on the output capacitor with
 * the other poles well beyond it.
 XRZ amp zero vss sky130_fd_pr__res_high_po w=1 l=82 $ 25 kohm, gain of about 10 above the zero
-XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 4 MHz so the last tenth of a step settles in about 40 ns
+XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, zero near 4 MHz
 
 * gate buffer
 * The follower's body is tied to its source in a deep n-well. With its body
@@ -40,7 +40,7 @@ XMF vdd amp gate gate sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=
 XMFS gate nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 18 uA slews the pass gate at about 70 V/us
 
 * pass device and decoupling
-XMP vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ 1.5 mA with 0.35 V across it at the slow corner
+XMP vring gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ about 1.3 mA with 0.3 V across it at the slow corner's top code
 XMPOFF gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off while disabled
 XMCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=600 mult=600 $ 200 pF, takes the ring's cycle current and sets the loop's dominant pole
 
@@ -48,7 +48,7 @@ XMCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 Cbias_en bias_en vss 7f $ wire
 Cen_n en_n vss 5f $ wire
 Cen en vss 4f $ wire
-Cvctl idac vss 6f $ wire
+Cidac idac vss 6f $ wire
 Cnbias nbias vss 4f $ wire
 Ctail tail vss 3f $ wire
 Cd1 d1 vss 3f $ wire
