@@ -18,9 +18,12 @@ REQUEST = "ILCM_MODEL_REQUEST"
 # status register fields: address, then (low bit, width) of each field
 STATUS_ADDRESS = 0xC
 STATUS_FIELDS = {
-    "state": (8, 4),
-    "lock": (12, 1),
-    "range_error": (13, 1),
+    "state": (0, 4),
+    "status_tdc": (4, 4),
+    "lock": (8, 1),
+    "range_error": (9, 1),
+    "calibration_error": (10, 1),
+    "crossing_moved": (11, 1),
 }
 
 STATES = {
@@ -226,16 +229,20 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
 
 # runs from outside the simulator
 
-def sources():
-    return sorted((ROOT / "rtl").glob("*.sv"))
+def sources(rtl=None):
+    return sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
 
 
-def build(folder):
+def build(folder, rtl=None):
+    """Compile the logic with Icarus; rtl names another copy of rtl/."""
     from cocotb_tools.runner import get_runner
 
+    files = sources(rtl)
+    if not files:
+        raise LoopError(f"no SystemVerilog sources in {rtl or ROOT / 'rtl'}")
     runner = get_runner("icarus")
     runner.build(
-        sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=Path(folder) / "icarus",
+        sources=files, hdl_toplevel=TOPLEVEL, build_dir=Path(folder) / "icarus", always=True,
         timescale=("1ns", "1ps"), log_file=Path(folder) / "build.log")
     return runner
 
