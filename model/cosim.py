@@ -32,6 +32,9 @@ STATES = {
 }
 
 
+LOCKED = 8
+
+
 class LoopError(RuntimeError):
     pass
 
@@ -97,7 +100,6 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
 
     stop(row) may end the run early by returning True.
     """
-    import cocotb
     from cocotb.triggers import Timer
 
     parameters = parameters or Parameters()
@@ -162,6 +164,9 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
     steps = dict((cycle, value) for cycle, value in events.reference_step)
     jumps = dict((cycle, value) for cycle, value in events.frequency_step)
 
+    # falling edge of cycle 0, counted from the release of reset
+    first_edge_ns = 9 + 20 * len(start.writes) + 10
+
     # one reference cycle: edge, falling edge, ring to the next edge
     rows = []
     for cycle in range(cycles):
@@ -195,6 +200,7 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
 
         row = {
             "cycle": cycle,
+            "time": (first_edge_ns + REFERENCE_NS * cycle) * 1e-9,
             "state": field_value(status, "state"),
             "lock": field_value(status, "lock"),
             "range_error": field_value(status, "range_error"),
@@ -228,6 +234,14 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
 
 
 # runs from outside the simulator
+
+def lock_time(rows):
+    """Seconds from the release of reset to LOCKED with out_en, or None."""
+    for row in rows:
+        if row["state"] == LOCKED and row["out_en"]:
+            return row["time"]
+    return None
+
 
 def sources(rtl=None):
     return sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
@@ -288,7 +302,6 @@ def from_request(data):
 
 
 if "cocotb" in sys.modules:
-    import cocotb
 
     @cocotb.test()
     async def closed_loop_request(dut):

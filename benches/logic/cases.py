@@ -1,0 +1,565 @@
+"""Logic cases around the edge-by-edge model"""
+
+import dataclasses
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model import Ring, from_dict
+from model.cosim import Events, Start, close_loop
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+FIGURES = "ILCM_LOGIC_FIGURES"
+
+REFERENCE = 50e6
+
+# register addresses
+CONTROL, RATIO, TRIM, STATUS = 0x0, 0x1, 0x9, 0xC
+
+# state codes
+BIAS, RING, SEARCH, ACQUIRE, INJECT, CAL, TRACK, LOCKED, FAIL = range(1, 10)
+
+
+# case parameters
+
+def corner(name, **changes):
+    data = json.loads((CASES / f"model_{name}.json").read_text())
+    return from_dict({**data["parameters"], **changes})
+
+
+def scaled(parameters, factor):
+    return dataclasses.replace(parameters, f_min_hz=parameters.f_min_hz * factor,
+                               f_max_hz=parameters.f_max_hz * factor)
+
+
+def placed(parameters, target, frequency):
+    """Scale every code's frequency so that frequency(parameters) lands on target."""
+    return scaled(parameters, target / frequency(Ring(parameters)))
+
+
+def between_bands(parameters, target, band, fraction):
+    """Put target at fraction of the way from band to band + 1, both at fine 64."""
+    def frequency(ring):
+        low = math.log(ring.frequency(band, 64))
+        high = math.log(ring.frequency(band + 1, 64))
+        return math.exp(low + fraction * (high - low))
+    return placed(parameters, target, frequency)
+
+
+# running and judging
+
+class Checks:
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.misses = []
+
+    def expect(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.dut._log.error("miss: %s", message)
+        return condition
+
+    def figure(self, text):
+        self.dut._log.info("%s: %s", self.name, text)
+        path = os.environ.get(FIGURES)
+        if path:
+            with open(path, "a") as file:
+                file.write(json.dumps({"case": self.name, "text": text}) + "\n")
+
+    def done(self):
+        assert not self.misses, "; ".join(self.misses)
+
+
+def stop_after_locked(cycles):
+    seen = {"count": 0}
+
+    def stop(row):
+        seen["count"] = seen["count"] + 1 if row["state"] == LOCKED else 0
+        return seen["count"] >= cycles
+    return stop
+
+
+def stop_after_state(state, cycles):
+    seen = {"count": 0}
+
+    def stop(row):
+        seen["count"] = seen["count"] + 1 if row["state"] == state else 0
+        return seen["count"] >= cycles
+    return stop
+
+
+async def run(dut, parameters, cycles, ratio=16, events=None, start=None, stop=None):
+    events = events or Events()
+    if ratio != 16:
+        events.writes = [(2, RATIO, ratio)] + list(events.writes)
+    return await close_loop(dut, parameters, cycles, start, events, log=dut._log.info, stop=stop)
+
+
+def first(rows, test, begin=0):
+    for index in range(begin, len(rows)):
+        if test(rows[index]):
+            return index
+    return None
+
+
+def locked_at(rows, begin=0):
+    return first(rows, lambda row: row["state"] == LOCKED and row["out_en"], begin)
+
+
+def state_name(code):
+    names = {0: "MANUAL", BIAS: "BIAS", RING: "RING", SEARCH: "SEARCH", ACQUIRE: "ACQUIRE",
+             INJECT: "INJECT", CAL: "CAL", TRACK: "TRACK", LOCKED: "LOCKED", FAIL: "FAIL"}
+    return names.get(code, str(code))
+
+
+def entries(rows, state):
+    return sum(1 for before, after in zip(rows, rows[1:])
+               if after["state"] == state and before["state"] != state)
+
+
+def check_locked(checks, rows, ratio, begin=0, least=200):
+    """LOCKED with out_en from some cycle on, ratio edges every cycle after it."""
+    index = locked_at(rows, begin)
+    if not checks.expect(index is not None,
+                         f"never LOCKED with out_en (ended in {state_name(rows[-1]['state'])})"):
+        return None
+    after = rows[index + 1:]
+    checks.expect(len(after) >= least, f"LOCKED for only {len(after)} cycles")
+    broken = [row["cycle"] for row in after if row["state"] != LOCKED or not row["out_en"]]
+    checks.expect(not broken, f"left LOCKED at cycle {broken[0] if broken else 0}")
+    wrong = [row for row in after if row["edges"] != ratio]
+    checks.expect(not wrong, f"{len(wrong)} locked cycles without {ratio} output edges"
+                  + (f", first at cycle {wrong[0]['cycle']} with {wrong[0]['edges']}" if wrong else ""))
+    tail = [row["phase_error"] for row in after[-100:]]
+    if tail:
+        spread = (max(tail) - min(tail)) * 1e12
+        checks.figure(f"phase error {spread:.1f} ps peak to peak over the last {len(tail)} cycles")
+        checks.expect(spread <= 20, f"phase error {spread:.1f} ps peak to peak, over 20 ps")
+    return index
+
+
+def check_failed(checks, rows, flag):
+    last = rows[-1]
+    checks.expect(last["state"] == FAIL, f"ended in {state_name(last['state'])}, not FAIL")
+    checks.expect(last[flag] == 1, f"{flag} not set")
+    held = rows[-50:]
+    checks.expect(all(not row["inj_en"] and not row["out_en"] for row in held),
+                  "injection or out_en on in FAIL")
+    checks.expect(all(row["edges"] == 0 for row in held), "output edges in FAIL")
+    checks.expect(locked_at(rows) is None, "LOCKED on the way to FAIL")
+
+
+def chosen_band(rows):
+    index = first(rows, lambda row: row["state"] == ACQUIRE)
+    return None if index is None else rows[index]["coarse"]
+
+
+# reset
+
+@cocotb.test()
+async def reset_outputs_known(dut):
+    """Every output bit is 0 or 1 after reset, at every register address."""
+    checks = Checks(dut, "reset_outputs_known")
+    dut.clk_ctrl.value = 1
+    dut.rst_n.value = 1
+    dut.tdc.value = 0b0100
+    dut.count.value = 0
+    dut.bb.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.we.value = 0
+    await Timer(5, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(25, unit="ns")
+    dut.rst_n.value = 1
+    outputs = ["rdata", "coarse", "fine", "trk_trim", "bias_en", "ring_en", "inj_en", "out_en"]
+    for cycle in range(8):
+        for address in range(16):
+            dut.addr.value = address
+            await Timer(1, unit="ns")
+            for name in outputs:
+                value = getattr(dut, name).value
+                checks.expect(value.is_resolvable,
+                              f"{name} is {value} at address {address} in cycle {cycle}")
+        dut.clk_ctrl.value = 0
+        await Timer(2, unit="ns")
+        dut.clk_ctrl.value = 1
+        await Timer(2, unit="ns")
+    checks.done()
+
+
+# every ratio from reset
+
+@cocotb.test()
+@cocotb.parametrize(ratio=[12, 13, 14, 15, 16])
+async def lock_from_reset(dut, ratio):
+    """Reset to LOCKED with out_en, N output edges a reference cycle."""
+    checks = Checks(dut, f"lock_from_reset_{ratio}")
+    rows = await run(dut, corner("tt"), 4000, ratio, stop=stop_after_locked(300))
+    index = check_locked(checks, rows, ratio)
+    if index is not None:
+        checks.figure(f"lock time {rows[index]['time'] * 1e6:.2f} us at ratio {ratio},"
+                      f" codes {rows[index]['coarse']} {rows[index]['fine']},"
+                      f" trim {rows[index]['trim']}")
+    checks.done()
+
+
+@cocotb.test()
+async def unreachable_ratio(dut):
+    """A ring that tops out below 800 MHz: range error, FAIL, injection and out_en off."""
+    checks = Checks(dut, "unreachable_ratio")
+    # every code at 0.7 of the schematic, as a drawn ring may run
+    parameters = scaled(corner("tt"), 0.7)
+    rows = await run(dut, parameters, 4000, 16, stop=stop_after_state(FAIL, 100))
+    check_failed(checks, rows, "range_error")
+    checks.figure(f"ended in {state_name(rows[-1]['state'])} at cycle {rows[-1]['cycle']},"
+                  f" codes {rows[-1]['coarse']} {rows[-1]['fine']}")
+    checks.done()
+
+
+# band search endings
+
+async def search_ending(dut, name, ratio, parameters, band):
+    checks = Checks(dut, name)
+    rows = await run(dut, parameters, 4000, ratio, stop=stop_after_locked(200))
+    chosen = chosen_band(rows)
+    checks.figure(f"search chose band {chosen}, expected {band}")
+    checks.expect(chosen == band, f"search chose band {chosen}, not {band}")
+    trials = [row["coarse"] for before, row in zip(rows, rows[1:])
+              if row["state"] == SEARCH and (before["state"] != SEARCH
+                                              or row["coarse"] != before["coarse"])]
+    checks.figure(f"trial bands {trials}")
+    check_locked(checks, rows, ratio)
+    checks.done()
+
+
+@cocotb.test()
+async def search_ends_on_kept_band(dut):
+    """The last band kept is nearer the target than the last band rejected."""
+    parameters = between_bands(corner("tt"), 800e6, 28, 0.3)
+    await search_ending(dut, "search_ends_on_kept_band", 16, parameters, 28)
+
+
+@cocotb.test()
+async def search_ends_on_rejected_band(dut):
+    """The last band rejected is nearer the target than the last band kept."""
+    parameters = between_bands(corner("tt"), 800e6, 28, 0.7)
+    await search_ending(dut, "search_ends_on_rejected_band", 16, parameters, 29)
+
+
+@cocotb.test()
+async def search_ends_on_band_0(dut):
+    """Every trial too fast, so the seventh trial measures band 0."""
+    parameters = between_bands(corner("tt"), 600e6, 0, 0.3)
+    await search_ending(dut, "search_ends_on_band_0", 12, parameters, 0)
+
+
+@cocotb.test()
+async def search_ends_on_band_63(dut):
+    """Every trial too slow, so the search ends on band 63."""
+    parameters = placed(corner("tt"), 800e6 / 1.002, lambda ring: ring.frequency(63, 64))
+    await search_ending(dut, "search_ends_on_band_63", 16, parameters, 63)
+
+
+# targets 0.5% inside and outside each end band
+
+async def end_band(dut, name, ratio, parameters, reachable):
+    checks = Checks(dut, name)
+    stop = stop_after_locked(200) if reachable else stop_after_state(FAIL, 100)
+    rows = await run(dut, parameters, 5000, ratio, stop=stop)
+    if reachable:
+        check_locked(checks, rows, ratio)
+        checks.expect(not rows[-1]["range_error"], "range error set")
+    else:
+        check_failed(checks, rows, "range_error")
+    checks.figure(f"ended in {state_name(rows[-1]['state'])} at codes"
+                  f" {rows[-1]['coarse']} {rows[-1]['fine']}, cycle {rows[-1]['cycle']}")
+    checks.done()
+
+
+@cocotb.test()
+async def end_band_low_inside(dut):
+    """600 MHz lies 0.5% above f(0, 0)."""
+    parameters = placed(corner("tt"), 600e6 / 1.005, lambda ring: ring.frequency(0, 0))
+    await end_band(dut, "end_band_low_inside", 12, parameters, True)
+
+
+@cocotb.test()
+async def end_band_low_outside(dut):
+    """600 MHz lies 0.5% below f(0, 0)."""
+    parameters = placed(corner("tt"), 600e6 * 1.005, lambda ring: ring.frequency(0, 0))
+    await end_band(dut, "end_band_low_outside", 12, parameters, False)
+
+
+@cocotb.test()
+async def end_band_high_inside(dut):
+    """800 MHz lies 0.5% below f(63, 127)."""
+    parameters = placed(corner("tt"), 800e6 * 1.005, lambda ring: ring.frequency(63, 127))
+    await end_band(dut, "end_band_high_inside", 16, parameters, True)
+
+
+@cocotb.test()
+async def end_band_high_outside(dut):
+    """800 MHz lies 0.5% above f(63, 127)."""
+    parameters = placed(corner("tt"), 800e6 / 1.005, lambda ring: ring.frequency(63, 127))
+    await end_band(dut, "end_band_high_outside", 16, parameters, False)
+
+
+@cocotb.test()
+async def top_band_slow_gain(dut):
+    """Slow-corner gain, 800 MHz between bands 62 and 63, where a band is 1.9 counts."""
+    parameters = between_bands(corner("slow"), 800e6, 62, 0.4)
+    await search_ending(dut, "top_band_slow_gain", 16, parameters, 62)
+
+
+# injection crossings
+
+@cocotb.test()
+async def crossing_right(dut):
+    """Acquisition lands on the right crossing, which CAL and tracking keep."""
+    checks = Checks(dut, "crossing_right")
+    rows = await run(dut, corner("tt"), 4000, 16, stop=stop_after_locked(200))
+    index = check_locked(checks, rows, 16)
+    if index is not None:
+        checks.expect(all(row["crossing"] == 0 for row in rows[index:]),
+                      "LOCKED on the wrong crossing")
+        checks.expect(rows[-1]["crossing_moved"] == 0, "target moved on the right crossing")
+    checks.done()
+
+
+@cocotb.test()
+async def crossing_wrong(dut):
+    """The right crossing lies four TDC steps from the target, so acquisition lands on the wrong one."""
+    checks = Checks(dut, "crossing_wrong")
+    parameters = corner("tt", null_phase=1 / 16 + 1 / 2)
+    rows = await run(dut, parameters, 6000, 16, stop=stop_after_locked(200))
+    injected = first(rows, lambda row: row["state"] == INJECT)
+    if injected is not None:
+        checks.figure(f"injection turned on at the {'wrong' if rows[injected]['crossing'] else 'right'}"
+                      f" crossing, slot {rows[injected]['slot']}")
+    index = check_locked(checks, rows, 16)
+    if index is not None:
+        checks.expect(all(row["crossing"] == 0 for row in rows[index:]),
+                      "LOCKED on the wrong crossing")
+    checks.expect(rows[-1]["crossing_moved"] == 1, "crossing_moved not set")
+    checks.figure(f"ended in {state_name(rows[-1]['state'])}, calibration error"
+                  f" {rows[-1]['calibration_error']}, crossing_moved {rows[-1]['crossing_moved']}")
+    checks.done()
+
+
+# sampler calibration
+
+async def calibration(dut, name, offset):
+    checks = Checks(dut, name)
+    parameters = corner("tt", sampler_offset=offset)
+    rows = await run(dut, parameters, 4000, 16, stop=stop_after_locked(200))
+    index = check_locked(checks, rows, 16)
+    if index is not None:
+        trim = rows[index]["trim"]
+        step = parameters.trim_step
+        residual = offset + (trim - 32) * step
+        checks.figure(f"trim {trim} for a {offset * 1e12:+.0f} ps sampler offset,"
+                      f" residual {residual * 1e12:+.1f} ps")
+        checks.expect(abs(residual) <= 1.5 * step,
+                      f"residual sampler offset {residual * 1e12:+.1f} ps after CAL")
+        checks.expect(entries(rows, CAL) == 1, f"CAL entered {entries(rows, CAL)} times")
+    checks.done()
+
+
+@cocotb.test()
+async def calibration_from_early_sampler(dut):
+    """Sampler 20 ps ahead of the null, trim must rise."""
+    await calibration(dut, "calibration_from_early_sampler", -20e-12)
+
+
+@cocotb.test()
+async def calibration_from_late_sampler(dut):
+    """Sampler 20 ps after the null, trim must fall."""
+    await calibration(dut, "calibration_from_late_sampler", 20e-12)
+
+
+@cocotb.test()
+async def calibration_null_outside_trim(dut):
+    """Null beyond the trim range: calibration error, one more acquisition, then FAIL."""
+    checks = Checks(dut, "calibration_null_outside_trim")
+    parameters = corner("tt", sampler_offset=100e-12)
+    rows = await run(dut, parameters, 6000, 16, stop=stop_after_state(FAIL, 100))
+    check_failed(checks, rows, "calibration_error")
+    calibrations = entries(rows, CAL)
+    checks.expect(calibrations == 2, f"CAL entered {calibrations} times, not 2")
+    first_cal = first(rows, lambda row: row["state"] == CAL)
+    again = first(rows, lambda row: row["state"] == ACQUIRE, first_cal or 0)
+    checks.expect(first_cal is not None and again is not None, "no acquisition after the first CAL")
+    checks.figure(f"CAL entered {calibrations} times, ended in {state_name(rows[-1]['state'])}")
+    checks.done()
+
+
+# temperature ramp
+
+@cocotb.test()
+async def band_hops_over_temperature(dut):
+    """Lock at -40 C, ramp to 125 C and back: LOCKED and clk_out unbroken throughout."""
+    checks = Checks(dut, "band_hops_over_temperature")
+    settle, ramp, hold = 1500, 6000, 500
+    profile = [(0, -40.0), (settle, -40.0), (settle + ramp, 125.0),
+               (settle + ramp + hold, 125.0), (settle + 2 * ramp + hold, -40.0)]
+    cycles = settle + 2 * ramp + 2 * hold
+    rows = await run(dut, corner("tt"), cycles, 16, events=Events(temperature=profile),
+                     start=Start(temperature=-40.0))
+    index = check_locked(checks, rows, 16, least=cycles - settle)
+    checks.expect(index is not None and index < settle, "not LOCKED before the ramp")
+    if index is not None:
+        after = rows[index:]
+        hops = sum(1 for a, b in zip(after, after[1:]) if a["coarse"] != b["coarse"])
+        bands = sorted({row["coarse"] for row in after})
+        checks.figure(f"{hops} band hops over bands {bands[0]} to {bands[-1]},"
+                      f" lock flag low in {sum(1 for row in after if not row['lock'])} cycles")
+        checks.expect(hops >= 2, f"only {hops} band hops")
+    checks.done()
+
+
+# loss of lock
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """A 2% jump of the ring frequency: injection and out_en off, search within two bands, lock again."""
+    checks = Checks(dut, "loss_of_lock")
+    locked = await run(dut, corner("tt"), 4000, 16, stop=stop_after_locked(100))
+    jump = locked[-1]["cycle"] + 1 if locked_at(locked) is not None else 1000
+    rows = await run(dut, corner("tt"), jump + 4000, 16,
+                     events=Events(frequency_step=[(jump, 0.02)]))
+    band = rows[jump - 1]["coarse"]
+    checks.expect(rows[jump - 1]["state"] == LOCKED, "not LOCKED before the jump")
+    dropped = first(rows, lambda row: not row["out_en"], jump)
+    checks.expect(dropped is not None and dropped - jump <= 40, "out_en still on 40 cycles after the jump")
+    if dropped is not None:
+        checks.expect(not rows[dropped]["inj_en"] or rows[dropped]["state"] != LOCKED,
+                      "injection left on after loss of lock")
+        searched = {row["coarse"] for row in rows[dropped:] if row["state"] == SEARCH}
+        checks.figure(f"lock lost {dropped - jump} cycles after the jump, band {band},"
+                      f" searched bands {sorted(searched)}")
+        checks.expect(searched and all(abs(code - band) <= 2 for code in searched),
+                      f"searched bands {sorted(searched)} beyond two of band {band}")
+        relocked = check_locked(checks, rows, 16, begin=dropped)
+        if relocked is not None:
+            checks.figure(f"locked again {relocked - dropped} cycles after the loss")
+    checks.done()
+
+
+# ratio written while running
+
+@cocotb.test()
+async def ratio_written_while_locked(dut):
+    """Ratio 16 to 14 while LOCKED: out_en drops, search restarts, lock at 14."""
+    checks = Checks(dut, "ratio_written_while_locked")
+    locked = await run(dut, corner("tt"), 4000, 16, stop=stop_after_locked(100))
+    write = locked[-1]["cycle"] + 1 if locked_at(locked) is not None else 1000
+    rows = await run(dut, corner("tt"), write + 4000, 16,
+                     events=Events(writes=[(write, RATIO, 14)]), stop=None)
+    checks.expect(rows[write - 1]["state"] == LOCKED, "not LOCKED before the write")
+    after = rows[write:write + 2]
+    checks.expect(any(row["state"] == SEARCH for row in after),
+                  f"{[state_name(row['state']) for row in after]} after the write, not SEARCH")
+    checks.expect(not after[-1]["out_en"], "out_en on after the ratio write")
+    relocked = check_locked(checks, rows, 14, begin=write)
+    if relocked is not None:
+        checks.figure(f"locked at ratio 14 {relocked - write} cycles after the write")
+    checks.done()
+
+
+# register map
+
+async def bus_cycle(dut, address, value=None):
+    dut.addr.value = address
+    dut.we.value = 0 if value is None else 1
+    if value is not None:
+        dut.wdata.value = value
+    await Timer(5, unit="ns")
+    dut.clk_ctrl.value = 0
+    await Timer(5, unit="ns")
+    dut.we.value = 0
+    dut.clk_ctrl.value = 1
+    await Timer(5, unit="ns")
+    return int(dut.rdata.value)
+
+
+async def read(dut, address):
+    dut.we.value = 0
+    dut.addr.value = address
+    await Timer(1, unit="ns")
+    return int(dut.rdata.value)
+
+
+# address, writable bits, reset value
+WRITABLE = [
+    (0x0, 0x00FF, 0x0003),
+    (0x1, 0x001F, 16),
+    (0x2, 0x03FF, 151),
+    (0x3, 0x00FF, 4),
+    (0x4, 0xFFFF, 0x1040),
+    (0x5, 0xFFFF, (75 << 8) | 16),
+    (0x6, 0xFFFF, 0x2221),
+    (0x7, 0x003F, 32),
+    (0x8, 0x007F, 64),
+    (0x9, 0x003F, 0x2020),
+    (0xA, 0x0007, 0),
+]
+READ_ONLY = [0xB, 0xC, 0xD, 0xE, 0xF]
+
+
+@cocotb.test()
+async def register_map(dut):
+    """Reset values, write and read back every writable field, read-only fields ignore writes."""
+    checks = Checks(dut, "register_map")
+    dut.clk_ctrl.value = 1
+    dut.tdc.value = 0b0100
+    dut.count.value = 0
+    dut.bb.value = 0
+    dut.we.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.rst_n.value = 0
+    await Timer(5, unit="ns")
+    dut.rst_n.value = 1
+    await Timer(5, unit="ns")
+
+    for address, mask, reset in WRITABLE:
+        value = await read(dut, address)
+        checks.expect(value == reset, f"address {address:#x} resets to {value:#06x}, not {reset:#06x}")
+
+    # hold manual mode so the sequence does not move the read-only fields
+    await bus_cycle(dut, CONTROL, 0)
+    for address, mask, _ in WRITABLE:
+        for pattern in (0xFFFF, 0x5555, 0xAAAA, 0x0000):
+            written = pattern
+            if address == CONTROL:
+                written &= ~0x3
+            await bus_cycle(dut, address, written)
+            await bus_cycle(dut, STATUS)
+            value = await read(dut, address)
+            expected = written & mask
+            if address == TRIM:
+                # the trim in use follows the manual trim in manual mode
+                expected |= expected << 8
+            checks.expect(value == expected,
+                          f"address {address:#x} reads {value:#06x} after {written:#06x},"
+                          f" expected {expected:#06x}")
+        await bus_cycle(dut, address, 0 if address != 0x1 else 16)
+
+    for address in READ_ONLY:
+        before = await read(dut, address)
+        await bus_cycle(dut, address, 0xFFFF)
+        after = await read(dut, address)
+        checks.expect(after == before, f"read-only address {address:#x} changed from {before:#06x}"
+                      f" to {after:#06x} on a write")
+        await bus_cycle(dut, address, 0x0000)
+        after = await read(dut, address)
+        checks.expect(after == before, f"read-only address {address:#x} changed from {before:#06x}"
+                      f" to {after:#06x} on a write of 0")
+    checks.done()
