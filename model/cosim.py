@@ -302,6 +302,7 @@ def from_request(data):
 
 
 if "cocotb" in sys.modules:
+    import cocotb
 
     @cocotb.test()
     async def closed_loop_request(dut):
