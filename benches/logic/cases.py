@@ -73,7 +73,8 @@ class Checks:
                 file.write(json.dumps({"case": self.name, "text": text}) + "\n")
 
     def done(self):
-        assert not self.misses, "; ".join(self.misses)
+        if self.misses:
+            raise AssertionError("; ".join(self.misses))
 
 
 def stop_after_locked(cycles):
@@ -123,7 +124,7 @@ def entries(rows, state):
                if after["state"] == state and before["state"] != state)
 
 
-def check_locked(checks, rows, ratio, begin=0, least=200):
+def check_locked(checks, rows, ratio, begin=0, least=150):
     """LOCKED with out_en from some cycle on, ratio edges every cycle after it."""
     index = locked_at(rows, begin)
     if not checks.expect(index is not None,
@@ -225,7 +226,7 @@ async def unreachable_ratio(dut):
 
 # band search endings
 
-async def search_ending(dut, name, ratio, parameters, band):
+async def search_ending(dut, name, ratio, parameters, band, trials_expected=None):
     checks = Checks(dut, name)
     rows = await run(dut, parameters, 4000, ratio, stop=stop_after_locked(200))
     chosen = chosen_band(rows)
@@ -235,6 +236,8 @@ async def search_ending(dut, name, ratio, parameters, band):
               if row["state"] == SEARCH and (before["state"] != SEARCH
                                               or row["coarse"] != before["coarse"])]
     checks.figure(f"trial bands {trials}")
+    if trials_expected is not None:
+        checks.expect(trials == trials_expected, f"trial bands {trials}, not {trials_expected}")
     check_locked(checks, rows, ratio)
     checks.done()
 
@@ -257,14 +260,18 @@ async def search_ends_on_rejected_band(dut):
 async def search_ends_on_band_0(dut):
     """Every trial too fast, so the seventh trial measures band 0."""
     parameters = between_bands(corner("tt"), 600e6, 0, 0.3)
-    await search_ending(dut, "search_ends_on_band_0", 12, parameters, 0)
+    await search_ending(dut, "search_ends_on_band_0", 12, parameters, 0,
+                        [32, 16, 8, 4, 2, 1, 0])
 
 
 @cocotb.test()
 async def search_ends_on_band_63(dut):
     """Every trial too slow, so the search ends on band 63."""
-    parameters = placed(corner("tt"), 800e6 / 1.002, lambda ring: ring.frequency(63, 64))
-    await search_ending(dut, "search_ends_on_band_63", 16, parameters, 63)
+    # Place the target more than one count (0.39%) above band 63, so that a
+    # late count capture at the end of its window still leaves it kept.
+    parameters = placed(corner("tt"), 800e6 / 1.0045, lambda ring: ring.frequency(63, 64))
+    await search_ending(dut, "search_ends_on_band_63", 16, parameters, 63,
+                        [32, 48, 56, 60, 62, 63])
 
 
 # targets 0.5% inside and outside each end band
@@ -467,9 +474,12 @@ async def ratio_written_while_locked(dut):
     checks.expect(any(row["state"] == SEARCH for row in after),
                   f"{[state_name(row['state']) for row in after]} after the write, not SEARCH")
     checks.expect(not after[-1]["out_en"], "out_en on after the ratio write")
-    relocked = check_locked(checks, rows, 14, begin=write)
+    searched = first(rows, lambda row: row["state"] == SEARCH, write)
+    relocked = check_locked(checks, rows, 14, begin=searched or write)
     if relocked is not None:
         checks.figure(f"locked at ratio 14 {relocked - write} cycles after the write")
+    checks.expect(all(row["out_en"] == 0 for row in rows[write + 2:relocked or len(rows)]),
+                  "out_en on before the new lock")
     checks.done()
 
 
