@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim sizing plots clean
+.PHONY: all check test lint sim logic sizing plots clean
 
 all: cosim
 
@@ -32,6 +32,10 @@ check: cosim lint test
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# cocotb cases of the logic around the model, in Icarus
+logic:
+	$(PYTHON) -m benches.logic
 
 # gm/ID and delay tables from kit sweeps
 sizing:

@@ -74,7 +74,10 @@ class Checks:
 
     def done(self):
         if self.misses:
-            raise AssertionError("; ".join(self.misses))
+            shown = self.misses[:4]
+            if len(self.misses) > len(shown):
+                shown.append(f"{len(self.misses) - len(shown)} more")
+            raise AssertionError("; ".join(shown))
 
 
 def stop_after_locked(cycles):
