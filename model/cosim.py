@@ -30,8 +30,6 @@ STATES = {
     0: "MANUAL", 1: "BIAS", 2: "RING", 3: "SEARCH", 4: "ACQUIRE",
     5: "INJECT", 6: "CAL", 7: "TRACK", 8: "LOCKED", 9: "FAIL",
 }
-
-
 LOCKED = 8
 
 
@@ -158,9 +156,12 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
     if start.writes:
         ring.phase = parameters.null_phase + start.phase_error / ring.period()
 
+    # the port takes one write a falling edge
     writes = {}
     for cycle, address, value in events.writes:
-        writes.setdefault(cycle, []).append((address, value))
+        if cycle in writes:
+            raise LoopError(f"two register writes in cycle {cycle}")
+        writes[cycle] = (address, value)
     steps = dict((cycle, value) for cycle, value in events.reference_step)
     jumps = dict((cycle, value) for cycle, value in events.frequency_step)
 
@@ -178,9 +179,8 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
 
         edge = ring.edge()
         drive(edge)
-        pending = writes.get(cycle, [])
-        if pending:
-            address, value = pending[0]
+        if cycle in writes:
+            address, value = writes[cycle]
             dut.addr.value = address
             dut.wdata.value = value
             dut.we.value = 1

@@ -92,4 +92,4 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
-The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports search_ends_on_kept_band, search_ends_on_rejected_band and search_ends_on_band_0 as failed, beside crossing_wrong. top_band_slow_gain then passes by chance, because the late capture described in the design notes had already turned the right band into the farther one.
+The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports search_ends_on_kept_band, search_ends_on_rejected_band and search_ends_on_band_0 as failed, beside crossing_wrong. top_band_slow_gain then passes by chance, because the late capture of the design note "A late count capture at the edge of a search window" had already made the right band the farther one.
