@@ -149,6 +149,12 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
         await half(9)
         dut.clk_ctrl.value = 1
         await half(10)
+    # one idle cycle, because the enables follow their register an edge later
+    if start.writes:
+        dut.clk_ctrl.value = 0
+        await half(10)
+        dut.clk_ctrl.value = 1
+        await half(10)
     for path, value in start.deposits.items():
         resolve(dut, path).value = value
     await half(0.001)
@@ -166,7 +172,8 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
     jumps = dict((cycle, value) for cycle, value in events.frequency_step)
 
     # falling edge of cycle 0, counted from the release of reset
-    first_edge_ns = 9 + 20 * len(start.writes) + 10
+    idle = 1 if start.writes else 0
+    first_edge_ns = 9 + REFERENCE_NS * (len(start.writes) + idle) + 10
 
     # one reference cycle: edge, falling edge, ring to the next edge
     rows = []
@@ -273,7 +280,7 @@ def to_request(parameters, cycles, start, events):
 def run(parameters=None, cycles=1000, start=None, events=None, folder=None, runner=None):
     """Build the logic in Icarus, close the loop and return the trace rows."""
     parameters = parameters or Parameters()
-    folder = Path(folder or ROOT / "build" / "model")
+    folder = Path(folder or ROOT / "build" / "model").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     request = folder / "request.json"
     trace = folder / "trace.json"
