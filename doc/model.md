@@ -41,7 +41,7 @@ With these defaults the law gives a fine step of 0.026% at the bottom of the ran
 
 `model.cosim.run(parameters, cycles, start, events, folder)` compiles rtl/ with Icarus, runs the loop in a cocotb test and returns one row a reference cycle. From inside a cocotb test, `await model.cosim.close_loop(dut, parameters, cycles, start, events)` does the same on the test's own DUT.
 
-`Start()` releases reset and lets the sequencer run. `Start(writes=[(address, value), ...], deposits={signal: value}, phase_error=seconds)` writes registers one falling edge at a time with the ring held, deposits internal logic state, and then starts the ring `phase_error` ahead of the null. For example, a tracking state at codes 28 and 83 is `writes=[(0x0, 0), (0x7, 28), (0x8, 83), (0x0, 0x3E)]` with `deposits={"skip": 0}`.
+`Start()` releases reset and lets the sequencer run. `Start(writes=[(address, value), ...], deposits={signal: value}, phase_error=seconds)` writes registers one falling edge at a time with the ring held, waits one more cycle for the enables to follow, deposits internal logic state, and then starts the ring `phase_error` ahead of the null. For example, a tracking state at codes 28 and 83 is `writes=[(0x0, 0), (0x7, 28), (0x8, 83), (0x0, 0x3E)]` with `deposits={"skip": 0}`.
 
 | Event | Form | Effect |
 | --- | --- | --- |
