@@ -431,6 +431,8 @@ async def band_hops_over_temperature(dut):
         checks.figure(f"{hops} band hops over bands {bands[0]} to {bands[-1]},"
                       f" lock flag low in {sum(1 for row in after if not row['lock'])} cycles")
         checks.expect(hops >= 2, f"only {hops} band hops")
+        trims = sorted({row["trim"] for row in after})
+        checks.expect(len(trims) == 1, f"trim moved over the ramp ({trims[0]} to {trims[-1]})")
     checks.done()
 
 
@@ -449,8 +451,7 @@ async def loss_of_lock(dut):
     dropped = first(rows, lambda row: not row["out_en"], jump)
     checks.expect(dropped is not None and dropped - jump <= 40, "out_en still on 40 cycles after the jump")
     if dropped is not None:
-        checks.expect(not rows[dropped]["inj_en"] or rows[dropped]["state"] != LOCKED,
-                      "injection left on after loss of lock")
+        checks.expect(not rows[dropped]["inj_en"], "injection left on after loss of lock")
         searched = {row["coarse"] for row in rows[dropped:] if row["state"] == SEARCH}
         checks.figure(f"lock lost {dropped - jump} cycles after the jump, band {band},"
                       f" searched bands {sorted(searched)}")
@@ -476,7 +477,8 @@ async def ratio_written_while_locked(dut):
     after = rows[write:write + 2]
     checks.expect(any(row["state"] == SEARCH for row in after),
                   f"{[state_name(row['state']) for row in after]} after the write, not SEARCH")
-    checks.expect(not after[-1]["out_en"], "out_en on after the ratio write")
+    checks.expect(not after[-1]["out_en"] and not after[-1]["inj_en"],
+                  "out_en or injection on after the ratio write")
     searched = first(rows, lambda row: row["state"] == SEARCH, write)
     relocked = check_locked(checks, rows, 14, begin=searched or write)
     if relocked is not None:

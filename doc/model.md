@@ -87,9 +87,9 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | crossing_wrong | null half a ring cycle from the acquisition target | crossing_moved set, locked on the right crossing |
 | calibration_from_early_sampler, calibration_from_late_sampler | sampler offset of −20 and +20 ps | one CAL, residual offset at most 1.5 trim steps, locked |
 | calibration_null_outside_trim | sampler offset of +100 ps | calibration error, CAL twice with an acquisition between, FAIL |
-| band_hops_over_temperature | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000 | LOCKED and N edges in every cycle, at least two band hops |
-| loss_of_lock | ring frequency 2% up while locked | out_en off within 40 cycles, search within ±2 bands, locked again |
-| ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, out_en off until locked at 14 |
+| band_hops_over_temperature | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000 | LOCKED and N edges in every cycle, at least two band hops, trim unchanged |
+| loss_of_lock | ring frequency 2% up while locked | injection and out_en off within 40 cycles, search within ±2 bands, locked again |
+| ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, injection and out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
 The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports search_ends_on_kept_band, search_ends_on_rejected_band and search_ends_on_band_0 as failed, beside crossing_wrong. top_band_slow_gain then passes by chance, because the late capture of the design note "A late count capture at the edge of a search window" had already made the right band the farther one.
