@@ -109,6 +109,11 @@ module ilcm_ctrl (
     // band search
     logic [7:0]  last_measured, increment;
     logic [17:0] window_sum, target_total;
+    logic [7:0]  chain_increment, corrected;
+    logic signed [7:0] increment_delta;
+    logic signed [8:0] slips, slips_next, end_correction;
+    logic signed [5:0] slip;
+    logic        window_first, window_last;
     logic signed [18:0] trial_error;
     logic [17:0] trial_distance;
     logic        trial_end, trial_kept, local_search, zero_trial;
@@ -289,6 +294,25 @@ module ilcm_ctrl (
     // Measure a search trial by adding raw increments modulo 256, so that a
     // count captured one cycle late adds 8 and then takes it back.
     assign increment = measured - last_measured;
+
+    // A late capture just before the window or on its last sample is not
+    // taken back. Each increment is also chained to the one before it to
+    // within half a count, and the slips of whole counts are summed. A chain
+    // that started on a late capture slips on nearly every increment, so
+    // more than W/2 slips mark the first increment as wrong instead.
+    assign window_first = timer == SEARCH_SETTLE;
+    assign window_last = timer == SEARCH_SETTLE + 10'(window) - 10'd1;
+    assign increment_delta = $signed(increment - chain_increment);
+    assign slip = -6'((9'(increment_delta) + 9'sd4) >>> 3);
+    assign corrected = increment + {slip[4:0], 3'd0};
+    assign slips_next = window_first ? 9'sd0 : slips + 9'(slip);
+    always_comb begin
+        end_correction = slips_next;
+        if (slips_next > $signed({2'b0, window[7:1]}))
+            end_correction = slips_next - $signed({1'b0, window});
+        else if (slips_next < -$signed({2'b0, window[7:1]}))
+            end_correction = slips_next + $signed({1'b0, window});
+    end
     assign trial_error = $signed({1'b0, window_sum}) - $signed({1'b0, target_total});
     assign trial_distance = trial_error < 0 ? 18'(-trial_error) : 18'(trial_error);
     assign trial_end = state == SEARCH && timer == SEARCH_SETTLE + 10'(window);
@@ -497,6 +521,8 @@ module ilcm_ctrl (
             zero_code <= '0;
             phase_hold <= 1'b0;
             last_measured <= '0;
+            chain_increment <= '0;
+            slips <= '0;
             trim_previous <= '0;
             cal_change_q <= 1'b0;
             track_change_q <= 1'b0;
@@ -624,7 +650,15 @@ module ilcm_ctrl (
 
             // leave SEARCH at the chosen band
             end else if (state == SEARCH) begin
+                if (window_first)
+                    chain_increment <= increment;
+                else
+                    chain_increment <= corrected;
                 if (timer >= SEARCH_SETTLE)
+                    slips <= slips_next;
+                if (window_last)
+                    window_sum <= window_sum + 18'(increment) + 18'($signed({end_correction, 3'd0}));
+                else if (timer >= SEARCH_SETTLE)
                     window_sum <= window_sum + 18'(increment);
                 if (trial_end) begin
                     kept_valid <= keep_valid_now;

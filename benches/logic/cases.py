@@ -277,6 +277,16 @@ async def search_ends_on_band_63(dut):
                         [32, 48, 56, 60, 62, 63])
 
 
+@cocotb.test()
+async def search_ends_on_band_63_near(dut):
+    """Every trial too slow with the target only 0.2% above band 63, less than one count."""
+    # A late count capture at either end of the band 63 window must not turn
+    # the last trial into a rejection.
+    parameters = placed(corner("tt"), 800e6 / 1.002, lambda ring: ring.frequency(63, 64))
+    await search_ending(dut, "search_ends_on_band_63_near", 16, parameters, 63,
+                        [32, 48, 56, 60, 62, 63])
+
+
 # targets 0.5% inside and outside each end band
 
 async def end_band(dut, name, ratio, parameters, reachable):
