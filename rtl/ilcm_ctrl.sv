@@ -371,7 +371,7 @@ module ilcm_ctrl (
     assign rail_growing = error_size > rail_start_error;
 
     // crossing check at the end of INJECT
-    assign crossing_distance = measured[2:0] - target;
+    assign crossing_distance = measured[2:0] - phase_target;
     assign crossing_right = crossing_distance <= 3'd2 || crossing_distance >= 3'd6;
 
     // CAL holds the fine code at the stored code in the present band
@@ -466,7 +466,7 @@ module ilcm_ctrl (
                 CAL:
                     if (cal_done)
                         state_next = TRACK;
-                    else if (cal_failed && calibration_error)
+                    else if (cal_failed && crossing_wrong)
                         state_next = FAIL;
                     else if (cal_failed)
                         state_next = ACQUIRE;
@@ -685,12 +685,10 @@ module ilcm_ctrl (
                 average_count <= '0;
                 average_sum <= '0;
                 rail_count <= '0;
-                if (state == INJECT && !crossing_right) begin
+                if (state == CAL || (state == INJECT && !crossing_right)) begin
                     crossing_moved <= !crossing_moved;
                     crossing_wrong <= 1'b1;
                 end
-                if (state == CAL)
-                    calibration_error <= 1'b1;
                 integrator <= 16'($signed({1'b0, fine})) <<< FRACTION;
 
             // acquire, moving one band after 16 cycles on a rail
@@ -743,7 +741,6 @@ module ilcm_ctrl (
 
             // enter CAL at the stored code
             end else if (state_next == CAL && state != CAL) begin
-                crossing_wrong <= 1'b0;
                 coarse <= held_coarse;
                 fine <= held_fine_code;
                 integrator <= 16'($signed({1'b0, held_fine_code})) <<< FRACTION;
@@ -758,6 +755,10 @@ module ilcm_ctrl (
 
             // step the trim, keeping those at the sign changes
             end else if (state == CAL) begin
+                if (state_next == FAIL)
+                    calibration_error <= 1'b1;
+                if (cal_done)
+                    crossing_wrong <= 1'b0;
                 if (cal_complete) begin
                     skip <= SKIPPED_SAMPLES;
                     sign_changes <= 2'd0;

@@ -56,10 +56,11 @@ module test_sequence;
     endtask
 
     // Ring model: 464 MHz + 0.14 MHz per step of 80 x coarse + fine, plus
-    // an offset for drift. Injection holds the phase at a crossing of stage 1,
-    // the one nearest the ring phase, or the other one when pull is 4.
+    // an offset for drift. Injection holds the phase at the crossing of
+    // stage 1 nearest the ring phase, slot 0 or 4, and bb is inverted on the
+    // one that is not right_crossing.
     real phase = 0.0, offset = 0.0, frequency;
-    integer null_trim = 40, pull = 0, trim_sign = 1;
+    integer null_trim = 40, right_crossing = 0, trim_sign = 1;
     logic injection_works = 1'b1, injected = 1'b0, late_counts = 1'b1;
     integer edges = 0, eighths;
     real detune, position;
@@ -84,8 +85,6 @@ module test_sequence;
             if (!injected) begin
                 position = phase - 8.0 * $floor(phase / 8.0);
                 crossing = position >= 2.0 && position < 6.0 ? 4 : 0;
-                if (pull == 4)
-                    crossing = 4 - crossing;
                 phase = phase - position + crossing + 0.5;
                 if (crossing == 0 && position >= 4.0)
                     phase = phase + 8.0;
@@ -99,7 +98,7 @@ module test_sequence;
         eighths = $rtoi($floor(phase));
         drive(eighths, late_counts && edges % 5 == 3);
         detune = frequency - 50.0 * dut.ratio + 0.2 * trim_sign * (integer'(trk_trim) - null_trim);
-        bb = inj_en && detune < 0.0;
+        bb = inj_en && ((detune < 0.0) ^ (crossing != right_crossing));
         edges = edges + 1;
     end
 
@@ -155,7 +154,7 @@ module test_sequence;
         zero_trial = 1'b0;
         phase = 0.0;
         offset = 0.0;
-        pull = 0;
+        right_crossing = 0;
         null_trim = 40;
         trim_sign = 1;
         injection_works = 1'b1;
@@ -229,12 +228,12 @@ module test_sequence;
 
         $display("wrong crossing of stage 1");
         restart();
-        pull = 4;
+        right_crossing = 4;
         write(4'h5, 16'h0110);
         wait_state(LOCKED, 3000, taken);
         read(4'hC, value);
         check("crossing moved", value[11], 1);
-        check("decoded slot in lock", dut.phase.slot, 0);
+        check("decoded slot in lock", dut.phase.slot, 4);
         check("no calibration error", value[10], 0);
 
         $display("sampler null outside the trim range");
