@@ -4,4 +4,4 @@ In the logic bench case crossing_wrong, the model's null lies half a ring cycle 
 
 Cause: the check at the end of INJECT takes the crossing as right when the TDC slot lies within two slots of the target. Acquisition leaves the ring at the target slot, and injection then moves it to the nearer crossing, which always lies within two slots. The slot after INJECT is therefore always accepted, and the wrong crossing shows only through bb (the trim or the fine code running to an end).
 
-Not fixed. One way is to treat a first calibration error as a sign of the wrong crossing, move the target by four slots and acquire again before FAIL, which then needs one more CAL before FAIL when the null lies outside the trim range.
+Fixed in the logic: a first calibration failure now moves the phase target by four slots and acquires again, and the crossing check compares the slot with the moved target. The case then locked on the right crossing with crossing_moved set, and calibration_null_outside_trim still ends in FAIL after two CAL runs (model and logic, `python3 -m benches.logic`).

@@ -7,4 +7,4 @@ This was met twice in the logic bench (model and logic, `python3 -m benches.logi
 - In top_band_slow_gain (slow-corner tuning, 800 MHz at 0.4 of the way from band 62 to band 63), after the logic registered its inputs, the sample before the band 62 window was captured late. Band 62 measured 14 eighths from the target instead of about 6, band 63 measured 9, and the search chose band 63, one band off. The ring still locked, at fine code 17 of band 63. This case fails. An exploratory run of the same case with the late-capture window set to 0 chose band 62 and passed, and three other noise seeds gave the same two failed cases as the committed one.
 - In the first search_ends_on_band_63 (800 MHz 0.2% above band 63 at fine 64), the last sample of the band 63 window was late, so band 63 was judged too fast and the search ended on the choice between bands 62 and 63 instead of keeping every trial. The case now places its target 0.45% above the band, more than one count, so that it tests the ending with every trial kept.
 
-Not fixed. Summing the phase that the phase detector corrects to the nearest prediction, instead of the raw increments, would remove the error at both edges of the window. The model's late-capture window (0.05 of a ring cycle after half a cycle) is assumed, not measured, so how often a chip meets this is not known.
+Fixed in the logic: the search window is now immune to a late capture at either end. top_band_slow_gain then chose band 62 and passed, and a case with the target 0.2% above band 63 (search_ends_on_band_63_near) was added beside the one at 0.45% (model and logic, `python3 -m benches.logic`). The model's late-capture window (0.05 of a ring cycle after half a cycle) is assumed, not measured.
