@@ -109,6 +109,11 @@ module ilcm_ctrl (
     // band search
     logic [7:0]  last_measured, increment;
     logic [17:0] window_sum, target_total;
+    logic [7:0]  chain_increment, corrected;
+    logic signed [7:0] increment_delta;
+    logic signed [8:0] slips, slips_next, end_correction;
+    logic signed [5:0] slip;
+    logic        window_first, window_last;
     logic signed [18:0] trial_error;
     logic [17:0] trial_distance;
     logic        trial_end, trial_kept, local_search, zero_trial;
@@ -289,6 +294,25 @@ module ilcm_ctrl (
     // Measure a search trial by adding raw increments modulo 256, so that a
     // count captured one cycle late adds 8 and then takes it back.
     assign increment = measured - last_measured;
+
+    // A late capture just before the window or on its last sample is not
+    // taken back. Each increment is also chained to the one before it to
+    // within half a count, and the slips of whole counts are summed. A chain
+    // that started on a late capture slips on nearly every increment, so
+    // more than W/2 slips mark the first increment as wrong instead.
+    assign window_first = timer == SEARCH_SETTLE;
+    assign window_last = timer == SEARCH_SETTLE + 10'(window) - 10'd1;
+    assign increment_delta = $signed(increment - chain_increment);
+    assign slip = -6'((9'(increment_delta) + 9'sd4) >>> 3);
+    assign corrected = increment + {slip[4:0], 3'd0};
+    assign slips_next = window_first ? 9'sd0 : slips + 9'(slip);
+    always_comb begin
+        end_correction = slips_next;
+        if (slips_next > $signed({2'b0, window[7:1]}))
+            end_correction = slips_next - $signed({1'b0, window});
+        else if (slips_next < -$signed({2'b0, window[7:1]}))
+            end_correction = slips_next + $signed({1'b0, window});
+    end
     assign trial_error = $signed({1'b0, window_sum}) - $signed({1'b0, target_total});
     assign trial_distance = trial_error < 0 ? 18'(-trial_error) : 18'(trial_error);
     assign trial_end = state == SEARCH && timer == SEARCH_SETTLE + 10'(window);
@@ -347,7 +371,7 @@ module ilcm_ctrl (
     assign rail_growing = error_size > rail_start_error;
 
     // crossing check at the end of INJECT
-    assign crossing_distance = measured[2:0] - target;
+    assign crossing_distance = measured[2:0] - phase_target;
     assign crossing_right = crossing_distance <= 3'd2 || crossing_distance >= 3'd6;
 
     // CAL holds the fine code at the stored code in the present band
@@ -442,7 +466,7 @@ module ilcm_ctrl (
                 CAL:
                     if (cal_done)
                         state_next = TRACK;
-                    else if (cal_failed && calibration_error)
+                    else if (cal_failed && crossing_wrong)
                         state_next = FAIL;
                     else if (cal_failed)
                         state_next = ACQUIRE;
@@ -497,6 +521,8 @@ module ilcm_ctrl (
             zero_code <= '0;
             phase_hold <= 1'b0;
             last_measured <= '0;
+            chain_increment <= '0;
+            slips <= '0;
             trim_previous <= '0;
             cal_change_q <= 1'b0;
             track_change_q <= 1'b0;
@@ -624,7 +650,15 @@ module ilcm_ctrl (
 
             // leave SEARCH at the chosen band
             end else if (state == SEARCH) begin
+                if (window_first)
+                    chain_increment <= increment;
+                else
+                    chain_increment <= corrected;
                 if (timer >= SEARCH_SETTLE)
+                    slips <= slips_next;
+                if (window_last)
+                    window_sum <= window_sum + 18'(increment) + 18'($signed({end_correction, 3'd0}));
+                else if (timer >= SEARCH_SETTLE)
                     window_sum <= window_sum + 18'(increment);
                 if (trial_end) begin
                     kept_valid <= keep_valid_now;
@@ -651,12 +685,10 @@ module ilcm_ctrl (
                 average_count <= '0;
                 average_sum <= '0;
                 rail_count <= '0;
-                if (state == INJECT && !crossing_right) begin
+                if (state == CAL || (state == INJECT && !crossing_right)) begin
                     crossing_moved <= !crossing_moved;
                     crossing_wrong <= 1'b1;
                 end
-                if (state == CAL)
-                    calibration_error <= 1'b1;
                 integrator <= 16'($signed({1'b0, fine})) <<< FRACTION;
 
             // acquire, moving one band after 16 cycles on a rail
@@ -709,7 +741,6 @@ module ilcm_ctrl (
 
             // enter CAL at the stored code
             end else if (state_next == CAL && state != CAL) begin
-                crossing_wrong <= 1'b0;
                 coarse <= held_coarse;
                 fine <= held_fine_code;
                 integrator <= 16'($signed({1'b0, held_fine_code})) <<< FRACTION;
@@ -724,6 +755,10 @@ module ilcm_ctrl (
 
             // step the trim, keeping those at the sign changes
             end else if (state == CAL) begin
+                if (state_next == FAIL)
+                    calibration_error <= 1'b1;
+                if (cal_done)
+                    crossing_wrong <= 1'b0;
                 if (cal_complete) begin
                     skip <= SKIPPED_SAMPLES;
                     sign_changes <= 2'd0;
