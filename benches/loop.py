@@ -89,16 +89,25 @@ def fixed_codes(levels):
     return "\n".join(lines) + "\n"
 
 
-def ring_kick(prefix, vring):
+def ring_kick(prefix, vring, outbuf=True):
     """Start the ring from one side, with its supply near the running value.
 
     A ring held still at the operating point draws little current, so its
     supply would rise until the DAC leaves saturation and disturb vbp.
     """
-    return (
-        f".ic v({prefix}xring.p1)=0 v({prefix}xring.n1)={{vdd}}"
-        f" v({prefix}vring)={vring:.4f}\n"
+    lines = (
+        f".ic v({prefix}xring.p1)={{vdd}} v({prefix}xring.n1)=0"
+        f" v({prefix}vring)={vring:.4f}"
     )
+
+    # The output buffer is AC-coupled, so at DC its phase latch rests at mid
+    # supply and so does clk_int. A mid-supply or high clock leaves the
+    # counter's dynamic flops without a DC solution, which sends ngspice to
+    # its transient operating point. Hold the latch in the state that the
+    # ring's start gives, with clk_int low.
+    if outbuf:
+        lines += f" v({prefix}xoutbuf.ja)=0 v({prefix}xoutbuf.jb)={{vdd}}"
+    return lines + "\n"
 
 
 def transient(stop, step_max, vectors, name):

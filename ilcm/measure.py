@@ -230,3 +230,65 @@ def average_power(time, current, voltage, start, stop):
     if voltage.size != time.size:
         raise ValueError(f"time has {time.size} points and voltage {voltage.size}")
     return window_mean(time, -current * voltage, start, stop)
+
+
+def ring_leads(ref_edges, out_edges, period):
+    """For each reference edge, the time since the last output edge before it.
+
+    The lead grows when the output runs ahead of the reference. Every
+    reference edge must have an output edge within one period before it.
+    """
+    ref_edges = _edges("reference edges", ref_edges)
+    out_edges = _edges("output edges", out_edges)
+    period = _positive("period", period)
+    if ref_edges.size < 1:
+        raise ValueError("no reference edges")
+
+    last = np.searchsorted(out_edges, ref_edges) - 1
+    if np.any(last < 0):
+        raise ValueError("a reference edge comes before the first output edge")
+    leads = ref_edges - out_edges[last]
+    if np.any(leads > 1.5 * period):
+        worst = leads.max() / period
+        raise ValueError(f"no output edge within {worst:.2f} periods before a reference edge")
+    return leads
+
+
+def step_response(leads, shifts, step, baseline, period):
+    """Output phase move at each reference edge as a fraction of a reference
+    phase step.
+
+    shifts holds how late each reference edge is against the unstepped grid,
+    and baseline the lead at which the loop sat before the step. The output
+    phase on the unstepped grid is shift - lead, wrapped into one output
+    period about the baseline.
+    """
+    leads = _vector("leads", leads)
+    shifts = _vector("shifts", shifts)
+    if leads.size != shifts.size:
+        raise ValueError(f"{leads.size} leads for {shifts.size} shifts")
+    if leads.size < 1:
+        raise ValueError("no leads")
+    step = float(step)
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"step must be a finite non-zero time, not {step}")
+    baseline = float(baseline)
+    if not math.isfinite(baseline):
+        raise ValueError("baseline must be finite")
+    period = _positive("period", period)
+
+    moved = shifts - (leads - baseline)
+    moved = (moved + period / 2) % period - period / 2
+    return moved / step
+
+
+def agreement_pct(measured, modelled):
+    """Largest difference between two step responses, cycle by cycle, in
+    percent of the step."""
+    measured = _vector("measured response", measured)
+    modelled = _vector("modelled response", modelled)
+    if measured.size != modelled.size:
+        raise ValueError(f"responses of {measured.size} and {modelled.size} cycles")
+    if measured.size < 1:
+        raise ValueError("empty responses")
+    return float(100 * np.max(np.abs(measured - modelled)))

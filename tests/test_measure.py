@@ -486,3 +486,119 @@ def test_average_power_refuses_bad_input():
         measure.average_power(time, current, np.full(time.size - 1, 1.8), 0, 1e-6)
     with pytest.raises(ValueError):
         measure.average_power(time, current, float("nan"), 0, 1e-6)
+
+
+# phase step response
+
+def stepped_loop(ratio, beta, step=100e-12, before=4, after=12, lead=0.2e-9):
+    """Output edges of a loop whose output removes a share beta of its phase
+    error at each reference edge, the reference stepping late after `before`
+    edges. Returns reference edges, shifts and output edges."""
+    period = T_REF / ratio
+    shifts = np.where(np.arange(before + after) >= before, step, 0.0)
+    references = 1e-6 + T_REF * np.arange(before + after) + shifts
+    output_phase = 0.0
+    out = []
+    for index, edge in enumerate(references):
+        # the output holds its phase through the cycle before this edge
+        grid = edge - shifts[index]
+        out += list(grid - lead + output_phase - period * np.arange(ratio)[::-1])
+        output_phase += beta * (shifts[index] - output_phase)
+    return references, shifts, np.array(out)
+
+
+@pytest.mark.parametrize("ratio", [12, 16])
+def test_ring_leads_of_a_steady_output(ratio):
+    references, shifts, out = stepped_loop(ratio, 0.5, step=0.0)
+    leads = measure.ring_leads(references, out, T_REF / ratio)
+    report("leads in ps", leads[:3] * 1e12)
+    assert np.allclose(leads, 0.2e-9, atol=1e-15)
+
+
+def test_ring_leads_refuse_missing_edges():
+    with pytest.raises(ValueError):
+        measure.ring_leads([1e-9, 2e-9], [1.5e-9], 1e-9)
+    with pytest.raises(ValueError):
+        measure.ring_leads([10e-9], [1e-9, 2e-9], 1e-9)
+    with pytest.raises(ValueError):
+        measure.ring_leads([1e-9, np.nan], [0.5e-9], 1e-9)
+    with pytest.raises(ValueError):
+        measure.ring_leads([2e-9, 1e-9], [0.5e-9], 1e-9)
+
+
+@pytest.mark.parametrize("beta", [0.5, 0.88])
+def test_step_response_of_a_first_order_loop(beta):
+    ratio = 16
+    period = T_REF / ratio
+    references, shifts, out = stepped_loop(ratio, beta)
+    leads = measure.ring_leads(references, out, period)
+    response = measure.step_response(leads, shifts, 100e-12, 0.2e-9, period)
+    report(f"response at beta {beta}", np.round(response, 3))
+
+    # nothing moves before the step or at the first late edge, then (1 - beta)^k remains
+    expected = np.concatenate([np.zeros(5), 1 - (1 - beta) ** np.arange(1, 12)])
+    assert np.allclose(response, expected, atol=1e-6)
+
+
+def test_step_response_sign_follows_the_step():
+    ratio = 12
+    period = T_REF / ratio
+    references, shifts, out = stepped_loop(ratio, 0.7, step=-100e-12)
+    leads = measure.ring_leads(references, out, period)
+    late = measure.step_response(leads, shifts, 100e-12, 0.2e-9, period)
+    early = measure.step_response(leads, shifts, -100e-12, 0.2e-9, period)
+    report("final response to an early step, read as late and as early", (late[-1], early[-1]))
+    assert late[-1] == pytest.approx(-1, abs=0.01)
+    assert early[-1] == pytest.approx(1, abs=0.01)
+
+
+def test_step_response_wraps_about_the_baseline():
+    # A lead of 1.2 ns in a 1.25 ns period: once the reference is 100 ps
+    # late, the next output edge falls before it and the lead reads 50 ps.
+    period = 1.25e-9
+    response = measure.step_response([1.2e-9, 0.05e-9], [0.0, 0.1e-9], 0.1e-9, 1.2e-9, period)
+    report("response across the period boundary", response)
+    assert response == pytest.approx([0.0, 0.0], abs=1e-6)
+
+
+def test_step_response_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_response([1e-10], [0.0, 1e-10], 1e-10, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.step_response([1e-10], [0.0], 0.0, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.step_response([np.nan], [0.0], 1e-10, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.step_response([], [], 1e-10, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.step_response([1e-10], [0.0], 1e-10, 0.0, -1e-9)
+
+
+def test_agreement_of_equal_responses_is_zero():
+    response = 1 - 0.2 ** np.arange(12)
+    assert measure.agreement_pct(response, response) == 0
+
+
+@pytest.mark.parametrize("where", [0, 11])
+def test_agreement_picks_the_worst_cycle_in_either_order(where):
+    measured = 1 - 0.2 ** np.arange(12)
+    modelled = measured.copy()
+    modelled[where] += 0.15
+    modelled[5] -= 0.05
+    report(f"worst cycle {where}", measure.agreement_pct(measured, modelled))
+    assert measure.agreement_pct(measured, modelled) == pytest.approx(15)
+    assert measure.agreement_pct(modelled, measured) == pytest.approx(15)
+
+
+def test_agreement_catches_a_factor_of_two_in_beta():
+    cycles = np.arange(12)
+    assert measure.agreement_pct(1 - 0.5 ** cycles, 1 - 0.75 ** cycles) > 20
+
+
+def test_agreement_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.agreement_pct([0.1, 0.2], [0.1])
+    with pytest.raises(ValueError):
+        measure.agreement_pct([], [])
+    with pytest.raises(ValueError):
+        measure.agreement_pct([0.1, np.inf], [0.1, 0.2])
