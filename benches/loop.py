@@ -1,12 +1,17 @@
 """Closed loop on transistors, co-simulated with the logic."""
 
 import os
+import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from benches.behavioural.cosim import OUTPUTS, TRACK, Preset, logic_lines, read_trace
+from benches.behavioural.cosim import (
+    OUTPUTS, START_CAL, TRACK, Preset, logic_lines, read_trace,
+)
 from ilcm import measure
 from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
 
@@ -15,20 +20,43 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 50e6
 T_REF = 1 / F_REF
 CYCLES = 40
+STEP_CYCLES = 12
 FIRST_JUDGED = 31
 START_ERROR = 100e-12
+PHASE_STEP = 100e-12
 FINE_OFFSET = 8
+# CAL ends after four bb sign changes; from mid trim that takes about a dozen cycles
+CAL_CYCLES = 24
 SETTLE = 12e-9
 FREE_SETTLE = 5e-9
 POINTS_PER_CYCLE = 60
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
-TRIM_MID = 8
+
+# state codes of ilcm_ctrl
+STATE_CAL = 6
+
+
+def analog_trim_bits():
+    """Width of trk_trim at the analog top, read from its port list."""
+    text = (ROOT / "circuits" / "ilcm_analog.sp").read_text()
+    ports = re.search(r"^\.subckt\s+ilcm_analog\b(.*?)^[^+]", text, re.M | re.S | re.I)
+    if not ports:
+        raise SimulationError("no ilcm_analog subcircuit in circuits/ilcm_analog.sp")
+    bits = re.findall(r"\btrk_trim(\d+)\b", ports.group(1))
+    if not bits:
+        raise SimulationError("ilcm_analog has no trk_trim ports")
+    return len(bits)
+
+
+TRIM_BITS = analog_trim_bits()
+LOGIC_TRIM_BITS = sum(bit.startswith("trk_trim") for bit in OUTPUTS)
+TRIM_MID = 1 << (TRIM_BITS - 1)
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
     + [f"fine{bit}" for bit in range(6, -1, -1)]
-    + [f"trk_trim{bit}" for bit in range(3, -1, -1)]
+    + [f"trk_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
     + ["bias_en", "ring_en", "inj_en", "out_en"]
 )
 SENSE_PORTS = [f"tdc{bit}" for bit in range(3, -1, -1)] + [f"count{bit}" for bit in range(4, -1, -1)] + ["bb"]
@@ -40,8 +68,49 @@ def bits(value, width):
 
 
 def code_levels(coarse, fine, trim, inj_en):
-    levels = bits(coarse, 6) + bits(fine, 7) + bits(trim, 4) + [1, 1, inj_en, 1]
+    levels = bits(coarse, 6) + bits(fine, 7) + bits(trim, TRIM_BITS) + [1, 1, inj_en, 1]
     return dict(zip(CODE_PORTS, levels))
+
+
+def has_vreg():
+    """Whether the netlist under test holds the ring supply regulator."""
+    return re.search(r"^\s*\.subckt\s+vreg\b", netlist().read_text(), re.M | re.I) is not None
+
+
+def supply_lines():
+    """Bias, DAC and, where the netlist has it, the regulator that feeds vring."""
+    codes = " ".join(CODE_PORTS[:13])
+    if has_vreg():
+        return [
+            "xbias vdd vss bias_en vbp bias",
+            f"xdac vdd vss vbp {codes} idac dac",
+            "xvreg vdd vss vbp bias_en idac vring vreg",
+        ]
+    return [
+        "xbias vdd vss bias_en vbp bias",
+        f"xdac vdd vss vbp {codes} vring dac",
+    ]
+
+
+def logic_nodes():
+    """Deck nodes of the logic's outputs.
+
+    A logic trim wider than the analog top drives its upper bits into gate
+    loads of their own, and the trim must then stay below 2^TRIM_BITS.
+    """
+    nodes = {bit: f"drive_{bit}" for bit in OUTPUTS}
+    nodes["rst_n"] = "reset_n"
+    return nodes
+
+
+def logic_loads():
+    lines = ["* logic outputs through their source impedance"]
+    for bit in OUTPUTS:
+        if bit.startswith("trk_trim") and int(bit[8:]) >= TRIM_BITS:
+            lines.append(f"cspare_{bit} drive_{bit} 0 2f")
+        else:
+            lines.append(f"rdrive_{bit} drive_{bit} {bit} 200")
+    return "\n".join(lines) + "\n"
 
 
 def models():
@@ -68,15 +137,6 @@ def deck_head(title):
         "xana " + " ".join(TOP_PORTS) + " ilcm_analog",
         "",
     ])
-
-
-def reference_source(first_edge, cycles):
-    """50 MHz reference with 200 ps edges through a 50 ohm source."""
-    width = T_REF / 2 - 200e-12
-    return (
-        f"vref ref_src 0 pulse(0 {{vdd}} {first_edge:.6e} 200p 200p {width:.6e} {T_REF:.6e} {cycles + 1})\n"
-        "rref ref_src ref_in 50\n"
-    )
 
 
 def fixed_codes(levels):
@@ -130,6 +190,8 @@ def wire_loads():
     """
     kept = {"vring", "vbp", "pbo", "nbo", "clk_int", "ref_b", "inj", "trk_clk"}
     kept |= {f"{side}a{stage}" for side in "pn" for stage in range(1, 5)}
+    if has_vreg():
+        kept.add("idac")
     lines = []
     for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
         words = line.split()
@@ -140,14 +202,25 @@ def wire_loads():
     return "\n".join(lines)
 
 
-def free_run(coarse, fine, name, vring_guess):
-    """Free-running frequency and ring supply at one code.
+def ring_and_loads():
+    """Bias, DAC, ring, and the TDC and output buffer as the ring's loads.
 
-    Only the bias, DAC and ring run here, with the TDC and output buffer as
-    their loads. The counter and reference path sit behind buffers and do not
-    move the ring's frequency, and leaving them out makes each point about
-    twice as cheap.
+    The counter and the reference path sit behind buffers and do not move
+    the ring's frequency, so the counter is left out (its clock pin and route
+    stay as a capacitor), which makes each point about twice as cheap.
     """
+    return "\n".join(supply_lines() + [
+        "xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring",
+        "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+        "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+        "cload clk_out 0 100f",
+        "ccounter clk_int 0 20f",
+        wire_loads(),
+    ]) + "\n"
+
+
+def free_run(coarse, fine, name, vring_guess):
+    """Free-running frequency and ring supply at one code."""
     stop = 20e-9
     levels = code_levels(coarse, fine, TRIM_MID, 0)
     deck = "\n".join([
@@ -155,20 +228,14 @@ def free_run(coarse, fine, name, vring_guess):
         models(),
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        "xbias vdd vss bias_en vbp bias",
-        "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " vring dac",
-        "xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring",
-        "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
-        "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
-        "cload clk_out 0 100f",
-        "ccounter clk_int 0 20f",
-        wire_loads(),
         "vref ref_b 0 0",
         "vinj inj 0 0",
         "vtrk trk_clk 0 0",
         "",
     ]) + "\n"
-    deck += fixed_codes({port: level for port, level in levels.items() if port != "inj_en"})
+    deck += ring_and_loads()
+    deck += fixed_codes({port: level for port, level in levels.items()
+                         if port != "inj_en" and not port.startswith("trk_trim")})
     deck += ring_kick("", vring_guess)
     deck += transient(stop, 20e-12, ["v(clk_out)", "v(vring)"], name)
     run(deck, name)
@@ -218,28 +285,46 @@ def find_zero_detuning(target):
     return band, fine, frequency, slope, vring
 
 
+def reference_edges(first_edge, count, step_from=None, step=0.0):
+    """Times of the reference's rising edges, those from index step_from on late by step."""
+    edges = first_edge + T_REF * np.arange(count)
+    if step_from is not None:
+        edges[step_from:] += step
+    return edges
+
+
+def reference_source(edges):
+    """Reference with 200 ps edges at the given times through a 50 ohm source."""
+    points = ["0 0"]
+    for edge in edges:
+        fall = edge + T_REF / 2
+        points += [f"{edge:.6e} 0", f"{edge + 200e-12:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + 200e-12:.6e} 0"]
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50\n"
+
+
 def injection_timing(coarse, fine, vring):
     """Ring crossings of stage 1 and the delay from the reference to the pulse centre."""
     probe_edge = SETTLE + 4e-9
     stop = probe_edge + 1.5e-9
     deck = deck_head("injection timing")
-    deck += reference_source(probe_edge, 0)
+    deck += reference_source([probe_edge])
     deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
     deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
     deck += ring_kick("xana.", vring)
     deck += transient(stop, 10e-12, ["v(ref_in)", "v(xana.inj)", "v(xana.xring.p1)", "v(xana.xring.n1)"], "timing")
     run(deck, "timing")
     table = read_table(run_folder() / "timing.txt")
-    time = table["time"]
+    time_axis = table["time"]
     level = supply() / 2
-    reference = measure.crossings(time, table["v(ref_in)"], level, "rise")
-    pulse_rise = measure.crossings(time, table["v(xana.inj)"], level, "rise")
-    pulse_fall = measure.crossings(time, table["v(xana.inj)"], level, "fall")
+    reference = measure.crossings(time_axis, table["v(ref_in)"], level, "rise")
+    pulse_rise = measure.crossings(time_axis, table["v(xana.inj)"], level, "rise")
+    pulse_fall = measure.crossings(time_axis, table["v(xana.inj)"], level, "fall")
     if len(reference) != 1 or len(pulse_rise) != 1 or len(pulse_fall) != 1:
         raise SimulationError("expected one reference edge and one injection pulse in the timing run")
     centre = (pulse_rise[0] + pulse_fall[0]) / 2
     difference = table["v(xana.xring.p1)"] - table["v(xana.xring.n1)"]
-    ring = measure.crossings(time, difference, 0.0, "rise")
+    ring = measure.crossings(time_axis, difference, 0.0, "rise")
     ring = ring[(ring > SETTLE / 2) & (ring < probe_edge)]
     if len(ring) < 4:
         raise SimulationError("the ring did not oscillate before the probe edge")
@@ -249,70 +334,195 @@ def injection_timing(coarse, fine, vring):
     return ring[-1], period, centre - reference[0], reference[0] - probe_edge
 
 
-def closed_loop(ratio, coarse, fine, vring, timing):
-    """Whole deck in tracking, fine code off and the reference late by the start error."""
+def first_edge_time(timing, error):
+    """First reference edge, placed so that the ring's crossing arrives error
+    after the pulse centre."""
     last_crossing, period, pulse_delay, source_delay = timing
     wanted = SETTLE + 2e-9
     crossing = last_crossing + np.ceil((wanted - last_crossing) / period) * period
-    first_edge = crossing + START_ERROR - pulse_delay - source_delay
-    stop = first_edge + CYCLES * T_REF + 2e-9
+    return crossing + error - pulse_delay - source_delay
 
-    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, mode=TRACK, skip=2)
-    nodes = {bit: f"drive_{bit}" for bit in OUTPUTS}
-    nodes["rst_n"] = "reset_n"
+
+def calibrate(ratio, coarse, fine, vring, timing):
+    """CAL through the logic on the injection deck, from the zero-detuning code.
+
+    The counter is left out (count held at 0, which CAL does not read), and
+    the TDC and output buffer stay as the ring's loads, so the ring runs as
+    in the search that found the code.
+    """
+    if LOGIC_TRIM_BITS > TRIM_BITS:
+        print(f"the logic drives {LOGIC_TRIM_BITS} trim bits and the analog top takes"
+              f" {TRIM_BITS}, so CAL starts at {TRIM_MID} and must stay below {1 << TRIM_BITS}")
+    edges = reference_edges(first_edge_time(timing, 0.0), CAL_CYCLES + 1)
+    stop = edges[-1] + 2e-9
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL)
+
+    deck = "\n".join([f"CAL on the injection deck, ratio {ratio}", models(),
+                      "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]) + "\n"
+    deck += "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf\n"
+    deck += ("xpulsegen vdd vss vring ref_b inj_en "
+             + " ".join(f"trk_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+             + " inj trk_clk pulsegen\n")
+    deck += ring_and_loads()
+    deck += reference_source(edges)
+    deck += "vreset reset_n 0 {vdd}\n"
+    deck += "".join(f"vhold_{port} hold_{port} 0 0\nrhold_{port} hold_{port} {port} 200\n"
+                    for port in SENSE_PORTS if port.startswith("count"))
+    deck += logic_lines(preset, vdd=supply(), nodes=logic_nodes())
+    deck += logic_loads()
+    deck += "".join(f"cgate_{port} {port} 0 2f\ncw_{port} {port} 0 12f\n"
+                    for port in SENSE_PORTS + ["clk_ctrl"] if not port.startswith("count"))
+    deck += "".join(f"cw_{port} {port} 0 12f\n" for port in CODE_PORTS)
+    deck += ring_kick("", vring)
+    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(clk_out)"], "cal")
+    log = run(deck, "cal")
+
+    trace = read_trace(log)
+    if len(trace) < CAL_CYCLES:
+        raise SimulationError(f"the logic traced {len(trace)} CAL cycles, expected {CAL_CYCLES}")
+    print("cycle  state  trim  bb")
+    for row in trace[:CAL_CYCLES]:
+        print(f"{row['cycle']:5d} {row['state']:6d} {row['trim']:5d} {row['bb']:3d}")
+    ended = [row for row in trace if row["state"] != STATE_CAL]
+    if not ended:
+        raise SimulationError(f"CAL did not end within {CAL_CYCLES} cycles")
+    if ended[0]["calibration_error"]:
+        raise SimulationError(f"CAL ended with a calibration error at cycle {ended[0]['cycle']}")
+    trim = ended[0]["trim"]
+    if trim >= 1 << TRIM_BITS:
+        raise SimulationError(f"CAL chose trim {trim}, beyond the {TRIM_BITS}-bit trim of the pulse generator")
+    print(f"CAL ended at cycle {ended[0]['cycle']} with trim {trim}", flush=True)
+    return trim, cpu_seconds(log)
+
+
+def closed_loop(ratio, coarse, fine, trim, vring, timing):
+    """Whole deck in tracking, fine code off and the reference late by the
+    start error, then a reference phase step."""
+    edges = reference_edges(first_edge_time(timing, START_ERROR), CYCLES + STEP_CYCLES + 1,
+                            step_from=CYCLES, step=PHASE_STEP)
+    stop = edges[-1] + 1e-9
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2)
 
     deck = deck_head(f"closed loop, ratio {ratio}")
-    deck += reference_source(first_edge, CYCLES)
+    deck += reference_source(edges)
     deck += "vreset reset_n 0 {vdd}\n"
-    deck += logic_lines(preset, vdd=supply(), nodes=nodes)
-    deck += "* logic outputs through their source impedance, logic input gates\n"
-    for bit in OUTPUTS:
-        deck += f"rdrive_{bit} drive_{bit} {bit} 200\n"
+    deck += logic_lines(preset, vdd=supply(), nodes=logic_nodes())
+    deck += logic_loads()
+    deck += "* logic input gates\n"
     for port in SENSE_PORTS + ["clk_ctrl"]:
         deck += f"cgate_{port} {port} 0 2f\n"
     deck += ring_kick("xana.", vring)
     step_max = 1 / (ratio * F_REF) / POINTS_PER_CYCLE
     deck += transient(stop, step_max, ["v(ref_in)", "v(clk_out)", "i(vsupply)"], "loop")
     log = run(deck, "loop")
-    return log, stop
+    return log, stop, edges
 
 
 def simulation_cost(log):
-    """Accepted time points and transient analysis time from ngspice's rusage."""
+    """Accepted and rejected time points, iterations and transient time from ngspice's rusage."""
     found = {}
     for line in log.splitlines():
         name, _, value = line.partition("=")
         found[name.strip()] = value.strip()
     try:
-        return int(found["Accepted timepoints"]), float(found["Transient analysis time"])
+        return (int(found["Accepted timepoints"]), int(found["Rejected timepoints"]),
+                int(found["Transient iterations"]), float(found["Transient analysis time"]))
     except (KeyError, ValueError) as exc:
         raise SimulationError("ngspice printed no usage figures") from exc
 
 
+def cpu_seconds(log):
+    found = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        found[name.strip()] = value.strip()
+    try:
+        return float(found["Total analysis time (seconds)"])
+    except (KeyError, ValueError) as exc:
+        raise SimulationError("ngspice printed no analysis time") from exc
+
+
+def sign_changes(bb_samples):
+    return int(np.count_nonzero(np.diff(np.asarray(bb_samples)) != 0))
+
+
+def model_response(ratio, band, slope, trim, rows, lead_error):
+    """The model's response to the same step, started from the loop's state at edge 40.
+
+    The ring's zero detuning sits at the loop's settled code, so that the
+    model starts in the same equilibrium, and its fine gain is the one
+    measured near that code. The sampler instant is put on the model's null.
+    """
+    from model import Parameters
+    from model.cosim import Events, Start, run as run_model
+
+    settled = np.mean([row["integrator"] for row in rows[FIRST_JUDGED - 1:CYCLES]]) / 64
+    target = ratio * F_REF
+    low = target - slope * settled
+    bands = []
+    for coarse in range(64):
+        shift = (coarse - band) * COARSE_IN_FINE * slope
+        bands.append((low + shift, low + shift + slope * 127))
+    parameters = Parameters(alpha=1.0, bands=tuple(bands),
+                            sampler_offset=-(trim - 32) * 2.5e-12, trim_step=2.5e-12)
+
+    before = rows[CYCLES - 2]
+    samples = [row["bb"] for row in rows[2:CYCLES - 1]]
+    changes = min(sign_changes(samples), 2)
+    start = Start(
+        writes=[(0x0, 0), (0x1, ratio), (0x7, before["coarse"]), (0x8, before["fine"]),
+                (0x9, trim), (0x0, 0x3E)],
+        deposits={"skip": 0, "integrator": before["integrator"], "sign_changes": changes,
+                  "last_bb": before["bb"], "bb_valid": 1},
+        phase_error=lead_error)
+    events = Events(reference_step=[(0, PHASE_STEP)])
+    trace = run_model(parameters, STEP_CYCLES + 2, start, events,
+                      folder=run_folder() / "model")
+    if len(trace) < STEP_CYCLES + 2:
+        raise SimulationError(f"the model ran {len(trace)} cycles, expected {STEP_CYCLES + 2}")
+    leads = np.array([row["phase_error"] for row in trace[2:STEP_CYCLES + 2]])
+    shifts = np.full(leads.size, PHASE_STEP)
+    print(f"model: beta {parameters.beta:.3f} (placeholder curve), settled code {settled:.2f},"
+          f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
+    return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
+
+
 def main():
+    started = time.process_time()
     ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
     target = ratio * F_REF
-    print(f"ratio {ratio}, target {target / 1e6:.0f} MHz, corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
+    output_period = 1 / target
+    print(f"ratio {ratio}, target {target / 1e6:.0f} MHz, corner {os.environ.get('SIGNOFF_CORNER')},"
+          f" ring supply {'regulated' if has_vreg() else 'fed by the DAC current'},"
+          f" {TRIM_BITS}-bit trim", flush=True)
 
+    # find the free-running zero-detuning code
     band, fine_zero, frequency, slope, vring = find_zero_detuning(target)
-    fine_start = fine_zero + FINE_OFFSET
-    print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz", flush=True)
-    print(f"loop start: fine {fine_start}, reference {START_ERROR * 1e12:.0f} ps late", flush=True)
+    print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz,"
+          f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
 
-    timing = injection_timing(band, fine_start, vring)
-    log, stop = closed_loop(ratio, band, fine_start, vring, timing)
+    # calibrate the sampler at that code
+    timing = injection_timing(band, fine_zero, vring)
+    trim, cal_seconds = calibrate(ratio, band, fine_zero, vring, timing)
+
+    # run the loop and the step on the whole deck
+    fine_start = fine_zero + FINE_OFFSET
+    print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
+          f" {PHASE_STEP * 1e12:.0f} ps step at edge {CYCLES + 1}", flush=True)
+    log, stop, edges = closed_loop(ratio, band, fine_start, trim, vring, timing)
 
     table = read_table(run_folder() / "loop.txt")
     level = supply() / 2
     reference = measure.crossings(table["time"], table["v(ref_in)"], level, "rise")
     output = measure.crossings(table["time"], table["v(clk_out)"], level, "rise")
-    if len(reference) < CYCLES + 1:
-        raise SimulationError(f"{len(reference)} reference edges, expected {CYCLES + 1}")
-    reference = reference[: CYCLES + 1]
-    start, end = reference[FIRST_JUDGED - 1], reference[CYCLES]
-    output_period = T_REF / ratio
+    if len(reference) != len(edges):
+        raise SimulationError(f"{len(reference)} reference edges, expected {len(edges)}")
 
-    locked = measure.locked_cycles(reference, output, ratio, output_period / 8)
+    # judge cycles 31 to 40 on the unstepped grid
+    judged_edges = reference[FIRST_JUDGED - 1:CYCLES + 1].copy()
+    judged_edges[-1] -= PHASE_STEP
+    start, end = judged_edges[0], judged_edges[-1]
+    locked = measure.locked_cycles(judged_edges, output, ratio, output_period / 8)
     power = measure.average_power(table["time"], table["i(vsupply)"], supply(), start, end)
 
     # An unlocked output has no grid of edges and no carrier to refer a spur
@@ -329,21 +539,48 @@ def main():
         print(f"spur not measured: {error}")
 
     trace = read_trace(log)
-    if len(trace) < CYCLES:
-        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES}")
-    print("cycle  fine  integrator  bb  slot")
-    for row in trace[:CYCLES]:
-        print(f"{row['cycle']:5d} {row['fine']:5d} {row['integrator']:11d} {row['bb']:3d} {row['slot']:5d}")
-    slots = sorted({row["slot"] for row in trace[FIRST_JUDGED - 1:CYCLES]})
+    if len(trace) < CYCLES + STEP_CYCLES:
+        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES + STEP_CYCLES}")
+    print("cycle  coarse  fine  integrator  bb  slot")
+    for row in trace[:CYCLES + STEP_CYCLES]:
+        print(f"{row['cycle']:5d} {row['coarse']:7d} {row['fine']:5d} {row['integrator']:11d}"
+              f" {row['bb']:3d} {row['slot']:5d}")
+    window = trace[FIRST_JUDGED - 1:CYCLES]
+    slots = sorted({row["slot"] for row in window})
+    settled = np.mean([80 * row["coarse"] + row["integrator"] / 64 for row in window])
     print(f"tdc slots in lock: {slots}")
 
-    points, seconds = simulation_cost(log)
-    print(f"points_per_ring_cycle = {points / (stop * target):.1f}")
-    print(f"ms_per_point = {seconds / points * 1e3:.3f}")
-    print(f"cpu_minutes = {seconds / 60:.2f}")
+    # step response against the model from the state at edge 40
+    shifts = edges - reference_edges(edges[0], len(edges))
+    try:
+        leads = measure.ring_leads(reference, output, output_period)
+        baseline = float(np.mean(leads[FIRST_JUDGED - 1:CYCLES]))
+        measured = measure.step_response(leads[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
+                                         shifts[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
+                                         PHASE_STEP, baseline, output_period)
+        print("transistor response: " + " ".join(f"{value:.3f}" for value in measured))
+        modelled = model_response(ratio, band, slope, trim, trace,
+                                  float(leads[CYCLES - 1] - baseline))
+        print("model response:      " + " ".join(f"{value:.3f}" for value in modelled))
+        figures["agreement_pct"] = f"{measure.agreement_pct(measured, modelled):.2f}"
+    except (ValueError, ImportError, RuntimeError) as error:
+        print(f"agreement not measured: {error}")
+
+    accepted, rejected, iterations, seconds = simulation_cost(log)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = children.ru_utime + children.ru_stime + time.process_time() - started
+    print(f"points_per_ring_cycle = {accepted / (stop * target):.1f}")
+    print(f"ms_per_point = {seconds / accepted * 1e3:.3f}")
+    print(f"iterations_per_point = {iterations / accepted:.2f}")
+    print(f"rejected_pct = {100 * rejected / (accepted + rejected):.1f}")
+    print(f"loop_cpu_minutes = {seconds / 60:.2f}")
+    print(f"cal_cpu_minutes = {cal_seconds / 60:.2f}")
+    print(f"cpu_minutes = {total / 60:.2f}")
 
     print(f"fine_zero = {fine_zero}")
-    print(f"trim = {TRIM_MID}")
+    print(f"trim = {trim}")
+    print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
+    print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
     print(f"locked_cycles = {locked}")
     for name, value in figures.items():
         print(f"{name} = {value}")
