@@ -355,7 +355,7 @@ def calibrate(ratio, coarse, fine, vring, timing):
               f" {TRIM_BITS}, so CAL starts at {TRIM_MID} and must stay below {1 << TRIM_BITS}")
     edges = reference_edges(first_edge_time(timing, 0.0), CAL_CYCLES + 1)
     stop = edges[-1] + 2e-9
-    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL)
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2)
 
     deck = "\n".join([f"CAL on the injection deck, ratio {ratio}", models(),
                       "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]) + "\n"
@@ -383,16 +383,22 @@ def calibrate(ratio, coarse, fine, vring, timing):
     print("cycle  state  trim  bb")
     for row in trace[:CAL_CYCLES]:
         print(f"{row['cycle']:5d} {row['state']:6d} {row['trim']:5d} {row['bb']:3d}")
-    ended = [row for row in trace if row["state"] != STATE_CAL]
+    ended = [index for index, row in enumerate(trace) if row["state"] != STATE_CAL]
     if not ended:
         raise SimulationError(f"CAL did not end within {CAL_CYCLES} cycles")
-    if ended[0]["calibration_error"]:
-        raise SimulationError(f"CAL ended with a calibration error at cycle {ended[0]['cycle']}")
-    trim = ended[0]["trim"]
+    last = trace[ended[0]]
+    if last["calibration_error"]:
+        # The chip would acquire once more and stop in FAIL. The bench runs
+        # the loop at the trim where CAL gave up, so that the rows still show
+        # what the sampler's offset costs.
+        trim = trace[max(ended[0] - 1, 0)]["trim"]
+        print(f"CAL failed: calibration error at cycle {last['cycle']}, trim held at {trim}", flush=True)
+    else:
+        trim = last["trim"]
+        print(f"CAL ended at cycle {last['cycle']} with trim {trim}", flush=True)
     if trim >= 1 << TRIM_BITS:
         raise SimulationError(f"CAL chose trim {trim}, beyond the {TRIM_BITS}-bit trim of the pulse generator")
-    print(f"CAL ended at cycle {ended[0]['cycle']} with trim {trim}", flush=True)
-    return trim, cpu_seconds(log)
+    return trim, int(last["calibration_error"]), cpu_seconds(log)
 
 
 def closed_loop(ratio, coarse, fine, trim, vring, timing):
@@ -503,7 +509,7 @@ def main():
 
     # calibrate the sampler at that code
     timing = injection_timing(band, fine_zero, vring)
-    trim, cal_seconds = calibrate(ratio, band, fine_zero, vring, timing)
+    trim, cal_error, cal_seconds = calibrate(ratio, band, fine_zero, vring, timing)
 
     # run the loop and the step on the whole deck
     fine_start = fine_zero + FINE_OFFSET
@@ -579,6 +585,7 @@ def main():
 
     print(f"fine_zero = {fine_zero}")
     print(f"trim = {trim}")
+    print(f"calibration_error = {cal_error}")
     print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
     print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
     print(f"locked_cycles = {locked}")

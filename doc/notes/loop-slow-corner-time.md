@@ -2,6 +2,6 @@
 
 In the CI run, both loop runs at the slow corner had not finished after the bench's 60-minute limit, while the tt and fast runs took 15 to 17 minutes each.
 
-Cause: at the slow corner the 709-transistor deck takes several times more CPU a simulated nanosecond than at tt (over 55 CPU minutes without finishing, against 12.8 at tt).
+Cause: the deck had no DC solution at the slow corner, and ngspice spent the time in its transient operating point with the logic co-simulated. The transient itself costs no more a cycle at slow than at tt.
 
-Status: not fixed. The rows at the slow corner stay open. The specification's fallback for a loop that takes over 30 minutes a corner (a behavioural settling run fitted to the blocks at that corner, plus ten reference cycles on transistors started in lock) is to be built for the slow corner, and the counter (231 transistors) is the first place to look for a cheaper deck.
+Fix: the loop bench starts the output buffer's latch with clk_int low, which gives the counter a DC solution. See the note on the loop deck's operating point for the figures.
