@@ -28,7 +28,9 @@ FINE_OFFSET = 8
 # CAL ends after four bb sign changes; from mid trim that takes about a dozen cycles
 CAL_CYCLES = 24
 SETTLE = 12e-9
-FREE_SETTLE = 5e-9
+# The ring's frequency settles within 20 ns of its start. An earlier window
+# reads 0.05 to 0.1% off, by a sign that depends on the side it starts from.
+FREE_SETTLE = 20e-9
 POINTS_PER_CYCLE = 60
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
@@ -221,7 +223,7 @@ def ring_and_loads():
 
 def free_run(coarse, fine, name, vring_guess):
     """Free-running frequency and ring supply at one code."""
-    stop = 20e-9
+    stop = 40e-9
     levels = code_levels(coarse, fine, TRIM_MID, 0)
     deck = "\n".join([
         f"free run {name}",
