@@ -78,9 +78,18 @@ make check
 
 ## Simulation cost
 
-The loop deck holds 709 transistors (the counter alone has 231) and the co-simulated logic. Its 40-cycle transient uses the trap method with at most 1/60 of an output period a step. In the CI run at tt, with the six loop runs and the other benches sharing eight cores, the transient took 72 points a ring cycle at N = 16 and 84 at N = 12, 16.3 and 17.0 ms a point, and 12.8 and 11.7 CPU minutes. The whole loop bench at tt and N = 16, with its search for the zero-detuning code, took 15.4 minutes of wall time. Run alone on an idle machine, the same transient took 10.7 to 11.9 ms a point and 8.3 to 8.5 CPU minutes (`signoff sim signoff/ilcm.toml loop --corner tt`). At the slow corner the same loop runs had not finished after 60 minutes, the bench's limit, so the specification's fallback (a behavioural settling run and ten cycles on transistors) is needed there. The whole CI run took 60 minutes of wall time on eight cores, most of it waiting for those two runs.
+The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean code over cycles 31 to 40 and the fine gain that the search measured, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run should the transistor loop ever take more than 30 minutes a corner.
+The transient uses the trap method with at most 1/60 of an output period a step. The table gives the runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic, with the logic co-simulated, while other simulations shared the machine.
+
+| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Loop | CAL | Bench in all |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
+| slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
+
+CPU time a point depends on what else runs. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, which would put the tt bench near 16 minutes. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
+
+The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 
 ## Layout of the repository
 
