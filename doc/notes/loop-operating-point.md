@@ -32,3 +32,5 @@ The 40-cycle tt run shared the machine with other simulations, which explains it
 ## What holds the step now
 
 At tt 44% of the accepted steps sit at the 1/60 limit (20.8 ps) and most of the others lie between 5 and 20 ps, set by the truncation error at ring and phase buffer edges, which occur throughout the output period. Steps below 2 ps occur only at the breakpoints of the reference source (its edges), the logic's clock bridge (10 ns after each reference edge) and the logic's output bridges (10.7 ns). Device evaluation takes three quarters of the transient time. The slow corner now costs slightly less a cycle than tt, so no corner needs the fallback of a behavioural settling run on this account.
+
+Device bypass (`.options bypass=1`) was tried on a bounded 3-cycle copy of the tt deck. It saved 3% of the transient time and moved output edges by up to 29 ps, so it is not used.
