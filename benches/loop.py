@@ -359,6 +359,7 @@ def calibrate(ratio, coarse, fine, vring, timing):
     stop = edges[-1] + 2e-9
     preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2)
 
+    # build the injection deck
     deck = "\n".join([f"CAL on the injection deck, ratio {ratio}", models(),
                       "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]) + "\n"
     deck += "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf\n"
@@ -368,6 +369,8 @@ def calibrate(ratio, coarse, fine, vring, timing):
     deck += ring_and_loads()
     deck += reference_source(edges)
     deck += "vreset reset_n 0 {vdd}\n"
+
+    # hold the absent counter's outputs, then add the logic
     deck += "".join(f"vhold_{port} hold_{port} 0 0\nrhold_{port} hold_{port} {port} 200\n"
                     for port in SENSE_PORTS if port.startswith("count"))
     deck += logic_lines(preset, vdd=supply(), nodes=logic_nodes())
@@ -379,6 +382,7 @@ def calibrate(ratio, coarse, fine, vring, timing):
     deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(clk_out)"], "cal")
     log = run(deck, "cal")
 
+    # read the trim where CAL ended
     trace = read_trace(log)
     if len(trace) < CAL_CYCLES:
         raise SimulationError(f"the logic traced {len(trace)} CAL cycles, expected {CAL_CYCLES}")
