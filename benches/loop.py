@@ -389,6 +389,10 @@ def calibrate(ratio, coarse, fine, vring, timing):
     print("cycle  state  trim  bb")
     for row in trace[:CAL_CYCLES]:
         print(f"{row['cycle']:5d} {row['state']:6d} {row['trim']:5d} {row['bb']:3d}")
+    beyond = [row["cycle"] for row in trace if row["trim"] >= 1 << TRIM_BITS]
+    if beyond:
+        raise SimulationError(f"CAL stepped the trim past the {TRIM_BITS}-bit trim of the pulse"
+                              f" generator at cycle {beyond[0]}")
     ended = [index for index, row in enumerate(trace) if row["state"] != STATE_CAL]
     if not ended:
         raise SimulationError(f"CAL did not end within {CAL_CYCLES} cycles")

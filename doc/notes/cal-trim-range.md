@@ -6,4 +6,6 @@ Cause: the tracking sampler's flip point lies beyond the bottom trim code of the
 
 At N = 12 and tt, bb read fast for 16 cycles while the trim went down to 0, then read slow from cycle 17 with the trim still at 0, and the trim climbed back to 8 by cycle 24. CAL had not ended when the bench's 24 CAL cycles ran out, so the bench stopped (`signoff sim signoff/ilcm.toml loop --corner tt --at ratio=12`). A sign that changes with the trim held at one end is the ring drifting, not the sampler's offset: with vring fed by a current, the code of zero drift under injection lies 21 to 23 codes from the free-running one, so the code that CAL holds is not at zero detuning.
 
+At N = 12 and the fast corner, bb read slow in every cycle and the logic's 6-bit trim climbed past 15, the top of the pulse generator's 4-bit trim, at cycle 10 (`signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`). The flip point lies beyond the top trim code there, as the first loop found at N = 12. The bench now stops as soon as CAL leaves the 4-bit range.
+
 Status: not fixed on this branch. The pulse generator with a vring-supplied delay and a 6-bit trim of 2.5 ps steps replaces it, and the regulated vring removes the shift of the zero-drift code. Until then the loop bench prints `calibration_error = 1` and runs the loop at the trim where CAL gave up, so that the loop rows show the cost of the remaining offset.
