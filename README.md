@@ -87,7 +87,8 @@ The transient uses the trap method with at most 1/60 of an output period a step.
 | tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
 | slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
 | fast, 16 | 84.6 | 24% | 5.08 | 15.3 | 18.3 min | 3.3 min | 23.3 min |
-| tt, 12 | not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
+| tt, 12 | whole deck not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
+| fast, 12 | whole deck not run, CAL left the 4-bit trim range | | | | | 2.0 min | |
 
 CPU time a point depends on what else runs. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, which would put the tt bench near 16 minutes. The fast corner costs the most a cycle, because its faster edges make a quarter of the steps fail the truncation error test. The tt and fast benches at N = 16 exceed the 20-minute budget on a shared machine, and the specification's fallback (a behavioural settling run and ten transistor cycles) is not built for them yet. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
 
