@@ -87,6 +87,7 @@ The transient uses the trap method with at most 1/60 of an output period a step.
 | tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
 | slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
 | fast, 16 | 84.6 | 24% | 5.08 | 15.3 | 18.3 min | 3.3 min | 23.3 min |
+| slow, 12 | 70.8 | 16% | 4.50 | 11.9 | 8.9 min | 1.8 min | 12.1 min |
 | tt, 12 | whole deck not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
 | fast, 12 | whole deck not run, CAL left the 4-bit trim range | | | | | 2.0 min | |
 
