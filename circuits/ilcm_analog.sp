@@ -4,13 +4,13 @@
 .subckt ilcm_analog vdd vss ref_in clk_out clk_ctrl
 + coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ trk_trim3 trk_trim2 trk_trim1 trk_trim0
++ trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0
 + bias_en ring_en inj_en out_en
 + tdc3 tdc2 tdc1 tdc0 count4 count3 count2 count1 count0 bb
 
 * reference path
 xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf
-xpulsegen vdd vss vring ref_b inj_en trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk pulsegen
+xpulsegen vdd vss vring ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk pulsegen
 
 * bias, DAC and ring
 xbias vdd vss bias_en vbp bias
@@ -67,6 +67,8 @@ cw_fine3 fine3 vss 12f
 cw_fine2 fine2 vss 12f
 cw_fine1 fine1 vss 12f
 cw_fine0 fine0 vss 12f
+cw_trk_trim5 trk_trim5 vss 12f
+cw_trk_trim4 trk_trim4 vss 12f
 cw_trk_trim3 trk_trim3 vss 12f
 cw_trk_trim2 trk_trim2 vss 12f
 cw_trk_trim1 trk_trim1 vss 12f
