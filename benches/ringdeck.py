@@ -1,0 +1,292 @@
+"""Ring decks of the injection and TDC benches."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from ilcm import measure
+from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+REF_EDGE = 200e-12
+REF_OHMS = 50
+CODE_OHMS = 200
+STEPS_PER_CYCLE = 50
+TRIM_MID = 32
+
+# free-running runs
+# The regulator takes tens of nanoseconds to settle after the ring starts, so
+# each run starts from the state that the last run ended in and waits 15 ns.
+FREE_SETTLE = 15e-9
+FREE_STOP = 27e-9
+FINAL_WINDOW = 3e-9
+# nominal coarse step in fine codes, for the first estimate of the fine gain
+COARSE_IN_FINE = 80
+
+CODE_PORTS = (
+    [f"coarse{bit}" for bit in range(5, -1, -1)]
+    + [f"fine{bit}" for bit in range(6, -1, -1)]
+    + [f"trk_trim{bit}" for bit in range(5, -1, -1)]
+)
+ENABLES = ["bias_en", "ring_en", "inj_en"]
+PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
+
+# nets of the top level whose wire loads the decks keep
+TOP_NETS = {"ref_b", "inj", "trk_clk", "vbp", "idac", "vring", "pbo", "nbo", "clk_int", "clk_ctrl", "bb"}
+TOP_NETS |= set(PHASES) | {f"tdc{bit}" for bit in range(4)}
+
+
+def ratio():
+    return int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
+
+
+def code_bits(coarse, fine, trim):
+    for name, value, width in (("coarse", coarse, 6), ("fine", fine, 7), ("trim", trim, 6)):
+        if not 0 <= value < 2 ** width:
+            raise SimulationError(f"{name} code {value} outside 0 to {2 ** width - 1}")
+    bits = [(coarse >> bit) & 1 for bit in range(5, -1, -1)]
+    bits += [(fine >> bit) & 1 for bit in range(6, -1, -1)]
+    bits += [(trim >> bit) & 1 for bit in range(5, -1, -1)]
+    return dict(zip(CODE_PORTS, bits))
+
+
+def wire_loads():
+    """The top level's wire loads on the nets that the bench decks keep."""
+    lines = []
+    for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[1] in TOP_NETS:
+            lines.append(line)
+    if len(lines) != len(TOP_NETS):
+        raise SimulationError(f"found {len(lines)} wire loads for {len(TOP_NETS)} nets in ilcm_analog.sp")
+    return "\n".join(lines)
+
+
+def load_cells(names):
+    """Includes for blocks that the bench has only as loads. They come from
+    circuits/ when signoff's netlist does not hold them."""
+    text = netlist().read_text().lower()
+    return [f".include {ROOT / 'circuits' / f'{name}.sp'}" for name in names
+            if f".subckt {name} " not in text]
+
+
+def head(title, tdc_clock="ref_b"):
+    """Models, supply and the blocks from the reference to the ring and its loads."""
+    return "\n".join([
+        title,
+        f"* {os.environ.get('SIGNOFF_CORNER', 'tt')} corner",
+        f".include {header()}",
+        f".include {netlist()}",
+        *load_cells(["tdc", "outbuf"]),
+        "",
+        "* supply",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* blocks",
+        "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
+        "xpulsegen vdd vss vring ref_b inj_en " + " ".join(CODE_PORTS[13:]) + " inj trk_clk pulsegen",
+        "xbias vdd vss bias_en vbp bias",
+        "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " idac dac",
+        "xvreg vdd vss vbp bias_en idac vring vreg",
+        "xring vdd vss vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring",
+        f"xtdc vdd vss {tdc_clock} " + " ".join(PHASES) + " tdc3 tdc2 tdc1 tdc0 tdc",
+        "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+        "",
+        "* loads: clock tree, counter input, logic input gates",
+        "cload clk_out vss 100f",
+        "ccounter clk_int vss 20f",
+        "cctrl clk_ctrl vss 2f",
+        "cbb bb vss 2f",
+        "".join(f"ctdc{bit} tdc{bit} vss 2f\n" for bit in range(4)).rstrip(),
+        "vout_en out_en vss {vdd}",
+        "",
+        "* top-level wires",
+        wire_loads(),
+        "",
+    ]) + "\n"
+
+
+def fixed_inputs(levels):
+    """Code and enable inputs held by sources through their drive impedance."""
+    lines = ["* codes and enables"]
+    for port, level in levels.items():
+        value = "{vdd}" if level else "0"
+        lines.append(f"vcode_{port} src_{port} 0 {value}")
+        lines.append(f"rcode_{port} src_{port} {port} {CODE_OHMS}")
+    return "\n".join(lines) + "\n"
+
+
+def stepped_trim(schedule):
+    """Trim inputs that change at the given times, each through its drive
+    impedance with a 100 ps edge; schedule is [(time, code), ...] from 0."""
+    if not schedule or schedule[0][0] != 0:
+        raise SimulationError("a trim schedule starts at time 0")
+    high = supply()
+    lines = ["* stepped trim"]
+    for bit in range(6):
+        port = f"trk_trim{bit}"
+        points, last = [], None
+        for time, code in schedule:
+            level = high * ((code >> bit) & 1)
+            if last is None:
+                points.append(f"0 {level}")
+            else:
+                points += [f"{time:.6e} {last}", f"{time + 100e-12:.6e} {level}"]
+            last = level
+        lines.append(f"vcode_{port} src_{port} 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"rcode_{port} src_{port} {port} {CODE_OHMS}")
+    return "\n".join(lines) + "\n"
+
+
+def reference(edges, name="ref", node="ref_in", high_time=None):
+    """Reference pulses with 200 ps edges through 50 ohms, one at each rising
+    edge time, each held high for half a reference period."""
+    high_time = high_time or T_REF / 2 - REF_EDGE
+    level = supply()
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {level}",
+                   f"{edge + REF_EDGE + high_time:.6e} {level}",
+                   f"{edge + 2 * REF_EDGE + high_time:.6e} 0"]
+    return (f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")\n"
+            f"r{name} {name}_src {node} {REF_OHMS}\n")
+
+
+# Nets whose voltages carry from one run to the next. The regulator's gate and
+# its compensation node hold the load that it last saw, and take about 100 ns
+# to follow a new one.
+CARRIED = ["vring", "idac", "xvreg.gate", "xvreg.zero"]
+
+
+def start_state(state):
+    """Start the ring from one side, and the regulator from the state that
+    the last run ended in, so that the 100 pF on vring need not settle again."""
+    settings = " ".join(f"v({net})={value:.5f}" for net, value in state.items())
+    return f".ic v(xring.p1)=0 v(xring.n1)={{vdd}} {settings}\n"
+
+
+def final_state(table, stop):
+    """Mean of each carried net over the last nanoseconds of a run."""
+    return {net: measure.window_mean(table["time"], table[f"v({net})"], stop - FINAL_WINDOW, stop)
+            for net in CARRIED}
+
+
+def transient(stop, step_max, vectors, name):
+    return "\n".join([
+        ".options method=trap klu",
+        ".control",
+        f"tran 1p {stop:.6e} 0 {step_max:.3e}",
+        "rusage all",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def step_for(frequency):
+    return 1 / (frequency * STEPS_PER_CYCLE)
+
+
+def cpu_seconds(log):
+    """Transient analysis time that ngspice's rusage printed."""
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise SimulationError("ngspice printed no transient analysis time")
+    return float(match.group(1))
+
+
+def stage_crossings(table):
+    """Zero crossings of the differential of ring stage 1, both directions."""
+    time = table["time"]
+    difference = table["v(xring.p1)"] - table["v(xring.n1)"]
+    rising = measure.crossings(time, difference, 0.0, "rise")
+    falling = measure.crossings(time, difference, 0.0, "fall")
+    return rising, np.sort(np.concatenate([rising, falling]))
+
+
+class Ring:
+    """Free-running runs of the ring through the DAC and regulator, each at
+    its own code, with the reference running and injection off."""
+
+    def __init__(self, target):
+        self.target = target
+        self.measured = {}
+        self.cpu = 0.0
+        guess = 0.62 * supply()
+        self.state = {"vring": guess, "idac": guess}
+
+    def free_run(self, coarse, fine):
+        if (coarse, fine) in self.measured:
+            return self.measured[coarse, fine]
+        name = f"free_{coarse}_{fine}"
+        edges = [FREE_SETTLE / 2 + k * T_REF for k in range(2)]
+        levels = code_bits(coarse, fine, TRIM_MID)
+        levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 0})
+        deck = head(f"free run, coarse {coarse} fine {fine}")
+        deck += reference(edges)
+        deck += fixed_inputs(levels)
+        deck += start_state(self.state)
+        vectors = ["v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in CARRIED]
+        deck += transient(FREE_STOP, step_for(self.target), vectors, name)
+        log = run(deck, name)
+        self.cpu += cpu_seconds(log)
+        table = read_table(run_folder() / f"{name}.txt")
+        rising, _ = stage_crossings(table)
+        rising = rising[rising >= FREE_SETTLE]
+        if rising.size < 5:
+            raise SimulationError(f"{name}: the ring made {rising.size} cycles after {FREE_SETTLE * 1e9:.0f} ns")
+        frequency = (rising.size - 1) / (rising[-1] - rising[0])
+        vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, FREE_STOP)
+        self.state = final_state(table, FREE_STOP)
+        drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
+                                                          FREE_SETTLE + FINAL_WINDOW)
+        print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.4f} V,"
+              f" moving {drift * 1e3:+.1f} mV over the window", flush=True)
+        self.measured[coarse, fine] = (frequency, dict(self.state))
+        return frequency, self.measured[coarse, fine][1]
+
+    def zero_detuning(self, target):
+        """Band and fine code whose free-running frequency is nearest the
+        target: bands by false position on fine code 64, then the fine code
+        from the local fine gain. Returns the codes, the frequency, the fine
+        gain in Hz a code and the state that the run at those codes ended in."""
+        def at(coarse, fine=64):
+            return self.free_run(coarse, fine)[0]
+
+        low, high = 0, 63
+        if at(low) > target or at(high) < target:
+            raise SimulationError(f"{target / 1e6:.0f} MHz lies outside bands 0 to 63 at fine code 64")
+        while high - low > 1:
+            estimate = low + (target - at(low)) / (at(high) - at(low)) * (high - low)
+            middle = min(max(int(round(estimate)), low + 1), high - 1)
+            if at(middle) <= target:
+                low = middle
+            else:
+                high = middle
+        band = low if target - at(low) <= at(high) - target else high
+        slope = (at(high) - at(low)) / COARSE_IN_FINE
+
+        # search the fine code, and the next band when it ends on a rail
+        for _ in range(2):
+            fine = 64
+            for _ in range(4):
+                estimate = int(round(fine + (target - at(band, fine)) / slope))
+                estimate = min(max(estimate, 0), 127)
+                if estimate == fine:
+                    break
+                slope = (at(band, estimate) - at(band, fine)) / (estimate - fine) or slope
+                fine = estimate
+            if fine == 0 and band > 0 and at(band, 0) > target:
+                band -= 1
+            elif fine == 127 and band < 63 and at(band, 127) < target:
+                band += 1
+            else:
+                break
+        frequency, state = self.measured[band, fine]
+        return band, fine, frequency, slope, state
