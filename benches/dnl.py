@@ -12,8 +12,8 @@ from ilcm.spice import SimulationError, read_table, run, run_folder, supply
 FINE_OFFSET = 8
 STATES = 8
 
-# Let the regulator settle before the first reference edge.
-FIRST_EDGE = 30e-9
+# Let the ring settle before the first reference edge.
+FIRST_EDGE = 20e-9
 SETTLE_EDGES = 2
 
 # The TDC is clocked by its own reference buffer from a sampling source whose

@@ -25,6 +25,8 @@ TRIM_MID = 32
 FREE_SETTLE = 15e-9
 FREE_STOP = 27e-9
 FINAL_WINDOW = 3e-9
+# relative frequency jump after which a code is run again
+JUMP = 0.03
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
 
@@ -220,11 +222,22 @@ class Ring:
         self.cpu = 0.0
         guess = 0.62 * supply()
         self.state = {"vring": guess, "idac": guess}
+        self.last = None
 
     def free_run(self, coarse, fine):
         if (coarse, fine) in self.measured:
             return self.measured[coarse, fine]
-        name = f"free_{coarse}_{fine}"
+        frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}")
+
+        # Run the code once more after a large jump, which leaves the
+        # regulator's compensation far from its new state.
+        if self.last and abs(frequency / self.last - 1) > JUMP:
+            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again")
+        self.last = frequency
+        self.measured[coarse, fine] = (frequency, state)
+        return frequency, state
+
+    def settle(self, coarse, fine, name):
         edges = [FREE_SETTLE / 2 + k * T_REF for k in range(2)]
         levels = code_bits(coarse, fine, TRIM_MID)
         levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 0})
@@ -248,8 +261,7 @@ class Ring:
                                                           FREE_SETTLE + FINAL_WINDOW)
         print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.4f} V,"
               f" moving {drift * 1e3:+.1f} mV over the window", flush=True)
-        self.measured[coarse, fine] = (frequency, dict(self.state))
-        return frequency, self.measured[coarse, fine][1]
+        return frequency, dict(self.state)
 
     def zero_detuning(self, target):
         """Band and fine code whose free-running frequency is nearest the
@@ -273,7 +285,7 @@ class Ring:
         slope = (at(high) - at(low)) / COARSE_IN_FINE
 
         # search the fine code, and the next band when it ends on a rail
-        for _ in range(2):
+        for _ in range(3):
             fine = 64
             for _ in range(4):
                 estimate = int(round(fine + (target - at(band, fine)) / slope))
@@ -288,5 +300,6 @@ class Ring:
                 band += 1
             else:
                 break
+        at(band, fine)
         frequency, state = self.measured[band, fine]
         return band, fine, frequency, slope, state

@@ -163,7 +163,8 @@ def tdc_dnl(phases, words, states=8):
         raise ValueError(f"{change.size} changes of state around the cycle, {states} expected (a broken arc)")
     gap = np.roll(x, -1)[change] - x[change]
     gap[gap < 0] += 1
-    boundary = (x[change] + gap / 2) % 1
+    # The boundary after the last sample may pass 1, which keeps the order.
+    boundary = x[change] + gap / 2
 
     # widths between successive boundaries
     widths = np.diff(np.concatenate([boundary, [boundary[0] + 1]]))

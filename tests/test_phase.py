@@ -113,11 +113,11 @@ def johnson(state):
     return sum(int((state - stage) % 8 < 4) << (3 - stage) for stage in range(4))
 
 
-def tdc_samples(widths, count=400, offset=0.03):
+def tdc_samples(widths, count=400, offset=0.03, first=0.5):
     """Samples evenly spread over the cycle of a TDC whose states have the
     given widths in LSB, the first state starting at the offset."""
     edges = offset + np.concatenate([[0], np.cumsum(widths)]) / 8
-    phases = (np.arange(count) + 0.5) / count
+    phases = (np.arange(count) + first) / count
     states = np.searchsorted(edges, np.where(phases < offset, phases + 1, phases), side="right") - 1
     words = np.array([johnson(state % 8) for state in states], dtype=float)
     return phases, words
@@ -131,6 +131,13 @@ def test_tdc_dnl_known_answer():
     expected = {johnson(state): widths[state] - 1 for state in range(8)}
     for state, value in expected.items():
         assert by_state[state] == pytest.approx(value, abs=0.03)
+    assert phase.worst(dnl) == pytest.approx(0.2, abs=0.03)
+
+
+def test_tdc_dnl_boundary_across_the_cycle_end():
+    widths = np.array([1.2, 0.8, 1.0, 1.0, 1.1, 0.9, 1.0, 1.0])
+    phases, words = tdc_samples(widths, offset=0.0006, first=0.9)
+    states, dnl = phase.tdc_dnl(phases, words)
     assert phase.worst(dnl) == pytest.approx(0.2, abs=0.03)
 
 

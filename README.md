@@ -88,7 +88,7 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
-| benches/ | the sign-off benches (tuning, dac, sampler, loop) and the behavioural loop |
+| benches/ | the sign-off benches (tuning, dac, sampler, injection, dnl, loop), the decks that injection and dnl share, and the behavioural loop |
 | ilcm/ | measurement code and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
