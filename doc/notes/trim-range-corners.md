@@ -15,4 +15,6 @@ The flip lies in the middle three quarters of the range (codes 8 to 55) at tt an
 
 Cause: the step is set by a VDD-driven NMOS charging the trim capacitors, so it is three times larger at slow than at fast, while the spread of the flip point in picoseconds is about 80 ps. The step cannot grow at slow without passing 2.5 ps.
 
+The injection bench, with the regulator in place, put the flip at code 20 at tt and N = 16 (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`, schematic), eight codes below the exploratory deck. At fast and N = 16 the bench found no flip, because the ring did not lock at the zero-detuning code of its search (see the note on the ring supply's settling).
+
 Status: not fixed. The injection bench measures the trim code at every corner and ratio with the regulator in place, and its row injection_trim_code stands in signoff/pending until it holds. A trim step set by a vring-supplied stage, which would scale with the ring like the rest of the path, is the next attempt.

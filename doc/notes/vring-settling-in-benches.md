@@ -4,4 +4,6 @@ A free-running deck of the injection bench's first run (`signoff sim signoff/ilc
 
 Cause: the regulator in circuits/vreg.sp reaches its final value with a time constant of the order of 100 ns after a load step. Its plan budget is 90% of a fine step within 10 ns. The regulator is marked as not yet tuned.
 
-Status: not fixed in the regulator. The benches start each run from the supply that the last free-running run ended at, wait 25 to 30 ns before they measure, and print how far vring moved over each free-running window. Their figures stay unreliable until the regulator settles within its budget.
+The frequency that a free-running run reads also depends on the code of the run before it. In the fast-corner injection run at N = 16 (`signoff sim signoff/ilcm.toml injection --corner fast --at ratio=16`, schematic), band 63 read 1050 MHz and then 1113 MHz when run again, and at the code that the search settled on (coarse 28, fine 64, read as 800.0 MHz) the injected ring was held back by 150 to 185 ps at every pulse, so it ran about 0.9% fast and never reached the null.
+
+Status: not fixed in the regulator. The benches start each run from the state that the last run ended in (vring, the replica node and the regulator's gate and compensation nodes), run a code again after a frequency jump of more than 3%, wait 15 ns before they measure, and print how far vring moved over each free-running window. The injection bench compares the ring with injection on and off inside one run. Their figures stay unreliable until the regulator settles within its budget.
