@@ -27,6 +27,7 @@ FREE_STOP = 27e-9
 FINAL_WINDOW = 3e-9
 # relative frequency jump after which a code is run again
 JUMP = 0.03
+FIRST_BRACKET = (16, 48)
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
 
@@ -271,7 +272,12 @@ class Ring:
         def at(coarse, fine=64):
             return self.free_run(coarse, fine)[0]
 
-        low, high = 0, 63
+        # bracket from the middle bands, whose supply is nearer the target's
+        low, high = FIRST_BRACKET
+        if at(low) > target:
+            low = 0
+        if at(high) < target:
+            high = 63
         if at(low) > target or at(high) < target:
             raise SimulationError(f"{target / 1e6:.0f} MHz lies outside bands 0 to 63 at fine code 64")
         while high - low > 1:
@@ -301,5 +307,13 @@ class Ring:
             else:
                 break
         at(band, fine)
+
+        # run the final code again, and move the fine code once more if its
+        # frequency has moved by more than two steps since
+        first = self.measured.pop((band, fine))[0]
+        again = at(band, fine)
+        if abs(again - first) > 2 * abs(slope):
+            fine = min(max(int(round(fine + (target - again) / slope)), 0), 127)
+            at(band, fine)
         frequency, state = self.measured[band, fine]
         return band, fine, frequency, slope, state

@@ -73,14 +73,14 @@ The last column says whether the test or run that covers a finding exists in the
      - With buffer B on vring and the tracking clock's replica on VDD, the flip point moves 26 to 37 ps between N = 12 and 16 and the edge deviation exceeds 27 ps.
      - serious
      - trk_clk passes through a vring-supplied replica of buffer B, and the flip point is budgeted at the ring node at N = 12 and 16.
-     - dnl bench prints the untrimmed flip-point offset at both ratios; loop row edge_deviation at both ratios
-     - loop row: yes. dnl bench: no
+     - injection bench row injection_trim_code at both ratios (the trim code at which bb flips); the dnl bench prints the untrimmed tracking clock's lead on the buffered crossing at N = 16; loop row edge_deviation at both ratios
+     - loop row and injection bench: yes. Flip offset at both ratios in the dnl bench: no
    * - R11
      - Sampling at the pulse centre is not the instant of zero correction (0.09 to 0.44 of the pulse width away, moving with the injection strength), and the loop magnifies a clock error 1.7 to 3.2 times.
      - serious
-     - A 4-bit trk_trim and a CAL state that trims until the tracking mean code equals the acquisition mean code.
-     - model case with a 20 ps sampler offset calibrated out; loop row edge_deviation at every corner
-     - trim hardware: yes. CAL and the model case: no
+     - A 6-bit trk_trim behind vring-supplied copies of ring stages, and a CAL state that trims by bb at the held zero-detuning code.
+     - model case with a 20 ps sampler offset calibrated out; injection bench row injection_trim_code; loop row edge_deviation at every corner
+     - trim hardware and injection bench: yes. CAL and the model case: no
    * - R12
      - NMOS-input sense amplifiers decide with their pair at 0.45 to 0.6 V at the fast corner and -40 °C, below an NMOS threshold, so bb goes stale over a dead zone of 20 to 60 ps.
      - serious
