@@ -176,11 +176,9 @@ def main():
         except ValueError as error:
             print(f"trim code not measured: {error}")
     elif not changes:
-        # The flip lies outside the trim range: report the side, which fails the row.
-        late = readings[0] == 0
-        trim_code = -1 if late else 64
-        print(f"bb reads {readings[0]} at every trim code: the flip point lies"
-              f" {'below code 0' if late else 'above code 63'}")
+        # Which end the flip lies beyond depends on the crossing of stage 1
+        # that the ring took, so no code is reported and the row fails.
+        print(f"trim code not measured: bb reads {readings[0]} at every trim code, the flip lies outside 0 to 63")
     else:
         print("trim code not measured: bb changes more than once over the coarse trim codes")
 
