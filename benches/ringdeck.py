@@ -230,9 +230,9 @@ class Ring:
             return self.measured[coarse, fine]
         frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}")
 
-        # Run the code once more after a large jump, which leaves the
-        # regulator's compensation far from its new state.
-        if self.last and abs(frequency / self.last - 1) > JUMP:
+        # Run the code once more after the first run or a large jump, which
+        # leave the regulator's compensation far from its new state.
+        if self.last is None or abs(frequency / self.last - 1) > JUMP:
             frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again")
         self.last = frequency
         self.measured[coarse, fine] = (frequency, state)
