@@ -144,7 +144,7 @@ module ilcm_ctrl (
     logic [2:0]  cal_changes;
     logic [7:0]  cal_sum;
     logic [3:0]  trim_end_count;
-    logic        cal_done, cal_failed;
+    logic        cal_done, cal_failed, cal_complete;
     logic        cal_change_q, track_change_q;
     logic [5:0]  trim_previous;
     logic signed [14:0] held_fine;
@@ -399,8 +399,8 @@ module ilcm_ctrl (
     assign trim_step = slow ^ trim_invert ? trim_up : trim_down;
 
     assign trim_mean = 6'((cal_sum + 8'(trim_previous) + 8'd2) >> 2);
-    assign cal_done = state == CAL && cal_change_q && cal_changes == CAL_CHANGES - 3'd1;
-    assign cal_failed = state == CAL && !cal_done
+    assign cal_done = state == CAL && cal_complete;
+    assign cal_failed = state == CAL && !cal_complete
         && (timer == CAL_LIMIT - 10'd1
             || ((trim == 6'd0 || trim == 6'd63) && trim_end_count == TRIM_END_LIMIT - 4'd1));
 
@@ -473,7 +473,7 @@ module ilcm_ctrl (
                 TRACK:
                     if (lost)
                         state_next = SEARCH;
-                    else if (block_end && qualified)
+                    else if (locked)
                         state_next = LOCKED;
                 LOCKED:
                     if (lost)
@@ -546,6 +546,7 @@ module ilcm_ctrl (
             rail_start_error <= '0;
             cal_changes <= '0;
             cal_sum <= '0;
+            cal_complete <= 1'b0;
             trim_end_count <= '0;
             block_count <= '0;
             block_sum <= '0;
@@ -564,7 +565,7 @@ module ilcm_ctrl (
             last_measured <= measured;
             trim_previous <= trim;
             cal_change_q <= sequencing && state == CAL && state_next == CAL && skip == 2'd0
-                && bb_change;
+                && !cal_complete && bb_change;
             track_change_q <= sequencing && (state == TRACK || state == LOCKED) && skip == 2'd0
                 && bb_change;
             target_total <= 18'({13'(ratio) * 13'(window), 3'd0});
@@ -748,6 +749,7 @@ module ilcm_ctrl (
                 bb_valid <= 1'b0;
                 cal_changes <= '0;
                 cal_sum <= '0;
+                cal_complete <= 1'b0;
                 trim_end_count <= '0;
                 locked <= 1'b0;
 
@@ -755,25 +757,26 @@ module ilcm_ctrl (
             end else if (state == CAL) begin
                 if (state_next == FAIL)
                     calibration_error <= 1'b1;
-                if (skip != 2'd0) begin
+                if (cal_done)
+                    crossing_wrong <= 1'b0;
+                if (cal_complete) begin
+                    skip <= SKIPPED_SAMPLES;
+                    sign_changes <= 2'd0;
+                    bb_valid <= 1'b0;
+                end else if (skip != 2'd0) begin
                     skip <= skip - 2'd1;
                 end else begin
                     last_bb <= slow;
                     bb_valid <= 1'b1;
                     trim <= trim_step;
                 end
-                if (cal_change_q) begin
+                if (cal_change_q && !cal_complete) begin
                     cal_changes <= cal_changes + 3'd1;
                     cal_sum <= cal_sum + 8'(trim_previous);
-                end
-
-                // leave for TRACK with the mean trim and fresh bb samples
-                if (cal_done) begin
-                    trim <= trim_mean;
-                    crossing_wrong <= 1'b0;
-                    skip <= SKIPPED_SAMPLES;
-                    sign_changes <= 2'd0;
-                    bb_valid <= 1'b0;
+                    if (cal_changes == CAL_CHANGES - 3'd1) begin
+                        trim <= trim_mean;
+                        cal_complete <= 1'b1;
+                    end
                 end
                 if (trim == 6'd0 || trim == 6'd63)
                     trim_end_count <= trim_end_count + 4'd1;
