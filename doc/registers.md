@@ -37,7 +37,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0x3 | ki | 7:0 | 4 | integral gain, 1/64 fine step per eighth of phase error |
 | 0x4 | kbb_acquire | 7:0 | 64 | tracking step until the second sign change of bb, 1/64 fine step |
 | 0x4 | kbb_track | 15:8 | 16 | tracking step after it, 1/64 fine step |
-| 0x5 | window | 7:0 | 16 | count window W of each search trial, reference cycles (1 or more) |
+| 0x5 | window | 7:0 | 16 | count window W of each search trial, reference cycles (3 or more, so that a late count capture at a window end is removed) |
 | 0x5 | bias_time | 15:8 | 75 | BIAS time in units of 4 reference cycles (75 is 6 us) |
 | 0x6 | settle_threshold | 3:0 | 1 | ACQUIRE settles when the phase error stays within this many eighths |
 | 0x6 | span_threshold | 7:4 | 2 | lock holds while 80 x coarse + fine stays within this of its mean |
@@ -54,8 +54,8 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0xC | tdc | 7:4 | 0 | TDC bits at the input (read only) |
 | 0xC | lock | 8 | 0 | the last 32 cycles met the lock rule (read only) |
 | 0xC | range_error | 9 | 0 | the ring cannot reach N x 50 MHz in band 0 or 63 (read only) |
-| 0xC | calibration_error | 10 | 0 | CAL found no trim (read only) |
-| 0xC | crossing_moved | 11 | 0 | acquisition aligns to target + 4 after a wrong crossing (read only) |
+| 0xC | calibration_error | 10 | 0 | CAL found no trim on either injection crossing, and the sequencer is in FAIL (read only) |
+| 0xC | crossing_moved | 11 | 0 | acquisition aligns to target + 4, after a first CAL failure or a change of crossing during INJECT (read only) |
 | 0xD | phase_error | 15:0 | 0 | signed phase error in eighths of a ring cycle (read only) |
 | 0xE | integrator | 15:0 | 4096 | fine integrator, 1/64 fine step (read only) |
 | 0xF | zero_code | 12:0 | 0 | zero-detuning code 80 x coarse + fine stored by ACQUIRE (read only) |
@@ -79,4 +79,4 @@ Bits that are not listed read 0 and ignore writes. The errors and crossing_moved
 
 ## TDC and counter inputs
 
-tdc[k-1] is high when stage k's n node is above its p node. The logic forms the Johnson code (u1, u2, u3, u4) = (~tdc[0], tdc[1], ~tdc[2], tdc[3]) and decodes the slot as popcount(u) - 1 when u1 is high, else 7 - popcount(u). The ring phase is count x 8 + slot, unwrapped modulo 256. Because the counter can be captured one ring cycle late when the reference edge falls near its retiming edge, the loop takes the count, as captured or one either side, whose phase is nearest the prediction (last phase plus last increment). The band search instead adds the raw increments modulo 256, so that a late capture inside a window cancels.
+tdc[k-1] is high when stage k's n node is above its p node. The logic forms the Johnson code (u1, u2, u3, u4) = (~tdc[0], tdc[1], ~tdc[2], tdc[3]) and decodes the slot as popcount(u) - 1 when u1 is high, else 7 - popcount(u). The ring phase is count x 8 + slot, unwrapped modulo 256. Because the counter can be captured one ring cycle late when the reference edge falls near its retiming edge, the loop takes the count, as captured or one either side, whose phase is nearest the prediction (last phase plus last increment). The band search instead adds the raw increments modulo 256, so that a late capture inside a window cancels, and removes a late capture at either end of the window by chaining each increment to the one before it, as the lock sequence document describes (SEARCH).

@@ -12,12 +12,12 @@ If you need another ratio than 16, write it within the BIAS time. A ratio write 
 | RING | bias_en, ring_en | the ring starts at coarse 32 and fine 64 | after 8 cycles |
 | SEARCH | bias_en, ring_en | successive approximation of the coarse code at fine 64 | after the last trial, to ACQUIRE |
 | ACQUIRE | bias_en, ring_en | the PI loop acquires the phase, then the zero-detuning code is stored | after the stored mean, to INJECT |
-| INJECT | bias_en, ring_en, inj_en | the bang-bang integrator takes the fine code | after 16 cycles, to CAL on the right crossing |
+| INJECT | bias_en, ring_en, inj_en | the bang-bang integrator takes the fine code | after 16 cycles, to CAL |
 | CAL | bias_en, ring_en, inj_en | the sampler trim is stepped to the null | after four bb sign changes, to TRACK |
 | TRACK | bias_en, ring_en, inj_en | tracking while the lock rule is qualified | after a 32-cycle block that meets the lock rule, to LOCKED |
 | LOCKED | all four | tracking with clk_out running | on loss of lock, to SEARCH |
 
-In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 736 cycles (14.7 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit.
+In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 735 cycles (14.7 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit. The lock time section below gives the figures of the model.
 
 ### BIAS
 
@@ -25,7 +25,9 @@ The BIAS time is held in the window register (bias_time, in units of four cycles
 
 ### SEARCH
 
-Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. The increments are exact while the ring runs fewer than 32 cycles a reference cycle (1.6 GHz), far above the top of the tuning range. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. Because the TDC and the count are registered before use and the window is judged one cycle after its last increment, a trial takes W + 4 cycles and the search 6 x 20 = 120 cycles at reset.
+Each trial sets a coarse code, waits 2 cycles and then measures the ring phase over W cycles (window, 16 at reset). The phase is the count plus the TDC fraction in eighths of a ring cycle, and the trial adds the raw increments of count x 8 + slot modulo 256. A count captured one cycle late adds 8 eighths in one increment and takes them back in the next, so it cancels inside a window. The increments are exact while the ring runs fewer than 32 cycles a reference cycle (1.6 GHz), far above the top of the tuning range.
+
+A late capture on the sample just before the window, or on its last sample, is not taken back, and it would move the trial by a whole count (R13). To avoid this, each increment is also chained to the corrected increment before it, to the nearest whole count, and the counts that the chain takes off (slips) are summed over the window. When the chain starts from a good increment, the slips equal the count error of the raw sum, which is then removed. When the first increment of the window was itself late, the chain slips on nearly every increment, so a slip sum beyond ±W/2 marks the first increment as the wrong one, and the raw sum is corrected by the slips less W instead. The correction is added with the last increment, so the trial takes no longer. It needs a window of at least 3 cycles. A trial whose phase is at most 8 x N x W eighths is kept (the band is not too fast), and the next trial sets the next lower bit. Because the TDC and the count are registered before use and the window is judged one cycle after its last increment, a trial takes W + 4 cycles and the search 6 x 20 = 120 cycles at reset.
 
 When every one of the six trials was too fast, a seventh trial measures band 0. The band chosen is the nearer to 8 x N x W of the last band kept and the last band rejected (R8). When the answer lies between bands 4 and 5, for example, the last band kept is 4 and the last rejected 5, so both candidates are measured. A tie goes to the band kept.
 
@@ -43,13 +45,19 @@ Range error is set only when band 0 is in use with the fine code at 0, or band 6
 
 inj_en rises and the bang-bang integrator of the track bench mode takes over the fine code. The first two bb samples are ignored, because they still carry the acquisition phase error (R4). The step is kbb_acquire until the second sign change of bb and kbb_track after it. The band hop of tracking is active from here on.
 
-After 16 cycles the TDC slot shows which crossing of stage 1 the ring took, because shorting stage 1 makes the ring lock on either crossing, four TDC steps apart, and bb has the opposite sign on the wrong one (S1). Set the target register to the slot of the right crossing (the loop bench prints the TDC state in lock). A slot within two steps of the target is the right crossing, and the state goes on to CAL. On the wrong crossing, injection is turned off, the acquisition target moves by four TDC steps (status bit crossing_moved) and ACQUIRE runs again. A second wrong crossing in a row sets the calibration error and goes to FAIL, to avoid cycling between the two crossings.
+After 16 cycles the state goes on to CAL. Set the target register to the slot of the right crossing (the loop bench prints the TDC state in lock), so that the ring starts near it.
+
+Shorting stage 1 makes the ring lock on either crossing of stage 1, four TDC steps apart, and bb has the opposite sign on the wrong one (S1). The TDC slot after INJECT cannot tell the two apart. On either crossing p1 equals n1 at the reference edge, and the slot only shows which of the two crossings nearest the acquired phase the ring took. Acquisition leaves the ring at the target slot, and injection then moves it to the nearer crossing, which is always within two steps. Whether that crossing is the right one depends on where the injection null lies, which the logic does not know. The wrong crossing is therefore detected by bb, through CAL, as described below.
+
+If the slot after INJECT lies three or more steps from the phase target, the ring has changed crossing during INJECT. This is also taken as a sign of the wrong crossing.
 
 ### CAL
 
 CAL holds the fine code at the stored zero-detuning code, converted back to the band in use, with injection on. At zero detuning the injection settles the ring at the null whatever the trim, so bb reads the sign of the sampler's own offset. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim at which that sample was taken is kept. One cycle after the fourth change the trim is set to the rounded mean of those four, and one cycle later the state goes on to TRACK.
 
-CAL fails when 64 cycles pass without the fourth sign change, or when the trim has sat at 0 or 63 for 8 cycles, which means that the null lies outside the trim range (U3). The first failure sets the calibration error and acquires once more from the present codes. A second failure goes to FAIL. The calibration error stays set until the ratio is written, so a lock after one failed CAL still shows it.
+CAL fails when 64 cycles pass without the fourth sign change, or when the trim has sat at 0 or 63 for 8 cycles (U3). On the right crossing this means that the null lies outside the trim range. On the wrong crossing bb is inverted, so the trim always runs away from the null to an end, and CAL fails too. A first failure is therefore taken as a sign of the wrong crossing. Injection is turned off, the phase target moves by four TDC steps (status bit crossing_moved) and ACQUIRE runs once more from the present codes. If the first failure was the wrong crossing, the ring is now acquired on the right one and CAL succeeds.
+
+A second sign of the wrong crossing before CAL succeeds, either a CAL failure or a slot three or more steps from the moved target after INJECT, means that both crossings have been tried. The calibration error is then set and the sequencer goes to FAIL, to avoid cycling between the two crossings. This is also what happens when the null lies outside the trim range: the first CAL fails on the right crossing, the second on the wrong one. A lock after one moved target shows crossing_moved with no calibration error. The moved target is kept for later acquisitions until the ratio is written.
 
 The trim is found once. The change of the sampler offset over temperature at a fixed trim must fit the edge-deviation budget, so the loop runs keep the trim found at -40 °C when running at 125 °C, and the reverse (S5).
 
@@ -58,6 +66,22 @@ The trim is found once. The change of the sampler offset over temperature at a f
 Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 80 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 80 with no change of frequency (S2). A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule sets the lock bit, and the next cycle takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 33 cycles.
 
 In LOCKED a band hop (the integer fine code leaving 16 to 111) moves the coarse code one band and the integrator 80 codes the other way in the same cycle, and out_en stays high (R6). A block that misses the lock rule clears the lock bit but leaves out_en high, because out_en drops only on loss of lock, a ratio write or reset.
+
+## Lock time
+
+The table gives the cycles that each state took from the end of BIAS to LOCKED with out_en, in the logic bench's lock_from_reset case at each ratio (model at tt with its 0.5 ps noise stimulus, closed around the logic in Icarus, `python3 -m benches.logic --case lock_from_reset`). These figures come from the model and the logic, not from a circuit.
+
+| N | RING | SEARCH | ACQUIRE | INJECT | CAL | TRACK | After BIAS | Lock time with a 6 us BIAS |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 12 | 8 | 120 | 239 | 16 | 9 | 33 | 425 cycles (8.50 us) | 14.52 us |
+| 13 | 8 | 120 | 249 | 16 | 10 | 33 | 436 cycles (8.72 us) | 14.74 us |
+| 14 | 8 | 120 | 247 | 16 | 9 | 33 | 433 cycles (8.66 us) | 14.68 us |
+| 15 | 8 | 120 | 226 | 16 | 10 | 33 | 413 cycles (8.26 us) | 14.28 us |
+| 16 | 8 | 120 | 237 | 16 | 9 | 33 | 423 cycles (8.46 us) | 14.48 us |
+
+The specification's lock time of 20 us therefore needs a BIAS time of at most 11.2 us with this logic. Every state but ACQUIRE runs for a fixed number of cycles set by a rule of the sequence. In ACQUIRE, 160 cycles are the settled 32 and the 128-cycle mean, and the rest (66 to 89 cycles here) is the PI loop pulling the ring from fine code 64 of the chosen band onto the reference. Each search trial takes W + 4 cycles rather than W + 2, because the TDC and the count are registered before use and the window is judged one cycle after its last increment, which keeps the logic paths within a cycle at the slow corner. Ending CAL on the cycle that counts the fourth sign change, and TRACK on the cycle that ends the qualifying block, would each save one cycle, but both put a long path past the cycle at the slow corner, so neither is taken. In an exploratory synthesis (Yosys with abc and the sky130_fd_sc_hd ss_100C_1v60 Liberty, then OpenROAD repair_design with no placement), the earlier TRACK exit left -1.56 ns between registers, and the two together left -0.38 ns from bb to the trim, against +0.97 ns and +1.08 ns without them.
+
+When the first acquisition lands on the wrong crossing, the failed CAL and the second acquisition add about 300 cycles (crossing_wrong case of the logic bench).
 
 ## Loss of lock
 
@@ -70,7 +94,7 @@ Injection and out_en are turned off, and SEARCH runs again over the bands from t
 
 ## FAIL
 
-FAIL holds the codes, keeps bias_en and ring_en high, and keeps inj_en and out_en low. It is entered on a range error, on a second CAL failure and on a second wrong crossing. The sequencer waits there until the ratio is written, which clears the errors and starts a full SEARCH.
+FAIL holds the codes, keeps bias_en and ring_en high, and keeps inj_en and out_en low. It is entered on a range error, and with the calibration error when both crossings have been tried. The sequencer waits there until the ratio is written, which clears the errors and starts a full SEARCH.
 
 ## Manual and bench modes
 
