@@ -1,6 +1,6 @@
 # Edge-by-edge model and logic bench
 
-The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 25 cases in 12 s on one core.
+The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 26 cases in about 13 s on one core.
 
 ## One reference cycle
 
@@ -80,6 +80,7 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | search_ends_on_rejected_band | the same at 0.7 | band 29 chosen, then locked |
 | search_ends_on_band_0 | 600 MHz at 0.3 of the way from band 0 to 1 | seven trials, the last on band 0, band 0 chosen |
 | search_ends_on_band_63 | 800 MHz 0.45% above band 63 at fine 64 | every trial kept, band 63 chosen |
+| search_ends_on_band_63_near | 800 MHz 0.2% above band 63 at fine 64, less than one count | every trial kept, band 63 chosen |
 | end_band_low_inside, end_band_low_outside | 600 MHz 0.5% above and below f(0, 0) | locked, or range error and FAIL |
 | end_band_high_inside, end_band_high_outside | 800 MHz 0.5% below and above f(63, 127) | locked, or range error and FAIL |
 | top_band_slow_gain | slow corner, 800 MHz at 0.4 of the way from band 62 to 63 | band 62 chosen, then locked |
@@ -92,4 +93,4 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, injection and out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
-The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports search_ends_on_kept_band, search_ends_on_rejected_band and search_ends_on_band_0 as failed, beside crossing_wrong. top_band_slow_gain then passes by chance, because the late capture of the design note "A late count capture at the edge of a search window" had already made the right band the farther one.
+The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0 and top_band_slow_gain as failed, and every other case passes.
