@@ -338,6 +338,26 @@ async def top_band_slow_gain(dut):
     await search_ending(dut, "top_band_slow_gain", 16, parameters, 62)
 
 
+
+async def late_capture(dut, name, retime):
+    # top_band_slow_gain with a late-capture window of 0.1 cycle, placed so
+    # that a window end is captured late
+    parameters = between_bands(corner("slow", retime_phase=retime, retime_window=0.1), 800e6, 62, 0.4)
+    await search_ending(dut, name, 16, parameters, 62)
+
+
+@cocotb.test()
+async def top_band_late_capture_8_of_16(dut):
+    """Late-capture window from 8/16 of a ring cycle, where raw window sums ended one band off."""
+    await late_capture(dut, "top_band_late_capture_8_of_16", 8 / 16)
+
+
+@cocotb.test()
+async def top_band_late_capture_11_of_16(dut):
+    """Late-capture window from 11/16 of a ring cycle, where raw window sums ended one band off."""
+    await late_capture(dut, "top_band_late_capture_11_of_16", 11 / 16)
+
+
 # injection crossings
 
 @cocotb.test()

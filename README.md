@@ -36,7 +36,7 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | lock_time | at most 20 us | none | model not built | open |
 | random_jitter | at most 10 ps rms | none | model not built | open |
 | model_agreement | within 20% | none | model not built | open |
-| logic_bench | no failed case | 0 failed cases of 26 | model and logic, logic bench, `python3 -m benches.logic` | met |
+| logic_bench | no failed case | 0 failed cases of 28 | model and logic, logic bench, `python3 -m benches.logic` | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
 | dac_msb_dnl (plan budget) | at most 0.25 LSB, 10 mismatch samples | 0.101 LSB | schematic, dac bench, tt | met |

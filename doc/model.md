@@ -1,6 +1,6 @@
 # Edge-by-edge model and logic bench
 
-The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 26 cases in 12 s on one core.
+The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 28 cases in about 12 s on one core.
 
 ## One reference cycle
 
@@ -84,6 +84,7 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | end_band_low_inside, end_band_low_outside | 600 MHz 0.5% above and below f(0, 0) | locked, or range error and FAIL |
 | end_band_high_inside, end_band_high_outside | 800 MHz 0.5% below and above f(63, 127) | locked, or range error and FAIL |
 | top_band_slow_gain | slow corner, 800 MHz at 0.4 of the way from band 62 to 63 | band 62 chosen, then locked |
+| top_band_late_capture_8_of_16, top_band_late_capture_11_of_16 | the same with a late-capture window of 0.1 cycle from 8/16 and 11/16 of a cycle, which makes a window end late | band 62 chosen, then locked |
 | crossing_right | tt | locked on the right crossing |
 | crossing_wrong | null half a ring cycle from the acquisition target | crossing_moved set, locked on the right crossing |
 | calibration_from_early_sampler, calibration_from_late_sampler | sampler offset of −20 and +20 ps | one CAL, residual offset at most 1.5 trim steps, locked |
@@ -93,4 +94,4 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, injection and out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
-The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports four failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0 and top_band_slow_gain), against none without it.
+The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports six failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, top_band_slow_gain and both top_band_late_capture cases), against none without it.

@@ -9,4 +9,4 @@ This was met twice in the logic bench (model and logic, `python3 -m benches.logi
 
 Fixed. Each increment of a window is now chained to the corrected increment before it, to the nearest whole count, and the counts taken off are summed. That sum removes a late capture at the last sample. When the sample before the window was late, the chain slips on almost every increment, and a sum beyond ±W/2 marks the first increment as the wrong one. The correction is added with the last increment, so a trial still takes W + 4 cycles. top_band_slow_gain now chooses band 62, and both band 63 cases pass.
 
-In an exploratory sweep of the same case with the model's late-capture window widened to 0.1 of a ring cycle and its position stepped over 16 values from 0 to 15/16 of a cycle (model and logic, a script under build/), the new logic chose band 62 at every position, and the previous logic chose band 63 at two of them. The model's late-capture window is assumed, not measured, so how often a chip meets this is not known.
+In an exploratory sweep of the same case with the model's late-capture window widened to 0.1 of a ring cycle and its position stepped over 16 values from 0 to 15/16 of a cycle (model and logic, a script under build/), the new logic chose band 62 at every position, and the previous logic chose band 63 at two of them (8/16 and 11/16). Those two positions are now the logic bench cases top_band_late_capture_8_of_16 and top_band_late_capture_11_of_16, which fail on the previous logic. The model's late-capture window is assumed, not measured, so how often a chip meets this is not known.
