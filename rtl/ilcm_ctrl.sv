@@ -463,6 +463,9 @@ module ilcm_ctrl (
                         else
                             state_next = ACQUIRE;
                     end
+                // A first CAL failure is read as the wrong crossing, because bb
+                // is inverted there. After the target has moved, it is a null
+                // beyond the trim range.
                 CAL:
                     if (cal_done)
                         state_next = TRACK;
