@@ -338,7 +338,6 @@ async def top_band_slow_gain(dut):
     await search_ending(dut, "top_band_slow_gain", 16, parameters, 62)
 
 
-
 async def late_capture(dut, name, retime):
     # top_band_slow_gain with a late-capture window of 0.1 cycle, placed so
     # that a window end is captured late

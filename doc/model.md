@@ -1,6 +1,6 @@
 # Edge-by-edge model and logic bench
 
-The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 28 cases in about 12 s on one core.
+The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 28 cases in 12 to 17 s on one core.
 
 ## One reference cycle
 
