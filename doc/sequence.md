@@ -49,7 +49,7 @@ After 16 cycles the state goes on to CAL. Set the target register to the slot of
 
 Shorting stage 1 makes the ring lock on either crossing of stage 1, four TDC steps apart, and bb has the opposite sign on the wrong one (S1). The TDC slot after INJECT cannot tell the two apart. On either crossing p1 equals n1 at the reference edge, and the slot only shows which of the two crossings nearest the acquired phase the ring took. Acquisition leaves the ring at the target slot, and injection then moves it to the nearer crossing, which is always within two steps. Whether that crossing is the right one depends on where the injection null lies, which the logic does not know. The wrong crossing is therefore detected by bb, through CAL, as described below.
 
-If the slot after INJECT lies three or more steps from the phase target, the ring has changed crossing during INJECT. This is also taken as a sign of the wrong crossing.
+If the slot after INJECT lies three or more steps from the phase target, the ring has changed crossing during INJECT. This is also taken as a sign of the wrong crossing and handled as a first CAL failure is below, without running CAL.
 
 ### CAL
 
