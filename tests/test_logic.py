@@ -126,8 +126,11 @@ def test_cosim_cal_preset(tmp_path):
     assert [row["trim"] for row in rows[:4]] == [20, 20, 21, 22]
     assert all((row["coarse"], row["fine"]) == (29, 80) for row in rows[:40])
 
-    # bb never changes sign, so the trim sits at 63 and CAL gives up
+    # bb never changes sign, so the trim sits at 63 and CAL gives up. A first
+    # failure is taken as the wrong crossing: the target moves by four slots
+    # and ACQUIRE runs again, with the calibration error still clear.
     failed = next(index for index, row in enumerate(rows) if row["state"] != 6)
     assert rows[failed]["state"] == 4
-    assert rows[failed]["calibration_error"] == 1
+    assert rows[failed]["calibration_error"] == 0
+    assert int(rows[failed]["rdata"], 16) >> 11 & 1 == 1
     assert rows[failed - 1]["trim"] == 63
