@@ -1,0 +1,212 @@
+"""Phase noise and jitter estimate tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ilcm import phasenoise
+
+F_OSC = 800e6
+F_REF = 50e6
+
+
+def report(name, value):
+    print(f"{name} = {value!r}", flush=True)
+
+
+def flat_grid():
+    return np.geomspace(1e4, 25e6, 40)
+
+
+# integration
+
+def test_flat_phase_noise_gives_known_jitter():
+    # -100 dBc/Hz over 10 kHz to 25 MHz: 2e-10 rad^2/Hz x 24.99 MHz at 800 MHz
+    freq = flat_grid()
+    jitter = phasenoise.jitter_from_phase_noise(freq, np.full(freq.size, -100.0), F_OSC, 1e4, 25e6)
+    expected = math.sqrt(2e-10 * (25e6 - 1e4)) / (2 * math.pi * F_OSC)
+    report("flat_jitter_ps", jitter * 1e12)
+    assert jitter == pytest.approx(expected, rel=1e-4)
+    assert jitter * 1e12 == pytest.approx(14.06, abs=0.01)
+
+
+def test_power_law_integrates_exactly():
+    # 1/f^2 from 10 kHz to 25 MHz: integral of A/f^2 is A (1/f1 - 1/f2)
+    freq = np.geomspace(1e4, 25e6, 7)
+    area = phasenoise.integrate(freq, 1e-10 / freq ** 2, 1e4, 25e6)
+    assert area == pytest.approx(1e-10 * (1 / 1e4 - 1 / 25e6), rel=1e-4)
+
+
+def test_three_db_more_is_caught():
+    freq = flat_grid()
+    low = phasenoise.jitter_from_phase_noise(freq, np.full(freq.size, -100.0), F_OSC, 1e4, 25e6)
+    high = phasenoise.jitter_from_phase_noise(freq, np.full(freq.size, -100.0 + 10 * math.log10(2)), F_OSC, 1e4, 25e6)
+    assert high / low == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_timing_and_phase_noise_agree():
+    freq = flat_grid()
+    timing = np.full(freq.size, 1e-30)
+    l_dbc = phasenoise.phase_noise_dbc(timing, F_OSC)
+    assert phasenoise.rms_jitter(freq, timing, 1e4, 25e6) == pytest.approx(
+        phasenoise.jitter_from_phase_noise(freq, l_dbc, F_OSC, 1e4, 25e6), rel=1e-9)
+
+
+def test_band_outside_spectrum_fails():
+    freq = np.geomspace(1e5, 25e6, 10)
+    with pytest.raises(ValueError, match="outside"):
+        phasenoise.integrate(freq, np.ones(freq.size), 1e4, 25e6)
+
+
+def test_garbled_spectrum_fails():
+    freq = flat_grid()
+    density = np.ones(freq.size)
+    density[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        phasenoise.integrate(freq, density, 1e4, 25e6)
+    with pytest.raises(ValueError, match="increasing"):
+        phasenoise.integrate(freq[::-1], np.ones(freq.size), 1e4, 25e6)
+    with pytest.raises(ValueError, match="negative"):
+        phasenoise.integrate(freq, -np.ones(freq.size), 1e4, 25e6)
+    with pytest.raises(ValueError, match="points"):
+        phasenoise.integrate(freq, np.ones(freq.size - 1), 1e4, 25e6)
+
+
+# kicks and sensitivity
+
+def kicked_ring(period, kick_phases, shift_of, cycles_between=10, start_cycles=12):
+    """Noiseless crossings of a ring whose phase steps after each kick, and
+    the kick times."""
+    crossings, kicks = [], []
+    offset, time, cycle = 0.0, 0.0, 0
+    for phase in kick_phases:
+        for _ in range(start_cycles if cycle == 0 else cycles_between):
+            crossings.append(time + offset)
+            time += period
+            cycle += 1
+        kick = time - period + phase * period + offset
+        kicks.append(kick)
+        offset += shift_of(phase)
+    for _ in range(cycles_between):
+        crossings.append(time + offset)
+        time += period
+    return np.array(crossings), np.array(kicks)
+
+
+def test_isf_of_a_sine_is_recovered():
+    period = 1.25e-9
+    charge = 1e-16
+    phases = (np.arange(32) + 0.5) / 32
+    rng = np.random.default_rng(7)
+    rng.shuffle(phases)
+    peak = 2e-12
+
+    def shift(phase):
+        return peak * math.sin(2 * math.pi * phase)
+
+    crossings, kicks = kicked_ring(period, phases, shift)
+    shifts = phasenoise.kick_shifts(crossings, kicks)
+    measured = phasenoise.kick_phases(kicks, crossings, period)
+    grid, h = phasenoise.sensitivity(measured, shifts, charge)
+    expected = peak * np.sin(2 * np.pi * grid) / charge
+    report("isf_peak_s_per_c", float(np.max(h)))
+    assert np.allclose(h, expected, rtol=1e-6, atol=1e-6 * peak / charge)
+    assert grid[np.argmax(h)] == pytest.approx(0.25, abs=1 / 32)
+
+
+def test_delay_has_positive_shift():
+    period = 1e-9
+    phases = np.linspace(0.05, 0.95, 8)
+    crossings, kicks = kicked_ring(period, phases, lambda phase: 3e-12)
+    shifts = phasenoise.kick_shifts(crossings, kicks)
+    assert np.allclose(shifts, 3e-12, rtol=1e-6)
+    crossings, kicks = kicked_ring(period, phases, lambda phase: -3e-12)
+    assert np.allclose(phasenoise.kick_shifts(crossings, kicks), -3e-12, rtol=1e-6)
+
+
+def test_kicks_too_close_fail():
+    period = 1e-9
+    crossings = np.arange(100) * period
+    kicks = np.array([20.3, 22.3]) * period
+    with pytest.raises(ValueError, match="settled crossings"):
+        phasenoise.kick_shifts(crossings, kicks)
+
+
+def test_garbled_kicks_fail():
+    with pytest.raises(ValueError, match="not finite"):
+        phasenoise.kick_shifts(np.array([0.0, 1.0, np.nan]), np.array([0.5]))
+    with pytest.raises(ValueError, match="at least 8"):
+        phasenoise.sensitivity(np.linspace(0, 0.9, 4), np.zeros(4), 1e-16)
+    with pytest.raises(ValueError, match="charge"):
+        phasenoise.sensitivity(np.linspace(0, 0.9, 8), np.zeros(8), 0.0)
+
+
+# noise through the sensitivity
+
+def test_white_ring_noise_follows_hajimiri_lee():
+    # h = h0 sin: the cycle mean of h^2 is h0^2/2
+    points = 64
+    grid = np.arange(points) / points
+    h0 = 1e4
+    h = h0 * np.sin(2 * np.pi * grid)
+    freq = np.array([1e5, 1e6])
+    white = np.full((1, points), 4e-24)
+    flicker = np.zeros((1, points, freq.size))
+    psd = phasenoise.ring_timing_psd(freq, h, white, flicker, nodes=8)
+    expected = 8 * h0 ** 2 / 2 * 4e-24 / (2 * np.pi * freq) ** 2
+    assert np.allclose(psd, expected, rtol=1e-9)
+
+
+def test_flicker_cancels_on_a_symmetric_isf_and_not_on_one_edge():
+    points = 64
+    grid = np.arange(points) / points
+    h = 1e4 * np.sin(2 * np.pi * grid)
+    freq = np.array([1e5])
+    white = np.zeros((1, points))
+    steady = np.full((1, points, 1), 1e-22)
+    assert phasenoise.ring_timing_psd(freq, h, white, steady, 1)[0] == pytest.approx(0, abs=1e-40)
+
+    # a device that conducts only on the rising half keeps its flicker
+    half = steady * (grid < 0.5)[None, :, None]
+    psd = phasenoise.ring_timing_psd(freq, h, white, half, 1)[0]
+    mean = np.mean(h * np.sqrt(half[0, :, 0]))
+    assert psd == pytest.approx(mean ** 2 / (2 * np.pi * 1e5) ** 2, rel=1e-9)
+    assert psd > 0
+
+
+def test_shape_mismatch_fails():
+    h = np.ones(16)
+    with pytest.raises(ValueError, match="devices"):
+        phasenoise.ring_timing_psd([1e5], h, np.ones((2, 15)), np.ones((2, 15, 1)), 1)
+
+
+def test_injection_filters():
+    freq = np.array([1e4, 1e6, 25e6])
+    high = phasenoise.injection_highpass(freq, 1.0, F_REF)
+    assert high[-1] == pytest.approx(4.0, rel=1e-9)
+    assert high[0] == pytest.approx((2 * math.pi * 1e4 / F_REF) ** 2, rel=1e-3)
+
+    # a weaker injection lets more of the ring through and passes the reference
+    weak = phasenoise.injection_highpass(freq, 0.5, F_REF)
+    assert weak[0] == pytest.approx(high[0] / 0.25, rel=1e-2)
+    assert phasenoise.injection_lowpass(freq[:1], 0.5, F_REF)[0] == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(ValueError, match="beta"):
+        phasenoise.injection_highpass(freq, 0.0, F_REF)
+
+
+def test_edge_noise_scales_with_window_over_current():
+    freq = np.array([1e5, 1e6])
+    flicker = np.array([1e-22, 1e-23])
+    base = phasenoise.edge_timing_psd(freq, 1e-24, flicker, 20e-12, 100e-6, F_REF)
+    doubled = phasenoise.edge_timing_psd(freq, 1e-24, flicker, 20e-12, 50e-6, F_REF)
+    assert np.allclose(doubled, 4 * base, rtol=1e-12)
+    white_only = phasenoise.edge_timing_psd(freq, 1e-24, np.zeros(2), 20e-12, 100e-6, F_REF)
+    assert white_only[0] == pytest.approx(1e-24 * 20e-12 / (100e-6) ** 2 / F_REF, rel=1e-12)
+
+
+def test_supply_noise_through_gain():
+    freq = np.array([1e5, 1e6])
+    psd = phasenoise.supply_timing_psd(freq, np.full(2, 1e-16), 1e9, F_OSC)
+    assert psd[0] / psd[1] == pytest.approx(100, rel=1e-9)
+    assert psd[1] == pytest.approx((1e9 / F_OSC) ** 2 * 1e-16 / (2 * math.pi * 1e6) ** 2, rel=1e-12)
