@@ -1,0 +1,417 @@
+"""Model bench: block parameters, random jitter and lock time"""
+
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ilcm import measure, phasenoise
+from ilcm.spice import SimulationError, corner, header, measures, netlist, read_table, run, run_folder, supply
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 50e6
+RATIOS = (12, 16)
+BAND = (1e4, 25e6)
+NOISE_SWEEP = "dec 10 1e4 3e7"
+DRIVE_OHMS = 200
+
+# ring runs
+RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
+KICKED = "p2"
+VRING_GUESSES = (1.0, 1.3)
+FREQUENCY_CYCLES = 16
+FREQUENCY_TOLERANCE = 0.003
+GAIN_STEP = 0.02
+STEPS_PER_CYCLE = 200
+START_CYCLES = 12
+KICKS = 32
+CYCLES_BETWEEN_KICKS = 6
+KICK_SETTLE = 2
+KICK_WINDOW = 3
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 10e-12
+BIAS_POINTS = 32
+FREQUENCY_STEPS = 100
+
+# Take the budget's lowest injection strength until the injection bench's
+# own beta is measured here at the same corner.
+BETA_PLACEHOLDER = 0.85
+
+TRIM_BITS = 4
+TRIM_MID = 2 ** (TRIM_BITS - 1)
+
+# driven nodes of the output path, with the edge each one times
+OUTBUF_PATH = [("pbo", "vring"), ("xoutbuf.ia", "vdd"), ("xoutbuf.ja", "vdd"),
+               ("xoutbuf.gate_n", "vdd"), ("clk_out", "vdd")]
+OUTBUF_CLAMPS = ["pbo", "nbo", "xoutbuf.a", "xoutbuf.b", "xoutbuf.ia", "xoutbuf.ib", "xoutbuf.ja",
+                 "xoutbuf.jb", "xoutbuf.gate_n", "xoutbuf.gate_s", "xoutbuf.en_q", "clk_int", "clk_out"]
+
+# driven nodes of the reference path up to the rising edge of inj
+REFERENCE_PATH = [("xrefbuf.n1", "vdd"), ("xrefbuf.n2", "vdd"), ("xrefbuf.n3", "vdd"), ("ref_b", "vdd"),
+                  ("xpulsegen.pulse_n", "vdd"), ("inj", "vdd")]
+REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.d1",
+                    "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
+REFERENCE_EDGE = 2e-9
+REFERENCE_RISE = 200e-12
+REFERENCE_STEP = 2e-12
+
+RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
+WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
+    [f"{side}a{stage}" for side in "pn" for stage in range(1, 5)]
+
+
+def cpu_seconds():
+    return time.process_time() + sum(getattr(__import__("os").times(), name)
+                                      for name in ("children_user", "children_system"))
+
+
+def wire_loads(nets):
+    """The top level's wire loads on the given nets."""
+    lines = []
+    for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[1] in nets:
+            lines.append(line)
+    if len(lines) != len(nets):
+        raise SimulationError(f"found {len(lines)} wire loads for {len(nets)} nets in ilcm_analog.sp")
+    return lines
+
+
+def held(port, level):
+    """A logic level behind a source resistance."""
+    value = "{vdd}" if level else "0"
+    return [f"v{port} {port}_src 0 {value}", f"r{port} {port}_src {port} {DRIVE_OHMS}"]
+
+
+def ring_deck(title, vring, body, control):
+    """The ring on a held supply, with the TDC and output buffer as loads."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             f"vring vring 0 {vring:.5f}",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+             "cload clk_out 0 100f",
+             "ccounter clk_int 0 20f",
+             "cbb bb 0 12f"]
+    lines += wire_loads(WIRED_NETS)
+    for port, level in (("ring_en", 1), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1)):
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_transient(name, vring, cycles, period, body=(), steps=STEPS_PER_CYCLE, extra=()):
+    """Ring transient; returns the table of its node voltages."""
+    stop = cycles * period
+    step = period / steps
+    start = [f".ic v(xring.p1)=0 v(xring.n1)={vring:.4f}", ".options method=trap"]
+    vectors = " ".join([f"v(xring.{node})" for node in RING_NODES] + [f"v({net})" for net in extra])
+    control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {vectors}"]
+    run(ring_deck(f"* ring transient {name}", vring, start + list(body), control), name)
+    return read_table(run_folder() / f"{name}.txt")
+
+
+def differential_rises(table, stage="3"):
+    return measure.crossings(table["time"], table[f"v(xring.p{stage})"] - table[f"v(xring.n{stage})"],
+                             0.0, "rise")
+
+
+def ring_frequency(name, vring, period_guess):
+    table = ring_transient(name, vring, FREQUENCY_CYCLES, period_guess, steps=FREQUENCY_STEPS)
+    rises = differential_rises(table)
+    rises = rises[rises > 4 * period_guess]
+    if rises.size < 6:
+        raise SimulationError(f"{name}: the ring ran {rises.size} settled cycles at vring {vring:.3f} V")
+    freq = (rises.size - 1) / (rises[-1] - rises[0])
+    print(f"  vring {vring:.4f} V: {freq / 1e6:.2f} MHz", flush=True)
+    return freq
+
+
+def tune_ring(target, label):
+    """Held vring that runs the ring at the target, and the gain there."""
+    points = {}
+    period = 1 / target
+    for vring in VRING_GUESSES:
+        points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+
+    # secant on frequency against vring
+    for _ in range(4):
+        ordered = sorted(points.items(), key=lambda item: abs(item[1] - target))[:2]
+        (v1, f1), (v2, f2) = ordered
+        if f1 == f2:
+            raise SimulationError("ring frequency does not change with vring")
+        vring = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        if not 0.5 < vring < supply():
+            raise SimulationError(f"{target / 1e6:.0f} MHz needs vring {vring:.3f} V, outside the supply")
+        points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+        if abs(points[vring] / target - 1) < FREQUENCY_TOLERANCE:
+            break
+    else:
+        raise SimulationError(f"vring for {target / 1e6:.0f} MHz not found in 4 steps")
+
+    # gain from a symmetric step
+    upper = ring_frequency(f"ring_{label}_up", vring + GAIN_STEP, period)
+    lower = ring_frequency(f"ring_{label}_down", vring - GAIN_STEP, period)
+    gain = (upper - lower) / (2 * GAIN_STEP)
+    return vring, points[vring], gain
+
+
+def kick_source(times):
+    """Triangular charge kicks into the kicked node."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for kick in times:
+        points += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + KICK_WIDTH / 2:.6e} 0"]
+    return f"ikick 0 xring.{KICKED} pwl(" + " ".join(points) + ")"
+
+
+def ring_sensitivity(label, vring, freq):
+    """Kicks at spread phases of successive cycles; the sensitivity of the
+    kicked node against phase, and the node voltages of one unkicked cycle."""
+    period = 1 / freq
+
+    # Spread the kick phases evenly but out of order, so a slow drift of the
+    # ring's phase can't alias into the shape of the sensitivity.
+    order = (np.arange(KICKS) * 13) % KICKS
+    phases = (order + 0.5) / KICKS
+    cycle = START_CYCLES + CYCLES_BETWEEN_KICKS * np.arange(KICKS)
+    kicks = (cycle + phases) * period
+    cycles = START_CYCLES + CYCLES_BETWEEN_KICKS * KICKS + CYCLES_BETWEEN_KICKS
+    name = f"isf_{label}"
+    table = ring_transient(name, vring, cycles, period, [kick_source(kicks)], extra=OUTBUF_CLAMPS)
+
+    # measure the step of phase after each kick
+    rises = differential_rises(table)
+    shifts = phasenoise.kick_shifts(rises, kicks, KICK_SETTLE, KICK_WINDOW)
+    reference = measure.crossings(table["time"], table[f"v(xring.{KICKED})"], vring / 2, "rise")
+    measured_period = (rises[START_CYCLES - 1] - rises[4]) / (START_CYCLES - 5)
+    kick_phase = phasenoise.kick_phases(kicks, reference, measured_period)
+    grid, h = phasenoise.sensitivity(kick_phase, shifts, KICK_CHARGE)
+
+    # take the node voltages over one cycle before the first kick
+    start = reference[(reference > 6 * period) & (reference < kicks[0] - 2 * period)][0]
+    points = start + measured_period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    voltages = {node: np.interp(points, table["time"], table[f"v(xring.{node})"]) for node in RING_NODES}
+    window = (table["time"] > start) & (table["time"] < kicks[0] - period)
+    unkicked = {key: values[window] for key, values in table.items()}
+    return grid, h, voltages, measured_period, unkicked
+
+
+def device_noise(table):
+    """White and flicker densities (A^2/Hz) of each device in a noise table."""
+    white, flicker = {}, {}
+    for key in table:
+        if not key.startswith("onoise.") or f"{key}.1overf" not in table:
+            continue
+        total = table[key] ** 2
+        pink = table[f"{key}.1overf"] ** 2
+        if np.any(total < 0) or not np.all(np.isfinite(total)):
+            raise SimulationError(f"noise of {key} is negative or not finite")
+        white[key] = np.clip(total - pink, 0, None)
+        flicker[key] = pink
+    if not white:
+        raise SimulationError("no device noise in the noise output")
+    return white, flicker
+
+
+def noise_control(name, output, source):
+    return [f"noise v({output}) {source} {NOISE_SWEEP} 1",
+            "setplot noise1",
+            f"wrdata {name}.txt all"]
+
+
+def ring_noise(label, vring, voltages):
+    """Device noise into the kicked node at each bias point, every ring node
+    held at its transient voltage."""
+    white, flicker, freq = {}, {}, None
+    for index in range(BIAS_POINTS):
+        body = [f"vclamp_{node} xring.{node} 0 {voltages[node][index]:.6f}" for node in RING_NODES]
+        body += [f"hsense sense 0 vclamp_{KICKED} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+        name = f"noise_{label}_{index:02d}"
+        control = noise_control(name, "sense", "vnoise_in")
+        run(ring_deck(f"* ring noise {name}", vring, body, control), name)
+        table = read_table(run_folder() / f"{name}.txt")
+        point_white, point_flicker = device_noise(table)
+        freq = table["frequency"]
+        for key in point_white:
+            white.setdefault(key, np.zeros((BIAS_POINTS, freq.size)))[index] = point_white[key]
+            flicker.setdefault(key, np.zeros((BIAS_POINTS, freq.size)))[index] = point_flicker[key]
+
+    # keep the devices on the node
+    keys = [key for key in white if np.any(white[key] > 0) or np.any(flicker[key] > 0)]
+    white = np.array([np.mean(white[key], axis=1) for key in keys])
+    flicker = np.array([flicker[key] for key in keys])
+    return freq, keys, white, flicker
+
+
+
+def clamp_lines(nets, values):
+    return [f"vclamp{index} {net} 0 {values[net]:.6f}" for index, net in enumerate(nets)]
+
+
+def node_noise(name, deck_of, nets, values, sensed):
+    """Noise current into one held node with the other nets held too, and
+    the current that holds it."""
+    body = clamp_lines(nets, values)
+    index = nets.index(sensed)
+    body += [f"hsense sense 0 vclamp{index} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    control = ["op", f"let drive = i(vclamp{index})", "print drive"] + noise_control(name, "sense", "vnoise_in")
+    log = run(deck_of(f"* node noise {name}", body, control), name)
+    drive = measures(log, ["drive"])["drive"]
+    table = read_table(run_folder() / f"{name}.txt")
+    white, flicker = device_noise(table)
+    return table["frequency"], abs(drive), sum(white.values()), sum(flicker.values())
+
+
+def edge_path_noise(label, table, path, nets, deck_of, levels, rate, first):
+    """Timing noise (s^2/Hz) of the last edge of a path from the noise at
+    each of its driven nodes while it switches."""
+    total, freq = None, None
+    when = first
+    for node, rail in path:
+        level = levels[rail] / 2
+        value = table[f"v({node})"]
+        edges = np.concatenate([measure.crossings(table["time"], value, level, edge) for edge in ("rise", "fall")])
+        edges = np.sort(edges[edges > when])
+        if edges.size == 0:
+            raise SimulationError(f"{label}: {node} does not cross {level:.3f} V after {when * 1e9:.3f} ns")
+        when = edges[0]
+
+        # slope and node voltages at the crossing
+        slope = abs(np.interp(when, table["time"], np.gradient(value, table["time"])))
+        window = level / slope
+        values = {net: float(np.interp(when, table["time"], table[f"v({net})"])) for net in nets}
+        name = f"edge_{label}_{node.replace('.', '_')}"
+        freq, drive, white, flicker = node_noise(name, deck_of, nets, values, node)
+        psd = phasenoise.edge_timing_psd(freq, float(np.mean(white)), flicker, window, drive, rate)
+        print(f"  {node}: crossing {when * 1e9:.4f} ns, slope {slope * 1e-9:.2f} V/ns, "
+              f"drive {drive * 1e6:.1f} uA, edge noise {math.sqrt(np.mean(white) / 2 * window) / drive * 1e15:.2f} fs per edge", flush=True)
+        total = psd if total is None else total + psd
+    return freq, total
+
+
+def reference_deck(vring, title, body, control):
+    """Reference buffer and pulse generator with their loads."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             f"vring vring 0 {vring:.5f}",
+             "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
+             "xpulsegen vdd vss vring ref_b inj_en " + " ".join(f"trk_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)) + " inj trk_clk pulsegen",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xcounter vdd vss clk_int ref_b count4 count3 count2 count1 count0 counter",
+             "cclk_ctrl clk_ctrl 0 12f"]
+    lines += wire_loads(WIRED_NETS)
+    levels = [("inj_en", 1), ("ring_en", 0), ("clk_int", 0), ("out_en", 0), ("pbo", 0), ("nbo", 0)]
+    levels += [(f"trk_trim{bit}", (TRIM_MID >> bit) & 1) for bit in range(TRIM_BITS)]
+    for port, level in levels:
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reference_noise(label, vring):
+    """Timing noise of the injection edge from the reference path."""
+    source = (f"vref ref_src 0 pwl(0 0 {REFERENCE_EDGE:.4g} 0 {REFERENCE_EDGE + REFERENCE_RISE:.4g} {{vdd}})",
+              "rref ref_src ref_in 50")
+    stop = REFERENCE_EDGE + 3e-9
+    vectors = " ".join(f"v({net})" for net in REFERENCE_CLAMPS)
+    control = [f"tran {REFERENCE_STEP:.3g} {stop:.4g} 0 {REFERENCE_STEP:.3g}", f"wrdata reference_{label}.txt {vectors}"]
+    run(reference_deck(vring, "* reference edge", list(source) + [".options method=trap"], control), f"reference_{label}")
+    table = read_table(run_folder() / f"reference_{label}.txt")
+
+    def deck_of(title, body, control):
+        return reference_deck(vring, title, body, control)
+
+    levels = {"vdd": supply(), "vring": vring}
+    return edge_path_noise(f"ref_{label}", table, REFERENCE_PATH, REFERENCE_CLAMPS, deck_of, levels, F_REF, REFERENCE_EDGE)
+
+
+def outbuf_noise(label, vring, table, f_osc):
+    """Timing noise of the output edges from phase buffer B and the output buffer."""
+
+    def deck_of(title, body, control):
+        return ring_deck(title, vring, body, control)
+
+    nets = OUTBUF_CLAMPS + [f"xring.{node}" for node in RING_NODES]
+    levels = {"vdd": supply(), "vring": vring}
+    return edge_path_noise(f"out_{label}", table, OUTBUF_PATH, nets, deck_of, levels, f_osc, table["time"][0])
+
+
+def ring_estimate(ratio):
+    """Every noise source of one ratio, as timing noise at the output."""
+    target = ratio * F_REF
+    label = f"n{ratio}"
+    print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
+    vring, freq, gain = tune_ring(target, label)
+    print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # ring: sensitivity from kicks, device noise at the cycle's bias points
+    print(f"ratio {ratio}: {KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC on {KICKED}", flush=True)
+    grid, h, voltages, period, unkicked = ring_sensitivity(label, vring, freq)
+    print(f"ratio {ratio}: sensitivity from {h.min() * 1e-3:.3f} to {h.max() * 1e-3:.3f} ps/fC, "
+          f"cycle mean {np.mean(h) * 1e-3:.4f} ps/fC", flush=True)
+    print(f"ratio {ratio}: device noise at {BIAS_POINTS} bias points", flush=True)
+    offsets, keys, white, flicker = ring_noise(label, vring, voltages)
+    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
+    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
+
+    # reference path and output buffer
+    print(f"ratio {ratio}: reference path edge noise", flush=True)
+    ref_freq, reference = reference_noise(label, vring)
+    print(f"ratio {ratio}: output path edge noise", flush=True)
+    out_freq, output = outbuf_noise(label, vring, unkicked, freq)
+    if not (np.allclose(ref_freq, offsets) and np.allclose(out_freq, offsets)):
+        raise SimulationError("noise runs returned different frequency grids")
+
+    beta = BETA_PLACEHOLDER
+    sources = {
+        "ring": ring_free * phasenoise.injection_highpass(offsets, beta, F_REF),
+        "reference": reference * phasenoise.injection_lowpass(offsets, beta, F_REF),
+        "outbuf": output,
+    }
+    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta,
+            "offsets": offsets, "sources": sources, "ring_free": ring_free, "isf": (grid, h)}
+
+
+def main():
+    began = cpu_seconds()
+    print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
+    print("Random jitter here is an estimate from simulated sensitivities and device noise, "
+          "not a measured jitter.", flush=True)
+    worst = 0.0
+    for ratio in RATIOS:
+        estimate = ring_estimate(ratio)
+        offsets = estimate["offsets"]
+        total = sum(estimate["sources"].values())
+        for source, psd in estimate["sources"].items():
+            print(f"rj_{source}_n{ratio}_ps = {phasenoise.rms_jitter(offsets, psd, *BAND) * 1e12:.4f}")
+        print(f"rj_ring_free_n{ratio}_ps = {phasenoise.rms_jitter(offsets, estimate['ring_free'], *BAND) * 1e12:.4f}")
+        rj = phasenoise.rms_jitter(offsets, total, *BAND)
+        print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
+        worst = max(worst, rj)
+        print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+    print(f"rj_ps = {worst * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
