@@ -42,6 +42,11 @@ FREQUENCY_STEPS = 100
 # own beta is measured here at the same corner.
 BETA_PLACEHOLDER = 0.85
 
+# tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
+KBB_TRACK = 0.25
+DITHER_STEPS = 1.4
+LOOP_ITERATIONS = 30
+
 TRIM_BITS = 4
 TRIM_MID = 2 ** (TRIM_BITS - 1)
 
@@ -59,6 +64,19 @@ REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b",
 REFERENCE_EDGE = 2e-9
 REFERENCE_RISE = 200e-12
 REFERENCE_STEP = 2e-12
+
+# DAC codes and the supply path's devices
+COARSE_BITS = 6
+FINE_BITS = 7
+FINE_MID = 2 ** (FINE_BITS - 1)
+FINE_TOP = 2 ** FINE_BITS - 1
+CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
+              + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
+SUPPLY_BLOCKS = ("xbias.", "xdac.", "xvreg.")
+SETTLE_STOP = 16e-6
+SETTLE_STEP = 5e-9
+SETTLE_TAIL = 2e-6
+BIAS_START = 0.2e-6
 
 RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
 WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
@@ -137,12 +155,13 @@ def ring_frequency(name, vring, period_guess):
     return freq
 
 
-def tune_ring(target, label):
-    """Held vring that runs the ring at the target, and the gain there."""
-    points = {}
+def tune_ring(target, label, points):
+    """Held vring that runs the ring at the target, and the gain there.
+    points holds the frequency of every vring run so far."""
     period = 1 / target
     for vring in VRING_GUESSES:
-        points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+        if vring not in points:
+            points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
 
     # secant on frequency against vring
     for _ in range(4):
@@ -162,6 +181,7 @@ def tune_ring(target, label):
     # gain from a symmetric step
     upper = ring_frequency(f"ring_{label}_up", vring + GAIN_STEP, period)
     lower = ring_frequency(f"ring_{label}_down", vring - GAIN_STEP, period)
+    points[vring + GAIN_STEP], points[vring - GAIN_STEP] = upper, lower
     gain = (upper - lower) / (2 * GAIN_STEP)
     return vring, points[vring], gain
 
@@ -211,10 +231,12 @@ def device_noise(table):
     """White and flicker densities (A^2/Hz) of each device in a noise table."""
     white, flicker = {}, {}
     for key in table:
-        if not key.startswith("onoise.") or f"{key}.1overf" not in table:
+        # transistors name their flicker part .1overf, resistors _1overf
+        pink_key = next((f"{key}{suffix}" for suffix in (".1overf", "_1overf") if f"{key}{suffix}" in table), None)
+        if not key.startswith("onoise") or pink_key is None:
             continue
         total = table[key] ** 2
-        pink = table[f"{key}.1overf"] ** 2
+        pink = table[pink_key] ** 2
         if np.any(total < 0) or not np.all(np.isfinite(total)):
             raise SimulationError(f"noise of {key} is negative or not finite")
         white[key] = np.clip(total - pink, 0, None)
@@ -338,7 +360,7 @@ def reference_noise(label, vring):
         return reference_deck(vring, title, body, control)
 
     levels = {"vdd": supply(), "vring": vring}
-    return edge_path_noise(f"ref_{label}", table, REFERENCE_PATH, REFERENCE_CLAMPS, deck_of, levels, F_REF, REFERENCE_EDGE)
+    return edge_path_noise(label, table, REFERENCE_PATH, REFERENCE_CLAMPS, deck_of, levels, F_REF, REFERENCE_EDGE)
 
 
 def outbuf_noise(label, vring, table, f_osc):
@@ -352,12 +374,115 @@ def outbuf_noise(label, vring, table, f_osc):
     return edge_path_noise(f"out_{label}", table, OUTBUF_PATH, nets, deck_of, levels, f_osc, table["time"][0])
 
 
-def ring_estimate(ratio):
-    """Every noise source of one ratio, as timing noise at the output."""
+def code_levels(coarse, fine):
+    levels = [(coarse >> bit) & 1 for bit in range(COARSE_BITS - 1, -1, -1)]
+    levels += [(fine >> bit) & 1 for bit in range(FINE_BITS - 1, -1, -1)]
+    return dict(zip(CODE_PORTS, levels))
+
+
+def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=True):
+    """Bias, DAC and regulator with the ring held at one bias point as load."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             "xbias vdd vss bias_en vbp bias",
+             "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac dac",
+             "vidac idac_dac idac 0",
+             "xvreg vdd vss vbp bias_en idac vring vreg",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+             "cload clk_out 0 100f",
+             "ccounter clk_int 0 20f",
+             "cbb bb 0 12f"]
+    lines += wire_loads(WIRED_NETS + ["vbp"])
+    lines += [f"vclampr_{node} xring.{node} 0 {value:.6f}" for node, value in ring_voltages.items()]
+    for port, level in (("ring_en", int(ring_on)), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1)):
+        lines += held(port, level)
+    if "bias_en" not in " ".join(body):
+        lines += held("bias_en", 1)
+    for port, level in code_levels(coarse, fine).items():
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def set_code(coarse, fine):
+    high = supply()
+    return [f"alter v{port} dc={high * level:.4f}" for port, level in code_levels(coarse, fine).items()]
+
+
+def supply_operating(label, target_vring, ring_voltages):
+    """Coarse code whose mid fine code gives the target vring, and vring and
+    DAC current at the fine codes around it."""
+    control, names = [], []
+    for coarse in range(2 ** COARSE_BITS):
+        control += set_code(coarse, FINE_MID) + ["op", f"let vring_c{coarse} = v(vring)", f"print vring_c{coarse}"]
+        names.append(f"vring_c{coarse}")
+    log = run(supply_deck("* ring supply by coarse code", ring_voltages, [], control), f"bands_{label}")
+    bands = measures(log, names)
+    vrings = np.array([bands[name] for name in names])
+    if np.any(np.diff(vrings) <= 0):
+        raise SimulationError("vring does not rise with the coarse code")
+    coarse = int(np.argmin(np.abs(vrings - target_vring)))
+
+    # fine codes around the chosen band
+    control, names = [], []
+    for fine in (0, FINE_MID, FINE_MID + 1, FINE_TOP):
+        control += set_code(coarse, fine) + ["op", f"let vring_f{fine} = v(vring)", f"print vring_f{fine}",
+                                             f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}"]
+        names += [f"vring_f{fine}", f"idac_f{fine}"]
+    log = run(supply_deck("* ring supply by fine code", ring_voltages, [], control), f"fine_{label}")
+    values = measures(log, names)
+    return coarse, values
+
+
+def supply_noise(label, ring_voltages, coarse, fine):
+    """Noise on vring from the bias, DAC and regulator devices (V^2/Hz)."""
+    body = ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    name = f"supply_noise_{label}"
+    control = noise_control(name, "vring", "vnoise_in")
+    run(supply_deck("* ring supply noise", ring_voltages, body, control, coarse, fine), name)
+    table = read_table(run_folder() / f"{name}.txt")
+    white, flicker = device_noise(table)
+    kept = [key for key in white if any(block in key for block in SUPPLY_BLOCKS)]
+    if not kept:
+        raise SimulationError("no bias, DAC or regulator device in the supply noise")
+    density = sum(white[key] + flicker[key] for key in kept)
+    return table["frequency"], density
+
+
+def bias_settling(coarse, lsb):
+    """Time from bias_en rising until the DAC current stays within one fine
+    step of its final value, with the regulator as the DAC's load."""
+    edge = f"vbias_en bias_en_src 0 pwl(0 0 {BIAS_START:.4g} 0 {BIAS_START + 200e-12:.4g} {{vdd}})"
+    body = [edge, f"rbias_en bias_en_src bias_en {DRIVE_OHMS}", ".options method=trap"]
+    control = [f"tran {SETTLE_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_STEP:.3g}",
+               "let idac = i(vidac)", "wrdata settle.txt idac v(vbp) v(vring)"]
+    # keep the ring disabled, as in BIAS
+    run(supply_deck("* bias settling", {}, body, control, coarse, FINE_MID, ring_on=False), "settle")
+    table = read_table(run_folder() / "settle.txt")
+    current = table["idac"]
+    tail = table["time"] > SETTLE_STOP - SETTLE_TAIL
+    final = float(np.mean(current[tail]))
+    if np.ptp(current[tail]) > lsb / 4:
+        raise SimulationError(f"DAC current still moves {np.ptp(current[tail]) * 1e9:.1f} nA over the last "
+                              f"{SETTLE_TAIL * 1e6:.0f} us, a fine step is {lsb * 1e9:.1f} nA")
+    outside = np.flatnonzero(np.abs(current - final) > lsb)
+    if outside.size == 0:
+        raise SimulationError("the DAC current never left its final value: bias_en did not act")
+    return table["time"][outside[-1]] - BIAS_START, final
+
+
+def ring_estimate(ratio, points, reference):
+    """Block parameters and every noise source of one ratio."""
     target = ratio * F_REF
     label = f"n{ratio}"
     print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
-    vring, freq, gain = tune_ring(target, label)
+    vring, freq, gain = tune_ring(target, label, points)
     print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
 
     # ring: sensitivity from kicks, device noise at the cycle's bias points
@@ -371,22 +496,60 @@ def ring_estimate(ratio):
     h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
     ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
 
-    # reference path and output buffer
-    print(f"ratio {ratio}: reference path edge noise", flush=True)
-    ref_freq, reference = reference_noise(label, vring)
+    # supply: the code for this vring, its fine gain and the noise on vring
+    load = {node: float(values[0]) for node, values in voltages.items()}
+    coarse, dc = supply_operating(label, vring, load)
+    fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
+    fine_gain = gain * fine_vring / freq
+    lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
+    print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
+          f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
+    supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
+    supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
+
+    # output path
     print(f"ratio {ratio}: output path edge noise", flush=True)
     out_freq, output = outbuf_noise(label, vring, unkicked, freq)
-    if not (np.allclose(ref_freq, offsets) and np.allclose(out_freq, offsets)):
-        raise SimulationError("noise runs returned different frequency grids")
+    ref_freq, ref_psd = reference
+    for other in (supply_freq, out_freq, ref_freq):
+        if not np.allclose(other, offsets):
+            raise SimulationError("noise runs returned different frequency grids")
 
+    # Close the tracking loop on a linear bang-bang gain. The sampler sees the
+    # lock's dither as well as the noise, and both lower that gain.
     beta = BETA_PLACEHOLDER
+    drift = fine_gain / F_REF
+    dither = DITHER_STEPS * drift / (2 * beta)
+    error = dither
+    for _ in range(LOOP_ITERATIONS):
+        loop_gain = phasenoise.bang_bang_gain(drift, KBB_TRACK, error)
+        highpass = phasenoise.injection_highpass(offsets, beta, F_REF, loop_gain)
+        wander = phasenoise.rms_jitter(offsets, (ring_free + supply_free) * highpass, *BAND)
+        error = math.hypot(wander, dither)
+    print(f"ratio {ratio}: tracking loop gain {loop_gain:.4f} a cycle, sampler error {error * 1e12:.3f} ps rms "
+          f"({dither * 1e12:.3f} ps of it dither)", flush=True)
+
     sources = {
-        "ring": ring_free * phasenoise.injection_highpass(offsets, beta, F_REF),
-        "reference": reference * phasenoise.injection_lowpass(offsets, beta, F_REF),
+        "ring": ring_free * highpass,
+        "supply": supply_free * highpass,
+        "reference": ref_psd * phasenoise.injection_lowpass(offsets, beta, F_REF, loop_gain),
         "outbuf": output,
     }
-    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta,
-            "offsets": offsets, "sources": sources, "ring_free": ring_free, "isf": (grid, h)}
+    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
+            "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
+            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain}
+
+
+def write_spectra(estimate):
+    """Timing noise by source, for the phase noise plot."""
+    names = ["ring_free", "supply_free"] + list(estimate["sources"])
+    columns = [estimate["offsets"]] + [estimate[name] for name in names[:2]] + list(estimate["sources"].values())
+    path = run_folder() / f"spectra_n{estimate['ratio']}.csv"
+    head = (f"corner {corner()}, ratio {estimate['ratio']}, f_osc {estimate['freq']:.6e} Hz, "
+            f"beta {estimate['beta']}, tracking loop gain {estimate['loop_gain']:.5f}; "
+            "timing noise in s^2/Hz, an estimate from simulated sensitivities and device noise\n"
+            + ",".join(["offset_hz"] + names))
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
 
 
 def main():
@@ -394,19 +557,39 @@ def main():
     print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
     print("Random jitter here is an estimate from simulated sensitivities and device noise, "
           "not a measured jitter.", flush=True)
-    worst = 0.0
+
+    # reference path, shared by the ratios
+    points = {}
+    print("reference path edge noise", flush=True)
+    reference = reference_noise("ref", VRING_GUESSES[0])
+
+    estimates = []
     for ratio in RATIOS:
-        estimate = ring_estimate(ratio)
-        offsets = estimate["offsets"]
-        total = sum(estimate["sources"].values())
+        estimates.append(ring_estimate(ratio, points, reference))
+        print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+
+    # bias settling at the highest ratio's code
+    last = estimates[-1]
+    print("bias settling from bias_en", flush=True)
+    settle, final = bias_settling(last["coarse"], last["lsb"])
+    print(f"bias_settle_us = {settle * 1e6:.4f}")
+
+    worst = 0.0
+    for estimate in estimates:
+        ratio, offsets = estimate["ratio"], estimate["offsets"]
         for source, psd in estimate["sources"].items():
             print(f"rj_{source}_n{ratio}_ps = {phasenoise.rms_jitter(offsets, psd, *BAND) * 1e12:.4f}")
         print(f"rj_ring_free_n{ratio}_ps = {phasenoise.rms_jitter(offsets, estimate['ring_free'], *BAND) * 1e12:.4f}")
-        rj = phasenoise.rms_jitter(offsets, total, *BAND)
+        print(f"fine_gain_n{ratio}_pct = {estimate['fine_gain'] * 100:.5f}")
+        print(f"ring_gain_n{ratio}_mhz_per_v = {estimate['gain'] / 1e6:.2f}")
+        print(f"tracking_loop_gain_n{ratio} = {estimate['loop_gain']:.5f}")
+        write_spectra(estimate)
+        rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
         print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
         worst = max(worst, rj)
-        print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+    print(f"beta_used = {BETA_PLACEHOLDER}")
     print(f"rj_ps = {worst * 1e12:.4f}")
+    print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -186,25 +186,42 @@ def edge_timing_psd(freq, white, flicker, window, current, rate):
     return 2 * variance / rate + flicker * (window / current) ** 2
 
 
-def injection_highpass(freq, beta, f_ref):
-    """|H|^2 of the ring's own phase under injection: a phase error decays by
-    (1 - beta) every reference cycle."""
+def _tracking(freq, beta, f_ref, loop_gain):
     freq = _vector("frequency", freq)
     beta = float(beta)
     if not 0 < beta <= 1:
         raise ValueError(f"beta must lie in (0, 1], not {beta}")
-    z = np.exp(-2j * np.pi * freq / _positive("reference frequency", f_ref))
-    return np.abs((1 - z) / (1 - (1 - beta) * z)) ** 2
+    loop_gain = float(loop_gain)
+    if not (math.isfinite(loop_gain) and loop_gain >= 0):
+        raise ValueError(f"loop gain must be a number of at least 0, not {loop_gain}")
+    z = np.exp(2j * np.pi * freq / _positive("reference frequency", f_ref))
+    return z, beta, (z - 1) * (z - (1 - beta)) + loop_gain
 
 
-def injection_lowpass(freq, beta, f_ref):
-    """|H|^2 from the injected reference timing to the ring's phase."""
-    freq = _vector("frequency", freq)
-    beta = float(beta)
-    if not 0 < beta <= 1:
-        raise ValueError(f"beta must lie in (0, 1], not {beta}")
-    z = np.exp(-2j * np.pi * freq / _positive("reference frequency", f_ref))
-    return np.abs(beta / (1 - (1 - beta) * z)) ** 2
+def injection_highpass(freq, beta, f_ref, loop_gain=0.0):
+    """|H|^2 from the free-running ring's timing to its timing under
+    injection. A timing error e falls to (1 - beta) e at each reference edge,
+    and the tracking loop changes the ring's drift a reference cycle by
+    loop_gain times e each cycle:
+    e[k+1] = (1 - beta) e[k] + w[k] + d[k], d[k+1] = d[k] - loop_gain e[k]."""
+    z, beta, denominator = _tracking(freq, beta, f_ref, loop_gain)
+    return np.abs((z - 1) ** 2 / z / denominator) ** 2
+
+
+def injection_lowpass(freq, beta, f_ref, loop_gain=0.0):
+    """|H|^2 from the injected reference timing to the ring's timing."""
+    z, beta, denominator = _tracking(freq, beta, f_ref, loop_gain)
+    return np.abs((beta * (z - 1) + loop_gain) / denominator) ** 2
+
+
+def bang_bang_gain(step_drift, step_codes, error_rms):
+    """Linear gain of a bang-bang tracking loop: a change of drift a
+    reference cycle per unit of timing error, for a sign detector that sees a
+    Gaussian error of the given rms."""
+    step_drift = _positive("drift of one code", step_drift)
+    step_codes = _positive("codes a step", step_codes)
+    error_rms = _positive("error rms", error_rms)
+    return step_drift * step_codes * math.sqrt(2 / math.pi) / error_rms
 
 
 def phase_noise_dbc(timing_psd, f_osc):

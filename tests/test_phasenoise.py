@@ -195,6 +195,26 @@ def test_injection_filters():
         phasenoise.injection_highpass(freq, 0.0, F_REF)
 
 
+def test_tracking_loop_suppresses_slow_wander_and_passes_the_reference():
+    freq = np.array([1e4, 1e5, 25e6])
+    plain = phasenoise.injection_highpass(freq, 0.85, F_REF)
+    tracked = phasenoise.injection_highpass(freq, 0.85, F_REF, loop_gain=0.05)
+    assert np.allclose(phasenoise.injection_highpass(freq, 0.85, F_REF, 0.0), plain)
+
+    # below the loop's bandwidth the ring falls as f^4, not f^2
+    assert tracked[0] < plain[0] / 100
+    assert tracked[0] / tracked[1] == pytest.approx(1e-4, rel=0.05)
+    assert phasenoise.injection_lowpass(freq[:1], 0.85, F_REF, 0.05)[0] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_bang_bang_gain():
+    gain = phasenoise.bang_bang_gain(4e-12, 0.25, 5e-12)
+    assert gain == pytest.approx(4e-12 * 0.25 * math.sqrt(2 / math.pi) / 5e-12, rel=1e-12)
+    assert phasenoise.bang_bang_gain(4e-12, 0.25, 10e-12) == pytest.approx(gain / 2, rel=1e-12)
+    with pytest.raises(ValueError, match="error rms"):
+        phasenoise.bang_bang_gain(4e-12, 0.25, 0.0)
+
+
 def test_edge_noise_scales_with_window_over_current():
     freq = np.array([1e5, 1e6])
     flicker = np.array([1e-22, 1e-23])
