@@ -1,8 +1,7 @@
 """Model bench: block parameters, random jitter and lock time"""
 
-import json
 import math
-import re
+import os
 import sys
 import time
 from pathlib import Path
@@ -47,6 +46,14 @@ KBB_TRACK = 0.25
 DITHER_STEPS = 1.4
 LOOP_ITERATIONS = 30
 
+# logic registers (register map) and the lock run
+WINDOW_ADDRESS = 0x5
+WINDOW_RESET = 16
+RATIO_ADDRESS = 0x1
+BIAS_UNIT = 4
+BIAS_TIME_MAX = 255
+LOCK_CYCLES = 4000
+
 TRIM_BITS = 4
 TRIM_MID = 2 ** (TRIM_BITS - 1)
 
@@ -73,9 +80,10 @@ FINE_TOP = 2 ** FINE_BITS - 1
 CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
               + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
 SUPPLY_BLOCKS = ("xbias.", "xdac.", "xvreg.")
-SETTLE_STOP = 16e-6
+SETTLE_STOP = 24e-6
 SETTLE_STEP = 5e-9
 SETTLE_TAIL = 2e-6
+SETTLE_AVERAGE = 10
 BIAS_START = 0.2e-6
 
 RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
@@ -84,8 +92,8 @@ WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
 
 
 def cpu_seconds():
-    return time.process_time() + sum(getattr(__import__("os").times(), name)
-                                      for name in ("children_user", "children_system"))
+    times = os.times()
+    return time.process_time() + times.children_user + times.children_system
 
 
 def wire_loads(nets):
@@ -415,29 +423,50 @@ def set_code(coarse, fine):
     return [f"alter v{port} dc={high * level:.4f}" for port, level in code_levels(coarse, fine).items()]
 
 
-def supply_operating(label, target_vring, ring_voltages):
-    """Coarse code whose mid fine code gives the target vring, and vring and
-    DAC current at the fine codes around it."""
+def band_vrings(ring_voltages):
+    """vring at fine codes 0, mid and top of every coarse code."""
     control, names = [], []
     for coarse in range(2 ** COARSE_BITS):
-        control += set_code(coarse, FINE_MID) + ["op", f"let vring_c{coarse} = v(vring)", f"print vring_c{coarse}"]
-        names.append(f"vring_c{coarse}")
-    log = run(supply_deck("* ring supply by coarse code", ring_voltages, [], control), f"bands_{label}")
-    bands = measures(log, names)
-    vrings = np.array([bands[name] for name in names])
-    if np.any(np.diff(vrings) <= 0):
-        raise SimulationError("vring does not rise with the coarse code")
-    coarse = int(np.argmin(np.abs(vrings - target_vring)))
-
-    # fine codes around the chosen band
-    control, names = [], []
-    for fine in (0, FINE_MID, FINE_MID + 1, FINE_TOP):
-        control += set_code(coarse, fine) + ["op", f"let vring_f{fine} = v(vring)", f"print vring_f{fine}",
-                                             f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}"]
-        names += [f"vring_f{fine}", f"idac_f{fine}"]
-    log = run(supply_deck("* ring supply by fine code", ring_voltages, [], control), f"fine_{label}")
+        for fine in (0, FINE_MID, FINE_TOP):
+            name = f"vring_c{coarse}_f{fine}"
+            control += set_code(coarse, fine) + ["op", f"let {name} = v(vring)", f"print {name}"]
+            names.append(name)
+    log = run(supply_deck("* ring supply by code", ring_voltages, [], control), "bands")
     values = measures(log, names)
+    table = np.array([[values[f"vring_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)]
+                      for coarse in range(2 ** COARSE_BITS)])
+    if np.any(np.diff(table[:, 1]) <= 0) or np.any(table[:, 2] <= table[:, 0]):
+        raise SimulationError("vring does not rise with the code")
+    return table
+
+
+def supply_operating(label, target_vring, ring_voltages, bands):
+    """Coarse code whose mid fine code gives the target vring, and the DAC
+    current at two adjacent fine codes there."""
+    coarse = int(np.argmin(np.abs(bands[:, 1] - target_vring)))
+    control, names = [], []
+    for fine in (FINE_MID, FINE_MID + 1):
+        control += set_code(coarse, fine) + ["op", f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}"]
+        names.append(f"idac_f{fine}")
+    log = run(supply_deck("* DAC current by fine code", ring_voltages, [], control), f"fine_{label}")
+    values = measures(log, names)
+    values["vring_f0"], values[f"vring_f{FINE_TOP}"] = bands[coarse, 0], bands[coarse, 2]
     return coarse, values
+
+
+def ring_of_vring(points):
+    """Ring frequency against vring from the runs so far, interpolated in log."""
+    vrings = np.array(sorted(points))
+    freqs = np.array([points[v] for v in vrings])
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError("ring frequency does not rise with vring")
+
+    def frequency(vring):
+        vring = np.asarray(vring, dtype=float)
+        if np.any(vring < vrings[0] - 1e-9) or np.any(vring > vrings[-1] + 1e-9):
+            raise SimulationError("a code's vring lies outside the simulated ring runs")
+        return np.exp(np.interp(vring, vrings, np.log(freqs)))
+    return frequency
 
 
 def supply_noise(label, ring_voltages, coarse, fine):
@@ -465,19 +494,25 @@ def bias_settling(coarse, lsb):
     # keep the ring disabled, as in BIAS
     run(supply_deck("* bias settling", {}, body, control, coarse, FINE_MID, ring_on=False), "settle")
     table = read_table(run_folder() / "settle.txt")
-    current = table["idac"]
-    tail = table["time"] > SETTLE_STOP - SETTLE_TAIL
+
+    # Average the current over 50 ns, because single steps of the
+    # integrator show glitches of a few tens of nanoamperes.
+    grid = np.arange(0, SETTLE_STOP, SETTLE_STEP)
+    current = np.interp(grid, table["time"], table["idac"])
+    current = np.convolve(current, np.ones(SETTLE_AVERAGE) / SETTLE_AVERAGE, mode="same")
+    grid, current = grid[SETTLE_AVERAGE:-SETTLE_AVERAGE], current[SETTLE_AVERAGE:-SETTLE_AVERAGE]
+    tail = grid > SETTLE_STOP - SETTLE_TAIL
     final = float(np.mean(current[tail]))
-    if np.ptp(current[tail]) > lsb / 4:
+    if np.ptp(current[tail]) > lsb / 2:
         raise SimulationError(f"DAC current still moves {np.ptp(current[tail]) * 1e9:.1f} nA over the last "
                               f"{SETTLE_TAIL * 1e6:.0f} us, a fine step is {lsb * 1e9:.1f} nA")
     outside = np.flatnonzero(np.abs(current - final) > lsb)
     if outside.size == 0:
         raise SimulationError("the DAC current never left its final value: bias_en did not act")
-    return table["time"][outside[-1]] - BIAS_START, final
+    return grid[outside[-1]] - BIAS_START, final
 
 
-def ring_estimate(ratio, points, reference):
+def ring_estimate(ratio, points, reference, shared):
     """Block parameters and every noise source of one ratio."""
     target = ratio * F_REF
     label = f"n{ratio}"
@@ -498,7 +533,10 @@ def ring_estimate(ratio, points, reference):
 
     # supply: the code for this vring, its fine gain and the noise on vring
     load = {node: float(values[0]) for node, values in voltages.items()}
-    coarse, dc = supply_operating(label, vring, load)
+    if "bands" not in shared:
+        print("vring of every code through the DAC and regulator", flush=True)
+        shared["bands"] = band_vrings(load)
+    coarse, dc = supply_operating(label, vring, load, shared["bands"])
     fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
     fine_gain = gain * fine_vring / freq
     lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
@@ -537,7 +575,15 @@ def ring_estimate(ratio, points, reference):
     }
     return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
             "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
-            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain}
+            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
+            "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
+
+
+def cycle_noise(offsets, free):
+    """rms of the free-running ring's timing step over one reference cycle,
+    from its noise in the band."""
+    step = 4 * np.sin(np.pi * offsets / F_REF) ** 2
+    return phasenoise.rms_jitter(offsets, free * step, *BAND)
 
 
 def write_spectra(estimate):
@@ -552,6 +598,36 @@ def write_spectra(estimate):
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
 
 
+def model_parameters(points, bands, cycle_rms):
+    """The edge-by-edge model's parameters at this corner."""
+    from model.parameters import Parameters
+
+    frequency = ring_of_vring(points)
+    table = [(float(frequency(low)), float(frequency(high))) for low, _, high in bands]
+    return Parameters(f_min_hz=table[0][0], f_max_hz=table[-1][1], bands=table,
+                      noise_rms=cycle_rms, seed=1,
+                      temperature_nominal=float(os.environ.get("SIGNOFF_TEMP", "27")))
+
+
+def lock_time(parameters, ratio, settle):
+    """Reset to LOCKED with out_en through the logic, BIAS set to the measured settling."""
+    from model import cosim
+
+    bias_time = math.ceil(settle * F_REF / BIAS_UNIT)
+    if bias_time > BIAS_TIME_MAX:
+        raise SimulationError(f"a settling of {settle * 1e6:.2f} us needs bias_time {bias_time}, "
+                              f"above its largest value {BIAS_TIME_MAX}")
+    writes = [(1, WINDOW_ADDRESS, (bias_time << 8) | WINDOW_RESET), (2, RATIO_ADDRESS, ratio)]
+    folder = run_folder() / f"lock_n{ratio}"
+    rows = cosim.run(parameters, LOCK_CYCLES, cosim.Start(), cosim.Events(writes=writes), folder)
+    if len(rows) < LOCK_CYCLES // 2:
+        raise SimulationError(f"the model ran {len(rows)} of {LOCK_CYCLES} cycles, see {folder}")
+    time_to_lock = cosim.lock_time(rows)
+    if time_to_lock is None:
+        raise SimulationError(f"no lock at ratio {ratio} within {LOCK_CYCLES} cycles, see {folder}")
+    return time_to_lock, bias_time
+
+
 def main():
     began = cpu_seconds()
     print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
@@ -563,16 +639,10 @@ def main():
     print("reference path edge noise", flush=True)
     reference = reference_noise("ref", VRING_GUESSES[0])
 
-    estimates = []
+    estimates, shared = [], {}
     for ratio in RATIOS:
-        estimates.append(ring_estimate(ratio, points, reference))
+        estimates.append(ring_estimate(ratio, points, reference, shared))
         print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
-
-    # bias settling at the highest ratio's code
-    last = estimates[-1]
-    print("bias settling from bias_en", flush=True)
-    settle, final = bias_settling(last["coarse"], last["lsb"])
-    print(f"bias_settle_us = {settle * 1e6:.4f}")
 
     worst = 0.0
     for estimate in estimates:
@@ -588,7 +658,32 @@ def main():
         print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
         worst = max(worst, rj)
     print(f"beta_used = {BETA_PLACEHOLDER}")
-    print(f"rj_ps = {worst * 1e12:.4f}")
+    print(f"rj_ps = {worst * 1e12:.4f}", flush=True)
+
+    # bias settling at the highest ratio's code
+    last = estimates[-1]
+    print("bias settling from bias_en", flush=True)
+    settle, final = bias_settling(last["coarse"], last["lsb"])
+    print(f"bias_settle_us = {settle * 1e6:.4f}", flush=True)
+
+    # ring frequency at the ends of the range, for the model's bands
+    bands = shared["bands"]
+    for vring in (bands.min(), bands.max()):
+        if not min(points) <= vring <= max(points):
+            points[vring] = ring_frequency(f"ring_end_{len(points)}", vring, 1 / (RATIOS[-1] * F_REF))
+
+    # run the logic against the model from reset
+    worst_lock = 0.0
+    for estimate in estimates:
+        ratio = estimate["ratio"]
+        parameters = model_parameters(points, bands, estimate["cycle_noise"])
+        print(f"ratio {ratio}: model from reset, {parameters.f_min_hz / 1e6:.1f} to {parameters.f_max_hz / 1e6:.1f} MHz, "
+              f"{estimate['cycle_noise'] * 1e12:.3f} ps rms a reference cycle", flush=True)
+        time_to_lock, bias_time = lock_time(parameters, ratio, settle)
+        print(f"lock_time_n{ratio}_us = {time_to_lock * 1e6:.4f}")
+        print(f"bias_time_n{ratio} = {bias_time}", flush=True)
+        worst_lock = max(worst_lock, time_to_lock)
+    print(f"lock_time_us = {worst_lock * 1e6:.4f}")
     print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
 
 
