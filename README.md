@@ -15,7 +15,7 @@ A four-stage pseudo-differential ring, fed by 6-bit coarse and 7-bit fine curren
 
 ## Results
 
-Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet, and there is no model yet. A row marked open stands in `signoff/pending` with its reason.
+Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. The logic bench row comes from the edge-by-edge model closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
 All figures come from one CI run of `make check` on a fresh clone, which ran `signoff run signoff/ilcm.toml` on the schematic. Where a row holds at several corners or ratios, the worst figure is given.
 
@@ -36,7 +36,7 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | lock_time | at most 20 us | none | model not built | open |
 | random_jitter | at most 10 ps rms | none | model not built | open |
 | model_agreement | within 20% | none | model not built | open |
-| logic_bench | no failed case | none | cocotb bench not built | open |
+| logic_bench | no failed case | 2 failed cases of 25 (crossing_wrong, top_band_slow_gain) | model and logic, logic bench, `python3 -m benches.logic` | open |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
 | dac_msb_dnl (plan budget) | at most 0.25 LSB, 10 mismatch samples | 0.101 LSB | schematic, dac bench, tt | met |
@@ -88,9 +88,10 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
+| model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
 | benches/ | the sign-off benches (tuning, dac, sampler, loop) and the behavioural loop |
 | ilcm/ | measurement code and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, register map, lock sequence rules, design notes, plots |
-| tests/ | pytest tests of the measurements and the logic |
+| doc/ | design review, register map, lock sequence guide, design notes, plots |
+| tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |
