@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 F_REF = 50e6
 RATIOS = (12, 16)
+LOCK_RATIOS = (12, 13, 14, 15, 16)
 BAND = (1e4, 25e6)
 NOISE_SWEEP = "dec 10 1e4 3e7"
 DRIVE_OHMS = 200
@@ -424,34 +425,51 @@ def set_code(coarse, fine):
 
 
 def band_vrings(ring_voltages):
-    """vring at fine codes 0, mid and top of every coarse code."""
+    """vring at fine codes 0, mid and top of every coarse code, from the DAC
+    current of each bit alone and the regulator's vring against that current."""
     control, names = [], []
-    for coarse in range(2 ** COARSE_BITS):
-        for fine in (0, FINE_MID, FINE_TOP):
-            name = f"vring_c{coarse}_f{fine}"
-            control += set_code(coarse, fine) + ["op", f"let {name} = v(vring)", f"print {name}"]
-            names.append(name)
-    log = run(supply_deck("* ring supply by code", ring_voltages, [], control), "bands")
+    cases = [("base", {})] + [(port, {port: 1}) for port in CODE_PORTS] + [("all", {port: 1 for port in CODE_PORTS})]
+    high = supply()
+    for name, levels in cases:
+        control += [f"alter v{port} dc={high * levels.get(port, 0):.4f}" for port in CODE_PORTS]
+        control += ["op", f"let i_{name} = i(vidac)", f"print i_{name}", f"let v_{name} = v(vring)", f"print v_{name}"]
+        names += [f"i_{name}", f"v_{name}"]
+    log = run(supply_deck("* DAC bits and ring supply", ring_voltages, [], control), "bands")
     values = measures(log, names)
-    table = np.array([[values[f"vring_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)]
-                      for coarse in range(2 ** COARSE_BITS)])
-    if np.any(np.diff(table[:, 1]) <= 0) or np.any(table[:, 2] <= table[:, 0]):
-        raise SimulationError("vring does not rise with the code")
+
+    # superpose the bits, then map current to vring
+    base = values["i_base"]
+    bits = np.array([values[f"i_{port}"] - base for port in CODE_PORTS])
+    whole = values["i_all"]
+    if abs(base + bits.sum() - whole) > 0.01 * whole:
+        raise SimulationError(f"DAC bits add up to {(base + bits.sum()) * 1e6:.2f} uA, all on gives {whole * 1e6:.2f} uA")
+    currents = np.array([values[f"i_{name}"] for name, _ in cases])
+    vrings = np.array([values[f"v_{name}"] for name, _ in cases])
+    order = np.argsort(currents)
+    currents, vrings = currents[order], vrings[order]
+    if np.any(np.diff(vrings) <= 0):
+        raise SimulationError("vring does not rise with the DAC current")
+    table = np.zeros((2 ** COARSE_BITS, 3))
+    for coarse in range(2 ** COARSE_BITS):
+        for column, fine in enumerate((0, FINE_MID, FINE_TOP)):
+            on = np.array(list(code_levels(coarse, fine).values()), dtype=bool)
+            table[coarse, column] = np.interp(base + bits[on].sum(), currents, vrings)
+    if np.any(np.diff(table[:, 1]) <= 0):
+        raise SimulationError("vring does not rise with the coarse code")
     return table
 
 
 def supply_operating(label, target_vring, ring_voltages, bands):
-    """Coarse code whose mid fine code gives the target vring, and the DAC
-    current at two adjacent fine codes there."""
+    """Coarse code whose mid fine code gives the target vring, and vring and
+    DAC current at the fine codes around it."""
     coarse = int(np.argmin(np.abs(bands[:, 1] - target_vring)))
     control, names = [], []
-    for fine in (FINE_MID, FINE_MID + 1):
-        control += set_code(coarse, fine) + ["op", f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}"]
-        names.append(f"idac_f{fine}")
+    for fine in (0, FINE_MID, FINE_MID + 1, FINE_TOP):
+        control += set_code(coarse, fine) + ["op", f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}",
+                                             f"let vring_f{fine} = v(vring)", f"print vring_f{fine}"]
+        names += [f"idac_f{fine}", f"vring_f{fine}"]
     log = run(supply_deck("* DAC current by fine code", ring_voltages, [], control), f"fine_{label}")
-    values = measures(log, names)
-    values["vring_f0"], values[f"vring_f{FINE_TOP}"] = bands[coarse, 0], bands[coarse, 2]
-    return coarse, values
+    return coarse, measures(log, names)
 
 
 def ring_of_vring(points):
@@ -674,11 +692,11 @@ def main():
 
     # run the logic against the model from reset
     worst_lock = 0.0
-    for estimate in estimates:
-        ratio = estimate["ratio"]
-        parameters = model_parameters(points, bands, estimate["cycle_noise"])
+    cycle_rms = max(estimate["cycle_noise"] for estimate in estimates)
+    for ratio in LOCK_RATIOS:
+        parameters = model_parameters(points, bands, cycle_rms)
         print(f"ratio {ratio}: model from reset, {parameters.f_min_hz / 1e6:.1f} to {parameters.f_max_hz / 1e6:.1f} MHz, "
-              f"{estimate['cycle_noise'] * 1e12:.3f} ps rms a reference cycle", flush=True)
+              f"{cycle_rms * 1e12:.3f} ps rms a reference cycle", flush=True)
         time_to_lock, bias_time = lock_time(parameters, ratio, settle)
         print(f"lock_time_n{ratio}_us = {time_to_lock * 1e6:.4f}")
         print(f"bias_time_n{ratio} = {bias_time}", flush=True)
