@@ -55,8 +55,6 @@ BIAS_UNIT = 4
 BIAS_TIME_MAX = 255
 LOCK_CYCLES = 4000
 
-TRIM_BITS = 4
-TRIM_MID = 2 ** (TRIM_BITS - 1)
 
 # driven nodes of the output path, with the edge each one times
 OUTBUF_PATH = [("pbo", "vring"), ("xoutbuf.ia", "vdd"), ("xoutbuf.ja", "vdd"),
@@ -331,6 +329,17 @@ def edge_path_noise(label, table, path, nets, deck_of, levels, rate, first):
     return freq, total
 
 
+def trim_ports():
+    """The pulse generator's trim inputs, most significant first, from its netlist."""
+    for line in (ROOT / "circuits" / "pulsegen.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pulsegen"]:
+            ports = [word for word in words[2:] if word.startswith("trk_trim")]
+            if ports:
+                return ports
+    raise SimulationError("no trk_trim ports on the pulsegen subcircuit in circuits/pulsegen.sp")
+
+
 def reference_deck(vring, title, body, control):
     """Reference buffer and pulse generator with their loads."""
     lines = [title,
@@ -340,14 +349,15 @@ def reference_deck(vring, title, body, control):
              "vground vss 0 0",
              f"vring vring 0 {vring:.5f}",
              "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
-             "xpulsegen vdd vss vring ref_b inj_en " + " ".join(f"trk_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)) + " inj trk_clk pulsegen",
+             "xpulsegen vdd vss vring ref_b inj_en " + " ".join(trim_ports()) + " inj trk_clk pulsegen",
              "xring " + RING_PORTS + " ring",
              "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
              "xcounter vdd vss clk_int ref_b count4 count3 count2 count1 count0 counter",
              "cclk_ctrl clk_ctrl 0 12f"]
     lines += wire_loads(WIRED_NETS)
     levels = [("inj_en", 1), ("ring_en", 0), ("clk_int", 0), ("out_en", 0), ("pbo", 0), ("nbo", 0)]
-    levels += [(f"trk_trim{bit}", (TRIM_MID >> bit) & 1) for bit in range(TRIM_BITS)]
+    # hold the trim at mid range
+    levels += [(port, int(index == 0)) for index, port in enumerate(trim_ports())]
     for port, level in levels:
         lines += held(port, level)
     lines += body

@@ -63,8 +63,9 @@ def main():
         axis.grid(True, which="both", alpha=0.3)
     axes[0][0].set_ylabel("L(f) (dBc/Hz)")
     axes[0][-1].legend(fontsize=7)
-    figure.suptitle(f"Phase noise by source, {corner} corner, {args.name}: an estimate from simulated "
-                    "sensitivities and device noise (model), not a measurement", fontsize=8)
+    figure.suptitle(f"Phase noise by source, {corner} corner, {args.name}\n"
+                    "an estimate from simulated sensitivities and device noise (model), not a measurement",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
     print(f"wrote {args.output}", flush=True)
