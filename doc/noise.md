@@ -1,0 +1,78 @@
+# Model bench and random jitter estimate
+
+The model bench (`python3 -m benches.model`, bench `model` in signoff/ilcm.toml) simulates the blocks at one corner, turns the results into the edge-by-edge model's parameters and a noise budget, and then runs the logic against the model from reset. It prints `rj_ps` for the random_jitter row and `lock_time_us` for the lock_time row. ngspice has no periodic noise analysis and its devices are silent in a transient, so rj_ps is an estimate from simulated sensitivities and device noise. It is never a measured jitter, and every figure below comes from the model fed by schematic runs.
+
+Run it at one corner with:
+
+```
+signoff sim signoff/ilcm.toml model --corner tt
+```
+
+The bench writes its decks, logs and the spectra by source (spectra_n12.csv, spectra_n16.csv) to its run folder. Draw the phase noise plot from that folder with:
+
+```
+python3 doc/phase_noise_plot.py build/signoff/ilcm.sim.model/spec/model/tt --name "run of signoff sim model --corner tt, schematic" --output doc/img/phase_noise_tt.png
+```
+
+## Ring
+
+The ring runs on a held vring that is found for 600 and 800 MHz (N = 12 and 16) by a few short transients, and two more at ±20 mV give the gain df/dvring. The ring is loaded by the TDC, the output buffer and the top level's wire loads.
+
+The impulse sensitivity of node p2 comes from one transient with 32 triangular kicks of 0.5 fC, one every six ring cycles, at phases spread over the cycle. A line of one common period is fitted to the three settled crossings of stage 3 either side of each kick, and the step between the two offsets is the kick's time shift. The sensitivity h(x) is that shift over the kicked charge, in s/C.
+
+Device noise comes from .noise at 32 bias points over one unkicked cycle. All eight ring nodes are held at their transient voltages by sources, and the current noise into p2 is read through a current-controlled source, device by device, with flicker and white parts apart. Following Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (sections III and IV), the white part of every device enters as the cycle mean of h²S and the flicker part as the square of the cycle mean of h√S. The eight nodes are taken as equal and independent, which holds because the buffer loads of the nodes are matched.
+
+## Other sources
+
+| Source | How it is found | Transfer to the output |
+| --- | --- | --- |
+| ring supply | .noise on vring from the bias, DAC and regulator devices at the ratio's code, with the ring held at one bias point as load | times df/dvring, then as the ring's own noise |
+| reference path | refbuf and pulsegen from a 50 MHz edge through 50 Ω to the rising edge of inj: at each driven node's crossing, the nodes are held and the node's noise current is divided by the current that drives it over the time the edge needs to reach mid-swing | through the injection, low-passed |
+| output path | buffer B of stage 3 and the output buffer into 100 fF, the same way at each of their edges | added directly |
+
+The reference source itself is taken as noiseless. The pulse generator's delay path, which sets the end of the pulse, is left out.
+
+## Injection and tracking
+
+A timing error e of the ring falls to (1 - β) e at each reference edge, and the tracking loop changes the ring's drift a reference cycle by a times e:
+
+e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
+
+where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
+
+Note that β is taken as 0.85, the plan's lowest injection strength, until the injection bench's phase-correction curve can be run inside this bench. The model runs for lock time keep the model's own placeholder correction curve for the same reason.
+
+## Block parameters and lock time
+
+The DAC current of every bit alone, through the regulator into vring, gives vring at fine codes 0, 64 and 127 of every coarse code. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and direct operating points at the ratio's code give the gain of one fine code.
+
+The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 with the free-running ring's noise a reference cycle. lock_time_us is the longest time to LOCKED with out_en.
+
+| Printed figure | Meaning |
+| --- | --- |
+| rj_ps | worst of rj_n12_ps and rj_n16_ps, 10 kHz to 25 MHz |
+| rj_SOURCE_nN_ps | share of each source (ring, supply, reference, outbuf) at ratio N |
+| rj_ring_free_nN_ps | the free-running ring, for comparison only |
+| ring_gain_nN_mhz_per_v, fine_gain_nN_pct | df/dvring and one fine code's step at ratio N |
+| tracking_loop_gain_nN | linear gain a of the tracking loop |
+| bias_settle_us | DAC current within one fine step after bias_en |
+| lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
+
+## Results
+
+From the run `signoff sim signoff/ilcm.toml model --corner tt` on the schematic (model), which took 478 CPU seconds:
+
+| Figure | N = 12 | N = 16 |
+| --- | --- | --- |
+| ring, under injection and tracking | 2.43 ps | 1.91 ps |
+| ring supply | 10.02 ps | 8.32 ps |
+| reference path | 0.15 ps | 0.15 ps |
+| output path | 0.16 ps | 0.10 ps |
+| total, rj | 10.32 ps | 8.54 ps |
+| ring free-running (comparison) | 280 ps | 234 ps |
+| df/dvring | 2228 MHz/V | 2263 MHz/V |
+| fine step | 0.0272% | 0.0180% |
+
+The bias settles in 13.4 us, and the model locks in 20.6 to 22.6 us over N = 12 to 16. Both random_jitter (limit 10 ps) and lock_time (limit 20 us) are missed at tt. The design notes on supply noise and on bias settling give the causes.
+
+![Phase noise by source at tt](img/phase_noise_tt.png)
