@@ -235,22 +235,10 @@ def ring_sensitivity(label, vring, freq):
 
 
 def device_noise(table):
-    """White and flicker densities (A^2/Hz) of each device in a noise table."""
-    white, flicker = {}, {}
-    for key in table:
-        # transistors name their flicker part .1overf, resistors _1overf
-        pink_key = next((f"{key}{suffix}" for suffix in (".1overf", "_1overf") if f"{key}{suffix}" in table), None)
-        if not key.startswith("onoise") or pink_key is None:
-            continue
-        total = table[key] ** 2
-        pink = table[pink_key] ** 2
-        if np.any(total < 0) or not np.all(np.isfinite(total)):
-            raise SimulationError(f"noise of {key} is negative or not finite")
-        white[key] = np.clip(total - pink, 0, None)
-        flicker[key] = pink
-    if not white:
-        raise SimulationError("no device noise in the noise output")
-    return white, flicker
+    try:
+        return phasenoise.device_noise(table)
+    except ValueError as error:
+        raise SimulationError(str(error)) from error
 
 
 def noise_control(name, output, source):
@@ -525,105 +513,11 @@ def bias_settling(coarse, lsb):
 
     # Average the current over 50 ns, because single steps of the
     # integrator show glitches of a few tens of nanoamperes.
-    grid = np.arange(0, SETTLE_STOP, SETTLE_STEP)
-    current = np.interp(grid, table["time"], table["idac"])
-    current = np.convolve(current, np.ones(SETTLE_AVERAGE) / SETTLE_AVERAGE, mode="same")
-    grid, current = grid[SETTLE_AVERAGE:-SETTLE_AVERAGE], current[SETTLE_AVERAGE:-SETTLE_AVERAGE]
-    tail = grid > SETTLE_STOP - SETTLE_TAIL
-    final = float(np.mean(current[tail]))
-    if np.ptp(current[tail]) > lsb / 2:
-        raise SimulationError(f"DAC current still moves {np.ptp(current[tail]) * 1e9:.1f} nA over the last "
-                              f"{SETTLE_TAIL * 1e6:.0f} us, a fine step is {lsb * 1e9:.1f} nA")
-    outside = np.flatnonzero(np.abs(current - final) > lsb)
-    if outside.size == 0:
-        raise SimulationError("the DAC current never left its final value: bias_en did not act")
-    return grid[outside[-1]] - BIAS_START, final
-
-
-def ring_estimate(ratio, points, reference, shared):
-    """Block parameters and every noise source of one ratio."""
-    target = ratio * F_REF
-    label = f"n{ratio}"
-    print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
-    vring, freq, gain = tune_ring(target, label, points)
-    print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
-
-    # ring: sensitivity from kicks, device noise at the cycle's bias points
-    print(f"ratio {ratio}: {KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC on {KICKED}", flush=True)
-    grid, h, voltages, period, unkicked = ring_sensitivity(label, vring, freq)
-    print(f"ratio {ratio}: sensitivity from {h.min() * 1e-3:.3f} to {h.max() * 1e-3:.3f} ps/fC, "
-          f"cycle mean {np.mean(h) * 1e-3:.4f} ps/fC", flush=True)
-    print(f"ratio {ratio}: device noise at {BIAS_POINTS} bias points", flush=True)
-    offsets, keys, white, flicker = ring_noise(label, vring, voltages)
-    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
-    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
-    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
-
-    # supply: the code for this vring, its fine gain and the noise on vring
-    load = {node: float(values[0]) for node, values in voltages.items()}
-    if "bands" not in shared:
-        print("vring of every code through the DAC and regulator", flush=True)
-        shared["bands"] = band_vrings(load)
-    coarse, dc = supply_operating(label, vring, load, shared["bands"])
-    fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
-    fine_gain = gain * fine_vring / freq
-    lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
-    print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
-          f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
-    supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
-    supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
-
-    # output path
-    print(f"ratio {ratio}: output path edge noise", flush=True)
-    out_freq, output = outbuf_noise(label, vring, unkicked, freq)
-    ref_freq, ref_psd = reference
-    for other in (supply_freq, out_freq, ref_freq):
-        if not np.allclose(other, offsets):
-            raise SimulationError("noise runs returned different frequency grids")
-
-    # Close the tracking loop on a linear bang-bang gain. The sampler sees the
-    # lock's dither as well as the noise, and both lower that gain.
-    beta = BETA_PLACEHOLDER
-    drift = fine_gain / F_REF
-    dither = DITHER_STEPS * drift / (2 * beta)
-    error = dither
-    for _ in range(LOOP_ITERATIONS):
-        loop_gain = phasenoise.bang_bang_gain(drift, KBB_TRACK, error)
-        highpass = phasenoise.injection_highpass(offsets, beta, F_REF, loop_gain)
-        wander = phasenoise.rms_jitter(offsets, (ring_free + supply_free) * highpass, *BAND)
-        error = math.hypot(wander, dither)
-    print(f"ratio {ratio}: tracking loop gain {loop_gain:.4f} a cycle, sampler error {error * 1e12:.3f} ps rms "
-          f"({dither * 1e12:.3f} ps of it dither)", flush=True)
-
-    sources = {
-        "ring": ring_free * highpass,
-        "supply": supply_free * highpass,
-        "reference": ref_psd * phasenoise.injection_lowpass(offsets, beta, F_REF, loop_gain),
-        "outbuf": output,
-    }
-    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
-            "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
-            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
-            "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
-
-
-def cycle_noise(offsets, free):
-    """rms of the free-running ring's timing step over one reference cycle,
-    from its noise in the band."""
-    step = 4 * np.sin(np.pi * offsets / F_REF) ** 2
-    return phasenoise.rms_jitter(offsets, free * step, *BAND)
-
-
-def write_spectra(estimate):
-    """Timing noise by source, for the phase noise plot."""
-    names = ["ring_free", "supply_free"] + list(estimate["sources"])
-    columns = [estimate["offsets"]] + [estimate[name] for name in names[:2]] + list(estimate["sources"].values())
-    path = run_folder() / f"spectra_n{estimate['ratio']}.csv"
-    head = (f"corner {corner()}, ratio {estimate['ratio']}, f_osc {estimate['freq']:.6e} Hz, "
-            f"beta {estimate['beta']}, tracking loop gain {estimate['loop_gain']:.5f}; "
-            "timing noise in s^2/Hz, an estimate from simulated sensitivities and device noise\n"
-            + ",".join(["offset_hz"] + names))
-    np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
+    try:
+        return phasenoise.settling_time(table["time"], table["idac"], lsb, BIAS_START, SETTLE_TAIL,
+                                          SETTLE_STEP, SETTLE_AVERAGE)
+    except ValueError as error:
+        raise SimulationError(f"DAC current after bias_en: {error}") from error
 
 
 def model_parameters(points, bands, cycle_rms):

@@ -261,3 +261,65 @@ def jitter_from_phase_noise(freq, l_dbc, f_osc, f_low, f_high):
     l_dbc = _vector("phase noise", l_dbc)
     phase_psd = 2 * 10 ** (l_dbc / 10)
     return math.sqrt(integrate(freq, phase_psd, f_low, f_high)) / (2 * np.pi * _positive("oscillator frequency", f_osc))
+
+
+def device_noise(table):
+    """White and flicker densities (squared units a hertz) of every device in
+    an ngspice noise table of output densities. Transistors name their
+    flicker part .1overf and resistors _1overf; white is the rest."""
+    white, flicker = {}, {}
+    for key, values in table.items():
+        if not key.startswith("onoise") or key.endswith(("1overf",)):
+            continue
+        pink_key = next((f"{key}{suffix}" for suffix in (".1overf", "_1overf") if f"{key}{suffix}" in table), None)
+        if pink_key is None:
+            continue
+        total = np.asarray(values, dtype=float)
+        pink = np.asarray(table[pink_key], dtype=float)
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(pink))):
+            raise ValueError(f"noise of {key} is not finite")
+        if np.any(total < 0) or np.any(pink < 0):
+            raise ValueError(f"noise of {key} is negative")
+        white[key] = np.clip(total ** 2 - pink ** 2, 0, None)
+        flicker[key] = pink ** 2
+    if not white:
+        raise ValueError("no device noise in the noise table")
+    return white, flicker
+
+
+def settling_time(time, value, tolerance, start, tail, step, average=1):
+    """Time after start at which value, resampled every step and averaged
+    over the given number of samples, last lies more than tolerance from its final
+    value (the mean over the tail). Fails when the tail itself moves by more
+    than half the tolerance."""
+    time = _vector("time", time)
+    value = _vector("value", value)
+    if time.size != value.size or time.size < 4:
+        raise ValueError("time and value must have the same length of at least 4")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    tolerance = _positive("tolerance", tolerance)
+    tail = _positive("tail", tail)
+    if int(average) != average or average < 1:
+        raise ValueError(f"average must be a positive integer, not {average}")
+
+    # resample, then average
+    step = _positive("step", step)
+    if (time[-1] - time[0]) / step > 1e7:
+        raise ValueError(f"a step of {step:.3g} s gives too many points")
+    grid = np.arange(time[0], time[-1], step)
+    smooth = np.interp(grid, time, value)
+    if average > 1:
+        smooth = np.convolve(smooth, np.ones(average) / average, mode="same")
+        grid, smooth = grid[average:-average], smooth[average:-average]
+    settled = grid > grid[-1] - tail
+    if np.count_nonzero(settled) < 2 or np.count_nonzero(grid > start) <= np.count_nonzero(settled):
+        raise ValueError("the tail must be shorter than the run after start")
+    final = float(np.mean(smooth[settled]))
+    if np.ptp(smooth[settled]) > tolerance / 2:
+        raise ValueError(f"still moving by {np.ptp(smooth[settled]):.4g} over the tail, "
+                         f"more than half the tolerance {tolerance:.4g}")
+    outside = np.flatnonzero((np.abs(smooth - final) > tolerance) & (grid >= start))
+    if outside.size == 0:
+        raise ValueError("the value never left its final value after start")
+    return float(grid[outside[-1]] - start), final

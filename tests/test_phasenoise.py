@@ -230,3 +230,66 @@ def test_supply_noise_through_gain():
     psd = phasenoise.supply_timing_psd(freq, np.full(2, 1e-16), 1e9, F_OSC)
     assert psd[0] / psd[1] == pytest.approx(100, rel=1e-9)
     assert psd[1] == pytest.approx((1e9 / F_OSC) ** 2 * 1e-16 / (2 * math.pi * 1e6) ** 2, rel=1e-12)
+
+
+# ngspice noise tables
+
+def noise_table():
+    return {
+        "frequency": np.array([1e4, 1e6]),
+        "onoise_spectrum": np.array([5e-12, 3e-12]),
+        "onoise.m.xa.msky130_fd_pr__nfet_01v8": np.array([5e-12, 3e-12]),
+        "onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf": np.array([4e-12, 0.0]),
+        "onoise.m.xa.msky130_fd_pr__nfet_01v8.id": np.array([3e-12, 3e-12]),
+        "onoise_r.xb.xr1.rbody": np.array([2e-12, 2e-12]),
+        "onoise_r.xb.xr1.rbody_1overf": np.array([0.0, 0.0]),
+        "onoise_r.xb.xr1.rbody_thermal": np.array([2e-12, 2e-12]),
+    }
+
+
+def test_device_noise_splits_white_and_flicker():
+    white, flicker = phasenoise.device_noise(noise_table())
+    key = "onoise.m.xa.msky130_fd_pr__nfet_01v8"
+    assert sorted(white) == [key, "onoise_r.xb.xr1.rbody"]
+    assert np.allclose(white[key], [9e-24, 9e-24])
+    assert np.allclose(flicker[key], [16e-24, 0.0])
+    assert np.allclose(white["onoise_r.xb.xr1.rbody"], [4e-24, 4e-24])
+
+
+def test_device_noise_refuses_nan_and_empty():
+    table = noise_table()
+    table["onoise.m.xa.msky130_fd_pr__nfet_01v8"] = np.array([np.nan, 3e-12])
+    with pytest.raises(ValueError, match="not finite"):
+        phasenoise.device_noise(table)
+    with pytest.raises(ValueError, match="no device noise"):
+        phasenoise.device_noise({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1e-12])})
+
+
+# settling
+
+def exponential(rise, tau=1e-6, stop=20e-6, start=1e-6, step=5e-9):
+    time = np.arange(0, stop, step)
+    value = np.where(time < start, 0.0, rise * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settling_of_an_exponential():
+    # within 1e-3 of a unit step after ln(1000) time constants
+    time, value = exponential(1.0)
+    settle, final = phasenoise.settling_time(time, value, 1e-3, 1e-6, 2e-6, 5e-9)
+    assert final == pytest.approx(1.0, abs=1e-6)
+    assert settle == pytest.approx(math.log(1000) * 1e-6, abs=10e-9)
+
+    # a falling step settles the same, and twice the time constant twice as long
+    time, value = exponential(-1.0)
+    assert phasenoise.settling_time(time, value, 1e-3, 1e-6, 2e-6, 5e-9)[0] == pytest.approx(settle, abs=10e-9)
+    time, value = exponential(1.0, tau=2e-6, stop=40e-6)
+    assert phasenoise.settling_time(time, value, 1e-3, 1e-6, 2e-6, 5e-9)[0] == pytest.approx(2 * settle, abs=20e-9)
+
+
+def test_settling_that_never_ends_fails():
+    time, value = exponential(1.0, tau=10e-6)
+    with pytest.raises(ValueError, match="still moving"):
+        phasenoise.settling_time(time, value, 1e-3, 1e-6, 2e-6, 5e-9)
+    with pytest.raises(ValueError, match="never left"):
+        phasenoise.settling_time(time, np.zeros(time.size), 1e-3, 1e-6, 2e-6, 5e-9)
