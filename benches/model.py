@@ -250,15 +250,23 @@ def noise_control(name, output, source):
 def ring_noise(label, vring, voltages):
     """Device noise into the kicked node at each bias point, every ring node
     held at its transient voltage."""
+    body = [f"vclamp_{node} xring.{node} 0 {voltages[node][0]:.6f}" for node in RING_NODES]
+    body += [f"hsense sense 0 vclamp_{KICKED} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+
+    # Each noise analysis adds two plots, so point k's spectra are in plot noise(2k+1).
+    control = []
+    for index in range(BIAS_POINTS):
+        control += [f"alter vclamp_{node} dc={voltages[node][index]:.6f}" for node in RING_NODES]
+        control += [f"noise v(sense) vnoise_in {NOISE_SWEEP} 1", f"setplot noise{2 * index + 1}",
+                    f"wrdata noise_{label}_{index:02d}.txt all"]
+    run(ring_deck(f"* ring noise at {BIAS_POINTS} bias points", vring, body, control), f"noise_{label}")
+
     white, flicker, freq = {}, {}, None
     for index in range(BIAS_POINTS):
-        body = [f"vclamp_{node} xring.{node} 0 {voltages[node][index]:.6f}" for node in RING_NODES]
-        body += [f"hsense sense 0 vclamp_{KICKED} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
-        name = f"noise_{label}_{index:02d}"
-        control = noise_control(name, "sense", "vnoise_in")
-        run(ring_deck(f"* ring noise {name}", vring, body, control), name)
-        table = read_table(run_folder() / f"{name}.txt")
+        table = read_table(run_folder() / f"noise_{label}_{index:02d}.txt")
         point_white, point_flicker = device_noise(table)
+        if freq is not None and not np.allclose(freq, table["frequency"]):
+            raise SimulationError(f"bias point {index} has another frequency grid")
         freq = table["frequency"]
         for key in point_white:
             white.setdefault(key, np.zeros((BIAS_POINTS, freq.size)))[index] = point_white[key]
@@ -269,7 +277,6 @@ def ring_noise(label, vring, voltages):
     white = np.array([np.mean(white[key], axis=1) for key in keys])
     flicker = np.array([flicker[key] for key in keys])
     return freq, keys, white, flicker
-
 
 
 def clamp_lines(nets, values):
