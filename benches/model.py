@@ -79,6 +79,7 @@ FINE_TOP = 2 ** FINE_BITS - 1
 CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
               + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
 SUPPLY_BLOCKS = ("xbias.", "xdac.", "xvreg.")
+BAND_SAMPLE = 3
 SETTLE_STOP = 24e-6
 SETTLE_STEP = 5e-9
 SETTLE_TAIL = 2e-6
@@ -430,38 +431,26 @@ def set_code(coarse, fine):
 
 
 def band_vrings(ring_voltages):
-    """vring at fine codes 0, mid and top of every coarse code, from the DAC
-    current of each bit alone and the regulator's vring against that current."""
+    """vring at fine codes 0, mid and top of every coarse code. Operating
+    points are taken at every third coarse code and the top one, and the
+    codes between are interpolated, which is exact to well under a fine step
+    while vring is smooth in the coarse code."""
+    sampled = list(range(0, 2 ** COARSE_BITS, BAND_SAMPLE))
+    if sampled[-1] != 2 ** COARSE_BITS - 1:
+        sampled.append(2 ** COARSE_BITS - 1)
     control, names = [], []
-    cases = [("base", {})] + [(port, {port: 1}) for port in CODE_PORTS] + [("all", {port: 1 for port in CODE_PORTS})]
-    high = supply()
-    for name, levels in cases:
-        control += [f"alter v{port} dc={high * levels.get(port, 0):.4f}" for port in CODE_PORTS]
-        control += ["op", f"let i_{name} = i(vidac)", f"print i_{name}", f"let v_{name} = v(vring)", f"print v_{name}"]
-        names += [f"i_{name}", f"v_{name}"]
-    log = run(supply_deck("* DAC bits and ring supply", ring_voltages, [], control), "bands")
+    for coarse in sampled:
+        for fine in (0, FINE_MID, FINE_TOP):
+            name = f"vring_c{coarse}_f{fine}"
+            control += set_code(coarse, fine) + ["op", f"let {name} = v(vring)", f"print {name}"]
+            names.append(name)
+    log = run(supply_deck("* ring supply by code", ring_voltages, [], control), "bands")
     values = measures(log, names)
-
-    # superpose the bits, then map current to vring
-    base = values["i_base"]
-    bits = np.array([values[f"i_{port}"] - base for port in CODE_PORTS])
-    whole = values["i_all"]
-    if abs(base + bits.sum() - whole) > 0.01 * whole:
-        raise SimulationError(f"DAC bits add up to {(base + bits.sum()) * 1e6:.2f} uA, all on gives {whole * 1e6:.2f} uA")
-    currents = np.array([values[f"i_{name}"] for name, _ in cases])
-    vrings = np.array([values[f"v_{name}"] for name, _ in cases])
-    order = np.argsort(currents)
-    currents, vrings = currents[order], vrings[order]
-    if np.any(np.diff(vrings) <= 0):
-        raise SimulationError("vring does not rise with the DAC current")
-    table = np.zeros((2 ** COARSE_BITS, 3))
-    for coarse in range(2 ** COARSE_BITS):
-        for column, fine in enumerate((0, FINE_MID, FINE_TOP)):
-            on = np.array(list(code_levels(coarse, fine).values()), dtype=bool)
-            table[coarse, column] = np.interp(base + bits[on].sum(), currents, vrings)
-    if np.any(np.diff(table[:, 1]) <= 0):
-        raise SimulationError("vring does not rise with the coarse code")
-    return table
+    table = np.array([[values[f"vring_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)] for coarse in sampled])
+    if np.any(np.diff(table[:, 1]) <= 0) or np.any(table[:, 2] <= table[:, 0]):
+        raise SimulationError("vring does not rise with the code")
+    every = np.arange(2 ** COARSE_BITS)
+    return np.column_stack([np.interp(every, sampled, table[:, column]) for column in range(3)])
 
 
 def supply_operating(label, target_vring, ring_voltages, bands):
