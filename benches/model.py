@@ -55,7 +55,6 @@ BIAS_UNIT = 4
 BIAS_TIME_MAX = 255
 LOCK_CYCLES = 4000
 
-
 # driven nodes of the output path, with the edge each one times
 OUTBUF_PATH = [("pbo", "vring"), ("xoutbuf.ia", "vdd"), ("xoutbuf.ja", "vdd"),
                ("xoutbuf.gate_n", "vdd"), ("clk_out", "vdd")]
@@ -602,12 +601,12 @@ def main():
         print(f"bias_time_n{ratio} = {bias_time}", flush=True)
         worst_lock = max(worst_lock, time_to_lock)
     print(f"lock_time_us = {worst_lock * 1e6:.4f}")
-    print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+    print(f"cpu_minutes = {(cpu_seconds() - began) / 60:.3f}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
