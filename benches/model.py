@@ -515,6 +515,92 @@ def bias_settling(coarse, lsb):
         raise SimulationError(f"DAC current after bias_en: {error}") from error
 
 
+def ring_estimate(ratio, points, reference, shared):
+    """Block parameters and every noise source of one ratio."""
+    target = ratio * F_REF
+    label = f"n{ratio}"
+    print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
+    vring, freq, gain = tune_ring(target, label, points)
+    print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # ring: sensitivity from kicks, device noise at the cycle's bias points
+    print(f"ratio {ratio}: {KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC on {KICKED}", flush=True)
+    grid, h, voltages, period, unkicked = ring_sensitivity(label, vring, freq)
+    print(f"ratio {ratio}: sensitivity from {h.min() * 1e-3:.3f} to {h.max() * 1e-3:.3f} ps/fC, "
+          f"cycle mean {np.mean(h) * 1e-3:.4f} ps/fC", flush=True)
+    print(f"ratio {ratio}: device noise at {BIAS_POINTS} bias points", flush=True)
+    offsets, keys, white, flicker = ring_noise(label, vring, voltages)
+    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
+    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
+
+    # supply: the code for this vring, its fine gain and the noise on vring
+    load = {node: float(values[0]) for node, values in voltages.items()}
+    if "bands" not in shared:
+        print("vring of every code through the DAC and regulator", flush=True)
+        shared["bands"] = band_vrings(load)
+    coarse, dc = supply_operating(label, vring, load, shared["bands"])
+    fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
+    fine_gain = gain * fine_vring / freq
+    lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
+    print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
+          f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
+    supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
+    supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
+
+    # output path
+    print(f"ratio {ratio}: output path edge noise", flush=True)
+    out_freq, output = outbuf_noise(label, vring, unkicked, freq)
+    ref_freq, ref_psd = reference
+    for other in (supply_freq, out_freq, ref_freq):
+        if not np.allclose(other, offsets):
+            raise SimulationError("noise runs returned different frequency grids")
+
+    # Close the tracking loop on a linear bang-bang gain. The sampler sees the
+    # lock's dither as well as the noise, and both lower that gain.
+    beta = BETA_PLACEHOLDER
+    drift = fine_gain / F_REF
+    dither = DITHER_STEPS * drift / (2 * beta)
+    error = dither
+    for _ in range(LOOP_ITERATIONS):
+        loop_gain = phasenoise.bang_bang_gain(drift, KBB_TRACK, error)
+        highpass = phasenoise.injection_highpass(offsets, beta, F_REF, loop_gain)
+        wander = phasenoise.rms_jitter(offsets, (ring_free + supply_free) * highpass, *BAND)
+        error = math.hypot(wander, dither)
+    print(f"ratio {ratio}: tracking loop gain {loop_gain:.4f} a cycle, sampler error {error * 1e12:.3f} ps rms "
+          f"({dither * 1e12:.3f} ps of it dither)", flush=True)
+
+    sources = {
+        "ring": ring_free * highpass,
+        "supply": supply_free * highpass,
+        "reference": ref_psd * phasenoise.injection_lowpass(offsets, beta, F_REF, loop_gain),
+        "outbuf": output,
+    }
+    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
+            "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
+            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
+            "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
+
+
+def cycle_noise(offsets, free):
+    """rms of the free-running ring's timing step over one reference cycle,
+    from its noise in the band."""
+    step = 4 * np.sin(np.pi * offsets / F_REF) ** 2
+    return phasenoise.rms_jitter(offsets, free * step, *BAND)
+
+
+def write_spectra(estimate):
+    """Timing noise by source, for the phase noise plot."""
+    names = ["ring_free", "supply_free"] + list(estimate["sources"])
+    columns = [estimate["offsets"]] + [estimate[name] for name in names[:2]] + list(estimate["sources"].values())
+    path = run_folder() / f"spectra_n{estimate['ratio']}.csv"
+    head = (f"corner {corner()}, ratio {estimate['ratio']}, f_osc {estimate['freq']:.6e} Hz, "
+            f"beta {estimate['beta']}, tracking loop gain {estimate['loop_gain']:.5f}; "
+            "timing noise in s^2/Hz, an estimate from simulated sensitivities and device noise\n"
+            + ",".join(["offset_hz"] + names))
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
+
+
 def model_parameters(points, bands, cycle_rms):
     """The edge-by-edge model's parameters at this corner."""
     from model.parameters import Parameters
