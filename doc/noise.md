@@ -60,7 +60,7 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 ## Results
 
-From the run `signoff sim signoff/ilcm.toml model --corner tt` on the schematic (model), which took 478 CPU seconds:
+From the run `signoff sim signoff/ilcm.toml model --corner tt` on the schematic (model), which took 6.2 CPU minutes:
 
 | Figure | N = 12 | N = 16 |
 | --- | --- | --- |
@@ -73,6 +73,6 @@ From the run `signoff sim signoff/ilcm.toml model --corner tt` on the schematic 
 | df/dvring | 2228 MHz/V | 2263 MHz/V |
 | fine step | 0.0272% | 0.0180% |
 
-The bias settles in 13.4 us, and the model locks in 20.6 to 22.6 us over N = 12 to 16. Both random_jitter (limit 10 ps) and lock_time (limit 20 us) are missed at tt. The design notes on supply noise and on bias settling give the causes.
+The bias settles in 13.4 us, and the model locks in 20.8 to 22.6 us over N = 12 to 16. Both random_jitter (limit 10 ps) and lock_time (limit 20 us) are missed at tt. The design notes on supply noise and on bias settling give the causes.
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
