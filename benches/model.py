@@ -613,7 +613,8 @@ def model_parameters(points, bands, cycle_rms):
 
 
 def lock_time(parameters, ratio, settle):
-    """Reset to LOCKED with out_en through the logic, BIAS set to the measured settling."""
+    """Reset to LOCKED with out_en through the logic, BIAS set to the measured
+    settling; the time is None when the run never locks."""
     from model import cosim
 
     bias_time = math.ceil(settle * F_REF / BIAS_UNIT)
@@ -625,10 +626,7 @@ def lock_time(parameters, ratio, settle):
     rows = cosim.run(parameters, LOCK_CYCLES, cosim.Start(), cosim.Events(writes=writes), folder)
     if len(rows) < LOCK_CYCLES // 2:
         raise SimulationError(f"the model ran {len(rows)} of {LOCK_CYCLES} cycles, see {folder}")
-    time_to_lock = cosim.lock_time(rows)
-    if time_to_lock is None:
-        raise SimulationError(f"no lock at ratio {ratio} within {LOCK_CYCLES} cycles, see {folder}")
-    return time_to_lock, bias_time
+    return cosim.lock_time(rows), bias_time
 
 
 def main():
@@ -676,17 +674,25 @@ def main():
             points[vring] = ring_frequency(f"ring_end_{len(points)}", vring, 1 / (RATIOS[-1] * F_REF))
 
     # run the logic against the model from reset
-    worst_lock = 0.0
+    worst_lock, unlocked = 0.0, []
     cycle_rms = max(estimate["cycle_noise"] for estimate in estimates)
     for ratio in LOCK_RATIOS:
         parameters = model_parameters(points, bands, cycle_rms)
         print(f"ratio {ratio}: model from reset, {parameters.f_min_hz / 1e6:.1f} to {parameters.f_max_hz / 1e6:.1f} MHz, "
               f"{cycle_rms * 1e12:.3f} ps rms a reference cycle", flush=True)
         time_to_lock, bias_time = lock_time(parameters, ratio, settle)
-        print(f"lock_time_n{ratio}_us = {time_to_lock * 1e6:.4f}")
         print(f"bias_time_n{ratio} = {bias_time}", flush=True)
+        if time_to_lock is None:
+            print(f"ratio {ratio}: no lock within {LOCK_CYCLES} reference cycles", flush=True)
+            unlocked.append(ratio)
+            continue
+        print(f"lock_time_n{ratio}_us = {time_to_lock * 1e6:.4f}")
         worst_lock = max(worst_lock, time_to_lock)
-    print(f"lock_time_us = {worst_lock * 1e6:.4f}")
+
+    # Leave lock_time_us out when a ratio never locks, so its row fails as not measured.
+    print(f"unlocked_ratios = {len(unlocked)}")
+    if not unlocked:
+        print(f"lock_time_us = {worst_lock * 1e6:.4f}")
     print(f"cpu_minutes = {(cpu_seconds() - began) / 60:.3f}", flush=True)
 
 
