@@ -56,7 +56,7 @@ def main():
             style = ":" if name == "ring_free" else "-"
             label = "ring, free-running" if name == "ring_free" else name
             axis.semilogx(offsets, phasenoise.phase_noise_dbc(columns[name], f_osc), style, label=label)
-        axis.semilogx(offsets, phasenoise.phase_noise_dbc(total, f_osc), "k-", linewidth=2, label="total")
+        axis.semilogx(offsets, phasenoise.phase_noise_dbc(total, f_osc), "k--", linewidth=1.5, label="total")
         axis.set_title(f"N = {facts['ratio']}, {f_osc / 1e6:.0f} MHz, {rj * 1e12:.2f} ps rms", fontsize=9)
         axis.set_xlabel("offset (Hz)")
         axis.set_xlim(*BAND)

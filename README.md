@@ -33,8 +33,8 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt); -26.5 and -39.0 dBc (fast) | schematic, loop bench | open |
 | power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
 | edge_deviation_stretch | at most 10 ps, slow, extracted | none, the slow loop run did not finish | loop bench, slow | stretch, gates nothing |
-| lock_time | at most 20 us | none | model not built | open |
-| random_jitter | at most 10 ps rms | none | model not built | open |
+| lock_time | at most 20 us | 22.6 us (tt), 23.5 us (slow), 21.2 us (fast) | model from the model bench, with BIAS set to the bias settling of 12.2 to 14.6 us | open |
+| random_jitter | at most 10 ps rms | 10.3 ps (tt), 8.1 ps (slow), 13.8 ps (fast), estimates | model from the model bench (.noise and the ring's impulse sensitivity, schematic), see doc/noise.md | open |
 | model_agreement | within 20% | none | model not built | open |
 | logic_bench | no failed case | 2 failed cases of 25 (crossing_wrong, top_band_slow_gain) | model and logic, logic bench, `python3 -m benches.logic` | open |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |

@@ -60,19 +60,22 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 ## Results
 
-From the run `signoff sim signoff/ilcm.toml model --corner tt` on the schematic (model), which took 6.2 CPU minutes:
+Each corner was run once with `signoff sim signoff/ilcm.toml model --corner CORNER` on the schematic. Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
-| Figure | N = 12 | N = 16 |
-| --- | --- | --- |
-| ring, under injection and tracking | 2.43 ps | 1.91 ps |
-| ring supply | 10.02 ps | 8.32 ps |
-| reference path | 0.15 ps | 0.15 ps |
-| output path | 0.16 ps | 0.10 ps |
-| total, rj | 10.32 ps | 8.54 ps |
-| ring free-running (comparison) | 280 ps | 234 ps |
-| df/dvring | 2228 MHz/V | 2263 MHz/V |
-| fine step | 0.0272% | 0.0180% |
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| rj at N = 12 (ring, supply) | 10.32 ps (2.43, 10.02) | 8.14 ps (2.60, 7.71) | 13.84 ps (2.46, 13.62) |
+| rj at N = 16 (ring, supply) | 8.54 ps (1.91, 8.32) | 6.65 ps (1.98, 6.34) | 11.27 ps (1.94, 11.10) |
+| reference path and output path, worst | 0.15 and 0.16 ps | 0.21 and 0.17 ps | 0.15 and 0.18 ps |
+| ring free-running, N = 12 (comparison) | 280 ps | 300 ps | 270 ps |
+| df/dvring at N = 16 | 2263 MHz/V | 1678 MHz/V | 3097 MHz/V |
+| fine step at N = 12 and 16 | 0.0272% and 0.0180% | 0.0251% and 0.0158% | 0.0322% and 0.0220% |
+| bias settling | 13.4 us | 14.6 us | 12.2 us |
+| lock time, worst of N = 12 to 16 | 22.6 us | 23.5 us | 21.2 us |
+| CPU time of the bench | 6.2 min | 6.1 min | 6.9 min |
 
-The bias settles in 13.4 us, and the model locks in 20.8 to 22.6 us over N = 12 to 16. Both random_jitter (limit 10 ps) and lock_time (limit 20 us) are missed at tt. The design notes on supply noise and on bias settling give the causes.
+Against the specification, random_jitter (10 ps) is missed at tt and fast and met at slow, and lock_time (20 us) is missed at every corner. The design notes on supply noise and on bias settling give the causes. The ring supply noise follows df/dvring, which is why the fast corner is worst.
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
+
+![Phase noise by source at the fast corner](img/phase_noise_fast.png)
