@@ -89,9 +89,9 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
-| benches/ | the sign-off benches (tuning, dac, sampler, loop) and the behavioural loop |
-| ilcm/ | measurement code and the ngspice runner that the benches share |
+| benches/ | the sign-off benches (tuning, dac, sampler, loop, model, logic) and the behavioural loop |
+| ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, register map, lock sequence guide, design notes, plots |
+| doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |
 | tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |
