@@ -634,6 +634,8 @@ def main():
     print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
     print("Random jitter here is an estimate from simulated sensitivities and device noise, "
           "not a measured jitter.", flush=True)
+    print(f"The injection's beta is taken as {BETA_PLACEHOLDER}, the plan's lowest, and the model keeps its "
+          "placeholder correction curve, until the injection bench runs here.", flush=True)
 
     # reference path, shared by the ratios
     points = {}
