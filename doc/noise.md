@@ -76,6 +76,10 @@ Each corner was run once with `signoff sim signoff/ilcm.toml model --corner CORN
 
 Against the specification, random_jitter (10 ps) is missed at tt and fast and met at slow, and lock_time (20 us) is missed at every corner. The design notes on supply noise and on bias settling give the causes. The ring supply noise follows df/dvring, which is why the fast corner is worst.
 
+## Planted fault
+
+The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt, it raises rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. Note that the row already fails at tt without the patch, so the fault can count as caught only once the design meets it.
+
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
 ![Phase noise by source at the fast corner](img/phase_noise_fast.png)
