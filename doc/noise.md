@@ -44,9 +44,9 @@ Note that β is taken as 0.85, the plan's lowest injection strength, until the i
 
 ## Block parameters and lock time
 
-The DAC current of every bit alone, through the regulator into vring, gives vring at fine codes 0, 64 and 127 of every coarse code. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and direct operating points at the ratio's code give the gain of one fine code.
+Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
 
-The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 with the free-running ring's noise a reference cycle. lock_time_us is the longest time to LOCKED with out_en.
+The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
 
 | Printed figure | Meaning |
 | --- | --- |
@@ -57,6 +57,8 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | tracking_loop_gain_nN | linear gain a of the tracking loop |
 | bias_settle_us | DAC current within one fine step after bias_en |
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
+| bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
+| beta_used, cpu_minutes | the β of the estimate, and the bench's own CPU time |
 
 ## Results
 
