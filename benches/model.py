@@ -1,0 +1,706 @@
+"""Model bench: block parameters, random jitter and lock time"""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ilcm import measure, phasenoise
+from ilcm.spice import SimulationError, corner, header, measures, netlist, read_table, run, run_folder, supply
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 50e6
+RATIOS = (12, 16)
+LOCK_RATIOS = (12, 13, 14, 15, 16)
+BAND = (1e4, 25e6)
+NOISE_SWEEP = "dec 10 1e4 3e7"
+DRIVE_OHMS = 200
+
+# ring runs
+RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
+KICKED = "p2"
+VRING_GUESSES = (1.0, 1.3)
+FREQUENCY_CYCLES = 16
+FREQUENCY_TOLERANCE = 0.003
+GAIN_STEP = 0.02
+STEPS_PER_CYCLE = 200
+START_CYCLES = 12
+KICKS = 32
+CYCLES_BETWEEN_KICKS = 6
+KICK_SETTLE = 2
+KICK_WINDOW = 3
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 10e-12
+BIAS_POINTS = 32
+FREQUENCY_STEPS = 100
+
+# Take the budget's lowest injection strength until the injection bench's
+# own beta is measured here at the same corner.
+BETA_PLACEHOLDER = 0.85
+
+# tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
+KBB_TRACK = 0.25
+DITHER_STEPS = 1.4
+LOOP_ITERATIONS = 30
+
+# logic registers (register map) and the lock run
+WINDOW_ADDRESS = 0x5
+WINDOW_RESET = 16
+RATIO_ADDRESS = 0x1
+BIAS_UNIT = 4
+BIAS_TIME_MAX = 255
+LOCK_CYCLES = 4000
+
+# driven nodes of the output path, with the edge each one times
+OUTBUF_PATH = [("pbo", "vring"), ("xoutbuf.ia", "vdd"), ("xoutbuf.ja", "vdd"),
+               ("xoutbuf.gate_n", "vdd"), ("clk_out", "vdd")]
+OUTBUF_CLAMPS = ["pbo", "nbo", "xoutbuf.a", "xoutbuf.b", "xoutbuf.ia", "xoutbuf.ib", "xoutbuf.ja",
+                 "xoutbuf.jb", "xoutbuf.gate_n", "xoutbuf.gate_s", "xoutbuf.en_q", "clk_int", "clk_out"]
+
+# driven nodes of the reference path up to the rising edge of inj
+REFERENCE_PATH = [("xrefbuf.n1", "vdd"), ("xrefbuf.n2", "vdd"), ("xrefbuf.n3", "vdd"), ("ref_b", "vdd"),
+                  ("xpulsegen.pulse_n", "vdd"), ("inj", "vdd")]
+REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.d1",
+                    "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
+REFERENCE_EDGE = 2e-9
+REFERENCE_RISE = 200e-12
+REFERENCE_STEP = 2e-12
+
+# DAC codes and the supply path's devices
+COARSE_BITS = 6
+FINE_BITS = 7
+FINE_MID = 2 ** (FINE_BITS - 1)
+FINE_TOP = 2 ** FINE_BITS - 1
+CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
+              + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
+SUPPLY_BLOCKS = ("xbias.", "xdac.", "xvreg.")
+BAND_SAMPLE = 3
+SETTLE_STOP = 24e-6
+SETTLE_STEP = 5e-9
+SETTLE_TAIL = 2e-6
+SETTLE_AVERAGE = 10
+BIAS_START = 0.2e-6
+
+RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
+WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
+    [f"{side}a{stage}" for side in "pn" for stage in range(1, 5)]
+
+
+def cpu_seconds():
+    times = os.times()
+    return time.process_time() + times.children_user + times.children_system
+
+
+def wire_loads(nets):
+    """The top level's wire loads on the given nets."""
+    lines = []
+    for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("cw_") and words[1] in nets:
+            lines.append(line)
+    if len(lines) != len(nets):
+        raise SimulationError(f"found {len(lines)} wire loads for {len(nets)} nets in ilcm_analog.sp")
+    return lines
+
+
+def held(port, level):
+    """A logic level behind a source resistance."""
+    value = "{vdd}" if level else "0"
+    return [f"v{port} {port}_src 0 {value}", f"r{port} {port}_src {port} {DRIVE_OHMS}"]
+
+
+def ring_deck(title, vring, body, control):
+    """The ring on a held supply, with the TDC and output buffer as loads."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             f"vring vring 0 {vring:.5f}",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+             "cload clk_out 0 100f",
+             "ccounter clk_int 0 20f",
+             "cbb bb 0 12f"]
+    lines += wire_loads(WIRED_NETS)
+    for port, level in (("ring_en", 1), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1)):
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_transient(name, vring, cycles, period, body=(), steps=STEPS_PER_CYCLE, extra=()):
+    """Ring transient; returns the table of its node voltages."""
+    stop = cycles * period
+    step = period / steps
+    start = [f".ic v(xring.p1)=0 v(xring.n1)={vring:.4f}", ".options method=trap"]
+    vectors = " ".join([f"v(xring.{node})" for node in RING_NODES] + [f"v({net})" for net in extra])
+    control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {vectors}"]
+    run(ring_deck(f"* ring transient {name}", vring, start + list(body), control), name)
+    return read_table(run_folder() / f"{name}.txt")
+
+
+def differential_rises(table, stage="3"):
+    return measure.crossings(table["time"], table[f"v(xring.p{stage})"] - table[f"v(xring.n{stage})"],
+                             0.0, "rise")
+
+
+def ring_frequency(name, vring, period_guess):
+    table = ring_transient(name, vring, FREQUENCY_CYCLES, period_guess, steps=FREQUENCY_STEPS)
+    rises = differential_rises(table)
+    rises = rises[rises > 4 * period_guess]
+    if rises.size < 6:
+        raise SimulationError(f"{name}: the ring ran {rises.size} settled cycles at vring {vring:.3f} V")
+    freq = (rises.size - 1) / (rises[-1] - rises[0])
+    print(f"  vring {vring:.4f} V: {freq / 1e6:.2f} MHz", flush=True)
+    return freq
+
+
+def tune_ring(target, label, points):
+    """Held vring that runs the ring at the target, and the gain there.
+    points holds the frequency of every vring run so far."""
+    period = 1 / target
+    for vring in VRING_GUESSES:
+        if vring not in points:
+            points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+
+    # secant on frequency against vring
+    for _ in range(4):
+        ordered = sorted(points.items(), key=lambda item: abs(item[1] - target))[:2]
+        (v1, f1), (v2, f2) = ordered
+        if f1 == f2:
+            raise SimulationError("ring frequency does not change with vring")
+        vring = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        if not 0.5 < vring < supply():
+            raise SimulationError(f"{target / 1e6:.0f} MHz needs vring {vring:.3f} V, outside the supply")
+        points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+        if abs(points[vring] / target - 1) < FREQUENCY_TOLERANCE:
+            break
+    else:
+        raise SimulationError(f"vring for {target / 1e6:.0f} MHz not found in 4 steps")
+
+    # gain from a symmetric step
+    upper = ring_frequency(f"ring_{label}_up", vring + GAIN_STEP, period)
+    lower = ring_frequency(f"ring_{label}_down", vring - GAIN_STEP, period)
+    points[vring + GAIN_STEP], points[vring - GAIN_STEP] = upper, lower
+    gain = (upper - lower) / (2 * GAIN_STEP)
+    return vring, points[vring], gain
+
+
+def kick_source(times):
+    """Triangular charge kicks into the kicked node."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for kick in times:
+        points += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + KICK_WIDTH / 2:.6e} 0"]
+    return f"ikick 0 xring.{KICKED} pwl(" + " ".join(points) + ")"
+
+
+def ring_sensitivity(label, vring, freq):
+    """Kicks at spread phases of successive cycles; the sensitivity of the
+    kicked node against phase, and the node voltages of one unkicked cycle."""
+    period = 1 / freq
+
+    # Spread the kick phases evenly but out of order, so a slow drift of the
+    # ring's phase can't alias into the shape of the sensitivity.
+    order = (np.arange(KICKS) * 13) % KICKS
+    phases = (order + 0.5) / KICKS
+    cycle = START_CYCLES + CYCLES_BETWEEN_KICKS * np.arange(KICKS)
+    kicks = (cycle + phases) * period
+    cycles = START_CYCLES + CYCLES_BETWEEN_KICKS * KICKS + CYCLES_BETWEEN_KICKS
+    name = f"isf_{label}"
+    table = ring_transient(name, vring, cycles, period, [kick_source(kicks)], extra=OUTBUF_CLAMPS)
+
+    # measure the step of phase after each kick
+    rises = differential_rises(table)
+    shifts = phasenoise.kick_shifts(rises, kicks, KICK_SETTLE, KICK_WINDOW)
+    reference = measure.crossings(table["time"], table[f"v(xring.{KICKED})"], vring / 2, "rise")
+    measured_period = (rises[START_CYCLES - 1] - rises[4]) / (START_CYCLES - 5)
+    kick_phase = phasenoise.kick_phases(kicks, reference, measured_period)
+    grid, h = phasenoise.sensitivity(kick_phase, shifts, KICK_CHARGE)
+
+    # take the node voltages over one cycle before the first kick
+    start = reference[(reference > 6 * period) & (reference < kicks[0] - 2 * period)][0]
+    points = start + measured_period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    voltages = {node: np.interp(points, table["time"], table[f"v(xring.{node})"]) for node in RING_NODES}
+    window = (table["time"] > start) & (table["time"] < kicks[0] - period)
+    unkicked = {key: values[window] for key, values in table.items()}
+    return grid, h, voltages, measured_period, unkicked
+
+
+def device_noise(table):
+    try:
+        return phasenoise.device_noise(table)
+    except ValueError as error:
+        raise SimulationError(str(error)) from error
+
+
+def noise_control(name, output, source):
+    return [f"noise v({output}) {source} {NOISE_SWEEP} 1",
+            "setplot noise1",
+            f"wrdata {name}.txt all"]
+
+
+def ring_noise(label, vring, voltages):
+    """Device noise into the kicked node at each bias point, every ring node
+    held at its transient voltage."""
+    body = [f"vclamp_{node} xring.{node} 0 {voltages[node][0]:.6f}" for node in RING_NODES]
+    body += [f"hsense sense 0 vclamp_{KICKED} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+
+    # Each noise analysis adds two plots, so point k's spectra are in plot noise(2k+1).
+    control = []
+    for index in range(BIAS_POINTS):
+        control += [f"alter vclamp_{node} dc={voltages[node][index]:.6f}" for node in RING_NODES]
+        control += [f"noise v(sense) vnoise_in {NOISE_SWEEP} 1", f"setplot noise{2 * index + 1}",
+                    f"wrdata noise_{label}_{index:02d}.txt all"]
+    run(ring_deck(f"* ring noise at {BIAS_POINTS} bias points", vring, body, control), f"noise_{label}")
+
+    white, flicker, freq = {}, {}, None
+    for index in range(BIAS_POINTS):
+        table = read_table(run_folder() / f"noise_{label}_{index:02d}.txt")
+        point_white, point_flicker = device_noise(table)
+        if freq is not None and not np.allclose(freq, table["frequency"]):
+            raise SimulationError(f"bias point {index} has another frequency grid")
+        freq = table["frequency"]
+        for key in point_white:
+            white.setdefault(key, np.zeros((BIAS_POINTS, freq.size)))[index] = point_white[key]
+            flicker.setdefault(key, np.zeros((BIAS_POINTS, freq.size)))[index] = point_flicker[key]
+
+    # keep the devices on the node
+    keys = [key for key in white if np.any(white[key] > 0) or np.any(flicker[key] > 0)]
+    white = np.array([np.mean(white[key], axis=1) for key in keys])
+    flicker = np.array([flicker[key] for key in keys])
+    return freq, keys, white, flicker
+
+
+def clamp_lines(nets, values):
+    return [f"vclamp{index} {net} 0 {values[net]:.6f}" for index, net in enumerate(nets)]
+
+
+def node_noise(name, deck_of, nets, values, sensed):
+    """Noise current into one held node with the other nets held too, and
+    the current that holds it."""
+    body = clamp_lines(nets, values)
+    index = nets.index(sensed)
+    body += [f"hsense sense 0 vclamp{index} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    control = ["op", f"let drive = i(vclamp{index})", "print drive"] + noise_control(name, "sense", "vnoise_in")
+    log = run(deck_of(f"* node noise {name}", body, control), name)
+    drive = measures(log, ["drive"])["drive"]
+    table = read_table(run_folder() / f"{name}.txt")
+    white, flicker = device_noise(table)
+    return table["frequency"], abs(drive), sum(white.values()), sum(flicker.values())
+
+
+def edge_path_noise(label, table, path, nets, deck_of, levels, rate, first):
+    """Timing noise (s^2/Hz) of the last edge of a path from the noise at
+    each of its driven nodes while it switches."""
+    total, freq = None, None
+    when = first
+    for node, rail in path:
+        level = levels[rail] / 2
+        value = table[f"v({node})"]
+        edges = np.concatenate([measure.crossings(table["time"], value, level, edge) for edge in ("rise", "fall")])
+        edges = np.sort(edges[edges > when])
+        if edges.size == 0:
+            raise SimulationError(f"{label}: {node} does not cross {level:.3f} V after {when * 1e9:.3f} ns")
+        when = edges[0]
+
+        # slope and node voltages at the crossing
+        slope = abs(np.interp(when, table["time"], np.gradient(value, table["time"])))
+        window = level / slope
+        values = {net: float(np.interp(when, table["time"], table[f"v({net})"])) for net in nets}
+        name = f"edge_{label}_{node.replace('.', '_')}"
+        freq, drive, white, flicker = node_noise(name, deck_of, nets, values, node)
+        psd = phasenoise.edge_timing_psd(freq, float(np.mean(white)), flicker, window, drive, rate)
+        print(f"  {node}: crossing {when * 1e9:.4f} ns, slope {slope * 1e-9:.2f} V/ns, "
+              f"drive {drive * 1e6:.1f} uA, edge noise {math.sqrt(np.mean(white) / 2 * window) / drive * 1e15:.2f} fs per edge", flush=True)
+        total = psd if total is None else total + psd
+    return freq, total
+
+
+def trim_ports():
+    """The pulse generator's trim inputs, most significant first, from its netlist."""
+    for line in (ROOT / "circuits" / "pulsegen.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pulsegen"]:
+            ports = [word for word in words[2:] if word.startswith("trk_trim")]
+            if ports:
+                return ports
+    raise SimulationError("no trk_trim ports on the pulsegen subcircuit in circuits/pulsegen.sp")
+
+
+def reference_deck(vring, title, body, control):
+    """Reference buffer and pulse generator with their loads."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             f"vring vring 0 {vring:.5f}",
+             "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
+             "xpulsegen vdd vss vring ref_b inj_en " + " ".join(trim_ports()) + " inj trk_clk pulsegen",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xcounter vdd vss clk_int ref_b count4 count3 count2 count1 count0 counter",
+             "cclk_ctrl clk_ctrl 0 12f"]
+    lines += wire_loads(WIRED_NETS)
+    levels = [("inj_en", 1), ("ring_en", 0), ("clk_int", 0), ("out_en", 0), ("pbo", 0), ("nbo", 0)]
+    # hold the trim at mid range
+    levels += [(port, int(index == 0)) for index, port in enumerate(trim_ports())]
+    for port, level in levels:
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reference_noise(label, vring):
+    """Timing noise of the injection edge from the reference path."""
+    source = (f"vref ref_src 0 pwl(0 0 {REFERENCE_EDGE:.4g} 0 {REFERENCE_EDGE + REFERENCE_RISE:.4g} {{vdd}})",
+              "rref ref_src ref_in 50")
+    stop = REFERENCE_EDGE + 3e-9
+    vectors = " ".join(f"v({net})" for net in REFERENCE_CLAMPS)
+    control = [f"tran {REFERENCE_STEP:.3g} {stop:.4g} 0 {REFERENCE_STEP:.3g}", f"wrdata reference_{label}.txt {vectors}"]
+    run(reference_deck(vring, "* reference edge", list(source) + [".options method=trap"], control), f"reference_{label}")
+    table = read_table(run_folder() / f"reference_{label}.txt")
+
+    def deck_of(title, body, control):
+        return reference_deck(vring, title, body, control)
+
+    levels = {"vdd": supply(), "vring": vring}
+    return edge_path_noise(label, table, REFERENCE_PATH, REFERENCE_CLAMPS, deck_of, levels, F_REF, REFERENCE_EDGE)
+
+
+def outbuf_noise(label, vring, table, f_osc):
+    """Timing noise of the output edges from phase buffer B and the output buffer."""
+
+    def deck_of(title, body, control):
+        return ring_deck(title, vring, body, control)
+
+    nets = OUTBUF_CLAMPS + [f"xring.{node}" for node in RING_NODES]
+    levels = {"vdd": supply(), "vring": vring}
+    return edge_path_noise(f"out_{label}", table, OUTBUF_PATH, nets, deck_of, levels, f_osc, table["time"][0])
+
+
+def code_levels(coarse, fine):
+    levels = [(coarse >> bit) & 1 for bit in range(COARSE_BITS - 1, -1, -1)]
+    levels += [(fine >> bit) & 1 for bit in range(FINE_BITS - 1, -1, -1)]
+    return dict(zip(CODE_PORTS, levels))
+
+
+def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=True):
+    """Bias, DAC and regulator with the ring held at one bias point as load."""
+    lines = [title,
+             f".include {header()}",
+             f".include {netlist()}",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             "xbias vdd vss bias_en vbp bias",
+             "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac dac",
+             "vidac idac_dac idac 0",
+             "xvreg vdd vss vbp bias_en idac vring vreg",
+             "xring " + RING_PORTS + " ring",
+             "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
+             "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
+             "cload clk_out 0 100f",
+             "ccounter clk_int 0 20f",
+             "cbb bb 0 12f"]
+    lines += wire_loads(WIRED_NETS + ["vbp"])
+    lines += [f"vclampr_{node} xring.{node} 0 {value:.6f}" for node, value in ring_voltages.items()]
+    for port, level in (("ring_en", int(ring_on)), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1)):
+        lines += held(port, level)
+    if "bias_en" not in " ".join(body):
+        lines += held("bias_en", 1)
+    for port, level in code_levels(coarse, fine).items():
+        lines += held(port, level)
+    lines += body
+    lines += [".control"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def set_code(coarse, fine):
+    high = supply()
+    return [f"alter v{port} dc={high * level:.4f}" for port, level in code_levels(coarse, fine).items()]
+
+
+def band_vrings(ring_voltages):
+    """vring at fine codes 0, mid and top of every coarse code. Operating
+    points are taken at every third coarse code and the top one, and the
+    codes between are interpolated, which is exact to well under a fine step
+    while vring is smooth in the coarse code."""
+    sampled = list(range(0, 2 ** COARSE_BITS, BAND_SAMPLE))
+    if sampled[-1] != 2 ** COARSE_BITS - 1:
+        sampled.append(2 ** COARSE_BITS - 1)
+    control, names = [], []
+    for coarse in sampled:
+        for fine in (0, FINE_MID, FINE_TOP):
+            name = f"vring_c{coarse}_f{fine}"
+            control += set_code(coarse, fine) + ["op", f"let {name} = v(vring)", f"print {name}"]
+            names.append(name)
+    log = run(supply_deck("* ring supply by code", ring_voltages, [], control), "bands")
+    values = measures(log, names)
+    table = np.array([[values[f"vring_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)] for coarse in sampled])
+    if np.any(np.diff(table[:, 1]) <= 0) or np.any(table[:, 2] <= table[:, 0]):
+        raise SimulationError("vring does not rise with the code")
+    every = np.arange(2 ** COARSE_BITS)
+    return np.column_stack([np.interp(every, sampled, table[:, column]) for column in range(3)])
+
+
+def supply_operating(label, target_vring, ring_voltages, bands):
+    """Coarse code whose mid fine code gives the target vring, and vring and
+    DAC current at the fine codes around it."""
+    coarse = int(np.argmin(np.abs(bands[:, 1] - target_vring)))
+    control, names = [], []
+    for fine in (0, FINE_MID, FINE_MID + 1, FINE_TOP):
+        control += set_code(coarse, fine) + ["op", f"let idac_f{fine} = i(vidac)", f"print idac_f{fine}",
+                                             f"let vring_f{fine} = v(vring)", f"print vring_f{fine}"]
+        names += [f"idac_f{fine}", f"vring_f{fine}"]
+    log = run(supply_deck("* DAC current by fine code", ring_voltages, [], control), f"fine_{label}")
+    return coarse, measures(log, names)
+
+
+def ring_of_vring(points):
+    """Ring frequency against vring from the runs so far, interpolated in log."""
+    vrings = np.array(sorted(points))
+    freqs = np.array([points[v] for v in vrings])
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError("ring frequency does not rise with vring")
+
+    def frequency(vring):
+        vring = np.asarray(vring, dtype=float)
+        if np.any(vring < vrings[0] - 1e-9) or np.any(vring > vrings[-1] + 1e-9):
+            raise SimulationError("a code's vring lies outside the simulated ring runs")
+        return np.exp(np.interp(vring, vrings, np.log(freqs)))
+    return frequency
+
+
+def supply_noise(label, ring_voltages, coarse, fine):
+    """Noise on vring from the bias, DAC and regulator devices (V^2/Hz)."""
+    body = ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    name = f"supply_noise_{label}"
+    control = noise_control(name, "vring", "vnoise_in")
+    run(supply_deck("* ring supply noise", ring_voltages, body, control, coarse, fine), name)
+    table = read_table(run_folder() / f"{name}.txt")
+    white, flicker = device_noise(table)
+    kept = [key for key in white if any(block in key for block in SUPPLY_BLOCKS)]
+    if not kept:
+        raise SimulationError("no bias, DAC or regulator device in the supply noise")
+    density = sum(white[key] + flicker[key] for key in kept)
+    return table["frequency"], density
+
+
+def bias_settling(coarse, lsb):
+    """Time from bias_en rising until the DAC current stays within one fine
+    step of its final value, with the regulator as the DAC's load."""
+    edge = f"vbias_en bias_en_src 0 pwl(0 0 {BIAS_START:.4g} 0 {BIAS_START + 200e-12:.4g} {{vdd}})"
+    body = [edge, f"rbias_en bias_en_src bias_en {DRIVE_OHMS}", ".options method=trap"]
+    control = [f"tran {SETTLE_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_STEP:.3g}",
+               "let idac = i(vidac)", "wrdata settle.txt idac v(vbp) v(vring)"]
+    # keep the ring disabled, as in BIAS
+    run(supply_deck("* bias settling", {}, body, control, coarse, FINE_MID, ring_on=False), "settle")
+    table = read_table(run_folder() / "settle.txt")
+
+    # Average the current over 50 ns, because single steps of the
+    # integrator show glitches of a few tens of nanoamperes.
+    try:
+        return phasenoise.settling_time(table["time"], table["idac"], lsb, BIAS_START, SETTLE_TAIL,
+                                          SETTLE_STEP, SETTLE_AVERAGE)
+    except ValueError as error:
+        raise SimulationError(f"DAC current after bias_en: {error}") from error
+
+
+def ring_estimate(ratio, points, reference, shared):
+    """Block parameters and every noise source of one ratio."""
+    target = ratio * F_REF
+    label = f"n{ratio}"
+    print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
+    vring, freq, gain = tune_ring(target, label, points)
+    print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # ring: sensitivity from kicks, device noise at the cycle's bias points
+    print(f"ratio {ratio}: {KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC on {KICKED}", flush=True)
+    grid, h, voltages, period, unkicked = ring_sensitivity(label, vring, freq)
+    print(f"ratio {ratio}: sensitivity from {h.min() * 1e-3:.3f} to {h.max() * 1e-3:.3f} ps/fC, "
+          f"cycle mean {np.mean(h) * 1e-3:.4f} ps/fC", flush=True)
+    print(f"ratio {ratio}: device noise at {BIAS_POINTS} bias points", flush=True)
+    offsets, keys, white, flicker = ring_noise(label, vring, voltages)
+    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
+    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
+
+    # supply: the code for this vring, its fine gain and the noise on vring
+    load = {node: float(values[0]) for node, values in voltages.items()}
+    if "bands" not in shared:
+        print("vring of every code through the DAC and regulator", flush=True)
+        shared["bands"] = band_vrings(load)
+    coarse, dc = supply_operating(label, vring, load, shared["bands"])
+    fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
+    fine_gain = gain * fine_vring / freq
+    lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
+    print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
+          f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
+    supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
+    supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
+
+    # output path
+    print(f"ratio {ratio}: output path edge noise", flush=True)
+    out_freq, output = outbuf_noise(label, vring, unkicked, freq)
+    ref_freq, ref_psd = reference
+    for other in (supply_freq, out_freq, ref_freq):
+        if not np.allclose(other, offsets):
+            raise SimulationError("noise runs returned different frequency grids")
+
+    # Close the tracking loop on a linear bang-bang gain. The sampler sees the
+    # lock's dither as well as the noise, and both lower that gain.
+    beta = BETA_PLACEHOLDER
+    drift = fine_gain / F_REF
+    dither = DITHER_STEPS * drift / (2 * beta)
+    error = dither
+    for _ in range(LOOP_ITERATIONS):
+        loop_gain = phasenoise.bang_bang_gain(drift, KBB_TRACK, error)
+        highpass = phasenoise.injection_highpass(offsets, beta, F_REF, loop_gain)
+        wander = phasenoise.rms_jitter(offsets, (ring_free + supply_free) * highpass, *BAND)
+        error = math.hypot(wander, dither)
+    print(f"ratio {ratio}: tracking loop gain {loop_gain:.4f} a cycle, sampler error {error * 1e12:.3f} ps rms "
+          f"({dither * 1e12:.3f} ps of it dither)", flush=True)
+
+    sources = {
+        "ring": ring_free * highpass,
+        "supply": supply_free * highpass,
+        "reference": ref_psd * phasenoise.injection_lowpass(offsets, beta, F_REF, loop_gain),
+        "outbuf": output,
+    }
+    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
+            "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
+            "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
+            "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
+
+
+def cycle_noise(offsets, free):
+    """rms of the free-running ring's timing step over one reference cycle,
+    from its noise in the band."""
+    step = 4 * np.sin(np.pi * offsets / F_REF) ** 2
+    return phasenoise.rms_jitter(offsets, free * step, *BAND)
+
+
+def write_spectra(estimate):
+    """Timing noise by source, for the phase noise plot."""
+    names = ["ring_free", "supply_free"] + list(estimate["sources"])
+    columns = [estimate["offsets"]] + [estimate[name] for name in names[:2]] + list(estimate["sources"].values())
+    path = run_folder() / f"spectra_n{estimate['ratio']}.csv"
+    head = (f"corner {corner()}, ratio {estimate['ratio']}, f_osc {estimate['freq']:.6e} Hz, "
+            f"beta {estimate['beta']}, tracking loop gain {estimate['loop_gain']:.5f}; "
+            "timing noise in s^2/Hz, an estimate from simulated sensitivities and device noise\n"
+            + ",".join(["offset_hz"] + names))
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
+
+
+def model_parameters(points, bands, cycle_rms):
+    """The edge-by-edge model's parameters at this corner."""
+    from model.parameters import Parameters
+
+    frequency = ring_of_vring(points)
+    table = [(float(frequency(low)), float(frequency(high))) for low, _, high in bands]
+    return Parameters(f_min_hz=table[0][0], f_max_hz=table[-1][1], bands=table,
+                      noise_rms=cycle_rms, seed=1,
+                      temperature_nominal=float(os.environ.get("SIGNOFF_TEMP", "27")))
+
+
+def lock_time(parameters, ratio, settle):
+    """Reset to LOCKED with out_en through the logic, BIAS set to the measured
+    settling; the time is None when the run never locks."""
+    from model import cosim
+
+    bias_time = math.ceil(settle * F_REF / BIAS_UNIT)
+    if bias_time > BIAS_TIME_MAX:
+        raise SimulationError(f"a settling of {settle * 1e6:.2f} us needs bias_time {bias_time}, "
+                              f"above its largest value {BIAS_TIME_MAX}")
+    writes = [(1, WINDOW_ADDRESS, (bias_time << 8) | WINDOW_RESET), (2, RATIO_ADDRESS, ratio)]
+    folder = run_folder() / f"lock_n{ratio}"
+    rows = cosim.run(parameters, LOCK_CYCLES, cosim.Start(), cosim.Events(writes=writes), folder)
+    if len(rows) < LOCK_CYCLES // 2:
+        raise SimulationError(f"the model ran {len(rows)} of {LOCK_CYCLES} cycles, see {folder}")
+    return cosim.lock_time(rows), bias_time
+
+
+def main():
+    began = cpu_seconds()
+    print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
+    print("Random jitter here is an estimate from simulated sensitivities and device noise, "
+          "not a measured jitter.", flush=True)
+    print(f"The injection's beta is taken as {BETA_PLACEHOLDER}, the plan's lowest, and the model keeps its "
+          "placeholder correction curve, until the injection bench runs here.", flush=True)
+
+    # reference path, shared by the ratios
+    points = {}
+    print("reference path edge noise", flush=True)
+    reference = reference_noise("ref", VRING_GUESSES[0])
+
+    estimates, shared = [], {}
+    for ratio in RATIOS:
+        estimates.append(ring_estimate(ratio, points, reference, shared))
+        print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+
+    worst = 0.0
+    for estimate in estimates:
+        ratio, offsets = estimate["ratio"], estimate["offsets"]
+        for source, psd in estimate["sources"].items():
+            print(f"rj_{source}_n{ratio}_ps = {phasenoise.rms_jitter(offsets, psd, *BAND) * 1e12:.4f}")
+        print(f"rj_ring_free_n{ratio}_ps = {phasenoise.rms_jitter(offsets, estimate['ring_free'], *BAND) * 1e12:.4f}")
+        print(f"fine_gain_n{ratio}_pct = {estimate['fine_gain'] * 100:.5f}")
+        print(f"ring_gain_n{ratio}_mhz_per_v = {estimate['gain'] / 1e6:.2f}")
+        print(f"tracking_loop_gain_n{ratio} = {estimate['loop_gain']:.5f}")
+        write_spectra(estimate)
+        rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
+        print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
+        worst = max(worst, rj)
+    print(f"beta_used = {BETA_PLACEHOLDER}")
+    print(f"rj_ps = {worst * 1e12:.4f}", flush=True)
+
+    # bias settling at the highest ratio's code
+    last = estimates[-1]
+    print("bias settling from bias_en", flush=True)
+    settle, final = bias_settling(last["coarse"], last["lsb"])
+    print(f"bias_settle_us = {settle * 1e6:.4f}", flush=True)
+
+    # ring frequency at the ends of the range, for the model's bands
+    bands = shared["bands"]
+    for vring in (bands.min(), bands.max()):
+        if not min(points) <= vring <= max(points):
+            points[vring] = ring_frequency(f"ring_end_{len(points)}", vring, 1 / (RATIOS[-1] * F_REF))
+
+    # run the logic against the model from reset
+    worst_lock, unlocked = 0.0, []
+    cycle_rms = max(estimate["cycle_noise"] for estimate in estimates)
+    for ratio in LOCK_RATIOS:
+        parameters = model_parameters(points, bands, cycle_rms)
+        print(f"ratio {ratio}: model from reset, {parameters.f_min_hz / 1e6:.1f} to {parameters.f_max_hz / 1e6:.1f} MHz, "
+              f"{cycle_rms * 1e12:.3f} ps rms a reference cycle", flush=True)
+        time_to_lock, bias_time = lock_time(parameters, ratio, settle)
+        print(f"bias_time_n{ratio} = {bias_time}", flush=True)
+        if time_to_lock is None:
+            print(f"ratio {ratio}: no lock within {LOCK_CYCLES} reference cycles", flush=True)
+            unlocked.append(ratio)
+            continue
+        print(f"lock_time_n{ratio}_us = {time_to_lock * 1e6:.4f}")
+        worst_lock = max(worst_lock, time_to_lock)
+
+    # Leave lock_time_us out when a ratio never locks, so its row fails as not measured.
+    print(f"unlocked_ratios = {len(unlocked)}")
+    if not unlocked:
+        print(f"lock_time_us = {worst_lock * 1e6:.4f}")
+    print(f"cpu_minutes = {(cpu_seconds() - began) / 60:.3f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -33,8 +33,8 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt); -26.5 and -39.0 dBc (fast) | schematic, loop bench | open |
 | power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
 | edge_deviation_stretch | at most 10 ps, slow, extracted | none, the slow loop run did not finish | loop bench, slow | stretch, gates nothing |
-| lock_time | at most 20 us | none | model not built | open |
-| random_jitter | at most 10 ps rms | none | model not built | open |
+| lock_time | at most 20 us | 22.6 us (tt), 23.5 us (slow), 21.2 us (fast) | model from the model bench, with BIAS set to the bias settling of 12.2 to 14.6 us | open |
+| random_jitter | at most 10 ps rms | 10.3 ps (tt), 8.1 ps (slow), 13.8 ps (fast), estimates | model from the model bench (.noise and the ring's impulse sensitivity, schematic), see doc/noise.md | open |
 | model_agreement | within 20% | none | model not built | open |
 | logic_bench | no failed case | 0 failed cases of 28 | model and logic, logic bench, `python3 -m benches.logic` | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
@@ -102,9 +102,9 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
-| benches/ | the sign-off benches (tuning, dac, sampler, injection, dnl, loop), the decks that injection and dnl share, and the behavioural loop |
-| ilcm/ | measurement code and the ngspice runner that the benches share |
+| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic), the decks that injection and dnl share, and the behavioural loop |
+| ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, register map, lock sequence guide, design notes, plots |
+| doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |
 | tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |
