@@ -9,6 +9,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: cosim
 
 -include mk/cosim.mk
+-include mk/crossings.mk
 
 # unit tests of the measurement code and the logic
 test: cosim
