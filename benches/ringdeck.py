@@ -27,7 +27,9 @@ FREE_STOP = 27e-9
 FINAL_WINDOW = 3e-9
 # relative frequency jump after which a code is run again
 JUMP = 0.03
+MAX_RUNS = 4
 FIRST_BRACKET = (16, 48)
+BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
 
@@ -230,10 +232,13 @@ class Ring:
             return self.measured[coarse, fine]
         frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}")
 
-        # Run the code once more after the first run or a large jump, which
-        # leave the regulator's compensation far from its new state.
-        if self.last is None or abs(frequency / self.last - 1) > JUMP:
-            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again")
+        # Run the code again after the first run or a large jump, which leave
+        # the regulator's compensation far from its new state, until two runs agree.
+        previous, runs = self.last, 1
+        while (previous is None or abs(frequency / previous - 1) > JUMP) and runs < MAX_RUNS:
+            previous = frequency
+            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_run{runs + 1}")
+            runs += 1
         self.last = frequency
         self.measured[coarse, fine] = (frequency, state)
         return frequency, state
@@ -291,7 +296,7 @@ class Ring:
         slope = (at(high) - at(low)) / COARSE_IN_FINE
 
         # search the fine code, and the next band when it ends on a rail
-        for _ in range(3):
+        for _ in range(BAND_STEPS):
             fine = 64
             for _ in range(4):
                 estimate = int(round(fine + (target - at(band, fine)) / slope))
