@@ -26,7 +26,7 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | band_overlap | at least 0.25 of the fine range | 0.381 (fast) | schematic, tuning bench, tt, slow, fast | met |
 | fine_step | at most 0.06% | 0.0287% (fast) | schematic, tuning bench, tt, slow, fast | met |
 | tdc_dnl | at most 0.3 LSB, 10 mismatch samples | none | dnl bench, samples not run | open |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.111 LSB (tt), 0.103 (slow), 0.089 (fast) | schematic, dnl bench, `signoff sim ... dnl --samples 0` at each corner; fast re-read from its own waveforms after a fix of the DNL binning | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.112 LSB (fast), 0.111 (tt), 0.103 (slow) | schematic, dnl bench, `signoff sim signoff/ilcm.toml dnl --samples 0` at each corner | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | tt 10 and 10, fast 10 and 9 (N = 12 and 16); slow not finished within 60 minutes | schematic, loop bench, tt, slow, fast | open |
 | edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt); 67.0 and 65.4 ps (fast) | schematic, loop bench | open |
