@@ -26,6 +26,6 @@ The injection bench, with the regulator in place, gives these trim codes (`signo
 | fast | 16 | 5 |
 | fast | 12 | none, bb reads 0 at every code |
 
-The fast corner at N = 16 misses the middle three quarters of the range, and at slow and fast for N = 12 the flip lies outside the range. At fast and N = 12 the search also ended 0.7% above the target, on the bottom fine code of the band, so that run was not at zero detuning. Removing the ring-node dummy loads from the first stage's output, which is driven from ref_b and does not follow the ring anyway, moved the fast-corner sampling edge only 1 to 3 ps earlier in the exploratory deck, so it was not kept.
+The fast corner at N = 16 misses the middle three quarters of the range, and at slow and fast for N = 12 the flip lies outside the range. Removing the ring-node dummy loads from the first stage's output, which is driven from ref_b and does not follow the ring anyway, moved the fast-corner sampling edge only 1 to 3 ps earlier in the exploratory deck, so it was not kept.
 
 Status: not fixed. The injection bench measures the trim code at every corner and ratio with the regulator in place, and its row injection_trim_code stands in signoff/pending until it holds. A trim step set by a stage whose input swings to vring, so that its current follows the ring's drive at every corner and the step in picoseconds stays nearly the same, is the next attempt.
