@@ -44,9 +44,9 @@ Note that β is taken as 0.85, the plan's lowest injection strength, until the i
 
 ## Block parameters and lock time
 
-The DAC current of every bit alone, through the regulator into vring, gives vring at fine codes 0, 64 and 127 of every coarse code. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and direct operating points at the ratio's code give the gain of one fine code.
+Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
 
-The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 with the free-running ring's noise a reference cycle. lock_time_us is the longest time to LOCKED with out_en.
+The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
 
 | Printed figure | Meaning |
 | --- | --- |
@@ -57,6 +57,8 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | tracking_loop_gain_nN | linear gain a of the tracking loop |
 | bias_settle_us | DAC current within one fine step after bias_en |
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
+| bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
+| beta_used, cpu_minutes | the β of the estimate, and the bench's own CPU time |
 
 ## Results
 
@@ -75,6 +77,10 @@ Each corner was run once with `signoff sim signoff/ilcm.toml model --corner CORN
 | CPU time of the bench | 6.2 min | 6.1 min | 6.9 min |
 
 Against the specification, random_jitter (10 ps) is missed at tt and fast and met at slow, and lock_time (20 us) is missed at every corner. The design notes on supply noise and on bias settling give the causes. The ring supply noise follows df/dvring, which is why the fast corner is worst.
+
+## Planted fault
+
+The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt, it raises rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. Note that the row already fails at tt without the patch, so the fault can count as caught only once the design meets it.
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
