@@ -24,6 +24,12 @@ XMS2 st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XMS3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror on from the zero-current state
 XMS4 st en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the start-up off while disabled
 
+* fast charge
+* The DAC's gate line would otherwise slew down from vdd on the output branch's
+* 57 uA alone. This device pulls it down to a threshold above the mirror gate
+* and is cut off with vbp below vp in operation, so it leaves the final value alone.
+XMFC vss vp vbp vbp sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ low threshold stops it near 1 V, own n-well on vbp so the threshold does not grow as vbp falls
+
 * power-down
 XMD1 vp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the mirror off
 XMD2 vn en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the core and output NMOS off

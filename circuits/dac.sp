@@ -1,5 +1,5 @@
 * steered-current DAC for the ring supply regulator
-* Written by circuits/make_dac.py (python3 circuits/make_dac.py 3 113 circuits/dac.sp 1.8 6); edit the script, not this file.
+* Written by circuits/make_dac.py (python3 circuits/make_dac.py 3 113 circuits/dac.sp 1 20 3); edit the script, not this file.
 .subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dump
 
 * base cell, always on
@@ -12,12 +12,9 @@ XMDfine6P fine6_d fine6_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine6N fine6_d fine6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine6P fine6_o fine6_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine6N fine6_o fine6_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine6 fine6_s vbp fine6_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ 64 fine units, bottom of the stack
-XMTfine61 fine6_m1 vbp fine6_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
-XMTfine62 fine6_m2 vbp fine6_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
-XMTfine63 fine6_m3 vbp fine6_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
-XMTfine64 fine6_m4 vbp fine6_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
-XMTfine65 fine6_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=64 mult=64 $ next device of the stack
+XMSfine6 fine6_s vbp fine6_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ 64 fine units, bottom of the stack
+XMTfine61 fine6_m1 vbp fine6_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
+XMTfine62 fine6_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
 XMOfine6 idac fine6_o fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine6 dump fine6_d fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine6_in fine6 vss 7f $ wire
@@ -27,9 +24,6 @@ Cfine6_o fine6_o vss 28.6f $ wire
 Cfine6_s fine6_s vss 28.6f $ wire
 Cfine6_m1 fine6_m1 vss 2.5f $ wire
 Cfine6_m2 fine6_m2 vss 2.5f $ wire
-Cfine6_m3 fine6_m3 vss 2.5f $ wire
-Cfine6_m4 fine6_m4 vss 2.5f $ wire
-Cfine6_m5 fine6_m5 vss 2.5f $ wire
 
 * fine5
 XMIfine5P fine5_n fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -38,12 +32,9 @@ XMDfine5P fine5_d fine5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine5N fine5_d fine5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine5P fine5_o fine5_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine5N fine5_o fine5_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine5 fine5_s vbp fine5_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ 32 fine units, bottom of the stack
-XMTfine51 fine5_m1 vbp fine5_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
-XMTfine52 fine5_m2 vbp fine5_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
-XMTfine53 fine5_m3 vbp fine5_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
-XMTfine54 fine5_m4 vbp fine5_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
-XMTfine55 fine5_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=32 mult=32 $ next device of the stack
+XMSfine5 fine5_s vbp fine5_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ 32 fine units, bottom of the stack
+XMTfine51 fine5_m1 vbp fine5_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
+XMTfine52 fine5_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
 XMOfine5 idac fine5_o fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine5 dump fine5_d fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine5_in fine5 vss 7f $ wire
@@ -53,9 +44,6 @@ Cfine5_o fine5_o vss 15.8f $ wire
 Cfine5_s fine5_s vss 15.8f $ wire
 Cfine5_m1 fine5_m1 vss 2.5f $ wire
 Cfine5_m2 fine5_m2 vss 2.5f $ wire
-Cfine5_m3 fine5_m3 vss 2.5f $ wire
-Cfine5_m4 fine5_m4 vss 2.5f $ wire
-Cfine5_m5 fine5_m5 vss 2.5f $ wire
 
 * fine4
 XMIfine4P fine4_n fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -64,12 +52,9 @@ XMDfine4P fine4_d fine4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine4N fine4_d fine4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine4P fine4_o fine4_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine4N fine4_o fine4_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine4 fine4_s vbp fine4_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ 16 fine units, bottom of the stack
-XMTfine41 fine4_m1 vbp fine4_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
-XMTfine42 fine4_m2 vbp fine4_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
-XMTfine43 fine4_m3 vbp fine4_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
-XMTfine44 fine4_m4 vbp fine4_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
-XMTfine45 fine4_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=16 mult=16 $ next device of the stack
+XMSfine4 fine4_s vbp fine4_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 fine units, bottom of the stack
+XMTfine41 fine4_m1 vbp fine4_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
+XMTfine42 fine4_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
 XMOfine4 idac fine4_o fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine4 dump fine4_d fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine4_in fine4 vss 7f $ wire
@@ -79,9 +64,6 @@ Cfine4_o fine4_o vss 9.4f $ wire
 Cfine4_s fine4_s vss 9.4f $ wire
 Cfine4_m1 fine4_m1 vss 2.5f $ wire
 Cfine4_m2 fine4_m2 vss 2.5f $ wire
-Cfine4_m3 fine4_m3 vss 2.5f $ wire
-Cfine4_m4 fine4_m4 vss 2.5f $ wire
-Cfine4_m5 fine4_m5 vss 2.5f $ wire
 
 * fine3
 XMIfine3P fine3_n fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -90,12 +72,9 @@ XMDfine3P fine3_d fine3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine3N fine3_d fine3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine3P fine3_o fine3_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine3N fine3_o fine3_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine3 fine3_s vbp fine3_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ 8 fine units, bottom of the stack
-XMTfine31 fine3_m1 vbp fine3_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
-XMTfine32 fine3_m2 vbp fine3_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
-XMTfine33 fine3_m3 vbp fine3_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
-XMTfine34 fine3_m4 vbp fine3_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
-XMTfine35 fine3_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=8 mult=8 $ next device of the stack
+XMSfine3 fine3_s vbp fine3_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 fine units, bottom of the stack
+XMTfine31 fine3_m1 vbp fine3_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
+XMTfine32 fine3_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
 XMOfine3 idac fine3_o fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine3 dump fine3_d fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine3_in fine3 vss 7f $ wire
@@ -105,9 +84,6 @@ Cfine3_o fine3_o vss 6.2f $ wire
 Cfine3_s fine3_s vss 6.2f $ wire
 Cfine3_m1 fine3_m1 vss 2.5f $ wire
 Cfine3_m2 fine3_m2 vss 2.5f $ wire
-Cfine3_m3 fine3_m3 vss 2.5f $ wire
-Cfine3_m4 fine3_m4 vss 2.5f $ wire
-Cfine3_m5 fine3_m5 vss 2.5f $ wire
 
 * fine2
 XMIfine2P fine2_n fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -116,12 +92,9 @@ XMDfine2P fine2_d fine2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine2N fine2_d fine2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine2P fine2_o fine2_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine2N fine2_o fine2_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine2 fine2_s vbp fine2_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ 4 fine units, bottom of the stack
-XMTfine21 fine2_m1 vbp fine2_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
-XMTfine22 fine2_m2 vbp fine2_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
-XMTfine23 fine2_m3 vbp fine2_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
-XMTfine24 fine2_m4 vbp fine2_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
-XMTfine25 fine2_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=4 mult=4 $ next device of the stack
+XMSfine2 fine2_s vbp fine2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 fine units, bottom of the stack
+XMTfine21 fine2_m1 vbp fine2_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
+XMTfine22 fine2_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
 XMOfine2 idac fine2_o fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine2 dump fine2_d fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine2_in fine2 vss 7f $ wire
@@ -131,9 +104,6 @@ Cfine2_o fine2_o vss 4.6f $ wire
 Cfine2_s fine2_s vss 4.6f $ wire
 Cfine2_m1 fine2_m1 vss 2.5f $ wire
 Cfine2_m2 fine2_m2 vss 2.5f $ wire
-Cfine2_m3 fine2_m3 vss 2.5f $ wire
-Cfine2_m4 fine2_m4 vss 2.5f $ wire
-Cfine2_m5 fine2_m5 vss 2.5f $ wire
 
 * fine1
 XMIfine1P fine1_n fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -142,12 +112,9 @@ XMDfine1P fine1_d fine1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine1N fine1_d fine1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine1P fine1_o fine1_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine1N fine1_o fine1_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine1 fine1_s vbp fine1_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ 2 fine units, bottom of the stack
-XMTfine11 fine1_m1 vbp fine1_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
-XMTfine12 fine1_m2 vbp fine1_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
-XMTfine13 fine1_m3 vbp fine1_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
-XMTfine14 fine1_m4 vbp fine1_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
-XMTfine15 fine1_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 m=2 mult=2 $ next device of the stack
+XMSfine1 fine1_s vbp fine1_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 fine units, bottom of the stack
+XMTfine11 fine1_m1 vbp fine1_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
+XMTfine12 fine1_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
 XMOfine1 idac fine1_o fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine1 dump fine1_d fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine1_in fine1 vss 7f $ wire
@@ -157,9 +124,6 @@ Cfine1_o fine1_o vss 3.8f $ wire
 Cfine1_s fine1_s vss 3.8f $ wire
 Cfine1_m1 fine1_m1 vss 2.5f $ wire
 Cfine1_m2 fine1_m2 vss 2.5f $ wire
-Cfine1_m3 fine1_m3 vss 2.5f $ wire
-Cfine1_m4 fine1_m4 vss 2.5f $ wire
-Cfine1_m5 fine1_m5 vss 2.5f $ wire
 
 * fine0
 XMIfine0P fine0_n fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -168,12 +132,9 @@ XMDfine0P fine0_d fine0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine0N fine0_d fine0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine0P fine0_o fine0_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine0N fine0_o fine0_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine0 fine0_s vbp fine0_m1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fine unit, 216 um2 of gate in the stack for the MSB DNL
-XMTfine01 fine0_m1 vbp fine0_m2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
-XMTfine02 fine0_m2 vbp fine0_m3 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
-XMTfine03 fine0_m3 vbp fine0_m4 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
-XMTfine04 fine0_m4 vbp fine0_m5 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
-XMTfine05 fine0_m5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ next device of the stack
+XMSfine0 fine0_s vbp fine0_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, 60 um2 of gate in the stack for the MSB DNL
+XMTfine01 fine0_m1 vbp fine0_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
+XMTfine02 fine0_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
 XMOfine0 idac fine0_o fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine0 dump fine0_d fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine0_in fine0 vss 7f $ wire
@@ -183,9 +144,6 @@ Cfine0_o fine0_o vss 3.4f $ wire
 Cfine0_s fine0_s vss 3.4f $ wire
 Cfine0_m1 fine0_m1 vss 2.5f $ wire
 Cfine0_m2 fine0_m2 vss 2.5f $ wire
-Cfine0_m3 fine0_m3 vss 2.5f $ wire
-Cfine0_m4 fine0_m4 vss 2.5f $ wire
-Cfine0_m5 fine0_m5 vss 2.5f $ wire
 
 * coarse5
 XMIcoarse5P coarse5_n coarse5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic

@@ -2,14 +2,14 @@
 
 import sys
 
-# usage: python3 circuits/make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_STACK
-if len(sys.argv) != 6:
-    sys.exit("usage: make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_STACK")
+# usage: python3 circuits/make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_L FINE_STACK
+if len(sys.argv) != 7:
+    sys.exit("usage: make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_L FINE_STACK")
 COARSE_M = int(sys.argv[1])     # coarse devices in a coarse unit
 BASE_M = int(sys.argv[2])       # coarse devices in the base cell
 OUT = sys.argv[3]
-FINE_W, FINE_L = float(sys.argv[4]), 20
-FINE_STACK = int(sys.argv[5])   # fine devices in series in a fine unit
+FINE_W, FINE_L = float(sys.argv[4]), float(sys.argv[5])
+FINE_STACK = int(sys.argv[6])   # fine devices in series in a fine unit
 COARSE_W, COARSE_L = 3, 8       # coarse device
 COMMAND = "python3 circuits/make_dac.py " + " ".join(sys.argv[1:])
 
