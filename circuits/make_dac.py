@@ -2,14 +2,14 @@
 
 import sys
 
-# usage: python3 circuits/make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_STACK
-if len(sys.argv) != 6:
-    sys.exit("usage: make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_STACK")
+# usage: python3 circuits/make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_L FINE_STACK
+if len(sys.argv) != 7:
+    sys.exit("usage: make_dac.py COARSE_M BASE_M OUTPUT FINE_W FINE_L FINE_STACK")
 COARSE_M = int(sys.argv[1])     # coarse devices in a coarse unit
 BASE_M = int(sys.argv[2])       # coarse devices in the base cell
 OUT = sys.argv[3]
-FINE_W, FINE_L = float(sys.argv[4]), 20
-FINE_STACK = int(sys.argv[5])   # fine devices in series in a fine unit
+FINE_W, FINE_L = float(sys.argv[4]), float(sys.argv[5])
+FINE_STACK = int(sys.argv[6])   # fine devices in series in a fine unit
 COARSE_W, COARSE_L = 3, 8       # coarse device
 COMMAND = "python3 circuits/make_dac.py " + " ".join(sys.argv[1:])
 
@@ -28,7 +28,7 @@ def fet(name, d, g, s, b, kind, w, l, m=1, note=""):
 lines = ["* steered-current DAC for the ring supply regulator",
          f"* Written by circuits/make_dac.py ({COMMAND}); edit the script, not this file.",
          ".subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 "
-         "fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac", ""]
+         "fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dump", ""]
 
 lines += ["* base cell, always on",
           fet("MB", "idac", "vbp", "vdd", "vdd", "pfet", COARSE_W, COARSE_L, BASE_M,
@@ -57,8 +57,11 @@ def bit(name, weight, src_w, src_l, src_m, sw_w, sw_m, drv_scale, route_um, src_
     for k in range(1, stack):
         out.append(fet(f"MT{name}{k}", nodes[k], "vbp", nodes[k + 1], "vdd", "pfet", src_w, src_l, src_m,
                        "next device of the stack"))
+    # Steer the unused current into dump, which the top level ties to vring. The
+    # cell's source node then stays at the same level in both states, so a
+    # switching bit shares no charge with the small idac node.
     out.append(fet(f"MO{name}", "idac", f"{name}_o", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, sw_note))
-    out.append(fet(f"MX{name}", "vss", f"{name}_d", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, "dump switch, same as the output switch"))
+    out.append(fet(f"MX{name}", "dump", f"{name}_d", f"{name}_s", "vdd", "pfet", sw_w, 0.15, sw_m, "dump switch, same as the output switch"))
     # wire
     wire = num(round(2 + 0.1 * route_um, 1))
     out.append(f"C{name}_in {name} vss 7f $ wire")
@@ -83,11 +86,12 @@ for b in range(5, -1, -1):
     weight = 2 ** b
     lines += bit(f"coarse{b}", weight, COARSE_W, COARSE_L, COARSE_M * weight, 1, max(1, weight // 4),
                  max(1, weight // 8), 12 + 4 * weight,
-                 (f"coarse unit, {COARSE_M} devices make about 77 fine units so bands overlap by 39%" if b == 0
+                 (f"coarse unit, {COARSE_M} devices make about 70 fine units so bands overlap by about 45%" if b == 0
                   else f"{weight} coarse units"),
                  "output switch, drop under 10 mV at full current")
 
 lines += ["* shared routes",
+          "Cdump dump vss 20f $ wire",
           "Cvbp vbp vss 40f $ wire",
           "Cidac idac vss 20f $ wire",
           ".ends dac"]
