@@ -166,7 +166,7 @@ def reference(edges, name="ref", node="ref_in", high_time=None):
 # Nets whose voltages carry from one run to the next. The regulator's gate and
 # its compensation node hold the load that it last saw, and take about 100 ns
 # to follow a new one.
-CARRIED = ["vring", "idac", "xvreg.gate", "xvreg.zero"]
+CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
 
 
 def start_state(state):
