@@ -15,7 +15,7 @@ The flip lies in the middle three quarters of the range (codes 8 to 55) at tt an
 
 Cause: the step is set by a VDD-driven NMOS charging the trim capacitors, so it is three times larger at slow than at fast, while the spread of the flip point in picoseconds is about 80 ps. The step cannot grow at slow without passing 2.5 ps.
 
-The injection bench, with the regulator in place, gives these trim codes (`signoff sim signoff/ilcm.toml injection --corner CORNER --at ratio=N`, schematic):
+The injection bench, with the first regulator in place, gives these trim codes (`signoff sim signoff/ilcm.toml injection --corner CORNER --at ratio=N`, schematic):
 
 | Corner | N | Trim code at the flip |
 | --- | --- | --- |
@@ -26,6 +26,6 @@ The injection bench, with the regulator in place, gives these trim codes (`signo
 | fast | 16 | 5 |
 | fast | 12 | none, bb reads 0 at every code |
 
-The fast corner at N = 16 misses the middle three quarters of the range, and at slow and fast for N = 12 the flip lies outside the range. Removing the ring-node dummy loads from the first stage's output, which is driven from ref_b and does not follow the ring anyway, moved the fast-corner sampling edge only 1 to 3 ps earlier in the exploratory deck, so it was not kept.
+On the revised regulator, tt and N = 16 gives code 22 and slow and N = 16 gives code 44. The fast corner at N = 16 misses the middle three quarters of the range, and at slow and fast for N = 12 the flip lies outside the range. Removing the ring-node dummy loads from the first stage's output, which is driven from ref_b and does not follow the ring anyway, moved the fast-corner sampling edge only 1 to 3 ps earlier in the exploratory deck, so it was not kept.
 
 Status: not fixed. The injection bench measures the trim code at every corner and ratio with the regulator in place, and its row injection_trim_code stands in signoff/pending until it holds. A trim step set by a stage whose input swings to vring, so that its current follows the ring's drive at every corner and the step in picoseconds stays nearly the same, is the next attempt.
