@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, and a review of the revised plan added U1 to U5. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -38,7 +38,7 @@ The last column says whether the test or run that covers a finding exists in the
      - serious
      - The first two bb samples after injection turns on are ignored, and the gain shifts after the second sign change.
      - loop rows lock_tt and lock_all; model cases for both signs of code and phase error
-     - lock_tt: yes. lock_all and the model: no
+     - lock_tt and lock_all: yes. Model cases for both signs: no
    * - R5
      - Loop and step runs on transistors, plus a planted circuit fault on the loop row, exceed the 30-minute aim for CI, and the device count and points per cycle were underestimated.
      - moderate
@@ -50,7 +50,7 @@ The last column says whether the test or run that covers a finding exists in the
      - serious
      - Band hops with injection on, rail loss of lock only at bands 0 and 63, a new search within 2 bands, and clk_out held low outside LOCKED.
      - model case with a temperature ramp; logic band-hop case
-     - band hop in the logic: yes. Its test cases: no
+     - yes (logic case band_hops_over_temperature)
    * - R7
      - The corners pair resistor spread with temperature so that a beta multiplier's spread cancels, but at the crossings the bias spread reaches 2.5 to 3.6:1, beyond the DAC.
      - serious
@@ -62,13 +62,13 @@ The last column says whether the test or run that covers a finding exists in the
      - serious
      - Compare the last band kept with the last band rejected. ACQUIRE moves one band after 16 cycles on a rail and returns to SEARCH after 10 µs.
      - logic cases for the four endings of the search
-     - no
+     - yes (logic cases search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, search_ends_on_band_63)
    * - R9
      - Range error judged at fine code 64, with band 0 never measured, lets a ring with f(0, 0) of 565 to 600 MHz or f(63, 127) of 800 to 805 MHz meet the tuning rows yet never lock.
      - serious
      - A seventh trial on band 0, and range error only on band 0 or 63 with the fine code at its far rail and the phase error growing.
      - logic cases with targets 0.5% inside and outside each end band
-     - no
+     - yes (logic cases end_band_low_inside, end_band_low_outside, end_band_high_inside, end_band_high_outside)
    * - R10
      - With buffer B on vring and the tracking clock's replica on VDD, the flip point moves 26 to 37 ps between N = 12 and 16 and the edge deviation exceeds 27 ps.
      - serious
@@ -80,7 +80,7 @@ The last column says whether the test or run that covers a finding exists in the
      - serious
      - A 6-bit trk_trim behind vring-supplied copies of ring stages, and a CAL state that trims by bb at the held zero-detuning code.
      - model case with a 20 ps sampler offset calibrated out; injection bench row injection_trim_code; loop row edge_deviation at every corner
-     - trim hardware and injection bench: yes. CAL and the model case: no
+     - yes (injection bench, logic cases calibration_from_early_sampler and calibration_from_late_sampler)
    * - R12
      - NMOS-input sense amplifiers decide with their pair at 0.45 to 0.6 V at the fast corner and -40 °C, below an NMOS threshold, so bb goes stale over a dead zone of 20 to 60 ps.
      - serious
@@ -92,7 +92,7 @@ The last column says whether the test or run that covers a finding exists in the
      - moderate
      - Each search window measures the count plus the TDC fraction.
      - logic case at the top band with the slow corner's gain
-     - no
+     - yes (logic cases top_band_slow_gain, top_band_late_capture_8_of_16, top_band_late_capture_11_of_16)
    * - R14
      - Sampling tdc and bb on the edge that also clocks the flops that overwrite them leaves no hold margin, and the latency can differ by a cycle between corners and between co-simulation and transistors.
      - moderate
@@ -104,34 +104,100 @@ The last column says whether the test or run that covers a finding exists in the
      - moderate
      - locked_cycles counts the last ten cycles with exactly N output cycles and a phase within 1 LSB of its mean, and the flag is judged by the model's lock time.
      - loop rows lock_tt and lock_all
-     - lock_tt: yes. lock_all: no
+     - lock_tt and lock_all: yes
    * - S1
      - Shorting stage 1 makes its two nodes equal, so injection locks on the rising or the falling crossing, four TDC steps apart, and on the wrong one bb has the opposite sign and tracking drives the fine code away. Only the phase target selects the crossing, and no single target serves N = 12 and 16. The loop bench, which starts 100 ps from the right crossing, cannot show it. A related case was seen on transistors: with the ring 2.3% slow the injection alternated between the two crossings and the ring locked at 15.5 times the reference.
      - serious
      - After injection settles, INJECT checks from the TDC which crossing was taken, and on the wrong one turns injection off, moves the phase target by four steps and acquires again (see the lock sequence rules).
-     - logic and model cases on both crossings
-     - no
+     - logic cases crossing_right and crossing_wrong, on the edge-by-edge model
+     - yes (logic cases crossing_right and crossing_wrong)
    * - S2
      - A band hop while LOCKED moves the fine code by 80 with no change of frequency, but the lock rule (fine code within 2 of its mean) then fails, out_en drops and the SoC loses its clock, with no loss-of-lock condition to say what comes next. CAL compares codes across a hop in the same way.
      - serious
      - The lock detector and CAL use 80 × coarse + fine, and out_en drops only on loss of lock, a ratio write or reset.
-     - logic band-hop case that requires an unbroken clk_out
-     - no
+     - logic case band_hops_over_temperature, which requires an unbroken clk_out
+     - yes (logic case band_hops_over_temperature)
    * - S3
      - The mean fine code stored at the end of ACQUIRE is taken while the phase still moves by 1 to 2 LSB, so it is 6.5 to 13 ps a reference cycle off zero detuning. CAL then trims the sampler to hold that detuning, and the edge deviation reaches 19.5 to 26 ps before the trim step.
      - serious
      - The zero-detuning code is the mean over 128 cycles after the phase has settled, and the loop deck runs with the trim that CAL returns.
-     - loop bench with the calibrated trim; model case
-     - the loop bench searches the trim itself until CAL exists. The model case: no
+     - logic cases lock_from_reset at every ratio; loop bench with the trim that CAL returns
+     - yes (ACQUIRE's mean in every lock_from_reset case; CAL through the logic in the loop bench)
    * - S4
      - vbp carries the gate of the whole DAC. The plan put it at 1.7 nF and the bias start-up at about 14 us, against 0.64 us allowed for BIAS. The schematic has 0.24 nF, and in exploratory runs of the first bias vbp settled within 1 mV in 4.4 to 5.8 us, still far beyond 0.64 us, and the model's lock time would omit it.
      - serious
      - BIAS waits for vbp to settle within one fine step, measured on the bias with the whole DAC as its load, and that time enters the model's lock time. A fast-charge path is added if the lock-time row needs it.
-     - bias settling bench; model row lock_time
-     - no
+     - model bench (bias_settle_us, and BIAS set to it in lock_time_us)
+     - yes (model bench, bias settling)
    * - S5
      - The sampler trim is found once at start-up. A chip that calibrates at -40 °C and warms to 125 °C while locked can see its flip point move by about 8 ps, which adds about 8 ps of detuning a cycle to a 16 ps budget.
      - moderate
      - A limit on the change of the sampler's offset over temperature at a fixed trim, and runs that keep the trim found at -40 °C when running at 125 °C and the reverse.
      - loop runs with the trim of the other temperature
      - no
+   * - T1
+     - At N = 16, tt, the fine code climbed a step a cycle through cycles 31 to 40 with no bb sign change, and edges deviated 134 ps (54 ps at N = 12). At fast and N = 12 tracking settled 27 codes above the free-running zero-detuning code with a 67 ps sawtooth, and at fast and N = 16 the ring slipped a cycle. The sampler's flip point lay beyond the top trim code at N = 12 and below the bottom one at N = 16, because the null moves with the ring period and the 4-bit trim spanned only 62 to 99 ps.
+     - serious
+     - trk_clk is delayed from the pulse start by vring-supplied copies of a ring stage and its buffer, then a 6-bit trim. CAL searches the null by bb at the held zero-detuning code.
+     - injection bench row injection_trim_code at N = 12 and 16 at every corner; loop rows edge_deviation and reference_spur; logic cases calibration_from_early_sampler, calibration_from_late_sampler and calibration_null_outside_trim
+     - yes
+   * - T2
+     - Injection removed only 56 to 84% of a phase error per edge, because vring was fed by a current and the charge left on it during the short was spent over the next cycles. A 2 pF capacitor and switches of 2 to 20 um did not change it.
+     - serious
+     - vring is regulated (vreg): the DAC's current sets vctl through a replica load, and a PMOS pass device with an error amplifier copies it to vring, which carries 200 pF of decoupling.
+     - injection bench row injection_beta at every corner and ratio; vreg bench (output impedance, settling)
+     - yes
+   * - T3
+     - Both slow-corner loop runs were still running after the bench's 60-minute limit, so no slow-corner row was judged and CI took 60 minutes.
+     - serious
+     - The cause was the operating point, not the step: the output buffer's AC-coupled latch rested at mid supply, clk_int with it, and the counter's dynamic flops had no DC solution. The loop deck now starts the latch with clk_int low, and the slow run finishes.
+     - loop bench prints cpu_minutes at every corner and ratio; CI wall time in the README
+     - yes
+   * - T4
+     - The loop bench started eight codes off the free-running zero, but the uncalibrated sampler held the ring 21 to 23 codes away, so the start was in effect 14 codes off on the other side.
+     - moderate
+     - CAL runs first on the injection deck through the logic, and the whole deck starts with that trim.
+     - loop bench print-out: trim, settled code's distance from the zero-detuning code, bb sign changes in cycles 31 to 40
+     - yes
+   * - T5
+     - locked_cycles counted a cycle as locked while the tracking loop was still slewing, so lock_tt read 10 of 10 at N = 16 with the code ramping.
+     - moderate
+     - No change to the row. The settling figures of T4 are printed beside it, and the lock plot shows the fine code.
+     - loop bench print-out; lock plot
+     - print-out: yes. Plot with the code: see the datasheet
+   * - T6
+     - vring at the top code at the slow corner sat 6 mV above VDD - 0.35 V, so the DAC's cells left saturation, and the bias current rose 26% from 27 to 125 C at a fixed process.
+     - moderate
+     - The regulator gives the DAC its compliance on vctl. The bias temperature coefficient is still to be set against the ring's.
+     - tuning bench at the corners and the crossings; pending rows budget_vring_headroom and budget_bias_temperature
+     - tuning bench: yes. Crossings: make crossings, recorded in doc/crossings.md
+   * - U1
+     - An impedance budget of a tenth of the ring's V/I leaves the ring a third of any disturbance, because its incremental dV/dI is only 284 to 438 ohm, and trk_clk stages clocked only with injection on add a load that only injection sees.
+     - serious
+     - vring at most a tenth of dV/dI (30 to 45 ohm) until the decoupling takes over and a few ohms at DC. The trk_clk stages switch on every reference edge.
+     - vreg bench (z_vring_low_ohm, z_vring_peak_ohm); injection bench row injection_zero_shift
+     - yes
+   * - U2
+     - A native-NMOS follower reaches only 1.16 to 1.20 V at the slow corner, below ratio 16.
+     - serious
+     - A PMOS pass device with an error amplifier.
+     - tuning rows range_high at slow; vreg bench headroom
+     - yes
+   * - U3
+     - CAL never ends when the null lies outside the trim range, and keeping the trim of the last sign change leaves up to a whole trim step.
+     - serious
+     - The trim saturates, CAL ends on 64 cycles or 8 cycles at an end, a first failure retries on the other crossing, a second sets the calibration error and FAIL. The trim kept is the mean of the four at the sign changes.
+     - logic cases calibration_null_outside_trim, calibration_from_early_sampler, calibration_from_late_sampler
+     - yes
+   * - U4
+     - CAL, 40 cycles and the 12-cycle step on the whole deck are 73 to 102 reference cycles, 21 to 32 CPU minutes at tt.
+     - moderate
+     - CAL on the smaller injection deck and 52 cycles on the whole deck.
+     - loop bench cpu_minutes at every corner; pending row budget_loop_cpu where a corner exceeds 20
+     - yes
+   * - U5
+     - A range of 2.4 at one corner cannot coexist with a 0.035% fine step and a 37% overlap in a binary DAC.
+     - moderate
+     - The separate range budget is dropped, and the two end budgets carry R1.
+     - tuning rows at the corners and crossings
+     - yes
