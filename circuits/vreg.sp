@@ -9,9 +9,14 @@ XMEN en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * replica load
 * One ring PMOS and two ring NMOS as diodes track the ring's current against
-* its supply over the corners better than either device alone.
+* its supply over the corners better than either device alone. The NMOS is
+* built from ring-length devices in series so that its flicker noise, which
+* reaches vring directly, is sixteen times lower than a single device's.
 XMRP vss vss idac idac sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.58 ps=3.58 $ ring PMOS at 0.14 of its width, a fifth of the ring current with the NMOS
-XMRN idac idac vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two ring NMOS at 0.14 of their width
+XMRN1 idac idac rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ two ring NMOS at 0.14 of their width, as four in series by four in parallel for 16 times the gate area
+XMRN2 rn1 idac rn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ same as MRN1
+XMRN3 rn2 idac rn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ same as MRN1
+XMRN4 rn3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ same as MRN1
 XCF idac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside the amplifier's input, so vctl follows a fine step within about 6 ns
 XMOFF idac en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the filter capacitor while disabled
 
@@ -49,6 +54,9 @@ Cbias_en bias_en vss 7f $ wire
 Cen_n en_n vss 5f $ wire
 Cen en vss 4f $ wire
 Cidac idac vss 6f $ wire
+Crn1 rn1 vss 2f $ wire
+Crn2 rn2 vss 2f $ wire
+Crn3 rn3 vss 2f $ wire
 Cnbias nbias vss 4f $ wire
 Ctail tail vss 3f $ wire
 Cd1 d1 vss 3f $ wire
