@@ -20,4 +20,6 @@ The larger replica lowers its own share at 1 MHz from 41 to 12 nV/√Hz. It also
 
 The larger bias core was dropped. Its series PMOS mirror raised the DAC current by 15 to 20%, and its larger gate load slowed the DAC current's settling after bias_en to 4.33 us at tt and 5.71 us at slow (against 3.35 and 3.86 us), which undoes the bias settling fix.
 
-Status: not fixed. The bias core now sets most of the vring noise below 1 MHz. A low-pass on the DAC gate line would remove it, but only with a time constant that again lengthens the bias settling.
+With the larger replica (and the bias settling fix), a copy of the model bench whose supply deck carries the DAC's dump port on vring estimates 7.04 ps rms at tt and 8.92 ps at fast (N = 16, of which 6.8 and 8.7 ps come from vring). The slow corner was not run. These are model estimates on the schematic.
+
+Status: not fixed to the 7 ps aim at the fast corner, though below the specification's 10 ps at tt and fast. The bias core now sets most of the vring noise below 1 MHz. A low-pass on the DAC gate line would remove it, but only with a time constant that again lengthens the bias settling.
