@@ -7,3 +7,5 @@ Cause: the mirror's gate capacitance and the amplifier's output node put two pol
 Fix: the mirror is W = 32 um, L = 1 um and the resistor 25 kohm. The same run then gives 9.2 ns and 2.6% overshoot, and the fast corner 8.1 ns and 3.5%. The shorter mirror costs about 2 dB of loop gain at DC, see the note on the regulator's loop gain.
 
 Still open: at the slow corner the step settles in 13.8 ns with no overshoot (`signoff sim signoff/ilcm.toml vreg --corner slow`), against the 10 ns budget. The cause is not found yet. The exploratory AC deck gives the slow corner's top code more phase margin than tt (68 against 55 degrees) at a lower crossover, so an overdamped loop at mid band or a slower replica node are the candidates.
+
+With the DAC's three-device fine cells and the stacked replica NMOS, the same bench gives 8.6 ns at tt and 13.3 ns at slow, and vring's impedance peaks at 18.7 and 24.1 ohm (`signoff sim signoff/ilcm.toml vreg --corner tt` and `--corner slow`, schematic). The slow corner's step is still outside the budget.
