@@ -8,7 +8,7 @@ The second step came from the DAC's own fine cells. Each fine unit was a stack o
 
 ## Fix
 
-The fine unit is now a stack of three 1/20 um PMOS. This keeps 60 um2 of gate for the MSB matching budget and shortens the channel to 60 um, which is four times faster. The unit's W/L is 11% larger, so the fine step and the band overlap grow by that much. The bias also has a fast-charge device on vbp (XMFC, a low-threshold PMOS from vbp to ground with its gate on the core's mirror gate vp). It pulls the gate line down from vdd to about a threshold above vp within a few hundred nanoseconds and is cut off in operation, where vbp sits below vp.
+The fine unit is now a stack of three 1/20 um PMOS. This keeps 60 um2 of gate for the MSB matching budget and shortens the channel to 60 um, which is four times faster. The unit's W/L is only 11% larger, but the shorter stack carries about 40% more current, so the fine step grows from 0.033% to 0.043% at tt and reaches 0.058% at fast, against the specification's 0.06%, and the band overlap grows from 0.45 to 0.61 (tuning bench at tt, slow and fast, schematic). The MSB DNL stays at 0.098 LSB under mismatch (dac bench, tt). The bias also has a fast-charge device on vbp (XMFC, a low-threshold PMOS from vbp to ground with its gate on the core's mirror gate vp). It pulls the gate line down from vdd to about a threshold above vp within a few hundred nanoseconds and is cut off in operation, where vbp sits below vp.
 
 ## Figures
 
