@@ -8,4 +8,4 @@ Fix: the mirror is W = 32 um, L = 1 um and the resistor 25 kohm. The same run th
 
 Still open: at the slow corner the step settles in 13.8 ns with no overshoot (`signoff sim signoff/ilcm.toml vreg --corner slow`), against the 10 ns budget. The cause is not found yet. The exploratory AC deck gives the slow corner's top code more phase margin than tt (68 against 55 degrees) at a lower crossover, so an overdamped loop at mid band or a slower replica node are the candidates.
 
-With the DAC's three-device fine cells and the stacked replica NMOS, the same bench gives 8.6 ns at tt and 13.3 ns at slow, and vring's impedance peaks at 18.7 and 24.1 ohm (`signoff sim signoff/ilcm.toml vreg --corner tt` and `--corner slow`, schematic). The slow corner's step is still outside the budget.
+With the DAC's three-device fine cells and the stacked replica NMOS, the same bench gives 8.6 ns at tt, 13.3 ns at slow and 7.3 ns at fast, and vring's impedance peaks at 18.7, 24.1 and 15.8 ohm (`signoff sim signoff/ilcm.toml vreg --corner CORNER`, schematic). The slow corner's step is still outside the budget.
