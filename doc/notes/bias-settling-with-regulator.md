@@ -25,6 +25,6 @@ The figures below come from the model bench's settling deck (ring disabled, N = 
 
 The bias still starts from 1 us and 10 ns supply ramps with bias_en high at tt, slow and fast: the DAC current reaches its final value within 4 us of the ramp in every case (exploratory decks of the same circuit).
 
-A copy of the model bench whose supply deck carries the DAC's dump port on vring reads a settling of 3.23 us at tt and 2.77 us at fast, and a lock time of 12.2 us at tt and 11.1 us at fast (model, schematic). Its slow corner was not run.
+A copy of the model bench whose supply deck carries the DAC's dump port on vring reads a settling of 3.23 us at tt, 3.71 us at slow and 2.77 us at fast, and a lock time of 12.2 us at tt and 11.1 us at fast (model, schematic). At slow N = 12 does not lock for a reason unrelated to the bias (see the note on the stacked replica and the range at slow).
 
 Status: fixed on the schematic, 2.8 to 3.9 us against the 4 us target. The model bench itself fails on this branch, because its supply deck leaves out the DAC's dump port.
