@@ -402,7 +402,7 @@ def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=T
              "vsupply vdd 0 {vdd}",
              "vground vss 0 0",
              "xbias vdd vss bias_en vbp bias",
-             "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac dac",
+             "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac vring dac",
              "vidac idac_dac idac 0",
              "xvreg vdd vss vbp bias_en idac vring vreg",
              "xring " + RING_PORTS + " ring",
