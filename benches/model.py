@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ilcm import measure, phasenoise
+from benches import injection, ringdeck
+from ilcm import curve, measure, phase, phasenoise
 from ilcm.spice import SimulationError, corner, header, measures, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,9 +39,12 @@ KICK_WIDTH = 10e-12
 BIAS_POINTS = 32
 FREQUENCY_STEPS = 100
 
-# Take the budget's lowest injection strength until the injection bench's
-# own beta is measured here at the same corner.
-BETA_PLACEHOLDER = 0.85
+# injection curve: reference moves in ps, one a cycle after the settling edges
+CURVE_SHIFTS_PS = [-150, 150, -30, 30, -10, 10, 0]
+CURVE_SETTLE_EDGES = 3
+CURVE_TAIL = 2e-9
+SEARCH_RUNS = 6
+SEARCH_CODES = 2
 
 # tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
 KBB_TRACK = 0.25
@@ -515,6 +519,63 @@ def bias_settling(coarse, lsb):
         raise SimulationError(f"DAC current after bias_en: {error}") from error
 
 
+def zero_detuning(ring, target, coarse, fine, step):
+    """Codes whose free-running frequency on the regulator is within two fine
+    steps of the target, from a first guess and the fine step in Hz. A fine
+    code beyond the rails moves the band by the coarse step."""
+    for _ in range(SEARCH_RUNS):
+        frequency, state = ring.free_run(coarse, fine)
+        wanted = fine + (target - frequency) / step
+        if abs(wanted - fine) <= SEARCH_CODES:
+            return coarse, fine, frequency, state
+        bands = 0
+        if not 0 <= wanted <= FINE_TOP:
+            bands = int(round((wanted - FINE_MID) / ringdeck.COARSE_IN_FINE))
+        moved = min(max(coarse + bands, 0), 2 ** COARSE_BITS - 1)
+        wanted -= (moved - coarse) * ringdeck.COARSE_IN_FINE
+        coarse, fine = moved, int(round(min(max(wanted, 0), FINE_TOP)))
+    raise SimulationError(f"no code within {SEARCH_CODES} fine steps of {target / 1e6:.0f} MHz "
+                          f"in {SEARCH_RUNS} free-running runs, last {frequency / 1e6:.3f} MHz")
+
+
+def injection_curve(ratio, coarse, dc, vring, fine_gain):
+    """Correction curve and beta of the injection near zero detuning, from
+    the injection bench's decks: the ring on the regulator at the code that
+    the operating points give, corrected by free-running runs, then a short
+    sweep of the reference against the ring."""
+    target = ratio * F_REF
+    span = dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]
+    fine = int(round(min(max((vring - dc["vring_f0"]) / span * FINE_TOP, 0), FINE_TOP)))
+    ring = ringdeck.Ring(target)
+    coarse, fine, frequency, state = zero_detuning(ring, target, coarse, fine, fine_gain * target)
+    print(f"ratio {ratio}: injection at coarse {coarse}, fine {fine}, free-running {frequency / 1e6:.3f} MHz",
+          flush=True)
+
+    # sweep the reference against the injected ring
+    edges, shift = [], 0.0
+    for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
+        shift -= move * 1e-12
+        edges.append(injection.FIRST_EDGE + index * ringdeck.T_REF + shift)
+    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
+    table, _ = injection.injected(f"curve_n{ratio}", coarse, fine, edges, ringdeck.TRIM_MID, state, vectors,
+                                  frequency, edges[-1] + CURVE_TAIL)
+    starts, stops = injection.pulses(table)
+    if starts.size != len(edges):
+        raise SimulationError(f"{starts.size} injection pulses for {len(edges)} reference edges")
+    _, crossings = ringdeck.stage_crossings(table)
+    positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
+    swept = slice(CURVE_SETTLE_EDGES - 1, None)
+    positions, corrections = positions[swept], corrections[swept]
+    for index in np.argsort(positions):
+        print(f"  crossing {positions[index] * 1e12:7.1f} ps after the pulse start: "
+              f"correction {corrections[index] * 1e12:7.1f} ps", flush=True)
+
+    null, beta = phase.null_and_beta(positions, corrections, injection.BETA_SPAN)
+    shape = curve.model_curve(positions, corrections, null, beta, injection.BETA_SPAN)
+    print(f"ratio {ratio}: null {null * 1e12:.1f} ps after the pulse start, beta {beta:.4f}", flush=True)
+    return beta, shape
+
+
 def ring_estimate(ratio, points, reference, shared):
     """Block parameters and every noise source of one ratio."""
     target = ratio * F_REF
@@ -545,6 +606,9 @@ def ring_estimate(ratio, points, reference, shared):
     lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
     print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
           f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
+    print(f"ratio {ratio}: injection curve on the regulated ring", flush=True)
+    beta, correction = injection_curve(ratio, coarse, dc, vring, fine_gain)
+
     supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
     supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
 
@@ -558,7 +622,6 @@ def ring_estimate(ratio, points, reference, shared):
 
     # Close the tracking loop on a linear bang-bang gain. The sampler sees the
     # lock's dither as well as the noise, and both lower that gain.
-    beta = BETA_PLACEHOLDER
     drift = fine_gain / F_REF
     dither = DITHER_STEPS * drift / (2 * beta)
     error = dither
@@ -577,7 +640,7 @@ def ring_estimate(ratio, points, reference, shared):
         "outbuf": output,
     }
     return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
-            "fine_gain": fine_gain, "lsb": lsb, "offsets": offsets, "sources": sources,
+            "fine_gain": fine_gain, "lsb": lsb, "correction": correction, "offsets": offsets, "sources": sources,
             "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
             "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
 
@@ -601,14 +664,14 @@ def write_spectra(estimate):
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=head, fmt="%.6e")
 
 
-def model_parameters(points, bands, cycle_rms):
+def model_parameters(points, bands, cycle_rms, correction):
     """The edge-by-edge model's parameters at this corner."""
     from model.parameters import Parameters
 
     frequency = ring_of_vring(points)
     table = [(float(frequency(low)), float(frequency(high))) for low, _, high in bands]
     return Parameters(f_min_hz=table[0][0], f_max_hz=table[-1][1], bands=table,
-                      noise_rms=cycle_rms, seed=1,
+                      noise_rms=cycle_rms, seed=1, correction=correction,
                       temperature_nominal=float(os.environ.get("SIGNOFF_TEMP", "27")))
 
 
@@ -634,8 +697,6 @@ def main():
     print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
     print("Random jitter here is an estimate from simulated sensitivities and device noise, "
           "not a measured jitter.", flush=True)
-    print(f"The injection's beta is taken as {BETA_PLACEHOLDER}, the plan's lowest, and the model keeps its "
-          "placeholder correction curve, until the injection bench runs here.", flush=True)
 
     # reference path, shared by the ratios
     points = {}
@@ -659,8 +720,12 @@ def main():
         write_spectra(estimate)
         rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
         print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
+        print(f"beta_n{ratio} = {estimate['beta']:.4f}")
         worst = max(worst, rj)
-    print(f"beta_used = {BETA_PLACEHOLDER}")
+    beta_used = min(estimate["beta"] for estimate in estimates)
+    print(f"beta_used = {beta_used:.4f}")
+    print(f"beta_used is the lower of beta_n{RATIOS[0]} and beta_n{RATIOS[-1]}, from the injection curves "
+          f"run in this bench at corner {corner()}; each ratio's estimate uses its own beta", flush=True)
     print(f"rj_ps = {worst * 1e12:.4f}", flush=True)
 
     # bias settling at the highest ratio's code
@@ -679,9 +744,12 @@ def main():
     worst_lock, unlocked = 0.0, []
     cycle_rms = max(estimate["cycle_noise"] for estimate in estimates)
     for ratio in LOCK_RATIOS:
-        parameters = model_parameters(points, bands, cycle_rms)
+        # Take the curve of the nearest measured ratio, and the weaker one between two.
+        nearest = min(estimates, key=lambda estimate: (abs(estimate["ratio"] - ratio), estimate["beta"]))
+        parameters = model_parameters(points, bands, cycle_rms, nearest["correction"])
         print(f"ratio {ratio}: model from reset, {parameters.f_min_hz / 1e6:.1f} to {parameters.f_max_hz / 1e6:.1f} MHz, "
-              f"{cycle_rms * 1e12:.3f} ps rms a reference cycle", flush=True)
+              f"{cycle_rms * 1e12:.3f} ps rms a reference cycle, injection curve of N = {nearest['ratio']} "
+              f"(beta {parameters.beta:.4f})", flush=True)
         time_to_lock, bias_time = lock_time(parameters, ratio, settle)
         print(f"bias_time_n{ratio} = {bias_time}", flush=True)
         if time_to_lock is None:

@@ -12,7 +12,7 @@ class ParameterError(ValueError):
 
 
 def _default_correction():
-    # Placeholder curve until the injection bench writes its own: slope -0.88
+    # Assumed curve for runs that pass no measured one: slope -0.88
     # at the null (the first loop's figure with vring held by a voltage),
     # peaking at 80 ps of correction 150 ps from the null.
     width = 150e-12
