@@ -1,0 +1,45 @@
+"""Zero-detuning search of the model bench"""
+
+import pytest
+
+from benches import model
+from ilcm.spice import SimulationError
+
+BASE = 560e6
+STEP = 120e3
+
+
+class LinearRing:
+    """Free-running frequency that rises by STEP a fine code and 80 fine codes a band."""
+
+    def __init__(self, offset=0.0):
+        self.offset = offset
+        self.runs = []
+
+    def free_run(self, coarse, fine):
+        self.runs.append((coarse, fine))
+        return BASE + STEP * (80 * coarse + fine) + self.offset, {"vring": 1.0}
+
+
+def test_search_lands_on_the_nearest_code():
+    ring = LinearRing()
+    target = BASE + STEP * (80 * 5 + 70.4)
+    coarse, fine, frequency, _ = model.zero_detuning(ring, target, 5, 20, STEP)
+    assert (coarse, fine) == (5, 70)
+    assert frequency == pytest.approx(target - 0.4 * STEP)
+
+
+def test_fine_code_past_a_rail_moves_the_band_both_ways():
+    for start, target_band in ((3, 5), (7, 5)):
+        ring = LinearRing()
+        target = BASE + STEP * (80 * target_band + 64)
+        coarse, fine, _, _ = model.zero_detuning(ring, target, start, 64, STEP)
+        assert (coarse, fine) == (target_band, 64)
+        assert len(ring.runs) == 2
+
+
+def test_fine_step_too_large_fails():
+    ring = LinearRing()
+    target = BASE + STEP * (80 * 5 + 100)
+    with pytest.raises(SimulationError):
+        model.zero_detuning(ring, target, 5, 20, 10 * STEP)

@@ -40,7 +40,9 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-Note that β is taken as 0.85, the plan's lowest injection strength, until the injection bench's phase-correction curve can be run inside this bench. The model runs for lock time keep the model's own placeholder correction curve for the same reason.
+β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the miss is at most two fine steps (at most six runs). One transient with injection on then takes three settling edges and seven more, each moved against the ring by −150, +150, −30, +30, −10, +10 and 0 ps. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+
+The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 
 ## Block parameters and lock time
 
@@ -58,7 +60,8 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | bias_settle_us | DAC current within one fine step after bias_en |
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
 | bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
-| beta_used, cpu_minutes | the β of the estimate, and the bench's own CPU time |
+| beta_nN, beta_used | β measured at ratio N, and the lower of the two |
+| cpu_minutes | the bench's own CPU time, ngspice included |
 
 ## Results
 
