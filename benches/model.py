@@ -40,11 +40,13 @@ BIAS_POINTS = 32
 FREQUENCY_STEPS = 100
 
 # injection curve: reference moves in ps, one a cycle after the settling edges
-CURVE_SHIFTS_PS = [-150, 150, -30, 30, -10, 10, 0]
+# Each small move goes out and back on both sides of where the ring settled,
+# because a detuning of a few codes leaves it 20 to 40 ps from the null.
+CURVE_SHIFTS_PS = [-150, 150, -40, 40, 40, -40, -15, 15, 15, -15, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
 SEARCH_RUNS = 6
-SEARCH_CODES = 2
+SEARCH_CODES = 5
 
 # tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
 KBB_TRACK = 0.25
@@ -520,7 +522,7 @@ def bias_settling(coarse, lsb):
 
 
 def zero_detuning(ring, target, coarse, fine, step):
-    """Codes whose free-running frequency on the regulator is within two fine
+    """Codes whose free-running frequency on the regulator is within five fine
     steps of the target, from a first guess and the fine step in Hz. A fine
     code beyond the rails moves the band by the coarse step."""
     for _ in range(SEARCH_RUNS):

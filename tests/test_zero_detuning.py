@@ -38,8 +38,8 @@ def test_fine_code_past_a_rail_moves_the_band_both_ways():
         assert len(ring.runs) == 2
 
 
-def test_fine_step_too_large_fails():
+def test_fine_step_too_small_fails():
     ring = LinearRing()
     target = BASE + STEP * (80 * 5 + 100)
     with pytest.raises(SimulationError):
-        model.zero_detuning(ring, target, 5, 20, 10 * STEP)
+        model.zero_detuning(ring, target, 5, 20, STEP / 3)
