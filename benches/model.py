@@ -41,12 +41,12 @@ FREQUENCY_STEPS = 100
 
 # injection curve: reference moves in ps, one a cycle after the settling edges
 # Each small move goes out and back on both sides of where the ring settled,
-# because a detuning of a few codes leaves it 20 to 40 ps from the null.
-CURVE_SHIFTS_PS = [-150, 150, -40, 40, 40, -40, -15, 15, 15, -15, 0]
+# because the remaining detuning can leave it 40 ps or more from the null.
+CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
 SEARCH_RUNS = 6
-SEARCH_CODES = 5
+SEARCH_TOLERANCE = 0.001
 
 # tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
 KBB_TRACK = 0.25
@@ -522,22 +522,30 @@ def bias_settling(coarse, lsb):
 
 
 def zero_detuning(ring, target, coarse, fine, step):
-    """Codes whose free-running frequency on the regulator is within five fine
-    steps of the target, from a first guess and the fine step in Hz. A fine
-    code beyond the rails moves the band by the coarse step."""
+    """Codes whose free-running frequency on the regulator is within
+    SEARCH_TOLERANCE of the target, from a first guess and the fine step in
+    Hz, else the closest code of SEARCH_RUNS runs. A fine code beyond the
+    rails moves the band by the coarse step."""
+    runs = {}
     for _ in range(SEARCH_RUNS):
         frequency, state = ring.free_run(coarse, fine)
-        wanted = fine + (target - frequency) / step
-        if abs(wanted - fine) <= SEARCH_CODES:
+        runs[coarse, fine] = (frequency, state)
+        if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
             return coarse, fine, frequency, state
+        wanted = fine + (target - frequency) / step
         bands = 0
         if not 0 <= wanted <= FINE_TOP:
             bands = int(round((wanted - FINE_MID) / ringdeck.COARSE_IN_FINE))
         moved = min(max(coarse + bands, 0), 2 ** COARSE_BITS - 1)
         wanted -= (moved - coarse) * ringdeck.COARSE_IN_FINE
         coarse, fine = moved, int(round(min(max(wanted, 0), FINE_TOP)))
-    raise SimulationError(f"no code within {SEARCH_CODES} fine steps of {target / 1e6:.0f} MHz "
-                          f"in {SEARCH_RUNS} free-running runs, last {frequency / 1e6:.3f} MHz")
+
+    # Keep the closest run, because successive runs at one code differ by
+    # up to 0.3% while the regulator settles.
+    (coarse, fine), (frequency, state) = min(runs.items(), key=lambda item: abs(item[1][0] - target))
+    print(f"closest of {SEARCH_RUNS} runs: coarse {coarse}, fine {fine}, {(frequency / target - 1) * 100:+.3f}%",
+          flush=True)
+    return coarse, fine, frequency, state
 
 
 def injection_curve(ratio, coarse, dc, vring, fine_gain):

@@ -4,6 +4,9 @@ import numpy as np
 
 from ilcm.measure import _positive, _vector
 
+# fewest points within the span on each side of the null
+MIN_NEAR = 2
+
 
 def model_curve(positions, corrections, null, beta, span):
     """Correction curve of the edge-by-edge model from measured points.
@@ -25,8 +28,15 @@ def model_curve(positions, corrections, null, beta, span):
     if positions.size != corrections.size:
         raise ValueError(f"{positions.size} positions and {corrections.size} corrections")
 
-    # move the null to zero and keep the points beyond the span
+    # Require points on both sides within the span, because a fit to one
+    # side and a far point is a chord, not the slope at the null.
     x = positions - null
+    for side, name in ((x < 0, "before"), (x > 0, "after")):
+        count = np.count_nonzero(side & (np.abs(x) <= span))
+        if count < MIN_NEAR:
+            raise ValueError(f"{count} points within the span {name} the null, at least {MIN_NEAR} needed")
+
+    # keep the points beyond the span
     outside = np.abs(x) > span
     kept = {}
     for position, correction in zip(x[outside], corrections[outside]):

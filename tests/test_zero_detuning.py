@@ -3,7 +3,6 @@
 import pytest
 
 from benches import model
-from ilcm.spice import SimulationError
 
 BASE = 560e6
 STEP = 120e3
@@ -38,8 +37,11 @@ def test_fine_code_past_a_rail_moves_the_band_both_ways():
         assert len(ring.runs) == 2
 
 
-def test_fine_step_too_small_fails():
+def test_closest_run_is_kept_when_none_is_close():
     ring = LinearRing()
     target = BASE + STEP * (80 * 5 + 100)
-    with pytest.raises(SimulationError):
-        model.zero_detuning(ring, target, 5, 20, STEP / 3)
+    coarse, fine, frequency, _ = model.zero_detuning(ring, target, 5, 20, STEP / 3)
+    assert len(ring.runs) == model.SEARCH_RUNS
+    misses = [abs(BASE + STEP * (80 * c + f) - target) for c, f in ring.runs]
+    assert abs(frequency - target) == pytest.approx(min(misses))
+    assert (coarse, fine) == ring.runs[misses.index(min(misses))]
