@@ -45,6 +45,7 @@ FREQUENCY_STEPS = 100
 CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
+PROBE_EDGES = 6
 SEARCH_RUNS = 6
 SEARCH_TOLERANCE = 0.001
 
@@ -548,6 +549,19 @@ def zero_detuning(ring, target, coarse, fine, step):
     return coarse, fine, frequency, state
 
 
+def swept_curve(name, coarse, fine, edges, state, frequency):
+    """Correction against the crossing's place in the pulse for every pulse
+    but the last, from one run of the injection bench's deck."""
+    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
+    table, _ = injection.injected(name, coarse, fine, edges, ringdeck.TRIM_MID, state, vectors,
+                                  frequency, edges[-1] + CURVE_TAIL)
+    starts, stops = injection.pulses(table)
+    if starts.size != len(edges):
+        raise SimulationError(f"{name}: {starts.size} injection pulses for {len(edges)} reference edges")
+    _, crossings = ringdeck.stage_crossings(table)
+    return phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
+
+
 def injection_curve(ratio, coarse, dc, vring, fine_gain):
     """Correction curve and beta of the injection near zero detuning, from
     the injection bench's decks: the ring on the regulator at the code that
@@ -561,19 +575,21 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     print(f"ratio {ratio}: injection at coarse {coarse}, fine {fine}, free-running {frequency / 1e6:.3f} MHz",
           flush=True)
 
+    # Probe the drift that the injection holds, and give the reference that
+    # period, because free runs on the regulator miss zero drift by up to
+    # 0.3%, which leaves the crossing out of reach of the small moves.
+    edges = [injection.FIRST_EDGE + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
+    _, corrections = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
+    period = ringdeck.T_REF - float(np.mean(corrections[-2:]))
+    print(f"ratio {ratio}: held drift {(ringdeck.T_REF - period) * 1e12:+.1f} ps a cycle, "
+          f"reference period {period * 1e9:.4f} ns", flush=True)
+
     # sweep the reference against the injected ring
     edges, shift = [], 0.0
     for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
         shift -= move * 1e-12
-        edges.append(injection.FIRST_EDGE + index * ringdeck.T_REF + shift)
-    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
-    table, _ = injection.injected(f"curve_n{ratio}", coarse, fine, edges, ringdeck.TRIM_MID, state, vectors,
-                                  frequency, edges[-1] + CURVE_TAIL)
-    starts, stops = injection.pulses(table)
-    if starts.size != len(edges):
-        raise SimulationError(f"{starts.size} injection pulses for {len(edges)} reference edges")
-    _, crossings = ringdeck.stage_crossings(table)
-    positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
+        edges.append(injection.FIRST_EDGE + index * period + shift)
+    positions, corrections = swept_curve(f"curve_n{ratio}", coarse, fine, edges, state, frequency)
     swept = slice(CURVE_SETTLE_EDGES - 1, None)
     positions, corrections = positions[swept], corrections[swept]
     for index in np.argsort(positions):
