@@ -4,4 +4,8 @@ The model bench could not run after the DAC gained its dump port, because its su
 
 In the first runs that measured the injection curve inside the model bench (`signoff sim signoff/ilcm.toml model --corner tt`, schematic), two further faults were found. At N = 12 the code taken from the supply's operating points (coarse 2, fine 86) ran the ring at 585 MHz on the regulator, 2.4% below the target, because those operating points hold the ring at one bias point and do not load the regulator as the running ring does. With the fine code moved once and pinned at its rail, the sweep was taken 377 ps a reference cycle off zero drift. After a search was added, the ring settled about 40 ps after the null, every small move of the reference landed on the late side of it, and the fit of β took the one point 123 ps before the null as the bracket. β read 0.923, while a line through the five late points alone has a slope of −0.899.
 
-Fix: the bench searches the band and fine code on the free-running ring (up to six runs, within 0.1%), moves the reference out and back on both sides of the settled crossing, and fails unless at least two points within 40 ps of the null lie on each side of it. Successive free runs at one code still differ by up to 0.3% while the regulator settles, which the note on the ring supply's settling in benches describes, so the search keeps its closest run rather than failing.
+With that search, which stopped at coarse 4 and fine 67 reading 599.56 MHz (0.07% slow), the injected ring still settled about 80 ps after the null, held back by about −70 ps a reference cycle, so it ran about 0.35% slow with injection on. Every move of the reference landed after the null and the bench stopped on its own check of points on both sides.
+
+Cause: successive free runs at one code differ by up to 0.3% while the regulator settles, which the note on the ring supply's settling in benches describes.
+
+Fix: the bench searches the band and fine code on the free-running ring (up to six runs, within 0.1%, else the closest run), then reads the drift that a short injected run holds and sets the reference period to match it before the sweep. The sweep moves the reference out and back on both sides of the settled crossing, and the bench fails unless at least two points within 40 ps of the null lie on each side of it.
