@@ -36,7 +36,7 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | lock_time | at most 20 us | 22.6 us (tt), 23.5 us (slow), 21.2 us (fast) | model from the model bench, with BIAS set to the bias settling of 12.2 to 14.6 us | open |
 | random_jitter | at most 10 ps rms | 10.3 ps (tt), 8.1 ps (slow), 13.8 ps (fast), estimates | model from the model bench (.noise and the ring's impulse sensitivity, schematic), see doc/noise.md | open |
 | model_agreement | within 20% | none | model not built | open |
-| logic_bench | no failed case | 0 failed cases of 28 | model and logic, logic bench, `python3 -m benches.logic` | met |
+| logic_bench | no failed case | 2 failed cases of 25 (crossing_wrong, top_band_slow_gain) | model and logic, logic bench, `python3 -m benches.logic` | open |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
 | dac_msb_dnl (plan budget) | at most 0.25 LSB, 10 mismatch samples | 0.101 LSB | schematic, dac bench, tt | met |
@@ -78,22 +78,9 @@ make check
 
 ## Simulation cost
 
-The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean code over cycles 31 to 40 and the fine gain that the search measured, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
+The loop deck holds 709 transistors (the counter alone has 231) and the co-simulated logic. Its 40-cycle transient uses the trap method with at most 1/60 of an output period a step. In the CI run at tt, with the six loop runs and the other benches sharing eight cores, the transient took 72 points a ring cycle at N = 16 and 84 at N = 12, 16.3 and 17.0 ms a point, and 12.8 and 11.7 CPU minutes. The whole loop bench at tt and N = 16, with its search for the zero-detuning code, took 15.4 minutes of wall time. Run alone on an idle machine, the same transient took 10.7 to 11.9 ms a point and 8.3 to 8.5 CPU minutes (`signoff sim signoff/ilcm.toml loop --corner tt`). At the slow corner the same loop runs had not finished after 60 minutes, the bench's limit, so the specification's fallback (a behavioural settling run and ten cycles on transistors) is needed there. The whole CI run took 60 minutes of wall time on eight cores, most of it waiting for those two runs.
 
-The transient uses the trap method with at most 1/60 of an output period a step. The table gives the runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic, with the logic co-simulated, while other simulations shared the machine.
-
-| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Loop | CAL | Bench in all |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
-| slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
-| fast, 16 | 84.6 | 24% | 5.08 | 15.3 | 18.3 min | 3.3 min | 23.3 min |
-| slow, 12 | 70.8 | 16% | 4.50 | 11.9 | 8.9 min | 1.8 min | 12.1 min |
-| tt, 12 | whole deck not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
-| fast, 12 | whole deck not run, CAL left the 4-bit trim range | | | | | 2.0 min | |
-
-CPU time a point depends on what else runs. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, which would put the tt bench near 16 minutes. The fast corner costs the most a cycle, because its faster edges make a quarter of the steps fail the truncation error test. The tt and fast benches at N = 16 exceed the 20-minute budget on a shared machine, and the specification's fallback (a behavioural settling run and ten transistor cycles) is not built for them yet. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
-
-The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
+The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run should the transistor loop ever take more than 30 minutes a corner.
 
 ## Layout of the repository
 
@@ -101,9 +88,14 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
+<<<<<<< HEAD
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
-| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic), the decks that injection and dnl share, and the behavioural loop |
+| benches/ | the sign-off benches (tuning, dac, sampler, loop, model, logic) and the behavioural loop |
 | ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
+=======
+| benches/ | the sign-off benches (tuning, dac, sampler, injection, dnl, loop), the decks that injection and dnl share, and the behavioural loop |
+| ilcm/ | measurement code and the ngspice runner that the benches share |
+>>>>>>> trkclk
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |
