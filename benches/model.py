@@ -45,7 +45,7 @@ FREQUENCY_STEPS = 100
 CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
-PROBE_EDGES = 6
+PROBE_EDGES = 8
 SEARCH_RUNS = 6
 SEARCH_TOLERANCE = 0.001
 
@@ -551,15 +551,17 @@ def zero_detuning(ring, target, coarse, fine, step):
 
 def swept_curve(name, coarse, fine, edges, state, frequency):
     """Correction against the crossing's place in the pulse for every pulse
-    but the last, from one run of the injection bench's deck."""
-    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
-    table, _ = injection.injected(name, coarse, fine, edges, ringdeck.TRIM_MID, state, vectors,
-                                  frequency, edges[-1] + CURVE_TAIL)
+    but the last, from one run of the injection bench's deck, and the state
+    that the run ended in."""
+    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
+    stop = edges[-1] + CURVE_TAIL
+    table, _ = injection.injected(name, coarse, fine, edges, ringdeck.TRIM_MID, state, vectors, frequency, stop)
     starts, stops = injection.pulses(table)
     if starts.size != len(edges):
         raise SimulationError(f"{name}: {starts.size} injection pulses for {len(edges)} reference edges")
     _, crossings = ringdeck.stage_crossings(table)
-    return phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
+    positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
+    return positions, corrections, ringdeck.final_state(table, stop)
 
 
 def injection_curve(ratio, coarse, dc, vring, fine_gain):
@@ -577,9 +579,11 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
 
     # Probe the drift that the injection holds, and give the reference that
     # period, because free runs on the regulator miss zero drift by up to
-    # 0.3%, which leaves the crossing out of reach of the small moves.
+    # 0.3%, which leaves the crossing out of reach of the small moves. The
+    # sweep starts from the state that the probe ended in, because the
+    # regulator takes over 100 ns to follow the injected load.
     edges = [injection.FIRST_EDGE + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
-    _, corrections = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
+    _, corrections, state = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
     period = ringdeck.T_REF - float(np.mean(corrections[-2:]))
     print(f"ratio {ratio}: held drift {(ringdeck.T_REF - period) * 1e12:+.1f} ps a cycle, "
           f"reference period {period * 1e9:.4f} ns", flush=True)
@@ -589,7 +593,7 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
         shift -= move * 1e-12
         edges.append(injection.FIRST_EDGE + index * period + shift)
-    positions, corrections = swept_curve(f"curve_n{ratio}", coarse, fine, edges, state, frequency)
+    positions, corrections, _ = swept_curve(f"curve_n{ratio}", coarse, fine, edges, state, frequency)
     swept = slice(CURVE_SETTLE_EDGES - 1, None)
     positions, corrections = positions[swept], corrections[swept]
     for index in np.argsort(positions):
