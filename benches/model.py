@@ -561,7 +561,8 @@ def swept_curve(name, coarse, fine, edges, state, frequency):
         raise SimulationError(f"{name}: {starts.size} injection pulses for {len(edges)} reference edges")
     _, crossings = ringdeck.stage_crossings(table)
     positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
-    return positions, corrections, ringdeck.final_state(table, stop)
+    # Read the state up to the last written point, since the deck rounds the stop time.
+    return positions, corrections, ringdeck.final_state(table, float(table["time"][-1]))
 
 
 def injection_curve(ratio, coarse, dc, vring, fine_gain):
