@@ -80,7 +80,7 @@ Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER` o
 | lock time, worst of N = 12 to 16 | 11.58 us (N = 15) |
 | CPU time of the bench | 12.8 min |
 
-At tt both random_jitter (10 ps) and lock_time (20 us) are met. The slow run gave no figure, because its injection sweep at N = 12 never settled near the null (see the design note on the injection curve in the model bench). The fast run with the sweep started from the probe's state gave β = 0.969 at N = 12, and its N = 16 part had not finished when this page was written. The injection curve costs about 5.2 of the 12.8 CPU minutes (12 free runs, two probes and two sweeps), which puts the bench above its 10-minute aim.
+At tt both random_jitter (10 ps) and lock_time (20 us) are met. The slow run gave no figure, because its injection sweep at N = 12 never settled near the null (see the design note on the injection curve in the model bench). The fast run with the sweep started from the probe's state gave β = 0.969 at N = 12, but at N = 16 the injected ring was held back by 100 to 190 ps at most pulses and never settled near the null, so it gave no figure either. The injection curve costs about 5.2 of the 12.8 CPU minutes (12 free runs, two probes and two sweeps), which puts the bench above its 10-minute aim.
 
 The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 
