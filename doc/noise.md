@@ -40,7 +40,9 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-Note that β is taken as 0.85, the plan's lowest injection strength, until the injection bench's phase-correction curve can be run inside this bench. The model runs for lock time keep the model's own placeholder correction curve for the same reason.
+β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. After six runs the closest one is kept, because successive runs at one code still differ by up to 0.3% while the regulator settles. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs still miss zero drift by up to 0.3%. The sweep starts from the supply state that this run ended in, because the regulator takes over 100 ns to follow the injected load. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench, and the bench fails unless at least two of them lie on each side of the null. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+
+The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 
 ## Block parameters and lock time
 
@@ -58,29 +60,33 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | bias_settle_us | DAC current within one fine step after bias_en |
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
 | bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
-| beta_used, cpu_minutes | the β of the estimate, and the bench's own CPU time |
+| beta_nN, beta_used | β measured at ratio N, and the lower of the two |
+| cpu_minutes | the bench's own CPU time, ngspice included |
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/ilcm.toml model --corner CORNER` on the schematic. Every figure is from the model fed by those runs, and the jitter figures are estimates.
+Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER` on the schematic, after the DAC and regulator revision that brought the bias settling to about 3 us. Every figure is from the model fed by those runs, and the jitter figures are estimates. The tt run was made before the sweep started from the probe's supply state, with a probe of six edges.
 
-| Figure | tt | slow | fast |
-| --- | --- | --- | --- |
-| rj at N = 12 (ring, supply) | 10.32 ps (2.43, 10.02) | 8.14 ps (2.60, 7.71) | 13.84 ps (2.46, 13.62) |
-| rj at N = 16 (ring, supply) | 8.54 ps (1.91, 8.32) | 6.65 ps (1.98, 6.34) | 11.27 ps (1.94, 11.10) |
-| reference path and output path, worst | 0.15 and 0.16 ps | 0.21 and 0.17 ps | 0.15 and 0.18 ps |
-| ring free-running, N = 12 (comparison) | 280 ps | 300 ps | 270 ps |
-| df/dvring at N = 16 | 2263 MHz/V | 1678 MHz/V | 3097 MHz/V |
-| fine step at N = 12 and 16 | 0.0272% and 0.0180% | 0.0251% and 0.0158% | 0.0322% and 0.0220% |
-| bias settling | 13.4 us | 14.6 us | 12.2 us |
-| lock time, worst of N = 12 to 16 | 22.6 us | 23.5 us | 21.2 us |
-| CPU time of the bench | 6.2 min | 6.1 min | 6.9 min |
+| Figure | tt |
+| --- | --- |
+| rj at N = 12 (ring, supply) | 7.43 ps (2.32, 7.05) |
+| rj at N = 16 (ring, supply) | 9.11 ps (1.90, 8.90) |
+| reference path and output path, worst | 0.17 and 0.16 ps |
+| ring free-running, N = 12 (comparison) | 280 ps |
+| df/dvring at N = 16 | 2263 MHz/V |
+| fine step at N = 12 and 16 | 0.0286% and 0.0250% |
+| β at N = 12 and 16 | 0.956 and 0.859 |
+| bias settling | 3.23 us |
+| lock time, worst of N = 12 to 16 | 11.58 us (N = 15) |
+| CPU time of the bench | 12.8 min |
 
-Against the specification, random_jitter (10 ps) is missed at tt and fast and met at slow, and lock_time (20 us) is missed at every corner. The design notes on supply noise and on bias settling give the causes. The ring supply noise follows df/dvring, which is why the fast corner is worst.
+At tt both random_jitter (10 ps) and lock_time (20 us) are met. The slow run gave no figure, because its injection sweep at N = 12 never settled near the null (see the design note on the injection curve in the model bench). The fast run with the sweep started from the probe's state gave β = 0.969 at N = 12, but at N = 16 the injected ring was held back by 100 to 190 ps at most pulses and never settled near the null, so it gave no figure either. The injection curve costs about 5.2 of the 12.8 CPU minutes (12 free runs, two probes and two sweeps), which puts the bench above its 10-minute aim.
+
+The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 
 ## Planted fault
 
-The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt, it raises rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. Note that the row already fails at tt without the patch, so the fault can count as caught only once the design meets it.
+The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt before the injection curve was measured in this bench (β taken as 0.85) and before the DAC revision, it raised rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. The row is now met at tt without the patch, but the patch has not been run again on the current circuits, so it is not known whether it is still caught.
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
