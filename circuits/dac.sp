@@ -1,9 +1,9 @@
 * steered-current DAC for the ring supply regulator
-* Written by circuits/make_dac.py (python3 circuits/make_dac.py 3 113 circuits/dac.sp 1 20 3); edit the script, not this file.
+* Written by circuits/make_dac.py (python3 circuits/make_dac.py 3 104 circuits/dac.sp 1 20 4); edit the script, not this file.
 .subckt dac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac dump
 
 * base cell, always on
-XMB idac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=113 mult=113 $ sets f(0,0) through the replica, same device as the coarse unit
+XMB idac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=104 mult=104 $ sets f(0,0) through the replica, same device as the coarse unit
 
 * fine6
 XMIfine6P fine6_n fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -14,7 +14,8 @@ XMEfine6P fine6_o fine6_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine6N fine6_o fine6_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine6 fine6_s vbp fine6_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ 64 fine units, bottom of the stack
 XMTfine61 fine6_m1 vbp fine6_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
-XMTfine62 fine6_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
+XMTfine62 fine6_m2 vbp fine6_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
+XMTfine63 fine6_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ next device of the stack
 XMOfine6 idac fine6_o fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine6 dump fine6_d fine6_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine6_in fine6 vss 7f $ wire
@@ -24,6 +25,7 @@ Cfine6_o fine6_o vss 28.6f $ wire
 Cfine6_s fine6_s vss 28.6f $ wire
 Cfine6_m1 fine6_m1 vss 2.5f $ wire
 Cfine6_m2 fine6_m2 vss 2.5f $ wire
+Cfine6_m3 fine6_m3 vss 2.5f $ wire
 
 * fine5
 XMIfine5P fine5_n fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -34,7 +36,8 @@ XMEfine5P fine5_o fine5_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine5N fine5_o fine5_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine5 fine5_s vbp fine5_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ 32 fine units, bottom of the stack
 XMTfine51 fine5_m1 vbp fine5_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
-XMTfine52 fine5_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
+XMTfine52 fine5_m2 vbp fine5_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
+XMTfine53 fine5_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ next device of the stack
 XMOfine5 idac fine5_o fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine5 dump fine5_d fine5_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine5_in fine5 vss 7f $ wire
@@ -44,6 +47,7 @@ Cfine5_o fine5_o vss 15.8f $ wire
 Cfine5_s fine5_s vss 15.8f $ wire
 Cfine5_m1 fine5_m1 vss 2.5f $ wire
 Cfine5_m2 fine5_m2 vss 2.5f $ wire
+Cfine5_m3 fine5_m3 vss 2.5f $ wire
 
 * fine4
 XMIfine4P fine4_n fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -54,7 +58,8 @@ XMEfine4P fine4_o fine4_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine4N fine4_o fine4_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine4 fine4_s vbp fine4_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 fine units, bottom of the stack
 XMTfine41 fine4_m1 vbp fine4_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
-XMTfine42 fine4_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
+XMTfine42 fine4_m2 vbp fine4_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
+XMTfine43 fine4_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ next device of the stack
 XMOfine4 idac fine4_o fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine4 dump fine4_d fine4_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine4_in fine4 vss 7f $ wire
@@ -64,6 +69,7 @@ Cfine4_o fine4_o vss 9.4f $ wire
 Cfine4_s fine4_s vss 9.4f $ wire
 Cfine4_m1 fine4_m1 vss 2.5f $ wire
 Cfine4_m2 fine4_m2 vss 2.5f $ wire
+Cfine4_m3 fine4_m3 vss 2.5f $ wire
 
 * fine3
 XMIfine3P fine3_n fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -74,7 +80,8 @@ XMEfine3P fine3_o fine3_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine3N fine3_o fine3_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine3 fine3_s vbp fine3_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 fine units, bottom of the stack
 XMTfine31 fine3_m1 vbp fine3_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
-XMTfine32 fine3_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
+XMTfine32 fine3_m2 vbp fine3_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
+XMTfine33 fine3_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ next device of the stack
 XMOfine3 idac fine3_o fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine3 dump fine3_d fine3_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine3_in fine3 vss 7f $ wire
@@ -84,6 +91,7 @@ Cfine3_o fine3_o vss 6.2f $ wire
 Cfine3_s fine3_s vss 6.2f $ wire
 Cfine3_m1 fine3_m1 vss 2.5f $ wire
 Cfine3_m2 fine3_m2 vss 2.5f $ wire
+Cfine3_m3 fine3_m3 vss 2.5f $ wire
 
 * fine2
 XMIfine2P fine2_n fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -94,7 +102,8 @@ XMEfine2P fine2_o fine2_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine2N fine2_o fine2_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine2 fine2_s vbp fine2_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 fine units, bottom of the stack
 XMTfine21 fine2_m1 vbp fine2_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
-XMTfine22 fine2_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
+XMTfine22 fine2_m2 vbp fine2_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
+XMTfine23 fine2_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ next device of the stack
 XMOfine2 idac fine2_o fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine2 dump fine2_d fine2_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine2_in fine2 vss 7f $ wire
@@ -104,6 +113,7 @@ Cfine2_o fine2_o vss 4.6f $ wire
 Cfine2_s fine2_s vss 4.6f $ wire
 Cfine2_m1 fine2_m1 vss 2.5f $ wire
 Cfine2_m2 fine2_m2 vss 2.5f $ wire
+Cfine2_m3 fine2_m3 vss 2.5f $ wire
 
 * fine1
 XMIfine1P fine1_n fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -114,7 +124,8 @@ XMEfine1P fine1_o fine1_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMEfine1N fine1_o fine1_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMSfine1 fine1_s vbp fine1_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 fine units, bottom of the stack
 XMTfine11 fine1_m1 vbp fine1_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
-XMTfine12 fine1_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
+XMTfine12 fine1_m2 vbp fine1_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
+XMTfine13 fine1_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ next device of the stack
 XMOfine1 idac fine1_o fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine1 dump fine1_d fine1_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine1_in fine1 vss 7f $ wire
@@ -124,6 +135,7 @@ Cfine1_o fine1_o vss 3.8f $ wire
 Cfine1_s fine1_s vss 3.8f $ wire
 Cfine1_m1 fine1_m1 vss 2.5f $ wire
 Cfine1_m2 fine1_m2 vss 2.5f $ wire
+Cfine1_m3 fine1_m3 vss 2.5f $ wire
 
 * fine0
 XMIfine0P fine0_n fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -132,9 +144,10 @@ XMDfine0P fine0_d fine0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMDfine0N fine0_d fine0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEfine0P fine0_o fine0_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEfine0N fine0_o fine0_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMSfine0 fine0_s vbp fine0_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, 60 um2 of gate in the stack for the MSB DNL
+XMSfine0 fine0_s vbp fine0_m1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine unit, 80 um2 of gate in the stack for the MSB DNL
 XMTfine01 fine0_m1 vbp fine0_m2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
-XMTfine02 fine0_m2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
+XMTfine02 fine0_m2 vbp fine0_m3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
+XMTfine03 fine0_m3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next device of the stack
 XMOfine0 idac fine0_o fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 1 mV at 2 uA
 XMXfine0 dump fine0_d fine0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Cfine0_in fine0 vss 7f $ wire
@@ -144,6 +157,7 @@ Cfine0_o fine0_o vss 3.4f $ wire
 Cfine0_s fine0_s vss 3.4f $ wire
 Cfine0_m1 fine0_m1 vss 2.5f $ wire
 Cfine0_m2 fine0_m2 vss 2.5f $ wire
+Cfine0_m3 fine0_m3 vss 2.5f $ wire
 
 * coarse5
 XMIcoarse5P coarse5_n coarse5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum load on the logic
@@ -232,7 +246,7 @@ XMDcoarse0P coarse0_d coarse0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMDcoarse0N coarse0_d coarse0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEcoarse0P coarse0_o coarse0_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEcoarse0N coarse0_o coarse0_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMScoarse0 coarse0_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3 $ coarse unit, 3 devices make about 50 fine units so bands overlap by about 60%
+XMScoarse0 coarse0_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3 $ coarse unit, 3 devices make about 67 fine units so bands overlap by about 47%
 XMOcoarse0 idac coarse0_o coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 10 mV at full current
 XMXcoarse0 dump coarse0_d coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Ccoarse0_in coarse0 vss 7f $ wire
