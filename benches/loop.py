@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import injection, ringdeck
 from benches.behavioural.cosim import (
     OUTPUTS, START_CAL, TRACK, Preset, logic_lines, read_trace,
 )
-from ilcm import measure
+from ilcm import measure, phase
 from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,15 +26,16 @@ FIRST_JUDGED = 31
 START_ERROR = 100e-12
 PHASE_STEP = 100e-12
 FINE_OFFSET = 8
-# CAL ends after four bb sign changes; from mid trim that takes about a dozen cycles
-CAL_CYCLES = 24
+# CAL from mid trim to either end of the trim and 8 cycles there, the
+# longest that it can run before it ends or fails
+CAL_CYCLES = 44
 SETTLE = 12e-9
-# The ring's frequency settles within 20 ns of its start. An earlier window
-# reads 0.05 to 0.1% off, by a sign that depends on the side it starts from.
-FREE_SETTLE = 20e-9
 POINTS_PER_CYCLE = 60
-# nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
+
+# A higher trk_trim delays trk_clk, and bb then reads fast at zero detuning,
+# so CAL keeps the logic's own direction (trim up on slow).
+TRIM_INVERT = 0
 
 # state codes of ilcm_ctrl
 STATE_CAL = 6
@@ -51,9 +53,8 @@ def analog_trim_bits():
     return len(bits)
 
 
-TRIM_BITS = analog_trim_bits()
-LOGIC_TRIM_BITS = sum(bit.startswith("trk_trim") for bit in OUTPUTS)
-TRIM_MID = 1 << (TRIM_BITS - 1)
+TRIM_BITS = 6
+TRIM_MID = 32
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
@@ -74,36 +75,18 @@ def code_levels(coarse, fine, trim, inj_en):
     return dict(zip(CODE_PORTS, levels))
 
 
-def has_vreg():
-    """Whether the netlist under test holds the ring supply regulator."""
-    return re.search(r"^\s*\.subckt\s+vreg\b", netlist().read_text(), re.M | re.I) is not None
-
-
-def supply_lines():
-    """Bias, DAC and the regulator that feeds vring."""
-    codes = " ".join(CODE_PORTS[:13])
-    return [
-        "xbias vdd vss bias_en vbp bias",
-        f"xdac vdd vss vbp {codes} idac vring dac",
-        "xvreg vdd vss vbp bias_en idac vring vreg",
-    ]
-
-
 def logic_nodes():
-    """Deck nodes of the logic's outputs.
-
-    A logic trim wider than the analog top drives its upper bits into gate
-    loads of their own, and the trim must then stay below 2^TRIM_BITS.
-    """
     nodes = {bit: f"drive_{bit}" for bit in OUTPUTS}
     nodes["rst_n"] = "reset_n"
     return nodes
 
 
-def logic_loads():
+def logic_loads(unused=()):
+    """Logic outputs through their source impedance; an unused output drives
+    a gate load of its own."""
     lines = ["* logic outputs through their source impedance"]
     for bit in OUTPUTS:
-        if bit.startswith("trk_trim") and int(bit[8:]) >= TRIM_BITS:
+        if bit in unused:
             lines.append(f"cspare_{bit} drive_{bit} 0 2f")
         else:
             lines.append(f"rdrive_{bit} drive_{bit} {bit} 200")
@@ -146,14 +129,17 @@ def fixed_codes(levels):
     return "\n".join(lines) + "\n"
 
 
-def ring_kick(prefix, vring, outbuf=True):
-    """Start the ring from one side.
+def ring_kick(prefix, state, outbuf=True):
+    """Start the ring from one side, and the regulator from the state that
+    the zero-detuning search ended in.
 
-    The regulator holds vring whether the ring runs or not, so vring is left
-    to the operating point. Forcing it there would upset the regulator's
-    integrator for a few hundred nanoseconds.
+    The regulator's gate and compensation nodes take about 100 ns to follow
+    a new load, so all four nets that hold its state are set together.
+    Setting vring alone would upset its integrator for a few hundred
+    nanoseconds.
     """
     lines = f".ic v({prefix}xring.p1)={{vdd}} v({prefix}xring.n1)=0"
+    lines += "".join(f" v({prefix}{net})={value:.5f}" for net, value in state.items())
 
     # The output buffer is AC-coupled, so at DC its phase latch rests at mid
     # supply and so does clk_int. A mid-supply or high clock leaves the
@@ -165,119 +151,19 @@ def ring_kick(prefix, vring, outbuf=True):
     return lines + "\n"
 
 
-def transient(stop, step_max, vectors, name):
+def transient(stop, step_max, vectors, name, conditions=()):
+    """Transient to stop, or until one of the conditions (ngspice's stop when)
+    is met."""
     return "\n".join([
         ".options method=trap klu",
         ".control",
+        *[f"stop when {condition}" for condition in conditions],
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
         f"wrdata {name}.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def wire_loads():
-    """The top level's wire loads on the nets that the free-running deck keeps.
-
-    The phase buffers run from vring, so every femtofarad on their outputs
-    takes current from the ring and lowers its frequency.
-    """
-    kept = {"vring", "vbp", "pbo", "nbo", "clk_int", "ref_b", "inj", "trk_clk"}
-    kept |= {f"{side}a{stage}" for side in "pn" for stage in range(1, 5)}
-    if has_vreg():
-        kept.add("idac")
-    lines = []
-    for line in (ROOT / "circuits" / "ilcm_analog.sp").read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].startswith("cw_") and words[1] in kept:
-            lines.append(line)
-    if len(lines) != len(kept):
-        raise SimulationError(f"found {len(lines)} wire loads for {len(kept)} nets in ilcm_analog.sp")
-    return "\n".join(lines)
-
-
-def ring_and_loads():
-    """Bias, DAC, ring, and the TDC and output buffer as the ring's loads.
-
-    The counter and the reference path sit behind buffers and do not move
-    the ring's frequency, so the counter is left out (its clock pin and route
-    stay as a capacitor), which makes each point about twice as cheap.
-    """
-    return "\n".join(supply_lines() + [
-        "xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring",
-        "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
-        "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
-        "cload clk_out 0 100f",
-        "ccounter clk_int 0 20f",
-        wire_loads(),
-    ]) + "\n"
-
-
-def free_run(coarse, fine, name, vring_guess):
-    """Free-running frequency and ring supply at one code."""
-    stop = 40e-9
-    levels = code_levels(coarse, fine, TRIM_MID, 0)
-    deck = "\n".join([
-        f"free run {name}",
-        models(),
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vref ref_b 0 0",
-        "vinj inj 0 0",
-        "vtrk trk_clk 0 0",
-        "",
-    ]) + "\n"
-    deck += ring_and_loads()
-    deck += fixed_codes({port: level for port, level in levels.items()
-                         if port != "inj_en" and not port.startswith("trk_trim")})
-    deck += ring_kick("", vring_guess)
-    deck += transient(stop, 20e-12, ["v(clk_out)", "v(vring)"], name)
-    run(deck, name)
-    table = read_table(run_folder() / f"{name}.txt")
-    frequency = measure.frequency(table["time"], table["v(clk_out)"], supply() / 2, start=FREE_SETTLE)
-    vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, stop)
-    print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.3f} V", flush=True)
-    return frequency, vring
-
-
-def find_zero_detuning(target):
-    """Band and fine code whose free-running frequency is nearest the target.
-
-    Bands are bracketed by false position on their mid fine code, then the
-    fine code follows from the local fine gain.
-    """
-    guess = 0.65 * supply()
-    measured = {}
-
-    def at(coarse, fine=64):
-        if (coarse, fine) not in measured:
-            measured[coarse, fine] = free_run(coarse, fine, f"free_{coarse}_{fine}", guess)
-        return measured[coarse, fine][0]
-
-    low, high = 0, 63
-    if at(low) > target or at(high) < target:
-        raise SimulationError(f"{target / 1e6:.0f} MHz lies outside bands 0 to 63 at fine code 64")
-    while high - low > 1:
-        estimate = low + (target - at(low)) / (at(high) - at(low)) * (high - low)
-        middle = min(max(int(round(estimate)), low + 1), high - 1)
-        if at(middle) <= target:
-            low = middle
-        else:
-            high = middle
-    band = low if target - at(low) <= at(high) - target else high
-    slope = (at(high) - at(low)) / COARSE_IN_FINE
-
-    fine = 64
-    for attempt in range(3):
-        estimate = int(round(fine + (target - at(band, fine)) / slope))
-        estimate = min(max(estimate, 0), 127)
-        if estimate == fine:
-            break
-        slope = (at(band, estimate) - at(band, fine)) / (estimate - fine) or slope
-        fine = estimate
-    frequency, vring = measured[band, fine]
-    return band, fine, frequency, slope, vring
 
 
 def reference_edges(first_edge, count, step_from=None, step=0.0):
@@ -298,28 +184,29 @@ def reference_source(edges):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50\n"
 
 
-def injection_timing(coarse, fine, vring):
-    """Ring crossings of stage 1 and the delay from the reference to the pulse centre."""
+def injection_timing(deck, prefix, name):
+    """Ring crossings of stage 1 and the delay from the reference to the pulse
+    centre, on a deck that holds its codes and start; prefix leads to the ring."""
     probe_edge = SETTLE + 4e-9
     stop = probe_edge + 1.5e-9
-    deck = deck_head("injection timing")
     deck += reference_source([probe_edge])
-    deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
-    deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
-    deck += ring_kick("xana.", vring)
-    deck += transient(stop, 10e-12, ["v(ref_in)", "v(xana.inj)", "v(xana.xring.p1)", "v(xana.xring.n1)"], "timing")
-    run(deck, "timing")
-    table = read_table(run_folder() / "timing.txt")
+    vectors = ["v(ref_in)", f"v({prefix}inj)", f"v({prefix}xring.p1)", f"v({prefix}xring.n1)"]
+    deck += transient(stop, 10e-12, vectors, name)
+    run(deck, name)
+    table = read_table(run_folder() / f"{name}.txt")
     time_axis = table["time"]
     level = supply() / 2
     reference = measure.crossings(time_axis, table["v(ref_in)"], level, "rise")
-    pulse_rise = measure.crossings(time_axis, table["v(xana.inj)"], level, "rise")
-    pulse_fall = measure.crossings(time_axis, table["v(xana.inj)"], level, "fall")
+    pulse_rise = measure.crossings(time_axis, table[f"v({prefix}inj)"], level, "rise")
+    pulse_fall = measure.crossings(time_axis, table[f"v({prefix}inj)"], level, "fall")
     if len(reference) != 1 or len(pulse_rise) != 1 or len(pulse_fall) != 1:
-        raise SimulationError("expected one reference edge and one injection pulse in the timing run")
+        raise SimulationError(f"expected one reference edge and one injection pulse in {name}")
     centre = (pulse_rise[0] + pulse_fall[0]) / 2
-    difference = table["v(xana.xring.p1)"] - table["v(xana.xring.n1)"]
-    ring = measure.crossings(time_axis, difference, 0.0, "rise")
+    # The falling crossing of stage 1 is the one that the logic's phase
+    # target takes (TDC slot 1). On the rising one (slot 5) bb reads with
+    # the opposite sign, so CAL and tracking both run away.
+    difference = table[f"v({prefix}xring.p1)"] - table[f"v({prefix}xring.n1)"]
+    ring = measure.crossings(time_axis, difference, 0.0, "fall")
     ring = ring[(ring > SETTLE / 2) & (ring < probe_edge)]
     if len(ring) < 4:
         raise SimulationError("the ring did not oscillate before the probe edge")
@@ -338,57 +225,54 @@ def first_edge_time(timing, error):
     return crossing + error - pulse_delay - source_delay
 
 
-def calibrate(ratio, coarse, fine, vring, timing):
+def calibrate(ratio, coarse, fine, state):
     """CAL through the logic on the injection deck, from the zero-detuning code.
 
-    The counter is left out (count held at 0, which CAL does not read), and
-    the TDC and output buffer stay as the ring's loads, so the ring runs as
-    in the search that found the code.
+    The deck is the one that found the code, so the ring runs as it did in
+    the search. The logic's out_en drives a gate load of its own, because
+    the output buffer stays on as the ring's load.
     """
-    if LOGIC_TRIM_BITS > TRIM_BITS:
-        print(f"the logic drives {LOGIC_TRIM_BITS} trim bits and the analog top takes"
-              f" {TRIM_BITS}, so CAL starts at {TRIM_MID} and must stay below {1 << TRIM_BITS}")
+    levels = ringdeck.code_bits(coarse, fine, TRIM_MID)
+    levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 1})
+    timing_deck = ringdeck.head("injection timing for CAL") + ringdeck.fixed_inputs(levels)
+    timing_deck += ringdeck.start_state(state)
+    timing = injection_timing(timing_deck, "", "cal_timing")
+
     edges = reference_edges(first_edge_time(timing, 0.0), CAL_CYCLES + 1)
     stop = edges[-1] + 2e-9
-    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2)
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2,
+                    trim_invert=TRIM_INVERT)
 
-    # build the injection deck
-    deck = "\n".join([f"CAL on the injection deck, ratio {ratio}", models(),
-                      "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]) + "\n"
-    deck += "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf\n"
-    deck += ("xpulsegen vdd vss vring ref_b inj_en "
-             + " ".join(f"trk_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
-             + " inj trk_clk pulsegen\n")
-    deck += ring_and_loads()
+    # build the injection deck with the logic
+    deck = ringdeck.head(f"CAL on the injection deck, ratio {ratio}")
     deck += reference_source(edges)
     deck += "vreset reset_n 0 {vdd}\n"
-
-    # hold the absent counter's outputs, then add the logic
+    deck += "* counter outputs, absent and read by no CAL step\n"
     deck += "".join(f"vhold_{port} hold_{port} 0 0\nrhold_{port} hold_{port} {port} 200\n"
                     for port in SENSE_PORTS if port.startswith("count"))
     deck += logic_lines(preset, vdd=supply(), nodes=logic_nodes())
-    deck += logic_loads()
-    deck += "".join(f"cgate_{port} {port} 0 2f\ncw_{port} {port} 0 12f\n"
-                    for port in SENSE_PORTS + ["clk_ctrl"] if not port.startswith("count"))
-    deck += "".join(f"cw_{port} {port} 0 12f\n" for port in CODE_PORTS)
-    deck += ring_kick("", vring)
-    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(clk_out)"], "cal")
+    deck += logic_loads(unused=("out_en",))
+    deck += ringdeck.start_state(state)
+
+    # Stop once the fine code moves or injection turns off. CAL holds the
+    # code, so either shows that the logic has left CAL (tracking steps the
+    # code two cycles after CAL ends, a failed CAL acquires with injection off).
+    fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
+    conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
+    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(inj)", "v(bb)"], "cal",
+                      conditions)
     log = run(deck, "cal")
 
     # read the trim where CAL ended
     trace = read_trace(log)
-    if len(trace) < CAL_CYCLES:
-        raise SimulationError(f"the logic traced {len(trace)} CAL cycles, expected {CAL_CYCLES}")
+    if not trace:
+        raise SimulationError("the logic traced no CAL cycle")
     print("cycle  state  trim  bb")
-    for row in trace[:CAL_CYCLES]:
+    for row in trace:
         print(f"{row['cycle']:5d} {row['state']:6d} {row['trim']:5d} {row['bb']:3d}")
-    beyond = [row["cycle"] for row in trace if row["trim"] >= 1 << TRIM_BITS]
-    if beyond:
-        raise SimulationError(f"CAL stepped the trim past the {TRIM_BITS}-bit trim of the pulse"
-                              f" generator at cycle {beyond[0]}")
     ended = [index for index, row in enumerate(trace) if row["state"] != STATE_CAL]
     if not ended:
-        raise SimulationError(f"CAL did not end within {CAL_CYCLES} cycles")
+        raise SimulationError(f"CAL did not end within the {len(trace)} cycles traced")
     last = trace[ended[0]]
     if last["calibration_error"]:
         # The chip would acquire once more and stop in FAIL. The bench runs
@@ -399,18 +283,24 @@ def calibrate(ratio, coarse, fine, vring, timing):
     else:
         trim = last["trim"]
         print(f"CAL ended at cycle {last['cycle']} with trim {trim}", flush=True)
-    if trim >= 1 << TRIM_BITS:
-        raise SimulationError(f"CAL chose trim {trim}, beyond the {TRIM_BITS}-bit trim of the pulse generator")
-    return trim, int(last["calibration_error"]), cpu_seconds(log)
+    return trim, int(last["calibration_error"]), last["cycle"]
 
 
-def closed_loop(ratio, coarse, fine, trim, vring, timing):
+def closed_loop(ratio, coarse, fine, trim, state):
     """Whole deck in tracking, fine code off and the reference late by the
     start error, then a reference phase step."""
+    top_state = {f"xana.{net}": value for net, value in state.items()}
+    timing_deck = deck_head("injection timing")
+    timing_deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
+    timing_deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
+    timing_deck += ring_kick("", top_state)
+    timing = injection_timing(timing_deck, "xana.", "timing")
+
     edges = reference_edges(first_edge_time(timing, START_ERROR), CYCLES + STEP_CYCLES + 1,
                             step_from=CYCLES, step=PHASE_STEP)
     stop = edges[-1] + 1e-9
-    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2)
+    preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2,
+                    trim_invert=TRIM_INVERT)
 
     deck = deck_head(f"closed loop, ratio {ratio}")
     deck += reference_source(edges)
@@ -420,7 +310,7 @@ def closed_loop(ratio, coarse, fine, trim, vring, timing):
     deck += "* logic input gates\n"
     for port in SENSE_PORTS + ["clk_ctrl"]:
         deck += f"cgate_{port} {port} 0 2f\n"
-    deck += ring_kick("xana.", vring)
+    deck += ring_kick("", top_state)
     step_max = 1 / (ratio * F_REF) / POINTS_PER_CYCLE
     deck += transient(stop, step_max, ["v(ref_in)", "v(clk_out)", "i(vsupply)"], "loop")
     log = run(deck, "loop")
@@ -455,12 +345,13 @@ def sign_changes(bb_samples):
     return int(np.count_nonzero(np.diff(np.asarray(bb_samples)) != 0))
 
 
-def model_response(ratio, band, slope, trim, rows, lead_error):
+def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     """The model's response to the same step, started from the loop's state at edge 40.
 
     The ring's zero detuning sits at the loop's settled code, so that the
     model starts in the same equilibrium, and its fine gain is the one
-    measured near that code. The sampler instant is put on the model's null.
+    measured near that code. Its injection is the correction curve that this
+    run measured, and the sampler instant is put on its null.
     """
     from model import Parameters
     from model.cosim import Events, Start, run as run_model
@@ -472,8 +363,8 @@ def model_response(ratio, band, slope, trim, rows, lead_error):
     for coarse in range(64):
         shift = (coarse - band) * COARSE_IN_FINE * slope
         bands.append((low + shift, low + shift + slope * 127))
-    parameters = Parameters(alpha=1.0, bands=tuple(bands),
-                            sampler_offset=-(trim - 32) * 2.5e-12, trim_step=2.5e-12)
+    parameters = Parameters(alpha=1.0, bands=tuple(bands), correction=curve,
+                            sampler_offset=-(trim - TRIM_MID) * 2.5e-12, trim_step=2.5e-12)
 
     before = rows[CYCLES - 2]
     samples = [row["bb"] for row in rows[2:CYCLES - 1]]
@@ -491,9 +382,21 @@ def model_response(ratio, band, slope, trim, rows, lead_error):
         raise SimulationError(f"the model ran {len(trace)} cycles, expected {STEP_CYCLES + 2}")
     leads = np.array([row["phase_error"] for row in trace[2:STEP_CYCLES + 2]])
     shifts = np.full(leads.size, PHASE_STEP)
-    print(f"model: beta {parameters.beta:.3f} (placeholder curve), settled code {settled:.2f},"
+    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled:.2f},"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
+
+
+def measured_curve(coarse, fine, frequency, state):
+    """Correction curve on the injection deck at the zero-detuning code, with
+    its positions moved to the null as the model takes them."""
+    positions, corrections, _, _, width, _ = injection.correction_curve(coarse, fine, frequency, state)
+    null, beta = phase.null_and_beta(positions, corrections, injection.BETA_SPAN)
+    order = np.argsort(positions)
+    curve = tuple((float(positions[index] - null), float(corrections[index])) for index in order)
+    print(f"injection: pulse {width * 1e12:.1f} ps, null {null * 1e12:.1f} ps after its start,"
+          f" beta {beta:.4f}", flush=True)
+    return curve, beta
 
 
 def main():
@@ -501,24 +404,30 @@ def main():
     ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
     target = ratio * F_REF
     output_period = 1 / target
-    print(f"ratio {ratio}, target {target / 1e6:.0f} MHz, corner {os.environ.get('SIGNOFF_CORNER')},"
-          f" ring supply {'regulated' if has_vreg() else 'fed by the DAC current'},"
-          f" {TRIM_BITS}-bit trim", flush=True)
+    print(f"ratio {ratio}, target {target / 1e6:.0f} MHz, corner {os.environ.get('SIGNOFF_CORNER')}",
+          flush=True)
+    if analog_trim_bits() != TRIM_BITS:
+        raise SimulationError(f"ilcm_analog has {analog_trim_bits()} trim ports, the logic drives {TRIM_BITS}")
 
     # find the free-running zero-detuning code
-    band, fine_zero, frequency, slope, vring = find_zero_detuning(target)
+    ring = ringdeck.Ring(target)
+    band, fine_zero, frequency, slope, state = ring.zero_detuning(target)
     print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
+    search_seconds = ring.cpu
+
+    # measure the injection's correction curve at that code
+    curve, beta = measured_curve(band, fine_zero, frequency, state)
 
     # calibrate the sampler at that code
-    timing = injection_timing(band, fine_zero, vring)
-    trim, cal_error, cal_seconds = calibrate(ratio, band, fine_zero, vring, timing)
+    trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state)
+    cal_seconds = cpu_seconds((run_folder() / "cal.log").read_text())
 
     # run the loop and the step on the whole deck
     fine_start = fine_zero + FINE_OFFSET
     print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
           f" {PHASE_STEP * 1e12:.0f} ps step at edge {CYCLES + 1}", flush=True)
-    log, stop, edges = closed_loop(ratio, band, fine_start, trim, vring, timing)
+    log, stop, edges = closed_loop(ratio, band, fine_start, trim, state)
 
     table = read_table(run_folder() / "loop.txt")
     level = supply() / 2
@@ -550,10 +459,10 @@ def main():
     trace = read_trace(log)
     if len(trace) < CYCLES + STEP_CYCLES:
         raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES + STEP_CYCLES}")
-    print("cycle  coarse  fine  integrator  bb  slot")
+    print("cycle  coarse  fine  integrator  trim  bb  slot")
     for row in trace[:CYCLES + STEP_CYCLES]:
         print(f"{row['cycle']:5d} {row['coarse']:7d} {row['fine']:5d} {row['integrator']:11d}"
-              f" {row['bb']:3d} {row['slot']:5d}")
+              f" {row['trim']:5d} {row['bb']:3d} {row['slot']:5d}")
     window = trace[FIRST_JUDGED - 1:CYCLES]
     slots = sorted({row["slot"] for row in window})
     settled = np.mean([80 * row["coarse"] + row["integrator"] / 64 for row in window])
@@ -568,7 +477,7 @@ def main():
                                          shifts[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
                                          PHASE_STEP, baseline, output_period)
         print("transistor response: " + " ".join(f"{value:.3f}" for value in measured))
-        modelled = model_response(ratio, band, slope, trim, trace,
+        modelled = model_response(ratio, band, slope, trim, curve, trace,
                                   float(leads[CYCLES - 1] - baseline))
         print("model response:      " + " ".join(f"{value:.3f}" for value in modelled))
         figures["agreement_pct"] = f"{measure.agreement_pct(measured, modelled):.2f}"
@@ -582,12 +491,15 @@ def main():
     print(f"ms_per_point = {seconds / accepted * 1e3:.3f}")
     print(f"iterations_per_point = {iterations / accepted:.2f}")
     print(f"rejected_pct = {100 * rejected / (accepted + rejected):.1f}")
+    print(f"search_cpu_minutes = {search_seconds / 60:.2f}")
     print(f"loop_cpu_minutes = {seconds / 60:.2f}")
     print(f"cal_cpu_minutes = {cal_seconds / 60:.2f}")
     print(f"cpu_minutes = {total / 60:.2f}")
 
     print(f"fine_zero = {fine_zero}")
+    print(f"injection_beta = {beta:.4f}")
     print(f"trim = {trim}")
+    print(f"cal_cycles = {cal_end}")
     print(f"calibration_error = {cal_error}")
     print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
     print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
