@@ -289,11 +289,10 @@ def calibrate(ratio, coarse, fine, state):
 def closed_loop(ratio, coarse, fine, trim, state):
     """Whole deck in tracking, fine code off and the reference late by the
     start error, then a reference phase step."""
-    top_state = {f"xana.{net}": value for net, value in state.items()}
     timing_deck = deck_head("injection timing")
     timing_deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
     timing_deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
-    timing_deck += ring_kick("", top_state)
+    timing_deck += ring_kick("xana.", state)
     timing = injection_timing(timing_deck, "xana.", "timing")
 
     edges = reference_edges(first_edge_time(timing, START_ERROR), CYCLES + STEP_CYCLES + 1,
@@ -310,7 +309,7 @@ def closed_loop(ratio, coarse, fine, trim, state):
     deck += "* logic input gates\n"
     for port in SENSE_PORTS + ["clk_ctrl"]:
         deck += f"cgate_{port} {port} 0 2f\n"
-    deck += ring_kick("", top_state)
+    deck += ring_kick("xana.", state)
     step_max = 1 / (ratio * F_REF) / POINTS_PER_CYCLE
     deck += transient(stop, step_max, ["v(ref_in)", "v(clk_out)", "i(vsupply)"], "loop")
     log = run(deck, "loop")
