@@ -78,7 +78,7 @@ make check
 
 ## Simulation cost
 
-The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean code over cycles 31 to 40 and the fine gain that the search measured, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
+The loop bench runs in four steps at each corner and ratio. The zero-detuning search of the injection bench, on the injection deck (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads) with injection off, finds the zero-detuning code and leaves the regulator's settled state. The injection bench's correction curve is then measured at that code, and gives β and the curve that the model uses. CAL runs next through the co-simulated logic on the same deck, started in CAL at that code with the trim at 32. Its run stops once the fine code moves or injection turns off, because either shows that the logic has left CAL, and it lasts at most 44 cycles, enough to reach either end of the trim and fail there. Last, the whole deck (the counter alone 231 transistors) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. Both the CAL and the loop runs place the falling crossing of stage 1 in the injection pulse, which is the crossing that the logic's phase target takes (see the note on the wrong injection crossing). The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean code over cycles 31 to 40, the fine gain that the search measured and the correction curve of this run, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
 The transient uses the trap method with at most 1/60 of an output period a step. The table gives the runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic, with the logic co-simulated, while other simulations shared the machine.
 

@@ -26,7 +26,7 @@ Every parameter is a field of `model.Parameters`. The defaults come from the tun
 | bands | none | measured (f at fine 0, f at fine 127) of each band, lowest first |
 | temperature_coefficient | −600 ppm/K | estimate from the design review (4 to 9% over 100 K), not a run |
 | temperature_nominal | 27 °C | temperature of the tuning figures |
-| correction | placeholder, β = 0.88 | phase-correction curve, until the injection bench writes its own |
+| correction | placeholder, β = 0.88 | phase-correction curve. The loop bench replaces it with the curve that it measures at its own corner and ratio |
 | null_phase | 1/16 cycle | ring phase at the reference edge at which the crossing sits at the null (slot 0) |
 | sampler_offset | 0 s | sampler instant after the null at mid trim |
 | trim_step | 2.5 ps | sampler instant moved by one trim step |

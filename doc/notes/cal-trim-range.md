@@ -9,3 +9,5 @@ At N = 12 and tt, bb read fast for 16 cycles while the trim went down to 0, then
 At N = 12 and the fast corner, bb read slow in every cycle and the logic's 6-bit trim climbed past 15, the top of the pulse generator's 4-bit trim, at cycle 10 (`signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`). The flip point lies beyond the top trim code there, as the first loop found at N = 12. The bench now stops as soon as CAL leaves the 4-bit range.
 
 Status: not fixed on this branch. The pulse generator with a vring-supplied delay and a 6-bit trim of 2.5 ps steps replaces it, and the regulated vring removes the shift of the zero-drift code. Until then the loop bench prints `calibration_error = 1` and runs the loop at the trim where CAL gave up, so that the loop rows show the cost of the remaining offset.
+
+With the pulse generator's vring-supplied delay, the 6-bit trim and the regulated vring, CAL ended at tt and N = 16 after four sign changes at cycle 21 with trim 21 (`signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16`, schematic), once the bench placed the right crossing of stage 1 in the pulse (see the note on the wrong injection crossing).
