@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring, fed by 6-bit coarse and 7-bit fine curren
 
 Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. The logic bench row comes from the edge-by-edge model closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-All figures come from one CI run of `make check` on a fresh clone, which ran `signoff run signoff/ilcm.toml` on the schematic. Where a row holds at several corners or ratios, the worst figure is given.
+All figures come from one CI run of `make check` on a fresh clone, which ran `signoff run signoff/ilcm.toml` on the schematic, except the loop rows. Those come from single runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the merged circuits (regulated vring, 6-bit trim), and a corner or ratio not named in a row was not run on them. Where a row holds at several corners or ratios, the worst figure is given.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -27,15 +27,15 @@ All figures come from one CI run of `make check` on a fresh clone, which ran `si
 | fine_step | at most 0.06% | 0.0287% (fast) | schematic, tuning bench, tt, slow, fast | met |
 | tdc_dnl | at most 0.3 LSB, 10 mismatch samples | none | dnl bench, samples not run | open |
 | tdc_dnl_corners | at most 0.3 LSB, every corner | 0.111 LSB (tt), 0.103 (slow), 0.089 (fast) | schematic, dnl bench, `signoff sim ... dnl --samples 0` at each corner; fast re-read from its own waveforms after a fix of the DNL binning | met |
-| lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
-| lock_all | 10 of 10, every corner | tt 10 and 10, fast 10 and 9 (N = 12 and 16); slow not finished within 60 minutes | schematic, loop bench, tt, slow, fast | open |
-| edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt); 67.0 and 65.4 ps (fast) | schematic, loop bench | open |
-| reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt); -26.5 and -39.0 dBc (fast) | schematic, loop bench | open |
-| power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | none, the slow loop run did not finish | loop bench, slow | stretch, gates nothing |
+| lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 16 | schematic, loop bench, tt, N = 16 | met |
+| lock_all | 10 of 10, every corner | 10 at tt and slow (N = 16) | schematic, loop bench, tt and slow, N = 16 | open |
+| edge_deviation | at most 20 ps peak to peak | 22.27 ps (tt), 13.22 ps (slow), N = 16 | schematic, loop bench, tt and slow, N = 16 | open |
+| reference_spur | at most -35 dBc | -33.33 dBc (tt), -36.87 dBc (slow), N = 16 | schematic, loop bench, tt and slow, N = 16 | open |
+| power | at most 7 mW, tt, 800 MHz | 3.226 mW | schematic, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 13.22 ps on the schematic, no extracted ring yet | schematic, loop bench, slow, N = 16 | stretch, gates nothing |
 | lock_time | at most 20 us | none | model not built | open |
 | random_jitter | at most 10 ps rms | none | model not built | open |
-| model_agreement | within 20% | none | model not built | open |
+| model_agreement | within 20% | 9.66% (tt), 1.46% (slow), N = 16 | model with the loop's own correction curve against the schematic, loop bench, tt and slow, N = 16 | open |
 | logic_bench | no failed case | 0 failed cases of 26 | model and logic, logic bench, `python3 -m benches.logic` | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
@@ -82,16 +82,12 @@ The loop bench runs in four steps at each corner and ratio. The zero-detuning se
 
 The transient uses the trap method with at most 1/60 of an output period a step. The table gives the runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic, with the logic co-simulated, while other simulations shared the machine.
 
-| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Loop | CAL | Bench in all |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
-| slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
-| fast, 16 | 84.6 | 24% | 5.08 | 15.3 | 18.3 min | 3.3 min | 23.3 min |
-| slow, 12 | 70.8 | 16% | 4.50 | 11.9 | 8.9 min | 1.8 min | 12.1 min |
-| tt, 12 | whole deck not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
-| fast, 12 | whole deck not run, CAL left the 4-bit trim range | | | | | 2.0 min | |
+| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Loop | Bench in all |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 16 | 71.9 | 18.1% | 4.65 | 18.5 | 2.35 min | 4.14 min | 18.78 min | 28.38 min |
+| slow, 16 | 64.1 | 7.9% | 4.15 | 15.6 | 2.13 min | 3.37 min | 14.06 min | 22.63 min |
 
-CPU time a point depends on what else runs. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, which would put the tt bench near 16 minutes. The fast corner costs the most a cycle, because its faster edges make a quarter of the steps fail the truncation error test. The tt and fast benches at N = 16 exceed the 20-minute budget on a shared machine, and the specification's fallback (a behavioural settling run and ten transistor cycles) is not built for them yet. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
+The rest of each bench's time goes to the correction curve (2.2 CPU minutes at tt), the two timing runs and the model. CAL ran 24 cycles at tt and 22 at slow before its run stopped. CPU time a point depends on what else runs, and both runs shared the machine with other simulations. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine. Both benches exceed the 20-minute budget, and the specification's fallback (a behavioural settling run and ten transistor cycles) is not built for them yet. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 
