@@ -27,6 +27,11 @@ FREE_STOP = 27e-9
 FINAL_WINDOW = 3e-9
 # relative frequency jump after which a code is run again
 JUMP = 0.03
+# After a jump down the pass device can only stop sourcing, so vring falls
+# at the ring's own current into its decoupling and can take several runs.
+# A code is run again while vring moves more than this over the window.
+DRIFT_LIMIT = 3e-3
+MAX_AGAIN = 4
 FIRST_BRACKET = (16, 48)
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
@@ -224,6 +229,7 @@ class Ring:
         guess = 0.62 * supply()
         self.state = {"vring": guess, "idac": guess}
         self.last = None
+        self.drift = 0.0
 
     def free_run(self, coarse, fine):
         if (coarse, fine) in self.measured:
@@ -234,6 +240,10 @@ class Ring:
         # leave the regulator's compensation far from its new state.
         if self.last is None or abs(frequency / self.last - 1) > JUMP:
             frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again")
+        for again in range(2, MAX_AGAIN + 1):
+            if abs(self.drift) <= DRIFT_LIMIT:
+                break
+            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again{again}")
         self.last = frequency
         self.measured[coarse, fine] = (frequency, state)
         return frequency, state
@@ -258,10 +268,10 @@ class Ring:
         frequency = (rising.size - 1) / (rising[-1] - rising[0])
         vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, FREE_STOP)
         self.state = final_state(table, FREE_STOP)
-        drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
-                                                          FREE_SETTLE + FINAL_WINDOW)
+        self.drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
+                                                               FREE_SETTLE + FINAL_WINDOW)
         print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.4f} V,"
-              f" moving {drift * 1e3:+.1f} mV over the window", flush=True)
+              f" moving {self.drift * 1e3:+.1f} mV over the window", flush=True)
         return frequency, dict(self.state)
 
     def zero_detuning(self, target):
