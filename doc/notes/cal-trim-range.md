@@ -10,4 +10,13 @@ At N = 12 and the fast corner, bb read slow in every cycle and the logic's 6-bit
 
 Status: not fixed on this branch. The pulse generator with a vring-supplied delay and a 6-bit trim of 2.5 ps steps replaces it, and the regulated vring removes the shift of the zero-drift code. Until then the loop bench prints `calibration_error = 1` and runs the loop at the trim where CAL gave up, so that the loop rows show the cost of the remaining offset.
 
-With the pulse generator's vring-supplied delay, the 6-bit trim and the regulated vring, CAL ended at tt and N = 16 after four sign changes at cycle 21 with trim 21 (`signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16`, schematic), once the bench placed the right crossing of stage 1 in the pulse (see the note on the wrong injection crossing).
+With the pulse generator's vring-supplied delay, the 6-bit trim and the regulated vring, CAL ends after four sign changes at every corner and ratio run so far, once the bench places the right crossing of stage 1 in the pulse (see the note on the wrong injection crossing). The runs are `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic.
+
+| Corner, N | Zero-detuning code | CAL ended at cycle | Trim |
+| --- | --- | --- | --- |
+| tt, 16 | 22, 72 | 21 | 21 |
+| slow, 16 | 22, 44 | 19 | 43 |
+| fast, 16 | 24, 16 | 37 | 5 |
+| tt, 12 | 4, 77 | 13 | 28 |
+
+At fast and N = 16 the trim ends five codes from the bottom, and CAL needed 37 cycles, which the bench's old limit of 24 cycles would have cut short.
