@@ -303,7 +303,11 @@ class Ring:
                 estimate = min(max(estimate, 0), 127)
                 if estimate == fine:
                     break
-                slope = (at(band, estimate) - at(band, fine)) / (estimate - fine) or slope
+                # Keep the band's slope when two near codes give a slope of the wrong
+                # sign or far off, because the regulator's drift can be larger than a step.
+                local = (at(band, estimate) - at(band, fine)) / (estimate - fine)
+                if 0.25 * slope < local < 4 * slope:
+                    slope = local
                 fine = estimate
             if fine == 0 and band > 0 and at(band, 0) > target:
                 band -= 1

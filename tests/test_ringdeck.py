@@ -1,0 +1,47 @@
+"""Zero-detuning search of the ring decks."""
+
+import pytest
+
+from benches import ringdeck
+
+
+def search(frequency, target=800e6):
+    """Run the search on a made-up ring instead of ngspice."""
+    ring = ringdeck.Ring.__new__(ringdeck.Ring)
+    ring.target, ring.measured, ring.cpu, ring.last = target, {}, 0.0, None
+
+    def free_run(coarse, fine):
+        ring.measured.setdefault((coarse, fine), (frequency(coarse, fine), {}))
+        return ring.measured[coarse, fine]
+
+    ring.free_run = free_run
+    return ring.zero_detuning(target)
+
+
+def linear(coarse, fine):
+    return 600e6 + 8e6 * coarse + 0.1e6 * fine
+
+
+def test_linear_ring_lands_on_target():
+    print("searching a linear ring", flush=True)
+    coarse, fine, frequency, slope, _ = search(linear)
+    assert abs(frequency - 800e6) <= 0.05e6
+    assert slope == pytest.approx(0.1e6, rel=0.01)
+
+
+def test_codes_read_out_of_order_do_not_throw_the_search():
+    print("searching a ring whose fine codes 43 and 44 read out of order", flush=True)
+    # band 26 as read at tt and N = 16, where the regulator's drift put code 43 above 44
+    read = {(26, 41): 799.415e6, (26, 43): 800.388e6, (26, 44): 800.378e6}
+
+    def drifting(coarse, fine):
+        return read.get((coarse, fine), 803.273e6 + 11.35e6 * (coarse - 26) + 0.168e6 * (fine - 64))
+
+    coarse, fine, frequency, _, _ = search(drifting)
+    assert abs(frequency - 800e6) <= 0.5e6, f"ended at coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz"
+
+
+def test_target_out_of_range_fails():
+    print("searching for a target beyond every band", flush=True)
+    with pytest.raises(ringdeck.SimulationError):
+        search(linear, target=2e9)
