@@ -54,6 +54,7 @@ XMBP3 vring rd3 vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.7
 XMBN3 vss rd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of buffer A
 XMGP3 vring rd3 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate of a next ring stage
 XMGN3 vss rd3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of a next ring stage
+XCD3 rd3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, about 100 ps later at N = 16, so the untrimmed flip lies inside the trim range at tt and slow with the transmission-gate switch
 
 * trim the delay
 * Each capacitor channel is driven by its own trim input inverter, so a set bit inverts it while rd1 falls and a clear bit leaves it depleted.
