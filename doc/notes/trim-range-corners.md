@@ -28,4 +28,32 @@ The injection bench, with the first regulator in place, gives these trim codes (
 
 On the revised regulator, tt and N = 16 gives code 22 and slow and N = 16 gives code 44. The fast corner at N = 16 misses the middle three quarters of the range, and at slow and fast for N = 12 the flip lies outside the range. Removing the ring-node dummy loads from the first stage's output, which is driven from ref_b and does not follow the ring anyway, moved the fast-corner sampling edge only 1 to 3 ps earlier in the exploratory deck, so it was not kept.
 
-Status: not fixed. The injection bench measures the trim code at every corner and ratio with the regulator in place, and its row injection_trim_code stands in signoff/pending until it holds. A trim step set by a stage whose input swings to vring, so that its current follows the ring's drive at every corner and the step in picoseconds stays nearly the same, is the next attempt.
+## With the transmission-gate injection switch
+
+The transmission-gate switch of the design note "Injection strength below 0.85 at the slow corner" holds the edge in stage 1 for the whole pulse, so the null moved from 0.67 to about 0.78 of the pulse and the crossing that the sampler reads came later. The injection bench with that switch and the old tracking delay read bb = 0 at every code at slow and N = 16, bb = 1 at every code at slow and tt for N = 12, and a flip between codes 56 and 63 at tt and N = 16 (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N`, schematic).
+
+Reruns of the bench's trim decks (outside signoff, the bench's own codes and start state, with trk_clk and the stage 1 nodes recorded) placed the flip as follows. Times are trk_clk's rising edge after the pulse start.
+
+| Corner, N | Tracking delay | trk_clk at codes 0 to 63 (ps) | bb flips between codes |
+| --- | --- | --- | --- |
+| slow, 16 | as before | 719 to 871 | none, bb 0 at every code |
+| slow, 16 | 35 fF on rd2 and on rd3 | 1014 to 1178 | none, bb 1 at every code |
+| slow, 16 | 18 fF on rd3 | 821 to 973 | 40 and 48 |
+| tt, 16 | 18 fF on rd3 | 869 to 980 | 8 and 16 |
+
+The capacitor is a MIM capacitor on the last ring-stage copy, so the delay it adds follows the ring's drive at every corner. The 18 fF capacitor is in circuits/pulsegen.sp. With it, the injection bench gives these trim codes (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N`, schematic):
+
+| Corner, N | Trim code at the flip | CPU minutes |
+| --- | --- | --- |
+| tt, 16 | 15 | 5.49 |
+| tt, 12 | 17 | 4.83 |
+| slow, 16 | 42 | 5.37 |
+| slow, 12 | 53 | 4.65 |
+| fast, 16 | FAST16_TRIM | FAST16_CPU |
+| fast, 12 | FAST12_TRIM | FAST12_CPU |
+
+## Cause of the remaining spread
+
+The flip still moves by about 30 codes between tt and slow at N = 16, and the fast corner lies below tt, as before. Two parts of the path to the flip do not follow the ring. The pulse width and so the null (about 0.78 of the pulse) are set by VDD gates, 253 ps wide at slow and 188 ps at tt. The trim step is set by the VDD-driven NMOS of the first stage copy (2.4 ps at slow, 1.1 ps at fast). A tracking delay that starts from the pulse generator's own delay line near the null, rather than from ref_b, and trim capacitors on a stage whose input swings to vring are the next attempt. They have not been tried.
+
+Status: not fixed at every corner. The figures of the injection bench with the 18 fF capacitor are in `signoff/pending` under injection_trim_code.
