@@ -38,7 +38,7 @@ The injection bench with the transmission gate and the tracking delay of the des
 | tt, 12 | 0.970 | 189.7 | 146.8 | 0.716 | 4.83 |
 | slow, 16 | 0.964 | 252.7 | 197.4 | 0.429 | 5.37 |
 | slow, 12 | 0.983 | 255.5 | 196.4 | 0.324 | 4.65 |
-| fast, 16 | FAST16_BETA | FAST16_PULSE | FAST16_NULL | FAST16_SHIFT | FAST16_CPU |
-| fast, 12 | FAST12_BETA | FAST12_PULSE | FAST12_NULL | FAST12_SHIFT | FAST12_CPU |
+| fast, 16 | 0.953 | 153.4 | 131.0 | 0.011 | 6.96 |
+| fast, 12 | 0.979 | 163.7 | 147.1 | 0.415 | 6.00 |
 
 beta is fitted to the curve points within 40 ps of the null, and with only three or four points there, a run can read about 0.1 lower than the slope of the whole curve. At tt and N = 16 an earlier run with the same switch, before the tracking delay changed, read 0.970, and this one reads 0.873. The whole curve has a slope of about 0.9 in both.

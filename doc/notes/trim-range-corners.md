@@ -49,11 +49,13 @@ The capacitor is a MIM capacitor on the last ring-stage copy, so the delay it ad
 | tt, 12 | 17 | 4.83 |
 | slow, 16 | 42 | 5.37 |
 | slow, 12 | 53 | 4.65 |
-| fast, 16 | FAST16_TRIM | FAST16_CPU |
-| fast, 12 | FAST12_TRIM | FAST12_CPU |
+| fast, 16 | 10 | 6.96 |
+| fast, 12 | none, bb reads 1 at codes 0 to 16 and 19 to 20, 0 at 17, 18 and 21 to 63 | 6.00 |
 
-## Cause of the remaining spread
+## Cause of the remaining miss
 
-The flip still moves by about 30 codes between tt and slow at N = 16, and the fast corner lies below tt, as before. Two parts of the path to the flip do not follow the ring. The pulse width and so the null (about 0.78 of the pulse) are set by VDD gates, 253 ps wide at slow and 188 ps at tt. The trim step is set by the VDD-driven NMOS of the first stage copy (2.4 ps at slow, 1.1 ps at fast). A tracking delay that starts from the pulse generator's own delay line near the null, rather than from ref_b, and trim capacitors on a stage whose input swings to vring are the next attempt. They have not been tried.
+At fast and N = 12 the coarse codes place the flip between 16 and 24, but the codes in between read 0, 0, 1, 1, 0, 0, 0 from 17 to 23, so the bench reports no code. The trim step there is about 0.8 ps, which is probably below the spread of the sampling instant from one reference cycle to the next, so bb does not change sign only once.
 
-Status: not fixed at every corner. The figures of the injection bench with the 18 fF capacitor are in `signoff/pending` under injection_trim_code.
+The flip still moves by about 30 codes between tt and slow, because two parts of the path to it do not follow the ring. The pulse width, and with it the null at 0.77 to 0.90 of the pulse, is set by VDD gates (253 ps at slow, 188 ps at tt, 153 ps at fast for N = 16). The trim step is set by the VDD-driven NMOS of the first stage copy (2.4 ps at slow, 1.1 ps at fast). The slow corner at N = 12 (code 53) lies two codes from the edge of the middle three quarters. A tracking delay that starts from the pulse generator's own delay line near the null, rather than from ref_b, and trim capacitors on a stage whose input swings to vring are the next attempt. They have not been tried.
+
+Status: not fixed at fast and N = 12. The row injection_trim_code stands in `signoff/pending` with these figures.
