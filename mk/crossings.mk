@@ -2,7 +2,7 @@
 
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot slow_passives_low fast_passives_high
-CROSSING_RUNS := tuning vreg dac sampler injection@ratio=12 injection@ratio=16
+CROSSING_RUNS ?= tuning sampler injection@ratio=16 vreg dac injection@ratio=12
 CROSSINGS_DIR := build/crossings
 CROSSING_LOGS := $(foreach run,$(CROSSING_RUNS),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS_DIR)/$(run).$(corner).log))
 
@@ -18,7 +18,7 @@ $(CROSSINGS_DIR)/%.log:
 	@run=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	bench=$${run%%@*}; at=$$(case $$run in *@*) echo "--at $${run#*@}";; esac); \
 	echo "== signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$at"; \
-	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$at > $@.part 2>&1; \
+	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$at --out $(CROSSINGS_DIR)/runs/$* > $@.part 2>&1; \
 	status=$$?; echo "exit status $$status" >> $@.part; mv $@.part $@; tail -n 4 $@
 
 # print every figure line of the crossing logs, misses and failed runs too
