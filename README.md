@@ -2,61 +2,50 @@
 
 polyphase-ilcm is an injection-locked clock multiplier for SKY130. It takes a 50 MHz reference and multiplies it by an integer ratio N of 12 to 16, giving 600 to 800 MHz in 50 MHz steps into a 100 fF clock tree, from 1.8 V ±5% over -40 to 125 °C.
 
-A four-stage pseudo-differential ring, fed by 6-bit coarse and 7-bit fine current-steering DACs, is acquired by a counter-based all-digital PLL whose TDC is the ring's own eight phases. Injection then takes over: every reference edge becomes a short pulse that shorts the first ring stage, a sense-amplifier flop clocked by a replica of that pulse reads the sign of the ring's detuning (bb), and a bang-bang integrator keeps the fine code on the reference.
+A four-stage pseudo-differential ring runs from a regulated supply whose level 6-bit coarse and 7-bit fine current-steering DACs set through a replica load. It is acquired by a counter-based all-digital PLL whose TDC is the ring's own eight phases. Injection then takes over: every reference edge becomes a short pulse that shorts the first ring stage, a sense-amplifier flop clocked from the pulse start through vring-supplied delay stages and a 6-bit trim reads the sign of the ring's detuning (bb), and a bang-bang integrator keeps the fine code on the reference. The logic's sequencer takes the IP from reset to a locked clock and calibrates the trim itself.
 
 ```
- ref_in ─► refbuf ──ref_b──┬──► pulsegen ──inj──► ring: NMOS switch across stage 1
+ ref_in ─► refbuf ──ref_b──┬──► pulsegen ──inj──► ring: transmission gate across stage 1
            └─clk_ctrl─►logic├──► tdc: 4 PMOS-input SA flops ◄── buffer A of each ring node
                             └──► counter: retimer ─► ckr ─► count capture
- bias ─vbp─► dac ─idac─► vreg ─vring─► ring (4 stages, 8 nodes, 16 phase buffers) ─buffer B─► outbuf ─► clk_out (100 fF)
-             ▲ coarse[5:0] fine[6:0]   trk_clk (trk_trim) ─► tracking SA flop ─► bb    └─clk_int─► counter
- logic (ilcm_ctrl, falling edge of clk_ctrl): phase detector, PI filter, tracking integrator, registers
+ bias ─vbp─► dac ─idac─► vreg (replica, amplifier, pass device) ─vring─► ring (4 stages, 8 nodes, 16 phase buffers) ─buffer B─► outbuf ─► clk_out (100 fF)
+             ▲ coarse[5:0] fine[6:0]   trk_clk (pulse start + vring delay + trk_trim[5:0]) ─► tracking SA flop ─► bb, clk_int ─► counter
+ logic (ilcm_ctrl, falling edge of clk_ctrl): sequencer, band search, phase detector, PI filter, tracking integrator, CAL, lock detect, registers
 ```
 
 ## Results
 
-Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. The logic bench row comes from the edge-by-edge model closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
+Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. "Model" means the edge-by-edge model, with its parameters measured by the model bench at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-All figures come from one CI run of `make check` on a fresh clone, which ran `signoff run signoff/ilcm.toml` on the schematic. Where a row holds at several corners or ratios, the worst figure is given.
+All figures come from one run of `.ci/run` on a fresh clone of commit 214bf8f with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
-| range_low | f(0,0) at most 600 MHz | 540.9 MHz (fast) | schematic, tuning bench, tt, slow, fast | met |
-| range_high | f(63,127) at least 800 MHz | 1063.3 MHz (slow) | schematic, tuning bench, tt, slow, fast | met |
-| band_overlap | at least 0.25 of the fine range | 0.381 (fast) | schematic, tuning bench, tt, slow, fast | met |
-| fine_step | at most 0.06% | 0.0287% (fast) | schematic, tuning bench, tt, slow, fast | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | none | dnl bench, samples not run | open |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.111 LSB (tt), 0.103 (slow), 0.089 (fast) | schematic, dnl bench, `signoff sim ... dnl --samples 0` at each corner; fast re-read from its own waveforms after a fix of the DNL binning | met |
+| range_low | f(0,0) at most 600 MHz | 534.8 MHz (slow); 499.6 (tt), 427.3 (fast) | schematic, tuning bench | met |
+| range_high | f(63,127) at least 800 MHz | 1070.9 MHz (slow); 1111.2 (tt), 1151.1 (fast) | schematic, tuning bench | met |
+| band_overlap | at least 0.25 of the fine range | 0.466 (slow) | schematic, tuning bench | met |
+| fine_step | at most 0.06% | 0.0489% (fast); 0.0358% (tt), 0.0303% (slow) | schematic, tuning bench | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.295 LSB (worst sample, tt) | schematic, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.287 LSB (slow); 0.174 (tt), 0.178 (fast) | schematic, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
-| lock_all | 10 of 10, every corner | tt 10 and 10, fast 10 and 9 (N = 12 and 16); slow not finished within 60 minutes | schematic, loop bench, tt, slow, fast | open |
-| edge_deviation | at most 20 ps peak to peak | 53.8 ps at N = 12, 133.8 ps at N = 16 (tt); 67.0 and 65.4 ps (fast) | schematic, loop bench | open |
-| reference_spur | at most -35 dBc | -41.6 dBc at N = 12, -31.5 dBc at N = 16 (tt); -26.5 and -39.0 dBc (fast) | schematic, loop bench | open |
-| power | at most 7 mW, tt, 800 MHz | 3.47 mW | schematic, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | none, the slow loop run did not finish | loop bench, slow | stretch, gates nothing |
-| lock_time | at most 20 us | 22.6 us (tt), 23.5 us (slow), 21.2 us (fast) | model from the model bench, with BIAS set to the bias settling of 12.2 to 14.6 us | open |
-| random_jitter | at most 10 ps rms | 10.3 ps (tt), 8.1 ps (slow), 13.8 ps (fast), estimates | model from the model bench (.noise and the ring's impulse sensitivity, schematic), see doc/noise.md | open |
-| model_agreement | within 20% | none | model not built | open |
-| logic_bench | no failed case | 0 failed cases of 28 | model and logic, logic bench, `python3 -m benches.logic` | met |
+| lock_all | 10 of 10, every corner | 10 at every corner and ratio | schematic, loop bench | met |
+| edge_deviation | at most 20 ps peak to peak | 114.4 ps (tt, N = 12); 17.9 (tt, N = 16), 97.6 and 37.1 (slow), 54.5 and 20.4 (fast) | schematic, loop bench | open |
+| reference_spur | at most -35 dBc | -23.4 dBc (tt, N = 12); -41.4 (tt, N = 16), -25.3 and -28.7 (slow), -30.8 and -39.5 (fast) | schematic, loop bench | open |
+| power | at most 7 mW, tt, 800 MHz | 3.30 mW | schematic, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 97.6 and 37.1 ps on the schematic | schematic, loop bench, slow | stretch, gates nothing |
+| lock_time | at most 20 us | 14.46 us (tt); not measured at slow and fast | model, model bench | open |
+| random_jitter | at most 10 ps rms | 6.97 ps rms (tt), an estimate from simulated sensitivities and device noise; not measured at slow and fast | model, model bench | open |
+| model_agreement | within 20% | 669.7% (tt, N = 16); 123.8% (tt, N = 12), 7.8% and 5.9% (slow), 9.9% and 14.1% (fast) | model against schematic, loop bench | open |
+| logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
-| dac_msb_dnl (plan budget) | at most 0.25 LSB, 10 mismatch samples | 0.101 LSB | schematic, dac bench, tt | met |
-| sampler_resolve (plan budget) | 2 mV within 2 ns | 0.354 ns at 0.4 to 0.6 of 1.068 V | schematic, sampler bench, fast | met |
+| injection_beta (project) | at least 0.85 | 0.697 (tt, N = 12); 0.898 (tt, N = 16), 0.966 to 0.994 (slow, fast) | schematic, injection bench | open |
+| injection_trim_code (project) | 8 to 55 | 52 (slow, N = 12); 11 to 42 elsewhere | schematic, injection bench | met |
+| injection_zero_shift (project) | at most 1 code | 3.21 (tt, N = 12); 1.96 (slow, N = 12), 0.002 to 0.90 elsewhere | schematic, injection bench | open |
+| dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
+| sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic, sampler bench, fast | met |
 
-The plan's own budgets, judged beside the specification's rows:
-
-| Budget | Plan | Figure | Source and run |
-| --- | --- | --- | --- |
-| f(0,0), fast corner | at most 560 MHz | 540.9 MHz | schematic, tuning bench |
-| f(63,127), slow corner | at least 1000 MHz | 1063.3 MHz | schematic, tuning bench |
-| f(32,64) spread over the corners | at most 1.35 | 1.09 (825.9 to 899.8 MHz) | schematic, tuning bench; crossings not run |
-| range at one corner | at least 2.4 | 2.04 to 2.21 | schematic, tuning bench (missed) |
-| fine step with mismatch | at most 0.035% | 0.0287% nominal, 0.032% with the worst DNL | schematic, tuning and dac benches |
-| band overlap | at least 37% | 38.1 to 39.0% | schematic, tuning bench |
-| DAC power with steered-off current | 1.3 mW | 2.06 to 2.24 mW | schematic, tuning bench (missed) |
-| bias power | 0.2 mW | 0.14 to 0.15 mW | schematic, tuning bench |
-| vring at the highest code | at most VDD - 0.35 V | 1.366 V at slow (limit 1.36 V) | schematic, tuning bench (missed by 6 mV) |
-
-Budgets that the schematic misses stand in `signoff/pending` as the project's own rows. The design notes in `doc/notes/` record every design failure met so far, with its cause and fix, and `doc/notes/edge-deviation-attempts.md` records the attempts on the two open loop rows.
+The plan's own budgets that the schematic misses stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md`: the tuning range misses there, because the bias current follows resistor spread and temperature. The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
 
 ## Getting started
 
@@ -80,18 +69,19 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean code over cycles 31 to 40 and the fine gain that the search measured, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/60 of an output period a step. The table gives the runs of `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N` on the schematic, with the logic co-simulated, while other simulations shared the machine.
+The transient uses the trap method with at most 1/60 of an output period a step. The table gives the loop benches of the CI run of 214bf8f (schematic, with the logic co-simulated), which shared eight cores with the other benches of that run and with a crossing run (two more ngspice processes).
 
-| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Loop | CAL | Bench in all |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 16 | 72.4 | 18% | 4.64 | 16.7 | 17.0 min | 3.6 min | 21.8 min |
-| slow, 16 | 65.2 | 8.6% | 4.16 | 14.4 | 13.2 min | 2.9 min | 17.3 min |
-| fast, 16 | 84.6 | 24% | 5.08 | 15.3 | 18.3 min | 3.3 min | 23.3 min |
-| slow, 12 | 70.8 | 16% | 4.50 | 11.9 | 8.9 min | 1.8 min | 12.1 min |
-| tt, 12 | whole deck not run, CAL had not ended after 24 cycles | | | | | 2.4 min | |
-| fast, 12 | whole deck not run, CAL left the 4-bit trim range | | | | | 2.0 min | |
+| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Whole deck | Bench in all |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 84.0 | 23.1% | 4.94 | 21.7 | 3.3 min | 5.8 min | 19.2 min | 27.9 min |
+| tt, 16 | 72.3 | 18.3% | 4.66 | 19.6 | 2.5 min | 7.6 min | 19.9 min | 29.8 min |
+| slow, 12 | 71.1 | 15.8% | 4.51 | 17.6 | 2.8 min | 5.6 min | 13.2 min | 22.0 min |
+| slow, 16 | 64.5 | 8.4% | 4.18 | 18.7 | 1.8 min | 4.2 min | 17.0 min | 23.4 min |
+| fast, 12 | 97.6 | 24.9% | 5.15 | 20.1 | 3.0 min | 8.8 min | 20.7 min | 33.1 min |
+| fast, 16 | 83.7 | 23.9% | 5.08 | 19.1 | 2.1 min | 7.8 min | 22.5 min | 34.2 min |
+Every loop bench exceeds the plan's 20 CPU minutes (budget_loop_cpu in `signoff/pending`), and the specification's fallback is not built. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, so about 40% of the CPU time above is the load of the shared machine. The fast corner costs the most a cycle, because its faster edges make about a quarter of the steps fail the truncation error test. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point.
 
-CPU time a point depends on what else runs. A bounded copy of the tt deck took 12.0 ms a point on a quieter machine, which would put the tt bench near 16 minutes. The fast corner costs the most a cycle, because its faster edges make a quarter of the steps fail the truncation error test. The tt and fast benches at N = 16 exceed the 20-minute budget on a shared machine, and the specification's fallback (a behavioural settling run and ten transistor cycles) is not built for them yet. Before the fix in the note on the loop deck's operating point, the slow corner never left ngspice's transient operating point and the bench had not finished after 60 minutes.
+The CI run of 214bf8f started at 16:44 and ran its benches side by side on eight cores, with a crossing run of two more ngspice processes beside it. The tuning and dnl benches ran first, the loop benches started about 25 minutes in and ended about 70 minutes in, and the planted faults ran after them, so the whole run took longer than the 60 minutes of wall time that the plan allows. This stands in `signoff/pending` as budget_ci_time. The loop benches set the time: each takes 22 to 33 CPU minutes. CI's own limit is 120 minutes.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 

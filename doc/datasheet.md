@@ -32,17 +32,54 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 
 The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. All figures come from one run of `signoff run signoff/ilcm.toml` on a fresh clone (the CI run recorded in the README), unless the row says otherwise. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
-PERFORMANCE_TABLE
+| Figure | Limit | tt | slow | fast | Source, bench |
+| --- | --- | --- | --- | --- | --- |
+| f(0,0) | at most 600 MHz | 499.6 MHz | 534.8 MHz | 427.3 MHz | schematic, tuning |
+| f(63,127) | at least 800 MHz | 1111.2 MHz | 1070.9 MHz | 1151.1 MHz | schematic, tuning |
+| f(32,64) | none | 844.3 MHz | 844.0 MHz | 837.3 MHz | schematic, tuning |
+| smallest band overlap | at least 0.25 | 0.477 | 0.466 | 0.476 | schematic, tuning |
+| largest fine step | at most 0.06% | 0.0358% | 0.0303% | 0.0489% | schematic, tuning |
+| TDC DNL, injection on | at most 0.3 LSB | 0.174 LSB | 0.287 LSB | 0.178 LSB | schematic, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.295 LSB | | | schematic, dnl |
+| last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | schematic, loop |
+| edge deviation, N = 12 / 16 | at most 20 ps | 114.4 / 17.9 ps (missed at 12) | 97.6 / 37.1 ps (missed) | 54.5 / 20.4 ps (missed) | schematic, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -23.4 / -41.4 dBc (missed at 12) | -25.3 / -28.7 dBc (missed) | -30.8 / -39.5 dBc (missed at 12) | schematic, loop |
+| supply power at 800 MHz | at most 7 mW | 3.30 mW | 3.21 mW | 3.43 mW | schematic, loop |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 123.8 / 669.7% (missed) | 7.8 / 5.9% | 9.9 / 14.1% | model and schematic, loop |
+| lock time, reset release to LOCKED | at most 20 us | 14.46 us | not measured | not measured | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 6.97 ps | not measured | not measured | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.697 / 0.898 | 0.978 / 0.966 | 0.994 / 0.955 | schematic, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 38 / 15 | 52 / 42 | 20 / 11 | schematic, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 3.21 / 0.002 | 1.96 / 0.084 | 0.90 / 0.36 | schematic, injection |
+| fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
+| sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic, sampler |
+| logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
+
+The flow's slack and route rows are not built yet. The TDC DNL and the fine step hold with little margin at one corner each (0.295 LSB under mismatch, 0.0489% at fast).
 
 ## Power by block
 
-POWER_TABLE
+At tt and N = 16 the whole IP draws 3.30 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
+
+| Block | Power at tt | Source, bench |
+| --- | --- | --- |
+| DAC, with its steered-off current | 0.410 mW | schematic, tuning |
+| regulator (replica, amplifier, bias of the amplifier) | 0.272 mW | schematic, tuning |
+| bias | 0.144 mW | schematic, tuning |
+| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.47 mW | schematic, loop less the three rows above |
+| logic | not given | the flow's power report is not built yet |
 
 ## Lock sequence and time
 
 The model bench runs the whole sequence from reset at each corner, with the edge-by-edge model of the ring closed around the logic and every parameter measured at that corner (ring gain per code, the injection's phase-correction curve and beta, bias settling). The BIAS time is set to the measured settling of the DAC current within one fine step.
 
-LOCK_TABLE
+| Corner | Bias settling (DAC current within one fine step) | Lock time, worst of N = 12 to 16 | Source |
+| --- | --- | --- | --- |
+| tt | 5.11 us | 14.46 us | model, model bench |
+| slow | not measured | not measured | the model bench stops in its injection sweep |
+| fast | not measured | not measured | the model bench stops in its band map |
+
+The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt. `doc/sequence.md` gives the cycles that each state takes.
 
 ## Random jitter
 

@@ -86,8 +86,6 @@ The short sweep was checked once against the injection bench's own sweep of elev
 
 ## Planted fault
 
-The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt before the injection curve was measured in this bench (β taken as 0.85) and before the DAC revision, it raised rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. The row is now met at tt without the patch, but the patch has not been run again on the current circuits, so it is not known whether it is still caught.
+The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt before the injection curve was measured in this bench (β taken as 0.85) and before the DAC revision, it raised rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. On commit 214bf8f the row is met at tt without the patch (6.97 ps rms, CI run), and with the patch the bench stops at tt in its injection sweep, which is no catch, so the fault stands in `signoff/pending`.
 
-![Phase noise by source at tt](img/phase_noise_tt.png)
-
-![Phase noise by source at the fast corner](img/phase_noise_fast.png)
+![Phase noise by source at tt, CI run of 214bf8f](img/phase_noise_tt.png)
