@@ -13,16 +13,34 @@ from ilcm.spice import SimulationError, read_table, run, run_folder, supply
 FIRST_EDGE = 12e-9
 SETTLE_EDGES = 3
 
-# Injection turns off after the sweep, and the ring's frequency over the last
-# cycles is compared with that between the last two pulses.
-FREE_CYCLES = 4
-FREE_MEASURED = 2
+# Injection turns off half a cycle after the last pulse and the reference runs
+# on. The free ring is read over whole reference cycles from one cycle after
+# the last pulse, because the reference edges and the tracking clock's stages
+# move its frequency within each cycle.
+FREE_CYCLES = 3
+TAIL = 3e-9
+WINDOW_GUARD = 2e-9
 
-# curve: reference edges moved against the ring, one per reference cycle
-SHIFTS_PS = [-150, 150, -100, 100, -60, 60, -30, 30, -10, 10, 0]
+# probe: enough pulses to pull the ring in from any start and settle
+PROBE_EDGES = 8
+HELD_PULSES = 2
+SETTLED_PS = 2.0
+
+# free-running code: the fine gain from codes of the band at least this far
+# apart, and the code moved until the free ring is this close to the target
+GAIN_SPAN = 24
+GAIN_REACH = 32
+SEARCH_TOLERANCE = 1e-3
+SEARCH_MOVES = 2
+
+# curve: reference edges moved against the ring, one per reference cycle.
+# Each move out is followed by one back, which lands on the other side of the
+# null, so the moves within 40 ps put four points on each side of it.
+SHIFTS_PS = [-150, 150, -70, 70, -40, 40, 40, -40, -20, 20, 20, -20, 0]
 BEFORE = 4e-9
 AFTER = 5e-9
 BETA_SPAN = 40e-12
+BETA_LEAST = 3
 
 # trim: coarse codes first, then the codes inside the bracket that they find
 COARSE_TRIMS = [0, 8, 16, 24, 32, 40, 48, 56, 63]
@@ -65,36 +83,93 @@ def pulses(table):
     return starts, stops
 
 
-def correction_curve(coarse, fine, frequency, state):
-    """Correction against the crossing's place in the pulse; then the ring's
-    frequency between pulses and, after injection turns off with the
-    reference still running, free."""
+def tail_edges(edges, period):
+    """Reference edges after the last pulse, for the free ring."""
+    return [edges[-1] + index * period for index in range(1, FREE_CYCLES + 1)]
+
+
+def with_tail(name, coarse, fine, frequency, state, edges, period, vectors):
+    """One run with injection at the given edges, then free with the
+    reference running. Returns the table, the pulses, the starts of pulses
+    that would have followed, and the CPU seconds."""
+    swept = len(edges)
+    off = edges[-1] + period / 2
+    edges = edges + tail_edges(edges, period)
+    table, seconds = injected(name, coarse, fine, edges, TRIM_MID, state, vectors, frequency,
+                              edges[-1] + TAIL, injection_off=off)
+    starts, stops = pulses(table)
+    if starts.size != swept:
+        raise SimulationError(f"{name}: {starts.size} injection pulses for {swept} reference edges")
+    virtual = starts[-1] + period * np.arange(1, FREE_CYCLES + 1)
+    return table, starts, stops, virtual, seconds
+
+
+def read_tail(table, starts, stops, virtual):
+    """Corrections at every pulse that has a next one, the correction that
+    the same measurement reads in the free ring (bias), the free ring's mean
+    frequency over whole reference cycles, and the step of the ring's
+    frequency between pulses when injection turns off."""
+    rising, crossings = ringdeck.stage_crossings(table)
+    width = float(np.mean(stops - starts))
+    every_start = np.concatenate([starts, virtual])
+    every_stop = np.concatenate([stops, virtual + width])
+    positions, corrections = phase.correction_curve(crossings, every_start, every_stop, BEFORE, AFTER)
+
+    # The first free cycle still carries the regulator's step from the
+    # injected load, so the bias is read from the second on.
+    swept = starts.size
+    bias = float(np.mean(corrections[swept + 1:]))
+    free = phase.mean_frequency(rising, virtual[0], virtual[-1])
+
+    # Read the ring between pulses in the same part of each cycle, in the
+    # last two cycles with injection and the first two without. The window
+    # ends before the next pulse, whose correction would leak into the
+    # interpolated phase, and skips the cycle in which injection turns off.
+    windows = [(starts[-3], starts[-2]), (starts[-2], starts[-1]),
+               (virtual[0], virtual[1]), (virtual[1], virtual[2])]
+    times, rates = [], []
+    for start, following in windows:
+        times.append((start + following) / 2)
+        rates.append(phase.mean_frequency(rising, start + AFTER, following - WINDOW_GUARD))
+    step = phase.step_under_drift(times, rates, [False, False, True, True])
+    return positions[:swept - 1], corrections[:swept - 1], bias, free, step, width
+
+
+def probe(coarse, fine, frequency, state, period):
+    """Injection at a fixed reference period until the ring holds still,
+    then free: the correction held, its bias, the free ring's frequency,
+    and the state that the run ended in."""
+    edges = [FIRST_EDGE + index * period for index in range(PROBE_EDGES)]
+    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
+    table, starts, stops, virtual, seconds = with_tail("probe", coarse, fine, frequency, state, edges,
+                                                       period, vectors)
+    _, corrections, bias, free, step, width = read_tail(table, starts, stops, virtual)
+    held = corrections[-HELD_PULSES:]
+    print("probe: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps", flush=True)
+    if np.ptp(held) > SETTLED_PS * 1e-12:
+        raise SimulationError(f"the injected ring did not settle in {PROBE_EDGES} pulses: the last"
+                              f" corrections differ by {np.ptp(held) * 1e12:.1f} ps")
+    state = ringdeck.final_state(table, float(table["time"][-1]))
+    return float(np.mean(held)), bias, free, step, state, seconds
+
+
+def correction_curve(coarse, fine, frequency, state, period=T_REF):
+    """Correction against the crossing's place in the pulse, with the bias
+    of the measurement in the free ring taken off; then the ring's frequency
+    between pulses, and that frequency with injection off (the same part of
+    the cycle, a drift common to both taken out). The reference runs at the
+    given period."""
     edges, shift = [], 0.0
     for index, move in enumerate([0] * SETTLE_EDGES + SHIFTS_PS):
         shift -= move * 1e-12
-        edges.append(FIRST_EDGE + index * T_REF + shift)
-    swept_edges = len(edges)
-    off = edges[-1] + T_REF / 2
-    edges += [edges[-1] + index * T_REF for index in range(1, FREE_CYCLES + 1)]
+        edges.append(FIRST_EDGE + index * period + shift)
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
-    table, seconds = injected("curve", coarse, fine, edges, TRIM_MID, state, vectors, frequency,
-                              edges[-1] + T_REF / 2, injection_off=off)
-    starts, stops = pulses(table)
-    if starts.size != swept_edges:
-        raise SimulationError(f"{starts.size} injection pulses for {swept_edges} reference edges")
-    rising, crossings = ringdeck.stage_crossings(table)
-    positions, corrections = phase.correction_curve(crossings, starts, stops, BEFORE, AFTER)
-
-    # ring between the last two pulses, and free over the last cycles
-    between = rising[(rising >= starts[-2] + AFTER) & (rising < starts[-1])]
-    free = rising[rising >= edges[-FREE_MEASURED] ]
-    if between.size < 8 or free.size < 8:
-        raise SimulationError("too few ring cycles to compare injection on and off")
-    injected_frequency = (between.size - 1) / (between[-1] - between[0])
-    free_frequency = (free.size - 1) / (free[-1] - free[0])
-    width = float(np.mean(stops - starts))
+    table, starts, stops, virtual, seconds = with_tail("curve", coarse, fine, frequency, state, edges,
+                                                       period, vectors)
+    positions, corrections, bias, free, step, width = read_tail(table, starts, stops, virtual)
+    print(f"curve: bias of the correction with injection off {bias * 1e12:+.2f} ps", flush=True)
     swept = slice(SETTLE_EDGES - 1, None)
-    return positions[swept], corrections[swept], injected_frequency, free_frequency, width, seconds
+    return positions[swept], corrections[swept] - bias, free - step, free, width, seconds
 
 
 def write_curve(positions, corrections, width):
@@ -109,9 +184,9 @@ def write_curve(positions, corrections, width):
     return path
 
 
-def trim_readings(coarse, fine, frequency, state, codes, name):
+def trim_readings(coarse, fine, frequency, state, period, codes, name):
     """bb read once a cycle at each trim code, the ring held at zero drift."""
-    edges = [FIRST_EDGE + index * T_REF for index in range(TRIM_SETTLE_EDGES + len(codes) + 1)]
+    edges = [FIRST_EDGE + index * period for index in range(TRIM_SETTLE_EDGES + len(codes) + 1)]
     schedule = [(0.0, TRIM_MID)]
     for index, code in enumerate(codes):
         schedule.append((edges[TRIM_SETTLE_EDGES - 1 + index] + TRIM_CHANGE, code))
@@ -128,6 +203,32 @@ def trim_readings(coarse, fine, frequency, state, codes, name):
     return readings, seconds
 
 
+def free_running_code(ring, coarse, fine, frequency, state, target):
+    """Fine gain from the band's free runs, and the fine code moved on it
+    while the free ring misses the target by more than the tolerance."""
+    def band_runs():
+        runs = sorted((code, measured[0]) for (band, code), measured in ring.measured.items() if band == coarse)
+        return [code for code, _ in runs], [value for _, value in runs]
+
+    # widen the band's runs to a span that the regulator's drift cannot upset
+    codes, frequencies = band_runs()
+    if max(codes) - min(codes) < GAIN_SPAN:
+        far = fine + GAIN_REACH if fine + GAIN_REACH <= 127 else fine - GAIN_REACH
+        ring.free_run(coarse, far)
+        codes, frequencies = band_runs()
+    gain = phase.fine_gain(codes, frequencies, GAIN_SPAN)
+    print(f"fine gain {gain / 1e3:.1f} kHz a code from fine codes " + " ".join(str(code) for code in codes),
+          flush=True)
+
+    # move the code
+    for _ in range(SEARCH_MOVES):
+        if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
+            break
+        fine = min(max(int(round(fine + (target - frequency) / gain)), 0), 127)
+        frequency, state = ring.free_run(coarse, fine)
+    return fine, frequency, gain, state
+
+
 def main():
     ratio = ringdeck.ratio()
     target = ratio * F_REF
@@ -136,40 +237,59 @@ def main():
     # find zero detuning with injection off
     ring = ringdeck.Ring(target)
     coarse, fine, frequency, slope, state = ring.zero_detuning(target)
-    cpu = ring.cpu
-    print(f"zero detuning: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz,"
+    print(f"search: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
+    fine, frequency, gain, state = free_running_code(ring, coarse, fine, frequency, state, target)
+    cpu = ring.cpu
+    print(f"free-running code: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz", flush=True)
 
-    # sweep the reference against the ring
+    # probe the held correction at the reference's own period
+    held, bias, free, step, state, seconds = probe(coarse, fine, frequency, state, T_REF)
+    cpu += seconds
+    lag = ratio / free - T_REF
+    code_drift = ratio / free * gain / free
+    held_shift = phase.zero_shift_codes(held, bias, lag, code_drift)
+    print(f"probe: held correction {held * 1e12:+.2f} ps, bias {bias * 1e12:+.2f} ps, free ring"
+          f" {free / 1e6:.4f} MHz over whole cycles, lagging {lag * 1e12:+.2f} ps a cycle,"
+          f" {code_drift * 1e12:.3f} ps a cycle a code", flush=True)
+    print(f"probe: between pulses the ring moves {step / 1e3:+.1f} kHz ({step / gain:+.2f} codes) when"
+          f" injection turns off; from the held correction, zero drift with injection on lies"
+          f" {held_shift:+.2f} codes from the free-running zero", flush=True)
+
+    # sweep the reference against the ring at zero detuning
+    period = ratio / free
+    print(f"curve: reference period {period * 1e9:.5f} ns", flush=True)
     positions, corrections, injected_frequency, free_frequency, width, seconds = correction_curve(
-        coarse, fine, frequency, state)
+        coarse, fine, frequency, state, period)
     cpu += seconds
     path = write_curve(positions, corrections, width)
     print(f"pulse width {width * 1e12:.1f} ps, curve in {path}")
     print("position_ps  correction_ps")
     for index in np.argsort(positions):
         print(f"{positions[index] * 1e12:11.1f} {corrections[index] * 1e12:14.1f}")
-    null, beta = phase.null_and_beta(positions, corrections, BETA_SPAN)
-    print(f"null {null * 1e12:.1f} ps after the pulse start ({null / width:.3f} of the pulse)")
-
-    # compare the ring's own frequency with injection on and off in the same run
-    shift = phase.codes_from_ratio((free_frequency - injected_frequency) / free_frequency, slope / frequency)
-    fine_injected = min(max(int(round(fine + shift)), 0), 127)
-    print(f"ring between pulses {injected_frequency / 1e6:.3f} MHz, after injection turns off"
-          f" {free_frequency / 1e6:.3f} MHz: zero drift with injection on at fine {fine + shift:.2f}", flush=True)
+    # A ring that runs slower between pulses with injection on needs a higher code.
+    shift = (free_frequency - injected_frequency) / gain
+    print(f"curve: free ring {free_frequency / 1e6:.4f} MHz over whole cycles; between pulses the ring"
+          f" runs {(injected_frequency - free_frequency) / 1e3:+.1f} kHz off that with injection on:"
+          f" zero drift with injection on {shift:+.2f} codes from the free-running zero", flush=True)
+    null, beta, count = phase.line_about_null(positions, corrections, BETA_SPAN, BETA_LEAST)
+    print(f"null {null * 1e12:.1f} ps after the pulse start ({null / width:.3f} of the pulse),"
+          f" beta from {count} points within {BETA_SPAN * 1e12:.0f} ps of it")
 
     print(f"beta = {beta:.4f}")
     print(f"zero_shift_codes = {abs(shift):.3f}", flush=True)
 
-    # find where bb flips
+    # find where bb flips, with the injected ring on its null
+    trim_period = T_REF - (held - bias)
+    print(f"trim: reference period {trim_period * 1e9:.5f} ns", flush=True)
     trim_code = None
-    readings, seconds = trim_readings(coarse, fine_injected, frequency, state, COARSE_TRIMS, "trim_coarse")
+    readings, seconds = trim_readings(coarse, fine, frequency, state, trim_period, COARSE_TRIMS, "trim_coarse")
     cpu += seconds
     changes = [index for index in range(len(readings) - 1) if readings[index] != readings[index + 1]]
     if len(changes) == 1:
         low, high = COARSE_TRIMS[changes[0]], COARSE_TRIMS[changes[0] + 1]
         inner = list(range(low + 1, high))
-        more, seconds = trim_readings(coarse, fine_injected, frequency, state, inner, "trim_fine")
+        more, seconds = trim_readings(coarse, fine, frequency, state, trim_period, inner, "trim_fine")
         cpu += seconds
         try:
             trim_code = phase.flip_code(COARSE_TRIMS + inner, readings + more)

@@ -10,6 +10,10 @@ from ilcm.measure import _edges, _positive, _vector
 MIN_BEFORE = 3
 MIN_AFTER = 2
 
+# fewest points within the span on each side of an injection null
+MIN_SIDE = 2
+NULL_ITERATIONS = 8
+
 
 def correction_curve(crossings, pulse_starts, pulse_stops, before, settle, guard=0.0):
     """Phase correction of a ring by each injection pulse against where its
@@ -63,39 +67,145 @@ def correction_curve(crossings, pulse_starts, pulse_stops, before, settle, guard
     return np.array(positions), np.array(corrections)
 
 
-def null_and_beta(positions, corrections, span):
-    """Null of a correction curve and the fraction of an error removed there.
+def null_and_beta(positions, corrections, span, least=MIN_SIDE):
+    """Null of a correction curve and the fraction of an error removed there;
+    see line_about_null."""
+    null, beta, _ = line_about_null(positions, corrections, span, least)
+    return null, beta
 
-    The null is where the correction falls through zero (a crossing early in
-    the pulse is held back, a late one pulled forward), interpolated between
-    the two points that bracket it. beta is minus the slope of a straight
-    line fitted to the points within `span` of the null. Fails when the
-    curve has no such fall or not one.
+
+def line_about_null(positions, corrections, span, least=MIN_SIDE):
+    """Null of a correction curve, the fraction of an error removed there
+    (beta) and the number of points that the line rests on.
+
+    A crossing early in the pulse is held back and a late one pulled
+    forward, so the correction falls through zero at the null. A straight
+    line is fitted to every point within `span` of the null, the null is
+    moved to the line's zero, and the fit is repeated until the points
+    within the span stay the same. beta is minus the line's slope. Fails
+    unless at least `least` points lie within the span on each side of the
+    null, because a line through one side and a far point is a chord and
+    not the slope at the null. Points beyond the span must have the sign
+    of their side.
     """
     positions = _vector("positions", positions)
     corrections = _vector("corrections", corrections)
     span = _positive("span", span)
+    if int(least) != least or least < 1:
+        raise ValueError(f"least must be a whole number of at least 1, not {least}")
     if positions.size != corrections.size:
         raise ValueError(f"{positions.size} positions and {corrections.size} corrections")
-    if positions.size < 3:
-        raise ValueError(f"{positions.size} points, at least 3 needed")
+    if positions.size < 2 * least:
+        raise ValueError(f"{positions.size} points, at least {2 * least} needed")
     order = np.argsort(positions)
     x, y = positions[order], corrections[order]
     if np.any(np.diff(x) <= 0):
         raise ValueError("two points share a position")
 
-    # find the single fall through zero
+    # start from the falls through zero, which noise may split near the null
     falls = np.flatnonzero((y[:-1] > 0) & (y[1:] <= 0))
-    if falls.size != 1:
-        raise ValueError(f"{falls.size} falls of the correction through zero, exactly 1 needed")
-    low = falls[0]
-    null = x[low] + y[low] / (y[low] - y[low + 1]) * (x[low + 1] - x[low])
+    if falls.size == 0:
+        raise ValueError("the correction never falls through zero")
+    zeros = x[falls] + y[falls] / (y[falls] - y[falls + 1]) * (x[falls + 1] - x[falls])
+    if zeros.max() - zeros.min() > span:
+        raise ValueError(f"{falls.size} falls of the correction through zero, further apart than the span")
+    null = float(np.mean(zeros))
 
-    # fit the slope about the null
-    near = np.abs(x - null) <= span
-    near[low] = near[low + 1] = True
-    slope = np.polyfit(x[near], y[near], 1)[0]
-    return float(null), float(-slope)
+    # fit about the null until the points within the span stay the same
+    near = None
+    for _ in range(NULL_ITERATIONS):
+        inside = np.abs(x - null) <= span
+        if near is not None and np.array_equal(inside, near):
+            break
+        near = inside
+        before = np.count_nonzero(near & (x < null))
+        after = np.count_nonzero(near & (x >= null))
+        if before < least or after < least:
+            raise ValueError(f"{before} points within the span before the null and {after} after it,"
+                             f" at least {least} needed on each side")
+        slope, offset = np.polyfit(x[near], y[near], 1)
+        if slope >= 0:
+            raise ValueError("the correction rises through the null")
+        null = float(-offset / slope)
+    else:
+        raise ValueError(f"the points about the null still changed after {NULL_ITERATIONS} fits")
+
+    # check the signs beyond the span
+    if np.any(y[x < null - span] <= 0) or np.any(y[x > null + span] >= 0):
+        raise ValueError("a point beyond the span has the sign of the other side of the null")
+    return null, float(-slope), int(np.count_nonzero(near))
+
+
+def fine_gain(codes, frequencies, least_span):
+    """Frequency step of one fine code, the slope of a least-squares line
+    through free-running runs of one band. Fails when the codes span less
+    than least_span or the frequency does not rise with the code."""
+    codes = _vector("codes", codes)
+    frequencies = _vector("frequencies", frequencies)
+    least_span = _positive("least span", least_span)
+    if codes.size != frequencies.size:
+        raise ValueError(f"{codes.size} codes and {frequencies.size} frequencies")
+    if np.unique(codes).size < 3:
+        raise ValueError(f"{np.unique(codes).size} distinct codes, at least 3 needed")
+    if codes.max() - codes.min() < least_span:
+        raise ValueError(f"the codes span {codes.max() - codes.min():g}, at least {least_span:g} needed")
+    slope = float(np.polyfit(codes, frequencies, 1)[0])
+    if slope <= 0:
+        raise ValueError("the frequency does not rise with the fine code")
+    return slope
+
+
+def mean_frequency(rising, start, stop):
+    """Mean frequency of a ring between two instants, from its phase at each,
+    interpolated between the rising crossings on either side."""
+    rising = _edges("rising crossings", rising)
+    start, stop = float(start), float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise ValueError(f"the window {start} to {stop} is empty or not finite")
+    if rising.size < 2 or start < rising[0] or stop >= rising[-1]:
+        raise ValueError("the window does not lie inside the crossings")
+    turns = np.interp([start, stop], rising, np.arange(rising.size))
+    return float((turns[1] - turns[0]) / (stop - start))
+
+
+def step_under_drift(times, values, later):
+    """Step of a reading between an earlier and a later group, under a
+    drift common to both: the least-squares fit of value = a + b t + step
+    for the later group. Each group needs at least two readings."""
+    times = _vector("times", times)
+    values = _vector("values", values)
+    later = np.asarray(later)
+    if not (times.size == values.size == later.size):
+        raise ValueError(f"{times.size} times, {values.size} values and {later.size} group marks")
+    if later.dtype != bool:
+        raise ValueError("group marks must be true or false")
+    if np.count_nonzero(later) < 2 or np.count_nonzero(~later) < 2:
+        raise ValueError("each group needs at least two readings")
+    if np.unique(times).size != times.size:
+        raise ValueError("two readings share a time")
+    scale = np.ptp(times)
+    design = np.column_stack([np.ones(times.size), (times - times.mean()) / scale, later.astype(float)])
+    solution = np.linalg.lstsq(design, values, rcond=None)[0]
+    return float(solution[2])
+
+
+def zero_shift_codes(held, bias, lag, code_drift):
+    """Zero-drift fine code with injection on less the free-running one.
+
+    held is the correction that settled injection holds a cycle, and bias
+    what the same measurement reads with injection off, so their difference
+    is the true correction. lag is how far the free-running ring falls behind
+    the reference a cycle, and code_drift how much one fine code reduces
+    that lag. All but the last are in seconds a reference cycle.
+    """
+    code_drift = _positive("code drift", code_drift)
+    values = [float(value) for value in (held, bias, lag)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("held, bias and lag must be finite")
+    held, bias, lag = values
+
+    # The injected ring's own lag is minus the true correction.
+    return ((bias - held) - lag) / code_drift
 
 
 def flip_code(codes, signs):

@@ -59,11 +59,114 @@ def test_null_and_beta_known_answer():
 
 
 def test_null_and_beta_any_order():
-    positions = np.array([0, 50, 100, 150, 200]) * 1e-12
-    corrections = np.array([60, 40, 5, -30, -70]) * 1e-12
-    order = [3, 0, 4, 1, 2]
-    assert phase.null_and_beta(positions[order], corrections[order], 60e-12) == pytest.approx(
-        phase.null_and_beta(positions, corrections, 60e-12))
+    positions = np.array([0, 40, 80, 120, 160, 200]) * 1e-12
+    corrections = np.array([70, 40, 10, -25, -60, -90]) * 1e-12
+    order = [3, 0, 5, 4, 1, 2]
+    assert phase.null_and_beta(positions[order], corrections[order], 80e-12) == pytest.approx(
+        phase.null_and_beta(positions, corrections, 80e-12))
+
+
+def noisy_line(positions, slope, null, seed):
+    """Corrections on a line through the null, with 1 ps rms of fixed-seed noise."""
+    noise = np.random.default_rng(seed).normal(0, 1e-12, len(positions))
+    return -slope * (np.asarray(positions) - null) + noise
+
+
+SWEEP = np.array([-150, 135, -70, 63, -40, 36, 40, -36, -20, 18, 20, -18, 2, 0]) * 1e-12
+
+
+def test_line_about_null_noisy_slope_in_both_orders():
+    positions = NULL + SWEEP
+    corrections = noisy_line(positions, 0.9, NULL, 7)
+    null, beta, count = phase.line_about_null(positions, corrections, 40e-12, 3)
+    assert beta == pytest.approx(0.9, abs=0.04)
+    assert null == pytest.approx(NULL, abs=2e-12)
+    assert count >= 9
+    assert phase.line_about_null(positions[::-1], corrections[::-1], 40e-12, 3) == pytest.approx(
+        (null, beta, count))
+
+
+def test_line_about_null_keeps_to_the_span_past_a_kink():
+    # slope 0.95 within 45 ps of the null and 0.3 beyond it
+    x = SWEEP
+    corrections = np.where(np.abs(x) <= 45e-12, -0.95 * x, -np.sign(x) * (0.95 * 45e-12 + 0.3 * (np.abs(x) - 45e-12)))
+    null, beta, _ = phase.line_about_null(NULL + x, corrections, 40e-12, 3)
+    assert beta == pytest.approx(0.95, abs=1e-9)
+    assert null == pytest.approx(NULL, abs=1e-15)
+
+    # the same curve swept in the other direction gives the same slope
+    null, beta, _ = phase.line_about_null(NULL - x, -corrections, 40e-12, 3)
+    assert beta == pytest.approx(0.95, abs=1e-9)
+
+
+def test_line_about_null_refuses_a_chord():
+    # The curve of a ring that slipped: one point near the null, the rest far
+    # on either side, so only a chord could be drawn (0.697 in that run).
+    positions = np.array([-290.1, -202.0, -191.5, 155.2, 219.7, 395.6, 422.2, 457.9]) * 1e-12
+    corrections = np.array([48.1, 242.2, 235.9, -5.7, -67.8, -135.6, -135.5, -132.8]) * 1e-12
+    with pytest.raises(ValueError):
+        phase.line_about_null(positions, corrections, 40e-12, 3)
+
+
+def test_line_about_null_needs_enough_points_on_each_side():
+    positions = NULL + np.array([-150, -30, -10, 10, 150]) * 1e-12
+    corrections = noisy_line(positions, 0.9, NULL, 3)
+    for least in (3, 2):
+        with pytest.raises(ValueError):
+            phase.line_about_null(positions, corrections, 40e-12, least)
+    assert phase.line_about_null(positions, corrections, 40e-12, 1)[2] == 3
+    with pytest.raises(ValueError):
+        phase.line_about_null(positions, corrections, 40e-12, 0)
+
+
+def test_fine_gain_known_slope_in_both_orders():
+    codes = np.array([64, 42, 40, 34, 55, 0])
+    frequencies = 594e6 + 140e3 * codes + np.array([0.05, -0.08, 0.06, -0.02, 0.07, -0.03]) * 1e6
+    gain = phase.fine_gain(codes, frequencies, 24)
+    assert gain == pytest.approx(140e3, rel=0.05)
+    assert phase.fine_gain(codes[::-1], frequencies[::-1], 24) == pytest.approx(gain)
+
+
+def test_fine_gain_refuses_a_short_span_and_a_falling_line():
+    with pytest.raises(ValueError):
+        phase.fine_gain([40, 42, 44], [600.0e6, 600.2e6, 600.5e6], 24)
+    with pytest.raises(ValueError):
+        phase.fine_gain([0, 32, 64], [605e6, 600e6, 595e6], 24)
+    with pytest.raises(ValueError):
+        phase.fine_gain([0, 64], [595e6, 605e6], 24)
+    with pytest.raises(ValueError):
+        phase.fine_gain([0, 32, 64], [595e6, np.nan, 605e6], 24)
+
+
+def test_mean_frequency_over_whole_cycles():
+    # 600 MHz with a faster stretch inside each 20 ns; over whole reference
+    # cycles the mean is 600 MHz, but a window inside a cycle reads more
+    period = 1 / 600e6
+    times, time = [], 0.0
+    while time < 100e-9:
+        times.append(time)
+        fast = (time % 20e-9) < 5e-9
+        time += period * (0.996 if fast else 1 + 0.004 / 3)
+    rising = np.array(times)
+    assert phase.mean_frequency(rising, 20e-9, 60e-9) == pytest.approx(600e6, rel=2e-5)
+    assert phase.mean_frequency(rising, 21e-9, 25e-9) > 601e6
+    with pytest.raises(ValueError):
+        phase.mean_frequency(rising, 60e-9, 20e-9)
+    with pytest.raises(ValueError):
+        phase.mean_frequency(rising, 20e-9, 200e-9)
+
+
+def test_zero_shift_codes_signs():
+    # injection changes nothing: the true correction cancels the free lag
+    assert phase.zero_shift_codes(-10e-12, 2e-12, 12e-12, 4e-12) == pytest.approx(0.0, abs=1e-9)
+    # injection makes the ring run 8 ps a cycle slower: a zero two codes higher
+    assert phase.zero_shift_codes(-18e-12, 2e-12, 12e-12, 4e-12) == pytest.approx(2.0)
+    # and 8 ps faster: two codes lower
+    assert phase.zero_shift_codes(-2e-12, 2e-12, 12e-12, 4e-12) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        phase.zero_shift_codes(0.0, 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        phase.zero_shift_codes(np.nan, 0.0, 0.0, 4e-12)
 
 
 def test_null_and_beta_catches_a_swapped_sign():
@@ -172,3 +275,24 @@ def test_codes_from_ratio():
     assert phase.codes_from_ratio(-0.001, 0.0002) == pytest.approx(-5)
     with pytest.raises(ValueError):
         phase.codes_from_ratio(0.001, 0)
+
+
+def test_step_under_drift_known_answer_in_any_order():
+    times = np.array([0, 20, 40, 60, 80]) * 1e-9
+    later = np.array([False, False, False, True, True])
+    values = 600e6 + 0.4e6 * times / 100e-9 + np.where(later, -0.3e6, 0.0)
+    assert phase.step_under_drift(times, values, later) == pytest.approx(-0.3e6, abs=1.0)
+    order = [4, 1, 3, 0, 2]
+    assert phase.step_under_drift(times[order], values[order], later[order]) == pytest.approx(-0.3e6, abs=1.0)
+    # a plain difference of the group means would read the drift as well
+    assert np.mean(values[later]) - np.mean(values[~later]) == pytest.approx(-0.1e6, rel=1e-6)
+
+
+def test_step_under_drift_refuses_short_groups_and_bad_marks():
+    times = np.array([0, 20, 40]) * 1e-9
+    with pytest.raises(ValueError):
+        phase.step_under_drift(times, [1.0, 2.0, 3.0], [False, False, True])
+    with pytest.raises(ValueError):
+        phase.step_under_drift(times, [1.0, 2.0, 3.0], [0, 1, 1])
+    with pytest.raises(ValueError):
+        phase.step_under_drift(times[:2], [1.0, 2.0, 3.0], [False, True, True])
