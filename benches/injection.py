@@ -35,8 +35,9 @@ SEARCH_MOVES = 2
 
 # curve: reference edges moved against the ring, one per reference cycle.
 # Each move out is followed by one back, which lands on the other side of the
-# null, so the moves within 40 ps put four points on each side of it.
-SHIFTS_PS = [-150, 150, -70, 70, -40, 40, 40, -40, -20, 20, 20, -20, 0]
+# null, so the moves within 40 ps put four points on each side of it. The
+# last pulses settle the ring again before injection turns off.
+SHIFTS_PS = [-150, 150, -70, 70, -40, 40, 40, -40, -20, 20, 20, -20, 0, 0, 0]
 BEFORE = 4e-9
 AFTER = 5e-9
 BETA_SPAN = 40e-12
@@ -280,7 +281,10 @@ def main():
     print(f"zero_shift_codes = {abs(shift):.3f}", flush=True)
 
     # find where bb flips, with the injected ring on its null
-    trim_period = T_REF - (held - bias)
+    settled = corrections[-1]
+    trim_period = period - settled
+    print(f"curve: settled {positions[-1] * 1e12:.1f} ps after the pulse start, corrected by"
+          f" {settled * 1e12:+.2f} ps a cycle", flush=True)
     print(f"trim: reference period {trim_period * 1e9:.5f} ns", flush=True)
     trim_code = None
     readings, seconds = trim_readings(coarse, fine, frequency, state, trim_period, COARSE_TRIMS, "trim_coarse")
