@@ -1,0 +1,58 @@
+"""Reading of the injection bench's runs"""
+
+import numpy as np
+import pytest
+
+from benches import injection
+
+PERIOD = 20e-9
+FREE = 600e6
+STEP_TIME = 1e-12
+
+
+def ring_table(held, slower, drift=0.0, pulses=6, free=FREE):
+    """Stage 1 of a ring whose frequency rises by 0.3% for 5 ns in every
+    reference cycle and drifts by `drift` a second; each pulse holds it back
+    by `held` seconds, and between pulses with injection on it runs
+    `slower` Hz slower."""
+    starts = 12.7e-9 + PERIOD * np.arange(pulses)
+    virtual = starts[-1] + PERIOD * np.arange(1, injection.FREE_CYCLES + 1)
+    off = starts[-1] + PERIOD / 2
+    time = np.arange(0, virtual[-1] + 3e-9, STEP_TIME)
+
+    # frequency, then phase by summing it, with a step at each pulse
+    within = (time - starts[0]) % PERIOD
+    frequency = free * (1 + np.where((within >= 8e-9) & (within < 13e-9), 3e-3, 0.0)) + drift * time
+    frequency -= np.where(time < off, slower, 0.0)
+    turns = np.cumsum(frequency) * STEP_TIME
+    for start in starts:
+        turns -= np.where(time >= start + 100e-12, held * free, 0.0)
+    difference = 0.5 * np.sin(2 * np.pi * turns)
+    table = {"time": time, "v(xring.p1)": 0.9 + difference, "v(xring.n1)": 0.9 - difference}
+    return table, starts, starts + 190e-12, virtual
+
+
+def test_read_tail_takes_the_bias_off_and_reads_no_shift():
+    print("ring held back 30 ps a pulse, the same frequency with injection on and off")
+    table, starts, stops, virtual = ring_table(30e-12, 0.0)
+    _, corrections, bias, free, step, _ = injection.read_tail(table, starts, stops, virtual)
+    assert bias == pytest.approx(-9.8e-12, abs=1e-12)
+    assert corrections - bias == pytest.approx(np.full(corrections.size, 30e-12), abs=0.3e-12)
+    assert free == pytest.approx(FREE * (1 + 3e-3 / 4), rel=2e-6)
+    assert step == pytest.approx(0.0, abs=2e3)
+
+
+def test_read_tail_step_has_the_sign_of_a_slower_injected_ring():
+    for drift in (0.0, 2e12, -2e12):
+        print(f"ring 60 kHz slower between pulses with injection on, drifting {drift:g} Hz/s")
+        table, starts, stops, virtual = ring_table(10e-12, 60e3, drift)
+        step = injection.read_tail(table, starts, stops, virtual)[4]
+        assert step == pytest.approx(60e3, abs=3e3)
+
+
+def test_read_tail_needs_the_free_cycles():
+    table, starts, stops, virtual = ring_table(10e-12, 0.0)
+    cut = table["time"] < virtual[-1] - 5e-9
+    short = {name: values[cut] for name, values in table.items()}
+    with pytest.raises(ValueError):
+        injection.read_tail(short, starts, stops, virtual)

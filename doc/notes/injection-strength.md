@@ -41,4 +41,4 @@ The injection bench with the transmission gate and the tracking delay of the des
 | fast, 16 | 0.953 | 153.4 | 131.0 | 0.011 | 6.96 |
 | fast, 12 | 0.979 | 163.7 | 147.1 | 0.415 | 6.00 |
 
-beta is fitted to the curve points within 40 ps of the null, and with only three or four points there, a run can read about 0.1 lower than the slope of the whole curve. At tt and N = 16 an earlier run with the same switch, before the tracking delay changed, read 0.970, and this one reads 0.873. The whole curve has a slope of about 0.9 in both.
+These figures come from the bench's first way of fitting beta, which took the points within 40 ps of the null and forced in the two that bracket it, so a run with three or four points there could read about 0.1 lower than the slope of the whole curve. The bench now sweeps at the free ring's own period and fits only points within 40 ps of the null, at least three on each side, as the design note "Injection curve read on a slipping ring" describes, with its figures at every corner.
