@@ -116,8 +116,7 @@ def read_tail(table, starts, stops, virtual):
     every_stop = np.concatenate([stops, virtual + width])
     positions, corrections = phase.correction_curve(crossings, every_start, every_stop, BEFORE, AFTER)
 
-    # The first free cycle still carries the regulator's step from the
-    # injected load, so the bias is read from the second on.
+    # read the bias in the second free cycle
     swept = starts.size
     bias = float(np.mean(corrections[swept + 1:]))
     free = phase.mean_frequency(rising, virtual[0], virtual[-1])
@@ -144,7 +143,7 @@ def probe(coarse, fine, frequency, state, period):
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
     table, starts, stops, virtual, seconds = with_tail("probe", coarse, fine, frequency, state, edges,
                                                        period, vectors)
-    _, corrections, bias, free, step, width = read_tail(table, starts, stops, virtual)
+    _, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
     held = corrections[-HELD_PULSES:]
     print("probe: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps", flush=True)
     if np.ptp(held) > SETTLED_PS * 1e-12:
