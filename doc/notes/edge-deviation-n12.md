@@ -1,0 +1,35 @@
+# Edge deviation and reference spur at N = 12
+
+At tt and N = 12 the CI run of 214bf8f missed both rows by far (114.4 ps against 20 ps, -23.4 dBc against -35 dBc, schematic). The loop was locked in all ten judged cycles, and its output edges formed a plain sawtooth: each edge came about 10 ps later than the last, and each injection pulled the edges back by about 100 ps. The ring ran about 0.6% slow and the injection corrected the whole drift once a cycle. The fine code's dither and the transient after each pulse are small against that.
+
+## Cause
+
+The free-running search gave a zero-detuning code 38 codes too low (coarse 8, fine 0, 1.0% below 600 MHz), because it took the slope of two fine codes two apart, whose difference is measurement scatter. CAL then calibrated the sampler at a ring running 1% slow and kept trim 33, which puts bb's flip at that detuning, and the loop held it there. The same code made the injection bench read beta 0.697. The note on the zero-detuning search thrown by the slope of two near codes gives the details.
+
+With the search's code right, the same circuits meet both rows at tt and N = 12 (attempt 3 below). The loop settled at fine 30.9, about 7 codes below the free-running zero and about 3 below the code of zero drift under injection, which is the residual sampler offset seen through the gain described in the note on the tracking sampler.
+
+## What the measurement and the circuits contribute
+
+The edge-deviation measure was checked against known signals (a 12 ps sawtooth on a square wave, a fixed offset, one moved edge, a wrong period, bad inputs) in its unit tests, which pass (`python3 -m pytest tests/test_measure.py -k "edge_deviation or spur"`, 21 passed). A study deck at the loop's settled code reproduces the CI figure (116.6 ps against 114.4 ps).
+
+The study decks are the injection deck at fixed codes and trim (refbuf, pulsegen, bias, DAC, regulator, ring, TDC and output buffer with the bench's wire loads, reference through 50 ohm with 200 ps edges, injection on, 14 reference cycles, trap with 1/60 of an output period a step), under `build/study`, at tt, schematic. "Best" is the peak to peak of one cycle's edges after removing the constant-detuning ramp that minimises it, which is what the loop can reach at the ideal code.
+
+| Case | Codes, trim | Edges as run (ps) | Best (ps) | vring ripple (mV pp) |
+| --- | --- | --- | --- | --- |
+| loop's settled code of the CI run | 7, 78, 33 | 116.6 | 6.1 | 0.89 |
+| free-running zero | 8, 38, 33 | 21.4 | 6.4 | 0.89 |
+| zero drift under injection | 8, 34, 14 | 8.9 | 5.5 | 0.84 |
+| pulsegen on its own supply (diagnostic only) | 8, 38, 33 | 29.3 | 2.2 | 0.18 |
+
+vring moves by ±0.4 mV over each reference cycle, with injection on or off. The branch currents show the source: the pulsegen's vring-supplied delay copies draw about 0.33 pC a cycle, 0.11 pC at the reference's rising edge and 0.22 pC after its falling edge, when the 1 µm reset PMOS recharges rd1 and its trim capacitors over about 5 ns while the next copy stage conducts through both devices. At about 0.35% of ring frequency a millivolt, that bends the edge pattern by 3 to 4 ps beyond a straight ramp. The injection short itself does not disturb vring measurably, and the stage-1 swing is back within 4 mV of its steady value in the first nanosecond after the pulse.
+
+## Attempts
+
+| Attempt | Change | Figure | Run |
+| --- | --- | --- | --- |
+| none | design of 214bf8f | 114.4 ps, -23.4 dBc, locked 10 | CI run of 214bf8f, loop bench, tt, N = 12, schematic |
+| 1 | vring decoupling doubled to 400 pF | 20.2 ps as run, 4.8 ps best, ripple 0.44 mV | study deck, codes 8 and 38, trim 33, schematic; not adopted, because 24000 µm² more gate area and a moved regulator pole buy about 1.6 ps |
+| 2 | rd1 reset from vdd through a 4 µm PMOS, rd1 pull-down 9 µm | 25.8 ps as run, 6.4 ps best, ripple 0.65 mV; trim step 2.1 and 1.8 ps, range 122 ps | study deck, codes 8 and 38, trim 33, schematic; not adopted, because the charge at the rising edge remains and the trim centre moves by 7 codes |
+| 3 | search keeps the band's slope for codes closer than 8 (bench change, in a copy of the repository) | 16.79 ps, -46.06 dBc, locked 10, beta 0.9656, trim 14, agreement 7.15%, power 2.528 mW | `signoff sim signoff/ilcm.toml loop --corner tt --at ratio=12 --out build/sim-loop-tt12` in that copy, schematic |
+
+Attempt 3 is the best figure and meets both rows at tt and N = 12. The circuits are unchanged. The rows stay open at tt and N = 12 until the search in the bench is mended, and at slow and fast with N = 12, where the sampler's low gain after the injection (see the note on the tracking sampler) is the cause that remains.
