@@ -8,6 +8,6 @@ Cause: not isolated. The run saved no ring supply or stage waveforms. A recovery
 
 The loop settles about two codes below the free-running zero-detuning code at both corners (settled_offset_codes of -1.97 at tt and -2.03 at slow), which fits a ring that runs fast for part of each cycle.
 
-Cause, found later at tt and N = 12 on study decks with vring and the branch currents recorded (see the note on edge deviation at N = 12): the pulsegen's vring-supplied delay copies draw about 0.33 pC from vring in every reference cycle, most of it while the reset PMOS recharges rd1 and its trim capacitors after the reference's falling edge. vring moves by ±0.4 mV over the cycle whether injection is on or off, and that bends the edge pattern by 3 to 4 ps beyond a straight ramp. The rest of the 18 ps above is a constant detuning, because the loop sat about two codes off the code of zero drift. Neither the injection short nor the ring's amplitude after it is a measurable part.
+Cause, found later at tt and N = 12 on study decks with vring and the branch currents recorded (see the note on edge deviation at N = 12): the pulsegen's vring-supplied delay copies draw about 0.33 pC from vring in every reference cycle, most of it while the reset PMOS recharges rd1 and its trim capacitors after the reference's falling edge. vring moves by ±0.4 mV over the cycle whether injection is on or off, and that bends the edge pattern by 3 to 4 ps beyond a straight ramp. At N = 12 the rest of such a pattern is a straight ramp, a constant detuning of the code at which the loop sits, and N = 16 was not rerun. Neither the injection short nor the ring's amplitude after it is a measurable part.
 
 Status: not fixed. The circuits are unchanged.
