@@ -10,13 +10,13 @@ With the search's code right, the same circuits meet both rows at tt and N = 12 
 
 ## What the measurement and the circuits contribute
 
-The edge-deviation measure was checked against known signals (a 12 ps sawtooth on a square wave, a fixed offset, one moved edge, a wrong period, bad inputs) in its unit tests, which pass (`python3 -m pytest tests/test_measure.py -k "edge_deviation or spur"`, 21 passed). A study deck at the loop's settled code reproduces the CI figure (116.6 ps against 114.4 ps).
+The edge-deviation measure was checked against known signals (a 12 ps sawtooth on a square wave, a fixed offset, one moved edge, a wrong period, bad inputs) in its unit tests, which pass (`python3 -m pytest tests/test_measure.py -k "edge_deviation or spur"`, 21 passed). A study deck at the loop's settled code reproduces the CI figure (116.6 ps over its cycles 4 to 14 against 114.4 ps).
 
-The study decks are the injection deck at fixed codes and trim (refbuf, pulsegen, bias, DAC, regulator, ring, TDC and output buffer with the bench's wire loads, reference through 50 ohm with 200 ps edges, injection on, 14 reference cycles, trap with 1/60 of an output period a step), under `build/study`, at tt, schematic. "Best" is the peak to peak of one cycle's edges after removing the constant-detuning ramp that minimises it, which is what the loop can reach at the ideal code.
+The study decks are the injection deck at fixed codes and trim (refbuf, pulsegen, bias, DAC, regulator, ring, TDC and output buffer with the bench's wire loads, reference through 50 ohm with 200 ps edges, injection on, 14 reference cycles, trap with 1/60 of an output period a step), under `build/study`, at tt, schematic. The edges are judged over one reference cycle near the end of the run. "Best" is the peak to peak of one cycle's edges after removing the constant-detuning ramp that minimises it, which is what the loop can reach at the ideal code.
 
 | Case | Codes, trim | Edges as run (ps) | Best (ps) | vring ripple (mV pp) |
 | --- | --- | --- | --- | --- |
-| loop's settled code of the CI run | 7, 78, 33 | 116.6 | 6.1 | 0.89 |
+| loop's settled code of the CI run | 7, 78, 33 | 106.9 | 6.1 | 0.89 |
 | free-running zero | 8, 38, 33 | 21.4 | 6.4 | 0.89 |
 | zero drift under injection | 8, 34, 14 | 8.9 | 5.5 | 0.84 |
 | pulsegen on its own supply (diagnostic only) | 8, 38, 33 | 29.3 | 2.2 | 0.18 |
