@@ -32,6 +32,6 @@ vring moves by ±0.4 mV over each reference cycle, with injection on or off. The
 | 2 | rd1 reset from vdd through a 4 µm PMOS, rd1 pull-down 9 µm | 25.8 ps as run, 6.4 ps best, ripple 0.65 mV; trim step 2.1 and 1.8 ps, range 122 ps | study deck, codes 8 and 38, trim 33, schematic; not adopted, because the charge at the rising edge remains and the trim centre moves by 7 codes |
 | 3 | search keeps the band's slope for codes closer than 8 (bench change, in a copy of the repository) | 16.79 ps, -46.06 dBc, locked 10, beta 0.9656, trim 14, agreement 7.15%, power 2.528 mW | `signoff sim signoff/ilcm.toml loop --corner tt --at ratio=12 --out build/sim-loop-tt12` in that copy, schematic |
 
-The same copy at fast and N = 12 (`signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12 --out build/sim-loop-fast12`, schematic) found coarse 12 and fine 43, read beta 0.9255, and CAL walked the trim down from 32 to its flip at 1 and 2. The loop then settled 13 codes below the zero-detuning code with 67.95 ps and -28.16 dBc (locked 10, agreement 2.30%, power 2.670 mW), against 54.5 ps and -30.8 dBc in the CI run with the old search. On the study deck at fast and codes 12 and 43, bb reads 1 at trim 2 and 0 at trim 20, so the flip lies inside the trim range there, and the ring runs 1.1 ps an edge fast at that code. At fast the search was not the cause. The loop, however, settled at fine 29 and 30 with the same trim, while the study deck's bb already reads "slow" at fine 43, a faster ring, so the two decks' equilibria lie at least 13 codes apart. Toggling the fine code between 43 and 44 at every reference cycle on the study deck, as the loop's dither does, left bb at 1 and the ramp at 1.14 ps an edge, so the DAC's code changes are not that difference. The counter, which the whole deck adds, loads ref_b with one flop input only. The difference between the two decks was not found. Through the sampler's low gain after the injection, a few picoseconds of it are enough.
+The same copy at fast and N = 12 (`signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12 --out build/sim-loop-fast12`, schematic) found coarse 12 and fine 43, read beta 0.9255, and CAL walked the trim down from 32 to its flip at 1 and 2. The loop then settled 13 codes below the zero-detuning code with 67.95 ps and -28.16 dBc (locked 10, agreement 2.30%, power 2.670 mW), against 54.5 ps and -30.8 dBc in the CI run with the old search. On the study deck at fast and codes 12 and 43, bb reads 1 at trim 2 and 0 at trim 20, so the flip lies inside the trim range there, and the ring runs 1.1 ps an edge fast at that code. At fast the search was not the cause. The loop, however, settled at fine 29 and 30 with the same trim, while the study deck's bb already reads "slow" at fine 43, a faster ring, so the two decks' equilibria lie at least 13 codes apart. Toggling the fine code between 43 and 44 at every reference cycle on the study deck, as the loop's dither does, left bb at 1 and the ramp at 1.14 ps an edge, so the DAC's code changes are not that difference. The counter, which the whole deck adds, loads ref_b with one flop input only. The injection pulse on the study deck is 160.5 ps wide against 153.7 ps on the whole deck at fast (0.9 V crossings), while the bench's own timing decks give CAL's deck and the whole deck the same width (152.1 and 152.0 ps), so the study deck is not an exact copy of CAL's deck. The difference between CAL's deck and the whole deck was not found. Through the sampler's low gain after the injection, a few picoseconds of it are enough.
 
 Attempt 3 is the best figure and meets both rows at tt and N = 12. The circuits are unchanged. The rows stay open at tt and N = 12 until the search in the bench is mended, and at slow and fast with N = 12, where the sampler's low gain after the injection (see the note on the tracking sampler) is the cause that remains.
