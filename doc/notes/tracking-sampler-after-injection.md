@@ -13,7 +13,7 @@ The crossings were measured on study decks under `build/study` (refbuf, pulsegen
 | tt, 12, 33 | 8, 38 | -28 | -395 | 68 | 0 |
 | tt, 12, 33 | 7, 78 | +114 | -189 | 123 | 1 |
 
-The whole loop deck shows the same. A copy of the loop bench's whole deck at fast and N = 12 (trim 2 from CAL, the fine code falling one code a cycle from 51 to 29 and then dithering at 29 and 30), run for 36 reference cycles with the sampler's nodes recorded, puts the sampled crossing 65 ps after trk_clk at fine 49 and 70 ps after it at fine 29, and bb changes sign at 70 ps. The 22 codes between them are about 80 ps a cycle of drift at 112 kHz a code, and they moved the sampled crossing by 5 ps.
+The whole loop deck shows the same. A copy of the loop bench's whole deck at fast and N = 12 (trim 2 from CAL, the fine code falling one code a cycle from 51 to 29 and then dithering at 29 and 30), run for 36 reference cycles with the sampler's nodes recorded, puts the sampled crossing 65 ps after trk_clk in the first cycles (fine 51 to 48) and 70 ps after it at fine 29, and bb changes sign at 70 ps. The 20 codes between them are about 75 ps a cycle of drift at 112 kHz a code, and they moved the sampled crossing by 5 ps.
 
 At slow, 109 ps a cycle more drift moves the crossing before the pulse by 117 ps and the sampled one by 7 ps. At tt the sampled crossing moves 55 ps for 142 ps a cycle, because beta falls to about 0.7 that far from zero detuning. The CI run's sawtooths follow the same order: 17.9 ps at beta 0.898 (tt, 16), 20.4 and 37.1 ps at 0.955 and 0.966 (fast and slow, 16), 54.5 and 97.6 ps at 0.994 and 0.978 (fast and slow, 12).
 
