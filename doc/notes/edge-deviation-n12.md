@@ -34,4 +34,6 @@ vring moves by ±0.4 mV over each reference cycle, with injection on or off. The
 
 The same copy at fast and N = 12 (`signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12 --out build/sim-loop-fast12`, schematic) found coarse 12 and fine 43, read beta 0.9255, and CAL walked the trim down from 32 to its flip at 1 and 2. The loop then settled 13 codes below the zero-detuning code with 67.95 ps and -28.16 dBc (locked 10, agreement 2.30%, power 2.670 mW), against 54.5 ps and -30.8 dBc in the CI run with the old search. On the study deck at fast and codes 12 and 43, bb reads 1 at trim 2 and 0 at trim 20, so the flip lies inside the trim range there, and the ring runs 1.1 ps an edge fast at that code. At fast the search was not the cause. The loop, however, settled at fine 29 and 30 with the same trim, while the study deck's bb already reads "slow" at fine 43, a faster ring, so the two decks' equilibria lie at least 13 codes apart. Toggling the fine code between 43 and 44 at every reference cycle on the study deck, as the loop's dither does, left bb at 1 and the ramp at 1.14 ps an edge, so the DAC's code changes are not that difference. The counter, which the whole deck adds, loads ref_b with one flop input only. The injection pulse on the study deck is 160.5 ps wide against 153.7 ps on the whole deck at fast (0.9 V crossings), while the bench's own timing decks give CAL's deck and the whole deck the same width (152.1 and 152.0 ps), so the study deck is not an exact copy of CAL's deck. The difference between CAL's deck and the whole deck was not found. Through the sampler's low gain after the injection, a few picoseconds of it are enough.
 
+At tt and N = 16 the same copy (`signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 --out build/sim-loop-tt16`, schematic) found fine 17 instead of 16, CAL again kept trim 14, and the loop gave 20.17 ps and -40.58 dBc (locked 10, power 3.300 mW) against 17.9 ps and -41.4 dBc in the CI run. One code of difference in the stored code moves the edge deviation by about 2 ps there, which is again the sampler's low gain after the injection.
+
 Attempt 3 is the best figure and meets both rows at tt and N = 12. The circuits are unchanged. The rows stay open at tt and N = 12 until the search in the bench is mended, and at slow and fast with N = 12, where the sampler's low gain after the injection (see the note on the tracking sampler) is the cause that remains.
