@@ -30,7 +30,7 @@ FREQUENCY_TOLERANCE = 0.003
 GAIN_STEP = 0.02
 STEPS_PER_CYCLE = 200
 START_CYCLES = 12
-KICKS = 32
+KICKS = 24
 CYCLES_BETWEEN_KICKS = 6
 KICK_SETTLE = 2
 KICK_WINDOW = 3
@@ -46,6 +46,7 @@ CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
 PROBE_EDGES = 8
+CURVE_ATTEMPTS = 3
 SEARCH_RUNS = 6
 SEARCH_TOLERANCE = 0.001
 
@@ -436,7 +437,7 @@ def set_code(coarse, fine):
     return [f"alter v{port} dc={high * level:.4f}" for port, level in code_levels(coarse, fine).items()]
 
 
-def band_vrings(ring_voltages):
+def band_vrings(ring_voltages, held_vring):
     """vring at fine codes 0, mid and top of every coarse code. Operating
     points are taken at every third coarse code and the top one, and the
     codes between are interpolated, which is exact to well under a fine step
@@ -447,16 +448,32 @@ def band_vrings(ring_voltages):
     control, names = [], []
     for coarse in sampled:
         for fine in (0, FINE_MID, FINE_TOP):
-            name = f"vring_c{coarse}_f{fine}"
-            control += set_code(coarse, fine) + ["op", f"let {name} = v(vring)", f"print {name}"]
-            names.append(name)
+            control += set_code(coarse, fine) + ["op"]
+            for quantity, net in (("vring", "vring"), ("vctl", "idac")):
+                name = f"{quantity}_c{coarse}_f{fine}"
+                control += [f"let {name} = v({net})", f"print {name}"]
+                names.append(name)
     log = run(supply_deck("* ring supply by code", ring_voltages, [], control), "bands")
     values = measures(log, names)
-    table = np.array([[values[f"vring_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)] for coarse in sampled])
-    if np.any(np.diff(table[:, 1]) <= 0) or np.any(table[:, 2] <= table[:, 0]):
-        raise SimulationError("vring does not rise with the code")
+
+    # The ring's nodes are held at their voltages for the held vring, and
+    # below it a node held high feeds vring backwards while the pass device
+    # can only source, so vring stops near the held level. vctl is set by
+    # the DAC and the replica alone, so every code's vring is taken as its
+    # vctl plus the regulator's offset at the code nearest the held vring.
+    def table(quantity):
+        return np.array([[values[f"{quantity}_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)]
+                         for coarse in sampled])
+    vring, vctl = table("vring"), table("vctl")
+    nearest = np.unravel_index(np.argmin(np.abs(vring - held_vring)), vring.shape)
+    offset = vring[nearest] - vctl[nearest]
+    vring = vctl + offset
+    print(f"regulator offset {offset * 1e3:.2f} mV at coarse {sampled[nearest[0]]}, "
+          f"vring {vring.min():.4f} to {vring.max():.4f} V over the codes", flush=True)
+    if np.any(np.diff(vring[:, 1]) <= 0) or np.any(vring[:, 2] <= vring[:, 0]):
+        raise SimulationError("vctl does not rise with the code")
     every = np.arange(2 ** COARSE_BITS)
-    return np.column_stack([np.interp(every, sampled, table[:, column]) for column in range(3)])
+    return np.column_stack([np.interp(every, sampled, vring[:, column]) for column in range(3)])
 
 
 def supply_operating(label, target_vring, ring_voltages, bands):
@@ -551,8 +568,8 @@ def zero_detuning(ring, target, coarse, fine, step):
 
 def swept_curve(name, coarse, fine, edges, state, frequency):
     """Correction against the crossing's place in the pulse for every pulse
-    but the last, from one run of the injection bench's deck, and the state
-    that the run ended in."""
+    but the last, from one run of the injection bench's deck, with the pulse
+    starts and the state that the run ended in."""
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
     stop = edges[-1] + CURVE_TAIL
     table, _ = injection.injected(name, coarse, fine, edges, ringdeck.TRIM_MID, state, vectors, frequency, stop)
@@ -562,7 +579,14 @@ def swept_curve(name, coarse, fine, edges, state, frequency):
     _, crossings = ringdeck.stage_crossings(table)
     positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
     # Read the state up to the last written point, since the deck rounds the stop time.
-    return positions, corrections, ringdeck.final_state(table, float(table["time"][-1]))
+    return starts, positions, corrections, ringdeck.final_state(table, float(table["time"][-1]))
+
+
+def held_period(starts, positions, corrections, nominal, frequency):
+    try:
+        return curve.zero_drift_period(starts, positions, corrections, nominal, 1 / (2 * frequency))
+    except ValueError as error:
+        raise SimulationError(f"drift of the injected ring: {error}") from error
 
 
 def injection_curve(ratio, coarse, dc, vring, fine_gain):
@@ -579,30 +603,43 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
           flush=True)
 
     # Probe the drift that the injection holds, and give the reference that
-    # period, because free runs on the regulator miss zero drift by up to
-    # 0.3%, which leaves the crossing out of reach of the small moves. The
-    # sweep starts from the state that the probe ended in, because the
+    # period. Free runs on the regulator miss zero drift by up to 0.4%, and
+    # the injected load lowers vring by a few millivolts more, which can
+    # leave the ring beyond the pulse's reach, slipping every cycle. The
+    # ring's own advance a cycle gives the period whether it slips or not.
+    # The sweep starts from the state that the probe ended in, because the
     # regulator takes over 100 ns to follow the injected load.
     edges = [injection.FIRST_EDGE + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
-    _, corrections, state = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
-    period = ringdeck.T_REF - float(np.mean(corrections[-2:]))
-    print(f"ratio {ratio}: held drift {(ringdeck.T_REF - period) * 1e12:+.1f} ps a cycle, "
+    starts, positions, corrections, state = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
+    period = held_period(starts, positions, corrections, ringdeck.T_REF, frequency)
+    print(f"ratio {ratio}: drift {(period - ringdeck.T_REF) * 1e12:+.1f} ps a cycle with injection on, "
           f"reference period {period * 1e9:.4f} ns", flush=True)
 
-    # sweep the reference against the injected ring
-    edges, shift = [], 0.0
-    for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
-        shift -= move * 1e-12
-        edges.append(injection.FIRST_EDGE + index * period + shift)
-    positions, corrections, _ = swept_curve(f"curve_n{ratio}", coarse, fine, edges, state, frequency)
-    swept = slice(CURVE_SETTLE_EDGES - 1, None)
-    positions, corrections = positions[swept], corrections[swept]
-    for index in np.argsort(positions):
-        print(f"  crossing {positions[index] * 1e12:7.1f} ps after the pulse start: "
-              f"correction {corrections[index] * 1e12:7.1f} ps", flush=True)
-
-    null, beta = phase.null_and_beta(positions, corrections, injection.BETA_SPAN)
-    shape = curve.model_curve(positions, corrections, null, beta, injection.BETA_SPAN)
+    # Sweep the reference against the injected ring. When the points miss
+    # one side of the null, the sweep is run again at the period that it
+    # measured itself.
+    for attempt in range(CURVE_ATTEMPTS):
+        edges, shift = [], 0.0
+        for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
+            shift -= move * 1e-12
+            edges.append(injection.FIRST_EDGE + index * period + shift)
+        name = f"curve_n{ratio}" + (f"_{attempt}" if attempt else "")
+        starts, positions, corrections, end = swept_curve(name, coarse, fine, edges, state, frequency)
+        swept = slice(CURVE_SETTLE_EDGES - 1, None)
+        for index in np.argsort(positions[swept]):
+            print(f"  crossing {positions[swept][index] * 1e12:7.1f} ps after the pulse start: "
+                  f"correction {corrections[swept][index] * 1e12:7.1f} ps", flush=True)
+        try:
+            null, beta = phase.null_and_beta(positions[swept], corrections[swept], injection.BETA_SPAN)
+            shape = curve.model_curve(positions[swept], corrections[swept], null, beta, injection.BETA_SPAN)
+            break
+        except ValueError as error:
+            if attempt == CURVE_ATTEMPTS - 1:
+                raise SimulationError(f"ratio {ratio}: injection curve after {CURVE_ATTEMPTS} sweeps: {error}") \
+                    from error
+            period = held_period(starts, positions, corrections, period, frequency)
+            state = end
+            print(f"ratio {ratio}: {error}; sweeping again at {period * 1e9:.4f} ns", flush=True)
     print(f"ratio {ratio}: null {null * 1e12:.1f} ps after the pulse start, beta {beta:.4f}", flush=True)
     return beta, shape
 
@@ -630,7 +667,7 @@ def ring_estimate(ratio, points, reference, shared):
     load = {node: float(values[0]) for node, values in voltages.items()}
     if "bands" not in shared:
         print("vring of every code through the DAC and regulator", flush=True)
-        shared["bands"] = band_vrings(load)
+        shared["bands"] = band_vrings(load, vring)
     coarse, dc = supply_operating(label, vring, load, shared["bands"])
     fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
     fine_gain = gain * fine_vring / freq

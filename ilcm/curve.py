@@ -48,3 +48,44 @@ def model_curve(positions, corrections, null, beta, span):
     points = {round(value * 1e15): [-beta * value] for value in (-span, 0.0, span)}
     points.update(kept)
     return tuple((key * 1e-15, float(np.mean(values))) for key, values in sorted(points.items()))
+
+
+def zero_drift_period(starts, positions, corrections, nominal, half_period, skip=1):
+    """Reference period at which an injected ring would hold its place,
+    from the pulses of one run.
+
+    Between pulses k and k + 1 the ring's crossing moves against the pulse
+    by its own drift plus the correction of pulse k, so the ring advances by
+    the change of position, plus the time between the pulse starts, less the
+    correction. A crossing that slips past the pulse centre moves the
+    position by a half period, so each advance is taken within a quarter
+    period of `nominal`. The median over the pulses from `skip` on is
+    returned, so a locked ring, a ring that slips and a swept reference all
+    give the period of zero drift.
+    """
+    starts = _vector("pulse starts", starts)
+    positions = _vector("positions", positions)
+    corrections = _vector("corrections", corrections)
+    nominal = _positive("nominal", nominal)
+    half_period = _positive("half period", half_period)
+    if positions.size != corrections.size:
+        raise ValueError(f"{positions.size} positions and {corrections.size} corrections")
+    if starts.size < positions.size:
+        raise ValueError(f"{starts.size} pulse starts for {positions.size} positions")
+    if int(skip) != skip or skip < 0:
+        raise ValueError(f"skip must be a whole number, not {skip}")
+    if np.any(np.diff(starts) <= 0):
+        raise ValueError("pulse starts are not strictly increasing")
+    count = positions.size - 1 - int(skip)
+    if count < 1:
+        raise ValueError(f"{positions.size} pulses leave no advance after skipping {skip}")
+
+    # advance of the ring over each reference cycle
+    later = slice(int(skip) + 1, positions.size)
+    earlier = slice(int(skip), positions.size - 1)
+    advance = (positions[later] - positions[earlier]) + (starts[later] - starts[earlier]) - corrections[earlier]
+
+    # fold slips by a half period back onto the nominal
+    drift = advance - nominal
+    drift = (drift + half_period / 2) % half_period - half_period / 2
+    return nominal + float(np.median(drift))
