@@ -460,15 +460,17 @@ def band_vrings(ring_voltages, held_vring):
     # below it a node held high feeds vring backwards while the pass device
     # can only source, so vring stops near the held level. vctl is set by
     # the DAC and the replica alone, so every code's vring is taken as its
-    # vctl plus the regulator's offset at the code nearest the held vring.
+    # vctl plus the regulator's offset at the lowest code whose vctl reaches
+    # the held vring, where the held nodes load vring as the ring does.
     def table(quantity):
         return np.array([[values[f"{quantity}_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)]
                          for coarse in sampled])
     vring, vctl = table("vring"), table("vctl")
-    nearest = np.unravel_index(np.argmin(np.abs(vring - held_vring)), vring.shape)
-    offset = vring[nearest] - vctl[nearest]
+    reaching = np.flatnonzero(vctl[:, 1] >= held_vring)
+    row = int(reaching[0]) if reaching.size else len(sampled) - 1
+    offset = vring[row, 1] - vctl[row, 1]
     vring = vctl + offset
-    print(f"regulator offset {offset * 1e3:.2f} mV at coarse {sampled[nearest[0]]}, "
+    print(f"regulator offset {offset * 1e3:.2f} mV at coarse {sampled[row]}, "
           f"vring {vring.min():.4f} to {vring.max():.4f} V over the codes", flush=True)
     if np.any(np.diff(vring[:, 1]) <= 0) or np.any(vring[:, 2] <= vring[:, 0]):
         raise SimulationError("vctl does not rise with the code")

@@ -189,11 +189,17 @@ def edge_timing_psd(freq, white, flicker, window, current, rate):
 def _tracking(freq, beta, f_ref, loop_gain):
     freq = _vector("frequency", freq)
     beta = float(beta)
-    if not 0 < beta <= 1:
-        raise ValueError(f"beta must lie in (0, 1], not {beta}")
+    # A pulse that overcorrects (beta above 1) still settles, up to beta = 2.
+    if not 0 < beta < 2:
+        raise ValueError(f"beta must lie in (0, 2), not {beta}")
     loop_gain = float(loop_gain)
     if not (math.isfinite(loop_gain) and loop_gain >= 0):
         raise ValueError(f"loop gain must be a number of at least 0, not {loop_gain}")
+
+    # check the tracking loop's poles; without it the drift's own pole at 1 cancels
+    poles = np.roots([1, beta - 2, 1 - beta + loop_gain])
+    if loop_gain > 0 and np.any(np.abs(poles) >= 1):
+        raise ValueError(f"beta {beta} with loop gain {loop_gain} does not settle")
     z = np.exp(2j * np.pi * freq / _positive("reference frequency", f_ref))
     return z, beta, (z - 1) * (z - (1 - beta)) + loop_gain
 

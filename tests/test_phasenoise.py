@@ -195,6 +195,17 @@ def test_injection_filters():
         phasenoise.injection_highpass(freq, 0.0, F_REF)
 
 
+def test_overcorrecting_injection():
+    # beta 1.5 leaves -0.5 of an error, so an error at f_ref / 2 grows to 2 / (2 - beta)
+    freq = np.array([1e4, 25e6])
+    over = phasenoise.injection_highpass(freq, 1.5, F_REF)
+    assert over[-1] == pytest.approx(16.0, rel=1e-9)
+    assert over[0] == pytest.approx((2 * math.pi * 1e4 / F_REF / 1.5) ** 2, rel=1e-3)
+    for beta, gain in ((2.0, 0.0), (2.5, 0.0), (0.5, 0.6), (0.1, 0.2)):
+        with pytest.raises(ValueError):
+            phasenoise.injection_highpass(freq, beta, F_REF, gain)
+
+
 def test_tracking_loop_suppresses_slow_wander_and_passes_the_reference():
     freq = np.array([1e4, 1e5, 25e6])
     plain = phasenoise.injection_highpass(freq, 0.85, F_REF)
