@@ -46,6 +46,9 @@ CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
 CURVE_SETTLE_EDGES = 3
 CURVE_TAIL = 2e-9
 PROBE_EDGES = 8
+PROBE_RUNS = 3
+PROBE_STEADY = 4e-12
+PROBE_AVERAGED = 3
 CURVE_ATTEMPTS = 3
 SEARCH_RUNS = 6
 SEARCH_TOLERANCE = 0.001
@@ -584,9 +587,9 @@ def swept_curve(name, coarse, fine, edges, state, frequency):
     return starts, positions, corrections, ringdeck.final_state(table, float(table["time"][-1]))
 
 
-def held_period(starts, positions, corrections, nominal, frequency):
+def held_period(starts, positions, corrections, nominal, frequency, skip=1):
     try:
-        return curve.zero_drift_period(starts, positions, corrections, nominal, 1 / (2 * frequency))
+        return curve.zero_drift_period(starts, positions, corrections, nominal, 1 / (2 * frequency), skip)
     except ValueError as error:
         raise SimulationError(f"drift of the injected ring: {error}") from error
 
@@ -609,13 +612,22 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     # the injected load lowers vring by a few millivolts more, which can
     # leave the ring beyond the pulse's reach, slipping every cycle. The
     # ring's own advance a cycle gives the period whether it slips or not.
-    # The sweep starts from the state that the probe ended in, because the
-    # regulator takes over 100 ns to follow the injected load.
+    # At the slow corner the regulator follows the injected load over some
+    # 200 ns, so the probe runs on, from the state that it ended in, until
+    # its last two cycles agree.
     edges = [injection.FIRST_EDGE + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
-    starts, positions, corrections, state = swept_curve(f"probe_n{ratio}", coarse, fine, edges, state, frequency)
-    period = held_period(starts, positions, corrections, ringdeck.T_REF, frequency)
-    print(f"ratio {ratio}: drift {(period - ringdeck.T_REF) * 1e12:+.1f} ps a cycle with injection on, "
-          f"reference period {period * 1e9:.4f} ns", flush=True)
+    for probe in range(PROBE_RUNS):
+        name = f"probe_n{ratio}" + (f"_{probe}" if probe else "")
+        starts, positions, corrections, state = swept_curve(name, coarse, fine, edges, state, frequency)
+        last = held_period(starts[-3:], positions[-2:], corrections[-2:], ringdeck.T_REF, frequency, skip=0)
+        before = held_period(starts[-4:], positions[-3:-1], corrections[-3:-1], ringdeck.T_REF, frequency, skip=0)
+        period = held_period(starts, positions, corrections, ringdeck.T_REF, frequency,
+                             skip=positions.size - 1 - PROBE_AVERAGED)
+        print(f"ratio {ratio}: drift {(period - ringdeck.T_REF) * 1e12:+.1f} ps a cycle with injection on "
+              f"(last two cycles {(before - ringdeck.T_REF) * 1e12:+.1f} and {(last - ringdeck.T_REF) * 1e12:+.1f} ps), "
+              f"reference period {period * 1e9:.4f} ns", flush=True)
+        if abs(last - before) <= PROBE_STEADY:
+            break
 
     # Sweep the reference against the injected ring. When the points miss
     # one side of the null, the sweep is run again at the period that it
