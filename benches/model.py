@@ -462,21 +462,22 @@ def band_vrings(ring_voltages, held_vring):
     # The ring's nodes are held at their voltages for the held vring, and
     # below it a node held high feeds vring backwards while the pass device
     # can only source, so vring stops near the held level. vctl is set by
-    # the DAC and the replica alone, so every code's vring is taken as its
-    # vctl plus the regulator's offset at the lowest code whose vctl reaches
-    # the held vring, where the held nodes load vring as the ring does.
+    # the DAC and the replica alone, so a code whose vctl lies below the held
+    # vring takes its vctl plus the regulator's offset at the lowest code
+    # that reaches the held vring, where the held nodes load vring as the
+    # ring does. The codes above keep their own vring.
     def table(quantity):
         return np.array([[values[f"{quantity}_c{coarse}_f{fine}"] for fine in (0, FINE_MID, FINE_TOP)]
                          for coarse in sampled])
-    vring, vctl = table("vring"), table("vctl")
+    measured, vctl = table("vring"), table("vctl")
     reaching = np.flatnonzero(vctl[:, 1] >= held_vring)
     row = int(reaching[0]) if reaching.size else len(sampled) - 1
-    offset = vring[row, 1] - vctl[row, 1]
-    vring = vctl + offset
+    offset = measured[row, 1] - vctl[row, 1]
+    vring = np.where(vctl >= held_vring, measured, vctl + offset)
     print(f"regulator offset {offset * 1e3:.2f} mV at coarse {sampled[row]}, "
           f"vring {vring.min():.4f} to {vring.max():.4f} V over the codes", flush=True)
     if np.any(np.diff(vring[:, 1]) <= 0) or np.any(vring[:, 2] <= vring[:, 0]):
-        raise SimulationError("vctl does not rise with the code")
+        raise SimulationError("vring does not rise with the code")
     every = np.arange(2 ** COARSE_BITS)
     return np.column_stack([np.interp(every, sampled, vring[:, column]) for column in range(3)])
 
