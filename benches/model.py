@@ -52,6 +52,7 @@ PROBE_AVERAGED = 3
 CURVE_ATTEMPTS = 3
 SEARCH_RUNS = 6
 SEARCH_TOLERANCE = 0.001
+SEARCH_REACH = 0.015
 
 # tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
 KBB_TRACK = 0.25
@@ -567,8 +568,14 @@ def zero_detuning(ring, target, coarse, fine, step):
     # Keep the closest run, because successive runs at one code differ by
     # up to 0.3% while the regulator settles.
     (coarse, fine), (frequency, state) = min(runs.items(), key=lambda item: abs(item[1][0] - target))
-    print(f"closest of {SEARCH_RUNS} runs: coarse {coarse}, fine {fine}, {(frequency / target - 1) * 100:+.3f}%",
-          flush=True)
+    miss = frequency / target - 1
+    print(f"closest of {SEARCH_RUNS} runs: coarse {coarse}, fine {fine}, {miss * 100:+.3f}%", flush=True)
+
+    # Stop when no code comes near, because the probe's drift is read
+    # within a quarter ring period and would alias.
+    if abs(miss) > SEARCH_REACH:
+        raise SimulationError(f"{target / 1e6:.0f} MHz not reached: the closest code, coarse {coarse} fine {fine}, "
+                              f"runs {miss * 100:+.2f}% off")
     return coarse, fine, frequency, state
 
 

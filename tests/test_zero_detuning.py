@@ -3,6 +3,7 @@
 import pytest
 
 from benches import model
+from ilcm.spice import SimulationError
 
 BASE = 560e6
 STEP = 120e3
@@ -45,3 +46,10 @@ def test_closest_run_is_kept_when_none_is_close():
     misses = [abs(BASE + STEP * (80 * c + f) - target) for c, f in ring.runs]
     assert abs(frequency - target) == pytest.approx(min(misses))
     assert (coarse, fine) == ring.runs[misses.index(min(misses))]
+
+
+def test_target_out_of_reach_fails():
+    # every code runs 40% fast, as with a bias current far too high
+    ring = LinearRing(offset=0.4 * BASE)
+    with pytest.raises(SimulationError, match="not reached"):
+        model.zero_detuning(ring, BASE + STEP * 64, 0, 64, STEP)
