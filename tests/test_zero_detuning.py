@@ -39,8 +39,9 @@ def test_fine_code_past_a_rail_moves_the_band_both_ways():
 
 
 def test_closest_run_is_kept_when_none_is_close():
+    # The first code misses by 0.8%, within reach, and the step given is a third of the true one.
     ring = LinearRing()
-    target = BASE + STEP * (80 * 5 + 100)
+    target = BASE + STEP * (80 * 5 + 60)
     coarse, fine, frequency, _ = model.zero_detuning(ring, target, 5, 20, STEP / 3)
     assert len(ring.runs) == model.SEARCH_RUNS
     misses = [abs(BASE + STEP * (80 * c + f) - target) for c, f in ring.runs]
