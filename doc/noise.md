@@ -18,7 +18,7 @@ python3 doc/phase_noise_plot.py build/signoff/ilcm.sim.model/spec/model/tt --nam
 
 The ring runs on a held vring that is found for 600 and 800 MHz (N = 12 and 16) by a few short transients, and two more at ±20 mV give the gain df/dvring. The ring is loaded by the TDC, the output buffer and the top level's wire loads.
 
-The impulse sensitivity of node p2 comes from one transient with 32 triangular kicks of 0.5 fC, one every six ring cycles, at phases spread over the cycle. A line of one common period is fitted to the three settled crossings of stage 3 either side of each kick, and the step between the two offsets is the kick's time shift. The sensitivity h(x) is that shift over the kicked charge, in s/C.
+The impulse sensitivity of node p2 comes from one transient with 24 triangular kicks of 0.5 fC, one every six ring cycles, at phases spread over the cycle. A line of one common period is fitted to the three settled crossings of stage 3 either side of each kick, and the step between the two offsets is the kick's time shift. The sensitivity h(x) is that shift over the kicked charge, in s/C.
 
 Device noise comes from .noise at 32 bias points over one unkicked cycle. All eight ring nodes are held at their transient voltages by sources, and the current noise into p2 is read through a current-controlled source, device by device, with flicker and white parts apart. Following Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (sections III and IV), the white part of every device enters as the cycle mean of h²S and the flicker part as the square of the cycle mean of h√S. The eight nodes are taken as equal and independent, which holds because the buffer loads of the nodes are matched.
 
@@ -40,13 +40,13 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. After six runs the closest one is kept, because successive runs at one code still differ by up to 0.3% while the regulator settles. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs still miss zero drift by up to 0.3%. The sweep starts from the supply state that this run ended in, because the regulator takes over 100 ns to follow the injected load. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench, and the bench fails unless at least two of them lie on each side of the null. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. After six runs the closest one is kept, because successive runs at one code still differ by up to 0.3% while the regulator settles, and the bench stops when even that one misses by more than 1.5%. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs miss zero drift by up to 0.4% and the injected load lowers vring by a few millivolts more. The drift is read from the ring's own advance over each reference cycle (the change of the crossing's position, plus the time between the pulse starts, less the pulse's correction), so it holds even when the ring is beyond the pulse's reach and slips. The median of the last three cycles is taken, and the run is repeated from its own end state, at most three times, until its last two cycles agree within 4 ps, because at the slow corner the regulator takes some 200 ns to follow the injected load. The sweep starts from the supply state that the last probe ended in. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench. At least two of them must lie on each side of the null. Otherwise the sweep is run again at the period that it measured itself, and the bench fails after three sweeps. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
 
 The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 
 ## Block parameters and lock time
 
-Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
+Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring is held at the bias point of the ratio's held vring. Below that vring a node held high would feed vring backwards, so a code whose vctl lies below the held vring takes its vctl plus the regulator's offset at the lowest code that reaches it, and the codes above keep their own vring. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
 
 The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
 

@@ -1,9 +1,53 @@
 # Model bench stops at the slow and fast corners
 
-In the CI run of commit 214bf8f the model bench gave rj_ps 6.97 ps and lock_time_us 14.46 us at tt, but stopped with an error at the other two corners, so lock_time and random_jitter are not measured there.
+In the CI run of commit 214bf8f the model bench gave rj_ps 6.97 ps and lock_time_us 14.46 us at tt, but stopped with an error at the other two corners, so lock_time and random_jitter were not measured there.
 
-At the slow corner the injection sweep at N = 12 placed every crossing between 394 and 490 ps after the pulse start, all on one side of the null, and the curve fit stopped with "1 points within the span before the null, at least 2 needed". The injected ring held a drift that the sweep's free runs did not predict, the case that the note on the injection curve in the model bench describes for the earlier regulator.
+## Slow corner: injection sweep on one side of the null
 
-At the fast corner the band map stopped with "vring does not rise with the code": the operating points of the codes that the bench maps, through the DAC and the regulator at its DC solution, did not rise monotonically, after the fine cells became four devices in series and the base cell 104 devices.
+At N = 12 the sweep placed every crossing between 394 and 490 ps after the pulse start, and the curve fit stopped with "1 points within the span before the null, at least 2 needed".
 
-Status: not fixed. The sweep must place points on both sides of the null from the drift that the injected probe measures, and the band map must either solve each code's operating point from the same start or take the DAC bit currents as the tuning bench does.
+Cause: the probe that sets the sweep's reference period was not locked. Its crossing moved 37 to 50 ps later at every pulse while each pulse corrected by about −140 ps, the most that a pulse gives, so the ring ran about 183 ps a reference cycle slow (0.9%). The free runs had stopped 0.38% below the target, and the injected load lowers vring by about 2 mV more. The bench took the mean correction of the last two pulses as the held drift, which is right only for a locked ring, and read +39.8 ps, so the sweep ran off the null too. At the slow corner the regulator also takes some 200 ns to follow the injected load, so the drift of a locked probe still grows after eight edges (from 70 to 128 ps a cycle in one run, settling at 143 ps).
+
+Fix: the drift is now read from the ring's own advance over each reference cycle, which is the change of the crossing's position plus the time between the pulse starts less the pulse's correction, with slips past the pulse centre folded back by a half period. This holds whether the ring is locked, slips, or sees a moved reference. Applied to the CI run's slow probe, it gives a period of 20.182 ns, and the CI run's own sweep, taken at 19.960 ns, gives 20.178 ns. The probe runs again from its own end state, at most three times, until its last two cycles agree within 4 ps, and when the sweep still misses one side of the null it is run again at the period that it measured itself, at most three sweeps.
+
+## Fast corner: band map not monotonic
+
+The band map stopped with "vring does not rise with the code".
+
+Cause: the band map solves each code's operating point with the ring's nodes held at their voltages for the held vring of the ratio (1.0997 V at fast, N = 12). For codes whose vring lies below that, a node held high feeds vring backwards through the ring, and the regulator's pass device can only source, so vring stops near the held level. At fast, codes 0 to 3 all gave 1.0754 to 1.0779 V, while the tuning bench's transient at code (0, 0) gives 1.0400 V. This was not a fault of the operating-point solution, and the DAC revision only moved the held level above the lowest codes.
+
+Fix: vctl, the replica's voltage, is set by the DAC and the replica alone and is not affected by the held ring. A code whose vctl lies below the held vring now takes its vctl plus the regulator's offset at the lowest sampled code whose vctl reaches the held vring, and the codes above keep their own solved vring. The offset was 11.4 mV at tt, 9.6 mV at fast and 20.8 mV at slow (bench runs below). At the ends of the range the map then gives the following, against the tuning bench's transients of the CI run of 214bf8f.
+
+| Corner | Code (0, 0), map and transient | Code (63, 127), map and transient |
+| --- | --- | --- |
+| tt | 1.0587 and 1.0552 V | 1.3406 and 1.3402 V |
+| slow | 1.0705 and 1.0658 V | 1.3978 and 1.4014 V |
+| fast | 1.0434 and 1.0400 V | 1.2880 and 1.2872 V |
+
+## Beta above 1 at slow
+
+With the sweep fixed, the slow corner measured β = 1.037 at N = 12, a pulse that slightly overcorrects. The noise estimate had accepted β only up to 1. An error then falls to (1 − β) e a cycle, which settles for β below 2, so the estimate now takes β in (0, 2) and checks that the tracking loop's poles lie inside the unit circle.
+
+## Figures
+
+Every figure below is from `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER`, the edge-by-edge model fed by schematic runs at that corner. rj is an estimate from simulated sensitivities and device noise, not a measured jitter. CPU time is the bench's own, with ngspice, on the shared machine.
+
+FIGURES
+
+## Planted bias fault
+
+The patch tests/faults/circuit_bias_core_area.patch drew only the beta multiplier's core pair at 1.6/0.8 in place of 16/8. The output device that mirrors the pair stayed at 16/8, so the mirror ratio broke. In a copy of the worktree with that patch at tt (same command), the map put code (0, 0) at 1.2163 V, the ring ran 856 MHz free at coarse 0 and fine 0, and the search ended 42.7% above 600 MHz. The bench went on with a probe whose drift aliases at that miss, so the run was stopped. That patch tested the tuning range rather than the noise. It now draws the output device at 1.6/0.8 as well, which keeps the mirror ratio. An operating point of the bias cell alone at tt gives 8% more core current (94.0 mV across the 8 kohm resistor against 87.0 mV). The bench now also stops when the closest code misses the target by more than 1.5%.
+
+With the new patch, applied to a copy of the worktree (`signoff sim signoff/ilcm.toml model --corner tt --out build/sim-model-tt` in that copy), the bench completes and the fault is caught.
+
+| Figure at tt | Without the patch | With the patch |
+| --- | --- | --- |
+| rj at N = 12 (supply share) | TT12 | 20.71 ps (20.59) |
+| rj at N = 16 (supply share) | TT16 | 22.55 ps (22.48) |
+| tracking loop gain, N = 16 | TTGAIN | 0.0308 a cycle |
+| rj_ps | TTRJ | 22.55 ps, random_jitter missed |
+| lock_time_us | TTLOCK | 26.86 us, lock_time missed |
+
+The larger sampler error lowers the bang-bang gain of the tracking loop, which then takes out less of the supply noise, so rj rises more than the flicker alone would suggest.
+
+Status: fixed. lock_time and random_jitter are measured at every corner.
