@@ -67,17 +67,17 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER` on the schematic, with the bench of commit 1de341e. Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
-| Figure | tt | slow | fast |
+| Figure | tt | slow | fast (bench of f309367, before the band map kept the solved vring above the held vring) |
 | --- | --- | --- | --- |
-| rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | FAST12 |
-| rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | FAST16 |
-| reference path and output path, worst | 0.16 and 0.14 ps | 0.24 and 0.16 ps | FASTPATHS |
-| df/dvring at N = 16 | 2168 MHz/V | 1605 MHz/V | FASTGAIN |
-| fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | FASTFINE |
-| β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | FASTBETA |
-| bias settling | 5.11 us | 5.84 us | FASTSETTLE |
-| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | FASTLOCK |
-| CPU time of the bench | 10.3 min | 12.3 min | FASTCPU |
+| rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | 9.08 ps (2.28, 8.78) |
+| rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | 8.58 ps (1.77, 8.40) |
+| reference path and output path, worst | 0.16 and 0.14 ps | 0.24 and 0.16 ps | 0.15 and 0.17 ps |
+| df/dvring at N = 16 | 2168 MHz/V | 1605 MHz/V | 2967 MHz/V |
+| fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | 0.0287% and 0.0203% |
+| β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | 0.949 and 0.947 |
+| bias settling | 5.11 us | 5.84 us | 4.39 us |
+| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 13.18 us (N = 16) |
+| CPU time of the bench | 10.3 min | 12.3 min | 12.4 min |
 
 Both random_jitter (10 ps) and lock_time (20 us) are met at every corner. The supply's share is the largest source everywhere, and the bias cell gives most of it (5.3 of the 6.65 ps at tt and N = 16, mostly white noise of the core pair and its PMOS mirror). The bench stays above its 10-minute aim at slow and fast. At tt and N = 16 the two ring transients for the sensitivity take about 76 s each, the sweep 86 s and the probe 47 s.
 
