@@ -67,7 +67,7 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER` on the schematic, with the bench of commit 1de341e. Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
-| Figure | tt | slow | fast (bench of f309367, before the band map kept the solved vring above the held vring) |
+| Figure | tt | slow | fast |
 | --- | --- | --- | --- |
 | rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | 9.08 ps (2.28, 8.78) |
 | rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | 8.58 ps (1.77, 8.40) |
@@ -76,10 +76,10 @@ Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER --
 | fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | 0.0287% and 0.0203% |
 | β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | 0.949 and 0.947 |
 | bias settling | 5.11 us | 5.84 us | 4.39 us |
-| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 13.18 us (N = 16) |
-| CPU time of the bench | 10.3 min | 12.3 min | 12.4 min |
+| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 12.94 us (N = 14 and 15) |
+| CPU time of the bench | 10.3 min | 12.3 min | 12.3 min |
 
-Both random_jitter (10 ps) and lock_time (20 us) are met at every corner. The supply's share is the largest source everywhere, and the bias cell gives most of it (5.3 of the 6.65 ps at tt and N = 16, mostly white noise of the core pair and its PMOS mirror). The bench stays above its 10-minute aim at slow and fast. At tt and N = 16 the two ring transients for the sensitivity take about 76 s each, the sweep 86 s and the probe 47 s.
+Both random_jitter (10 ps) and lock_time (20 us) are met at every corner. The supply's share is the largest source everywhere, and the bias cell gives most of it (5.3 of the 6.65 ps at tt and N = 16, mostly white noise of the core pair and its PMOS mirror). The bench takes 10.3 to 12.3 CPU minutes, above its 10-minute aim. At tt and N = 16 the two ring transients for the sensitivity take about 76 s each, the sweep 86 s and the probe 47 s.
 
 The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 

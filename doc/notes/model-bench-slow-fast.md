@@ -30,20 +30,22 @@ With the sweep fixed, the slow corner measured β = 1.037 at N = 12, a pulse tha
 
 ## Figures
 
-Every figure below is from `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER`, the edge-by-edge model fed by schematic runs at that corner. rj is an estimate from simulated sensitivities and device noise, not a measured jitter. CPU time is the bench's own, with ngspice, on the shared machine.
+Every figure below is from `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER` with the bench of commit 1de341e, the edge-by-edge model fed by schematic runs at that corner. rj is an estimate from simulated sensitivities and device noise, not a measured jitter. CPU time is the bench's own, with ngspice, on the shared machine.
 
-| Figure | tt | slow | fast (bench of f309367, before the band map kept the solved vring above the held vring) |
+| Figure | tt | slow | fast |
 | --- | --- | --- | --- |
 | rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | 9.08 ps (2.28, 8.78) |
 | rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | 8.58 ps (1.77, 8.40) |
 | rj_ps | 6.97 ps | 5.34 ps | 9.08 ps |
 | β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | 0.949 and 0.947 |
-| drift with injection on, N = 12 and 16 | +35.2 and +17.9 ps a cycle | +143.3 and +47.5 ps a cycle | -3.5 and +14.2 ps a cycle |
+| drift with injection on, N = 12 and 16 | +35.2 and +17.9 ps a cycle | +143.3 and +47.5 ps a cycle | −3.5 and +14.2 ps a cycle |
 | bias settling | 5.11 us | 5.84 us | 4.39 us |
-| lock_time_us, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 13.18 us (N = 16) |
-| CPU time of the bench | 10.3 min | 12.3 min | 12.4 min |
+| lock_time_us, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 12.94 us (N = 14 and 15) |
+| CPU time of the bench | 10.3 min | 12.3 min | 12.3 min |
 
 At slow the first probe of N = 12 read +121.8 and +127.8 ps in its last two cycles, and the second read +143.3 and +143.1 ps, so the sweep went straight to the null. Both rows are met at every corner. The supply's share (bias, DAC and regulator) is 4.0 to 8.8 ps, above the plan's 3 ps budget for it, and it is largest at fast, where the fine code's gain is largest.
+
+The sensitivity transient now takes 24 kicks in place of 32, which saves about a quarter of its time, and the second probe at slow costs less than the second sweep that it replaces. The bench takes 10.3 to 12.3 CPU minutes, against 14.6 at tt in the CI run of 214bf8f, so the aim of about 10 minutes is not reached. At tt and N = 16 the two sensitivity transients take about 76 s each, the sweep 86 s and the probe 47 s.
 
 ## Planted bias fault
 
