@@ -18,7 +18,7 @@ python3 doc/phase_noise_plot.py build/signoff/ilcm.sim.model/spec/model/tt --nam
 
 The ring runs on a held vring that is found for 600 and 800 MHz (N = 12 and 16) by a few short transients, and two more at ±20 mV give the gain df/dvring. The ring is loaded by the TDC, the output buffer and the top level's wire loads.
 
-The impulse sensitivity of node p2 comes from one transient with 32 triangular kicks of 0.5 fC, one every six ring cycles, at phases spread over the cycle. A line of one common period is fitted to the three settled crossings of stage 3 either side of each kick, and the step between the two offsets is the kick's time shift. The sensitivity h(x) is that shift over the kicked charge, in s/C.
+The impulse sensitivity of node p2 comes from one transient with 24 triangular kicks of 0.5 fC, one every six ring cycles, at phases spread over the cycle. A line of one common period is fitted to the three settled crossings of stage 3 either side of each kick, and the step between the two offsets is the kick's time shift. The sensitivity h(x) is that shift over the kicked charge, in s/C.
 
 Device noise comes from .noise at 32 bias points over one unkicked cycle. All eight ring nodes are held at their transient voltages by sources, and the current noise into p2 is read through a current-controlled source, device by device, with flicker and white parts apart. Following Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (sections III and IV), the white part of every device enters as the cycle mean of h²S and the flicker part as the square of the cycle mean of h√S. The eight nodes are taken as equal and independent, which holds because the buffer loads of the nodes are matched.
 
@@ -40,13 +40,13 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. After six runs the closest one is kept, because successive runs at one code still differ by up to 0.3% while the regulator settles. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs still miss zero drift by up to 0.3%. The sweep starts from the supply state that this run ended in, because the regulator takes over 100 ns to follow the injected load. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench, and the bench fails unless at least two of them lie on each side of the null. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run moves the fine code by the measured miss over the fine step, and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. After six runs the closest one is kept, because successive runs at one code still differ by up to 0.3% while the regulator settles, and the bench stops when even that one misses by more than 1.5%. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs miss zero drift by up to 0.4% and the injected load lowers vring by a few millivolts more. The drift is read from the ring's own advance over each reference cycle (the change of the crossing's position, plus the time between the pulse starts, less the pulse's correction), so it holds even when the ring is beyond the pulse's reach and slips. The median of the last three cycles is taken, and the run is repeated from its own end state, at most three times, until its last two cycles agree within 4 ps, because at the slow corner the regulator takes some 200 ns to follow the injected load. The sweep starts from the supply state that the last probe ended in. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench. At least two of them must lie on each side of the null. Otherwise the sweep is run again at the period that it measured itself, and the bench fails after three sweeps. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
 
 The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 
 ## Block parameters and lock time
 
-Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
+Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring is held at the bias point of the ratio's held vring. Below that vring a node held high would feed vring backwards, so a code whose vctl lies below the held vring takes its vctl plus the regulator's offset at the lowest code that reaches it, and the codes above keep their own vring. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
 
 The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
 
@@ -65,27 +65,26 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 ## Results
 
-Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER` on the schematic, after the DAC and regulator revision that brought the bias settling to about 3 us. Every figure is from the model fed by those runs, and the jitter figures are estimates. The tt run was made before the sweep started from the probe's supply state, with a probe of six edges.
+Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER` on the schematic, with the bench of commit 1de341e. Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
-| Figure | tt |
-| --- | --- |
-| rj at N = 12 (ring, supply) | 7.43 ps (2.32, 7.05) |
-| rj at N = 16 (ring, supply) | 9.11 ps (1.90, 8.90) |
-| reference path and output path, worst | 0.17 and 0.16 ps |
-| ring free-running, N = 12 (comparison) | 280 ps |
-| df/dvring at N = 16 | 2263 MHz/V |
-| fine step at N = 12 and 16 | 0.0286% and 0.0250% |
-| β at N = 12 and 16 | 0.956 and 0.859 |
-| bias settling | 3.23 us |
-| lock time, worst of N = 12 to 16 | 11.58 us (N = 15) |
-| CPU time of the bench | 12.8 min |
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | 9.08 ps (2.28, 8.78) |
+| rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | 8.58 ps (1.77, 8.40) |
+| reference path and output path, worst | 0.16 and 0.14 ps | 0.24 and 0.16 ps | 0.15 and 0.17 ps |
+| df/dvring at N = 16 | 2168 MHz/V | 1605 MHz/V | 2967 MHz/V |
+| fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | 0.0287% and 0.0203% |
+| β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | 0.949 and 0.947 |
+| bias settling | 5.11 us | 5.84 us | 4.39 us |
+| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 12.94 us (N = 14 and 15) |
+| CPU time of the bench | 10.3 min | 12.3 min | 12.3 min |
 
-At tt both random_jitter (10 ps) and lock_time (20 us) are met. The slow run gave no figure, because its injection sweep at N = 12 never settled near the null (see the design note on the injection curve in the model bench). The fast run with the sweep started from the probe's state gave β = 0.969 at N = 12, but at N = 16 the injected ring was held back by 100 to 190 ps at most pulses and never settled near the null, so it gave no figure either. The injection curve costs about 5.2 of the 12.8 CPU minutes (12 free runs, two probes and two sweeps), which puts the bench above its 10-minute aim.
+Both random_jitter (10 ps) and lock_time (20 us) are met at every corner. The supply's share is the largest source everywhere, and the bias cell gives most of it (5.3 of the 6.65 ps at tt and N = 16, mostly white noise of the core pair and its PMOS mirror). The bench takes 10.3 to 12.3 CPU minutes, above its 10-minute aim. At tt and N = 16 the two ring transients for the sensitivity take about 76 s each, the sweep 86 s and the probe 47 s.
 
 The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 
 ## Planted fault
 
-The patch tests/faults/circuit_bias_core_area.patch draws the beta multiplier's core pair at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy and run at tt before the injection curve was measured in this bench (β taken as 0.85) and before the DAC revision, it raised rj from 10.3 to 16.3 ps, and the higher bias current moves the range up so that no ratio locks in the model. On commit 214bf8f the row is met at tt without the patch (6.97 ps rms, CI run), and with the patch the bench stops at tt in its injection sweep, which is no catch, so the fault stands in `signoff/pending`.
+The patch tests/faults/circuit_bias_core_area.patch draws the bias cell's NMOS devices (the core pair and the output device that mirrors it) at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy of the worktree and run at tt with the command above, it raised rj_ps from 6.97 to 22.55 ps, and lock_time_us from 14.46 to 26.86 us. The larger noise lowers the tracking loop's gain from 0.091 to 0.031 a cycle, so the loop takes out less of the supply noise.
 
 ![Phase noise by source at tt, CI run of 214bf8f](img/phase_noise_tt.png)
