@@ -355,13 +355,16 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     from model import Parameters
     from model.cosim import Events, Start, run as run_model
 
-    settled = np.mean([row["integrator"] for row in rows[FIRST_JUDGED - 1:CYCLES]]) / 64
+    # The logic may settle in the band below the search's (fine code near 0
+    # moves to coarse - 1 and fine + 80), so the settled code counts the
+    # loop's own coarse code in fine units.
+    window = rows[FIRST_JUDGED - 1:CYCLES]
+    settled = np.mean([COARSE_IN_FINE * row["coarse"] + row["integrator"] / 64 for row in window])
     target = ratio * F_REF
-    low = target - slope * settled
     bands = []
     for coarse in range(64):
-        shift = (coarse - band) * COARSE_IN_FINE * slope
-        bands.append((low + shift, low + shift + slope * 127))
+        low = target + slope * (COARSE_IN_FINE * coarse - settled)
+        bands.append((low, low + slope * 127))
     parameters = Parameters(alpha=1.0, bands=tuple(bands), correction=curve,
                             sampler_offset=-(trim - TRIM_MID) * 2.5e-12, trim_step=2.5e-12)
 
@@ -381,7 +384,7 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
         raise SimulationError(f"the model ran {len(trace)} cycles, expected {STEP_CYCLES + 2}")
     leads = np.array([row["phase_error"] for row in trace[2:STEP_CYCLES + 2]])
     shifts = np.full(leads.size, PHASE_STEP)
-    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled:.2f},"
+    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled // COARSE_IN_FINE:.0f}/{settled % COARSE_IN_FINE:.2f},"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
 
