@@ -36,6 +36,8 @@ FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
+# least spread of fine codes over which the fine gain is fitted
+SLOPE_SPAN = 16
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
@@ -275,6 +277,21 @@ class Ring:
               f" moving {self.drift * 1e3:+.1f} mV over the window", flush=True)
         return frequency, dict(self.state)
 
+    def fitted_slope(self, band, band_slope):
+        """Fine gain fitted over every code run in the band.
+
+        The regulator's drift moves a reading by up to a few fine steps, so
+        the slope between two near codes can be off by a factor of several
+        or change sign. A fit over codes at least SLOPE_SPAN apart is used,
+        and the band's coarse step otherwise.
+        """
+        codes = sorted(fine for coarse, fine in self.measured if coarse == band)
+        if len(codes) < 2 or codes[-1] - codes[0] < SLOPE_SPAN:
+            return band_slope
+        readings = [self.measured[band, fine][0] for fine in codes]
+        slope = float(np.polyfit(codes, readings, 1)[0])
+        return slope if 0.25 * band_slope < slope < 4 * band_slope else band_slope
+
     def zero_detuning(self, target):
         """Band and fine code whose free-running frequency is nearest the
         target: bands by false position on fine code 64, then the fine code
@@ -299,7 +316,8 @@ class Ring:
             else:
                 high = middle
         band = low if target - at(low) <= at(high) - target else high
-        slope = (at(high) - at(low)) / COARSE_IN_FINE
+        band_slope = (at(high) - at(low)) / COARSE_IN_FINE
+        slope = band_slope
 
         # search the fine code, and the next band when it ends on a rail
         for _ in range(BAND_STEPS):
@@ -309,11 +327,8 @@ class Ring:
                 estimate = min(max(estimate, 0), 127)
                 if estimate == fine:
                     break
-                # Keep the band's slope when two near codes give a slope of the wrong
-                # sign or far off, because the regulator's drift can be larger than a step.
-                local = (at(band, estimate) - at(band, fine)) / (estimate - fine)
-                if 0.25 * slope < local < 4 * slope:
-                    slope = local
+                at(band, estimate)
+                slope = self.fitted_slope(band, band_slope)
                 fine = estimate
             if fine == 0 and band > 0 and at(band, 0) > target:
                 band -= 1
@@ -330,5 +345,6 @@ class Ring:
         if abs(again - first) > 2 * abs(slope):
             fine = min(max(int(round(fine + (target - again) / slope)), 0), 127)
             at(band, fine)
+            slope = self.fitted_slope(band, band_slope)
         frequency, state = self.measured[band, fine]
         return band, fine, frequency, slope, state

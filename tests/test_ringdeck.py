@@ -45,3 +45,21 @@ def test_target_out_of_range_fails():
     print("searching for a target beyond every band", flush=True)
     with pytest.raises(ringdeck.SimulationError):
         search(linear, target=2e9)
+
+
+def test_noisy_near_codes_do_not_throw_the_fine_gain():
+    print("searching a ring whose near fine codes read with regulator drift", flush=True)
+    # band 8 as read at tt and N = 12, where codes 40 and 42 read 66 kHz
+    # apart and a second run of code 55 read 71 kHz higher than the first
+    reads = {(8, 64): [602.749e6], (8, 42): [600.248e6], (8, 40): [600.182e6], (8, 34): [599.305e6],
+             (8, 55): [602.875e6, 602.946e6], (8, 0): [593.881e6], (7, 64): [592.669e6]}
+
+    def drifting(coarse, fine):
+        readings = reads.get((coarse, fine))
+        if readings:
+            return readings.pop(0) if len(readings) > 1 else readings[0]
+        return 602.749e6 + 10.08e6 * (coarse - 8) + 0.14e6 * (fine - 64)
+
+    coarse, fine, frequency, slope, _ = search(drifting, target=600e6)
+    assert abs(frequency - 600e6) <= 0.5e6, f"ended at coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz"
+    assert 80e3 < slope < 250e3, f"fine gain {slope / 1e3:.1f} kHz a code"
