@@ -30,7 +30,10 @@ FINE_OFFSET = 8
 # longest that it can run before it ends or fails
 CAL_CYCLES = 44
 SETTLE = 12e-9
-POINTS_PER_CYCLE = 60
+# The trap rule slows a ring by about 0.1% at this step, so CAL and the
+# loop take the step of the search and curve decks. A step of its own would
+# put the loop a few fine codes off the zero detuning that the search found.
+POINTS_PER_CYCLE = ringdeck.STEPS_PER_CYCLE
 COARSE_IN_FINE = 80
 
 # A higher trk_trim delays trk_clk, and bb then reads fast at zero detuning,
@@ -151,12 +154,19 @@ def ring_kick(prefix, state, outbuf=True):
     return lines + "\n"
 
 
-def transient(stop, step_max, vectors, name, conditions=()):
+def transient(stop, step_max, vectors, name, conditions=(), watched=()):
     """Transient to stop, or until one of the conditions (ngspice's stop when)
-    is met."""
+    on the watched vectors is met."""
     return "\n".join([
         ".options method=trap klu",
+        # Keep only what is written out. Saving every node of the whole deck
+        # at every point costs about a quarter of the run.
+        ".save " + " ".join([*vectors, *watched]),
         ".control",
+        # XSPICE cuts trtol from 7 to 1 for any deck with A devices, which
+        # only the bridges here hold. The logic samples settled flop outputs
+        # once a reference cycle, so the analog default stands.
+        "set xtrtol=7",
         *[f"stop when {condition}" for condition in conditions],
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
@@ -260,7 +270,7 @@ def calibrate(ratio, coarse, fine, state):
     fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
     conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
     deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(inj)", "v(bb)"], "cal",
-                      conditions)
+                      conditions, ["v(drive_fine0)", "v(drive_inj_en)"])
     log = run(deck, "cal")
 
     # read the trim where CAL ended

@@ -191,6 +191,7 @@ def final_state(table, stop):
 def transient(stop, step_max, vectors, name):
     return "\n".join([
         ".options method=trap klu",
+        ".save " + " ".join(vectors),
         ".control",
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
