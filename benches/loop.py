@@ -394,7 +394,7 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
         raise SimulationError(f"the model ran {len(trace)} cycles, expected {STEP_CYCLES + 2}")
     leads = np.array([row["phase_error"] for row in trace[2:STEP_CYCLES + 2]])
     shifts = np.full(leads.size, PHASE_STEP)
-    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled // COARSE_IN_FINE:.0f}/{settled % COARSE_IN_FINE:.2f},"
+    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled:.2f} in fine units,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
 

@@ -1,0 +1,59 @@
+# Loop bench cost
+
+The loop bench took 22.0 to 34.2 CPU minutes in the CI run of 214bf8f, against the architecture's budget of 20 minutes a bench. Its whole deck took 13.2 to 22.5 minutes of that and CAL 4.2 to 8.8.
+
+## What held the time
+
+ngspice's statistics of the whole deck at tt and N = 12 in that run show where the time went. The deck has 4190 equations. Matrix load, which is the evaluation of the 709 transistors, took 881 of the 1153 s of transient, and factor and solve 129 s. The load costs a fixed time an iteration, so the CPU time follows the iterations (262824, from 53196 accepted points, 15988 rejected points and 4.94 iterations a point).
+
+Three causes were found:
+
+- XSPICE cuts trtol from 7 to 1 in every deck that holds an A device (log line "Reducing trtol to 1 for xspice 'A' devices"). An explicit `.options trtol` is overridden, and only the control variable `xtrtol` restores it. The only A devices are the logic's bridges and d_cosim, yet the truncation error limit was seven times tighter than in the search and curve decks. The step then fell to 84 points a ring cycle against the 60 that the step limit allows, and 23% of the points were rejected.
+- Every node was saved at every point, because the decks had no `.save`. ngspice grew to 2.2 GB for the whole deck, and saving took about a quarter of the transient time.
+- CAL and the loop stepped at 1/60 of an output period, and the search and curve decks at 1/50. The trap rule slows the ring by 0.11% at 1/60 and by 0.17% at 1/50 against a run at 1/400 (free run at coarse 8, fine 40, tt, 600.52 and 600.18 against 601.21 MHz). The loop therefore ran about two fine codes off the zero detuning that the search had found.
+
+Bypass, gear and a looser current tolerance were tried as well and dropped (table below). Bypass moved the output edges by up to 240 ps, and gear damped the ring and moved them by up to 200 ps.
+
+## Fix
+
+The CAL and loop decks set `xtrtol=7`, so they run at ngspice's own trtol as the search and curve decks do. Every deck of the ring benches saves only the vectors that it writes out, plus those that a `stop when` condition reads. CAL and the loop step at 1/50 of an output period, the step of the search and curve decks, so that the ring runs at the same simulated frequency in every deck of the bench. The tolerances are otherwise the defaults.
+
+## Exploration on a copy of the whole deck
+
+Each run is the whole deck of the CI run at tt and N = 12 (schematic, logic co-simulated), stopped at 150 ns (six reference cycles). The copies were run by hand with `ngspice -b` under `build/`, two at a time on a machine shared with other simulations, so the CPU times compare only roughly. The edge pattern is each output edge's offset from a straight line through the output edges of its reference cycle, and the last column gives the largest difference of that pattern from the reference run over cycles 2 to 6.
+
+| Run | Step limit | Iterations | Accepted | Rejected | Transient | Pattern against reference |
+| --- | --- | --- | --- | --- | --- | --- |
+| as in CI (trtol 1, all nodes saved) | 1/60 | 37293 | 7561 | 2268 | 160 s | 0.8 ps |
+| xtrtol 7 | 1/60 | 23897 | 5566 | 97 | 111 s | 1.2 ps |
+| xtrtol 7, `.save` | 1/60 | 23897 | 5566 | 97 | 81 s | 1.2 ps |
+| xtrtol 7, `.save`, bypass | 1/60 | 23935 | 5569 | 107 | 74 s | edges off by up to 240 ps |
+| xtrtol 7, `.save`, abstol 1e-10 | 1/60 | 23841 | 5566 | 97 | 122 s (machine loaded) | not compared |
+| xtrtol 7, gear | 1/60 | 26783 | 5888 | 546 | 109 s | 3.4 ps, edges off by up to 200 ps |
+| trtol 1, `.save` | 1/50 | 37701 | 7298 | 2544 | 131 s | 1.5 ps |
+| xtrtol 7, `.save` (the bench now) | 1/50 | 21685 | 4716 | 158 | 75 s | 1.7 to 2.6 ps |
+| reference: trtol 1, `.save` | 1/200 | 58257 | 18144 | 23 | 242 s | |
+
+The edge timing is checked in two ways. Within each reference cycle the output edges of the bench's step fall within 1.7 to 2.6 ps of the reference run's pattern, well below the specification's 20 ps of edge deviation. The step's error is almost entirely a slower ring, 2.5 ps an output period at 1/50 against the reference. It is common to the search, curve, CAL and loop decks, so the loop's codes absorb it. On a free-running ring (the CI run's deck at coarse 8 and fine 40, tt) the edges after a straight-line fit agree within 0.2 ps between 1/50 with trtol 7 and 1/400 with trtol 1.
+
+## Bench before and after
+
+Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N --out build/sim-loop-CORNERN` on this branch, two benches side by side on a machine that other simulations shared (load 6 to 7 on 8 cores). Both are schematic with the logic co-simulated. The search also changed between the two runs (its fine gain, see the note on the model agreement at tt), which moved the zero-detuning code at tt and N = 12 from fine 0 to fine 38.
+
+| Corner, N | Run | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Whole deck | Bench in all |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | before | 84.0 | 23.1% | 4.94 | 21.7 | 3.3 min | 5.8 min | 19.2 min | 27.9 min |
+| tt, 12 | after | 52.4 | 3.1% | 4.63 | 15.8 | 2.1 min | 2.8 min | 8.7 min | 16.1 min |
+| slow, 12 | before | 71.1 | 15.8% | 4.51 | 17.6 | 2.8 min | 5.6 min | 13.2 min | 22.0 min |
+| slow, 12 | after | 51.5 | 0.1% | 4.21 | 13.3 | 1.8 min | 2.7 min | 7.3 min | 14.3 min |
+
+## Figures before and after
+
+| Corner, N | Run | Zero detuning | Trim | Settled offset | locked_cycles | edge_dev_pp_ps | spur_dbc | power_mw | agreement_pct |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | before | 8/0, 593.9 MHz | 33 | -1.6 codes | 10 | 114.4 | -23.4 | 2.524 | 123.8 |
+| tt, 12 | after | 8/38, 600.0 MHz | 16 | -6.2 codes | 10 | 23.5 | -42.2 | 2.537 | 9.97 |
+| slow, 12 | before | 5/71, 600.1 MHz | 53 | -21.8 codes | 10 | 97.6 | -25.3 | 2.420 | 7.8 |
+| slow, 12 | after | 5/71, 599.9 MHz | 52 | +24.2 codes | 10 | 109.3 | -21.6 | 2.435 | 20.7 |
+
+At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). At slow and N = 12 the search found the same code, CAL ended one trim code lower, and the loop settled 24 codes above the zero-detuning code instead of 22 below it. The edge deviation and spur there come from the injection taking back that detuning every cycle, as before, so the circuit's figure is unchanged in kind. The slow loop's settled code depends this strongly on the trim, which is a finding about the circuit, not about the step.
