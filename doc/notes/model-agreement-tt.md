@@ -1,4 +1,4 @@
-# Model agreement missed at tt after the phase step
+# Model agreement after the phase step
 
 In the CI run of 214bf8f the loop bench read agreement_pct 123.8% at tt and N = 12 and 669.7% at tt and N = 16, while slow and fast read 5.9 to 14.1%. After the 100 ps reference step the transistor loop's output followed the step within a few cycles (0.61 to 1.07 of the step at N = 12), while the model's ran on to 2.2 of the step at N = 12 and slipped a whole output cycle at N = 16.
 
@@ -30,3 +30,30 @@ The replay column re-runs the model step of the CI run's own folder (its correct
 | fast, N = 16, replay (loop in the search's band) | model against the CI run's schematic figures | 13.4% (CI 14.1%) |
 
 The agreement hardly depends on the fine gain over the twelve cycles after the step, because the fine code moves by one or two codes in that time.
+
+## Bench runs with the fix
+
+Each run is `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N --out build/sim-loop-CORNERN` on this branch (schematic against the model, logic co-simulated). The runs also carry the step and tolerance changes in the note on the loop bench cost.
+
+| Corner, N | Zero detuning | Settled offset | bb sign changes in cycles 31 to 40 | agreement_pct | CI run of 214bf8f |
+| --- | --- | --- | --- | --- | --- |
+| tt, 12 | 8/38 | -6.2 codes | 5 | 9.97% | 123.8% |
+| tt, 16 | 28/17 | -24.9 codes | 1 | 9.55% | 669.7% |
+| slow, 12 | 5/71 | +24.2 codes | 7 | 20.74% | 7.8% |
+| slow, 16 | 27/46 | -25.5 codes | 0 | 30.36% | 5.9% |
+
+The row now holds at tt and misses at slow. At slow and N = 16 bb stayed low from cycle 1 to 52, so the loop walked the fine code down by one code every three cycles and had not settled when the step came. The lead drifted from +17 to -15 ps over cycles 31 to 40, and the response after the step carries that drift, which the model, started in equilibrium, does not have. At slow and N = 12 the loop settled 24 codes above zero detuning, where the injection takes back about 78 ps every cycle. There the transistor loop took back 0.78 of the step at the first edge and the model 0.98.
+
+The slow runs of the CI run settled elsewhere (22 codes below and 6 codes above zero detuning) with the same or a one code higher trim. The tracking loop at slow settles this far from zero detuning, and this differently between runs, because bb hardly sees the detuning. It samples the ring after the injection, which takes back 0.97 to 1.04 of the crossing's error at slow (beta of the correction curve), so a detuning of 25 codes moves the sampled phase by only a few picoseconds, about one trim step. A shift of the sampler instant by a picosecond or two, from the trim or from the simulator's step, then moves the settled code by tens of codes or lets the integrator run on. This is a property of the tracking sampler's timing in the circuit, not of the bench or the model.
+
+## Attempts on the slow corner
+
+Three model changes were tried against the slow runs. Each figure is a replay of the model step on the run's own folder (same correction curve, trace and leads). Replays at slow use a 0.9 V threshold for the edges where the bench uses half the supply, so the replay of the unchanged model reads 20.39% where the bench printed 20.74% at slow and N = 12.
+
+| Attempt | slow, 12 | slow, 16 | tt, 12 | tt, 16 | CI slow, 12 | CI slow, 16 | CI fast, 12 | CI fast, 16 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1. zero detuning at the settled code of the loop's own band (the bench now) | 20.39% | 30.47% | 9.97% | 9.55% | 7.9% | 5.9% | 9.9% | 13.4% |
+| 2. zero detuning at the search's code with the fitted fine gain, model started and sampled at the lead where its injection takes back the drift | 25.50% | 29.05% | 10.13% | 8.08% | 7.5% | 4.6% | 11.2% | 13.3% |
+| 3. as 2, with the correction curve carried on at its end slopes to ±400 ps | 18.13% | 29.05% | 10.13% | 8.08% | 7.5% | 4.6% | 11.2% | 13.3% |
+
+Attempt 2 puts the slow N = 12 loop at a lead of +82 ps, and the step takes the crossing to about -180 ps, beyond the curve's measured span of about ±140 ps, where the model holds the curve's last value. Attempt 3 reaches 18.1% there only through a correction that nobody measured, so it was not taken. The curve's span is set by the injection bench's sweep. Attempt 1 stays in the bench, and the row stays open at slow with 20.74% (N = 12) and 30.36% (N = 16). It needs a tracking sampler whose reading follows the detuning (a loop that settles near zero detuning at slow) and, for attempt 2 or 3, a correction curve measured beyond ±200 ps.
