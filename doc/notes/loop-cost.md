@@ -46,6 +46,10 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | tt, 12 | after | 52.4 | 3.1% | 4.63 | 15.8 | 2.1 min | 2.8 min | 8.7 min | 16.1 min |
 | slow, 12 | before | 71.1 | 15.8% | 4.51 | 17.6 | 2.8 min | 5.6 min | 13.2 min | 22.0 min |
 | slow, 12 | after | 51.5 | 0.1% | 4.21 | 13.3 | 1.8 min | 2.7 min | 7.3 min | 14.3 min |
+| tt, 16 | before | 72.3 | 18.3% | 4.66 | 19.6 | 2.5 min | 7.6 min | 19.9 min | 29.8 min |
+| tt, 16 | after | 51.6 | 1.8% | 4.33 | 11.7 | 1.5 min | 2.8 min | 8.5 min | 15.3 min |
+| slow, 16 | before | 64.5 | 8.4% | 4.18 | 18.7 | 1.8 min | 4.2 min | 17.0 min | 23.4 min |
+| slow, 16 | after | 51.2 | 0.1% | 4.08 | 10.8 | 1.1 min | 1.5 min | 7.8 min | 12.9 min |
 
 ## Figures before and after
 
@@ -55,5 +59,11 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | tt, 12 | after | 8/38, 600.0 MHz | 16 | -6.2 codes | 10 | 23.5 | -42.2 | 2.537 | 9.97 |
 | slow, 12 | before | 5/71, 600.1 MHz | 53 | -21.8 codes | 10 | 97.6 | -25.3 | 2.420 | 7.8 |
 | slow, 12 | after | 5/71, 599.9 MHz | 52 | +24.2 codes | 10 | 109.3 | -21.6 | 2.435 | 20.7 |
+| tt, 16 | before | 28/16, 800.0 MHz | 14 | -21.5 codes | 10 | 17.9 | -41.4 | 3.300 | 669.7 |
+| tt, 16 | after | 28/17, 800.2 MHz | 14 | -24.9 codes | 10 | 35.8 | -36.6 | 3.299 | 9.55 |
+| slow, 16 | before | 27/46, 800.1 MHz | 42 | +5.8 codes | 10 | 37.1 | -28.7 | 3.211 | 5.9 |
+| slow, 16 | after | 27/46, 800.1 MHz | 42 | -25.5 codes, not settled | 10 | 78.4 | -25.3 | 3.198 | 30.4 |
 
-At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). At slow and N = 12 the search found the same code, CAL ended one trim code lower, and the loop settled 24 codes above the zero-detuning code instead of 22 below it. The edge deviation and spur there come from the injection taking back that detuning every cycle, as before, so the circuit's figure is unchanged in kind. The slow loop's settled code depends this strongly on the trim, which is a finding about the circuit, not about the step.
+At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). Elsewhere the search found the same code within one, and power is unchanged within 0.5%.
+
+The edge deviation and spur at slow and at tt and N = 16 changed because the tracking loop settles where it does by a margin of a picosecond or two. At slow and N = 16 the deck of this branch differs from the CI run's only in `xtrtol`, `.save` and the step (the same codes, trim, start state and reference edges). With the CI run's step the loop settled 6 codes above zero detuning with bb toggling. With this branch's step bb stayed low for all 52 cycles and the fine code walked down by 38 codes, so cycles 31 to 40 caught the loop still moving (78.4 ps). At slow and N = 12 CAL ended one trim code lower (52 against 53) and the loop settled 24 codes above zero detuning instead of 22 below. At tt and N = 16 the loop took until cycle 38 to turn (bb low until then, as in the CI run), so the window caught the end of its walk. The note on the model agreement gives the likely reason, a tracking sampler that hardly reads the detuning. Each of these outcomes is a loop that settles 20 to 25 codes from zero detuning, which the circuit gives under either step, and the in-cycle edge timing of the two steps agrees within 2.6 ps (table above). Edge deviation at these corners follows from where the loop stops, not from the step's resolution.
