@@ -69,7 +69,7 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean coarse and fine code over cycles 31 to 40 and the fine gain that the search fitted over the codes it ran in the band, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, and ngspice's own trtol of 7 also in the decks with the co-simulated logic (the note on the loop bench cost gives the cost with this step). The table gives the loop benches of the CI run of 214bf8f, (schematic, with the logic co-simulated), which still stepped at 1/60 with trtol 1 and shared eight cores with the other benches of that run and with a crossing run (two more ngspice processes).
+The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, and ngspice's own trtol of 7 also in the decks with the co-simulated logic (the note on the loop bench cost gives the cost with this step). The table gives the loop benches of the CI run of 214bf8f (schematic, with the logic co-simulated), which still stepped at 1/60 with trtol 1 and shared eight cores with the other benches of that run and with a crossing run (two more ngspice processes).
 
 | Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Whole deck | Bench in all |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
