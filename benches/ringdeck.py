@@ -36,8 +36,10 @@ FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
-# least spread of fine codes over which the fine gain is fitted
-SLOPE_SPAN = 16
+# least distance of two fine codes whose slope counts towards the fine gain
+SLOPE_SPAN = 8
+# fine-code steps in a band before the search gives up on converging there
+FINE_STEPS = 6
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
@@ -279,18 +281,21 @@ class Ring:
         return frequency, dict(self.state)
 
     def fitted_slope(self, band, band_slope):
-        """Fine gain fitted over every code run in the band.
+        """Fine gain from every code run in the band.
 
-        The regulator's drift moves a reading by up to a few fine steps, so
-        the slope between two near codes can be off by a factor of several
-        or change sign. A fit over codes at least SLOPE_SPAN apart is used,
-        and the band's coarse step otherwise.
+        The regulator's drift moves a reading by up to a few fine steps, and
+        the first run after a large jump can read several steps off, so the
+        slope of two near codes can be off by a factor of several or change
+        sign. The median of the slopes of all pairs at least SLOPE_SPAN codes
+        apart is used, and the band's coarse step when there is no such pair
+        or the median lies more than a factor of 4 from it.
         """
         codes = sorted(fine for coarse, fine in self.measured if coarse == band)
-        if len(codes) < 2 or codes[-1] - codes[0] < SLOPE_SPAN:
+        slopes = [(self.measured[band, b][0] - self.measured[band, a][0]) / (b - a)
+                  for index, a in enumerate(codes) for b in codes[index + 1:] if b - a >= SLOPE_SPAN]
+        if not slopes:
             return band_slope
-        readings = [self.measured[band, fine][0] for fine in codes]
-        slope = float(np.polyfit(codes, readings, 1)[0])
+        slope = float(np.median(slopes))
         return slope if 0.25 * band_slope < slope < 4 * band_slope else band_slope
 
     def zero_detuning(self, target):
@@ -323,7 +328,7 @@ class Ring:
         # search the fine code, and the next band when it ends on a rail
         for _ in range(BAND_STEPS):
             fine = 64
-            for _ in range(4):
+            for _ in range(FINE_STEPS):
                 estimate = int(round(fine + (target - at(band, fine)) / slope))
                 estimate = min(max(estimate, 0), 127)
                 if estimate == fine:

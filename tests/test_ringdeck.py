@@ -63,3 +63,18 @@ def test_noisy_near_codes_do_not_throw_the_fine_gain():
     coarse, fine, frequency, slope, _ = search(drifting, target=600e6)
     assert abs(frequency - 600e6) <= 0.5e6, f"ended at coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz"
     assert 80e3 < slope < 250e3, f"fine gain {slope / 1e3:.1f} kHz a code"
+
+
+def test_stale_first_reading_does_not_bend_the_fine_gain():
+    print("searching a ring whose first reading in the band is several steps low", flush=True)
+    # band 29 as read at fast and N = 16, where fine 64 read 797.109 MHz
+    # right after band 48, while the codes run after it put it near 802.5 MHz
+    reads = {(16, 64): 659.054e6, (48, 64): 999.678e6, (29, 64): 797.109e6, (30, 64): 811.619e6,
+             (29, 80): 804.537e6, (29, 70): 803.470e6, (29, 62): 802.373e6, (29, 53): 800.977e6}
+
+    def stale(coarse, fine):
+        return reads.get((coarse, fine), 802.5e6 + 12e6 * (coarse - 29) + 0.13e6 * (fine - 64))
+
+    coarse, fine, frequency, slope, _ = search(stale)
+    assert abs(frequency - 800e6) <= 0.3e6, f"ended at coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz"
+    assert 80e3 < slope < 250e3, f"fine gain {slope / 1e3:.1f} kHz a code"
