@@ -12,7 +12,7 @@ The normalisation of both responses was checked and is the same. Both are the ou
 
 ## Fix
 
-The model's settled code counts the loop's own coarse code (80 fine codes a coarse code) as well as the integrator, and every band is placed from it. The search takes as fine gain the median of the slopes of every pair of codes that it ran in the band at least 8 codes apart, keeps the band's coarse step when there is no such pair, and takes up to six fine steps in a band. The median keeps one stale reading from bending the gain: at fast and N = 16 the first run of band 29 (fine 64) read 797.1 MHz just after band 48, about 5 MHz below what the later codes put it at, and a least-squares fit over the band's codes ended the search at fine 53, 1.06 MHz off the target. The tests of the zero-detuning search replay the codes of the tt and N = 12 run of 214bf8f and of that fast run. The tt and slow runs below were made with the least-squares fit (over codes spanning at least 16), which found the same codes there as the median does within a few codes.
+The model's settled code counts the loop's own coarse code (80 fine codes a coarse code) as well as the integrator, and every band is placed from it. The search takes as fine gain the median of the slopes of every pair of codes that it ran in the band at least 8 codes apart, keeps the band's coarse step when there is no such pair, and takes up to six fine steps in a band. The median keeps one stale reading from bending the gain: at fast and N = 16 the first run of band 29 (fine 64) read 797.1 MHz just after band 48, about 5 MHz below what the later codes put it at, and a least-squares fit over the band's codes ended the search at fine 53, 1.06 MHz off the target. The tests of the zero-detuning search replay the codes of the tt and N = 12 run of 214bf8f and of that fast run. The tt and slow runs below were made with the least-squares fit (over codes spanning at least 16), A replay of their readings through the median search gives the same code at tt and N = 12 and at slow and N = 16, and one to three codes higher at tt and N = 16 and slow and N = 12, where the replay had to interpolate codes that were not run.
 
 ## Figures
 
