@@ -50,6 +50,8 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | tt, 16 | after | 51.6 | 1.8% | 4.33 | 11.7 | 1.5 min | 2.8 min | 8.5 min | 15.3 min |
 | slow, 16 | before | 64.5 | 8.4% | 4.18 | 18.7 | 1.8 min | 4.2 min | 17.0 min | 23.4 min |
 | slow, 16 | after | 51.2 | 0.1% | 4.08 | 10.8 | 1.1 min | 1.5 min | 7.8 min | 12.9 min |
+| fast, 12 | before | 97.6 | 24.9% | 5.15 | 20.1 | 3.0 min | 8.8 min | 20.7 min | 33.1 min |
+| fast, 12 | after | 52.9 | 3.7% | 5.41 | 14.3 | 1.8 min | 2.1 min | 8.0 min | 14.8 min |
 
 ## Figures before and after
 
@@ -63,7 +65,9 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | tt, 16 | after | 28/17, 800.2 MHz | 14 | -24.9 codes | 10 | 35.8 | -36.6 | 3.299 | 9.55 |
 | slow, 16 | before | 27/46, 800.1 MHz | 42 | +5.8 codes | 10 | 37.1 | -28.7 | 3.211 | 5.9 |
 | slow, 16 | after | 27/46, 800.1 MHz | 42 | -25.5 codes, not settled | 10 | 78.4 | -25.3 | 3.198 | 30.4 |
+| fast, 12 | before | 12/44, 600.0 MHz | 1 | -12.1 codes | 10 | 54.5 | -30.8 | 2.686 | 9.9 |
+| fast, 12 | after | 12/44, 600.0 MHz | 21 | +9.0 codes | 10 | 61.0 | -26.3 | 2.686 | 10.3 |
 
 At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). Elsewhere the search found the same code within one, and power is unchanged within 0.5%.
 
-The edge deviation and spur at slow and at tt and N = 16 changed because the tracking loop settles where it does by a margin of a picosecond or two. At slow and N = 16 the deck of this branch differs from the CI run's only in `xtrtol`, `.save` and the step (the same codes, trim, start state and reference edges). With the CI run's step the loop settled 6 codes above zero detuning with bb toggling. With this branch's step bb stayed low for all 52 cycles and the fine code walked down by 38 codes, so cycles 31 to 40 caught the loop still moving (78.4 ps). At slow and N = 12 CAL ended one trim code lower (52 against 53) and the loop settled 24 codes above zero detuning instead of 22 below. At tt and N = 16 the loop took until cycle 38 to turn (bb low until then, as in the CI run), so the window caught the end of its walk. The note on the model agreement gives the likely reason, a tracking sampler that hardly reads the detuning. The in-cycle edge timing of the two steps agrees within 2.6 ps (table above), so the edge deviation at these corners follows from where the loop stops, which picoseconds decide, rather than from the step's resolution. Which of the two slow N = 16 outcomes a finer step gives was not run.
+The edge deviation and spur at slow and at tt and N = 16 changed because the tracking loop settles where it does by a margin of a picosecond or two. At slow and N = 16 the deck of this branch differs from the CI run's only in `xtrtol`, `.save` and the step (the same codes, trim, start state and reference edges). With the CI run's step the loop settled 6 codes above zero detuning with bb toggling. With this branch's step bb stayed low for all 52 cycles and the fine code walked down by 38 codes, so cycles 31 to 40 caught the loop still moving (78.4 ps). At slow and N = 12 CAL ended one trim code lower (52 against 53) and the loop settled 24 codes above zero detuning instead of 22 below. At fast and N = 12 the search found the same code and CAL ended at trim 21 instead of 1, with CAL now stepping as the search deck does, and the loop settled 9 codes above zero detuning instead of 12 below. At tt and N = 16 the loop took until cycle 38 to turn (bb low until then, as in the CI run), so the window caught the end of its walk. The note on the model agreement gives the likely reason, a tracking sampler that hardly reads the detuning. The in-cycle edge timing of the two steps agrees within 2.6 ps (table above), so the edge deviation at these corners follows from where the loop stops, which picoseconds decide, rather than from the step's resolution. Which of the two slow N = 16 outcomes a finer step gives was not run.
