@@ -201,7 +201,10 @@ def injection_timing(deck, prefix, name):
     stop = probe_edge + 1.5e-9
     deck += reference_source([probe_edge])
     vectors = ["v(ref_in)", f"v({prefix}inj)", f"v({prefix}xring.p1)", f"v({prefix}xring.n1)"]
-    deck += transient(stop, 10e-12, vectors, name)
+    # Step as CAL and the loop do, so that the ring and pulse run here as
+    # they will there (a 10 ps step put the pulse 4 ps earlier and the
+    # ring 0.13% faster at fast and N = 16).
+    deck += transient(stop, ringdeck.step_for(ringdeck.ratio() * F_REF), vectors, name)
     run(deck, name)
     table = read_table(run_folder() / f"{name}.txt")
     time_axis = table["time"]
