@@ -70,4 +70,4 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 
 At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). Elsewhere the search found the same code within one, and power is unchanged within 0.5%.
 
-The edge deviation and spur at slow and at tt and N = 16 changed because the tracking loop settles where it does by a margin of a picosecond or two. At slow and N = 16 the deck of this branch differs from the CI run's only in `xtrtol`, `.save` and the step (the same codes, trim, start state and reference edges). With the CI run's step the loop settled 6 codes above zero detuning with bb toggling. With this branch's step bb stayed low for all 52 cycles and the fine code walked down by 38 codes, so cycles 31 to 40 caught the loop still moving (78.4 ps). At slow and N = 12 CAL ended one trim code lower (52 against 53) and the loop settled 24 codes above zero detuning instead of 22 below. At fast and N = 12 the search found the same code and CAL ended at trim 21 instead of 1, with CAL now stepping as the search deck does, and the loop settled 9 codes above zero detuning instead of 12 below. At tt and N = 16 the loop took until cycle 38 to turn (bb low until then, as in the CI run), so the window caught the end of its walk. The note on the model agreement gives the likely reason, a tracking sampler that hardly reads the detuning. The in-cycle edge timing of the two steps agrees within 2.6 ps (table above), so the edge deviation at these corners follows from where the loop stops, which picoseconds decide, rather than from the step's resolution. Which of the two slow N = 16 outcomes a finer step gives was not run.
+The edge deviation and spur at slow and at tt and N = 16 changed because the tracking loop settles where it does by a margin of a picosecond or two. At slow and N = 16 the deck of this branch differs from the CI run's only in `xtrtol`, `.save` and the step (the same codes, trim, start state and reference edges). With the CI run's step the loop settled 6 codes above zero detuning with bb toggling. With this branch's step bb stayed low for all 52 cycles and the fine code walked down by 38 codes, so cycles 31 to 40 caught the loop still moving (78.4 ps). At slow and N = 12 CAL ended one trim code lower (52 against 53) and the loop settled 24 codes above zero detuning instead of 22 below. At fast and N = 12 the search found the same code and CAL ended at trim 21 instead of 1, with CAL now stepping as the search deck does, and the loop settled 9 codes above zero detuning instead of 12 below. At tt and N = 16 the loop took until cycle 38 to turn (bb low until then, as in the CI run), so the window caught the end of its walk. The note on the model agreement gives the likely reason, a tracking sampler that hardly reads the detuning. The in-cycle edge timing of the two steps agrees within 2.6 ps (table above), so the edge deviation at these corners follows from where the loop stops, which picoseconds decide, rather than from the step's resolution. The slow N = 16 deck of this branch was also run by hand with finer steps, from the same start: at 1/100 with trtol 7 (29 cycles) and at 1/100 with trtol 1 (12 cycles). Both read bb low at every cycle and walked the fine code down by one a cycle, exactly as the bench's run at 1/50 did, while the CI run's step (1/60, trtol 1) turned at cycle 5 and settled. The finer steps therefore side with this branch's outcome at slow and N = 16.
