@@ -12,11 +12,11 @@ Three causes were found:
 - Every node was saved at every point, because the decks had no `.save`. ngspice grew to 2.2 GB for the whole deck, and saving took about a quarter of the transient time.
 - CAL and the loop stepped at 1/60 of an output period, and the search and curve decks at 1/50. The trap rule slows the ring by 0.11% at 1/60 and by 0.17% at 1/50 against a run at 1/400 (free run at coarse 8, fine 40, tt, 600.52 and 600.18 against 601.21 MHz). The loop therefore ran about two fine codes off the zero detuning that the search had found.
 
-Bypass, gear and a looser current tolerance were tried as well and dropped (table below). Bypass moved the output edges by up to 240 ps, and gear damped the ring and moved them by up to 200 ps.
+Bypass, gear, a looser current tolerance and a looser relative tolerance were tried as well and dropped (table below). The last two saved no more than 4% of the iterations. Bypass moved the output edges by up to 240 ps, and gear damped the ring and moved them by up to 200 ps.
 
 ## Fix
 
-The CAL and loop decks set `xtrtol=7`, so they run at ngspice's own trtol as the search and curve decks do. Every deck of the ring benches saves only the vectors that it writes out, plus those that a `stop when` condition reads. CAL and the loop step at 1/50 of an output period, the step of the search and curve decks, so that the ring runs at the same simulated frequency in every deck of the bench. The tolerances are otherwise the defaults.
+The CAL and loop decks set `xtrtol=7`, so they run at ngspice's own trtol as the search and curve decks do. Every deck of the ring benches saves only the vectors that it writes out, plus those that a `stop when` condition reads. CAL and the loop step at 1/50 of an output period, the step of the search and curve decks, so that the ring runs at the same simulated frequency in every deck of the bench. The two short decks that time the injection pulse against the ring, to place the first reference edge, step the same way instead of at 10 ps. At 10 ps they put the pulse 4 ps earlier and the ring 0.13% faster than CAL and the loop then ran it (fast, N = 16), and they cost 38 s there. The tolerances are otherwise the defaults.
 
 ## Exploration on a copy of the whole deck
 
@@ -32,6 +32,7 @@ Each run is the whole deck of the CI run at tt and N = 12 (schematic, logic co-s
 | xtrtol 7, gear | 1/60 | 26783 | 5888 | 546 | 109 s | 3.4 ps, edges off by up to 200 ps |
 | trtol 1, `.save` | 1/50 | 37701 | 7298 | 2544 | 131 s | 1.5 ps |
 | xtrtol 7, `.save` (the bench now) | 1/50 | 21685 | 4716 | 158 | 75 s | 1.7 to 2.6 ps |
+| xtrtol 7, `.save`, reltol 2e-3 | 1/50 | 20885 | 4647 | 61 | 73 s | 2.2 to 3.5 ps |
 | reference: trtol 1, `.save` | 1/200 | 58257 | 18144 | 23 | 242 s | |
 
 The edge timing is checked in two ways. Within each reference cycle the output edges of the bench's step fall within 1.7 to 2.6 ps of the reference run's pattern, well below the specification's 20 ps of edge deviation. The step's error is almost entirely a slower ring, 2.5 ps an output period at 1/50 against the reference. It is common to the search, curve, CAL and loop decks, so the loop's codes absorb it. On a free-running ring (the CI run's deck at coarse 8 and fine 40, tt) the edges after a straight-line fit agree within 0.2 ps between 1/50 with trtol 7 and 1/400 with trtol 1.
