@@ -53,6 +53,11 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | slow, 16 | after | 51.2 | 0.1% | 4.08 | 10.8 | 1.1 min | 1.5 min | 7.8 min | 12.9 min |
 | fast, 12 | before | 97.6 | 24.9% | 5.15 | 20.1 | 3.0 min | 8.8 min | 20.7 min | 33.1 min |
 | fast, 12 | after | 52.9 | 3.7% | 5.41 | 14.3 | 1.8 min | 2.1 min | 8.0 min | 14.8 min |
+| fast, 16 | before | 83.7 | 23.9% | 5.08 | 19.1 | 2.1 min | 7.8 min | 22.5 min | 34.2 min |
+| fast, 16 | after, timing decks at 10 ps | 52.1 | 3.5% | 4.92 | 16.1 | 1.5 min | 3.9 min | 11.8 min | 20.2 min |
+| fast, 16 | after | 52.1 | 3.5% | 4.92 | 11.1 | 1.6 min | 3.3 min | 8.1 min | 16.2 min |
+
+The two fast N = 16 runs after the change did the same work (the same codes, trim and figures), and differ by 4 CPU minutes because the machine was more loaded during the first (11.1 against 16.1 ms a point). In a CI run, with eight benches side by side, a loop bench should therefore be expected at 13 to 21 CPU minutes, and the fast corner at N = 16 stays the one nearest the budget. The matrix load of the 709 transistors takes most of the time at about 4.1 to 4.9 iterations a point, and no option tried lowered that without moving the edges.
 
 ## Figures before and after
 
@@ -68,6 +73,8 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | slow, 16 | after | 27/46, 800.1 MHz | 42 | -25.5 codes, not settled | 10 | 78.4 | -25.3 | 3.198 | 30.4 |
 | fast, 12 | before | 12/44, 600.0 MHz | 1 | -12.1 codes | 10 | 54.5 | -30.8 | 2.686 | 9.9 |
 | fast, 12 | after | 12/44, 600.0 MHz | 21 | +9.0 codes | 10 | 61.0 | -26.3 | 2.686 | 10.3 |
+| fast, 16 | before | 29/44, 799.5 MHz | 9 | -7.3 codes | 10 | 20.4 | -39.5 | 3.433 | 14.1 |
+| fast, 16 | after | 29/47, 800.1 MHz | 10 | +7.0 codes | 10 | 37.0 | -28.6 | 3.443 | 4.9 |
 
 At tt and N = 12 the figures changed because the search now finds the zero-detuning code (the CI run's loop ran from a code 1% below the target). Elsewhere the search found the same code within one, and power is unchanged within 0.5%.
 
