@@ -57,7 +57,7 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | fast, 16 | after, timing decks at 10 ps | 52.1 | 3.5% | 4.92 | 16.1 | 1.5 min | 3.9 min | 11.8 min | 20.2 min |
 | fast, 16 | after | 52.1 | 3.5% | 4.92 | 11.1 | 1.6 min | 3.3 min | 8.1 min | 16.2 min |
 
-The two fast N = 16 runs after the change did the same work (the same codes, trim and figures), and differ by 4 CPU minutes because the machine was more loaded during the first (11.1 against 16.1 ms a point). In a CI run, with eight benches side by side, a loop bench should therefore be expected at 13 to 21 CPU minutes, and the fast corner at N = 16 stays the one nearest the budget. The matrix load of the 709 transistors takes most of the time at about 4.1 to 4.9 iterations a point, and no option tried lowered that without moving the edges.
+The two fast N = 16 runs after the change did the same work (the same codes, trim and figures), and differ by 4 CPU minutes because the machine was more loaded during the first (11.1 against 16.1 ms a point). The runs of this note took 12.9 to 20.2 CPU minutes a bench. A CI run, with eight benches side by side, was not made, and the fast corner at N = 16 is the one nearest the budget. The matrix load of the 709 transistors takes most of the time at about 4.1 to 4.9 iterations a point, and no option tried lowered that without moving the edges.
 
 ## Figures before and after
 
