@@ -39,7 +39,7 @@ The edge timing is checked in two ways. Within each reference cycle the output e
 
 ## Bench before and after
 
-Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N --out build/sim-loop-CORNERN` on this branch, two benches side by side on a machine that other simulations shared (load 6 to 7 on 8 cores). Both are schematic with the logic co-simulated. The search also changed between the two runs (its fine gain, see the note on the model agreement at tt), which moved the zero-detuning code at tt and N = 12 from fine 0 to fine 38.
+Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N --out build/sim-loop-CORNERN` on this branch, two benches side by side on a machine that other simulations shared (load 6 to 7 on 8 cores). Both are schematic with the logic co-simulated. The search also changed between the two runs (its fine gain, see the note on the model agreement at tt), which moved the zero-detuning code at tt and N = 12 from fine 0 to fine 38. "After" rows were made with the search's least-squares fine gain and the injection timing decks at 10 ps, except fast at N = 16. "Last" rows were made with the branch as it stands (median fine gain, timing decks at the loop's step).
 
 | Corner, N | Run | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Whole deck | Bench in all |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -47,6 +47,8 @@ Before is the CI run of 214bf8f. After is `signoff sim signoff/ilcm.toml loop --
 | tt, 12 | after | 52.4 | 3.1% | 4.63 | 15.8 | 2.1 min | 2.8 min | 8.7 min | 16.1 min |
 | slow, 12 | before | 71.1 | 15.8% | 4.51 | 17.6 | 2.8 min | 5.6 min | 13.2 min | 22.0 min |
 | slow, 12 | after | 51.5 | 0.1% | 4.21 | 13.3 | 1.8 min | 2.7 min | 7.3 min | 14.3 min |
+| tt, 12 | last | 52.4 | 3.1% | 4.63 | 13.5 | 1.9 min | 1.6 min | 7.5 min | 13.2 min |
+| slow, 12 | last | 51.3 | 0.1% | 4.21 | 12.3 | 1.8 min | 1.8 min | 6.7 min | 12.7 min |
 | tt, 16 | before | 72.3 | 18.3% | 4.66 | 19.6 | 2.5 min | 7.6 min | 19.9 min | 29.8 min |
 | tt, 16 | after | 51.6 | 1.8% | 4.33 | 11.7 | 1.5 min | 2.8 min | 8.5 min | 15.3 min |
 | slow, 16 | before | 64.5 | 8.4% | 4.18 | 18.7 | 1.8 min | 4.2 min | 17.0 min | 23.4 min |
@@ -67,6 +69,8 @@ The two fast N = 16 runs after the change did the same work (the same codes, tri
 | tt, 12 | after | 8/38, 600.0 MHz | 16 | -6.2 codes | 10 | 23.5 | -42.2 | 2.537 | 9.97 |
 | slow, 12 | before | 5/71, 600.1 MHz | 53 | -21.8 codes | 10 | 97.6 | -25.3 | 2.420 | 7.8 |
 | slow, 12 | after | 5/71, 599.9 MHz | 52 | +24.2 codes | 10 | 109.3 | -21.6 | 2.435 | 20.7 |
+| tt, 12 | last | 8/38, 600.0 MHz | 16 | -6.2 codes | 10 | 23.5 | -42.2 | 2.537 | 9.94 |
+| slow, 12 | last | 5/72, 600.2 MHz | 53 | -20.4 codes | 10 | 96.2 | -24.8 | 2.421 | 5.07 |
 | tt, 16 | before | 28/16, 800.0 MHz | 14 | -21.5 codes | 10 | 17.9 | -41.4 | 3.300 | 669.7 |
 | tt, 16 | after | 28/17, 800.2 MHz | 14 | -24.9 codes | 10 | 35.8 | -36.6 | 3.299 | 9.55 |
 | slow, 16 | before | 27/46, 800.1 MHz | 42 | +5.8 codes | 10 | 37.1 | -28.7 | 3.211 | 5.9 |

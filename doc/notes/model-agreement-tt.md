@@ -43,8 +43,10 @@ Each run is `signoff sim signoff/ilcm.toml loop --corner CORNER --at ratio=N --o
 | slow, 16 | 27/46 | -25.5 codes | 0 | 30.36% | 5.9% |
 | fast, 12 | 12/44 | +9.0 codes | 4 | 10.34% | 9.9% |
 | fast, 16 | 29/47 | +7.0 codes | 5 | 4.88% | 14.1% |
+| slow, 12, last | 5/72 | -20.4 codes | 3 | 5.07% | 7.8% |
+| tt, 12, last | 8/38 | -6.2 codes | 5 | 9.94% | 123.8% |
 
-The row now holds at tt and fast and misses at slow. At slow and N = 16 bb stayed low from cycle 1 to 52, so the loop walked the fine code down by one code every three cycles and had not settled when the step came. The lead drifted from +17 to -15 ps over cycles 31 to 40, and the response after the step carries that drift, which the model, started in equilibrium, does not have. At slow and N = 12 the loop settled 24 codes above zero detuning, where the injection takes back about 78 ps every cycle. There the transistor loop took back 0.78 of the step at the first edge and the model 0.98.
+Rows marked last come from the branch as it stands (median fine gain, injection timing decks at the loop's step). The others used the least-squares fine gain, and all but fast at N = 16 also used 10 ps timing decks. The row holds at tt and fast, and at slow and N = 12 in the last run, and misses at slow and N = 16 (not rerun with the last code, whose search gives the same code there). At slow and N = 16 bb stayed low from cycle 1 to 52, so the loop walked the fine code down by one code every three cycles and had not settled when the step came. The lead drifted from +17 to -15 ps over cycles 31 to 40, and the response after the step carries that drift, which the model, started in equilibrium, does not have. At slow and N = 12 the loop settled 24 codes above zero detuning, where the injection takes back about 78 ps every cycle. There the transistor loop took back 0.78 of the step at the first edge and the model 0.98.
 
 The slow runs of the CI run settled elsewhere (22 codes below and 6 codes above zero detuning) with the same or a one code higher trim, and tt and N = 16 settled 25 codes below in both runs. A loop that settles 25 codes (about 75 ps of drift a reference cycle) from zero detuning, on one side or the other for one trim code, has a tracking sampler that hardly sees the detuning. A likely reason is that the sampler reads the ring at the injection's null while the injection pulls the crossing there, and the injection takes back 0.97 to 1.04 of the crossing's error at slow (beta of the correction curve), so little of the detuning is left to read. A shift of the sampler instant by a picosecond or two, from the trim or from the simulator's step, then moves the settled code by tens of codes or lets the integrator run on. At slow and N = 16 the same deck run by hand at 1/100 of a period (trtol 7 and trtol 1) walked down exactly as the bench's run did, so the settling of the CI run there (at most 1/60 with trtol 1) is the odd one out of four step settings. This was not measured on the sampler itself. It is a property of the circuit's tracking sampler and its timing, not of the bench or the model.
 
