@@ -60,4 +60,4 @@ Three model changes were tried against the slow runs. Each figure is a replay of
 | 2. zero detuning at the search's code with the fitted fine gain, model started and sampled at the lead where its injection takes back the drift | 25.50% | 29.05% | 10.13% | 8.08% | 7.5% | 4.6% | 11.2% | 13.3% |
 | 3. as 2, with the correction curve carried on at its end slopes to ±400 ps | 18.13% | 29.05% | 10.13% | 8.08% | 7.5% | 4.6% | 11.2% | 13.3% |
 
-Attempt 2 puts the slow N = 12 loop at a lead of +82 ps, and the step takes the crossing to about -180 ps, beyond the curve's measured span of about ±140 ps, where the model holds the curve's last value. Attempt 3 reaches 18.1% there only through a correction that nobody measured, so it was not taken. The curve's span is set by the injection bench's sweep. Attempt 1 stays in the bench. The row stays open at slow with 30.36% (N = 16), the best figure there; at N = 12 the last run read 5.07%, after an earlier run of 20.74% that settled on the other side of zero detuning. It needs a tracking sampler whose reading follows the detuning (a loop that settles near zero detuning at slow) and, for attempt 2 or 3, a correction curve measured beyond ±200 ps.
+Attempt 2 puts the slow N = 12 loop at a lead of +82 ps, and the step takes the crossing to about -180 ps, beyond the curve's measured span of about ±140 ps, where the model holds the curve's last value. Attempt 3 reaches 18.1% there only through a correction that nobody measured, so it was not taken. The curve's span is set by the injection bench's sweep. Attempt 1 stays in the bench. The row stays open at slow and N = 16 with 30.36% from the bench (29.05% in the replay of attempt 2, the best figure there); at N = 12 the last run read 5.07%, after an earlier run of 20.74% that settled on the other side of zero detuning. It needs a tracking sampler whose reading follows the detuning (a loop that settles near zero detuning at slow) and, for attempt 2 or 3, a correction curve measured beyond ±200 ps.
