@@ -30,7 +30,10 @@ FINE_OFFSET = 8
 # longest that it can run before it ends or fails
 CAL_CYCLES = 44
 SETTLE = 12e-9
-POINTS_PER_CYCLE = 60
+# The trap rule slows a ring by about 0.1% at this step, so CAL and the
+# loop take the step of the search and curve decks. A step of its own would
+# put the loop a few fine codes off the zero detuning that the search found.
+POINTS_PER_CYCLE = ringdeck.STEPS_PER_CYCLE
 COARSE_IN_FINE = 80
 
 # A higher trk_trim delays trk_clk, and bb then reads fast at zero detuning,
@@ -151,12 +154,19 @@ def ring_kick(prefix, state, outbuf=True):
     return lines + "\n"
 
 
-def transient(stop, step_max, vectors, name, conditions=()):
+def transient(stop, step_max, vectors, name, conditions=(), watched=()):
     """Transient to stop, or until one of the conditions (ngspice's stop when)
-    is met."""
+    on the watched vectors is met."""
     return "\n".join([
         ".options method=trap klu",
+        # Keep only what is written out. Saving every node of the whole deck
+        # at every point costs about a quarter of the run.
+        ".save " + " ".join([*vectors, *watched]),
         ".control",
+        # XSPICE cuts trtol from 7 to 1 for any deck with A devices, which
+        # only the bridges here hold. The logic samples settled flop outputs
+        # once a reference cycle, so the analog default stands.
+        "set xtrtol=7",
         *[f"stop when {condition}" for condition in conditions],
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
@@ -191,7 +201,10 @@ def injection_timing(deck, prefix, name):
     stop = probe_edge + 1.5e-9
     deck += reference_source([probe_edge])
     vectors = ["v(ref_in)", f"v({prefix}inj)", f"v({prefix}xring.p1)", f"v({prefix}xring.n1)"]
-    deck += transient(stop, 10e-12, vectors, name)
+    # Step as CAL and the loop do, so that the ring and pulse run here as
+    # they will there (a 10 ps step put the pulse 4 ps earlier and the
+    # ring 0.13% faster at fast and N = 16).
+    deck += transient(stop, ringdeck.step_for(ringdeck.ratio() * F_REF), vectors, name)
     run(deck, name)
     table = read_table(run_folder() / f"{name}.txt")
     time_axis = table["time"]
@@ -260,7 +273,7 @@ def calibrate(ratio, coarse, fine, state):
     fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
     conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
     deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(inj)", "v(bb)"], "cal",
-                      conditions)
+                      conditions, ["v(drive_fine0)", "v(drive_inj_en)"])
     log = run(deck, "cal")
 
     # read the trim where CAL ended
@@ -355,13 +368,16 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     from model import Parameters
     from model.cosim import Events, Start, run as run_model
 
-    settled = np.mean([row["integrator"] for row in rows[FIRST_JUDGED - 1:CYCLES]]) / 64
+    # The logic may settle in the band below the search's (fine code near 0
+    # moves to coarse - 1 and fine + 80), so the settled code counts the
+    # loop's own coarse code in fine units.
+    window = rows[FIRST_JUDGED - 1:CYCLES]
+    settled = np.mean([COARSE_IN_FINE * row["coarse"] + row["integrator"] / 64 for row in window])
     target = ratio * F_REF
-    low = target - slope * settled
     bands = []
     for coarse in range(64):
-        shift = (coarse - band) * COARSE_IN_FINE * slope
-        bands.append((low + shift, low + shift + slope * 127))
+        low = target + slope * (COARSE_IN_FINE * coarse - settled)
+        bands.append((low, low + slope * 127))
     parameters = Parameters(alpha=1.0, bands=tuple(bands), correction=curve,
                             sampler_offset=-(trim - TRIM_MID) * 2.5e-12, trim_step=2.5e-12)
 
@@ -381,7 +397,7 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
         raise SimulationError(f"the model ran {len(trace)} cycles, expected {STEP_CYCLES + 2}")
     leads = np.array([row["phase_error"] for row in trace[2:STEP_CYCLES + 2]])
     shifts = np.full(leads.size, PHASE_STEP)
-    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled:.2f},"
+    print(f"model: beta {parameters.beta:.3f} from this run's correction curve, settled code {settled:.2f} in fine units,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
 

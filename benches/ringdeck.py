@@ -36,6 +36,10 @@ FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
 COARSE_IN_FINE = 80
+# least distance of two fine codes whose slope counts towards the fine gain
+SLOPE_SPAN = 8
+# fine-code steps in a band before the search gives up on converging there
+FINE_STEPS = 6
 
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
@@ -189,6 +193,7 @@ def final_state(table, stop):
 def transient(stop, step_max, vectors, name):
     return "\n".join([
         ".options method=trap klu",
+        ".save " + " ".join(vectors),
         ".control",
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
@@ -275,6 +280,24 @@ class Ring:
               f" moving {self.drift * 1e3:+.1f} mV over the window", flush=True)
         return frequency, dict(self.state)
 
+    def fitted_slope(self, band, band_slope):
+        """Fine gain from every code run in the band.
+
+        The regulator's drift moves a reading by up to a few fine steps, and
+        the first run after a large jump can read several steps off, so the
+        slope of two near codes can be off by a factor of several or change
+        sign. The median of the slopes of all pairs at least SLOPE_SPAN codes
+        apart is used, and the band's coarse step when there is no such pair
+        or the median lies more than a factor of 4 from it.
+        """
+        codes = sorted(fine for coarse, fine in self.measured if coarse == band)
+        slopes = [(self.measured[band, b][0] - self.measured[band, a][0]) / (b - a)
+                  for index, a in enumerate(codes) for b in codes[index + 1:] if b - a >= SLOPE_SPAN]
+        if not slopes:
+            return band_slope
+        slope = float(np.median(slopes))
+        return slope if 0.25 * band_slope < slope < 4 * band_slope else band_slope
+
     def zero_detuning(self, target):
         """Band and fine code whose free-running frequency is nearest the
         target: bands by false position on fine code 64, then the fine code
@@ -299,21 +322,19 @@ class Ring:
             else:
                 high = middle
         band = low if target - at(low) <= at(high) - target else high
-        slope = (at(high) - at(low)) / COARSE_IN_FINE
+        band_slope = (at(high) - at(low)) / COARSE_IN_FINE
+        slope = band_slope
 
         # search the fine code, and the next band when it ends on a rail
         for _ in range(BAND_STEPS):
             fine = 64
-            for _ in range(4):
+            for _ in range(FINE_STEPS):
                 estimate = int(round(fine + (target - at(band, fine)) / slope))
                 estimate = min(max(estimate, 0), 127)
                 if estimate == fine:
                     break
-                # Keep the band's slope when two near codes give a slope of the wrong
-                # sign or far off, because the regulator's drift can be larger than a step.
-                local = (at(band, estimate) - at(band, fine)) / (estimate - fine)
-                if 0.25 * slope < local < 4 * slope:
-                    slope = local
+                at(band, estimate)
+                slope = self.fitted_slope(band, band_slope)
                 fine = estimate
             if fine == 0 and band > 0 and at(band, 0) > target:
                 band -= 1
@@ -330,5 +351,6 @@ class Ring:
         if abs(again - first) > 2 * abs(slope):
             fine = min(max(int(round(fine + (target - again) / slope)), 0), 127)
             at(band, fine)
+            slope = self.fitted_slope(band, band_slope)
         frequency, state = self.measured[band, fine]
         return band, fine, frequency, slope, state
