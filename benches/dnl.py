@@ -11,21 +11,122 @@ from ilcm.spice import SimulationError, read_table, run, run_folder, supply
 
 FINE_OFFSET = 8
 STATES = 8
+FINE_TOP = 127
+FINE_MID = 64
+COARSE_TOP = 63
+
+# zero-detuning search
+# The first band is guessed from the nominal curve near 800 MHz, where a band
+# moves the frequency by about 1.45% and a fine step by about 0.0125%.
+GUESS_BAND = 28
+GUESS_MHZ = 805
+BAND_STEP = 0.0145
+FINE_STEP = 0.000125
+BAND_MOVE = 2
+SEARCH_RUNS = 7
+SECANT_CODES = 8
+# fine steps within which the code found must lie
+ZERO_CODES = 2
 
 # Let the ring settle before the first reference edge.
-FIRST_EDGE = 20e-9
+FIRST_EDGE = 10e-9
 SETTLE_EDGES = 2
 
-# The TDC is clocked by its own reference buffer from a sampling source whose
-# period is three ring cycles plus 1/SAMPLES of one, so its edges walk once
-# through the ring cycle while injection holds the ring on the reference.
-SAMPLES = 100
-RING_CYCLES_PER_SAMPLE = 3
+# The TDC is clocked by its own reference buffer every second ring cycle, in
+# the cycles that no injection pulse disturbs. Each sample falls 1/samples of
+# a ring cycle later in its cycle than the one before, so the samples walk
+# once through the ring cycle while injection holds the ring on the
+# reference. Clocks a single ring cycle apart leave the flops too little time
+# to reset: at the slow corner the first clock after a pulse then resolves
+# a boundary up to 0.06 LSB away from the clocks that follow it.
+SAMPLED_PERIODS = 16
+SPACING = 2
+# Slots start 3.6 ring cycles after a reference edge and leave 1.4 cycles
+# before the next one, so that a sample's ring cycle ends before the next
+# pulse, with half a cycle to spare at either end.
+FIRST_SLOT = 3.6
+LAST_GAP = 1.4
 READ_BEFORE = 0.1e-9
+# ring cycles after the last slot, so that its cycle ends within the run
+TAIL_CYCLES = 2
 # ring cycles after a pulse start that stay disturbed
 DISTURBED = 2
 # the crossing that the tracking sampler decides on, after the pulse start
 SAMPLER_WINDOW = (0.3e-9, 2.5e-9)
+
+
+def sample_times(first_edge, periods, ratio, period):
+    """Rising edges of the TDC clock: one every SPACING ring cycles in the
+    undisturbed slots of each reference period, each 1/count of a cycle later
+    in its cycle than the last."""
+    slots = int((ratio - LAST_GAP - FIRST_SLOT - 1) // SPACING) + 1
+    if ratio - LAST_GAP - FIRST_SLOT < 1 or periods < 1:
+        raise SimulationError(f"no sample slots at ratio {ratio} over {periods} reference periods")
+    count = slots * periods
+    times = []
+    for index in range(count):
+        reference, slot = divmod(index, slots)
+        times.append(first_edge + reference * T_REF + (FIRST_SLOT + SPACING * slot + index / count) * period)
+    return np.array(times)
+
+
+def free_run(ring, coarse, fine, name):
+    """One free run at a code, from the state that the last run ended in.
+    The regulator's compensation node starts at the amplifier's output,
+    where it settles with no current in its resistor, because its own time
+    constant of about 40 ns would leave vring moving for several runs."""
+    if "xvreg.amp" in ring.state:
+        ring.state["xvreg.zero"] = ring.state["xvreg.amp"]
+    return ring.settle(coarse, fine, name)
+
+
+def zero_detuning(ring, target):
+    """Band and fine code whose free-running frequency lies within
+    ZERO_CODES fine steps of the target, in few runs: the first code twice,
+    then steps of the fine code from the nominal fine gain, or from the local
+    gain between two runs of a band far enough apart, moving by up to two
+    bands while the code would leave no room for the offset. Returns the
+    codes, the frequency and the state that the run at those codes ended in."""
+    band = int(np.clip(round(GUESS_BAND + (target / (GUESS_MHZ * 1e6) - 1) / BAND_STEP), 0, COARSE_TOP))
+    fine = FINE_MID
+    runs = {}
+    free_run(ring, band, fine, f"free_{band}_{fine}_first")
+    runs[band, fine] = free_run(ring, band, fine, f"free_{band}_{fine}")
+
+    nominal = FINE_STEP * target
+    gain = nominal
+    codes_per_band = BAND_STEP / FINE_STEP
+    while abs(runs[band, fine][0] - target) > ZERO_CODES * gain:
+        wanted = fine + (target - runs[band, fine][0]) / gain
+        moved = band
+        if not 0 <= wanted <= FINE_TOP - FINE_OFFSET:
+            moves = int(np.clip(round((wanted - FINE_MID) / codes_per_band), -BAND_MOVE, BAND_MOVE))
+            moved = int(np.clip(band + moves, 0, COARSE_TOP))
+            wanted -= (moved - band) * codes_per_band
+        wanted = int(round(np.clip(wanted, 0, FINE_TOP - FINE_OFFSET)))
+        if (moved, wanted) in runs:
+            break
+        if len(runs) == SEARCH_RUNS:
+            raise SimulationError(f"no zero-detuning code within {SEARCH_RUNS} free-running codes")
+        runs[moved, wanted] = free_run(ring, moved, wanted, f"free_{moved}_{wanted}")
+
+        # Take the local gain only from codes far enough apart that the
+        # regulator's drift between the runs cannot swamp it.
+        if moved == band and abs(wanted - fine) >= SECANT_CODES:
+            local = (runs[moved, wanted][0] - runs[band, fine][0]) / (wanted - fine)
+            if 0.5 * nominal < local < 2 * nominal:
+                gain = local
+        band, fine = moved, wanted
+
+    # keep the nearest run that leaves room for the offset
+    usable = [code for code in runs if code[1] + FINE_OFFSET <= FINE_TOP]
+    band, fine = min(usable, key=lambda code: abs(runs[code][0] - target))
+    frequency, state = runs[band, fine]
+    if abs(frequency - target) > ZERO_CODES * gain:
+        raise SimulationError(f"the nearest code, coarse {band} fine {fine}, runs at {frequency / 1e6:.3f} MHz,"
+                              f" more than {ZERO_CODES} fine steps from the target")
+    print(f"zero detuning after {len(runs) + 1} free runs", flush=True)
+    return band, fine, frequency, state
 
 
 def main():
@@ -35,20 +136,21 @@ def main():
 
     # find zero detuning with injection off
     ring = ringdeck.Ring(target)
-    coarse, fine, frequency, _, state = ring.zero_detuning(target)
+    coarse, fine, frequency, state = zero_detuning(ring, target)
     cpu = ring.cpu
     fine_off = fine + FINE_OFFSET
-    if fine_off > 127:
+    if fine_off > FINE_TOP:
         raise SimulationError(f"fine code {fine_off} is beyond the top code")
-    print(f"zero detuning: coarse {coarse}, fine {fine}; injection on at fine {fine_off}", flush=True)
+    print(f"zero detuning: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz; injection on at fine {fine_off}",
+          flush=True)
 
     # reference edges and TDC sampling edges
     period = 1 / target
-    sample_period = (RING_CYCLES_PER_SAMPLE + 1 / SAMPLES) * period
-    first_sample = FIRST_EDGE + SETTLE_EDGES * T_REF
-    samples = [first_sample + index * sample_period for index in range(SAMPLES + 1)]
-    stop = samples[-1] + sample_period
-    references = [FIRST_EDGE + index * T_REF for index in range(int((stop - FIRST_EDGE) / T_REF) + 1)]
+    samples = sample_times(FIRST_EDGE + SETTLE_EDGES * T_REF, SAMPLED_PERIODS, ratio, period)
+    stop = FIRST_EDGE + (SETTLE_EDGES + SAMPLED_PERIODS) * T_REF + TAIL_CYCLES * period
+    references = [FIRST_EDGE + index * T_REF for index in range(SETTLE_EDGES + SAMPLED_PERIODS)]
+    print(f"{samples.size} TDC samples over {SAMPLED_PERIODS} reference periods,"
+          f" {samples.size / STATES:.1f} a state", flush=True)
 
     # one run: injection on, TDC on its own clock
     levels = ringdeck.code_bits(coarse, fine_off, TRIM_MID)
@@ -58,7 +160,8 @@ def main():
     deck += "xsamplebuf vdd vss sample_in sample_b sample_ctrl refbuf\n"
     deck += "csample_ctrl sample_ctrl vss 14f\n"
     deck += ringdeck.reference(references)
-    deck += ringdeck.reference(samples, name="sample", node="sample_in", high_time=sample_period / 2 - 0.2e-9)
+    deck += ringdeck.reference(samples, name="sample", node="sample_in",
+                               high_time=period / 2 - ringdeck.REF_EDGE)
     deck += ringdeck.fixed_inputs(levels)
     deck += ringdeck.start_state(state)
     vectors = ["v(sample_b)", "v(inj)", "v(trk_clk)", "v(xring.p1)", "v(xring.n1)", "v(xring.sp1)", "v(xring.sn1)"]
@@ -72,29 +175,30 @@ def main():
 
     # read each TDC word just before the next sampling edge
     clocks = measure.crossings(time, table["v(sample_b)"], high / 2, "rise")
-    clocks = clocks[clocks > first_sample - 1e-9]
-    if clocks.size < SAMPLES:
-        raise SimulationError(f"{clocks.size} TDC clock edges, {SAMPLES} expected")
-    words, kept = [], []
-    for index in range(SAMPLES):
+    clocks = clocks[clocks > samples[0] - 1e-9]
+    if clocks.size != samples.size:
+        raise SimulationError(f"{clocks.size} TDC clock edges, {samples.size} expected")
+    words = []
+    for index in range(clocks.size):
         read_at = clocks[index + 1] - READ_BEFORE if index + 1 < clocks.size else stop - READ_BEFORE
         levels_now = [float(np.interp(read_at, time, table[f"v(tdc{bit})"])) for bit in range(3, -1, -1)]
         if any(0.2 * high < level < 0.8 * high for level in levels_now):
             raise SimulationError(f"TDC sample {index} is unresolved: {levels_now}")
         words.append(sum(int(level > high / 2) << (3 - position) for position, level in enumerate(levels_now)))
-        kept.append(clocks[index])
     # Leave out samples in ring cycles that an injection pulse disturbs, whose
     # stage-1 crossings no longer mark the phase.
     rising, _ = ringdeck.stage_crossings(table)
     pulses = measure.crossings(time, table["v(inj)"], high / 2, "rise")
-    kept, words = np.array(kept), np.array(words, dtype=float)
+    kept, words = clocks, np.array(words, dtype=float)
     after = np.searchsorted(rising, kept)
     if np.any(after == 0) or np.any(after == rising.size):
         raise SimulationError("a TDC sample lies outside the ring's crossings")
     cycle_start, cycle_stop = rising[after - 1], rising[after]
-    clean = np.array([not np.any((pulses < stop) & (pulses + DISTURBED * period > start))
-                      for start, stop in zip(cycle_start, cycle_stop)])
-    print(f"{np.count_nonzero(clean)} of {clean.size} TDC samples lie in undisturbed ring cycles")
+    clean = np.array([not np.any((pulses < end) & (pulses + DISTURBED * period > start))
+                      for start, end in zip(cycle_start, cycle_stop)])
+    hits = np.count_nonzero(clean) / STATES
+    print(f"{np.count_nonzero(clean)} of {clean.size} TDC samples lie in undisturbed ring cycles,"
+          f" {hits:.1f} a state, so one sample moves a state's DNL by about {1 / hits:.3f} LSB")
     phases = phase.ring_phase(kept[clean], rising)
     words = words[clean]
     states, dnl = phase.tdc_dnl(phases, words, STATES)

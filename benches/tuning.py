@@ -1,13 +1,11 @@
 """Ring tuning curves through the DAC."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import (SimulationError, corner, header, measures, netlist, read_table, run,
-                        run_folder, supply)
+from ilcm.spice import SimulationError, corner, header, netlist, read_table, run, run_folder, supply
 
 COARSE_BITS = 6
 FINE_BITS = 7
@@ -21,15 +19,25 @@ CURVE_CODES = [(0, 0), (6, 64), (13, 64), (21, 64), (32, 64), (42, 64), (53, 64)
 # bands whose fine MSB transition is simulated directly
 MSB_BANDS = [0, 32, 63]
 
-# The regulator's integrator takes the ring's start-up step out within about
-# 60 ns, so the cycles are counted after that.
-START = 60e-9
+# The regulator's integrator takes most of the ring's start-up step out
+# within 40 ns, so a first run of that length only settles it. Every measured run
+# starts the regulator from the state that the runs before it point to, and
+# counts its cycles after a shorter start.
+START = 40e-9
+CARRIED_START = 15e-9
 CYCLES = 24
 LOWEST_MHZ = 350
 STEPS_PER_CYCLE = 50
 HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
-WORKERS = 2
+
+# share of the last frequency that the next code is counted for
+LOWEST_MARGIN = 0.97
+# regulator nets whose state carries from one run to the next
+CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
+FINAL_WINDOW = 3e-9
+# nominal coarse unit in fine units, for the code's place along the curve
+COARSE_IN_FINE = 80
 
 # held replica voltages for the DC runs, below and above the ring curve
 HELD_POINTS = 25
@@ -56,8 +64,11 @@ def drive(port, level):
             f"R{port} {port}_src {port} {DRIVE_OHMS}"]
 
 
-def transient_deck(coarse, fine):
-    stop = START + (CYCLES + 2) / (LOWEST_MHZ * 1e6)
+def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, stop=None):
+    """Free-running ring at one code, counted from `start` for CYCLES cycles
+    of a ring no slower than `lowest`, from the regulator state given."""
+    name = name or code_name(coarse, fine)
+    stop = stop or start + (CYCLES + 2) / lowest
     step = 1 / (HIGHEST_MHZ * 1e6 * STEPS_PER_CYCLE)
     lines = [f"* ring through the DAC at code {coarse},{fine}",
              f".include {header()}",
@@ -86,44 +97,130 @@ def transient_deck(coarse, fine):
 
     # Hold two ring nodes in the operating point only, so the ring starts at
     # once. The replica sets vctl whether the ring runs or not.
-    lines.append(".ic v(xring.p1)=0 v(xring.n1)={vdd}")
+    held = "".join(f" v({net})={value:.6f}" for net, value in (state or {}).items())
+    lines.append(".ic v(xring.p1)=0 v(xring.n1)={vdd}" + held)
 
+    carried = " ".join(f"v({net})" for net in CARRIED[2:])
     lines += [".control",
-              "save v(pa1) v(na1) v(vring) v(idac) i(vsense)",
+              f"save v(pa1) v(na1) v(vring) v(idac) i(vsense) {carried}",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               "let diff = v(pa1) - v(na1)",
               "let iring = i(vsense)",
-              f"wrdata {code_name(coarse, fine)}.txt diff v(vring) v(idac) iring",
+              f"wrdata {name}.txt diff v(vring) v(idac) iring {carried}",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
-def ring_point(coarse, fine):
-    """Frequency, mean vring, mean vctl and mean ring current at one code."""
+def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None):
+    """Frequency, mean vring, mean vctl and mean ring current at one code,
+    and the regulator state that the run ended in."""
     name = code_name(coarse, fine)
-    run(transient_deck(coarse, fine), name)
+    run(transient_deck(coarse, fine, start, lowest, state), name)
     table = read_table(run_folder() / f"{name}.txt")
     time, diff = table["time"], table["diff"]
 
     # whole cycles after the start-up
     edges = measure.crossings(time, diff, 0.0, "rise")
-    edges = edges[edges >= START]
+    edges = edges[edges >= start]
     if edges.size < CYCLES + 1:
-        raise SimulationError(f"{name}: {edges.size} ring cycles after {START * 1e9:.0f} ns, "
+        raise SimulationError(f"{name}: {edges.size} ring cycles after {start * 1e9:.0f} ns, "
                               f"{CYCLES + 1} edges needed")
     first, last = edges[0], edges[CYCLES]
     freq = measure.frequency(time, diff, 0.0, first, last)
     vring = measure.window_mean(time, table["v(vring)"], first, last)
     vctl = measure.window_mean(time, table["v(idac)"], first, last)
     current = measure.window_mean(time, table["iring"], first, last)
+    middle = (first + last) / 2
+    creep = (measure.window_mean(time, table["v(vring)"], middle, last)
+             - measure.window_mean(time, table["v(vring)"], first, middle))
     print(f"  {name}: {freq / 1e6:.3f} MHz, {current * 1e6:.2f} uA, vring {vring:.4f} V, "
-          f"vctl {vctl:.4f} V", flush=True)
-    return freq, vring, vctl, current
+          f"vctl {vctl:.4f} V, vring moving {creep * 1e6:+.0f} uV over the window", flush=True)
+    return (freq, vring, vctl, current), final_state(table)
 
 
-def dc_deck(helds):
-    """DAC bit currents and the replica's current at each held vctl."""
+def final_state(table):
+    end = float(table["time"][-1])
+    return {net: measure.window_mean(table["time"], table[f"v({net})"], end - FINAL_WINDOW, end) for net in CARRIED}
+
+
+def settling_run(coarse, fine):
+    """A run from the operating point that only brings the regulator near
+    its state at a code: the state that it ends in, and a rough frequency
+    from its second half."""
+    name = code_name(coarse, fine) + "_settle"
+    run(transient_deck(coarse, fine, name=name, stop=START), name)
+    table = read_table(run_folder() / f"{name}.txt")
+    edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
+    edges = edges[edges >= START / 2]
+    if edges.size < 3:
+        raise SimulationError(f"{name}: the ring made {edges.size - 1} cycles in the second half of the run")
+    rough = (edges.size - 1) / (edges[-1] - edges[0])
+    print(f"  {name}: about {rough / 1e6:.1f} MHz while the regulator settles", flush=True)
+    return rough, final_state(table)
+
+
+def code_groups(codes):
+    """Codes in rising order, a fine MSB pair as one group, so that both of
+    a pair run from the same start."""
+    groups = {}
+    for coarse, fine in sorted(codes):
+        key = (coarse, FINE_MSB - 1) if fine == FINE_MSB and (coarse, FINE_MSB - 1) in codes else (coarse, fine)
+        groups.setdefault(key, []).append((coarse, fine))
+    return list(groups.values())
+
+
+def place(coarse, fine):
+    """A code's place along the tuning curve, in nominal fine units."""
+    return coarse * COARSE_IN_FINE + fine
+
+
+def predicted_state(history, position):
+    """Regulator state at a place on the curve, extrapolated along a line
+    through the last two states, or the last state alone. The compensation
+    node starts at the amplifier's output, where it settles with no current
+    in its resistor, because its time constant of about 40 ns would leave
+    vring moving through the run."""
+    if not history:
+        return None
+    (x0, s0), (x1, s1) = history[-2:] if len(history) > 1 else history * 2
+    if x1 == x0:
+        state = dict(s1)
+    else:
+        state = {net: s1[net] + (s1[net] - s0[net]) * (position - x1) / (x1 - x0) for net in CARRIED}
+    state["xvreg.zero"] = state["xvreg.amp"]
+    return state
+
+
+def ring_points(codes):
+    """Transients of every code, one at a time in rising order. A settling
+    run from the operating point comes first; then each group of runs starts
+    from the state that the runs before it point to, and counts its cycles
+    as for a ring no slower than the last code run."""
+    results, history = {}, []
+    groups = code_groups(codes)
+    rough, final = settling_run(*groups[0][0])
+    history.append((place(*groups[0][0]), final))
+    lowest = LOWEST_MARGIN * rough
+    for group in groups:
+        position = place(*group[0])
+        state = predicted_state(history, position)
+        finals = []
+        for code in group:
+            results[code], final = ring_point(*code, CARRIED_START, lowest, state)
+            finals.append(final)
+        if len(history) == 1 and history[0][0] == position:
+            history.clear()
+        history.append((position, finals[0]))
+        lowest = LOWEST_MARGIN * max(results[code][0] for code in group)
+    return results
+
+
+def dc_deck(low, high, points, ring):
+    """DAC bit currents and the replica's current over a sweep of the held
+    control voltage, one sweep for the base, each bit alone and every bit;
+    with the ring as the regulator's load, the base sweep alone."""
+    step = (high - low) / (points - 1)
     lines = ["* DAC bit currents and replica load at held control voltages",
              f".include {header()}",
              f".include {netlist()}",
@@ -134,58 +231,72 @@ def dc_deck(helds):
              "Vreg vdd_reg 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
              "Xdac vdd_dac 0 vbp " + " ".join(CODE_PORTS) + " hold dump dac",
-             "Vhold hold 0 1",
-             "Vdump dump 0 1",
+             # One held source sets the DAC output, its dump and the replica,
+             # and a zero-volt source in each branch reads its current.
+             "Vheld held 0 1",
+             "Vhold hold held 0",
+             "Vdump dump held 0",
              "Xvreg vdd_reg 0 vbp bias_en replica vring_reg vreg",
-             "Vreplica replica 0 1",
-             "Vpass vring_reg vring 0",
-             "Vlogic vdd_ring 0 {vdd}",
-             "Xring vdd_ring 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
-    lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
+             "Vreplica replica held 0",
+             "Vpass vring_reg vring 0"]
+    if ring:
+        lines += ["Vlogic vdd_ring 0 {vdd}",
+                  "Xring vdd_ring 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
+        lines += drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
+    lines += drive("bias_en", 1)
     for port in CODE_PORTS:
         lines += drive(port, 0)
-    high = supply()
-    names = []
-
-    # Print each result at once, because every op starts a new plot.
-    def record(name, expression="i(vhold)"):
-        names.append(name)
-        return [f"let {name} = {expression}", f"print {name}"]
+    high_level = supply()
+    sweep = f"dc Vheld {low:.9f} {high + step / 2:.9f} {step:.9f}"
+    vectors = "i(vhold) i(vreplica) i(vreg) i(vpass) i(vdac) i(vdd)"
 
     lines.append(".control")
-    for index, held in enumerate(helds):
-        lines += [f"alter {source} dc={held:.6f}" for source in ("Vhold", "Vdump", "Vreplica")]
-        lines += ["op"] + record(f"i{index}_base") + record(f"i{index}_replica", "-i(vreplica)")
-        lines += record(f"i{index}_regulator", "-i(vreg) - i(vpass)")
+    if ring:
+        lines += [sweep, f"wrdata dac_load.txt {vectors}"]
+    else:
+        lines += [sweep, f"wrdata dac_base.txt {vectors}"]
         for port in CODE_PORTS:
-            lines += [f"alter V{port} dc={high}", "op"] + record(f"i{index}_{port}")
-            lines.append(f"alter V{port} dc=0")
-        lines += [f"alter V{port} dc={high}" for port in CODE_PORTS]
-        lines += ["op"] + record(f"i{index}_all") + record(f"i{index}_supply", "-i(vdac)")
-        lines += record(f"i{index}_bias", "-i(vdd)")
-        lines += [f"alter V{port} dc=0" for port in CODE_PORTS]
+            lines += [f"alter V{port} dc={high_level}", sweep, f"wrdata dac_{port}.txt {vectors}",
+                      f"alter V{port} dc=0"]
+        lines += [f"alter V{port} dc={high_level}" for port in CODE_PORTS]
+        lines += [sweep, f"wrdata dac_all.txt {vectors}"]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), names
+    return "\n".join(lines)
+
+
+def swept(name, points):
+    """Currents of one sweep of the held voltage, which must hold every point."""
+    table = read_table(run_folder() / f"dac_{name}.txt")
+    if table["v-sweep"].size != points:
+        raise SimulationError(f"dac_{name}: {table['v-sweep'].size} points of the sweep, {points} expected")
+    return table
 
 
 def bit_currents(helds):
-    """Base and bit currents, replica current and supply currents, one row
-    per held vctl; DAC current is into the held node."""
-    deck, names = dc_deck(helds)
-    log = run(deck, "dac_bits")
-    values = measures(log, names)
-    base, bits, whole, replica, drawn = [], [], [], [], []
-    for index in range(len(helds)):
-        # the held source sinks the DAC current, so its branch current is positive
-        base.append(values[f"i{index}_base"])
-        bits.append([values[f"i{index}_{port}"] - values[f"i{index}_base"] for port in CODE_PORTS])
-        whole.append(values[f"i{index}_all"])
-        replica.append(values[f"i{index}_replica"])
-        drawn.append((values[f"i{index}_supply"], values[f"i{index}_bias"], values[f"i{index}_regulator"]))
-    replica = np.array(replica)
+    """Held voltages as swept, base and bit currents, replica current and
+    supply currents, one row per held vctl; DAC current is into the held node.
+    The bits and the replica are swept without the ring, whose latched nodes
+    make every point of a sweep fall back on gmin stepping, and the
+    regulator's own current with the ring as its load."""
+    helds = np.asarray(helds, dtype=float)
+    points = helds.size
+    run(dc_deck(helds[0], helds[-1], points, ring=False), "dac_bits")
+    run(dc_deck(helds[0], helds[-1], points, ring=True), "dac_load")
+    base_table = swept("base", points)
+    held = base_table["v-sweep"]
+    if np.max(np.abs(held - helds)) > 1e-6:
+        raise SimulationError("the DC sweep missed the held voltages")
+    # the held source sinks the DAC current, so its branch current is positive
+    base = base_table["i(vhold)"]
+    bits = np.array([swept(port, points)["i(vhold)"] - base for port in CODE_PORTS]).T
+    every = swept("all", points)
+    whole = every["i(vhold)"]
+    replica = -base_table["i(vreplica)"]
+    load = swept("load", points)
+    drawn = np.array([-every["i(vdac)"], -every["i(vdd)"], -load["i(vreg)"] - load["i(vpass)"]]).T
     if np.any(replica <= 0) or np.any(np.diff(replica) <= 0):
         raise SimulationError("the replica's current does not rise with vctl")
-    return np.array(base), np.array(bits), np.array(whole), replica, np.array(drawn)
+    return held, base, bits, whole, replica, drawn
 
 
 def ring_curve(results):
@@ -247,8 +358,7 @@ def main():
     codes = list(dict.fromkeys(CURVE_CODES + [(band, fine) for band in MSB_BANDS
                                                for fine in (FINE_MSB - 1, FINE_MSB)]))
     print(f"simulating {len(codes)} ring transients", flush=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(codes, pool.map(lambda code: ring_point(*code), codes)))
+    results = ring_points(codes)
     freq, vring, vctl, current = ring_curve(results)
 
     # fit f(vring) and the regulator's offset
@@ -259,7 +369,7 @@ def main():
     # measure bit and replica currents at held vctl
     held = np.linspace(vctl.min() - HELD_MARGIN, vctl.max() + HELD_MARGIN, HELD_POINTS)
     print("simulating DAC bit and replica currents", flush=True)
-    base, bits, whole, replica, drawn = bit_currents(held)
+    held, base, bits, whole, replica, drawn = bit_currents(held)
     superposition = np.max(np.abs(base + bits.sum(axis=1) - whole) / whole)
     print(f"superposition error {superposition * 100:.4f} %", flush=True)
     replica_fit, replica_residual = fit_logarithm(held, replica, 4, "replica I(vctl)")

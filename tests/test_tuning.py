@@ -75,3 +75,105 @@ def test_ring_curve_not_rising_fails():
     freqs[3], freqs[4] = freqs[4], freqs[3]
     with pytest.raises(SimulationError):
         tuning.ring_curve(curve(freqs))
+
+
+def test_msb_pairs_run_as_one_group_in_rising_order():
+    codes = tuning.CURVE_CODES + [(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)]
+    groups = tuning.code_groups(list(dict.fromkeys(codes)))
+    flat = [code for group in groups for code in group]
+    assert flat == sorted(flat)
+    assert [(0, 63), (0, 64)] in groups
+    assert [(32, 63), (32, 64)] in groups
+    assert [(63, 63), (63, 64)] in groups
+    assert [(63, 127)] in groups
+
+
+def test_state_extrapolates_along_the_curve():
+    nets = tuning.CARRIED
+    assert tuning.predicted_state([], 10) is None
+    one = {net: 1.0 + 0.1 * index for index, net in enumerate(nets)}
+    assert tuning.predicted_state([(0, one)], 80)["vring"] == pytest.approx(one["vring"])
+    two = {net: value + 0.2 for net, value in one.items()}
+    predicted = tuning.predicted_state([(0, one), (100, two)], 150)
+    assert predicted["vring"] == pytest.approx(one["vring"] + 0.3)
+    assert predicted["xvreg.gate"] == pytest.approx(one["xvreg.gate"] + 0.3)
+    # in both orders along the curve
+    predicted = tuning.predicted_state([(100, two), (0, one)], 50)
+    assert predicted["vring"] == pytest.approx(one["vring"] + 0.1)
+    # the compensation node starts where it settles, at the amplifier's output
+    assert predicted["xvreg.zero"] == predicted["xvreg.amp"] == pytest.approx(one["xvreg.amp"] + 0.1)
+
+
+def test_runs_share_a_start_within_a_pair(monkeypatch):
+    calls = []
+
+    def level(coarse, fine):
+        return 1.0 + tuning.place(coarse, fine) * 1e-4
+
+    def fake(coarse, fine, start, lowest, state):
+        calls.append(((coarse, fine), start, lowest, state))
+        frequency = 400e6 + 1e6 * tuning.place(coarse, fine) / 10
+        return (frequency, level(coarse, fine), level(coarse, fine) - 0.005, 1e-3), \
+            {net: level(coarse, fine) for net in tuning.CARRIED}
+
+    def settling(coarse, fine):
+        return 380e6, {net: 0.9 for net in tuning.CARRIED}
+
+    monkeypatch.setattr(tuning, "ring_point", fake)
+    monkeypatch.setattr(tuning, "settling_run", settling)
+    codes = [(0, 0), (0, 63), (0, 64), (6, 64), (32, 63), (32, 64)]
+    results = tuning.ring_points(codes)
+    assert set(results) == set(codes)
+    by_code = {code: (start, lowest, state) for code, start, lowest, state in calls}
+
+    # the first code starts from the settling run and counts as for a ring below its rough frequency
+    assert by_code[0, 0][0] == tuning.CARRIED_START
+    assert by_code[0, 0][1] == pytest.approx(tuning.LOWEST_MARGIN * 380e6)
+    assert by_code[0, 0][2]["vring"] == pytest.approx(0.9)
+    # later runs count as for the last code, and a pair shares its start
+    assert by_code[0, 63] == by_code[0, 64]
+    assert by_code[0, 63][1] == pytest.approx(tuning.LOWEST_MARGIN * 400e6)
+    assert by_code[6, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 6.4e6))
+    assert by_code[32, 63] == by_code[32, 64]
+    # the two measured groups ahead of it put the pair on their line
+    assert by_code[32, 63][2]["vring"] == pytest.approx(level(32, 63))
+
+
+def write_sweep(folder, name, held, columns):
+    lines = [" ".join(["v-sweep"] + list(columns))]
+    for index, value in enumerate(held):
+        lines.append(" ".join(f"{x:.12e}" for x in [value] + [columns[key][index] for key in columns]))
+    (folder / f"dac_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_bit_currents_from_the_sweeps(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(tuning, "dc_deck", lambda low, high, points, ring: "")
+    monkeypatch.setattr(tuning, "run", lambda deck, name: "")
+    base, bits = dac(2000)
+    replica = np.exp(np.polyval(replica_fit(), HELD))
+
+    def columns(current):
+        return {"i(vhold)": current, "i(vreplica)": -replica, "i(vreg)": -2e-4 - 1e-3 + 0 * HELD,
+                "i(vpass)": 1e-3 + 0 * HELD, "i(vdac)": -3e-4 + 0 * HELD, "i(vdd)": -8e-5 + 0 * HELD}
+
+    write_sweep(tmp_path, "base", HELD, columns(base))
+    for index, port in enumerate(tuning.CODE_PORTS):
+        write_sweep(tmp_path, port, HELD, columns(base + bits[:, index]))
+    write_sweep(tmp_path, "all", HELD, columns(base + bits.sum(axis=1)))
+    write_sweep(tmp_path, "load", HELD, columns(base))
+    held, got_base, got_bits, whole, got_replica, drawn = tuning.bit_currents(HELD)
+    assert held == pytest.approx(HELD)
+    assert got_base == pytest.approx(base)
+    assert got_bits == pytest.approx(bits, rel=1e-9)
+    assert whole == pytest.approx(base + bits.sum(axis=1))
+    assert got_replica == pytest.approx(replica)
+    assert drawn[0] == pytest.approx([3e-4, 8e-5, 2e-4])
+
+    # a sweep short of a point, or a missing one, fails
+    write_sweep(tmp_path, "fine0", HELD[:-1], {key: value[:-1] for key, value in columns(base).items()})
+    with pytest.raises(SimulationError):
+        tuning.bit_currents(HELD)
+    (tmp_path / "dac_fine0.txt").unlink()
+    with pytest.raises(SimulationError):
+        tuning.bit_currents(HELD)

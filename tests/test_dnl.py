@@ -1,0 +1,98 @@
+"""TDC sampling plan and zero-detuning search of the dnl bench"""
+
+import numpy as np
+import pytest
+
+from benches import dnl
+from benches.ringdeck import T_REF
+from ilcm.spice import SimulationError
+
+PERIOD = 1.25e-9
+
+
+def test_samples_walk_once_through_the_cycle():
+    first = 50e-9
+    times = dnl.sample_times(first, 16, 16, PERIOD)
+    assert times.size == 16 * 6
+
+    # each sample falls 1/count of a cycle later in its cycle than the last
+    cycles = (times - first) / PERIOD
+    phases = np.mod(cycles - dnl.FIRST_SLOT, 1)
+    assert phases == pytest.approx(np.arange(times.size) / times.size, abs=1e-9)
+
+    # two ring cycles between clock edges, for the flops to reset
+    assert np.min(np.diff(times)) >= 2 * PERIOD
+
+
+def test_samples_stay_clear_of_the_pulses():
+    first = 50e-9
+    for ratio, slots in ((16, 6), (12, 4)):
+        period = T_REF / ratio
+        times = dnl.sample_times(first, 16, ratio, period)
+        within = np.mod(times - first, T_REF) / period
+        assert within.min() >= dnl.FIRST_SLOT
+        # the sample's ring cycle ends before the next pulse
+        assert within.max() + 1 <= ratio - 0.4
+        counts = np.bincount(((times - first) // T_REF).astype(int))
+        assert np.all(counts == slots)
+
+
+def test_sampling_plan_refuses_no_slots():
+    with pytest.raises(SimulationError):
+        dnl.sample_times(50e-9, 16, 5, PERIOD)
+    with pytest.raises(SimulationError):
+        dnl.sample_times(50e-9, 0, 16, PERIOD)
+
+
+class LinearRing:
+    """Free-running frequency that rises `band` a band and `step` a fine code."""
+
+    def __init__(self, offset=0.0, step=0.1e6, band=11.5e6):
+        self.offset, self.step, self.band = offset, step, band
+        self.state = {"vring": 1.0}
+        self.runs = []
+        self.starts = []
+
+    def frequency(self, coarse, fine):
+        return 600e6 + self.band * (coarse - 10) + self.step * fine + self.offset
+
+    def settle(self, coarse, fine, name):
+        self.runs.append((coarse, fine))
+        self.starts.append(dict(self.state))
+        self.state = {"vring": 1.0 + fine * 1e-4, "xvreg.amp": 1.4 + fine * 1e-4, "xvreg.zero": 1.5}
+        return self.frequency(coarse, fine), dict(self.state)
+
+
+def test_search_lands_near_the_target():
+    print("searching linear rings", flush=True)
+    for step, band in ((0.1e6, 11.5e6), (0.07e6, 9e6), (0.14e6, 14.6e6)):
+        for offset in (0.0, 5e6, -7e6, 20e6, -20e6):
+            ring = LinearRing(offset, step, band)
+            coarse, fine, frequency, state = dnl.zero_detuning(ring, 800e6)
+            assert abs(frequency - 800e6) <= dnl.ZERO_CODES * step
+            assert fine + dnl.FINE_OFFSET <= dnl.FINE_TOP
+            assert state["vring"] == pytest.approx(1.0 + fine * 1e-4)
+            assert len(ring.runs) <= dnl.SEARCH_RUNS + 1
+
+
+def test_search_starts_the_compensation_node_at_the_amplifier():
+    ring = LinearRing(3e6)
+    dnl.zero_detuning(ring, 800e6)
+    assert "xvreg.zero" not in ring.starts[0]
+    for start in ring.starts[1:]:
+        assert start["xvreg.zero"] == start["xvreg.amp"]
+
+
+def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
+    # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
+    ring = LinearRing(800e6 - (600e6 + 11.5e6 * 17 + 0.1e6 * 123))
+    coarse, fine, frequency, _ = dnl.zero_detuning(ring, 800e6)
+    assert coarse == 28 and abs(fine - 8) <= dnl.ZERO_CODES
+    assert frequency == pytest.approx(800e6, abs=dnl.ZERO_CODES * 0.1e6)
+
+
+def test_search_fails_when_no_band_reaches():
+    ring = LinearRing()
+    ring.frequency = lambda coarse, fine: 700e6 + 0.1e6 * fine
+    with pytest.raises(SimulationError):
+        dnl.zero_detuning(ring, 800e6)
