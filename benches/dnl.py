@@ -30,7 +30,7 @@ ZERO_CODES = 2
 
 # Let the ring settle before the first reference edge.
 FIRST_EDGE = 10e-9
-SETTLE_EDGES = 2
+SETTLE_EDGES = 1
 
 # The TDC is clocked by its own reference buffer every second ring cycle, in
 # the cycles that no injection pulse disturbs. Each sample falls 1/samples of

@@ -33,8 +33,12 @@ DRIVE_OHMS = 1000
 
 # share of the last frequency that the next code is counted for
 LOWEST_MARGIN = 0.97
-# regulator nets whose state carries from one run to the next
-CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
+# Regulator nets whose state carries from one run to the next. The replica
+# node is left to the operating point, where it takes its own code's level:
+# held at a shared level, its release at the start of a run reaches the slow
+# compensation node through the amplifier's gain and leaves the two runs of a
+# fine MSB pair settling apart.
+CARRIED = ["vring", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
 FINAL_WINDOW = 3e-9
 # nominal coarse unit in fine units, for the code's place along the curve
 COARSE_IN_FINE = 80
@@ -100,7 +104,7 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
     held = "".join(f" v({net})={value:.6f}" for net, value in (state or {}).items())
     lines.append(".ic v(xring.p1)=0 v(xring.n1)={vdd}" + held)
 
-    carried = " ".join(f"v({net})" for net in CARRIED[2:])
+    carried = " ".join(f"v({net})" for net in CARRIED[1:])
     lines += [".control",
               f"save v(pa1) v(na1) v(vring) v(idac) i(vsense) {carried}",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -162,7 +166,7 @@ def settling_run(coarse, fine):
 
 def code_groups(codes):
     """Codes in rising order, a fine MSB pair as one group, so that both of
-    a pair run from the same start."""
+    a pair run from one prediction and count the same cycles."""
     groups = {}
     for coarse, fine in sorted(codes):
         key = (coarse, FINE_MSB - 1) if fine == FINE_MSB and (coarse, FINE_MSB - 1) in codes else (coarse, fine)
@@ -194,9 +198,9 @@ def predicted_state(history, position):
 
 def ring_points(codes):
     """Transients of every code, one at a time in rising order. A settling
-    run from the operating point comes first; then each group of runs starts
-    from the state that the runs before it point to, and counts its cycles
-    as for a ring no slower than the last code run."""
+    run from the operating point comes first; then each run starts from the
+    state that the groups before it point to at its code, and counts its
+    cycles as for a ring no slower than the last group."""
     results, history = {}, []
     groups = code_groups(codes)
     rough, final = settling_run(*groups[0][0])
@@ -204,9 +208,9 @@ def ring_points(codes):
     lowest = LOWEST_MARGIN * rough
     for group in groups:
         position = place(*group[0])
-        state = predicted_state(history, position)
         finals = []
         for code in group:
+            state = predicted_state(history, place(*code))
             results[code], final = ring_point(*code, CARRIED_START, lowest, state)
             finals.append(final)
         if len(history) == 1 and history[0][0] == position:

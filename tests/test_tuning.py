@@ -104,7 +104,7 @@ def test_state_extrapolates_along_the_curve():
     assert predicted["xvreg.zero"] == predicted["xvreg.amp"] == pytest.approx(one["xvreg.amp"] + 0.1)
 
 
-def test_runs_share_a_start_within_a_pair(monkeypatch):
+def test_pair_runs_from_one_prediction(monkeypatch):
     calls = []
 
     def level(coarse, fine):
@@ -130,13 +130,15 @@ def test_runs_share_a_start_within_a_pair(monkeypatch):
     assert by_code[0, 0][0] == tuning.CARRIED_START
     assert by_code[0, 0][1] == pytest.approx(tuning.LOWEST_MARGIN * 380e6)
     assert by_code[0, 0][2]["vring"] == pytest.approx(0.9)
-    # later runs count as for the last code, and a pair shares its start
-    assert by_code[0, 63] == by_code[0, 64]
+    # later runs count as for the last group, and a pair counts alike
+    assert by_code[0, 63][:2] == by_code[0, 64][:2]
     assert by_code[0, 63][1] == pytest.approx(tuning.LOWEST_MARGIN * 400e6)
     assert by_code[6, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 6.4e6))
-    assert by_code[32, 63] == by_code[32, 64]
-    # the two measured groups ahead of it put the pair on their line
+    assert by_code[32, 63][:2] == by_code[32, 64][:2]
+    # the two measured groups ahead of a pair put each code on their line
     assert by_code[32, 63][2]["vring"] == pytest.approx(level(32, 63))
+    assert by_code[32, 64][2]["vring"] == pytest.approx(level(32, 64))
+    assert "idac" not in by_code[32, 64][2]
 
 
 def write_sweep(folder, name, held, columns):
