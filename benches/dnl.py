@@ -17,14 +17,14 @@ COARSE_TOP = 63
 
 # zero-detuning search
 # The first band is guessed from the nominal curve near 800 MHz, where a band
-# moves the frequency by about 1.45% and a fine step by about 0.0125%.
+# moves the frequency by about 1.45% and a fine step by 0.012 to 0.02%.
 GUESS_BAND = 28
 GUESS_MHZ = 805
 BAND_STEP = 0.0145
-FINE_STEP = 0.000125
+FINE_STEP = 0.00015
 BAND_MOVE = 2
 SEARCH_RUNS = 7
-SECANT_CODES = 8
+SECANT_CODES = 4
 # fine steps within which the code found must lie
 ZERO_CODES = 2
 

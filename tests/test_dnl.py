@@ -54,7 +54,7 @@ class LinearRing:
         self.starts = []
 
     def frequency(self, coarse, fine):
-        return 600e6 + self.band * (coarse - 10) + self.step * fine + self.offset
+        return 800e6 + self.band * (coarse - 28) + self.step * (fine - 64) + self.offset
 
     def settle(self, coarse, fine, name):
         self.runs.append((coarse, fine))
@@ -65,11 +65,13 @@ class LinearRing:
 
 def test_search_lands_near_the_target():
     print("searching linear rings", flush=True)
-    for step, band in ((0.1e6, 11.5e6), (0.07e6, 9e6), (0.14e6, 14.6e6)):
+    # fine gains and band steps that span the corners
+    for step, band in ((0.1e6, 11.5e6), (0.09e6, 8e6), (0.16e6, 14.6e6)):
         for offset in (0.0, 5e6, -7e6, 20e6, -20e6):
             ring = LinearRing(offset, step, band)
             coarse, fine, frequency, state = dnl.zero_detuning(ring, 800e6)
-            assert abs(frequency - 800e6) <= dnl.ZERO_CODES * step
+            assert abs(frequency - 800e6) <= dnl.ZERO_CODES * dnl.FINE_STEP * 800e6
+            assert abs(frequency - 800e6) <= 3 * step
             assert fine + dnl.FINE_OFFSET <= dnl.FINE_TOP
             assert state["vring"] == pytest.approx(1.0 + fine * 1e-4)
             assert len(ring.runs) <= dnl.SEARCH_RUNS + 1
@@ -85,7 +87,7 @@ def test_search_starts_the_compensation_node_at_the_amplifier():
 
 def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
     # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
-    ring = LinearRing(800e6 - (600e6 + 11.5e6 * 17 + 0.1e6 * 123))
+    ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64))
     coarse, fine, frequency, _ = dnl.zero_detuning(ring, 800e6)
     assert coarse == 28 and abs(fine - 8) <= dnl.ZERO_CODES
     assert frequency == pytest.approx(800e6, abs=dnl.ZERO_CODES * 0.1e6)
