@@ -86,7 +86,8 @@ def zero_detuning(ring, target):
     then steps of the fine code from the nominal fine gain, or from the local
     gain between two runs of a band far enough apart, moving by up to two
     bands while the code would leave no room for the offset. Returns the
-    codes, the frequency and the state that the run at those codes ended in."""
+    codes, the frequency, the fine gain in Hz a code and the state that the
+    run at those codes ended in."""
     band = int(np.clip(round(GUESS_BAND + (target / (GUESS_MHZ * 1e6) - 1) / BAND_STEP), 0, COARSE_TOP))
     fine = FINE_MID
     runs = {}
@@ -126,7 +127,7 @@ def zero_detuning(ring, target):
         raise SimulationError(f"the nearest code, coarse {band} fine {fine}, runs at {frequency / 1e6:.3f} MHz,"
                               f" more than {ZERO_CODES} fine steps from the target")
     print(f"zero detuning after {len(runs) + 1} free runs", flush=True)
-    return band, fine, frequency, state
+    return band, fine, frequency, gain, state
 
 
 def main():
@@ -136,7 +137,7 @@ def main():
 
     # find zero detuning with injection off
     ring = ringdeck.Ring(target)
-    coarse, fine, frequency, state = zero_detuning(ring, target)
+    coarse, fine, frequency, gain, state = zero_detuning(ring, target)
     cpu = ring.cpu
     fine_off = fine + FINE_OFFSET
     if fine_off > FINE_TOP:
@@ -144,9 +145,12 @@ def main():
     print(f"zero detuning: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz; injection on at fine {fine_off}",
           flush=True)
 
-    # reference edges and TDC sampling edges
+    # Place the TDC clocks in cycles of the ring's free-running period at the
+    # offset code, which it keeps between pulses, so that the samples walk
+    # through the cycle in even steps.
     period = 1 / target
-    samples = sample_times(FIRST_EDGE + SETTLE_EDGES * T_REF, SAMPLED_PERIODS, ratio, period)
+    free_period = 1 / (frequency + FINE_OFFSET * gain)
+    samples = sample_times(FIRST_EDGE + SETTLE_EDGES * T_REF, SAMPLED_PERIODS, ratio, free_period)
     stop = FIRST_EDGE + (SETTLE_EDGES + SAMPLED_PERIODS) * T_REF + TAIL_CYCLES * period
     references = [FIRST_EDGE + index * T_REF for index in range(SETTLE_EDGES + SAMPLED_PERIODS)]
     print(f"{samples.size} TDC samples over {SAMPLED_PERIODS} reference periods,"

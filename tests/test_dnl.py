@@ -69,9 +69,10 @@ def test_search_lands_near_the_target():
     for step, band in ((0.1e6, 11.5e6), (0.09e6, 8e6), (0.16e6, 14.6e6)):
         for offset in (0.0, 5e6, -7e6, 20e6, -20e6):
             ring = LinearRing(offset, step, band)
-            coarse, fine, frequency, state = dnl.zero_detuning(ring, 800e6)
+            coarse, fine, frequency, gain, state = dnl.zero_detuning(ring, 800e6)
             assert abs(frequency - 800e6) <= dnl.ZERO_CODES * dnl.FINE_STEP * 800e6
             assert abs(frequency - 800e6) <= 3 * step
+            assert 0.5 * step < gain < 2 * step
             assert fine + dnl.FINE_OFFSET <= dnl.FINE_TOP
             assert state["vring"] == pytest.approx(1.0 + fine * 1e-4)
             assert len(ring.runs) <= dnl.SEARCH_RUNS + 1
@@ -88,7 +89,7 @@ def test_search_starts_the_compensation_node_at_the_amplifier():
 def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
     # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
     ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64))
-    coarse, fine, frequency, _ = dnl.zero_detuning(ring, 800e6)
+    coarse, fine, frequency, _, _ = dnl.zero_detuning(ring, 800e6)
     assert coarse == 28 and abs(fine - 8) <= dnl.ZERO_CODES
     assert frequency == pytest.approx(800e6, abs=dnl.ZERO_CODES * 0.1e6)
 
