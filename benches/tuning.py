@@ -31,8 +31,10 @@ STEPS_PER_CYCLE = 50
 HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
 
-# share of the last frequency that the next code is counted for
+# share of the last frequency that the next code is counted for, and of the
+# settling run's rough frequency, which reads up to 1.3% high at slow
 LOWEST_MARGIN = 0.97
+SETTLING_MARGIN = 0.9
 # Regulator nets whose state carries from one run to the next. The replica
 # node is left to the operating point, where it takes its own code's level:
 # held at a shared level, its release at the start of a run reaches the slow
@@ -205,7 +207,7 @@ def ring_points(codes):
     groups = code_groups(codes)
     rough, final = settling_run(*groups[0][0])
     history.append((place(*groups[0][0]), final))
-    lowest = LOWEST_MARGIN * rough
+    lowest = SETTLING_MARGIN * rough
     for group in groups:
         position = place(*group[0])
         finals = []

@@ -128,7 +128,7 @@ def test_pair_runs_from_one_prediction(monkeypatch):
 
     # the first code starts from the settling run and counts as for a ring below its rough frequency
     assert by_code[0, 0][0] == tuning.CARRIED_START
-    assert by_code[0, 0][1] == pytest.approx(tuning.LOWEST_MARGIN * 380e6)
+    assert by_code[0, 0][1] == pytest.approx(tuning.SETTLING_MARGIN * 380e6)
     assert by_code[0, 0][2]["vring"] == pytest.approx(0.9)
     # later runs count as for the last group, and a pair counts alike
     assert by_code[0, 63][:2] == by_code[0, 64][:2]
