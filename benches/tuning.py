@@ -31,6 +31,9 @@ STEPS_PER_CYCLE = 50
 HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
 
+# vring movement over the first code's window after which it runs again
+CREEP_LIMIT = 300e-6
+AGAIN = 2
 # share of the last frequency that the next code is counted for, and of the
 # settling run's rough frequency, which reads up to 1.3% high at slow
 LOWEST_MARGIN = 0.97
@@ -142,7 +145,7 @@ def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None):
              - measure.window_mean(time, table["v(vring)"], first, middle))
     print(f"  {name}: {freq / 1e6:.3f} MHz, {current * 1e6:.2f} uA, vring {vring:.4f} V, "
           f"vctl {vctl:.4f} V, vring moving {creep * 1e6:+.0f} uV over the window", flush=True)
-    return (freq, vring, vctl, current), final_state(table)
+    return (freq, vring, vctl, current), final_state(table), creep
 
 
 def final_state(table):
@@ -213,7 +216,15 @@ def ring_points(codes):
         finals = []
         for code in group:
             state = predicted_state(history, place(*code))
-            results[code], final = ring_point(*code, CARRIED_START, lowest, state)
+            results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
+            # Run the first code again from where it ended while vring still
+            # moves, because the settling run can end far from its state.
+            for _ in range(AGAIN):
+                if len(history) > 1 or abs(creep) <= CREEP_LIMIT:
+                    break
+                history = [(position, final)]
+                state = predicted_state(history, position)
+                results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
             finals.append(final)
         if len(history) == 1 and history[0][0] == position:
             history.clear()

@@ -114,7 +114,7 @@ def test_pair_runs_from_one_prediction(monkeypatch):
         calls.append(((coarse, fine), start, lowest, state))
         frequency = 400e6 + 1e6 * tuning.place(coarse, fine) / 10
         return (frequency, level(coarse, fine), level(coarse, fine) - 0.005, 1e-3), \
-            {net: level(coarse, fine) for net in tuning.CARRIED}
+            {net: level(coarse, fine) for net in tuning.CARRIED}, 0.0
 
     def settling(coarse, fine):
         return 380e6, {net: 0.9 for net in tuning.CARRIED}
@@ -179,3 +179,20 @@ def test_bit_currents_from_the_sweeps(monkeypatch, tmp_path):
     (tmp_path / "dac_fine0.txt").unlink()
     with pytest.raises(SimulationError):
         tuning.bit_currents(HELD)
+
+
+def test_first_code_runs_again_while_vring_moves(monkeypatch):
+    creeps = iter([2e-3, 1e-4, 5e-5, 0.0])
+    calls = []
+
+    def fake(coarse, fine, start, lowest, state):
+        calls.append(((coarse, fine), state["vring"]))
+        return (400e6 + 1e6 * fine, 1.0, 0.995, 1e-3), {net: 1.0 + len(calls) * 0.01 for net in tuning.CARRIED}, \
+            next(creeps)
+
+    monkeypatch.setattr(tuning, "ring_point", fake)
+    monkeypatch.setattr(tuning, "settling_run", lambda coarse, fine: (380e6, {net: 0.9 for net in tuning.CARRIED}))
+    tuning.ring_points([(0, 0), (0, 63), (0, 64)])
+    # the first code twice, the second time from the state its first run ended in
+    assert [code for code, _ in calls] == [(0, 0), (0, 0), (0, 63), (0, 64)]
+    assert calls[1][1] == pytest.approx(1.01)
