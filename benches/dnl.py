@@ -28,9 +28,11 @@ SECANT_CODES = 4
 # fine steps within which the code found must lie
 ZERO_CODES = 2
 
-# Let the ring settle before the first reference edge.
+# Let the ring settle before the first reference edge, and let injection pull
+# it in for two pulses before the TDC samples: after one pulse at the fast
+# corner the ring's phase still lags the later periods by 0.15 LSB.
 FIRST_EDGE = 10e-9
-SETTLE_EDGES = 1
+SETTLE_EDGES = 2
 
 # The TDC is clocked by its own reference buffer every second ring cycle, in
 # the cycles that no injection pulse disturbs. Each sample falls 1/samples of
