@@ -25,6 +25,7 @@ MSB_BANDS = [0, 32, 63]
 # counts its cycles after a shorter start.
 START = 40e-9
 CARRIED_START = 15e-9
+PAIR_START = 20e-9
 CYCLES = 24
 LOWEST_MHZ = 350
 STEPS_PER_CYCLE = 50
@@ -121,11 +122,12 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
     return "\n".join(lines)
 
 
-def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None):
+def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None):
     """Frequency, mean vring, mean vctl and mean ring current at one code,
-    and the regulator state that the run ended in."""
-    name = code_name(coarse, fine)
-    run(transient_deck(coarse, fine, start, lowest, state), name)
+    the regulator state that the run ended in, and how far vring moved over
+    the window."""
+    name = name or code_name(coarse, fine)
+    run(transient_deck(coarse, fine, start, lowest, state, name), name)
     table = read_table(run_folder() / f"{name}.txt")
     time, diff = table["time"], table["diff"]
 
@@ -169,16 +171,6 @@ def settling_run(coarse, fine):
     return rough, final_state(table)
 
 
-def code_groups(codes):
-    """Codes in rising order, a fine MSB pair as one group, so that both of
-    a pair run from one prediction and count the same cycles."""
-    groups = {}
-    for coarse, fine in sorted(codes):
-        key = (coarse, FINE_MSB - 1) if fine == FINE_MSB and (coarse, FINE_MSB - 1) in codes else (coarse, fine)
-        groups.setdefault(key, []).append((coarse, fine))
-    return list(groups.values())
-
-
 def place(coarse, fine):
     """A code's place along the tuning curve, in nominal fine units."""
     return coarse * COARSE_IN_FINE + fine
@@ -202,34 +194,48 @@ def predicted_state(history, position):
 
 
 def ring_points(codes):
-    """Transients of every code, one at a time in rising order. A settling
-    run from the operating point comes first; then each run starts from the
-    state that the groups before it point to at its code, and counts its
-    cycles as for a ring no slower than the last group."""
+    """Transients of the curve codes, one at a time in rising order. A
+    settling run from the operating point comes first; then each run starts
+    from the state that the runs before it point to at its code, and counts
+    its cycles as for a ring no slower than the code before it."""
     results, history = {}, []
-    groups = code_groups(codes)
-    rough, final = settling_run(*groups[0][0])
-    history.append((place(*groups[0][0]), final))
+    codes = sorted(codes)
+    rough, final = settling_run(*codes[0])
+    history.append((place(*codes[0]), final))
     lowest = SETTLING_MARGIN * rough
-    for group in groups:
-        position = place(*group[0])
-        finals = []
-        for code in group:
-            state = predicted_state(history, place(*code))
+    for code in codes:
+        position = place(*code)
+        state = predicted_state(history, position)
+        results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
+        # Run the first code again from where it ended while vring still
+        # moves, because the settling run can end far from its state.
+        for _ in range(AGAIN):
+            if len(history) > 1 or abs(creep) <= CREEP_LIMIT:
+                break
+            history = [(position, final)]
+            state = predicted_state(history, position)
             results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
-            # Run the first code again from where it ended while vring still
-            # moves, because the settling run can end far from its state.
-            for _ in range(AGAIN):
-                if len(history) > 1 or abs(creep) <= CREEP_LIMIT:
-                    break
-                history = [(position, final)]
-                state = predicted_state(history, position)
-                results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
-            finals.append(final)
         if len(history) == 1 and history[0][0] == position:
             history.clear()
-        history.append((position, finals[0]))
-        lowest = LOWEST_MARGIN * max(results[code][0] for code in group)
+        history.append((position, final))
+        lowest = LOWEST_MARGIN * results[code][0]
+    return results
+
+
+def msb_pairs(curve):
+    """Transients at both sides of the fine MSB transition of each MSB band.
+    Both runs of a pair start from their own operating point and count the
+    same cycles, so that the regulator's start-up moves them alike and
+    leaves their difference. A carried state would not: the amplifier
+    multiplies the few microvolts by which a shared start misses either
+    code's own replica level into millivolts on the slow compensation node."""
+    results = {}
+    for band in MSB_BANDS:
+        below = [frequency for code, (frequency, *_) in curve.items() if code <= (band, FINE_MSB - 1)]
+        lowest = SETTLING_MARGIN * (max(below) if below else LOWEST_MHZ * 1e6)
+        for fine in (FINE_MSB - 1, FINE_MSB):
+            name = code_name(band, fine) + "_pair"
+            results[band, fine] = ring_point(band, fine, PAIR_START, lowest, None, name)[0]
     return results
 
 
@@ -372,10 +378,10 @@ def main():
     print(f"tuning bench, corner {corner()}, vdd {supply()} V", flush=True)
 
     # simulate the ring through the DAC and the regulator
-    codes = list(dict.fromkeys(CURVE_CODES + [(band, fine) for band in MSB_BANDS
-                                               for fine in (FINE_MSB - 1, FINE_MSB)]))
+    codes = CURVE_CODES + [(band, fine) for band in MSB_BANDS for fine in (FINE_MSB - 1, FINE_MSB)]
     print(f"simulating {len(codes)} ring transients", flush=True)
-    results = ring_points(codes)
+    results = ring_points(CURVE_CODES)
+    pairs = msb_pairs(results)
     freq, vring, vctl, current = ring_curve(results)
 
     # fit f(vring) and the regulator's offset
@@ -393,7 +399,7 @@ def main():
 
     # solve every code's operating point
     code_current, code_control = code_vctl(held, base, bits, replica_fit)
-    agreement = max(abs(code_control[code] - results[code][2]) for code in codes)
+    agreement = max(abs(code_control[code] - point[2]) for runs in (results, pairs) for code, point in runs.items())
     print(f"DC against transient vctl {agreement * 1e3:.3f} mV", flush=True)
 
     # map codes to vring and frequency
@@ -403,7 +409,9 @@ def main():
                               f"outside the ring curve, {vring.min():.4f} to {vring.max():.4f} V")
     log_fc = np.polyval(frequency_fit, code_vring)
     f_code = np.exp(log_fc)
-    model_error = max(abs(f_code[code] / results[code][0] - 1) for code in codes)
+    # The pairs' frequencies are read while the regulator still settles, so
+    # only the curve codes meet the model.
+    model_error = max(abs(f_code[code] / results[code][0] - 1) for code in CURVE_CODES)
     print(f"model against transient frequency {model_error * 100:.4f} %", flush=True)
     fine_step = np.expm1(np.diff(log_fc, axis=1))
     coarse_step = np.expm1(np.diff(log_fc[:, 0]))
@@ -439,7 +447,7 @@ def main():
 
     # compare the fine MSB transitions with the model
     for band in MSB_BANDS:
-        below, above = results[(band, FINE_MSB - 1)][0], results[(band, FINE_MSB)][0]
+        below, above = pairs[band, FINE_MSB - 1][0], pairs[band, FINE_MSB][0]
         predicted = f_code[band, FINE_MSB] / f_code[band, FINE_MSB - 1] - 1
         print(f"msb_step_sim_pct_c{band} = {(above / below - 1) * 100:.5f}")
         print(f"msb_step_model_pct_c{band} = {predicted * 100:.5f}")

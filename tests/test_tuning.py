@@ -77,17 +77,6 @@ def test_ring_curve_not_rising_fails():
         tuning.ring_curve(curve(freqs))
 
 
-def test_msb_pairs_run_as_one_group_in_rising_order():
-    codes = tuning.CURVE_CODES + [(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)]
-    groups = tuning.code_groups(list(dict.fromkeys(codes)))
-    flat = [code for group in groups for code in group]
-    assert flat == sorted(flat)
-    assert [(0, 63), (0, 64)] in groups
-    assert [(32, 63), (32, 64)] in groups
-    assert [(63, 63), (63, 64)] in groups
-    assert [(63, 127)] in groups
-
-
 def test_state_extrapolates_along_the_curve():
     nets = tuning.CARRIED
     assert tuning.predicted_state([], 10) is None
@@ -104,7 +93,7 @@ def test_state_extrapolates_along_the_curve():
     assert predicted["xvreg.zero"] == predicted["xvreg.amp"] == pytest.approx(one["xvreg.amp"] + 0.1)
 
 
-def test_pair_runs_from_one_prediction(monkeypatch):
+def test_curve_runs_from_the_predicted_state(monkeypatch):
     calls = []
 
     def level(coarse, fine):
@@ -121,24 +110,43 @@ def test_pair_runs_from_one_prediction(monkeypatch):
 
     monkeypatch.setattr(tuning, "ring_point", fake)
     monkeypatch.setattr(tuning, "settling_run", settling)
-    codes = [(0, 0), (0, 63), (0, 64), (6, 64), (32, 63), (32, 64)]
+    codes = [(13, 64), (0, 0), (6, 64)]
     results = tuning.ring_points(codes)
     assert set(results) == set(codes)
+    assert [code for code, *_ in calls] == sorted(codes)
     by_code = {code: (start, lowest, state) for code, start, lowest, state in calls}
 
     # the first code starts from the settling run and counts as for a ring below its rough frequency
     assert by_code[0, 0][0] == tuning.CARRIED_START
     assert by_code[0, 0][1] == pytest.approx(tuning.SETTLING_MARGIN * 380e6)
     assert by_code[0, 0][2]["vring"] == pytest.approx(0.9)
-    # later runs count as for the last group, and a pair counts alike
-    assert by_code[0, 63][:2] == by_code[0, 64][:2]
-    assert by_code[0, 63][1] == pytest.approx(tuning.LOWEST_MARGIN * 400e6)
-    assert by_code[6, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 6.4e6))
-    assert by_code[32, 63][:2] == by_code[32, 64][:2]
-    # the two measured groups ahead of a pair put each code on their line
-    assert by_code[32, 63][2]["vring"] == pytest.approx(level(32, 63))
-    assert by_code[32, 64][2]["vring"] == pytest.approx(level(32, 64))
-    assert "idac" not in by_code[32, 64][2]
+    # later runs count as for the code before them
+    assert by_code[6, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * 400e6)
+    assert by_code[13, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 54.4e6))
+    # the two runs ahead of a code put it on their line
+    assert by_code[13, 64][2]["vring"] == pytest.approx(level(13, 64))
+    assert "idac" not in by_code[13, 64][2]
+
+
+def test_pairs_start_alike_from_the_operating_point(monkeypatch):
+    calls = []
+
+    def fake(coarse, fine, start, lowest, state, name):
+        calls.append(((coarse, fine), start, lowest, state, name))
+        return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
+
+    monkeypatch.setattr(tuning, "ring_point", fake)
+    curve = {(0, 0): (500e6,), (32, 64): (840e6,), (63, 127): (1100e6,)}
+    pairs = tuning.msb_pairs(curve)
+    assert set(pairs) == {(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)}
+    by_code = {code: rest for code, *rest in calls}
+    for band, floor in ((0, 500e6), (32, 500e6), (63, 840e6)):
+        below, above = by_code[band, 63], by_code[band, 64]
+        assert below[:3] == above[:3]
+        assert below[0] == tuning.PAIR_START and below[2] is None
+        assert below[1] == pytest.approx(tuning.SETTLING_MARGIN * floor)
+        # the pair's files stay apart from the curve's
+        assert above[3] == "c%02d_f064_pair" % band
 
 
 def write_sweep(folder, name, held, columns):
@@ -192,7 +200,7 @@ def test_first_code_runs_again_while_vring_moves(monkeypatch):
 
     monkeypatch.setattr(tuning, "ring_point", fake)
     monkeypatch.setattr(tuning, "settling_run", lambda coarse, fine: (380e6, {net: 0.9 for net in tuning.CARRIED}))
-    tuning.ring_points([(0, 0), (0, 63), (0, 64)])
+    tuning.ring_points([(0, 0), (6, 64), (13, 64)])
     # the first code twice, the second time from the state its first run ended in
-    assert [code for code, _ in calls] == [(0, 0), (0, 0), (0, 63), (0, 64)]
+    assert [code for code, _ in calls] == [(0, 0), (0, 0), (6, 64), (13, 64)]
     assert calls[1][1] == pytest.approx(1.01)
