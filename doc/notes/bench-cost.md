@@ -1,0 +1,55 @@
+# Cost of the dnl and tuning benches
+
+In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 10 to 12 CPU minutes each on the loaded machine, and the tuning bench took 20 to 23 minutes of wall time at each corner in two threads. Both benches were changed to cost about a third of that and to measure the same rows. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
+
+## dnl bench
+
+In the CI run at tt, ngspice's statistics show 3.6 CPU minutes in the zero-detuning search (12 free runs of 27 ns through the ring deck's search, about 1130 time points each) and 3.6 minutes in the run with injection on (440 ns, 19611 time points, 4.0 Newton iterations a point, three quarters of the time in device evaluation). That run clocked the TDC every 3.01 ring cycles regardless of the pulses, so 80 of its 100 samples fell in undisturbed cycles, 10 a state, and the phase gaps between samples reached 0.16 LSB.
+
+The bench now works as follows.
+
+- The search guesses band 28 and runs fine code 64 twice. It then steps the fine code from a nominal gain of 0.015% a code, or from the local gain of two runs at least four codes apart, moves up to two bands when the code would leave no room for the offset, and stops within two fine steps of 800 MHz. Before every run after the first it starts the regulator's compensation node at the amplifier's output, which is where it settles, because that node's 37 ns time constant (25 kohm and 1.5 pF) otherwise leaves vring moving for several runs. At slow this cut the second run's movement from 2.4 mV to 0.4 mV over its window. The search takes 3 to 5 free runs.
+- The TDC is clocked every second ring cycle, only 3.6 to 14.6 cycles after each reference edge, where no pulse disturbs the ring, so every sample counts. The clocks are placed in cycles of the ring's free-running period at the offset code, which it keeps between pulses, and each sample falls 1/96 of a cycle later than the one before. Sixteen reference periods give 96 samples, 12 a state, so one sample moves a state's DNL by 0.083 LSB. The first pulse comes at 10 ns and the TDC samples from the third reference edge. The run is 372.5 ns.
+
+| Corner | Zero detuning (coarse, fine) | Free runs | dnl_lsb | CI figure | CPU minutes | CI ngspice minutes |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 28, 11 | 4 | 0.202 | 0.174 | 2.22 | 6.99 |
+| slow | 27, 40 | 5 | 0.242 | 0.287 | 2.96 | 5.86 |
+| fast | 29, 43 | 3 | 0.102 | 0.178 | 2.98 | 5.96 |
+
+SAMPLES
+
+### Resolution and why the figures move
+
+Each boundary between states lies between two samples of different words, so a state's width is known only within the span that its four bracketing samples allow. With even steps of 1/96 cycle that span is about 0.2 LSB wide, so a figure is good to about 0.1 LSB either way, a third of the limit. The CI run's spans were wider still. At tt the widest states are 1010 and 0101 in both runs. The CI run bounds 1010 to +0.056 to +0.291 LSB and this run to +0.105 to +0.299, and at fast the CI run bounds it to +0.060 to +0.281 and this run to +0.001 to +0.204. At slow the CI run bounds 1010 to +0.144 to +0.430 and this run to +0.165 to +0.319. The spans overlap, so the figures differ by where the samples fell and not by a change in the TDC. An earlier version of this bench, with the clocks placed in cycles of the reference period and one reference period less before sampling, read 0.228 LSB at fast (span +0.118 to +0.288) and 0.285 at slow, again within the spans. A figure good to a few hundredths of an LSB needs about four times the samples, or a second run whose samples are placed inside the spans that a first run finds. Neither was built.
+
+### Clocks one ring cycle apart
+
+Clocking the TDC every ring cycle (154 samples in 14 periods, 19 a state) read 0.188 LSB at tt, but at slow the run failed with a broken arc. At two boundaries, both of the second flop, the first clock after a pulse, which follows 6 ns without a clock, resolved the boundary up to 0.06 LSB earlier than the clocks that follow it 1.26 ns apart. Those clocks leave the flops 0.43 ns to reset, and the reset devices are minimum size. The TDC in use is clocked once a reference period, so the first clock is the one that behaves as in use. With clocks two cycles apart the flops reset for 1.68 ns, as in the CI bench, and no state breaks its arc at any corner.
+
+## tuning bench
+
+In the CI run each corner ran 13 transients of 134 ns at a fixed 14.3 ps step (about 9400 time points each), counting 24 cycles from 60 ns, and then 425 operating points at the DAC bench's tight tolerances (reltol 1e-7), about 4 minutes. Every operating point fell back on gmin stepping because of the ring's latched nodes. Without the ring the same sweeps converge directly and take a twentieth of the time.
+
+The bench now works as follows, with one ngspice process at a time.
+
+- The DC currents come from sweeps of one held voltage, which sets the DAC output, its dump and the replica through zero-volt sources that read each branch. The base, each bit alone and every bit are swept on a deck without the ring, and the regulator's own current is swept on a second deck with the ring as its load. The tolerances and the 25 held voltages are those of the CI bench. Both decks take about 20 s.
+- A 40 ns run at code (0,0) from the operating point settles the regulator. Each curve code then starts from the regulator state (vring, the amplifier output and the pass gate) extrapolated along the curve from the two runs before it, with the compensation node at the amplifier's output and the replica node left to the operating point. It counts its 24 cycles from 15 ns and stops 26 cycles of 0.97 times the last code's frequency later. The first code runs again while vring moves by more than 0.3 mV over its window. The step stays at 14.3 ps.
+- Each side of a fine MSB transition starts from its own operating point with 20 ns before its window, so that both runs of a pair see the same start-up and their difference stays. Started from a carried state, the two runs of the c32 pair at fast read steps of 0.062% against the model's 0.019%, because the amplifier multiplies the microvolts by which a shared start misses either code's replica level into millivolts on the compensation node.
+
+| Corner | f_min_mhz | f_max_mhz | overlap_frac | fine_step_pct | f_mid_mhz | alpha | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | TTROW |
+| slow | SLOWROW |
+| fast | FASTROW |
+| CI tt | 499.607 | 1111.229 | 0.4765 | 0.03580 | 844.292 | 0.7499 | |
+| CI slow | 534.795 | 1070.901 | 0.4662 | 0.03034 | 843.985 | 0.6719 | |
+| CI fast | 427.288 | 1151.083 | 0.4762 | 0.04888 | 837.329 | 0.8983 | |
+
+### Why the figures move
+
+The CI run read every curve code while vring was still rising. At (0,0) and tt vring rose by 1.6 mV over the window and was still rising by 0.1 mV every 5 ns at 130 ns. Now vring moves by less than 0.1 mV over most windows. Code (0,0) reads 505.1 MHz at a vring of 1.0580 V at tt, against 499.2 MHz at 1.0552 V in the CI run. Both points lie on the same curve of frequency against vring (2.1 GHz/V there), so the ring is the same and the difference is the regulator's offset, which the CI run read before it had settled. f_min therefore rises by 0.8 to 2%, most at fast, where the CI window started 2.1 mV short. f_max and f_mid rise by about 0.2%, overlap_frac stays within 0.001, and fine_step_pct falls by 2 to 5%, because the settled supply puts code (0,0) where the frequency rises less steeply in relative terms. The CI figures were biased low at the bottom of the range, on the optimistic side of range_low.
+
+## Not changed
+
+The ring deck's free runs (benches/ringdeck.py), which the injection and loop benches use, still start the compensation node from where the last run ended, and successive runs at one code there still differ by up to 1.5% on the first code. Starting that node at the amplifier's output, as the dnl bench now does before each of its runs, would shorten their searches too.
