@@ -25,7 +25,6 @@ MSB_BANDS = [0, 32, 63]
 # counts its cycles after a shorter start.
 START = 40e-9
 CARRIED_START = 15e-9
-PAIR_START = 20e-9
 CYCLES = 24
 LOWEST_MHZ = 350
 STEPS_PER_CYCLE = 50
@@ -197,8 +196,9 @@ def ring_points(codes):
     """Transients of the curve codes, one at a time in rising order. A
     settling run from the operating point comes first; then each run starts
     from the state that the runs before it point to at its code, and counts
-    its cycles as for a ring no slower than the code before it."""
-    results, history = {}, []
+    its cycles as for a ring no slower than the code before it. Returns the
+    results and the state that each run ended in, by place along the curve."""
+    results, history, states = {}, [], []
     codes = sorted(codes)
     rough, final = settling_run(*codes[0])
     history.append((place(*codes[0]), final))
@@ -218,24 +218,31 @@ def ring_points(codes):
         if len(history) == 1 and history[0][0] == position:
             history.clear()
         history.append((position, final))
+        states.append((position, final))
         lowest = LOWEST_MARGIN * results[code][0]
-    return results
+    return results, states
 
 
-def msb_pairs(curve):
-    """Transients at both sides of the fine MSB transition of each MSB band.
-    Both runs of a pair start from their own operating point and count the
-    same cycles, so that the regulator's start-up moves them alike and
-    leaves their difference. A carried state would not: the amplifier
-    multiplies the few microvolts by which a shared start misses either
-    code's own replica level into millivolts on the slow compensation node."""
+def msb_pairs(curve, states, control):
+    """Transients at both sides of the fine MSB transition of each MSB band,
+    from the regulator state between the curve runs on either side. The
+    amplifier multiplies any difference between vring and the replica node
+    at the start into millivolts on the slow compensation node, so each run
+    holds the replica node at its own code's operating point from the DC
+    solution, and vring above it by the same amount in both runs of a pair."""
     results = {}
     for band in MSB_BANDS:
+        position = place(band, FINE_MSB - 1)
+        around = sorted(states, key=lambda item: (abs(item[0] - position), item[0]))[:2]
+        shared = predicted_state(sorted(around, key=lambda item: item[0]), position)
         below = [frequency for code, (frequency, *_) in curve.items() if code <= (band, FINE_MSB - 1)]
         lowest = SETTLING_MARGIN * (max(below) if below else LOWEST_MHZ * 1e6)
         for fine in (FINE_MSB - 1, FINE_MSB):
+            state = dict(shared)
+            state["idac"] = float(control[band, fine])
+            state["vring"] = shared["vring"] + float(control[band, fine] - control[band, FINE_MSB - 1])
             name = code_name(band, fine) + "_pair"
-            results[band, fine] = ring_point(band, fine, PAIR_START, lowest, None, name)[0]
+            results[band, fine] = ring_point(band, fine, CARRIED_START, lowest, state, name)[0]
     return results
 
 
@@ -380,8 +387,7 @@ def main():
     # simulate the ring through the DAC and the regulator
     codes = CURVE_CODES + [(band, fine) for band in MSB_BANDS for fine in (FINE_MSB - 1, FINE_MSB)]
     print(f"simulating {len(codes)} ring transients", flush=True)
-    results = ring_points(CURVE_CODES)
-    pairs = msb_pairs(results)
+    results, states = ring_points(CURVE_CODES)
     freq, vring, vctl, current = ring_curve(results)
 
     # fit f(vring) and the regulator's offset
@@ -399,6 +405,9 @@ def main():
 
     # solve every code's operating point
     code_current, code_control = code_vctl(held, base, bits, replica_fit)
+
+    # simulate both sides of the fine MSB transitions
+    pairs = msb_pairs(results, states, code_control)
     agreement = max(abs(code_control[code] - point[2]) for runs in (results, pairs) for code, point in runs.items())
     print(f"DC against transient vctl {agreement * 1e3:.3f} mV", flush=True)
 
@@ -409,9 +418,7 @@ def main():
                               f"outside the ring curve, {vring.min():.4f} to {vring.max():.4f} V")
     log_fc = np.polyval(frequency_fit, code_vring)
     f_code = np.exp(log_fc)
-    # The pairs' frequencies are read while the regulator still settles, so
-    # only the curve codes meet the model.
-    model_error = max(abs(f_code[code] / results[code][0] - 1) for code in CURVE_CODES)
+    model_error = max(abs(f_code[code] / point[0] - 1) for runs in (results, pairs) for code, point in runs.items())
     print(f"model against transient frequency {model_error * 100:.4f} %", flush=True)
     fine_step = np.expm1(np.diff(log_fc, axis=1))
     coarse_step = np.expm1(np.diff(log_fc[:, 0]))

@@ -111,8 +111,9 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     monkeypatch.setattr(tuning, "ring_point", fake)
     monkeypatch.setattr(tuning, "settling_run", settling)
     codes = [(13, 64), (0, 0), (6, 64)]
-    results = tuning.ring_points(codes)
+    results, states = tuning.ring_points(codes)
     assert set(results) == set(codes)
+    assert [position for position, _ in states] == [tuning.place(*code) for code in sorted(codes)]
     assert [code for code, *_ in calls] == sorted(codes)
     by_code = {code: (start, lowest, state) for code, start, lowest, state in calls}
 
@@ -128,7 +129,7 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     assert "idac" not in by_code[13, 64][2]
 
 
-def test_pairs_start_alike_from_the_operating_point(monkeypatch):
+def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
     calls = []
 
     def fake(coarse, fine, start, lowest, state, name):
@@ -136,15 +137,27 @@ def test_pairs_start_alike_from_the_operating_point(monkeypatch):
         return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
 
     monkeypatch.setattr(tuning, "ring_point", fake)
-    curve = {(0, 0): (500e6,), (32, 64): (840e6,), (63, 127): (1100e6,)}
-    pairs = tuning.msb_pairs(curve)
+    curve = {(0, 0): (500e6,), (6, 64): (580e6,), (21, 64): (740e6,), (32, 64): (840e6,),
+             (53, 64): (1020e6,), (63, 127): (1100e6,)}
+    states = [(tuning.place(*code), {net: 1.0 + tuning.place(*code) * 1e-5 for net in tuning.CARRIED})
+              for code in curve]
+    control = 1.0 + 2e-5 * np.arange(64)[:, None] + 1e-6 * np.arange(128)[None, :]
+    control[:, 64:] += 3e-7
+    pairs = tuning.msb_pairs(curve, states, control)
     assert set(pairs) == {(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)}
     by_code = {code: rest for code, *rest in calls}
-    for band, floor in ((0, 500e6), (32, 500e6), (63, 840e6)):
+    for band, floor in ((0, 500e6), (32, 740e6), (63, 1020e6)):
         below, above = by_code[band, 63], by_code[band, 64]
-        assert below[:3] == above[:3]
-        assert below[0] == tuning.PAIR_START and below[2] is None
+        assert below[:2] == above[:2]
+        assert below[0] == tuning.CARRIED_START
         assert below[1] == pytest.approx(tuning.SETTLING_MARGIN * floor)
+        # interpolated between the curve runs on either side
+        level = 1.0 + tuning.place(band, 63) * 1e-5
+        assert below[2]["xvreg.amp"] == above[2]["xvreg.amp"] == pytest.approx(level)
+        # each on its own replica level, vring above it by the same amount
+        assert below[2]["idac"] == pytest.approx(control[band, 63])
+        assert above[2]["idac"] == pytest.approx(control[band, 64])
+        assert above[2]["vring"] - above[2]["idac"] == pytest.approx(below[2]["vring"] - below[2]["idac"])
         # the pair's files stay apart from the curve's
         assert above[3] == "c%02d_f064_pair" % band
 
