@@ -1,6 +1,6 @@
 # Cost of the dnl and tuning benches
 
-In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 10 to 12 CPU minutes each on the loaded machine, and the tuning bench took 20 to 23 minutes of wall time at each corner in two threads. Both benches were changed to cost about a third of that and to measure the same rows. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
+In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 6 to 12 CPU minutes each on the loaded machine, and the tuning bench kept two ngspice processes busy for 20 to 23 minutes at each corner, about 45 CPU minutes. Both benches were changed to cost much less while they measure the same rows: the dnl bench now takes 2.1 to 3.0 CPU minutes a run and the tuning bench 6.5 to 7.9 CPU minutes a corner, in one ngspice process at a time. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
 
 ## dnl bench
 
@@ -17,11 +17,17 @@ The bench now works as follows.
 | slow | 27, 40 | 5 | 0.242 | 0.287 | 2.96 | 5.86 |
 | fast | 29, 43 | 3 | 0.102 | 0.178 | 2.98 | 5.96 |
 
-SAMPLES
+The first three fixed-seed mismatch samples at tt ran with `signoff sim signoff/ilcm.toml dnl --corner tt --samples 3 -j 1 --out build/sim-dnl-samples`, which also ran tt without mismatch again (0.202 LSB, 3.32 ngspice minutes). The whole command took 12.1 CPU minutes for its four runs.
+
+| Sample | Zero detuning (coarse, fine) | Free runs | dnl_lsb | CI figure | ngspice CPU minutes | CI ngspice minutes |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 24, 47 | 6 | 0.267 | 0.292 | 2.94 | 11.99 |
+| 2 | 27, 45 | 5 | 0.193 | 0.181 | 2.14 | 11.73 |
+| 3 | 25, 62 | 6 | 0.196 | 0.295 | 3.03 | 12.38 |
 
 ### Resolution and why the figures move
 
-Each boundary between states lies between two samples of different words, so a state's width is known only within the span that its four bracketing samples allow. With even steps of 1/96 cycle that span is about 0.2 LSB wide, so a figure is good to about 0.1 LSB either way, a third of the limit. The CI run's spans were wider still. At tt the widest states are 1010 and 0101 in both runs. The CI run bounds 1010 to +0.056 to +0.291 LSB and this run to +0.105 to +0.299, and at fast the CI run bounds it to +0.060 to +0.281 and this run to +0.001 to +0.204. At slow the CI run bounds 1010 to +0.144 to +0.430 and this run to +0.165 to +0.319. The spans overlap, so the figures differ by where the samples fell and not by a change in the TDC. An earlier version of this bench, with the clocks placed in cycles of the reference period and one reference period less before sampling, read 0.228 LSB at fast (span +0.118 to +0.288) and 0.285 at slow, again within the spans. A figure good to a few hundredths of an LSB needs about four times the samples, or a second run whose samples are placed inside the spans that a first run finds. Neither was built.
+Each boundary between states lies between two samples of different words, so a state's width is known only within the span that its four bracketing samples allow. With even steps of 1/96 cycle that span is about 0.2 LSB wide, so a figure is good to about 0.1 LSB either way, a third of the limit. The CI run's spans were wider still. At tt the widest states are 1010 and 0101 in both runs. The CI run bounds 1010 to +0.056 to +0.291 LSB and this run to +0.105 to +0.299, and at fast the CI run bounds it to +0.060 to +0.281 and this run to +0.001 to +0.204. At slow the CI run bounds 1010 to +0.144 to +0.430 and this run to +0.165 to +0.319, and in sample 3 the CI run bounds it to +0.146 to +0.445 and this run to +0.101 to +0.284. The spans overlap, so the figures differ by where the samples fell and not by a change in the TDC. An earlier version of this bench, with the clocks placed in cycles of the reference period and one reference period less before sampling, read 0.228 LSB at fast (span +0.118 to +0.288) and 0.285 at slow, again within the spans. A figure good to a few hundredths of an LSB needs about four times the samples, or a second run whose samples are placed inside the spans that a first run finds. Neither was built.
 
 ### Clocks one ring cycle apart
 
@@ -35,16 +41,26 @@ The bench now works as follows, with one ngspice process at a time.
 
 - The DC currents come from sweeps of one held voltage, which sets the DAC output, its dump and the replica through zero-volt sources that read each branch. The base, each bit alone and every bit are swept on a deck without the ring, and the regulator's own current is swept on a second deck with the ring as its load. The tolerances and the 25 held voltages are those of the CI bench. Both decks take about 20 s.
 - A 40 ns run at code (0,0) from the operating point settles the regulator. Each curve code then starts from the regulator state (vring, the amplifier output and the pass gate) extrapolated along the curve from the two runs before it, with the compensation node at the amplifier's output and the replica node left to the operating point. It counts its 24 cycles from 15 ns and stops 26 cycles of 0.97 times the last code's frequency later. The first code runs again while vring moves by more than 0.3 mV over its window. The step stays at 14.3 ps.
-- Each side of a fine MSB transition starts from its own operating point with 20 ns before its window, so that both runs of a pair see the same start-up and their difference stays. Started from a carried state, the two runs of the c32 pair at fast read steps of 0.062% against the model's 0.019%, because the amplifier multiplies the microvolts by which a shared start misses either code's replica level into millivolts on the compensation node.
+- Both sides of each fine MSB transition run after the DC solution, from the state interpolated between the curve runs on either side. Each run holds the replica node at its own code's operating point from the DC solution and vring above it by the same amount in both runs of a pair. The amplifier multiplies any difference between vring and the replica node at the start into millivolts on the compensation node, so a shared start (the same vring and replica node in both runs) or a start that misses either code's replica level by a few microvolts leaves the two runs settling apart: that way the c63 pair at tt read a step of 0.029% and the c32 pair at fast 0.062%, against the model's 0.011% and 0.019%. From the operating point with 20 ns before the window, the c0 pair at fast read 0.030% against 0.045%, because vring still fell by 7.7 mV over its window.
 
 | Corner | f_min_mhz | f_max_mhz | overlap_frac | fine_step_pct | f_mid_mhz | alpha | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | TTROW |
-| slow | SLOWROW |
-| fast | FASTROW |
+| tt | 504.767 | 1113.656 | 0.4766 | 0.03484 | 845.940 | 0.7450 | 6.70 |
+| slow | 539.502 | 1072.940 | 0.4661 | 0.02961 | 845.743 | 0.6671 | 6.47 |
+| fast | 435.675 | 1153.510 | 0.4764 | 0.04655 | 838.119 | 0.8908 | 7.93 |
 | CI tt | 499.607 | 1111.229 | 0.4765 | 0.03580 | 844.292 | 0.7499 | |
 | CI slow | 534.795 | 1070.901 | 0.4662 | 0.03034 | 843.985 | 0.6719 | |
 | CI fast | 427.288 | 1151.083 | 0.4762 | 0.04888 | 837.329 | 0.8983 | |
+
+The transients at the fine MSB transitions, which check the model's step, read as follows (msb_step_sim_pct against msb_step_model_pct, in %).
+
+| Corner | Band 0 | Band 32 | Band 63 | CI band 0 | CI band 32 | CI band 63 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.03261, 0.03376 | 0.01582, 0.01632 | 0.01038, 0.01071 | 0.03508, 0.03465 | 0.01621, 0.01640 | 0.01025, 0.01064 |
+| slow | 0.02668, 0.02861 | 0.01399, 0.01430 | 0.00278, 0.00524 | 0.02783, 0.02929 | 0.01365, 0.01437 | 0.00231, 0.00522 |
+| fast | 0.04368, 0.04489 | 0.01990, 0.01939 | 0.01200, 0.01246 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
+
+The tuning runs shared the machine with a dnl run of this bench and with other benches, and fast ran while the dnl samples ran beside it. The curve transients take about 580 ns of simulated time a corner, the pairs 360 ns and the DC decks about 30 s. The bench stays above the aim of about 6 CPU minutes at fast; counting fewer cycles at the curve codes, whose frequencies are good to far better than the fit's residual of 0.05 to 0.14%, would take about a tenth off.
 
 ### Why the figures move
 
