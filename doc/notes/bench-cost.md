@@ -1,6 +1,6 @@
 # Cost of the dnl and tuning benches
 
-In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 6 to 12 CPU minutes each on the loaded machine, and the tuning bench kept two ngspice processes busy for 20 to 23 minutes at each corner, about 45 CPU minutes. Both benches were changed to cost much less while they measure the same rows: the dnl bench now takes 2.1 to 3.0 CPU minutes a run and the tuning bench 6.5 to 7.9 CPU minutes a corner, in one ngspice process at a time. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
+In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 6 to 12 CPU minutes each on the loaded machine, and the tuning bench kept two ngspice processes busy for 20 to 23 minutes at each corner, about 45 CPU minutes. Both benches were changed to cost much less while they measure the same rows: the dnl bench now takes 2.2 to 3.0 CPU minutes a run and the tuning bench 6.5 to 7.9 CPU minutes a corner, in one ngspice process at a time. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
 
 ## dnl bench
 
@@ -15,7 +15,7 @@ The bench now works as follows.
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 28, 11 | 4 | 0.202 | 0.174 | 2.22 | 6.99 |
 | slow | 27, 40 | 5 | 0.242 | 0.287 | 2.96 | 5.86 |
-| fast | 29, 43 | 3 | 0.102 | 0.178 | 2.98 | 5.96 |
+| fast | 29, 43 | 3 | 0.102 | 0.178 | 2.97 | 5.96 |
 
 The first three fixed-seed mismatch samples at tt ran with `signoff sim signoff/ilcm.toml dnl --corner tt --samples 3 -j 1 --out build/sim-dnl-samples`, which also ran tt without mismatch again (0.202 LSB, 3.32 ngspice minutes). The whole command took 12.1 CPU minutes for its four runs.
 
@@ -60,11 +60,11 @@ The transients at the fine MSB transitions, which check the model's step, read a
 | slow | 0.02668, 0.02861 | 0.01399, 0.01430 | 0.00278, 0.00524 | 0.02783, 0.02929 | 0.01365, 0.01437 | 0.00231, 0.00522 |
 | fast | 0.04368, 0.04489 | 0.01990, 0.01939 | 0.01200, 0.01246 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
 
-The tuning runs shared the machine with a dnl run of this bench and with other benches, and fast ran while the dnl samples ran beside it. The curve transients take about 580 ns of simulated time a corner, the pairs 360 ns and the DC decks about 30 s. The bench stays above the aim of about 6 CPU minutes at fast; counting fewer cycles at the curve codes, whose frequencies are good to far better than the fit's residual of 0.05 to 0.14%, would take about a tenth off.
+The tt and slow runs of the tuning bench ran side by side and fast ran beside the dnl samples, all with other benches on the machine. The curve transients take about 580 ns of simulated time a corner, the pairs 360 ns and the DC decks about 30 s. The bench stays above the aim of about 6 CPU minutes at fast; counting fewer cycles at the curve codes, whose frequencies are good to far better than the fit's residual of 0.05 to 0.14%, would take about a tenth off.
 
 ### Why the figures move
 
-The CI run read every curve code while vring was still rising. At (0,0) and tt vring rose by 1.6 mV over the window and was still rising by 0.1 mV every 5 ns at 130 ns. Now vring moves by less than 0.1 mV over most windows. Code (0,0) reads 505.1 MHz at a vring of 1.0580 V at tt, against 499.2 MHz at 1.0552 V in the CI run. Both points lie on the same curve of frequency against vring (2.1 GHz/V there), so the ring is the same and the difference is the regulator's offset, which the CI run read before it had settled. f_min therefore rises by 0.8 to 2%, most at fast, where the CI window started 2.1 mV short. f_max and f_mid rise by about 0.2%, overlap_frac stays within 0.001, and fine_step_pct falls by 2 to 5%, because the settled supply puts code (0,0) where the frequency rises less steeply in relative terms. The CI figures were biased low at the bottom of the range, on the optimistic side of range_low.
+The CI run read every curve code while vring was still rising. At (0,0) and tt vring rose by 1.6 mV over the window and was still rising by 0.1 mV every 5 ns at 130 ns. Now vring moves by less than 0.1 mV over most windows. Code (0,0) reads 505.1 MHz at a vring of 1.0580 V at tt, against 499.2 MHz at 1.0552 V in the CI run. Both points lie on the same curve of frequency against vring (2.1 GHz/V there), so the ring is the same and the difference is the regulator's offset, which the CI run read before it had settled. f_min therefore rises by 0.8 to 2%, most at fast, where the CI run read vring at (0,0) 3.5 mV below the level that this run holds. f_max and f_mid rise by about 0.2%, overlap_frac stays within 0.001, and fine_step_pct falls by 2 to 5%, because the settled supply puts code (0,0) where the frequency rises less steeply in relative terms. The CI figures were biased low at the bottom of the range, on the optimistic side of range_low.
 
 ## Not changed
 
