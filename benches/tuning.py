@@ -25,6 +25,10 @@ MSB_BANDS = [0, 32, 63]
 # counts its cycles after a shorter start.
 START = 40e-9
 CARRIED_START = 15e-9
+# Cycles counted at a curve code, whose frequency only needs to be good to
+# well below the fit's residual, and at each side of a fine MSB transition,
+# whose difference is a few parts in 10^4.
+CURVE_CYCLES = 16
 CYCLES = 24
 LOWEST_MHZ = 350
 STEPS_PER_CYCLE = 50
@@ -73,11 +77,12 @@ def drive(port, level):
             f"R{port} {port}_src {port} {DRIVE_OHMS}"]
 
 
-def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, stop=None):
-    """Free-running ring at one code, counted from `start` for CYCLES cycles
-    of a ring no slower than `lowest`, from the regulator state given."""
+def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, stop=None,
+                   cycles=CYCLES):
+    """Free-running ring at one code, counted from `start` for `cycles`
+    cycles of a ring no slower than `lowest`, from the regulator state given."""
     name = name or code_name(coarse, fine)
-    stop = stop or start + (CYCLES + 2) / lowest
+    stop = stop or start + (cycles + 2) / lowest
     step = 1 / (HIGHEST_MHZ * 1e6 * STEPS_PER_CYCLE)
     lines = [f"* ring through the DAC at code {coarse},{fine}",
              f".include {header()}",
@@ -121,22 +126,22 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
     return "\n".join(lines)
 
 
-def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None):
+def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, cycles=CYCLES):
     """Frequency, mean vring, mean vctl and mean ring current at one code,
     the regulator state that the run ended in, and how far vring moved over
     the window."""
     name = name or code_name(coarse, fine)
-    run(transient_deck(coarse, fine, start, lowest, state, name), name)
+    run(transient_deck(coarse, fine, start, lowest, state, name, cycles=cycles), name)
     table = read_table(run_folder() / f"{name}.txt")
     time, diff = table["time"], table["diff"]
 
     # whole cycles after the start-up
     edges = measure.crossings(time, diff, 0.0, "rise")
     edges = edges[edges >= start]
-    if edges.size < CYCLES + 1:
+    if edges.size < cycles + 1:
         raise SimulationError(f"{name}: {edges.size} ring cycles after {start * 1e9:.0f} ns, "
-                              f"{CYCLES + 1} edges needed")
-    first, last = edges[0], edges[CYCLES]
+                              f"{cycles + 1} edges needed")
+    first, last = edges[0], edges[cycles]
     freq = measure.frequency(time, diff, 0.0, first, last)
     vring = measure.window_mean(time, table["v(vring)"], first, last)
     vctl = measure.window_mean(time, table["v(idac)"], first, last)
@@ -206,7 +211,7 @@ def ring_points(codes):
     for code in codes:
         position = place(*code)
         state = predicted_state(history, position)
-        results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
+        results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state, cycles=CURVE_CYCLES)
         # Run the first code again from where it ended while vring still
         # moves, because the settling run can end far from its state.
         for _ in range(AGAIN):
@@ -214,7 +219,7 @@ def ring_points(codes):
                 break
             history = [(position, final)]
             state = predicted_state(history, position)
-            results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state)
+            results[code], final, creep = ring_point(*code, CARRIED_START, lowest, state, cycles=CURVE_CYCLES)
         if len(history) == 1 and history[0][0] == position:
             history.clear()
         history.append((position, final))
@@ -225,7 +230,8 @@ def ring_points(codes):
 
 def msb_pairs(curve, states, control):
     """Transients at both sides of the fine MSB transition of each MSB band,
-    from the regulator state between the curve runs on either side. The
+    from the regulator state between the curve runs on either side, counted
+    as for a ring a little slower than the curve there. The
     amplifier multiplies any difference between vring and the replica node
     at the start into millivolts on the slow compensation node, so each run
     holds the replica node at its own code's operating point from the DC
@@ -235,8 +241,8 @@ def msb_pairs(curve, states, control):
         position = place(band, FINE_MSB - 1)
         around = sorted(states, key=lambda item: (abs(item[0] - position), item[0]))[:2]
         shared = predicted_state(sorted(around, key=lambda item: item[0]), position)
-        below = [frequency for code, (frequency, *_) in curve.items() if code <= (band, FINE_MSB - 1)]
-        lowest = SETTLING_MARGIN * (max(below) if below else LOWEST_MHZ * 1e6)
+        places = sorted((place(*code), point[0]) for code, point in curve.items())
+        lowest = LOWEST_MARGIN * float(np.interp(position, *zip(*places)))
         for fine in (FINE_MSB - 1, FINE_MSB):
             state = dict(shared)
             state["idac"] = float(control[band, fine])

@@ -99,7 +99,8 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     def level(coarse, fine):
         return 1.0 + tuning.place(coarse, fine) * 1e-4
 
-    def fake(coarse, fine, start, lowest, state):
+    def fake(coarse, fine, start, lowest, state, cycles):
+        assert cycles == tuning.CURVE_CYCLES
         calls.append(((coarse, fine), start, lowest, state))
         frequency = 400e6 + 1e6 * tuning.place(coarse, fine) / 10
         return (frequency, level(coarse, fine), level(coarse, fine) - 0.005, 1e-3), \
@@ -146,11 +147,13 @@ def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
     pairs = tuning.msb_pairs(curve, states, control)
     assert set(pairs) == {(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)}
     by_code = {code: rest for code, *rest in calls}
-    for band, floor in ((0, 500e6), (32, 740e6), (63, 1020e6)):
+    # counted as for the curve's frequency at the pair, less the margin
+    floors = {0: 500e6 + 80e6 * 63 / 544, 32: 740e6 + 100e6 * 879 / 880, 63: 1020e6 + 80e6 * 799 / 863}
+    for band, floor in floors.items():
         below, above = by_code[band, 63], by_code[band, 64]
         assert below[:2] == above[:2]
         assert below[0] == tuning.CARRIED_START
-        assert below[1] == pytest.approx(tuning.SETTLING_MARGIN * floor)
+        assert below[1] == pytest.approx(tuning.LOWEST_MARGIN * floor)
         # interpolated between the curve runs on either side
         level = 1.0 + tuning.place(band, 63) * 1e-5
         assert below[2]["xvreg.amp"] == above[2]["xvreg.amp"] == pytest.approx(level)
@@ -206,7 +209,7 @@ def test_first_code_runs_again_while_vring_moves(monkeypatch):
     creeps = iter([2e-3, 1e-4, 5e-5, 0.0])
     calls = []
 
-    def fake(coarse, fine, start, lowest, state):
+    def fake(coarse, fine, start, lowest, state, cycles):
         calls.append(((coarse, fine), state["vring"]))
         return (400e6 + 1e6 * fine, 1.0, 0.995, 1e-3), {net: 1.0 + len(calls) * 0.01 for net in tuning.CARRIED}, \
             next(creeps)
