@@ -36,7 +36,7 @@ HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
 
 # vring movement over the first code's window after which it runs again
-CREEP_LIMIT = 300e-6
+CREEP_LIMIT = 100e-6
 AGAIN = 2
 # share of the last frequency that the next code is counted for, and of the
 # settling run's rough frequency, which reads up to 1.3% high at slow
