@@ -231,11 +231,14 @@ def ring_points(codes):
 def msb_pairs(curve, states, control):
     """Transients at both sides of the fine MSB transition of each MSB band,
     from the regulator state between the curve runs on either side, counted
-    as for a ring a little slower than the curve there. The
-    amplifier multiplies any difference between vring and the replica node
-    at the start into millivolts on the slow compensation node, so each run
-    holds the replica node at its own code's operating point from the DC
-    solution, and vring above it by the same amount in both runs of a pair."""
+    as for a ring a little slower than the curve there. The amplifier
+    multiplies any difference between vring and the replica node at the
+    start into millivolts on the slow compensation node, so each run holds
+    the replica node at its own code's level and vring above it by the same
+    amount in both runs of a pair. A code's level is the replica node that
+    the nearest curve run read, moved by the DC solution's difference between
+    the codes, because the DC solution alone misses the transient's level by
+    up to 0.3 mV."""
     results = {}
     for band in MSB_BANDS:
         position = place(band, FINE_MSB - 1)
@@ -243,10 +246,15 @@ def msb_pairs(curve, states, control):
         shared = predicted_state(sorted(around, key=lambda item: item[0]), position)
         places = sorted((place(*code), point[0]) for code, point in curve.items())
         lowest = LOWEST_MARGIN * float(np.interp(position, *zip(*places)))
+        anchor = min(curve, key=lambda code: abs(place(*code) - position))
+
+        def level(fine):
+            return curve[anchor][2] + float(control[band, fine] - control[anchor])
+
         for fine in (FINE_MSB - 1, FINE_MSB):
             state = dict(shared)
-            state["idac"] = float(control[band, fine])
-            state["vring"] = shared["vring"] + float(control[band, fine] - control[band, FINE_MSB - 1])
+            state["idac"] = level(fine)
+            state["vring"] = shared["vring"] + level(fine) - level(FINE_MSB - 1)
             name = code_name(band, fine) + "_pair"
             results[band, fine] = ring_point(band, fine, CARRIED_START, lowest, state, name)[0]
     return results

@@ -138,8 +138,8 @@ def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
         return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
 
     monkeypatch.setattr(tuning, "ring_point", fake)
-    curve = {(0, 0): (500e6,), (6, 64): (580e6,), (21, 64): (740e6,), (32, 64): (840e6,),
-             (53, 64): (1020e6,), (63, 127): (1100e6,)}
+    curve = {(0, 0): (500e6, 1.0, 1.01), (6, 64): (580e6, 1.1, 1.1), (21, 64): (740e6, 1.2, 1.2),
+             (32, 64): (840e6, 1.3, 1.32), (53, 64): (1020e6, 1.4, 1.4), (63, 127): (1100e6, 1.5, 1.48)}
     states = [(tuning.place(*code), {net: 1.0 + tuning.place(*code) * 1e-5 for net in tuning.CARRIED})
               for code in curve]
     control = 1.0 + 2e-5 * np.arange(64)[:, None] + 1e-6 * np.arange(128)[None, :]
@@ -157,9 +157,11 @@ def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
         # interpolated between the curve runs on either side
         level = 1.0 + tuning.place(band, 63) * 1e-5
         assert below[2]["xvreg.amp"] == above[2]["xvreg.amp"] == pytest.approx(level)
-        # each on its own replica level, vring above it by the same amount
-        assert below[2]["idac"] == pytest.approx(control[band, 63])
-        assert above[2]["idac"] == pytest.approx(control[band, 64])
+        # each on its own replica level, from the nearest curve run's and the
+        # DC difference, and vring above it by the same amount
+        anchor = {0: (0, 0), 32: (32, 64), 63: (63, 127)}[band]
+        for fine, run in ((63, below), (64, above)):
+            assert run[2]["idac"] == pytest.approx(curve[anchor][2] + control[band, fine] - control[anchor])
         assert above[2]["vring"] - above[2]["idac"] == pytest.approx(below[2]["vring"] - below[2]["idac"])
         # the pair's files stay apart from the curve's
         assert above[3] == "c%02d_f064_pair" % band
