@@ -25,6 +25,7 @@ MSB_BANDS = [0, 32, 63]
 # counts its cycles after a shorter start.
 START = 40e-9
 CARRIED_START = 15e-9
+START_PAIR = 60e-9
 # Cycles counted at a curve code, whose frequency only needs to be good to
 # well below the fit's residual, and at each side of a fine MSB transition,
 # whose difference is a few parts in 10^4.
@@ -201,9 +202,8 @@ def ring_points(codes):
     """Transients of the curve codes, one at a time in rising order. A
     settling run from the operating point comes first; then each run starts
     from the state that the runs before it point to at its code, and counts
-    its cycles as for a ring no slower than the code before it. Returns the
-    results and the state that each run ended in, by place along the curve."""
-    results, history, states = {}, [], []
+    its cycles as for a ring no slower than the code before it."""
+    results, history = {}, []
     codes = sorted(codes)
     rough, final = settling_run(*codes[0])
     history.append((place(*codes[0]), final))
@@ -223,40 +223,26 @@ def ring_points(codes):
         if len(history) == 1 and history[0][0] == position:
             history.clear()
         history.append((position, final))
-        states.append((position, final))
         lowest = LOWEST_MARGIN * results[code][0]
-    return results, states
+    return results
 
 
-def msb_pairs(curve, states, control):
-    """Transients at both sides of the fine MSB transition of each MSB band,
-    from the regulator state between the curve runs on either side, counted
-    as for a ring a little slower than the curve there. The amplifier
-    multiplies any difference between vring and the replica node at the
-    start into millivolts on the slow compensation node, so each run holds
-    the replica node at its own code's level and vring above it by the same
-    amount in both runs of a pair. A code's level is the replica node that
-    the nearest curve run read, moved by the DC solution's difference between
-    the codes, because the DC solution alone misses the transient's level by
-    up to 0.3 mV."""
+def msb_pairs(curve):
+    """Transients at both sides of the fine MSB transition of each MSB band.
+    Both runs of a pair start from their own operating point and count the
+    same cycles after START, so that the regulator's start-up moves them
+    alike and leaves their difference. Started from a carried state instead,
+    the two runs settle apart by up to a fine step, because the amplifier
+    multiplies any microvolts by which the start misses either code's own
+    level into millivolts on the slow compensation node."""
     results = {}
     for band in MSB_BANDS:
         position = place(band, FINE_MSB - 1)
-        around = sorted(states, key=lambda item: (abs(item[0] - position), item[0]))[:2]
-        shared = predicted_state(sorted(around, key=lambda item: item[0]), position)
         places = sorted((place(*code), point[0]) for code, point in curve.items())
-        lowest = LOWEST_MARGIN * float(np.interp(position, *zip(*places)))
-        anchor = min(curve, key=lambda code: abs(place(*code) - position))
-
-        def level(fine):
-            return curve[anchor][2] + float(control[band, fine] - control[anchor])
-
+        lowest = SETTLING_MARGIN * float(np.interp(position, *zip(*places)))
         for fine in (FINE_MSB - 1, FINE_MSB):
-            state = dict(shared)
-            state["idac"] = level(fine)
-            state["vring"] = shared["vring"] + level(fine) - level(FINE_MSB - 1)
             name = code_name(band, fine) + "_pair"
-            results[band, fine] = ring_point(band, fine, CARRIED_START, lowest, state, name)[0]
+            results[band, fine] = ring_point(band, fine, START_PAIR, lowest, None, name)[0]
     return results
 
 
@@ -401,7 +387,7 @@ def main():
     # simulate the ring through the DAC and the regulator
     codes = CURVE_CODES + [(band, fine) for band in MSB_BANDS for fine in (FINE_MSB - 1, FINE_MSB)]
     print(f"simulating {len(codes)} ring transients", flush=True)
-    results, states = ring_points(CURVE_CODES)
+    results = ring_points(CURVE_CODES)
     freq, vring, vctl, current = ring_curve(results)
 
     # fit f(vring) and the regulator's offset
@@ -421,7 +407,7 @@ def main():
     code_current, code_control = code_vctl(held, base, bits, replica_fit)
 
     # simulate both sides of the fine MSB transitions
-    pairs = msb_pairs(results, states, code_control)
+    pairs = msb_pairs(results)
     agreement = max(abs(code_control[code] - point[2]) for runs in (results, pairs) for code, point in runs.items())
     print(f"DC against transient vctl {agreement * 1e3:.3f} mV", flush=True)
 

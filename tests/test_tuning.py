@@ -112,9 +112,8 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     monkeypatch.setattr(tuning, "ring_point", fake)
     monkeypatch.setattr(tuning, "settling_run", settling)
     codes = [(13, 64), (0, 0), (6, 64)]
-    results, states = tuning.ring_points(codes)
+    results = tuning.ring_points(codes)
     assert set(results) == set(codes)
-    assert [position for position, _ in states] == [tuning.place(*code) for code in sorted(codes)]
     assert [code for code, *_ in calls] == sorted(codes)
     by_code = {code: (start, lowest, state) for code, start, lowest, state in calls}
 
@@ -130,7 +129,7 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     assert "idac" not in by_code[13, 64][2]
 
 
-def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
+def test_pairs_start_alike_from_the_operating_point(monkeypatch):
     calls = []
 
     def fake(coarse, fine, start, lowest, state, name):
@@ -138,31 +137,18 @@ def test_pairs_start_alike_on_their_own_replica_levels(monkeypatch):
         return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
 
     monkeypatch.setattr(tuning, "ring_point", fake)
-    curve = {(0, 0): (500e6, 1.0, 1.01), (6, 64): (580e6, 1.1, 1.1), (21, 64): (740e6, 1.2, 1.2),
-             (32, 64): (840e6, 1.3, 1.32), (53, 64): (1020e6, 1.4, 1.4), (63, 127): (1100e6, 1.5, 1.48)}
-    states = [(tuning.place(*code), {net: 1.0 + tuning.place(*code) * 1e-5 for net in tuning.CARRIED})
-              for code in curve]
-    control = 1.0 + 2e-5 * np.arange(64)[:, None] + 1e-6 * np.arange(128)[None, :]
-    control[:, 64:] += 3e-7
-    pairs = tuning.msb_pairs(curve, states, control)
+    curve = {(0, 0): (500e6,), (6, 64): (580e6,), (21, 64): (740e6,), (32, 64): (840e6,),
+             (53, 64): (1020e6,), (63, 127): (1100e6,)}
+    pairs = tuning.msb_pairs(curve)
     assert set(pairs) == {(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)}
     by_code = {code: rest for code, *rest in calls}
     # counted as for the curve's frequency at the pair, less the margin
     floors = {0: 500e6 + 80e6 * 63 / 544, 32: 740e6 + 100e6 * 879 / 880, 63: 1020e6 + 80e6 * 799 / 863}
     for band, floor in floors.items():
         below, above = by_code[band, 63], by_code[band, 64]
-        assert below[:2] == above[:2]
-        assert below[0] == tuning.CARRIED_START
-        assert below[1] == pytest.approx(tuning.LOWEST_MARGIN * floor)
-        # interpolated between the curve runs on either side
-        level = 1.0 + tuning.place(band, 63) * 1e-5
-        assert below[2]["xvreg.amp"] == above[2]["xvreg.amp"] == pytest.approx(level)
-        # each on its own replica level, from the nearest curve run's and the
-        # DC difference, and vring above it by the same amount
-        anchor = {0: (0, 0), 32: (32, 64), 63: (63, 127)}[band]
-        for fine, run in ((63, below), (64, above)):
-            assert run[2]["idac"] == pytest.approx(curve[anchor][2] + control[band, fine] - control[anchor])
-        assert above[2]["vring"] - above[2]["idac"] == pytest.approx(below[2]["vring"] - below[2]["idac"])
+        assert below[:3] == above[:3]
+        assert below[0] == tuning.START_PAIR and below[2] is None
+        assert below[1] == pytest.approx(tuning.SETTLING_MARGIN * floor)
         # the pair's files stay apart from the curve's
         assert above[3] == "c%02d_f064_pair" % band
 
