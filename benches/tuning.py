@@ -418,7 +418,9 @@ def main():
                               f"outside the ring curve, {vring.min():.4f} to {vring.max():.4f} V")
     log_fc = np.polyval(frequency_fit, code_vring)
     f_code = np.exp(log_fc)
-    model_error = max(abs(f_code[code] / point[0] - 1) for runs in (results, pairs) for code, point in runs.items())
+    # The pairs read their frequencies while the regulator still settles, so
+    # only the curve codes meet the model.
+    model_error = max(abs(f_code[code] / results[code][0] - 1) for code in CURVE_CODES)
     print(f"model against transient frequency {model_error * 100:.4f} %", flush=True)
     fine_step = np.expm1(np.diff(log_fc, axis=1))
     coarse_step = np.expm1(np.diff(log_fc[:, 0]))
