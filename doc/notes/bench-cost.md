@@ -40,27 +40,27 @@ In the CI run each corner ran 13 transients of 134 ns at a fixed 14.3 ps step (a
 The bench now works as follows, with one ngspice process at a time.
 
 - The DC currents come from sweeps of one held voltage, which sets the DAC output, its dump and the replica through zero-volt sources that read each branch. The base, each bit alone and every bit are swept on a deck without the ring, and the regulator's own current is swept on a second deck with the ring as its load. The tolerances and the 25 held voltages are those of the CI bench. Both decks take about 20 s.
-- A 40 ns run at code (0,0) from the operating point settles the regulator. Each curve code then starts from the regulator state (vring, the amplifier output and the pass gate) extrapolated along the curve from the two runs before it, with the compensation node at the amplifier's output and the replica node left to the operating point. It counts its 24 cycles from 15 ns and stops 26 cycles of 0.97 times the last code's frequency later. The first code runs again while vring moves by more than 0.3 mV over its window. The step stays at 14.3 ps.
-- Both sides of each fine MSB transition run after the DC solution, from the state interpolated between the curve runs on either side. Each run holds the replica node at its own code's operating point from the DC solution and vring above it by the same amount in both runs of a pair. The amplifier multiplies any difference between vring and the replica node at the start into millivolts on the compensation node, so a shared start (the same vring and replica node in both runs) or a start that misses either code's replica level by a few microvolts leaves the two runs settling apart: that way the c63 pair at tt read a step of 0.029% and the c32 pair at fast 0.062%, against the model's 0.011% and 0.019%. From the operating point with 20 ns before the window, the c0 pair at fast read 0.030% against 0.045%, because vring still fell by 7.7 mV over its window.
+- A 40 ns run at code (0,0) from the operating point settles the regulator. Each of the eight curve codes then starts from the regulator state (vring, the amplifier output and the pass gate) extrapolated along the curve from the two runs before it, with the compensation node at the amplifier's output and the replica node left to the operating point. It counts 16 cycles from 15 ns and stops 18 cycles of 0.97 times the last code's frequency later. The first code runs again while vring moves by more than 0.1 mV over its window. The step stays at 14.3 ps. Sixteen cycles read a curve code's frequency far better than the fit's residual of 0.05 to 0.14%.
+- Both sides of each fine MSB transition run as in the CI bench: from their own operating point, counting 24 cycles from 60 ns, so that the regulator's start-up moves both runs of a pair alike and their difference stays. Four ways of starting a pair from a carried state were tried (a shared state, a state on the extrapolated line at each code, and the replica node held at each code's level from the DC solution or from the nearest curve run). Each read some pairs wrong by up to a fine step (the c63 pair at tt read 0.029%, 0.020% and -0.009% against the model's 0.011%, and the c32 pair at fast 0.062% and -0.001% against 0.019%), because the amplifier multiplies any microvolts by which the start misses either code's own level into millivolts on the compensation node. A pair from the operating point with only 20 ns before its window read 0.030% against 0.045% at c0 and fast, where vring still fell by 7.7 mV over the window.
 
 | Corner | f_min_mhz | f_max_mhz | overlap_frac | fine_step_pct | f_mid_mhz | alpha | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 504.767 | 1113.656 | 0.4766 | 0.03484 | 845.940 | 0.7450 | 6.70 |
-| slow | 539.502 | 1072.940 | 0.4661 | 0.02961 | 845.743 | 0.6671 | 6.47 |
-| fast | 435.675 | 1153.510 | 0.4764 | 0.04655 | 838.119 | 0.8908 | 7.93 |
+| tt | 504.826 | 1113.741 | 0.4766 | 0.03482 | 845.935 | 0.7450 | 6.70 |
+| slow | 539.613 | 1072.949 | 0.4665 | 0.02960 | 845.777 | 0.6669 | 8.05 |
+| fast | FAST1 |
 | CI tt | 499.607 | 1111.229 | 0.4765 | 0.03580 | 844.292 | 0.7499 | |
 | CI slow | 534.795 | 1070.901 | 0.4662 | 0.03034 | 843.985 | 0.6719 | |
 | CI fast | 427.288 | 1151.083 | 0.4762 | 0.04888 | 837.329 | 0.8983 | |
 
-The transients at the fine MSB transitions, which check the model's step, read as follows (msb_step_sim_pct against msb_step_model_pct, in %).
+The transients at the fine MSB transitions, which check the model's step, read as follows (msb_step_sim_pct against msb_step_model_pct, in %). The transient steps equal the CI run's, since those runs are the same, and the model's steps move with the settled regulator offset.
 
 | Corner | Band 0 | Band 32 | Band 63 | CI band 0 | CI band 32 | CI band 63 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.03261, 0.03376 | 0.01582, 0.01632 | 0.01038, 0.01071 | 0.03508, 0.03465 | 0.01621, 0.01640 | 0.01025, 0.01064 |
-| slow | 0.02668, 0.02861 | 0.01399, 0.01430 | 0.00278, 0.00524 | 0.02783, 0.02929 | 0.01365, 0.01437 | 0.00231, 0.00522 |
-| fast | 0.04368, 0.04489 | 0.01990, 0.01939 | 0.01200, 0.01246 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
+| tt | 0.03508, 0.03374 | 0.01621, 0.01632 | 0.01025, 0.01071 | 0.03508, 0.03465 | 0.01621, 0.01640 | 0.01025, 0.01064 |
+| slow | 0.02783, 0.02860 | 0.01365, 0.01429 | 0.00231, 0.00524 | 0.02783, 0.02929 | 0.01365, 0.01437 | 0.00231, 0.00522 |
+| fast | FAST2 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
 
-The tt and slow runs of the tuning bench ran side by side and fast ran beside the dnl samples, all with other benches on the machine. The curve transients take about 580 ns of simulated time a corner, the pairs 360 ns and the DC decks about 30 s. The bench stays above the aim of about 6 CPU minutes at fast; counting fewer cycles at the curve codes, whose frequencies are good to far better than the fit's residual of 0.05 to 0.14%, would take about a tenth off.
+The tuning runs shared the machine with each other and with other benches. A corner takes about 380 ns of simulated time at the curve codes, 590 ns at the pairs and about 30 s in the DC decks. The same tt transients in an earlier run, which differed only in a printed check, took 5.91 CPU minutes, so the load alone moves a figure by about a tenth. The pairs, run as in the CI bench, now cost more than the curve, and they keep the bench at or just above the aim of about 6 CPU minutes.
 
 ### Why the figures move
 
