@@ -1,6 +1,6 @@
 # Cost of the dnl and tuning benches
 
-In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 6 to 12 CPU minutes each on the loaded machine, and the tuning bench kept two ngspice processes busy for 20 to 23 minutes at each corner, about 45 CPU minutes. Both benches were changed to cost much less while they measure the same rows: the dnl bench now takes 2.2 to 3.0 CPU minutes a run and the tuning bench 6.5 to 7.9 CPU minutes a corner, in one ngspice process at a time. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
+In the CI run of 214bf8f the dnl bench ran 13 times (tt, slow, fast and ten mismatch samples at tt) at 6 to 12 CPU minutes each on the loaded machine, and the tuning bench kept two ngspice processes busy for 20 to 23 minutes at each corner, about 45 CPU minutes. Both benches were changed to cost much less while they measure the same rows: the dnl bench now takes 2.2 to 3.0 CPU minutes a run and the tuning bench 6.7 to 8.1 CPU minutes a corner, in one ngspice process at a time. Every figure below is from the schematic, run one bench at one corner with `signoff sim signoff/ilcm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-BENCH-C` while other benches shared the machine (load average 6 to 8 on 8 cores, as in CI). CPU minutes are user plus system time of the whole command from /usr/bin/time, so ngspice, Python and signoff are all counted.
 
 ## dnl bench
 
@@ -47,7 +47,7 @@ The bench now works as follows, with one ngspice process at a time.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 504.826 | 1113.741 | 0.4766 | 0.03482 | 845.935 | 0.7450 | 6.70 |
 | slow | 539.613 | 1072.949 | 0.4665 | 0.02960 | 845.777 | 0.6669 | 8.05 |
-| fast | FAST1 |
+| fast | 435.818 | 1153.561 | 0.4765 | 0.04650 | 838.092 | 0.8908 | 7.81 |
 | CI tt | 499.607 | 1111.229 | 0.4765 | 0.03580 | 844.292 | 0.7499 | |
 | CI slow | 534.795 | 1070.901 | 0.4662 | 0.03034 | 843.985 | 0.6719 | |
 | CI fast | 427.288 | 1151.083 | 0.4762 | 0.04888 | 837.329 | 0.8983 | |
@@ -58,13 +58,13 @@ The transients at the fine MSB transitions, which check the model's step, read a
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 0.03508, 0.03374 | 0.01621, 0.01632 | 0.01025, 0.01071 | 0.03508, 0.03465 | 0.01621, 0.01640 | 0.01025, 0.01064 |
 | slow | 0.02783, 0.02860 | 0.01365, 0.01429 | 0.00231, 0.00524 | 0.02783, 0.02929 | 0.01365, 0.01437 | 0.00231, 0.00522 |
-| fast | FAST2 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
+| fast | 0.04967, 0.04485 | 0.01936, 0.01939 | 0.01215, 0.01246 | 0.04967, 0.04706 | 0.01936, 0.01950 | 0.01215, 0.01232 |
 
-The tuning runs shared the machine with each other and with other benches. A corner takes about 380 ns of simulated time at the curve codes, 590 ns at the pairs and about 30 s in the DC decks. The same tt transients in an earlier run, which differed only in a printed check, took 5.91 CPU minutes, so the load alone moves a figure by about a tenth. The pairs, run as in the CI bench, now cost more than the curve, and they keep the bench at or just above the aim of about 6 CPU minutes.
+The tuning runs shared the machine with each other and with other benches. A corner takes about 380 ns of simulated time at the curve codes, 590 ns at the pairs and about 30 s in the DC decks. The same tt transients in an earlier run, which differed only in a printed check, took 5.91 CPU minutes, so the load alone moves a figure by about a tenth. The pairs, run as in the CI bench, now cost more than the curve, and they keep the bench above the aim of about 6 CPU minutes.
 
 ### Why the figures move
 
-The CI run read every curve code while vring was still rising. At (0,0) and tt vring rose by 1.6 mV over the window and was still rising by 0.1 mV every 5 ns at 130 ns. Now vring moves by less than 0.1 mV over most windows. Code (0,0) reads 505.1 MHz at a vring of 1.0580 V at tt, against 499.2 MHz at 1.0552 V in the CI run. Both points lie on the same curve of frequency against vring (2.1 GHz/V there), so the ring is the same and the difference is the regulator's offset, which the CI run read before it had settled. f_min therefore rises by 0.8 to 2%, most at fast, where the CI run read vring at (0,0) 3.5 mV below the level that this run holds. f_max and f_mid rise by about 0.2%, overlap_frac stays within 0.001, and fine_step_pct falls by 2 to 5%, because the settled supply puts code (0,0) where the frequency rises less steeply in relative terms. The CI figures were biased low at the bottom of the range, on the optimistic side of range_low.
+The CI run read every curve code while vring was still rising. At (0,0) and tt vring rose by 1.6 mV over the window and was still rising by 0.1 mV every 5 ns at 130 ns. Now vring moves by less than 0.1 mV over most windows. Code (0,0) reads 505.1 MHz at a vring of 1.0580 V at tt, against 499.2 MHz at 1.0552 V in the CI run. Both points lie on the same curve of frequency against vring (2.1 GHz/V there), so the ring is the same and the difference is the regulator's offset, which the CI run read before it had settled. f_min therefore rises by 0.9 to 2.0%, most at fast, where the CI run read vring at (0,0) 3.5 mV below the level that this run holds. f_max and f_mid rise by 0.1 to 0.2%, overlap_frac stays within 0.001, alpha falls by under 1%, and fine_step_pct falls by 2 to 5%, because the settled supply puts code (0,0) where the frequency rises less steeply in relative terms. The CI figures were biased low at the bottom of the range, on the optimistic side of range_low.
 
 ## Not changed
 
