@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilcm import measure
+from ilcm import measure, phase
 from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,8 +22,10 @@ TRIM_MID = 32
 # free-running runs
 # The regulator takes tens of nanoseconds to settle after the ring starts, so
 # each run starts from the state that the last run ended in and waits 15 ns.
+# The pulse generator's delay copies load vring at each reference edge, so the
+# ring's frequency moves over a reference cycle: it is read over a whole one.
 FREE_SETTLE = 15e-9
-FREE_STOP = 27e-9
+FREE_STOP = FREE_SETTLE + T_REF + 3e-9
 FINAL_WINDOW = 3e-9
 # relative frequency jump after which a code is run again
 JUMP = 0.03
@@ -261,18 +263,23 @@ class Ring:
         deck = head(f"free run, coarse {coarse} fine {fine}")
         deck += reference(edges)
         deck += fixed_inputs(levels)
-        deck += start_state(self.state)
+        # Start the compensation node at its DC level, the amplifier's output.
+        start = dict(self.state)
+        if "xvreg.amp" in start:
+            start["xvreg.zero"] = start["xvreg.amp"]
+        deck += start_state(start)
         vectors = ["v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in CARRIED]
         deck += transient(FREE_STOP, step_for(self.target), vectors, name)
         log = run(deck, name)
         self.cpu += cpu_seconds(log)
         table = read_table(run_folder() / f"{name}.txt")
         rising, _ = stage_crossings(table)
-        rising = rising[rising >= FREE_SETTLE]
-        if rising.size < 5:
-            raise SimulationError(f"{name}: the ring made {rising.size} cycles after {FREE_SETTLE * 1e9:.0f} ns")
-        frequency = (rising.size - 1) / (rising[-1] - rising[0])
-        vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, FREE_STOP)
+        cycles = np.count_nonzero(rising >= FREE_SETTLE)
+        if cycles < 5 or rising[-1] <= FREE_SETTLE + T_REF or rising[0] >= FREE_SETTLE:
+            raise SimulationError(f"{name}: the ring made {cycles} cycles after {FREE_SETTLE * 1e9:.0f} ns,"
+                                  " short of a whole reference cycle")
+        frequency = phase.mean_frequency(rising, FREE_SETTLE, FREE_SETTLE + T_REF)
+        vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, FREE_SETTLE + T_REF)
         self.state = final_state(table, FREE_STOP)
         self.drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
                                                                FREE_SETTLE + FINAL_WINDOW)
