@@ -23,6 +23,7 @@ WINDOW_GUARD = 2e-9
 
 # probe: enough pulses to pull the ring in from any start and settle
 PROBE_EDGES = 8
+PROBE_RUNS = 3
 HELD_PULSES = 2
 SETTLED_PS = 2.0
 
@@ -138,19 +139,26 @@ def read_tail(table, starts, stops, virtual):
 def probe(coarse, fine, frequency, state, period):
     """Injection at a fixed reference period until the ring holds still,
     then free: the correction held, its bias, the free ring's frequency,
-    and the state that the run ended in."""
+    and the state that the run ended in. The regulator can take longer than
+    one run to follow the injected load, so a probe that has not settled is
+    run again from the state it ended in, at most PROBE_RUNS times."""
     edges = [FIRST_EDGE + index * period for index in range(PROBE_EDGES)]
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
-    table, starts, stops, virtual, seconds = with_tail("probe", coarse, fine, frequency, state, edges,
-                                                       period, vectors)
-    _, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
-    held = corrections[-HELD_PULSES:]
-    print("probe: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps", flush=True)
-    if np.ptp(held) > SETTLED_PS * 1e-12:
-        raise SimulationError(f"the injected ring did not settle in {PROBE_EDGES} pulses: the last"
-                              f" corrections differ by {np.ptp(held) * 1e12:.1f} ps")
-    state = ringdeck.final_state(table, float(table["time"][-1]))
-    return float(np.mean(held)), bias, free, step, state, seconds
+    spent = 0.0
+    for attempt in range(1, PROBE_RUNS + 1):
+        name = "probe" if attempt == 1 else f"probe_again{attempt}"
+        table, starts, stops, virtual, seconds = with_tail(name, coarse, fine, frequency, state, edges,
+                                                           period, vectors)
+        spent += seconds
+        _, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
+        held = corrections[-HELD_PULSES:]
+        print(f"{name}: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps",
+              flush=True)
+        state = ringdeck.final_state(table, float(table["time"][-1]))
+        if np.ptp(held) <= SETTLED_PS * 1e-12:
+            return float(np.mean(held)), bias, free, step, state, spent
+    raise SimulationError(f"the injected ring did not settle in {PROBE_RUNS} runs of {PROBE_EDGES} pulses:"
+                          f" the last corrections differ by {np.ptp(held) * 1e12:.1f} ps")
 
 
 def correction_curve(coarse, fine, frequency, state, period=T_REF):

@@ -34,6 +34,11 @@ class SimulationError(RuntimeError):
     """A simulation or its output that can't be used."""
 
 
+# second run after a collapsed step
+SMALLER_STEP = 0.8
+TRAN_STEP = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", re.MULTILINE)
+
+
 def signoff_path(name):
     """Path named by a SIGNOFF_* variable, which must exist."""
     value = os.environ.get(name)
@@ -69,7 +74,33 @@ def supply():
 
 
 def run(deck, name, folder=None, timeout=3600):
-    """Run one deck in batch mode and return its log; fail on any error."""
+    """Run one deck in batch mode and return its log; fail on any error.
+
+    ngspice's step control can collapse at a source's corner ("Timestep too
+    small"); such a deck is run once more with its transient's largest step
+    cut to SMALLER_STEP of the first, which is no less accurate.
+    """
+    try:
+        return _run_once(deck, name, folder, timeout)
+    except SimulationError as error:
+        smaller = smaller_step(deck)
+        if "Timestep too small" not in str(error) or smaller is None:
+            raise
+        print(f"{name}: timestep too small, run again with {SMALLER_STEP} of the largest step", flush=True)
+        return _run_once(smaller, name, folder, timeout)
+
+
+def smaller_step(deck):
+    """The deck with its tran line's largest step scaled by SMALLER_STEP, or
+    None when the tran line gives no largest step."""
+    match = TRAN_STEP.search(deck)
+    if match is None:
+        return None
+    step = float(match.group(2)) * SMALLER_STEP
+    return deck[:match.start(2)] + f"{step:.4e}" + deck[match.end(2):]
+
+
+def _run_once(deck, name, folder, timeout):
     folder = Path(folder) if folder else run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -87,7 +118,8 @@ def run(deck, name, folder=None, timeout=3600):
     log = done.stdout + done.stderr
     log_path.write_text(log)
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log_path}")
+        stalled = "Timestep too small" if "Timestep too small" in log else ""
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log_path} {stalled}".rstrip())
     for line in log.splitlines():
         for pattern in FAILURE_PATTERNS:
             if pattern.search(line):

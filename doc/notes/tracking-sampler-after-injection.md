@@ -17,4 +17,6 @@ The whole loop deck shows the same. A copy of the loop bench's whole deck at fas
 
 At slow, 109 ps a cycle more drift moves the crossing before the pulse by 117 ps and the sampled one by 7 ps. At tt the sampled crossing moves 55 ps for 142 ps a cycle, because beta falls to about 0.7 that far from zero detuning. The CI run's sawtooths follow the same order: 17.9 ps at beta 0.898 (tt, 16), 20.4 and 37.1 ps at 0.955 and 0.966 (fast and slow, 16), 54.5 and 97.6 ps at 0.994 and 0.978 (fast and slow, 12).
 
-Fix, not made: sample the crossing half a ring period before the null, which carries the whole error, so that the sampler's gain is about 1/beta at every corner. The vring-supplied delay must then move from the tracking clock's path into the injection pulse's path (the pulse follows the reference edge by the delay chain, and trk_clk follows it by a fixed delay and the trim). Lowering beta towards 0.85 raises the present sampler's gain as well, but the corners spread beta from 0.90 to 0.99, so it cannot be held near 0.85 everywhere.
+Fix, proposed: sample the crossing half a ring period before the null, which carries the whole error, so that the sampler's gain is about 1/beta at every corner. The vring-supplied delay must then move from the tracking clock's path into the injection pulse's path (the pulse follows the reference edge by the delay chain, and trk_clk follows it by a fixed delay and the trim). Lowering beta towards 0.85 raises the present sampler's gain as well, but the corners spread beta from 0.90 to 0.99, so it cannot be held near 0.85 everywhere.
+
+The note on the tracking clock ahead of the injection pulse describes a pulse generator drawn this way and its gain on study decks (0.89 to 0.97 over tt, slow and fast at N = 12, against 0.067 at tt and 0.020 at slow). The loop bench has not been run with it, so the edge deviation at slow and fast with N = 12 is not yet known.

@@ -1,0 +1,87 @@
+# Tracking clock ahead of the injection pulse
+
+The tracking sampler read the stage-1 crossing half a ring period after the injection null, after the pulse had removed most of the phase error, so bb saw only about (1 - beta)/beta of the drift per reference cycle D (see the note on the tracking sampler that sees only the residual of each injection). The revised pulse generator clocks the sampler before the pulse instead. It reads the falling crossing of stage 1 that comes half a ring period before the rising crossing held in the pulse, and that crossing carries the whole phase error.
+
+This pulse generator is a study. Its netlist is kept apart from circuits/, which still holds the previous pulse generator, until the loop bench has run with it, because the loop bench and the model bench must first take the rising crossing of stage 1 into the pulse.
+
+## Design
+
+Both edges now come from one chain of vring-supplied ring-stage copies started by ref_b.
+
+| Node | Driven by | Feeds |
+| --- | --- | --- |
+| rd1 | an NMOS on ref_b, reset from vring while ref_b is low | rd2 |
+| rd2 | ring-stage copy | rd3, and the detect of the sampler clock (set_n) |
+| rd3 | ring-stage copy, 18 fF MIM | rd4 |
+| rd4 | ring-stage copy, 18 fF MIM | the detect of the pulse (late_n) |
+| set_n, sa1, sa2 | dynamic detect, inverter, trim stage | trk_clk driver |
+| late_n, late | dynamic detect, inverter | the inj_en-gated pulse gate and its delay line |
+
+trk_clk follows rd2 through the detect, one inverter, the trimmed stage and the driver. The pulse follows rd2 through two more ring-stage copies, an identical detect, an inverter and the pulse gate, so the pulse comes about 460 ps after trk_clk at tt and N = 12 and about 310 ps after it at N = 16 (trim 32). The part of that gap that follows the ring period is the two stage copies. The sampler needs the gap to shrink by about 112 ps between N = 12 and 16, and the two copies give about 146 ps, which is the main cause of the spread of the flip point below.
+
+The trim moved from the first stage copy to sa2, a VDD node pulled down by a 4.5 µm NMOS, with six binary NMOS capacitors, now of 0.42 by 0.6 µm units, driven by the trim input inverters as before. A higher trim delays the sampler, as before. The chain still switches on every ref_b edge whatever inj_en is, and only the pulse gate sees inj_en. The copy of buffer B and its sampler-input dummy are gone, because buffer B's delay no longer belongs in the path. The pulse generator draws 0.211 pC a reference cycle from vring (0.117 pC after the rising edge of ref_b, 0.094 pC after the falling one) against 0.325 pC (0.111 and 0.214 pC) before, because the trim capacitors no longer hang on a vring node (tt, N = 12, codes 8 and 34, a study deck with a 0 V source in the pulse generator's vring pin).
+
+The pulse follows ref_b by 0.8 to 1.1 ns instead of about 0.17 ns. With the logic's phase target unchanged, the crossing of stage 1 nearest the pulse is then the rising one, so the sampler's inputs are crossed in the ring cell (sn1 on its positive input) and bb still reads 1 for a slow ring. Note that the ring holds whichever crossing the pulse finds, as before. On the falling crossing bb's sense is inverted, as the note on the loop bench started on the wrong injection crossing describes.
+
+## Gain of the sampler
+
+The figures come from exploratory study decks under build/study (refbuf, pulsegen, bias, DAC, regulator, ring, TDC and output buffer with the injection bench's wire loads and loads, reference through 50 ohm with 200 ps edges, fixed codes and trim, injection on, 14 reference cycles, trap with the bench's time step, schematic). D is the free ring's period between pulses times N, less 20 ns. The sampled crossing is the zero crossing of sp1 - sn1 nearest trk_clk's rising edge, means over cycles 6 to 12.
+
+| Corner, N = 12 | Pulse generator | Codes (fine) | D (ps a cycle) | Sampled crossing after trk_clk (ps) | Gain |
+| --- | --- | --- | --- | --- | --- |
+| tt | previous, trim 14 | 26, 34, 42 | 45.1, 1.8, -39.2 | 102.6, 99.8, 96.9 | 0.067 |
+| slow | previous, trim 53 | 63, 71, 79 | 10.7, -27.7, -67.4 | 119.6, 118.8, 118.1 | 0.020 |
+| fast | previous, trim 2 | 44, 52 | 24.6, -25.0 | 99.1, 99.9 | -0.015 |
+| tt | revised, trim 32 | 26, 42 | 45.4, -40.7 | 142.7, 63.1 | 0.926 |
+| slow | revised, trim 32 | 63, 79 | 4.9, -74.1 | 152.1, 82.0 | 0.887 |
+| fast | revised, trim 32 | 44, 52 | 24.2, -25.3 | 101.0, 52.8 | 0.973 |
+
+At fast and fine 36 (D = 71.5 ps) the previous sampler moves by 17 ps more, because beta falls far from zero detuning, so its gain is near zero only where the loop settles. The crossing before the pulse in the previous design's decks moves by 1.08 (tt), 1.01 (slow) and 1.00 (fast) times D, and the revised sampler reads 0.89 to 0.97 of it, about 14 times the previous gain at tt and 44 times at slow, while the previous gain at fast near zero detuning was too small to measure. A sampler offset of 1 ps then costs about 1.1 ps a cycle of drift instead of 15 to 50 ps or more. The revised gain stays a little below 1/beta, which was not looked into further.
+
+## Trim and flip point
+
+The trim was stepped through 0, 8, ... 56 and 63, one code a reference cycle, after four cycles at 32, at the code of about zero drift of each corner, with trk_clk, the pulse and bb recorded. The trim moves only the sampler, so the ring's state does not change with it. The sampler decides about 98 ps (tt), 126 ps (slow) and 61 ps (fast) after trk_clk's 0.9 V crossing, read from the sampled crossing at the N = 12 flips. The flip at zero drift is the middle of the two codes between which bb changes, moved by 0.94 times the deck's own D divided by the trim step. Study decks lock on either crossing depending on their start, so the N = 16 decks were started from the opposite state of stage 1, which made them hold the rising crossing, as the loop does. The same N = 16 decks started as the N = 12 ones held the falling crossing at codes of larger drift, and their sampled crossings put the flip at zero drift at 12 (tt), 27 (slow) and 28 (fast).
+
+| Corner, N | Codes | D (ps a cycle) | Crossing in the pulse | Pulse (ps) | Pulse after ref_b (ps) | Trim step (ps) | trk_clk ahead of the pulse, codes 0 and 56 (ps) | bb flips between codes | Flip at zero drift |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 8, 34 | 2.0 | rising | 197.6 | 996 | 1.16 | 495.9, 430.9 | 32 and 40 | 34 |
+| tt, 16 | 28, 14 | -9.6 | rising | 197.6 | 796 | 1.19 | 351.0, 284.2 | 0 and 8 | 12 |
+| slow, 12 | 5, 65 | -5.6 | rising | 246.9 | 1065 | 1.42 | 521.0, 441.7 | 40 and 48 | 48 |
+| slow, 16 | 27, 40 | -15.7 | rising | 244.1 | 868 | 1.42 | 368.0, 288.6 | 16 and 24 | 30 |
+| fast, 12 | 12, 48 | -0.5 | rising | 194.6 | 922 | 0.98 | 464.6, 409.6 | 40 and 48 | 44 |
+| fast, 16 | 29, 47 | 15.3 | rising | 180.9 | 733 | 0.97 | 329.2, 274.9 | 32 and 40 | 21 |
+
+Every flip lies inside the middle three quarters of the range (codes 8 to 55), from 12 (tt, 16) to 48 (slow, 12), and the trim covers 61 to 89 ps in steps of 0.97 to 1.42 ps. The N = 16 figures rest on a correction of 8 to 15 codes for the decks' drift, and the two ways of reading them differ by up to 7 codes at fast, so they are good to a few codes only. tt at N = 16 lies 4 codes inside the range, so the margin there is small. The flip still moves 18 to 23 codes between N = 12 and 16, because the two stage copies make the gap follow the ring period by about 30 ps more than the sampler needs. Moving part of the gap into VDD gates mends the ratios but spreads the corners (version 5 below).
+
+The injection bench agrees (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out build/sim-inj-...`, schematic, on this pulse generator).
+
+| Corner, N | beta | Pulse (ps) | Null (ps after the pulse start) | zero_shift_codes | trim_code | Crossing the bench held | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 16 | 0.9179 | 197.2 | 158.6 | 0.007 | 10 | falling (bb 0 at low codes) | 6.66 |
+| slow, 12 | 0.9465 | 250.9 | 197.7 | 0.084 | 47 | rising (bb 1 at low codes) | 5.57 |
+| fast, 12 | 1.0191 | 181.1 | 172.9 | 0.007 | none, bb read 1, 0, 0, 0, 1, 1, 0 at codes 33 to 39 | rising (bb 1 at codes 0 to 32, 0 from 40) | 6.27 |
+| fast, 16 | 1.1140 | 174.6 | 157.7 | 0.036 | 17, with bb 1 at every code from 17 to 23 | falling (bb 0 at codes 0 to 16, 1 from 24) | 7.32 |
+
+The bench's reference starts at a fixed time, so it holds either crossing, and its trim_code is read from whichever it holds. At fast and N = 12 the bench still finds no single flip, as with the previous pulse generator. The trim step there is about 1 ps, while on the stepped-trim deck at fast, N = 12 and about zero drift the ring's crossings before the pulse (both the sampled one and the one a ring period earlier) move by up to 25 ps from one reference cycle to the next at fixed codes, so bb changes sign more than once near the flip. At 24 ps a cycle of drift the same crossings hold within 0.2 ps. The cause was not found. The beta figures above 1 at fast were not compared with the previous design on this version of the bench.
+
+## Attempts
+
+Each row is a version of the pulse generator on the stepped-trim decks (tt, N = 12 and 16, and the corners where given). The trk_clk time is from the pulse start at trim 32.
+
+| Version | Change | Result |
+| --- | --- | --- |
+| 1 | trim capacitors (0.42 by 0.5 µm units) on rd3, no MIM on rd3 or rd4, trk_clk from set_n through two plain inverters | rd3 fell 395 ps after rd2 at trim 32, about 7 ps a trim step, because a ring-stage NMOS driven from vring carries a fraction of the current of the VDD-driven one |
+| 2 | trim moved to sa2 (0.42 by 0.6 µm units), 18 fF MIM on rd4 only | trk_clk 343 ps ahead of the pulse at N = 12 and 221 ps at 16, so the flip lay below code 0 |
+| 3 | 18 fF MIM on rd3 as well | step 1.26 ps (tt), 1.45 (slow), 1.03 (fast); flip at zero drift about code 26 (tt, 12), 5 (tt, 16), 40 (slow, 12), 19 (slow, 16), 28 (fast, 12), 21 (fast, 16) |
+| 4 | as 2 without MIM, two inverters added before late | gap 382 and 284 ps, flip below code 0 at tt |
+| 5 | as 4 with 12 fF MIM on rd4 and two more inverters | the gap shrank by 113 ps from N = 12 to 16, as the sampler needs, but the four VDD inverters put the slow corner about 55 ps (38 codes) later than tt, outside the trim range |
+| 6 | as 3 with sa1 doubled (1.68 and 0.84 µm) | trk_clk 60 ps earlier, flip above code 63 at tt and N = 12 |
+| 7 | as 3 with sa1 at 0.96 and 0.48 µm | the version measured in the tables of this note |
+
+## Effect on the benches and the logic
+
+The pulse now comes about 0.83 ns (tt, N = 12) and 0.63 ns (tt, N = 16) later than with the previous pulse generator, close to half a ring period at both ratios. The falling crossing of stage 1 therefore comes within about half a TDC slot of where it came before (335 ps after ref_b at tt and N = 12 against 235 ps on the previous design's deck), so the logic's phase target (TDC slot 1) can stay as it is. The crossing that then sits in the pulse is the rising one, which is why the sampler's inputs are crossed. The loop bench, however, places the falling crossing at the pulse centre, so it must take the rising one with this pulse generator, or bb reads with the wrong sense. The model bench's reference path (ref_b through pulse_n to inj) now runs through the stage copies rd1 to rd4, late_n and late, which its list of driven nodes does not name.
+
+## What was not run
+
+The loop bench and CAL with the logic were not run on the revised pulse generator, the injection bench ran only at the corners in its table above, and neither the logic's crossing check nor the loop bench's choice of the crossing in the pulse was checked against the later pulse. The vring ripple that the chain's charge leaves, the power of refbuf and pulsegen, the trim's monotonicity between the codes stepped, the jitter that the longer vring-supplied path adds to the injection instant and mismatch were not measured. The figures above come from decks outside signoff, schematic.
