@@ -35,10 +35,13 @@ FIRST_EDGE = 10e-9
 SETTLE_EDGES = 2
 
 # The TDC is clocked by its own reference buffer every second ring cycle, in
-# the cycles that no injection pulse disturbs. Each sample falls 1/samples of
-# a ring cycle later in its cycle than the one before, so the samples walk
-# once through the ring cycle while injection holds the ring on the
-# reference. Clocks a single ring cycle apart leave the flops too little time
+# the cycles that no injection pulse disturbs. Each slot of a reference
+# period covers its own share of the ring cycle, and from one period to the
+# next every slot falls 1/samples of a cycle later, so the samples walk once
+# through the cycle while injection holds the ring on the reference. The
+# ring's frequency moves within a reference period with vring, which would
+# bunch the phases of a walk from slot to slot, but it moves alike in every
+# period, so each slot's own walk stays even. Clocks a single ring cycle apart leave the flops too little time
 # to reset: at the slow corner the first clock after a pulse then resolves
 # a boundary up to 0.06 LSB away from the clocks that follow it.
 SAMPLED_PERIODS = 16
@@ -59,8 +62,8 @@ SAMPLER_WINDOW = (0.3e-9, 2.5e-9)
 
 def sample_times(first_edge, periods, ratio, period):
     """Rising edges of the TDC clock: one every SPACING ring cycles in the
-    undisturbed slots of each reference period, each 1/count of a cycle later
-    in its cycle than the last."""
+    undisturbed slots of each reference period, slot s of period r placed
+    (s periods + r)/count of a cycle into its ring cycle."""
     slots = int((ratio - LAST_GAP - FIRST_SLOT - 1) // SPACING) + 1
     if ratio - LAST_GAP - FIRST_SLOT < 1 or periods < 1:
         raise SimulationError(f"no sample slots at ratio {ratio} over {periods} reference periods")
@@ -68,8 +71,29 @@ def sample_times(first_edge, periods, ratio, period):
     times = []
     for index in range(count):
         reference, slot = divmod(index, slots)
-        times.append(first_edge + reference * T_REF + (FIRST_SLOT + SPACING * slot + index / count) * period)
+        within = (slot * periods + reference) / count
+        times.append(first_edge + reference * T_REF + (FIRST_SLOT + SPACING * slot + within) * period)
     return np.array(times)
+
+
+def slot_window(ratio, period):
+    """Start and stop, from a reference edge, of the part of the reference
+    period that holds the TDC slots."""
+    if ratio - LAST_GAP <= FIRST_SLOT or period <= 0:
+        raise SimulationError(f"no slot window at ratio {ratio} and a {period * 1e12:.1f} ps ring period")
+    return FIRST_SLOT * period, (ratio - LAST_GAP) * period
+
+
+def slot_frequency(name, ratio, period):
+    """Free-running frequency over the TDC slots' part of the first
+    reference period of a free run. The pulse generator loads vring at each
+    reference edge, so the ring runs at another frequency there than over the
+    whole period, by up to about 0.3%, which would bunch the samples' phases."""
+    table = read_table(run_folder() / f"{name}.txt")
+    rising, _ = ringdeck.stage_crossings(table)
+    start, stop = slot_window(ratio, period)
+    edge = ringdeck.FREE_SETTLE / 2
+    return phase.mean_frequency(rising, edge + start, edge + stop)
 
 
 def free_run(ring, coarse, fine, name):
@@ -151,7 +175,10 @@ def main():
     # offset code, which it keeps between pulses, so that the samples walk
     # through the cycle in even steps.
     period = 1 / target
-    free_period = 1 / (frequency + FINE_OFFSET * gain)
+    slots = slot_frequency(f"free_{coarse}_{fine}", ratio, period)
+    free_period = 1 / (slots + FINE_OFFSET * gain)
+    print(f"free ring over the TDC slots {slots / 1e6:.3f} MHz, over whole reference periods"
+          f" {frequency / 1e6:.3f} MHz", flush=True)
     samples = sample_times(FIRST_EDGE + SETTLE_EDGES * T_REF, SAMPLED_PERIODS, ratio, free_period)
     stop = FIRST_EDGE + (SETTLE_EDGES + SAMPLED_PERIODS) * T_REF + TAIL_CYCLES * period
     references = [FIRST_EDGE + index * T_REF for index in range(SETTLE_EDGES + SAMPLED_PERIODS)]

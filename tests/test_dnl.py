@@ -15,10 +15,13 @@ def test_samples_walk_once_through_the_cycle():
     times = dnl.sample_times(first, 16, 16, PERIOD)
     assert times.size == 16 * 6
 
-    # each sample falls 1/count of a cycle later in its cycle than the last
-    cycles = (times - first) / PERIOD
+    # every slot walks 1/count of a cycle a period through its own share
+    cycles = (times - first - (np.arange(times.size) // 6) * T_REF) / PERIOD
     phases = np.mod(cycles - dnl.FIRST_SLOT, 1)
-    assert phases == pytest.approx(np.arange(times.size) / times.size, abs=1e-9)
+    assert np.sort(phases) == pytest.approx(np.arange(times.size) / times.size, abs=1e-9)
+    by_slot = phases.reshape(16, 6)
+    assert by_slot[:, 2] == pytest.approx((2 * 16 + np.arange(16)) / times.size, abs=1e-9)
+    assert by_slot[3] == pytest.approx((np.arange(6) * 16 + 3) / times.size, abs=1e-9)
 
     # two ring cycles between clock edges, for the flops to reset
     assert np.min(np.diff(times)) >= 2 * PERIOD
@@ -99,3 +102,17 @@ def test_search_fails_when_no_band_reaches():
     ring.frequency = lambda coarse, fine: 700e6 + 0.1e6 * fine
     with pytest.raises(SimulationError):
         dnl.zero_detuning(ring, 800e6)
+
+
+def test_slot_window_spans_the_slots():
+    start, stop = dnl.slot_window(16, 1.25e-9)
+    assert start == pytest.approx(3.6 * 1.25e-9)
+    assert stop == pytest.approx(14.6 * 1.25e-9)
+    assert dnl.slot_window(12, 1.25e-9)[1] < stop
+
+
+def test_slot_window_needs_room():
+    with pytest.raises(SimulationError):
+        dnl.slot_window(4, 1.25e-9)
+    with pytest.raises(SimulationError):
+        dnl.slot_window(16, 0.0)
