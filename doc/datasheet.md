@@ -34,28 +34,28 @@ The table gives each row of the specification at the three sign-off corners: tt 
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
-| f(0,0) | at most 600 MHz | 499.6 MHz | 534.8 MHz | 427.3 MHz | schematic, tuning |
-| f(63,127) | at least 800 MHz | 1111.2 MHz | 1070.9 MHz | 1151.1 MHz | schematic, tuning |
-| f(32,64) | none | 844.3 MHz | 844.0 MHz | 837.3 MHz | schematic, tuning |
-| smallest band overlap | at least 0.25 | 0.477 | 0.466 | 0.476 | schematic, tuning |
-| largest fine step | at most 0.06% | 0.0358% | 0.0303% | 0.0489% | schematic, tuning |
-| TDC DNL, injection on | at most 0.3 LSB | 0.174 LSB | 0.287 LSB | 0.178 LSB | schematic, dnl |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.295 LSB | | | schematic, dnl |
+| f(0,0) | at most 600 MHz | 504.8 MHz | 539.6 MHz | 435.8 MHz | schematic, tuning |
+| f(63,127) | at least 800 MHz | 1113.7 MHz | 1072.9 MHz | 1153.6 MHz | schematic, tuning |
+| f(32,64) | none | 845.9 MHz | 845.8 MHz | 838.1 MHz | schematic, tuning |
+| smallest band overlap | at least 0.25 | 0.477 | 0.4665 | 0.4765 | schematic, tuning |
+| largest fine step | at most 0.06% | 0.0348% | 0.0296% | 0.0465% | schematic, tuning |
+| TDC DNL, injection on | at most 0.3 LSB | 0.274 LSB | 0.324 LSB (missed) | 0.159 LSB | schematic, dnl of fca8fc2 |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.355 LSB (missed, sample 9) | | | schematic, dnl of fca8fc2 |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | schematic, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 114.4 / 17.9 ps (missed at 12) | 97.6 / 37.1 ps (missed) | 54.5 / 20.4 ps (missed) | schematic, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -23.4 / -41.4 dBc (missed at 12) | -25.3 / -28.7 dBc (missed) | -30.8 / -39.5 dBc (missed at 12) | schematic, loop |
-| supply power at 800 MHz | at most 7 mW | 3.30 mW | 3.21 mW | 3.43 mW | schematic, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 123.8 / 669.7% (missed) | 7.8 / 5.9% | 9.9 / 14.1% | model and schematic, loop |
-| lock time, reset release to LOCKED | at most 20 us | 14.46 us | not measured | not measured | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 6.97 ps | not measured | not measured | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.697 / 0.898 | 0.978 / 0.966 | 0.994 / 0.955 | schematic, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 38 / 15 | 52 / 42 | 20 / 11 | schematic, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 3.21 / 0.002 | 1.96 / 0.084 | 0.90 / 0.36 | schematic, injection |
+| edge deviation, N = 12 / 16 | at most 20 ps | 23.4 / 31.0 ps (missed) | 59.9 / 78.4 ps (missed) | 60.6 / 41.8 ps (missed) | schematic, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -42.0 / -33.6 dBc (missed at 16) | -27.4 / -25.3 dBc (missed) | -26.2 / -28.0 dBc (missed) | schematic, loop |
+| supply power at 800 MHz | at most 7 mW | 3.30 mW | 3.20 mW | 3.44 mW | schematic, loop |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 13.6 / 2.2% | 17.8 / 31.5% (missed at 16) | 13.1 / 8.0% | model and schematic, loop |
+| lock time, reset release to LOCKED | at most 20 us | 14.46 us | 14.36 us | 12.94 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.02 ps | 5.33 ps | 9.03 ps | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.956 / 0.896 | 0.990 / 0.968 | 0.999 / 0.967 | schematic, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 17 / 15 | 52 / 41 | 21 / 11 | schematic, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.057 / 0.019 | 0.109 / 0.057 | 0.044 / 0.134 | schematic, injection |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic, sampler |
 | logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
 
-The flow's slack and route rows are not built yet. The TDC DNL and the fine step hold with little margin at one corner each (0.295 LSB under mismatch, 0.0489% at fast).
+The flow's slack and route rows are not built yet. The edge deviation and the spur miss because the tracking sampler reads stage 1 after the injection has corrected it, and the TDC DNL because stage 1 alone carries the injection switch's load. The random jitter at fast and the injection strength at tt and N = 16 hold with little margin (9.03 ps, 0.896).
 
 ## Power by block
 
@@ -76,14 +76,14 @@ The model bench runs the whole sequence from reset at each corner, with the edge
 | Corner | Bias settling (DAC current within one fine step) | Lock time, worst of N = 12 to 16 | Source |
 | --- | --- | --- | --- |
 | tt | 5.11 us | 14.46 us | model, model bench |
-| slow | not measured | not measured | the model bench stops in its injection sweep |
-| fast | not measured | not measured | the model bench stops in its band map |
+| slow | 5.84 us | 14.36 us | model, model bench |
+| fast | 4.40 us | 12.94 us | model, model bench |
 
-The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt. `doc/sequence.md` gives the cycles that each state takes.
+The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at every corner. `doc/sequence.md` gives the cycles that each state takes.
 
 ## Random jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, never a measured jitter: ngspice has no periodic noise analysis and its devices are silent in transient. The model bench takes the ring's impulse sensitivity from 32 small charge kicks in one transient and each device's noise from `.noise` at 32 bias points of the ring's cycle, adds the supply, reference and output paths, and applies the injection's high-pass with the measured beta. `doc/noise.md` gives the method.
+Random jitter is an estimate from simulated sensitivities and device noise, never a measured jitter: ngspice has no periodic noise analysis and its devices are silent in transient. The model bench takes the ring's impulse sensitivity from 24 small charge kicks in one transient and each device's noise from `.noise` at 32 bias points of the ring's cycle, adds the supply, reference and output paths, and applies the injection's high-pass with the measured beta. `doc/noise.md` gives the method.
 
 ![Phase noise by source at tt, estimate](img/phase_noise_tt.png)
 
