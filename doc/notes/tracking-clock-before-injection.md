@@ -2,7 +2,7 @@
 
 The tracking sampler read the stage-1 crossing half a ring period after the injection null, after the pulse had removed most of the phase error, so bb saw only about (1 - beta)/beta of the drift per reference cycle D (see the note on the tracking sampler that sees only the residual of each injection). The revised pulse generator clocks the sampler before the pulse instead. It reads the falling crossing of stage 1 that comes half a ring period before the rising crossing held in the pulse, and that crossing carries the whole phase error.
 
-This pulse generator is a study. Its netlist is kept apart from circuits/, which still holds the previous pulse generator, until the loop bench has run with it, because the loop bench and the model bench must first take the rising crossing of stage 1 into the pulse.
+This pulse generator is a study, run on decks outside the sign-off benches. circuits/ still holds the previous pulse generator. The revised one goes in once the loop bench and the model bench take the rising crossing of stage 1 into the pulse and the loop bench has run with it.
 
 ## Design
 
