@@ -97,12 +97,7 @@ def slot_frequency(name, ratio, period):
 
 
 def free_run(ring, coarse, fine, name):
-    """One free run at a code, from the state that the last run ended in.
-    The regulator's compensation node starts at the amplifier's output,
-    where it settles with no current in its resistor, because its own time
-    constant of about 40 ns would leave vring moving for several runs."""
-    if "xvreg.amp" in ring.state:
-        ring.state["xvreg.zero"] = ring.state["xvreg.amp"]
+    """One free run at a code, from the state that the last run ended in."""
     return ring.settle(coarse, fine, name)
 
 

@@ -179,6 +179,17 @@ def reference(edges, name="ref", node="ref_in", high_time=None):
 CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
 
 
+def free_start(state):
+    """Start of a free run from the state that the last run ended in, with
+    the regulator's compensation node at its DC level, the amplifier's
+    output: its own time constant of about 40 ns would leave vring moving
+    for several runs."""
+    start = dict(state)
+    if "xvreg.amp" in start:
+        start["xvreg.zero"] = start["xvreg.amp"]
+    return start
+
+
 def start_state(state):
     """Start the ring from one side, and the regulator from the state that
     the last run ended in, so that the 100 pF on vring need not settle again."""
@@ -263,11 +274,7 @@ class Ring:
         deck = head(f"free run, coarse {coarse} fine {fine}")
         deck += reference(edges)
         deck += fixed_inputs(levels)
-        # Start the compensation node at its DC level, the amplifier's output.
-        start = dict(self.state)
-        if "xvreg.amp" in start:
-            start["xvreg.zero"] = start["xvreg.amp"]
-        deck += start_state(start)
+        deck += start_state(free_start(self.state))
         vectors = ["v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in CARRIED]
         deck += transient(FREE_STOP, step_for(self.target), vectors, name)
         log = run(deck, name)

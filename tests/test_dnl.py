@@ -81,14 +81,6 @@ def test_search_lands_near_the_target():
             assert len(ring.runs) <= dnl.SEARCH_RUNS + 1
 
 
-def test_search_starts_the_compensation_node_at_the_amplifier():
-    ring = LinearRing(3e6)
-    dnl.zero_detuning(ring, 800e6)
-    assert "xvreg.zero" not in ring.starts[0]
-    for start in ring.starts[1:]:
-        assert start["xvreg.zero"] == start["xvreg.amp"]
-
-
 def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
     # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
     ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64))

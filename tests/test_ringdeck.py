@@ -78,3 +78,11 @@ def test_stale_first_reading_does_not_bend_the_fine_gain():
     coarse, fine, frequency, slope, _ = search(stale)
     assert abs(frequency - 800e6) <= 0.3e6, f"ended at coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz"
     assert 80e3 < slope < 250e3, f"fine gain {slope / 1e3:.1f} kHz a code"
+
+
+def test_free_start_puts_the_compensation_node_at_the_amplifier():
+    state = {"vring": 1.1, "xvreg.amp": 1.38, "xvreg.zero": 1.5}
+    start = ringdeck.free_start(state)
+    assert start["xvreg.zero"] == 1.38 and start["vring"] == 1.1
+    assert state["xvreg.zero"] == 1.5
+    assert ringdeck.free_start({"vring": 1.1}) == {"vring": 1.1}
