@@ -11,6 +11,7 @@ import numpy as np
 from benches import injection, ringdeck
 from ilcm import curve, measure, phase, phasenoise
 from ilcm.spice import SimulationError, corner, header, measures, netlist, read_table, run, run_folder, supply
+from ilcm.tasks import Tasks
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -91,11 +92,14 @@ CODE_PORTS = ([f"coarse{bit}" for bit in range(COARSE_BITS - 1, -1, -1)]
               + [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)])
 SUPPLY_BLOCKS = ("xbias.", "xdac.", "xvreg.")
 BAND_SAMPLE = 3
-SETTLE_STOP = 24e-6
+SETTLE_STOPS = (14e-6, 24e-6)
 SETTLE_STEP = 5e-9
 SETTLE_TAIL = 2e-6
 SETTLE_AVERAGE = 10
 BIAS_START = 0.2e-6
+
+# workers, each running one ngspice process at a time
+WORKERS = 2
 
 RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
 WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
@@ -225,7 +229,8 @@ def ring_sensitivity(label, vring, freq):
     phases = (order + 0.5) / KICKS
     cycle = START_CYCLES + CYCLES_BETWEEN_KICKS * np.arange(KICKS)
     kicks = (cycle + phases) * period
-    cycles = START_CYCLES + CYCLES_BETWEEN_KICKS * KICKS + CYCLES_BETWEEN_KICKS
+    # stop once the last kick's settled crossings are in, with a cycle to spare
+    cycles = START_CYCLES + CYCLES_BETWEEN_KICKS * (KICKS - 1) + KICK_SETTLE + KICK_WINDOW + 2
     name = f"isf_{label}"
     table = ring_transient(name, vring, cycles, period, [kick_source(kicks)], extra=OUTBUF_CLAMPS)
 
@@ -531,19 +536,32 @@ def bias_settling(coarse, lsb):
     step of its final value, with the regulator as the DAC's load."""
     edge = f"vbias_en bias_en_src 0 pwl(0 0 {BIAS_START:.4g} 0 {BIAS_START + 200e-12:.4g} {{vdd}})"
     body = [edge, f"rbias_en bias_en_src bias_en {DRIVE_OHMS}", ".options method=trap"]
-    control = [f"tran {SETTLE_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_STEP:.3g}",
-               "let idac = i(vidac)", "wrdata settle.txt idac v(vbp) v(vring)"]
-    # keep the ring disabled, as in BIAS
-    run(supply_deck("* bias settling", {}, body, control, coarse, FINE_MID, ring_on=False), "settle")
-    table = read_table(run_folder() / "settle.txt")
 
-    # Average the current over 50 ns, because single steps of the
-    # integrator show glitches of a few tens of nanoamperes.
-    try:
-        return phasenoise.settling_time(table["time"], table["idac"], lsb, BIAS_START, SETTLE_TAIL,
-                                          SETTLE_STEP, SETTLE_AVERAGE)
-    except ValueError as error:
-        raise SimulationError(f"DAC current after bias_en: {error}") from error
+    # Stop at the short time first. The long run, which covers the largest
+    # bias_time, follows unless the current settled at least two tails ahead
+    # of the short run's tail. Up to the short stop both take the same steps.
+    for stop in SETTLE_STOPS:
+        name = "settle" if stop == SETTLE_STOPS[0] else f"settle_{stop * 1e6:.0f}us"
+        control = [f"tran {SETTLE_STEP:.3g} {stop:.4g} 0 {SETTLE_STEP:.3g}",
+                   "let idac = i(vidac)", f"wrdata {name}.txt idac v(vbp) v(vring)"]
+        # keep the ring disabled, as in BIAS
+        run(supply_deck("* bias settling", {}, body, control, coarse, FINE_MID, ring_on=False), name)
+        table = read_table(run_folder() / f"{name}.txt")
+
+        # Average the current over 50 ns, because single steps of the
+        # integrator show glitches of a few tens of nanoamperes.
+        try:
+            settle, final = phasenoise.settling_time(table["time"], table["idac"], lsb, BIAS_START, SETTLE_TAIL,
+                                                     SETTLE_STEP, SETTLE_AVERAGE)
+        except ValueError as error:
+            if stop == SETTLE_STOPS[-1]:
+                raise SimulationError(f"DAC current after bias_en: {error}") from error
+            print(f"DAC current after bias_en within {stop * 1e6:.0f} us: {error}", flush=True)
+            continue
+        if stop == SETTLE_STOPS[-1] or BIAS_START + settle <= stop - 3 * SETTLE_TAIL:
+            return settle, final
+        print(f"DAC current settled {settle * 1e6:.3f} us after bias_en, too near the end of "
+              f"{stop * 1e6:.0f} us", flush=True)
 
 
 def zero_detuning(ring, target, coarse, fine, step):
@@ -666,45 +684,77 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     return beta, shape
 
 
-def ring_estimate(ratio, points, reference, shared):
-    """Block parameters and every noise source of one ratio."""
+def ring_tuning(ratio, earlier):
+    """Held vring that runs the ring at the ratio's frequency. The search
+    starts from the ring runs of the ratio before it, whose points it keeps."""
     target = ratio * F_REF
     label = f"n{ratio}"
+    points = dict(earlier["points"]) if earlier else {}
     print(f"ratio {ratio}: tuning the ring to {target / 1e6:.0f} MHz on a held vring", flush=True)
     vring, freq, gain = tune_ring(target, label, points)
     print(f"ratio {ratio}: vring {vring:.4f} V, {freq / 1e6:.2f} MHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+    return {"ratio": ratio, "label": label, "vring": vring, "freq": freq, "gain": gain, "points": points}
 
-    # ring: sensitivity from kicks, device noise at the cycle's bias points
+
+def ring_kicks(tuning):
+    """Sensitivity of the tuned ring from kicks, and its node voltages."""
+    ratio = tuning["ratio"]
     print(f"ratio {ratio}: {KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC on {KICKED}", flush=True)
-    grid, h, voltages, period, unkicked = ring_sensitivity(label, vring, freq)
+    grid, h, voltages, period, unkicked = ring_sensitivity(tuning["label"], tuning["vring"], tuning["freq"])
     print(f"ratio {ratio}: sensitivity from {h.min() * 1e-3:.3f} to {h.max() * 1e-3:.3f} ps/fC, "
           f"cycle mean {np.mean(h) * 1e-3:.4f} ps/fC", flush=True)
-    print(f"ratio {ratio}: device noise at {BIAS_POINTS} bias points", flush=True)
-    offsets, keys, white, flicker = ring_noise(label, vring, voltages)
-    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
-    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
-    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
-
-    # supply: the code for this vring, its fine gain and the noise on vring
     load = {node: float(values[0]) for node, values in voltages.items()}
-    if "bands" not in shared:
-        print("vring of every code through the DAC and regulator", flush=True)
-        shared["bands"] = band_vrings(load, vring)
-    coarse, dc = supply_operating(label, vring, load, shared["bands"])
+    return {"grid": grid, "h": h, "voltages": voltages, "unkicked": unkicked, "load": load}
+
+
+def band_map(tuning, ring):
+    print("vring of every code through the DAC and regulator", flush=True)
+    return band_vrings(ring["load"], tuning["vring"])
+
+
+def operating_point(tuning, ring, bands):
+    """Coarse code for the tuned vring, its fine gain and the DAC's fine step."""
+    ratio, vring = tuning["ratio"], tuning["vring"]
+    coarse, dc = supply_operating(tuning["label"], vring, ring["load"], bands)
     fine_vring = (dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]) / FINE_TOP
-    fine_gain = gain * fine_vring / freq
+    fine_gain = tuning["gain"] * fine_vring / tuning["freq"]
     lsb = abs(dc[f"idac_f{FINE_MID + 1}"] - dc[f"idac_f{FINE_MID}"])
     print(f"ratio {ratio}: coarse code {coarse}, vring {dc['vring_f0']:.4f} to {dc[f'vring_f{FINE_TOP}']:.4f} V "
           f"over the fine codes, {fine_gain * 100:.4f} % a fine code", flush=True)
+    return {"coarse": coarse, "dc": dc, "fine_gain": fine_gain, "lsb": lsb}
+
+
+def injection_block(tuning, operating):
+    ratio = tuning["ratio"]
     print(f"ratio {ratio}: injection curve on the regulated ring", flush=True)
-    beta, correction = injection_curve(ratio, coarse, dc, vring, fine_gain)
+    return injection_curve(ratio, operating["coarse"], operating["dc"], tuning["vring"], operating["fine_gain"])
 
-    supply_freq, supply_density = supply_noise(label, load, coarse, FINE_MID)
+
+def ring_device_noise(tuning, ring):
+    print(f"ratio {tuning['ratio']}: device noise at {BIAS_POINTS} bias points", flush=True)
+    return ring_noise(tuning["label"], tuning["vring"], ring["voltages"])
+
+
+def supply_and_output(tuning, ring, operating):
+    """Noise on vring at the ratio's code, and the output path's edge noise."""
+    label = tuning["label"]
+    supply_freq, supply_density = supply_noise(label, ring["load"], operating["coarse"], FINE_MID)
+    print(f"ratio {tuning['ratio']}: output path edge noise", flush=True)
+    out_freq, output = outbuf_noise(label, tuning["vring"], ring["unkicked"], tuning["freq"])
+    return supply_freq, supply_density, out_freq, output
+
+
+def ring_estimate(tuning, ring, operating, injection, device, supply_output, reference):
+    """Every noise source of one ratio, with the tracking loop closed."""
+    ratio, freq, gain = tuning["ratio"], tuning["freq"], tuning["gain"]
+    grid, h = ring["grid"], ring["h"]
+    fine_gain, beta = operating["fine_gain"], injection[0]
+    offsets, keys, white, flicker = device
+    bias_grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    h_grid = phasenoise.periodic_interp(grid, h, bias_grid)
+    ring_free = phasenoise.ring_timing_psd(offsets, h_grid, white, flicker, len(RING_NODES))
+    supply_freq, supply_density, out_freq, output = supply_output
     supply_free = phasenoise.supply_timing_psd(supply_freq, supply_density, gain, freq)
-
-    # output path
-    print(f"ratio {ratio}: output path edge noise", flush=True)
-    out_freq, output = outbuf_noise(label, vring, unkicked, freq)
     ref_freq, ref_psd = reference
     for other in (supply_freq, out_freq, ref_freq):
         if not np.allclose(other, offsets):
@@ -729,8 +779,9 @@ def ring_estimate(ratio, points, reference, shared):
         "reference": ref_psd * phasenoise.injection_lowpass(offsets, beta, F_REF, loop_gain),
         "outbuf": output,
     }
-    return {"ratio": ratio, "vring": vring, "freq": freq, "gain": gain, "beta": beta, "coarse": coarse,
-            "fine_gain": fine_gain, "lsb": lsb, "correction": correction, "offsets": offsets, "sources": sources,
+    return {"ratio": ratio, "vring": tuning["vring"], "freq": freq, "gain": gain, "beta": beta,
+            "coarse": operating["coarse"], "fine_gain": fine_gain, "lsb": operating["lsb"],
+            "correction": injection[1], "offsets": offsets, "sources": sources,
             "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
             "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
 
@@ -782,53 +833,94 @@ def lock_time(parameters, ratio, settle):
     return cosim.lock_time(rows), bias_time
 
 
+def settling(operating):
+    print("bias settling from bias_en", flush=True)
+    return bias_settling(operating["coarse"], operating["lsb"])
+
+
+def range_ends(tuning, bands):
+    """Ring runs at the vring of the lowest and highest code, where the runs
+    so far don't reach them; returns every ring run."""
+    points = dict(tuning["points"])
+    for vring in (bands.min(), bands.max()):
+        if not min(points) <= vring <= max(points):
+            points[vring] = ring_frequency(f"ring_end_{len(points)}", vring, 1 / (RATIOS[-1] * F_REF))
+    return points
+
+
 def main():
     began = cpu_seconds()
     print(f"model bench, corner {corner()}, vdd {supply()} V", flush=True)
     print("Random jitter here is an estimate from simulated sensitivities and device noise, "
           "not a measured jitter.", flush=True)
 
-    # reference path, shared by the ratios
-    points = {}
-    print("reference path edge noise", flush=True)
-    reference = reference_noise("ref", VRING_GUESSES[0])
+    # Queue the decks on two workers, each of which runs one ngspice process
+    # at a time, and print their lines in the order of a sequential run. The
+    # ratios share their ring runs and the first ratio's band map, so the
+    # queue order keeps every task behind the ones it waits for.
+    first, last = RATIOS[0], RATIOS[-1]
+    estimates = []
+    with Tasks(WORKERS) as tasks:
+        earlier = tasks.submit(f"tune {first}", ring_tuning, first, None)
+        tasks.submit("reference", reference_noise, "ref", VRING_GUESSES[0])
+        for ratio in RATIOS[1:]:
+            earlier = tasks.submit(f"tune {ratio}", ring_tuning, ratio, earlier)
+        for ratio in RATIOS:
+            tasks.submit(f"kicks {ratio}", ring_kicks, tasks.futures[f"tune {ratio}"])
+        tasks.submit("bands", band_map, tasks.futures[f"tune {first}"], tasks.futures[f"kicks {first}"])
+        for ratio in RATIOS:
+            tuning, kicks = tasks.futures[f"tune {ratio}"], tasks.futures[f"kicks {ratio}"]
+            operating = tasks.submit(f"operating {ratio}", operating_point, tuning, kicks, tasks.futures["bands"])
+            tasks.submit(f"injection {ratio}", injection_block, tuning, operating)
+        for ratio in RATIOS:
+            tuning, kicks = tasks.futures[f"tune {ratio}"], tasks.futures[f"kicks {ratio}"]
+            tasks.submit(f"device noise {ratio}", ring_device_noise, tuning, kicks)
+            tasks.submit(f"outputs {ratio}", supply_and_output, tuning, kicks, tasks.futures[f"operating {ratio}"])
+        tasks.submit("settling", settling, tasks.futures[f"operating {last}"])
+        tasks.submit("range ends", range_ends, tasks.futures[f"tune {last}"], tasks.futures["bands"])
 
-    estimates, shared = [], {}
-    for ratio in RATIOS:
-        estimates.append(ring_estimate(ratio, points, reference, shared))
-        print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
+        # reference path, shared by the ratios
+        print("reference path edge noise", flush=True)
+        reference = tasks.report("reference")
+        for ratio in RATIOS:
+            tuning = tasks.report(f"tune {ratio}")
+            kicks = tasks.report(f"kicks {ratio}")
+            device = tasks.report(f"device noise {ratio}")
+            if ratio == first:
+                tasks.report("bands")
+            operating = tasks.report(f"operating {ratio}")
+            injection = tasks.report(f"injection {ratio}")
+            supply_output = tasks.report(f"outputs {ratio}")
+            estimates.append(ring_estimate(tuning, kicks, operating, injection, device, supply_output, reference))
+            print(f"cpu {cpu_seconds() - began:.1f} s", flush=True)
 
-    worst = 0.0
-    for estimate in estimates:
-        ratio, offsets = estimate["ratio"], estimate["offsets"]
-        for source, psd in estimate["sources"].items():
-            print(f"rj_{source}_n{ratio}_ps = {phasenoise.rms_jitter(offsets, psd, *BAND) * 1e12:.4f}")
-        print(f"rj_ring_free_n{ratio}_ps = {phasenoise.rms_jitter(offsets, estimate['ring_free'], *BAND) * 1e12:.4f}")
-        print(f"fine_gain_n{ratio}_pct = {estimate['fine_gain'] * 100:.5f}")
-        print(f"ring_gain_n{ratio}_mhz_per_v = {estimate['gain'] / 1e6:.2f}")
-        print(f"tracking_loop_gain_n{ratio} = {estimate['loop_gain']:.5f}")
-        write_spectra(estimate)
-        rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
-        print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
-        print(f"beta_n{ratio} = {estimate['beta']:.4f}")
-        worst = max(worst, rj)
-    beta_used = min(estimate["beta"] for estimate in estimates)
-    print(f"beta_used = {beta_used:.4f}")
-    print(f"beta_used is the lower of beta_n{RATIOS[0]} and beta_n{RATIOS[-1]}, from the injection curves "
-          f"run in this bench at corner {corner()}; each ratio's estimate uses its own beta", flush=True)
-    print(f"rj_ps = {worst * 1e12:.4f}", flush=True)
+        worst = 0.0
+        for estimate in estimates:
+            ratio, offsets = estimate["ratio"], estimate["offsets"]
+            for source, psd in estimate["sources"].items():
+                print(f"rj_{source}_n{ratio}_ps = {phasenoise.rms_jitter(offsets, psd, *BAND) * 1e12:.4f}")
+            print(f"rj_ring_free_n{ratio}_ps = {phasenoise.rms_jitter(offsets, estimate['ring_free'], *BAND) * 1e12:.4f}")
+            print(f"fine_gain_n{ratio}_pct = {estimate['fine_gain'] * 100:.5f}")
+            print(f"ring_gain_n{ratio}_mhz_per_v = {estimate['gain'] / 1e6:.2f}")
+            print(f"tracking_loop_gain_n{ratio} = {estimate['loop_gain']:.5f}")
+            write_spectra(estimate)
+            rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
+            print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
+            print(f"beta_n{ratio} = {estimate['beta']:.4f}")
+            worst = max(worst, rj)
+        beta_used = min(estimate["beta"] for estimate in estimates)
+        print(f"beta_used = {beta_used:.4f}")
+        print(f"beta_used is the lower of beta_n{first} and beta_n{last}, from the injection curves "
+              f"run in this bench at corner {corner()}; each ratio's estimate uses its own beta", flush=True)
+        print(f"rj_ps = {worst * 1e12:.4f}", flush=True)
 
-    # bias settling at the highest ratio's code
-    last = estimates[-1]
-    print("bias settling from bias_en", flush=True)
-    settle, final = bias_settling(last["coarse"], last["lsb"])
-    print(f"bias_settle_us = {settle * 1e6:.4f}", flush=True)
+        # bias settling at the highest ratio's code
+        settle, final = tasks.report("settling")
+        print(f"bias_settle_us = {settle * 1e6:.4f}", flush=True)
 
-    # ring frequency at the ends of the range, for the model's bands
-    bands = shared["bands"]
-    for vring in (bands.min(), bands.max()):
-        if not min(points) <= vring <= max(points):
-            points[vring] = ring_frequency(f"ring_end_{len(points)}", vring, 1 / (RATIOS[-1] * F_REF))
+        # ring frequency at the ends of the range, for the model's bands
+        points = tasks.report("range ends")
+        bands = tasks.futures["bands"].result()
 
     # run the logic against the model from reset
     worst_lock, unlocked = 0.0, []

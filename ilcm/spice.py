@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -100,10 +101,40 @@ def smaller_step(deck):
     return deck[:match.start(2)] + f"{step:.4e}" + deck[match.end(2):]
 
 
+# decks being run by the threads of this process
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
+def write_spiceinit(folder):
+    """Write .spiceinit unless it holds SPICEINIT already. A new one goes in
+    by rename, so that an ngspice starting in another thread never reads it
+    half written."""
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, path)
+
+
 def _run_once(deck, name, folder, timeout):
     folder = Path(folder) if folder else run_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    key = (folder.resolve(), name)
+    with RUNNING_LOCK:
+        if key in RUNNING:
+            raise SimulationError(f"{name}: the deck is already running in {folder}")
+        RUNNING.add(key)
+    try:
+        return _run_deck(deck, name, folder, timeout)
+    finally:
+        with RUNNING_LOCK:
+            RUNNING.discard(key)
+
+
+def _run_deck(deck, name, folder, timeout):
+    write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
