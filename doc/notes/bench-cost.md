@@ -88,3 +88,7 @@ Every figure below is from the schematic, run with `/usr/bin/time -v signoff sim
 | tt, 4237dc3 (sequential) | 12:26 | 12.34 | 14.4590 | 7.0227 | 0.9125 | 0.9124 |
 | tt, two workers | 5:34 | 10.73 | 14.4590 | 7.0227 | 0.9125 | 0.9124 |
 | tt, CI run of 9151be1 | | 12.35 | 14.459 | 7.0227 | 0.9125 | 0.9124 |
+| slow, two workers | 6:58 | 13.48 | 14.3590 | 5.3303 | 0.9946 | 0.9823 |
+| slow, CI run of 9151be1 | | 13.19 | 14.359 | 5.3303 | 0.9946 | 0.9823 |
+
+Apart from the `cpu` lines, the logs of the runs with two workers equal line for line the log of the sequential run at tt and the CI run's log at slow, so every deck and figure is unchanged. At slow the decks of N = 12 take the longer chain, because its search runs eight free runs and its injection sweep collapses its step once and runs again, as in the CI run, and the two workers finish within a second of each other. The wall time now follows that chain rather than the sum of all decks. The shorter settling run and kick transients save about 15 s of CPU time at tt (the settling run took 21 s in the sequential run and 11 s now), and the rest of the difference in CPU minutes comes from the machine's load, under which one deck's transient time varies by a third (probe_n12 at tt took 28.6 s in the CI run, 44.2 s in the sequential run and 32.5 s now). With two corners side by side, as in CI's fault phase, the bench keeps four ngspice processes busy instead of two.
