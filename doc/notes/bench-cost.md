@@ -90,5 +90,7 @@ Every figure below is from the schematic, run with `/usr/bin/time -v signoff sim
 | tt, CI run of 9151be1 | | 12.35 | 14.459 | 7.0227 | 0.9125 | 0.9124 |
 | slow, two workers | 6:58 | 13.48 | 14.3590 | 5.3303 | 0.9946 | 0.9823 |
 | slow, CI run of 9151be1 | | 13.19 | 14.359 | 5.3303 | 0.9946 | 0.9823 |
+| fast, two workers | 6:39 | 12.47 | 12.9390 | 9.0331 | 0.9557 | 0.9526 |
+| fast, CI run of 9151be1 | | 15.73 | 12.939 | 9.0331 | 0.9557 | 0.9526 |
 
-Apart from the `cpu` lines, the logs of the runs with two workers equal line for line the log of the sequential run at tt and the CI run's log at slow, so every deck and figure is unchanged. At slow the decks of N = 12 take the longer chain, because its search runs eight free runs and its injection sweep collapses its step once and runs again, as in the CI run, and the two workers finish within a second of each other. The wall time now follows that chain rather than the sum of all decks. The shorter settling run and kick transients save about 15 s of CPU time at tt (the settling run took 21 s in the sequential run and 11 s now), and the rest of the difference in CPU minutes comes from the machine's load, under which one deck's transient time varies by a third (probe_n12 at tt took 28.6 s in the CI run, 44.2 s in the sequential run and 32.5 s now). With two corners side by side, as in CI's fault phase, the bench keeps four ngspice processes busy instead of two.
+Apart from the `cpu` lines, the logs of the runs with two workers equal line for line the log of the sequential run at tt and the CI run's logs at slow and fast, so every deck and figure is unchanged. At slow the decks of N = 12 take the longer chain, because its search runs eight free runs and its injection sweep collapses its step once and runs again, as in the CI run, and the two workers finish within a second of each other. The wall time now follows that chain rather than the sum of all decks. The shorter settling run and kick transients save about 15 s of CPU time at tt (the settling run took 21 s in the sequential run and 11 s now), and the rest of the difference in CPU minutes comes from the machine's load, under which one deck's transient time varies by a third (probe_n12 at tt took 28.6 s in the CI run, 44.2 s in the sequential run and 32.5 s now). With two corners side by side, as in CI's fault phase, the bench keeps four ngspice processes busy instead of two.
