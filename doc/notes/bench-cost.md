@@ -74,11 +74,11 @@ The ring deck's free runs (benches/ringdeck.py), which the injection and loop be
 
 In the CI run of 9151be1 the model bench took about 13 minutes at each corner, all in one ngspice process at a time. In the fault phase signoff runs it again at every corner under the bias-core fault, two corners side by side, so it set most of that phase's 27 minutes. At tt its decks took 790 s of wall time (from the times of each deck and its log), of which the injection sweeps (curve_n16 110 s, curve_n12 67 s, probe_n16 58 s, probe_n12 30 s), the free runs of the zero-detuning search (117 s), the kick transients (isf_n12 99 s, isf_n16 93 s) and the bias settling run (40 s) took three quarters. The logic runs against the model took 12 s.
 
-The bench now queues its decks as tasks on two worker threads, each of which starts one ngspice process at a time (`WORKERS` in `benches/model.py`, `ilcm/tasks.py`). Every task prints into its own buffer, and the bench prints the buffers in the order of the sequential bench, so the log reads as before apart from the `cpu` progress lines. The tasks are the held-vring tuning of each ratio, the kick transient of each ratio, the band map, each ratio's operating point and injection sweeps, each ratio's device noise, its supply noise and output path, the reference path, the bias settling and the runs at the ends of the range. Each task waits only for tasks queued ahead of it, and the workers take tasks in queue order, so the queue can't deadlock. The second ratio's tuning starts from the first ratio's ring runs and both ratios take the first ratio's band map, as before, so every deck is the one that the sequential bench ran. The longest chain is the tuning of both ratios, the kick transient at N = 16 and its injection sweeps, which ended 300 s into the run at tt, while the other worker ran the rest until 323 s. `cpu_minutes` still counts the ngspice processes of both workers, because the bench reads the CPU time of all its finished child processes.
+The bench now queues its decks as tasks on two worker threads, each of which starts one ngspice process at a time (`WORKERS` in `benches/model.py`, `ilcm/tasks.py`). Every task prints into its own buffer, and the bench prints the buffers in the order of the sequential bench, so the log reads as before apart from the `cpu` progress lines. Note that a task's lines appear only when it and every task printed ahead of it have finished, so the log grows in bursts. The tasks are the held-vring tuning of each ratio, the kick transient of each ratio, the band map, each ratio's operating point and injection sweeps, each ratio's device noise, its supply noise and output path, the reference path, the bias settling and the runs at the ends of the range. Each task waits only for tasks queued ahead of it, and the workers take tasks in queue order, so the queue can't deadlock. The second ratio's tuning starts from the first ratio's ring runs and both ratios take the first ratio's band map, as before, so every deck is the one that the sequential bench ran. The longest chain is the tuning of both ratios, the kick transient at N = 16 and its injection sweeps, which ended 300 s into the run at tt, while the other worker ran the rest until 323 s. `cpu_minutes` still counts the ngspice processes of both workers, because the bench reads the CPU time of all its finished child processes.
 
 Two decks were cut where their reading does not change.
 
-- The kick transient stopped 12 ring cycles after the last kick, whose shift needs only the five crossings that follow it. It now stops 7 cycles after it, which saves 5 of 162 cycles. The steps before the stop are the same, and the shifts from the CI run's tables cut at 157 cycles equal those from the whole tables at tt for both ratios.
+- The kick transient stopped 12 ring cycles after the start of the last kick's cycle, while that kick's shift needs only the five crossings that follow it. It now stops 7 cycles after that start, which saves 5 of 162 cycles. The steps before the stop are the same, and the shifts from the CI run's tables cut at 157 cycles equal those from the whole tables at tt for both ratios.
 - The bias settling ran 24 us to cover the largest bias_time (255 units, 20.4 us), while the current settles within 4.4 to 5.9 us. It now runs 14 us and reads the final value over the last 2 us, and runs the 24 us deck only when the current settled less than 6 us before the end. In the CI runs of 9151be1 (three corners, and the bias-core fault at three corners) the settling read from the tables cut at 14 us equals that of the whole tables to the 5 ns step.
 
 Every figure below is from the schematic, run with `/usr/bin/time -v signoff sim signoff/ilcm.toml model --corner C --out DIR` while other benches shared the machine (load average 5 to 15 on 8 cores). CPU minutes are the bench's own cpu_minutes.
