@@ -10,6 +10,8 @@ from benches.ringdeck import F_REF, T_REF, TRIM_MID
 from ilcm import measure, phase
 from ilcm.spice import SimulationError, read_table, run, run_folder, supply
 
+# The first reference edge comes at or after FIRST_EDGE, placed from a
+# timing run so that the pulse finds the crossing that the loop holds.
 FIRST_EDGE = 12e-9
 SETTLE_EDGES = 3
 
@@ -136,13 +138,22 @@ def read_tail(table, starts, stops, virtual):
     return positions[:swept - 1], corrections[:swept - 1], bias, free, step, width
 
 
-def probe(coarse, fine, frequency, state, period):
+def timing(coarse, fine, state, name="timing"):
+    """Held crossing and pulse timing on the injection deck at mid trim."""
+    levels = ringdeck.code_bits(coarse, fine, TRIM_MID)
+    levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 1})
+    deck = ringdeck.head(f"injection timing, {name}") + ringdeck.fixed_inputs(levels)
+    deck += ringdeck.start_state(state)
+    return ringdeck.injection_timing(deck, "", name)
+
+
+def probe(coarse, fine, frequency, state, period, first):
     """Injection at a fixed reference period until the ring holds still,
     then free: the correction held, its bias, the free ring's frequency,
     and the state that the run ended in. The regulator can take longer than
     one run to follow the injected load, so a probe that has not settled is
     run again from the state it ended in, at most PROBE_RUNS times."""
-    edges = [FIRST_EDGE + index * period for index in range(PROBE_EDGES)]
+    edges = [first + index * period for index in range(PROBE_EDGES)]
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
     spent = 0.0
     for attempt in range(1, PROBE_RUNS + 1):
@@ -155,13 +166,17 @@ def probe(coarse, fine, frequency, state, period):
         print(f"{name}: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps",
               flush=True)
         state = ringdeck.final_state(table, float(table["time"][-1]))
+        found = ringdeck.crossings_in_pulses(table, starts[-HELD_PULSES:])
+        if any(direction != ringdeck.HELD_CROSSING for direction in found):
+            raise SimulationError(f"{name}: the last pulses hold the {' and '.join(found)} crossings of stage 1,"
+                                  f" the loop holds the {ringdeck.HELD_CROSSING} one")
         if np.ptp(held) <= SETTLED_PS * 1e-12:
             return float(np.mean(held)), bias, free, step, state, spent
     raise SimulationError(f"the injected ring did not settle in {PROBE_RUNS} runs of {PROBE_EDGES} pulses:"
                           f" the last corrections differ by {np.ptp(held) * 1e12:.1f} ps")
 
 
-def correction_curve(coarse, fine, frequency, state, period=T_REF):
+def correction_curve(coarse, fine, frequency, state, first, period=T_REF):
     """Correction against the crossing's place in the pulse, with the bias
     of the measurement in the free ring taken off; then the ring's frequency
     between pulses, and that frequency with injection off (the same part of
@@ -170,7 +185,7 @@ def correction_curve(coarse, fine, frequency, state, period=T_REF):
     edges, shift = [], 0.0
     for index, move in enumerate([0] * SETTLE_EDGES + SHIFTS_PS):
         shift -= move * 1e-12
-        edges.append(FIRST_EDGE + index * period + shift)
+        edges.append(first + index * period + shift)
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
     table, starts, stops, virtual, seconds = with_tail("curve", coarse, fine, frequency, state, edges,
                                                        period, vectors)
@@ -192,9 +207,9 @@ def write_curve(positions, corrections, width):
     return path
 
 
-def trim_readings(coarse, fine, frequency, state, period, codes, name):
+def trim_readings(coarse, fine, frequency, state, period, first, codes, name):
     """bb read once a cycle at each trim code, the ring held at zero drift."""
-    edges = [FIRST_EDGE + index * period for index in range(TRIM_SETTLE_EDGES + len(codes) + 1)]
+    edges = [first + index * period for index in range(TRIM_SETTLE_EDGES + len(codes) + 1)]
     schedule = [(0.0, TRIM_MID)]
     for index, code in enumerate(codes):
         schedule.append((edges[TRIM_SETTLE_EDGES - 1 + index] + TRIM_CHANGE, code))
@@ -251,8 +266,12 @@ def main():
     cpu = ring.cpu
     print(f"free-running code: coarse {coarse}, fine {fine}, {frequency / 1e6:.3f} MHz", flush=True)
 
+    # place the first edge so that the pulse finds the crossing that the loop holds
+    first = ringdeck.first_edge_time(timing(coarse, fine, state), 0.0, FIRST_EDGE)
+    print(f"first reference edge at {first * 1e9:.4f} ns", flush=True)
+
     # probe the held correction at the reference's own period
-    held, bias, free, step, state, seconds = probe(coarse, fine, frequency, state, T_REF)
+    held, bias, free, step, state, seconds = probe(coarse, fine, frequency, state, T_REF, first)
     cpu += seconds
     lag = ratio / free - T_REF
     code_drift = ratio / free * gain / free
@@ -268,7 +287,7 @@ def main():
     period = ratio / free
     print(f"curve: reference period {period * 1e9:.5f} ns", flush=True)
     positions, corrections, injected_frequency, free_frequency, width, seconds = correction_curve(
-        coarse, fine, frequency, state, period)
+        coarse, fine, frequency, state, first, period)
     cpu += seconds
     path = write_curve(positions, corrections, width)
     print(f"pulse width {width * 1e12:.1f} ps, curve in {path}")
@@ -294,13 +313,14 @@ def main():
           f" {settled * 1e12:+.2f} ps a cycle", flush=True)
     print(f"trim: reference period {trim_period * 1e9:.5f} ns", flush=True)
     trim_code = None
-    readings, seconds = trim_readings(coarse, fine, frequency, state, trim_period, COARSE_TRIMS, "trim_coarse")
+    readings, seconds = trim_readings(coarse, fine, frequency, state, trim_period, first, COARSE_TRIMS,
+                                      "trim_coarse")
     cpu += seconds
     changes = [index for index in range(len(readings) - 1) if readings[index] != readings[index + 1]]
     if len(changes) == 1:
         low, high = COARSE_TRIMS[changes[0]], COARSE_TRIMS[changes[0] + 1]
         inner = list(range(low + 1, high))
-        more, seconds = trim_readings(coarse, fine, frequency, state, trim_period, inner, "trim_fine")
+        more, seconds = trim_readings(coarse, fine, frequency, state, trim_period, first, inner, "trim_fine")
         cpu += seconds
         try:
             trim_code = phase.flip_code(COARSE_TRIMS + inner, readings + more)

@@ -29,7 +29,7 @@ FINE_OFFSET = 8
 # CAL from mid trim to either end of the trim and 8 cycles there, the
 # longest that it can run before it ends or fails
 CAL_CYCLES = 44
-SETTLE = 12e-9
+FIRST_EDGE = 12e-9
 # The trap rule slows a ring by about 0.1% at this step, so CAL and the
 # loop take the step of the search and curve decks. A step of its own would
 # put the loop a few fine codes off the zero detuning that the search found.
@@ -194,64 +194,14 @@ def reference_source(edges):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50\n"
 
 
-def injection_timing(deck, prefix, name):
-    """Ring crossings of stage 1 and the delay from the reference to the pulse
-    centre, on a deck that holds its codes and start; prefix leads to the ring."""
-    probe_edge = SETTLE + 4e-9
-    stop = probe_edge + 1.5e-9
-    deck += reference_source([probe_edge])
-    vectors = ["v(ref_in)", f"v({prefix}inj)", f"v({prefix}xring.p1)", f"v({prefix}xring.n1)"]
-    # Step as CAL and the loop do, so that the ring and pulse run here as
-    # they will there (a 10 ps step put the pulse 4 ps earlier and the
-    # ring 0.13% faster at fast and N = 16).
-    deck += transient(stop, ringdeck.step_for(ringdeck.ratio() * F_REF), vectors, name)
-    run(deck, name)
-    table = read_table(run_folder() / f"{name}.txt")
-    time_axis = table["time"]
-    level = supply() / 2
-    reference = measure.crossings(time_axis, table["v(ref_in)"], level, "rise")
-    pulse_rise = measure.crossings(time_axis, table[f"v({prefix}inj)"], level, "rise")
-    pulse_fall = measure.crossings(time_axis, table[f"v({prefix}inj)"], level, "fall")
-    if len(reference) != 1 or len(pulse_rise) != 1 or len(pulse_fall) != 1:
-        raise SimulationError(f"expected one reference edge and one injection pulse in {name}")
-    centre = (pulse_rise[0] + pulse_fall[0]) / 2
-    # The falling crossing of stage 1 is the one that the logic's phase
-    # target takes (TDC slot 1). On the rising one (slot 5) bb reads with
-    # the opposite sign, so CAL and tracking both run away.
-    difference = table[f"v({prefix}xring.p1)"] - table[f"v({prefix}xring.n1)"]
-    ring = measure.crossings(time_axis, difference, 0.0, "fall")
-    ring = ring[(ring > SETTLE / 2) & (ring < probe_edge)]
-    if len(ring) < 4:
-        raise SimulationError("the ring did not oscillate before the probe edge")
-    period = float(np.mean(np.diff(ring)))
-    print(f"injection pulse = {(pulse_fall[0] - pulse_rise[0]) * 1e12:.1f} ps wide,"
-          f" centre {(centre - reference[0]) * 1e12:.1f} ps after ref_in", flush=True)
-    return ring[-1], period, centre - reference[0], reference[0] - probe_edge
-
-
-def first_edge_time(timing, error):
-    """First reference edge, placed so that the ring's crossing arrives error
-    after the pulse centre."""
-    last_crossing, period, pulse_delay, source_delay = timing
-    wanted = SETTLE + 2e-9
-    crossing = last_crossing + np.ceil((wanted - last_crossing) / period) * period
-    return crossing + error - pulse_delay - source_delay
-
-
-def calibrate(ratio, coarse, fine, state):
+def calibrate(ratio, coarse, fine, state, timing):
     """CAL through the logic on the injection deck, from the zero-detuning code.
 
     The deck is the one that found the code, so the ring runs as it did in
     the search. The logic's out_en drives a gate load of its own, because
     the output buffer stays on as the ring's load.
     """
-    levels = ringdeck.code_bits(coarse, fine, TRIM_MID)
-    levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 1})
-    timing_deck = ringdeck.head("injection timing for CAL") + ringdeck.fixed_inputs(levels)
-    timing_deck += ringdeck.start_state(state)
-    timing = injection_timing(timing_deck, "", "cal_timing")
-
-    edges = reference_edges(first_edge_time(timing, 0.0), CAL_CYCLES + 1)
+    edges = reference_edges(ringdeck.first_edge_time(timing, 0.0, FIRST_EDGE), CAL_CYCLES + 1)
     stop = edges[-1] + 2e-9
     preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2,
                     trim_invert=TRIM_INVERT)
@@ -306,9 +256,9 @@ def closed_loop(ratio, coarse, fine, trim, state):
     timing_deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
     timing_deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
     timing_deck += ring_kick("xana.", state)
-    timing = injection_timing(timing_deck, "xana.", "timing")
+    timing = ringdeck.injection_timing(timing_deck, "xana.", "timing")
 
-    edges = reference_edges(first_edge_time(timing, START_ERROR), CYCLES + STEP_CYCLES + 1,
+    edges = reference_edges(ringdeck.first_edge_time(timing, START_ERROR, FIRST_EDGE), CYCLES + STEP_CYCLES + 1,
                             step_from=CYCLES, step=PHASE_STEP)
     stop = edges[-1] + 1e-9
     preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2,
@@ -351,6 +301,14 @@ def cpu_seconds(log):
         return float(found["Total analysis time (seconds)"])
     except (KeyError, ValueError) as exc:
         raise SimulationError("ngspice printed no analysis time") from exc
+
+
+def crossing_accepted(slot, target):
+    """The logic's crossing check: the TDC slot within two of the phase target, modulo 8."""
+    if not (0 <= slot < 8 and 0 <= target < 8):
+        raise ValueError(f"TDC slot {slot} or target {target} outside 0 to 7")
+    distance = (slot - target) % 8
+    return distance <= 2 or distance >= 6
 
 
 def sign_changes(bb_samples):
@@ -402,10 +360,10 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
 
 
-def measured_curve(coarse, fine, frequency, state):
+def measured_curve(coarse, fine, frequency, state, first):
     """Correction curve on the injection deck at the zero-detuning code, with
     its positions moved to the null as the model takes them."""
-    positions, corrections, _, _, width, _ = injection.correction_curve(coarse, fine, frequency, state)
+    positions, corrections, _, _, width, _ = injection.correction_curve(coarse, fine, frequency, state, first)
     null, beta = phase.null_and_beta(positions, corrections, injection.BETA_SPAN)
     order = np.argsort(positions)
     curve = tuple((float(positions[index] - null), float(corrections[index])) for index in order)
@@ -431,11 +389,15 @@ def main():
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     search_seconds = ring.cpu
 
+    # time the held crossing and the pulse on the injection deck
+    timing = injection.timing(band, fine_zero, state, "cal_timing")
+
     # measure the injection's correction curve at that code
-    curve, beta = measured_curve(band, fine_zero, frequency, state)
+    curve, beta = measured_curve(band, fine_zero, frequency, state,
+                                 ringdeck.first_edge_time(timing, 0.0, injection.FIRST_EDGE))
 
     # calibrate the sampler at that code
-    trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state)
+    trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state, timing)
     cal_seconds = cpu_seconds((run_folder() / "cal.log").read_text())
 
     # run the loop and the step on the whole deck
@@ -481,7 +443,9 @@ def main():
     window = trace[FIRST_JUDGED - 1:CYCLES]
     slots = sorted({row["slot"] for row in window})
     settled = np.mean([80 * row["coarse"] + row["integrator"] / 64 for row in window])
-    print(f"tdc slots in lock: {slots}")
+    rejected = [slot for slot in slots if not crossing_accepted(slot, Preset.target)]
+    print(f"tdc slots in lock: {slots}, " + (f"slots {rejected} fail the logic's crossing check"
+                                            if rejected else "every one passes the logic's crossing check"))
 
     # step response against the model from the state at edge 40
     shifts = edges - reference_edges(edges[0], len(edges))

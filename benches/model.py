@@ -75,9 +75,12 @@ OUTBUF_CLAMPS = ["pbo", "nbo", "xoutbuf.a", "xoutbuf.b", "xoutbuf.ia", "xoutbuf.
 
 # driven nodes of the reference path up to the rising edge of inj
 REFERENCE_PATH = [("xrefbuf.n1", "vdd"), ("xrefbuf.n2", "vdd"), ("xrefbuf.n3", "vdd"), ("ref_b", "vdd"),
+                  ("xpulsegen.rd1", "vring"), ("xpulsegen.rd2", "vring"), ("xpulsegen.rd3", "vring"),
+                  ("xpulsegen.rd4", "vring"), ("xpulsegen.late_n", "vdd"), ("xpulsegen.late", "vdd"),
                   ("xpulsegen.pulse_n", "vdd"), ("inj", "vdd")]
-REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.d1",
-                    "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
+REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.rd1",
+                    "xpulsegen.rd2", "xpulsegen.rd3", "xpulsegen.rd4", "xpulsegen.late_n", "xpulsegen.late",
+                    "xpulsegen.d1", "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
 REFERENCE_EDGE = 2e-9
 REFERENCE_RISE = 200e-12
 REFERENCE_STEP = 2e-12

@@ -43,6 +43,15 @@ SLOPE_SPAN = 8
 # fine-code steps in a band before the search gives up on converging there
 FINE_STEPS = 6
 
+# The pulse follows ref_b by about half a ring period, so the ring must be
+# held with the rising crossing of stage 1 (p1 - n1) in the pulse to keep
+# its phase at ref_b on the logic's target (TDC slot 1). The tracking
+# sampler reads the falling crossing half a ring period before the pulse.
+HELD_CROSSING = "rise"
+# timing runs: the free ring settles, then one reference edge and its pulse
+TIMING_SETTLE = 12e-9
+TIMING_TAIL = 2.5e-9
+
 CODE_PORTS = (
     [f"coarse{bit}" for bit in range(5, -1, -1)]
     + [f"fine{bit}" for bit in range(6, -1, -1)]
@@ -220,6 +229,56 @@ def step_for(frequency):
     return 1 / (frequency * STEPS_PER_CYCLE)
 
 
+def timing_of(time, reference, pulse, difference, probe_edge):
+    """Crossings of stage 1 that the pulse holds, before the probe edge, the
+    ring period from them, the delay from ref_in to the pulse centre and the
+    delay from the source's edge to ref_in."""
+    level = supply() / 2
+    edges = measure.crossings(time, reference, level, "rise")
+    pulse_rise = measure.crossings(time, pulse, level, "rise")
+    pulse_fall = measure.crossings(time, pulse, level, "fall")
+    if len(edges) != 1 or len(pulse_rise) != 1 or len(pulse_fall) != 1 or pulse_fall[0] <= pulse_rise[0]:
+        raise SimulationError("expected one reference edge and one injection pulse after it")
+    centre = (pulse_rise[0] + pulse_fall[0]) / 2
+    ring = measure.crossings(time, difference, 0.0, HELD_CROSSING)
+    ring = ring[(ring > TIMING_SETTLE / 2) & (ring < probe_edge)]
+    if len(ring) < 4:
+        raise SimulationError("the ring did not oscillate before the probe edge")
+    period = float(np.mean(np.diff(ring)))
+    return float(ring[-1]), period, centre - edges[0], edges[0] - probe_edge, pulse_fall[0] - pulse_rise[0]
+
+
+def injection_timing(deck, prefix, name):
+    """Timing of the held crossing and the pulse on a deck that holds its
+    codes and start; prefix leads to the ring."""
+    probe_edge = TIMING_SETTLE + 4e-9
+    stop = probe_edge + TIMING_TAIL
+    deck += reference([probe_edge])
+    vectors = ["v(ref_in)", f"v({prefix}inj)", f"v({prefix}xring.p1)", f"v({prefix}xring.n1)"]
+    # Step as CAL and the loop do, so that the ring and pulse run here as
+    # they will there (a 10 ps step put the pulse 4 ps earlier and the
+    # ring 0.13% faster at fast and N = 16).
+    deck += transient(stop, step_for(ratio() * F_REF), vectors, name)
+    run(deck, name)
+    table = read_table(run_folder() / f"{name}.txt")
+    difference = table[f"v({prefix}xring.p1)"] - table[f"v({prefix}xring.n1)"]
+    crossing, period, pulse_delay, source_delay, width = timing_of(
+        table["time"], table["v(ref_in)"], table[f"v({prefix}inj)"], difference, probe_edge)
+    print(f"injection pulse = {width * 1e12:.1f} ps wide, centre {pulse_delay * 1e12:.1f} ps after ref_in",
+          flush=True)
+    return crossing, period, pulse_delay, source_delay
+
+
+def first_edge_time(timing, error, earliest):
+    """First reference edge at or after earliest, placed so that the pulse
+    centre comes error after a held crossing of the ring (a late reference
+    for a positive error)."""
+    crossing, period, pulse_delay, source_delay = timing
+    lead = pulse_delay + source_delay - error
+    crossing += np.ceil((earliest + lead - crossing) / period) * period
+    return float(crossing - lead)
+
+
 def cpu_seconds(log):
     """Transient analysis time that ngspice's rusage printed."""
     match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
@@ -235,6 +294,18 @@ def stage_crossings(table):
     rising = measure.crossings(time, difference, 0.0, "rise")
     falling = measure.crossings(time, difference, 0.0, "fall")
     return rising, np.sort(np.concatenate([rising, falling]))
+
+
+def crossings_in_pulses(table, starts):
+    """Direction of the crossing of stage 1 that each pulse holds, from the
+    sign of p1 - n1 at the pulse start: the held crossing comes within the
+    pulse, so stage 1 still shows the side it comes from."""
+    difference = table["v(xring.p1)"] - table["v(xring.n1)"]
+    time = table["time"]
+    if len(starts) == 0 or np.any(np.asarray(starts) <= time[0]) or np.any(np.asarray(starts) >= time[-1]):
+        raise SimulationError("pulse starts outside the run")
+    sides = np.interp(starts, time, difference)
+    return ["rise" if side < 0 else "fall" for side in sides]
 
 
 class Ring:

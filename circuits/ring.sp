@@ -90,7 +90,8 @@ XMDP4 vdd bp4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.5
 XMDN4 vdd bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ same gates as a sampler input, its pair and its compensation device
 
 * tracking sampler
-XSAMP vdd vss trk_clk sp1 sn1 q qb saff
+* The inputs are crossed because the sampler reads the falling crossing of stage 1 half a ring period before the rising one that sits in the pulse.
+XSAMP vdd vss trk_clk sn1 sp1 q qb saff
 XMB1P bbn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the latch output
 XMB1N bbn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch output
 XMB2P bb bbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the bridge gate and 12 fF of wire

@@ -2,8 +2,6 @@
 
 The tracking sampler read the stage-1 crossing half a ring period after the injection null, after the pulse had removed most of the phase error, so bb saw only about (1 - beta)/beta of the drift per reference cycle D (see the note on the tracking sampler that sees only the residual of each injection). The revised pulse generator clocks the sampler before the pulse instead. It reads the falling crossing of stage 1 that comes half a ring period before the rising crossing held in the pulse, and that crossing carries the whole phase error.
 
-This pulse generator is a study, run on decks outside the sign-off benches. circuits/ still holds the previous pulse generator. The revised one goes in once the loop bench and the model bench take the rising crossing of stage 1 into the pulse and the loop bench has run with it.
-
 ## Design
 
 Both edges now come from one chain of vring-supplied ring-stage copies started by ref_b.
@@ -76,7 +74,7 @@ Each row is a version of the pulse generator on the stepped-trim decks (tt, N = 
 | 4 | as 2 without MIM, two inverters added before late | gap 382 and 284 ps, flip below code 0 at tt |
 | 5 | as 4 with 12 fF MIM on rd4 and two more inverters | the gap shrank by 113 ps from N = 12 to 16, as the sampler needs, but the four VDD inverters put the slow corner about 55 ps (38 codes) later than tt, outside the trim range |
 | 6 | as 3 with sa1 doubled (1.68 and 0.84 µm) | trk_clk 60 ps earlier, flip above code 63 at tt and N = 12 |
-| 7 | as 3 with sa1 at 0.96 and 0.48 µm | the version measured in the tables of this note |
+| 7 | as 3 with sa1 at 0.96 and 0.48 µm | the design in circuits/pulsegen.sp, in the table of the trim and flip point |
 
 ## Effect on the benches and the logic
 
