@@ -26,7 +26,7 @@ WINDOW_GUARD = 2e-9
 # probe: enough pulses to pull the ring in from any start and settle
 PROBE_EDGES = 8
 PROBE_RUNS = 3
-HELD_PULSES = 2
+HELD_PULSES = 4
 SETTLED_PS = 2.0
 
 # free-running code: the fine gain from codes of the band at least this far
@@ -147,6 +147,19 @@ def timing(coarse, fine, state, name="timing"):
     return ringdeck.injection_timing(deck, "", name)
 
 
+def held_correction(corrections):
+    """Mean correction of the last two pairs of pulses, the difference of
+    the two pair means, and the spread of the four. Near zero drift at the
+    fast corner the held ring can move by several picoseconds from one
+    pulse to the next, alternating about its place, so a pair of pulses is
+    what settles."""
+    last = np.asarray(corrections, dtype=float)[-HELD_PULSES:]
+    if last.size < HELD_PULSES or not np.all(np.isfinite(last)):
+        raise ValueError(f"{last.size} corrections, {HELD_PULSES} needed")
+    pairs = last.reshape(-1, 2).mean(axis=1)
+    return float(np.mean(last)), float(abs(pairs[-1] - pairs[-2])), float(np.ptp(last))
+
+
 def probe(coarse, fine, frequency, state, period, first):
     """Injection at a fixed reference period until the ring holds still,
     then free: the correction held, its bias, the free ring's frequency,
@@ -162,7 +175,7 @@ def probe(coarse, fine, frequency, state, period, first):
                                                            period, vectors)
         spent += seconds
         _, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
-        held = corrections[-HELD_PULSES:]
+        held, moved, spread = held_correction(corrections)
         print(f"{name}: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps",
               flush=True)
         state = ringdeck.final_state(table, float(table["time"][-1]))
@@ -170,10 +183,12 @@ def probe(coarse, fine, frequency, state, period, first):
         if any(direction != ringdeck.HELD_CROSSING for direction in found):
             raise SimulationError(f"{name}: the last pulses hold the {' and '.join(found)} crossings of stage 1,"
                                   f" the loop holds the {ringdeck.HELD_CROSSING} one")
-        if np.ptp(held) <= SETTLED_PS * 1e-12:
-            return float(np.mean(held)), bias, free, step, state, spent
+        print(f"{name}: pairs of the last {HELD_PULSES} pulses differ by {moved * 1e12:.1f} ps,"
+              f" the {HELD_PULSES} spread over {spread * 1e12:.1f} ps", flush=True)
+        if moved <= SETTLED_PS * 1e-12:
+            return held, bias, free, step, state, spent
     raise SimulationError(f"the injected ring did not settle in {PROBE_RUNS} runs of {PROBE_EDGES} pulses:"
-                          f" the last corrections differ by {np.ptp(held) * 1e12:.1f} ps")
+                          f" the means of the last two pairs of corrections differ by {moved * 1e12:.1f} ps")
 
 
 def correction_curve(coarse, fine, frequency, state, first, period=T_REF):
@@ -307,7 +322,7 @@ def main():
     print(f"zero_shift_codes = {abs(shift):.3f}", flush=True)
 
     # find where bb flips, with the injected ring on its null
-    settled = corrections[-1]
+    settled = float(np.mean(corrections[-2:]))
     trim_period = period - settled
     print(f"curve: settled {positions[-1] * 1e12:.1f} ps after the pulse start, corrected by"
           f" {settled * 1e12:+.2f} ps a cycle", flush=True)

@@ -56,3 +56,21 @@ def test_read_tail_needs_the_free_cycles():
     short = {name: values[cut] for name, values in table.items()}
     with pytest.raises(ValueError):
         injection.read_tail(short, starts, stops, virtual)
+
+
+def test_held_correction_reads_pairs_of_pulses():
+    print("corrections alternating about 15 ps, then settling from below")
+    held, moved, spread = injection.held_correction([40e-12, 9e-12, 21e-12, 10e-12, 20e-12])
+    assert held == pytest.approx(15e-12) and moved == pytest.approx(0.0, abs=1e-18) and spread == pytest.approx(12e-12)
+    held, moved, spread = injection.held_correction([5e-12, 8e-12, 11e-12, 14e-12, 17e-12])
+    assert held == pytest.approx(12.5e-12) and moved == pytest.approx(6e-12) and spread == pytest.approx(9e-12)
+    # the order of the pairs does not change the difference
+    assert injection.held_correction([0, 30e-12, 10e-12, 10e-12, 10e-12])[1] == pytest.approx(10e-12)
+    assert injection.held_correction([0, 10e-12, 10e-12, 10e-12, 30e-12])[1] == pytest.approx(10e-12)
+
+
+def test_held_correction_needs_four_finite_pulses():
+    with pytest.raises(ValueError):
+        injection.held_correction([1e-12, 2e-12, 3e-12])
+    with pytest.raises(ValueError):
+        injection.held_correction([1e-12, 2e-12, float("nan"), 3e-12])
