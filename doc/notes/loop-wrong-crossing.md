@@ -8,4 +8,6 @@ The trim direction itself is as the logic expects. In an exploratory run of the 
 
 Fix: the bench places the falling crossing in the pulse (slot 1). CAL then ended after four sign changes at cycle 21 with trim 21, against trim_code 22 from the injection bench at the same corner and ratio.
 
-Note that the injection bench starts its reference at a fixed time and does not choose the crossing. At tt and N = 16 it took the rising one (bb high at every trim from 22 up), and its flip code still agrees with CAL within one code there. At other corners its trim_code can come from either crossing.
+With the pulse generator that clocks the sampler ahead of the pulse, the pulse comes about half a ring period later, so the rising crossing sits in the pulse at slot 1 and the sampler's inputs are crossed. The loop and injection benches now place the rising crossing in the pulse from a timing run of the same deck.
+
+Note that before that change the injection bench started its reference at a fixed time and did not choose the crossing. At tt and N = 16 it took the rising one (bb high at every trim from 22 up), and its flip code still agrees with CAL within one code there. At other corners its trim_code could come from either crossing.

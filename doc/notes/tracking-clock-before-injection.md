@@ -51,7 +51,7 @@ The trim was stepped through 0, 8, ... 56 and 63, one code a reference cycle, af
 
 Every flip lies inside the middle three quarters of the range (codes 8 to 55), from 12 (tt, 16) to 48 (slow, 12), and the trim covers 61 to 89 ps in steps of 0.97 to 1.42 ps. The N = 16 figures rest on a correction of 8 to 15 codes for the decks' drift, and the two ways of reading them differ by up to 7 codes at fast, so they are good to a few codes only. tt at N = 16 lies 4 codes inside the range, so the margin there is small. The flip still moves 18 to 23 codes between N = 12 and 16, because the two stage copies make the gap follow the ring period by about 30 ps more than the sampler needs. Moving part of the gap into VDD gates mends the ratios but spreads the corners (version 5 below).
 
-The injection bench agrees (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out build/sim-inj-...`, schematic, on this pulse generator).
+An earlier version of the injection bench, whose reference started at a fixed time, agrees (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out build/sim-inj-...`, schematic, on this pulse generator).
 
 | Corner, N | beta | Pulse (ps) | Null (ps after the pulse start) | zero_shift_codes | trim_code | Crossing the bench held | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -60,7 +60,7 @@ The injection bench agrees (`signoff sim signoff/ilcm.toml injection --corner C 
 | fast, 12 | 1.0191 | 181.1 | 172.9 | 0.007 | none, bb read 1, 0, 0, 0, 1, 1, 0 at codes 33 to 39 | rising (bb 1 at codes 0 to 32, 0 from 40) | 6.27 |
 | fast, 16 | 1.1140 | 174.6 | 157.7 | 0.036 | 17, with bb 1 at every code from 17 to 23 | falling (bb 0 at codes 0 to 16, 1 from 24) | 7.32 |
 
-The bench's reference starts at a fixed time, so it holds either crossing, and its trim_code is read from whichever it holds. At fast and N = 12 the bench still finds no single flip, as with the previous pulse generator. The trim step there is about 1 ps, while on the stepped-trim deck at fast, N = 12 and about zero drift the ring's crossings before the pulse (both the sampled one and the one a ring period earlier) move by up to 25 ps from one reference cycle to the next at fixed codes, so bb changes sign more than once near the flip. At 24 ps a cycle of drift the same crossings hold within 0.2 ps. The cause was not found. The beta figures above 1 at fast were not compared with the previous design on this version of the bench.
+That version held either crossing, and its trim_code was read from whichever it held. At fast and N = 12 it found no single flip, as with the previous pulse generator. The trim step there is about 1 ps, while on the stepped-trim deck at fast, N = 12 and about zero drift the ring's crossings before the pulse (both the sampled one and the one a ring period earlier) move by up to 25 ps from one reference cycle to the next at fixed codes, so bb changes sign more than once near the flip. At 24 ps a cycle of drift the same crossings hold within 0.2 ps. The note on the held ring that moves from cycle to cycle at the fast corner gives what was found of the cause. The beta figures above 1 at fast were not compared with the previous design.
 
 ## Attempts
 
@@ -78,8 +78,37 @@ Each row is a version of the pulse generator on the stepped-trim decks (tt, N = 
 
 ## Effect on the benches and the logic
 
-The pulse now comes about 0.83 ns (tt, N = 12) and 0.63 ns (tt, N = 16) later than with the previous pulse generator, close to half a ring period at both ratios. The falling crossing of stage 1 therefore comes within about half a TDC slot of where it came before (335 ps after ref_b at tt and N = 12 against 235 ps on the previous design's deck), so the logic's phase target (TDC slot 1) can stay as it is. The crossing that then sits in the pulse is the rising one, which is why the sampler's inputs are crossed. The loop bench, however, places the falling crossing at the pulse centre, so it must take the rising one with this pulse generator, or bb reads with the wrong sense. The model bench's reference path (ref_b through pulse_n to inj) now runs through the stage copies rd1 to rd4, late_n and late, which its list of driven nodes does not name.
+The pulse now comes about 0.83 ns (tt, N = 12) and 0.63 ns (tt, N = 16) later than with the previous pulse generator, close to half a ring period at both ratios. The falling crossing of stage 1 therefore comes within about half a TDC slot of where it came before (335 ps after ref_b at tt and N = 12 against 235 ps on the previous design's deck), so the logic's phase target (TDC slot 1) can stay as it is. The crossing that then sits in the pulse is the rising one, which is why the sampler's inputs are crossed.
+
+The loop and injection benches now hold the rising crossing of stage 1 (p1 - n1) in the pulse. Before each CAL, loop and injection run, a short timing run of the same deck, with one reference edge after 16 ns, gives the ring's rising crossings and the delay from ref_in to the pulse centre, and the first reference edge is placed so that the pulse centre falls on a rising crossing (100 ps after it for the loop's late start). The injection bench checks that the last four pulses of its probe hold the rising crossing and stops otherwise. The loop bench prints whether the TDC slots of the judged cycles pass the logic's crossing check (within two slots of the phase target). The model bench's reference path now lists rd1 to rd4, late_n and late among its driven nodes.
+
+## Runs of the sign-off benches
+
+Injection bench (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out build/inj2-C-N`, and `build/inj-fast-16` at fast and N = 16, schematic). Every run held the rising crossing.
+
+| Corner, N | beta | Pulse (ps) | Null (ps after the pulse start) | zero_shift_codes | trim_code | bb over the fine trim codes |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 0.9496 | 199.4 | 167.5 | 0.048 | 34 | one flip, 33 to 34 |
+| tt, 16 | 0.9281 | 196.7 | 158.5 | 0.049 | 10 | one flip, 9 to 10 |
+INJECTION_ROWS
+
+Loop bench (`signoff sim signoff/ilcm.toml loop --corner C --at ratio=N --out build/loop-C-N`, schematic, four benches side by side). Every run was locked in all ten judged cycles, with every TDC slot passing the logic's crossing check, and CAL ended without a calibration error.
+
+| Corner, N | edge_dev_pp_ps | spur_dbc | agreement_pct | CAL trim (cycles) | Settled code from zero detuning | bb sign changes in cycles 31 to 40 | TDC slot | power_mw | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 15.17 | -42.28 | 5.99 | 28 (14) | -0.08 | 3 | 1 | 2.548 | 15.00 |
+| tt, 16 | 12.83 | -43.07 | 6.96 | 4 (37) | -0.12 | 9 | 1 | 3.320 | 18.83 |
+| slow, 12 | 6.26 | -56.00 | 4.44 | 51 (27) | -0.02 | 5 | 1 | 2.441 | 14.45 |
+| slow, 16 | 8.80 | -43.45 | 3.73 | 20 (21) | -0.03 | 4 | 0 | 3.215 | 17.00 |
+| fast, 12 | 28.29 | -44.91 | 16.60 | 30 (15) | -0.08 | 3 | 1 | 2.698 | 18.12 |
+| fast, 16 | 14.71 | -41.96 | 5.55 | 4 (40) | -0.28 | 5 | 1 | 3.450 | 23.50 |
+
+The loop now settles within 0.3 codes of the zero-detuning code at every corner, against 7 to 25 codes with the previous pulse generator, and the fine code dithers over about 0.75 codes (tt, N = 12: integrator 2336 to 2384 in a six-cycle pattern). At fast and N = 12 the edge deviation misses the specification's 20 ps. There the lead of the first output edge after each pulse moves over 24 ps from cycle to cycle (1359.9 to 1383.5 ps after the reference in cycles 30 to 40) while the code dithers by less than a code, which is the held ring's movement described in the note on the held ring that moves from cycle to cycle at the fast corner.
+
+CAL at N = 16 ended at trim 4 at tt and at fast, 6 codes below the injection bench's flip and 4 codes above the bottom of the trim range. CAL calibrates at the free-running zero-detuning code, which carries the search's error of a code or two, and each code of drift is about 4 ps a cycle, or about 3 trim steps there. The bench's flip (10 at both) lies in the range, but the margin of CAL at N = 16 is small. The fast corner at N = 16 took 23.50 CPU minutes, over the plan's 20, of which CAL's 40 cycles took 4.66.
+
+The model bench at tt (`signoff sim signoff/ilcm.toml model --corner tt --out build/model-tt`, 12.2 CPU minutes) gave lock_time_us = 14.459 and rj_ps = 7.132, with 0.60 ps rms from the reference path through the new stage copies at N = 12 and 16. Its own injection curve still starts its reference at a fixed time, and in that run it held the rising crossing at N = 12 and the falling one at N = 16.
 
 ## What was not run
 
-The loop bench and CAL with the logic were not run on the revised pulse generator, the injection bench ran only at the corners in its table above, and neither the logic's crossing check nor the loop bench's choice of the crossing in the pulse was checked against the later pulse. The vring ripple that the chain's charge leaves, the power of refbuf and pulsegen, the trim's monotonicity between the codes stepped, the jitter that the longer vring-supplied path adds to the injection instant and mismatch were not measured. The figures above come from decks outside signoff, schematic.
+The model bench ran at tt only. The vring ripple that the chain's charge leaves, the power of refbuf and pulsegen on their own, the trim's monotonicity between the codes stepped, and mismatch were not measured. The fast corner's movement of the held ring was not mended.

@@ -19,4 +19,4 @@ At slow, 109 ps a cycle more drift moves the crossing before the pulse by 117 ps
 
 Fix, proposed: sample the crossing half a ring period before the null, which carries the whole error, so that the sampler's gain is about 1/beta at every corner. The vring-supplied delay must then move from the tracking clock's path into the injection pulse's path (the pulse follows the reference edge by the delay chain, and trk_clk follows it by a fixed delay and the trim). Lowering beta towards 0.85 raises the present sampler's gain as well, but the corners spread beta from 0.90 to 0.99, so it cannot be held near 0.85 everywhere.
 
-The note on the tracking clock ahead of the injection pulse describes a pulse generator drawn this way and its gain on study decks (0.89 to 0.97 over tt, slow and fast at N = 12, against 0.067 at tt and 0.020 at slow). The loop bench has not been run with it, so the edge deviation at slow and fast with N = 12 is not yet known.
+The note on the tracking clock ahead of the injection pulse describes a pulse generator drawn this way and its gain on study decks (0.89 to 0.97 over tt, slow and fast at N = 12, against 0.067 at tt and 0.020 at slow). With it in the loop bench, the loop settles within 0.3 codes of the zero-detuning code at every corner and ratio, and the edge deviation is 6.26 to 15.17 ps at tt and slow and 14.71 ps at fast and N = 16, but 28.29 ps at fast and N = 12 (loop bench, schematic, figures and runs in that note).
