@@ -17,7 +17,7 @@ The probe deck of that run (codes 29 and 66, trim 32) was run again with the ref
 | 20 ns | wider | 460.9 to 461.0 | 190.8 |
 | 20 ns + 5 ps | wider | 465.0 to 466.3 | 190.3 to 190.7 |
 
-A narrower pulse was tried the same way, with the NMOS of d1 and of dly_n at 0.84 µm (a pulse of 99 to 117 ps, below the pulse generator's budget of 120 ps). It moved more: the falling crossing spread over 533.9 to 550.3 ps at 20 ns - 10 ps and 555.5 to 559.5 ps at 20 ns + 5 ps, and the pulse width moved by up to 18 ps from cycle to cycle.
+A narrower pulse was tried the same way, with the NMOS of d1 and of dly_n at 0.84 µm (a pulse of 99 to 117 ps, below the pulse generator's budget of 120 ps). It moved more: the falling crossing spread over 533.9 to 550.3 ps at 20 ns - 10 ps and 555.5 to 559.5 ps at 20 ns + 5 ps, and the pulse width moved by up to 18 ps from cycle to cycle. An inj driver of twice the width (PMOS 12 µm, NMOS 6 µm), which holds inj harder against the switch's gate coupling, gave a pulse of 113 to 116 ps and the same picture: the falling crossing held within 0.8 ps at 20 ns but spread over 548.8 to 556.0 ps at 20 ns + 5 ps.
 
 The ring settles at some drifts and moves by 3 to 7 ps from one cycle to the next at others, with either pulse width, so the width does not cause it. While the switch is on, p1 - n1 crosses zero two or three times (about 45, 80 and 85 ps after the pulse start), so stage 1 hovers near zero through the short at this corner, and the place where the ring resumes depends on the small difference left at the release. The correction curve of the fast N = 12 run shows the same as a step of 21.6 ps in the correction between crossings 1.6 ps apart (177.2 and 178.8 ps after the pulse start, 178.3 ps pulse). Where the held crossing lands on such a step, each pulse overcorrects and the ring alternates. The pulse width also moves by up to 4 ps with the ring's state, probably through the switch's gate capacitance on inj. The cause was not proven further.
 
