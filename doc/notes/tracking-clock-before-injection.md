@@ -90,7 +90,12 @@ Injection bench (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=
 | --- | --- | --- | --- | --- | --- | --- |
 | tt, 12 | 0.9496 | 199.4 | 167.5 | 0.048 | 34 | one flip, 33 to 34 |
 | tt, 16 | 0.9281 | 196.7 | 158.5 | 0.049 | 10 | one flip, 9 to 10 |
-INJECTION_ROWS
+| slow, 12 | 0.9489 | 250.9 | 197.8 | 0.095 | 47 | one flip, 46 to 47 |
+| slow, 16 | 0.9659 | 248.9 | 195.2 | 0.030 | 26 | one flip, 25 to 26 |
+| fast, 12 | 1.0987 | 179.0 | 168.5 | 0.087 | 41 | one flip, 40 to 41 |
+| fast, 16 | 1.2056 | 173.1 | 153.3 | 0.679 | 10 | one flip, 9 to 10 |
+
+The three injection rows hold at every corner and ratio (beta at least 0.85, trim_code in 8 to 55, zero_shift_codes at most 1), with trim_code 10 at N = 16 at tt and fast, two codes inside the range. At fast and N = 12 a first run of the same circuits, whose probe was judged on its last two pulses and whose trim period came from the last pulse of the sweep, gave trim_code 34 with beta 1.0665 and zero_shift_codes 0.017 (`--out build/inj-fast-12`). The 7 codes between the two runs, about 7 ps, come from the fast corner's movement of the held ring, and CAL on the loop bench kept trim 30 there. Each injection run took 7.4 to 10.0 CPU minutes.
 
 Loop bench (`signoff sim signoff/ilcm.toml loop --corner C --at ratio=N --out build/loop-C-N`, schematic, four benches side by side). Every run was locked in all ten judged cycles, with every TDC slot passing the logic's crossing check, and CAL ended without a calibration error.
 
