@@ -644,7 +644,11 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     # At the slow corner the regulator follows the injected load over some
     # 200 ns, so the probe runs on, from the state that it ended in, until
     # its last two cycles agree.
-    edges = [injection.FIRST_EDGE + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
+    # Place the first edge so that the pulse holds the crossing that the loop holds.
+    first = ringdeck.first_edge_time(injection.timing(coarse, fine, state, f"timing_n{ratio}"), 0.0,
+                                     injection.FIRST_EDGE)
+    print(f"ratio {ratio}: first reference edge at {first * 1e9:.4f} ns", flush=True)
+    edges = [first + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
     for probe in range(PROBE_RUNS):
         name = f"probe_n{ratio}" + (f"_{probe}" if probe else "")
         starts, positions, corrections, state = swept_curve(name, coarse, fine, edges, state, frequency)
@@ -665,7 +669,7 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
         edges, shift = [], 0.0
         for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
             shift -= move * 1e-12
-            edges.append(injection.FIRST_EDGE + index * period + shift)
+            edges.append(first + index * period + shift)
         name = f"curve_n{ratio}" + (f"_{attempt}" if attempt else "")
         starts, positions, corrections, end = swept_curve(name, coarse, fine, edges, state, frequency)
         swept = slice(CURVE_SETTLE_EDGES - 1, None)

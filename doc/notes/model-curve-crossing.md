@@ -1,0 +1,13 @@
+# Model bench sweeping the other crossing at N = 16
+
+With the pulse generator that clocks the sampler ahead of the pulse, the loop and the injection bench hold the rising crossing of stage 1 in the pulse. The model bench still started its probe and its correction sweep at the injection bench's fixed first edge (12 ns), and at N = 16 the pulse then held the falling crossing at every corner (rising at N = 12), so the model's N = 16 curve was not the one that the loop holds.
+
+The model bench now places its first reference edge from a short timing run of the same deck, as the injection bench and the loop do (`ringdeck.first_edge_time`). The loop's agreement_pct was not affected, because the loop bench measures its own curve.
+
+| Corner | beta_n12 | beta_n16 | rj_ps | lock_time_us | Run |
+| --- | --- | --- | --- | --- | --- |
+| tt, fixed first edge | 0.9125 | 0.9124 | 7.13 | 14.459 | model bench on the revised pulse generator before this change |
+| tt, placed first edge | 0.8683 | 0.9459 | 7.06 | 14.459 | `signoff sim signoff/ilcm.toml model --corner tt --out build/model-tt` |
+| fast, placed first edge | 1.3093 | 1.2224 | 7.30 | 12.999 | `signoff sim signoff/ilcm.toml model --corner fast --out build/model-fast` |
+
+All figures are from the schematic. The first row's figures are from the model bench run on the revised pulse generator before the change.
