@@ -6,8 +6,8 @@ The model bench now places its first reference edge from a short timing run of t
 
 | Corner | beta_n12 | beta_n16 | rj_ps | lock_time_us | Run |
 | --- | --- | --- | --- | --- | --- |
-| tt, fixed first edge | 0.9125 | 0.9124 | 7.13 | 14.459 | model bench on the revised pulse generator before this change |
+| tt, fixed first edge | 0.8678 | 0.8977 | 7.13 | 14.459 | `signoff sim signoff/ilcm.toml model --corner tt` on commit 5f56a88 |
 | tt, placed first edge | 0.8683 | 0.9459 | 7.06 | 14.459 | `signoff sim signoff/ilcm.toml model --corner tt --out build/model-tt` |
 | fast, placed first edge | 1.3093 | 1.2224 | 7.30 | 12.999 | `signoff sim signoff/ilcm.toml model --corner fast --out build/model-fast` |
 
-All figures are from the schematic. The first row's figures are from the model bench run on the revised pulse generator before the change.
+All figures are from the schematic. The first row is the same bench on the revised pulse generator before this change.
