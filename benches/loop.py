@@ -372,7 +372,19 @@ def measured_curve(coarse, fine, frequency, state, first):
     return curve, beta
 
 
+def held_trim(text):
+    """Trim code given in ILCM_HELD_TRIM, or None to run CAL."""
+    if text is None:
+        return None
+    if not re.fullmatch(r"\s*\d+\s*", text) or not 0 <= int(text) < 2 ** TRIM_BITS:
+        raise SimulationError(f"ILCM_HELD_TRIM is {text!r}, not a trim code of 0 to {2 ** TRIM_BITS - 1}")
+    return int(text)
+
+
 def main():
+    # A trim held from another run (ILCM_HELD_TRIM) replaces CAL, so that a
+    # trim found at one temperature can be run at another.
+    held = held_trim(os.environ.get("ILCM_HELD_TRIM"))
     started = time.process_time()
     ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
     target = ratio * F_REF
@@ -396,9 +408,13 @@ def main():
     curve, beta = measured_curve(band, fine_zero, frequency, state,
                                  ringdeck.first_edge_time(timing, 0.0, injection.FIRST_EDGE))
 
-    # calibrate the sampler at that code
-    trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state, timing)
-    cal_seconds = cpu_seconds((run_folder() / "cal.log").read_text())
+    # calibrate the sampler at that code, or hold the given trim
+    if held is None:
+        trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state, timing)
+        cal_seconds = cpu_seconds((run_folder() / "cal.log").read_text())
+    else:
+        trim, cal_error, cal_end, cal_seconds = held, 0, 0, 0.0
+        print(f"trim held from another run: {trim}, CAL not run", flush=True)
 
     # run the loop and the step on the whole deck
     fine_start = fine_zero + FINE_OFFSET
