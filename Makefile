@@ -10,6 +10,7 @@ all: cosim
 
 -include mk/cosim.mk
 -include mk/crossings.mk
+-include mk/trim.mk
 
 # unit tests of the measurement code and the logic
 test: cosim
