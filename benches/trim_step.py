@@ -10,9 +10,9 @@ from ilcm.spice import SimulationError, read_table, run, run_folder, supply
 
 TRIM_CODES = [0, 16, 32, 48, 63]
 FIRST_EDGE = 12e-9
-# The trim changes half a reference period before each edge, long after the
-# last sampler clock has fallen.
-TRIM_LEAD = 10e-9
+# The trim changes in the middle of the reference's low phase, well after
+# the last sampler clock has fallen and before the next edge.
+TRIM_LEAD = 5e-9
 TAIL = 3e-9
 
 
