@@ -8,6 +8,7 @@ CORNERS = ("tt_cold", "tt_hot")
 FIGURES = ("trim", "edge_dev_pp_ps", "spur_dbc", "locked_cycles", "settled_offset_codes")
 OFFSET_SHARE_PS = 3.0
 EDGE_DEVIATION_PS = 20.0
+TRIM_CODES = 64
 FIGURE_LINE = re.compile(r"^([a-z_]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
 STATUS_LINE = re.compile(r"^exit status (-?[0-9]+)$")
 
@@ -102,11 +103,16 @@ def summary(folder):
             print(f"{corner}: offset change not measured")
             misses.append(f"no offset change at {corner}")
             continue
+        # CAL that ran into an end of the trim leaves the flip beyond it, so
+        # the change is a bound only
         change = offset_change_ps(own, held, step)
+        bound = "at least " if own in (0, TRIM_CODES - 1) else ""
         print(f"{corner}: trim step {step:.3f} ps, own trim {own:g}, held {held:g},"
-              f" offset change {change:+.2f} ps against {OFFSET_SHARE_PS:g} ps")
+              f" offset change {bound}{change:+.2f} ps against {OFFSET_SHARE_PS:g} ps")
+        if bound:
+            misses.append(f"CAL at {corner} ended at trim {own:g}, the flip lies at or beyond the end of the trim")
         if abs(change) > OFFSET_SHARE_PS:
-            misses.append(f"{corner}: offset change {change:+.2f} ps")
+            misses.append(f"{corner}: offset change {bound}{change:+.2f} ps")
     return misses
 
 

@@ -146,3 +146,12 @@ def test_trim_step_garbled_fails():
         trim_step.trim_step([0, 63], [1e-12])
     with pytest.raises(ValueError):
         trim_step.trim_step([0, 63], [1e-12, float("nan")])
+
+
+@pytest.mark.parametrize("cold, hot", [(7, 0), (56, 63)])
+def test_summary_cal_at_trim_end(tmp_path, capsys, cold, hot):
+    print(f"CAL at tt_hot ended at trim {hot}, the end of the range")
+    four_runs(tmp_path, cold, hot)
+    misses = trim_temperature.summary(tmp_path)
+    assert any(miss.startswith(f"CAL at tt_hot ended at trim {hot}") for miss in misses)
+    assert "offset change at least" in capsys.readouterr().out
