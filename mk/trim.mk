@@ -35,7 +35,7 @@ $(TRIM_DIR)/held.%.log:
 $(TRIM_DIR)/step.%.log: $(TRIM_DIR)/cal.%.log
 	@run=$$(ls -d $(TRIM_DIR)/runs/cal.$*/spec/loop/*/ | head -n 1); \
 	test -f "$$run/header.spice" -a -f "$$run/cells.spice" || { echo "no header and cells in $$run"; exit 1; }; \
-	echo "== trim step at $*, models from $$run"; \
+	echo "== trim step at $*, models from $$run"; mkdir -p $(TRIM_DIR)/runs/step.$*; \
 	SIGNOFF_HEADER=$(abspath .)/$$run/header.spice SIGNOFF_NETLIST=$(abspath .)/$$run/cells.spice \
 	SIGNOFF_DIR=$(abspath $(TRIM_DIR))/runs/step.$* SIGNOFF_CORNER=$* SIGNOFF_RATIO=16 \
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $$run/header.spice) \
