@@ -30,3 +30,31 @@ The tuning range moves far more than at the corners. At the corners the beta mul
 At fast_passives_high the injection bench found no single trim code at which bb flips, and the zero-drift codes with injection on and off differ by 1.21 codes, the same two misses that fast at N = 12 shows at the corners (a trim step of about 0.8 ps there).
 
 The misses stand in `signoff/pending` (crossing_tuning_range, crossing_injection_fast and the budget_bias_temperature row). Note that the rows of the sign-off corners are met, and that a bias whose current follows the ring's need over temperature and resistor spread is required before the corners count as closed.
+
+## Sampler trim held over temperature
+
+CAL finds the sampler trim once, at start-up. A chip that calibrates at one end of the temperature range and then runs at the other keeps that trim, so the sampler's flip point may move against the ring by the change of its offset over temperature. The offset budget allows 3 ps for the trimmed sampler offset, and the specification allows 20 ps of edge deviation peak to peak. Two corners of `crossings/crossings.toml` hold the typical process, supply and passives at the two ends (tt_cold at -40 °C and tt_hot at 125 °C, both 1.8 V). You run the case with
+
+```
+make -j2 trim-temperature
+```
+
+which runs the loop bench at N = 16 at both corners with CAL, then again at each corner with the trim that CAL found at the other (the loop bench reads it from ILCM_HELD_TRIM and runs no CAL). It also runs a deck that steps the trim on the injection deck at each corner's zero-detuning code and reads the delay from ref_in to trk_clk at codes 0, 16, 32, 48 and 63, so that a trim step can be given in picoseconds. The logs are kept in `build/trim/`, failed runs with their exit status, and the target ends with a summary. The figures below come from the run of commit 8a83aba (the circuits of 50af9cc), schematic with junction areas and estimated wire loads. Each loop run took 16 to 22 CPU minutes, and each trim step run (its search and one deck) about 4 minutes of wall time.
+
+| Run | Corner | Trim | Trim from | edge_dev_pp_ps | spur_dbc | locked_cycles | settled_offset_codes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| CAL | tt_cold | 7 | CAL at tt_cold | 11.73 | -43.57 | 10 | -0.93 |
+| held | tt_cold | 0 | CAL at tt_hot | 20.27 (missed) | -36.77 | 10 | 2.12 |
+| CAL | tt_hot | 0 | CAL at tt_hot, ran off the bottom of the trim | 6.69 | -49.30 | 10 | 0.03 |
+| held | tt_hot | 7 | CAL at tt_cold | 9.15 | -47.92 | 10 | -2.38 |
+
+The held run at tt_cold exited 1 because signoff judged its edge deviation a miss. The other three runs exited 0.
+
+| Corner | Delay from ref_in to trk_clk, codes 0 and 63 | Trim step (least squares over five codes) | Fine gain | Drift a reference cycle a fine code |
+| --- | --- | --- | --- | --- |
+| tt_cold | 766.5 and 843.9 ps | 1.224 ps | 124.4 kHz | 3.11 ps |
+| tt_hot | 720.6 and 798.7 ps | 1.228 ps | 190.7 kHz | 4.77 ps |
+
+CAL at tt_hot read bb low (ring fast) at every code from 32 down to 0 and sat at 0 for 8 cycles, so the flip lies at or below code 0 there, and the first CAL failed (see the note on the trim over temperature). At tt_cold CAL ended at code 7. The offset change from one end to the other is therefore at least 7 codes, which is 8.6 ps at either temperature, against the 3 ps share of the budget. The loop itself gives a second reading. The settled code moves by 3.05 fine codes at tt_cold when the trim goes from 7 to 0, and by 2.41 codes at tt_hot when it goes from 0 to 7, which is 9.5 and 11.5 ps of drift a reference cycle.
+
+The edge deviation still meets the specification's 20 ps at tt_hot with the cold trim (9.15 ps), and misses it by 0.27 ps at tt_cold with the hot trim (20.27 ps, with the spur at -36.8 dBc against -35 dBc). So the trim found at one end of the range cannot be kept at the other, and review_trim_temperature stays in `signoff/pending` with these figures.
