@@ -134,7 +134,7 @@ The last column says whether the test or run that covers a finding exists in the
      - moderate
      - A limit on the change of the sampler's offset over temperature at a fixed trim, and runs that keep the trim found at -40 °C when running at 125 °C and the reverse.
      - ``make trim-temperature``: loop bench at N = 16 at tt_cold and tt_hot with CAL and with the trim of the other temperature, and the trim step at each (the crossings record, section Sampler trim held over temperature)
-     - yes, outside CI; missed: at least 8.6 ps of offset change against 3 ps, and 20.27 ps of edge deviation at -40 °C with the trim of 125 °C
+     - yes, outside CI; missed: 8.6 ps (CAL) to 12.2 ps (injection bench) of offset change against 3 ps, and 20.27 ps of edge deviation at -40 °C with the trim of 125 °C
    * - T1
      - At N = 16, tt, the fine code climbed a step a cycle through cycles 31 to 40 with no bb sign change, and edges deviated 134 ps (54 ps at N = 12). At fast and N = 12 tracking settled 27 codes above the free-running zero-detuning code with a 67 ps sawtooth, and at fast and N = 16 the ring slipped a cycle. The sampler's flip point lay beyond the top trim code at N = 12 and below the bottom one at N = 16, because the null moves with the ring period and the 4-bit trim spanned only 62 to 99 ps.
      - serious

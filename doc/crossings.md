@@ -57,4 +57,6 @@ The held run at tt_cold exited 1 because signoff judged its edge deviation a mis
 
 CAL at tt_hot read bb low (ring fast) at every code from 32 down to 0 and sat at 0 for 8 cycles, so the flip lies at or below code 0 there, and the first CAL failed (see the note on the trim over temperature). At tt_cold CAL ended at code 7. The offset change from one end to the other is therefore at least 7 codes, which is 8.6 ps at either temperature, against the 3 ps share of the budget. The loop itself gives a second reading. The settled code moves by 3.05 fine codes at tt_cold when the trim goes from 7 to 0, and by 2.41 codes at tt_hot when it goes from 0 to 7, which is 9.5 and 11.5 ps of drift a reference cycle.
 
+The injection bench at the same corners (`signoff sim crossings/crossings.toml injection --corner C --at ratio=16`, same commit) finds the flip with the injected ring held at zero drift at code 12 at tt_cold and at code 2 at tt_hot, 10 codes or 12.2 ps apart. Code 2 misses the project's injection_trim_code range of 8 to 55, which the sign-off corners do not test at 125 °C on the tt process. Its other rows are met at both ends (beta 1.1145 and 0.9469, zero shift 0.032 and 0.047 codes).
+
 The edge deviation still meets the specification's 20 ps at tt_hot with the cold trim (9.15 ps), and misses it by 0.27 ps at tt_cold with the hot trim (20.27 ps, with the spur at -36.8 dBc against -35 dBc). So the trim found at one end of the range cannot be kept at the other, and review_trim_temperature stays in `signoff/pending` with these figures.
