@@ -42,6 +42,7 @@ TRIM_INVERT = 0
 
 # state codes of ilcm_ctrl
 STATE_CAL = 6
+STATE_TRACK = 7
 
 
 def analog_trim_bits():
@@ -233,20 +234,29 @@ def calibrate(ratio, coarse, fine, state, timing):
     print("cycle  state  trim  bb")
     for row in trace:
         print(f"{row['cycle']:5d} {row['state']:6d} {row['trim']:5d} {row['bb']:3d}")
+    trim, failed, cycle = cal_outcome(trace)
+    if failed:
+        # The chip would acquire once more, on the other crossing or in FAIL.
+        # The bench runs the loop at the trim where CAL gave up, so that the
+        # rows still show what the sampler's offset costs.
+        print(f"CAL failed at cycle {cycle}: the logic left CAL for state {failed}, trim held at {trim}",
+              flush=True)
+    else:
+        print(f"CAL ended at cycle {cycle} with trim {trim}", flush=True)
+    return trim, int(failed != 0), cycle
+
+
+def cal_outcome(trace):
+    """Trim that CAL leaves, the state it failed to (0 when it ended in
+    TRACK) and the cycle at which it left CAL. A first failure leaves for
+    ACQUIRE without the calibration error, which only a second one sets."""
     ended = [index for index, row in enumerate(trace) if row["state"] != STATE_CAL]
     if not ended:
         raise SimulationError(f"CAL did not end within the {len(trace)} cycles traced")
     last = trace[ended[0]]
-    if last["calibration_error"]:
-        # The chip would acquire once more and stop in FAIL. The bench runs
-        # the loop at the trim where CAL gave up, so that the rows still show
-        # what the sampler's offset costs.
-        trim = trace[max(ended[0] - 1, 0)]["trim"]
-        print(f"CAL failed: calibration error at cycle {last['cycle']}, trim held at {trim}", flush=True)
-    else:
-        trim = last["trim"]
-        print(f"CAL ended at cycle {last['cycle']} with trim {trim}", flush=True)
-    return trim, int(last["calibration_error"]), last["cycle"]
+    if last["state"] == STATE_TRACK and not last["calibration_error"]:
+        return last["trim"], 0, last["cycle"]
+    return trace[max(ended[0] - 1, 0)]["trim"], last["state"], last["cycle"]
 
 
 def closed_loop(ratio, coarse, fine, trim, state):
@@ -495,7 +505,7 @@ def main():
     print(f"injection_beta = {beta:.4f}")
     print(f"trim = {trim}")
     print(f"cal_cycles = {cal_end}")
-    print(f"calibration_error = {cal_error}")
+    print(f"cal_failed = {cal_error}")
     print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
     print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
     print(f"locked_cycles = {locked}")

@@ -51,7 +51,7 @@ def cal_trim(folder):
     if "trim held from another run" in text:
         raise ValueError(f"the run in {folder} held its trim and ran no CAL")
     found = figures(text)
-    if "trim" not in found or found.get("calibration_error") != 0:
+    if "trim" not in found or found.get("cal_failed") != 0:
         raise ValueError(f"the run in {folder} gave no trim from a CAL without error")
     return int(found["trim"])
 

@@ -29,3 +29,19 @@ def test_step_from_either_band(tmp_path, monkeypatch, coarse, fine):
     # one injection takes back most of the step, and the output then stays on it
     assert 0.85 < response[0] < 1.0, response
     assert np.all(np.abs(response - 1) < 0.1), response
+
+
+def cal_row(cycle, state, trim, error=0):
+    return {"cycle": cycle, "state": state, "trim": trim, "bb": 0, "calibration_error": error}
+
+
+def test_cal_outcome_ended_and_failed():
+    print("CAL that ends in TRACK, one that leaves for ACQUIRE, one with the error set")
+    done = [cal_row(1, 6, 30), cal_row(2, 6, 31), cal_row(3, 7, 31)]
+    assert loop.cal_outcome(done) == (31, 0, 3)
+    first_failure = [cal_row(1, 6, 1), cal_row(2, 6, 0), cal_row(3, 4, 32)]
+    assert loop.cal_outcome(first_failure) == (0, 4, 3)
+    second = [cal_row(1, 6, 5), cal_row(2, 9, 5, error=1)]
+    assert loop.cal_outcome(second) == (5, 9, 2)
+    with pytest.raises(Exception):
+        loop.cal_outcome([cal_row(1, 6, 30)])

@@ -10,7 +10,7 @@ def loop_output(trim, edge, error=0, held=False):
     lines = ["ratio 16, target 800 MHz, corner tt_hot"]
     if held:
         lines.append(f"trim held from another run: {trim}, CAL not run")
-    lines += ["trim = 99", f"trim = {trim}", f"calibration_error = {error}", "settled_offset_codes = -1.25",
+    lines += ["trim = 99", f"trim = {trim}", f"cal_failed = {error}", "settled_offset_codes = -1.25",
               "locked_cycles = 10", f"edge_dev_pp_ps = {edge}", "spur_dbc = -41.50"]
     return "\n".join(lines) + "\n"
 
