@@ -2,7 +2,7 @@
 
 The loop bench was run at N = 16 on the tt process at -40 °C and 125 °C (corners tt_cold and tt_hot of `crossings/crossings.toml`), first with CAL and then with the trim found at the other temperature (`make -j2 trim-temperature`, commit 8a83aba, schematic). Three findings fail.
 
-CAL at tt_hot read bb low in every cycle while the trim stepped from 32 to 0, sat at 0 for 8 cycles and failed at cycle 42, so the flip lies at or below code 0. At tt_cold CAL ended at code 7. Both CAL trims lie outside the middle three quarters of the trim range (codes 8 to 55) that the architecture asks of the untrimmed flip point. In the sequence, a first CAL failure moves the phase target and acquires again, and a second one sets the calibration error, so an IP that reads bb as the CAL deck does would end in FAIL at 125 °C and this ratio. The whole sequence was not run. The loop bench takes the first failure as the end of CAL (the logic leaves CAL for ACQUIRE with no calibration error yet), so it printed `calibration_error = 0` and ran the loop at trim 0. That loop settled 0.03 codes from zero detuning with 6.69 ps of edge deviation, so the flip on the whole deck lies near code 0 rather than below it. Why the CAL deck puts the flip below code 0 while the whole deck holds it near 0 was not looked into.
+CAL at tt_hot read bb low in every cycle while the trim stepped from 32 to 0, sat at 0 for 8 cycles and failed at cycle 42, so the flip lies at or below code 0. At tt_cold CAL ended at code 7. Both CAL trims lie outside the middle three quarters of the trim range (codes 8 to 55) that the architecture asks of the untrimmed flip point. In the sequence, a first CAL failure moves the phase target and acquires again, and a second one sets the calibration error, so an IP that reads bb as the CAL deck does would end in FAIL at 125 °C and this ratio. The whole sequence was not run. The loop bench of that run took the first failure as the end of CAL (the logic leaves CAL for ACQUIRE with no calibration error yet), so it printed `calibration_error = 0` and ran the loop at trim 0. The bench now prints `cal_failed = 1` when the logic leaves CAL for any state but TRACK, and still runs the loop at the trim where CAL gave up. That loop settled 0.03 codes from zero detuning with 6.69 ps of edge deviation, so the flip on the whole deck lies near code 0 rather than below it. Why the CAL deck puts the flip below code 0 while the whole deck holds it near 0 was not looked into.
 
 The change of the sampler offset between -40 °C and 125 °C at a fixed trim is at least 7 codes, or 8.6 ps at the measured 1.22 ps a step, against the 3 ps share of the edge-deviation budget. With the hot trim at tt_cold, the edge deviation was 20.27 ps against 20 ps and the spur -36.8 dBc. With the cold trim at tt_hot, the edge deviation was 9.15 ps.
 
