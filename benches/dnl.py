@@ -194,6 +194,7 @@ def main():
     deck += ringdeck.start_state(state)
     vectors = ["v(sample_b)", "v(inj)", "v(trk_clk)", "v(xring.p1)", "v(xring.n1)", "v(xring.sp1)", "v(xring.sn1)"]
     vectors += [f"v(tdc{bit})" for bit in range(3, -1, -1)]
+    vectors += [f"v({name})" for name in ringdeck.PHASES]
     deck += ringdeck.transient(stop, ringdeck.step_for(target), vectors, "dnl")
     log = run(deck, "dnl")
     cpu += ringdeck.cpu_seconds(log)
@@ -234,6 +235,23 @@ def main():
     for word, value in zip(states, dnl):
         print(f"{word:04b} {value:8.3f}")
 
+    # Compare the spacing of the TDC's input crossings over the same part of
+    # each period. It holds the ring's and the phase buffers' share of the
+    # DNL, free of the samplers and of the samples' spacing.
+    start, stop = slot_window(ratio, free_period)
+    windows = [(edge + start, edge + stop + free_period) for edge in references[SETTLE_EDGES:]]
+    times, labels = [], []
+    for stage in range(1, STATES // 2 + 1):
+        difference = table[f"v(pa{stage})"] - table[f"v(na{stage})"]
+        for direction, edge in enumerate(("rise", "fall")):
+            found = measure.crossings(time, difference, 0.0, edge)
+            times.append(found)
+            labels.append(np.full(found.size, 2 * (stage - 1) + direction))
+    names, spacing = phase.crossing_dnl(np.concatenate(times), np.concatenate(labels), windows, STATES)
+    print("gap ending at  dnl_lsb")
+    for name, value in zip(names, spacing):
+        print(f"stage {name // 2 + 1} {('rise', 'fall')[name % 2]:4s} {value:8.3f}")
+
     # untrimmed tracking clock against the crossing that it samples
     clock = measure.crossings(time, table["v(trk_clk)"], high / 2, "rise")
     sampled = table["v(xring.sp1)"] - table["v(xring.sn1)"]
@@ -251,6 +269,7 @@ def main():
 
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"untrimmed_clock_lead_ps = {np.mean(offsets) * 1e12:.2f}")
+    print(f"crossing_dnl_lsb = {phase.worst(spacing):.4f}")
     print(f"dnl_lsb = {phase.worst(dnl):.4f}")
 
 

@@ -285,6 +285,46 @@ def tdc_dnl(phases, words, states=8):
     return names.astype(int), widths / lsb - 1
 
 
+def crossing_dnl(times, labels, windows, states=8):
+    """DNL in LSB of the gaps between successive crossings of the TDC's
+    input pairs, each gap named by the crossing that ends it.
+
+    times holds the crossings of every pair in both directions and labels
+    names each one. A gap counts when both of its crossings lie within one
+    of the windows, given as (start, stop) pairs. Each name's mean gap is
+    taken against the mean over all names. Returns the names in order and
+    their DNL.
+    """
+    times = _vector("times", times)
+    labels = _vector("labels", labels)
+    if times.size != labels.size:
+        raise ValueError(f"{times.size} crossings and {labels.size} labels")
+    if int(states) != states or states < 2:
+        raise ValueError(f"states must be an integer of at least 2, not {states}")
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0:
+        raise ValueError("windows must be (start, stop) pairs")
+    if not np.all(np.isfinite(windows)) or np.any(windows[:, 1] <= windows[:, 0]):
+        raise ValueError("every window must be finite and end after it starts")
+    order = np.argsort(times)
+    times, labels = times[order], labels[order]
+
+    # gaps with both ends in one window
+    gaps = {}
+    for start, stop in windows:
+        inside = np.flatnonzero((times >= start) & (times < stop))
+        for first, second in zip(inside[:-1], inside[1:]):
+            if labels[first] == labels[second]:
+                raise ValueError(f"two crossings of {labels[first]:g} in a row at {times[second]:.4e} s")
+            gaps.setdefault(labels[second], []).append(times[second] - times[first])
+    if len(gaps) != states:
+        raise ValueError(f"{len(gaps)} kinds of crossing in the windows, {states} expected")
+
+    names = np.array(sorted(gaps))
+    means = np.array([np.mean(gaps[name]) for name in names])
+    return names.astype(int), means / np.mean(means) - 1
+
+
 def worst(values):
     """Largest magnitude of a set of values."""
     values = _vector("values", values)

@@ -296,3 +296,57 @@ def test_step_under_drift_refuses_short_groups_and_bad_marks():
         phase.step_under_drift(times, [1.0, 2.0, 3.0], [0, 1, 1])
     with pytest.raises(ValueError):
         phase.step_under_drift(times[:2], [1.0, 2.0, 3.0], [False, True, True])
+
+
+def crossing_train(widths, cycles=6, period=1.25e-9):
+    """Crossings of four input pairs whose gaps, in eighths of a period, are
+    the given widths, named 0 to 7 in the order that they end the gaps."""
+    widths = np.asarray(widths, dtype=float)
+    steps = widths / widths.sum() * period
+    times = np.cumsum(np.tile(steps, cycles))
+    labels = np.tile(np.arange(8), cycles)
+    return times, labels
+
+
+def test_crossing_dnl_known_answer():
+    widths = [1.2, 0.9, 0.95, 0.95, 1.2, 0.9, 1.0, 0.9]
+    times, labels = crossing_train(widths)
+    names, dnl = phase.crossing_dnl(times, labels, [(0, 1)])
+    assert list(names) == list(range(8))
+    assert dnl == pytest.approx(np.array(widths) / np.mean(widths) - 1, abs=1e-9)
+
+
+def test_crossing_dnl_names_the_gap_by_its_end_in_any_order():
+    times, labels = crossing_train([1.3, 0.9, 0.9, 0.9, 1.0, 1.0, 1.0, 1.0])
+    order = np.random.default_rng(3).permutation(times.size)
+    names, dnl = phase.crossing_dnl(times[order], labels[order], [(0, 1)])
+    assert dnl[0] == pytest.approx(0.3, abs=1e-9)
+    assert dnl[1] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_crossing_dnl_leaves_out_gaps_across_windows():
+    times, labels = crossing_train(np.ones(8), cycles=8)
+    # a disturbed stretch between two windows
+    times[times > 5e-9] += 0.4e-9
+    names, dnl = phase.crossing_dnl(times, labels, [(0, 5e-9), (5.3e-9, 1)])
+    assert phase.worst(dnl) == pytest.approx(0.0, abs=1e-9)
+    names, dnl = phase.crossing_dnl(times, labels, [(0, 1)])
+    assert phase.worst(dnl) > 0.1
+
+
+def test_crossing_dnl_refuses_garbled_input():
+    times, labels = crossing_train(np.ones(8))
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(times[:-1], labels, [(0, 1)])
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(np.where(labels == 3, np.nan, times), labels, [(0, 1)])
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(times[labels != 5], labels[labels != 5], [(0, 1)])
+    repeated = labels.copy()
+    repeated[9] = repeated[8]
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(times, repeated, [(0, 1)])
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(times, labels, [(1, 0)])
+    with pytest.raises(ValueError):
+        phase.crossing_dnl(times, labels, [])
