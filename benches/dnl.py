@@ -44,7 +44,9 @@ SETTLE_EDGES = 2
 # period, so each slot's own walk stays even. Clocks a single ring cycle apart leave the flops too little time
 # to reset: at the slow corner the first clock after a pulse then resolves
 # a boundary up to 0.06 LSB away from the clocks that follow it.
-SAMPLED_PERIODS = 16
+# 24 periods give 18 samples a state, so a state's width is good to about
+# 0.06 LSB; 16 left 0.1 LSB, as much as the ring's own excess.
+SAMPLED_PERIODS = 24
 SPACING = 2
 # Slots start 3.6 ring cycles after a reference edge and leave 1.4 cycles
 # before the next one, so that a sample's ring cycle ends before the next
