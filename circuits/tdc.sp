@@ -13,7 +13,7 @@ XS4 vdd vss ref_b pa4 na4 tdc3 qb4 saff
 * The injection switch loads stage 1 alone, so stage 1 switches about 0.16 LSB
 * late in the ring cycle. Its flop is clocked later to move both stage-1
 * boundaries back by about 0.1 LSB. Remove this if the ring nodes get equal loads.
-XRS1 ref_b clk1 vss sky130_fd_pr__res_high_po w=0.69 l=1.2 $ 1.1 kohm into about 17 fF of clock gates, 15 to 20 ps
+XRS1 ref_b clk1 vss sky130_fd_pr__res_high_po w=0.69 l=1.2 $ 1.1 kohm into about 17 fF of clock gates, 14 to 21 ps over the corners
 
 * wire
 Cref ref_b vss 4f $ wire
