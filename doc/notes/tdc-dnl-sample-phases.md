@@ -22,4 +22,4 @@ Each slot now covers its own sixth of the ring cycle and walks through it by 1/9
 | samples 1 to 8, 10 | 0.146 to 0.271 | 0.106 to 0.308 |
 | sample 9 | 0.355 | 0.355 |
 
-The widest states are 1010 and 0101 in every run, the two states that the edges of stage 1 bound. Only stage 1 carries the transmission-gate injection switch, whose gate and junction capacitance load its nodes and not the others (see the note on the TDC DNL with the transmission-gate switch, where the NMOS switch gave 0.111 LSB at tt). The figure is good to about 0.08 LSB, one sample's share of a state. Both rows stay open until every node carries the same load.
+The widest states are 1010 and 0101 in every run, the two states that the edges of stage 1 bound. Only stage 1 carries the transmission-gate injection switch, whose gate and junction capacitance load its nodes and not the others (see the note on the TDC DNL with the transmission-gate switch, where the NMOS switch gave 0.111 LSB at tt). The figure is good to about 0.08 LSB, one sample's share of a state. The design note "TDC states at stage 1 widened by the injection switch" confirms that cause and records the fix.

@@ -4,4 +4,4 @@ With the transmission-gate injection switch, the dnl bench at tt reads 0.296 LSB
 
 Cause: not found. The stronger short holds stage 1 for the whole pulse, which probably widens the two states that the held edge falls into. The run without mismatch is one sample of 80 TDC readings, good to about 0.1 LSB, so the margin is within its noise.
 
-Status: not fixed. The slow and fast corners and the mismatch samples have not been run with the new switch.
+Status: the cause is the switch's load on stage 1 rather than the held edge, and the design note "TDC states at stage 1 widened by the injection switch" records it with the fix.
