@@ -22,6 +22,7 @@ Every figure is from the schematic. "Crossing" is the crossing spacing above and
 | Attempt | Change | TDC tt | TDC slow | TDC fast | Samples (TDC) | Other rows |
 | --- | --- | --- | --- | --- | --- | --- |
 | none | ring of main | 0.274 (crossing 0.156) | 0.324 (crossing 0.185) | 0.159 | 0.146 to 0.355 (fca8fc2) | |
+| none, finer bench | ring and TDC of main with 24 sampled periods | 0.246 (crossing 0.156) | 0.294 (crossing 0.185) | not run | not run | |
 | 1 | an 8 um NMOS and an 8 um PMOS across p and n of stages 2, 3 and 4, held off as the switch is between pulses | 0.066 (crossing 0.006) | 0.075 (crossing 0.003) | 0.053 | not run | ring 14% slower at a given code; tuning at slow f_max 920.3 MHz (met, against the plan's 1000), f_min 458.6, overlap 0.466, fine step 0.0298%; injection at slow and N = 12: beta 0.959, zero_shift 0.052, and no trim code, because bb reads 1 at every code from 0 to 63 |
 | 2 | the same copies at 4 um | 0.151 (crossing 0.073) | 0.169 (crossing 0.084) | not run | not run | injection at slow and N = 12: no trim code, bb reads 1 at every code |
 | 3 | the hold devices moved from p1 and n2 to p2 and n3, with no hold or dummy hold on stage 1 | 0.186 (crossing 0.123) | 0.270 (crossing 0.147) | not run | not run | ring 1.25% faster; injection trim code 8 at tt and N = 12 (17 on main) and 44 at slow and N = 12 (52 on main); fast at N = 16 (11 on main) was not run |
@@ -32,7 +33,7 @@ The tracking sampler's trim code moved by 8 to 9 codes with attempt 3, which mad
 
 ## Fix
 
-Attempt 4 is kept, with the finer bench. The ring is unchanged, so the tuning, injection and loop rows are not moved by it. The stage-1 flop decides later by about 0.1 LSB, which moves both stage-1 boundaries earlier in the ring cycle. The long states 1010 and 0101 lose that time and the states 0100 and 1011 after them gain it. The compensation is a fixed time, so at N = 12 (208 ps LSB) it covers about 0.09 LSB of the 0.16 LSB excess. Attempt 1 is the cleaner fix, because it removes the excess at every ratio and corner. It needs the tracking clock's trim to be re-centred and costs 14% of the ring's top frequency, and the resistor in the TDC must then be removed.
+Attempt 4 is kept, with the finer bench. The finer bench alone reads 0.03 LSB lower on the ring and TDC of main, and the skew takes the rest. The ring is unchanged, so the tuning, injection and loop rows are not moved by it. The stage-1 flop decides later by about 0.1 LSB, which moves both stage-1 boundaries earlier in the ring cycle. The long states 1010 and 0101 lose that time and the states 0100 and 1011 after them gain it. The compensation is a fixed time, so at N = 12 (208 ps LSB) it covers about 0.09 LSB of the 0.16 LSB excess. Attempt 1 is the cleaner fix, because it removes the excess at every ratio and corner. It needs the tracking clock's trim to be re-centred and costs 14% of the ring's top frequency, and the resistor in the TDC must then be removed.
 
 The delays of attempt 4 were read on a deck of the TDC alone, as the fall of the flops' inner clock after a 60 ps clock edge through 100 ohm (0.108, 0.133 and 0.087 LSB at 800 MHz). The crossing figure stays at 0.156 LSB at tt with attempt 4, because the skew acts inside the flop and not on the buffer outputs. The gain at N = 12 is an estimate, since the bench runs at N = 16 only.
 
