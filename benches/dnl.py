@@ -45,7 +45,7 @@ SETTLE_EDGES = 2
 # to reset: at the slow corner the first clock after a pulse then resolves
 # a boundary up to 0.06 LSB away from the clocks that follow it.
 # 24 periods give 18 samples a state, so a state's width is good to about
-# 0.06 LSB; 16 left 0.1 LSB, as much as the ring's own excess.
+# 0.06 LSB, where 16 left about 0.1 LSB.
 SAMPLED_PERIODS = 24
 SPACING = 2
 # Slots start 3.6 ring cycles after a reference edge and leave 1.4 cycles
