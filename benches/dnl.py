@@ -58,8 +58,8 @@ READ_BEFORE = 0.1e-9
 TAIL_CYCLES = 2
 # ring cycles after a pulse start that stay disturbed
 DISTURBED = 2
-# the crossing that the tracking sampler decides on, after the pulse start
-SAMPLER_WINDOW = (0.3e-9, 2.5e-9)
+# the tracking clock's edge comes this long or less ahead of the pulse start
+CLOCK_LEAD = 1.5e-9
 
 
 def sample_times(first_edge, periods, ratio, period):
@@ -261,9 +261,9 @@ def main():
                                        measure.crossings(time, sampled, 0.0, "fall")]))
     offsets = []
     for start in pulses[1:]:
-        edge = clock[(clock > start) & (clock < start + SAMPLER_WINDOW[1])]
+        edge = clock[(clock > start - CLOCK_LEAD) & (clock < start)]
         if edge.size != 1:
-            raise SimulationError("no single tracking clock edge after an injection pulse")
+            raise SimulationError("no single tracking clock edge ahead of an injection pulse")
         nearest = buffered[np.argmin(np.abs(buffered - edge[0]))]
         offsets.append(nearest - edge[0])
     print(f"untrimmed tracking clock {np.mean(offsets) * 1e12:.1f} ps ahead of the buffered stage-1 crossing"

@@ -1,6 +1,6 @@
 # polyphase-ilcm datasheet
 
-polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz, from 1.8 V ±5% over -40 to 125 °C on SKY130. A four-stage pseudo-differential ring runs from a regulated supply, vring, whose level the coarse and fine DACs set through a replica load. An all-digital PLL whose TDC is the ring's own eight phases acquires the frequency with injection off. Every reference edge then becomes a short pulse that shorts the first ring stage through a transmission gate, and a sampler clocked from that pulse gives the sign of the ring's detuning, which a bang-bang integrator keeps at zero. The logic calibrates the sampler's timing itself at start-up.
+polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz, from 1.8 V ±5% over -40 to 125 °C on SKY130. A four-stage pseudo-differential ring runs from a regulated supply, vring, whose level the coarse and fine DACs set through a replica load. An all-digital PLL whose TDC is the ring's own eight phases acquires the frequency with injection off. Every reference edge then becomes a short pulse that shorts the first ring stage through a transmission gate, and a sampler clocked just ahead of that pulse reads the crossing of stage 1 that precedes it, which gives the sign of the ring's detuning, which a bang-bang integrator keeps at zero. The logic calibrates the sampler's timing itself at start-up.
 
 Every figure on this page names the bench that made it and whether it comes from the model or the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models). Nothing is drawn yet, so no figure is extracted and no area is given.
 
