@@ -41,3 +41,7 @@ The delays of attempt 4 were read on a deck of the TDC alone, as the fall of the
 
 At tt the state 1101 reads 0.07 to 0.1 LSB shorter in the TDC than in the crossing spacing in every run on the ring of main, with 16 and with 24 sampled periods, while the rings of attempts 1 to 3 do not show it. The cause has not been found. It sets the worst state of the finer bench at tt (-0.133).
 
+
+## With the tracking clock ahead of the pulse
+
+The fix was run again on the pulse generator that clocks the sampler ahead of the pulse, after the dnl bench was changed to look for the tracking clock's edge before each pulse (commit edde422, schematic): 0.1133 LSB at tt, 0.1624 at slow and 0.1424 at fast (`signoff sim signoff/ilcm.toml dnl --corner C --samples 0 -j 1`), and 0.1059 to 0.2171 LSB over the ten mismatch samples, the worst in sample 2 (`--corner tt --samples 10 -j 3`).
