@@ -75,6 +75,7 @@ Each row is a version of the pulse generator on the stepped-trim decks (tt, N = 
 | 5 | as 4 with 12 fF MIM on rd4 and two more inverters | the gap shrank by 113 ps from N = 12 to 16, as the sampler needs, but the four VDD inverters put the slow corner about 55 ps (38 codes) later than tt, outside the trim range |
 | 6 | as 3 with sa1 doubled (1.68 and 0.84 µm) | trk_clk 60 ps earlier, flip above code 63 at tt and N = 12 |
 | 7 | as 3 with sa1 at 0.96 and 0.48 µm | the design in circuits/pulsegen.sp, in the table of the trim and flip point |
+| 8 | as 3 with sa1 at 1.01 and 0.505 µm | not kept, see the section on centring the flip point |
 
 ## Effect on the benches and the logic
 
@@ -112,7 +113,44 @@ The loop now settles within 0.3 codes of the zero-detuning code at every corner,
 
 CAL at N = 16 ended at trim 4 at tt and at fast, 6 codes below the injection bench's flip and 4 codes above the bottom of the trim range. CAL calibrates at the free-running zero-detuning code, which carries the search's error of a code or two, and each code of drift is about 4 ps a cycle, or about 3 trim steps there. The bench's flip (10 at both) lies in the range, but the margin of CAL at N = 16 is small. The fast corner at N = 16 took 23.50 CPU minutes, over the plan's 20, of which CAL's 40 cycles took 4.66.
 
-The model bench (`signoff sim signoff/ilcm.toml model --corner C --out build/model-C`, schematic-fitted model) gave lock_time_us = 14.459 and rj_ps = 7.132 at tt, 14.599 and 5.375 at slow, and 12.999 and 7.872 at fast, in 12.2, 14.3 and 12.5 CPU minutes (fast and slow side by side). The reference path through the new stage copies adds 0.60 ps rms at tt, 0.65 at slow and 0.94 to 1.01 at fast. Its own injection curve still starts its reference at a fixed time, and at every corner it held the rising crossing at N = 12 and the falling one at N = 16, so its N = 16 curve is not the one that the loop holds. The loop bench's agreement_pct uses the curve that the loop bench measures itself on the rising crossing.
+The model bench (`signoff sim signoff/ilcm.toml model --corner C --out build/model-C`, schematic-fitted model) gave lock_time_us = 14.459 and rj_ps = 7.132 at tt, 14.599 and 5.375 at slow, and 12.999 and 7.872 at fast, in 12.2, 14.3 and 12.5 CPU minutes (fast and slow side by side). The reference path through the new stage copies adds 0.60 ps rms at tt, 0.65 at slow and 0.94 to 1.01 at fast. Its own injection curve still starts its reference at a fixed time, and at every corner it held the rising crossing at N = 12 and the falling one at N = 16, so its N = 16 curve is not the one that the loop holds. The model bench now places its first edge as the loop does (see the note on the model bench sweeping the other crossing). The loop bench's agreement_pct uses the curve that the loop bench measures itself on the rising crossing.
+
+## Centring the flip point
+
+With sa1 at 0.96 and 0.48 µm the injection bench's flip lay at 10 at tt and fast for N = 16, and CAL in the loop ended at trim 4 there, four codes above the bottom of the range, while slow N = 12 read 47 and CAL kept 51. A sampler offset that moves with temperature at a fixed trim (case S5 of the design review) needs margin at both ends, so a version with every flip about four codes higher was tried, with sa1 at 1.01 and 0.505 µm. It was not kept, because it misses injection_beta at fast and N = 12 (below). Its faster rise into the 4.5 µm gate of the trim stage moves trk_clk about 5 ps earlier, and the stage copies, the pulse path and the trim capacitors are unchanged.
+
+A study deck (build/study, refbuf and pulse generator with vring held at the level of the injection bench's probe, 25 fF on inj and trk_clk, reference through 50 ohm with 200 ps edges, schematic) gives the lead of trk_clk on the pulse at the second reference edge.
+
+| Corner | vring (V) | Lead, sa1 0.96 µm, trim 0 and 56 (ps) | Lead, sa1 1.01 µm, trim 0 and 56 (ps) | Trim step, before and after (ps) |
+| --- | --- | --- | --- | --- |
+| tt | 1.196 | 350.8, 280.8 | 355.1, 285.9 | 1.250, 1.236 |
+| slow | 1.107 | 521.8, 439.9 | 527.1, 446.1 | 1.463, 1.446 |
+| fast | 1.168 | 327.2, 267.7 | 332.7, 274.1 | 1.063, 1.046 |
+
+trk_clk comes 4.3 to 6.4 ps earlier, and the trim step shrinks by about 1.3%. The leads with sa1 at 0.96 µm agree within 7.2 ps with the stepped-trim decks' table above.
+
+Injection bench (`signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out build/inj-C-N`, schematic, up to four benches side by side). Every run held the rising crossing. bb flipped once over the fine trim codes in every run but fast, N = 12.
+
+| Corner, N | beta | Pulse (ps) | Null (ps after the pulse start) | zero_shift_codes | trim_code | Before | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 0.9266 | 199.6 | 169.4 | 0.136 | 42 | 34 | 7.48 |
+| tt, 16 | 0.9290 | 196.7 | 158.5 | 0.025 | 13 | 10 | 7.72 |
+| slow, 12 | 0.9491 | 250.9 | 197.8 | 0.093 | 52 | 47 | 6.52 |
+| slow, 16 | 0.9661 | 248.9 | 195.2 | 0.024 | 29 | 26 | 7.39 |
+| fast, 12 | 0.7569 | 176.0 | 165.7 | 0.100 | none, bb read 1, 1, 1, 0, 1, 0, 0, 0, 0 at coarse codes 0 to 63 | 41 | 7.63 |
+| fast, 16 | 0.9879 | 173.3 | 155.3 | 0.157 | 17 | 10 | 8.54 |
+
+Loop bench (`signoff sim signoff/ilcm.toml loop --corner C --at ratio=N --out build/loop-C-N`, schematic). Every run was locked in all ten judged cycles, with every TDC slot passing the logic's crossing check, and CAL ended without a calibration error.
+
+| Corner, N | edge_dev_pp_ps | spur_dbc | agreement_pct | CAL trim (cycles) | CAL trim before | power_mw | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 16 | 12.83 | -43.06 | 6.93 | 7 (34) | 4 | 3.321 | 18.12 |
+| slow, 12 | 8.25 | -57.63 | 7.30 | 54 (30) | 51 | 2.439 | 14.70 |
+| fast, 16 | 14.44 | -41.45 | 4.18 | 10 (31) | 4 | 3.452 | 20.53 |
+
+At fast and N = 12 injection_beta misses (0.7569 against at least 0.85) and trim_code was not measured, because bb changed sign more than once over the coarse trim codes, so this version does not hold every row and circuits/pulsegen.sp keeps sa1 at 0.96 and 0.48 µm. The correction curve there is flat from 152.6 to 177.2 ps after the pulse start (1.3 to -1.4 ps), where the earlier run had a step of 22 ps between 174.9 and 178.1 ps, and the coarse trim readings change sign three times, as the first version of the injection bench found at the same corner. Both look like the held ring's movement from cycle to cycle at the fast corner. Whether the earlier sampler clock causes the miss, or only moves the bench's probe and trim points onto that movement, was not checked, and the miss was not mended. The other five corners and ratios hold the three injection rows, with trim_code from 13 (tt, 16) to 52 (slow, 12), 5 codes inside the bottom of the range of 8 to 55 and 3 inside its top. The bench's flips moved up by 3 to 8 codes. tt at N = 12 moved by 8, twice what the 4.7 ps at tt on the study deck gives, which was not looked into. The loop rows hold at the three runs, with edge_dev_pp_ps 12.83 (tt, 16), 14.44 (fast, 16) and 8.25 (slow, 12) against 12.83, 14.71 and 6.26 before. At slow and N = 12 the loop settled 0.62 codes from zero detuning against -0.02 before.
+
+CAL ended at 7 (tt, 16), 10 (fast, 16) and 54 (slow, 12), 3, 6 and 3 codes above its earlier trims. The CAL trims now span 7 to 54, about as wide as the middle three quarters of the range (8 to 55), so tt at N = 16 still lies a code below it. A further shift would only move the missing margin to the slow end. More margin at both ends needs a smaller spread of the flip between N = 12 and 16, which the two stage copies set (see the trim and flip point above). The loop bench at tt N = 12, slow N = 16 and fast N = 12, and the model bench, were not run on this version.
 
 ## What was not run
 
