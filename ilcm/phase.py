@@ -111,12 +111,22 @@ def line_about_null(positions, corrections, span, least=MIN_SIDE):
         raise ValueError(f"{falls.size} falls of the correction through zero, further apart than the span")
     null = float(np.mean(zeros))
 
-    # fit about the null until the points within the span stay the same
-    near = None
+    # Fit about the null until the points within the span stay the same. A
+    # point near either end of the span can drop in and out as the null
+    # moves, so a selection that comes back is widened to every point that
+    # the cycle visited and fitted once more.
+    near, seen, cycled = None, [], False
     for _ in range(NULL_ITERATIONS):
         inside = np.abs(x - null) <= span
         if near is not None and np.array_equal(inside, near):
             break
+        if cycled:
+            break
+        earlier = [index for index, selection in enumerate(seen) if np.array_equal(selection, inside)]
+        if earlier:
+            inside = np.logical_or.reduce(seen[earlier[0]:])
+            cycled = True
+        seen.append(inside)
         near = inside
         before = np.count_nonzero(near & (x < null))
         after = np.count_nonzero(near & (x >= null))

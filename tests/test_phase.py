@@ -350,3 +350,22 @@ def test_crossing_dnl_refuses_garbled_input():
         phase.crossing_dnl(times, labels, [(1, 0)])
     with pytest.raises(ValueError):
         phase.crossing_dnl(times, labels, [])
+
+
+# injection bench at tt, N = 16 (position ps, correction ps), whose points at
+# either end of the 40 ps span drop in and out as the null moves
+EDGE_OF_SPAN = [(10.6, 135.6), (118.2, 36.4), (126.0, 30.8), (128.6, 27.8), (135.3, 21.0), (137.7, 18.7),
+                (157.3, 1.6), (158.6, 0.3), (158.9, -0.1), (177.5, -18.3), (178.5, -19.2), (198.1, -39.5),
+                (199.7, -41.3), (229.0, -64.1), (297.0, -99.7)]
+
+
+def test_null_fit_settles_when_the_span_cycles():
+    print("null fit whose selection cycles, in both orders of the points")
+    positions = np.array([point[0] for point in EDGE_OF_SPAN]) * 1e-12
+    corrections = np.array([point[1] for point in EDGE_OF_SPAN]) * 1e-12
+    null, beta, count = phase.line_about_null(positions, corrections, 40e-12)
+    assert 157e-12 < null < 159e-12
+    assert beta == pytest.approx(0.95, abs=0.03)
+    assert 10 <= count <= 12
+    backwards = phase.line_about_null(positions[::-1], corrections[::-1], 40e-12)
+    assert backwards == pytest.approx((null, beta, count))
