@@ -17,35 +17,37 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. "Model" means the edge-by-edge model, with its parameters measured by the model bench at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-All figures come from one run of `.ci/run` on a fresh clone of commit 9151be1 with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. The TDC DNL rows come from the dnl bench of fca8fc2, which places its samples evenly over the ring cycle, run as `signoff sim signoff/ilcm.toml dnl --corner C` (and `--samples 10` at tt). Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. The injection rows at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, because in that CI run the bench's line fit about the null never settled there (`doc/notes/null-fit-cycle.md`). Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
 | range_low | f(0,0) at most 600 MHz | 539.6 MHz (slow); 504.8 (tt), 435.8 (fast) | schematic, tuning bench | met |
-| range_high | f(63,127) at least 800 MHz | 1072.9 MHz (slow); 1113.7 (tt), 1153.6 (fast) | schematic, tuning bench | met |
+| range_high | f(63,127) at least 800 MHz | 1072.9 MHz (slow); 1113.7 (tt), 1153.5 (fast) | schematic, tuning bench | met |
 | band_overlap | at least 0.25 of the fine range | 0.4665 (slow) | schematic, tuning bench | met |
 | fine_step | at most 0.06% | 0.0465% (fast); 0.0348% (tt), 0.0296% (slow) | schematic, tuning bench | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.355 LSB (sample 9); 0.146 to 0.271 in the other nine | schematic, dnl bench of fca8fc2, fixed-seed mismatch | open |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.324 LSB (slow); 0.274 (tt), 0.159 (fast) | schematic, dnl bench of fca8fc2 | open |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.217 LSB (sample 2); 0.106 to 0.207 in the other nine | schematic, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.162 LSB (slow); 0.113 (tt), 0.142 (fast) | schematic, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | schematic, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 78.4 ps (slow, N = 16); 23.4 and 31.0 (tt), 59.9 (slow, N = 12), 60.6 and 41.8 (fast) | schematic, loop bench | open |
-| reference_spur | at most -35 dBc | -25.3 dBc (slow, N = 16); -42.0 and -33.6 (tt), -27.4 (slow, N = 12), -26.2 and -28.0 (fast) | schematic, loop bench | open |
-| power | at most 7 mW, tt, 800 MHz | 3.30 mW | schematic, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 59.9 and 78.4 ps on the schematic | schematic, loop bench, slow | stretch, gates nothing |
-| lock_time | at most 20 us | 14.46 us (tt); 14.36 (slow), 12.94 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 9.03 ps rms (fast); 7.02 (tt), 5.33 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
-| model_agreement | within 20% | 31.5% (slow, N = 16); 13.6 and 2.2% (tt), 17.8% (slow, N = 12), 13.1 and 8.0% (fast) | model against schematic, loop bench | open |
+| edge_deviation | at most 20 ps peak to peak | 30.18 ps (fast, N = 12); 14.03 (fast, N = 16), 15.46 and 12.91 (tt), 6.19 and 8.76 (slow) | schematic, loop bench | open at fast, N = 12 |
+| reference_spur | at most -35 dBc | -40.66 dBc (fast, N = 16); -45.24 (fast, N = 12), -42.32 and -43.09 (tt), -56.79 and -43.37 (slow) | schematic, loop bench | met |
+| power | at most 7 mW, tt, 800 MHz | 3.32 mW | schematic, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 6.19 and 8.76 ps on the schematic | schematic, loop bench, slow | stretch, gates nothing |
+| lock_time | at most 20 us | 14.60 us (slow); 14.46 (tt), 13.66 (fast) | model, model bench | met |
+| random_jitter | at most 10 ps rms | 9.98 ps rms (fast); 7.33 (tt), 5.36 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met, no margin at fast |
+| model_agreement | within 20% | 14.4% (fast, N = 12); 6.4% (fast, N = 16), 3.5 and 6.9% (tt), 6.5 and 4.2% (slow) | model against schematic, loop bench | met |
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
-| injection_beta (project) | at least 0.85 | 0.896 (tt, N = 16); 0.956 (tt, N = 12), 0.968 to 0.999 (slow, fast) | schematic, injection bench | met |
-| injection_trim_code (project) | 8 to 55 | 52 (slow, N = 12); 11 to 41 elsewhere | schematic, injection bench | met |
-| injection_zero_shift (project) | at most 1 code | 0.134 (fast, N = 16); 0.019 to 0.109 elsewhere | schematic, injection bench | met |
+| injection_beta (project) | at least 0.85 | INJ_BETA | schematic, injection bench | met |
+| injection_trim_code (project) | 8 to 55 | no single flip at fast, N = 12 (bb changes sign 7 times over codes 33 to 39); 10 (fast, N = 16) to 47 (slow, N = 12) elsewhere, INJ_TRIM | schematic, injection bench | open at fast, N = 12 |
+| injection_zero_shift (project) | at most 1 code | 0.499 (fast, N = 16); 0.036 to 0.090 elsewhere, INJ_SHIFT | schematic, injection bench | met |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic, sampler bench, fast | met |
 
-The edge deviation, the reference spur and the model agreement at slow follow from one cause. The tracking sampler reads stage 1 after the injection has corrected it, so it sees only (1 - beta)/beta of the ring's drift, and the loop settles 7 to 25 codes from zero detuning (`doc/notes/tracking-sampler-after-injection.md`). A pulse generator that clocks the sampler ahead of the pulse restores that gain on study decks (`doc/notes/tracking-clock-before-injection.md`), and has not yet run in the loop bench. The TDC's widest states lie at the edges of stage 1, which alone carries the injection switch's load (`doc/notes/tdc-dnl-sample-phases.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift, and the loop settles within 0.3 codes of zero detuning at every corner and ratio (`doc/notes/tracking-clock-before-injection.md`). Before, it read stage 1 after the pulse had corrected it and saw only (1 - beta)/beta of the drift. At the fast corner the ring held by the pulse still moves by up to 24 ps from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`), which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+
+CAL ends at trims of 3 to 5 at N = 16 at tt and fast, near the bottom of the 6-bit range, and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim, so the trim found at one end of the temperature range cannot be kept at the other (review_trim_temperature, `doc/crossings.md`).
 
 The plan's own budgets that the schematic misses stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md`: the tuning range misses there, because the bias current follows resistor spread and temperature. The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
 
