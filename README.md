@@ -39,9 +39,9 @@ All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 wi
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
-| injection_beta (project) | at least 0.85 | INJ_BETA | schematic, injection bench | met |
-| injection_trim_code (project) | 8 to 55 | no single flip at fast, N = 12 (bb changes sign 7 times over codes 33 to 39); 10 (fast, N = 16) to 47 (slow, N = 12) elsewhere, INJ_TRIM | schematic, injection bench | open at fast, N = 12 |
-| injection_zero_shift (project) | at most 1 code | 0.499 (fast, N = 16); 0.036 to 0.090 elsewhere, INJ_SHIFT | schematic, injection bench | met |
+| injection_beta (project) | at least 0.85 | 0.945 (tt, N = 12); 0.948 (tt, N = 16), 0.950 and 0.965 (slow), 1.065 and 1.250 (fast) | schematic, injection bench | met |
+| injection_trim_code (project) | 8 to 55 | no single flip at fast, N = 12 (bb changes sign 7 times over codes 33 to 39); 35 and 10 (tt), 47 and 26 (slow), 10 (fast, N = 16) | schematic, injection bench | open at fast, N = 12 |
+| injection_zero_shift (project) | at most 1 code | 0.499 (fast, N = 16); 0.005 to 0.090 elsewhere | schematic, injection bench | met |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic, sampler bench, fast | met |
 
