@@ -73,20 +73,20 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean coarse and fine code over cycles 31 to 40 and the fine gain that the search fitted over the codes it ran in the band, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The table gives the loop benches of the CI run of 9151be1 (schematic, with the logic co-simulated), which shared eight cores with the other benches of that run and, for its last 25 minutes, with seven dnl runs made beside it.
+The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The table gives the loop benches of the CI run of 22e2e48 (schematic, with the logic co-simulated), which shared eight cores with the other benches of that run.
 
-| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL | Whole deck | Bench in all |
+| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL (cycles) | Whole deck | Bench in all |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 12 | 52.6 | 3.1% | 4.63 | 17.6 | 2.3 min | 2.2 min | 9.8 min | 15.7 min |
-| tt, 16 | 51.3 | 1.7% | 4.33 | 16.9 | 1.7 min | 3.0 min | 12.2 min | 18.0 min |
-| slow, 12 | 51.3 | 0.1% | 4.21 | 15.1 | 2.4 min | 2.1 min | 8.2 min | 14.6 min |
-| slow, 16 | 51.2 | 0.1% | 4.08 | 16.8 | 1.7 min | 1.8 min | 12.1 min | 16.9 min |
-| fast, 12 | 53.1 | 3.9% | 5.40 | 23.1 | 2.7 min | 1.9 min | 13.0 min | 18.2 min |
-| fast, 16 | 51.9 | 3.3% | 4.93 | 22.3 | 2.4 min | 3.9 min | 16.3 min | 22.4 min |
+| tt, 12 | 52.5 | 3.5% | 4.65 | 14.1 | 2.3 min | 1.5 min (13) | 7.8 min | 12.5 min |
+| tt, 16 | 51.5 | 1.8% | 4.32 | 15.6 | 1.6 min | 4.2 min (38) | 11.3 min | 18.0 min |
+| slow, 12 | 51.5 | 0.1% | 4.22 | 12.7 | 2.3 min | 2.0 min (27) | 6.9 min | 12.4 min |
+| slow, 16 | 51.1 | 0.1% | 4.09 | 12.7 | 1.9 min | 2.1 min (21) | 9.1 min | 14.4 min |
+| fast, 12 | 53.3 | 4.3% | 5.41 | 17.8 | 2.8 min | 1.3 min (13) | 10.0 min | 15.4 min |
+| fast, 16 | 52.1 | 3.8% | 4.95 | 16.2 | 2.6 min | 4.5 min (40) | 11.9 min | 19.9 min |
 
-The fast corner at N = 16 exceeds the plan's 20 CPU minutes in that run (budget_loop_cpu in `signoff/pending`); run alone it took 16.2 to 17.4 minutes. The specification's fallback is not built. The rest of each bench's time goes to the timing decks and the model.
+Every loop bench kept within the plan's 20 CPU minutes in that run, but fast at N = 16 only just, because CAL there walks the trim from 32 down to 5 and takes 40 cycles. With four loop benches side by side on the same machine it took 23.5 minutes, so it stands in `signoff/pending` as budget_loop_cpu. The specification's fallback is not built. The rest of each bench's time goes to the timing decks and the model.
 
-The CI run of 9151be1 (a fresh clone, an empty HOME, eight cores) took 70 minutes of wall time and 308 CPU minutes (user time of `.ci/run`), against the plan's 60 minutes and about 200 CPU minutes. Its specification check took 43 minutes, with seven dnl runs made beside it for 25 of them. Its planted faults took another 27 minutes, because signoff reran the model bench under the bias-core fault at tt and slow side by side and at fast after them, about 13 minutes each. This stands in `signoff/pending` as budget_ci_time. CI's own limit is 120 minutes.
+The CI run of 22e2e48 (a fresh clone, an empty HOME, eight cores) took 48 minutes of wall time and 284 CPU minutes (user and system time of `.ci/run`), against the plan's 60 minutes and about 200 CPU minutes. Its specification check took 36 minutes and its planted faults 12 minutes. The model bench runs its decks on two workers, so signoff's rerun of it under the bias-core fault at three corners takes about 7 minutes a corner. The CPU time stands in `signoff/pending` as budget_ci_time. CI's own limit is 120 minutes.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 
