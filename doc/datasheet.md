@@ -35,38 +35,39 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
 | f(0,0) | at most 600 MHz | 504.8 MHz | 539.6 MHz | 435.8 MHz | schematic, tuning |
-| f(63,127) | at least 800 MHz | 1113.7 MHz | 1072.9 MHz | 1153.6 MHz | schematic, tuning |
+| f(63,127) | at least 800 MHz | 1113.7 MHz | 1072.9 MHz | 1153.5 MHz | schematic, tuning |
 | f(32,64) | none | 845.9 MHz | 845.8 MHz | 838.1 MHz | schematic, tuning |
-| smallest band overlap | at least 0.25 | 0.477 | 0.4665 | 0.4765 | schematic, tuning |
+| smallest band overlap | at least 0.25 | 0.4766 | 0.4665 | 0.4765 | schematic, tuning |
 | largest fine step | at most 0.06% | 0.0348% | 0.0296% | 0.0465% | schematic, tuning |
-| TDC DNL, injection on | at most 0.3 LSB | 0.274 LSB | 0.324 LSB (missed) | 0.159 LSB | schematic, dnl of fca8fc2 |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.355 LSB (missed, sample 9) | | | schematic, dnl of fca8fc2 |
+| TDC DNL, injection on | at most 0.3 LSB | 0.113 LSB | 0.162 LSB | 0.142 LSB | schematic, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.217 LSB (sample 2) | | | schematic, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | schematic, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 23.4 / 31.0 ps (missed) | 59.9 / 78.4 ps (missed) | 60.6 / 41.8 ps (missed) | schematic, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -42.0 / -33.6 dBc (missed at 16) | -27.4 / -25.3 dBc (missed) | -26.2 / -28.0 dBc (missed) | schematic, loop |
-| supply power at 800 MHz | at most 7 mW | 3.30 mW | 3.20 mW | 3.44 mW | schematic, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 13.6 / 2.2% | 17.8 / 31.5% (missed at 16) | 13.1 / 8.0% | model and schematic, loop |
-| lock time, reset release to LOCKED | at most 20 us | 14.46 us | 14.36 us | 12.94 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.02 ps | 5.33 ps | 9.03 ps | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.956 / 0.896 | 0.990 / 0.968 | 0.999 / 0.967 | schematic, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 17 / 15 | 52 / 41 | 21 / 11 | schematic, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.057 / 0.019 | 0.109 / 0.057 | 0.044 / 0.134 | schematic, injection |
+| edge deviation, N = 12 / 16 | at most 20 ps | 15.46 / 12.91 ps | 6.19 / 8.76 ps | 30.18 (missed) / 14.03 ps | schematic, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -42.32 / -43.09 dBc | -56.79 / -43.37 dBc | -45.24 / -40.66 dBc | schematic, loop |
+| supply power at 800 MHz | at most 7 mW | 3.32 mW | 3.22 mW | 3.45 mW | schematic, loop |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 3.5 / 6.9% | 6.5 / 4.2% | 14.4 / 6.4% | model and schematic, loop |
+| lock time, reset release to LOCKED | at most 20 us | 14.46 us | 14.60 us | 13.66 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.33 ps | 5.36 ps | 9.98 ps | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.945 / 0.948 | 0.950 / 0.965 | 1.065 / 1.250 | schematic, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 35 / 10 | 47 / 26 | no single flip (missed) / 10 | schematic, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.070 / 0.005 | 0.090 / 0.036 | 0.090 / 0.499 | schematic, injection |
+| CAL trim in the loop, N = 12 / 16 | none | 28 / 3 | 51 / 20 | 30 / 5 | schematic, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic, sampler |
 | logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
 
-The flow's slack and route rows are not built yet. The edge deviation and the spur miss because the tracking sampler reads stage 1 after the injection has corrected it, and the TDC DNL because stage 1 alone carries the injection switch's load. The random jitter at fast and the injection strength at tt and N = 16 hold with little margin (9.03 ps, 0.896).
+The injection figures at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended. The flow's slack and route rows are not built yet. At the fast corner the ring held by the pulse moves by up to 24 ps from one reference cycle to the next near zero drift, which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The random jitter at fast holds with no margin (9.98 ps). Its beta comes from an injection curve that the same movement disturbs (0.845 at N = 12 in this run, 1.309 in a model bench run of the same corner before the TDC's stage-1 flop was clocked late). CAL ends near the bottom of the trim range at N = 16 (trims 3 and 5 at tt and fast), and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`). On the tt process at 125 °C and N = 16, CAL ran off the bottom of the trim in the loop bench's CAL deck, so the lock sequence there can end in FAIL. The whole sequence was not run at that temperature.
 
 ## Power by block
 
-At tt and N = 16 the whole IP draws 3.30 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the whole IP draws 3.32 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
 | DAC, with its steered-off current | 0.410 mW | schematic, tuning |
 | regulator (replica, amplifier, bias of the amplifier) | 0.272 mW | schematic, tuning |
 | bias | 0.144 mW | schematic, tuning |
-| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.47 mW | schematic, loop less the three rows above |
+| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.49 mW | schematic, loop less the three rows above |
 | logic | not given | the flow's power report is not built yet |
 
 ## Lock sequence and time
@@ -76,8 +77,8 @@ The model bench runs the whole sequence from reset at each corner, with the edge
 | Corner | Bias settling (DAC current within one fine step) | Lock time, worst of N = 12 to 16 | Source |
 | --- | --- | --- | --- |
 | tt | 5.11 us | 14.46 us | model, model bench |
-| slow | 5.84 us | 14.36 us | model, model bench |
-| fast | 4.40 us | 12.94 us | model, model bench |
+| slow | 5.84 us | 14.60 us | model, model bench |
+| fast | 4.42 us | 13.66 us | model, model bench |
 
 The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at every corner. `doc/sequence.md` gives the cycles that each state takes.
 
