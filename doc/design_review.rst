@@ -138,7 +138,7 @@ The last column says whether the test or run that covers a finding exists in the
    * - T1
      - At N = 16, tt, the fine code climbed a step a cycle through cycles 31 to 40 with no bb sign change, and edges deviated 134 ps (54 ps at N = 12). At fast and N = 12 tracking settled 27 codes above the free-running zero-detuning code with a 67 ps sawtooth, and at fast and N = 16 the ring slipped a cycle. The sampler's flip point lay beyond the top trim code at N = 12 and below the bottom one at N = 16, because the null moves with the ring period and the 4-bit trim spanned only 62 to 99 ps.
      - serious
-     - trk_clk is delayed from the pulse start by vring-supplied copies of a ring stage and its buffer, then a 6-bit trim. CAL searches the null by bb at the held zero-detuning code.
+     - trk_clk and the pulse come from one chain of vring-supplied ring-stage copies started by ref_b, trk_clk two copies ahead of the pulse, then a 6-bit trim. The sampler reads the crossing of stage 1 before the pulse, which carries the whole drift. CAL searches the null by bb at the held zero-detuning code.
      - injection bench row injection_trim_code at N = 12 and 16 at every corner; loop rows edge_deviation and reference_spur; logic cases calibration_from_early_sampler, calibration_from_late_sampler and calibration_null_outside_trim
      - yes
    * - T2
