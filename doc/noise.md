@@ -65,21 +65,21 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 ## Results
 
-Each corner was run with `signoff sim signoff/ilcm.toml model --corner CORNER --out build/sim-model-CORNER` on the schematic, with the bench of commit 1de341e. Every figure is from the model fed by those runs, and the jitter figures are estimates.
+The figures below are the model bench's in the CI run of 22e2e48 (`signoff run signoff/ilcm.toml`, schematic). Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| rj at N = 12 (ring, supply) | 6.72 ps (2.17, 6.36) | 4.57 ps (2.21, 3.99) | 9.08 ps (2.28, 8.78) |
-| rj at N = 16 (ring, supply) | 6.97 ps (1.69, 6.76) | 5.34 ps (1.74, 5.04) | 8.58 ps (1.77, 8.40) |
-| reference path and output path, worst | 0.16 and 0.14 ps | 0.24 and 0.16 ps | 0.15 and 0.17 ps |
+| rj at N = 12 (ring, supply) | 7.33 ps (2.27, 6.95) | 4.88 ps (2.28, 4.26) | 9.98 ps (2.40, 9.65) |
+| rj at N = 16 (ring, supply) | 6.88 ps (1.67, 6.64) | 5.36 ps (1.74, 5.03) | 7.23 ps (1.62, 6.96) |
+| reference path and output path, worst | 0.63 and 0.14 ps | 0.66 and 0.16 ps | 1.07 and 0.17 ps |
 | df/dvring at N = 16 | 2168 MHz/V | 1605 MHz/V | 2967 MHz/V |
 | fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | 0.0287% and 0.0203% |
-| β at N = 12 and 16 | 0.921 and 0.921 | 1.037 and 0.979 | 0.949 and 0.947 |
-| bias settling | 5.11 us | 5.84 us | 4.39 us |
-| lock time, worst of N = 12 to 16 | 14.46 us (N = 15) | 14.60 us (N = 12 and 15) | 12.94 us (N = 14 and 15) |
-| CPU time of the bench | 10.3 min | 12.3 min | 12.3 min |
+| β at N = 12 and 16 | 0.827 and 0.944 | 0.958 and 0.983 | 0.845 and 1.233 |
+| bias settling | 5.11 us | 5.84 us | 4.42 us |
+| lock time, worst of N = 12 to 16 | 14.46 us (N = 13 and 15) | 14.60 us (N = 12) | 13.66 us (N = 14) |
+| CPU time of the bench | 10.1 min | 10.2 min | 13.3 min |
 
-Both random_jitter (10 ps) and lock_time (20 us) are met at every corner. The supply's share is the largest source everywhere, and the bias cell gives most of it (5.3 of the 6.65 ps at tt and N = 16, mostly white noise of the core pair and its PMOS mirror). The bench takes 10.3 to 12.3 CPU minutes, above its 10-minute aim. At tt and N = 16 the two ring transients for the sensitivity take about 76 s each, the sweep 86 s and the probe 47 s.
+Both random_jitter (10 ps) and lock_time (20 us) are met at every corner, random_jitter at fast with no margin. The supply's share is the largest source everywhere, and the bias cell gives most of it. A lower β lets more of it through, because the injection's high-pass corner follows β. At fast and N = 12 the bench's injection curve gave β = 0.845, where the injection bench reads 1.065 at the same corner, because the ring held by the pulse moves from one cycle to the next near zero drift there (`doc/notes/injection-wander-fast.md`). The reference path now runs through the pulse generator's stage copies, which adds about 0.6 to 1.1 ps.
 
 The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 
@@ -87,4 +87,4 @@ The short sweep was checked once against the injection bench's own sweep of elev
 
 The patch tests/faults/circuit_bias_core_area.patch draws the bias cell's NMOS devices (the core pair and the output device that mirrors it) at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy of the worktree and run at tt with the command above, it raised rj_ps from 6.97 to 22.55 ps, and lock_time_us from 14.46 to 26.86 us. The larger noise lowers the tracking loop's gain from 0.091 to 0.031 a cycle, so the loop takes out less of the supply noise.
 
-![Phase noise by source at tt, CI run of 214bf8f](img/phase_noise_tt.png)
+![Phase noise by source at tt, CI run of 22e2e48](img/phase_noise_tt.png)
