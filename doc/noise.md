@@ -79,7 +79,7 @@ The figures below are the model bench's in the CI run of 22e2e48 (`signoff run s
 | lock time, worst of N = 12 to 16 | 14.46 us (N = 13 and 15) | 14.60 us (N = 12) | 13.66 us (N = 14) |
 | CPU time of the bench | 10.1 min | 10.2 min | 13.3 min |
 
-Both random_jitter (10 ps) and lock_time (20 us) are met at every corner, random_jitter at fast with no margin. The supply's share is the largest source everywhere, and the bias cell gives most of it. A lower β lets more of it through, because the injection's high-pass corner follows β. At fast and N = 12 the bench's injection curve gave β = 0.845, where the injection bench reads 1.065 at the same corner, because the ring held by the pulse moves from one cycle to the next near zero drift there (`doc/notes/injection-wander-fast.md`). The reference path now runs through the pulse generator's stage copies, which adds about 0.6 to 1.1 ps.
+Both random_jitter (10 ps) and lock_time (20 us) are met at every corner, random_jitter at fast with no margin. The supply's share is the largest source everywhere, and the bias cell gives most of it. A lower β lets more of it through, because the injection's high-pass corner follows β. At fast and N = 12 the bench's injection curve gave β = 0.845, where the injection bench reads 1.065 at the same corner. The likely cause, not proven, is that the ring held by the pulse moves from one cycle to the next near zero drift there (`doc/notes/injection-wander-fast.md`). The reference path now runs through the pulse generator's stage copies, which adds about 0.6 to 1.1 ps.
 
 The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
 
