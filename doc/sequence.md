@@ -21,7 +21,7 @@ In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per
 
 ### BIAS
 
-The BIAS time is held in the window register (bias_time, in units of four cycles) so that it can follow the settling of vbp with the whole DAC and the regulator as its load (S4). The bias has a fast-charge device on vbp, and the model bench measures the DAC current within one fine step of its final value 5.1 us after bias_en at tt (CI run of commit 214bf8f, schematic), inside the reset value of 300 cycles (6 us). The slow and fast corners are not measured in that run.
+The BIAS time is held in the window register (bias_time, in units of four cycles) so that it can follow the settling of vbp with the whole DAC and the regulator as its load (S4). The bias has a fast-charge device on vbp, and the model bench measures the DAC current within one fine step of its final value 5.11 us after bias_en at tt, 5.84 us at slow and 4.42 us at fast (CI run of commit 22e2e48, schematic), inside the reset value of 300 cycles (6 us).
 
 ### SEARCH
 
