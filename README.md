@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. "Model" means the edge-by-edge model, with its parameters measured by the model bench at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. The injection rows at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, because in that CI run the bench's line fit about the null never settled there (`doc/notes/null-fit-cycle.md`). Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. The injection rows at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, because in that CI run the bench's line fit about the null never settled there (`doc/notes/null-fit-cycle.md`). A second fresh-clone run of `.ci/run` on commit d6918d9, which has the mended fit, gave the same figure for every row, measured those injection rows as given, and ended SIGNOFF OPEN. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -86,7 +86,7 @@ The transient uses the trap method with at most 1/50 of an output period a step 
 
 Every loop bench kept within the plan's 20 CPU minutes in that run, but fast at N = 16 only just, because CAL there walks the trim from 32 down to 5 and takes 40 cycles. With four loop benches side by side on the same machine it took 23.5 minutes, so it stands in `signoff/pending` as budget_loop_cpu. The specification's fallback is not built. The rest of each bench's time goes to the timing decks and the model.
 
-The CI run of 22e2e48 (a fresh clone, an empty HOME, eight cores) took 48 minutes of wall time and 284 CPU minutes (user and system time of `.ci/run`), against the plan's 60 minutes and about 200 CPU minutes. Its specification check took 36 minutes and its planted faults 12 minutes. The model bench runs its decks on two workers, so signoff's rerun of it under the bias-core fault at three corners takes about 7 minutes a corner. The CPU time stands in `signoff/pending` as budget_ci_time. CI's own limit is 120 minutes.
+The CI run of 22e2e48 (a fresh clone, an empty HOME, eight cores) took 48 minutes of wall time and 284 CPU minutes (user and system time of `.ci/run`), against the plan's 60 minutes and about 200 CPU minutes. Its specification check took 36 minutes and its planted faults 12 minutes. The run of d6918d9 took 52 minutes (3094 s for `make check`) and 311 CPU minutes, with the specification check at 37 minutes and the faults at 14. The model bench runs its decks on two workers, so signoff's rerun of it under the bias-core fault at three corners takes about 7 minutes a corner. The CPU time stands in `signoff/pending` as budget_ci_time. CI's own limit is 120 minutes.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 
