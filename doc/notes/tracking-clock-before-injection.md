@@ -113,7 +113,7 @@ The loop now settles within 0.3 codes of the zero-detuning code at every corner,
 
 CAL at N = 16 ended at trim 4 at tt and at fast, 6 codes below the injection bench's flip and 4 codes above the bottom of the trim range. CAL calibrates at the free-running zero-detuning code, which carries the search's error of a code or two, and each code of drift is about 4 ps a cycle, or about 3 trim steps there. The bench's flip (10 at both) lies in the range, but the margin of CAL at N = 16 is small. The fast corner at N = 16 took 23.50 CPU minutes, over the plan's 20, of which CAL's 40 cycles took 4.66.
 
-The model bench (`signoff sim signoff/ilcm.toml model --corner C --out build/model-C`, schematic-fitted model) gave lock_time_us = 14.459 and rj_ps = 7.132 at tt, 14.599 and 5.375 at slow, and 12.999 and 7.872 at fast, in 12.2, 14.3 and 12.5 CPU minutes (fast and slow side by side). The reference path through the new stage copies adds 0.60 ps rms at tt, 0.65 at slow and 0.94 to 1.01 at fast. Its own injection curve still starts its reference at a fixed time, and at every corner it held the rising crossing at N = 12 and the falling one at N = 16, so its N = 16 curve is not the one that the loop holds. The model bench now places its first edge as the loop does (see the note on the model bench sweeping the other crossing). The loop bench's agreement_pct uses the curve that the loop bench measures itself on the rising crossing.
+The model bench (`signoff sim signoff/ilcm.toml model --corner C --out build/model-C`, schematic-fitted model) gave lock_time_us = 14.459 and rj_ps = 7.132 at tt, 14.599 and 5.375 at slow, and 12.999 and 7.872 at fast, in 12.2, 14.3 and 12.5 CPU minutes (fast and slow side by side). The reference path through the new stage copies adds 0.60 ps rms at tt, 0.65 at slow and 0.94 to 1.01 at fast. Its own injection curve still starts its reference at a fixed time, and at every corner it held the rising crossing at N = 12 and the falling one at N = 16, so its N = 16 curve is not the one that the loop holds. The model bench now places its first edge as the loop does (see the note on the benches timed for the sampler clocked after the pulse). The loop bench's agreement_pct uses the curve that the loop bench measures itself on the rising crossing.
 
 ## Centring the flip point
 
