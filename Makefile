@@ -21,8 +21,20 @@ lint:
 	verilator --lint-only -Wall -Irtl $(wildcard rtl/*.sv) --top-module ilcm_ctrl
 
 # locked loop at the typical corner, ratio 16
+SIM_OUT := build/sim
+SIM_LOG := $(SIM_OUT)/spec/loop/tt_ratio_16.0/command.log
+
+# The bench writes its progress to its command.log, and signoff prints only
+# the figures at the end, so follow that log while the bench runs.
 sim: cosim
-	signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16
+	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT)
+	@echo "== signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 (progress from $(SIM_LOG))"
+	@signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 --out $(SIM_OUT) > $(SIM_OUT)/signoff.log 2>&1 & \
+	pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && [ ! -f $(SIM_LOG) ]; do sleep 1; done; \
+	if [ -f $(SIM_LOG) ]; then tail -n +1 --pid=$$pid -f $(SIM_LOG); fi; \
+	wait $$pid; status=$$?; \
+	echo "== signoff sim"; cat $(SIM_OUT)/signoff.log; exit $$status
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test

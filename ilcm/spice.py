@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +73,13 @@ def corner():
 
 def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def cpu_minutes():
+    """User and system time of this process and of every child that has
+    ended, ngspice runs included, in minutes."""
+    times = os.times()
+    return (time.process_time() + times.children_user + times.children_system) / 60
 
 
 def run(deck, name, folder=None, timeout=3600):
