@@ -27,14 +27,14 @@ SIM_LOG := $(SIM_OUT)/spec/loop/tt_ratio_16.0/command.log
 # The bench writes its progress to its command.log, and signoff prints only
 # the figures at the end, so follow that log while the bench runs.
 sim: cosim
-	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT)
+	@rm -rf $(SIM_OUT) $(SIM_OUT).log; mkdir -p $(dir $(SIM_OUT))
 	@echo "== signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 (progress from $(SIM_LOG))"
-	@signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 --out $(SIM_OUT) > $(SIM_OUT)/signoff.log 2>&1 & \
+	@signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 & \
 	pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -f $(SIM_LOG) ]; do sleep 1; done; \
 	if [ -f $(SIM_LOG) ]; then tail -n +1 --pid=$$pid -f $(SIM_LOG); fi; \
 	wait $$pid; status=$$?; \
-	echo "== signoff sim"; cat $(SIM_OUT)/signoff.log; exit $$status
+	echo "== signoff sim"; cat $(SIM_OUT).log; exit $$status
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test
