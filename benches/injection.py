@@ -8,7 +8,7 @@ import numpy as np
 from benches import ringdeck
 from benches.ringdeck import F_REF, T_REF, TRIM_MID
 from ilcm import measure, phase
-from ilcm.spice import SimulationError, read_table, run, run_folder, supply
+from ilcm.spice import SimulationError, cpu_minutes, read_table, run, run_folder, supply
 
 # The first reference edge comes at or after FIRST_EDGE, placed from a
 # timing run so that the pulse finds the crossing that the loop holds.
@@ -263,7 +263,7 @@ def free_running_code(ring, coarse, fine, frequency, state, target):
         if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
             break
         fine = min(max(int(round(fine + (target - frequency) / gain)), 0), 127)
-        frequency, state = ring.free_run(coarse, fine)
+        frequency, state = ring.free_run(coarse, fine, ringdeck.FINAL_MISS)
     return fine, frequency, gain, state
 
 
@@ -348,7 +348,8 @@ def main():
     else:
         print("trim code not measured: bb changes more than once over the coarse trim codes")
 
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"ngspice transient minutes: {cpu / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"null_ps = {null * 1e12:.2f}")
     print(f"pulse_ps = {width * 1e12:.2f}")
     if trim_code is not None:
