@@ -21,30 +21,31 @@ TRIM_MID = 32
 
 # free-running runs
 # The regulator takes tens of nanoseconds to settle after the ring starts, so
-# each run starts from the state that the last run ended in and waits 15 ns.
-# The pulse generator's delay copies load vring at each reference edge, so the
-# ring's frequency moves over a reference cycle: it is read over a whole one.
+# each run starts from the state that the settled runs point to at its code
+# and waits 15 ns. The pulse generator's delay copies load vring at each
+# reference edge, so the ring's frequency moves over a reference cycle: it is
+# read over a whole one.
 FREE_SETTLE = 15e-9
 FREE_STOP = FREE_SETTLE + T_REF + 3e-9
 FINAL_WINDOW = 3e-9
-# relative frequency jump after which a code is run again
+# relative miss of the frequency that a start was predicted for, after which
+# a code is run again
 JUMP = 0.03
 # After a jump down the pass device can only stop sourcing, so vring falls
 # at the ring's own current into its decoupling and can take several runs.
 # A code is run again while vring moves more than this over the window.
 DRIFT_LIMIT = 3e-3
 MAX_AGAIN = 4
-# A run counts as settled only if it also ended within this of its start on
-# vring and the regulator's amplifier and gate.
-MISS_LIMIT = 2e-3
-# limit for a band run only to steer the band search
-STEER_MISS = 20e-3
+# A run also counts as settled only if vring, the regulator's amplifier and
+# its gate ended within MISS_LIMIT of their start. A band run that only
+# steers the band search may end within STEER_MISS, and the final code
+# within FINAL_MISS, which is about where a second run of a code ends.
 MISSED = ["vring", "xvreg.amp", "xvreg.gate"]
+MISS_LIMIT = 2e-3
+STEER_MISS = 20e-3
+FINAL_MISS = 0.5e-3
 # least frequency span, relative, of two runs that a start is extrapolated from
 EXTRAPOLATION_SPAN = 0.005
-# The final code is run again from where it ended unless its start was this
-# near that, as near as a second run's start is.
-FINAL_MISS = 0.5e-3
 FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
