@@ -1,10 +1,10 @@
 # Cost of the zero-detuning search and the injection bench
 
-The injection and loop benches both find the free-running zero-detuning code with the search of the ring decks (`Ring.zero_detuning` in `benches/ringdeck.py`), at three corners and two ratios, so CI runs it twelve times. Each free run is a 38 ns transient of about 1240 points. At N = 12 the search took 15 to 17 runs and now takes 9 or 10. At tt and N = 16 it took 10 and now takes 9. It ends on a code whose own run is as well settled as a second run of that code.
+The injection and loop benches both find the free-running zero-detuning code with the search of the ring decks (`Ring.zero_detuning` in `benches/ringdeck.py`), at three corners and two ratios, so CI runs it twelve times. Each free run is a 38 ns transient of about 1240 points. At N = 12 the search took 15 to 17 runs and now takes 9 or 10. At N = 16 it took 10 or 11 and now takes 9 or 10. It ends on a code whose own run is as well settled as a second run of that code.
 
 ## Where the runs went
 
-Before this change every run started from the state in which the last run ended, whatever code that was. The regulator's compensation node and pass gate then had to travel to the new code's state, so a code was run again after any jump of more than 3% and while vring moved by more than 3 mV. The band search began with bands 16 and 48 and, at N = 12, also visited band 0, where vring had to fall over 200 mV and took three or four runs. At tt and N = 12 the search ran band 16 twice, band 48 twice, band 0 three times, band 10 twice, band 8 twice, band 7, three fine codes and the final code twice, 16 runs in all.
+Before this change every run started from the state in which the last run ended, whatever code that was. The regulator's compensation node and pass gate then had to travel to the new code's state, so a code was run again after any jump of more than 3% and while vring moved by more than 3 mV. The band search began with bands 16 and 48 and, at N = 12, also visited band 0, where vring had to fall over 200 mV and took three or four runs. At tt and N = 12 the search ran band 16 twice, band 48 twice, band 0 three times, band 10 twice, band 8 twice, band 7 and three fine codes, the last of them twice, 16 runs in all.
 
 Those extra runs did not make every reading settled. A first run after a jump of less than 3% was kept even when it started several millivolts off its own state. At slow and N = 12 the old search read band 5 at fine code 64 as 600.400 MHz in one run after band 6, and fine code 61 of the same band as 597.865 MHz, a slope of 845 kHz a code against the band's 125 kHz. Its fine search then alternated between codes 68 and 69 until its step count ran out, and stopped on code 68, although its own readings put code 69 nearer the target (599.824 MHz against 600.158 MHz).
 
@@ -28,12 +28,12 @@ Each search was run alone with a script under `build/` that calls `Ring.zero_det
 | slow, 12 | 17 | 5, 68 | 599.824 | 10 | 5, 69 | 600.007 |
 | fast, 12 | 15 | 12, 43 | 599.911 | 9 | 12, 44 | 600.087 |
 | tt, 16 | 10 | 27, 80 | 799.956 | 9 | 27, 80 | 799.955 |
-| slow, 16 | not run | | | 10 | 27, 43 | 799.959 |
-| fast, 16 | not run | | | 9 | 29, 46 | 799.979 |
+| slow, 16 | 11 | 27, 44 | 800.094 | 10 | 27, 43 | 799.959 |
+| fast, 16 | 11 | 29, 46 | 799.980 | 9 | 29, 46 | 799.979 |
 
-The old search spent its extra runs at N = 12, where the target lies below band 16, so it read band 0 next and vring took three or four runs to fall there. At tt and N = 16 its line through bands 16 and 48 pointed straight at band 28, next to the target band, so it had few runs to lose.
+The old search spent its extra runs at N = 12, where the target lies below band 16, so it read band 0 next and vring took three or four runs to fall there. At N = 16 its line through bands 16 and 48 pointed at a band next to the target band, so it had few runs to lose.
 
-Two searches found another code. At slow and N = 12 the old readings were not settled, as described above. At fast and N = 12 the target lies almost midway between fine codes 43 and 44 of band 12 (187.7 kHz a code). The old search read code 43 at 89 kHz below the target and the new one read code 44 at 87 kHz above it, so code 43 would read about 101 kHz below on the new runs. The two codes differ there by the 12 kHz by which a code's reading depends on the state that its run started from. On the runs of the new search the code found is the nearest to the target on the band's fine gain at every corner, and its run ended 0.0 mV from its start.
+Three searches found another code. At slow and N = 12 the old readings were not settled, as described above. At slow and N = 16 the old search stopped on fine code 44 of band 27 after a first run that started from code 37 and read 800.035 MHz. Its second run of that code read 800.094 MHz, less than two steps away, so it kept code 44, although on that reading code 43 lies nearer. The new search read code 44 at 800.094 MHz in its first run, the same as the old second run, and moved on to code 43 (799.959 MHz). At fast and N = 12 the target lies almost midway between fine codes 43 and 44 of band 12 (187.7 kHz a code). The old search read code 43 at 89 kHz below the target and the new one read code 44 at 87 kHz above it, so code 43 would read about 101 kHz below on the new runs. The two codes differ there by the 12 kHz by which a code's reading depends on the state that its run started from. On the runs of the new search the code found is the nearest to the target on the band's fine gain at every corner, and its run ended 0.0 mV from its start.
 
 ## Injection bench
 
