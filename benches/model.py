@@ -51,9 +51,11 @@ PROBE_RUNS = 3
 PROBE_STEADY = 4e-12
 PROBE_AVERAGED = 3
 CURVE_ATTEMPTS = 3
-SEARCH_RUNS = 6
+SEARCH_RUNS = 9
 SEARCH_TOLERANCE = 0.001
 SEARCH_REACH = 0.015
+SECANT_CODES = 4
+SECANT_RANGE = 2.5
 
 # tracking step of the fine integrator, in codes, and the lock's dither in codes peak to peak
 KBB_TRACK = 0.25
@@ -158,8 +160,10 @@ def ring_transient(name, vring, cycles, period, body=(), steps=STEPS_PER_CYCLE, 
     """Ring transient; returns the table of its node voltages."""
     stop = cycles * period
     step = period / steps
-    start = [f".ic v(xring.p1)=0 v(xring.n1)={vring:.4f}", ".options method=trap"]
     vectors = " ".join([f"v(xring.{node})" for node in RING_NODES] + [f"v({net})" for net in extra])
+    # Keep only the vectors written out. That leaves every step as it was
+    # and spares ngspice storing each node at every point.
+    start = [f".ic v(xring.p1)=0 v(xring.n1)={vring:.4f}", ".options method=trap", f".save {vectors}"]
     control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {vectors}"]
     run(ring_deck(f"* ring transient {name}", vring, start + list(body), control), name)
     return read_table(run_folder() / f"{name}.txt")
@@ -387,7 +391,8 @@ def reference_noise(label, vring):
     stop = REFERENCE_EDGE + 3e-9
     vectors = " ".join(f"v({net})" for net in REFERENCE_CLAMPS)
     control = [f"tran {REFERENCE_STEP:.3g} {stop:.4g} 0 {REFERENCE_STEP:.3g}", f"wrdata reference_{label}.txt {vectors}"]
-    run(reference_deck(vring, "* reference edge", list(source) + [".options method=trap"], control), f"reference_{label}")
+    body = list(source) + [".options method=trap", f".save {vectors}"]
+    run(reference_deck(vring, "* reference edge", body, control), f"reference_{label}")
     table = read_table(run_folder() / f"reference_{label}.txt")
 
     def deck_of(title, body, control):
@@ -538,7 +543,8 @@ def bias_settling(coarse, lsb):
     """Time from bias_en rising until the DAC current stays within one fine
     step of its final value, with the regulator as the DAC's load."""
     edge = f"vbias_en bias_en_src 0 pwl(0 0 {BIAS_START:.4g} 0 {BIAS_START + 200e-12:.4g} {{vdd}})"
-    body = [edge, f"rbias_en bias_en_src bias_en {DRIVE_OHMS}", ".options method=trap"]
+    body = [edge, f"rbias_en bias_en_src bias_en {DRIVE_OHMS}", ".options method=trap",
+            ".save i(vidac) v(vbp) v(vring)"]
 
     # Stop at the short time first. The long run, which covers the largest
     # bias_time, follows unless the current settled at least two tails ahead
@@ -569,16 +575,37 @@ def bias_settling(coarse, lsb):
 
 def zero_detuning(ring, target, coarse, fine, step):
     """Codes whose free-running frequency on the regulator is within
-    SEARCH_TOLERANCE of the target, from a first guess and the fine step in
-    Hz, else the closest code of SEARCH_RUNS runs. A fine code beyond the
-    rails moves the band by the coarse step."""
-    runs = {}
+    SEARCH_TOLERANCE of the target, from a first guess and the nominal fine
+    step in Hz, else the closest settled code of SEARCH_RUNS runs. A fine
+    code beyond the rails moves the band by the coarse step."""
+    runs, steps = {}, []
+    last = None
     for _ in range(SEARCH_RUNS):
-        frequency, state = ring.free_run(coarse, fine)
-        runs[coarse, fine] = (frequency, state)
+        repeats = sum(1 for code in runs if code[:2] == (coarse, fine))
+        name = f"free_{coarse}_{fine}" + ("_again" if repeats else "") + (f"{repeats}" if repeats > 1 else "")
+        frequency, state = ring.settle(coarse, fine, name)
+        settled = abs(ring.drift) <= ringdeck.DRIFT_LIMIT
+        runs[coarse, fine, repeats] = (frequency, state, settled)
+        trusted = settled and last is not None and abs(frequency / last - 1) <= ringdeck.JUMP
+        first = last is None
+        last = frequency
+
+        # Run the code again while vring still moves, and after the first
+        # run, which starts the regulator from a rough guess. A code within
+        # reach is kept only from a run that followed one within the jump
+        # limit, because a jump leaves the regulator's compensation off its
+        # new state. Codes on the way are read once.
+        if first or not settled:
+            continue
         if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
-            return coarse, fine, frequency, state
-        wanted = fine + (target - frequency) / step
+            if trusted:
+                return coarse, fine, frequency, state
+            continue
+
+        # step from the local gain of the last two readings, else the nominal one
+        steps.append((coarse * ringdeck.COARSE_IN_FINE + fine, frequency))
+        gain = secant_gain(steps, step)
+        wanted = fine + (target - frequency) / gain
         bands = 0
         if not 0 <= wanted <= FINE_TOP:
             bands = int(round((wanted - FINE_MID) / ringdeck.COARSE_IN_FINE))
@@ -586,9 +613,13 @@ def zero_detuning(ring, target, coarse, fine, step):
         wanted -= (moved - coarse) * ringdeck.COARSE_IN_FINE
         coarse, fine = moved, int(round(min(max(wanted, 0), FINE_TOP)))
 
-    # Keep the closest run, because successive runs at one code differ by
-    # up to 0.3% while the regulator settles.
-    (coarse, fine), (frequency, state) = min(runs.items(), key=lambda item: abs(item[1][0] - target))
+    # Keep the closest settled run, because successive runs at one code
+    # differ by up to 0.3% while the regulator settles.
+    kept = {code: run for code, run in runs.items() if run[2]}
+    if not kept:
+        raise SimulationError(f"vring still moved by more than {ringdeck.DRIFT_LIMIT * 1e3:.0f} mV "
+                              f"in every one of {SEARCH_RUNS} free runs")
+    (coarse, fine, _), (frequency, state, _) = min(kept.items(), key=lambda item: abs(item[1][0] - target))
     miss = frequency / target - 1
     print(f"closest of {SEARCH_RUNS} runs: coarse {coarse}, fine {fine}, {miss * 100:+.3f}%", flush=True)
 
@@ -598,6 +629,21 @@ def zero_detuning(ring, target, coarse, fine, step):
         raise SimulationError(f"{target / 1e6:.0f} MHz not reached: the closest code, coarse {coarse} fine {fine}, "
                               f"runs {miss * 100:+.2f}% off")
     return coarse, fine, frequency, state
+
+
+def secant_gain(steps, nominal):
+    """Fine gain in Hz a code from the last reading and the latest one at
+    least SECANT_CODES from it, when that slope lies within a factor of
+    SECANT_RANGE of the nominal gain, else the nominal gain. steps holds
+    (code counted in fine steps, frequency) in the order read."""
+    if not steps:
+        return nominal
+    place, frequency = steps[-1]
+    for other, reading in reversed(steps[:-1]):
+        if abs(place - other) >= SECANT_CODES:
+            gain = (frequency - reading) / (place - other)
+            return gain if nominal / SECANT_RANGE < gain < nominal * SECANT_RANGE else nominal
+    return nominal
 
 
 def swept_curve(name, coarse, fine, edges, state, frequency):
@@ -874,14 +920,19 @@ def main():
             earlier = tasks.submit(f"tune {ratio}", ring_tuning, ratio, earlier)
         for ratio in RATIOS:
             tasks.submit(f"kicks {ratio}", ring_kicks, tasks.futures[f"tune {ratio}"])
+        # The first ratio's device noise waits for nothing that the band map
+        # does not, so it keeps the other worker busy while the map runs.
         tasks.submit("bands", band_map, tasks.futures[f"tune {first}"], tasks.futures[f"kicks {first}"])
+        tasks.submit(f"device noise {first}", ring_device_noise, tasks.futures[f"tune {first}"],
+                     tasks.futures[f"kicks {first}"])
         for ratio in RATIOS:
             tuning, kicks = tasks.futures[f"tune {ratio}"], tasks.futures[f"kicks {ratio}"]
             operating = tasks.submit(f"operating {ratio}", operating_point, tuning, kicks, tasks.futures["bands"])
             tasks.submit(f"injection {ratio}", injection_block, tuning, operating)
         for ratio in RATIOS:
             tuning, kicks = tasks.futures[f"tune {ratio}"], tasks.futures[f"kicks {ratio}"]
-            tasks.submit(f"device noise {ratio}", ring_device_noise, tuning, kicks)
+            if ratio != first:
+                tasks.submit(f"device noise {ratio}", ring_device_noise, tuning, kicks)
             tasks.submit(f"outputs {ratio}", supply_and_output, tuning, kicks, tasks.futures[f"operating {ratio}"])
         tasks.submit("settling", settling, tasks.futures[f"operating {last}"])
         tasks.submit("range ends", range_ends, tasks.futures[f"tune {last}"], tasks.futures["bands"])
