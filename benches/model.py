@@ -26,7 +26,12 @@ DRIVE_OHMS = 200
 RING_NODES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
 KICKED = "p2"
 VRING_GUESSES = (1.0, 1.3)
-FREQUENCY_CYCLES = 16
+# The held ring's period is steady from its second cycle, so a run reads
+# from the third period of the guess. The first guesses run far from the
+# target, so they take longer runs.
+FREQUENCY_CYCLES = 11
+GUESS_CYCLES = 16
+FREQUENCY_SKIP = 2
 FREQUENCY_TOLERANCE = 0.003
 GAIN_STEP = 0.02
 STEPS_PER_CYCLE = 200
@@ -84,7 +89,8 @@ REFERENCE_PATH = [("xrefbuf.n1", "vdd"), ("xrefbuf.n2", "vdd"), ("xrefbuf.n3", "
 REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.rd1",
                     "xpulsegen.rd2", "xpulsegen.rd3", "xpulsegen.rd4", "xpulsegen.late_n", "xpulsegen.late",
                     "xpulsegen.d1", "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
-REFERENCE_EDGE = 2e-9
+# The path rests at its operating point until the edge.
+REFERENCE_EDGE = 0.5e-9
 REFERENCE_RISE = 200e-12
 REFERENCE_STEP = 2e-12
 
@@ -174,10 +180,10 @@ def differential_rises(table, stage="3"):
                              0.0, "rise")
 
 
-def ring_frequency(name, vring, period_guess):
-    table = ring_transient(name, vring, FREQUENCY_CYCLES, period_guess, steps=FREQUENCY_STEPS)
+def ring_frequency(name, vring, period_guess, cycles=FREQUENCY_CYCLES):
+    table = ring_transient(name, vring, cycles, period_guess, steps=FREQUENCY_STEPS)
     rises = differential_rises(table)
-    rises = rises[rises > 4 * period_guess]
+    rises = rises[rises > FREQUENCY_SKIP * period_guess]
     if rises.size < 6:
         raise SimulationError(f"{name}: the ring ran {rises.size} settled cycles at vring {vring:.3f} V")
     freq = (rises.size - 1) / (rises[-1] - rises[0])
@@ -191,7 +197,7 @@ def tune_ring(target, label, points):
     period = 1 / target
     for vring in VRING_GUESSES:
         if vring not in points:
-            points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period)
+            points[vring] = ring_frequency(f"ring_{label}_{len(points)}", vring, period, GUESS_CYCLES)
 
     # secant on frequency against vring
     for _ in range(4):
