@@ -1,10 +1,11 @@
 """Closed loop on transistors, co-simulated with the logic."""
 
+import io
+import multiprocessing
 import os
 import re
-import resource
 import sys
-import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ from benches.behavioural.cosim import (
     OUTPUTS, START_CAL, TRACK, Preset, logic_lines, read_trace,
 )
 from ilcm import measure, phase
-from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
+from ilcm.spice import SimulationError, cpu_minutes, header, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,6 +36,9 @@ FIRST_EDGE = 12e-9
 # put the loop a few fine codes off the zero detuning that the search found.
 POINTS_PER_CYCLE = ringdeck.STEPS_PER_CYCLE
 COARSE_IN_FINE = 80
+# worker processes for the decks that run beside each other, each running
+# one ngspice at a time
+WORKERS = 2
 
 # A higher trk_trim delays trk_clk, and bb then reads fast at zero detuning,
 # so CAL keeps the logic's own direction (trim up on slow).
@@ -157,7 +161,10 @@ def ring_kick(prefix, state, outbuf=True):
 
 def transient(stop, step_max, vectors, name, conditions=(), watched=()):
     """Transient to stop, or until one of the conditions (ngspice's stop when)
-    on the watched vectors is met."""
+    on the watched vectors is met; the vectors go to name.txt, and a deck
+    read from its log alone writes none."""
+    if not vectors and not watched:
+        raise ValueError("a transient must save at least one vector")
     return "\n".join([
         ".options method=trap klu",
         # Keep only what is written out. Saving every node of the whole deck
@@ -171,7 +178,7 @@ def transient(stop, step_max, vectors, name, conditions=(), watched=()):
         *[f"stop when {condition}" for condition in conditions],
         f"tran 1p {stop:.6e} 0 {step_max:.3e}",
         "rusage all",
-        f"wrdata {name}.txt " + " ".join(vectors),
+        *([f"wrdata {name}.txt " + " ".join(vectors)] if vectors else []),
         ".endc",
         ".end",
     ]) + "\n"
@@ -223,7 +230,7 @@ def calibrate(ratio, coarse, fine, state, timing):
     # code two cycles after CAL ends, a failed CAL acquires with injection off).
     fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
     conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
-    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, ["v(ref_in)", "v(inj)", "v(bb)"], "cal",
+    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, [], "cal",
                       conditions, ["v(drive_fine0)", "v(drive_inj_en)"])
     log = run(deck, "cal")
 
@@ -259,15 +266,18 @@ def cal_outcome(trace):
     return trace[max(ended[0] - 1, 0)]["trim"], last["state"], last["cycle"]
 
 
-def closed_loop(ratio, coarse, fine, trim, state):
+def loop_timing(coarse, fine, state):
+    """Held crossing and pulse timing on the whole deck at the loop's start code."""
+    deck = deck_head("injection timing")
+    deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
+    deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
+    deck += ring_kick("xana.", state)
+    return ringdeck.injection_timing(deck, "xana.", "timing")
+
+
+def closed_loop(ratio, coarse, fine, trim, state, timing):
     """Whole deck in tracking, fine code off and the reference late by the
     start error, then a reference phase step."""
-    timing_deck = deck_head("injection timing")
-    timing_deck += fixed_codes(code_levels(coarse, fine, TRIM_MID, 1))
-    timing_deck += "".join(f"cgate_{port} {port} 0 2f\n" for port in SENSE_PORTS + ["clk_ctrl"])
-    timing_deck += ring_kick("xana.", state)
-    timing = ringdeck.injection_timing(timing_deck, "xana.", "timing")
-
     edges = reference_edges(ringdeck.first_edge_time(timing, START_ERROR, FIRST_EDGE), CYCLES + STEP_CYCLES + 1,
                             step_from=CYCLES, step=PHASE_STEP)
     stop = edges[-1] + 1e-9
@@ -300,17 +310,6 @@ def simulation_cost(log):
                 int(found["Transient iterations"]), float(found["Transient analysis time"]))
     except (KeyError, ValueError) as exc:
         raise SimulationError("ngspice printed no usage figures") from exc
-
-
-def cpu_seconds(log):
-    found = {}
-    for line in log.splitlines():
-        name, _, value = line.partition("=")
-        found[name.strip()] = value.strip()
-    try:
-        return float(found["Total analysis time (seconds)"])
-    except (KeyError, ValueError) as exc:
-        raise SimulationError("ngspice printed no analysis time") from exc
 
 
 def crossing_accepted(slot, target):
@@ -370,9 +369,10 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     return measure.step_response(leads, shifts, PHASE_STEP, 0.0, 1 / target)
 
 
-def measured_curve(coarse, fine, frequency, state, first):
+def measured_curve(coarse, fine, frequency, state, timing):
     """Correction curve on the injection deck at the zero-detuning code, with
     its positions moved to the null as the model takes them."""
+    first = ringdeck.first_edge_time(timing, 0.0, injection.FIRST_EDGE)
     positions, corrections, _, _, width, _ = injection.correction_curve(coarse, fine, frequency, state, first)
     null, beta = phase.null_and_beta(positions, corrections, injection.BETA_SPAN)
     order = np.argsort(positions)
@@ -380,6 +380,34 @@ def measured_curve(coarse, fine, frequency, state, first):
     print(f"injection: pulse {width * 1e12:.1f} ps, null {null * 1e12:.1f} ps after its start,"
           f" beta {beta:.4f}", flush=True)
     return curve, beta
+
+
+def charged(work, *args):
+    """Call work in a worker process with its lines kept. Returns its value
+    or the error it raised, its lines, and the CPU minutes that the process
+    and its ngspice runs spent on the call."""
+    began = cpu_minutes()
+    lines = io.StringIO()
+    stream, sys.stdout = sys.stdout, lines
+    value, error = None, None
+    try:
+        value = work(*args)
+    except Exception as exc:
+        error = exc
+    finally:
+        sys.stdout = stream
+    return value, error, lines.getvalue(), cpu_minutes() - began
+
+
+def collect(future):
+    """Wait for a worker's call, print its lines and return its value and
+    CPU minutes; a call that failed prints its lines and raises its error."""
+    value, error, lines, minutes = future.result()
+    sys.stdout.write(lines)
+    sys.stdout.flush()
+    if error is not None:
+        raise error
+    return value, minutes
 
 
 def held_trim(text):
@@ -395,7 +423,6 @@ def main():
     # A trim held from another run (ILCM_HELD_TRIM) replaces CAL, so that a
     # trim found at one temperature can be run at another.
     held = held_trim(os.environ.get("ILCM_HELD_TRIM"))
-    started = time.process_time()
     ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
     target = ratio * F_REF
     output_period = 1 / target
@@ -405,32 +432,49 @@ def main():
         raise SimulationError(f"ilcm_analog has {analog_trim_bits()} trim ports, the logic drives {TRIM_BITS}")
 
     # find the free-running zero-detuning code
+    began = cpu_minutes()
     ring = ringdeck.Ring(target)
     band, fine_zero, frequency, slope, state = ring.zero_detuning(target)
     print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
-    search_seconds = ring.cpu
-
-    # time the held crossing and the pulse on the injection deck
-    timing = injection.timing(band, fine_zero, state, "cal_timing")
-
-    # measure the injection's correction curve at that code
-    curve, beta = measured_curve(band, fine_zero, frequency, state,
-                                 ringdeck.first_edge_time(timing, 0.0, injection.FIRST_EDGE))
-
-    # calibrate the sampler at that code, or hold the given trim
-    if held is None:
-        trim, cal_error, cal_end = calibrate(ratio, band, fine_zero, state, timing)
-        cal_seconds = cpu_seconds((run_folder() / "cal.log").read_text())
-    else:
-        trim, cal_error, cal_end, cal_seconds = held, 0, 0, 0.0
-        print(f"trim held from another run: {trim}, CAL not run", flush=True)
-
-    # run the loop and the step on the whole deck
+    search_minutes = cpu_minutes() - began
     fine_start = fine_zero + FINE_OFFSET
-    print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
-          f" {PHASE_STEP * 1e12:.0f} ps step at edge {CYCLES + 1}", flush=True)
-    log, stop, edges = closed_loop(ratio, band, fine_start, trim, state)
+
+    # Run the timing decks, CAL and the curve in two worker processes, and
+    # the whole deck here once CAL and its timing are done, so that at most
+    # two ngspice run at once. Each process counts its own CPU time, and the
+    # workers end only after the whole deck, so this process's count over
+    # the whole deck holds that deck alone.
+    print(f"timing, CAL and curve decks on {WORKERS} worker processes, their lines follow in order",
+          flush=True)
+    with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+        cal_timing = pool.submit(charged, injection.timing, band, fine_zero, state, "cal_timing")
+        whole_timing = pool.submit(charged, loop_timing, band, fine_start, state)
+
+        # time the held crossing and the pulse on the injection deck
+        injection_timing, timing_minutes = collect(cal_timing)
+
+        # calibrate the sampler at that code, or hold the given trim
+        if held is None:
+            cal = pool.submit(charged, calibrate, ratio, band, fine_zero, state, injection_timing)
+        measured = pool.submit(charged, measured_curve, band, fine_zero, frequency, state, injection_timing)
+        if held is None:
+            (trim, cal_error, cal_end), cal_minutes = collect(cal)
+        else:
+            trim, cal_error, cal_end, cal_minutes = held, 0, 0, 0.0
+            print(f"trim held from another run: {trim}, CAL not run", flush=True)
+
+        # run the loop and the step on the whole deck, the curve going on
+        whole_deck_timing, minutes = collect(whole_timing)
+        timing_minutes += minutes
+        print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
+              f" {PHASE_STEP * 1e12:.0f} ps step at edge {CYCLES + 1}", flush=True)
+        began = cpu_minutes()
+        log, stop, edges = closed_loop(ratio, band, fine_start, trim, state, whole_deck_timing)
+        loop_minutes = cpu_minutes() - began
+
+        # measure the injection's correction curve at the zero-detuning code
+        (curve, beta), curve_minutes = collect(measured)
 
     table = read_table(run_folder() / "loop.txt")
     level = supply() / 2
@@ -450,6 +494,7 @@ def main():
     # to, so those figures are left out, and their rows fail as not measured.
     judged = output[(output >= start) & (output < end)]
     figures = {}
+    model_minutes = 0.0
     try:
         figures["edge_dev_pp_ps"] = f"{measure.edge_deviation_pp(judged, output_period) * 1e12:.2f}"
     except ValueError as error:
@@ -482,24 +527,28 @@ def main():
                                          shifts[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
                                          PHASE_STEP, baseline, output_period)
         print("transistor response: " + " ".join(f"{value:.3f}" for value in measured))
+        began = cpu_minutes()
         modelled = model_response(ratio, band, slope, trim, curve, trace,
                                   float(leads[CYCLES - 1] - baseline))
+        model_minutes = cpu_minutes() - began
         print("model response:      " + " ".join(f"{value:.3f}" for value in modelled))
         figures["agreement_pct"] = f"{measure.agreement_pct(measured, modelled):.2f}"
     except (ValueError, ImportError, RuntimeError) as error:
         print(f"agreement not measured: {error}")
 
+    # cost of the whole deck and of each part
     accepted, rejected, iterations, seconds = simulation_cost(log)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = children.ru_utime + children.ru_stime + time.process_time() - started
     print(f"points_per_ring_cycle = {accepted / (stop * target):.1f}")
     print(f"ms_per_point = {seconds / accepted * 1e3:.3f}")
     print(f"iterations_per_point = {iterations / accepted:.2f}")
     print(f"rejected_pct = {100 * rejected / (accepted + rejected):.1f}")
-    print(f"search_cpu_minutes = {search_seconds / 60:.2f}")
-    print(f"loop_cpu_minutes = {seconds / 60:.2f}")
-    print(f"cal_cpu_minutes = {cal_seconds / 60:.2f}")
-    print(f"cpu_minutes = {total / 60:.2f}")
+    print(f"search_cpu_minutes = {search_minutes:.2f}")
+    print(f"timing_cpu_minutes = {timing_minutes:.2f}")
+    print(f"curve_cpu_minutes = {curve_minutes:.2f}")
+    print(f"cal_cpu_minutes = {cal_minutes:.2f}")
+    print(f"loop_cpu_minutes = {loop_minutes:.2f}")
+    print(f"model_cpu_minutes = {model_minutes:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
     print(f"fine_zero = {fine_zero}")
     print(f"injection_beta = {beta:.4f}")
