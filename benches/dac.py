@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ilcm.spice import SimulationError, corner, header, measures, netlist, run, supply
+from ilcm.spice import SimulationError, corner, cpu_minutes, header, measures, netlist, run, supply
 
 COARSE = 32
 FINE_CODES = [0, 63, 64, 127]
@@ -72,6 +72,7 @@ def main():
     print(f"lsb_na = {lsb * 1e9:.5f}")
     print(f"msb_dnl_signed_lsb = {dnl:.5f}")
     print(f"msb_dnl_lsb = {abs(dnl):.5f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import (SimulationError, corner, header, measures, netlist, read_table, run,
-                        run_folder, supply)
+from ilcm.spice import (SimulationError, corner, cpu_minutes, header, measures, netlist, read_table,
+                        run, run_folder, supply)
 
 CODE_PORTS = [f"coarse{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(6, -1, -1)]
 PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
@@ -241,6 +241,7 @@ def main():
 
     print(f"vring_min_v = {vring:.4f}")
     print(f"resolve_ns = {max(delays) * 1e9:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

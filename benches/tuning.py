@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import SimulationError, corner, header, netlist, read_table, run, run_folder, supply
+from ilcm.spice import (SimulationError, corner, cpu_minutes, header, netlist, read_table, run, run_folder,
+                        supply)
 
 COARSE_BITS = 6
 FINE_BITS = 7
@@ -493,6 +494,7 @@ def main():
     print(f"alpha_ring = {alpha_ring:.4f}")
     print(f"overlap_frac = {np.min(overlap):.4f}")
     print(f"fine_step_pct = {np.max(fine_step) * 100:.5f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import (SimulationError, corner, header, measures, netlist, read_table, run,
+from ilcm.spice import (SimulationError, corner, cpu_minutes, header, measures, netlist, read_table, run,
                         run_folder, supply)
 
 COARSE_BITS = 6
@@ -233,6 +233,7 @@ def main():
     print(f"headroom_v = {supply() - vring_top:.4f}")
     print(f"regulator_power_mw = {values['quiescent'] * supply() * 1e3:.4f}")
     print(f"dac_power_mw = {values['dac'] * supply() * 1e3:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ilcm.spice import cpu_minutes  # noqa: E402
 MODULE = "benches.logic.cases"
 
 
@@ -77,8 +81,6 @@ def main():
         return fail(f"Icarus build failed ({error})")
 
     # run the cases
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     figures = folder / "figures.jsonl"
     figures.unlink(missing_ok=True)
     results = folder / "results.xml"
@@ -124,7 +126,8 @@ def main():
     print(f"{len(cases) - len(failed)} passed, {len(failed)} failed")
     for name in failed:
         print(f"failed case: {name}")
-    print(f"failed_cases = {len(failed)}", flush=True)
+    print(f"failed_cases = {len(failed)}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     return 0
 
 
