@@ -37,6 +37,14 @@ STEPS_PER_CYCLE = 50
 HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
 
+# A pair's run stops just past its window for a ring at a share of the
+# frequency expected there: the curve's at the first run, the first run's at
+# the second. A run that falls short runs again to the old stop, which leaves
+# every figure as it was, because the stop moves no step before it.
+PAIR_MARGIN = 0.97
+SECOND_MARGIN = 0.995
+PAIR_PAST = 1.2
+
 # vring movement over the first code's window after which it runs again
 CREEP_LIMIT = 100e-6
 AGAIN = 2
@@ -128,12 +136,17 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
     return "\n".join(lines)
 
 
-def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, cycles=CYCLES):
+class ShortRun(SimulationError):
+    """A run that ended before its window did."""
+
+
+def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, name=None, cycles=CYCLES,
+               stop=None):
     """Frequency, mean vring, mean vctl and mean ring current at one code,
     the regulator state that the run ended in, and how far vring moved over
     the window."""
     name = name or code_name(coarse, fine)
-    run(transient_deck(coarse, fine, start, lowest, state, name, cycles=cycles), name)
+    run(transient_deck(coarse, fine, start, lowest, state, name, stop, cycles), name)
     table = read_table(run_folder() / f"{name}.txt")
     time, diff = table["time"], table["diff"]
 
@@ -141,7 +154,7 @@ def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, n
     edges = measure.crossings(time, diff, 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < cycles + 1:
-        raise SimulationError(f"{name}: {edges.size} ring cycles after {start * 1e9:.0f} ns, "
+        raise ShortRun(f"{name}: {edges.size} ring cycles after {start * 1e9:.0f} ns, "
                               f"{cycles + 1} edges needed")
     first, last = edges[0], edges[cycles]
     freq = measure.frequency(time, diff, 0.0, first, last)
@@ -240,11 +253,25 @@ def msb_pairs(curve):
     for band in MSB_BANDS:
         position = place(band, FINE_MSB - 1)
         places = sorted((place(*code), point[0]) for code, point in curve.items())
-        lowest = SETTLING_MARGIN * float(np.interp(position, *zip(*places)))
+        expected = float(np.interp(position, *zip(*places)))
+        lowest = SETTLING_MARGIN * expected
+        slowest = PAIR_MARGIN * expected
         for fine in (FINE_MSB - 1, FINE_MSB):
             name = code_name(band, fine) + "_pair"
-            results[band, fine] = ring_point(band, fine, START_PAIR, lowest, None, name)[0]
+            stop = pair_stop(slowest)
+            try:
+                results[band, fine] = ring_point(band, fine, START_PAIR, lowest, None, name, stop=stop)[0]
+            except ShortRun as error:
+                print(f"  {error}: running it again to the longer stop", flush=True)
+                results[band, fine] = ring_point(band, fine, START_PAIR, lowest, None, name)[0]
+            slowest = SECOND_MARGIN * results[band, fine][0]
     return results
+
+
+def pair_stop(slowest):
+    """End of a pair's run: the first rising edge after START_PAIR comes
+    within a cycle, and the window's last edge CYCLES cycles later."""
+    return START_PAIR + (CYCLES + PAIR_PAST) / slowest
 
 
 def dc_deck(low, high, points, ring):

@@ -132,8 +132,8 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
 def test_pairs_start_alike_from_the_operating_point(monkeypatch):
     calls = []
 
-    def fake(coarse, fine, start, lowest, state, name):
-        calls.append(((coarse, fine), start, lowest, state, name))
+    def fake(coarse, fine, start, lowest, state, name, stop=None):
+        calls.append(((coarse, fine), start, lowest, state, name, stop))
         return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
 
     monkeypatch.setattr(tuning, "ring_point", fake)
@@ -151,6 +151,45 @@ def test_pairs_start_alike_from_the_operating_point(monkeypatch):
         assert below[1] == pytest.approx(tuning.SETTLING_MARGIN * floor)
         # the pair's files stay apart from the curve's
         assert above[3] == "c%02d_f064_pair" % band
+        # the first run stops for the curve's frequency, the second for the first run's
+        assert below[4] == pytest.approx(tuning.pair_stop(tuning.PAIR_MARGIN * floor))
+        assert above[4] == pytest.approx(tuning.pair_stop(tuning.SECOND_MARGIN * (500e6 + 63e3)))
+        assert below[4] < tuning.START_PAIR + (tuning.CYCLES + 2) / below[1]
+
+
+def test_pair_stop_of_known_ring():
+    # the first edge within a cycle of 2 ns, then 24 cycles and a fifth
+    assert tuning.pair_stop(500e6) == pytest.approx(tuning.START_PAIR + 50.4e-9)
+    assert tuning.pair_stop(1000e6) == pytest.approx(tuning.START_PAIR + 25.2e-9)
+
+
+def test_short_pair_runs_again_to_the_longer_stop(monkeypatch, capsys):
+    calls = []
+
+    def fake(coarse, fine, start, lowest, state, name, stop=None):
+        calls.append(((coarse, fine), stop))
+        if stop is not None and (coarse, fine) == (32, 64):
+            raise tuning.ShortRun(f"{name}: 23 ring cycles after 60 ns, 25 edges needed")
+        return (500e6 + 1e3 * fine, 1.0, 0.995, 1e-3), {}, 0.0
+
+    monkeypatch.setattr(tuning, "ring_point", fake)
+    curve = {(0, 0): (500e6,), (32, 64): (840e6,), (63, 127): (1100e6,)}
+    pairs = tuning.msb_pairs(curve)
+    assert len(pairs) == 6
+    codes = [code for code, _ in calls]
+    assert codes.count((32, 64)) == 2 and codes.count((32, 63)) == 1
+    again = [stop for code, stop in calls if code == (32, 64)]
+    assert again[0] is not None and again[1] is None
+    assert "running it again" in capsys.readouterr().out
+
+
+def test_other_failures_of_a_pair_run_are_not_retried(monkeypatch):
+    def fake(coarse, fine, start, lowest, state, name, stop=None):
+        raise tuning.SimulationError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(tuning, "ring_point", fake)
+    with pytest.raises(tuning.SimulationError, match="exited"):
+        tuning.msb_pairs({(0, 0): (500e6,), (63, 127): (1100e6,)})
 
 
 def write_sweep(folder, name, held, columns):
@@ -208,3 +247,30 @@ def test_first_code_runs_again_while_vring_moves(monkeypatch):
     # the first code twice, the second time from the state its first run ended in
     assert [code for code, _ in calls] == [(0, 0), (0, 0), (6, 64), (13, 64)]
     assert calls[1][1] == pytest.approx(1.01)
+
+
+def write_ring(folder, name, stop, period=1e-9):
+    time = np.arange(0, stop, period / 100)
+    columns = {"diff": np.sin(2 * np.pi * time / period), "v(vring)": np.full_like(time, 1.1),
+               "v(idac)": np.full_like(time, 1.09), "iring": np.full_like(time, 5e-4)}
+    for net in tuning.CARRIED[1:]:
+        columns[f"v({net})"] = np.full_like(time, 0.9)
+    lines = [" ".join(["time"] + list(columns))]
+    for index, value in enumerate(time):
+        lines.append(" ".join(f"{x:.12e}" for x in [value] + [columns[key][index] for key in columns]))
+    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ring_point_counts_its_window(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(tuning, "run", lambda deck, name: None)
+    monkeypatch.setattr(tuning, "transient_deck", lambda *args, **kwargs: "")
+    write_ring(tmp_path, "full", 86e-9)
+    (freq, vring, vctl, current), _, creep = tuning.ring_point(0, 63, 60e-9, name="full")
+    assert freq == pytest.approx(1e9, rel=1e-4)
+    assert vring == pytest.approx(1.1) and current == pytest.approx(5e-4)
+
+    # a run that ends inside its window fails as short
+    write_ring(tmp_path, "short", 83e-9)
+    with pytest.raises(tuning.ShortRun, match="ring cycles"):
+        tuning.ring_point(0, 63, 60e-9, name="short")
