@@ -12,9 +12,13 @@ CODE_PORTS = [f"coarse{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bi
 PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
 DRIVE_OHMS = 1000
 
-# ring at codes 0,0
+# Ring at codes 0,0. The run stops just past its window for a ring of
+# FIRST_MHZ, the fast corner's lowest frequency less a margin, and runs again
+# for LOWEST_MHZ if the ring was slower. The stop moves no step before it.
 START = 60e-9
 CYCLES = 24
+FIRST_MHZ = 400
+PAST = 1.2
 LOWEST_MHZ = 300
 HIGHEST_MHZ = 1400
 STEPS_PER_CYCLE = 50
@@ -37,8 +41,11 @@ def drive(port, level):
     return [f"V{port} {port}_src 0 {{{level}*vdd}}", f"R{port} {port}_src {port} {DRIVE_OHMS}"]
 
 
-def ring_deck():
-    stop = START + (CYCLES + 2) / (LOWEST_MHZ * 1e6)
+class ShortRun(SimulationError):
+    """A ring run that ended before its window did."""
+
+
+def ring_deck(stop):
     step = 1 / (HIGHEST_MHZ * 1e6 * STEPS_PER_CYCLE)
     lines = ["* ring through the DAC and the regulator at codes 0,0",
              f".include {header()}",
@@ -76,13 +83,22 @@ def ring_deck():
 
 def lowest_vring():
     """Mean vring over whole ring cycles at codes 0,0."""
-    run(ring_deck(), "ring")
+    try:
+        return ring_vring(START + (CYCLES + PAST) / (FIRST_MHZ * 1e6))
+    except ShortRun as error:
+        print(f"{error}: running it again to the longer stop", flush=True)
+        return ring_vring(START + (CYCLES + 2) / (LOWEST_MHZ * 1e6))
+
+
+def ring_vring(stop):
+    """Mean vring over whole ring cycles of one run that stops at `stop`."""
+    run(ring_deck(stop), "ring")
     table = read_table(run_folder() / "ring.txt")
     time, diff = table["time"], table["diff"]
     edges = measure.crossings(time, diff, 0.0, "rise")
     edges = edges[edges >= START]
     if edges.size < CYCLES + 1:
-        raise SimulationError(f"ring: {edges.size} cycles after {START * 1e9:.0f} ns, {CYCLES + 1} edges needed")
+        raise ShortRun(f"ring: {edges.size} cycles after {START * 1e9:.0f} ns, {CYCLES + 1} edges needed")
     first, last = edges[0], edges[CYCLES]
     freq = measure.frequency(time, diff, 0.0, first, last)
     vring = measure.window_mean(time, table["v(vring)"], first, last)
