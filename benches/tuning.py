@@ -38,9 +38,9 @@ HIGHEST_MHZ = 1400
 DRIVE_OHMS = 1000
 
 # A pair's run stops just past its window for a ring at a share of the
-# frequency expected there: the curve's at the first run, the first run's at
-# the second. A run that falls short runs again to the old stop, which leaves
-# every figure as it was, because the stop moves no step before it.
+# frequency expected there, the curve's for the first run and the first run's
+# for the second. An earlier stop changes no step before it, so the figures
+# stay as they were. A run that falls short runs again to the old stop.
 PAIR_MARGIN = 0.97
 SECOND_MARGIN = 0.995
 PAIR_PAST = 1.2
@@ -155,7 +155,7 @@ def ring_point(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=None, n
     edges = edges[edges >= start]
     if edges.size < cycles + 1:
         raise ShortRun(f"{name}: {edges.size} ring cycles after {start * 1e9:.0f} ns, "
-                              f"{cycles + 1} edges needed")
+                       f"{cycles + 1} edges needed")
     first, last = edges[0], edges[cycles]
     freq = measure.frequency(time, diff, 0.0, first, last)
     vring = measure.window_mean(time, table["v(vring)"], first, last)
