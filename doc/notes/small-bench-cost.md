@@ -22,7 +22,7 @@ Each run of a fine MSB pair counts 24 cycles from 60 ns. It used to stop 26 cycl
 
 The stop changes no step before it, because the decks give the largest step and the first step does not depend on the stop. The c63_f063 pair at tt, run by hand with `ngspice -b` to the new stop, wrote the same values at every time point as the deck of the run before the change, up to its end. Apart from the `cpu_minutes` line, the log of the tt run after the change equals the log of the run before it line for line, so every figure is unchanged (f_min_mhz 504.810, f_max_mhz 1113.654, overlap_frac 0.4766, fine_step_pct 0.03484, f_mid_mhz 845.941, alpha 0.7449).
 
-At tt the curve's runs take 26823 points and the pairs 41540 points before the change and 39746 after it, which is 4.3% fewer at the pairs and 2.6% fewer in all. The run at fast after the change (f313027, 21.70 CPU minutes, load average 6 to 8) took 27826 points at the curve and 40777 at the pairs, where the old stops would have given the pairs 42615, and no pair ran again. Its c63_f064 pair, run by hand to the old stop, wrote the same values as the bench's run up to the new stop. The figures at fast are f_min_mhz 435.818, f_max_mhz 1153.464, overlap_frac 0.4765, fine_step_pct 0.04651, f_mid_mhz 838.095 and alpha 0.8906. f_min_mhz and f_max_mhz round to the datasheet's 435.8 and 1153.5 MHz. The table in Cost of the dnl and tuning benches, from an earlier commit, gives 1153.561 MHz at fast and 504.826 MHz at tt, so those differences came before this change. The run at slow after the change (f313027 with the comment of 4858c90, 21.85 CPU minutes) took 39416 points at the pairs, where the old stops would have given 41143, and no pair ran again. Its figures are f_min_mhz 539.600, f_max_mhz 1072.884, overlap_frac 0.4665, fine_step_pct 0.02961, f_mid_mhz 845.781 and alpha 0.6669, and f_min_mhz and f_max_mhz round to the datasheet's 539.6 and 1072.9 MHz. The pairs still cost more than the curve, because each of their six runs starts from its own operating point and simulates 60 ns before its window at the 14.3 ps step. Both are kept, for the reasons given in the section on the tuning bench of Cost of the dnl and tuning benches.
+At tt the curve's runs take 26823 points and the pairs 41540 points before the change and 39746 after it, which is 4.3% fewer at the pairs and 2.6% fewer in all. The run at fast after the change (f313027, 21.70 CPU minutes, load average 6 to 8) took 27826 points at the curve and 40777 at the pairs, where the old stops would have given the pairs 42615, and no pair ran again. Its c63_f064 pair, run by hand to the old stop, wrote the same values as the bench's run up to the new stop. The figures at fast are f_min_mhz 435.818, f_max_mhz 1153.464, overlap_frac 0.4765, fine_step_pct 0.04651, f_mid_mhz 838.095 and alpha 0.8906. f_min_mhz and f_max_mhz round to the datasheet's 435.8 and 1153.5 MHz. The table in Cost of the dnl and tuning benches, from an earlier commit, gives 1153.561 MHz at fast and 504.826 MHz at tt, so those differences came before this change. The run at slow after the change (2d6c963, 21.85 CPU minutes) took 39416 points at the pairs, where the old stops would have given 41143, and no pair ran again. Its figures are f_min_mhz 539.600, f_max_mhz 1072.884, overlap_frac 0.4665, fine_step_pct 0.02961, f_mid_mhz 845.781 and alpha 0.6669, and f_min_mhz and f_max_mhz round to the datasheet's 539.6 and 1072.9 MHz. The pairs still cost more than the curve, because each of their six runs starts from its own operating point and simulates 60 ns before its window at the 14.3 ps step. Both are kept, for the reasons given in the section on the tuning bench of Cost of the dnl and tuning benches.
 
 At slow every curve code from (0,0) to (53,64) ran twice, because each first run's vring moved by 181 to 492 uV over its window, above the 100 uV at which a code runs again. After a code runs again, the bench keeps only that code's state, so the next code starts from that state alone rather than from a line through two codes, and it misses by as much again. At tt only (0,0) and (6,64) start that way, and neither ran again. Keeping the code before in the line after a second run would likely save most of the seven extra runs at slow, about 20000 points, but it would move the figures at slow within the 100 uV limit, and it was not tried.
 
