@@ -7,7 +7,7 @@ import numpy as np
 from benches import ringdeck
 from benches.ringdeck import F_REF, T_REF, TRIM_MID
 from ilcm import measure, phase
-from ilcm.spice import SimulationError, read_table, run, run_folder, supply
+from ilcm.spice import SimulationError, cpu_minutes, read_table, run, run_folder, supply
 
 FINE_OFFSET = 8
 STATES = 8
@@ -27,11 +27,16 @@ SEARCH_RUNS = 7
 SECANT_CODES = 4
 # fine steps within which the code found must lie
 ZERO_CODES = 2
+# The first run starts the regulator from its operating point, where the
+# compensation node sits about 75 mV above its level with the ring running.
+# The code is run again unless vring moves as little as in later runs.
+FIRST_DRIFT = 0.2e-3
 
-# Let the ring settle before the first reference edge, and let injection pull
-# it in for two pulses before the TDC samples: after one pulse at the fast
-# corner the ring's phase still lags the later periods by 0.15 LSB.
-FIRST_EDGE = 10e-9
+# The ring keeps its period from its first cycle, so the first reference
+# edge comes after two cycles. Injection pulls it in for two pulses before
+# the TDC samples: after one pulse at the fast corner the ring's phase still
+# lags the later periods by 0.15 LSB.
+FIRST_EDGE = 2.5e-9
 SETTLE_EDGES = 2
 
 # The TDC is clocked by its own reference buffer every second ring cycle, in
@@ -105,17 +110,28 @@ def free_run(ring, coarse, fine, name):
 
 def zero_detuning(ring, target):
     """Band and fine code whose free-running frequency lies within
-    ZERO_CODES fine steps of the target, in few runs: the first code twice,
-    then steps of the fine code from the nominal fine gain, or from the local
+    ZERO_CODES fine steps of the target, in few runs: the first code from
+    the regulator's operating point, and again while vring still moves, then
+    steps of the fine code from the nominal fine gain, or from the local
     gain between two runs of a band far enough apart, moving by up to two
     bands while the code would leave no room for the offset. Returns the
-    codes, the frequency, the fine gain in Hz a code and the state that the
-    run at those codes ended in."""
+    codes, the frequency, the fine gain in Hz a code, the state that the
+    run at those codes ended in and the name of that run."""
     band = int(np.clip(round(GUESS_BAND + (target / (GUESS_MHZ * 1e6) - 1) / BAND_STEP), 0, COARSE_TOP))
     fine = FINE_MID
     runs = {}
-    free_run(ring, band, fine, f"free_{band}_{fine}_first")
-    runs[band, fine] = free_run(ring, band, fine, f"free_{band}_{fine}")
+    names = {}
+
+    # Start the regulator from its operating point. A guessed vring read
+    # 3% off and left the second run's vring still moving by 0.35 mV.
+    ring.state = {}
+    names[band, fine] = f"free_{band}_{fine}"
+    runs[band, fine] = free_run(ring, band, fine, names[band, fine])
+    count = 1
+    if abs(ring.drift) > FIRST_DRIFT:
+        names[band, fine] = f"free_{band}_{fine}_again"
+        runs[band, fine] = free_run(ring, band, fine, names[band, fine])
+        count += 1
 
     nominal = FINE_STEP * target
     gain = nominal
@@ -132,7 +148,9 @@ def zero_detuning(ring, target):
             break
         if len(runs) == SEARCH_RUNS:
             raise SimulationError(f"no zero-detuning code within {SEARCH_RUNS} free-running codes")
-        runs[moved, wanted] = free_run(ring, moved, wanted, f"free_{moved}_{wanted}")
+        names[moved, wanted] = f"free_{moved}_{wanted}"
+        runs[moved, wanted] = free_run(ring, moved, wanted, names[moved, wanted])
+        count += 1
 
         # Take the local gain only from codes far enough apart that the
         # regulator's drift between the runs cannot swamp it.
@@ -149,8 +167,8 @@ def zero_detuning(ring, target):
     if abs(frequency - target) > ZERO_CODES * gain:
         raise SimulationError(f"the nearest code, coarse {band} fine {fine}, runs at {frequency / 1e6:.3f} MHz,"
                               f" more than {ZERO_CODES} fine steps from the target")
-    print(f"zero detuning after {len(runs) + 1} free runs", flush=True)
-    return band, fine, frequency, gain, state
+    print(f"zero detuning after {count} free runs", flush=True)
+    return band, fine, frequency, gain, state, names[band, fine]
 
 
 def main():
@@ -160,8 +178,7 @@ def main():
 
     # find zero detuning with injection off
     ring = ringdeck.Ring(target)
-    coarse, fine, frequency, gain, state = zero_detuning(ring, target)
-    cpu = ring.cpu
+    coarse, fine, frequency, gain, state, table_name = zero_detuning(ring, target)
     fine_off = fine + FINE_OFFSET
     if fine_off > FINE_TOP:
         raise SimulationError(f"fine code {fine_off} is beyond the top code")
@@ -172,7 +189,7 @@ def main():
     # offset code, which it keeps between pulses, so that the samples walk
     # through the cycle in even steps.
     period = 1 / target
-    slots = slot_frequency(f"free_{coarse}_{fine}", ratio, period)
+    slots = slot_frequency(table_name, ratio, period)
     free_period = 1 / (slots + FINE_OFFSET * gain)
     print(f"free ring over the TDC slots {slots / 1e6:.3f} MHz, over whole reference periods"
           f" {frequency / 1e6:.3f} MHz", flush=True)
@@ -198,8 +215,7 @@ def main():
     vectors += [f"v(tdc{bit})" for bit in range(3, -1, -1)]
     vectors += [f"v({name})" for name in ringdeck.PHASES]
     deck += ringdeck.transient(stop, ringdeck.step_for(target), vectors, "dnl")
-    log = run(deck, "dnl")
-    cpu += ringdeck.cpu_seconds(log)
+    run(deck, "dnl")
     table = read_table(run_folder() / "dnl.txt")
     time = table["time"]
     high = supply()
@@ -269,7 +285,7 @@ def main():
     print(f"untrimmed tracking clock {np.mean(offsets) * 1e12:.1f} ps ahead of the buffered stage-1 crossing"
           f" nearest to it, over {len(offsets)} pulses")
 
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"untrimmed_clock_lead_ps = {np.mean(offsets) * 1e12:.2f}")
     print(f"crossing_dnl_lsb = {phase.worst(spacing):.4f}")
     print(f"dnl_lsb = {phase.worst(dnl):.4f}")

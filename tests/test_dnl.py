@@ -50,18 +50,23 @@ def test_sampling_plan_refuses_no_slots():
 class LinearRing:
     """Free-running frequency that rises `band` a band and `step` a fine code."""
 
-    def __init__(self, offset=0.0, step=0.1e6, band=11.5e6):
+    def __init__(self, offset=0.0, step=0.1e6, band=11.5e6, drifts=()):
         self.offset, self.step, self.band = offset, step, band
         self.state = {"vring": 1.0}
         self.runs = []
+        self.names = []
         self.starts = []
+        self.drifts = list(drifts)
+        self.drift = 0.0
 
     def frequency(self, coarse, fine):
         return 800e6 + self.band * (coarse - 28) + self.step * (fine - 64) + self.offset
 
     def settle(self, coarse, fine, name):
         self.runs.append((coarse, fine))
+        self.names.append(name)
         self.starts.append(dict(self.state))
+        self.drift = self.drifts.pop(0) if self.drifts else 0.0
         self.state = {"vring": 1.0 + fine * 1e-4, "xvreg.amp": 1.4 + fine * 1e-4, "xvreg.zero": 1.5}
         return self.frequency(coarse, fine), dict(self.state)
 
@@ -72,19 +77,20 @@ def test_search_lands_near_the_target():
     for step, band in ((0.1e6, 11.5e6), (0.09e6, 8e6), (0.16e6, 14.6e6)):
         for offset in (0.0, 5e6, -7e6, 20e6, -20e6):
             ring = LinearRing(offset, step, band)
-            coarse, fine, frequency, gain, state = dnl.zero_detuning(ring, 800e6)
+            coarse, fine, frequency, gain, state, name = dnl.zero_detuning(ring, 800e6)
             assert abs(frequency - 800e6) <= dnl.ZERO_CODES * dnl.FINE_STEP * 800e6
             assert abs(frequency - 800e6) <= 3 * step
             assert 0.5 * step < gain < 2 * step
             assert fine + dnl.FINE_OFFSET <= dnl.FINE_TOP
             assert state["vring"] == pytest.approx(1.0 + fine * 1e-4)
+            assert name == ring.names[ring.runs.index((coarse, fine))]
             assert len(ring.runs) <= dnl.SEARCH_RUNS + 1
 
 
 def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
     # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
     ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64))
-    coarse, fine, frequency, _, _ = dnl.zero_detuning(ring, 800e6)
+    coarse, fine, frequency, _, _, _ = dnl.zero_detuning(ring, 800e6)
     assert coarse == 28 and abs(fine - 8) <= dnl.ZERO_CODES
     assert frequency == pytest.approx(800e6, abs=dnl.ZERO_CODES * 0.1e6)
 
@@ -108,3 +114,48 @@ def test_slot_window_needs_room():
         dnl.slot_window(4, 1.25e-9)
     with pytest.raises(SimulationError):
         dnl.slot_window(16, 0.0)
+
+
+class StartingRing(LinearRing):
+    """Linear ring whose first run reads `error` off while its regulator
+    still moves by `drift`."""
+
+    def __init__(self, drift, error, offset=0.0):
+        super().__init__(offset, drifts=(drift,))
+        self.error = error
+
+    def settle(self, coarse, fine, name):
+        frequency, state = super().settle(coarse, fine, name)
+        return frequency + (self.error if len(self.runs) == 1 else 0.0), state
+
+
+def test_first_code_starts_from_the_operating_point():
+    print("first run with a settled regulator", flush=True)
+    ring = StartingRing(drift=0.1e-3, error=0.0, offset=6.1e6)
+    coarse, fine, frequency, _, _, name = dnl.zero_detuning(ring, 800e6)
+    assert ring.starts[0] == {}
+    assert ring.runs[0] == (28, 64) and ring.runs.count((28, 64)) == 1
+    assert ring.names[0] == "free_28_64"
+    assert coarse == 28 and fine < 64 and name == f"free_28_{fine}"
+    assert frequency == pytest.approx(800e6, abs=0.2e6)
+
+
+def test_first_code_runs_again_while_the_regulator_moves():
+    print("first run with a moving regulator, both signs", flush=True)
+    for drift, error in ((2e-3, 25e6), (-2e-3, -25e6)):
+        ring = StartingRing(drift=drift, error=error)
+        coarse, fine, frequency, _, _, name = dnl.zero_detuning(ring, 800e6)
+        assert ring.runs[:2] == [(28, 64), (28, 64)]
+        assert ring.names[:2] == ["free_28_64", "free_28_64_again"]
+        # the second run starts from where the first ended
+        assert ring.starts[1]["vring"] == pytest.approx(1.0064)
+        assert (coarse, fine) == (28, 64) and name == "free_28_64_again"
+        assert frequency == pytest.approx(800e6)
+
+
+def test_first_run_read_wrong_is_not_kept():
+    # a first run that reads 3% high while vring still falls would send the
+    # search two bands down
+    ring = StartingRing(drift=-0.3e-3, error=25e6)
+    dnl.zero_detuning(ring, 800e6)
+    assert ring.runs[1] == (28, 64)
