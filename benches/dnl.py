@@ -21,7 +21,9 @@ COARSE_TOP = 63
 GUESS_BAND = 28
 GUESS_MHZ = 805
 BAND_STEP = 0.0145
-FINE_STEP = 0.00015
+# Settled runs at tt, slow, fast and in the mismatch samples read a fine
+# step of 0.016 to 0.019% near zero detuning.
+FINE_STEP = 0.00018
 BAND_MOVE = 2
 SEARCH_RUNS = 7
 SECANT_CODES = 4
