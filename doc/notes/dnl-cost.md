@@ -30,16 +30,17 @@ The rows marked ba67513 ran with the operating-point start and the earlier first
 | sample 2 | bfa6a62 | 5 | 7820 | 23529 | 28, 31 | 8.22 | 0.2171 | 0.2550 | 19.33 |
 | sample 2 | ba67513 | 4 | 6259 | 23229 | 28, 31 | 9.92 | 0.2151 | 0.2550 | 19.80 |
 | slow | bfa6a62 | 5 | 7785 | 23366 | 27, 43 | 8.60 | 0.1624 | 0.1856 | 91.47 |
+| slow | 562786a | 4 | 6228 | 23069 | 27, 44 | 9.12 | 0.1680 | 0.1855 | 88.81 |
 | fast | bfa6a62 | 4 | 6345 | 23909 | 29, 47 | 10.55 | 0.1424 | 0.1529 | 11.55 |
 | fast | 562786a | 4 | 6343 | 23602 | 28, 112 | 9.85 | 0.0726 | 0.1531 | 24.77 |
 
 The figures of bfa6a62 equal those of the CI run of 22e2e48 at every corner and in sample 2. The whole command of the first tt run took 7.90 CPU minutes (/usr/bin/time), against 7.68 printed.
 
-On ba67513 the two mismatch samples took one free run fewer and the whole bench 5.9% fewer points, while tt took one run more (4.4% more points). At tt the settled reading at fine code 64 (807.3 MHz, against 806.1 MHz read while vring still rose) showed that the nominal fine step was low: the step from it landed at code 3, 13 steps short, so a fourth run followed. A replay of the search on the settled readings of these runs, with the fine step of 562786a, takes 3 runs at tt, 4 in sample 1 and 3 in sample 2, counting the run from the operating point. The mismatch samples were not run on 562786a. At fast 562786a took 4 runs, as bfa6a62 did, because the settled reading at code 64 (792.3 MHz) lets the search stay in band 28.
+On ba67513 the two mismatch samples took one free run fewer and the whole bench 5.9% fewer points, while tt took one run more (4.4% more points). At tt the settled reading at fine code 64 (807.3 MHz, against 806.1 MHz read while vring still rose) showed that the nominal fine step was low: the step from it landed at code 3, 13 steps short, so a fourth run followed. A replay of the search on the settled readings of these runs, with the fine step of 562786a, takes 3 runs at tt, 4 in sample 1 and 3 in sample 2, counting the run from the operating point. The mismatch samples were not run on 562786a. At slow 562786a took 4 runs against 5 and 6.0% fewer points in all. At fast 562786a took 4 runs, as bfa6a62 did, because the settled reading at code 64 (792.3 MHz) lets the search stay in band 28.
 
 ## Why the figures move
 
-The crossing figure, which depends on the ring and its buffers only, moves by at most 0.0004 LSB, so the ring and TDC run as before. The TDC figures move because the samples fall at other phases. The first edge moved by 7.5 ns, and the search now ends at a code read from a settled regulator, so at tt the injection run is at fine code 22 instead of 21. At tt the boundary between states 1010 and 1011 moved by one sample, so 1010 reads 0.050 LSB instead of 0.113 and 1011 reads 0.051 instead of 0.000. One sample moves a state's width by 0.056 LSB, and each boundary is known only within the gap between its two bracketing samples, so both figures are equally true and the change lies within the bench's resolution. In the mismatch samples, at the same codes, every state moves by at most 0.003 LSB.
+The crossing figure, which depends on the ring and its buffers only, moves by at most 0.0004 LSB, so the ring and TDC run as before. The TDC figures move because the samples fall at other phases. The first edge moved by 7.5 ns, and the search now ends at a code read from a settled regulator, so at tt the injection run is at fine code 22 instead of 21. At tt the boundary between states 1010 and 1011 moved by one sample, so 1010 reads 0.050 LSB instead of 0.113 and 1011 reads 0.051 instead of 0.000. One sample moves a state's width by 0.056 LSB, and each boundary is known only within the gap between its two bracketing samples, so both figures are equally true and the change lies within the bench's resolution. In the mismatch samples, at the same codes, every state moves by at most 0.003 LSB. At slow, one fine code higher, the states move by up to 0.06 LSB (0101 reads 0.168 instead of 0.121, 0100 -0.043 instead of 0.016), again one sample.
 
 At fast the figure moves by more than one sample, from 0.1424 to 0.0726 LSB, and the untrimmed tracking clock's lead from 11.6 to 24.8 ps. The search of 562786a ends in band 28 at fine code 112 rather than in band 29 at code 47, so injection runs at fine code 120. Both codes lie within two fine steps of 800 MHz and leave room for the offset. Near the top of band 28 the fine step is 0.175 MHz (from codes 112 and 117) against 0.146 MHz at code 47 of band 29, so by those steps the ring runs about 1.4 MHz rather than about 1.2 MHz off the reference between pulses. State 0100 reads 0.073 LSB instead of 0.142 and 0110 reads -0.056 instead of -0.136, so the boundary between them moved by 0.07 to 0.08 LSB, while the crossing figure stays at 0.153. Which band the search ends in is therefore part of the figure at fast, by more than the bench's resolution. The bench does not fix the band. A search that keeps the injection code away from the ends of the fine range would make it depend less on the search's steps, and was not built.
 
