@@ -38,7 +38,7 @@ class SimulationError(RuntimeError):
 
 # second run after a collapsed step
 SMALLER_STEP = 0.8
-TRAN_STEP = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", re.MULTILINE)
+TRAN_STEP = re.compile(r"^(tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)", re.MULTILINE)
 
 
 def signoff_path(name):

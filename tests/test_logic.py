@@ -134,3 +134,44 @@ def test_cosim_cal_preset(tmp_path):
     assert rows[failed]["calibration_error"] == 0
     assert int(rows[failed]["rdata"], 16) >> 11 & 1 == 1
     assert rows[failed - 1]["trim"] == 63
+
+
+def test_library_under_capitals_is_reached_in_lower_case(tmp_path):
+    from benches.behavioural.cosim import lower_case_path
+
+    folder = tmp_path / "Clone.AbC"
+    folder.mkdir()
+    library = folder / "ilcm_cosim.so"
+    library.write_bytes(b"library")
+    path = lower_case_path(library)
+    print(f"{library} is reached as {path}")
+    assert str(path) == str(path).lower()
+    assert path.resolve() == library.resolve()
+    assert lower_case_path(library) == path
+
+    # a path in lower case is kept as it is
+    plain = tmp_path / "plain.so"
+    plain.write_bytes(b"library")
+    if str(plain.resolve()) == str(plain.resolve()).lower():
+        assert lower_case_path(plain) == plain.resolve()
+
+
+def test_model_line_names_the_lower_case_path(tmp_path):
+    from benches.behavioural.cosim import Preset, logic_lines
+
+    folder = tmp_path / "Build"
+    folder.mkdir()
+    library = folder / "ilcm_cosim.so"
+    library.write_bytes(b"library")
+    lines = logic_lines(Preset(ratio=16), library=library)
+    model = next(line for line in lines.splitlines() if "d_cosim" in line)
+    print(model)
+    assert "Build" not in model and "ilcm_cosim_" in model
+
+
+def test_missing_library_fails(tmp_path):
+    from benches.behavioural.cosim import Preset, logic_lines
+    from ilcm.spice import SimulationError
+
+    with pytest.raises(SimulationError, match="missing co-simulation library"):
+        logic_lines(Preset(ratio=16), library=tmp_path / "Build" / "ilcm_cosim.so")

@@ -18,6 +18,9 @@ def test_smaller_step_needs_a_largest_step():
     assert spice.smaller_step("* title\ntran 1p 10n\n.end\n") is None
     assert spice.smaller_step("* title\n.end\n") is None
 
+    # the tstart argument alone is no largest step, and the next line is not one
+    assert spice.smaller_step("* title\n.control\ntran 1p 2e-7 0\nrusage all\n.endc\n.end\n") is None
+
 
 def test_collapsed_step_runs_once_more(monkeypatch):
     decks = []
@@ -40,6 +43,15 @@ def test_collapsed_step_twice_fails(monkeypatch):
     monkeypatch.setattr(spice, "_run_once", once)
     with pytest.raises(spice.SimulationError):
         spice.run(DECK, "curve")
+
+
+def test_failure_of_a_deck_without_largest_step_is_kept(monkeypatch):
+    def once(deck, name, folder, timeout):
+        raise spice.SimulationError(f"{name}: 'failed to load' in x.log")
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    with pytest.raises(spice.SimulationError, match="failed to load"):
+        spice.run("* title\n.control\ntran 1p 2e-7 0\n.endc\n.end\n", "cal")
 
 
 def test_other_failures_are_not_run_again(monkeypatch):

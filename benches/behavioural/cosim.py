@@ -1,5 +1,8 @@
 """Deck lines that place the co-simulated ilcm_ctrl between analog nodes."""
 
+import hashlib
+import os
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -85,6 +88,25 @@ class Preset:
         return ["+ilcm_preset"] + [f"+ilcm_{name}={getattr(self, name)}" for name in fields]
 
 
+def lower_case_path(library):
+    """A path to the library that ngspice can read. ngspice lowercases the
+    deck, quoted model strings too, so a library under a folder with capitals
+    is reached through a link in the temporary folder."""
+    library = Path(library).resolve()
+    if str(library) == str(library).lower():
+        return library
+    key = hashlib.sha256(str(library).encode()).hexdigest()[:16]
+    link = Path(tempfile.gettempdir()).resolve() / f"ilcm_cosim_{key}.so"
+    if str(link) != str(link).lower():
+        raise SimulationError(f"no lower-case path to {library}: the temporary folder {link.parent} has capitals")
+    if not (link.is_symlink() and link.resolve() == library):
+        temporary = link.with_name(f"{link.name}.{os.getpid()}")
+        temporary.unlink(missing_ok=True)
+        temporary.symlink_to(library)
+        os.replace(temporary, link)
+    return link
+
+
 def logic_lines(preset=None, vdd=1.8, nodes=None, trace=True, write=None,
                 read_address=None, library=LIBRARY, name="logic"):
     """Instance, bridges and models of the logic, as deck text.
@@ -96,6 +118,7 @@ def logic_lines(preset=None, vdd=1.8, nodes=None, trace=True, write=None,
     library = Path(library)
     if not library.exists():
         raise SimulationError(f"missing co-simulation library {library}: run make cosim")
+    library = lower_case_path(library)
     nodes = nodes or {}
     word = preset.output_word() if preset else 0
 
