@@ -263,7 +263,7 @@ def free_running_code(ring, coarse, fine, frequency, state, target):
         if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
             break
         fine = min(max(int(round(fine + (target - frequency) / gain)), 0), 127)
-        frequency, state = ring.free_run(coarse, fine, ringdeck.FINAL_MISS)
+        frequency, state = ring.free_run(coarse, fine)
     return fine, frequency, gain, state
 
 

@@ -21,31 +21,19 @@ TRIM_MID = 32
 
 # free-running runs
 # The regulator takes tens of nanoseconds to settle after the ring starts, so
-# each run starts from the state that the settled runs point to at its code
-# and waits 15 ns. The pulse generator's delay copies load vring at each
-# reference edge, so the ring's frequency moves over a reference cycle: it is
-# read over a whole one.
+# each run starts from the state that the last run ended in and waits 15 ns.
+# The pulse generator's delay copies load vring at each reference edge, so the
+# ring's frequency moves over a reference cycle: it is read over a whole one.
 FREE_SETTLE = 15e-9
 FREE_STOP = FREE_SETTLE + T_REF + 3e-9
 FINAL_WINDOW = 3e-9
-# relative miss of the frequency that a start was predicted for, after which
-# a code is run again
+# relative frequency jump after which a code is run again
 JUMP = 0.03
 # After a jump down the pass device can only stop sourcing, so vring falls
 # at the ring's own current into its decoupling and can take several runs.
 # A code is run again while vring moves more than this over the window.
 DRIFT_LIMIT = 3e-3
 MAX_AGAIN = 4
-# A run also counts as settled only if vring, the regulator's amplifier and
-# its gate ended within MISS_LIMIT of their start. A band run that only
-# steers the band search may end within STEER_MISS, and the final code
-# within FINAL_MISS, which is about where a second run of a code ends.
-MISSED = ["vring", "xvreg.amp", "xvreg.gate"]
-MISS_LIMIT = 2e-3
-STEER_MISS = 20e-3
-FINAL_MISS = 0.5e-3
-# least frequency span, relative, of two runs that a start is extrapolated from
-EXTRAPOLATION_SPAN = 0.005
 FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
 # nominal coarse step in fine codes, for the first estimate of the fine gain
@@ -211,60 +199,6 @@ def free_start(state):
     return start
 
 
-def start_miss(start, end):
-    """Largest move of vring, the amplifier and the gate from a run's start
-    to its end; a net that the start left to the operating point counts as
-    missed by an infinite amount."""
-    return max(abs(end[net] - start[net]) if net in start else float("inf") for net in MISSED)
-
-
-def line_through(points, x):
-    """Value at x on the line through the two points (x, value) that bracket
-    it, or else through the nearest one and the nearest one at least
-    EXTRAPOLATION_SPAN of its x away; the nearest value alone when there is
-    no such pair. Values may be numbers or dicts of numbers."""
-    if not points:
-        raise ValueError("no points to interpolate")
-    below = [point for point in points if point[0] <= x]
-    above = [point for point in points if point[0] > x]
-    if below and above:
-        first, second = max(below, key=lambda point: point[0]), min(above, key=lambda point: point[0])
-    else:
-        ordered = sorted(points, key=lambda point: abs(point[0] - x))
-        first = ordered[0]
-        apart = [point for point in ordered[1:] if abs(point[0] - first[0]) >= EXTRAPOLATION_SPAN * abs(first[0])]
-        if not apart:
-            return first[1]
-        second = apart[0]
-    weight = (x - first[0]) / (second[0] - first[0])
-    if isinstance(first[1], dict):
-        return {key: first[1][key] + weight * (second[1][key] - first[1][key]) for key in first[1]}
-    return first[1] + weight * (second[1] - first[1])
-
-
-def place(coarse, fine):
-    """A code's place along the tuning curve, in nominal fine steps."""
-    return coarse * COARSE_IN_FINE + fine
-
-
-def predicted_start(measured, coarse, fine):
-    """Frequency that a code is expected to run at, from the line through
-    the settled runs nearest it (those of its own band when there are two),
-    and the regulator state on the line through the runs nearest that
-    frequency, with the compensation node at the amplifier's output. None
-    for both before the first run."""
-    if not measured:
-        return None, None
-    band = [(code, frequency) for (other, code), (frequency, _) in measured.items() if other == coarse]
-    if len(band) > 1:
-        expected = line_through(band, fine)
-    else:
-        everywhere = [(place(*code), frequency) for code, (frequency, _) in measured.items()]
-        expected = line_through(everywhere, place(coarse, fine))
-    states = [(frequency, {net: state[net] for net in CARRIED}) for frequency, state in measured.values()]
-    return expected, free_start(line_through(states, expected))
-
-
 def start_state(state):
     """Start the ring from one side, and the regulator from the state that
     the last run ended in, so that the 100 pF on vring need not settle again."""
@@ -386,55 +320,32 @@ class Ring:
         self.state = {"vring": guess, "idac": guess}
         self.last = None
         self.drift = 0.0
-        self.miss = 0.0
-        self.misses = {}
 
-    def free_run(self, coarse, fine, limit=MISS_LIMIT):
-        """Frequency and end state of a settled run at a code, run again
-        from its own end while it ended more than limit from its start."""
-        code = (coarse, fine)
-        if code not in self.measured:
-            expected, start = predicted_start(self.measured, coarse, fine)
-            self.measured[code] = self.settled_run(coarse, fine, f"free_{coarse}_{fine}", expected, start, limit)
-        elif self.misses[code] > limit:
-            frequency, state = self.measured[code]
-            self.measured[code] = self.settled_run(coarse, fine, f"free_{coarse}_{fine}_near", frequency,
-                                                   free_start(state), limit)
-        return self.measured[code]
+    def free_run(self, coarse, fine):
+        if (coarse, fine) in self.measured:
+            return self.measured[coarse, fine]
+        frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}")
 
-    def settled_run(self, coarse, fine, name, expected, start, limit):
-        """Runs of one code until one is settled: the first from the given
-        start, each later one from where the run before it ended. The first
-        run is not settled when it is the first of the search or reads more
-        than JUMP from the frequency that its start belongs to, and no run is
-        while vring moves over the window or it ended more than limit from
-        its start."""
-        frequency, state = self.settle(coarse, fine, name, start)
-        jump = expected is None or abs(frequency / expected - 1) > JUMP
-        for again in range(1, MAX_AGAIN + 2):
-            if not jump and abs(self.drift) <= DRIFT_LIMIT and self.miss <= limit:
+        # Run the code once more after the first run or a large jump, which
+        # leave the regulator's compensation far from its new state.
+        if self.last is None or abs(frequency / self.last - 1) > JUMP:
+            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again")
+        for again in range(2, MAX_AGAIN + 1):
+            if abs(self.drift) <= DRIFT_LIMIT:
                 break
-            if again > MAX_AGAIN:
-                raise SimulationError(f"{name}: not settled in {again} runs, vring moving"
-                                      f" {self.drift * 1e3:+.1f} mV, {self.miss * 1e3:.1f} mV from its start")
-            jump = False
-            suffix = "_again" if again == 1 else f"_again{again}"
-            frequency, state = self.settle(coarse, fine, name + suffix)
+            frequency, state = self.settle(coarse, fine, f"free_{coarse}_{fine}_again{again}")
         self.last = frequency
-        self.misses[coarse, fine] = self.miss
+        self.measured[coarse, fine] = (frequency, state)
         return frequency, state
 
-    def settle(self, coarse, fine, name, start=None):
-        """One free run, from the given start or else from the state that
-        the last run ended in."""
-        start = free_start(self.state) if start is None else start
+    def settle(self, coarse, fine, name):
         edges = [FREE_SETTLE / 2 + k * T_REF for k in range(2)]
         levels = code_bits(coarse, fine, TRIM_MID)
         levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 0})
         deck = head(f"free run, coarse {coarse} fine {fine}")
         deck += reference(edges)
         deck += fixed_inputs(levels)
-        deck += start_state(start)
+        deck += start_state(free_start(self.state))
         vectors = ["v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in CARRIED]
         deck += transient(FREE_STOP, step_for(self.target), vectors, name)
         log = run(deck, name)
@@ -450,10 +361,8 @@ class Ring:
         self.state = final_state(table, FREE_STOP)
         self.drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
                                                                FREE_SETTLE + FINAL_WINDOW)
-        self.miss = start_miss(start, self.state)
         print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.4f} V,"
-              f" moving {self.drift * 1e3:+.1f} mV over the window, {self.miss * 1e3:.1f} mV from its start",
-              flush=True)
+              f" moving {self.drift * 1e3:+.1f} mV over the window", flush=True)
         return frequency, dict(self.state)
 
     def fitted_slope(self, band, band_slope):
@@ -476,39 +385,27 @@ class Ring:
 
     def zero_detuning(self, target):
         """Band and fine code whose free-running frequency is nearest the
-        target: bands on fine code 64 until two neighbours bracket it, then
-        the fine code from the local fine gain. Returns the codes, the
-        frequency, the fine gain in Hz a code and the state that the run at
-        those codes ended in."""
+        target: bands by false position on fine code 64, then the fine code
+        from the local fine gain. Returns the codes, the frequency, the fine
+        gain in Hz a code and the state that the run at those codes ended in."""
         def at(coarse, fine=64):
             return self.free_run(coarse, fine)[0]
 
-        # Start from the middle bands, whose supply is nearer the target's,
-        # and run next the band that the line through the nearest two runs
-        # points to, inside the bracket that the runs so far give. A band
-        # run only to steer may end some millivolts from its start; the two
-        # that bracket the target are settled before they are compared.
-        bands = {}
-        for band in FIRST_BRACKET:
-            bands[band] = self.free_run(band, 64, STEER_MISS)[0]
-        while True:
-            below = [band for band, frequency in bands.items() if frequency <= target]
-            above = [band for band, frequency in bands.items() if frequency > target]
-            if not below and 0 in bands or not above and 63 in bands:
-                raise SimulationError(f"{target / 1e6:.0f} MHz lies outside bands 0 to 63 at fine code 64")
-            low = max(below) if below else -1
-            high = min(above) if above else 64
-            if high < low:
-                raise SimulationError(f"band {high} reads faster than band {low} at fine code 64")
-            if high - low == 1:
-                settled = {band: at(band) for band in (low, high)}
-                if settled == {band: bands[band] for band in (low, high)}:
-                    break
-                bands.update(settled)
-                continue
-            estimate = line_through([(frequency, band) for band, frequency in bands.items()], target)
-            band = min(max(int(round(estimate)), low + 1, 0), high - 1, 63)
-            bands[band] = self.free_run(band, 64, STEER_MISS)[0]
+        # bracket from the middle bands, whose supply is nearer the target's
+        low, high = FIRST_BRACKET
+        if at(low) > target:
+            low = 0
+        if at(high) < target:
+            high = 63
+        if at(low) > target or at(high) < target:
+            raise SimulationError(f"{target / 1e6:.0f} MHz lies outside bands 0 to 63 at fine code 64")
+        while high - low > 1:
+            estimate = low + (target - at(low)) / (at(high) - at(low)) * (high - low)
+            middle = min(max(int(round(estimate)), low + 1), high - 1)
+            if at(middle) <= target:
+                low = middle
+            else:
+                high = middle
         band = low if target - at(low) <= at(high) - target else high
         band_slope = (at(high) - at(low)) / COARSE_IN_FINE
         slope = band_slope
@@ -532,14 +429,13 @@ class Ring:
                 break
         at(band, fine)
 
-        # Run the final code again from where it ended unless its start was
-        # as near that as a second run's would be, and move the fine code
-        # once more if its frequency has moved by more than two steps since.
-        first = at(band, fine)
-        again = self.free_run(band, fine, FINAL_MISS)[0]
+        # run the final code again, and move the fine code once more if its
+        # frequency has moved by more than two steps since
+        first = self.measured.pop((band, fine))[0]
+        again = at(band, fine)
         if abs(again - first) > 2 * abs(slope):
             fine = min(max(int(round(fine + (target - again) / slope)), 0), 127)
-            self.free_run(band, fine, FINAL_MISS)
+            at(band, fine)
             slope = self.fitted_slope(band, band_slope)
         frequency, state = self.measured[band, fine]
         return band, fine, frequency, slope, state

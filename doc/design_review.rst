@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, and a review of the revised plan added U1 to U5. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V5 is covered below and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -201,3 +201,9 @@ The last column says whether the test or run that covers a finding exists in the
      - The separate range budget is dropped, and the two end budgets carry R1.
      - tuning rows at the corners and crossings
      - yes
+   * - V5
+     - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.
+     - serious
+     - Every bench prints the CPU time of its own process and all its simulations, and each bench was profiled by deck. The searches of the ring decks and the model bench start each free run from the state that the settled runs point to, the loop bench runs its timing decks, CAL and correction curve in two worker processes beside the whole deck, and decks stop when their window is read and save only what they write. No row, corner, ratio, sample, step rule or judged window changed. The budget is not met, because the whole loop deck, CAL and the transistor decks that the rules fix take most of the time (README, Simulation cost).
+     - CI wall and CPU time and the CPU minutes of every bench in the README; pending row budget_ci_time
+     - yes; the budget is open

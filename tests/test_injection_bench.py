@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches import injection, ringdeck
+from benches import injection
 
 PERIOD = 20e-9
 FREE = 600e6
@@ -74,37 +74,3 @@ def test_held_correction_needs_four_finite_pulses():
         injection.held_correction([1e-12, 2e-12, 3e-12])
     with pytest.raises(ValueError):
         injection.held_correction([1e-12, 2e-12, float("nan"), 3e-12])
-
-
-class BandRing:
-    """Free runs of one band, 150 kHz a fine code, recording the start
-    limit that each run was asked for."""
-
-    def __init__(self, runs):
-        self.measured = {(8, code): (self.frequency(code), {"vring": 1.1}) for code in runs}
-        self.asked = []
-
-    @staticmethod
-    def frequency(code):
-        return 600e6 + 150e3 * (code - 40.3)
-
-    def free_run(self, coarse, fine, limit=ringdeck.MISS_LIMIT):
-        self.asked.append((fine, limit))
-        self.measured.setdefault((coarse, fine), (self.frequency(fine), {"vring": 1.1}))
-        return self.measured[coarse, fine]
-
-
-def test_free_running_code_widens_the_band_and_moves_on_a_settled_run():
-    print("band runs at codes 60 and 64, the zero near code 40")
-    ring = BandRing([60, 64])
-    fine, frequency, gain, _ = injection.free_running_code(ring, 8, 60, BandRing.frequency(60), {}, 600e6)
-    assert gain == pytest.approx(150e3)
-    assert ring.asked[0] == (92, ringdeck.MISS_LIMIT), "the band is widened 32 codes above"
-    assert ring.asked[1:] == [(40, ringdeck.FINAL_MISS)]
-    assert fine == 40 and frequency == pytest.approx(BandRing.frequency(40))
-
-
-def test_free_running_code_keeps_a_code_within_the_tolerance():
-    ring = BandRing([8, 40, 64])
-    fine, _, _, _ = injection.free_running_code(ring, 8, 41, BandRing.frequency(41), {}, 600e6)
-    assert fine == 41 and ring.asked == []

@@ -55,11 +55,13 @@ The plan's own budgets that the schematic misses stand in `signoff/pending` as t
 
 The project needs the sign-off command `signoff`, installed on the machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
-Run the locked loop at the typical corner and ratio 16, which prints its figures:
+Run the locked loop at the typical corner and ratio 16:
 
 ```
 make sim
 ```
+
+The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The run takes about 20 minutes of wall time on a fast 8-core machine and up to 45 minutes on a machine 2.6 times slower, at about 35 CPU minutes on the machine of the CI run below. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
 
 Run the test command, which builds the co-simulation library from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`:
 
@@ -67,7 +69,7 @@ Run the test command, which builds the co-simulation library from source, runs t
 make check
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt` and runs `make check`.
+`.ci/run` installs the Python packages of `requirements.txt`, runs `make check`, and prints its wall time and the CPU time of every process that it ran.
 
 ## Simulation cost
 

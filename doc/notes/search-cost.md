@@ -1,5 +1,7 @@
 # Cost of the zero-detuning search and the injection bench
 
+The search described here was taken out again after the CI run of 9d2324c, because at fast and N = 12 it ended one fine code higher, where the loop bench missed model_agreement (Faster ring-deck search moved the loop at fast, N = 12). The ring decks run the earlier search, and this note records the change and its runs.
+
 The injection and loop benches both find the free-running zero-detuning code with the search of the ring decks (`Ring.zero_detuning` in `benches/ringdeck.py`), at three corners and two ratios, so CI runs it twelve times. Each free run is a 38 ns transient of about 1240 points. At N = 12 the search took 15 to 17 runs and now takes 9 or 10. At N = 16 it took 10 or 11 and now takes 9 or 10. It ends on a code whose own run is as well settled as a second run of that code.
 
 ## Where the runs went
