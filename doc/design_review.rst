@@ -204,6 +204,6 @@ The last column says whether the test or run that covers a finding exists in the
    * - V5
      - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.
      - serious
-     - Every bench prints the CPU time of its own process and all its simulations, and each bench was profiled by deck. The searches of the ring decks and the model bench start each free run from the state that the settled runs point to, the loop bench runs its timing decks, CAL and correction curve in two worker processes beside the whole deck, and decks stop when their window is read and save only what they write. No row, corner, ratio, sample, step rule or judged window changed. The budget is not met, because the whole loop deck, CAL and the transistor decks that the rules fix take most of the time (README, Simulation cost).
+     - Every bench prints the CPU time of its own process and all its simulations, and each bench was profiled by deck. The searches of the ring decks and the model bench start each free run from the state that the settled runs point to, the loop bench runs its timing decks, CAL and correction curve in two worker processes beside the whole deck, and decks stop when their window is read and save only what they write. No row, corner, ratio, sample, step rule or judged window changed. The budget is not met: the CI run of 9d2324c took 106 minutes and 626 CPU minutes on a machine about twice as slow as the one of the first runs, because the whole loop deck, CAL and the transistor decks that the rows and step rules fix take most of the time (README, Simulation cost). A faster zero-detuning search was tried and taken out again, because at fast and N = 12 it moved the loop onto a code where model_agreement missed.
      - CI wall and CPU time and the CPU minutes of every bench in the README; pending row budget_ci_time
      - yes; the budget is open

@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. "Model" means the edge-by-edge model, with its parameters measured by the model bench at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 with an empty HOME (`signoff run signoff/ilcm.toml`), unless a row says otherwise. The injection rows at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, because in that CI run the bench's line fit about the null never settled there (`doc/notes/null-fit-cycle.md`). A second fresh-clone run of `.ci/run` on commit d6918d9, which has the mended fit, gave the same figure for every row, measured those injection rows as given, and ended SIGNOFF OPEN. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+The tuning, dnl, model, logic, dac and sampler rows come from one run of `.ci/run` on a fresh clone of commit 9d2324c with an empty HOME (`signoff run signoff/ilcm.toml`, the CI run of the section on simulation cost). The loop and injection rows come from the CI run of 22e2e48, as do the injection rows at tt and N = 16 from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended (`doc/notes/null-fit-cycle.md`). The loop and injection benches run the same decks now as then. In the run of 9d2324c they ran a faster zero-detuning search, which ended one fine code higher at fast and N = 12, where the loop missed model_agreement (25.15%), so that search was taken out again (`doc/notes/search-fast-n12-agreement.md`). The loop bench's decks now run on two worker processes, which changes only when each deck runs. Its figures at tt, N = 12 and at fast, N = 16 were compared with those of the bench before that change and are equal. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -25,8 +25,8 @@ All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 wi
 | range_high | f(63,127) at least 800 MHz | 1072.9 MHz (slow); 1113.7 (tt), 1153.5 (fast) | schematic, tuning bench | met |
 | band_overlap | at least 0.25 of the fine range | 0.4665 (slow) | schematic, tuning bench | met |
 | fine_step | at most 0.06% | 0.0465% (fast); 0.0348% (tt), 0.0296% (slow) | schematic, tuning bench | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.217 LSB (sample 2); 0.106 to 0.207 in the other nine | schematic, dnl bench, fixed-seed mismatch | met |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.162 LSB (slow); 0.113 (tt), 0.142 (fast) | schematic, dnl bench | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.172 LSB (sample 10); 0.104 to 0.162 in the other nine | schematic, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.168 LSB (slow); 0.097 (tt), 0.073 (fast) | schematic, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | schematic, loop bench | met |
 | edge_deviation | at most 20 ps peak to peak | 30.18 ps (fast, N = 12); 14.03 (fast, N = 16), 15.46 and 12.91 (tt), 6.19 and 8.76 (slow) | schematic, loop bench | open at fast, N = 12 |
@@ -34,7 +34,7 @@ All figures come from one run of `.ci/run` on a fresh clone of commit 22e2e48 wi
 | power | at most 7 mW, tt, 800 MHz | 3.32 mW | schematic, loop bench, tt, N = 16 | met |
 | edge_deviation_stretch | at most 10 ps, slow, extracted | 6.19 and 8.76 ps on the schematic | schematic, loop bench, slow | stretch, gates nothing |
 | lock_time | at most 20 us | 14.60 us (slow); 14.46 (tt), 13.66 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 9.98 ps rms (fast); 7.33 (tt), 5.36 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met, no margin at fast |
+| random_jitter | at most 10 ps rms | 9.61 ps rms (fast); 7.18 (tt), 5.44 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met, little margin at fast |
 | model_agreement | within 20% | 14.4% (fast, N = 12); 6.4% (fast, N = 16), 3.5 and 6.9% (tt), 6.5 and 4.2% (slow) | model against schematic, loop bench | met |
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
@@ -61,7 +61,7 @@ Run the locked loop at the typical corner and ratio 16:
 make sim
 ```
 
-The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The run takes about 20 minutes of wall time on a fast 8-core machine and up to 45 minutes on a machine 2.6 times slower, at about 35 CPU minutes on the machine of the CI run below. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
+The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The run takes about 20 minutes of wall time on a fast 8-core machine and up to 45 minutes on a machine 2.6 times slower, at about 37 CPU minutes on the machine of the CI run below. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
 
 Run the test command, which builds the co-simulation library from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`:
 
@@ -75,20 +75,53 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean coarse and fine code over cycles 31 to 40 and the fine gain that the search fitted over the codes it ran in the band, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The table gives the loop benches of the CI run of 22e2e48 (schematic, with the logic co-simulated), which shared eight cores with the other benches of that run.
+The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The timing decks, CAL and the correction curve run on two worker processes, and the whole deck starts as soon as CAL and its timing deck are done, with the curve still running beside it (`doc/notes/loop-cost-2.md`). The table gives the loop benches of the CI run of 9d2324c (schematic, with the logic co-simulated) in CPU minutes, user and system time of each part with its ngspice runs.
 
-| Corner, N | Points a ring cycle | Rejected | Iterations a point | ms a point | Search | CAL (cycles) | Whole deck | Bench in all |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 12 | 52.5 | 3.5% | 4.65 | 14.1 | 2.3 min | 1.5 min (13) | 7.8 min | 12.5 min |
-| tt, 16 | 51.5 | 1.8% | 4.32 | 15.6 | 1.6 min | 4.2 min (38) | 11.3 min | 18.0 min |
-| slow, 12 | 51.5 | 0.1% | 4.22 | 12.7 | 2.3 min | 2.0 min (27) | 6.9 min | 12.4 min |
-| slow, 16 | 51.1 | 0.1% | 4.09 | 12.7 | 1.9 min | 2.1 min (21) | 9.1 min | 14.4 min |
-| fast, 12 | 53.3 | 4.3% | 5.41 | 17.8 | 2.8 min | 1.3 min (13) | 10.0 min | 15.4 min |
-| fast, 16 | 52.1 | 3.8% | 4.95 | 16.2 | 2.6 min | 4.5 min (40) | 11.9 min | 19.9 min |
+| Corner, N | Search | Timing decks | Curve | CAL (cycles) | Whole deck | Bench in all |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 3.84 | 0.59 | 3.92 | 3.26 (13) | 14.70 | 26.37 |
+| tt, 16 | 4.59 | 0.70 | 4.90 | 9.16 (38) | 17.18 | 36.60 |
+| slow, 12 | 3.74 | 0.54 | 3.82 | 4.90 (23) | 12.76 | 25.79 |
+| slow, 16 | 4.78 | 0.66 | 4.30 | 4.80 (19) | 16.37 | 30.96 |
+| fast, 12 | 4.25 | 0.84 | 3.74 | 3.28 (14) | 16.86 | 29.01 |
+| fast, 16 | 4.47 | 0.79 | 4.56 | 9.44 (40) | 24.14 | 43.47 |
 
-Every loop bench kept within the plan's 20 CPU minutes in that run, but fast at N = 16 only just, because CAL there walks the trim from 32 down to 5 and takes 40 cycles. With four loop benches side by side on the same machine it took 23.5 minutes, so it stands in `signoff/pending` as budget_loop_cpu. The specification's fallback is not built. The rest of each bench's time goes to the timing decks and the model.
+Every loop bench took more than the plan's 20 CPU minutes on this machine (25.8 to 43.5), and the whole deck alone takes about half of each (budget_loop_cpu in `signoff/pending`). The model step takes under 0.1 minutes.
 
-The CI run of 22e2e48 (a fresh clone, an empty HOME, eight cores) took 48 minutes of wall time and 284 CPU minutes (user and system time of `.ci/run`), against the plan's 60 minutes and about 200 CPU minutes. Its specification check took 36 minutes and its planted faults 12 minutes. The run of d6918d9 took 52 minutes (3094 s for `make check`) and 311 CPU minutes, with the specification check at 37 minutes and the faults at 14. The model bench runs its decks on two workers, so signoff's rerun of it under the bias-core fault at three corners takes about 7 minutes a corner. The CPU time stands in `signoff/pending` as budget_ci_time. CI's own limit is 120 minutes.
+### CPU time of a CI run
+
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 9d2324c (a fresh clone, an empty HOME, eight cores, the machine of this run), by bench and corner. Mismatch samples run at tt.
+
+| Bench | tt | slow | fast | Mismatch samples | In all |
+| --- | --- | --- | --- | --- | --- |
+| tuning | 18.90 | 22.90 | 21.63 | | 63.4 |
+| dnl | 8.43 | 8.40 | 9.96 | 10 runs, 8.69 to 9.79 | 120.1 |
+| loop, N = 12 | 26.37 | 25.79 | 29.01 | | 81.2 |
+| loop, N = 16 | 36.60 | 30.96 | 43.47 | | 111.0 |
+| injection, N = 12 | 15.99 | 13.97 | 18.85 | | 48.8 |
+| injection, N = 16 | 18.76 | 21.68 | 24.34 | | 64.8 |
+| model | 22.30 | 21.31 | 24.87 | | 68.5 |
+| dac | | | | 10 runs, 0.02 each | 0.2 |
+| sampler | | | 1.46 | | 1.5 |
+| logic | 0.35 | | | | 0.4 |
+| specification check | | | | | 559.8 |
+| model under the planted bias fault | 21.74 | 21.00 | 20.93 | | 63.7 |
+| dac and logic under their planted faults | | | | 10 runs, 0.02 to 0.03 | 0.7 |
+
+The whole run of `.ci/run` took 6370 s (106 minutes) of wall time and 626.4 CPU minutes. The specification check took 4995 s and the planted faults 1292 s, and pip, the build and the unit tests about 1.5 minutes. signoff gives each of the three faults two of the eight cores, so the model bench under the bias fault ran at two corners side by side and then at the third. During its last 40 minutes a loop bench at fast and N = 12 of the present commit (below) ran beside it on two more ngspice processes. The run ended SIGNOFF FAIL on two items that the present commit removes, both from a faster search that was taken out again: model_agreement at fast and N = 12 read 25.15%, and the pending row on injection_trim_code had nothing failing under it, because at the code that search found bb flipped once at fast and N = 12. The loop bench at fast and N = 12 of commit f16c3ba, run with `signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`, reads the figures of the CI run of 22e2e48 again (edge_dev_pp_ps 30.18, spur_dbc -45.24, agreement_pct 14.42, trim 30) in 37.10 CPU minutes, of which its search took 8.22. No whole CI run of the present commit was made.
+
+The run ended 14 minutes inside the 120 minutes after which CI is cut off. Its loop and injection benches used the faster zero-detuning search (`doc/notes/search-fast-n12-agreement.md`). The earlier search, which the present commit runs, takes 10 to 17 free runs where that one took 9 or 10, about 4 CPU minutes more a bench at N = 12 and less at N = 16 on this machine, so a CI run of the present commit is expected to take about 30 CPU minutes and a few minutes of wall time more.
+
+This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48 (the whole loop deck at tt and N = 12 took 14.70 CPU minutes here against 7.8 there), which took 284 CPU minutes and 48 minutes of wall time. The specification check is bound by the eight cores, because its 43 runs keep them busy from start to end, and the planted faults add the model bench at three corners after it.
+
+Most of the time is fixed by what the benches must simulate, and by the step rules:
+
+- The whole loop deck takes 52 reference cycles at 50 points an output period, with 709 transistors at 4.1 to 4.9 Newton iterations a point. Device evaluation is about four fifths of a point's time, and every rejected point is a truncation-error rejection (`itl4` changes nothing), so only a looser tolerance lowers the iterations, which moves the edges.
+- CAL runs 13 to 40 reference cycles on the injection deck, because the logic walks the trim one code a cycle from mid-range, and the curve runs 21 reference cycles for the model's step comparison.
+- The dnl bench runs 13 times, four fifths of each in the run with injection on, whose 24 reference periods give 18 samples a state (a resolution of 0.06 LSB).
+- The model bench runs six times, three under the planted bias fault, and its kick transients (24 kicks at 200 points a cycle), injection sweeps and free runs are at the lengths that their readings need (`doc/notes/model-bench-cost.md`).
+
+What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The largest lever left is the specification's fallback for a loop run over 30 minutes a corner (a behavioural settling run fitted to the corner's block benches, and ten cycles on transistors started in lock), which on this machine the loop at N = 16 reaches at every corner. It is not built.
 
 The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
 

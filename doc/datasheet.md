@@ -30,7 +30,7 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. All figures come from one run of `signoff run signoff/ilcm.toml` on a fresh clone (the CI run recorded in the README), unless the row says otherwise. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. The loop and injection figures come from the CI run of 22e2e48 and every other figure from the CI run of 9d2324c, both runs of `signoff run signoff/ilcm.toml` on a fresh clone recorded in the README, unless the row says otherwise. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -39,15 +39,15 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | f(32,64) | none | 845.9 MHz | 845.8 MHz | 838.1 MHz | schematic, tuning |
 | smallest band overlap | at least 0.25 | 0.4766 | 0.4665 | 0.4765 | schematic, tuning |
 | largest fine step | at most 0.06% | 0.0348% | 0.0296% | 0.0465% | schematic, tuning |
-| TDC DNL, injection on | at most 0.3 LSB | 0.113 LSB | 0.162 LSB | 0.142 LSB | schematic, dnl |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.217 LSB (sample 2) | | | schematic, dnl |
+| TDC DNL, injection on | at most 0.3 LSB | 0.097 LSB | 0.168 LSB | 0.073 LSB | schematic, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.172 LSB (sample 10) | | | schematic, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | schematic, loop |
 | edge deviation, N = 12 / 16 | at most 20 ps | 15.46 / 12.91 ps | 6.19 / 8.76 ps | 30.18 (missed) / 14.03 ps | schematic, loop |
 | reference spur, N = 12 / 16 | at most -35 dBc | -42.32 / -43.09 dBc | -56.79 / -43.37 dBc | -45.24 / -40.66 dBc | schematic, loop |
 | supply power at 800 MHz | at most 7 mW | 3.32 mW | 3.22 mW | 3.45 mW | schematic, loop |
 | model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 3.5 / 6.9% | 6.5 / 4.2% | 14.4 / 6.4% | model and schematic, loop |
 | lock time, reset release to LOCKED | at most 20 us | 14.46 us | 14.60 us | 13.66 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.33 ps | 5.36 ps | 9.98 ps | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.18 ps | 5.44 ps | 9.61 ps | model, model |
 | injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.945 / 0.948 | 0.950 / 0.965 | 1.065 / 1.250 | schematic, injection |
 | sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 35 / 10 | 47 / 26 | no single flip (missed) / 10 | schematic, injection |
 | zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.070 / 0.005 | 0.090 / 0.036 | 0.090 / 0.499 | schematic, injection |
@@ -56,7 +56,7 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic, sampler |
 | logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
 
-The injection figures at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended. The flow's slack and route rows are not built yet. At the fast corner the ring held by the pulse moves by up to 24 ps from one reference cycle to the next near zero drift, which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The random jitter at fast holds with no margin (9.98 ps). Its beta comes from an injection curve that the same movement disturbs (0.845 at N = 12 in this run, 1.309 in a model bench run of the same corner before the TDC's stage-1 flop was clocked late). CAL ends near the bottom of the trim range at N = 16 (trims 3 and 5 at tt and fast), and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`). On the tt process at 125 °C and N = 16, CAL ran off the bottom of the trim in the loop bench's CAL deck, so the lock sequence there can end in FAIL. The whole sequence was not run at that temperature.
+The injection figures at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended. The flow's slack and route rows are not built yet. At the fast corner the ring held by the pulse moves by up to 24 ps from one reference cycle to the next near zero drift, which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The random jitter at fast holds with little margin (9.61 ps). Its beta comes from an injection curve that the same movement disturbs (0.887 at N = 12 in the run of 9d2324c, 0.845 in the run of 22e2e48 at another code of the search's tolerance, 1.309 in a model bench run of the same corner before the TDC's stage-1 flop was clocked late). CAL ends near the bottom of the trim range at N = 16 (trims 3 and 5 at tt and fast), and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`). On the tt process at 125 °C and N = 16, CAL ran off the bottom of the trim in the loop bench's CAL deck, so the lock sequence there can end in FAIL. The whole sequence was not run at that temperature.
 
 ## Power by block
 

@@ -82,6 +82,8 @@ Neither set of figures is the truer one. beta differs by up to 2.8% between two 
 
 The shorter held-ring runs read the held frequencies within 25 ppm of the longer ones (801.42 against 801.44 MHz at 1.1959 V, tt). That moved the tuned vring of N = 16 by 10 uV and the kick transients' step, which is a 200th of the read period, by up to 25 ppm. rj_ring_free then moved by 0.13% at tt, which is how finely the kick transients resolve the sensitivity, and ring_gain by at most 0.005%. At tt the noise a reference cycle of the lock runs rose from 10.017 to 10.018 ps rms, and with the same seed that moved the lock time at N = 12 by 29 reference cycles, from 12.519 to 13.099 us. lock_time_n15 at slow moved from 13.959 to 14.599 us with the curve of N = 16. lock_time_us stayed at 14.459 us at tt and 14.599 us at slow.
 
+At fast the bench of 0aea999 ran only in the CI run of 9d2324c (fresh clone, schematic, model figures). There rj_ps reads 9.61 ps against 9.98 ps in the CI run of 22e2e48, beta_n12 0.887 against 0.845, and lock_time_us 13.659 us as before. The search there also ended at another code inside its tolerance, so the same spread of beta between such codes moves rj at fast, and the row keeps little margin either way.
+
 ## Planted bias fault
 
 The bench of 0aea999 still catches the planted fault tests/faults/circuit_bias_core_area.patch. Applied with `patch -p1` to a detached copy of the worktree at 0aea999 and run there with `signoff sim signoff/ilcm.toml model --corner tt --out build/fault-tt` (schematic), it reads rj_ps 22.74 ps (rj_n12_ps 22.74 and rj_n16_ps 21.65, the supply's share 22.62 and 21.57 ps) and lock_time_us 26.10 us, so random_jitter fails, as does lock_time. The tracking loop's gain falls to 0.040 and 0.032 a cycle. The search took 8 free runs, and the run took 24.66 CPU minutes and 12:41 of wall time. An earlier run of this fault at tt, recorded in the model bench's guide, read 22.55 ps and 26.86 us.
