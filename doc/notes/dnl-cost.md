@@ -44,6 +44,10 @@ The crossing figure, which depends on the ring and its buffers only, moves by at
 
 At fast the figure moves by more than one sample, from 0.1424 to 0.0726 LSB, and the untrimmed tracking clock's lead from 11.6 to 24.8 ps. The search of 562786a ends in band 28 at fine code 112 rather than in band 29 at code 47, so injection runs at fine code 120. Both codes lie within two fine steps of 800 MHz and leave room for the offset. Near the top of band 28 the fine step is 0.175 MHz (from codes 112 and 117) against 0.146 MHz at code 47 of band 29, so by those steps the ring runs about 1.4 MHz rather than about 1.2 MHz off the reference between pulses. State 0100 reads 0.073 LSB instead of 0.142 and 0110 reads -0.056 instead of -0.136, so the boundary between them moved by 0.07 to 0.08 LSB, while the crossing figure stays at 0.153. Which band the search ends in is therefore part of the figure at fast, by more than the bench's resolution. The bench does not fix the band. A search that keeps the injection code away from the ends of the fine range would make it depend less on the search's steps, and was not built.
 
+## In CI
+
+The CI run of 9d2324c (fresh clone, schematic) ran the bench of 562786a at every corner and in the ten mismatch samples. The corners read as in the table above (0.0967, 0.1680 and 0.0726 LSB at tt, slow and fast). The samples read 0.1558, 0.1622, 0.1172, 0.1551, 0.1520, 0.1123, 0.1039, 0.1189, 0.1201 and 0.1717 LSB (samples 1 to 10), against 0.106 to 0.217 in the CI run of 22e2e48, after 3 or 4 free runs each. Sample 1 moved from 0.1146 in the run of ba67513 to 0.1558 with the new fine step, and sample 2 from 0.2151 to 0.1622, again by one or two samples' share of a state. Each run took 8.4 to 10.0 CPU minutes, 120.1 in all, on a machine about twice as slow as the one of the CI run of 22e2e48.
+
 ## Tried and dropped
 
 - The reference and TDC clock sources as behavioural sources with the same piecewise-linear waveform, which set no breakpoints. On the first 150 ns of the tt injection run of bfa6a62 this took 7% fewer points (6043 against 6502), but it moved the TDC clock edges by up to 3.6 ps and the ring's crossings by up to 10 ps, so it was not used.
