@@ -108,7 +108,7 @@ Every bench prints `cpu_minutes`, the user and system time of its own process an
 | model under the planted bias fault | 21.74 | 21.00 | 20.93 | | 63.7 |
 | dac and logic under their planted faults | | | | 10 runs, 0.02 to 0.03 | 0.7 |
 
-The whole run of `.ci/run` took 6370 s (106 minutes) of wall time and 626.4 CPU minutes. The specification check took 4995 s and the planted faults 1292 s, and pip, the build and the unit tests about 1.5 minutes. signoff gives each of the three faults two of the eight cores, so the model bench under the bias fault ran at two corners side by side and then at the third. During its last 40 minutes a loop bench at fast and N = 12 of the present commit (below) ran beside it on two more ngspice processes. The run ended SIGNOFF FAIL on two items that the present commit removes, both from a faster search that was taken out again: model_agreement at fast and N = 12 read 25.15%, and the pending row on injection_trim_code had nothing failing under it, because at the code that search found bb flipped once at fast and N = 12. The loop bench at fast and N = 12 of commit f16c3ba, run with `signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`, reads the figures of the CI run of 22e2e48 again (edge_dev_pp_ps 30.18, spur_dbc -45.24, agreement_pct 14.42, trim 30) in 37.10 CPU minutes, of which its search took 8.22. No whole CI run of the present commit was made.
+The whole run of `.ci/run` took 6370 s (106 minutes) of wall time and 626.4 CPU minutes. The specification check took 4995 s and the planted faults 1292 s, and pip, the build and the unit tests about 1.5 minutes. signoff gives each of the three faults two of the eight cores, so the model bench under the bias fault ran at two corners side by side and then at the third. During its last 40 minutes a loop bench at fast and N = 12 of the present commit (below) ran beside it on two more ngspice processes. The run ended SIGNOFF FAIL on two items that the present commit removes, both from a faster search that was taken out again: model_agreement at fast and N = 12 read 25.15%, and the pending row on injection_trim_code had nothing failing under it, because at the code that search found bb flipped once at fast and N = 12. The loop bench at fast and N = 12 of commit f16c3ba, run with `signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`, reads the figures of the CI run of 22e2e48 again (edge_dev_pp_ps 30.18, spur_dbc -45.24, agreement_pct 14.42, trim 30) in 37.10 CPU minutes, of which its search took 8.22, and the injection bench at fast and N = 12 of commit 985607d reads them too (beta 1.0653, zero_shift_codes 0.090, no single trim flip, as bb changes 7 times over codes 33 to 39) in 19.87 CPU minutes. No whole CI run of the present commit was made.
 
 The run ended 14 minutes inside the 120 minutes after which CI is cut off. Its tuning and injection benches took up to 23 and 24 minutes of wall time, within 7 minutes of signoff's default of 30 minutes a run, so both now get 60 minutes a run, as the loop bench does. Its loop and injection benches used the faster zero-detuning search (`doc/notes/search-fast-n12-agreement.md`). The earlier search, which the present commit runs, takes 10 to 17 free runs where that one took 9 or 10, about 4 CPU minutes more a bench at N = 12 and less at N = 16 on this machine, so a CI run of the present commit is expected to take about 30 CPU minutes and a few minutes of wall time more.
 
