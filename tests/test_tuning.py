@@ -192,11 +192,15 @@ def test_other_failures_of_a_pair_run_are_not_retried(monkeypatch):
         tuning.msb_pairs({(0, 0): (500e6,), (63, 127): (1100e6,)})
 
 
-def write_sweep(folder, name, held, columns):
-    lines = [" ".join(["v-sweep"] + list(columns))]
-    for index, value in enumerate(held):
+def write_table(path, scale, points, columns):
+    lines = [" ".join([scale] + list(columns))]
+    for index, value in enumerate(points):
         lines.append(" ".join(f"{x:.12e}" for x in [value] + [columns[key][index] for key in columns]))
-    (folder / f"dac_{name}.txt").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_sweep(folder, name, held, columns):
+    write_table(folder / f"dac_{name}.txt", "v-sweep", held, columns)
 
 
 def test_bit_currents_from_the_sweeps(monkeypatch, tmp_path):
@@ -255,10 +259,7 @@ def write_ring(folder, name, stop, period=1e-9):
                "v(idac)": np.full_like(time, 1.09), "iring": np.full_like(time, 5e-4)}
     for net in tuning.CARRIED[1:]:
         columns[f"v({net})"] = np.full_like(time, 0.9)
-    lines = [" ".join(["time"] + list(columns))]
-    for index, value in enumerate(time):
-        lines.append(" ".join(f"{x:.12e}" for x in [value] + [columns[key][index] for key in columns]))
-    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    write_table(folder / f"{name}.txt", "time", time, columns)
 
 
 def test_ring_point_counts_its_window(monkeypatch, tmp_path):

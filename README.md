@@ -61,7 +61,7 @@ Run the locked loop at the typical corner and ratio 16:
 make sim
 ```
 
-The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The run takes about 20 minutes of wall time on a fast 8-core machine and up to 45 minutes on a machine 2.6 times slower, at about 37 CPU minutes on the machine of the CI run below. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
+The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The bench took 18.0 CPU minutes in the CI run of 22e2e48 and 36.6 in the CI run of 9d2324c on a machine about twice as slow (Simulation cost), so expect 15 to 40 minutes of wall time, depending on the machine. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
 
 Run the test command, which builds the co-simulation library from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`:
 
