@@ -91,30 +91,9 @@ XMDN4 vdd bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.5
 
 * tracking sampler
 * The inputs are crossed because the sampler reads the falling crossing of stage 1 half a ring period before the rising one that sits in the pulse.
-XSAMP vdd vss trk_clk sn1 sp1 q qb saff
+XSAMP vdd vss trk_clk sn1 sp1 q qb s_clkb s_tail s_xn s_xp s_outn s_outp s_setb s_resetb s_nq s_nqb saff_core
 XMB1P bbn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the latch output
 XMB1N bbn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch output
 XMB2P bb bbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the bridge gate and 12 fF of wire
 XMB2N bb bbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
-
-* wire
-Cp1 p1 vss 5f $ wire
-Cn1 n1 vss 5f $ wire
-Cp2 p2 vss 5f $ wire
-Cn2 n2 vss 5f $ wire
-Cp3 p3 vss 5f $ wire
-Cn3 n3 vss 5f $ wire
-Cp4 p4 vss 5f $ wire
-Cn4 n4 vss 5f $ wire
-Csp1 sp1 vss 3f $ wire
-Csn1 sn1 vss 3f $ wire
-Cbp2 bp2 vss 3f $ wire
-Cbn2 bn2 vss 3f $ wire
-Cbp4 bp4 vss 3f $ wire
-Cbn4 bn4 vss 3f $ wire
-Cen_b en_b vss 6f $ wire
-Cq q vss 2f $ wire
-Cbbn bbn vss 2f $ wire
-Cvring vring vss 10f $ wire
-Cinj_n inj_n vss 3f $ wire
 .ends ring

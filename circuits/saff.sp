@@ -1,5 +1,5 @@
 * sense-amplifier flop, PMOS input
-.subckt saff vdd vss clk inp inn q qb
+.subckt saff_core vdd vss clk inp inn q qb clkb tail xn xp outn outp setb resetb nq nqb
 
 * clock inverter
 XMCP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores the reset switches within the low phase
@@ -41,6 +41,11 @@ XMBP1 qb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMBP2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the output wire
 XMBN1 qb resetb nqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, reset input first
 XMBN2 nqb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
+.ends saff_core
+
+* flop with estimated wire loads, for blocks not yet drawn
+.subckt saff vdd vss clk inp inn q qb
+XCORE vdd vss clk inp inn q qb clkb tail xn xp outn outp setb resetb nq nqb saff_core
 
 * wire
 Cclkb clkb vss 2.5f $ wire
