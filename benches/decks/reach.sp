@@ -56,7 +56,7 @@ cwbb bb 0 12f
 
 .options method=trap
 .control
-tran 20p 40n
+tran 20p 60n
 let diff = v(xring.p1) - v(xring.n1)
 meas tran t_first when diff=0 rise=10
 meas tran t_last when diff=0 rise=30
@@ -64,7 +64,7 @@ if t_last > t_first
   let f_mhz = 20 / (t_last - t_first) / 1e6
   echo "f_mhz = $&f_mhz"
 else
-  echo "reach: the ring did not oscillate"
+  echo "reach: the ring made fewer than 30 cycles in 60 ns"
   quit 1
 end
 quit
