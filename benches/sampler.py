@@ -1,6 +1,7 @@
 """Tracking sampler at the lowest ring supply."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +35,7 @@ CLOCK_DELAY = 1e-9
 STEP = 2e-12
 RESOLVE_LIMIT = 4e-9
 WIRE_FF = 3.0
+PHASE_BUFFER = Path("circuits/phasebuf.sp").resolve()
 
 
 def drive(port, level):
@@ -106,11 +108,22 @@ def ring_vring(stop):
     return vring
 
 
+def buffer_include():
+    """The phase buffer's schematic, where the ring in the netlist is drawn.
+
+    An extracted ring is flat, so its buffers leave no subcircuit behind.
+    Its buffers are the schematic's devices (lvs holds them to it)."""
+    if ".subckt phasebuf" in netlist().read_text().lower():
+        return []
+    return [f".include {PHASE_BUFFER}"]
+
+
 def drive_deck(vring):
     """Phase buffer currents into a held output at each common mode."""
     lines = ["* phase buffer drive at the lowest ring supply",
              f".include {header()}",
              f".include {netlist()}",
+             *buffer_include(),
              f"Vring vring 0 {vring:.6f}",
              "Vin in 0 0",
              "Xbuffer vring 0 in out phasebuf",
