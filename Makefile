@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim logic sizing plots clean
+.PHONY: all check test lint sim logic sizing plots clean gds
 
 all: cosim
 
@@ -37,7 +37,7 @@ sim: cosim
 	echo "== signoff sim"; cat $(SIM_OUT).log; exit $$status
 
 # the test command: build, test, sign off, list what is open
-check: cosim lint test
+check: cosim lint test gds
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -54,6 +54,13 @@ logic:
 # gm/ID and delay tables from kit sweeps
 sizing:
 	$(PYTHON) sizing/gmid.py
+
+# drawn ring cell
+gds: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/ring.py $@
 
 clean:
 	rm -rf build
