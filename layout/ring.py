@@ -55,16 +55,15 @@ SD = 0.29             # contacted source or drain: cut plus 0.06 to each gate
 RISER = 0.23          # met1 riser width
 PAD = 0.26            # met1 or met2 width at a via1
 TRACK = 0.28          # met2 track height, enough for via2
-GAP = 0.34            # between devices in a row
+GAP = 0.3             # between devices in a row
 RAIL = (-1.1, -0.6)   # rail met1 in row coordinates
-CHANNEL_CLEAR = 0.8   # tallest device's gate zone to the first track centre
+CHANNEL_CLEAR = 0.75  # facing diffusion edge to the nearest track centre
 
 RAILS = ("vss", "vdd", "vring")
 
 lib = gdstk.Library()
 top = lib.new_cell("ring")
-risers = []           # (channel, net, x, y0, y1)
-pins = {}             # net -> list of (channel, x)
+risers = []           # (channel, net, x, y, direction toward the channel)
 
 
 def box(layer, x0, y0, x1, y1):
@@ -93,13 +92,18 @@ def via2(x, y):
 
 
 class Row:
-    """One row of devices of one type, its rail and taps, facing a channel."""
+    """One row of devices of one type, its rail and taps, facing a channel.
 
-    def __init__(self, kind, rail, y, sign, channel):
+    Row coordinates (v) run from the rail side toward the channel, and every
+    diffusion ends at v = height, so that all gate contacts and drain straps
+    line up along the channel.
+    """
+
+    def __init__(self, kind, rail, y, sign, channel, height):
         self.kind, self.rail, self.y, self.sign, self.channel = kind, rail, y, sign, channel
+        self.height = height
         self.x = 0.0
         self.start = None
-        self.tallest = 0.0
 
     def v(self, value):
         return self.y + self.sign * value
@@ -110,9 +114,28 @@ class Row:
     def riser(self, net, x, v):
         # met1 from a terminal to the channel, joined to the net's track there
         risers.append((self.channel, net, x, self.v(v), self.sign))
-        pins.setdefault(net, []).append((self.channel, x))
 
-    def device(self, size, drain, gate, source, at=None):
+    def band(self, x0, x1):
+        # met1 along the drain straps
+        self.box(MET1, x0, self.height - 0.25, x1, self.height - 0.02)
+
+    def jog(self, x):
+        # met1 from the drain straps up to a gate contact
+        self.box(MET1, x - RISER / 2, self.height - 0.25, x + RISER / 2, self.height + 0.44)
+
+    def gate_bridge(self, x0, x1):
+        # li between two gate strips
+        self.box(LI, x0, self.height + 0.24, x1, self.height + 0.41)
+
+    def via_stack(self, x):
+        # via1 and via2 on a drain strap, up to met3
+        y = self.v(self.height - 0.135)
+        via1(x, y)
+        box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        via2(x, y)
+        return y
+
+    def device(self, size, drain, gate, source, at=None, rise="dgs"):
         kind, width, length, fingers = DEVICES[size]
         assert kind == self.kind
         if at is not None:
@@ -121,40 +144,42 @@ class Row:
         if self.start is None:
             self.start = x0
         finger = round(width / fingers, 3)
+        top_v, bottom_v = self.height, self.height - finger
         pitch = length + SD
         column = [x0 + SD / 2 + index * pitch for index in range(fingers + 1)]
         gates = [c + SD / 2 + length / 2 for c in column[:-1]]
         shorted = drain == source
         is_source = [shorted or index % 2 == 0 for index in range(fingers + 1)]
         gate_to_rail = gate in RAILS
-        gate_x = column[-1] + pitch if gate_to_rail else x0 + SD / 2 + 2 * pitch
-        self.tallest = max(self.tallest, finger)
+        # the gate rises beside the source column when the source is a rail
+        gate_x = column[0] if source == self.rail else x0 + SD / 2 + 2 * pitch
 
         # diffusion and gates
         length_sd = fingers * length + (fingers + 1) * SD
-        self.box(DIFF, x0, 0, x0 + length_sd, finger)
-        top_gate = finger + 0.49
+        self.box(DIFF, x0, bottom_v, x0 + length_sd, top_v)
+        top_gate = top_v + 0.49
         for g in gates:
-            self.box(POLY, g - length / 2, -0.13, g + length / 2, top_gate)
-        self.box(POLY, gates[0] - 0.215, finger + 0.16, gates[-1] + 0.215, top_gate)
-        self.box(NPC, gates[0] - 0.315, finger + 0.14, gates[-1] + 0.315, finger + 0.51)
+            self.box(POLY, g - length / 2, bottom_v - 0.13, g + length / 2, top_gate)
+        self.box(POLY, gates[0] - 0.215, top_v + 0.16, gates[-1] + 0.215, top_gate)
+        self.box(NPC, gates[0] - 0.315, top_v + 0.14, gates[-1] + 0.315, top_v + 0.51)
         for g in gates:
-            self.box(LICON, g - 0.085, finger + 0.24, g + 0.085, finger + 0.41)
-        self.box(LI, gates[0] - 0.215, finger + 0.24, max(gates[-1] + 0.215, gate_x + 0.145), finger + 0.41)
+            self.box(LICON, g - 0.085, top_v + 0.24, g + 0.085, top_v + 0.41)
+        strip = (min(gates[0] - 0.215, gate_x - 0.145), max(gates[-1] + 0.215, gate_x + 0.145))
+        self.box(LI, strip[0], top_v + 0.24, strip[1], top_v + 0.41)
 
         # contacts on every source and drain column
         count = max(1, int((finger - 0.16 - CUT) / 0.34) + 1)
         span = count * CUT + (count - 1) * CUT
-        first = (finger - span) / 2
+        first = bottom_v + (finger - span) / 2
         for c, source_column in zip(column, is_source):
             for index in range(count):
                 v = first + index * 0.34
                 self.box(LICON, c - 0.085, v, c + 0.085, v + CUT)
-            self.box(LI, c - 0.085, -0.40 if source_column else 0, c + 0.085, finger)
+            self.box(LI, c - 0.085, -0.40 if source_column else bottom_v, c + 0.085, top_v)
             if source_column:
                 self.box(MCON, c - 0.085, -0.40, c + 0.085, -0.23)
             else:
-                self.box(MCON, c - 0.085, finger - 0.22, c + 0.085, finger - 0.05)
+                self.box(MCON, c - 0.085, top_v - 0.22, c + 0.085, top_v - 0.05)
 
         # source strap below, drain strap over the diffusion
         sources = [c for c, s in zip(column, is_source) if s]
@@ -162,29 +187,30 @@ class Row:
         self.box(MET1, sources[0] - 0.145, -0.43, sources[-1] + 0.145, -0.20)
         if source == self.rail:
             self.box(MET1, sources[0] - 0.145, RAIL[1], sources[-1] + 0.145, -0.20)
-        else:
+        elif "s" in rise:
             self.riser(source, column[0], -0.43)
         if drains:
-            self.box(MET1, drains[0] - 0.145, finger - 0.25, drains[-1] + 0.145, finger - 0.02)
-            self.riser(drain, column[1], finger - 0.25)
+            self.band(drains[0] - 0.145, drains[-1] + 0.145)
+            if "d" in rise:
+                self.riser(drain, column[1], top_v - 0.25)
 
-        # gate contact: up to the channel, or down to the rail
-        self.box(MCON, gate_x - 0.085, finger + 0.24, gate_x + 0.085, finger + 0.41)
-        self.box(MET1, gate_x - 0.145, finger + 0.21, gate_x + 0.145, finger + 0.44)
+        # gate contact: up to the channel, down to the rail, or none where li joins the gate
+        if "g" in rise or "j" in rise or gate_to_rail:
+            self.box(MCON, gate_x - 0.085, top_v + 0.24, gate_x + 0.085, top_v + 0.41)
+            self.box(MET1, gate_x - 0.145, top_v + 0.21, gate_x + 0.145, top_v + 0.44)
         if gate_to_rail:
-            assert gate == self.rail
-            self.box(MET1, gate_x - RISER / 2, RAIL[1], gate_x + RISER / 2, finger + 0.44)
-        else:
-            self.riser(gate, gate_x, finger + 0.21)
+            assert gate == self.rail == source
+            self.box(MET1, gate_x - RISER / 2, -0.2, gate_x + RISER / 2, top_v + 0.44)
+        elif "g" in rise:
+            self.riser(gate, gate_x, top_v + 0.21)
 
         self.x = max(x0 + length_sd, gate_x + 0.145) + GAP
         self.end = self.x - GAP
-        return gate_x
+        return {"gate": gate_x, "drain": column[1], "strip": strip,
+                "band": (drains[0] - 0.145, drains[-1] + 0.145) if drains else None}
 
-    def finish(self, x0=None, x1=None):
+    def finish(self, x0, x1):
         # rail, taps and implants under the whole row
-        x0 = self.start - 0.3 if x0 is None else x0
-        x1 = self.end + 0.3 if x1 is None else x1
         self.box(MET1, x0, RAIL[0], x1, RAIL[1])
         self.box(TAP, x0 + 0.1, -1.055, x1 - 0.1, -0.645)
         self.box(LI, x0 + 0.14, -0.935, x1 - 0.14, -0.765)
@@ -192,38 +218,29 @@ class Row:
         cuts(MCON, x0 + 0.25, x1 - 0.25, self.v(-0.85), pitch=0.51)
         device_implant, tap_implant = (PSDM, NSDM) if self.kind == "p" else (NSDM, PSDM)
         self.box(tap_implant, x0 - 0.03, -1.2, x1 + 0.03, -0.52)
-        self.box(device_implant, x0 - 0.03, -0.52, x1 + 0.03, self.tallest + 0.125)
+        self.box(device_implant, x0 - 0.03, -0.52, x1 + 0.03, self.height + 0.125)
         if self.kind == "p":
-            self.box(NWELL, x0 - 0.2, -1.24, x1 + 0.2, self.tallest + 0.2)
+            self.box(NWELL, x0 - 0.2, -1.24, x1 + 0.2, self.height + 0.2)
         label(self.rail, MET1, (x0 + 0.5, self.v(sum(RAIL) / 2)))
-        return x0, x1
 
 
 def label(net, layer, point):
     top.add(gdstk.Label(net, point, layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-def channel(name, bottom, order, spacing):
+def channel(bottom, order):
     """Track centres of one channel, from its lowest track upward."""
-    tracks, y = {}, bottom
-    for net in order:
-        if net is None:
-            y += spacing
-            continue
-        if isinstance(net, tuple):
-            for shared in net:
-                tracks[shared] = y
-        else:
-            tracks[net] = y
-        y += TRACK + spacing
-    return tracks, y
+    return {net: bottom + index * (TRACK + 0.14) for index, net in enumerate(order)}
 
 
 def route(name, tracks, links, ports, equal=()):
-    """Risers, via1s and met2 tracks of one channel."""
-    spans = {}
+    """Risers, via1s and met2 tracks of one channel; nets with no track join straight across."""
+    spans, direct = {}, {}
     for chan, net, x, y, sign in risers:
-        if chan != name or net in RAILS:
+        if chan != name:
+            continue
+        if net not in tracks:
+            direct.setdefault(net, []).append((x, y))
             continue
         yt = tracks[net]
         box(MET1, x - RISER / 2, y, x + RISER / 2, yt)
@@ -247,10 +264,21 @@ def route(name, tracks, links, ports, equal=()):
         box(MET2, min(xs) - 0.16, yt - TRACK / 2, max(xs) + 0.16, yt + TRACK / 2)
         if net in ports:
             label(net, MET2, ((min(xs) + max(xs)) / 2, yt))
+    for net, ends in direct.items():
+        x = ends[0][0]
+        assert all(abs(e[0] - x) < 0.01 for e in ends), net
+        ys = [e[1] for e in ends]
+        box(MET1, x - RISER / 2, min(ys), x + RISER / 2, max(ys))
+        if net in ports:
+            label(net, MET1, (x, sum(ys) / 2))
 
 
 def check_risers():
     # two nets' risers in one channel must not meet
+    reach = {}
+    for chan, net, x, y, sign in risers:
+        if net not in TRACKS[chan]:
+            reach.setdefault((chan, net), []).append(y)
     clash = []
     for a in range(len(risers)):
         for b in range(a + 1, len(risers)):
@@ -258,9 +286,13 @@ def check_risers():
             cb, nb, xb, yb, sb = risers[b]
             if ca != cb or na == nb or abs(xa - xb) >= PAD + 0.14:
                 continue
-            ta, tb = TRACKS[ca][na], TRACKS[cb][nb]
-            la, ha = sorted((ya, ta + sa * 0.16))
-            lb, hb = sorted((yb, tb + sb * 0.16))
+            spans = []
+            for chan, net, y, sign in ((ca, na, ya, sa), (cb, nb, yb, sb)):
+                if net in TRACKS[chan]:
+                    spans.append(sorted((y, TRACKS[chan][net] + sign * 0.16)))
+                else:
+                    spans.append((min(reach[chan, net]), max(reach[chan, net])))
+            (la, ha), (lb, hb) = spans
             if la < hb + 0.14 and lb < ha + 0.14:
                 clash.append((ca, na, round(xa, 3), nb, round(xb, 3)))
     return clash
@@ -272,7 +304,12 @@ OTHER = {"p1": "n1", "n1": "p1", "p2": "n2", "n2": "p2", "p3": "n3", "n3": "p3",
 BUFFER_A = {node: ("pa" if node[0] == "p" else "na") + node[1] for node in NEXT}
 BUFFER_B = {"p1": "sp1", "n1": "sn1", "p2": "bp2", "n2": "bn2", "p3": "pbo", "n3": "nbo", "p4": "bp4", "n4": "bn4"}
 HALVES = ["n1", "p1", "n2", "p2", "n4", "p4", "n3", "p3"]
-RING_NODES = list(NEXT)
+# Ring tracks go in phase order, so that neighbouring tracks are 45 degrees
+# apart and never a node beside its complement.
+RING_NODES = ["p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4"]
+PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
+TRACKS = {}
+links = {}
 
 
 def tallest(*sizes):
@@ -280,48 +317,58 @@ def tallest(*sizes):
 
 
 # ring stripe: NMOS row, channel, PMOS row on vring
-ring_n = Row("n", "vss", 0.0, 1, "ring")
-ring_order = ["outA", "outB", "en_b", "inj", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4", "inj_n"]
-bottom = tallest("ring_n", "cross", "hold", "buf_n", "switch_n") + CHANNEL_CLEAR
-TRACKS = {}
-shared = [tuple(BUFFER_A.values()), tuple(BUFFER_B.values())]
-TRACKS["ring"], height = channel("ring", bottom, shared + ring_order[2:], 0.3)
-ring_p = Row("p", "vring", height - 0.3 + CHANNEL_CLEAR + tallest("ring_p", "buf_p", "switch_p"), -1, "ring")
+height = tallest("ring_n", "cross", "hold", "buf_n", "switch_n")
+ring_n = Row("n", "vss", 0.0, 1, "ring", height)
+TRACKS["ring"] = channel(height + CHANNEL_CLEAR, ["en_b", "inj"] + RING_NODES + ["inj_n"])
+height = tallest("ring_p", "buf_p", "switch_p")
+ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height, -1, "ring", height)
 
 # eight node halves, with the injection switch between stage 1's two
-links = {}
 for node in HALVES:
     start = ring_n.x
     if node == "p1":
         ring_p.device("switch_p", "p1", "inj_n", "n1", at=start)
-        gate = ring_n.device("switch_n", "p1", "inj", "n1", at=start)
-        links["inj"], links["inj_n"] = gate - 0.88, gate + 0.88
+        gate = ring_n.device("switch_n", "p1", "inj", "n1", at=start)["gate"]
+        links["inj"], links["inj_n"] = (gate - 0.88, None), (gate + 0.44, None)
         start = ring_n.x = max(ring_n.x, ring_p.x)
-    ring_n.device("ring_n", node, PREVIOUS[node], "vss", at=start)
-    ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=start + 0.3)
-    ring_n.device("cross", node, OTHER[node], "vss")
-    gate = ring_n.device("hold", node, "en_b" if node in ("p1", "n2") else "vss", "vss")
-    if node == "p1":
-        links["en_b"] = gate
-    for buffer in (BUFFER_A, BUFFER_B):
-        x = max(ring_n.x, ring_p.x)
-        ring_n.device("buf_n", buffer[node], node, "vss", at=x)
-        ring_p.device("buf_p", buffer[node], node, "vring", at=x)
-    if node[1] != "3":
-        links[BUFFER_B[node]] = x + SD / 2 + DEVICES["buf_n"][2] + SD
-    ring_n.x = ring_p.x = max(ring_n.x, ring_p.x)
 
+    # NMOS drains joined along their straps, on to both buffers' gates
+    hold = ring_n.device("hold", node, "en_b" if node in ("p1", "n2") else "vss", "vss", at=start, rise="g")
+    if node == "p1":
+        links["en_b"] = (hold["gate"], None)
+    stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss")
+    cross = ring_n.device("cross", node, OTHER[node], "vss", rise="g")
+    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=start + stage["gate"] - hold["gate"])
+    x = ring_n.x
+    buffers = []
+    for buffer, rise in ((BUFFER_A, "dj"), (BUFFER_B, "d")):
+        x = max(ring_n.x, ring_p.x)
+        buffers.append((ring_n.device("buf_n", buffer[node], node, "vss", at=x, rise=rise),
+                        ring_p.device("buf_p", buffer[node], node, "vring", at=x, rise=rise)))
+    (a_n, a_p), (b_n, b_p) = buffers
+    ring_n.band(hold["band"][0], a_n["gate"] + RISER / 2)
+    ring_n.jog(a_n["gate"])
+    ring_n.gate_bridge(a_n["strip"][1] - 0.1, b_n["strip"][0] + 0.1)
+    ring_p.band(ring["band"][0], a_p["gate"] + RISER / 2)
+    ring_p.jog(a_p["gate"])
+    ring_p.gate_bridge(a_p["strip"][1] - 0.1, b_p["strip"][0] + 0.1)
+
+    # buffer B of stages 1, 2 and 4 leaves on met3 from its PMOS drain
+    if node[1] != "3":
+        links[BUFFER_B[node]] = (b_p["drain"], ring_p.via_stack(b_p["drain"]))
+    ring_n.x = ring_p.x = max(ring_n.x, ring_p.x)
 
 # sampler stripe: NMOS row, channel, PMOS row on vdd
 sampler_order = ["bn2", "bp2", "bn4", "bp4", "nq", "nqb", "trk_clk", "ring_en", "bbn", "bb", "setb", "resetb",
                  "q", "qb", "outn", "outp", "clkb", "xn", "xp", "tail", "inj", "inj_n", "en_b", "sn1", "sp1"]
-sampler_n = Row("n", "vss", ring_p.y + 2.74, 1, "sampler")
-bottom = sampler_n.y + tallest("clk_n", "latch_n", "sr_n", "inv_inj_n") + CHANNEL_CLEAR
-TRACKS["sampler"], height = channel("sampler", bottom, sampler_order, 0.14)
-sampler_p = Row("p", "vdd", height - 0.14 + CHANNEL_CLEAR + tallest("dummy", "pair", "tail"), -1, "sampler")
+height = tallest("clk_n", "latch_n", "sr_n", "inv_inj_n")
+sampler_n = Row("n", "vss", ring_p.y + 2.74, 1, "sampler", height)
+TRACKS["sampler"] = channel(sampler_n.y + height + CHANNEL_CLEAR, sampler_order)
+height = tallest("dummy", "pair", "tail")
+sampler_p = Row("p", "vdd", max(TRACKS["sampler"].values()) + CHANNEL_CLEAR + height, -1, "sampler", height)
 
 # input pair between the two stage-1 buffers B
-middle = (links["sn1"] + links["sp1"]) / 2
+middle = (links["sn1"][0] + links["sp1"][0]) / 2
 sampler_p.x = middle - 6.1
 for size, drain, gate, source in (("comp", "clkb", "sn1", "clkb"), ("pair", "xn", "sn1", "tail"),
                                   ("tail", "tail", "clkb", "vdd"), ("pair", "xp", "sp1", "tail"),
@@ -356,7 +403,7 @@ sampler_n.device("sr_n", "nqb", "q", "vss", at=x)
 
 # dummy sampler inputs on the other buffers B
 for net in ("bn2", "bp2", "bn4", "bp4"):
-    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, links[net] - 1.025))
+    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, links[net][0] - 1.025))
 
 clash = check_risers()
 if clash:
@@ -368,11 +415,12 @@ for row in (ring_n, ring_p, sampler_n, sampler_p):
     row.finish(-1.2, right)
 
 # channels and the links between them on met3
-PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
-route("ring", TRACKS["ring"], links, PORTS, equal=RING_NODES)
-route("sampler", TRACKS["sampler"], links, PORTS - {"inj"}, equal=("sn1", "sp1"))
-for net, x in links.items():
-    box(MET3, x - 0.165, TRACKS["ring"][net], x + 0.165, TRACKS["sampler"][net])
+ring_links = {net: x for net, (x, y) in links.items() if y is None}
+route("ring", TRACKS["ring"], ring_links, PORTS, equal=RING_NODES)
+route("sampler", TRACKS["sampler"], {net: x for net, (x, y) in links.items()}, PORTS - {"inj"},
+      equal=("sn1", "sp1"))
+for net, (x, y) in links.items():
+    box(MET3, x - 0.165, TRACKS["ring"][net] if y is None else y, x + 0.165, TRACKS["sampler"][net])
 
 # vss rails joined at the left end
 for row in (ring_n, sampler_n):
