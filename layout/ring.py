@@ -256,9 +256,14 @@ def route(name, tracks, links, ports, equal=()):
             spans.setdefault(net, []).append(x)
             via2(x, tracks[net])
     if equal:
+        # lengthen the shorter tracks to the longest, inward from the cell's ends
         length = max(max(spans[n]) - min(spans[n]) for n in equal)
+        left = min(min(spans[n]) for n in equal)
+        right = max(max(spans[n]) for n in equal)
         for net in equal:
-            spans[net].append(min(spans[net]) + length)
+            start = min(max(spans[net]) - length, right - length)
+            spans[net].append(max(start, left))
+            spans[net].append(max(start, left) + length)
     for net, xs in spans.items():
         yt = tracks[net]
         box(MET2, min(xs) - 0.16, yt - TRACK / 2, max(xs) + 0.16, yt + TRACK / 2)
