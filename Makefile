@@ -1,10 +1,11 @@
 # polyphase-ilcm build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim logic sizing plots clean gds
+.PHONY: all check test lint sim logic sizing plots clean gds layout-png
 
 all: cosim
 
@@ -61,6 +62,10 @@ gds: build/gds/ring.gds
 build/gds/ring.gds: layout/ring.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/ring.py $@
+
+# picture of the drawn ring cell, with the kit's layer colours
+layout-png: build/gds/ring.gds
+	$(PYTHON_EXE) doc/layout_png.py build/gds/ring.gds doc/img/ring_layout.png
 
 clean:
 	rm -rf build
