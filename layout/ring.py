@@ -12,7 +12,7 @@ DEVICES = {
     "ring_n": ("n", 3, 0.3, 2),
     "cross": ("n", 0.8, 0.3, 1),
     "hold": ("n", 3, 0.15, 2),
-    "buf_p": ("p", 2.5, 0.15, 2),
+    "buf_p": ("p", 2.5, 0.15, 1),
     "buf_n": ("n", 0.84, 0.15, 1),
     "switch_n": ("n", 8, 0.15, 4),
     "switch_p": ("p", 8, 0.15, 4),
@@ -127,15 +127,15 @@ class Row:
         # li between two gate strips
         self.box(LI, x0, self.height + 0.24, x1, self.height + 0.41)
 
-    def via_stack(self, x):
-        # via1 and via2 on a drain strap, up to met3
-        y = self.v(self.height - 0.135)
+    def via_stack(self, net, x, gate=False):
+        # via1 and via2 on a drain strap or a gate contact, and met3 on to the far channel
+        y = self.v(self.height + 0.325 if gate else self.height - 0.135)
         via1(x, y)
-        box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        box(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
         via2(x, y)
-        return y
+        links.append((net, x, y))
 
-    def device(self, size, drain, gate, source, at=None, rise="dgs"):
+    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None):
         kind, width, length, fingers = DEVICES[size]
         assert kind == self.kind
         if at is not None:
@@ -152,7 +152,9 @@ class Row:
         is_source = [shorted or index % 2 == 0 for index in range(fingers + 1)]
         gate_to_rail = gate in RAILS
         # the gate rises beside the source column when the source is a rail
-        gate_x = column[0] if source == self.rail else x0 + SD / 2 + 2 * pitch
+        if gate_column is None:
+            gate_column = 0 if source == self.rail else 2
+        gate_x = x0 + SD / 2 + gate_column * pitch
 
         # diffusion and gates
         length_sd = fingers * length + (fingers + 1) * SD
@@ -195,7 +197,7 @@ class Row:
                 self.riser(drain, column[1], top_v - 0.25)
 
         # gate contact: up to the channel, down to the rail, or none where li joins the gate
-        if "g" in rise or "j" in rise or gate_to_rail:
+        if "g" in rise or "j" in rise or "v" in rise or gate_to_rail:
             self.box(MCON, gate_x - 0.085, top_v + 0.24, gate_x + 0.085, top_v + 0.41)
             self.box(MET1, gate_x - 0.145, top_v + 0.21, gate_x + 0.145, top_v + 0.44)
         if gate_to_rail:
@@ -203,6 +205,8 @@ class Row:
             self.box(MET1, gate_x - RISER / 2, -0.2, gate_x + RISER / 2, top_v + 0.44)
         elif "g" in rise:
             self.riser(gate, gate_x, top_v + 0.21)
+        elif "v" in rise:
+            self.via_stack(gate, gate_x, gate=True)
 
         self.x = max(x0 + length_sd, gate_x + 0.145) + GAP
         self.end = self.x - GAP
@@ -228,9 +232,9 @@ def label(net, layer, point):
     top.add(gdstk.Label(net, point, layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-def channel(bottom, order):
+def channel(bottom, order, spacing=0.14):
     """Track centres of one channel, from its lowest track upward."""
-    return {net: bottom + index * (TRACK + 0.14) for index, net in enumerate(order)}
+    return {net: bottom + index * (TRACK + spacing) for index, net in enumerate(order)}
 
 
 def route(name, tracks, links, ports, equal=()):
@@ -251,10 +255,9 @@ def route(name, tracks, links, ports, equal=()):
             continue
         via1(x, yt)
         spans.setdefault(net, []).append(x)
-    for net, x in links.items():
-        if net in tracks:
-            spans.setdefault(net, []).append(x)
-            via2(x, tracks[net])
+    for net, x, y in links:
+        spans.setdefault(net, []).append(x)
+        via2(x, tracks[net])
     if equal:
         # lengthen the shorter tracks to the longest, inward from the cell's ends
         length = max(max(spans[n]) - min(spans[n]) for n in equal)
@@ -314,7 +317,7 @@ HALVES = ["n1", "p1", "n2", "p2", "n4", "p4", "n3", "p3"]
 RING_NODES = ["p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4"]
 PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
 TRACKS = {}
-links = {}
+links = []            # (net, x, y) of met3 from a via stack up to the sampler channel
 
 
 def tallest(*sizes):
@@ -324,7 +327,7 @@ def tallest(*sizes):
 # ring stripe: NMOS row, channel, PMOS row on vring
 height = tallest("ring_n", "cross", "hold", "buf_n", "switch_n")
 ring_n = Row("n", "vss", 0.0, 1, "ring", height)
-TRACKS["ring"] = channel(height + CHANNEL_CLEAR, ["en_b", "inj"] + RING_NODES + ["inj_n"])
+TRACKS["ring"] = channel(height + CHANNEL_CLEAR, RING_NODES)
 height = tallest("ring_p", "buf_p", "switch_p")
 ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height, -1, "ring", height)
 
@@ -332,18 +335,19 @@ ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height
 for node in HALVES:
     start = ring_n.x
     if node == "p1":
-        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start)
-        gate = ring_n.device("switch_n", "p1", "inj", "n1", at=start)["gate"]
-        links["inj"], links["inj_n"] = (gate - 0.88, None), (gate + 0.44, None)
+        # inj and inj_n come down on met3 straight onto the switch gates
+        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start, rise="dsv")
+        ring_n.device("switch_n", "p1", "inj", "n1", at=start, rise="dsv", gate_column=4)
         start = ring_n.x = max(ring_n.x, ring_p.x)
 
     # NMOS drains joined along their straps, on to both buffers' gates
-    hold = ring_n.device("hold", node, "en_b" if node in ("p1", "n2") else "vss", "vss", at=start, rise="g")
-    if node == "p1":
-        links["en_b"] = (hold["gate"], None)
+    if node in ("p1", "n2"):
+        hold = ring_n.device("hold", node, "en_b", "vss", at=start, rise="v", gate_column=2)
+    else:
+        hold = ring_n.device("hold", node, "vss", "vss", at=start, rise="")
     stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss")
     cross = ring_n.device("cross", node, OTHER[node], "vss", rise="g")
-    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=start + stage["gate"] - hold["gate"])
+    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=stage["gate"] - SD / 2)
     x = ring_n.x
     buffers = []
     for buffer, rise in ((BUFFER_A, "dj"), (BUFFER_B, "d")):
@@ -360,7 +364,7 @@ for node in HALVES:
 
     # buffer B of stages 1, 2 and 4 leaves on met3 from its PMOS drain
     if node[1] != "3":
-        links[BUFFER_B[node]] = (b_p["drain"], ring_p.via_stack(b_p["drain"]))
+        ring_p.via_stack(BUFFER_B[node], b_p["drain"])
     ring_n.x = ring_p.x = max(ring_n.x, ring_p.x)
 
 # sampler stripe: NMOS row, channel, PMOS row on vdd
@@ -373,7 +377,8 @@ height = tallest("dummy", "pair", "tail")
 sampler_p = Row("p", "vdd", max(TRACKS["sampler"].values()) + CHANNEL_CLEAR + height, -1, "sampler", height)
 
 # input pair between the two stage-1 buffers B
-middle = (links["sn1"][0] + links["sp1"][0]) / 2
+link_x = {net: x for net, x, y in links}
+middle = (link_x["sn1"] + link_x["sp1"]) / 2
 sampler_p.x = middle - 6.1
 for size, drain, gate, source in (("comp", "clkb", "sn1", "clkb"), ("pair", "xn", "sn1", "tail"),
                                   ("tail", "tail", "clkb", "vdd"), ("pair", "xp", "sp1", "tail"),
@@ -408,7 +413,7 @@ sampler_n.device("sr_n", "nqb", "q", "vss", at=x)
 
 # dummy sampler inputs on the other buffers B
 for net in ("bn2", "bp2", "bn4", "bp4"):
-    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, links[net][0] - 1.025))
+    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, link_x[net] - 1.025))
 
 clash = check_risers()
 if clash:
@@ -420,12 +425,14 @@ for row in (ring_n, ring_p, sampler_n, sampler_p):
     row.finish(-1.2, right)
 
 # channels and the links between them on met3
-ring_links = {net: x for net, (x, y) in links.items() if y is None}
-route("ring", TRACKS["ring"], ring_links, PORTS, equal=RING_NODES)
-route("sampler", TRACKS["sampler"], {net: x for net, (x, y) in links.items()}, PORTS - {"inj"},
-      equal=("sn1", "sp1"))
-for net, (x, y) in links.items():
-    box(MET3, x - 0.165, TRACKS["ring"][net] if y is None else y, x + 0.165, TRACKS["sampler"][net])
+route("ring", TRACKS["ring"], [], PORTS, equal=RING_NODES)
+route("sampler", TRACKS["sampler"], links, PORTS, equal=("sn1", "sp1"))
+for net, x, y in links:
+    box(MET3, x - 0.165, y, x + 0.165, TRACKS["sampler"][net])
+crowded = [(a, b) for a, b in zip(sorted(links, key=lambda l: l[1]), sorted(links, key=lambda l: l[1])[1:])
+           if b[1] - a[1] < 0.63]
+if crowded:
+    sys.exit(f"met3 links too close: {crowded}")
 
 # vss rails joined at the left end
 for row in (ring_n, sampler_n):
