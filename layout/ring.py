@@ -135,7 +135,7 @@ class Row:
         via2(x, y)
         links.append((net, x, y))
 
-    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None):
+    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None, drain_column=1):
         kind, width, length, fingers = DEVICES[size]
         assert kind == self.kind
         if at is not None:
@@ -194,7 +194,7 @@ class Row:
         if drains:
             self.band(drains[0] - 0.145, drains[-1] + 0.145)
             if "d" in rise:
-                self.riser(drain, column[1], top_v - 0.25)
+                self.riser(drain, column[drain_column], top_v - 0.25)
 
         # gate contact: up to the channel, down to the rail, or none where li joins the gate
         if "g" in rise or "j" in rise or "v" in rise or gate_to_rail:
@@ -340,14 +340,16 @@ for node in HALVES:
         ring_n.device("switch_n", "p1", "inj", "n1", at=start, rise="dsv", gate_column=4)
         start = ring_n.x = max(ring_n.x, ring_p.x)
 
-    # NMOS drains joined along their straps, on to both buffers' gates
+    # NMOS drains joined along their straps, on to both buffers' gates. The
+    # node rises from the hold device, and from the far drain of the stage
+    # PMOS, away from the stage's gate riser, which carries the node before.
     if node in ("p1", "n2"):
-        hold = ring_n.device("hold", node, "en_b", "vss", at=start, rise="v", gate_column=2)
+        hold = ring_n.device("hold", node, "en_b", "vss", at=start, rise="dv", gate_column=2)
     else:
-        hold = ring_n.device("hold", node, "vss", "vss", at=start, rise="")
-    stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss")
+        hold = ring_n.device("hold", node, "vss", "vss", at=start, rise="d")
+    stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss", rise="g")
     cross = ring_n.device("cross", node, OTHER[node], "vss", rise="g")
-    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=stage["gate"] - SD / 2)
+    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=stage["gate"] - SD / 2, drain_column=3)
     x = ring_n.x
     buffers = []
     for buffer, rise in ((BUFFER_A, "dj"), (BUFFER_B, "d")):
