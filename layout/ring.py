@@ -135,7 +135,8 @@ class Row:
         via2(x, y)
         links.append((net, x, y))
 
-    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None, drain_column=1):
+    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None, drain_column=1,
+               source_column=0):
         kind, width, length, fingers = DEVICES[size]
         assert kind == self.kind
         if at is not None:
@@ -173,12 +174,12 @@ class Row:
         count = max(1, int((finger - 0.16 - CUT) / 0.34) + 1)
         span = count * CUT + (count - 1) * CUT
         first = bottom_v + (finger - span) / 2
-        for c, source_column in zip(column, is_source):
+        for c, is_source_column in zip(column, is_source):
             for index in range(count):
                 v = first + index * 0.34
                 self.box(LICON, c - 0.085, v, c + 0.085, v + CUT)
-            self.box(LI, c - 0.085, -0.40 if source_column else bottom_v, c + 0.085, top_v)
-            if source_column:
+            self.box(LI, c - 0.085, -0.40 if is_source_column else bottom_v, c + 0.085, top_v)
+            if is_source_column:
                 self.box(MCON, c - 0.085, -0.40, c + 0.085, -0.23)
             else:
                 self.box(MCON, c - 0.085, top_v - 0.22, c + 0.085, top_v - 0.05)
@@ -190,7 +191,7 @@ class Row:
         if source == self.rail:
             self.box(MET1, sources[0] - 0.145, RAIL[1], sources[-1] + 0.145, -0.20)
         elif "s" in rise:
-            self.riser(source, column[0], -0.43)
+            self.riser(source, column[source_column], -0.43)
         if drains:
             self.band(drains[0] - 0.145, drains[-1] + 0.145)
             if "d" in rise:
@@ -311,10 +312,10 @@ PREVIOUS = {b: a for a, b in NEXT.items()}
 OTHER = {"p1": "n1", "n1": "p1", "p2": "n2", "n2": "p2", "p3": "n3", "n3": "p3", "p4": "n4", "n4": "p4"}
 BUFFER_A = {node: ("pa" if node[0] == "p" else "na") + node[1] for node in NEXT}
 BUFFER_B = {"p1": "sp1", "n1": "sn1", "p2": "bp2", "n2": "bn2", "p3": "pbo", "n3": "nbo", "p4": "bp4", "n4": "bn4"}
-HALVES = ["n1", "p1", "n2", "p2", "n4", "p4", "n3", "p3"]
+HALVES = ["n1", "p1", "n4", "p4", "n2", "p2", "p3", "n3"]
 # Ring tracks go in phase order, so that neighbouring tracks are 45 degrees
 # apart and never a node beside its complement.
-RING_NODES = ["p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4"]
+RING_NODES = ["n4", "n1", "p2", "n3", "p4", "p1", "n2", "p3"]
 PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
 TRACKS = {}
 links = []            # (net, x, y) of met3 from a via stack up to the sampler channel
@@ -335,9 +336,11 @@ ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height
 for node in HALVES:
     start = ring_n.x
     if node == "p1":
-        # inj and inj_n come down on met3 straight onto the switch gates
-        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start, rise="dsv")
-        ring_n.device("switch_n", "p1", "inj", "n1", at=start, rise="dsv", gate_column=4)
+        # Source and drain change places between the two halves of the switch,
+        # so that p1 and n1 each take five of its ten contact columns. inj and
+        # inj_n come down on met3 straight onto the gates.
+        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start, rise="dsv", gate_column=1, drain_column=3)
+        ring_n.device("switch_n", "n1", "inj", "p1", at=start, rise="dsv", gate_column=3, source_column=4)
         start = ring_n.x = max(ring_n.x, ring_p.x)
 
     # NMOS drains joined along their straps, on to both buffers' gates. The
