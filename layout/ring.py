@@ -4,42 +4,42 @@ import sys
 
 import gdstk
 
-# device sizes: name, type, total width, length, fingers, drain, gate, source
-# (a device with m > 1 in the schematic is given here by its total width)
+# device sizes: type, total width, length and fingers (um), with the schematic's devices
+# (a device with m > 1 in the schematic has its total width here)
 DEVICES = {
-    # ring stages, one row per node
-    "ring_p": ("p", 10, 0.15, 4),
-    "ring_n": ("n", 3, 0.3, 2),
-    "cross": ("n", 0.8, 0.3, 1),
-    "hold": ("n", 3, 0.15, 2),
-    "buf_p": ("p", 2.5, 0.15, 1),
-    "buf_n": ("n", 0.84, 0.15, 1),
-    "switch_n": ("n", 8, 0.15, 4),
-    "switch_p": ("p", 8, 0.15, 4),
+    # ring stages, holds and phase buffers
+    "ring_p": ("p", 10, 0.15, 4),       # XMPiP, XMPiN
+    "ring_n": ("n", 3, 0.3, 2),         # XMNiP, XMNiN
+    "cross": ("n", 0.8, 0.3, 1),        # XMXiP, XMXiN
+    "hold": ("n", 3, 0.15, 2),          # XMST1P, XMST2N, XMSD*
+    "buf_p": ("p", 2.5, 0.15, 1),       # phasebuf XMP
+    "buf_n": ("n", 0.84, 0.15, 1),      # phasebuf XMN
+    "switch_n": ("n", 8, 0.15, 4),      # XMINJ
+    "switch_p": ("p", 8, 0.15, 4),      # XMINJP
     # sampler core
-    "clk_p": ("p", 4, 0.15, 2),
-    "clk_n": ("n", 6, 0.15, 4),
-    "tail": ("p", 8, 0.15, 4),
-    "pair": ("p", 10, 0.18, 4),
-    "comp": ("p", 10, 0.18, 4),
-    "latch_p": ("p", 3, 0.15, 2),
-    "latch_n": ("n", 1.5, 0.15, 2),
-    "reset": ("n", 0.5, 0.15, 1),
-    "out_p": ("p", 0.84, 0.15, 1),
-    "out_n": ("n", 0.84, 0.15, 1),
-    "sr_p": ("p", 1, 0.15, 1),
-    "sr_n": ("n", 1, 0.15, 1),
+    "clk_p": ("p", 4, 0.15, 2),         # XMCP
+    "clk_n": ("n", 6, 0.15, 4),         # XMCN
+    "tail": ("p", 8, 0.15, 4),          # XMT
+    "pair": ("p", 10, 0.18, 4),         # XMP1, XMP2
+    "comp": ("p", 10, 0.18, 4),         # XMK1, XMK2
+    "latch_p": ("p", 3, 0.15, 2),       # XML1, XML2
+    "latch_n": ("n", 1.5, 0.15, 2),     # XML3, XML4
+    "reset": ("n", 0.5, 0.15, 1),       # XMR1 to XMR4
+    "out_p": ("p", 0.84, 0.15, 1),      # XMIP1, XMIP2
+    "out_n": ("n", 0.84, 0.15, 1),      # XMIN1, XMIN2
+    "sr_p": ("p", 1, 0.15, 1),          # XMQP*, XMBP*
+    "sr_n": ("n", 1, 0.15, 1),          # XMQN*, XMBN*
     # dummy sampler inputs
-    "dummy": ("p", 20, 0.18, 8),
+    "dummy": ("p", 20, 0.18, 8),        # XMDP2, XMDN2, XMDP4, XMDN4
     # injection, enable and bb inverters
-    "inv_inj_p": ("p", 2, 0.15, 2),
-    "inv_inj_n": ("n", 1, 0.15, 1),
-    "inv_en_p": ("p", 1.68, 0.15, 2),
-    "inv_en_n": ("n", 0.84, 0.15, 1),
-    "bb1_p": ("p", 0.84, 0.15, 1),
-    "bb1_n": ("n", 0.42, 0.15, 1),
-    "bb2_p": ("p", 1.68, 0.15, 2),
-    "bb2_n": ("n", 0.84, 0.15, 1),
+    "inv_inj_p": ("p", 2, 0.15, 2),     # XMIVP
+    "inv_inj_n": ("n", 1, 0.15, 1),     # XMIVN
+    "inv_en_p": ("p", 1.68, 0.15, 2),   # XMENP
+    "inv_en_n": ("n", 0.84, 0.15, 1),   # XMENN
+    "bb1_p": ("p", 0.84, 0.15, 1),      # XMB1P
+    "bb1_n": ("n", 0.42, 0.15, 1),      # XMB1N
+    "bb2_p": ("p", 1.68, 0.15, 2),      # XMB2P
+    "bb2_n": ("n", 0.84, 0.15, 1),      # XMB2N
 }
 
 # layers
@@ -47,7 +47,6 @@ NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66
 LI, MCON, MET1, VIA, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # rule-derived spacings (um)
 CUT = 0.17            # licon and mcon
@@ -64,6 +63,7 @@ RAILS = ("vss", "vdd", "vring")
 lib = gdstk.Library()
 top = lib.new_cell("ring")
 risers = []           # (channel, net, x, y, direction toward the channel)
+links = []            # (net, x, y) of met3 from a via stack up to the sampler channel
 
 
 def box(layer, x0, y0, x1, y1):
@@ -135,8 +135,11 @@ class Row:
         via2(x, y)
         links.append((net, x, y))
 
-    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None, drain_column=1,
+    def device(self, size, drain, gate, source, at=None, rise="dgs", gate_column=None, drain_column=0,
                source_column=0):
+        # rise: terminals with a riser to the channel (d, g, s), a gate contact
+        # for a jog (j), or a via stack up from the gate (v); drain_column and
+        # source_column pick a riser's column among the drains or sources
         kind, width, length, fingers = DEVICES[size]
         assert kind == self.kind
         if at is not None:
@@ -145,6 +148,7 @@ class Row:
         if self.start is None:
             self.start = x0
         finger = round(width / fingers, 3)
+        assert abs(finger * 200 - round(finger * 200)) < 1e-6, f"{size}: finger off the 5 nm grid"
         top_v, bottom_v = self.height, self.height - finger
         pitch = length + SD
         column = [x0 + SD / 2 + index * pitch for index in range(fingers + 1)]
@@ -155,7 +159,7 @@ class Row:
         # the gate rises beside the source column when the source is a rail
         if gate_column is None:
             gate_column = 0 if source == self.rail else 2
-        gate_x = x0 + SD / 2 + gate_column * pitch
+        gate_x = column[gate_column] if gate_column < 0 else x0 + SD / 2 + gate_column * pitch
 
         # diffusion and gates
         length_sd = fingers * length + (fingers + 1) * SD
@@ -191,11 +195,11 @@ class Row:
         if source == self.rail:
             self.box(MET1, sources[0] - 0.145, RAIL[1], sources[-1] + 0.145, -0.20)
         elif "s" in rise:
-            self.riser(source, column[source_column], -0.43)
+            self.riser(source, sources[source_column], -0.43)
         if drains:
             self.band(drains[0] - 0.145, drains[-1] + 0.145)
             if "d" in rise:
-                self.riser(drain, column[drain_column], top_v - 0.25)
+                self.riser(drain, drains[drain_column], top_v - 0.25)
 
         # gate contact: up to the channel, down to the rail, or none where li joins the gate
         if "g" in rise or "j" in rise or "v" in rise or gate_to_rail:
@@ -318,7 +322,6 @@ HALVES = ["n1", "p1", "n4", "p4", "n2", "p2", "p3", "n3"]
 RING_NODES = ["n4", "n1", "p2", "n3", "p4", "p1", "n2", "p3"]
 PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
 TRACKS = {}
-links = []            # (net, x, y) of met3 from a via stack up to the sampler channel
 
 
 def tallest(*sizes):
@@ -332,40 +335,65 @@ TRACKS["ring"] = channel(height + CHANNEL_CLEAR, RING_NODES)
 height = tallest("ring_p", "buf_p", "switch_p")
 ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height, -1, "ring", height)
 
-# eight node halves, with the injection switch between stage 1's two
+# eight node halves, with the injection switch between stage 1's two. The
+# switch moves right by the distance that centres it between the drains of
+# the two buffers B, since the reversed p1 half has its drain a column in.
+SWITCH_OFFSET = 2 * (DEVICES["buf_n"][2] + SD) - SD - DEVICES["buf_n"][2]
 for node in HALVES:
     start = ring_n.x
     if node == "p1":
         # Source and drain change places between the two halves of the switch,
         # so that p1 and n1 each take five of its ten contact columns. inj and
         # inj_n come down on met3 straight onto the gates.
-        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start, rise="dsv", gate_column=1, drain_column=3)
-        ring_n.device("switch_n", "n1", "inj", "p1", at=start, rise="dsv", gate_column=3, source_column=4)
+        start += SWITCH_OFFSET
+        ring_p.device("switch_p", "p1", "inj_n", "n1", at=start, rise="dsv", gate_column=1, drain_column=-1)
+        ring_n.device("switch_n", "n1", "inj", "p1", at=start, rise="dsv", gate_column=-2, source_column=-1)
         start = ring_n.x = max(ring_n.x, ring_p.x)
 
     # NMOS drains joined along their straps, on to both buffers' gates. The
     # node rises from the hold device, and from the far drain of the stage
     # PMOS, away from the stage's gate riser, which carries the node before.
-    if node in ("p1", "n2"):
-        hold = ring_n.device("hold", node, "en_b", "vss", at=start, rise="dv", gate_column=2)
-    else:
-        hold = ring_n.device("hold", node, "vss", "vss", at=start, rise="d")
-    stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss", rise="g")
-    cross = ring_n.device("cross", node, OTHER[node], "vss", rise="g")
-    ring = ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=stage["gate"] - SD / 2, drain_column=3)
-    x = ring_n.x
-    buffers = []
-    for buffer, rise in ((BUFFER_A, "dj"), (BUFFER_B, "d")):
+    # The p1 half is the n1 half reversed, so that stage 1 and the sampler's
+    # two inputs lie mirrored about the switch.
+    mirror = node == "p1"
+
+    def hold_device():
+        if node in ("p1", "n2"):
+            return ring_n.device("hold", node, "en_b", "vss", rise="dv", gate_column=2)
+        return ring_n.device("hold", node, "vss", "vss", rise="d")
+
+    def buffer_pair(buffer, rise):
         x = max(ring_n.x, ring_p.x)
-        buffers.append((ring_n.device("buf_n", buffer[node], node, "vss", at=x, rise=rise),
-                        ring_p.device("buf_p", buffer[node], node, "vring", at=x, rise=rise)))
-    (a_n, a_p), (b_n, b_p) = buffers
-    ring_n.band(hold["band"][0], a_n["gate"] + RISER / 2)
-    ring_n.jog(a_n["gate"])
-    ring_n.gate_bridge(a_n["strip"][1] - 0.1, b_n["strip"][0] + 0.1)
-    ring_p.band(ring["band"][0], a_p["gate"] + RISER / 2)
-    ring_p.jog(a_p["gate"])
-    ring_p.gate_bridge(a_p["strip"][1] - 0.1, b_p["strip"][0] + 0.1)
+        column = 2 if mirror else 0
+        return (ring_n.device("buf_n", buffer[node], node, "vss", at=x, rise=rise, gate_column=column),
+                ring_p.device("buf_p", buffer[node], node, "vring", at=x, rise=rise, gate_column=column))
+
+    def stage_devices():
+        stage = ring_n.device("ring_n", node, PREVIOUS[node], "vss", rise="g")
+        return ring_p.device("ring_p", node, PREVIOUS[node], "vring", at=stage["gate"] - SD / 2, drain_column=-1)
+
+    ring_n.x = ring_p.x = start
+    if mirror:
+        b_n, b_p = buffer_pair(BUFFER_B, "d")
+        a_n, a_p = buffer_pair(BUFFER_A, "dj")
+        ring_n.x = max(ring_n.x, ring_p.x)
+        ring_n.device("cross", node, OTHER[node], "vss", rise="g")
+        ring = stage_devices()
+        hold = hold_device()
+    else:
+        hold = hold_device()
+        ring = stage_devices()
+        ring_n.device("cross", node, OTHER[node], "vss", rise="g")
+        a_n, a_p = buffer_pair(BUFFER_A, "dj")
+        b_n, b_p = buffer_pair(BUFFER_B, "d")
+    for row, a, b, first in ((ring_n, a_n, b_n, hold), (ring_p, a_p, b_p, ring)):
+        if mirror:
+            row.band(a["gate"] - RISER / 2, first["band"][1])
+            row.gate_bridge(b["strip"][1] - 0.1, a["strip"][0] + 0.1)
+        else:
+            row.band(first["band"][0], a["gate"] + RISER / 2)
+            row.gate_bridge(a["strip"][1] - 0.1, b["strip"][0] + 0.1)
+        row.jog(a["gate"])
 
     # buffer B of stages 1, 2 and 4 leaves on met3 from its PMOS drain
     if node[1] != "3":
@@ -373,24 +401,26 @@ for node in HALVES:
     ring_n.x = ring_p.x = max(ring_n.x, ring_p.x)
 
 # sampler stripe: NMOS row, channel, PMOS row on vdd
-sampler_order = ["bn2", "bp2", "bn4", "bp4", "nq", "nqb", "trk_clk", "ring_en", "bbn", "bb", "setb", "resetb",
-                 "q", "qb", "outn", "outp", "clkb", "xn", "xp", "tail", "inj", "inj_n", "en_b", "sn1", "sp1"]
+# The sampler's two inputs run between static tracks, ring_en, en_b and bb.
+sampler_order = ["bn2", "bp2", "bn4", "bp4", "nq", "nqb", "trk_clk", "bbn", "setb", "resetb",
+                 "q", "qb", "outn", "outp", "clkb", "xn", "xp", "tail", "inj", "inj_n",
+                 "ring_en", "sn1", "en_b", "sp1", "bb"]
 height = tallest("clk_n", "latch_n", "sr_n", "inv_inj_n")
 sampler_n = Row("n", "vss", ring_p.y + 2.74, 1, "sampler", height)
 TRACKS["sampler"] = channel(sampler_n.y + height + CHANNEL_CLEAR, sampler_order)
 height = tallest("dummy", "pair", "tail")
 sampler_p = Row("p", "vdd", max(TRACKS["sampler"].values()) + CHANNEL_CLEAR + height, -1, "sampler", height)
 
-# input pair between the two stage-1 buffers B
+# input pair centred between the two stage-1 buffers B
 link_x = {net: x for net, x, y in links}
-middle = (link_x["sn1"] + link_x["sp1"]) / 2
-sampler_p.x = middle - 6.1
+core = ("comp", "pair", "tail", "pair", "comp")
+width = sum(DEVICES[s][3] * DEVICES[s][2] + (DEVICES[s][3] + 1) * SD for s in core) + (len(core) - 1) * GAP
+sampler_p.x = sampler_n.x = (link_x["sn1"] + link_x["sp1"] - width) / 2
 for size, drain, gate, source in (("comp", "clkb", "sn1", "clkb"), ("pair", "xn", "sn1", "tail"),
                                   ("tail", "tail", "clkb", "vdd"), ("pair", "xp", "sp1", "tail"),
                                   ("comp", "clkb", "sp1", "clkb"), ("latch_p", "outn", "outp", "xn"),
                                   ("latch_p", "outp", "outn", "xp"), ("clk_p", "clkb", "trk_clk", "vdd")):
     sampler_p.device(size, drain, gate, source)
-sampler_n.x = middle - 6.1
 for size, drain, gate, source in (("reset", "xn", "clkb", "vss"), ("latch_n", "outn", "outp", "vss"),
                                   ("reset", "outn", "clkb", "vss"), ("clk_n", "clkb", "trk_clk", "vss"),
                                   ("reset", "outp", "clkb", "vss"), ("latch_n", "outp", "outn", "vss"),
