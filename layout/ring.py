@@ -320,6 +320,7 @@ HALVES = ["n1", "p1", "n4", "p4", "n2", "p2", "p3", "n3"]
 # Ring tracks go in phase order, so that neighbouring tracks are 45 degrees
 # apart and never a node beside its complement.
 RING_NODES = ["n4", "n1", "p2", "n3", "p4", "p1", "n2", "p3"]
+BUFFER_B_LOADS = ("sn1", "sp1", "bn2", "bp2", "bn4", "bp4")
 PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
 TRACKS = {}
 
@@ -402,9 +403,9 @@ for node in HALVES:
 
 # sampler stripe: NMOS row, channel, PMOS row on vdd
 # The sampler's two inputs run between static tracks, ring_en, en_b and bb.
-sampler_order = ["bn2", "bp2", "bn4", "bp4", "nq", "nqb", "trk_clk", "bbn", "setb", "resetb",
-                 "q", "qb", "outn", "outp", "clkb", "xn", "xp", "tail", "inj", "inj_n",
-                 "ring_en", "sn1", "en_b", "sp1", "bb"]
+sampler_order = ["nq", "nqb", "trk_clk", "bbn", "setb", "resetb", "q", "qb", "outn", "outp",
+                 "clkb", "xn", "xp", "tail", "inj", "inj_n", "ring_en", "sn1", "en_b", "sp1", "bb",
+                 "bn4", "bp4", "bn2", "bp2"]
 height = tallest("clk_n", "latch_n", "sr_n", "inv_inj_n")
 sampler_n = Row("n", "vss", ring_p.y + 2.74, 1, "sampler", height)
 TRACKS["sampler"] = channel(sampler_n.y + height + CHANNEL_CLEAR, sampler_order)
@@ -427,28 +428,26 @@ for size, drain, gate, source in (("reset", "xn", "clkb", "vss"), ("latch_n", "o
                                   ("reset", "xp", "clkb", "vss")):
     sampler_n.device(size, drain, gate, source)
 
-# output inverters, set-reset latch, bb driver, injection and enable inverters
-x = max(sampler_n.x, sampler_p.x)
-for p_size, n_size, drain, gate, n_source in (("out_p", "out_n", "setb", "outp", "vss"),
-                                               ("out_p", "out_n", "resetb", "outn", "vss"),
-                                               ("sr_p", "sr_n", "q", "setb", "nq"),
-                                               ("sr_p", "sr_n", "qb", "resetb", "nqb"),
-                                               ("bb1_p", "bb1_n", "bbn", "q", "vss"),
-                                               ("bb2_p", "bb2_n", "bb", "bbn", "vss"),
-                                               ("inv_inj_p", "inv_inj_n", "inj_n", "inj", "vss"),
-                                               ("inv_en_p", "inv_en_n", "en_b", "ring_en", "vss")):
-    sampler_p.device(p_size, drain, gate, "vdd", at=x)
-    sampler_n.device(n_size, drain, gate, n_source, at=x)
+# output inverters, set-reset latch, bb driver, injection and enable inverters,
+# with the dummy sampler inputs put in among them, each as near as it can go
+# to the met3 from its buffer B
+dummies = sorted((link_x[net], net) for net in ("bn2", "bp2", "bn4", "bp4"))
+for p_size, n_size, drain, gate, n_drain, n_source in (
+        ("out_p", "out_n", "setb", "outp", "setb", "vss"), ("out_p", "out_n", "resetb", "outn", "resetb", "vss"),
+        ("sr_p", "sr_n", "q", "setb", "q", "nq"), ("sr_p", "sr_n", "q", "qb", "nq", "vss"),
+        ("sr_p", "sr_n", "qb", "resetb", "qb", "nqb"), ("sr_p", "sr_n", "qb", "q", "nqb", "vss"),
+        ("bb1_p", "bb1_n", "bbn", "q", "bbn", "vss"), ("bb2_p", "bb2_n", "bb", "bbn", "bb", "vss"),
+        ("inv_inj_p", "inv_inj_n", "inj_n", "inj", "inj_n", "vss"),
+        ("inv_en_p", "inv_en_n", "en_b", "ring_en", "en_b", "vss")):
+    kind, width, length, fingers = DEVICES[p_size]
+    while dummies and max(sampler_n.x, sampler_p.x) + fingers * length + (fingers + 1) * SD + GAP > dummies[0][0]:
+        x, net = dummies.pop(0)
+        sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, x - SD / 2))
     x = max(sampler_n.x, sampler_p.x)
-sampler_p.device("sr_p", "q", "qb", "vdd")
-sampler_n.device("sr_n", "nq", "qb", "vss")
-x = max(sampler_n.x, sampler_p.x)
-sampler_p.device("sr_p", "qb", "q", "vdd", at=x)
-sampler_n.device("sr_n", "nqb", "q", "vss", at=x)
-
-# dummy sampler inputs on the other buffers B
-for net in ("bn2", "bp2", "bn4", "bp4"):
-    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, link_x[net] - 1.025))
+    sampler_p.device(p_size, drain, gate, "vdd", at=x)
+    sampler_n.device(n_size, n_drain, gate, n_source, at=x)
+for x, net in dummies:
+    sampler_p.device("dummy", "vdd", net, "vdd", at=max(sampler_p.x, x - SD / 2))
 
 clash = check_risers()
 if clash:
@@ -461,7 +460,7 @@ for row in (ring_n, ring_p, sampler_n, sampler_p):
 
 # channels and the links between them on met3
 route("ring", TRACKS["ring"], [], PORTS, equal=RING_NODES)
-route("sampler", TRACKS["sampler"], links, PORTS, equal=("sn1", "sp1"))
+route("sampler", TRACKS["sampler"], links, PORTS, equal=BUFFER_B_LOADS)
 for net, x, y in links:
     box(MET3, x - 0.165, y, x + 0.165, TRACKS["sampler"][net])
 crowded = [(a, b) for a, b in zip(sorted(links, key=lambda l: l[1]), sorted(links, key=lambda l: l[1])[1:])
