@@ -56,6 +56,8 @@ PAD = 0.26            # met1 or met2 width at a via1
 TRACK = 0.28          # met2 track height, enough for via2
 GAP = 0.3             # between devices in a row
 RAIL = (-1.1, -0.6)   # rail met1 in row coordinates
+WELL_EDGE = 1.24      # n-well and tap implant beyond the rail side, in row coordinates
+IMPLANT_EDGE = 1.2
 CHANNEL_CLEAR = 0.75  # facing diffusion edge to the nearest track centre
 
 RAILS = ("vss", "vdd", "vring")
@@ -226,10 +228,10 @@ class Row:
         cuts(LICON, x0 + 0.25, x1 - 0.25, self.v(-0.85), pitch=0.51)
         cuts(MCON, x0 + 0.25, x1 - 0.25, self.v(-0.85), pitch=0.51)
         device_implant, tap_implant = (PSDM, NSDM) if self.kind == "p" else (NSDM, PSDM)
-        self.box(tap_implant, x0 - 0.03, -1.2, x1 + 0.03, -0.52)
+        self.box(tap_implant, x0 - 0.03, -IMPLANT_EDGE, x1 + 0.03, -0.52)
         self.box(device_implant, x0 - 0.03, -0.52, x1 + 0.03, self.height + 0.125)
         if self.kind == "p":
-            self.box(NWELL, x0 - 0.2, -1.24, x1 + 0.2, self.height + 0.2)
+            self.box(NWELL, x0 - 0.2, -WELL_EDGE, x1 + 0.2, self.height + 0.2)
         label(self.rail, MET1, (x0 + 0.5, self.v(sum(RAIL) / 2)))
 
 
@@ -318,7 +320,8 @@ BUFFER_A = {node: ("pa" if node[0] == "p" else "na") + node[1] for node in NEXT}
 BUFFER_B = {"p1": "sp1", "n1": "sn1", "p2": "bp2", "n2": "bn2", "p3": "pbo", "n3": "nbo", "p4": "bp4", "n4": "bn4"}
 HALVES = ["n1", "p1", "n4", "p4", "n2", "p2", "p3", "n3"]
 # Ring tracks go in phase order, so that neighbouring tracks are 45 degrees
-# apart and never a node beside its complement.
+# apart and never a node beside its complement, with p1 and n1 each between
+# two ring tracks.
 RING_NODES = ["n4", "n1", "p2", "n3", "p4", "p1", "n2", "p3"]
 BUFFER_B_LOADS = ("sn1", "sp1", "bn2", "bp2", "bn4", "bp4")
 PORTS = set(BUFFER_A.values()) | {"pbo", "nbo", "inj", "trk_clk", "ring_en", "bb"}
@@ -337,9 +340,10 @@ height = tallest("ring_p", "buf_p", "switch_p")
 ring_p = Row("p", "vring", max(TRACKS["ring"].values()) + CHANNEL_CLEAR + height, -1, "ring", height)
 
 # eight node halves, with the injection switch between stage 1's two. The
-# switch moves right by the distance that centres it between the drains of
-# the two buffers B, since the reversed p1 half has its drain a column in.
-SWITCH_OFFSET = 2 * (DEVICES["buf_n"][2] + SD) - SD - DEVICES["buf_n"][2]
+# switch moves right by one buffer column, which centres it between the
+# drains of the two buffers B, since the reversed p1 half has its drain a
+# column in.
+SWITCH_OFFSET = DEVICES["buf_n"][2] + SD
 for node in HALVES:
     start = ring_n.x
     if node == "p1":
@@ -407,7 +411,7 @@ sampler_order = ["nq", "nqb", "trk_clk", "bbn", "setb", "resetb", "q", "qb", "ou
                  "clkb", "xn", "xp", "tail", "inj", "inj_n", "ring_en", "sn1", "en_b", "sp1", "bb",
                  "bn4", "bp4", "bn2", "bp2"]
 height = tallest("clk_n", "latch_n", "sr_n", "inv_inj_n")
-sampler_n = Row("n", "vss", ring_p.y + 2.74, 1, "sampler", height)
+sampler_n = Row("n", "vss", ring_p.y + WELL_EDGE + 0.3 + IMPLANT_EDGE, 1, "sampler", height)
 TRACKS["sampler"] = channel(sampler_n.y + height + CHANNEL_CLEAR, sampler_order)
 height = tallest("dummy", "pair", "tail")
 sampler_p = Row("p", "vdd", max(TRACKS["sampler"].values()) + CHANNEL_CLEAR + height, -1, "sampler", height)
