@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-# device sizes: type, total width, length and fingers (um), with the schematic's devices
+# device sizes: type, total width and length in um, fingers, and the schematic's devices
 # (a device with m > 1 in the schematic has its total width here)
 DEVICES = {
     # ring stages, holds and phase buffers
