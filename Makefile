@@ -1,10 +1,11 @@
 # polyphase-ilcm build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim logic sizing plots clean
+.PHONY: all check test lint sim logic sizing plots clean gds layout-png
 
 all: cosim
 
@@ -37,7 +38,7 @@ sim: cosim
 	echo "== signoff sim"; cat $(SIM_OUT).log; exit $$status
 
 # the test command: build, test, sign off, list what is open
-check: cosim lint test
+check: cosim lint test gds
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -54,6 +55,17 @@ logic:
 # gm/ID and delay tables from kit sweeps
 sizing:
 	$(PYTHON) sizing/gmid.py
+
+# drawn ring cell
+gds: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/ring.py $@
+
+# picture of the drawn ring cell, with the kit's layer colours
+layout-png: build/gds/ring.gds
+	$(PYTHON_EXE) doc/layout_png.py build/gds/ring.gds doc/img/ring_layout.png
 
 clean:
 	rm -rf build
