@@ -16,15 +16,14 @@ FINE_MID = 64
 COARSE_TOP = 63
 
 # zero-detuning search
-# The first band is guessed from the nominal curve near 800 MHz, where a band
-# moves the frequency by about 1.45% and a fine step by 0.012 to 0.02%.
-GUESS_BAND = 28
-GUESS_MHZ = 805
-BAND_STEP = 0.0145
-# Settled runs at tt, slow, fast and in the mismatch samples read a fine
-# step of 0.016 to 0.019% near zero detuning.
-FINE_STEP = 0.00018
-BAND_MOVE = 2
+# The first band is guessed from the drawn ring's curve near 800 MHz, where a
+# band moves the frequency by about 0.95%, half the fine range (tuning and
+# loop benches at slow, extracted).
+GUESS_BAND = 41
+GUESS_MHZ = 800
+BAND_STEP = 0.0095
+FINE_STEP = 0.00014
+BAND_MOVE = 4
 SEARCH_RUNS = 7
 SECANT_CODES = 4
 # fine steps within which the code found must lie
@@ -115,7 +114,7 @@ def zero_detuning(ring, target):
     ZERO_CODES fine steps of the target, in few runs: the first code from
     the regulator's operating point, and again while vring still moves, then
     steps of the fine code from the nominal fine gain, or from the local
-    gain between two runs of a band far enough apart, moving by up to two
+    gain between two runs of a band far enough apart, moving by up to four
     bands while the code would leave no room for the offset. Returns the
     codes, the frequency, the fine gain in Hz a code, the state that the
     run at those codes ended in and the name of that run."""

@@ -50,7 +50,7 @@ def test_sampling_plan_refuses_no_slots():
 class LinearRing:
     """Free-running frequency that rises `band` a band and `step` a fine code."""
 
-    def __init__(self, offset=0.0, step=0.1e6, band=11.5e6, drifts=()):
+    def __init__(self, offset=0.0, step=0.1e6, band=6.7e6, drifts=()):
         self.offset, self.step, self.band = offset, step, band
         self.state = {"vring": 1.0}
         self.runs = []
@@ -60,7 +60,7 @@ class LinearRing:
         self.drift = 0.0
 
     def frequency(self, coarse, fine):
-        return 800e6 + self.band * (coarse - 28) + self.step * (fine - 64) + self.offset
+        return 800e6 + self.band * (coarse - dnl.GUESS_BAND) + self.step * (fine - 64) + self.offset
 
     def settle(self, coarse, fine, name):
         self.runs.append((coarse, fine))
@@ -74,11 +74,11 @@ class LinearRing:
 def test_search_lands_near_the_target():
     print("searching linear rings", flush=True)
     # fine gains and band steps that span the corners
-    for step, band in ((0.1e6, 11.5e6), (0.09e6, 8e6), (0.16e6, 14.6e6)):
-        for offset in (0.0, 5e6, -7e6, 20e6, -20e6):
+    for step, band in ((0.1e6, 6.7e6), (0.07e6, 5e6), (0.14e6, 9.5e6)):
+        for offset in (0.0, 5e6, -7e6, 20e6, -20e6, 60e6, -60e6):
             ring = LinearRing(offset, step, band)
             coarse, fine, frequency, gain, state, name = dnl.zero_detuning(ring, 800e6)
-            assert abs(frequency - 800e6) <= dnl.ZERO_CODES * dnl.FINE_STEP * 800e6
+            assert abs(frequency - 800e6) <= dnl.ZERO_CODES * max(step, dnl.FINE_STEP * 800e6)
             assert abs(frequency - 800e6) <= 3 * step
             assert 0.5 * step < gain < 2 * step
             assert fine + dnl.FINE_OFFSET <= dnl.FINE_TOP
@@ -88,10 +88,10 @@ def test_search_lands_near_the_target():
 
 
 def test_search_moves_up_a_band_when_the_offset_code_passes_the_top():
-    # 800 MHz lies at fine code 123 of band 27 and code 8 of band 28
-    ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64))
+    # 800 MHz lies at fine code 123 of the guessed band less one and code 8 of the guessed band
+    ring = LinearRing(11.5e6 - 0.1e6 * (123 - 64), step=0.1e6, band=11.5e6)
     coarse, fine, frequency, _, _, _ = dnl.zero_detuning(ring, 800e6)
-    assert coarse == 28 and abs(fine - 8) <= dnl.ZERO_CODES
+    assert coarse == dnl.GUESS_BAND and abs(fine - 8) <= dnl.ZERO_CODES
     assert frequency == pytest.approx(800e6, abs=dnl.ZERO_CODES * 0.1e6)
 
 
@@ -134,9 +134,10 @@ def test_first_code_starts_from_the_operating_point():
     ring = StartingRing(drift=0.1e-3, error=0.0, offset=6.1e6)
     coarse, fine, frequency, _, _, name = dnl.zero_detuning(ring, 800e6)
     assert ring.starts[0] == {}
-    assert ring.runs[0] == (28, 64) and ring.runs.count((28, 64)) == 1
-    assert ring.names[0] == "free_28_64"
-    assert coarse == 28 and fine < 64 and name == f"free_28_{fine}"
+    guess = dnl.GUESS_BAND
+    assert ring.runs[0] == (guess, 64) and ring.runs.count((guess, 64)) == 1
+    assert ring.names[0] == f"free_{guess}_64"
+    assert coarse == guess and fine < 64 and name == f"free_{guess}_{fine}"
     assert frequency == pytest.approx(800e6, abs=0.2e6)
 
 
@@ -145,11 +146,12 @@ def test_first_code_runs_again_while_the_regulator_moves():
     for drift, error in ((2e-3, 25e6), (-2e-3, -25e6)):
         ring = StartingRing(drift=drift, error=error)
         coarse, fine, frequency, _, _, name = dnl.zero_detuning(ring, 800e6)
-        assert ring.runs[:2] == [(28, 64), (28, 64)]
-        assert ring.names[:2] == ["free_28_64", "free_28_64_again"]
+        guess = dnl.GUESS_BAND
+        assert ring.runs[:2] == [(guess, 64), (guess, 64)]
+        assert ring.names[:2] == [f"free_{guess}_64", f"free_{guess}_64_again"]
         # the second run starts from where the first ended
         assert ring.starts[1]["vring"] == pytest.approx(1.0064)
-        assert (coarse, fine) == (28, 64) and name == "free_28_64_again"
+        assert (coarse, fine) == (guess, 64) and name == f"free_{guess}_64_again"
         assert frequency == pytest.approx(800e6)
 
 
@@ -158,4 +160,4 @@ def test_first_run_read_wrong_is_not_kept():
     # search two bands down
     ring = StartingRing(drift=-0.3e-3, error=25e6)
     dnl.zero_detuning(ring, 800e6)
-    assert ring.runs[1] == (28, 64)
+    assert ring.runs[1] == (dnl.GUESS_BAND, 64)
