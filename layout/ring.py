@@ -14,8 +14,8 @@ DEVICES = {
     "hold": ("n", 3, 0.15, 2),          # XMST1P, XMST2N, XMSD*
     "buf_p": ("p", 2.5, 0.15, 1),       # phasebuf XMP
     "buf_n": ("n", 0.84, 0.15, 1),      # phasebuf XMN
-    "switch_n": ("n", 8, 0.15, 4),      # XMINJ
-    "switch_p": ("p", 8, 0.15, 4),      # XMINJP
+    "switch_n": ("n", 10, 0.15, 4),      # XMINJ
+    "switch_p": ("p", 10, 0.15, 4),      # XMINJP
     # sampler core
     "clk_p": ("p", 4, 0.15, 2),         # XMCP
     "clk_n": ("n", 6, 0.15, 4),         # XMCN
@@ -32,8 +32,8 @@ DEVICES = {
     # dummy sampler inputs
     "dummy": ("p", 20, 0.18, 8),        # XMDP2, XMDN2, XMDP4, XMDN4
     # injection, enable and bb inverters
-    "inv_inj_p": ("p", 2, 0.15, 2),     # XMIVP
-    "inv_inj_n": ("n", 1, 0.15, 1),     # XMIVN
+    "inv_inj_p": ("p", 2.5, 0.15, 2),     # XMIVP
+    "inv_inj_n": ("n", 1.25, 0.15, 1),     # XMIVN
     "inv_en_p": ("p", 1.68, 0.15, 2),   # XMENP
     "inv_en_n": ("n", 0.84, 0.15, 1),   # XMENN
     "bb1_p": ("p", 0.84, 0.15, 1),      # XMB1P
