@@ -36,8 +36,8 @@ XMXG4 vss rd4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2
 XMHD4 rd4 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hold drain of a ring node
 XMBP4 vring rd4 vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2 $ gates of buffers A and B
 XMBN4 vss rd4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ gates of buffers A and B
-XCD3 rd3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 30 fF, with the one on rd4 sets the gap from trk_clk to the pulse near the crossing half a ring period before the null
-XCD4 rd4 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 30 fF, as on rd3
+XCD3 rd3 vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ 27 fF, with the one on rd4 sets the gap from trk_clk to the pulse near the crossing half a ring period before the null
+XCD4 rd4 vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ 27 fF, as on rd3
 
 * trim the sampler clock
 * Each capacitor channel is driven by its own trim input inverter, so a set bit inverts it while sa2 falls and a clear bit leaves it depleted.
