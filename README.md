@@ -53,7 +53,7 @@ The plan's own budgets that the schematic misses stand in `signoff/pending` as t
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the Python packages of `requirements.txt` (gdstk draws the ring). Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
 Run the locked loop at the typical corner and ratio 16:
 
@@ -129,12 +129,13 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 
 | Folder | Contents |
 | --- | --- |
+| layout/ | ring.py, the gdstk script that draws the ring cell (`make gds` writes build/gds/ring.gds) |
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
-| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic), the decks that injection and dnl share, and the behavioural loop |
+| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic), the ring's reach deck in benches/decks/, the decks that injection and dnl share, and the behavioural loop |
 | ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (ilcm.toml for the IP, ring.toml for the drawn ring), the locked limits and the pending list |
 | doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |
 | tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |

@@ -2,7 +2,7 @@
 
 polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz, from 1.8 V ±5% over -40 to 125 °C on SKY130. A four-stage pseudo-differential ring runs from a regulated supply, vring, whose level the coarse and fine DACs set through a replica load. An all-digital PLL whose TDC is the ring's own eight phases acquires the frequency with injection off. Every reference edge then becomes a short pulse that shorts the first ring stage through a transmission gate, and a sampler clocked just ahead of that pulse reads the crossing of stage 1 that precedes it, which gives the sign of the ring's detuning, which a bang-bang integrator keeps at zero. The logic calibrates the sampler's timing itself at start-up.
 
-Every figure on this page names the bench that made it and whether it comes from the model or the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models). Nothing is drawn yet, so no figure is extracted and no area is given.
+Every figure on this page names the bench that made it and whether it comes from the model, the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models) or an extracted layout. The ring cell (the four stages, the injection switch, the tracking sampler and the sixteen phase buffers with their dummy loads) is drawn, and every deck that holds the ring simulates its extracted netlist (capacitance only), with the other blocks as schematics. Such figures are marked extracted. No other block is drawn yet.
 
 ## Pins
 
@@ -87,6 +87,12 @@ The register bias_time (reset value 300 cycles, 6 us) covers the measured settli
 Random jitter is an estimate from simulated sensitivities and device noise, never a measured jitter: ngspice has no periodic noise analysis and its devices are silent in transient. The model bench takes the ring's impulse sensitivity from 24 small charge kicks in one transient and each device's noise from `.noise` at 32 bias points of the ring's cycle, adds the supply, reference and output paths, and applies the injection's high-pass with the measured beta. `doc/noise.md` gives the method.
 
 ![Phase noise by source at tt, estimate](img/phase_noise_tt.png)
+
+## Layout
+
+The ring cell is drawn by `layout/ring.py` (`make gds`) and checked by `signoff run signoff/ring.toml`: the kit's KLayout rules and Magic's full rules, LVS by Magic and netgen, and capacitance extraction. It measures 1733.8 µm² (signoff's lvs figure). The eight ring nodes carry 13.6 to 19.3 fF of wiring each, the most on p1 and n1, which also hold the injection switch, and the sampler inputs 6.3 and 6.4 fF (`build/extracted/ring.spice`, commit 0fa73c3). From a 1.36 V ring supply the drawn ring runs at 0.75 to 0.78 of its bare schematic.
+
+![Ring cell layout](img/ring_layout.png)
 
 ## Plots
 
