@@ -4,7 +4,7 @@ Two benches failed to run once the ring's extracted netlist replaced its schemat
 
 ## Sampler bench
 
-The sampler bench characterises the phase buffer's drive with a deck of one buffer (`phasebuf`), and measures the tdc's flop (`saff`) alone. The extracted ring is one flat subcircuit, so neither subcircuit was defined any more and ngspice stopped with "unknown subckt: xbuffer vring 0 in out phasebuf" (`signoff sim signoff/ilcm.toml sampler --corner fast`, extracted ring). The bench now takes the tdc's cell, which holds the flop with its estimated wire loads, and includes the phase buffer's schematic where the netlist lacks it. The drawn buffers are those devices, as lvs holds them to the schematic. At fast it reads a resolve time of 0.3453 ns, against 0.3454 ns on the schematic ring (`signoff sim signoff/ilcm.toml sampler --corner fast`, commit d52a504 with the layout of 71f9760).
+The sampler bench characterises the phase buffer's drive with a deck of one buffer (`phasebuf`), and measures the tdc's flop (`saff`) alone. The extracted ring is one flat subcircuit, so neither subcircuit was defined any more and ngspice stopped with "unknown subckt: xbuffer vring 0 in out phasebuf" (`signoff sim signoff/ilcm.toml sampler --corner fast`, extracted ring). The bench now takes the tdc's cell, which holds the flop with its estimated wire loads, and includes the phase buffer's schematic where the netlist lacks it. The drawn buffers are those devices, as lvs holds them to the schematic. At fast it reads a resolve time of 0.3453 ns, against 0.3454 ns on the schematic ring (`signoff sim signoff/ilcm.toml sampler --corner fast`, commit 5e04227 with the layout of commit 71f9760).
 
 ## dnl bench
 
