@@ -37,12 +37,18 @@ sim: cosim
 	wait $$pid; status=$$?; \
 	echo "== signoff sim"; cat $(SIM_OUT).log; exit $$status
 
+# signoff's slots for bench runs
+# The loop and model benches run two processes each, and signoff splits the
+# slots evenly over the planted faults, two of which take seconds, so twelve
+# slots let the bias fault's model bench run its three corners at once.
+SIGNOFF_JOBS ?= 12
+
 # the test command: build, test, sign off, list what is open
 check: cosim lint test gds
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -15,41 +15,44 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 ## Results
 
-Every row of the specification's limits is listed below with its figure. "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No figure comes from an extracted layout yet. "Model" means the edge-by-edge model, with its parameters measured by the model bench at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
+Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-The tuning, dnl, model, logic, dac and sampler rows come from one run of `.ci/run` on a fresh clone of commit 9d2324c with an empty HOME (`signoff run signoff/ilcm.toml`, the CI run of the section on simulation cost). The loop and injection rows come from the CI run of 22e2e48, as do the injection rows at tt and N = 16 from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended (`doc/notes/null-fit-cycle.md`). The loop and injection benches run the same decks now as then. In the run of 9d2324c they ran a faster zero-detuning search, which ended one fine code higher at fast and N = 12, where the loop missed model_agreement (25.15%), so that search was taken out again (`doc/notes/search-fast-n12-agreement.md`). The loop bench's decks now run on two worker processes, which changes only when each deck runs. Its figures at tt, N = 12 and at fast, N = 16 were compared with those of the bench before that change and are equal. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc with an empty HOME (the CI run of the section on simulation cost). Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
-| range_low | f(0,0) at most 600 MHz | 539.6 MHz (slow); 504.8 (tt), 435.8 (fast) | schematic, tuning bench | met |
-| range_high | f(63,127) at least 800 MHz | 1072.9 MHz (slow); 1113.7 (tt), 1153.5 (fast) | schematic, tuning bench | met |
-| band_overlap | at least 0.25 of the fine range | 0.4665 (slow) | schematic, tuning bench | met |
-| fine_step | at most 0.06% | 0.0465% (fast); 0.0348% (tt), 0.0296% (slow) | schematic, tuning bench | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.172 LSB (sample 10); 0.104 to 0.162 in the other nine | schematic, dnl bench, fixed-seed mismatch | met |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.168 LSB (slow); 0.097 (tt), 0.073 (fast) | schematic, dnl bench | met |
-| lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | schematic, loop bench, tt | met |
-| lock_all | 10 of 10, every corner | 10 at every corner and ratio | schematic, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 30.18 ps (fast, N = 12); 14.03 (fast, N = 16), 15.46 and 12.91 (tt), 6.19 and 8.76 (slow) | schematic, loop bench | open at fast, N = 12 |
-| reference_spur | at most -35 dBc | -40.66 dBc (fast, N = 16); -45.24 (fast, N = 12), -42.32 and -43.09 (tt), -56.79 and -43.37 (slow) | schematic, loop bench | met |
-| power | at most 7 mW, tt, 800 MHz | 3.32 mW | schematic, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 6.19 and 8.76 ps on the schematic | schematic, loop bench, slow | stretch, gates nothing |
-| lock_time | at most 20 us | 14.60 us (slow); 14.46 (tt), 13.66 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 9.61 ps rms (fast); 7.18 (tt), 5.44 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met, little margin at fast |
-| model_agreement | within 20% | 14.4% (fast, N = 12); 6.4% (fast, N = 16), 3.5 and 6.9% (tt), 6.5 and 4.2% (slow) | model against schematic, loop bench | met |
+| range_low | f(0,0) at most 600 MHz | 470.0 MHz (slow); 440.0 (tt), 384.3 (fast) | extracted, tuning bench | met |
+| range_high | f(63,127) at least 800 MHz | 924.5 MHz (slow); 951.8 (tt), 959.7 (fast) | extracted, tuning bench | met |
+| band_overlap | at least 0.25 of the fine range | 0.4662 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
+| fine_step | at most 0.06% | 0.0421% (fast); 0.0334% (tt), 0.0286% (slow) | extracted, tuning bench | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.180 LSB (sample 3); 0.104 to 0.171 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.165 LSB (slow); 0.121 (tt), 0.095 (fast) | extracted, dnl bench | met |
+| lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
+| lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
+| edge_deviation | at most 20 ps peak to peak | 21.44 ps (fast, N = 12); 10.34 (fast, N = 16), 11.64 and 10.03 (tt), 8.93 and 10.46 (slow) | extracted, loop bench | open at fast, N = 12 |
+| reference_spur | at most -35 dBc | -41.22 dBc (fast, N = 12); -47.62 (fast, N = 16), -43.64 and -44.60 (tt), -48.50 and -42.00 (slow) | extracted, loop bench | met |
+| power | at most 7 mW, tt, 800 MHz | 3.63 mW | extracted, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 8.93 and 10.46 ps (N = 12 and 16) | extracted, loop bench, slow | missed at N = 16, stretch, gates nothing |
+| lock_time | at most 20 us | 15.94 us (slow); 14.56 (tt), 13.64 (fast) | model, model bench | met |
+| random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
+| model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
-| injection_beta (project) | at least 0.85 | 0.945 (tt, N = 12); 0.948 (tt, N = 16), 0.950 and 0.965 (slow), 1.065 and 1.250 (fast) | schematic, injection bench | met |
-| injection_trim_code (project) | 8 to 55 | no single flip at fast, N = 12 (bb changes sign 7 times over codes 33 to 39); 35 and 10 (tt), 47 and 26 (slow), 10 (fast, N = 16) | schematic, injection bench | open at fast, N = 12 |
-| injection_zero_shift (project) | at most 1 code | 0.499 (fast, N = 16); 0.005 to 0.090 elsewhere | schematic, injection bench | met |
+| ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck | met |
+| injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
+| injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
+| injection_zero_shift (project) | at most 1 code | 0.073 (tt, N = 16); 0.006 to 0.055 elsewhere | extracted, injection bench | met |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
-| sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic, sampler bench, fast | met |
+| sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 
-The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift, and the loop settles within 0.3 codes of zero detuning at every corner and ratio (`doc/notes/tracking-clock-before-injection.md`). Before, it read stage 1 after the pulse had corrected it and saw only (1 - beta)/beta of the drift. At the fast corner the ring held by the pulse still moves by up to 24 ps from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`), which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). On the drawn ring the injection switch was widened from 8 to 10 µm in each half, and the pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
-CAL ends at trims of 3 to 5 at N = 16 at tt and fast, near the bottom of the 6-bit range, and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim, so the trim found at one end of the temperature range cannot be kept at the other (review_trim_temperature, `doc/crossings.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The sampler's flip lies 31 to about 40 trim codes higher at N = 12 than at N = 16 on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period. The flips span codes 3 to 62 over the corners and ratios, so the untrimmed flip leaves the middle three quarters of the range at four of the six, and injection_trim_code stays open. CAL in the loop bench ends at trims 41 and 1 at tt, 60 and 19 at slow and 29 at fast with N = 12, but at fast with N = 16 it runs off code 0 and fails, so the lock sequence there would end in FAIL (cal_range_drawn_ring in `signoff/pending`). The loop bench's whole deck then runs at trim 0. At the fast corner and N = 12 bb changes sign more than once over the trim codes, and the edge deviation is 21.44 ps. The held ring there still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
-The plan's own budgets that the schematic misses stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md`: the tuning range misses there, because the bias current follows resistor spread and temperature. The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
+The sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim on the schematic, so the trim found at one end of the temperature range cannot be kept at the other (review_trim_temperature, `doc/crossings.md`). The crossings were not run again on the drawn ring.
+
+The plan's own budgets that are missed stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md` (schematic). The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
 
 ## Getting started
 

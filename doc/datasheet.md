@@ -30,44 +30,45 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. The loop and injection figures come from the CI run of 22e2e48 and every other figure from the CI run of 9d2324c, both runs of `signoff run signoff/ilcm.toml` on a fresh clone recorded in the README, unless the row says otherwise. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of fa278cc, a run of `signoff run signoff/ilcm.toml` on a fresh clone recorded in the README, and the ring's reach from `signoff run signoff/ring.toml`. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
-| f(0,0) | at most 600 MHz | 504.8 MHz | 539.6 MHz | 435.8 MHz | schematic, tuning |
-| f(63,127) | at least 800 MHz | 1113.7 MHz | 1072.9 MHz | 1153.5 MHz | schematic, tuning |
-| f(32,64) | none | 845.9 MHz | 845.8 MHz | 838.1 MHz | schematic, tuning |
-| smallest band overlap | at least 0.25 | 0.4766 | 0.4665 | 0.4765 | schematic, tuning |
-| largest fine step | at most 0.06% | 0.0348% | 0.0296% | 0.0465% | schematic, tuning |
-| TDC DNL, injection on | at most 0.3 LSB | 0.097 LSB | 0.168 LSB | 0.073 LSB | schematic, dnl |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.172 LSB (sample 10) | | | schematic, dnl |
-| last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | schematic, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 15.46 / 12.91 ps | 6.19 / 8.76 ps | 30.18 (missed) / 14.03 ps | schematic, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -42.32 / -43.09 dBc | -56.79 / -43.37 dBc | -45.24 / -40.66 dBc | schematic, loop |
-| supply power at 800 MHz | at most 7 mW | 3.32 mW | 3.22 mW | 3.45 mW | schematic, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 3.5 / 6.9% | 6.5 / 4.2% | 14.4 / 6.4% | model and schematic, loop |
-| lock time, reset release to LOCKED | at most 20 us | 14.46 us | 14.60 us | 13.66 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.18 ps | 5.44 ps | 9.61 ps | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.945 / 0.948 | 0.950 / 0.965 | 1.065 / 1.250 | schematic, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 35 / 10 | 47 / 26 | no single flip (missed) / 10 | schematic, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.070 / 0.005 | 0.090 / 0.036 | 0.090 / 0.499 | schematic, injection |
-| CAL trim in the loop, N = 12 / 16 | none | 28 / 3 | 51 / 20 | 30 / 5 | schematic, loop |
+| f(0,0) | at most 600 MHz | 440.0 MHz | 470.0 MHz | 384.3 MHz | extracted, tuning |
+| f(63,127) | at least 800 MHz | 951.8 MHz | 924.5 MHz | 959.7 MHz | extracted, tuning |
+| f(32,64) | none | 725.6 MHz | 729.5 MHz | 705.0 MHz | extracted, tuning |
+| smallest band overlap | at least 0.25 | 0.4766 | 0.4662 | 0.4766 | extracted, tuning |
+| largest fine step | at most 0.06% | 0.0334% | 0.0286% | 0.0421% | extracted, tuning |
+| ring reach from a 1.36 V ring supply | at least 800 MHz | 985.5 MHz | 866.8 MHz | 1124.4 MHz | extracted, reach |
+| TDC DNL, injection on | at most 0.3 LSB | 0.121 LSB | 0.165 LSB | 0.095 LSB | extracted, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.180 LSB (sample 3) | | | extracted, dnl |
+| last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | extracted, loop |
+| edge deviation, N = 12 / 16 | at most 20 ps | 11.64 / 10.03 ps | 8.93 / 10.46 ps | 21.44 (missed) / 10.34 ps | extracted, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -43.64 / -44.60 dBc | -48.50 / -42.00 dBc | -41.22 / -47.62 dBc | extracted, loop |
+| supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.76 / 3.63 mW | 2.66 / 3.55 mW | 2.92 / 3.79 mW | extracted, loop |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 6.53 / 1.56% | 6.19 / 3.30% | 18.95 / 2.97% | model and extracted, loop |
+| lock time, reset release to LOCKED | at most 20 us | 14.56 us | 15.94 us | 13.64 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.15 ps | 5.32 ps | 8.03 ps | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.993 / 0.879 | 1.053 / 0.919 | 1.169 / 0.940 | extracted, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 5 (missed) | 62 (missed) / 26 | no single flip (missed) / 3 (missed) | extracted, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.044 / 0.073 | 0.023 / 0.006 | 0.023 / 0.055 | extracted, injection |
+| CAL trim in the loop, N = 12 / 16 | none | 41 / 1 | 60 / 19 | 29 / ran off code 0 | extracted, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
-| sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic, sampler |
+| sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
 
-The injection figures at tt and N = 16 come from `signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16` on commit f390256, after the bench's line fit about the null was mended. The flow's slack and route rows are not built yet. At the fast corner the ring held by the pulse moves by up to 24 ps from one reference cycle to the next near zero drift, which sets the edge deviation at N = 12 and leaves the injection bench no single trim code there. The random jitter at fast holds with little margin (9.61 ps). Its beta comes from an injection curve that the same movement disturbs (0.887 at N = 12 in the run of 9d2324c, 0.845 in the run of 22e2e48 at another code of the search's tolerance, 1.309 in a model bench run of the same corner before the TDC's stage-1 flop was clocked late). CAL ends near the bottom of the trim range at N = 16 (trims 3 and 5 at tt and fast), and the sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`). On the tt process at 125 °C and N = 16, CAL ran off the bottom of the trim in the loop bench's CAL deck, so the lock sequence there can end in FAIL. The whole sequence was not run at that temperature.
+The flow's slack and route rows are not built yet. At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`), and the temperature runs were not repeated on the drawn ring.
 
 ## Power by block
 
-At tt and N = 16 the whole IP draws 3.32 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the whole IP draws 3.63 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
-| DAC, with its steered-off current | 0.410 mW | schematic, tuning |
-| regulator (replica, amplifier, bias of the amplifier) | 0.272 mW | schematic, tuning |
-| bias | 0.144 mW | schematic, tuning |
-| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.49 mW | schematic, loop less the three rows above |
+| DAC, with its steered-off current | 0.410 mW | extracted, tuning |
+| regulator (replica, amplifier, bias of the amplifier) | 0.273 mW | extracted, tuning |
+| bias | 0.144 mW | extracted, tuning |
+| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.80 mW | extracted, loop less the three rows above |
 | logic | not given | the flow's power report is not built yet |
 
 ## Lock sequence and time
@@ -76,11 +77,11 @@ The model bench runs the whole sequence from reset at each corner, with the edge
 
 | Corner | Bias settling (DAC current within one fine step) | Lock time, worst of N = 12 to 16 | Source |
 | --- | --- | --- | --- |
-| tt | 5.11 us | 14.46 us | model, model bench |
-| slow | 5.84 us | 14.60 us | model, model bench |
-| fast | 4.42 us | 13.66 us | model, model bench |
+| tt | 5.20 us | 14.56 us | model, model bench |
+| slow | 6.02 us | 15.94 us | model, model bench |
+| fast | 4.49 us | 13.64 us | model, model bench |
 
-The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at every corner. `doc/sequence.md` gives the cycles that each state takes.
+The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt and fast. At slow the settling on the drawn ring is 6.02 us, 0.02 us past it (budget_bias_settling in `signoff/pending`). The model bench sets its BIAS time from the measured settling, so its lock times include it. `doc/sequence.md` gives the cycles that each state takes.
 
 ## Random jitter
 
@@ -90,7 +91,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, neve
 
 ## Layout
 
-The ring cell is drawn by `layout/ring.py` (`make gds`) and checked by `signoff run signoff/ring.toml`: the kit's KLayout rules and Magic's full rules, LVS by Magic and netgen, and capacitance extraction. It measures 1733.8 µm² (signoff's lvs figure). The eight ring nodes carry 13.6 to 19.3 fF of wiring each, the most on p1 and n1, which also hold the injection switch, and the sampler inputs 6.3 and 6.4 fF (`build/extracted/ring.spice`, commit 0fa73c3). From a 1.36 V ring supply the drawn ring runs at 0.75 to 0.78 of its bare schematic.
+The ring cell is drawn by `layout/ring.py` (`make gds`) and checked by `signoff run signoff/ring.toml`: the kit's KLayout rules and Magic's full rules, LVS by Magic and netgen, and capacitance extraction. It measures 1733.8 µm² (signoff's lvs figure). The eight ring nodes carry 13.6 to 19.3 fF of wiring each, the most on p1 and n1, which also hold the injection switch, and the sampler inputs 6.3 and 6.4 fF (`build/extracted/ring.spice`, commit 0fa73c3). From a 1.36 V ring supply the drawn ring runs at 866.8 MHz at slow, 985.5 MHz at tt and 1124.4 MHz at fast (the reach deck, extracted), 0.74 to 0.77 of its bare schematic.
 
 ![Ring cell layout](img/ring_layout.png)
 

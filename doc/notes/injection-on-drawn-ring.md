@@ -29,4 +29,4 @@ The flip moves by about 4 codes for each fF on the gap capacitors, and it lies 3
 
 ## Fix
 
-The injection switch is now 10 um in each half, which holds beta at 0.88 to 1.17 over the corners and ratios. The copies carry 17 fF, as a drawn ring node does, and the gap capacitors 27 fF (attempt 7), which puts every flip inside the trim range, so CAL ends in range: at trim 1 at tt and N = 16, 29 at fast and N = 12 (loop bench, extracted ring, commit 0fa73c3) and 32 at slow and N = 16 (attempt 5). The row injection_trim_code still misses at four of its six corners and ratios, because the flip's spread between the ratios is larger than the row's range allows. It stays in signoff/pending until the pulse generator's chain follows the ring period.
+The injection switch is now 10 um in each half, which holds beta at 0.88 to 1.17 over the corners and ratios. The copies carry 17 fF, as a drawn ring node does, and the gap capacitors 27 fF (attempt 7). With them the injection bench finds the flip at codes 3 to 62 over the corners and ratios, and CAL in the loop bench ends at trims 41 and 1 at tt, 60 and 19 at slow and 29 at fast and N = 12, but runs off code 0 at fast and N = 16 (CI run of commit fa278cc, extracted ring). No value of the gap capacitors leaves both ends room, since about 4 codes a fF would move slow and N = 12 past code 63 before fast and N = 16 clears code 8. The row injection_trim_code misses at four of its six corners and ratios, and CAL at fast and N = 16 fails. Both stay in signoff/pending until the pulse generator's chain follows the ring period.
