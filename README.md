@@ -64,7 +64,7 @@ Run the locked loop at the typical corner and ratio 16:
 make sim
 ```
 
-The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The bench took 18.0 CPU minutes in the CI run of 22e2e48 and 36.6 in the CI run of 9d2324c on a machine about twice as slow (Simulation cost), so expect 15 to 40 minutes of wall time, depending on the machine. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
+The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The bench took 48.6 CPU minutes in the CI run of fa278cc on the extracted ring, on a machine about twice as slow as the one behind the earlier CI run of 22e2e48 (Simulation cost), so expect 20 to 50 minutes of wall time, depending on the machine and its load. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
 
 Run the test command, which builds the co-simulation library from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`:
 
@@ -78,44 +78,39 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean coarse and fine code over cycles 31 to 40 and the fine gain that the search fitted over the codes it ran in the band, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The timing decks, CAL and the correction curve run on two worker processes, and the whole deck starts as soon as CAL and its timing deck are done, with the curve still running beside it (`doc/notes/loop-cost-2.md`). The table gives the loop benches of the CI run of 9d2324c (schematic, with the logic co-simulated) in CPU minutes, user and system time of each part with its ngspice runs.
+The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The timing decks, CAL and the correction curve run on two worker processes, and the whole deck starts as soon as CAL and its timing deck are done, with the curve still running beside it (`doc/notes/loop-cost-2.md`). The table gives the loop benches of the CI run of fa278cc (extracted ring, with the logic co-simulated) in CPU minutes, user and system time of each part with its ngspice runs.
 
 | Corner, N | Search | Timing decks | Curve | CAL (cycles) | Whole deck | Bench in all |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 12 | 3.84 | 0.59 | 3.92 | 3.26 (13) | 14.70 | 26.37 |
-| tt, 16 | 4.59 | 0.70 | 4.90 | 9.16 (38) | 17.18 | 36.60 |
-| slow, 12 | 3.74 | 0.54 | 3.82 | 4.90 (23) | 12.76 | 25.79 |
-| slow, 16 | 4.78 | 0.66 | 4.30 | 4.80 (19) | 16.37 | 30.96 |
-| fast, 12 | 4.25 | 0.84 | 3.74 | 3.28 (14) | 16.86 | 29.01 |
-| fast, 16 | 4.47 | 0.79 | 4.56 | 9.44 (40) | 24.14 | 43.47 |
+| tt, 12 | 5.10 | 0.74 | 4.96 | 4.94 (17) | 18.61 | 34.40 |
+| tt, 16 | 6.29 | 0.87 | 6.19 | 13.13 (40) | 22.05 | 48.59 |
+| slow, 12 | 7.60 | 0.68 | 4.52 | 8.70 (36) | 16.45 | 38.01 |
+| slow, 16 | 6.02 | 0.79 | 5.98 | 7.27 (22) | 21.00 | 41.12 |
+| fast, 12 | 6.20 | 0.90 | 5.18 | 4.41 (14) | 20.45 | 37.20 |
+| fast, 16 | 6.80 | 1.04 | 6.66 | 13.06 (42) | 25.36 | 52.98 |
 
-Every loop bench took more than the plan's 20 CPU minutes on this machine (25.8 to 43.5), and the whole deck alone takes about half of each (budget_loop_cpu in `signoff/pending`). The model step takes under 0.1 minutes.
+Every loop bench took more than the plan's 20 CPU minutes (34.4 to 53.0), and the whole deck alone takes about half of each (budget_loop_cpu in `signoff/pending`). The model step takes under 0.1 minutes.
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 9d2324c (a fresh clone, an empty HOME, eight cores, the machine of this run), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of fa278cc (a fresh clone, an empty HOME, eight cores, the machine of this run), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 18.90 | 22.90 | 21.63 | | 63.4 |
-| dnl | 8.43 | 8.40 | 9.96 | 10 runs, 8.69 to 9.79 | 120.1 |
-| loop, N = 12 | 26.37 | 25.79 | 29.01 | | 81.2 |
-| loop, N = 16 | 36.60 | 30.96 | 43.47 | | 111.0 |
-| injection, N = 12 | 15.99 | 13.97 | 18.85 | | 48.8 |
-| injection, N = 16 | 18.76 | 21.68 | 24.34 | | 64.8 |
-| model | 22.30 | 21.31 | 24.87 | | 68.5 |
-| dac | | | | 10 runs, 0.02 each | 0.2 |
-| sampler | | | 1.46 | | 1.5 |
-| logic | 0.35 | | | | 0.4 |
-| specification check | | | | | 559.8 |
-| model under the planted bias fault | 21.74 | 21.00 | 20.93 | | 63.7 |
-| dac and logic under their planted faults | | | | 10 runs, 0.02 to 0.03 | 0.7 |
+| tuning | 23.31 | 30.99 | 26.90 | | 81.2 |
+| dnl | 11.55 | 10.75 | 12.49 | 10 runs, 9.37 to 11.08 | 137.9 |
+| loop, N = 12 | 34.40 | 38.01 | 37.20 | | 109.6 |
+| loop, N = 16 | 48.59 | 41.12 | 52.98 | | 142.7 |
+| injection, N = 12 | 21.12 | 20.25 | 17.27 | | 58.6 |
+| injection, N = 16 | 23.43 | 22.52 | 25.41 | | 71.4 |
+| model | 36.58 | 34.47 | 40.62 | | 111.7 |
+| dac | | | | 10 runs, 0.02 to 0.03 | 0.3 |
+| sampler | | | 5.02 | | 5.0 |
+| logic | 0.45 | | | | 0.5 |
 
-The whole run of `.ci/run` took 6370 s (106 minutes) of wall time and 626.4 CPU minutes. The specification check took 4995 s and the planted faults 1292 s, and pip, the build and the unit tests about 1.5 minutes. signoff gives each of the three faults two of the eight cores, so the model bench under the bias fault ran at two corners side by side and then at the third. During its last 40 minutes a loop bench at fast and N = 12 of the present commit (below) ran beside it on two more ngspice processes. The run ended SIGNOFF FAIL on two items that the present commit removes, both from a faster search that was taken out again: model_agreement at fast and N = 12 read 25.15%, and the pending row on injection_trim_code had nothing failing under it, because at the code that search found bb flipped once at fast and N = 12. The loop bench at fast and N = 12 of commit f16c3ba, run with `signoff sim signoff/ilcm.toml loop --corner fast --at ratio=12`, reads the figures of the CI run of 22e2e48 again (edge_dev_pp_ps 30.18, spur_dbc -45.24, agreement_pct 14.42, trim 30) in 37.10 CPU minutes, of which its search took 8.22, and the injection bench at fast and N = 12 of commit 985607d reads them too (beta 1.0653, zero_shift_codes 0.090, no single trim flip, as bb changes 7 times over codes 33 to 39) in 19.87 CPU minutes. No whole CI run of the present commit was made.
+The specification check of that run took 5987 s (100 minutes) and about 719 CPU minutes. The planted faults and the ring's configuration followed. FAULTS_TEXT This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48, which took 284 CPU minutes and 48 minutes of wall time on the schematic.
 
-The run ended 14 minutes inside the 120 minutes after which CI is cut off. Its tuning and injection benches took up to 23 and 24 minutes of wall time, within 7 minutes of signoff's default of 30 minutes a run, so both now get 60 minutes a run, as the loop bench does. Its loop and injection benches used the faster zero-detuning search (`doc/notes/search-fast-n12-agreement.md`). The earlier search, which the present commit runs, takes 10 to 17 free runs where that one took 9 or 10, about 4 CPU minutes more a bench at N = 12 and less at N = 16 on this machine, so a CI run of the present commit is expected to take about 30 CPU minutes and a few minutes of wall time more.
-
-This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48 (the whole loop deck at tt and N = 12 took 14.70 CPU minutes here against 7.8 there), which took 284 CPU minutes and 48 minutes of wall time. The specification check is bound by the eight cores, because its 43 runs keep them busy from start to end, and the planted faults add the model bench at three corners after it.
+In that run signoff used the eight cores as eight slots. The loop and model benches each keep two ngspice processes busy, so the machine ran 10 to 12 processes for most of the specification check, and the benches took 15 to 65% more CPU time than in the CI run of 9d2324c (the dnl bench least, the model bench most). The drawn ring's 422 coupling capacitors, its longer zero-detuning searches and the heavier load may each add to that, and they were not separated. A loop bench took up to 55 minutes of wall time there and a model bench 26, near their allowances of 60 and 30 minutes, so they now get 90 and 60. signoff splits its slots evenly over the three planted faults, and two of them take seconds, so the bias fault's model bench ran its three corners in two waves on two slots. `make check` now gives signoff twelve slots (SIGNOFF_JOBS), so that those three run at once. No whole CI run with twelve slots was made.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
 
