@@ -108,7 +108,7 @@ Every bench prints `cpu_minutes`, the user and system time of its own process an
 | sampler | | | 5.02 | | 5.0 |
 | logic | 0.45 | | | | 0.5 |
 
-The specification check of that run took 5987 s (100 minutes) and about 719 CPU minutes. The planted faults and the ring's configuration followed, with the model bench at three corners under the bias fault in two waves of two slots. The specification check ended OPEN: every item that failed stands in `signoff/pending`. FAULTS_TEXT This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48, which took 284 CPU minutes and 48 minutes of wall time on the schematic.
+The specification check of that run took 5987 s (100 minutes) and about 719 CPU minutes. The planted faults and the ring's configuration followed, with the model bench at three corners under the bias fault in two waves of two slots. The specification check ended OPEN: every item that failed stands in `signoff/pending`. Under the bias fault rj_ps read 23.63 ps at tt and 15.44 at slow, so the fault is caught. The fault phase was still running its third corner about 28 minutes after the check ended, so the whole run's wall time is not given here. This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48, which took 284 CPU minutes and 48 minutes of wall time on the schematic.
 
 In that run signoff used the eight cores as eight slots. The loop and model benches each keep two ngspice processes busy, so the machine ran 10 to 12 processes for most of the specification check, and the benches took 15 to 65% more CPU time than in the CI run of 9d2324c (the dnl bench least, the model bench most). The drawn ring's 422 coupling capacitors, its longer zero-detuning searches and the heavier load may each add to that, and they were not separated. A loop bench took up to 55 minutes of wall time there and a model bench 26, near their allowances of 60 and 30 minutes, so they now get 90 and 60. signoff splits its slots evenly over the three planted faults, and two of them take seconds, so the bias fault's model bench ran its three corners in two waves on two slots. `make check` now gives signoff twelve slots (SIGNOFF_JOBS), so that those three run at once. No whole CI run with twelve slots was made.
 
