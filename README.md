@@ -39,7 +39,7 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc 
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
 | route_violations | none | none | flow script not built | open |
-| ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit bb44686 (the layout of fa278cc) | met |
+| ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
 | injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
 | injection_zero_shift (project) | at most 1 code | 0.073 (tt, N = 16); 0.006 to 0.055 elsewhere | extracted, injection bench | met |

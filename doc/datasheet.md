@@ -30,7 +30,7 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of fa278cc, a run of `signoff run signoff/ilcm.toml` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit bb44686, which draws the same layout. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of fa278cc, a run of `signoff run signoff/ilcm.toml` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -91,7 +91,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, neve
 
 ## Layout
 
-The ring cell is drawn by `layout/ring.py` (`make gds`) and checked by `signoff run signoff/ring.toml`: the kit's KLayout rules and Magic's full rules, LVS by Magic and netgen, and capacitance extraction. It measures 1733.8 µm² (signoff's lvs figure). The eight ring nodes carry 13.6 to 19.3 fF of wiring each, the most on p1 and n1, which also hold the injection switch, and the sampler inputs 6.3 and 6.4 fF (`build/extracted/ring.spice`, commit 0fa73c3). From a 1.36 V ring supply the drawn ring runs at 866.8 MHz at slow, 985.5 MHz at tt and 1124.4 MHz at fast (the reach deck, extracted, `signoff sim signoff/ring.toml reach` on commit bb44686), 0.74 to 0.77 of its bare schematic.
+The ring cell is drawn by `layout/ring.py` (`make gds`) and checked by `signoff run signoff/ring.toml`: the kit's KLayout rules and Magic's full rules, LVS by Magic and netgen, and capacitance extraction. It measures 1733.8 µm² (signoff's lvs figure). The eight ring nodes carry 13.6 to 19.3 fF of wiring each, the most on p1 and n1, which also hold the injection switch, and the sampler inputs 6.3 and 6.4 fF (`build/extracted/ring.spice`, commit 0fa73c3). From a 1.36 V ring supply the drawn ring runs at 866.8 MHz at slow, 985.5 MHz at tt and 1124.4 MHz at fast (the reach deck, extracted, `signoff sim signoff/ring.toml reach` on commit fa278cc), 0.74 to 0.77 of its bare schematic.
 
 ![Ring cell layout](img/ring_layout.png)
 
