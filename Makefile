@@ -12,6 +12,7 @@ all: cosim
 -include mk/cosim.mk
 -include mk/crossings.mk
 -include mk/trim.mk
+-include mk/fallback.mk
 
 # unit tests of the measurement code and the logic
 test: cosim

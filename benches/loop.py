@@ -1,4 +1,16 @@
-"""Closed loop on transistors, co-simulated with the logic."""
+"""Closed loop on transistors, co-simulated with the logic.
+
+The whole deck settles on transistors: it starts eight fine codes off zero
+detuning with the reference 100 ps late, runs 40 reference cycles and
+judges cycles 31 to 40, then takes a 100 ps reference phase step.
+
+With ILCM_LOOP_FALLBACK=1 the specification's fallback, for a machine on
+which that run takes over 30 minutes a corner, stands in for it: a settling
+run of the logic around the behavioural ring, TDC, counter and sampler,
+fitted to this corner's ring search and injection curve, and then the whole
+transistor deck started from its settled state with the pulse on the held
+crossing, judged over ten cycles and then stepped.
+"""
 
 import io
 import multiprocessing
@@ -6,6 +18,7 @@ import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,12 +34,32 @@ ROOT = Path(__file__).resolve().parents[1]
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-CYCLES = 40
 STEP_CYCLES = 12
-FIRST_JUDGED = 31
-START_ERROR = 100e-12
 PHASE_STEP = 100e-12
+# the settling run, on transistors or behavioural, starts with the fine
+# code eight steps off and the reference 100 ps late
+START_ERROR = 100e-12
 FINE_OFFSET = 8
+SETTLE_CYCLES = 40
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Cycles of the whole deck before the step, the first judged one, and
+    whether the deck starts in lock from a behavioural settling run."""
+
+    cycles: int
+    first_judged: int
+    fallback: bool
+
+
+# the whole settling run on transistors, judged over cycles 31 to 40
+WHOLE = Plan(cycles=SETTLE_CYCLES, first_judged=31, fallback=False)
+# The fallback's deck starts in lock and judges cycles 7 to 16: six cycles
+# let the regulator, whose nodes take about 100 ns to follow a new load,
+# take up the injection's load, and the logic ignores the first two bb
+# samples.
+FALLBACK = Plan(cycles=16, first_judged=7, fallback=True)
 # CAL from mid trim to either end of the trim and 8 cycles there, the
 # longest that it can run before it ends or fails
 CAL_CYCLES = 44
@@ -275,11 +308,55 @@ def loop_timing(coarse, fine, state):
     return ringdeck.injection_timing(deck, "xana.", "timing")
 
 
-def closed_loop(ratio, coarse, fine, trim, state, timing):
-    """Whole deck in tracking, fine code off and the reference late by the
-    start error, then a reference phase step."""
-    edges = reference_edges(ringdeck.first_edge_time(timing, START_ERROR, FIRST_EDGE), CYCLES + STEP_CYCLES + 1,
-                            step_from=CYCLES, step=PHASE_STEP)
+def settle_fit(target, slope, beta):
+    """Behavioural block parameters fitted to this corner: the ring's fine
+    gain from its zero-detuning search, a band as 80 fine codes, and beta
+    from the injection curve measured on the injection deck."""
+    if not (slope > 0 and target > 0 and beta > 0):
+        raise SimulationError(f"no behavioural fit from fine gain {slope} Hz, target {target} Hz, beta {beta}")
+    return {"fine_gain": slope / target, "band_gain": COARSE_IN_FINE * slope / target, "beta": beta}
+
+
+def settled_code(rows):
+    """Band of the last row and the mean fine code over the rows in that
+    band, rounded: the state in which the transistor deck starts."""
+    if not rows:
+        raise SimulationError("no settled cycles to start from")
+    band = rows[-1]["coarse"]
+    codes = [row["integrator"] / 64 for row in rows if row["coarse"] == band]
+    return band, int(round(float(np.mean(codes))))
+
+
+def settling_run(ratio, band, centre, fit):
+    """The fallback's settling run: the logic in tracking around the
+    behavioural ring, TDC, counter and sampler, from the fine code eight
+    steps off zero detuning and a reference 100 ps late, for 40 cycles.
+    Returns its figures and the band and fine code of its settled state."""
+    from benches.behavioural import __main__ as behavioural
+
+    period = 1 / (ratio * F_REF)
+    preset = Preset(ratio=ratio, coarse=band, fine=int(round(centre)) + FINE_OFFSET, trim=TRIM_MID,
+                    mode=TRACK, skip=2, trim_invert=TRIM_INVERT)
+    trace, phases = behavioural.run(f"settle_{ratio}", preset, SETTLE_CYCLES, START_ERROR / period,
+                                    run_folder(), fine_zero=centre, coarse_center=band, fit=fit)
+    window = trace[-behavioural.LAST:]
+    error_ps = np.abs(behavioural.wrapped(phases[-behavioural.LAST:])) * period * 1e12
+    figures = {
+        "settle_locked_cycles": int(np.sum(error_ps < behavioural.TRACK_ERROR_PS)),
+        "settle_phase_error_max_ps": float(np.max(error_ps)),
+        "settle_offset_codes": float(np.mean([COARSE_IN_FINE * (row["coarse"] - band) + row["integrator"] / 64
+                                              for row in window]) - centre),
+    }
+    return figures, settled_code(window)
+
+
+def closed_loop(ratio, coarse, fine, trim, state, timing, plan=WHOLE):
+    """Whole deck in tracking, then a reference phase step: from the fine
+    code given with the reference late by the start error, or with the
+    fallback's plan in lock, the pulse on the held crossing."""
+    error = 0.0 if plan.fallback else START_ERROR
+    edges = reference_edges(ringdeck.first_edge_time(timing, error, FIRST_EDGE), plan.cycles + STEP_CYCLES + 1,
+                            step_from=plan.cycles, step=PHASE_STEP)
     stop = edges[-1] + 1e-9
     preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=trim, mode=TRACK, skip=2,
                     trim_invert=TRIM_INVERT)
@@ -324,8 +401,8 @@ def sign_changes(bb_samples):
     return int(np.count_nonzero(np.diff(np.asarray(bb_samples)) != 0))
 
 
-def model_response(ratio, band, slope, trim, curve, rows, lead_error):
-    """The model's response to the same step, started from the loop's state at edge 40.
+def model_response(ratio, band, slope, trim, curve, rows, lead_error, plan=WHOLE):
+    """The model's response to the same step, started from the loop's state at the step.
 
     The ring's zero detuning sits at the loop's settled code, so that the
     model starts in the same equilibrium, and its fine gain is the one
@@ -338,7 +415,7 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     # The logic may settle in the band below the search's (fine code near 0
     # moves to coarse - 1 and fine + 80), so the settled code counts the
     # loop's own coarse code in fine units.
-    window = rows[FIRST_JUDGED - 1:CYCLES]
+    window = rows[plan.first_judged - 1:plan.cycles]
     settled = np.mean([COARSE_IN_FINE * row["coarse"] + row["integrator"] / 64 for row in window])
     target = ratio * F_REF
     bands = []
@@ -348,8 +425,8 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error):
     parameters = Parameters(alpha=1.0, bands=tuple(bands), correction=curve,
                             sampler_offset=-(trim - TRIM_MID) * 2.5e-12, trim_step=2.5e-12)
 
-    before = rows[CYCLES - 2]
-    samples = [row["bb"] for row in rows[2:CYCLES - 1]]
+    before = rows[plan.cycles - 2]
+    samples = [row["bb"] for row in rows[2:plan.cycles - 1]]
     changes = min(sign_changes(samples), 2)
     start = Start(
         writes=[(0x0, 0), (0x1, ratio), (0x7, before["coarse"]), (0x8, before["fine"]),
@@ -410,6 +487,16 @@ def collect(future):
     return value, minutes
 
 
+def loop_plan(text):
+    """The fallback's plan when ILCM_LOOP_FALLBACK is 1, the whole settling
+    run on transistors when it is unset or 0."""
+    if text is None or text.strip() == "0":
+        return WHOLE
+    if text.strip() == "1":
+        return FALLBACK
+    raise SimulationError(f"ILCM_LOOP_FALLBACK is {text!r}, not 0 or 1")
+
+
 def held_trim(text):
     """Trim code given in ILCM_HELD_TRIM, or None to run CAL."""
     if text is None:
@@ -423,6 +510,7 @@ def main():
     # A trim held from another run (ILCM_HELD_TRIM) replaces CAL, so that a
     # trim found at one temperature can be run at another.
     held = held_trim(os.environ.get("ILCM_HELD_TRIM"))
+    plan = loop_plan(os.environ.get("ILCM_LOOP_FALLBACK"))
     ratio = int(round(float(os.environ.get("SIGNOFF_RATIO", "16"))))
     target = ratio * F_REF
     output_period = 1 / target
@@ -438,18 +526,23 @@ def main():
     print(f"zero detuning: coarse {band}, fine {fine_zero}, {frequency / 1e6:.3f} MHz,"
           f" fine gain {slope / 1e3:.1f} kHz a code", flush=True)
     search_minutes = cpu_minutes() - began
-    fine_start = fine_zero + FINE_OFFSET
+    # the zero-detuning code between fine codes, from the search's last run
+    centre = fine_zero + (target - frequency) / slope
 
     # Run the timing decks, CAL and the curve in two worker processes, and
-    # the whole deck here once CAL and its timing are done, so that at most
-    # two ngspice run at once. Each process counts its own CPU time, and the
-    # workers end only after the whole deck, so this process's count over
-    # the whole deck holds that deck alone.
+    # the whole deck here, so that at most two ngspice run at once. The
+    # whole settling run starts as soon as CAL is done, the curve going on
+    # beside it; the fallback's settling run takes beta from the curve, so
+    # its deck waits for the curve. Each process counts its own CPU time,
+    # and the workers end only after the whole deck, so this process's count
+    # over the whole deck holds that deck alone.
     print(f"timing, CAL and curve decks on {WORKERS} worker processes, their lines follow in order",
           flush=True)
+    settle, settle_minutes = {}, 0.0
     with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
         cal_timing = pool.submit(charged, injection.timing, band, fine_zero, state, "cal_timing")
-        whole_timing = pool.submit(charged, loop_timing, band, fine_start, state)
+        whole_fine = fine_zero if plan.fallback else fine_zero + FINE_OFFSET
+        whole_timing = pool.submit(charged, loop_timing, band, whole_fine, state)
 
         # time the held crossing and the pulse on the injection deck
         injection_timing, timing_minutes = collect(cal_timing)
@@ -463,18 +556,43 @@ def main():
         else:
             trim, cal_error, cal_end, cal_minutes = held, 0, 0, 0.0
             print(f"trim held from another run: {trim}, CAL not run", flush=True)
-
-        # run the loop and the step on the whole deck, the curve going on
         whole_deck_timing, minutes = collect(whole_timing)
         timing_minutes += minutes
-        print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
-              f" {PHASE_STEP * 1e12:.0f} ps step at edge {CYCLES + 1}", flush=True)
+
+        if plan.fallback:
+            # the injection's correction curve at the zero-detuning code
+            (curve, beta), curve_minutes = collect(measured)
+
+            # settling run: behavioural blocks fitted to this corner
+            began = cpu_minutes()
+            fit = settle_fit(target, slope, beta)
+            print(f"settling run (behavioural ring, TDC, counter and sampler, fitted here): zero detuning at"
+                  f" fine {centre:.2f} in band {band}, fine gain {fit['fine_gain'] * 100:.5f}% a code,"
+                  f" beta {beta:.4f}; start at fine {int(round(centre)) + FINE_OFFSET},"
+                  f" reference {START_ERROR * 1e12:.0f} ps late, {SETTLE_CYCLES} cycles", flush=True)
+            settle, (start_band, fine_start) = settling_run(ratio, band, centre, fit)
+            settle_minutes = cpu_minutes() - began
+            for name, value in settle.items():
+                print(f"settling run: {name} = {value:.3f}" if isinstance(value, float)
+                      else f"settling run: {name} = {value}", flush=True)
+            if start_band != band:
+                raise SimulationError(f"the settling run ended in band {start_band}, the search's is {band}")
+            print(f"loop start (transistors, in lock from the settling run): fine {fine_start}, trim {trim},"
+                  f" pulse on the held crossing, {PHASE_STEP * 1e12:.0f} ps step at edge {plan.cycles + 1}",
+                  flush=True)
+        else:
+            fine_start = whole_fine
+            print(f"loop start: fine {fine_start}, trim {trim}, reference {START_ERROR * 1e12:.0f} ps late,"
+                  f" {PHASE_STEP * 1e12:.0f} ps step at edge {plan.cycles + 1}", flush=True)
+
+        # run the loop and the step on the whole deck
         began = cpu_minutes()
-        log, stop, edges = closed_loop(ratio, band, fine_start, trim, state, whole_deck_timing)
+        log, stop, edges = closed_loop(ratio, band, fine_start, trim, state, whole_deck_timing, plan)
         loop_minutes = cpu_minutes() - began
 
-        # measure the injection's correction curve at the zero-detuning code
-        (curve, beta), curve_minutes = collect(measured)
+        if not plan.fallback:
+            # the injection's correction curve at the zero-detuning code
+            (curve, beta), curve_minutes = collect(measured)
 
     table = read_table(run_folder() / "loop.txt")
     level = supply() / 2
@@ -483,8 +601,8 @@ def main():
     if len(reference) != len(edges):
         raise SimulationError(f"{len(reference)} reference edges, expected {len(edges)}")
 
-    # judge cycles 31 to 40 on the unstepped grid
-    judged_edges = reference[FIRST_JUDGED - 1:CYCLES + 1].copy()
+    # judge the ten cycles before the step on the unstepped grid
+    judged_edges = reference[plan.first_judged - 1:plan.cycles + 1].copy()
     judged_edges[-1] -= PHASE_STEP
     start, end = judged_edges[0], judged_edges[-1]
     locked = measure.locked_cycles(judged_edges, output, ratio, output_period / 8)
@@ -505,31 +623,34 @@ def main():
         print(f"spur not measured: {error}")
 
     trace = read_trace(log)
-    if len(trace) < CYCLES + STEP_CYCLES:
-        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES + STEP_CYCLES}")
+    if len(trace) < plan.cycles + STEP_CYCLES:
+        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {plan.cycles + STEP_CYCLES}")
     print("cycle  coarse  fine  integrator  trim  bb  slot")
-    for row in trace[:CYCLES + STEP_CYCLES]:
+    for row in trace[:plan.cycles + STEP_CYCLES]:
         print(f"{row['cycle']:5d} {row['coarse']:7d} {row['fine']:5d} {row['integrator']:11d}"
               f" {row['trim']:5d} {row['bb']:3d} {row['slot']:5d}")
-    window = trace[FIRST_JUDGED - 1:CYCLES]
+    window = trace[plan.first_judged - 1:plan.cycles]
     slots = sorted({row["slot"] for row in window})
     settled = np.mean([80 * row["coarse"] + row["integrator"] / 64 for row in window])
     rejected = [slot for slot in slots if not crossing_accepted(slot, Preset.target)]
     print(f"tdc slots in lock: {slots}, " + (f"slots {rejected} fail the logic's crossing check"
                                             if rejected else "every one passes the logic's crossing check"))
 
-    # step response against the model from the state at edge 40
+    # step response against the model from the state at the step
     shifts = edges - reference_edges(edges[0], len(edges))
     try:
         leads = measure.ring_leads(reference, output, output_period)
-        baseline = float(np.mean(leads[FIRST_JUDGED - 1:CYCLES]))
-        measured = measure.step_response(leads[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
-                                         shifts[CYCLES + 1:CYCLES + STEP_CYCLES + 1],
+        baseline = float(np.mean(leads[plan.first_judged - 1:plan.cycles]))
+        measured = measure.step_response(leads[plan.cycles + 1:plan.cycles + STEP_CYCLES + 1],
+                                         shifts[plan.cycles + 1:plan.cycles + STEP_CYCLES + 1],
                                          PHASE_STEP, baseline, output_period)
         print("transistor response: " + " ".join(f"{value:.3f}" for value in measured))
+        # the fallback's check of the sign: the output follows a late
+        # reference, so the ring's phase moves the way of the step
+        figures["correction_sign"] = "1" if np.mean(measured) > 0 else "-1"
         began = cpu_minutes()
         modelled = model_response(ratio, band, slope, trim, curve, trace,
-                                  float(leads[CYCLES - 1] - baseline))
+                                  float(leads[plan.cycles - 1] - baseline), plan)
         model_minutes = cpu_minutes() - began
         print("model response:      " + " ".join(f"{value:.3f}" for value in modelled))
         figures["agreement_pct"] = f"{measure.agreement_pct(measured, modelled):.2f}"
@@ -547,6 +668,7 @@ def main():
     print(f"curve_cpu_minutes = {curve_minutes:.2f}")
     print(f"cal_cpu_minutes = {cal_minutes:.2f}")
     print(f"loop_cpu_minutes = {loop_minutes:.2f}")
+    print(f"settle_cpu_minutes = {settle_minutes:.2f}")
     print(f"model_cpu_minutes = {model_minutes:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
@@ -557,6 +679,10 @@ def main():
     print(f"cal_failed = {cal_error}")
     print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
     print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
+    for name, value in settle.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"loop_fallback = {int(plan.fallback)}")
+    print(f"start_fine = {fine_start}")
     print(f"locked_cycles = {locked}")
     for name, value in figures.items():
         print(f"{name} = {value}")

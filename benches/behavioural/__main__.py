@@ -35,8 +35,12 @@ TRACK_CONTROL = TRACK | ALL_ENABLES << 2
 STATE_ACQUIRE, STATE_TRACK = 4, 7
 
 
-def deck(title, preset, cycles, excess_phase, table, write=None, fine_zero=FINE_ZERO):
+def deck(title, preset, cycles, excess_phase, table, write=None, fine_zero=FINE_ZERO,
+         coarse_center=COARSE_CENTER, fit=None):
+    """Behavioural loop deck; fit holds block parameters (fine_gain,
+    band_gain, beta) that replace the defaults of blocks.sp."""
     ring_period = 1 / (preset.ratio * REFERENCE)
+    fitted = "".join(f" {name}={value:.6g}" for name, value in (fit or {}).items())
     stop = EDGE + (cycles + 0.5) / REFERENCE
     max_step = ring_period / STEPS_PER_RING_CYCLE
     half = 0.5 / REFERENCE - 100e-12
@@ -57,7 +61,7 @@ xblocks ref coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 inj_en
 + tdc0 tdc1 tdc2 tdc3 count0 count1 count2 count3 count4 bb th ilcm_behavioural
 + ratio={preset.ratio} fref={REFERENCE} fine_center={fine_zero}
-+ coarse_center={COARSE_CENTER} edge={EDGE} phase0={PHASE0} vdd={VDD}
++ coarse_center={coarse_center} edge={EDGE} phase0={PHASE0} vdd={VDD}{fitted}
 
 * wire
 {wires}
@@ -85,10 +89,11 @@ def wrapped(phase):
     return phase - np.floor(phase + 0.5)
 
 
-def run(name, preset, cycles, excess_phase, folder, write=None, fine_zero=FINE_ZERO):
+def run(name, preset, cycles, excess_phase, folder, write=None, fine_zero=FINE_ZERO,
+        coarse_center=COARSE_CENTER, fit=None):
     table = folder / f"{name}.txt"
     text = deck(f"behavioural loop, {name}", preset, cycles, excess_phase, table.name,
-                write, fine_zero)
+                write, fine_zero, coarse_center, fit)
     log = spice.run(text, name, folder=folder)
     trace = read_trace(log)
     if len(trace) < cycles - 1:

@@ -20,13 +20,19 @@ bband band 0 v = (v(coarse0) + 2*v(coarse1) + 4*v(coarse2) + 8*v(coarse3)
 * injection window, after the sampling edge
 vwindow window 0 PULSE(0 1 {edge + 50e-12} 20p 20p 100p {1/fref})
 
+* excess phase held from the window's start, so that one window removes
+* beta of the phase that it found; a beta above 1 overshoots, as a strong
+* pulse does on the ring (the hold follows th within 1 ns between windows)
+chold held 0 1p
+bhold 0 held i = 1e-3 * (v(th) - v(held)) * (1 - v(window))
+
 * excess phase: detuning, plus the injection pull during the window
 cth th 0 1n
 rth th 0 1e12
 bth 0 th i = 1e-9 * ratio * fref * (fine_gain * (v(code) - fine_center)
 + + band_gain * (v(band) - coarse_center))
-+ - 1e-9 * ln(1 / (1 - beta)) / window_area * v(window) * v(inj_en) / vdd
-+ * (v(th) - floor(v(th) + 0.5))
++ - 1e-9 * beta / window_area * v(window) * v(inj_en) / vdd
++ * (v(held) - floor(v(held) + 0.5))
 
 * ring phase and its Johnson code, tdc[k-1] high when stage k is low
 bphi phi 0 v = ratio * fref * (time - edge) + phase0 + v(th)
