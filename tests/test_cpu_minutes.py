@@ -18,7 +18,9 @@ def test_counts_a_finished_child():
     subprocess.run([sys.executable, "-c", BURN.format(seconds=0.6)], check=True)
     spent = (spice.cpu_minutes() - before) * 60
     print(f"child burnt 0.6 s, counted {spent:.3f} s")
-    assert 0.6 <= spent < 1.0
+    # a child's time counts in whole clock ticks of 10 ms, so it can fall a
+    # tick or two short; a missed or doubled child lies far outside
+    assert 0.57 <= spent < 1.0
 
 
 def test_counts_the_process_itself():

@@ -39,7 +39,10 @@ def test_lines_value_and_cpu_of_a_call():
     assert value == (0.3, 0.6)
     assert error is None
     assert lines == "burning 0.3 s here and 0.6 s in a child\n"
-    assert 0.9 <= minutes * 60 < 1.4
+    # A child's time counts in whole clock ticks of 10 ms, so the sum can
+    # fall a tick or two short of the burnt seconds; a missed or doubled
+    # part still lies far outside.
+    assert 0.85 <= minutes * 60 < 1.4
 
 
 def test_a_failed_call_keeps_its_lines_and_error():
@@ -71,8 +74,9 @@ def test_cpu_counted_in_a_worker_process(capsys):
         (_, short_minutes), (_, long_minutes) = loop.collect(short), loop.collect(long)
         with pytest.raises(SimulationError, match="worker failed"):
             loop.collect(failed)
-    assert 0.4 <= short_minutes * 60 < 0.8
-    assert 1.2 <= long_minutes * 60 < 1.7
+    # a child's time counts in whole clock ticks of 10 ms (see above)
+    assert 0.35 <= short_minutes * 60 < 0.8
+    assert 1.15 <= long_minutes * 60 < 1.7
     assert capsys.readouterr().out.endswith(
         "burning 0.2 s here and 0.2 s in a child\nburning 0.3 s here and 0.9 s in a child\nabout to fail\n")
 
