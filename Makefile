@@ -39,10 +39,16 @@ sim: cosim
 	echo "== signoff sim"; cat $(SIM_OUT).log; exit $$status
 
 # signoff's slots for bench runs
-# The loop and model benches run two processes each, and signoff splits the
-# slots evenly over the planted faults, two of which take seconds, so twelve
-# slots let the bias fault's model bench run its three corners at once.
-SIGNOFF_JOBS ?= 12
+# signoff starts the runs in the order of the rows (tuning, dnl, loop,
+# model, then the rest), and with twelve slots the last loop run waited 8
+# minutes for one in the CI run of e144706. Sixteen let every
+# loop and model run start once the first dnl runs end; the shorter
+# benches lower their own priority, so those chains keep the cores. An
+# ngspice run holds about 520 MB, so sixteen slots, the loop and model
+# benches with two ngspice each, stay within 13 GB. signoff splits the
+# slots evenly over the three planted faults, so the bias fault's model
+# bench still runs its three corners at once.
+SIGNOFF_JOBS ?= 16
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test gds

@@ -235,12 +235,14 @@ def reference_source(edges):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50\n"
 
 
-def calibrate(ratio, coarse, fine, state, timing):
+def calibrate(ratio, coarse, fine, state, timing, carry=False):
     """CAL through the logic on the injection deck, from the zero-detuning code.
 
     The deck is the one that found the code, so the ring runs as it did in
     the search. The logic's out_en drives a gate load of its own, because
-    the output buffer stays on as the ring's load.
+    the output buffer stays on as the ring's load. With carry, the deck also
+    writes the regulator's nets, and their mean over the last nanoseconds
+    is returned as the injected ring's state, else None.
     """
     edges = reference_edges(ringdeck.first_edge_time(timing, 0.0, FIRST_EDGE), CAL_CYCLES + 1)
     stop = edges[-1] + 2e-9
@@ -263,9 +265,14 @@ def calibrate(ratio, coarse, fine, state, timing):
     # code two cycles after CAL ends, a failed CAL acquires with injection off).
     fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
     conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
-    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, [], "cal",
+    carried = [f"v({net})" for net in ringdeck.CARRIED] if carry else []
+    deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, carried, "cal",
                       conditions, ["v(drive_fine0)", "v(drive_inj_en)"])
     log = run(deck, "cal")
+    injected_state = None
+    if carry:
+        table = read_table(run_folder() / "cal.txt")
+        injected_state = ringdeck.final_state(table, float(table["time"][-1]))
 
     # read the trim where CAL ended
     trace = read_trace(log)
@@ -283,7 +290,7 @@ def calibrate(ratio, coarse, fine, state, timing):
               flush=True)
     else:
         print(f"CAL ended at cycle {cycle} with trim {trim}", flush=True)
-    return trim, int(failed != 0), cycle
+    return trim, int(failed != 0), cycle, injected_state
 
 
 def cal_outcome(trace):
@@ -538,24 +545,35 @@ def main():
     # over the whole deck holds that deck alone.
     print(f"timing, CAL and curve decks on {WORKERS} worker processes, their lines follow in order",
           flush=True)
-    settle, settle_minutes = {}, 0.0
+    settle, settle_minutes, deck_state = {}, 0.0, state
     with ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
         cal_timing = pool.submit(charged, injection.timing, band, fine_zero, state, "cal_timing")
         whole_fine = fine_zero if plan.fallback else fine_zero + FINE_OFFSET
-        whole_timing = pool.submit(charged, loop_timing, band, whole_fine, state)
+        if not plan.fallback:
+            whole_timing = pool.submit(charged, loop_timing, band, whole_fine, state)
 
         # time the held crossing and the pulse on the injection deck
         injection_timing, timing_minutes = collect(cal_timing)
 
         # calibrate the sampler at that code, or hold the given trim
         if held is None:
-            cal = pool.submit(charged, calibrate, ratio, band, fine_zero, state, injection_timing)
+            cal = pool.submit(charged, calibrate, ratio, band, fine_zero, state, injection_timing, plan.fallback)
         measured = pool.submit(charged, measured_curve, band, fine_zero, frequency, state, injection_timing)
         if held is None:
-            (trim, cal_error, cal_end), cal_minutes = collect(cal)
+            (trim, cal_error, cal_end, injected_state), cal_minutes = collect(cal)
         else:
-            trim, cal_error, cal_end, cal_minutes = held, 0, 0, 0.0
+            trim, cal_error, cal_end, cal_minutes, injected_state = held, 0, 0, 0.0, None
             print(f"trim held from another run: {trim}, CAL not run", flush=True)
+        if plan.fallback:
+            # The fallback's deck starts its regulator where CAL left it, with
+            # the ring injected at the zero-detuning code, not from the
+            # free-running search, whose slow nodes would take longer than
+            # the deck to settle; its timing deck starts there too.
+            if injected_state is not None:
+                deck_state = injected_state
+                print("regulator at the start: " + ", ".join(f"{net} {value:.4f} V (search {state[net]:.4f})"
+                                                             for net, value in injected_state.items()), flush=True)
+            whole_timing = pool.submit(charged, loop_timing, band, whole_fine, deck_state)
         whole_deck_timing, minutes = collect(whole_timing)
         timing_minutes += minutes
 
@@ -587,7 +605,7 @@ def main():
 
         # run the loop and the step on the whole deck
         began = cpu_minutes()
-        log, stop, edges = closed_loop(ratio, band, fine_start, trim, state, whole_deck_timing, plan)
+        log, stop, edges = closed_loop(ratio, band, fine_start, trim, deck_state, whole_deck_timing, plan)
         loop_minutes = cpu_minutes() - began
 
         if not plan.fallback:

@@ -283,12 +283,16 @@ def ring_noise(label, vring, voltages):
     body = [f"vclamp_{node} xring.{node} 0 {voltages[node][0]:.6f}" for node in RING_NODES]
     body += [f"hsense sense 0 vclamp_{KICKED} 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
 
-    # Each noise analysis adds two plots, so point k's spectra are in plot noise(2k+1).
+    # Each noise analysis adds two plots, the spectra in the first. Every
+    # point's plots are destroyed once written, so the next point's spectra
+    # are in plot noise1 again: kept, the 64 plots held 4.4 GB at the end of
+    # the deck, and with them gone it holds 0.5 GB and writes the same
+    # tables byte for byte (doc/notes/model-bench-cost.md).
     control = []
     for index in range(BIAS_POINTS):
         control += [f"alter vclamp_{node} dc={voltages[node][index]:.6f}" for node in RING_NODES]
-        control += [f"noise v(sense) vnoise_in {NOISE_SWEEP} 1", f"setplot noise{2 * index + 1}",
-                    f"wrdata noise_{label}_{index:02d}.txt all"]
+        control += [f"noise v(sense) vnoise_in {NOISE_SWEEP} 1", "setplot noise1",
+                    f"wrdata noise_{label}_{index:02d}.txt all", "destroy all"]
     run(ring_deck(f"* ring noise at {BIAS_POINTS} bias points", vring, body, control), f"noise_{label}")
 
     white, flicker, freq = {}, {}, None

@@ -95,3 +95,9 @@ The bench of 0aea999 still catches the planted fault tests/faults/circuit_bias_c
 - The KLU solver on the kick transient. Over the first 30 ns, device evaluation took 70% of the transient time, and KLU moved the written table without a clear gain (17.8 s against 16.2 s with the default solver, run side by side).
 
 The kick transients (KICKS = 24, 200 steps a cycle), the probe of eight edges and the sweep of three settling edges and eleven moves were not shortened, because each is at the length that its reading needs.
+
+## Memory of the device-noise deck
+
+The device-noise deck runs 32 noise analyses in one ngspice, one for each bias point of the ring's cycle. Each analysis adds two plots, and the deck kept all 64 to its end. Run alone with `/usr/bin/time -v ngspice -b` on the deck of a model bench at tt (N = 12, e144706 with the extracted ring), it reached 4.39 GB and took 15.5 s. With every point's plots destroyed once written, and the spectra read from plot noise1 each time, it holds 0.52 GB, takes 9.2 s, and its 32 tables are the same byte for byte (compared at points 0, 1, 5, 17 and 31). With 4.4 GB each, three model benches at once would have taken more than half of the machine's 23 GB while the loop benches ran.
+
+A first try added the destroy but kept reading plot noise(2k+1): after the destroy those names no longer held point k's spectra, and the tables from point 1 on differed. Reading plot noise1 mended it.
