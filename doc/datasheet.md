@@ -26,7 +26,48 @@ Inside the IP the analog top and the logic exchange these signals:
 
 ## Operating modes
 
-After reset the mode register reads 3 (sequence), and the sequencer takes the IP to a locked clock with no register write: BIAS, RING, SEARCH, ACQUIRE, INJECT, CAL, TRACK and LOCKED, where out_en rises. Write the ratio within the BIAS time, or later to restart the search. `doc/sequence.md` describes each state, the lock rule, loss of lock and FAIL. Modes 0 to 2 are for bring-up and benches: mode 0 (manual) holds the written codes, trim and enables, and modes 1 and 2 run the acquisition or the tracking loop alone from the manual codes.
+After reset the mode register reads 3 (sequence), and the sequencer takes the IP to a locked clock with no register write: BIAS, RING, SEARCH, ACQUIRE, INJECT, CAL, TRACK and LOCKED, where out_en rises and clk_out starts. Write the ratio within the BIAS time (6 us at the reset value), or later to restart the search. `doc/sequence.md` describes each state, the lock rule, loss of lock and FAIL.
+
+| Mode | Name | Use |
+| --- | --- | --- |
+| 3 | sequence | reset value: the sequencer drives the codes, the trim and every enable |
+| 0 | manual | bring-up: the written codes, trim and enables drive the analog top directly |
+| 1 | acquire | bench: the PI loop runs from the manual codes, with the written enables |
+| 2 | track | bench: with inj_en written, the bang-bang integrator runs from the manual codes |
+
+### Bring-up in manual mode
+
+Manual mode lets a test program step through the sequence by hand and read each block. The steps below follow the sequencer's own order, with the register addresses of the table under Registers:
+
+1. Hold rst_n low, then release it, and write 0x0 = 0x0000 at once (mode 0, all enables off), before the BIAS time ends.
+2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.49 to 6.02 us over the corners (model bench, CI run of fa278cc).
+3. Write the codes at 0x7 (coarse) and 0x8 (fine), then 0x0 = 0x000C (bias_en, ring_en). The ring runs free, and the TDC bits at 0xC follow its phase. Stepping coarse and fine gives the tuning curve. At 800 MHz a band moves the frequency by about 0.95% (the dnl bench's guess from the extracted ring), and a fine code by 0.017% at tt (model bench, N = 16).
+4. Write 0x0 = 0x000D (acquire mode, bias_en and ring_en) to let the PI loop find the phase from the manual codes. Read the codes it settles at from 0xB, and the phase error from 0xD.
+5. Write the acquired codes back to 0x7 and 0x8, then write 0x0 = 0x001E (track mode, with inj_en). The bang-bang integrator now holds the fine code on the reference with injection on, and fine at 0xB dithers about the code where bb changes sign. Writing manual_trim at 0x9 moves the sampler's timing and so that code. CAL does the same search for the trim by itself in the sequence.
+6. Write 0x0 = 0x003E (track mode, all four enables) to start clk_out.
+7. Write 0x0 = 0x0003 to hand over to the sequencer, which starts at BIAS.
+
+### Registers
+
+The full map is in `doc/registers.md`. These are the fields an integrator uses:
+
+| Address | Field | Reset | Use |
+| --- | --- | --- | --- |
+| 0x0 [1:0] | mode | 3 | 0 manual, 1 acquire, 2 track, 3 sequence |
+| 0x0 [5:2] | bias_en, ring_en, inj_en, out_en | 0 | enables in modes 0 to 2 |
+| 0x1 [4:0] | ratio | 16 | N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH |
+| 0x5 [15:8] | bias_time | 75 | BIAS time in units of 4 reference cycles (6 us) |
+| 0x7, 0x8, 0x9 | manual_coarse, manual_fine, manual_trim | 32, 64, 32 | codes and trim in manual mode; CAL starts from manual_trim |
+| 0xB | coarse, fine | | codes in use (read only) |
+| 0xC | state, tdc, lock, range_error, calibration_error, crossing_moved | | status (read only) |
+
+### Integration
+
+- **Clocking:** the logic runs on the falling edge of clk_ctrl, the buffered reference, 10 ns after the reference edge. The register port (addr, wdata, we, rdata) is synchronous to that edge, so an SoC drives it from the reference domain.
+- **Supply:** one 1.8 V supply, vdd and vss. The ring's own supply vring is regulated inside the IP.
+- **Reference:** a CMOS clock at 50 MHz, with edges of about 200 ps, through at most 50 ohms. The input load is at most 10 fF.
+- **Output:** clk_out drives 100 fF, and it stays low until LOCKED.
+- **Status:** lock (0xC bit 8) shows the last 32 cycles met the lock rule. calibration_error or range_error with state FAIL means the IP stopped with out_en low, and only a ratio write or reset restarts it.
 
 ## Performance
 
