@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test lint sim logic sizing plots clean gds layout-png
+.PHONY: all check test lint sim logic sizing plots clean gds layout-png flow
 
 all: cosim
 
@@ -57,6 +57,10 @@ check: cosim lint test gds
 # cocotb cases of the logic around the model, in Icarus
 logic:
 	$(PYTHON) -m benches.logic
+
+# the logic through the OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
 
 # gm/ID and delay tables from kit sweeps
 sizing:
