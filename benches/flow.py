@@ -163,6 +163,21 @@ def route_violations(metrics_text, drc_text):
     return count
 
 
+def parse_lvs(text):
+    """1 when netgen's report ends in a unique match with no property error, 0 for any other result."""
+    results = re.findall(r"^Final result:[ \t]*(.*)$", text, re.MULTILINE)
+    if not results:
+        raise FlowError("no final result in the LVS report")
+    result = results[-1].strip()
+    if not result:
+        following = text.split("Final result:")[-1].strip().splitlines()
+        result = following[0].strip() if following else ""
+    if not result:
+        raise FlowError("empty final result in the LVS report")
+    clean = "Property errors were found" not in text and "port errors" not in result
+    return int(result.startswith("Circuits match uniquely") and clean)
+
+
 def run_flow(folder, work):
     """Run flow/run.sh into work, with its log beside, printing each stage as it ends."""
     log_path = folder / "flow.log"
@@ -206,6 +221,41 @@ def run_sta(folder, results, corner):
     return output
 
 
+def run_lvs(folder, results):
+    """Extract the flow's GDS with Magic and compare it with netgen against the powered netlist."""
+    lvs = folder / "lvs"
+    if lvs.exists():
+        shutil.rmtree(lvs)
+    lvs.mkdir()
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
+    environment = dict(os.environ, LVS_GDS=str(results / "6_final.gds"), LVS_TOP=DESIGN, LVS_DIR=str(lvs),
+                       LVS_CELLS=str(kit / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+                       LVS_SETUP=str(kit / "libs.tech/netgen/sky130A_setup.tcl"))
+    for name in ("LVS_GDS", "LVS_CELLS", "LVS_SETUP"):
+        if not Path(environment[name]).exists():
+            raise FlowError(f"missing {environment[name]}")
+
+    # write the netlist with its supplies
+    script = lvs / "powered.tcl"
+    script.write_text(f"read_db {results / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {lvs / 'powered.v'}\n")
+    steps = [("netlist", ["openroad", "-no_init", "-no_splash", "-exit", str(script)]),
+             ("extraction", ["magic", "-dnull", "-noconsole", "-rcfile",
+                             str(kit / "libs.tech/magic/sky130A.magicrc"), str(ROOT / "flow" / "extract.tcl")]),
+             ("comparison", ["netgen", "-batch", "source", str(ROOT / "flow" / "lvs.tcl")])]
+    for name, command in steps:
+        print(f"LVS {name}", flush=True)
+        result = subprocess.run(command, cwd=lvs, env=environment, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+        (lvs / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode:
+            raise FlowError(f"LVS {name} failed, see {lvs / f'{name}.log'}")
+
+    report = lvs / "lvs.rpt"
+    if not report.exists():
+        raise FlowError(f"netgen left no {report}")
+    return parse_lvs(report.read_text())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path,
@@ -221,7 +271,7 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / "base"
 
     # tools and kit
-    for tool in ("openroad", "yosys", "make"):
+    for tool in ("openroad", "yosys", "make", "magic", "netgen"):
         if shutil.which(tool) is None:
             print(f"flow bench cannot run: {tool} is not installed", file=sys.stderr)
             return 1
@@ -250,6 +300,9 @@ def main():
             if not path.exists():
                 raise FlowError(f"the flow left no {path}")
         violations = route_violations(metrics.read_text(), drc.read_text())
+
+        # layout against netlist
+        lvs_match = run_lvs(folder, results)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr, flush=True)
         return 1
@@ -262,6 +315,7 @@ def main():
     print(f"hold_slack_fast_ns = {slack['fast']['hold']:.4f}")
     print(f"route_violations = {violations}")
     print(f"logic_power_mw = {power * 1e3:.3f}")
+    print(f"lvs_match = {lvs_match}")
     print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     return 0
 

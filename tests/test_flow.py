@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import (FlowError, check_corner_order, parse_power, parse_sta, route_violations,
+from benches.flow import (FlowError, check_corner_order, parse_lvs, parse_power, parse_sta, route_violations,
                           run_sta)
 
 CASES = Path(__file__).parent / "cases"
@@ -116,3 +116,24 @@ def test_missing_design_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(FlowError, match="missing Liberty"):
         run_sta(tmp_path, tmp_path / "results", "slow")
+
+
+def test_lvs_known_answer():
+    assert parse_lvs(case("flow_lvs_match.rpt")) == 1
+    assert parse_lvs(case("flow_lvs_pins.rpt")) == 0
+
+
+def test_lvs_other_results():
+    match = case("flow_lvs_match.rpt")
+    assert parse_lvs(match.replace("Circuits match uniquely.", "Netlists do not match.")) == 0
+    assert parse_lvs(match.replace("Circuits match uniquely.", "Circuits match uniquely with port errors.")) == 0
+    assert parse_lvs(match + "Property errors were found.\n") == 0
+    assert parse_lvs(match.replace("Final result: Circuits match uniquely.",
+                                   "Final result:\nCircuits match uniquely.")) == 1
+
+
+def test_garbled_lvs_fails():
+    with pytest.raises(FlowError, match="no final result"):
+        parse_lvs(case("flow_lvs_match.rpt").split("Final result")[0])
+    with pytest.raises(FlowError, match="no final result"):
+        parse_lvs("")
