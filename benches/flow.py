@@ -25,7 +25,7 @@ SDC = ROOT / "flow" / "ilcm_ctrl.sdc"
 # Liberty of each corner; power is judged at the typical one
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1v80"}
 
-STAGE_LINE = re.compile(r"^(\d_\d_\w+)\s+(\d+)\s+(\d+)(\s|$)")
+STAGE_LINE = re.compile(r"^(\d_(?:\d_)?\w+)\s+(\d+)\s+(\d+)(\s|$)")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 # One corner is loaded a session, as in sign-off, so that no latency or
@@ -185,10 +185,13 @@ def run_flow(folder, work):
     with open(log_path, "w") as log:
         process = subprocess.Popen([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        # ORFS repeats every earlier stage in its table at the end
+        seen = set()
         for line in process.stdout:
             log.write(line)
             match = STAGE_LINE.match(line)
-            if match:
+            if match and match.group(1) not in seen:
+                seen.add(match.group(1))
                 print(f"  {match.group(1)}: {match.group(2)} s", flush=True)
         process.wait()
     if process.returncode:
