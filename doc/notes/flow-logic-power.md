@@ -1,0 +1,14 @@
+# Logic power over its budget in the flow's power report
+
+The routed logic reads 15.75 mW at the typical corner (tt_025C_1v80) against the plan's 1 mW for the logic, and with the 3.63 mW that the loop bench gives the transistors at tt the IP would draw about 19.4 mW against the specification's 7 mW. The flow's own report gives 12.5 mW at the slow corner and 17.9 mW at the fast one. All three come from OpenSTA's report_power on the routed design with its extracted parasitics and OpenSTA's default switching activity, because no simulation of the netlist is read.
+
+| Group at tt | Power |
+| --- | --- |
+| Combinational | 12.35 mW |
+| Sequential (562 flip-flops) | 1.85 mW |
+| Clock tree | 1.55 mW |
+| Total | 15.75 mW |
+
+Cause: the default activity toggles every input and propagates through the adders of the band search, the phase detector and the loop filter as if all of them switched every reference cycle, which is what the combinational share shows. In the locked state most of that logic holds its value. The clock tree and the flip-flops are clocked every cycle, however, so 3.4 mW of the total does not depend on the activity. The tree uses 80 sky130_fd_sc_hd__clkbuf_16 cells.
+
+Fix: none tried yet. A figure for a real workload needs activity from a simulation of the netlist (a VCD or SAIF of the locked state read before report_power). The clock share can only come down with fewer clocked registers or with clock gating of the blocks that are idle in the locked state, such as the band search and CAL, and a tree built from smaller buffers.
