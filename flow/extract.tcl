@@ -1,15 +1,14 @@
 # Extraction of the routed logic for LVS
 
-# Flatten the via cells as they are read, because extraction of a top cell
-# with tens of thousands of via subcells ran for over 15 minutes.
+# flatten the via cells as they are read
 gds flatglob *VIA*
 gds flatglob *via*
 gds read $::env(LVS_GDS)
 load $::env(LVS_TOP)
 select top cell
 
-# Extract connectivity and devices only. Coupling capacitance between the
-# routing and the cells below it took most of the time.
+# Extract devices and connectivity only, because the coupling capacitance
+# between the routing and the cells below it took over 13 minutes.
 extract no all
 extract path $::env(LVS_DIR)
 extract all
