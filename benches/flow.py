@@ -22,11 +22,10 @@ PLATFORM = "sky130hd"
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 SDC = ROOT / "flow" / "ilcm_ctrl.sdc"
 
-# Liberty of each corner; power is judged at the typical one
+# Liberty of each corner, with power taken at the typical one
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95", "typical": "tt_025C_1v80"}
 
 STAGE_LINE = re.compile(r"^(\d_(?:\d_)?\w+)\s+(\d+)\s+(\d+)(\s|$)")
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 # One corner is loaded a session, as in sign-off, so that no latency or
 # slew of the other corner leaks into the paths.
