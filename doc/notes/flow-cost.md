@@ -10,8 +10,8 @@ Each setting below was tried once on the same design, and none cut the router's 
 | --- | --- | --- | --- |
 | platform defaults, as committed | 7,515 | 4,594 | routed clean, 40.6 CPU minutes |
 | core utilization 35%, placement density 0.5 | 7,515 | 4,504 | stopped |
-| met1 and met2 given 0.5 and 0.3 of their tracks less in global routing | 7,515 | 3,213 | stopped in the second pass, 1,539 left against 2,649 |
+| global routing capacity of met1 and met2 cut by 50% and 30% | 7,515 | 3,213 | stopped in the second pass, 1,539 left against 2,649 |
 | met2 as the lowest routing layer | 7,515 | 5,533 after 30% of the pass | stopped |
 | ABC's area script | 8,517 | not routed | more instances |
 
-The first run, with the kit's adder cells (5,746 instances, see flow-adder-cells.md), took 15.5 minutes of wall time and 28.4 CPU minutes on a quieter machine.
+The first run, with the kit's adder cells (5,746 instances, see the note on logic setup slack with the kit's adder cells), took 15.5 minutes of wall time and 28.4 CPU minutes on a quieter machine.
