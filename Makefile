@@ -28,7 +28,7 @@ SIM_LOG := $(SIM_OUT)/spec/loop/tt_ratio_16.0/command.log
 
 # The bench writes its progress to its command.log, and signoff prints only
 # the figures at the end, so follow that log while the bench runs.
-sim: cosim
+sim: cosim gds
 	@rm -rf $(SIM_OUT) $(SIM_OUT).log; mkdir -p $(dir $(SIM_OUT))
 	@echo "== signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 (progress from $(SIM_LOG))"
 	@signoff sim signoff/ilcm.toml loop --corner tt --at ratio=16 --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 & \

@@ -37,8 +37,8 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc 
 | random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
 | logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | flow script not built | open |
-| route_violations | none | none | flow script not built | open |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.154 and hold 0.765 ns (slow), setup 3.660 and hold 0.203 ns (fast) | routed logic, flow bench, `signoff sim signoff/ilcm.toml flow` on commit aa0504d | met |
+| route_violations | none | 0 | routed logic, flow bench, the same run | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
 | injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
@@ -56,7 +56,7 @@ The plan's own budgets that are missed stand in `signoff/pending` as the project
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, installed on the machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the Python packages of `requirements.txt` (gdstk draws the ring). Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine, together with ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the Python packages of `requirements.txt` (gdstk draws the ring). Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
 Run the locked loop at the typical corner and ratio 16:
 
@@ -119,9 +119,39 @@ Most of the time is fixed by what the benches must simulate, and by the step rul
 - The dnl bench runs 13 times, four fifths of each in the run with injection on, whose 24 reference periods give 18 samples a state (a resolution of 0.06 LSB).
 - The model bench runs six times, three under the planted bias fault, and its kick transients (24 kicks at 200 points a cycle), injection sweeps and free runs are at the lengths that their readings need (`doc/notes/model-bench-cost.md`).
 
-What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The largest lever left is the specification's fallback for a loop run over 30 minutes a corner (a behavioural settling run fitted to the corner's block benches, and ten cycles on transistors started in lock), which on this machine the loop at N = 16 reaches at every corner. It is not built.
+What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s.
 
-The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s. It is the settling run of the specification's fallback, should a corner's transistor loop take more than 30 minutes.
+The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. CI does not use it. On this machine the whole run takes 14.6 to 23.2 CPU minutes a corner, under the 30, and at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
+
+## Logic flow
+
+The logic (rtl/ilcm_ctrl.sv with ilcm_phase.sv and ilcm_regs.sv) is placed and routed on sky130hd by the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `make flow` runs flow/run.sh, which reads flow/config.mk and flow/ilcm_ctrl.sdc and writes everything under build/flow. Synthesis reads the SystemVerilog flat through read_slang and leaves the adders to ABC (`doc/notes/flow-adder-cells.md`). The flow repairs timing at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, with a hold margin of 0.1 ns. The repair after the clock tree reads the constraints again with the clock propagated.
+
+The flow bench (`python3 -m benches.flow`) runs the same script in its own folder. It then times the routed design in OpenSTA with one corner's Liberty loaded at a time and the flow's extracted parasitics. It also reads the detailed router's final DRC count, and compares the layout with the netlist in Magic and netgen, because the flow's own LVS fails as installed. Last, it reports power at the typical corner.
+
+| Port | Constraint |
+| --- | --- |
+| clk_ctrl | 20 ns period, every register on the falling edge, uncertainty 0.2 ns (setup) and 0.05 ns (hold) |
+| tdc, count, bb | valid from 5 ns after the rising (reference) edge up to the next one |
+| addr, wdata, we, rst_n | the same as tdc |
+| coarse, fine, trk_trim, bias_en, ring_en, inj_en, out_en | settled 1 ns before the next rising edge, the next injection |
+| rdata | settled 2 ns before the next rising edge |
+| every input, every output | 0.3 ns transition (clk_ctrl 0.2 ns), 15 fF load |
+
+Cell and net delays are derated by 5% early and late.
+
+| Figure | Value |
+| --- | --- |
+| setup slack, slow | 1.154 ns |
+| hold slack, slow | 0.765 ns |
+| setup slack, fast | 3.660 ns |
+| hold slack, fast | 0.203 ns |
+| routing violations | 0 |
+| LVS (Magic and netgen) | circuits match |
+| power at tt, OpenSTA's default activity | 15.75 mW |
+| standard-cell area | 62,698 µm² at 45% of a 142,227 µm² die |
+
+The figures come from `signoff sim signoff/ilcm.toml flow` on commit aa0504d. That run took 22.6 minutes of wall time and 40.6 CPU minutes on a loaded machine, 30.7 of them in detailed routing (`doc/notes/flow-cost.md`). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. The clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone take 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 
@@ -130,8 +160,9 @@ The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the s
 | layout/ | ring.py, the gdstk script that draws the ring cell (`make gds` writes build/gds/ring.gds) |
 | circuits/ | one SPICE subcircuit a block, the shared subcells (saff, tspc, phasebuf), the analog top ilcm_analog.sp, and make_dac.py, which writes dac.sp |
 | rtl/ | the logic ilcm_ctrl in SystemVerilog, and its co-simulation wrapper and Verilator shim in rtl/cosim/ |
+| flow/ | the logic's OpenROAD flow: run.sh, config.mk, the constraints, the post-tree repair script, and the Magic and netgen scripts of its LVS |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
-| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic), the ring's reach deck in benches/decks/, the decks that injection and dnl share, and the behavioural loop |
+| benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic, flow), the ring's reach deck in benches/decks/, the decks that injection and dnl share, and the behavioural loop |
 | ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configurations (ilcm.toml for the IP, ring.toml for the drawn ring), the locked limits and the pending list |

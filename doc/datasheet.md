@@ -97,12 +97,15 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 0 of 28 | | | model and logic, logic |
+| logic setup slack, 5% derate | at least 0 ns | | 1.154 ns | 3.660 ns | routed logic, flow |
+| logic hold slack, 5% derate | at least 0 ns | | 0.765 ns | 0.203 ns | routed logic, flow |
+| violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
-The flow's slack and route rows are not built yet. At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`), and the temperature runs were not repeated on the drawn ring.
+At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`), and the temperature runs were not repeated on the drawn ring.
 
 ## Power by block
 
-At tt and N = 16 the whole IP draws 3.63 mW from the supply in the loop bench. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.63 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 15.75 mW, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). The clock tree and the flip-flops alone take 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
@@ -110,7 +113,7 @@ At tt and N = 16 the whole IP draws 3.63 mW from the supply in the loop bench. T
 | regulator (replica, amplifier, bias of the amplifier) | 0.273 mW | extracted, tuning |
 | bias | 0.144 mW | extracted, tuning |
 | ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.80 mW | extracted, loop less the three rows above |
-| logic | not given | the flow's power report is not built yet |
+| logic | 15.75 mW, of which the clock tree and flip-flops take 3.4 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench on commit aa0504d |
 
 ## Lock sequence and time
 

@@ -9,6 +9,6 @@ The routed logic reads 15.75 mW at the typical corner (tt_025C_1v80) against the
 | Clock tree | 1.55 mW |
 | Total | 15.75 mW |
 
-Cause: the default activity toggles every input and propagates through the adders of the band search, the phase detector and the loop filter as if all of them switched every reference cycle, which is what the combinational share shows. In the locked state most of that logic holds its value. The clock tree and the flip-flops are clocked every cycle, however, so 3.4 mW of the total does not depend on the activity. The tree uses 80 sky130_fd_sc_hd__clkbuf_16 cells.
+Cause: OpenSTA's default activity is set on the inputs and propagated through the adders of the band search, the phase detector and the loop filter, with no regard to which of them work in a given state. The combinational share comes from there. The activity that OpenSTA used was not printed. In the locked state most of that logic holds its value. The clock tree and the flip-flops are clocked every cycle, however, so 3.4 mW of the total does not depend on the activity. The tree uses 80 sky130_fd_sc_hd__clkbuf_16 cells.
 
 Fix: none tried yet. A figure for a real workload needs activity from a simulation of the netlist (a VCD or SAIF of the locked state read before report_power). The clock share can only come down with fewer clocked registers or with clock gating of the blocks that are idle in the locked state, such as the band search and CAL, and a tree built from smaller buffers.
