@@ -24,6 +24,7 @@ STATUS_FIELDS = {
     "range_error": (9, 1),
     "calibration_error": (10, 1),
     "crossing_moved": (11, 1),
+    "ratio_error": (12, 1),
 }
 
 STATES = {

@@ -66,6 +66,14 @@ module ilcm_regs (
 
     localparam logic [1:0] MODE_SEQUENCE = 2'd3;
 
+    // The ratios of the specification. A write outside them is ignored, so
+    // that the running clock and its lock are kept, and sets ratio_error
+    // until the next valid write.
+    localparam logic [15:0] RATIO_LOW = 16'd12;
+    localparam logic [15:0] RATIO_HIGH = 16'd16;
+    logic ratio_valid, ratio_error;
+    assign ratio_valid = wdata >= RATIO_LOW && wdata <= RATIO_HIGH;
+
     // PI gains in 1/64 fine step per eighth of a ring cycle. One fine step
     // moves the ring phase by 0.035% x 16 x 8 = 0.0448 eighth per reference
     // cycle at N = 16. ki = 4 gives a natural frequency of
@@ -90,6 +98,7 @@ module ilcm_regs (
             trim_invert <= 1'b0;
             ratio <= 5'd16;
             ratio_written <= 1'b0;
+            ratio_error <= 1'b0;
             kp <= KP_RESET;
             ki <= KI_RESET;
             kbb_acquire <= 8'd64;
@@ -105,11 +114,15 @@ module ilcm_regs (
             manual_trim <= 6'd32;
             target <= 3'd0;
         end else begin
-            ratio_written <= we && addr == RATIO;
+            ratio_written <= we && addr == RATIO && ratio_valid;
             if (we) begin
                 case (addr)
                     CONTROL: {trim_invert, bb_invert, out_en, inj_en, ring_en, bias_en, mode} <= wdata[7:0];
-                    RATIO: ratio <= wdata[4:0];
+                    RATIO: begin
+                        if (ratio_valid)
+                            ratio <= wdata[4:0];
+                        ratio_error <= !ratio_valid;
+                    end
                     KP: kp <= wdata[9:0];
                     KI: ki <= wdata[7:0];
                     KBB: {kbb_track, kbb_acquire} <= wdata;
@@ -140,7 +153,7 @@ module ilcm_regs (
             TRIM: rdata = {2'd0, trim, 2'd0, manual_trim};
             TARGET: rdata = {13'd0, target};
             CODES: rdata = {1'b0, fine, 2'd0, coarse};
-            STATUS: rdata = {4'd0, crossing_moved, calibration_error, range_error, locked, tdc, state};
+            STATUS: rdata = {3'd0, ratio_error, crossing_moved, calibration_error, range_error, locked, tdc, state};
             ERROR: rdata = phase_error;
             INTEGRATOR: rdata = integrator;
             ZERO: rdata = {3'd0, zero_code};

@@ -517,6 +517,40 @@ async def ratio_written_while_locked(dut):
     checks.done()
 
 
+@cocotb.test()
+async def ratio_outside_range(dut):
+    """Ratio 31 written in BIAS, then 11, 17 and 31 while LOCKED at 16: each is
+    ignored, the clock and its lock are kept, and ratio_error holds until a
+    valid write of 14, which restarts the search and locks at 14."""
+    checks = Checks(dut, "ratio_outside_range")
+    locked = await run(dut, corner("tt"), 4000, 16, stop=stop_after_locked(100))
+    write = locked[-1]["cycle"] + 1 if locked_at(locked) is not None else 1000
+    bad = [(2, 31), (write, 11), (write + 40, 17), (write + 80, 31)]
+    valid = write + 120
+    writes = [(cycle, RATIO, value) for cycle, value in bad] + [(valid, RATIO, 14)]
+    rows = await run(dut, corner("tt"), valid + 4000, 16, events=Events(writes=writes), stop=None)
+    checks.expect(rows[write - 1]["state"] == LOCKED and rows[write - 1]["out_en"],
+                  f"{state_name(rows[write - 1]['state'])} before the first write while locked, not LOCKED")
+    held = rows[write - 1:valid]
+    broken = [row["cycle"] for row in held if row["state"] != LOCKED or not row["out_en"]]
+    checks.expect(not broken, f"left LOCKED at cycle {broken[0] if broken else 0} after an ignored write")
+    wrong = [row["cycle"] for row in held if row["edges"] != 16]
+    checks.expect(not wrong, f"{len(wrong)} cycles without 16 output edges after an ignored write")
+    flagged = [row["ratio_error"] for row in rows[2:valid]]
+    checks.expect(all(flagged), f"ratio_error clear in {flagged.count(0)} cycles between the first"
+                  " ignored write and the valid one")
+    checks.expect(rows[1]["ratio_error"] == 0, "ratio_error set before any write")
+    checks.expect(rows[valid]["ratio_error"] == 0, "ratio_error still set after the valid write")
+    after = rows[valid:valid + 2]
+    checks.expect(any(row["state"] == SEARCH for row in after),
+                  f"{[state_name(row['state']) for row in after]} after the valid write, not SEARCH")
+    searched = first(rows, lambda row: row["state"] == SEARCH, valid)
+    relocked = check_locked(checks, rows, 14, begin=searched or valid)
+    if relocked is not None:
+        checks.figure(f"locked at ratio 14 {relocked - valid} cycles after the valid write")
+    checks.done()
+
+
 # register map
 
 async def bus_cycle(dut, address, value=None):
@@ -580,6 +614,8 @@ async def register_map(dut):
     # hold manual mode so the sequence does not move the read-only fields
     await bus_cycle(dut, CONTROL, 0)
     for address, mask, _ in WRITABLE:
+        if address == RATIO:
+            continue
         for pattern in (0xFFFF, 0x5555, 0xAAAA, 0x0000):
             written = pattern
             if address == CONTROL:
@@ -595,6 +631,20 @@ async def register_map(dut):
                           f"address {address:#x} reads {value:#06x} after {written:#06x},"
                           f" expected {expected:#06x}")
         await bus_cycle(dut, address, 0 if address != 0x1 else 16)
+
+    # The ratio takes 12 to 16 alone. Any other write leaves it and sets
+    # ratio_error (status bit 12) until the next valid write.
+    ratio = 16
+    for written in (12, 0xFFFF, 15, 11, 17, 31, 16, 0x0000, 0x5555, 0x0010 | 0x0100, 13, 14):
+        await bus_cycle(dut, RATIO, written)
+        valid = 12 <= written <= 16
+        ratio = written if valid else ratio
+        value = await read(dut, RATIO)
+        error = (await read(dut, STATUS) >> 12) & 1
+        checks.expect(value == ratio, f"ratio reads {value} after a write of {written:#06x}, expected {ratio}")
+        checks.expect(error == (0 if valid else 1),
+                      f"ratio_error reads {error} after a write of {written:#06x}, expected {0 if valid else 1}")
+    await bus_cycle(dut, RATIO, 16)
 
     for address in READ_ONLY:
         before = await read(dut, address)

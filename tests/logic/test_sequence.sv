@@ -255,9 +255,12 @@ module test_sequence;
         check("ratio write clears the errors", value[10:9], 0);
         wait_state(LOCKED, 3000, taken);
 
-        $display("ratio beyond band 63");
+        // A ratio outside 12 to 16 is ignored, so the ring model is moved
+        // instead: 400 MHz slow puts 800 MHz beyond band 63 (787 MHz at
+        // codes 63 and 127), as a write of 24 did at 1200 MHz.
+        $display("target beyond band 63");
         restart();
-        write(4'h1, 16'd24);
+        offset = -400.0;
         write(4'h5, 16'h0110);
         wait_state(FAIL, 3000, taken);
         read(4'hC, value);
@@ -266,9 +269,10 @@ module test_sequence;
         check("fine at the top", fine, 127);
         check("outputs in FAIL", {bias_en, ring_en, inj_en, out_en}, 4'b1100);
 
-        $display("ratio below band 0, seventh trial");
+        // 350 MHz fast puts 800 MHz below band 0 (814 MHz at codes 0 and 0)
+        $display("target below band 0, seventh trial");
         restart();
-        write(4'h1, 16'd9);
+        offset = 350.0;
         write(4'h5, 16'h0110);
         wait_state(FAIL, 3000, taken);
         read(4'hC, value);
@@ -277,10 +281,10 @@ module test_sequence;
         check("coarse at the bottom", coarse, 0);
         check("fine at the bottom", fine, 0);
 
+        // 325 MHz fast puts 800 MHz in band 0 at fine 78.6
         $display("band 0 kept by the seventh trial");
         restart();
-        offset = 25.0;
-        write(4'h1, 16'd10);
+        offset = 325.0;
         write(4'h5, 16'h0110);
         wait_state(LOCKED, 3000, taken);
         check("band 0 measured", zero_trial, 1);

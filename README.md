@@ -36,7 +36,7 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc 
 | lock_time | at most 20 us | 15.94 us (slow); 14.56 (tt), 13.64 (fast) | model, model bench | met |
 | random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
-| logic_bench | no failed case | 0 failed of 28 cases and the reset test | model and logic, logic bench | met |
+| logic_bench | no failed case | 0 failed of 29 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.154 and hold 0.765 ns (slow), setup 3.660 and hold 0.203 ns (fast) | routed logic, flow bench, `signoff sim signoff/ilcm.toml flow` on commit aa0504d | met |
 | route_violations | none | 0 | routed logic, flow bench, the same run | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |

@@ -55,11 +55,11 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 | --- | --- | --- | --- |
 | 0x0 [1:0] | mode | 3 | 0 manual, 1 acquire, 2 track, 3 sequence |
 | 0x0 [5:2] | bias_en, ring_en, inj_en, out_en | 0 | enables in modes 0 to 2 |
-| 0x1 [4:0] | ratio | 16 | N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH |
+| 0x1 [4:0] | ratio | 16 | N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH, and a write outside 12 to 16 is ignored and sets ratio_error |
 | 0x5 [15:8] | bias_time | 75 | BIAS time in units of 4 reference cycles (6 us) |
 | 0x7, 0x8, 0x9 | manual_coarse, manual_fine, manual_trim | 32, 64, 32 | codes and trim in manual mode; CAL starts from manual_trim |
 | 0xB | coarse, fine | | codes in use (read only) |
-| 0xC | state, tdc, lock, range_error, calibration_error, crossing_moved | | status (read only) |
+| 0xC | state, tdc, lock, range_error, calibration_error, crossing_moved, ratio_error | | status (read only) |
 
 ### Integration
 

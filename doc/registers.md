@@ -32,7 +32,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0x0 | out_en | 5 | 0 | output buffer enable in modes 0 to 2 |
 | 0x0 | bb_invert | 6 | 0 | invert the bb sign, for the other injection crossing |
 | 0x0 | trim_invert | 7 | 0 | step the trim down, not up, while bb reads slow in CAL |
-| 0x1 | ratio | 4:0 | 16 | multiplication ratio N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH |
+| 0x1 | ratio | 4:0 | 16 | multiplication ratio N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH; a write of any other value is ignored and sets ratio_error |
 | 0x2 | kp | 9:0 | 151 | proportional gain, 1/64 fine step per eighth of phase error |
 | 0x3 | ki | 7:0 | 4 | integral gain, 1/64 fine step per eighth of phase error |
 | 0x4 | kbb_acquire | 7:0 | 64 | tracking step until the second sign change of bb, 1/64 fine step |
@@ -56,6 +56,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0xC | range_error | 9 | 0 | the ring cannot reach N x 50 MHz in band 0 or 63 (read only) |
 | 0xC | calibration_error | 10 | 0 | CAL found no trim on either injection crossing, and the sequencer is in FAIL (read only) |
 | 0xC | crossing_moved | 11 | 0 | acquisition aligns to target + 4, after a first CAL failure or a change of crossing during INJECT (read only) |
+| 0xC | ratio_error | 12 | 0 | the last write to the ratio was outside 12 to 16 and was ignored, so the running clock and its lock were kept; a valid write clears it (read only) |
 | 0xD | phase_error | 15:0 | 0 | signed phase error in eighths of a ring cycle (read only) |
 | 0xE | integrator | 15:0 | 4096 | fine integrator, 1/64 fine step (read only) |
 | 0xF | zero_code | 12:0 | 0 | zero-detuning code 80 x coarse + fine stored by ACQUIRE (read only) |
