@@ -40,15 +40,14 @@ sim: cosim gds
 
 # signoff's slots for bench runs
 # signoff starts the runs in the order of the rows (tuning, dnl, loop,
-# model, then the rest), and with twelve slots the last loop run waited 8
-# minutes for one in the CI run of e144706. Sixteen let every
-# loop and model run start once the first dnl runs end; the shorter
-# benches lower their own priority, so those chains keep the cores. An
-# ngspice run holds about 520 MB, so sixteen slots, the loop and model
-# benches with two ngspice each, stay within 13 GB. signoff splits the
-# slots evenly over the three planted faults, so the bias fault's model
-# bench still runs its three corners at once.
-SIGNOFF_JOBS ?= 16
+# model, logic, flow, then the project's rows), a run as a slot frees. With
+# twelve slots the last loop run waited 8 minutes for one in the CI run of
+# e144706 and ended last; fourteen let every loop run start once the first
+# dnl runs end. The loop and model benches keep two ngspice each, and an
+# ngspice run holds about 520 MB, so fourteen slots stay within 15 GB.
+# signoff splits the slots evenly over the three planted faults, so the
+# bias fault's model bench still runs its three corners at once.
+SIGNOFF_JOBS ?= 14
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test gds

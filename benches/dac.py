@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ilcm.spice import SimulationError, corner, cpu_minutes, header, lower_priority, measures, netlist, run, supply
+from ilcm.spice import SimulationError, corner, cpu_minutes, header, measures, netlist, run, supply
 
 COARSE = 32
 FINE_CODES = [0, 63, 64, 127]
@@ -54,8 +54,6 @@ def deck():
 
 
 def main():
-    # a shorter bench: it yields the cores to the loop and model benches
-    lower_priority()
     print(f"dac bench, corner {corner()}, coarse code {COARSE}", flush=True)
     log = run(deck(), "fine_msb")
     names = [f"i_fine{fine}" for fine in FINE_CODES]

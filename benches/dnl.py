@@ -7,7 +7,7 @@ import numpy as np
 from benches import ringdeck
 from benches.ringdeck import F_REF, T_REF, TRIM_MID
 from ilcm import measure, phase
-from ilcm.spice import SimulationError, cpu_minutes, lower_priority, read_table, run, run_folder, supply
+from ilcm.spice import SimulationError, cpu_minutes, read_table, run, run_folder, supply
 
 FINE_OFFSET = 8
 STATES = 8
@@ -173,8 +173,6 @@ def zero_detuning(ring, target):
 
 
 def main():
-    # a shorter bench: it yields the cores to the loop and model benches
-    lower_priority()
     ratio = ringdeck.ratio()
     target = ratio * F_REF
     print(f"ratio {ratio}, target {target / 1e6:.0f} MHz", flush=True)

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import (SimulationError, corner, cpu_minutes, header, lower_priority, measures, netlist,
-                        read_table, run, run_folder, supply)
+from ilcm.spice import (SimulationError, corner, cpu_minutes, header, measures, netlist, read_table,
+                        run, run_folder, supply)
 
 CODE_PORTS = [f"coarse{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(6, -1, -1)]
 PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
@@ -257,8 +257,6 @@ def resolve_times(vring, ohms):
 
 
 def main():
-    # a shorter bench: it yields the cores to the loop and model benches
-    lower_priority()
     print(f"sampler bench, corner {corner()}, vdd {supply()} V", flush=True)
 
     print("finding the lowest ring supply", flush=True)

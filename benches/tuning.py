@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from ilcm import measure
-from ilcm.spice import (SimulationError, corner, cpu_minutes, header, lower_priority, netlist, read_table, run,
-                        run_folder, supply)
+from ilcm.spice import (SimulationError, corner, cpu_minutes, header, netlist, read_table, run, run_folder,
+                        supply)
 
 COARSE_BITS = 6
 FINE_BITS = 7
@@ -410,8 +410,6 @@ def code_vctl(held, base, bits, replica_fit):
 
 
 def main():
-    # a shorter bench: it yields the cores to the loop and model benches
-    lower_priority()
     print(f"tuning bench, corner {corner()}, vdd {supply()} V", flush=True)
 
     # simulate the ring through the DAC and the regulator

@@ -75,19 +75,6 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-# The loop and model benches hold the longest chains of dependent runs in
-# a sign-off run. The other benches lower their own priority by this much,
-# so that the machine's cores go to those chains first and the shorter runs
-# fill the time that is left; a run's figures do not depend on it.
-BACKGROUND_NICE = 10
-
-
-def lower_priority():
-    """Lower this process's priority, and its children's, by BACKGROUND_NICE;
-    returns the niceness now."""
-    return os.nice(BACKGROUND_NICE)
-
-
 def cpu_minutes():
     """User and system time of this process and of every child that has
     ended, ngspice runs included, in minutes."""

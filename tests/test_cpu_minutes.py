@@ -32,9 +32,3 @@ def test_counts_the_process_itself():
     print(f"process burnt 0.4 s, counted {spent:.3f} s")
     assert 0.4 <= spent < 0.6
 
-
-def test_lower_priority_in_a_child():
-    print("a child that lowers its priority ends BACKGROUND_NICE above its parent's")
-    code = "import os; from ilcm import spice; before = os.nice(0); print(spice.lower_priority() - before)"
-    result = subprocess.run([sys.executable, "-c", code], check=True, capture_output=True, text=True)
-    assert int(result.stdout) == spice.BACKGROUND_NICE == 10
