@@ -1,0 +1,26 @@
+# Scheduling the benches of a CI run
+
+signoff starts the runs of a configuration in the order of its rows (tuning, dnl, loop, model, logic, flow, then the project's own rows: dac, sampler, injection), each run as one of its slots frees. The wall time of a CI run is therefore the CPU time over the eight cores plus the tail of the runs that start last.
+
+## Twelve slots (CI run of e144706)
+
+The specification check took 2912 s and the benches 287 CPU minutes, so perfect packing would have taken about 36 minutes. The run folders' times show the tail:
+- The nine dnl samples and the three tuning runs took the twelve slots at the start.
+- Five loop runs started after about 7.5 minutes, when the dnl samples ended.
+- The sixth loop run, fast with N = 16, the longest at 23.2 CPU minutes, waited for a slot until 15.9 minutes. It ended last, at 48.5 minutes, alone on the machine for its last 6 minutes.
+
+## Niced short benches and sixteen slots (CI run of cc4bbe3)
+
+The tuning, dnl, injection, sampler and dac benches lowered their own priority (nice 10), so that the loop and model runs, the longest chains, would keep the cores, and signoff got sixteen slots.
+
+- The specification check took 3154 s, longer than before.
+- The niced runs held their slots while the loop and model runs took the cores. The injection runs were the last to end.
+- A run of the flow bench (two threads) shared the machine for most of that CI run, so the two configurations were not compared on equal terms.
+
+Cause: a run that is starved still holds its slot, and signoff starts the later benches only as slots free, so lowering the priority of early benches delays the later ones.
+
+Fix: no bench changes its priority. signoff gets fourteen slots, so that every loop run can start once the first dnl runs end. Fourteen slots, with the loop and model benches running two ngspice each at about 520 MB, stay within 15 GB of the machine's 23 GB.
+
+## Memory
+
+The model bench's device-noise deck held 4.4 GB at its end (doc/notes/model-bench-cost.md). Three model benches at once beside the loop benches could have taken the machine's memory. The deck now frees each bias point's plots once written, and holds 0.52 GB.
