@@ -41,13 +41,13 @@ sim: cosim gds
 # signoff's slots for bench runs
 # signoff starts the runs in the order of the rows (tuning, dnl, loop,
 # model, logic, flow, then the project's rows), a run as a slot frees. With
-# twelve slots the last loop run waited 8 minutes for one in the CI run of
-# e144706 and ended last; fourteen let every loop run start once the first
-# dnl runs end. The loop and model benches keep two ngspice each, and an
-# ngspice run holds about 520 MB, so fourteen slots stay within 15 GB.
-# signoff splits the slots evenly over the three planted faults, so the
-# bias fault's model bench still runs its three corners at once.
-SIGNOFF_JOBS ?= 14
+# fourteen slots every bench took 35 to 86% more CPU time than with twelve,
+# and the specification check took longer (CI runs of c3ad36d and e144706,
+# doc/notes/ci-scheduling.md), so twelve. The loop and model benches keep
+# two ngspice each, at about 520 MB a run. signoff splits the slots evenly
+# over the three planted faults, so the bias fault's model bench runs its
+# three corners at once.
+SIGNOFF_JOBS ?= 12
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test gds

@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit c3ad36d with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. Every figure of the transistor and model rows reads the same as in the CI run of fa278cc, made on a slower machine. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -37,8 +37,8 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit fa278cc 
 | random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
 | logic_bench | no failed case | 0 failed of 29 cases and the reset test | model and logic, logic bench | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.154 and hold 0.765 ns (slow), setup 3.660 and hold 0.203 ns (fast) | routed logic, flow bench, `signoff sim signoff/ilcm.toml flow` on commit aa0504d | met |
-| route_violations | none | 0 | routed logic, flow bench, the same run | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.023 and hold 0.739 ns (slow), setup 3.746 and hold 0.194 ns (fast) | routed logic, flow bench | met |
+| route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
 | injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
@@ -64,7 +64,7 @@ Run the locked loop at the typical corner and ratio 16:
 make sim
 ```
 
-The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The bench took 48.6 CPU minutes in the CI run of fa278cc on the extracted ring, on a machine about twice as slow as the one behind the earlier CI run of 22e2e48 (Simulation cost), so expect 20 to 50 minutes of wall time, depending on the machine and its load. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
+The bench's progress (the zero-detuning search, CAL cycle by cycle, the loop's trace) is shown as it runs, from `build/sim/spec/loop/tt_ratio_16.0/command.log`, and signoff prints the figures at the end. The bench took 20.3 CPU minutes in the CI run of e144706 on the extracted ring and 48.6 in the CI run of fa278cc on a slower machine (Simulation cost), so expect 15 to 50 minutes of wall time, depending on the machine and its load. It keeps two ngspice processes busy while the correction curve runs beside CAL and the whole deck.
 
 Run the test command, which builds the co-simulation library from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`:
 
@@ -78,39 +78,50 @@ make check
 
 The loop bench runs in three steps at each corner and ratio. A search on a free-running deck (bias, DAC, ring, with the TDC and output buffer as its loads) finds the zero-detuning code. CAL then runs through the co-simulated logic on the injection deck, which is the search deck plus the reference buffer and pulse generator, started in CAL at that code. Last, the whole deck (709 transistors, the counter alone 231) starts in tracking eight codes above the zero-detuning code with the calibrated trim and the reference 100 ps late, runs 40 reference cycles, takes a 100 ps reference phase step and runs 12 more. The edge-by-edge model is then started from the loop's state at edge 40 (codes, integrator, trim and phase error), with its zero detuning at the loop's mean coarse and fine code over cycles 31 to 40 and the fine gain that the search fitted over the codes it ran in the band, and takes the same step. At each of the 12 edges after the first late one, the output's phase move is read as a fraction of the step, and agreement_pct is the largest difference between the two responses in percent of the step. The bench prints the CPU minutes of each step and in all.
 
-The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The timing decks, CAL and the correction curve run on two worker processes, and the whole deck starts as soon as CAL and its timing deck are done, with the curve still running beside it (`doc/notes/loop-cost-2.md`). The table gives the loop benches of the CI run of fa278cc (extracted ring, with the logic co-simulated) in CPU minutes, user and system time of each part with its ngspice runs.
+The transient uses the trap method with at most 1/50 of an output period a step in every deck of the bench, ngspice's own trtol of 7 also in the decks with the co-simulated logic (set by `xtrtol`, because XSPICE forces trtol to 1), and saves only the vectors that the bench reads (`doc/notes/loop-cost.md`). The timing decks, CAL and the correction curve run on two worker processes, and the whole deck starts as soon as CAL and its timing deck are done, with the curve still running beside it (`doc/notes/loop-cost-2.md`). The table gives the loop benches of the CI run of e144706 (extracted ring, with the logic co-simulated, twelve slots on eight cores) in CPU minutes, user and system time of each part with its ngspice runs.
 
-| Corner, N | Search | Timing decks | Curve | CAL (cycles) | Whole deck | Bench in all |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt, 12 | 5.10 | 0.74 | 4.96 | 4.94 (17) | 18.61 | 34.40 |
-| tt, 16 | 6.29 | 0.87 | 6.19 | 13.13 (40) | 22.05 | 48.59 |
-| slow, 12 | 7.60 | 0.68 | 4.52 | 8.70 (36) | 16.45 | 38.01 |
-| slow, 16 | 6.02 | 0.79 | 5.98 | 7.27 (22) | 21.00 | 41.12 |
-| fast, 12 | 6.20 | 0.90 | 5.18 | 4.41 (14) | 20.45 | 37.20 |
-| fast, 16 | 6.80 | 1.04 | 6.66 | 13.06 (42) | 25.36 | 52.98 |
+| Corner, N | Search | Curve | CAL (cycles) | Whole deck | Bench in all |
+| --- | --- | --- | --- | --- | --- |
+| tt, 12 | 1.92 | 1.84 | 1.83 (17) | 8.74 | 14.62 |
+| tt, 16 | 2.36 | 2.48 | 5.15 (40) | 9.95 | 20.30 |
+| slow, 12 | 2.90 | 1.88 | 3.44 (36) | 7.99 | 16.54 |
+| slow, 16 | 2.27 | 2.44 | 2.99 (22) | 9.85 | 17.89 |
+| fast, 12 | 2.33 | 2.13 | 1.74 (14) | 9.89 | 16.49 |
+| fast, 16 | 2.67 | 2.85 | 5.57 (42) | 11.66 | 23.21 |
 
-Every loop bench took more than the plan's 20 CPU minutes (34.4 to 53.0), and the whole deck alone takes about half of each (budget_loop_cpu in `signoff/pending`). The model step takes under 0.1 minutes.
+The two timing decks took the rest, under a minute. Two of the six loop benches took more than the plan's 20 CPU minutes, at tt and fast with N = 16 (budget_loop_cpu in `signoff/pending`), and the whole deck alone takes about half of each. In the CI run of c3ad36d, with fourteen slots, the same benches took 20.7 to 36.2 CPU minutes. The model step takes under 0.1 minutes.
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of fa278cc (a fresh clone, an empty HOME, eight cores, the machine of this run), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of c3ad36d (a fresh clone, an empty HOME, eight cores, fourteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 23.31 | 30.99 | 26.90 | | 81.2 |
-| dnl | 11.55 | 10.75 | 12.49 | 10 runs, 9.37 to 11.08 | 137.9 |
-| loop, N = 12 | 34.40 | 38.01 | 37.20 | | 109.6 |
-| loop, N = 16 | 48.59 | 41.12 | 52.98 | | 142.7 |
-| injection, N = 12 | 21.12 | 20.25 | 17.27 | | 58.6 |
-| injection, N = 16 | 23.43 | 22.52 | 25.41 | | 71.4 |
-| model | 36.58 | 34.47 | 40.62 | | 111.7 |
-| dac | | | | 10 runs, 0.02 to 0.03 | 0.3 |
-| sampler | | | 5.02 | | 5.0 |
-| logic | 0.45 | | | | 0.5 |
+| tuning | 11.53 | 16.25 | 14.17 | | 42.0 |
+| dnl | 5.29 | 5.49 | 6.40 | 10 runs, 5.10 to 5.59 | 70.2 |
+| loop, N = 12 | 20.68 | 25.42 | 24.59 | | 70.7 |
+| loop, N = 16 | 32.88 | 27.45 | 36.16 | | 96.5 |
+| injection, N = 12 | 15.31 | 14.95 | 12.86 | | 43.1 |
+| injection, N = 16 | 17.32 | 16.54 | 17.60 | | 51.5 |
+| model | 18.99 | 17.53 | 23.68 | | 60.2 |
+| flow (no corner) | 63.39 | | | | 63.4 |
+| dac | | | | 10 runs, 0.01 to 0.02 | 0.1 |
+| sampler | | | 3.12 | | 3.1 |
+| logic | 0.25 | | | | 0.3 |
 
-The specification check of that run took 5987 s (100 minutes) and about 719 CPU minutes. The planted faults and the ring's configuration followed, with the model bench at three corners under the bias fault in two waves of two slots. The specification check ended OPEN: every item that failed stands in `signoff/pending`. Under the bias fault rj_ps read 23.63 ps at tt and 15.44 at slow, so the fault is caught. The fault phase was still running its third corner about 28 minutes after the check ended, so the whole run's wall time is not given here. This machine runs the same decks about twice as slowly as the machine of the CI run of 22e2e48, which took 284 CPU minutes and 48 minutes of wall time on the schematic.
+Three whole runs of `.ci/run` were made on this machine, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
 
-In that run signoff used the eight cores as eight slots. The loop and model benches each keep two ngspice processes busy, so the machine ran 10 to 12 processes for most of the specification check, and the benches took 15 to 65% more CPU time than in the CI run of 9d2324c (the dnl bench least, the model bench most). The drawn ring's 422 coupling capacitors, its longer zero-detuning searches and the heavier load may each add to that, and they were not separated. A loop bench took up to 55 minutes of wall time there and a model bench 26, near their allowances of 60 and 30 minutes, so they now get 90 and 60. signoff splits its slots evenly over the three planted faults, and two of them take seconds, so the bias fault's model bench ran its three corners in two waves on two slots. `make check` now gives signoff twelve slots (SIGNOFF_JOBS), so that those three run at once. No whole CI run with twelve slots was made.
+| Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- |
+| e144706 | 12 | not built | 2912 s | 606 s | 3555 s | 339.0 |
+| cc4bbe3 | 16, short benches niced | not built | 3154 s | 497 s | 3686 s | 379.1 |
+| c3ad36d | 14 | in | 4387 s | 695 s | 5123 s | 563.1 |
+
+- The run of cc4bbe3 shared the machine with a separate run of the flow bench.
+- With fourteen slots every bench took 35 to 86% more CPU time than with twelve, and the flow bench, started last of the long ones, ended the specification check at 73 minutes with 34 minutes of detailed routing (`doc/notes/ci-scheduling.md`).
+- So the last commit gives signoff twelve slots again. It was not run whole: with the flow bench's 40 to 63 CPU minutes added to the run of e144706, it is expected to take 65 to 75 minutes on this machine.
+- All of these exceed the specification's 30 minutes and 150 CPU minutes, and the 60 minutes that the plan for the flow asks (budget_ci_time in `signoff/pending`).
+- This machine runs the decks about 2.5 times as fast as the one of the CI run of fa278cc, which took 5987 s for the specification check alone.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
 
@@ -142,16 +153,15 @@ Cell and net delays are derated by 5% early and late.
 
 | Figure | Value |
 | --- | --- |
-| setup slack, slow | 1.154 ns |
-| hold slack, slow | 0.765 ns |
-| setup slack, fast | 3.660 ns |
-| hold slack, fast | 0.203 ns |
+| setup slack, slow | 1.023 ns |
+| hold slack, slow | 0.739 ns |
+| setup slack, fast | 3.746 ns |
+| hold slack, fast | 0.194 ns |
 | routing violations | 0 |
 | LVS (Magic and netgen) | circuits match |
-| power at tt, OpenSTA's default activity | 15.75 mW |
-| standard-cell area | 62,698 µm² at 45% of a 142,227 µm² die |
+| power at tt, OpenSTA's default activity | 14.05 mW |
 
-The figures come from `signoff sim signoff/ilcm.toml flow` on commit aa0504d. That run took 22.6 minutes of wall time and 40.6 CPU minutes on a loaded machine, 30.7 of them in detailed routing (`doc/notes/flow-cost.md`). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. The clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone take 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
+The figures come from the flow bench in the CI run of c3ad36d, with the ratio_error bit in the logic. There the bench took 63.4 CPU minutes, most of them in detailed routing beside the other benches. Run alone on commit aa0504d, before the ratio_error bit, it took 22.6 minutes of wall time and 40.6 CPU minutes, 30.7 of them in detailed routing (`doc/notes/flow-cost.md`). That run gave 62,698 µm² of standard cells at 45% of a 142,227 µm² die. The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 

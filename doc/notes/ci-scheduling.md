@@ -19,7 +19,15 @@ The tuning, dnl, injection, sampler and dac benches lowered their own priority (
 
 Cause: a run that is starved still holds its slot, and signoff starts the later benches only as slots free, so lowering the priority of early benches delays the later ones.
 
-Fix: no bench changes its priority. signoff gets fourteen slots, so that every loop run can start once the first dnl runs end. Fourteen slots, with the loop and model benches running two ngspice each at about 520 MB, stay within 15 GB of the machine's 23 GB.
+Fix: no bench changes its priority.
+
+## Fourteen slots, with the flow bench (CI run of c3ad36d)
+
+With fourteen slots, so that every loop run could start once the first dnl runs ended, the run took 5123 s and 563 CPU minutes: the specification check 4387 s and the planted faults 695 s.
+- Every bench took 35 to 86% more CPU time than in the run of e144706 with twelve slots: loop 167 against 109 minutes, injection 95 against 51, tuning 42 against 29. The machine's cores were shared by up to twenty processes, and a process then does less in a CPU minute.
+- The flow bench started after the loop, model and logic runs, and its detailed routing took 34 minutes of wall time among the other runs. It ended the specification check at 73 minutes, alone on the machine for the last 10.
+
+Fix: twelve slots again, the setting of the run of e144706, which had the shortest check (2912 s without the flow bench). The last commit was not run whole with it.
 
 ## Memory
 
