@@ -41,7 +41,7 @@ Manual mode lets a test program step through the sequence by hand and read each 
 
 1. Hold rst_n low, then release it, and write 0x0 = 0x0000 at once (mode 0, all enables off), before the BIAS time ends.
 2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.49 to 6.02 us over the corners (model bench, CI run of fa278cc).
-3. Write the codes at 0x7 (coarse) and 0x8 (fine), then 0x0 = 0x000C (bias_en, ring_en). The ring runs free, and the TDC bits at 0xC follow its phase. Stepping coarse and fine gives the tuning curve. At 800 MHz a band moves the frequency by about 0.95% (the dnl bench's guess from the extracted ring), and a fine code by 0.017% at tt (model bench, N = 16).
+3. Write the codes at 0x7 (coarse) and 0x8 (fine), then 0x0 = 0x000C (bias_en, ring_en). The ring runs free, and the TDC bits at 0xC follow its phase. Stepping coarse and fine gives the tuning curve. At 800 MHz a band moves the frequency by about 0.95% (the step that the dnl bench's search assumes, read from the extracted ring's tuning), and a fine code by 0.013% at tt (extracted ring, model bench in the CI run of c3ad36d, N = 16).
 4. Write 0x0 = 0x000D (acquire mode, bias_en and ring_en) to let the PI loop find the phase from the manual codes. Read the codes it settles at from 0xB, and the phase error from 0xD.
 5. Write the acquired codes back to 0x7 and 0x8, then write 0x0 = 0x001E (track mode, with inj_en). The bang-bang integrator now holds the fine code on the reference with injection on, and fine at 0xB dithers about the code where bb changes sign. Writing manual_trim at 0x9 moves the sampler's timing and so that code. CAL does the same search for the trim by itself in the sequence.
 6. Write 0x0 = 0x003E (track mode, all four enables) to start clk_out.
