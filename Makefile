@@ -41,13 +41,16 @@ sim: cosim gds
 # signoff's slots for bench runs
 # signoff starts the runs in the order of the rows (tuning, dnl, loop,
 # model, logic, flow, then the project's rows), a run as a slot frees. With
-# fourteen slots every bench took 35 to 86% more CPU time than with twelve,
-# and the specification check took longer (CI runs of c3ad36d and e144706,
-# doc/notes/ci-scheduling.md), so twelve. The loop and model benches keep
-# two ngspice each, at about 520 MB a run. signoff splits the slots evenly
-# over the three planted faults, so the bias fault's model bench runs its
-# three corners at once.
-SIGNOFF_JOBS ?= 12
+# thirteen slots the three tuning runs and ten dnl runs start first, and all
+# six loop runs start as the first ten dnl runs end; with twelve the sixth
+# loop run waited for a slot until 15.9 minutes and ended the check alone
+# (CI run of e144706). Twelve and sixteen copies of one deck at once on the
+# eight cores took no more CPU time each than eight copies at once
+# (doc/notes/ci-scheduling.md). The loop and model benches keep two ngspice
+# each, at about 520 MB a run. signoff splits the slots evenly over the
+# three planted faults, so the bias fault's model bench runs its three
+# corners at once.
+SIGNOFF_JOBS ?= 13
 
 # the test command: build, test, sign off, list what is open
 check: cosim lint test gds

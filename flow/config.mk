@@ -27,6 +27,12 @@ export HOLD_SLACK_MARGIN = 0.1
 # floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+# A site of space each side of a cell in detailed placement, and two in
+# global placement, leave the router room to reach the pins on met1: its
+# first pass left 3,299 errors against 4,661 without, and the flow took 28.2
+# CPU minutes against 55.7 (doc/notes/flow-cost.md).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Repair timing after the tree with the constraints read again, because the
 # flow drops SDC_FILE by then and the clock must be propagated for the repair.

@@ -32,3 +32,16 @@ Fix: twelve slots again, the setting of the run of e144706, which had the shorte
 ## Memory
 
 The model bench's device-noise deck held 4.4 GB at its end (doc/notes/model-bench-cost.md). Three model benches at once beside the loop benches could have taken the machine's memory. The deck now frees each bias point's plots once written, and holds 0.52 GB.
+
+## Copies of one deck side by side (commit c8793fb)
+
+The CPU time that the benches took differed by 35 to 86% between the CI runs of e144706 and c3ad36d, which ran in different sessions. To see whether more processes than cores cost CPU time, one deck, the dnl bench's first free run at tt (38 ns of transient, 2.5 ps steps), was copied N times and the copies started at once by a script in /tmp, each timed by /usr/bin/time. Nothing else ran on the machine. User CPU seconds of each copy:
+
+| Series | N = 1 | N = 2 | N = 4 | N = 8 | N = 12 | N = 16 |
+| --- | --- | --- | --- | --- | --- | --- |
+| first | 19.14 | 21.63, 21.89 | 22.05 to 25.02 | 20.16 to 26.56, mean 23.69 | 21.70 to 25.17, mean 23.34 | |
+| second | 26.85 | | | 27.46 to 32.50, mean 30.56, then 18.08 to 29.60, mean 23.29 | | 29.30 to 34.96, mean 32.12 |
+
+Within a series, twelve or sixteen copies took no more CPU time each than eight, so a process waiting for a core costs no CPU time here; the copies beyond eight only wait. Between the series the same deck took up to 40% more CPU time, more than between eight and sixteen copies. The difference between CI runs on different days is of that kind, and the slot count does not explain it.
+
+Fix: thirteen slots, so that all six loop runs start as the first ten dnl runs end, in place of the sixth waiting for a slot.
