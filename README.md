@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit c3ad36d with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. Every figure of the transistor and model rows reads the same as in the CI run of fa278cc, made on a slower machine. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit e6879b2 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. Every figure of the transistor and model rows reads the same as in the CI runs of c3ad36d and fa278cc; the flow rows changed with the cell padding of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -37,7 +37,7 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit c3ad36d 
 | random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
 | logic_bench | no failed case | 0 failed of 29 cases and the reset test | model and logic, logic bench | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.023 and hold 0.739 ns (slow), setup 3.746 and hold 0.194 ns (fast) | routed logic, flow bench | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.085 and hold 0.742 ns (slow), setup 3.688 and hold 0.196 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
@@ -89,38 +89,42 @@ The transient uses the trap method with at most 1/50 of an output period a step 
 | fast, 12 | 2.33 | 2.13 | 1.74 (14) | 9.89 | 16.49 |
 | fast, 16 | 2.67 | 2.85 | 5.57 (42) | 11.66 | 23.21 |
 
-The two timing decks took the rest, under a minute. Two of the six loop benches took more than the plan's 20 CPU minutes, at tt and fast with N = 16 (budget_loop_cpu in `signoff/pending`), and the whole deck alone takes about half of each. In the CI run of c3ad36d, with fourteen slots, the same benches took 20.7 to 36.2 CPU minutes. The model step takes under 0.1 minutes.
+The two timing decks took the rest, under a minute. Two of the six loop benches took more than the plan's 20 CPU minutes, at tt and fast with N = 16 (budget_loop_cpu in `signoff/pending`), and the whole deck alone takes about half of each. In the CI runs of c3ad36d (fourteen slots) and e6879b2 (thirteen), the same benches took 20.7 to 36.2 and 22.3 to 36.5 CPU minutes. The model step takes under 0.1 minutes.
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of c3ad36d (a fresh clone, an empty HOME, eight cores, fourteen slots), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of e6879b2 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 11.53 | 16.25 | 14.17 | | 42.0 |
-| dnl | 5.29 | 5.49 | 6.40 | 10 runs, 5.10 to 5.59 | 70.2 |
-| loop, N = 12 | 20.68 | 25.42 | 24.59 | | 70.7 |
-| loop, N = 16 | 32.88 | 27.45 | 36.16 | | 96.5 |
-| injection, N = 12 | 15.31 | 14.95 | 12.86 | | 43.1 |
-| injection, N = 16 | 17.32 | 16.54 | 17.60 | | 51.5 |
-| model | 18.99 | 17.53 | 23.68 | | 60.2 |
-| flow (no corner) | 63.39 | | | | 63.4 |
+| tuning | 13.35 | 17.79 | 16.20 | | 47.3 |
+| dnl | 5.73 | 5.52 | 6.59 | 10 runs, 6.55 to 6.99 | 86.4 |
+| loop, N = 12 | 22.31 | 25.33 | 24.96 | | 72.6 |
+| loop, N = 16 | 33.11 | 28.19 | 36.49 | | 97.8 |
+| injection, N = 12 | 15.34 | 15.04 | 12.41 | | 42.8 |
+| injection, N = 16 | 17.84 | 16.76 | 16.00 | | 50.6 |
+| model | 19.56 | 22.08 | 28.63 | | 70.3 |
+| flow (no corner) | 31.56 | | | | 31.6 |
 | dac | | | | 10 runs, 0.01 to 0.02 | 0.1 |
-| sampler | | | 3.12 | | 3.1 |
-| logic | 0.25 | | | | 0.3 |
+| sampler | | | 3.33 | | 3.3 |
+| logic | 0.28 | | | | 0.3 |
 
-Three whole runs of `.ci/run` were made on this machine, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
+The specification check took 503.1 CPU minutes in all, and the planted bias fault's three model benches 68.6 more (22.33 at tt, 21.33 at slow, 24.90 at fast).
+
+Four whole runs of `.ci/run` were made on this machine, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |
 | e144706 | 12 | not built | 2912 s | 606 s | 3555 s | 339.0 |
 | cc4bbe3 | 16, short benches niced | not built | 3154 s | 497 s | 3686 s | 379.1 |
-| c3ad36d | 14 | in | 4387 s | 695 s | 5123 s | 563.1 |
+| c3ad36d | 14 | 63.4 CPU minutes | 4387 s | 695 s | 5123 s | 563.1 |
+| e6879b2 | 13 | 31.6 CPU minutes, cells padded | 4182 s | 761 s | 5002 s | 575.0 |
 
 - The run of cc4bbe3 shared the machine with a separate run of the flow bench.
-- With fourteen slots every bench took 35 to 86% more CPU time than with twelve, and the flow bench, started last of the long ones, ended the specification check at 73 minutes with 34 minutes of detailed routing (`doc/notes/ci-scheduling.md`).
-- So the last commit gives signoff twelve slots again. It was not run whole: with the flow bench's 40 to 63 CPU minutes added to the run of e144706, it is expected to take 65 to 75 minutes on this machine.
-- All of these exceed the specification's 30 minutes and 150 CPU minutes, and the 60 minutes that the plan for the flow asks (budget_ci_time in `signoff/pending`).
+- The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d and 86.4 in that of e6879b2, the model bench 60.2 and 70.3, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`).
+- In the run of c3ad36d the flow bench, started behind the loop and model runs, ended the specification check at 73 minutes with 34 minutes of detailed routing. With the cells padded (`doc/notes/flow-cost.md`) it took half the CPU time and ended at 59 minutes, before the loop and injection runs.
+- In the run of e6879b2 all six loop runs started at 11 minutes, as the first ten dnl runs ended. The last run, the injection bench at fast with N = 16, started at 51 minutes when a slot freed and ended the specification check at 69 minutes.
+- All of these exceed the specification's 30 minutes and 150 CPU minutes, and the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask (budget_ci_time in `signoff/pending`). The specification check alone took 503 CPU minutes, which on eight cores cannot end before 63 minutes.
 - This machine runs the decks about 2.5 times as fast as the one of the CI run of fa278cc, which took 5987 s for the specification check alone.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
@@ -132,7 +136,7 @@ Most of the time is fixed by what the benches must simulate, and by the step rul
 
 What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s.
 
-The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. CI does not use it. On this machine the whole run takes 14.6 to 23.2 CPU minutes a corner, under the 30, and at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
+The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. The whole run took 14.6 to 23.2 CPU minutes a corner in the CI run of e144706, under the 30, and 22.3 to 36.5 in that of e6879b2, over the 30 at tt and fast with N = 16, where the specification lets the fallback serve. CI still runs the whole deck at every corner, because at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
 
 ## Logic flow
 
@@ -153,15 +157,15 @@ Cell and net delays are derated by 5% early and late.
 
 | Figure | Value |
 | --- | --- |
-| setup slack, slow | 1.023 ns |
-| hold slack, slow | 0.739 ns |
-| setup slack, fast | 3.746 ns |
-| hold slack, fast | 0.194 ns |
+| setup slack, slow | 1.085 ns |
+| hold slack, slow | 0.742 ns |
+| setup slack, fast | 3.688 ns |
+| hold slack, fast | 0.196 ns |
 | routing violations | 0 |
 | LVS (Magic and netgen) | circuits match |
-| power at tt, OpenSTA's default activity | 14.05 mW |
+| power at tt, OpenSTA's default activity | 14.42 mW |
 
-The figures come from the flow bench in the CI run of c3ad36d, with the ratio_error bit in the logic. There the bench took 63.4 CPU minutes, most of them in detailed routing beside the other benches. Run alone on commit aa0504d, before the ratio_error bit, it took 22.6 minutes of wall time and 40.6 CPU minutes, 30.7 of them in detailed routing (`doc/notes/flow-cost.md`). That run gave 62,698 µm² of standard cells at 45% of a 142,227 µm² die. The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
+The figures come from the flow bench in the CI run of e6879b2. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 

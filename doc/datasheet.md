@@ -71,7 +71,7 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of c3ad36d, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The transistor and model figures read the same as in the CI run of fa278cc. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of e6879b2, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The transistor and model figures read the same as in the CI runs of c3ad36d and fa278cc. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -97,15 +97,15 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 0 of 29 | | | model and logic, logic |
-| logic setup slack, 5% derate | at least 0 ns | | 1.023 ns | 3.746 ns | routed logic, flow |
-| logic hold slack, 5% derate | at least 0 ns | | 0.739 ns | 0.194 ns | routed logic, flow |
+| logic setup slack, 5% derate | at least 0 ns | | 1.085 ns | 3.688 ns | routed logic, flow |
+| logic hold slack, 5% derate | at least 0 ns | | 0.742 ns | 0.196 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
 At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`), and the temperature runs were not repeated on the drawn ring.
 
 ## Power by block
 
-At tt and N = 16 the analog part of the IP draws 3.63 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.05 mW at tt, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.63 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.42 mW at tt, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
@@ -113,7 +113,7 @@ At tt and N = 16 the analog part of the IP draws 3.63 mW from the supply in the 
 | regulator (replica, amplifier, bias of the amplifier) | 0.273 mW | extracted, tuning |
 | bias | 0.144 mW | extracted, tuning |
 | ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.80 mW | extracted, loop less the three rows above |
-| logic | 14.05 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
+| logic | 14.42 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
 
 ## Lock sequence and time
 

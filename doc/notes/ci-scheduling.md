@@ -45,3 +45,13 @@ The CPU time that the benches took differed by 35 to 86% between the CI runs of 
 Within a series, twelve or sixteen copies took no more CPU time each than eight, so a process waiting for a core costs no CPU time here; the copies beyond eight only wait. Between the series the same deck took up to 40% more CPU time, more than between eight and sixteen copies. The difference between CI runs on different days is of that kind, and the slot count does not explain it.
 
 Fix: thirteen slots, so that all six loop runs start as the first ten dnl runs end, in place of the sixth waiting for a slot.
+
+## Thirteen slots, with the padded flow (CI run of e6879b2)
+
+The run took 5002 s and 575 CPU minutes: the specification check 4182 s and 503 CPU minutes, the planted faults 761 s.
+- The three tuning runs and ten dnl runs took the slots at the start. All six loop runs started at 11 minutes, when those dnl runs ended, and ended at 51 to 66 minutes.
+- The flow bench started at 25 minutes and ended at 59, at 31.6 CPU minutes against 63.4 before the padding (doc/notes/flow-cost.md), so it no longer ended the check.
+- The injection runs, the last rows in signoff's order, started at 31 to 51 minutes. The last of them, fast with N = 16, ended the check at 69 minutes, alone on the machine for about seven minutes.
+- The decks took more CPU time than in the run of c3ad36d in an earlier session (the dnl bench 86.4 against 70.2 CPU minutes, the model bench 70.3 against 60.2), so the two runs' times do not compare the slot counts alone.
+
+The specification check's 503 CPU minutes on eight cores cannot end before 63 minutes, whatever the order of the runs, so the 60 minutes that the issues ask needs less simulation, not another schedule (budget_ci_time).
