@@ -60,3 +60,44 @@ CAL at tt_hot read bb low (ring fast) at every code from 32 down to 0 and sat at
 The injection bench at the same corners (`signoff sim crossings/crossings.toml injection --corner C --at ratio=16`, same commit) finds the flip with the injected ring held at zero drift at code 12 at tt_cold and at code 2 at tt_hot, 10 codes or 12.2 ps apart. Code 2 misses the project's injection_trim_code range of 8 to 55, which the sign-off corners do not test at 125 °C on the tt process. Its other rows are met at both ends (beta 1.1145 and 0.9469, zero shift 0.032 and 0.047 codes).
 
 The edge deviation still meets the specification's 20 ps at tt_hot with the cold trim (9.15 ps), and misses it by 0.27 ps at tt_cold with the hot trim (20.27 ps, with the spur at -36.8 dBc against -35 dBc). So the trim found at one end of the range cannot be kept at the other, and review_trim_temperature stays in `signoff/pending` with these figures.
+
+## Sampler trim over temperature on the drawn ring (commit fba40d4)
+
+The runs above were made on the schematic. These runs were made on commit fba40d4, whose decks hold the drawn ring's extracted netlist, through crossings/crossings.toml with the two temperature corners of the tt process at 1.8 V:
+- `make -j2 trim-temperature` ran the loop bench at N = 16.
+- The same commands, `signoff sim crossings/crossings.toml loop --corner C --at ratio=12`, ran at N = 12 by hand, the held-trim runs with ILCM_HELD_TRIM set to the other corner's CAL trim, which benches.trim_temperature read from its run.
+- The injection bench ran at N = 12 with `signoff sim crossings/crossings.toml injection --corner C --at ratio=12`.
+
+### N = 16
+
+- **tt_cold:** the search found the ring too slow. Coarse 63 with fine 64 gave 752.6 MHz with vring at 1.271 V, and the bench stopped with "800 MHz lies outside bands 0 to 63 at fine code 64". So at -40 °C on the tt process, the drawn ring does not reach 800 MHz within the fine range's middle (crossing_tuning_range). On the schematic this corner reached 800 MHz and CAL ended at trim 7.
+- **tt_hot:** CAL ran off the bottom of the trim and failed at cycle 42, with the trim held at 0, as on the schematic. The loop then ran at trim 0: edge deviation 12.72 ps, spur -43.99 dBc, model agreement 4.66%.
+- The make target stopped at the first failed run, so neither held-trim run nor either trim-step run was made at N = 16.
+
+### N = 12
+
+| Run | Trim | CAL cycles | Settled offset (codes) | Edge deviation | Spur | Model agreement |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_cold, CAL | 32 | 10 | -1.12 | 25.45 ps, missed | -41.50 dBc | 21.15%, missed |
+| tt_hot, CAL | 59 | 35 | 11.93 | 32.53 ps, missed | -35.22 dBc | 11.04% |
+| tt_cold, trim 59 from tt_hot | 59 | not run | -10.07 | 20.95 ps, missed | -39.02 dBc | 7.85% |
+| tt_hot, trim 32 from tt_cold | 32 | not run | 19.07 | 6.69 ps | -51.67 dBc | 3.80% |
+
+The injection bench, with the injected ring held at zero drift, puts the flip of bb at:
+- trim code 39 at tt_cold (beta 0.8955, null 154.2 ps after the pulse start, zero shift 0.098 codes);
+- trim code 35 at tt_hot (beta 0.9717, null 101.8 ps after the pulse start, zero shift 0.126 codes).
+
+### What the runs show
+
+- **The flip moves little at N = 12.** Over the temperature range it moves 4 codes, about 4.9 ps at 1.22 ps a code, against the 3 ps share of the budget.
+- **CAL moves far more than the flip.** It ended 7 codes below the flip at tt_cold and 24 codes above it at tt_hot, in 35 cycles. At tt_hot the loop then ran with the largest edge deviation of the four runs.
+- **The cold trim did best at tt_hot:** trim 32, 3 codes from the flip there, gave 6.69 ps.
+- **CAL's end, not the flip, sets most of the temperature error here.** That is the fault of CAL off the injection null that the issue on the injection timing names.
+- **CAL's own trim misses edge_deviation at both ends.** With it, edge_deviation is missed at both ends of the range at N = 12 on the drawn ring, so review_trim_temperature stays in `signoff/pending` with these figures.
+
+CPU time of the N = 12 runs:
+- the CAL runs took 21.18 CPU minutes at tt_cold and 23.89 at tt_hot;
+- the held runs took 15.55 and 16.24;
+- the injection runs took 9.45 and 10.76.
+
+They ran four to six at a time on the eight cores.
