@@ -16,6 +16,6 @@ Status: not fixed. The pulse width and the gap from trk_clk to the null would ha
 
 The same runs on the extracted ring, with N = 12 added, are in doc/crossings.md. At N = 12 the injection bench's flip moves only from code 39 at -40 °C to 35 at 125 °C, about 4.9 ps. CAL moves much more. It ends at trim 32 at -40 °C and at 59 at 125 °C, so at 125 °C it stops 24 codes above the flip. With CAL's own trim the edge deviation misses the specification's 20 ps at both ends (25.45 and 32.53 ps). At 125 °C the trim from -40 °C, 3 codes from the flip, gives 6.69 ps.
 
-Cause: at N = 12 on the drawn ring, most of the error over temperature comes from where CAL ends, which is off the injection null, and less from the sampler's flip itself.
+Cause, as far as these four runs and the two injection runs show: at N = 12 on the drawn ring most of the error over temperature comes from where CAL ends, off the injection null, and less from the sampler's flip itself.
 
 Status: not fixed. CAL on the injection null is the first part of the issue on the injection timing (review_cal_on_null). At N = 16 the ring does not reach 800 MHz at -40 °C, so that half of the check waits for the tuning range over temperature (crossing_tuning_range).
