@@ -73,6 +73,7 @@ The runs above were made on the schematic. These runs were made on commit fba40d
 - **tt_cold:** the search found the ring too slow. Coarse 63 with fine 64 gave 752.6 MHz with vring at 1.271 V, and the bench stopped with "800 MHz lies outside bands 0 to 63 at fine code 64". So at -40 °C on the tt process, the drawn ring does not reach 800 MHz within the fine range's middle (crossing_tuning_range). On the schematic this corner reached 800 MHz and CAL ended at trim 7.
 - **tt_hot:** CAL ran off the bottom of the trim and failed at cycle 42, with the trim held at 0, as on the schematic. The loop then ran at trim 0: edge deviation 12.72 ps, spur -43.99 dBc, model agreement 4.66%.
 - The make target stopped at the first failed run, so neither held-trim run nor either trim-step run was made at N = 16.
+- The injection bench at tt_hot (`signoff sim crossings/crossings.toml injection --corner tt_hot --at ratio=16`) read bb low at every coarse trim code, so the flip lies outside 0 to 63 there and no trim code was measured (beta 0.8651, null 97.1 ps after the pulse start, zero shift 0.045 codes, 9.89 CPU minutes). On the schematic it lay at code 2.
 
 ### N = 12
 
