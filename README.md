@@ -111,7 +111,7 @@ Every bench prints `cpu_minutes`, the user and system time of its own process an
 
 The specification check took 503.1 CPU minutes in all, and the planted bias fault's three model benches 68.6 more (22.33 at tt, 21.33 at slow, 24.90 at fast).
 
-Four whole runs of `.ci/run` were made on this machine, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
+Four whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -101,7 +101,7 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | logic hold slack, 5% derate | at least 0 ns | | 0.742 ns | 0.196 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
-At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim (`doc/crossings.md`), and the temperature runs were not repeated on the drawn ring.
+At fast and N = 16 CAL runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. On the drawn ring at N = 12 (loop and injection benches on the tt process, commit fba40d4, extracted) the flip moves 4 codes, about 4.9 ps, but CAL ends at trim 32 at -40 °C and 59 at 125 °C, and with its own trim the edge deviation is 25.45 and 32.53 ps against 20. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
 
 ## Power by block
 
