@@ -24,7 +24,7 @@ Fix: no bench changes its priority.
 ## Fourteen slots, with the flow bench (CI run of c3ad36d)
 
 With fourteen slots, so that every loop run could start once the first dnl runs ended, the run took 5123 s and 563 CPU minutes: the specification check 4387 s and the planted faults 695 s.
-- Every bench took 35 to 86% more CPU time than in the run of e144706 with twelve slots: loop 167 against 109 minutes, injection 95 against 51, tuning 42 against 29. The machine's cores were shared by up to twenty processes, and a process then does less in a CPU minute.
+- Every bench took 35 to 86% more CPU time than in the run of e144706 with twelve slots: loop 167 against 109 minutes, injection 95 against 51, tuning 42 against 29. The machine's cores were shared by up to twenty processes, which was then taken as the cause; the copies of one deck in a later section do not bear that out, and the two runs were made in different sessions.
 - The flow bench started after the loop, model and logic runs, and its detailed routing took 34 minutes of wall time among the other runs. It ended the specification check at 73 minutes, alone on the machine for the last 10.
 
 Fix: twelve slots again, the setting of the run of e144706, which had the shortest check (2912 s without the flow bench). The last commit was not run whole with it.
