@@ -109,10 +109,11 @@ def with_tail(name, coarse, fine, frequency, state, edges, period, vectors):
 
 
 def read_tail(table, starts, stops, virtual):
-    """Corrections at every pulse that has a next one, the correction that
-    the same measurement reads in the free ring (bias), the free ring's mean
-    frequency over whole reference cycles, and the step of the ring's
-    frequency between pulses when injection turns off."""
+    """Positions of the crossing in every pulse, corrections at every pulse
+    that has a next one, the correction that the same measurement reads in
+    the free ring (bias), the free ring's mean frequency over whole reference
+    cycles, and the step of the ring's frequency between pulses when
+    injection turns off."""
     rising, crossings = ringdeck.stage_crossings(table)
     width = float(np.mean(stops - starts))
     every_start = np.concatenate([starts, virtual])
@@ -135,7 +136,7 @@ def read_tail(table, starts, stops, virtual):
         times.append((start + following) / 2)
         rates.append(phase.mean_frequency(rising, start + AFTER, following - WINDOW_GUARD))
     step = phase.step_under_drift(times, rates, [False, False, True, True])
-    return positions[:swept - 1], corrections[:swept - 1], bias, free, step, width
+    return positions[:swept], corrections[:swept - 1], bias, free, step, width
 
 
 def timing(coarse, fine, state, name="timing"):
@@ -162,8 +163,9 @@ def held_correction(corrections):
 
 def probe(coarse, fine, frequency, state, period, first):
     """Injection at a fixed reference period until the ring holds still,
-    then free: the correction held, its bias, the free ring's frequency,
-    and the state that the run ended in. The regulator can take longer than
+    then free: the correction held, the held crossing's largest move from
+    one pulse to the next, its bias, the free ring's frequency, and the
+    state that the run ended in. The regulator can take longer than
     one run to follow the injected load, so a probe that has not settled is
     run again from the state it ended in, at most PROBE_RUNS times."""
     edges = [first + index * period for index in range(PROBE_EDGES)]
@@ -174,10 +176,20 @@ def probe(coarse, fine, frequency, state, period, first):
         table, starts, stops, virtual, seconds = with_tail(name, coarse, fine, frequency, state, edges,
                                                            period, vectors)
         spent += seconds
-        _, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
+        positions, corrections, bias, free, step, _ = read_tail(table, starts, stops, virtual)
         held, moved, spread = held_correction(corrections)
         print(f"{name}: corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections) + " ps",
               flush=True)
+
+        # Read the move from the crossing's place in the last pulses, which
+        # changes by what the ring moves against the reference in a cycle. A
+        # correction also carries the ring's own drift, which only its mean
+        # would take out. One more place than the held corrections is read,
+        # so that the move after each of those pulses counts.
+        last = positions[-(HELD_PULSES + 1):]
+        largest = phase.largest_move(last)
+        print(f"{name}: held crossing " + " ".join(f"{value * 1e12:.1f}" for value in last)
+              + f" ps after the pulse start, moving by up to {largest * 1e12:.1f} ps", flush=True)
         state = ringdeck.final_state(table, float(table["time"][-1]))
         found = ringdeck.crossings_in_pulses(table, starts[-HELD_PULSES:])
         if any(direction != ringdeck.HELD_CROSSING for direction in found):
@@ -186,7 +198,7 @@ def probe(coarse, fine, frequency, state, period, first):
         print(f"{name}: pairs of the last {HELD_PULSES} pulses differ by {moved * 1e12:.1f} ps,"
               f" the {HELD_PULSES} spread over {spread * 1e12:.1f} ps", flush=True)
         if moved <= SETTLED_PS * 1e-12:
-            return held, bias, free, step, state, spent
+            return held, largest, bias, free, step, state, spent
     raise SimulationError(f"the injected ring did not settle in {PROBE_RUNS} runs of {PROBE_EDGES} pulses:"
                           f" the means of the last two pairs of corrections differ by {moved * 1e12:.1f} ps")
 
@@ -206,7 +218,7 @@ def correction_curve(coarse, fine, frequency, state, first, period=T_REF):
                                                        period, vectors)
     positions, corrections, bias, free, step, width = read_tail(table, starts, stops, virtual)
     print(f"curve: bias of the correction with injection off {bias * 1e12:+.2f} ps", flush=True)
-    swept = slice(SETTLE_EDGES - 1, None)
+    swept = slice(SETTLE_EDGES - 1, corrections.size)
     return positions[swept], corrections[swept] - bias, free - step, free, width, seconds
 
 
@@ -286,8 +298,9 @@ def main():
     print(f"first reference edge at {first * 1e9:.4f} ns", flush=True)
 
     # probe the held correction at the reference's own period
-    held, bias, free, step, state, seconds = probe(coarse, fine, frequency, state, T_REF, first)
+    held, spread, bias, free, step, state, seconds = probe(coarse, fine, frequency, state, T_REF, first)
     cpu += seconds
+    print(f"spread_ps = {spread * 1e12:.2f}", flush=True)
     lag = ratio / free - T_REF
     code_drift = ratio / free * gain / free
     held_shift = phase.zero_shift_codes(held, bias, lag, code_drift)
@@ -318,7 +331,12 @@ def main():
     print(f"null {null * 1e12:.1f} ps after the pulse start ({null / width:.3f} of the pulse),"
           f" beta from {count} points within {BETA_SPAN * 1e12:.0f} ps of it")
 
+    curve_step = phase.largest_step_near_null(positions, corrections, null, BETA_SPAN)
+    print(f"largest step of the correction between neighbouring points within {BETA_SPAN * 1e12:.0f} ps"
+          f" of the null: {curve_step * 1e12:.1f} ps")
+
     print(f"beta = {beta:.4f}")
+    print(f"curve_step_ps = {curve_step * 1e12:.2f}")
     print(f"zero_shift_codes = {abs(shift):.3f}", flush=True)
 
     # find where bb flips, with the injected ring on its null

@@ -61,9 +61,18 @@ WHOLE = Plan(cycles=SETTLE_CYCLES, first_judged=31, fallback=False)
 # samples.
 FALLBACK = Plan(cycles=16, first_judged=7, fallback=True)
 # CAL from mid trim to either end of the trim and 8 cycles there, the
-# longest that it can run before it ends or fails
-CAL_CYCLES = 44
+# longest that its first step can run before it ends or fails, then the
+# null search's limit of 60 cycles
+CAL_CYCLES = 44 + 60
 FIRST_EDGE = 12e-9
+# Drift between pulses is read from 7 ns after a reference edge to 2 ns
+# before the next. The pulse starts 1.25 to 1.4 ns after ref_in at fast and
+# tt (N = 12), and the injection bench takes the ring as settled 5 ns
+# after the pulse start, so 7 ns keeps the pulse and its settling out with
+# room for a slower corner. The next pulse follows its own reference edge,
+# so the 2 ns before that edge keep it well out.
+DRIFT_AFTER = 7e-9
+DRIFT_BEFORE = 2e-9
 # The trap rule slows a ring by about 0.1% at this step, so CAL and the
 # loop take the step of the search and curve decks. A step of its own would
 # put the loop a few fine codes off the zero detuning that the search found.
@@ -260,14 +269,15 @@ def calibrate(ratio, coarse, fine, state, timing, carry=False):
     deck += logic_loads(unused=("out_en",))
     deck += ringdeck.start_state(state)
 
-    # Stop once the fine code moves or injection turns off. CAL holds the
-    # code, so either shows that the logic has left CAL (tracking steps the
-    # code two cycles after CAL ends, a failed CAL acquires with injection off).
+    # Stop once the fine code moves. CAL holds the code, so that shows that
+    # the logic has left CAL (tracking steps the code two cycles after CAL
+    # ends, and a failed CAL acquires). Injection alone is no sign, because
+    # the null search leaves out one pulse in three.
     fine_moved = "v(drive_fine0) < {0}" if fine & 1 else "v(drive_fine0) > {0}"
-    conditions = [fine_moved.format(supply() / 2), f"v(drive_inj_en) < {supply() / 2}"]
+    conditions = [fine_moved.format(supply() / 2)]
     carried = [f"v({net})" for net in ringdeck.CARRIED] if carry else []
     deck += transient(stop, T_REF / ratio / POINTS_PER_CYCLE, carried, "cal",
-                      conditions, ["v(drive_fine0)", "v(drive_inj_en)"])
+                      conditions, ["v(drive_fine0)"])
     log = run(deck, "cal")
     injected_state = None
     if carry:
@@ -639,6 +649,14 @@ def main():
         figures["spur_dbc"] = f"{measure.spur_dbc(table['time'], table['v(clk_out)'], F_REF, target, start, end):.2f}"
     except ValueError as error:
         print(f"spur not measured: {error}")
+    try:
+        drifts = measure.drift_between_pulses(reference[plan.first_judged - 1:plan.cycles + 1], output, ratio,
+                                              output_period, DRIFT_AFTER, DRIFT_BEFORE)
+        print(f"drift between pulses, cycles {plan.first_judged} to {plan.cycles}: "
+              + " ".join(f"{value * 1e12:.1f}" for value in drifts) + " ps")
+        figures["drift_ps"] = f"{np.mean(drifts) * 1e12:.2f}"
+    except ValueError as error:
+        print(f"drift between pulses not measured: {error}")
 
     trace = read_trace(log)
     if len(trace) < plan.cycles + STEP_CYCLES:

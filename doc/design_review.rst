@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V5 and V7 are covered below and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V5, V6 and V7 are covered below, V6 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -207,6 +207,12 @@ The last column says whether the test or run that covers a finding exists in the
      - Every bench prints the CPU time of its own process and all its simulations, and each bench was profiled by deck. The searches of the ring decks and the model bench start each free run from the state that the settled runs point to, the loop bench runs its timing decks, CAL and correction curve in two worker processes beside the whole deck, and decks stop when their window is read and save only what they write. No row, corner, ratio, sample, step rule or judged window changed. The budget is not met: the CI run of 9d2324c took 106 minutes and 626 CPU minutes on a machine about twice as slow as the one of the first runs, because the whole loop deck, CAL and the transistor decks that the rows and step rules fix take most of the time (README, Simulation cost). A faster zero-detuning search was tried and taken out again, because at fast and N = 12 it moved the loop onto a code where model_agreement missed.
      - CI wall and CPU time and the CPU minutes of every bench in the README; pending row budget_ci_time
      - yes; the budget is open
+   * - V6
+     - The loop holds the ring off the injection null. CAL trims the sampler with the code held at the free-running zero-detuning code, where the injected ring still drifts, so its trim lies 4 to 7 steps from the injection bench's flip and the ring runs 5 to 11 ps a cycle fast between pulses. The pulse generator's chain, which draws its charge from vring at each reference edge, bends the ring's phase within each cycle.
+     - serious
+     - CAL ends with a null search: one pulse in three is left out, the sample after it is trimmed to its flip, and the trim is moved as far beyond the first as the second lies short of it. The chain on its own copy of vring is not built.
+     - logic case calibration_off_zero_drift; loop bench trim and drift_ps at every corner (row loop_drift), against the injection bench's trim_code (doc/notes/cal-null-search.md)
+     - in part; loop_drift and review_cal_on_null stand in ``signoff/pending``
    * - V7
      - A ratio write outside 12 to 16 is taken as written. Ratios 9 to 11 and 17 to 23 lock out of the specified range where the ring reaches them (20 at 1 GHz), and further out the write drops the running clock and ends in FAIL.
      - moderate

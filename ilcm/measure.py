@@ -10,6 +10,9 @@ WINDOW_TOLERANCE = 1e-3
 # fewest input samples per output period that a spectrum may rest on
 MIN_SAMPLES_PER_PERIOD = 8
 
+# fewest output edges that a drift fit between two pulses may rest on
+MIN_DRIFT_EDGES = 3
+
 # Resample a spectrum at 128 points an output period and 4 points a sample of
 # the waveform, whichever is more. The edge harmonics of a clock carry the
 # reference modulation many times over and alias onto the carrier's sidebands
@@ -154,6 +157,44 @@ def edge_deviation_pp(out_edges, period):
     residual = out_edges - period * np.arange(out_edges.size)
     residual -= residual.mean()
     return float(residual.max() - residual.min())
+
+
+def drift_between_pulses(ref_edges, out_edges, ratio, period, after, before):
+    """Drift of the output over each reference cycle, read between the
+    injection pulses: a line is fitted through the output's rising edges
+    from `after` past one reference edge to `before` ahead of the next, and
+    the ideal period less the fitted one is taken ratio times. A ring that
+    runs fast between pulses reads positive. One value a cycle, in seconds.
+    """
+    ref_edges = _edges("reference edges", ref_edges)
+    out_edges = _edges("output edges", out_edges)
+    if ref_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference edges, at least 2 needed")
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a positive integer, not {ratio}")
+    period = _positive("period", period)
+    after = _positive("after", after)
+    before = _positive("before", before)
+
+    drifts = []
+    for index, (edge, following) in enumerate(zip(ref_edges[:-1], ref_edges[1:])):
+        start, stop = edge + after, following - before
+        if stop <= start:
+            raise ValueError(f"cycle {index}: the guards leave no time between the pulses")
+        inside = out_edges[(out_edges >= start) & (out_edges <= stop)]
+        if inside.size < MIN_DRIFT_EDGES:
+            raise ValueError(f"cycle {index}: {inside.size} output edges between the pulses,"
+                             f" at least {MIN_DRIFT_EDGES} needed")
+
+        # refuse a missing or extra edge
+        gaps = np.diff(inside) / period
+        if np.any((gaps < 0.5) | (gaps > 1.5)):
+            worst = gaps[np.argmax(np.abs(gaps - 1))]
+            raise ValueError(f"cycle {index}: edges are not consecutive, a gap of {worst:.3f} periods")
+
+        fitted = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        drifts.append((period - fitted) * ratio)
+    return np.array(drifts)
 
 
 def spur_dbc(time, value, f_ref, f_out, start, stop):

@@ -146,6 +146,38 @@ def line_about_null(positions, corrections, span, least=MIN_SIDE):
     return null, float(-slope), int(np.count_nonzero(near))
 
 
+def largest_move(positions):
+    """Largest change of a held crossing's place in the pulse from one pulse
+    to the next, from its positions in successive pulses (in time order)."""
+    positions = _vector("positions", positions)
+    if positions.size < 2:
+        raise ValueError(f"{positions.size} positions, at least 2 needed")
+    return float(np.max(np.abs(np.diff(positions))))
+
+
+def largest_step_near_null(positions, corrections, null, span):
+    """Largest change of the correction between neighbouring points of a
+    correction curve, sorted by position, among the points within span of
+    the null."""
+    positions = _vector("positions", positions)
+    corrections = _vector("corrections", corrections)
+    span = _positive("span", span)
+    null = float(null)
+    if not math.isfinite(null):
+        raise ValueError("null must be finite")
+    if positions.size != corrections.size:
+        raise ValueError(f"{positions.size} positions and {corrections.size} corrections")
+
+    # neighbours within the span
+    inside = np.abs(positions - null) <= span
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"{np.count_nonzero(inside)} points within the span of the null, at least 2 needed")
+    order = np.argsort(positions[inside])
+    if np.any(np.diff(positions[inside][order]) <= 0):
+        raise ValueError("two points share a position")
+    return float(np.max(np.abs(np.diff(corrections[inside][order]))))
+
+
 def fine_gain(codes, frequencies, least_span):
     """Frequency step of one fine code, the slope of a least-squares line
     through free-running runs of one band. Fails when the codes span less

@@ -54,6 +54,7 @@ module ilcm_ctrl (
     localparam logic [9:0] CAL_LIMIT = 10'd64;
     localparam logic [3:0] TRIM_END_LIMIT = 4'd8;
     localparam logic [2:0] CAL_CHANGES = 3'd4;
+    localparam logic [9:0] NULL_LIMIT = 10'd60;
     localparam logic [4:0] RAIL_CYCLES = 5'd16;
 
     // registers
@@ -154,6 +155,10 @@ module ilcm_ctrl (
     logic [5:0]  trim_mean;
     logic        crossing_right;
     logic [2:0]  crossing_distance;
+    logic        null_search, skip_pulse, null_found;
+    logic [1:0]  null_slot;
+    logic [5:0]  trim_held, trim_null, trim_bound;
+    logic [7:0]  trim_extended, trim_beyond;
 
     // lock detector
     logic [4:0]  block_count;
@@ -400,9 +405,35 @@ module ilcm_ctrl (
 
     assign trim_mean = 6'((cal_sum + 8'(trim_previous) + 8'd2) >> 2);
     assign cal_done = state == CAL && cal_complete;
-    assign cal_failed = state == CAL && !cal_complete
+    assign cal_failed = state == CAL && !cal_complete && !null_search
         && (timer == CAL_LIMIT - 10'd1
             || ((trim == 6'd0 || trim == 6'd63) && trim_end_count == TRIM_END_LIMIT - 4'd1));
+
+    // Second step of CAL: one pulse in three is left out, and the sample
+    // after it, which carries one more cycle of uncorrected drift, is
+    // trimmed to its flip as the first step trimmed the held ring. The held
+    // ring sits off the null by the drift over beta, and the left-out pulse
+    // adds the drift once more, so the null lies as far beyond the first
+    // trim as the second lies short of it (beta taken as 1).
+    assign skip_pulse = sequencing && state == CAL && state_next == CAL && null_search
+        && !cal_complete && null_slot == 2'd1 && !null_found;
+    assign null_found = null_search && cal_change_q && cal_changes == CAL_CHANGES - 3'd1;
+    assign trim_extended = {1'b0, trim_held, 1'b0} - 8'(trim_mean);
+    assign trim_beyond = {1'b0, trim_held, 1'b0} - 8'(trim);
+    always_comb begin
+        if (trim_extended[7])
+            trim_null = 6'd0;
+        else if (trim_extended > 8'd63)
+            trim_null = 6'd63;
+        else
+            trim_null = trim_extended[5:0];
+        if (trim_beyond[7])
+            trim_bound = 6'd0;
+        else if (trim_beyond > 8'd63)
+            trim_bound = 6'd63;
+        else
+            trim_bound = trim_beyond[5:0];
+    end
 
     // lock rule over blocks of 32 cycles and loss of lock over 16
     assign half_end = block_count[3:0] == 4'd15;
@@ -496,7 +527,8 @@ module ilcm_ctrl (
             case (state_next)
                 BIAS: {bias_en, ring_en, inj_en, out_en} <= 4'b1000;
                 RING, SEARCH, ACQUIRE, FAIL: {bias_en, ring_en, inj_en, out_en} <= 4'b1100;
-                INJECT, CAL, TRACK: {bias_en, ring_en, inj_en, out_en} <= 4'b1110;
+                INJECT, TRACK: {bias_en, ring_en, inj_en, out_en} <= 4'b1110;
+                CAL: {bias_en, ring_en, inj_en, out_en} <= {2'b11, !skip_pulse, 1'b0};
                 LOCKED: {bias_en, ring_en, inj_en, out_en} <= 4'b1111;
                 default: {bias_en, ring_en, inj_en, out_en} <= 4'b0000;
             endcase
@@ -551,6 +583,9 @@ module ilcm_ctrl (
             cal_sum <= '0;
             cal_complete <= 1'b0;
             trim_end_count <= '0;
+            null_search <= 1'b0;
+            null_slot <= '0;
+            trim_held <= '0;
             block_count <= '0;
             block_sum <= '0;
             code_low <= '0;
@@ -568,7 +603,7 @@ module ilcm_ctrl (
             last_measured <= measured;
             trim_previous <= trim;
             cal_change_q <= sequencing && state == CAL && state_next == CAL && skip == 2'd0
-                && !cal_complete && bb_change;
+                && !cal_complete && bb_change && (!null_search || null_slot == 2'd0);
             track_change_q <= sequencing && (state == TRACK || state == LOCKED) && skip == 2'd0
                 && bb_change;
             target_total <= 18'({13'(ratio) * 13'(window), 3'd0});
@@ -754,6 +789,7 @@ module ilcm_ctrl (
                 cal_sum <= '0;
                 cal_complete <= 1'b0;
                 trim_end_count <= '0;
+                null_search <= 1'b0;
                 locked <= 1'b0;
 
             // step the trim, keeping those at the sign changes
@@ -762,13 +798,14 @@ module ilcm_ctrl (
                     calibration_error <= 1'b1;
                 if (cal_done)
                     crossing_wrong <= 1'b0;
+                null_slot <= null_slot == 2'd2 ? 2'd0 : null_slot + 2'd1;
                 if (cal_complete) begin
                     skip <= SKIPPED_SAMPLES;
                     sign_changes <= 2'd0;
                     bb_valid <= 1'b0;
                 end else if (skip != 2'd0) begin
                     skip <= skip - 2'd1;
-                end else begin
+                end else if (!null_search || null_slot == 2'd0) begin
                     last_bb <= slow;
                     bb_valid <= 1'b1;
                     trim <= trim_step;
@@ -776,8 +813,31 @@ module ilcm_ctrl (
                 if (cal_change_q && !cal_complete) begin
                     cal_changes <= cal_changes + 3'd1;
                     cal_sum <= cal_sum + 8'(trim_previous);
-                    if (cal_changes == CAL_CHANGES - 3'd1) begin
+                    if (cal_changes == CAL_CHANGES - 3'd1 && !null_search) begin
+                        // start the null search from the first trim
                         trim <= trim_mean;
+                        trim_held <= trim_mean;
+                        null_search <= 1'b1;
+                        null_slot <= 2'd1;
+                        cal_changes <= '0;
+                        cal_sum <= '0;
+                        bb_valid <= 1'b0;
+                        timer <= '0;
+                    end else if (null_found) begin
+                        trim <= trim_null;
+                        cal_complete <= 1'b1;
+                    end
+                end
+
+                // A null search that runs into an end of the trim shows that
+                // the null lies at least as far beyond the first trim, and
+                // one that finds no flip in time keeps the first trim.
+                if (null_search && !cal_complete) begin
+                    if ((trim == 6'd0 || trim == 6'd63) && trim_end_count == TRIM_END_LIMIT - 4'd1) begin
+                        trim <= trim_bound;
+                        cal_complete <= 1'b1;
+                    end else if (timer == NULL_LIMIT - 10'd1) begin
+                        trim <= trim_held;
                         cal_complete <= 1'b1;
                     end
                 end

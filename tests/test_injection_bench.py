@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import injection
+from ilcm import phase
 
 PERIOD = 20e-9
 FREE = 600e6
@@ -13,8 +14,8 @@ STEP_TIME = 1e-12
 def ring_table(held, slower, drift=0.0, pulses=6, free=FREE):
     """Stage 1 of a ring whose frequency rises by 0.3% for 5 ns in every
     reference cycle and drifts by `drift` a second; each pulse holds it back
-    by `held` seconds, and between pulses with injection on it runs
-    `slower` Hz slower."""
+    by `held` seconds (one value, or one a pulse), and between pulses with
+    injection on it runs `slower` Hz slower."""
     starts = 12.7e-9 + PERIOD * np.arange(pulses)
     virtual = starts[-1] + PERIOD * np.arange(1, injection.FREE_CYCLES + 1)
     off = starts[-1] + PERIOD / 2
@@ -25,8 +26,8 @@ def ring_table(held, slower, drift=0.0, pulses=6, free=FREE):
     frequency = free * (1 + np.where((within >= 8e-9) & (within < 13e-9), 3e-3, 0.0)) + drift * time
     frequency -= np.where(time < off, slower, 0.0)
     turns = np.cumsum(frequency) * STEP_TIME
-    for start in starts:
-        turns -= np.where(time >= start + 100e-12, held * free, 0.0)
+    for start, back in zip(starts, np.broadcast_to(held, starts.shape)):
+        turns -= np.where(time >= start + 100e-12, back * free, 0.0)
     difference = 0.5 * np.sin(2 * np.pi * turns)
     table = {"time": time, "v(xring.p1)": 0.9 + difference, "v(xring.n1)": 0.9 - difference}
     return table, starts, starts + 190e-12, virtual
@@ -74,3 +75,20 @@ def test_held_correction_needs_four_finite_pulses():
         injection.held_correction([1e-12, 2e-12, 3e-12])
     with pytest.raises(ValueError):
         injection.held_correction([1e-12, 2e-12, float("nan"), 3e-12])
+
+
+def test_read_tail_positions_show_the_held_ring_alternating():
+    print("ring held back 25 and 5 ps by turns, gaining 15 ps a cycle between pulses")
+    held = np.array([25, 5, 25, 5, 25, 5, 25]) * 1e-12
+    table, starts, stops, virtual = ring_table(held, 0.0, pulses=held.size)
+    positions, corrections = injection.read_tail(table, starts, stops, virtual)[:2]
+    assert positions.size == starts.size and corrections.size == starts.size - 1
+    moves = np.diff(positions)
+    assert moves == pytest.approx(held[:-1] - 15e-12, abs=0.3e-12)
+    last = positions[-(injection.HELD_PULSES + 1):]
+    assert phase.largest_move(last) == pytest.approx(10e-12, abs=0.3e-12)
+
+    # a ring held back as much as it gains stands still in the pulse
+    table, starts, stops, virtual = ring_table(15e-12, 0.0)
+    positions = injection.read_tail(table, starts, stops, virtual)[0]
+    assert phase.largest_move(positions[-(injection.HELD_PULSES + 1):]) == pytest.approx(0.0, abs=0.3e-12)

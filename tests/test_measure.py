@@ -602,3 +602,75 @@ def test_agreement_refuses_bad_input():
         measure.agreement_pct([], [])
     with pytest.raises(ValueError):
         measure.agreement_pct([0.1, np.inf], [0.1, 0.2])
+
+
+def pulsed_ring(ratio, drifts, lead=1.37e-9, kick=0.0):
+    """Reference edges and the output edges of a ring that gains drifts[k]
+    over reference cycle k between pulses, each pulse taking it back to
+    lead after its reference edge. Edges within 3 ns of a reference edge
+    are moved by kick, as a pulse that is still settling would move them."""
+    period = T_REF / ratio
+    ref_edges = 20e-9 + T_REF * np.arange(len(drifts) + 1)
+    out_edges = []
+    for edge, drift in zip(ref_edges[:-1], drifts):
+        times = edge + lead + np.arange(ratio) * (period - drift / ratio)
+        times[times < edge + 3e-9] += kick
+        out_edges += list(times)
+    return ref_edges, np.array(out_edges), period
+
+
+@pytest.mark.parametrize("ratio", [12, 16])
+def test_drift_between_pulses_of_a_fast_ring(ratio):
+    print(f"ring 11.2 ps a cycle fast between pulses, N = {ratio}")
+    ref_edges, out_edges, period = pulsed_ring(ratio, [11.2e-12] * 10, kick=-6e-12)
+    drifts = measure.drift_between_pulses(ref_edges, out_edges, ratio, period, 7e-9, 2e-9)
+    report("drifts", drifts)
+    assert drifts.size == 10
+    assert drifts == pytest.approx(np.full(10, 11.2e-12), abs=0.01e-12)
+
+
+def test_drift_between_pulses_sign_of_a_slow_ring():
+    ref_edges, out_edges, period = pulsed_ring(12, [-7e-12] * 4)
+    drifts = measure.drift_between_pulses(ref_edges, out_edges, 12, period, 7e-9, 2e-9)
+    assert drifts == pytest.approx(np.full(4, -7e-12), abs=0.01e-12)
+
+
+def test_drift_between_pulses_one_value_a_cycle_in_order():
+    values = np.array([11.2, 4.0, -3.0, 11.2]) * 1e-12
+    ref_edges, out_edges, period = pulsed_ring(16, values)
+    drifts = measure.drift_between_pulses(ref_edges, out_edges, 16, period, 7e-9, 2e-9)
+    assert drifts == pytest.approx(values, abs=0.01e-12)
+    ref_edges, out_edges, period = pulsed_ring(16, values[::-1])
+    drifts = measure.drift_between_pulses(ref_edges, out_edges, 16, period, 7e-9, 2e-9)
+    assert drifts == pytest.approx(values[::-1], abs=0.01e-12)
+
+
+def test_drift_between_pulses_keeps_the_pulse_out():
+    print("edges moved by a settling pulse, inside and outside the guard")
+    ref_edges, out_edges, period = pulsed_ring(12, [11.2e-12] * 3, kick=-20e-12)
+    guarded = measure.drift_between_pulses(ref_edges, out_edges, 12, period, 7e-9, 2e-9)
+    assert guarded == pytest.approx(np.full(3, 11.2e-12), abs=0.01e-12)
+    # with no room after the reference edge, the kicked edges bend the fit
+    unguarded = measure.drift_between_pulses(ref_edges, out_edges, 12, period, 1e-12, 2e-9)
+    assert np.all(np.abs(unguarded - 11.2e-12) > 2e-12)
+
+
+def test_drift_between_pulses_refuses_missing_and_garbled_input():
+    ref_edges, out_edges, period = pulsed_ring(12, [11.2e-12] * 3)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges[:1], out_edges, 12, period, 7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, np.delete(out_edges, 8), 12, period, 7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, out_edges[out_edges < ref_edges[1] + 8e-9], 12, period, 7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, np.where(out_edges > 30e-9, np.nan, out_edges), 12, period, 7e-9,
+                                     2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, out_edges, 12, period, 12e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, out_edges, 12.5, period, 7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges, out_edges, 12, period, -7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.drift_between_pulses(ref_edges[::-1], out_edges, 12, period, 7e-9, 2e-9)

@@ -369,3 +369,78 @@ def test_null_fit_settles_when_the_span_cycles():
     assert 10 <= count <= 12
     backwards = phase.line_about_null(positions[::-1], corrections[::-1], 40e-12)
     assert backwards == pytest.approx((null, beta, count))
+
+
+def test_largest_move_known_answer():
+    print("held crossing alternating 6 ps either side of its place")
+    positions = np.array([170, 182, 170, 182, 170]) * 1e-12
+    assert phase.largest_move(positions) == pytest.approx(12e-12, abs=1e-15)
+    # a steady creep moves 3 ps a pulse, whatever its whole span
+    assert phase.largest_move(np.array([160, 163, 166, 169]) * 1e-12) == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_largest_move_in_both_orders():
+    positions = np.array([170, 175, 163, 165]) * 1e-12
+    assert phase.largest_move(positions) == pytest.approx(12e-12, abs=1e-15)
+    assert phase.largest_move(positions[::-1]) == pytest.approx(12e-12, abs=1e-15)
+    assert phase.largest_move(np.array([175, 163, 170]) * 1e-12) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_largest_move_refuses_short_and_garbled_input():
+    with pytest.raises(ValueError):
+        phase.largest_move([170e-12])
+    with pytest.raises(ValueError):
+        phase.largest_move([170e-12, np.nan, 172e-12])
+    with pytest.raises(ValueError):
+        phase.largest_move([[170e-12, 172e-12]])
+
+
+def stepped_curve():
+    """A curve of slope -0.9 through a null at 150 ps, with a 20 ps step
+    between 158 and 160 ps and a larger one beyond the span."""
+    positions = np.array([60, 105, 130, 140, 150, 158, 160, 170, 185, 230]) * 1e-12
+    corrections = -0.9 * (positions - NULL - 30e-12)
+    corrections[positions >= 160e-12] -= 20e-12
+    corrections[positions >= 230e-12] -= 60e-12
+    return positions, corrections
+
+
+def test_largest_step_near_null_known_answer():
+    print("curve with a 20 ps step near the null")
+    positions, corrections = stepped_curve()
+    step = phase.largest_step_near_null(positions, corrections, 150e-12, 40e-12)
+    assert step == pytest.approx(20e-12 + 0.9 * 2e-12, abs=1e-15)
+    # a plain line steps by its slope times the widest spacing (170 to 185 ps)
+    line = -0.9 * (positions - 150e-12)
+    assert phase.largest_step_near_null(positions, line, 150e-12, 40e-12) == pytest.approx(0.9 * 15e-12, abs=1e-15)
+
+
+def test_largest_step_near_null_in_any_order_and_sign():
+    positions, corrections = stepped_curve()
+    expected = 20e-12 + 0.9 * 2e-12
+    order = np.random.default_rng(5).permutation(positions.size)
+    assert phase.largest_step_near_null(positions[order], corrections[order], 150e-12, 40e-12) == pytest.approx(
+        expected, abs=1e-15)
+    assert phase.largest_step_near_null(positions[::-1], corrections[::-1], 150e-12, 40e-12) == pytest.approx(
+        expected, abs=1e-15)
+    # a step up reads the same size
+    assert phase.largest_step_near_null(positions, -corrections, 150e-12, 40e-12) == pytest.approx(
+        expected, abs=1e-15)
+
+
+def test_largest_step_near_null_refuses_short_and_garbled_input():
+    positions, corrections = stepped_curve()
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(positions, corrections, 400e-12, 40e-12)
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(positions, corrections[:-1], 150e-12, 40e-12)
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(positions, np.where(positions == 150e-12, np.nan, corrections), 150e-12, 40e-12)
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(positions, corrections, np.nan, 40e-12)
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(positions, corrections, 150e-12, 0.0)
+    shared = positions.copy()
+    shared[5] = shared[4]
+    with pytest.raises(ValueError):
+        phase.largest_step_near_null(shared, corrections, 150e-12, 40e-12)

@@ -439,6 +439,63 @@ async def calibration_null_outside_trim(dut):
     checks.done()
 
 
+@cocotb.test()
+async def calibration_off_zero_drift(dut):
+    """Ring 0.1% faster than the stored code during CAL: the null search must still trim onto the null."""
+    checks = Checks(dut, "calibration_off_zero_drift")
+    parameters = corner("tt")
+
+    # find where CAL starts, then speed the ring up four cycles before it
+    plain = await run(dut, parameters, 4000, 16, stop=stop_after_state(TRACK, 2))
+    start = first(plain, lambda row: row["state"] == CAL)
+    checks.expect(start is not None, "CAL never entered")
+    start = start if start is not None else 1000
+    shifted = await run(dut, parameters, 4000, 16, stop=stop_after_locked(200),
+                        events=Events(frequency_step=[(start - 4, 1e-3)]))
+    index = check_locked(checks, shifted, 16)
+    cal = [row for row in shifted if row["state"] == CAL]
+    if index is not None and cal:
+        trim = shifted[index]["trim"]
+        step = parameters.trim_step
+        farthest = max(cal, key=lambda row: abs(row["trim"] - 32))["trim"]
+        residual = (trim - 32) * step
+        skipped = [row for row in cal if not row["inj_en"]]
+        held = skipped[0]["trim"] if skipped else None
+        checks.figure(f"first trim {held}, trim {trim} after CAL, residual {residual * 1e12:+.1f} ps,"
+                      f" trim reached {farthest} in CAL, {len(skipped)} pulses left out over {len(cal)} cycles")
+        checks.expect(held is not None, "no pulse left out in CAL")
+        checks.expect(abs(residual) <= 1.5 * step, f"residual sampler offset {residual * 1e12:+.1f} ps after CAL")
+        checks.expect(abs(farthest - 32) >= 4, f"the trim moved only to {farthest}, so the case set no offset")
+    checks.done()
+
+
+@cocotb.test()
+async def calibration_search_at_trim_end(dut):
+    """Null at trim 10 with the stored code off: the null search runs into code 0 and ends between the first trim and the null."""
+    checks = Checks(dut, "calibration_search_at_trim_end")
+    parameters = corner("tt", sampler_offset=(32 - 10) * 2.5e-12)
+
+    plain = await run(dut, parameters, 4000, 16, stop=stop_after_state(TRACK, 2))
+    start = first(plain, lambda row: row["state"] == CAL)
+    checks.expect(start is not None, "CAL never entered")
+    start = start if start is not None else 1000
+    shifted = await run(dut, parameters, 4000, 16, stop=stop_after_locked(200),
+                        events=Events(frequency_step=[(start - 4, 1e-3)]))
+    index = check_locked(checks, shifted, 16)
+    cal = [row for row in shifted if row["state"] == CAL]
+    skipped = [row for row in cal if not row["inj_en"]]
+    if index is not None and skipped:
+        held = skipped[0]["trim"]
+        trim = shifted[index]["trim"]
+        lowest = min(row["trim"] for row in cal)
+        checks.figure(f"first trim {held}, null search down to {lowest}, trim {trim} after CAL against the null at 10")
+        checks.expect(lowest == 0, f"the null search stopped at {lowest}, not at the end of the trim")
+        checks.expect(held < trim <= 10, f"trim {trim} after CAL, not between the first trim {held} and the null")
+    else:
+        checks.expect(False, "no lock, or no pulse left out in CAL")
+    checks.done()
+
+
 # temperature ramp
 
 @cocotb.test()

@@ -13,11 +13,11 @@ If you need another ratio than 16, write it within the BIAS time. A ratio write 
 | SEARCH | bias_en, ring_en | successive approximation of the coarse code at fine 64 | after the last trial, to ACQUIRE |
 | ACQUIRE | bias_en, ring_en | the PI loop acquires the phase, then the zero-detuning code is stored | after the stored mean, to INJECT |
 | INJECT | bias_en, ring_en, inj_en | the bang-bang integrator takes the fine code | after 16 cycles, to CAL |
-| CAL | bias_en, ring_en, inj_en | the sampler trim is stepped to the null | after four bb sign changes, to TRACK |
+| CAL | bias_en, ring_en, inj_en | the sampler trim is stepped to the held ring, then to the null with one pulse in three left out | after four bb sign changes in each step, to TRACK |
 | TRACK | bias_en, ring_en, inj_en | tracking while the lock rule is qualified | after a 32-cycle block that meets the lock rule, to LOCKED |
 | LOCKED | all four | tracking with clk_out running | on loss of lock, to SEARCH |
 
-In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 735 cycles (14.7 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit. The lock time section below gives the figures of the model.
+In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 750 cycles (15.0 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit. The lock time section below gives the figures of the model.
 
 ### BIAS
 
@@ -53,7 +53,13 @@ If the slot after INJECT lies three or more steps from the phase target, the rin
 
 ### CAL
 
-CAL holds the fine code at the stored zero-detuning code, converted back to the band in use, with injection on. At zero detuning the injection settles the ring at the null whatever the trim, so bb reads the sign of the sampler's own offset. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim at which that sample was taken is kept. One cycle after the fourth change the trim is set to the rounded mean of those four, and one cycle later the state goes on to TRACK.
+CAL holds the fine code at the stored zero-detuning code, converted back to the band in use, with injection on, and runs in two steps.
+
+In the first step the trim is brought to where the held ring sits. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim at which that sample was taken is kept. One cycle after the fourth change the trim is set to the rounded mean of those four (the first trim).
+
+The held ring sits on the null only if the stored code gives exactly zero drift with injection on. It never does exactly: the stored code is a whole code, a code is 5 to 7 ps of drift a cycle, and the injected ring can run off the free-running one. A ring that drifts d a cycle between pulses sits d/β from the null, where each pulse takes back d, so the first trim lies d/β off the null. The second step, the null search, measures that offset. One pulse in three is left out (inj_en low for one reference edge), and the sample at the next edge then carries one more cycle of uncorrected drift, so it sits at twice the held offset (for β = 1). The trim is stepped on those samples alone, by the same rule, and the rounded mean of the trims at four sign changes is the second trim. The null lies as far beyond the first trim as the second lies from it, so CAL ends with the trim at twice the first trim less the second, clamped to 0 to 63, and one cycle later the state goes on to TRACK. Taking β as 1 leaves at most (1/β - 1) of the held offset, about a sixth of it at β = 0.85. The search needs as much room beyond the first trim as the null lies on the other side of it. If its trim sits at 0 or 63 for 8 cycles, the null lies at least as far from the first trim as that end, so CAL ends at twice the first trim less the end. If it finds no fourth change within 60 cycles, CAL ends with the first trim, which is still a working calibration. Either way the state goes on to TRACK.
+
+The null search takes three cycles a step and walks as many steps as the held offset in trim steps, so it adds about 15 to 40 cycles to CAL. The calibration_off_zero_drift case of the logic bench speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, the null search walks to 14, and CAL ends at 33, one step from the model's null at 32, after 63 cycles with 15 pulses left out The calibration_search_at_trim_end case puts the model's null at trim 10 with the same 0.1%: the first trim is 1, the search runs into code 0, and CAL ends at 2 (model and logic, `python3 -m benches.logic --case calibration`).
 
 CAL fails when 64 cycles pass without the fourth sign change, or when the trim has sat at 0 or 63 for 8 cycles (U3). On the right crossing this means that the null lies outside the trim range. On the wrong crossing bb is inverted, so the trim always runs away from the null to an end, and CAL fails too. A first failure is therefore taken as a sign of the wrong crossing. Injection is turned off, the phase target moves by four TDC steps (status bit crossing_moved) and ACQUIRE runs once more from the present codes. If the first failure was the wrong crossing, the ring is now acquired on the right one and CAL succeeds.
 
@@ -73,13 +79,13 @@ The table gives the cycles that each state took from the end of BIAS to LOCKED w
 
 | N | RING | SEARCH | ACQUIRE | INJECT | CAL | TRACK | After BIAS | Lock time with a 6 us BIAS |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 12 | 8 | 120 | 239 | 16 | 9 | 33 | 425 cycles (8.50 us) | 14.52 us |
-| 13 | 8 | 120 | 249 | 16 | 10 | 33 | 436 cycles (8.72 us) | 14.74 us |
-| 14 | 8 | 120 | 247 | 16 | 9 | 33 | 433 cycles (8.66 us) | 14.68 us |
-| 15 | 8 | 120 | 226 | 16 | 10 | 33 | 413 cycles (8.26 us) | 14.28 us |
-| 16 | 8 | 120 | 237 | 16 | 9 | 33 | 423 cycles (8.46 us) | 14.48 us |
+| 12 | 8 | 120 | 239 | 16 | 25 | 33 | 441 cycles (8.82 us) | 14.84 us |
+| 13 | 8 | 120 | 249 | 16 | 26 | 33 | 452 cycles (9.04 us) | 15.06 us |
+| 14 | 8 | 120 | 247 | 16 | 28 | 33 | 452 cycles (9.04 us) | 15.06 us |
+| 15 | 8 | 120 | 226 | 16 | 23 | 33 | 426 cycles (8.52 us) | 14.54 us |
+| 16 | 8 | 120 | 237 | 16 | 22 | 33 | 436 cycles (8.72 us) | 14.74 us |
 
-The specification's lock time of 20 us therefore needs a BIAS time of at most 11.2 us with this logic. Every state but ACQUIRE runs for a fixed number of cycles set by a rule of the sequence. In ACQUIRE, 160 cycles are the settled 32 and the 128-cycle mean, and the rest (66 to 89 cycles here) is the PI loop pulling the ring from fine code 64 of the chosen band onto the reference. Each search trial takes W + 4 cycles rather than W + 2, because the TDC and the count are registered before use and the window is judged one cycle after its last increment, which keeps the logic paths within a cycle at the slow corner. Ending CAL on the cycle that counts the fourth sign change, and TRACK on the cycle that ends the qualifying block, would each save one cycle, but both put a long path past the cycle at the slow corner, so neither is taken. In an exploratory synthesis (Yosys with abc and the sky130_fd_sc_hd ss_100C_1v60 Liberty, then OpenROAD repair_design with no placement), the earlier TRACK exit left -1.56 ns between registers, and the two together left -0.38 ns from bb to the trim, against +0.97 ns and +1.08 ns without them.
+The specification's lock time of 20 us therefore needs a BIAS time of at most 10.9 us with this logic. CAL's null search adds 13 to 18 cycles to CAL here (9 and 10 before it), because the model's stored code lies within a code of zero drift. Every state but ACQUIRE runs for a fixed number of cycles set by a rule of the sequence. In ACQUIRE, 160 cycles are the settled 32 and the 128-cycle mean, and the rest (66 to 89 cycles here) is the PI loop pulling the ring from fine code 64 of the chosen band onto the reference. Each search trial takes W + 4 cycles rather than W + 2, because the TDC and the count are registered before use and the window is judged one cycle after its last increment, which keeps the logic paths within a cycle at the slow corner. Ending CAL on the cycle that counts the fourth sign change, and TRACK on the cycle that ends the qualifying block, would each save one cycle, but both put a long path past the cycle at the slow corner, so neither is taken. In an exploratory synthesis (Yosys with abc and the sky130_fd_sc_hd ss_100C_1v60 Liberty, then OpenROAD repair_design with no placement), the earlier TRACK exit left -1.56 ns between registers, and the two together left -0.38 ns from bb to the trim, against +0.97 ns and +1.08 ns without them.
 
 When the first acquisition lands on the wrong crossing, the failed CAL and the second acquisition add about 300 cycles (crossing_wrong case of the logic bench).
 

@@ -1,0 +1,28 @@
+# CAL off the injection null
+
+CAL held the fine code at the zero-detuning code and trimmed the sampler to where the injected ring sat. The ring sits on the null only if that code gives exactly zero drift with injection on, and it never does exactly. The stored code is a whole code, one code is 4.5 to 7 ps of drift a cycle, and the search's code can be off by more. A ring that drifts d a cycle between pulses sits d/β from the null, so CAL trimmed the sampler d/β off it, and the loop then held the ring there with each pulse taking d back (V6 of the review of the corners). In the CI run of e6879b2 CAL ended at trims 41 and 1 at tt (N = 12 and 16), 60 and 19 at slow, and 29 at fast with N = 12, against injection-bench flips of 46, 5, 62 and 26 (none at fast, N = 12), and the edge deviation was 11.64, 10.03, 8.93, 10.46 and 21.44 ps.
+
+## Fix
+
+CAL now runs a second step, the null search, with the code still held (doc/sequence.md, CAL). One pulse in three is left out, and the sample after it carries one more cycle of uncorrected drift, so it sits at about twice the held offset. The trim is stepped on those samples alone by CAL's own rule until bb has changed sign four times, and CAL ends at twice the first trim less the second, which places the flip on the null for β = 1. The logic bench's calibration_off_zero_drift case speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, and CAL ends at 33 against the model's null at 32.
+
+## Results
+
+`signoff sim signoff/ilcm.toml loop --corner C --at ratio=N --out build/loop-CN` on the tree of this change (extracted ring). The drift is the mean over cycles 31 to 40 of a line through the output edges from 7 ns after each reference edge to 2 ns before the next, read from each run's loop.txt with the loop bench's measure.
+
+| Corner, N | CAL trim before | CAL trim now | Injection flip | Edge deviation before (ps) | Now (ps) | Spur now (dBc) | Drift (ps a cycle) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 41 | 47 | 46 | 11.64 | 6.19 | -49.05 | +5.98 |
+| tt, 16 | 1 | 1 | 5 | 10.03 | 10.03 | -44.60 | +4.83 |
+| slow, 12 | 60 | 62 | 62 | 8.93 | 9.14 | -51.05 | +3.55 |
+| slow, 16 | 19 | 24 | 26 | 10.46 | 6.19 | -47.77 | +4.36 |
+| fast, 12 | 29 | 29 | none | 21.44 | 21.44 | -41.22 | +12.85 |
+| fast, 16 | fails at 0 | fails at 0 | 3 | 10.34 | 10.34 | -47.62 | +1.63 |
+
+Where both steps stay inside the trim, CAL now ends within two codes of the injection bench's flip, and the edge deviation falls from 11.64 to 6.19 ps at tt, N = 12 and from 10.46 to 6.19 ps at slow, N = 16. The null search needs room beyond the first trim as far as the null lies on the other side of it. At tt, N = 16 the first trim is 1 and the search runs into code 0, so CAL keeps the first trim. At fast, N = 16 the first step itself runs off code 0 and fails, as before. Both follow from the untrimmed flip near the bottom of the trim at N = 16 (injection_trim_code), which the ring-timed pulse generator is meant to centre.
+
+The drift between pulses is still 3.6 to 6.0 ps a cycle at tt and slow, where the trim lies within two codes of the flip. On the injection deck at tt, N = 12 the same line reads 2.1 to 2.5 ps a cycle more than the ring's whole-cycle drift, with injection on and off, because the pulse generator's chain bends the ring's phase within each cycle. The rest is not explained yet. The whole deck loads vring with the TDC, counter and output buffer, which the injection deck does not, so its bend can differ. loop_drift stays in signoff/pending.
+
+## Tried and not adopted
+
+A null search with the fine code tracking bb, stepping the trim on the sign of the sample after the left-out pulse, was run on the logic bench's calibration_off_zero_drift case. With the quarter-code tracking step the loop lagged the trim, every sample read fast, and the trim overshot from 24 to 43 without four sign changes in 60 cycles. Stepping only where the samples before and after the left-out pulse differ walked the right way, from 24 to 31 in 60 cycles, too slowly. With whole-code steps the dither locked to the three-cycle pattern and the trim stalled at 29. The held-code search converges in 15 to 20 cycles and was kept.
