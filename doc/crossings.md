@@ -61,6 +61,24 @@ The injection bench at the same corners (`signoff sim crossings/crossings.toml i
 
 The edge deviation still meets the specification's 20 ps at tt_hot with the cold trim (9.15 ps), and misses it by 0.27 ps at tt_cold with the hot trim (20.27 ps, with the spur at -36.8 dBc against -35 dBc). So the trim found at one end of the range cannot be kept at the other, and review_trim_temperature stays in `signoff/pending` with these figures.
 
+## Sampler trim over temperature with CAL's null search (commit ac0d6b8)
+
+CAL now ends with a null search (doc/notes/cal-null-search.md). These runs were made at N = 12 on the tree of commit ac0d6b8 with `signoff sim crossings/crossings.toml loop --corner C --at ratio=12`, and with ILCM_HELD_TRIM set to the other corner's CAL trim for the held runs (extracted ring, tt process, 1.8 V). The tt_cold CAL run was made on the tree just before the rule for a search that runs into an end of the trim was added, and that rule does not act there, because its search stayed inside the trim.
+
+| Run | Trim | CAL cycles | Settled offset (codes) | Edge deviation | Spur | Model agreement | Drift between pulses |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_cold, CAL | 42 | 68 | -5.88 | 6.91 ps | -48.61 dBc | 3.38% | -11.92 ps |
+| tt_hot, CAL | 55 | 55 | 12.88 | 29.13 ps, missed | -36.55 dBc | 11.47% | -23.53 ps |
+| tt_cold, trim 55 from tt_hot | 55 | not run | -9.12 | 17.53 ps | -40.42 dBc | 6.36% | -20.68 ps |
+| tt_hot, trim 42 from tt_cold | 42 | not run | 16.72 | 10.38 ps | -47.81 dBc | 5.98% | -6.77 ps |
+
+- **tt_cold:** the first step ended near 32, as CAL did before, and the null search moved the trim to 42, three codes from the injection bench's flip at 39. The edge deviation fell from 25.45 to 6.91 ps.
+- **tt_hot:** the first step ended at 59, 24 codes above the flip at 35, and the null search ran into code 63, so CAL ended at 55, the bound that the end gives. The loop settles 12.9 codes from the search's zero-detuning code there, so the held code is far from zero drift, and the room beyond the first trim is too small. The edge deviation is 29.13 ps.
+- **Held trims:** the trim found at either end holds edge_deviation and reference_spur at the other: the tt_cold trim gives 10.38 ps and -47.81 dBc at tt_hot, and the tt_hot trim gives 17.53 ps and -40.42 dBc at tt_cold, with less margin.
+- The drift between pulses is large and of either sign here, while the edge deviation is small at tt_cold, so the line through the edges between pulses is dominated by the bend of the ring's phase within the cycle at these temperatures (loop_drift in `signoff/pending`).
+
+CAL ends inside the trim at both ends, and each end's trim holds both rows at the other, but CAL's own trim at tt_hot misses edge_deviation, and the flip still moves 4 codes (about 4.9 ps) over the range against the 3 ps share. The logic does not yet keep the trim on the null while locked, so review_trim_temperature stays in `signoff/pending`. N = 16 was not run again, because the ring does not reach 800 MHz at tt_cold and the flip lies outside the trim at tt_hot (below). The four runs took 11.0 to 17.0 CPU minutes each.
+
 ## Sampler trim over temperature on the drawn ring (commit fba40d4)
 
 The runs above were made on the schematic. These runs were made on commit fba40d4, whose decks hold the drawn ring's extracted netlist, through crossings/crossings.toml with the two temperature corners of the tt process at 1.8 V:
