@@ -17,7 +17,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit e6879b2 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. Every figure of the transistor and model rows reads the same as in the CI runs of c3ad36d and fa278cc; the flow rows changed with the cell padding of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit b936984 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. CAL's null search (`doc/notes/cal-null-search.md`) moved the loop, model and flow figures against the CI run of e6879b2; the tuning, dnl and injection figures read the same. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -29,26 +29,28 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit e6879b2 
 | tdc_dnl_corners | at most 0.3 LSB, every corner | 0.165 LSB (slow); 0.121 (tt), 0.095 (fast) | extracted, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 21.44 ps (fast, N = 12); 10.34 (fast, N = 16), 11.64 and 10.03 (tt), 8.93 and 10.46 (slow) | extracted, loop bench | open at fast, N = 12 |
-| reference_spur | at most -35 dBc | -41.22 dBc (fast, N = 12); -47.62 (fast, N = 16), -43.64 and -44.60 (tt), -48.50 and -42.00 (slow) | extracted, loop bench | met |
+| edge_deviation | at most 20 ps peak to peak | 21.44 ps (fast, N = 12); 10.34 (fast, N = 16), 6.19 and 10.01 (tt), 9.14 and 6.19 (slow) | extracted, loop bench | open at fast, N = 12 |
+| reference_spur | at most -35 dBc | -41.22 dBc (fast, N = 12); -47.62 (fast, N = 16), -49.05 and -44.45 (tt), -51.05 and -47.77 (slow) | extracted, loop bench | met |
 | power | at most 7 mW, tt, 800 MHz | 3.63 mW | extracted, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 8.93 and 10.46 ps (N = 12 and 16) | extracted, loop bench, slow | missed at N = 16, stretch, gates nothing |
-| lock_time | at most 20 us | 15.94 us (slow); 14.56 (tt), 13.64 (fast) | model, model bench | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 9.14 and 6.19 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
+| lock_time | at most 20 us | 16.50 us (slow); 15.08 (tt), 14.02 (fast) | model, model bench | met |
 | random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
-| model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 6.53 and 1.56% (tt), 6.19 and 3.30% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
-| logic_bench | no failed case | 0 failed of 29 cases and the reset test | model and logic, logic bench | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 1.085 and hold 0.742 ns (slow), setup 3.688 and hold 0.196 ns (fast) | routed logic, flow bench | met |
+| model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 4.34 and 1.35% (tt), 5.82 and 3.88% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
+| logic_bench | no failed case | 0 failed of 31 cases and the reset test | model and logic, logic bench | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.374 and hold 0.752 ns (slow), setup 3.572 and hold 0.201 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
 | injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
 | injection_zero_shift (project) | at most 1 code | 0.073 (tt, N = 16); 0.006 to 0.055 elsewhere | extracted, injection bench | met |
+| injection_spread (project) | at most 3 ps | 17.81 ps (fast, N = 12); 1.89 (fast, N = 16), 0.82 and 0.92 (tt), 1.17 and 0.79 (slow) | extracted, injection bench | open at fast, N = 12 |
+| loop_drift (project) | within ±2 ps a cycle | +13.05 ps (fast, N = 12); +1.69 (fast, N = 16), +5.98 and +5.03 (tt), +3.57 and +4.27 (slow) | extracted, loop bench | open at five of six |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). On the drawn ring the injection switch was widened from 8 to 10 µm in each half, and the pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
-The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The sampler's flip lies 31 to about 40 trim codes higher at N = 12 than at N = 16 on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period. The flips span codes 3 to 62 over the corners and ratios, so the untrimmed flip leaves the middle three quarters of the range at four of the six, and injection_trim_code stays open. CAL in the loop bench ends at trims 41 and 1 at tt, 60 and 19 at slow and 29 at fast with N = 12, but at fast with N = 16 it runs off code 0 and fails, so the lock sequence there would end in FAIL (cal_range_drawn_ring in `signoff/pending`). The loop bench's whole deck then runs at trim 0. At the fast corner and N = 12 bb changes sign more than once over the trim codes, and the edge deviation is 21.44 ps. The held ring there still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The sampler's flip lies 31 to about 40 trim codes higher at N = 12 than at N = 16 on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period. The flips span codes 3 to 62 over the corners and ratios, so the untrimmed flip leaves the middle three quarters of the range at four of the six, and injection_trim_code stays open. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL now ends at trims 47 and 2 at tt, 62 and 24 at slow and 29 at fast with N = 12, within two codes of the injection bench's flip at tt and slow with N = 12 and at slow with N = 16, where it ended at 41, 60 and 19 before. At tt with N = 16 the search runs into code 0, and at fast with N = 16 CAL's first step runs off code 0 and fails, so the lock sequence there would end in FAIL (cal_range_drawn_ring in `signoff/pending`). The loop bench's whole deck then runs at trim 0. At the fast corner and N = 12 bb changes sign more than once over the trim codes, and the edge deviation is 21.44 ps. The held ring there still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
 The sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim on the schematic, so the trim found at one end of the temperature range cannot be kept at the other (review_trim_temperature, `doc/crossings.md`). The crossings were not run again on the drawn ring.
 
@@ -93,25 +95,25 @@ The two timing decks took the rest, under a minute. Two of the six loop benches 
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of e6879b2 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of b936984 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 13.35 | 17.79 | 16.20 | | 47.3 |
-| dnl | 5.73 | 5.52 | 6.59 | 10 runs, 6.55 to 6.99 | 86.4 |
-| loop, N = 12 | 22.31 | 25.33 | 24.96 | | 72.6 |
-| loop, N = 16 | 33.11 | 28.19 | 36.49 | | 97.8 |
-| injection, N = 12 | 15.34 | 15.04 | 12.41 | | 42.8 |
-| injection, N = 16 | 17.84 | 16.76 | 16.00 | | 50.6 |
-| model | 19.56 | 22.08 | 28.63 | | 70.3 |
-| flow (no corner) | 31.56 | | | | 31.6 |
-| dac | | | | 10 runs, 0.01 to 0.02 | 0.1 |
-| sampler | | | 3.33 | | 3.3 |
-| logic | 0.28 | | | | 0.3 |
+| tuning | 10.10 | 12.89 | 11.69 | | 34.7 |
+| dnl | 4.56 | 4.32 | 5.03 | 10 runs, 4.70 to 4.99 | 62.8 |
+| loop, N = 12 | 17.02 | 17.70 | 20.23 | | 55.0 |
+| loop, N = 16 | 20.35 | 20.03 | 20.77 | | 61.2 |
+| injection, N = 12 | 8.23 | 7.47 | 5.56 | | 21.3 |
+| injection, N = 16 | 8.74 | 8.06 | 6.99 | | 23.8 |
+| model | 14.99 | 13.90 | 16.84 | | 45.7 |
+| flow (no corner) | 21.73 | | | | 21.7 |
+| dac | | | | 10 runs, 0.01 | 0.1 |
+| sampler | | | 2.04 | | 2.0 |
+| logic | 0.25 | | | | 0.3 |
 
-The specification check took 503.1 CPU minutes in all, and the planted bias fault's three model benches 68.6 more (22.33 at tt, 21.33 at slow, 24.90 at fast).
+The specification check took 328.5 CPU minutes in all, and the planted bias fault's three model benches 34.1 more (11.07 at tt, 10.21 at slow, 12.85 at fast).
 
-Four whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring, with the same figures for every transistor and model row:
+Five whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -119,24 +121,25 @@ Four whole runs of `.ci/run` were made on machines of this kind, in different se
 | cc4bbe3 | 16, short benches niced | not built | 3154 s | 497 s | 3686 s | 379.1 |
 | c3ad36d | 14 | 63.4 CPU minutes | 4387 s | 695 s | 5123 s | 563.1 |
 | e6879b2 | 13 | 31.6 CPU minutes, cells padded | 4182 s | 761 s | 5002 s | 575.0 |
+| b936984 | 13 | 21.7 CPU minutes | 3078 s | 392 s | 3515 s | 364.8 |
 
-- The run of cc4bbe3 shared the machine with a separate run of the flow bench.
-- The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d and 86.4 in that of e6879b2, the model bench 60.2 and 70.3, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`).
+- The runs of cc4bbe3 and b936984 shared the machine with other simulations: the first with a separate run of the flow bench, the second for its first 30 minutes with up to four injection benches of a pulse generator study (`doc/notes/pulsegen-ring-timed.md`).
+- The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d, 86.4 in that of e6879b2 and 62.8 in that of b936984, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`). The specification check of b936984 took 328.5 CPU minutes against 503.1 in that of e6879b2, and its loop benches 116.1 against 170.4 although CAL now runs longer, so most of that difference lies in the machine or session, not in the decks.
 - In the run of c3ad36d the flow bench, started behind the loop and model runs, ended the specification check at 73 minutes with 34 minutes of detailed routing. With the cells padded (`doc/notes/flow-cost.md`) it took half the CPU time and ended at 59 minutes, before the loop and injection runs.
 - In the run of e6879b2 all six loop runs started at 11 minutes, as the first ten dnl runs ended. The last run, the injection bench at fast with N = 16, started at 51 minutes when a slot freed and ended the specification check at 69 minutes.
-- All of these exceed the specification's 30 minutes and 150 CPU minutes, and the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask (budget_ci_time in `signoff/pending`). The specification check alone took 503 CPU minutes, which on eight cores cannot end before 63 minutes.
+- The run of b936984 is the first within the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask. All of them exceed the specification's 30 minutes and 150 CPU minutes (budget_ci_time in `signoff/pending`).
 - This machine runs the decks about 2.5 times as fast as the one of the CI run of fa278cc, which took 5987 s for the specification check alone.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
 
 - The whole loop deck takes 52 reference cycles at 50 points an output period, with 709 transistors at 4.1 to 4.9 Newton iterations a point. Device evaluation is about four fifths of a point's time, and every rejected point is a truncation-error rejection (`itl4` changes nothing), so only a looser tolerance lowers the iterations, which moves the edges.
-- CAL runs 13 to 40 reference cycles on the injection deck, because the logic walks the trim one code a cycle from mid-range, and the curve runs 21 reference cycles for the model's step comparison.
+- CAL runs 42 to 74 reference cycles on the injection deck, because the logic walks the trim one code a cycle from mid-range and then runs the null search at three cycles a step, and the curve runs 21 reference cycles for the model's step comparison.
 - The dnl bench runs 13 times, four fifths of each in the run with injection on, whose 24 reference periods give 18 samples a state (a resolution of 0.06 LSB).
 - The model bench runs six times, three under the planted bias fault, and its kick transients (24 kicks at 200 points a cycle), injection sweeps and free runs are at the lengths that their readings need (`doc/notes/model-bench-cost.md`).
 
 What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s.
 
-The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. The whole run took 14.6 to 23.2 CPU minutes a corner in the CI run of e144706, under the 30, and 22.3 to 36.5 in that of e6879b2, over the 30 at tt and fast with N = 16, where the specification lets the fallback serve. CI still runs the whole deck at every corner, because at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
+The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. The whole run took 14.6 to 23.2 CPU minutes a corner in the CI run of e144706, under the 30, 22.3 to 36.5 in that of e6879b2, over the 30 at tt and fast with N = 16, where the specification lets the fallback serve, and 17.0 to 20.8 in that of b936984. CI still runs the whole deck at every corner, because at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
 
 ## Logic flow
 

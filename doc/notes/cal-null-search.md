@@ -4,7 +4,7 @@ CAL held the fine code at the zero-detuning code and trimmed the sampler to wher
 
 ## Fix
 
-CAL now runs a second step, the null search, with the code still held (doc/sequence.md, CAL). One pulse in three is left out, and the sample after it carries one more cycle of uncorrected drift, so it sits at about twice the held offset. The trim is stepped on those samples alone by CAL's own rule until bb has changed sign four times, and CAL ends at twice the first trim less the second, which places the flip on the null for β = 1. The logic bench's calibration_off_zero_drift case speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, and CAL ends at 33 against the model's null at 32.
+CAL now runs a second step, the null search, with the code still held (doc/sequence.md, CAL). One pulse in three is left out, and the sample after it carries one more cycle of uncorrected drift, so it sits at about twice the held offset. The trim is stepped on those samples alone by CAL's own rule until bb has changed sign four times, and CAL ends at twice the first trim less the second, which places the flip on the null for β = 1. A search that sits at an end of the trim for 8 cycles shows that the null lies at least as far beyond the first trim, so CAL then ends at twice the first trim less that end. The logic bench's calibration_off_zero_drift case speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, and CAL ends at 33 against the model's null at 32. In calibration_search_at_trim_end the model's null lies at 10 with the same speed-up: the first trim is 1, the search runs into code 0, and CAL ends at 2.
 
 ## Results
 
@@ -19,9 +19,13 @@ CAL now runs a second step, the null search, with the code still held (doc/seque
 | fast, 12 | 29 | 29 | none | 21.44 | 21.44 | -41.22 | +12.85 |
 | fast, 16 | fails at 0 | fails at 0 | 3 | 10.34 | 10.34 | -47.62 | +1.63 |
 
-Where both steps stay inside the trim, CAL now ends within two codes of the injection bench's flip, and the edge deviation falls from 11.64 to 6.19 ps at tt, N = 12 and from 10.46 to 6.19 ps at slow, N = 16. The null search needs room beyond the first trim as far as the null lies on the other side of it. At tt, N = 16 the first trim is 1 and the search runs into code 0, so CAL keeps the first trim. At fast, N = 16 the first step itself runs off code 0 and fails, as before. Both follow from the untrimmed flip near the bottom of the trim at N = 16 (injection_trim_code), which the ring-timed pulse generator is meant to centre.
+Where both steps stay inside the trim, CAL now ends within two codes of the injection bench's flip, and the edge deviation falls from 11.64 to 6.19 ps at tt, N = 12 and from 10.46 to 6.19 ps at slow, N = 16. The null search needs room beyond the first trim as far as the null lies on the other side of it. At tt, N = 16 the first trim is 1 and the search runs into code 0. In these runs CAL then kept the first trim; the end rule above was added after them and moves it to 2. At fast, N = 16 the first step itself runs off code 0 and fails, as before. Both follow from the untrimmed flip near the bottom of the trim at N = 16 (injection_trim_code), which the ring-timed pulse generator is meant to centre.
 
 The drift between pulses is still 3.6 to 6.0 ps a cycle at tt and slow, where the trim lies within two codes of the flip. On the injection deck at tt, N = 12 the same line reads 2.1 to 2.5 ps a cycle more than the ring's whole-cycle drift, with injection on and off, because the pulse generator's chain bends the ring's phase within each cycle. The rest is not explained yet. The whole deck loads vring with the TDC, counter and output buffer, which the injection deck does not, so its bend can differ. loop_drift stays in signoff/pending.
+
+## Over temperature
+
+At N = 12 on the tt process (doc/crossings.md, commit ac0d6b8) CAL now ends at trim 42 at -40 °C, three codes from the injection bench's flip at 39, where it ended at 32 before, and the edge deviation falls from 25.45 to 6.91 ps. At 125 °C the first step ends at 59, 24 codes above the flip at 35, because the loop settles 12.9 codes from the search's zero-detuning code there. The search runs into code 63 and CAL ends at 55, with 29.13 ps of edge deviation. A held code that far from zero drift needs more room than the trim leaves.
 
 ## Tried and not adopted
 
