@@ -31,6 +31,36 @@ At fast_passives_high the injection bench found no single trim code at which bb 
 
 The misses stand in `signoff/pending` (crossing_tuning_range, crossing_injection_fast and the budget_bias_temperature row). Note that the rows of the sign-off corners are met, and that a bias whose current follows the ring's need over temperature and resistor spread is required before the corners count as closed.
 
+## Injection bench at the crossings on the drawn ring (commit 2f4eacf)
+
+The injection bench ran once at the four crossings and at tt_cold and tt_hot, at N = 12 and 16, with
+
+```
+make -j8 crossings CROSSING_RUNS="injection@ratio=12 injection@ratio=16" CROSSING_CORNERS="slow_cold fast_hot slow_passives_low fast_passives_high tt_cold tt_hot"
+```
+
+on commit 2f4eacf, whose decks hold the drawn ring's extracted netlist. tt_cold and tt_hot are the tt process at 1.8 V, at -40 and 125 °C. Each run took 5.5 to 7.5 CPU minutes, eight at a time on the eight cores.
+
+| Crossing, N | beta | Trim code | Zero shift (codes) | Spread (ps) | Curve step (ps) | Null / pulse (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_cold, 12 | 1.030 | 39 | 0.033 | 0.92 | 17.83 | 220.9 / 280.5 |
+| slow_cold, 16 | not measured: 800 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| fast_hot, 12 | not measured: 600 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| fast_hot, 16 | 0.639, missed | none, bb low at every code | 0.033 | 1.90 | 17.32 | 69.3 / 138.6 |
+| slow_passives_low, 12 | not measured: 600 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| slow_passives_low, 16 | 0.898 | none, bb low at every code | 0.012 | 0.88 | 13.78 | 179.8 / 234.7 |
+| fast_passives_high, 12 | not measured: the held ring did not settle in 3 probe runs, its last two pairs of corrections 3.6 ps apart | | | | | |
+| fast_passives_high, 16 | 0.922 | 43 | 0.105 | 0.50 | 18.18 | 129.6 / 163.8 |
+| tt_cold, 12 | 0.896 | 39 | 0.098 | 0.78 | 22.09 | 154.2 / 202.2 |
+| tt_cold, 16 | not measured: 800 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| tt_hot, 12 | 0.972 | 35 | 0.126 | 1.00 | 17.57 | 101.8 / 165.5 |
+| tt_hot, 16 | 0.865 | none, bb low at every code | 0.045 | 0.82 | 13.36 | 97.1 / 161.9 |
+
+- Five of the twelve runs give no figure or no flip because of the tuning range (issue on the bias and range): at fast_hot and slow_passives_low 600 MHz lies below band 0, and at slow_cold and tt_cold 800 MHz lies above band 63.
+- Where the ring runs hot at N = 16 (fast_hot, slow_passives_low, tt_hot) bb reads low at every trim code, so the flip lies beyond code 63 there, and at fast_hot beta falls to 0.639 with the null at half of a 139 ps pulse. The pulse narrows with temperature, because it ends after VDD inverters, while the gap from trk_clk follows the ring (review_null_over_temperature).
+- At fast_passives_high and N = 12 the held ring alternates from one pulse to the next, as at the fast corner, and the probe does not settle. At N = 16 it now gives a single flip at 43 and a zero shift of 0.105 codes, where the schematic gave none and 1.21 codes.
+- The trim codes found lie at 35 to 43, and the spread is at most 1.90 ps wherever the probe settles.
+
 ## Sampler trim held over temperature
 
 CAL finds the sampler trim once, at start-up. A chip that calibrates at one end of the temperature range and then runs at the other keeps that trim, so the sampler's flip point may move against the ring by the change of its offset over temperature. The offset budget allows 3 ps for the trimmed sampler offset, and the specification allows 20 ps of edge deviation peak to peak. Two corners of `crossings/crossings.toml` hold the typical process, supply and passives at the two ends (tt_cold at -40 °C and tt_hot at 125 °C, both 1.8 V). You run the case with

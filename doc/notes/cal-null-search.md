@@ -19,7 +19,7 @@ CAL now runs a second step, the null search, with the code still held (doc/seque
 | fast, 12 | 29 | 29 | none | 21.44 | 21.44 | -41.22 | +12.85 |
 | fast, 16 | fails at 0 | fails at 0 | 3 | 10.34 | 10.34 | -47.62 | +1.63 |
 
-Where both steps stay inside the trim, CAL now ends within two codes of the injection bench's flip, and the edge deviation falls from 11.64 to 6.19 ps at tt, N = 12 and from 10.46 to 6.19 ps at slow, N = 16. The null search needs room beyond the first trim as far as the null lies on the other side of it. At tt, N = 16 the first trim is 1 and the search runs into code 0. In these runs CAL then kept the first trim; the end rule above was added after them and moves it to 2. At fast, N = 16 the first step itself runs off code 0 and fails, as before. Both follow from the untrimmed flip near the bottom of the trim at N = 16 (injection_trim_code), which the ring-timed pulse generator is meant to centre.
+Where both steps stay inside the trim, CAL now ends within two codes of the injection bench's flip, and the edge deviation falls from 11.64 to 6.19 ps at tt, N = 12 and from 10.46 to 6.19 ps at slow, N = 16. The null search needs room beyond the first trim as far as the null lies on the other side of it. At tt, N = 16 the first trim is 1 and the search runs into code 0. In these runs CAL then kept the first trim. The end rule above was added after them, and in the CI run of b936984 CAL ends at 2 there, with 10.01 ps of edge deviation and -44.45 dBc of spur. Every other figure of the table reads the same in that run, and its loop bench printed drift_ps of +5.98 and +5.03 at tt, +3.57 and +4.27 at slow and +13.05 and +1.69 at fast. At fast, N = 16 the first step itself runs off code 0 and fails, as before. Both follow from the untrimmed flip near the bottom of the trim at N = 16 (injection_trim_code), which the ring-timed pulse generator is meant to centre.
 
 The drift between pulses is still 3.6 to 6.0 ps a cycle at tt and slow, where the trim lies within two codes of the flip. On the injection deck at tt, N = 12 the same line reads 2.1 to 2.5 ps a cycle more than the ring's whole-cycle drift, with injection on and off, because the pulse generator's chain bends the ring's phase within each cycle. The rest is not explained yet. The whole deck loads vring with the TDC, counter and output buffer, which the injection deck does not, so its bend can differ. loop_drift stays in signoff/pending.
 
