@@ -211,7 +211,7 @@ The last column says whether the test or run that covers a finding exists in the
      - The loop holds the ring off the injection null. CAL trims the sampler with the code held at the free-running zero-detuning code, where the injected ring still drifts, so its trim lies 4 to 7 steps from the injection bench's flip and the ring runs 5 to 11 ps a cycle fast between pulses. The pulse generator's chain, which draws its charge from vring at each reference edge, bends the ring's phase within each cycle.
      - serious
      - CAL ends with a null search: one pulse in three is left out, the sample after it is trimmed to its flip, and the trim is moved as far beyond the first as the second lies short of it. The chain on its own copy of vring is not built.
-     - logic case calibration_off_zero_drift; loop bench trim and drift_ps at every corner (row loop_drift), against the injection bench's trim_code (doc/notes/cal-null-search.md)
+     - logic cases calibration_off_zero_drift and calibration_search_at_trim_end; loop bench trim and drift_ps at every corner (row loop_drift), against the injection bench's trim_code (doc/notes/cal-null-search.md)
      - in part; loop_drift and review_cal_on_null stand in ``signoff/pending``
    * - V7
      - A ratio write outside 12 to 16 is taken as written. Ratios 9 to 11 and 17 to 23 lock out of the specified range where the ring reaches them (20 at 1 GHz), and further out the write drops the running clock and ends in FAIL.

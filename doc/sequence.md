@@ -57,7 +57,7 @@ CAL holds the fine code at the stored zero-detuning code, converted back to the 
 
 In the first step the trim is brought to where the held ring sits. The trim starts at manual_trim (32 at reset). After two ignored samples, it steps by one each cycle, up while bb reads slow (down if trim_invert is set), and it saturates at 0 and 63. At every sign change of bb the trim at which that sample was taken is kept. One cycle after the fourth change the trim is set to the rounded mean of those four (the first trim).
 
-The held ring sits on the null only if the stored code gives exactly zero drift with injection on. It never does exactly: the stored code is a whole code, a code is 5 to 7 ps of drift a cycle, and the injected ring can run off the free-running one. A ring that drifts d a cycle between pulses sits d/β from the null, where each pulse takes back d, so the first trim lies d/β off the null. The second step, the null search, measures that offset. One pulse in three is left out (inj_en low for one reference edge), and the sample at the next edge then carries one more cycle of uncorrected drift, so it sits at twice the held offset (for β = 1). The trim is stepped on those samples alone, by the same rule, and the rounded mean of the trims at four sign changes is the second trim. The null lies as far beyond the first trim as the second lies from it, so CAL ends with the trim at twice the first trim less the second, clamped to 0 to 63, and one cycle later the state goes on to TRACK. Taking β as 1 leaves at most (1/β - 1) of the held offset, about a sixth of it at β = 0.85. The search needs as much room beyond the first trim as the null lies on the other side of it. If its trim sits at 0 or 63 for 8 cycles, the null lies at least as far from the first trim as that end, so CAL ends at twice the first trim less the end. If it finds no fourth change within 60 cycles, CAL ends with the first trim, which is still a working calibration. Either way the state goes on to TRACK.
+The held ring sits on the null only if the stored code gives exactly zero drift with injection on. It never does exactly: the stored code is a whole code, a code is 4.5 to 7 ps of drift a cycle, and the injected ring can run off the free-running one. A ring that drifts d a cycle between pulses sits d/β from the null, where each pulse takes back d, so the first trim lies d/β off the null. The second step, the null search, measures that offset. One pulse in three is left out (inj_en low for one reference edge), and the sample at the next edge then carries one more cycle of uncorrected drift, so it sits at twice the held offset (for β = 1). The trim is stepped on those samples alone, by the same rule, and the rounded mean of the trims at four sign changes is the second trim. The null lies as far beyond the first trim as the second lies from it, so CAL ends with the trim at twice the first trim less the second, clamped to 0 to 63, and one cycle later the state goes on to TRACK. Taking β as 1 leaves at most (1/β - 1) of the held offset, about a sixth of it at β = 0.85. The search needs as much room beyond the first trim as the null lies on the other side of it. If its trim sits at 0 or 63 for 8 cycles, the null lies at least as far from the first trim as that end, so CAL ends at twice the first trim less the end. If it finds no fourth change within 60 cycles, CAL ends with the first trim, which is still a working calibration. Either way the state goes on to TRACK.
 
 The null search takes three cycles a step and walks as many steps as the held offset in trim steps, so it adds about 15 to 40 cycles to CAL. The calibration_off_zero_drift case of the logic bench speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, the null search walks to 14, and CAL ends at 33, one step from the model's null at 32, after 63 cycles with 15 pulses left out The calibration_search_at_trim_end case puts the model's null at trim 10 with the same 0.1%: the first trim is 1, the search runs into code 0, and CAL ends at 2 (model and logic, `python3 -m benches.logic --case calibration`).
 
