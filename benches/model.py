@@ -84,11 +84,14 @@ OUTBUF_CLAMPS = ["pbo", "nbo", "xoutbuf.a", "xoutbuf.b", "xoutbuf.ia", "xoutbuf.
 # driven nodes of the reference path up to the rising edge of inj
 REFERENCE_PATH = [("xrefbuf.n1", "vdd"), ("xrefbuf.n2", "vdd"), ("xrefbuf.n3", "vdd"), ("ref_b", "vdd"),
                   ("xpulsegen.rd1", "vring"), ("xpulsegen.rd2", "vring"), ("xpulsegen.rd3", "vring"),
-                  ("xpulsegen.rd4", "vring"), ("xpulsegen.late_n", "vdd"), ("xpulsegen.late", "vdd"),
+                  ("xpulsegen.rd4", "vring"), ("xpulsegen.late_n", "vdd"), ("xpulsegen.lb1", "vdd"),
+                  ("xpulsegen.lb2", "vdd"), ("xpulsegen.la1", "vdd"), ("xpulsegen.la2", "vdd"), ("xpulsegen.late", "vdd"),
                   ("xpulsegen.pulse_n", "vdd"), ("inj", "vdd")]
 REFERENCE_CLAMPS = ["ref_in", "xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n3", "ref_b", "xpulsegen.rd1",
-                    "xpulsegen.rd2", "xpulsegen.rd3", "xpulsegen.rd4", "xpulsegen.late_n", "xpulsegen.late",
-                    "xpulsegen.d1", "xpulsegen.d2", "xpulsegen.dly_n", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
+                    "xpulsegen.rd2", "xpulsegen.rd3", "xpulsegen.rd4", "xpulsegen.late_n", "xpulsegen.lb1",
+                    "xpulsegen.lb2", "xpulsegen.la1", "xpulsegen.la2", "xpulsegen.late", "xpulsegen.rd5",
+                    "xpulsegen.rd6", "xpulsegen.end_n", "xpulsegen.eb1", "xpulsegen.eb2", "xpulsegen.ea1",
+                    "xpulsegen.ea2", "xpulsegen.ea3", "xpulsegen.end_d", "xpulsegen.pulse_n", "xpulsegen.en", "inj"]
 # The path rests at its operating point until the edge.
 REFERENCE_EDGE = 0.5e-9
 REFERENCE_RISE = 200e-12
@@ -439,7 +442,7 @@ def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=T
              "xbias vdd vss bias_en vbp bias",
              "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac vring dac",
              "vidac idac_dac idac 0",
-             "xvreg vdd vss vbp bias_en idac vring vreg",
+             "xvreg vdd vss vbp bias_en idac vring vchain vreg",
              "xring " + RING_PORTS + " ring",
              "xtdc vdd vss ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
              "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",

@@ -31,8 +31,10 @@ FINAL_WINDOW = 3e-9
 JUMP = 0.03
 # After a jump down the pass device can only stop sourcing, so vring falls
 # at the ring's own current into its decoupling and can take several runs.
-# A code is run again while vring moves more than this over the window.
+# vchain falls the same way at the chain's current and its bleed. A code is
+# run again while either moves more than this over the window.
 DRIFT_LIMIT = 3e-3
+SETTLING = ["vring", "vchain"]
 MAX_AGAIN = 4
 FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
@@ -61,7 +63,7 @@ ENABLES = ["bias_en", "ring_en", "inj_en"]
 PHASES = ["pa1", "na1", "pa2", "na2", "pa3", "na3", "pa4", "na4"]
 
 # nets of the top level whose wire loads the decks keep
-TOP_NETS = {"ref_b", "inj", "trk_clk", "vbp", "idac", "vring", "pbo", "nbo", "clk_int", "clk_ctrl", "bb"}
+TOP_NETS = {"ref_b", "inj", "trk_clk", "vbp", "idac", "vring", "vchain", "pbo", "nbo", "clk_int", "clk_ctrl", "bb"}
 TOP_NETS |= set(PHASES) | {f"tdc{bit}" for bit in range(4)}
 
 
@@ -114,10 +116,10 @@ def head(title, tdc_clock="ref_b"):
         "",
         "* blocks",
         "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
-        "xpulsegen vdd vss vring ref_b inj_en " + " ".join(CODE_PORTS[13:]) + " inj trk_clk pulsegen",
+        "xpulsegen vdd vss vchain ref_b inj_en " + " ".join(CODE_PORTS[13:]) + " inj trk_clk pulsegen",
         "xbias vdd vss bias_en vbp bias",
         "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " idac vring dac",
-        "xvreg vdd vss vbp bias_en idac vring vreg",
+        "xvreg vdd vss vbp bias_en idac vring vchain vreg",
         "xring vdd vss vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring",
         f"xtdc vdd vss {tdc_clock} " + " ".join(PHASES) + " tdc3 tdc2 tdc1 tdc0 tdc",
         "xoutbuf vdd vss vring pbo nbo out_en clk_out clk_int outbuf",
@@ -184,8 +186,8 @@ def reference(edges, name="ref", node="ref_in", high_time=None):
 
 # Nets whose voltages carry from one run to the next. The regulator's gate and
 # its compensation node hold the load that it last saw, and take about 100 ns
-# to follow a new one.
-CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
+# to follow a new one. The chain's supply loop settles as slowly.
+CARRIED = ["vring", "idac", "xvreg.amp", "xvreg.gate", "xvreg.zero", "vchain", "xvreg.camp", "xvreg.czero"]
 
 
 def free_start(state):
@@ -196,6 +198,8 @@ def free_start(state):
     start = dict(state)
     if "xvreg.amp" in start:
         start["xvreg.zero"] = start["xvreg.amp"]
+    if "xvreg.camp" in start:
+        start["xvreg.czero"] = start["xvreg.camp"]
     return start
 
 
@@ -204,6 +208,14 @@ def start_state(state):
     the last run ended in, so that the 100 pF on vring need not settle again."""
     settings = " ".join(f"v({net})={value:.5f}" for net, value in state.items())
     return f".ic v(xring.p1)=0 v(xring.n1)={{vdd}} {settings}\n"
+
+
+def supply_drift(table, state):
+    """Move of the supply that moved most over a free run's window, from
+    its mean at the window's start to its level in the state at the end."""
+    moves = [state[net] - measure.window_mean(table["time"], table[f"v({net})"], FREE_SETTLE,
+                                              FREE_SETTLE + FINAL_WINDOW) for net in SETTLING]
+    return max(moves, key=abs)
 
 
 def final_state(table, stop):
@@ -317,7 +329,7 @@ class Ring:
         self.measured = {}
         self.cpu = 0.0
         guess = 0.62 * supply()
-        self.state = {"vring": guess, "idac": guess}
+        self.state = {"vring": guess, "idac": guess, "vchain": guess}
         self.last = None
         self.drift = 0.0
 
@@ -359,10 +371,9 @@ class Ring:
         frequency = phase.mean_frequency(rising, FREE_SETTLE, FREE_SETTLE + T_REF)
         vring = measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE, FREE_SETTLE + T_REF)
         self.state = final_state(table, FREE_STOP)
-        self.drift = self.state["vring"] - measure.window_mean(table["time"], table["v(vring)"], FREE_SETTLE,
-                                                               FREE_SETTLE + FINAL_WINDOW)
+        self.drift = supply_drift(table, self.state)
         print(f"coarse {coarse:2d} fine {fine:3d}: {frequency / 1e6:9.3f} MHz, vring {vring:.4f} V,"
-              f" moving {self.drift * 1e3:+.1f} mV over the window", flush=True)
+              f" supplies moving up to {self.drift * 1e3:+.1f} mV over the window", flush=True)
         return frequency, dict(self.state)
 
     def fitted_slope(self, band, band_slope):

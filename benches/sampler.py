@@ -56,7 +56,7 @@ def ring_deck(stop):
              "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring dac",
-             "Xvreg vdd 0 vbp bias_en idac vring vreg",
+             "Xvreg vdd 0 vbp bias_en idac vring vchain vreg",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring"]
     lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
     for port in CODE_PORTS:

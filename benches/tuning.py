@@ -101,7 +101,7 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
              "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring_reg dac",
-             "Xvreg vdd 0 vbp bias_en idac vring_reg vreg",
+             "Xvreg vdd 0 vbp bias_en idac vring_reg vchain vreg",
              "Vsense vring_reg vring 0",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
     lines += drive("bias_en", 1) + drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
@@ -294,7 +294,7 @@ def dc_deck(low, high, points, ring):
              "Vheld held 0 1",
              "Vhold hold held 0",
              "Vdump dump held 0",
-             "Xvreg vdd_reg 0 vbp bias_en replica vring_reg vreg",
+             "Xvreg vdd_reg 0 vbp bias_en replica vring_reg vchain vreg",
              "Vreplica replica held 0",
              "Vpass vring_reg vring 0"]
     if ring:

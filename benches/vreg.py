@@ -69,7 +69,7 @@ def chain(first, second=None, at=0.0):
              "Vdd vdd 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring dac",
-             "Xvreg vdd 0 vbp bias_en idac vring_reg vreg",
+             "Xvreg vdd 0 vbp bias_en idac vring_reg vchain vreg",
              "Vsense vring_reg vring 0",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring",
              "Xtdc vdd 0 ref_b pa1 na1 pa2 na2 pa3 na3 pa4 na4 tdc3 tdc2 tdc1 tdc0 tdc",
@@ -180,7 +180,7 @@ def quiescent_deck():
              "Vdac vdd_dac 0 {vdd}",
              "Xbias vdd 0 bias_en vbp bias",
              "Xdac vdd_dac 0 vbp " + " ".join(CODE_PORTS) + " idac vring dac",
-             "Xvreg vdd_reg 0 vbp bias_en idac vring_reg vreg",
+             "Xvreg vdd_reg 0 vbp bias_en idac vring_reg vchain vreg",
              "Vsense vring_reg vring 0",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
     for port in ("bias_en", "ring_en"):

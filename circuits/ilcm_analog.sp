@@ -10,13 +10,13 @@
 
 * reference path
 xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf
-xpulsegen vdd vss vring ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk pulsegen
+xpulsegen vdd vss vchain ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk pulsegen
 
 * bias, DAC, regulator and ring
 xbias vdd vss bias_en vbp bias
 xdac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac vring dac
-xvreg vdd vss vbp bias_en idac vring vreg
+xvreg vdd vss vbp bias_en idac vring vchain vreg
 xring vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo ring
 
 * phase detection
@@ -33,6 +33,7 @@ cw_trk_clk trk_clk vss 5f
 cw_vbp vbp vss 22f
 cw_idac idac vss 6f
 cw_vring vring vss 12f
+cw_vchain vchain vss 6f
 cw_pa1 pa1 vss 6f
 cw_na1 na1 vss 6f
 cw_pa2 pa2 vss 6f

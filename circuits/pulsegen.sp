@@ -1,5 +1,5 @@
 * injection pulse generator
-.subckt pulsegen vdd vss vring ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk
+.subckt pulsegen vdd vss vchain ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk
 
 * buffer the enable
 XMP1 en_n inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum input load
@@ -8,36 +8,33 @@ XMP2 en en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMN2 en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * copy ring stages
-* The stages are loaded like ring nodes, so the pulse follows the sampling edge by a delay that moves with the ring period.
-* They switch on every ref_b edge whatever inj_en is, so they load vring the same with injection off and on.
-XMPD1 rd1 ref_b vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets rd1 in the low phase, light load on ref_b
+* rd2 is loaded like a ring node. The later copies carry only their own loads, so that rd2 to rd6 spans about two and a half
+* ring stages and rd4 to rd6, the pulse width, about one and a quarter.
+* They switch on every ref_b edge whatever inj_en is, and run from vchain, so their charge never reaches vring.
+XMPD1 rd1 ref_b vchain vchain sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets rd1 in the low phase, light load on ref_b
 XMND1 rd1 ref_b vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ starts the chain from the reference edge
-XMPD2 rd2 rd1 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
+XMPD2 rd2 rd1 vchain vchain sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
 XMND2 rd2 rd1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage NMOS
-XMPD3 rd3 rd2 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
-XMND3 rd3 rd2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage NMOS
-XMPD4 rd4 rd3 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
-XMND4 rd4 rd3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage NMOS
+XMPD3 rd3 rd2 vchain vchain sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two ring stages in parallel
+XMND3 rd3 rd2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ two ring stages in parallel
+XMPD4 rd4 rd3 vchain vchain sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two ring stages in parallel
+XMND4 rd4 rd3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ two ring stages in parallel
 XMXD1 rd1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
 XMXG1 vss rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
 XMHD1 rd1 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hold drain of a ring node
 XMXD2 rd2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
 XMXG2 vss rd2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
 XMHD2 rd2 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hold drain of a ring node
-XMBP2 vring rd2 vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gate of buffer A
+XMBP2 vchain rd2 vchain vchain sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gate of buffer A
 XMBN2 vss rd2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of buffer A
-XMXD3 rd3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
-XMXG3 vss rd3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
-XMHD3 rd3 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hold drain of a ring node
-XMBP3 vring rd3 vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2 $ gates of buffers A and B
-XMBN3 vss rd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ gates of buffers A and B
-XMXD4 rd4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
-XMXG4 vss rd4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
-XMHD4 rd4 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hold drain of a ring node
-XMBP4 vring rd4 vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2 $ gates of buffers A and B
-XMBN4 vss rd4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ gates of buffers A and B
-XCD3 rd3 vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ 27 fF, with the one on rd4 sets the gap from trk_clk to the pulse near the crossing half a ring period before the null
-XCD4 rd4 vss sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 $ 27 fF, as on rd3
+XMPD5 rd5 rd4 vchain vchain sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
+XMND5 rd5 rd4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage NMOS
+XMPD6 rd6 rd5 vchain vchain sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ring stage PMOS
+XMND6 rd6 rd5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring stage NMOS
+XMXD5 rd5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
+XMXG5 vss rd5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
+XMXD6 rd6 vss vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled drain of a ring node
+XMXG6 vss rd6 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cross-coupled gate of a ring node
 
 * trim the sampler clock
 * Each capacitor channel is driven by its own trim input inverter, so a set bit inverts it while sa2 falls and a clear bit leaves it depleted.
@@ -63,7 +60,7 @@ XMP35 tb_n5 trk_trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as
 XMN35 tb_n5 trk_trim5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds its capacitor channel against the sa2 edge
 
 * detect rd2 for the sampler clock
-* set_n and late_n are dynamic: precharged while ref_b is low and held low by their stacks once the stage copy has risen.
+* set_n, late_n and end_n are dynamic: precharged while ref_b is low and held low by their stacks once the stage copy has risen.
 XMP17 set_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, precharges in the low phase
 XMN19 set_n rd2 sr1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on top, so ref_b rising shares no charge with set_n; same as the pulse detect, so their delays cancel
 XMN30 sr1 ref_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair
@@ -80,23 +77,52 @@ XMN29 trk_clk sa2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 XMP42 late_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, precharges in the low phase
 XMN42 late_n rd4 lr1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the sampler clock detect
 XMN43 lr1 ref_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair
-XMP44 late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the pulse gate and delay line with an edge like ref_b
-XMN44 late late_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half the PMOS
 
-* delay late by the pulse width
-XMP3 d1 late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the pulse width
-XMN3 d1 late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse width
-XMP4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets the pulse width
-XMN4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse width
-XMP5 dly_n d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the pulse width
-XMN5 dly_n d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the pulse width
+* detect rd6 for the pulse end
+XMP45 end_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, precharges in the low phase
+XMN45 end_n rd6 er1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the start detect
+XMN46 er1 ref_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair
+
+* delay both pulse edges as the sampler clock
+* Each edge passes a copy of the sampler clock's VDD stages, with the trim node loaded as at mid code, so that those stages'
+* delay cancels against the sampler clock's at every corner. The flip also needs part of the gap from trk_clk not to scale
+* with the ring period, and eb1 and eb2 add it. lb1 and lb2 are twice as wide, which starts the pulse earlier and widens it
+* most at the slow corner, where the copies alone made it shortest.
+XMP51 lb1 late_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ twice eb1
+XMN51 lb1 late_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the PMOS
+XMP52 lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XMP51
+XMN52 lb2 lb1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the PMOS
+XMP53 eb1 end_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fixed part of the gap
+XMN53 eb1 end_n vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ half the PMOS
+XMP54 eb2 eb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fixed part of the gap
+XMN54 eb2 eb1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ half the PMOS
+XMP47 la1 lb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.54 ps=2.54 $ as XMP40
+XMN47 la1 lb2 vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ as XMN40
+XMP48 la2 la1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMP41
+XMN48 la2 la1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as XMN41
+XMCS1 vss la2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set trim bits at mid code
+XMCS0 vdd la2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear trim bits at mid code
+XMP44 late la2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMP27
+XMN44 late la2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN29
+XMP49 ea1 eb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.54 ps=2.54 $ as XMP40
+XMN49 ea1 eb2 vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ as XMN40
+XMP50 ea2 ea1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMP41
+XMN50 ea2 ea1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as XMN41
+XMCE1 vss ea2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set trim bits at mid code
+XMCE0 vdd ea2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear trim bits at mid code
+XMPE ea3 ea2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMP27
+XMNE ea3 ea2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN29
+* The end takes one more inverter than the start. Driving the pulse gate's PMOS from the slow ea2 ramp
+* ended the pulse early at the slow corner, where it shrank to a fifth of a ring stage at N = 16.
+XMPF end_d ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the 3 um and 1.5 um gates
+XMNF end_d ea3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half the PMOS
 
 * gate the pulse
 XMP6 pulse_n late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores pulse_n after the pulse
-XMP7 pulse_n dly_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse
+XMP7 pulse_n end_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the pulse, wide so that the end path takes as long as the start path
 XMP8 pulse_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pulse_n high while disabled
 XMN6 pulse_n late ps1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ last to arrive, so on top
-XMN7 ps1 dly_n ps2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMN7 ps1 end_d ps2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
 XMN8 ps2 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
 
 * drive the injection switch
@@ -106,17 +132,16 @@ XMN9 inj pulse_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * add wire loads
 Cw1 en_n vss 2f $ wire
 Cw2 en vss 3f $ wire
-Cw3 d1 vss 2f $ wire
-Cw4 d2 vss 2f $ wire
-Cw5 dly_n vss 2f $ wire
+Cw3 end_n vss 2f $ wire
+Cw4 er1 vss 2f $ wire
 Cw6 pulse_n vss 2.5f $ wire
 Cw7 ps1 vss 2f $ wire
 Cw8 ps2 vss 2f $ wire
 Cw9 inj vss 2f $ wire
 Cw10 rd1 vss 5f $ wire
 Cw11 rd2 vss 17f $ wire, as on a drawn ring node
-Cw12 rd3 vss 17f $ wire, as on a drawn ring node
-Cw13 rd4 vss 17f $ wire, as on a drawn ring node
+Cw12 rd3 vss 1f $ wire
+Cw13 rd4 vss 1f $ wire
 Cw14 set_n vss 2f $ wire
 Cw15 sr1 vss 2f $ wire
 Cw16 tb_n0 vss 2f $ wire
@@ -131,4 +156,16 @@ Cw24 sa2 vss 3f $ wire
 Cw25 late_n vss 2f $ wire
 Cw26 lr1 vss 2f $ wire
 Cw27 late vss 3f $ wire
+Cw28 rd5 vss 4f $ wire
+Cw29 rd6 vss 4f $ wire
+Cw30 la1 vss 2f $ wire
+Cw31 la2 vss 3f $ wire
+Cw32 ea1 vss 2f $ wire
+Cw33 ea2 vss 3f $ wire
+Cw34 ea3 vss 2f $ wire
+Cw35 end_d vss 2f $ wire
+Cw36 lb1 vss 2f $ wire
+Cw37 lb2 vss 2f $ wire
+Cw38 eb1 vss 2f $ wire
+Cw39 eb2 vss 2f $ wire
 .ends pulsegen

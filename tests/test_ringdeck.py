@@ -1,5 +1,6 @@
 """Zero-detuning search of the ring decks."""
 
+import numpy as np
 import pytest
 
 from benches import ringdeck
@@ -86,3 +87,38 @@ def test_free_start_puts_the_compensation_node_at_the_amplifier():
     assert start["xvreg.zero"] == 1.38 and start["vring"] == 1.1
     assert state["xvreg.zero"] == 1.5
     assert ringdeck.free_start({"vring": 1.1}) == {"vring": 1.1}
+
+
+def test_free_start_puts_the_chain_compensation_node_at_its_amplifier():
+    state = {"vring": 1.1, "xvreg.amp": 1.38, "xvreg.zero": 1.5, "vchain": 1.09, "xvreg.camp": 0.92,
+             "xvreg.czero": 1.2}
+    start = ringdeck.free_start(state)
+    assert start["xvreg.czero"] == 0.92 and start["xvreg.zero"] == 1.38
+    assert start["vchain"] == 1.09 and state["xvreg.czero"] == 1.2
+
+
+def test_carried_nets_hold_both_supply_loops():
+    for net in ["vring", "xvreg.zero", "vchain", "xvreg.camp", "xvreg.czero"]:
+        assert net in ringdeck.CARRIED, net
+
+
+def drifting_table(vring_move, vchain_move):
+    time = np.linspace(0, ringdeck.FREE_STOP, 2001)
+    ramp = np.clip((time - ringdeck.FREE_SETTLE) / (ringdeck.FREE_STOP - ringdeck.FREE_SETTLE), 0, 1)
+    return {"time": time, "v(vring)": 1.2 + vring_move * ramp, "v(vchain)": 1.19 + vchain_move * ramp}
+
+
+def test_supply_drift_takes_the_supply_that_moved_most():
+    for vring_move, vchain_move, expected in [(-5e-3, 2e-3, -5e-3), (2e-3, -5e-3, -5e-3), (1e-3, 8e-3, 8e-3)]:
+        table = drifting_table(vring_move, vchain_move)
+        state = {"vring": 1.2 + vring_move, "vchain": 1.19 + vchain_move}
+        # the window's mean sits half a window up the ramp
+        share = 1 - ringdeck.FINAL_WINDOW / 2 / (ringdeck.FREE_STOP - ringdeck.FREE_SETTLE)
+        assert ringdeck.supply_drift(table, state) == pytest.approx(expected * share, rel=1e-3)
+
+
+def test_supply_drift_fails_without_the_chain_supply():
+    table = drifting_table(1e-3, 0.0)
+    del table["v(vchain)"]
+    with pytest.raises(KeyError):
+        ringdeck.supply_drift(table, {"vring": 1.201, "vchain": 1.19})
