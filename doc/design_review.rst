@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V5, V6 and V7 are covered below, V6 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V1, V2, V5, V6 and V7 are covered below, V1 and V2 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -201,6 +201,18 @@ The last column says whether the test or run that covers a finding exists in the
      - The separate range budget is dropped, and the two end budgets carry R1.
      - tuning rows at the corners and crossings
      - yes
+   * - V1
+     - At the fast corner the injection over-corrects and fully equalises stage 1, and near zero drift the held ring moves by up to 24 ps from one reference cycle to the next. The pulse width comes from VDD inverters and does not follow the ring.
+     - serious
+     - The pulse ends after copies of a ring stage in the chain, so that it spans 1.24 to 1.35 ring stage delays at every corner and ratio. The switch strength that never fully equalises stage 1 is not built.
+     - injection bench spread_ps and curve_step_ps at every corner and ratio (row injection_spread); loop rows edge_deviation and reference_spur at fast, N = 12
+     - in part; injection_spread, injection_beta and review_injection_fast stand in ``signoff/pending``
+   * - V2
+     - At a fixed trim the sampler's flip moves with temperature, and at N = 16 CAL runs off the trim at 125 °C. The untrimmed flip moves 21 to 25 codes between N = 12 and 16.
+     - serious
+     - The pulse is timed by the ring's copies like trk_clk, and CAL's null search ends on the null. The logic does not yet keep the trim on the null while locked.
+     - make trim-temperature and the loop bench over temperature at N = 12, run with the previous pulse generator (doc/crossings.md); injection_trim_code at the corners and crossings
+     - in part; review_trim_temperature and review_null_over_temperature stand in ``signoff/pending``
    * - V5
      - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.
      - serious
@@ -210,9 +222,9 @@ The last column says whether the test or run that covers a finding exists in the
    * - V6
      - The loop holds the ring off the injection null. CAL trims the sampler with the code held at the free-running zero-detuning code, where the injected ring still drifts, so its trim lies 4 to 7 steps from the injection bench's flip and the ring runs 5 to 11 ps a cycle fast between pulses. The pulse generator's chain, which draws its charge from vring at each reference edge, bends the ring's phase within each cycle.
      - serious
-     - CAL ends with a null search: one pulse in three is left out, the sample after it is trimmed to its flip, and the trim is moved as far beyond the first as the second lies short of it. The chain on its own copy of vring is not built.
-     - logic cases calibration_off_zero_drift and calibration_search_at_trim_end; loop bench trim and drift_ps at every corner (row loop_drift), against the injection bench's trim_code (doc/notes/cal-null-search.md)
-     - in part; loop_drift and review_cal_on_null stand in ``signoff/pending``
+     - CAL ends with a null search: one pulse in three is left out, the sample after it is trimmed to its flip, and the trim is moved as far beyond the first as the second lies short of it. The pulse generator's chain runs from vchain, a second copy of vctl in the regulator with its own decoupling.
+     - logic cases calibration_off_zero_drift and calibration_search_at_trim_end; loop bench trim and drift_ps at every corner (row loop_drift), against the injection bench's trim_code (doc/notes/cal-null-search.md, doc/notes/pulsegen-ring-timed.md)
+     - yes; loop_drift is still missed at two of six and stands in ``signoff/pending``
    * - V7
      - A ratio write outside 12 to 16 is taken as written. Ratios 9 to 11 and 17 to 23 lock out of the specified range where the ring reaches them (20 at 1 GHz), and further out the write drops the running clock and ends in FAIL.
      - moderate

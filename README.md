@@ -2,14 +2,15 @@
 
 polyphase-ilcm is an injection-locked clock multiplier for SKY130. It takes a 50 MHz reference and multiplies it by an integer ratio N of 12 to 16, giving 600 to 800 MHz in 50 MHz steps into a 100 fF clock tree, from 1.8 V ±5% over -40 to 125 °C.
 
-A four-stage pseudo-differential ring runs from a regulated supply whose level 6-bit coarse and 7-bit fine current-steering DACs set through a replica load. It is acquired by a counter-based all-digital PLL whose TDC is the ring's own eight phases. Injection then takes over: every reference edge becomes a short pulse that shorts the first ring stage, a sense-amplifier flop, clocked ahead of the pulse through vring-supplied delay stages and a 6-bit trim, reads the crossing of stage 1 that precedes the pulse and so the sign of the ring's detuning (bb), and a bang-bang integrator keeps the fine code on the reference. The logic's sequencer takes the IP from reset to a locked clock and calibrates the trim itself.
+A four-stage pseudo-differential ring runs from a regulated supply whose level 6-bit coarse and 7-bit fine current-steering DACs set through a replica load. It is acquired by a counter-based all-digital PLL whose TDC is the ring's own eight phases. Injection then takes over: every reference edge becomes a short pulse that shorts the first ring stage, a sense-amplifier flop, clocked ahead of the pulse through copies of a ring stage and a 6-bit trim, reads the crossing of stage 1 that precedes the pulse and so the sign of the ring's detuning (bb), and a bang-bang integrator keeps the fine code on the reference. The logic's sequencer takes the IP from reset to a locked clock and calibrates the trim itself.
 
 ```
  ref_in ─► refbuf ──ref_b──┬──► pulsegen ──inj──► ring: transmission gate across stage 1
            └─clk_ctrl─►logic├──► tdc: 4 PMOS-input SA flops ◄── buffer A of each ring node
                             └──► counter: retimer ─► ckr ─► count capture
  bias ─vbp─► dac ─idac─► vreg (replica, amplifier, pass device) ─vring─► ring (4 stages, 8 nodes, 16 phase buffers) ─buffer B─► outbuf ─► clk_out (100 fF)
-             ▲ coarse[5:0] fine[6:0]   trk_clk (ref_b + vring delay + trk_trim[5:0], ahead of inj) ─► tracking SA flop ─► bb, clk_int ─► counter
+             ▲ coarse[5:0] fine[6:0]   vreg's second loop ─vchain─► pulsegen's chain of ring-stage copies
+                                       trk_clk (ref_b + chain delay + trk_trim[5:0], ahead of inj) ─► tracking SA flop ─► bb, clk_int ─► counter
  logic (ilcm_ctrl, falling edge of clk_ctrl): sequencer, band search, phase detector, PI filter, tracking integrator, CAL, lock detect, registers
 ```
 
@@ -17,40 +18,40 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit b936984 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. CAL's null search (`doc/notes/cal-null-search.md`) moved the loop, model and flow figures against the CI run of e6879b2; the tuning, dnl and injection figures read the same. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit 0e05a11 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
-| range_low | f(0,0) at most 600 MHz | 470.0 MHz (slow); 440.0 (tt), 384.3 (fast) | extracted, tuning bench | met |
-| range_high | f(63,127) at least 800 MHz | 924.5 MHz (slow); 951.8 (tt), 959.7 (fast) | extracted, tuning bench | met |
-| band_overlap | at least 0.25 of the fine range | 0.4662 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
+| range_low | f(0,0) at most 600 MHz | 469.9 MHz (slow); 440.0 (tt), 384.4 (fast) | extracted, tuning bench | met |
+| range_high | f(63,127) at least 800 MHz | 924.1 MHz (slow); 951.8 (tt), 959.6 (fast) | extracted, tuning bench | met |
+| band_overlap | at least 0.25 of the fine range | 0.4665 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
 | fine_step | at most 0.06% | 0.0421% (fast); 0.0334% (tt), 0.0286% (slow) | extracted, tuning bench | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.180 LSB (sample 3); 0.104 to 0.171 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.165 LSB (slow); 0.121 (tt), 0.095 (fast) | extracted, dnl bench | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.195 LSB (sample 6); 0.114 to 0.181 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.159 LSB (slow); 0.125 (tt), 0.083 (fast) | extracted, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 21.44 ps (fast, N = 12); 10.34 (fast, N = 16), 6.19 and 10.01 (tt), 9.14 and 6.19 (slow) | extracted, loop bench | open at fast, N = 12 |
-| reference_spur | at most -35 dBc | -41.22 dBc (fast, N = 12); -47.62 (fast, N = 16), -49.05 and -44.45 (tt), -51.05 and -47.77 (slow) | extracted, loop bench | met |
-| power | at most 7 mW, tt, 800 MHz | 3.63 mW | extracted, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 9.14 and 6.19 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
-| lock_time | at most 20 us | 16.50 us (slow); 15.08 (tt), 14.02 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 8.03 ps rms (fast); 7.15 (tt), 5.32 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
-| model_agreement | within 20% | 18.95% (fast, N = 12); 2.97% (fast, N = 16), 4.34 and 1.35% (tt), 5.82 and 3.88% (slow) | model against extracted, loop bench | met, little margin at fast, N = 12 |
+| edge_deviation | at most 20 ps peak to peak | 13.90 ps (fast, N = 16); 13.58 (fast, N = 12), 9.72 and 6.20 (tt), 6.84 and 8.46 (slow) | extracted, loop bench | met |
+| reference_spur | at most -35 dBc | -47.35 dBc (slow, N = 16); -62.96 (slow, N = 12), -58.07 and -58.36 (tt), -49.23 and -61.08 (fast) | extracted, loop bench | met |
+| power | at most 7 mW, tt, 800 MHz | 3.75 mW | extracted, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 6.84 and 8.46 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
+| lock_time | at most 20 us | 16.50 us (slow); 15.08 (tt), 14.64 (fast) | model, model bench | met |
+| random_jitter | at most 10 ps rms | 7.70 ps rms (fast); 7.27 (tt), 5.60 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
+| model_agreement | within 20% | 13.91% (fast, N = 12); 8.12% (fast, N = 16), 8.23 and 2.54% (tt), 5.76 and 3.56% (slow) | model against extracted, loop bench | met |
 | logic_bench | no failed case | 0 failed of 31 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.374 and hold 0.752 ns (slow), setup 3.572 and hold 0.201 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
-| injection_beta (project) | at least 0.85 | 0.879 (tt, N = 16); 0.993 (tt, N = 12), 1.053 and 0.919 (slow), 1.169 and 0.940 (fast) | extracted, injection bench | met |
-| injection_trim_code (project) | 8 to 55 | 3 (fast, N = 16), 5 (tt, N = 16), 62 (slow, N = 12), no single flip (fast, N = 12); 46 (tt, N = 12), 26 (slow, N = 16) | extracted, injection bench | open at four of six |
-| injection_zero_shift (project) | at most 1 code | 0.073 (tt, N = 16); 0.006 to 0.055 elsewhere | extracted, injection bench | met |
-| injection_spread (project) | at most 3 ps | 17.81 ps (fast, N = 12); 1.89 (fast, N = 16), 0.82 and 0.92 (tt), 1.17 and 0.79 (slow) | extracted, injection bench | open at fast, N = 12 |
-| loop_drift (project) | within ±2 ps a cycle | +13.05 ps (fast, N = 12); +1.69 (fast, N = 16), +5.98 and +5.03 (tt), +3.57 and +4.27 (slow) | extracted, loop bench | open at five of six |
+| injection_beta (project) | at least 0.85 | 0.885 (slow, N = 16); 0.886 and 0.957 (tt), 1.135 (slow, N = 12), 0.947 (fast, N = 16); not measured at fast, N = 12, where the probe does not settle | extracted, injection bench | open at fast, N = 12 |
+| injection_trim_code (project) | 8 to 55 | 46 and 30 (tt), 53 and 27 (slow), 41 (fast, N = 16); not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
+| injection_zero_shift (project) | at most 1 code | 0.074 (slow, N = 12); 0.001 to 0.015 elsewhere; not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
+| injection_spread (project) | at most 3 ps | 6.39 ps (fast, N = 16); 0.10 and 0.42 (tt), 0.42 and 0.20 (slow); not measured at fast, N = 12 | extracted, injection bench | open at fast |
+| loop_drift (project) | within ±2 ps a cycle | +6.05 ps (fast, N = 12), -4.18 (slow, N = 16); +0.30 and -0.71 (tt), -0.67 (slow, N = 12), +0.11 (fast, N = 16) | extracted, loop bench | open at two of six |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). On the drawn ring the injection switch was widened from 8 to 10 µm in each half, and the pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
-The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The sampler's flip lies 31 to about 40 trim codes higher at N = 12 than at N = 16 on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period. The flips span codes 3 to 62 over the corners and ratios, so the untrimmed flip leaves the middle three quarters of the range at four of the six, and injection_trim_code stays open. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL now ends at trims 47 and 2 at tt, 62 and 24 at slow and 29 at fast with N = 12, within two codes of the injection bench's flip at tt and slow with N = 12 and at slow with N = 16, where it ended at 41, 60 and 19 before. At tt with N = 16 the search runs into code 0, and at fast with N = 16 CAL's first step runs off code 0 and fails, so the lock sequence there would end in FAIL (cal_range_drawn_ring in `signoff/pending`). The loop bench's whole deck then runs at trim 0. At the fast corner and N = 12 bb changes sign more than once over the trim codes, and the edge deviation is 21.44 ps. The held ring there still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 53 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 55 and 29 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.90 ps, and the drift between pulses is within 2 ps at four of the six. The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
 The sampler's offset moves by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim on the schematic, so the trim found at one end of the temperature range cannot be kept at the other (review_trim_temperature, `doc/crossings.md`). The crossings were not run again on the drawn ring.
 
@@ -95,25 +96,25 @@ The two timing decks took the rest, under a minute. Two of the six loop benches 
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of b936984 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 0e05a11 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 10.10 | 12.89 | 11.69 | | 34.7 |
-| dnl | 4.56 | 4.32 | 5.03 | 10 runs, 4.70 to 4.99 | 62.8 |
-| loop, N = 12 | 17.02 | 17.70 | 20.23 | | 55.0 |
-| loop, N = 16 | 20.35 | 20.03 | 20.77 | | 61.2 |
-| injection, N = 12 | 8.23 | 7.47 | 5.56 | | 21.3 |
-| injection, N = 16 | 8.74 | 8.06 | 6.99 | | 23.8 |
-| model | 14.99 | 13.90 | 16.84 | | 45.7 |
-| flow (no corner) | 21.73 | | | | 21.7 |
+| tuning | 9.55 | 11.31 | 11.43 | | 32.3 |
+| dnl | 4.56 | 4.47 | 4.98 | 10 runs, 3.85 to 4.41 | 56.0 |
+| loop, N = 12 | 18.12 | 18.24 | 19.71 | | 56.1 |
+| loop, N = 16 | 19.02 | 20.27 | 21.88 | | 61.2 |
+| injection, N = 12 | 8.46 | 9.36 | stopped, no figure | | 17.8 and the stopped run |
+| injection, N = 16 | 9.63 | 9.32 | 8.36 | | 27.3 |
+| model | 15.42 | 14.77 | 17.47 | | 47.7 |
+| flow (no corner) | 21.13 | | | | 21.1 |
 | dac | | | | 10 runs, 0.01 | 0.1 |
-| sampler | | | 2.04 | | 2.0 |
-| logic | 0.25 | | | | 0.3 |
+| sampler | | | 1.96 | | 2.0 |
+| logic | 0.22 | | | | 0.2 |
 
-The specification check took 328.5 CPU minutes in all, and the planted bias fault's three model benches 34.1 more (11.07 at tt, 10.21 at slow, 12.85 at fast).
+The benches that printed their time took 321.9 CPU minutes in the specification check; the injection bench at fast with N = 12 stopped before it printed its own. The planted bias fault's three model benches took 44.5 more (13.97 at tt, 14.13 at slow, 16.41 at fast).
 
-Five whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
+Six whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -122,12 +123,13 @@ Five whole runs of `.ci/run` were made on machines of this kind, in different se
 | c3ad36d | 14 | 63.4 CPU minutes | 4387 s | 695 s | 5123 s | 563.1 |
 | e6879b2 | 13 | 31.6 CPU minutes, cells padded | 4182 s | 761 s | 5002 s | 575.0 |
 | b936984 | 13 | 21.7 CPU minutes | 3078 s | 392 s | 3515 s | 364.8 |
+| 0e05a11 | 13 | 21.1 CPU minutes | 2802 s | 501 s | 3343 s | 374.5 |
 
 - The runs of cc4bbe3 and b936984 shared the machine with other simulations: the first with a separate run of the flow bench, the second for its first 30 minutes with up to four injection benches of a pulse generator study (`doc/notes/pulsegen-ring-timed.md`).
 - The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d, 86.4 in that of e6879b2 and 62.8 in that of b936984, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`). The specification check of b936984 took 328.5 CPU minutes against 503.1 in that of e6879b2, and its loop benches 116.1 against 170.4 although CAL now runs longer, so most of that difference lies in the machine or session, not in the decks.
 - In the run of c3ad36d the flow bench, started behind the loop and model runs, ended the specification check at 73 minutes with 34 minutes of detailed routing. With the cells padded (`doc/notes/flow-cost.md`) it took half the CPU time and ended at 59 minutes, before the loop and injection runs.
 - In the run of e6879b2 all six loop runs started at 11 minutes, as the first ten dnl runs ended. The last run, the injection bench at fast with N = 16, started at 51 minutes when a slot freed and ended the specification check at 69 minutes.
-- The run of b936984 is the first within the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask. All of them exceed the specification's 30 minutes and 150 CPU minutes (budget_ci_time in `signoff/pending`).
+- The runs of b936984 and 0e05a11 are the first within the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask. The run of 0e05a11, with the pulse generator timed by the ring, had the machine to itself. All of them exceed the specification's 30 minutes and 150 CPU minutes (budget_ci_time in `signoff/pending`).
 - This machine runs the decks about 2.5 times as fast as the one of the CI run of fa278cc, which took 5987 s for the specification check alone.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
@@ -139,7 +141,7 @@ Most of the time is fixed by what the benches must simulate, and by the step rul
 
 What was tried, with its runs, is in `doc/notes/loop-cost-2.md`, `doc/notes/search-cost.md`, `doc/notes/dnl-cost.md`, `doc/notes/model-bench-cost.md` and `doc/notes/small-bench-cost.md`. The budget stands in `signoff/pending` as budget_ci_time. The behavioural loop in `benches/behavioural/` (`make behavioural`) closes the same logic around behavioural ring, TDC, counter and DAC models in about 45 s.
 
-The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. The whole run took 14.6 to 23.2 CPU minutes a corner in the CI run of e144706, under the 30, 22.3 to 36.5 in that of e6879b2, over the 30 at tt and fast with N = 16, where the specification lets the fallback serve, and 17.0 to 20.8 in that of b936984. CI still runs the whole deck at every corner, because at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
+The specification's fallback for a loop run over 30 minutes a corner is built into the loop bench (`ILCM_LOOP_FALLBACK=1`, `make loop-fallback`). A settling run of the logic around those behavioural blocks, fitted to the corner's search and injection curve, finds the settled code. The whole transistor deck then starts there in lock, judges ten cycles and takes the step, on 29 reference edges in place of 53. The whole run took 14.6 to 23.2 CPU minutes a corner in the CI run of e144706, under the 30, 22.3 to 36.5 in that of e6879b2, over the 30 at tt and fast with N = 16, where the specification lets the fallback serve, 17.0 to 20.8 in that of b936984, and 18.1 to 21.9 in that of 0e05a11. CI still runs the whole deck at every corner, because at fast with N = 12 the fallback misses model_agreement (22.74 and 20.66% in two runs). The deck that starts at the behavioural code is not yet at the transistor loop's own equilibrium there (`doc/notes/loop-fallback.md`, loop_fallback in `signoff/pending`).
 
 ## Logic flow
 

@@ -71,32 +71,32 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of b936984, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. CAL's null search moved the loop, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 0e05a11, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
-| f(0,0) | at most 600 MHz | 440.0 MHz | 470.0 MHz | 384.3 MHz | extracted, tuning |
-| f(63,127) | at least 800 MHz | 951.8 MHz | 924.5 MHz | 959.7 MHz | extracted, tuning |
-| f(32,64) | none | 725.6 MHz | 729.5 MHz | 705.0 MHz | extracted, tuning |
-| smallest band overlap | at least 0.25 | 0.4766 | 0.4662 | 0.4766 | extracted, tuning |
+| f(0,0) | at most 600 MHz | 440.0 MHz | 469.9 MHz | 384.4 MHz | extracted, tuning |
+| f(63,127) | at least 800 MHz | 951.8 MHz | 924.1 MHz | 959.6 MHz | extracted, tuning |
+| f(32,64) | none | 725.6 MHz | 729.5 MHz | 704.9 MHz | extracted, tuning |
+| smallest band overlap | at least 0.25 | 0.4766 | 0.4665 | 0.4766 | extracted, tuning |
 | largest fine step | at most 0.06% | 0.0334% | 0.0286% | 0.0421% | extracted, tuning |
 | ring reach from a 1.36 V ring supply | at least 800 MHz | 985.5 MHz | 866.8 MHz | 1124.4 MHz | extracted, reach |
-| TDC DNL, injection on | at most 0.3 LSB | 0.121 LSB | 0.165 LSB | 0.095 LSB | extracted, dnl |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.180 LSB (sample 3) | | | extracted, dnl |
+| TDC DNL, injection on | at most 0.3 LSB | 0.125 LSB | 0.159 LSB | 0.083 LSB | extracted, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.195 LSB (sample 6) | | | extracted, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | extracted, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 6.19 / 10.01 ps | 9.14 / 6.19 ps | 21.44 (missed) / 10.34 ps | extracted, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -49.05 / -44.45 dBc | -51.05 / -47.77 dBc | -41.22 / -47.62 dBc | extracted, loop |
-| supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.76 / 3.63 mW | 2.66 / 3.55 mW | 2.92 / 3.79 mW | extracted, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 4.34 / 1.35% | 5.82 / 3.88% | 18.95 / 2.97% | model and extracted, loop |
-| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +5.98 / +5.03 ps (missed) | +3.57 / +4.27 ps (missed) | +13.05 (missed) / +1.69 ps | extracted, loop |
-| lock time, reset release to LOCKED | at most 20 us | 15.08 us | 16.50 us | 14.02 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.15 ps | 5.32 ps | 8.03 ps | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.993 / 0.879 | 1.053 / 0.919 | 1.169 / 0.940 | extracted, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 5 (missed) | 62 (missed) / 26 | no single flip (missed) / 3 (missed) | extracted, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.044 / 0.073 | 0.023 / 0.006 | 0.023 / 0.055 | extracted, injection |
-| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.82 / 0.92 ps | 1.17 / 0.79 ps | 17.81 (missed) / 1.89 ps | extracted, injection |
-| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 18.06 / 16.84 ps | 25.95 / 15.92 ps | 25.09 / 15.96 ps | extracted, injection |
-| CAL trim in the loop, N = 12 / 16 | none | 47 / 2 | 62 / 24 | 29 / ran off code 0 | extracted, loop |
+| edge deviation, N = 12 / 16 | at most 20 ps | 9.72 / 6.20 ps | 6.84 / 8.46 ps | 13.58 / 13.90 ps | extracted, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -58.07 / -58.36 dBc | -62.96 / -47.35 dBc | -49.23 / -61.08 dBc | extracted, loop |
+| supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 8.23 / 2.54% | 5.76 / 3.56% | 13.91 / 8.12% | model and extracted, loop |
+| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.30 / -0.71 ps | -0.67 / -4.18 ps (missed) | +6.05 (missed) / +0.11 ps | extracted, loop |
+| lock time, reset release to LOCKED | at most 20 us | 15.08 us | 16.50 us | 14.64 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.27 ps | 5.60 ps | 7.70 ps | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.886 / 0.957 | 1.135 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 53 / 27 | not measured (missed) / 41 | extracted, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.001 / 0.002 | 0.074 / 0.004 | not measured (missed) / 0.015 | extracted, injection |
+| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.10 / 0.42 ps | 0.42 / 0.20 ps | not measured (missed) / 6.39 ps (missed) | extracted, injection |
+| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 20.59 / 18.33 ps | 22.79 / 14.98 ps | not measured / 15.43 ps | extracted, injection |
+| CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 55 / 29 | 53 / 38 | extracted, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 0 of 31 | | | model and logic, logic |
@@ -104,18 +104,18 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | logic hold slack, 5% derate | at least 0 ns | | 0.752 ns | 0.201 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
-CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). At tt and slow it now ends within two codes of the injection bench's flip except at tt with N = 16, where the search runs into code 0. At fast and N = 16 CAL's first step runs off the bottom of the trim and fails, so the lock sequence there would end in FAIL, although the loop bench's whole deck, started at trim 0, locks with 10.34 ps of edge deviation. The sampler's flip spans trim codes 3 to 62 over the corners and ratios on the drawn ring, because the gap from trk_clk to the pulse does not follow the ring period (`doc/notes/injection-on-drawn-ring.md`). At fast and N = 12 the ring held by the pulse moves from one reference cycle to the next near zero drift, which sets the edge deviation there and leaves the injection bench no single trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. On the drawn ring at N = 12 (loop and injection benches on the tt process, extracted) the flip moves 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ends at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim holds edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation is 29.13 ps against 20. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
+CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, so the injection bench's probe does not settle there and gives no beta, zero shift or trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. These runs have not been repeated with the pulse generator timed by the ring. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
 
 ## Power by block
 
-At tt and N = 16 the analog part of the IP draws 3.63 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.42 mW at tt, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.42 mW at tt, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
 | DAC, with its steered-off current | 0.410 mW | extracted, tuning |
-| regulator (replica, amplifier, bias of the amplifier) | 0.273 mW | extracted, tuning |
+| regulator (replica, amplifier, bias of the amplifier, the chain's second loop) | 0.340 mW | extracted, tuning |
 | bias | 0.144 mW | extracted, tuning |
-| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.80 mW | extracted, loop less the three rows above |
+| ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.86 mW | extracted, loop less the three rows above |
 | logic | 14.42 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
 
 ## Lock sequence and time

@@ -30,3 +30,7 @@ At N = 12 on the tt process (doc/crossings.md, commit ac0d6b8) CAL now ends at t
 ## Tried and not adopted
 
 A null search with the fine code tracking bb, stepping the trim on the sign of the sample after the left-out pulse, was run on the logic bench's calibration_off_zero_drift case. With the quarter-code tracking step the loop lagged the trim, every sample read fast, and the trim overshot from 24 to 43 without four sign changes in 60 cycles. Stepping only where the samples before and after the left-out pulse differ walked the right way, from 24 to 31 in 60 cycles, too slowly. With whole-code steps the dither locked to the three-cycle pattern and the trim stalled at 29. The held-code search converges in 15 to 20 cycles and was kept.
+
+## With the pulse generator timed by the ring
+
+From commit 0e05a11 the chain runs from its own copy of vring and the pulse ends after ring-stage copies (doc/notes/pulsegen-ring-timed.md). In the CI run of 0e05a11 CAL ends at 46 and 31 at tt, 55 and 29 at slow and 53 and 38 at fast (N = 12 and 16), against injection-bench flips of 46 and 30, 53 and 27, and none and 41. CAL is within two codes of the flip at tt and slow and inside the trim everywhere. The drift between pulses is within 2 ps at four of the six, and -4.18 ps at slow with N = 16 and +6.05 ps at fast with N = 12.
