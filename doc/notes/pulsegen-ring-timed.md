@@ -46,7 +46,7 @@ The chain alone tracks the ring. From set_n to late_n the copies take 1.21 to 1.
 
 ## Injection bench
 
-Each run is `signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out DIR` on the extracted ring of the study's tree, with the schematic pulse generator and regulator, one run a core and at most four at once. spread_ps is the largest move of the held crossing from one pulse to the next over the last five pulses of the last probe run, and curve_step_ps the largest change of correction between neighbouring points of the curve within 40 ps of the null, with the distance between the two points. The study's bench, branched before the injection bench printed them, does not print either, so both were computed afterwards from each run's probe tables and curve file. The pulse in units of τ uses τ = 208.3 ps at N = 12 and 156.3 ps at N = 16.
+Each run is `signoff sim signoff/ilcm.toml injection --corner C --at ratio=N --out DIR` on the extracted ring of a working tree branched from commit 8696856, with the schematic pulse generator and regulator, one run a core and at most four at once. spread_ps is the largest move of the held crossing from one pulse to the next over the last five pulses of the last probe run, and curve_step_ps the largest change of correction between neighbouring points of the curve within 40 ps of the null, with the distance between the two points. The study's bench, branched before the injection bench printed them, does not print either, so both were computed afterwards from each run's probe tables and curve file. The pulse in units of τ uses τ = 208.3 ps at N = 12 and 156.3 ps at N = 16.
 
 Before this change the injection bench on the drawn ring gave beta 0.993, trim code 46, zero shift 0.044 codes and a spread of 0.82 ps at tt and N = 12, and at fast and N = 12 beta 1.169, a spread of 17.81 ps, no single flip, and a step of 23 ps within 4.5 ps of position near the null. The CI run of commit 8696856 gave trim codes 3 (fast, 16), 5 (tt, 16), 62 (slow, 12), 46 (tt, 12) and 26 (slow, 16). The pulse spanned 0.74 to 0.86 τ at fast and N = 12 and 1.6 to 1.8 τ at slow and N = 16.
 
