@@ -439,19 +439,25 @@ async def calibration_null_outside_trim(dut):
     checks.done()
 
 
+async def run_off_zero_drift(dut, checks, parameters):
+    """Run to lock with the ring sped up by 0.1% four cycles before CAL, so
+    that the stored code is about three codes off zero drift."""
+    # find where CAL starts in a plain run
+    plain = await run(dut, parameters, 4000, 16, stop=stop_after_state(TRACK, 2))
+    start = first(plain, lambda row: row["state"] == CAL)
+    checks.expect(start is not None, "CAL never entered")
+    start = start if start is not None else 1000
+    return await run(dut, parameters, 4000, 16, stop=stop_after_locked(200),
+                     events=Events(frequency_step=[(start - 4, 1e-3)]))
+
+
 @cocotb.test()
 async def calibration_off_zero_drift(dut):
     """Ring 0.1% faster than the stored code during CAL: the null search must still trim onto the null."""
     checks = Checks(dut, "calibration_off_zero_drift")
     parameters = corner("tt")
 
-    # find where CAL starts, then speed the ring up four cycles before it
-    plain = await run(dut, parameters, 4000, 16, stop=stop_after_state(TRACK, 2))
-    start = first(plain, lambda row: row["state"] == CAL)
-    checks.expect(start is not None, "CAL never entered")
-    start = start if start is not None else 1000
-    shifted = await run(dut, parameters, 4000, 16, stop=stop_after_locked(200),
-                        events=Events(frequency_step=[(start - 4, 1e-3)]))
+    shifted = await run_off_zero_drift(dut, checks, parameters)
     index = check_locked(checks, shifted, 16)
     cal = [row for row in shifted if row["state"] == CAL]
     if index is not None and cal:
@@ -475,12 +481,7 @@ async def calibration_search_at_trim_end(dut):
     checks = Checks(dut, "calibration_search_at_trim_end")
     parameters = corner("tt", sampler_offset=(32 - 10) * 2.5e-12)
 
-    plain = await run(dut, parameters, 4000, 16, stop=stop_after_state(TRACK, 2))
-    start = first(plain, lambda row: row["state"] == CAL)
-    checks.expect(start is not None, "CAL never entered")
-    start = start if start is not None else 1000
-    shifted = await run(dut, parameters, 4000, 16, stop=stop_after_locked(200),
-                        events=Events(frequency_step=[(start - 4, 1e-3)]))
+    shifted = await run_off_zero_drift(dut, checks, parameters)
     index = check_locked(checks, shifted, 16)
     cal = [row for row in shifted if row["state"] == CAL]
     skipped = [row for row in cal if not row["inj_en"]]

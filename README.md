@@ -162,15 +162,15 @@ Cell and net delays are derated by 5% early and late.
 
 | Figure | Value |
 | --- | --- |
-| setup slack, slow | 1.085 ns |
-| hold slack, slow | 0.742 ns |
-| setup slack, fast | 3.688 ns |
-| hold slack, fast | 0.196 ns |
+| setup slack, slow | 0.374 ns |
+| hold slack, slow | 0.752 ns |
+| setup slack, fast | 3.572 ns |
+| hold slack, fast | 0.201 ns |
 | routing violations | 0 |
 | LVS (Magic and netgen) | circuits match |
-| power at tt, OpenSTA's default activity | 14.42 mW |
+| power at tt, OpenSTA's default activity | 14.34 mW |
 
-The figures come from the flow bench in the CI run of e6879b2. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
+The figures come from the flow bench in the CI run of 0e05a11 (routed logic). CAL's null search lies on the path to the trim, which took the setup slack at slow from 1.085 ns in the CI run of e6879b2 to 0.374 ns. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 
