@@ -4,7 +4,7 @@ TRIM_CONFIG := crossings/crossings.toml
 TRIM_DIR := build/trim
 TRIM_LOGS := $(foreach kind,cal held step,$(TRIM_DIR)/$(kind).tt_cold.log $(TRIM_DIR)/$(kind).tt_hot.log)
 
-.PHONY: trim-temperature trim-temperature-summary
+.PHONY: trim-temperature trim-temperature-summary trim-track
 
 # Each run is a target, so make -j2 runs the two corners side by side. A
 # failed run is kept with its exit status, because the record keeps misses.
@@ -41,3 +41,8 @@ $(TRIM_DIR)/step.%.log: $(TRIM_DIR)/cal.%.log
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $$run/header.spice) \
 	$(PYTHON) -m benches.trim_step > $@.part 2>&1; \
 	status=$$?; echo "exit status $$status" >> $@.part; mv $@.part $@; tail -n 4 $@
+
+# Trim tracking in LOCKED over a temperature ramp, with tracking on and off
+# (the model closed around the logic in Icarus, not a circuit)
+trim-track:
+	$(PYTHON) -m benches.trim_track --folder $(TRIM_DIR)/track

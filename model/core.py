@@ -32,6 +32,7 @@ class Edge:
     slot: int
     phase_error: float
     crossing: int
+    phase_error_after: float = 0.0
 
 
 def tdc_code(phase):
@@ -130,10 +131,19 @@ class Ring:
         """Shift of a crossing that arrives position seconds after the null."""
         return float(np.interp(position, self.positions, self.corrections))
 
-    def sampler_instant(self, outputs):
+    def sampler_shift(self):
+        """Sampler instant after the null at mid trim, at the present temperature."""
         p = self.parameters
+        return p.sampler_offset + p.sampler_temperature_coefficient * (
+            self.temperature - p.temperature_nominal)
+
+    def sampler_instant(self, outputs):
         middle = 1 << (outputs.trim_bits - 1)
-        return p.sampler_offset + (outputs.trim - middle) * p.trim_step
+        return self.sampler_shift() + (outputs.trim - middle) * self.parameters.trim_step
+
+    def null_trim(self, trim_bits=6):
+        """Trim code, not rounded, at which the sampler instant sits on the null."""
+        return (1 << (trim_bits - 1)) - self.sampler_shift() / self.parameters.trim_step
 
     # reference edge
 
@@ -159,6 +169,7 @@ class Ring:
         if outputs.inj_en and running:
             moved = position + self.correction(position)
             self.phase += (position - moved) / period
+        sample.phase_error_after = wrap(self.phase - p.null_phase) * period
         return sample
 
     # logic outputs

@@ -226,6 +226,8 @@ async def close_loop(dut, parameters=None, cycles=1000, start=None, events=None,
             "bb": edge.bb,
             "crossing": edge.crossing,
             "phase_error": edge.phase_error,
+            "phase_error_after": edge.phase_error_after,
+            "null_trim": ring.null_trim(trim_bits),
             "edges": edges,
             "temperature": ring.temperature,
         }
@@ -249,6 +251,25 @@ def lock_time(rows):
         if row["state"] == LOCKED and row["out_en"]:
             return row["time"]
     return None
+
+
+def edge_deviation(rows):
+    """Peak-to-peak time error of the ring's edges against the ideal grid, in seconds.
+
+    Between two reference edges the error runs in a line from its value
+    after one pulse to its value before the next, so the extremes lie among
+    those values.
+    """
+    if not rows:
+        raise LoopError("no cycles to measure the edge deviation over")
+    values = []
+    for row in rows:
+        for name in ("phase_error", "phase_error_after"):
+            value = row.get(name)
+            if not isinstance(value, (int, float)) or value != value:
+                raise LoopError(f"cycle {row.get('cycle')} has no {name}")
+            values.append(value)
+    return max(values) - min(values)
 
 
 def sources(rtl=None):

@@ -50,6 +50,8 @@ class Parameters:
     # tracking sampler instant after the null at mid trim, and the trim step
     sampler_offset: float = 0.0
     trim_step: float = 2.5e-12
+    # sampler instant moved later per kelvin above temperature_nominal
+    sampler_temperature_coefficient: float = 0.0
 
     # counter capture
     count_offset: int = 3
@@ -79,6 +81,9 @@ class Parameters:
             raise ParameterError(f"bands needs {self.coarse_codes} rows, not {len(self.bands)}")
         if any(not 0 < low < high for low, high in self.bands):
             raise ParameterError("every band needs 0 < f at fine 0 < f at the top fine code")
+        coefficient = self.sampler_temperature_coefficient
+        if not isinstance(coefficient, (int, float)) or not math.isfinite(coefficient):
+            raise ParameterError(f"sampler_temperature_coefficient must be a number, not {coefficient!r}")
         if self.noise_rms < 0:
             raise ParameterError("noise_rms must not be negative")
         if not 0 <= self.code_latency <= 1:

@@ -57,10 +57,15 @@ module ilcm_ctrl (
     localparam logic [9:0] NULL_LIMIT = 10'd60;
     localparam logic [4:0] RAIL_CYCLES = 5'd16;
 
+    // trim tracking in LOCKED, one pulse left out in 256 cycles
+    localparam logic [7:0] FOLLOW_SKIP = 8'd253;
+    localparam logic [7:0] FOLLOW_SAMPLE = 8'd255;
+    localparam logic signed [3:0] FOLLOW_VOTES = 4'sd7;
+
     // registers
     logic [1:0]  mode;
     logic        bias_enable, ring_enable, inj_enable, out_enable;
-    logic        bb_invert, trim_invert;
+    logic        bb_invert, trim_invert, trim_track;
     logic [4:0]  ratio;
     logic        ratio_written;
     logic [9:0]  kp;
@@ -160,6 +165,10 @@ module ilcm_ctrl (
     logic [5:0]  trim_held, trim_null, trim_bound;
     logic [7:0]  trim_extended, trim_beyond;
 
+    // trim tracking
+    logic        follow_skip, follow_sample, follow_late;
+    logic signed [3:0] follow_votes;
+
     // lock detector
     logic [4:0]  block_count;
     logic [17:0] block_sum;
@@ -176,7 +185,7 @@ module ilcm_ctrl (
     ilcm_regs registers (
         .clk_ctrl, .rst_n, .addr, .wdata, .we, .rdata,
         .mode, .bias_en(bias_enable), .ring_en(ring_enable),
-        .inj_en(inj_enable), .out_en(out_enable), .bb_invert, .trim_invert,
+        .inj_en(inj_enable), .out_en(out_enable), .bb_invert, .trim_invert, .trim_track,
         .ratio, .ratio_written, .kp, .ki, .kbb_acquire, .kbb_track,
         .window, .bias_time, .settle_threshold, .span_threshold,
         .loss_threshold, .sign_threshold,
@@ -271,7 +280,7 @@ module ilcm_ctrl (
                                : 22'(integrator), coarse, hopping);
     assign up_step = advance(22'(integrator) + 22'(kbb), coarse, hopping);
     assign down_step = advance(22'(integrator) - 22'(kbb), coarse, hopping);
-    assign bang_bang = tracking && skip == 2'd0;
+    assign bang_bang = tracking && skip == 2'd0 && !follow_sample;
     assign step = bang_bang ? (slow ? up_step : down_step) : held_step;
     assign integrator_next = $signed(step[21:0]);
     assign coarse_next = step[27:22];
@@ -420,20 +429,34 @@ module ilcm_ctrl (
     assign null_found = null_search && cal_change_q && cal_changes == CAL_CHANGES - 3'd1;
     assign trim_extended = {1'b0, trim_held, 1'b0} - 8'(trim_mean);
     assign trim_beyond = {1'b0, trim_held, 1'b0} - 8'(trim);
-    always_comb begin
-        if (trim_extended[7])
-            trim_null = 6'd0;
-        else if (trim_extended > 8'd63)
-            trim_null = 6'd63;
+
+    // clamp a trim sum to 0 to 63
+    function automatic logic [5:0] clamp_trim(input logic [7:0] value);
+        logic [5:0] clamped;
+        if (value[7])
+            clamped = 6'd0;
+        else if (value > 8'd63)
+            clamped = 6'd63;
         else
-            trim_null = trim_extended[5:0];
-        if (trim_beyond[7])
-            trim_bound = 6'd0;
-        else if (trim_beyond > 8'd63)
-            trim_bound = 6'd63;
-        else
-            trim_bound = trim_beyond[5:0];
-    end
+            clamped = value[5:0];
+        return clamped;
+    endfunction
+
+    assign trim_null = clamp_trim(trim_extended);
+    assign trim_bound = clamp_trim(trim_beyond);
+
+    // In LOCKED the pulse after timer 253 of every 256 is left out, as in
+    // CAL's null search, and the sample at 255 carries the extra drift. The
+    // timer runs free in LOCKED, so its low byte paces the skips. That
+    // sample lies beyond the trim on the side to which CAL would step, so
+    // the null lies on the other side, and the trim moves one step that
+    // way after a net eight such votes. Fewer votes let the trim wander
+    // two codes about the null in the model, because the bang-bang dither
+    // moves each sample by more than one trim step's drift.
+    assign follow_skip = sequencing && state == LOCKED && state_next == LOCKED && trim_track
+        && timer[7:0] == FOLLOW_SKIP;
+    assign follow_sample = sequencing && state == LOCKED && trim_track && timer[7:0] == FOLLOW_SAMPLE;
+    assign follow_late = slow ^ trim_invert;
 
     // lock rule over blocks of 32 cycles and loss of lock over 16
     assign half_end = block_count[3:0] == 4'd15;
@@ -529,7 +552,7 @@ module ilcm_ctrl (
                 RING, SEARCH, ACQUIRE, FAIL: {bias_en, ring_en, inj_en, out_en} <= 4'b1100;
                 INJECT, TRACK: {bias_en, ring_en, inj_en, out_en} <= 4'b1110;
                 CAL: {bias_en, ring_en, inj_en, out_en} <= {2'b11, !skip_pulse, 1'b0};
-                LOCKED: {bias_en, ring_en, inj_en, out_en} <= 4'b1111;
+                LOCKED: {bias_en, ring_en, inj_en, out_en} <= {2'b11, !follow_skip, 1'b1};
                 default: {bias_en, ring_en, inj_en, out_en} <= 4'b0000;
             endcase
         end
@@ -595,6 +618,7 @@ module ilcm_ctrl (
             drift_reference <= '0;
             drift_valid <= 1'b0;
             loss_rail_count <= '0;
+            follow_votes <= '0;
         end else begin
             state <= state_next;
             sequence_active <= sequence_mode;
@@ -605,7 +629,7 @@ module ilcm_ctrl (
             cal_change_q <= sequencing && state == CAL && state_next == CAL && skip == 2'd0
                 && !cal_complete && bb_change && (!null_search || null_slot == 2'd0);
             track_change_q <= sequencing && (state == TRACK || state == LOCKED) && skip == 2'd0
-                && bb_change;
+                && !follow_sample && bb_change;
             target_total <= 18'({13'(ratio) * 13'(window), 3'd0});
 
             // bench modes and manual mode
@@ -856,11 +880,26 @@ module ilcm_ctrl (
 
                 if (skip != 2'd0) begin
                     skip <= skip - 2'd1;
-                end else begin
+                end else if (!follow_sample) begin
                     last_bb <= slow;
                     bb_valid <= 1'b1;
                     if (bb_change && sign_changes != 2'd2)
                         sign_changes <= sign_changes + 2'd1;
+                end
+
+                // count the votes of the samples after a left-out pulse
+                if (state != LOCKED) begin
+                    follow_votes <= '0;
+                end else if (follow_sample) begin
+                    if (follow_late && follow_votes == -FOLLOW_VOTES) begin
+                        trim <= trim_down;
+                        follow_votes <= '0;
+                    end else if (!follow_late && follow_votes == FOLLOW_VOTES) begin
+                        trim <= trim_up;
+                        follow_votes <= '0;
+                    end else begin
+                        follow_votes <= follow_late ? follow_votes - 4'sd1 : follow_votes + 4'sd1;
+                    end
                 end
 
                 if (state == INJECT) begin

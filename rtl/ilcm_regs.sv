@@ -15,6 +15,7 @@ module ilcm_regs (
     output logic        out_en,
     output logic        bb_invert,
     output logic        trim_invert,
+    output logic        trim_track,
     output logic [4:0]  ratio,
     output logic        ratio_written,
     output logic [9:0]  kp,
@@ -96,6 +97,7 @@ module ilcm_regs (
             out_en <= 1'b0;
             bb_invert <= 1'b0;
             trim_invert <= 1'b0;
+            trim_track <= 1'b1;
             ratio <= 5'd16;
             ratio_written <= 1'b0;
             ratio_error <= 1'b0;
@@ -117,7 +119,7 @@ module ilcm_regs (
             ratio_written <= we && addr == RATIO && ratio_valid;
             if (we) begin
                 case (addr)
-                    CONTROL: {trim_invert, bb_invert, out_en, inj_en, ring_en, bias_en, mode} <= wdata[7:0];
+                    CONTROL: {trim_track, trim_invert, bb_invert, out_en, inj_en, ring_en, bias_en, mode} <= wdata[8:0];
                     RATIO: begin
                         if (ratio_valid)
                             ratio <= wdata[4:0];
@@ -141,7 +143,7 @@ module ilcm_regs (
     // read
     always_comb begin
         case (addr)
-            CONTROL: rdata = {8'd0, trim_invert, bb_invert, out_en, inj_en, ring_en, bias_en, mode};
+            CONTROL: rdata = {7'd0, trim_track, trim_invert, bb_invert, out_en, inj_en, ring_en, bias_en, mode};
             RATIO: rdata = {11'd0, ratio};
             KP: rdata = {6'd0, kp};
             KI: rdata = {8'd0, ki};

@@ -118,6 +118,33 @@ def test_trim_moves_the_sampler_later():
     assert ring.edge().bb == 0
 
 
+def test_sampler_moves_with_temperature():
+    print("sampler instant 3 trim steps later at 100 K above nominal")
+    step = 2.5e-12
+    ring = ring_at(0.0, sampler_temperature_coefficient=3 * step / 100)
+    assert ring.null_trim() == pytest.approx(32)
+    ring.temperature = ring.parameters.temperature_nominal + 100
+    assert ring.null_trim() == pytest.approx(29)
+    ring.phase -= 6e-12 / ring.period()
+    ring.active.trim = 32 - 3 + 2
+    assert ring.edge().bb == 1
+    ring.active.trim = 32 - 3 + 3
+    assert ring.edge().bb == 0
+
+
+def test_phase_error_after_the_pulse():
+    ring = ring_at(0.0)
+    ring.phase -= 20e-12 / ring.period()
+    edge = ring.edge()
+    assert edge.phase_error_after == pytest.approx(edge.phase_error, abs=1e-18)
+    ring.active.inj_en = True
+    edge = ring.edge()
+    moved = 20e-12 + ring.correction(20e-12)
+    assert edge.phase_error == pytest.approx(-20e-12, rel=1e-6)
+    assert moved == pytest.approx(3.0e-12, abs=0.1e-12)
+    assert edge.phase_error_after == pytest.approx(-moved, abs=1e-15)
+
+
 def test_wrong_crossing_inverts_bb():
     ring = ring_at(0.0)
     ring.phase += 0.5 - 10e-12 / ring.period()
@@ -197,6 +224,7 @@ def test_parameter_file_round_trip(tmp_path):
     '{"correction": [[1e-10, 0], [-1e-10, 0]]}',
     '{"bands": [[5e8, 6e8]]}',
     '{"noise_rms": -1e-12}',
+    '{"sampler_temperature_coefficient": "hot"}',
 ])
 def test_garbled_parameter_file_fails(tmp_path, text):
     path = tmp_path / "model.json"

@@ -10,7 +10,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import Ring, from_dict
-from model.cosim import Events, Start, close_loop
+from model.cosim import Events, Start, close_loop, edge_deviation
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -23,6 +23,14 @@ CONTROL, RATIO, TRIM, STATUS = 0x0, 0x1, 0x9, 0xC
 
 # state codes
 BIAS, RING, SEARCH, ACQUIRE, INJECT, CAL, TRACK, LOCKED, FAIL = range(1, 10)
+
+# mode 3 with the trim tracking bit clear
+SEQUENCE_HELD_TRIM = 0x0003
+
+# trim tracking in LOCKED: cycles from the lock to the first falling edge that
+# leaves out the next pulse, and their spacing
+TRACK_FIRST_SKIP = 254
+TRACK_PERIOD = 256
 
 
 # case parameters
@@ -40,6 +48,15 @@ def scaled(parameters, factor):
 def placed(parameters, target, frequency):
     """Scale every code's frequency so that frequency(parameters) lands on target."""
     return scaled(parameters, target / frequency(Ring(parameters)))
+
+
+def null_over_temperature(parameters, cold_null, hot_null, cold=-40.0, hot=125.0):
+    """Move the model's null from trim cold_null at cold to hot_null at hot, linear between."""
+    step = parameters.trim_step
+    coefficient = (cold_null - hot_null) * step / (hot - cold)
+    offset = (32 - cold_null) * step - coefficient * (cold - parameters.temperature_nominal)
+    return dataclasses.replace(parameters, sampler_offset=offset,
+                               sampler_temperature_coefficient=coefficient)
 
 
 def between_bands(parameters, target, band, fraction):
@@ -157,6 +174,22 @@ def check_failed(checks, rows, flag):
                   "injection or out_en on in FAIL")
     checks.expect(all(row["edges"] == 0 for row in held), "output edges in FAIL")
     checks.expect(locked_at(rows) is None, "LOCKED on the way to FAIL")
+
+
+def left_out(rows, begin=0):
+    """Cycles from begin on in LOCKED whose next pulse is left out."""
+    return [index for index in range(begin, len(rows))
+            if rows[index]["state"] == LOCKED and not rows[index]["inj_en"]]
+
+
+def check_skips(checks, rows, index):
+    """One pulse left out every TRACK_PERIOD cycles of LOCKED, the first TRACK_FIRST_SKIP after it."""
+    skips = left_out(rows, index)
+    expected = list(range(index + TRACK_FIRST_SKIP, len(rows), TRACK_PERIOD))
+    checks.expect(skips == expected,
+                  f"{len(skips)} pulses left out in LOCKED at cycles {skips[:3]}...,"
+                  f" expected {len(expected)} from {expected[:1]} every {TRACK_PERIOD}")
+    return skips
 
 
 def chosen_band(rows):
@@ -519,6 +552,66 @@ async def band_hops_over_temperature(dut):
                       f" lock flag low in {sum(1 for row in after if not row['lock'])} cycles")
         checks.expect(hops >= 2, f"only {hops} band hops")
         trims = sorted({row["trim"] for row in after})
+        farthest = max(abs(row["trim"] - row["null_trim"]) for row in after)
+        checks.figure(f"trim {trims[0]} to {trims[-1]} against the null at {after[0]['null_trim']:.1f},"
+                      f" at most {farthest:.1f} codes off")
+        checks.expect(farthest <= 1, f"trim {farthest:.1f} codes off the null over the ramp")
+        check_skips(checks, rows, index)
+    checks.done()
+
+
+async def trim_over_temperature(dut, name, parameters, writes=()):
+    """Lock at -40 C, then ramp to 125 C in 24000 cycles and hold for 4000."""
+    checks = Checks(dut, name)
+    settle, ramp, hold = 1500, 24000, 4000
+    profile = [(0, -40.0), (settle, -40.0), (settle + ramp, 125.0)]
+    cycles = settle + ramp + hold
+    rows = await run(dut, parameters, cycles, 16,
+                     events=Events(temperature=profile, writes=list(writes)),
+                     start=Start(temperature=-40.0))
+    index = check_locked(checks, rows, 16, least=cycles - settle)
+    checks.expect(index is not None and index < settle, "not LOCKED before the ramp")
+    return checks, rows, index
+
+
+def trim_figures(checks, rows, index):
+    """Trim against the null and the edge deviation at the start and at the end."""
+    begin, end = rows[index:index + 1000], rows[-1000:]
+    for label, window in (("at -40 C", begin), ("at 125 C", end)):
+        checks.figure(f"{label}: trim {window[-1]['trim']}, null {window[-1]['null_trim']:.1f},"
+                      f" edge deviation {edge_deviation(window) * 1e12:.1f} ps over {len(window)} cycles")
+
+
+@cocotb.test()
+async def trim_follows_null_over_temperature(dut):
+    """The null moves from trim 36 at -40 C to 28 at 125 C: the trim follows it while LOCKED."""
+    parameters = null_over_temperature(corner("tt"), 36, 28)
+    checks, rows, index = await trim_over_temperature(
+        dut, "trim_follows_null_over_temperature", parameters)
+    if index is not None:
+        trim_figures(checks, rows, index)
+        check_skips(checks, rows, index)
+        farthest = max(abs(row["trim"] - row["null_trim"]) for row in rows[index:])
+        checks.figure(f"trim at most {farthest:.1f} codes from the null while LOCKED")
+        last = rows[-1]
+        checks.expect(abs(last["trim"] - last["null_trim"]) <= 2,
+                      f"trim {last['trim']} at the end, null at {last['null_trim']:.1f}")
+        moved = rows[index]["trim"] - last["trim"]
+        checks.expect(moved >= 6, f"the trim moved by only {moved} codes")
+    checks.done()
+
+
+@cocotb.test()
+async def trim_held_with_tracking_off(dut):
+    """The same ramp with trim_track cleared in BIAS: no pulse left out, the trim held."""
+    parameters = null_over_temperature(corner("tt"), 36, 28)
+    checks, rows, index = await trim_over_temperature(
+        dut, "trim_held_with_tracking_off", parameters, writes=[(2, CONTROL, SEQUENCE_HELD_TRIM)])
+    if index is not None:
+        trim_figures(checks, rows, index)
+        skips = left_out(rows, index)
+        checks.expect(not skips, f"{len(skips)} pulses left out in LOCKED")
+        trims = sorted({row["trim"] for row in rows[index:]})
         checks.expect(len(trims) == 1, f"trim moved over the ramp ({trims[0]} to {trims[-1]})")
     checks.done()
 
@@ -634,7 +727,7 @@ async def read(dut, address):
 
 # address, writable bits, reset value
 WRITABLE = [
-    (0x0, 0x00FF, 0x0003),
+    (0x0, 0x01FF, 0x0103),
     (0x1, 0x001F, 16),
     (0x2, 0x03FF, 151),
     (0x3, 0x00FF, 4),

@@ -76,6 +76,7 @@ module ilcm_cosim (
             logic_top.registers.out_en = 1'b1;
             logic_top.registers.bb_invert = 1'b0;
             logic_top.registers.trim_invert = 1'b0;
+            logic_top.registers.trim_track = 1'b1;
             logic_top.registers.ratio = 5'd16;
             logic_top.registers.ratio_written = 1'b0;
             logic_top.registers.kp = 10'd151;
@@ -106,6 +107,8 @@ module ilcm_cosim (
                 logic_top.registers.bb_invert = value[0];
             if ($value$plusargs("ilcm_trim_invert=%d", value))
                 logic_top.registers.trim_invert = value[0];
+            if ($value$plusargs("ilcm_trim_track=%d", value))
+                logic_top.registers.trim_track = value[0];
             if ($value$plusargs("ilcm_ratio=%d", value))
                 logic_top.registers.ratio = value[4:0];
             if ($value$plusargs("ilcm_kp=%d", value))

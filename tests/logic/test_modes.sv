@@ -85,7 +85,7 @@ module test_modes;
         read(4'h7, value); check("manual coarse", value, 32);
         read(4'h8, value); check("manual fine", value, 64);
         read(4'h9, value); check("trim", value, 16'h2020);
-        read(4'h0, value); check("mode", value, 3);
+        read(4'h0, value); check("mode and trim tracking", value, 16'h0103);
 
         read(4'h5, value); check("window and BIAS time", value, 16'h4B10);
         read(4'h6, value); check("lock thresholds", value, 16'h2221);
@@ -99,7 +99,7 @@ module test_modes;
         write(4'h9, 16'hFFFF);
         read(4'h9, value); check("trim field", value[5:0], 63);
         write(4'h0, 16'hFFFF);
-        read(4'h0, value); check("control field", value, 16'h00FF);
+        read(4'h0, value); check("control field", value, 16'h01FF);
         write(4'h0, 16'h0000);
 
         $display("TDC decode");
@@ -188,7 +188,7 @@ module test_modes;
         $display("reset");
         rst_n = 1'b0;
         #1;
-        read(4'h0, value); check("control cleared", value, 3);
+        read(4'h0, value); check("control cleared", value, 16'h0103);
         read(4'h7, value); check("coarse reset", value, 32);
         check("fine reset", fine, 64);
 

@@ -106,6 +106,7 @@ module test_sequence;
     integer seen = 0, cycle = 0, entered_ring = -1, entered_search = -1;
     integer search_low = 99, search_high = -1, acquire_band = -1;
     logic out_dropped = 1'b0, watch_out = 1'b0, zero_trial = 1'b0;
+    integer left_out = 0;
     integer last_state = 0;
     always @(negedge clk_ctrl) begin
         #2;
@@ -127,6 +128,8 @@ module test_sequence;
             acquire_band = coarse;
         if (watch_out && !out_en)
             out_dropped = 1'b1;
+        if (watch_out && dut.state == LOCKED && !inj_en)
+            left_out = left_out + 1;
         last_state = dut.state;
     end
 
@@ -196,6 +199,7 @@ module test_sequence;
         cycles(64);
         watch_out = 1'b0;
         check("out_en held through band hops", out_dropped, 0);
+        check_within("one pulse left out in 256 cycles", left_out, 7, 9);
         check("state after drift", dut.state, LOCKED);
         check_within("band moved up", coarse - start_band, 1, 3);
         check_within("code follows the drift", 80 * coarse + fine, 2536, 2550);

@@ -45,7 +45,7 @@ Manual mode lets a test program step through the sequence by hand and read each 
 4. Write 0x0 = 0x000D (acquire mode, bias_en and ring_en) to let the PI loop find the phase from the manual codes. Read the codes it settles at from 0xB, and the phase error from 0xD.
 5. Write the acquired codes back to 0x7 and 0x8, then write 0x0 = 0x001E (track mode, with inj_en). The bang-bang integrator now holds the fine code on the reference with injection on, and fine at 0xB dithers about the code where bb changes sign. Writing manual_trim at 0x9 moves the sampler's timing and so that code. CAL does the same search for the trim by itself in the sequence.
 6. Write 0x0 = 0x003E (track mode, all four enables) to start clk_out.
-7. Write 0x0 = 0x0003 to hand over to the sequencer, which starts at BIAS.
+7. Write 0x0 = 0x0103 to hand over to the sequencer, which starts at BIAS, with trim tracking on (bit 8).
 
 ### Registers
 
@@ -55,6 +55,7 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 | --- | --- | --- | --- |
 | 0x0 [1:0] | mode | 3 | 0 manual, 1 acquire, 2 track, 3 sequence |
 | 0x0 [5:2] | bias_en, ring_en, inj_en, out_en | 0 | enables in modes 0 to 2 |
+| 0x0 [8] | trim_track | 1 | keep the sampler trim on the injection null in LOCKED |
 | 0x1 [4:0] | ratio | 16 | N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH, and a write outside 12 to 16 is ignored and sets ratio_error |
 | 0x5 [15:8] | bias_time | 75 | BIAS time in units of 4 reference cycles (6 us) |
 | 0x7, 0x8, 0x9 | manual_coarse, manual_fine, manual_trim | 32, 64, 32 | codes and trim in manual mode; CAL starts from manual_trim |

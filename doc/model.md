@@ -1,13 +1,13 @@
 # Edge-by-edge model and logic bench
 
-The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 28 cases in 12 to 17 s on one core.
+The model in model/ follows the ring from one reference edge to the next. It is closed around the real logic (rtl/, compiled by Icarus) through cocotb, so the same sequencer, band search, CAL and lock detector run as on the chip. A run from reset to lock, about 750 reference cycles, takes about a second, and `python3 -m benches.logic` runs its 33 cases in about 25 s on one core.
 
 ## One reference cycle
 
 At each reference edge the model does the following, in order:
 
 1. The TDC gives the ring phase at the edge in eighths of a ring cycle, as the 4-bit Johnson code of the register guide. The counter gives the whole ring cycles plus `count_offset`, modulo 32, and one count more when the ring phase at the edge lies within `retime_window` after `retime_phase`.
-2. The tracking sampler reads bb high (ring slow) when the stage-1 crossing arrives later than the sampler instant. The sampler instant is `sampler_offset` after the null at mid trim (32 of 64), and each trim step moves it `trim_step` later. On the wrong crossing, half a ring cycle from the null, bb is inverted.
+2. The tracking sampler reads bb high (ring slow) when the stage-1 crossing arrives later than the sampler instant. The sampler instant is `sampler_offset` after the null at mid trim (32 of 64), plus `sampler_temperature_coefficient` for each kelvin above `temperature_nominal`, and each trim step moves it `trim_step` later. On the wrong crossing, half a ring cycle from the null, bb is inverted.
 3. With injection on, the crossing is moved by the phase-correction curve, a table of (position after the null, correction) in seconds. The curve is interpolated and held at its end values. β is the negative slope of the table at the null.
 4. The logic acts at the falling edge. Its codes, trim and enables take effect `code_latency` reference cycles later (half a cycle, so from the next reference edge), and out_en takes effect at the falling edge.
 5. The ring advances at f(coarse, fine, T) until the next edge, and a seeded Gaussian phase step of `noise_rms` seconds rms is added (numpy's `default_rng(seed)`).
@@ -30,6 +30,7 @@ Every parameter is a field of `model.Parameters`. The defaults come from the tun
 | null_phase | 1/16 cycle | ring phase at the reference edge at which the crossing sits at the null (slot 0) |
 | sampler_offset | 0 s | sampler instant after the null at mid trim |
 | trim_step | 2.5 ps | sampler instant moved by one trim step |
+| sampler_temperature_coefficient | 0 s/K | sampler instant moved later per kelvin, which moves the null against the trim |
 | count_offset, retime_phase, retime_window | 3, 0.5, 0.05 | counter capture (the late-capture window is assumed) |
 | code_latency | 0.5 cycle | from the falling edge to the codes taking effect |
 | reference_hz | 50 MHz | reference frequency |
@@ -60,10 +61,12 @@ Each row holds the fields below.
 | tdc, slot, count, bb | what the model gave the logic at the reference edge |
 | crossing | 1 when the ring sits nearer the wrong crossing |
 | phase_error | ring phase ahead of the null at the reference edge, before injection, in seconds |
+| phase_error_after | the same after injection (equal to phase_error with no pulse) |
+| null_trim | trim code, not rounded, at which the sampler instant sits on the null at that cycle's temperature |
 | edges | rising output edges from this reference edge to the next, counted while out_en is in effect |
 | temperature | model temperature in that cycle |
 
-`model.cosim.lock_time(rows)` gives the time from the release of reset to the first falling edge in LOCKED with out_en.
+`model.cosim.lock_time(rows)` gives the time from the release of reset to the first falling edge in LOCKED with out_en. `model.cosim.edge_deviation(rows)` gives the peak-to-peak time error of the ring's edges against the ideal grid over the rows. Between two reference edges the error runs in a line from phase_error_after to the next phase_error, so the extremes lie among those two fields.
 
 ## Logic bench
 
@@ -89,9 +92,11 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | crossing_wrong | null half a ring cycle from the acquisition target | crossing_moved set, locked on the right crossing |
 | calibration_from_early_sampler, calibration_from_late_sampler | sampler offset of −20 and +20 ps | one CAL, residual offset at most 1.5 trim steps, locked |
 | calibration_null_outside_trim | sampler offset of +100 ps | calibration error, CAL twice with an acquisition between, FAIL |
-| band_hops_over_temperature | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000 | LOCKED and N edges in every cycle, at least two band hops, trim unchanged |
+| band_hops_over_temperature | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000, null fixed at trim 32 | LOCKED and N edges in every cycle, at least two band hops, trim within one code of the null, inj_en low at the falling edges 254 + 256k cycles after LOCKED is entered and at no other in LOCKED |
+| trim_follows_null_over_temperature | locked at −40 °C, ramp to 125 °C in 24000 cycles, null from trim 36 to 28 | LOCKED and N edges in every cycle, the same pulses left out, trim within 2 codes of the null at the end after moving at least 6 codes |
+| trim_held_with_tracking_off | the same with trim_track cleared in BIAS | LOCKED and N edges in every cycle, no pulse left out in LOCKED, trim unchanged |
 | loss_of_lock | ring frequency 2% up while locked | injection and out_en off within 40 cycles, search within ±2 bands, locked again |
 | ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, injection and out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
-The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports six failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, top_band_slow_gain and both top_band_late_capture cases), against none without it.
+The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports eight failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, top_band_slow_gain, both top_band_late_capture cases, calibration_from_late_sampler and calibration_off_zero_drift), against none without it.

@@ -4,7 +4,7 @@ The control logic (ilcm_ctrl) runs every state element on the falling edge of cl
 
 ## Modes
 
-The mode field resets to 3, so the sequencer starts as soon as you release rst_n and takes the IP from reset to a locked clock with no register write. Write the ratio within the BIAS time (300 reference cycles at the reset value). A later write restarts the band search. The states, their exits and their timing are described in the lock sequence document.
+The mode field resets to 3, so the sequencer starts as soon as you release rst_n and takes the IP from reset to a locked clock with no register write. The control register then reads 0x0103, with trim_track set. Write the ratio within the BIAS time (300 reference cycles at the reset value). A later write restarts the band search. The states, their exits and their timing are described in the lock sequence document.
 
 | Mode | Name | Use |
 | --- | --- | --- |
@@ -13,7 +13,7 @@ The mode field resets to 3, so the sequencer starts as soon as you release rst_n
 | 2 | track | bench mode: with inj_en set, the bang-bang integrator runs with the control enables |
 | 3 | sequence | the sequencer drives the codes, the trim and every enable (reset value) |
 
-In manual mode the loop state follows the manual codes, so a change to acquire or track mode starts from them. Writing mode 3 from another mode starts the sequence at BIAS.
+In manual mode the loop state follows the manual codes, so a change to acquire or track mode starts from them. Writing mode 3 from another mode starts the sequence at BIAS. A write to the control register sets trim_track from bit 8 too, so write 0x0103 to start the sequence with the trim tracking of LOCKED on.
 
 In acquire mode the phase detector compares the ring phase with a reference accumulator that advances by 8N eighths of a ring cycle each reference cycle. The first sample aligns the reference to the target slot. A PI filter (KP, KI) on the phase error drives the fine code. The TDC and the count are registered before the phase detector, and the filter products are registered too, so the fine code moves 2.5 cycles after the reference edge that it answers. The defaults give a closed-loop bandwidth of about 1 MHz at damping 1 for N = 16 and a ring gain of 0.035% per fine step.
 
@@ -31,7 +31,8 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0x0 | inj_en | 4 | 0 | injection enable output in modes 0 to 2, and bb tracking in track mode |
 | 0x0 | out_en | 5 | 0 | output buffer enable in modes 0 to 2 |
 | 0x0 | bb_invert | 6 | 0 | invert the bb sign, for the other injection crossing |
-| 0x0 | trim_invert | 7 | 0 | step the trim down, not up, while bb reads slow in CAL |
+| 0x0 | trim_invert | 7 | 0 | step the trim down, not up, while bb reads slow in CAL, and reverse the votes of trim tracking |
+| 0x0 | trim_track | 8 | 1 | keep the trim on the injection null in LOCKED, leaving out one pulse in 256; clear it to hold CAL's trim |
 | 0x1 | ratio | 4:0 | 16 | multiplication ratio N, 12 to 16; a write in mode 3 restarts the sequence at SEARCH; a write of any other value is ignored and sets ratio_error |
 | 0x2 | kp | 9:0 | 151 | proportional gain, 1/64 fine step per eighth of phase error |
 | 0x3 | ki | 7:0 | 4 | integral gain, 1/64 fine step per eighth of phase error |
@@ -75,7 +76,7 @@ Bits that are not listed read 0 and ignore writes. The errors and crossing_moved
 | 5 | INJECT | inj_en added, bb integrating (also mode 2 while bb samples are ignored or inj_en is low) |
 | 6 | CAL | inj_en, fine held at the zero-detuning code, trim stepping |
 | 7 | TRACK | inj_en, bb integrating while the lock rule qualifies (also mode 2) |
-| 8 | LOCKED | inj_en, out_en, bb integrating |
+| 8 | LOCKED | inj_en, out_en, bb integrating, one pulse in 256 left out while trim_track is set |
 | 9 | FAIL | bias_en, ring_en, codes held, waiting for a ratio write |
 
 ## TDC and counter inputs

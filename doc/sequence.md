@@ -15,7 +15,7 @@ If you need another ratio than 16, write it within the BIAS time. A ratio write 
 | INJECT | bias_en, ring_en, inj_en | the bang-bang integrator takes the fine code | after 16 cycles, to CAL |
 | CAL | bias_en, ring_en, inj_en | the sampler trim is stepped to the held ring, then to the null with one pulse in three left out | after four bb sign changes in each step, to TRACK |
 | TRACK | bias_en, ring_en, inj_en | tracking while the lock rule is qualified | after a 32-cycle block that meets the lock rule, to LOCKED |
-| LOCKED | all four | tracking with clk_out running | on loss of lock, to SEARCH |
+| LOCKED | all four, with inj_en low for one reference edge in 256 | tracking with clk_out running, and the trim kept on the injection null | on loss of lock, to SEARCH |
 
 In the Icarus testbench of the sequence, with a behavioural ring of 0.14 MHz per code step at N = 16, LOCKED is reached 750 cycles (15.0 us) after reset, of which BIAS takes 300 cycles. This figure comes from that run of the logic (`python3 -m pytest tests/test_logic.py`), not from a circuit. The lock time section below gives the figures of the model.
 
@@ -65,13 +65,23 @@ CAL fails when 64 cycles pass without the fourth sign change, or when the trim h
 
 A second sign of the wrong crossing before CAL succeeds, either a CAL failure or a slot three or more steps from the moved target after INJECT, means that both crossings have been tried. The calibration error is then set and the sequencer goes to FAIL, to avoid cycling between the two crossings. This is also what happens when the null lies outside the trim range: the first CAL fails on the right crossing, the second on the wrong one. A lock after one moved target shows crossing_moved with no calibration error. The moved target is kept for later acquisitions until the ratio is written.
 
-The trim is found once. The change of the sampler offset over temperature at a fixed trim must fit the edge-deviation budget, so the loop runs keep the trim found at -40 °C when running at 125 °C, and the reverse (S5).
+CAL finds the trim once, at the temperature of the lock. The sampler's flip moves against the injection null with temperature, by about 4 codes (4.9 ps) from -40 to 125 °C at N = 12 on the drawn ring (injection bench at tt_cold and tt_hot, commit 2f4eacf, extracted), which is more than the specification's 3 ps at a fixed trim (S5). The trim is therefore kept on the null in LOCKED, as described under Trim tracking below.
 
 ### TRACK and LOCKED
 
 Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 80 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 80 with no change of frequency (S2). A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule sets the lock bit, and the next cycle takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 33 cycles.
 
 In LOCKED a band hop (the integer fine code leaving 16 to 111) moves the coarse code one band and the integrator 80 codes the other way in the same cycle, and out_en stays high (R6). A block that misses the lock rule clears the lock bit but leaves out_en high, because out_en drops only on loss of lock, a ratio write or reset.
+
+### Trim tracking
+
+In LOCKED the trim is kept on the injection null by the measurement of CAL's null search. The pulse at one reference edge in 256 is left out (inj_en low for that edge), the first one 255 cycles after LOCKED is entered. The sample at the next edge carries one more cycle of uncorrected drift, so it lies beyond the trim by the drift that the trim's offset from the null causes, on the side to which CAL would step the trim. The null lies on the other side. Each such sample is counted as a vote toward the null: down when bb reads slow and up when it reads fast (the reverse with trim_invert set). When the count reaches eight either way, the trim moves one step that way and the count is cleared. The trim saturates at 0 and 63. The bang-bang integrator and the lock detector ignore the sample after the left-out pulse, as they ignore the first samples after injection starts. out_en stays high throughout, and band hops and loss of lock work as above and below.
+
+A step of the trim takes at least 8 x 256 cycles (41 us), so the trim can follow far faster than the die temperature moves. Eight votes are needed because the bang-bang dither of the fine code moves each sample by more than the drift of one trim step, and with four the trim wandered up to 2.3 codes from the model's null. The left-out pulse has a cost of its own. The ring runs one cycle uncorrected, so the edge after it lies off by β times the ring's distance from the null at that moment, which the dither sets even with the trim on the null. The note on trim tracking while locked gives the figures of the model over a temperature ramp.
+
+To hold the trim that CAL found, clear trim_track (bit 8 of the control register). No pulse is then left out. Note that a write to the control register sets this bit from wdata[8], so write 0x0103, not 0x0003, to return to the sequence with tracking on.
+
+In the logic bench's trim_follows_null_over_temperature case the model's null moves from trim 36 at -40 °C to 28 at 125 °C over 24000 cycles at N = 16. The trim follows from 37 (CAL) to 28 and stays within 1.9 codes of the null, with LOCKED, out_en and 16 output edges in every cycle. In trim_held_with_tracking_off the trim stays at 37, and the edge deviation over the last 1000 cycles is 23.8 ps against 7.9 ps with tracking (model and logic, `python3 -m benches.logic --case trim_`).
 
 ## Lock time
 

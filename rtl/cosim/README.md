@@ -56,6 +56,7 @@ Starts 0 and 1 ignore `+ilcm_mode` and `+ilcm_enables`. After CAL the sequencer 
 | +ilcm_trim=T | 32 | trim register and trim at time 0 |
 | +ilcm_bb_invert=B | 0 | bb invert bit |
 | +ilcm_trim_invert=B | 0 | trim direction bit of CAL |
+| +ilcm_trim_track=B | 1 | trim tracking bit of LOCKED |
 | +ilcm_window=W, +ilcm_bias_time=B | 16, 75 | search window and BIAS time in units of 4 cycles |
 | +ilcm_kp=K, +ilcm_ki=K | 151, 4 | PI gains |
 | +ilcm_kbb_acquire=K, +ilcm_kbb_track=K | 64, 16 | tracking steps |
