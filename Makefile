@@ -13,6 +13,7 @@ all: cosim
 -include mk/crossings.mk
 -include mk/trim.mk
 -include mk/fallback.mk
+-include mk/agreement.mk
 
 # unit tests of the measurement code and the logic
 test: cosim

@@ -139,13 +139,14 @@ def read_tail(table, starts, stops, virtual):
     return positions[:swept], corrections[:swept - 1], bias, free, step, width
 
 
-def timing(coarse, fine, state, name="timing"):
-    """Held crossing and pulse timing on the injection deck at mid trim."""
+def timing(coarse, fine, state, name="timing", target=None):
+    """Held crossing and pulse timing on the injection deck at mid trim,
+    stepped for the target frequency (by default the run's ratio)."""
     levels = ringdeck.code_bits(coarse, fine, TRIM_MID)
     levels.update({"bias_en": 1, "ring_en": 1, "inj_en": 1})
     deck = ringdeck.head(f"injection timing, {name}") + ringdeck.fixed_inputs(levels)
     deck += ringdeck.start_state(state)
-    return ringdeck.injection_timing(deck, "", name)
+    return ringdeck.injection_timing(deck, "", name, target)
 
 
 def held_correction(corrections):
@@ -203,23 +204,29 @@ def probe(coarse, fine, frequency, state, period, first):
                           f" the means of the last two pairs of corrections differ by {moved * 1e12:.1f} ps")
 
 
-def correction_curve(coarse, fine, frequency, state, first, period=T_REF):
+def correction_curve(coarse, fine, frequency, state, first, period=T_REF, name="curve"):
     """Correction against the crossing's place in the pulse, with the bias
     of the measurement in the free ring taken off; then the ring's frequency
     between pulses, and that frequency with injection off (the same part of
     the cycle, a drift common to both taken out). The reference runs at the
-    given period."""
+    given period. The model bench takes its curve from this deck too."""
     edges, shift = [], 0.0
     for index, move in enumerate([0] * SETTLE_EDGES + SHIFTS_PS):
         shift -= move * 1e-12
         edges.append(first + index * period + shift)
     vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"]
-    table, starts, stops, virtual, seconds = with_tail("curve", coarse, fine, frequency, state, edges,
+    table, starts, stops, virtual, seconds = with_tail(name, coarse, fine, frequency, state, edges,
                                                        period, vectors)
     positions, corrections, bias, free, step, width = read_tail(table, starts, stops, virtual)
-    print(f"curve: bias of the correction with injection off {bias * 1e12:+.2f} ps", flush=True)
+    print(f"{name}: bias of the correction with injection off {bias * 1e12:+.2f} ps", flush=True)
     swept = slice(SETTLE_EDGES - 1, corrections.size)
     return positions[swept], corrections[swept] - bias, free - step, free, width, seconds
+
+
+def null_line(positions, corrections):
+    """Null, beta and the number of points of the line fitted about the null
+    of a correction curve; the model bench fits its curve here too."""
+    return phase.line_about_null(positions, corrections, BETA_SPAN, BETA_LEAST)
 
 
 def write_curve(positions, corrections, width):
@@ -327,7 +334,7 @@ def main():
     print(f"curve: free ring {free_frequency / 1e6:.4f} MHz over whole cycles; between pulses the ring"
           f" runs {(injected_frequency - free_frequency) / 1e3:+.1f} kHz off that with injection on:"
           f" zero drift with injection on {shift:+.2f} codes from the free-running zero", flush=True)
-    null, beta, count = phase.line_about_null(positions, corrections, BETA_SPAN, BETA_LEAST)
+    null, beta, count = null_line(positions, corrections)
     print(f"null {null * 1e12:.1f} ps after the pulse start ({null / width:.3f} of the pulse),"
           f" beta from {count} points within {BETA_SPAN * 1e12:.0f} ps of it")
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import injection, ringdeck
-from ilcm import curve, measure, phase, phasenoise
+from ilcm import curve, measure, phasenoise
 from ilcm.spice import SimulationError, corner, header, measures, netlist, read_table, run, run_folder, supply
 from ilcm.tasks import Tasks
 
@@ -45,16 +45,8 @@ KICK_WIDTH = 10e-12
 BIAS_POINTS = 32
 FREQUENCY_STEPS = 100
 
-# injection curve: reference moves in ps, one a cycle after the settling edges
-# Each small move goes out and back on both sides of where the ring settled,
-# because the remaining detuning can leave it 40 ps or more from the null.
-CURVE_SHIFTS_PS = [-150, 150, -60, 60, 60, -60, -20, 20, 20, -20, 0]
-CURVE_SETTLE_EDGES = 3
-CURVE_TAIL = 2e-9
-PROBE_EDGES = 8
-PROBE_RUNS = 3
-PROBE_STEADY = 4e-12
-PROBE_AVERAGED = 3
+# injection curve: the injection bench's sweep, run again at the injected
+# ring's own period while its points miss a side of the null
 CURVE_ATTEMPTS = 3
 SEARCH_RUNS = 9
 SEARCH_TOLERANCE = 0.001
@@ -636,8 +628,8 @@ def zero_detuning(ring, target, coarse, fine, step):
     miss = frequency / target - 1
     print(f"closest of {SEARCH_RUNS} runs: coarse {coarse}, fine {fine}, {miss * 100:+.3f}%", flush=True)
 
-    # Stop when no code comes near, because the probe's drift is read
-    # within a quarter ring period and would alias.
+    # Stop when no code comes near, because the curve and the noise would
+    # then belong to another ring frequency.
     if abs(miss) > SEARCH_REACH:
         raise SimulationError(f"{target / 1e6:.0f} MHz not reached: the closest code, coarse {coarse} fine {fine}, "
                               f"runs {miss * 100:+.2f}% off")
@@ -659,34 +651,11 @@ def secant_gain(steps, nominal):
     return nominal
 
 
-def swept_curve(name, coarse, fine, edges, state, frequency):
-    """Correction against the crossing's place in the pulse for every pulse
-    but the last, from one run of the injection bench's deck, with the pulse
-    starts and the state that the run ended in."""
-    vectors = ["v(inj)", "v(xring.p1)", "v(xring.n1)"] + [f"v({net})" for net in ringdeck.CARRIED]
-    stop = edges[-1] + CURVE_TAIL
-    table, _ = injection.injected(name, coarse, fine, edges, ringdeck.TRIM_MID, state, vectors, frequency, stop)
-    starts, stops = injection.pulses(table)
-    if starts.size != len(edges):
-        raise SimulationError(f"{name}: {starts.size} injection pulses for {len(edges)} reference edges")
-    _, crossings = ringdeck.stage_crossings(table)
-    positions, corrections = phase.correction_curve(crossings, starts, stops, injection.BEFORE, injection.AFTER)
-    # Read the state up to the last written point, since the deck rounds the stop time.
-    return starts, positions, corrections, ringdeck.final_state(table, float(table["time"][-1]))
-
-
-def held_period(starts, positions, corrections, nominal, frequency, skip=1):
-    try:
-        return curve.zero_drift_period(starts, positions, corrections, nominal, 1 / (2 * frequency), skip)
-    except ValueError as error:
-        raise SimulationError(f"drift of the injected ring: {error}") from error
-
-
 def injection_curve(ratio, coarse, dc, vring, fine_gain):
     """Correction curve and beta of the injection near zero detuning, from
-    the injection bench's decks: the ring on the regulator at the code that
-    the operating points give, corrected by free-running runs, then a short
-    sweep of the reference against the ring."""
+    the injection bench's deck and fit: the ring on the regulator at the
+    code that the operating points give, corrected by free-running runs,
+    then the injection bench's sweep of the reference against the ring."""
     target = ratio * F_REF
     span = dc[f"vring_f{FINE_TOP}"] - dc["vring_f0"]
     fine = int(round(min(max((vring - dc["vring_f0"]) / span * FINE_TOP, 0), FINE_TOP)))
@@ -695,59 +664,46 @@ def injection_curve(ratio, coarse, dc, vring, fine_gain):
     print(f"ratio {ratio}: injection at coarse {coarse}, fine {fine}, free-running {frequency / 1e6:.3f} MHz",
           flush=True)
 
-    # Probe the drift that the injection holds, and give the reference that
-    # period. Free runs on the regulator miss zero drift by up to 0.4%, and
-    # the injected load lowers vring by a few millivolts more, which can
-    # leave the ring beyond the pulse's reach, slipping every cycle. The
-    # ring's own advance a cycle gives the period whether it slips or not.
-    # At the slow corner the regulator follows the injected load over some
-    # 200 ns, so the probe runs on, from the state that it ended in, until
-    # its last two cycles agree.
-    # Place the first edge so that the pulse holds the crossing that the loop holds.
-    first = ringdeck.first_edge_time(injection.timing(coarse, fine, state, f"timing_n{ratio}"), 0.0,
+    # place the first edge so that the pulse holds the crossing that the loop holds
+    first = ringdeck.first_edge_time(injection.timing(coarse, fine, state, f"timing_n{ratio}", target), 0.0,
                                      injection.FIRST_EDGE)
     print(f"ratio {ratio}: first reference edge at {first * 1e9:.4f} ns", flush=True)
-    edges = [first + index * ringdeck.T_REF for index in range(PROBE_EDGES)]
-    for probe in range(PROBE_RUNS):
-        name = f"probe_n{ratio}" + (f"_{probe}" if probe else "")
-        starts, positions, corrections, state = swept_curve(name, coarse, fine, edges, state, frequency)
-        last = held_period(starts[-3:], positions[-2:], corrections[-2:], ringdeck.T_REF, frequency, skip=0)
-        before = held_period(starts[-4:], positions[-3:-1], corrections[-3:-1], ringdeck.T_REF, frequency, skip=0)
-        period = held_period(starts, positions, corrections, ringdeck.T_REF, frequency,
-                             skip=positions.size - 1 - PROBE_AVERAGED)
-        print(f"ratio {ratio}: drift {(period - ringdeck.T_REF) * 1e12:+.1f} ps a cycle with injection on "
-              f"(last two cycles {(before - ringdeck.T_REF) * 1e12:+.1f} and {(last - ringdeck.T_REF) * 1e12:+.1f} ps), "
-              f"reference period {period * 1e9:.4f} ns", flush=True)
-        if abs(last - before) <= PROBE_STEADY:
-            break
 
-    # Sweep the reference against the injected ring. When the points miss
-    # one side of the null, the sweep is run again at the period that it
-    # measured itself.
+    # The reference follows the free ring, as in the injection bench after
+    # its probe, so that the search's miss of the target does not move the
+    # ring off the null. The probe itself is left out, because the curve
+    # needs only that period, and a sweep whose points miss a side of the
+    # null is run again at the period that it read with injection on.
+    period = ratio / frequency
     for attempt in range(CURVE_ATTEMPTS):
-        edges, shift = [], 0.0
-        for index, move in enumerate([0] * CURVE_SETTLE_EDGES + CURVE_SHIFTS_PS):
-            shift -= move * 1e-12
-            edges.append(first + index * period + shift)
         name = f"curve_n{ratio}" + (f"_{attempt}" if attempt else "")
-        starts, positions, corrections, end = swept_curve(name, coarse, fine, edges, state, frequency)
-        swept = slice(CURVE_SETTLE_EDGES - 1, None)
-        for index in np.argsort(positions[swept]):
-            print(f"  crossing {positions[swept][index] * 1e12:7.1f} ps after the pulse start: "
-                  f"correction {corrections[swept][index] * 1e12:7.1f} ps", flush=True)
+        positions, corrections, injected, _, width, _ = injection.correction_curve(
+            coarse, fine, frequency, state, first, period, name)
+        for index in np.argsort(positions):
+            print(f"  crossing {positions[index] * 1e12:7.1f} ps after the pulse start: "
+                  f"correction {corrections[index] * 1e12:7.1f} ps", flush=True)
+        held = ratio / injected
+        print(f"ratio {ratio}: reference period {period * 1e9:.5f} ns, the injected ring holds still at"
+              f" {held * 1e9:.5f} ns ({(held - period) * 1e12:+.1f} ps a cycle)", flush=True)
         try:
-            null, beta = phase.null_and_beta(positions[swept], corrections[swept], injection.BETA_SPAN)
-            shape = curve.model_curve(positions[swept], corrections[swept], null, beta, injection.BETA_SPAN)
+            null, beta, count, shape = curve_shape(positions, corrections)
             break
         except ValueError as error:
             if attempt == CURVE_ATTEMPTS - 1:
                 raise SimulationError(f"ratio {ratio}: injection curve after {CURVE_ATTEMPTS} sweeps: {error}") \
                     from error
-            period = held_period(starts, positions, corrections, period, frequency)
-            state = end
-            print(f"ratio {ratio}: {error}; sweeping again at {period * 1e9:.4f} ns", flush=True)
-    print(f"ratio {ratio}: null {null * 1e12:.1f} ps after the pulse start, beta {beta:.4f}", flush=True)
-    return beta, shape
+            period = held
+            print(f"ratio {ratio}: {error}; sweeping again at {period * 1e9:.5f} ns", flush=True)
+    print(f"ratio {ratio}: null {null * 1e12:.1f} ps after the pulse start ({null / width:.3f} of the pulse),"
+          f" beta {beta:.4f} from {count} points within {injection.BETA_SPAN * 1e12:.0f} ps of it", flush=True)
+    return beta, shape, null
+
+
+def curve_shape(positions, corrections):
+    """The injection bench's line about the null, and the model's curve
+    built on it: null, beta, the points of the line and the curve."""
+    null, beta, count = injection.null_line(positions, corrections)
+    return null, beta, count, curve.model_curve(positions, corrections, null, beta, injection.BETA_SPAN)
 
 
 def ring_tuning(ratio, earlier):
@@ -847,7 +803,7 @@ def ring_estimate(tuning, ring, operating, injection, device, supply_output, ref
     }
     return {"ratio": ratio, "vring": tuning["vring"], "freq": freq, "gain": gain, "beta": beta,
             "coarse": operating["coarse"], "fine_gain": fine_gain, "lsb": operating["lsb"],
-            "correction": injection[1], "offsets": offsets, "sources": sources,
+            "correction": injection[1], "null": injection[2], "offsets": offsets, "sources": sources,
             "ring_free": ring_free, "supply_free": supply_free, "isf": (grid, h), "loop_gain": loop_gain,
             "cycle_noise": cycle_noise(offsets, ring_free + supply_free)}
 
@@ -978,6 +934,7 @@ def main():
             rj = phasenoise.rms_jitter(offsets, sum(estimate["sources"].values()), *BAND)
             print(f"rj_n{ratio}_ps = {rj * 1e12:.4f}")
             print(f"beta_n{ratio} = {estimate['beta']:.4f}")
+            print(f"null_n{ratio}_ps = {estimate['null'] * 1e12:.2f}")
             worst = max(worst, rj)
         beta_used = min(estimate["beta"] for estimate in estimates)
         print(f"beta_used = {beta_used:.4f}")

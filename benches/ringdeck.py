@@ -260,9 +260,10 @@ def timing_of(time, reference, pulse, difference, probe_edge):
     return float(ring[-1]), period, centre - edges[0], edges[0] - probe_edge, pulse_fall[0] - pulse_rise[0]
 
 
-def injection_timing(deck, prefix, name):
+def injection_timing(deck, prefix, name, target=None):
     """Timing of the held crossing and the pulse on a deck that holds its
-    codes and start; prefix leads to the ring."""
+    codes and start; prefix leads to the ring. The step follows the target
+    frequency, by default that of the run's ratio."""
     probe_edge = TIMING_SETTLE + 4e-9
     stop = probe_edge + TIMING_TAIL
     deck += reference([probe_edge])
@@ -270,7 +271,7 @@ def injection_timing(deck, prefix, name):
     # Step as CAL and the loop do, so that the ring and pulse run here as
     # they will there (a 10 ps step put the pulse 4 ps earlier and the
     # ring 0.13% faster at fast and N = 16).
-    deck += transient(stop, step_for(ratio() * F_REF), vectors, name)
+    deck += transient(stop, step_for(target or ratio() * F_REF), vectors, name)
     run(deck, name)
     table = read_table(run_folder() / f"{name}.txt")
     difference = table[f"v({prefix}xring.p1)"] - table[f"v({prefix}xring.n1)"]

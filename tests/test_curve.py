@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ilcm.curve import model_curve, zero_drift_period
+from ilcm.curve import model_curve
 
 NULL = 60e-12
 SPAN = 40e-12
@@ -67,80 +67,3 @@ def test_garbled_input_fails(positions, corrections, null, beta):
     with pytest.raises(ValueError):
         model_curve(positions, corrections, null, beta, SPAN)
 
-
-T_REF = 20e-9
-HALF = 833e-12
-
-
-def injected_ring(advance, moves=(), cycles=10, beta=0.9, reach=140e-12, start=100e-12):
-    """Pulse starts, positions and corrections of a ring whose crossing
-    advances by `advance` a reference cycle, injected at T_REF with the
-    reference moved by `moves` (ps, one a cycle) and a correction that
-    saturates at `reach`."""
-    moves = list(moves) + [0] * (cycles - len(moves))
-    starts, positions, corrections = [], [], []
-    shift, position = 0.0, start
-    for index in range(cycles):
-        shift -= moves[index] * 1e-12
-        starts.append(index * T_REF + shift)
-        positions.append(position)
-        correction = float(np.clip(-beta * (position - NULL), -reach, reach))
-        corrections.append(correction)
-        step = T_REF + moves[index + 1] * -1e-12 if index + 1 < cycles else T_REF
-        position = position + correction + advance - step
-        # keep the crossing nearest the pulse centre
-        position = (position - NULL + HALF / 2) % HALF + NULL - HALF / 2
-    return np.array(starts), np.array(positions[:-1]), np.array(corrections[:-1])
-
-
-def test_locked_ring_gives_its_advance():
-    for drift in (-35e-12, 18e-12):
-        starts, positions, corrections = injected_ring(T_REF + drift, cycles=12)
-        assert zero_drift_period(starts, positions, corrections, T_REF, HALF) == pytest.approx(T_REF + drift,
-                                                                                                abs=1e-16)
-
-
-def test_slipping_ring_gives_its_advance():
-    # 180 ps a cycle is beyond the pulse's reach, so the crossing slips past the centre
-    starts, positions, corrections = injected_ring(T_REF + 180e-12, cycles=12)
-    assert np.ptp(positions) > HALF / 2
-    assert zero_drift_period(starts, positions, corrections, T_REF, HALF) == pytest.approx(T_REF + 180e-12,
-                                                                                            abs=1e-16)
-    starts, positions, corrections = injected_ring(T_REF - 180e-12, cycles=12)
-    assert zero_drift_period(starts, positions, corrections, T_REF, HALF) == pytest.approx(T_REF - 180e-12,
-                                                                                            abs=1e-16)
-
-
-def test_swept_reference_gives_the_advance():
-    # Moves mostly one way, so a median that ignored them would be off.
-    moves = [0, 0, 0, -150, -60, -60, -40, -20, -20, -20, 20, -20, 0]
-    starts, positions, corrections = injected_ring(T_REF + 25e-12, moves, cycles=len(moves))
-    assert zero_drift_period(starts, positions, corrections, T_REF, HALF) == pytest.approx(T_REF + 25e-12,
-                                                                                            abs=1e-16)
-
-
-def test_correction_sign_matters():
-    starts, positions, corrections = injected_ring(T_REF + 40e-12, cycles=12)
-    wrong = zero_drift_period(starts, positions, -corrections, T_REF, HALF)
-    assert abs(wrong - (T_REF + 40e-12)) > 20e-12
-
-
-def test_first_cycles_are_skipped():
-    starts, positions, corrections = injected_ring(T_REF + 30e-12, cycles=6)
-    corrections[0] += 300e-12
-    corrections[1] += 300e-12
-    assert zero_drift_period(starts, positions, corrections, T_REF, HALF, skip=2) == pytest.approx(
-        T_REF + 30e-12, abs=1e-16)
-
-
-@pytest.mark.parametrize("starts, positions, corrections, skip", [
-    ([0.0, T_REF, 2 * T_REF], [1e-10, 1e-10], [0.0, 0.0], 1),
-    ([0.0, T_REF, 2 * T_REF, 3 * T_REF], [1e-10, 1e-10, 1e-10], [0.0, 0.0], 1),
-    ([0.0, T_REF, 2 * T_REF, 3 * T_REF], [1e-10, float("nan"), 1e-10], [0.0, 0.0, 0.0], 1),
-    ([0.0, T_REF, T_REF, 3 * T_REF], [1e-10, 1e-10, 1e-10], [0.0, 0.0, 0.0], 1),
-    ([0.0, T_REF], [1e-10, 1e-10, 1e-10], [0.0, 0.0, 0.0], 0),
-    ([0.0, T_REF, 2 * T_REF, 3 * T_REF], [1e-10, 1e-10, 1e-10], [0.0, 0.0, 0.0], 0.5),
-])
-def test_garbled_drift_input_fails(starts, positions, corrections, skip):
-    with pytest.raises(ValueError):
-        zero_drift_period(starts, positions, corrections, T_REF, HALF, skip=skip)

@@ -30,7 +30,7 @@ def estimate(tuning, *args):
     flat = np.full(OFFSETS.size, 1e-30 * ratio)
     return {"ratio": ratio, "offsets": OFFSETS, "sources": {"ring": flat, "supply": 2 * flat},
             "ring_free": flat, "fine_gain": 1e-4, "gain": 2e9, "loop_gain": 0.1, "beta": 0.9 + ratio / 1000,
-            "cycle_noise": 1e-11, "correction": f"curve {ratio}"}
+            "cycle_noise": 1e-11, "correction": f"curve {ratio}", "null": 200e-12 + ratio * 1e-12}
 
 
 @pytest.fixture

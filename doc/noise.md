@@ -40,7 +40,7 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-β and the phase-correction curve are measured in this bench, at its corner, with the injection bench's own decks (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run steps the fine code by the miss over the local gain of the last two readings at least four fine codes apart (the nominal gain when there are none), and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. The first code runs twice, because its regulator starts from a rough guess, and a code runs again while vring moves by more than 3 mV over its window. After nine runs the closest settled one is kept, and the bench stops when even that one misses by more than 1.5%. A short run with injection on (eight reference edges) gives the drift that the injection holds at that code, and the reference period is set to match it, because the free runs miss zero drift by up to 0.4% and the injected load lowers vring by a few millivolts more. The drift is read from the ring's own advance over each reference cycle (the change of the crossing's position, plus the time between the pulse starts, less the pulse's correction), so it holds even when the ring is beyond the pulse's reach and slips. The median of the last three cycles is taken, and the run is repeated from its own end state, at most three times, until its last two cycles agree within 4 ps, because at the slow corner the regulator takes some 200 ns to follow the injected load. The sweep starts from the supply state that the last probe ended in. One transient with injection on then takes three settling edges and eleven more at that period, each moved against the ring by −150, +150, −60, +60, +60, −60, −20, +20, +20, −20 and 0 ps. The small moves go out and back on both sides of where the ring settles. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null, as in the injection bench. At least two of them must lie on each side of the null. Otherwise the sweep is run again at the period that it measured itself, and the bench fails after three sweeps. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+β and the phase-correction curve are measured in this bench, at its corner, on the injection bench's own deck and with its own fit (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run steps the fine code by the miss over the local gain of the last two readings at least four fine codes apart (the nominal gain when there are none), and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. The first code runs twice, because its regulator starts from a rough guess, and a code runs again while vring moves by more than 3 mV over its window. After nine runs the closest settled one is kept, and the bench stops when even that one misses by more than 1.5%. A timing run places the first reference edge so that the pulse holds the crossing that the loop holds. The injection bench's sweep then runs at a reference period of N free-running ring periods, as the last free run read them, so that the search's miss of the target does not move the ring off the null. It takes three settling edges and fifteen more, each moved against the ring by −150, +150, −70, +70, −40, +40, +40, −40, −20, +20, +20, −20, 0, 0 and 0 ps, and then three reference cycles with injection off, in which the same reading of the free ring gives the bias that is taken off every correction. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null. At least three of them must lie on each side of the null. Otherwise the sweep is run again at the period at which the injected ring holds still, read between the pulses of its last two cycles, and the bench fails after three sweeps. The injection bench's probe, which gives that bench its held correction, spread and trim period, is not run here. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
 
 The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 
@@ -61,6 +61,7 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
 | bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
 | beta_nN, beta_used | β measured at ratio N, and the lower of the two |
+| null_nN_ps | the curve's null at ratio N, after the pulse start |
 | cpu_minutes | the bench's own CPU time, ngspice included |
 
 ## Results
@@ -81,7 +82,7 @@ The figures below are the model bench's in the CI run of 22e2e48 (`signoff run s
 
 Both random_jitter (10 ps) and lock_time (20 us) are met at every corner, random_jitter at fast with no margin. The supply's share is the largest source everywhere, and the bias cell gives most of it. A lower β lets more of it through, because the injection's high-pass corner follows β. At fast and N = 12 the bench's injection curve gave β = 0.845, where the injection bench reads 1.065 at the same corner. The likely cause, not proven, is that the ring held by the pulse moves from one cycle to the next near zero drift there (`doc/notes/injection-wander-fast.md`). The reference path now runs through the pulse generator's stage copies, which adds about 0.6 to 1.1 ps.
 
-The short sweep was checked once against the injection bench's own sweep of eleven moves, at tt and N = 16 on the circuits before the DAC and regulator revision. The injection bench (`signoff sim signoff/ilcm.toml injection --corner tt --at ratio=16`) gave β = 0.8639 with the null 158.5 ps after the pulse start, and this bench gave 0.8659 and 158.7 ps, 0.2% apart. The injection bench was not run again here on the revised circuits.
+Because the curve comes from the injection bench's deck and fit, the two benches' β differ only by their operating points: the code that each search ends at, the reference period and the supply state that the sweep starts from. `make beta-agreement` prints both at every corner and ratio of a signoff run (the CI run's folder by default, or the folders in AGREEMENT_RUNS) and fails where they differ by more than 5% or either is missing (`doc/notes/model-curve-from-injection-bench.md`).
 
 ## Planted fault
 

@@ -13,3 +13,5 @@ Fix: the bench searches the band and fine code on the free-running ring (up to s
 At the fast corner and N = 16 (`signoff sim signoff/ilcm.toml model --corner fast --out build/model_fast`, schematic, on the revised DAC and regulator) the probe of six edges read a held drift of +11.2 ps a cycle, but in the sweep that followed the ring was held back by 114 to 192 ps at most pulses and never settled near the null, so the bench stopped on the same check. This is the symptom that the note on the ring supply's settling in benches records for the injection bench at the fast corner. The sweep had started from the free-running supply state while the probe had moved the regulator towards the injected load. The probe now runs eight edges and the sweep starts from the state that the probe ended in. It was not enough. In the next fast run the probe read +53.0 ps a cycle, and in the sweep at the matching period the ring was again held back by 100 to 190 ps at most pulses, so with injection on it runs 0.5 to 0.9% faster than the probe showed. This is not fixed.
 
 At the slow corner and N = 12 (same command with `--corner slow --out build/model_slow`, schematic, revised circuits, sweep from the probe's state) the free runs stopped at coarse 0 and fine 98 reading 599.73 MHz. The probe of eight edges read a held drift of −108.7 ps a cycle, and with the reference period set to match it the ring in the sweep still settled about 110 ps after the null, held back by about −60 ps more a cycle. With injection on, the ring there runs about 0.85% slower than free-running, and the drift is still growing after eight edges. The bench stops on its check of points on both sides of the null, so no slow figure is given. This is not fixed, and the cause is not found. The injection bench's own zero-shift figure at slow stays within 0.76 codes, so the difference may lie in the start state of these runs rather than in the ring.
+
+The probe and the model bench's own sweep described here were later replaced by the injection bench's sweep and fit (note "Model bench's injection curve from the injection bench").

@@ -64,3 +64,5 @@ With the new patch, applied to a copy of the worktree (`signoff sim signoff/ilcm
 The larger sampler error lowers the bang-bang gain of the tracking loop, which then takes out less of the supply noise, so rj rises more than the flicker alone would suggest.
 
 Status: fixed. lock_time and random_jitter are measured at every corner.
+
+The probe's drift reading and the model bench's own sweep were later replaced by the injection bench's sweep and fit (note "Model bench's injection curve from the injection bench").
