@@ -40,8 +40,8 @@ XMX4N n4 p4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.1
 * An NMOS alone leaves about 0.5 V across stage 1 at the slow corner, because it
 * barely conducts near the upper node, and the edge runs on through stage 2. The
 * PMOS half closes that gap.
-XMINJ p1 inj n1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 um equalised stage 1 fully at fast, N = 12, and 8 um left the curve one-sided at slow, N = 12
-XMINJP p1 inj_n n1 vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ conducts near the upper node, where the NMOS is weak
+XMINJ p1 inj n1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beta 0.88 to 1.17 on the drawn ring, 0.82 at slow with 8 um
+XMINJP p1 inj_n n1 vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ conducts near the upper node, where the NMOS is weak
 XMIVP inj_n inj vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ turns the 10 um PMOS on within 30 ps
 XMIVN inj_n inj vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=2.98 ps=2.98 $ half the PMOS
 

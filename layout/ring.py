@@ -14,8 +14,8 @@ DEVICES = {
     "hold": ("n", 3, 0.15, 2),          # XMST1P, XMST2N, XMSD*
     "buf_p": ("p", 2.5, 0.15, 1),       # phasebuf XMP
     "buf_n": ("n", 0.84, 0.15, 1),      # phasebuf XMN
-    "switch_n": ("n", 9, 0.15, 4),      # XMINJ
-    "switch_p": ("p", 9, 0.15, 4),      # XMINJP
+    "switch_n": ("n", 10, 0.15, 4),      # XMINJ
+    "switch_p": ("p", 10, 0.15, 4),      # XMINJP
     # sampler core
     "clk_p": ("p", 4, 0.15, 2),         # XMCP
     "clk_n": ("n", 6, 0.15, 4),         # XMCN
