@@ -204,14 +204,14 @@ The last column says whether the test or run that covers a finding exists in the
    * - V1
      - At the fast corner the injection over-corrects and fully equalises stage 1, and near zero drift the held ring moves by up to 24 ps from one reference cycle to the next. The pulse width comes from VDD inverters and does not follow the ring.
      - serious
-     - The pulse ends after copies of a ring stage in the chain, so that it spans 1.24 to 1.35 ring stage delays at every corner and ratio. The switch strength that never fully equalises stage 1 is not built.
+     - The pulse ends after copies of a ring stage in the chain, so that it spans 1.24 to 1.35 ring stage delays at every corner and ratio. A switch that never fully equalises stage 1 was tried in four attempts and not kept: a gate driven from the ring's supply left it too weak, and a 9 µm switch settled the held ring at fast on the injection bench but moved the loop's flip off the null at fast with N = 12 (doc/notes/injection-switch-fast.md).
      - injection bench spread_ps and curve_step_ps at every corner and ratio (row injection_spread); loop rows edge_deviation and reference_spur at fast, N = 12
      - in part; injection_spread, injection_beta and review_injection_fast stand in ``signoff/pending``
    * - V2
      - At a fixed trim the sampler's flip moves with temperature, and at N = 16 CAL runs off the trim at 125 °C. The untrimmed flip moves 21 to 25 codes between N = 12 and 16.
      - serious
-     - The pulse is timed by the ring's copies like trk_clk, and CAL's null search ends on the null. The logic does not yet keep the trim on the null while locked.
-     - make trim-temperature and the loop bench over temperature at N = 12, run with the previous pulse generator (doc/crossings.md); injection_trim_code at the corners and crossings
+     - The pulse is timed by the ring's copies like trk_clk, and CAL's null search ends on the null. In LOCKED the logic leaves out one pulse in 256 and steps the trim toward the null after a net eight votes of the samples that follow them (trim tracking, register bit trim_track, doc/notes/trim-tracking-locked.md).
+     - logic cases trim_follows_null_over_temperature and trim_held_with_tracking_off; make trim-track (model and logic over a temperature ramp); make trim-temperature at N = 12 and 16 and the injection bench at the crossings with the pulse generator timed by the ring (doc/crossings.md); injection_trim_code at the corners
      - in part; review_trim_temperature and review_null_over_temperature stand in ``signoff/pending``
    * - V5
      - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.

@@ -47,4 +47,4 @@ $(TRIM_DIR)/step.%.log: $(TRIM_DIR)/cal.%.log
 # Trim tracking in LOCKED over a temperature ramp, with tracking on and off
 # (the model closed around the logic in Icarus, not a circuit)
 trim-track:
-	$(PYTHON) -m benches.trim_track --folder $(TRIM_DIR)/track
+	$(PYTHON) -m benches.trim_track --folder build/trim/track

@@ -49,7 +49,9 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit 0e05a11 
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 
-The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). On the drawn ring the injection switch was widened from 8 to 10 µm in each half, and the pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
+The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). The pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
+
+The injection switch departs from the specification's NMOS switch: it is a transmission gate, an NMOS and a PMOS of 10 µm each. An NMOS alone barely conducts near the upper node of stage 1 at the slow corner, so it left about 0.5 V across the stage during the pulse and removed only 70% of a phase error there (`doc/notes/injection-strength.md`). The PMOS half conducts near the upper node. At the fast corner the switch still fully equalises stage 1, and the held ring alternates from one reference cycle to the next. A 9 µm switch settled it on the injection bench, but moved the loop's flip off the null at fast with N = 12 (22.70 ps of edge deviation), and a gate driven from the ring's supply left the switch too weak, because its source sits halfway up the ring's swing (`doc/notes/injection-switch-fast.md`).
 
 The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 53 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 55 and 29 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.90 ps, and the drift between pulses is within 2 ps at four of the six. The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
