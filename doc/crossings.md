@@ -61,6 +61,30 @@ on commit 2f4eacf, whose decks hold the drawn ring's extracted netlist. tt_cold 
 - At fast_passives_high and N = 12 the held ring alternates from one pulse to the next, as at the fast corner, and the probe does not settle. At N = 16 it now gives a single flip at 43 and a zero shift of 0.105 codes, where the schematic gave none and 1.21 codes.
 - The trim codes found lie at 35 to 43, and the spread is at most 1.90 ps wherever the probe settles.
 
+## Injection bench at the crossings with the pulse generator timed by the ring (commit 2ef0fb4)
+
+The same command as above ran on commit 2ef0fb4, whose pulse generator takes both edges of the pulse and trk_clk from its chain of ring-stage copies on vchain (doc/notes/pulsegen-ring-timed.md), with the 10 µm switch. Each run took 6.9 to 11.9 CPU minutes, up to four at a time beside other runs.
+
+| Crossing, N | beta | Trim code | Zero shift (codes) | Spread (ps) | Curve step (ps) | Null / pulse (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_cold, 12 | 0.973 | none, bb changes 5 times over codes 9 to 15 | 0.043 | 3.10 | 17.14 | 236.7 / 268.2 |
+| slow_cold, 16 | not measured: 800 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| fast_hot, 12 | not measured: 600 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| fast_hot, 16 | 1.004 | none, bb high at every code | 0.038 | 0.71 | 19.66 | 204.4 / 226.9 |
+| slow_passives_low, 12 | not measured: 600 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| slow_passives_low, 16 | 0.875 | 31 | 0.030 | 0.42 | 15.52 | 149.5 / 195.7 |
+| fast_passives_high, 12 | 0.952 | none, bb changes 3 times over codes 57 to 62 | 0.065 | 0.18 | 19.31 | 257.7 / 268.1 |
+| fast_passives_high, 16 | 1.039 | 34 | 0.072 | 0.25 | 20.87 | 180.5 / 197.5 |
+| tt_cold, 12 | 1.114 | none, bb changes 7 times over codes 25 to 31 | 0.052 | 14.45 | 24.67 | 246.2 / 264.5 |
+| tt_cold, 16 | not measured: 800 MHz lies outside bands 0 to 63 at fine code 64 | | | | | |
+| tt_hot, 12 | 1.096 | none, bb high at every code | 0.182 | 0.85 | 20.81 | 269.0 / 297.5 |
+| tt_hot, 16 | 1.037 | 57 | 0.030 | 0.38 | 20.14 | 186.2 / 209.7 |
+
+- **The flip moves far more with temperature than with the previous pulse generator.** On the tt process at N = 12 it lies near 28 at -40 °C, at 46 at 27 °C (CI run of 0e05a11) and above 63 at 125 °C, so it moves by more than 35 codes (about 45 ps at 1.28 to 1.30 ps a code) where it moved by 4 codes before. At N = 16 it moves from 30 at 27 °C to 57 at 125 °C. At N = 12 the trim step decks of the runs below put trk_clk at mid code 946.0 ps after ref_in at -40 °C and 874.6 ps at 125 °C, 71 ps earlier, while the injection bench puts the null 1622.8 and 1610.3 ps after ref_in, 12.5 ps earlier. The gap from trk_clk to the null therefore grows by about 59 ps: the pulse starts 36 ps later after trk_clk (the chain's copies rd2 to rd4 with lb1 and lb2), and within a pulse that widens from 258 to 292 ps the null moves from 246 to 269 ps after its start (rd4 to rd6 with eb1 and eb2). vring at 600 MHz falls from 1.204 V at -40 °C to 1.091 V at 125 °C. The chain's copies each carry one edge, and a rising and a falling ring stage move in opposite directions with temperature, which the ring cancels over a period and the chain does not (doc/notes/flip-over-temperature-chain.md).
+- **The held ring alternates at tt_cold and slow_cold with N = 12** (spread 14.45 and 3.10 ps), as at the fast corner, and bb changes several times over neighbouring trim codes there.
+- Beta lies at 0.875 to 1.114 where it is measured, over the plan's 1.0 at five of the eight runs that gave it.
+- Five of the twelve runs give no figure because 600 or 800 MHz lies outside the bands there (crossing_tuning_range).
+
 ## Sampler trim held over temperature
 
 CAL finds the sampler trim once, at start-up. A chip that calibrates at one end of the temperature range and then runs at the other keeps that trim, so the sampler's flip point may move against the ring by the change of its offset over temperature. The offset budget allows 3 ps for the trimmed sampler offset, and the specification allows 20 ps of edge deviation peak to peak. Two corners of `crossings/crossings.toml` hold the typical process, supply and passives at the two ends (tt_cold at -40 °C and tt_hot at 125 °C, both 1.8 V). You run the case with
@@ -90,6 +114,27 @@ CAL at tt_hot read bb low (ring fast) at every code from 32 down to 0 and sat at
 The injection bench at the same corners (`signoff sim crossings/crossings.toml injection --corner C --at ratio=16`, same commit) finds the flip with the injected ring held at zero drift at code 12 at tt_cold and at code 2 at tt_hot, 10 codes or 12.2 ps apart. Code 2 misses the project's injection_trim_code range of 8 to 55, which the sign-off corners do not test at 125 °C on the tt process. Its other rows are met at both ends (beta 1.1145 and 0.9469, zero shift 0.032 and 0.047 codes).
 
 The edge deviation still meets the specification's 20 ps at tt_hot with the cold trim (9.15 ps), and misses it by 0.27 ps at tt_cold with the hot trim (20.27 ps, with the spur at -36.8 dBc against -35 dBc). So the trim found at one end of the range cannot be kept at the other, and review_trim_temperature stays in `signoff/pending` with these figures.
+
+## Sampler trim over temperature with the pulse generator timed by the ring (commit 2ef0fb4)
+
+`make -j3 trim-temperature TRIM_RATIO=12` and `make -j2 trim-temperature TRIM_RATIO=16` ran on commit 2ef0fb4 (extracted ring, tt process at 1.8 V). The targets stop at a failed run, so the remaining N = 12 runs were made with `make -k`.
+
+| N | Run | Trim | CAL cycles | Settled offset (codes) | Edge deviation | Spur | Model agreement | Drift between pulses | CPU minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 12 | tt_cold, CAL | 42 | 55 | -5.12 | 20.98 ps, missed | -40.34 dBc | 18.49% | -16.22 ps | 16.41 |
+| 12 | tt_hot, CAL | failed, trim held at 63 | 41 | 11.88 | 48.54 ps, missed | -30.53 dBc | 12.76% | +48.94 ps | 15.02 |
+| 12 | tt_hot, trim 42 from tt_cold | 42 | not run | 30.07 | 76.89 ps, missed | -26.51 dBc | 17.38% | +76.39 ps | 14.14 |
+| 12 | tt_cold, trim from tt_hot | not run, CAL at tt_hot failed | | | | | | | |
+| 16 | tt_cold, CAL | not run: 800 MHz lies outside bands 0 to 63 at fine code 64 | | | | | | | |
+| 16 | tt_hot, CAL | 56 | 47 | 0.03 | 4.41 ps | -54.83 dBc | 4.80% | +2.86 ps | 19.40 |
+
+The trim step deck gave 1.278 ps a code at tt_cold and 1.299 ps at tt_hot at N = 12.
+
+- **CAL fails at 125 °C with N = 12.** The flip lies above code 63 there (the injection bench above), so CAL's first step runs into the top of the trim and the sequence would end in FAIL. With the previous pulse generator CAL ended at 55 there (commit ac0d6b8).
+- **At -40 °C with N = 12** the held ring alternates from one pulse to the next, CAL ends at 42 against a flip near 28, and the edge deviation misses by 0.98 ps.
+- **The cold trim does not hold at 125 °C.** With trim 42 from tt_cold, the loop at tt_hot settled 30 codes from the zero-detuning code, with 76.89 ps of edge deviation.
+- **At N = 16** only tt_hot ran, and CAL ended at 56 against the injection bench's 57, with 4.41 ps of edge deviation.
+- The trim tracking in LOCKED cannot help where CAL fails, and its 1.5-code lag is small against a flip that moves by more than 35 codes.
 
 ## Sampler trim over temperature with CAL's null search (commit ac0d6b8)
 
