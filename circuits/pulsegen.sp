@@ -9,8 +9,8 @@ XMNEN2 en en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * split the reference into true and complement
 * The n side of stage 1 starts one inverter earlier, because its rising output waits for the p side's
-* falling one through the cross-coupled pair. Started together, the two sides stayed 60 to 130 ps apart
-* for three stages.
+* falling one through the cross-coupled pair. Started from ref_b and one inverter, the two sides stayed
+* 80 to 240 ps apart up to stage 5.
 XMPRB rbn ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the n side of stage 1
 XMNRB rbn ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS
 XMPRT1 rbt1 ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on ref_b
