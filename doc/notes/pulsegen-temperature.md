@@ -71,11 +71,23 @@ The gap is from trk_clk at mid trim to the falling edge of inj in the timing dec
 - **r1:** the design above. With vchain held by an ideal source at vring's level, the timing decks give a gap 14.6 ps shorter at -40 °C and 33.1 ps shorter at 125 °C than with the regulator, and the trim decks flip near codes 30, 10 and 14 (see With an ideal chain supply).
 - **r2 (timing decks only):** r1 with the taps one stage earlier (c2p, c3n, c4p), which puts the pulse 190 ps after where the previous design put it instead of 390 ps. The gap grew 6.6 ps from -40 to 125 °C and the pulse narrowed to 1.06 τ at 125 °C, so it would need the end path balanced again. It was not run on the bench.
 
+## Loop bench
+
+`signoff sim signoff/ilcm.toml loop --corner C --at ratio=N --out build/runs/loop-r1-CN` on commit 1957a96 (extracted ring, schematic pulse generator and regulator).
+
+| Corner, N | CAL trim | CAL cycles | TDC slot in lock | Edge deviation (ps) | Spur (dBc) | Drift (ps) | Power (mW) | cpu_minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 12 | 24 | 31 | 7 | 7.21 | -53.2 | 1.61 | 2.918 | 16.59 |
+| tt, 16 | 35 | 37 | 6 | 6.79 | -48.9 | 5.22 | 3.799 | 20.46 |
+| fast, 12 | 13 | 71 | 7 | 11.35 | -49.63 | 4.97 | 3.110 | 24.59 |
+
+Every slot in lock passes the logic's crossing check, so the later pulse did not make injection take the wrong crossing at these three. At fast with N = 12 the edge deviation misses the stretch limit of 10 ps, and CAL took 71 cycles with 9 sign changes of bb. The other corners were not run.
+
 ## Still missed
 
 - The flip moves 8 codes (about 10 ps) from -40 to 125 °C on the bench, against the budget of 3 ps. It lies 11 codes lower at 27 °C than at either end, and the balance depends on the present regulator's fall of vchain at 125 °C (see With an ideal chain supply).
 - At fast with N = 12, beta is 0.845 and the spread 6.98 ps. At fast with N = 16 the spread is 5.31 ps and no single flip is found. Both come from the held ring's move from pulse to pulse at the fast corner, which the previous design showed too (6.85 and 6.44 ps).
 - Beta is above the plan's 1.0 at slow with N = 12 (1.047), tt with N = 16 (1.002), tt_cold (1.009) and tt_hot with N = 16 (1.032).
-- The pulse centre now comes 384 ps later after ref_in at tt and N = 12 (1864 ps against 1480 ps), about 1.8 TDC slots. Acquisition aligns the ring to the logic's target slot and injection then pulls it to the nearer crossing of stage 1, so the crossing that injection picks after acquisition may change. The loop bench was not run.
+- The pulse centre now comes 384 ps later after ref_in at tt and N = 12 (1864 ps against 1480 ps), about 1.8 TDC slots. Acquisition aligns the ring to the logic's target slot and injection then pulls it to the nearer crossing of stage 1, so the crossing that injection picks after acquisition may change. The loop bench passed the crossing check at tt (N = 12 and 16) and fast (N = 12), and was not run at the other corners.
 - The chain takes 30 µA from vchain, twice the previous chain's current.
 - The new devices are not drawn.
