@@ -205,16 +205,16 @@ XMP9 inj pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XMN9 inj pulse_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the PMOS
 
 * add wire loads
-Cw1 c1p vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw2 c1n vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw3 c2p vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw4 c2n vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw5 c3p vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw6 c3n vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw7 c4p vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw8 c4n vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw9 c5p vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
-Cw10 c5n vss 10.5f $ wire; with 17 fF the chain ran 15% slower than the ring and the gap grew by 34 ps
+Cw1 c1p vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw2 c1n vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw3 c2p vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw4 c2n vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw5 c3p vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw6 c3n vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw7 c4p vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw8 c4n vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw9 c5p vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
+Cw10 c5n vss 13.5f $ wire; with the chain supply copying vring, 10.5 fF put the flip at code 14 and 17 fF at 53 (tt, N = 12)
 Cw11 rbn vss 3f $ wire
 Cw12 rbt vss 3f $ wire
 Cw13 en_n vss 2f $ wire
