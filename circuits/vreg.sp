@@ -51,23 +51,17 @@ XMCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 
 * chain supply
 * The pulse generator's chain draws its charge at every reference edge, so
-* it runs from its own loop and that charge stays off vring. The loop copies
-* vring rather than vctl, so the main loop's offset, which moves with code and
-* temperature, does not appear between the two supplies. Above the zero the
-* amplifier's load is the resistor, which holds its gain near 8 and puts the
-* crossover on the chain's decoupling.
+* it runs from its own copy of vctl and that charge stays off vring. Above
+* the zero the amplifier's load is the resistor, which holds its gain near 8
+* and puts the crossover on the chain's decoupling.
 XMCT ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the mirror input, 12 uA
 XMC1 cd1 vchain ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of M1 at a ninth of its current, low threshold for the same reason
-XMC2 camp vring ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MC1
-
-* The mirror and the pass device are one device type and length at the same
-* current density, so the amplifier's output rests at its diode's voltage and
-* the loop has no systematic offset at any corner or temperature.
-XMC3 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ three pass device units at 6 uA, L = 0.5 um for gain, low threshold so that MC2 stays saturated at the slow corner's top code
-XMC4 camp cd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ same as MC3
+XMC2 camp idac ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MC1
+XMC3 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ an eighth of M3 at a ninth of its current
+XMC4 camp cd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MC3
 XRZC camp czero vss sky130_fd_pr__res_xhigh_po w=1 l=50 $ about 100 kohm
 XCZC czero vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, zero near 3 MHz
-XMCP vchain camp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21 $ 21 units carry 42 uA at MC3's density, the bleed and the chain's mean current, wide enough for the old pass device's transconductance
+XMCP vchain camp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sources the bleed and the chain's mean current, about 45 uA, with 0.4 V across it at the slow corner
 XMCOFF camp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the chain's pass device off while disabled
 XMCB vchain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 24 uA bleed keeps the pass device conducting between edges and pulls vchain down after a step down
 XMCDC vss vchain vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150 mult=150 $ 50 pF, holds the chain's charge at each edge to about 4 mV and sets the dominant pole
