@@ -212,7 +212,7 @@ The last column says whether the test or run that covers a finding exists in the
      - serious
      - The pulse is timed by the ring's copies like trk_clk, and CAL's null search ends on the null. In LOCKED the logic leaves out one pulse in 256 and steps the trim toward the null after a net eight votes of the samples that follow them (trim tracking, register bit trim_track, doc/notes/trim-tracking-locked.md).
      - logic cases trim_follows_null_over_temperature and trim_held_with_tracking_off; make trim-track (model and logic over a temperature ramp); make trim-temperature at N = 12 and 16 and the injection bench at the crossings with the pulse generator timed by the ring (doc/crossings.md); injection_trim_code at the corners
-     - in part; with the chain the flip moves by more than 35 codes from -40 to 125 °C at N = 12 and CAL fails at 125 °C (doc/notes/flip-over-temperature-chain.md), so review_trim_temperature and review_null_over_temperature stand in ``signoff/pending``
+     - in part; with the chain the flip moves by more than 35 codes from -40 to 125 °C at N = 12 and CAL fails at 125 °C (doc/notes/flip-over-temperature-chain.md). A chain of pseudo-differential ring stage copies and a chain supply that copies vring were tried and not kept (doc/notes/pulsegen-temperature.md, doc/notes/chain-supply-offset.md), so review_trim_temperature and review_null_over_temperature stand in ``signoff/pending``
    * - V5
      - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.
      - serious

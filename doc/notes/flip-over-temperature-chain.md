@@ -26,6 +26,6 @@ The stages that move most:
 - **The pulse gate is not symmetric.** Its falling edge from late slows by 19.1 ps, while its rising edge from end_d does not.
 - **vchain falls below vring at 125 °C:** by 6.3 mV at -40 °C and 32.2 mV at 125 °C. With the chain tied to vring in the same decks, the width grows by 15.6 ps instead of 34.1, which removes about 22 ps of the 58.5.
 
-## Fix
+## Fix, tried and not kept
 
-The chain is now built from pseudo-differential ring stage copies whose taps all read rising outputs, the detects are loaded alike, and the pulse end's VDD stages were balanced against the sampler's own change over temperature. On the injection bench the flip lies at code 37 at -40 °C and 45 at 125 °C (tt, N = 12), so CAL has a flip inside the trim at both ends. The design, its figures and what is still missed are in the note "Pulse generator over temperature". The chain supply's fall below vring at 125 °C is not fixed here.
+A chain was built from pseudo-differential ring stage copies whose taps all read rising outputs, the detects are loaded alike, and the pulse end's VDD stages were balanced against the sampler's own change over temperature. On the injection bench the flip lay at code 37 at -40 °C and 45 at 125 °C (tt, N = 12), so CAL had a flip inside the trim at both ends, but that balance rested on the chain supply's fall below vring at 125 °C. With the chain supply fixed the flip lay at 60 at -40 °C, and neither change is in the product (the notes "Pulse generator over temperature" and "Chain supply offset from vring").

@@ -1,5 +1,7 @@
 # Pulse generator over temperature
 
+This design is not in the product. It was merged with the chain supply that copies vring (the note "Chain supply offset from vring") and run again, and the pair was taken out before the CI run of this stop (commit 61b496a puts back the pulse generator and regulator of commit 1db3e1b). With the chain supply fixed the flip again moved by 23 codes from 27 to -40 °C, the curve at slow with N = 12 was one-sided, and two mismatch samples of the dnl bench stopped on the regulator's chain loop (section With the chain supply copying vring, below). The design as it stood before that merge, r1 on the old regulator, is the best candidate recorded so far for the flip over temperature, but it was run on the loop bench at three of six corners and ratios and not on the dnl bench.
+
 The pulse generator's timing chain is built from copies of the ring's pseudo-differential stages, so that the sampler's flip holds its trim code from -40 to 125 °C. With the chain of single-ended copies it moved by more than 35 codes on the tt process at N = 12 (see the note "Sampler flip over temperature with the chain timed by the ring").
 
 ## Design
@@ -91,3 +93,30 @@ Every slot in lock passes the logic's crossing check, so the later pulse did not
 - The pulse centre now comes 384 ps later after ref_in at tt and N = 12 (1864 ps against 1480 ps), about 1.8 TDC slots. Acquisition aligns the ring to the logic's target slot and injection then pulls it to the nearer crossing of stage 1, so the crossing that injection picks after acquisition may change. The loop bench passed the crossing check at tt (N = 12 and 16) and fast (N = 12), and was not run at the other corners.
 - The chain takes 30 µA from vchain, twice the previous chain's current.
 - The new devices are not drawn.
+
+## With the chain supply copying vring
+
+The design above was merged with the chain supply that copies vring (commit e662c1d) and run on the injection and loop benches, `signoff sim signoff/ilcm.toml BENCH --corner C --at ratio=N` and `signoff sim crossings/crossings.toml injection --corner C --at ratio=N` for tt_cold and tt_hot (extracted ring, schematic pulse generator and regulator). With vchain no longer below vring the chain runs faster, and the flip fell by about 12 codes at tt with N = 12. The chain's wire load was then raised to move it back. All nine runs of the last tree ran side by side with six loop runs and two dnl runs on eight cores, and the runs still going after about 47 minutes were stopped, so that the CI run could start. A run marked stopped gave no figure.
+
+| Chain wire | Corner, N | beta | trim_code | zero_shift_codes | spread_ps | Loop |
+| --- | --- | --- | --- | --- | --- | --- |
+| 10.5 fF (r1) | tt, 12 | 1.010 | 14 | 0.054 | 1.14 | CAL trim 12, edge deviation 11.47 ps, spur -54.41 dBc, drift +3.86 ps, agreement 5.33% |
+| 10.5 fF (r1) | tt_hot, 12 | 1.100 | 14 | 0.221 | 0.51 | not run |
+| 10.5 fF (r1) | fast, 12 | 0.782 | none, bb reads 0 at every code | 0.045 | 2.46 | not run |
+| 17 fF | tt, 12 | 0.910 | 53 | | 3.75 | not run |
+| 17 fF | fast, 12 | failed, 8 points of the curve before the null and 2 after it | | | | not run |
+| 13.5 fF (commit f48a5f5) | tt, 12 | 0.917 | 37 | 0.022 | 1.86 | CAL trim 35 (28 cycles), then stopped |
+| 13.5 fF | tt_cold, 12 | 0.949 | 60 | 0.008 | 3.62 | |
+| 13.5 fF | tt_hot, 12 | 1.074 | stopped | 0.273 | 2.61 | |
+| 13.5 fF | tt_hot, 16 | 1.048 | stopped | 0.018 | 0.18 | |
+| 13.5 fF | slow, 12 | failed, 2 points of the curve before the null and 6 after it | | | 0.10 | stopped |
+| 13.5 fF | slow, 16 | 0.891 | stopped | 0.002 | 0.37 | stopped |
+| 13.5 fF | fast, 12 | 0.779 | stopped | 0.095 | 8.49 | stopped |
+| 13.5 fF | fast, 16 | 0.877 | stopped | 0.218 | 14.52 | stopped |
+| 13.5 fF | tt, 16 | stopped | | | 5.81 | stopped |
+
+With 13.5 fF the flip lay at 37 at 27 °C and 60 at -40 °C, so CAL would again run off the trim at one end, now the cold one, and the held ring at fast moved by 8.5 to 14.5 ps from one pulse to the next. The end path had been balanced against the old regulator's fall of vchain at 125 °C, as the section on an ideal chain supply foresaw, and it was not balanced again.
+
+The dnl bench at tt on the same tree (`signoff sim signoff/ilcm.toml dnl --corner tt`) gave dnl_lsb 0.0755 and crossing_dnl_lsb 0.1938 at the corner, but two of its ten mismatch samples stopped in their first free run at code 41, 64: sample 5 on a singular matrix at the chain loop's zero node (xvreg.czero) and sample 8 on a value out of range. The chain loop is the only block that changed in the regulator. The cause was not found.
+
+The next revision should balance the end path with vchain at vring's level (between r1 and s3 of the attempts above), find why the chain loop copying vring stops the mismatch samples, and then run every corner and ratio of the injection, loop and dnl benches on the merged tree.
