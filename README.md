@@ -18,7 +18,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit 0e05a11 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit 61b496a with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. The circuits of 61b496a are those of 0e05a11, and the loop, injection, tuning and dnl figures repeat that commit's CI run exactly. The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -34,11 +34,11 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit 0e05a11 
 | reference_spur | at most -35 dBc | -47.35 dBc (slow, N = 16); -62.96 (slow, N = 12), -58.07 and -58.36 (tt), -49.23 and -61.08 (fast) | extracted, loop bench | met |
 | power | at most 7 mW, tt, 800 MHz | 3.75 mW | extracted, loop bench, tt, N = 16 | met |
 | edge_deviation_stretch | at most 10 ps, slow, extracted | 6.84 and 8.46 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
-| lock_time | at most 20 us | 16.50 us (slow); 15.08 (tt), 14.64 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 7.70 ps rms (fast); 7.27 (tt), 5.60 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
+| lock_time | at most 20 us | 16.50 us (slow); 15.06 (tt), 14.64 (fast) | model, model bench | met |
+| random_jitter | at most 10 ps rms | 7.70 ps rms (fast); 6.74 (tt), 5.47 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 13.91% (fast, N = 12); 8.12% (fast, N = 16), 8.23 and 2.54% (tt), 5.76 and 3.56% (slow) | model against extracted, loop bench | met |
-| logic_bench | no failed case | 0 failed of 31 cases and the reset test | model and logic, logic bench | met |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.374 and hold 0.752 ns (slow), setup 3.572 and hold 0.201 ns (fast) | routed logic, flow bench | met |
+| logic_bench | no failed case | 0 failed of 33 cases and the reset test | model and logic, logic bench | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.362 and hold 0.755 ns (slow), setup 3.472 and hold 0.197 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
 | injection_beta (project) | at least 0.85 | 0.885 (slow, N = 16); 0.886 and 0.957 (tt), 1.135 (slow, N = 12), 0.947 (fast, N = 16); not measured at fast, N = 12, where the probe does not settle | extracted, injection bench | open at fast, N = 12 |
@@ -116,7 +116,7 @@ Every bench prints `cpu_minutes`, the user and system time of its own process an
 
 The benches that printed their time took 321.9 CPU minutes in the specification check; the injection bench at fast with N = 12 stopped before it printed its own. The planted bias fault's three model benches took 44.5 more (13.97 at tt, 14.13 at slow, 16.41 at fast).
 
-Six whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
+Seven whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -126,12 +126,14 @@ Six whole runs of `.ci/run` were made on machines of this kind, in different ses
 | e6879b2 | 13 | 31.6 CPU minutes, cells padded | 4182 s | 761 s | 5002 s | 575.0 |
 | b936984 | 13 | 21.7 CPU minutes | 3078 s | 392 s | 3515 s | 364.8 |
 | 0e05a11 | 13 | 21.1 CPU minutes | 2802 s | 501 s | 3343 s | 374.5 |
+| 61b496a | 13 | 34.6 CPU minutes | 4043 s | 643 s | 4729 s | 563.3 |
 
 - The runs of cc4bbe3 and b936984 shared the machine with other simulations: the first with a separate run of the flow bench, the second for its first 30 minutes with up to four injection benches of a pulse generator study (`doc/notes/pulsegen-ring-timed.md`).
 - The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d, 86.4 in that of e6879b2 and 62.8 in that of b936984, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`). The specification check of b936984 took 328.5 CPU minutes against 503.1 in that of e6879b2, and its loop benches 116.1 against 170.4 although CAL now runs longer, so most of that difference lies in the machine or session, not in the decks.
 - In the run of c3ad36d the flow bench, started behind the loop and model runs, ended the specification check at 73 minutes with 34 minutes of detailed routing. With the cells padded (`doc/notes/flow-cost.md`) it took half the CPU time and ended at 59 minutes, before the loop and injection runs.
 - In the run of e6879b2 all six loop runs started at 11 minutes, as the first ten dnl runs ended. The last run, the injection bench at fast with N = 16, started at 51 minutes when a slot freed and ended the specification check at 69 minutes.
 - The runs of b936984 and 0e05a11 are the first within the 60 minutes that the issues for the drawn ring, the injection timing and the bias ask. The run of 0e05a11, with the pulse generator timed by the ring, had the machine to itself. All of them exceed the specification's 30 minutes and 150 CPU minutes (budget_ci_time in `signoff/pending`).
+- The run of 61b496a has the circuits, decks and loop, injection, tuning and dnl figures of 0e05a11, and took 1.5 times its CPU time (loop benches 27.3 to 33.7 CPU minutes against 18.1 to 21.9), so the machine of that session ran the same decks slower. It took 79 minutes, over the 60 that the issue for the injection timing asks.
 - This machine runs the decks about 2.5 times as fast as the one of the CI run of fa278cc, which took 5987 s for the specification check alone.
 
 Most of the time is fixed by what the benches must simulate, and by the step rules:
@@ -164,15 +166,15 @@ Cell and net delays are derated by 5% early and late.
 
 | Figure | Value |
 | --- | --- |
-| setup slack, slow | 0.374 ns |
-| hold slack, slow | 0.752 ns |
-| setup slack, fast | 3.572 ns |
-| hold slack, fast | 0.201 ns |
+| setup slack, slow | 0.362 ns |
+| hold slack, slow | 0.755 ns |
+| setup slack, fast | 3.472 ns |
+| hold slack, fast | 0.197 ns |
 | routing violations | 0 |
 | LVS (Magic and netgen) | circuits match |
-| power at tt, OpenSTA's default activity | 14.34 mW |
+| power at tt, OpenSTA's default activity | 13.30 mW |
 
-The figures come from the flow bench in the CI run of 0e05a11 (routed logic). CAL's null search lies on the path to the trim, which took the setup slack at slow from 1.085 ns in the CI run of e6879b2 to 0.374 ns. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
+The figures come from the flow bench in the CI run of 61b496a (routed logic), with trim tracking in the logic. CAL's null search lies on the path to the trim, which took the setup slack at slow from 1.085 ns in the CI run of e6879b2 to 0.374 ns in that of 0e05a11. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 

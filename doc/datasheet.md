@@ -72,7 +72,7 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 0e05a11, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 61b496a, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -90,8 +90,8 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
 | model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 8.23 / 2.54% | 5.76 / 3.56% | 13.91 / 8.12% | model and extracted, loop |
 | drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.30 / -0.71 ps | -0.67 / -4.18 ps (missed) | +6.05 (missed) / +0.11 ps | extracted, loop |
-| lock time, reset release to LOCKED | at most 20 us | 15.08 us | 16.50 us | 14.64 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 7.27 ps | 5.60 ps | 7.70 ps | model, model |
+| lock time, reset release to LOCKED | at most 20 us | 15.06 us | 16.50 us | 14.64 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 6.74 ps | 5.47 ps | 7.70 ps | model, model |
 | injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.886 / 0.957 | 1.135 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
 | sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 53 / 27 | not measured (missed) / 41 | extracted, injection |
 | zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.001 / 0.002 | 0.074 / 0.004 | not measured (missed) / 0.015 | extracted, injection |
@@ -100,16 +100,16 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 55 / 29 | 53 / 38 | extracted, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
-| logic bench failed cases | 0 | 0 of 31 | | | model and logic, logic |
-| logic setup slack, 5% derate | at least 0 ns | | 0.374 ns | 3.572 ns | routed logic, flow |
-| logic hold slack, 5% derate | at least 0 ns | | 0.752 ns | 0.201 ns | routed logic, flow |
+| logic bench failed cases | 0 | 0 of 33 | | | model and logic, logic |
+| logic setup slack, 5% derate | at least 0 ns | | 0.362 ns | 3.472 ns | routed logic, flow |
+| logic hold slack, 5% derate | at least 0 ns | | 0.755 ns | 0.197 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
 CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, so the injection bench's probe does not settle there and gives no beta, zero shift or trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. With the pulse generator timed by the ring (commit 2ef0fb4) the flip lies near code 28 at -40 °C and above 63 at 125 °C on the tt process at N = 12, so CAL fails at 125 °C there. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
 
 ## Power by block
 
-At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.42 mW at tt, uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 13.30 mW at tt (CI run of 61b496a), uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
@@ -117,7 +117,7 @@ At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the 
 | regulator (replica, amplifier, bias of the amplifier, the chain's second loop) | 0.340 mW | extracted, tuning |
 | bias | 0.144 mW | extracted, tuning |
 | ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.86 mW | extracted, loop less the three rows above |
-| logic | 14.42 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
+| logic | 13.30 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
 
 ## Lock sequence and time
 
