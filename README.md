@@ -55,7 +55,7 @@ The injection switch departs from the specification's NMOS switch: it is a trans
 
 The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 53 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 55 and 29 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.90 ps, and the drift between pulses is within 2 ps at four of the six. The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
-In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.53 codes of the null, against 4.00 with the bit cleared (`make trim-track`). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C, but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C, and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
+In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.53 codes of the null, against 4.00 with the bit cleared (`make trim-track`). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C (injection bench on commit 5f1955e, extracted ring), but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C (injection bench on commit f48a5f5, extracted ring), and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
 
 The plan's own budgets that are missed stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md` (schematic). The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
 

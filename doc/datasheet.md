@@ -105,7 +105,7 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | logic hold slack, 5% derate | at least 0 ns | | 0.755 ns | 0.197 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
-CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, so the injection bench's probe does not settle there and gives no beta, zero shift or trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. With the pulse generator timed by the ring (commit 2ef0fb4) the flip lies near code 28 at -40 °C and above 63 at 125 °C on the tt process at N = 12, so CAL fails at 125 °C there. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
+CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, so the injection bench's probe does not settle there and gives no beta, zero shift or trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. With the pulse generator timed by the ring (injection bench at the crossings and `make trim-temperature` on commit 2ef0fb4, extracted ring) the flip lies near code 28 at -40 °C and above 63 at 125 °C on the tt process at N = 12, so CAL fails at 125 °C there. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
 
 ## Power by block
 
