@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilcm import measure, phase
+from ilcm import deckcache, measure, phase
 from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -293,7 +293,10 @@ def first_edge_time(timing, error, earliest):
 
 
 def cpu_seconds(log):
-    """Transient analysis time that ngspice's rusage printed."""
+    """Transient analysis time that ngspice's rusage printed, nothing for a
+    log that the deck cache copied, whose run was spent elsewhere."""
+    if deckcache.cached(log):
+        return 0.0
     match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
     if not match:
         raise SimulationError("ngspice printed no transient analysis time")

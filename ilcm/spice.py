@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ilcm import deckcache
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -144,8 +146,12 @@ def _run_once(deck, name, folder, timeout):
 def _run_deck(deck, name, folder, timeout):
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    return deckcache.run(deck, name, folder, SPICEINIT, lambda: _simulate(deck_path, name, folder, timeout))
+
+
+def _simulate(deck_path, name, folder, timeout):
+    log_path = folder / f"{name}.log"
     print(f"running {name}", flush=True)
     try:
         done = subprocess.run(
