@@ -104,8 +104,10 @@ SETTLE_TAIL = 2e-6
 SETTLE_AVERAGE = 10
 BIAS_START = 0.2e-6
 
-# workers, each running one ngspice process at a time
-WORKERS = 2
+# workers, each running one ngspice process at a time; three, so that the
+# two ratios' injection curves, the longest decks, run side by side when the
+# bench runs alone (as under the planted bias fault)
+WORKERS = 3
 
 RING_PORTS = "vdd vss vring ring_en inj trk_clk bb pa1 na1 pa2 na2 pa3 na3 pa4 na4 pbo nbo"
 WIRED_NETS = ["vring", "ref_b", "inj", "trk_clk", "pbo", "nbo", "clk_int"] + \
@@ -876,7 +878,7 @@ def main():
     print("Random jitter here is an estimate from simulated sensitivities and device noise, "
           "not a measured jitter.", flush=True)
 
-    # Queue the decks on two workers, each of which runs one ngspice process
+    # Queue the decks on the workers, each of which runs one ngspice process
     # at a time, and print their lines in the order of a sequential run. The
     # ratios share their ring runs and the first ratio's band map, so the
     # queue order keeps every task behind the ones it waits for.

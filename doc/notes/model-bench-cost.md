@@ -101,3 +101,7 @@ The kick transients (KICKS = 24, 200 steps a cycle), the probe of eight edges an
 The device-noise deck runs 32 noise analyses in one ngspice, one for each bias point of the ring's cycle. Each analysis adds two plots, and the deck kept all 64 to its end. Run alone with `/usr/bin/time -v ngspice -b` on the deck of a model bench at tt (N = 12, e144706 with the extracted ring), it reached 4.39 GB and took 15.5 s. With every point's plots destroyed once written, and the spectra read from plot noise1 each time, it holds 0.52 GB, takes 9.2 s, and its 32 tables are the same byte for byte (compared at points 0, 1, 5, 17 and 31). With 4.4 GB each, three model benches at once would have taken more than half of the machine's 23 GB while the loop benches ran.
 
 A first try added the destroy but kept reading plot noise(2k+1): after the destroy those names no longer held point k's spectra, and the tables from point 1 on differed. Reading plot noise1 mended it.
+
+## Three workers
+
+In the CI run of 61b496a the planted bias fault's three model benches ran alone on the machine for 642 s, each on two workers, so five of the eight cores stood idle while its two injection curves ran one after the other. The bench now queues its decks on three workers, and the two curves run side by side. At tt (`signoff sim signoff/ilcm.toml model --corner tt`, extracted ring, with two loop and injection benches and five diagnostic decks on the machine) it printed every figure as in that CI run, rj_ps 6.7442 ps and lock_time_us 15.059 us among them, in 8.3 minutes of wall time and 15.81 CPU minutes. In the specification check, where the runs already fill the cores, a third worker changes only which deck waits.
