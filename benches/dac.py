@@ -36,7 +36,9 @@ def deck():
              "Vdd vdd 0 {vdd}",
              "Vbias_en bias_en_src 0 {vdd}",
              f"Rbias_en bias_en_src bias_en {DRIVE_OHMS}",
-             "Xbias vdd 0 bias_en vbp bias",
+             "Vring_en ring_en_src 0 {vdd}",
+             f"Rring_en ring_en_src ring_en {DRIVE_OHMS}",
+             "Xbias vdd 0 bias_en ring_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac dump dac",
              "Vidac idac 0 1",
              "Vdump dump 0 1"]

@@ -102,6 +102,11 @@ SETTLE_STOPS = (14e-6, 24e-6)
 SETTLE_STEP = 5e-9
 SETTLE_TAIL = 2e-6
 SETTLE_AVERAGE = 10
+# the filter's bypass opens at BYPASS_EDGE, and the DAC current is read over
+# BYPASS_WINDOW before it and at the end of the run
+BYPASS_EDGE = 0.5e-6
+BYPASS_STOP = 3e-6
+BYPASS_WINDOW = 0.3e-6
 BIAS_START = 0.2e-6
 
 # workers, each running one ngspice process at a time; three, so that the
@@ -433,7 +438,7 @@ def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=T
              f".include {netlist()}",
              "vsupply vdd 0 {vdd}",
              "vground vss 0 0",
-             "xbias vdd vss bias_en vbp bias",
+             "xbias vdd vss bias_en ring_en vbp bias",
              "xdac vdd vss vbp " + " ".join(CODE_PORTS) + " idac_dac vring dac",
              "vidac idac_dac idac 0",
              "xvreg vdd vss vbp bias_en idac vring vchain vreg",
@@ -445,10 +450,11 @@ def supply_deck(title, ring_voltages, body, control, coarse=0, fine=0, ring_on=T
              "cbb bb 0 12f"]
     lines += wire_loads(WIRED_NETS + ["vbp"])
     lines += [f"vclampr_{node} xring.{node} 0 {value:.6f}" for node, value in ring_voltages.items()]
-    for port, level in (("ring_en", int(ring_on)), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1)):
-        lines += held(port, level)
-    if "bias_en" not in " ".join(body):
-        lines += held("bias_en", 1)
+    driven = " ".join(body)
+    for port, level in (("ring_en", int(ring_on)), ("inj", 0), ("trk_clk", 0), ("ref_b", 0), ("out_en", 1),
+                        ("bias_en", 1)):
+        if f"v{port} {port}_src" not in driven:
+            lines += held(port, level)
     for port, level in code_levels(coarse, fine).items():
         lines += held(port, level)
     lines += body
@@ -578,6 +584,24 @@ def bias_settling(coarse, lsb):
             return settle, final
         print(f"DAC current settled {settle * 1e6:.3f} us after bias_en, too near the end of "
               f"{stop * 1e6:.0f} us", flush=True)
+
+
+def bypass_step(ring_voltages, coarse, lsb):
+    """Move of the DAC current, in fine steps, when ring_en rises after BIAS
+    and the bypass of the gate line's filter opens: the mean over the last
+    BYPASS_WINDOW of the run against the mean over that window before the
+    edge, and the largest move in between."""
+    edge = f"vring_en ring_en_src 0 pwl(0 0 {BYPASS_EDGE:.4g} 0 {BYPASS_EDGE + 200e-12:.4g} {{vdd}})"
+    body = [edge, f"rring_en ring_en_src ring_en {DRIVE_OHMS}", ".options method=trap", ".save i(vidac) v(vbp)"]
+    control = [f"tran {SETTLE_STEP:.3g} {BYPASS_STOP:.4g} 0 {SETTLE_STEP:.3g}", "let idac = i(vidac)",
+               "wrdata bypass.txt idac v(vbp)"]
+    run(supply_deck("* filter bypass opening", ring_voltages, body, control, coarse, FINE_MID), "bypass")
+    table = read_table(run_folder() / "bypass.txt")
+    times, current = table["time"], table["idac"]
+    before = measure.window_mean(times, current, BYPASS_EDGE - BYPASS_WINDOW, BYPASS_EDGE)
+    after = measure.window_mean(times, current, BYPASS_STOP - BYPASS_WINDOW, BYPASS_STOP)
+    moved = current[times > BYPASS_EDGE] - before
+    return (after - before) / lsb, float(moved[np.argmax(np.abs(moved))]) / lsb
 
 
 def zero_detuning(ring, target, coarse, fine, step):
@@ -862,6 +886,11 @@ def settling(operating):
     return bias_settling(operating["coarse"], operating["lsb"])
 
 
+def bypass(ring, operating):
+    print("DAC current as the filter's bypass opens", flush=True)
+    return bypass_step(ring["load"], operating["coarse"], operating["lsb"])
+
+
 def range_ends(tuning, bands):
     """Ring runs at the vring of the lowest and highest code, where the runs
     so far don't reach them; returns every ring run."""
@@ -906,6 +935,7 @@ def main():
                 tasks.submit(f"device noise {ratio}", ring_device_noise, tuning, kicks)
             tasks.submit(f"outputs {ratio}", supply_and_output, tuning, kicks, tasks.futures[f"operating {ratio}"])
         tasks.submit("settling", settling, tasks.futures[f"operating {last}"])
+        tasks.submit("bypass", bypass, tasks.futures[f"kicks {last}"], tasks.futures[f"operating {last}"])
         tasks.submit("range ends", range_ends, tasks.futures[f"tune {last}"], tasks.futures["bands"])
 
         # reference path, shared by the ratios
@@ -947,6 +977,9 @@ def main():
         # bias settling at the highest ratio's code
         settle, final = tasks.report("settling")
         print(f"bias_settle_us = {settle * 1e6:.4f}", flush=True)
+        step, largest = tasks.report("bypass")
+        print(f"bypass_step_lsb = {step:.3f}", flush=True)
+        print(f"bypass_largest_lsb = {largest:.3f}", flush=True)
 
         # ring frequency at the ends of the range, for the model's bands
         points = tasks.report("range ends")

@@ -117,7 +117,7 @@ def head(title, tdc_clock="ref_b"):
         "* blocks",
         "xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf",
         "xpulsegen vdd vss vchain ref_b inj_en " + " ".join(CODE_PORTS[13:]) + " inj trk_clk pulsegen",
-        "xbias vdd vss bias_en vbp bias",
+        "xbias vdd vss bias_en ring_en vbp bias",
         "xdac vdd vss vbp " + " ".join(CODE_PORTS[:13]) + " idac vring dac",
         "xvreg vdd vss vbp bias_en idac vring vchain vreg",
         "xring vdd vss vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring",

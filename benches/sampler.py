@@ -54,7 +54,7 @@ def ring_deck(stop):
              f".include {netlist()}",
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
-             "Xbias vdd 0 bias_en vbp bias",
+             "Xbias vdd 0 bias_en ring_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring dac",
              "Xvreg vdd 0 vbp bias_en idac vring vchain vreg",
              "Xring vdd 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " pbo nbo ring"]

@@ -99,7 +99,7 @@ def transient_deck(coarse, fine, start=START, lowest=LOWEST_MHZ * 1e6, state=Non
              f".include {netlist()}",
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
-             "Xbias vdd 0 bias_en vbp bias",
+             "Xbias vdd 0 bias_en ring_en vbp bias",
              "Xdac vdd 0 vbp " + " ".join(CODE_PORTS) + " idac vring_reg dac",
              "Xvreg vdd 0 vbp bias_en idac vring_reg vchain vreg",
              "Vsense vring_reg vring 0",
@@ -287,7 +287,7 @@ def dc_deck(low, high, points, ring):
              "Vdd vdd 0 {vdd}",
              "Vdac vdd_dac 0 {vdd}",
              "Vreg vdd_reg 0 {vdd}",
-             "Xbias vdd 0 bias_en vbp bias",
+             "Xbias vdd 0 bias_en ring_en vbp bias",
              "Xdac vdd_dac 0 vbp " + " ".join(CODE_PORTS) + " hold dump dac",
              # One held source sets the DAC output, its dump and the replica,
              # and a zero-volt source in each branch reads its current.

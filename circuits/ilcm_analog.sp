@@ -13,7 +13,7 @@ xrefbuf vdd vss ref_in ref_b clk_ctrl refbuf
 xpulsegen vdd vss vchain ref_b inj_en trk_trim5 trk_trim4 trk_trim3 trk_trim2 trk_trim1 trk_trim0 inj trk_clk pulsegen
 
 * bias, DAC, regulator and ring
-xbias vdd vss bias_en vbp bias
+xbias vdd vss bias_en ring_en vbp bias
 xdac vdd vss vbp coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac vring dac
 xvreg vdd vss vbp bias_en idac vring vchain vreg
