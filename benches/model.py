@@ -597,7 +597,15 @@ def bypass_step(ring_voltages, coarse, lsb):
                "wrdata bypass.txt idac v(vbp)"]
     run(supply_deck("* filter bypass opening", ring_voltages, body, control, coarse, FINE_MID), "bypass")
     table = read_table(run_folder() / "bypass.txt")
-    times, current = table["time"], table["idac"]
+    return bypass_figures(table["time"], table["idac"], lsb)
+
+
+def bypass_figures(times, current, lsb):
+    """Step of a current over the bypass edge and its largest move after
+    the edge, both in fine steps of lsb."""
+    if not times[0] < BYPASS_EDGE - BYPASS_WINDOW or not times[-1] >= BYPASS_STOP:
+        raise SimulationError(f"the bypass run spans {times[0] * 1e6:.3f} to {times[-1] * 1e6:.3f} us, "
+                              f"short of 0 to {BYPASS_STOP * 1e6:.1f} us")
     before = measure.window_mean(times, current, BYPASS_EDGE - BYPASS_WINDOW, BYPASS_EDGE)
     after = measure.window_mean(times, current, BYPASS_STOP - BYPASS_WINDOW, BYPASS_STOP)
     moved = current[times > BYPASS_EDGE] - before

@@ -300,8 +300,8 @@ def dc_deck(low, high, points, ring):
     if ring:
         lines += ["Vlogic vdd_ring 0 {vdd}",
                   "Xring vdd_ring 0 vring ring_en inj trk_clk bb " + " ".join(PHASES) + " ring"]
-        lines += drive("ring_en", 1) + drive("inj", 0) + drive("trk_clk", 0)
-    lines += drive("bias_en", 1)
+        lines += drive("inj", 0) + drive("trk_clk", 0)
+    lines += drive("bias_en", 1) + drive("ring_en", 1)
     for port in CODE_PORTS:
         lines += drive(port, 0)
     high_level = supply()

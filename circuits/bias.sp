@@ -31,11 +31,11 @@ XMS4 st en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMFC vss vp vbp vbp sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ low threshold stops it near 1 V, own n-well on vbp so the threshold does not grow as vbp falls
 
 * gate line filter
-* The DAC's gates (about 130 pF) behind XRF put a pole near 9 kHz on vbf, under the
+* The DAC's gates (100 to 150 pF) behind XRF put a pole near 10 kHz on vbf, under the
 * tracking loop's bandwidth, so the core's flicker no longer reaches vring above it.
 * While ring_en is low (BIAS and power-down) the bypass shorts XRF, so vbf settles at the
 * bias's own speed. As the bypass opens, the dummies take back its channel charge.
-XRF vbp vbf vss sky130_fd_pr__res_high_po w=1 l=420 $ about 130 kohm with the gate line's 130 pF
+XRF vbp vbf vss sky130_fd_pr__res_high_po w=1 l=420 $ about 130 kohm into the gate line
 XMBP vbp ren vbf vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ bypass while vbp falls from vdd, keeps the settling within 0.1 us of the unfiltered line
 XMBN vbp ren_n vbf vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bypass near the working vbp of 0.5 to 0.6 V, where the PMOS is nearly off
 XMBD vbf ren vbf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, half of XMBN, switched the other way

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V1, V2, V5, V6 and V7 are covered below, V1 and V2 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V1, V2, V4, V5, V6 and V7 are covered below, V1 and V2 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -213,6 +213,12 @@ The last column says whether the test or run that covers a finding exists in the
      - The pulse is timed by the ring's copies like trk_clk, and CAL's null search ends on the null. In LOCKED the logic leaves out one pulse in 256 and steps the trim toward the null after a net eight votes of the samples that follow them (trim tracking, register bit trim_track, doc/notes/trim-tracking-locked.md).
      - logic cases trim_follows_null_over_temperature and trim_held_with_tracking_off; make trim-track (model and logic over a temperature ramp); make trim-temperature at N = 12 and 16 and the injection bench at the crossings with the pulse generator timed by the ring (doc/crossings.md); injection_trim_code at the corners
      - in part; with the chain the flip moves by more than 35 codes from -40 to 125 °C at N = 12 and CAL fails at 125 °C (doc/notes/flip-over-temperature-chain.md). A chain of pseudo-differential ring stage copies and a chain supply that copies vring were tried and not kept (doc/notes/pulsegen-temperature.md, doc/notes/chain-supply-offset.md), so review_trim_temperature and review_null_over_temperature stand in ``signoff/pending``
+   * - V4
+     - Random jitter was 9.98 ps at fast against 10 ps, and the supply path gave most of it: the bias cell's flicker reached vring through the DAC's gate line and the replica.
+     - moderate
+     - The bias cell drives the gate line through 130 kΩ, whose pole with the line's 100 to 150 pF of gates lies near 10 kHz. A transmission gate shorts the resistor while ring_en is low, so the line settles in BIAS as fast as before, and dummies take back its charge as it opens (doc/notes/bias-line-filter.md).
+     - model bench rj_ps at every corner (rows random_jitter and rj_budget, the plan's 7.5 ps), bias_settle_us and bypass_step_lsb
+     - yes
    * - V5
      - CI took 48 to 52 minutes of wall time and 284 to 311 CPU minutes, against the 30-minute aim and the plan's 200 CPU minutes. On a machine of the same size about 2.6 times slower the same run took 124 minutes and 695 CPU minutes, past the 120 minutes after which a run is cut off.
      - serious

@@ -49,6 +49,7 @@ def stand_ins(monkeypatch):
     patch("ring_device_noise", None)
     patch("supply_and_output", None)
     patch("settling", (5e-6, 1e-4))
+    patch("bypass", (0.1, -40.0))
     patch("range_ends", lambda tuning, bands: tuning["points"])
     monkeypatch.setattr(model, "ring_estimate", estimate)
     monkeypatch.setattr(model, "write_spectra", lambda estimate: None)
