@@ -75,7 +75,7 @@ def test_lines_follow_the_sequential_order(stand_ins, monkeypatch):
         groups += ["ring_tuning", "ring_kicks", "ring_device_noise"]
         groups += ["band_map"] if ratio == model.RATIOS[0] else []
         groups += ["operating_point", "injection_block", "supply_and_output", "estimate"]
-    groups += ["settling", "range_ends"]
+    groups += ["settling", "bypass", "range_ends"]
     marks = [line.split()[0] for line in lines if line.endswith((" begins", " ends")) or line.startswith("estimate")]
     expected = []
     for group in groups:
