@@ -32,6 +32,8 @@ ZERO_CODES = 2
 # compensation node sits about 75 mV above its level with the ring running.
 # The code is run again unless vring moves as little as in later runs.
 FIRST_DRIFT = 0.2e-3
+# messages of an operating point that needed gmin stepping
+OPERATING_POINT_FAILURES = ("singular matrix", "out of range")
 
 # The ring keeps its period from its first cycle, so the first reference
 # edge comes after two cycles. Injection pulls it in for two pulses before
@@ -109,6 +111,24 @@ def free_run(ring, coarse, fine, name):
     return ring.settle(coarse, fine, name)
 
 
+def first_run(ring, coarse, fine, name):
+    """The first free run, from the regulator's operating point. Under some
+    mismatch draws that operating point needs gmin stepping, in which the
+    kit's resistor expressions overflow and ngspice reports a singular
+    matrix or a value out of range. Such a run is void, and the code runs
+    again from the guessed supplies that the other benches start from."""
+    guess = dict(ring.state)
+    ring.state = {}
+    try:
+        return free_run(ring, coarse, fine, name)
+    except SimulationError as error:
+        if not any(text in str(error) for text in OPERATING_POINT_FAILURES):
+            raise
+        print(f"{error}; run again from guessed supplies", flush=True)
+    ring.state = guess
+    return free_run(ring, coarse, fine, f"{name}_guessed")
+
+
 def zero_detuning(ring, target):
     """Band and fine code whose free-running frequency lies within
     ZERO_CODES fine steps of the target, in few runs: the first code from
@@ -125,9 +145,8 @@ def zero_detuning(ring, target):
 
     # Start the regulator from its operating point. A guessed vring read
     # 3% off and left the second run's vring still moving by 0.35 mV.
-    ring.state = {}
     names[band, fine] = f"free_{band}_{fine}"
-    runs[band, fine] = free_run(ring, band, fine, names[band, fine])
+    runs[band, fine] = first_run(ring, band, fine, names[band, fine])
     count = 1
     if abs(ring.drift) > FIRST_DRIFT:
         names[band, fine] = f"free_{band}_{fine}_again"

@@ -161,3 +161,39 @@ def test_first_run_read_wrong_is_not_kept():
     ring = StartingRing(drift=-0.3e-3, error=25e6)
     dnl.zero_detuning(ring, 800e6)
     assert ring.runs[1] == (dnl.GUESS_BAND, 64)
+
+
+class FirstRing:
+    """A ring whose runs record the start they were given."""
+
+    def __init__(self, failure=None):
+        self.state = {"vring": 1.116}
+        self.starts = []
+        self.failure = failure
+
+    def settle(self, coarse, fine, name):
+        self.starts.append((name, dict(self.state)))
+        if self.failure and len(self.starts) == 1:
+            raise SimulationError(f"{name}: '{self.failure}' in {name}.log")
+        return 8e8, {"vring": 1.2}
+
+
+def test_first_run_starts_from_the_operating_point():
+    ring = FirstRing()
+    assert dnl.first_run(ring, 41, 64, "free_41_64") == (8e8, {"vring": 1.2})
+    assert ring.starts == [("free_41_64", {})]
+
+
+@pytest.mark.parametrize("failure", ["Warning: singular matrix:  check node xvreg.czero",
+                                     "Error: 3.20071e+179, 2 out of range for ^"])
+def test_first_run_again_from_guessed_supplies(failure):
+    ring = FirstRing(failure)
+    assert dnl.first_run(ring, 41, 64, "free_41_64") == (8e8, {"vring": 1.2})
+    assert ring.starts == [("free_41_64", {}), ("free_41_64_guessed", {"vring": 1.116})]
+
+
+def test_first_run_keeps_other_failures():
+    ring = FirstRing("timestep too small")
+    with pytest.raises(SimulationError, match="timestep"):
+        dnl.first_run(ring, 41, 64, "free_41_64")
+    assert len(ring.starts) == 1

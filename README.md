@@ -186,7 +186,7 @@ The figures come from the flow bench in the CI run of 61b496a (routed logic), wi
 | flow/ | the logic's OpenROAD flow: run.sh, config.mk, the constraints, the post-tree repair script, and the Magic and netgen scripts of its LVS |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
 | benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic, flow), the ring's reach deck in benches/decks/, the decks that injection and dnl share, and the behavioural loop |
-| ilcm/ | measurement code (waveforms, phase noise and jitter estimates) and the ngspice runner that the benches share |
+| ilcm/ | measurement code (waveforms, phase noise and jitter estimates), the ngspice runner that the benches share, and its deck cache, which runs a deck that two benches share once (build/deck-cache) |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
 | signoff/ | the sign-off configurations (ilcm.toml for the IP, ring.toml for the drawn ring), the locked limits and the pending list |
 | doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |

@@ -26,7 +26,7 @@ Device noise comes from .noise at 32 bias points over one unkicked cycle. All ei
 
 | Source | How it is found | Transfer to the output |
 | --- | --- | --- |
-| ring supply | .noise on vring from the bias, DAC and regulator devices at the ratio's code, with the ring held at one bias point as load | times df/dvring, then as the ring's own noise |
+| ring supply | .noise on vring from the bias (its gate line filter included), DAC and regulator devices at the ratio's code, with the ring held at one bias point as load | times df/dvring, then as the ring's own noise |
 | reference path | refbuf and pulsegen from a 50 MHz edge through 50 Ω to the rising edge of inj: at each driven node's crossing, the nodes are held and the node's noise current is divided by the current that drives it over the time the edge needs to reach mid-swing | through the injection, low-passed |
 | output path | buffer B of stage 3 and the output buffer into 100 fF, the same way at each of their edges | added directly |
 
@@ -48,7 +48,7 @@ The lock-time runs take the same curve with its null moved to zero. Points withi
 
 Operating points of the bias, DAC and regulator at every third coarse code (and code 63), at fine codes 0, 64 and 127, give vring, and the codes between are interpolated. The ring is held at the bias point of the ratio's held vring. Below that vring a node held high would feed vring backwards, so a code whose vctl lies below the held vring takes its vctl plus the regulator's offset at the lowest code that reaches it, and the codes above keep their own vring. The ring's frequency against vring from the ring transients then gives each band's end frequencies for the model, and operating points at the ratio's own code give the gain of one fine code and the fine step of DAC current.
 
-The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
+The bias settling time is the time from bias_en rising until the DAC current, averaged over 50 ns, stays within one fine step of its final value, with the ring disabled as in BIAS, so the gate line filter's bypass is closed. A second deck holds the ring at its bias point, raises ring_en 0.5 us in, and reads the DAC current's move as the bypass opens. The logic's bias_time register is written with that time, rounded up, and the model runs from reset release at N = 12 to 16 for at most 4000 reference cycles. Its noise a reference cycle is the free-running ring and supply noise over one reference cycle, the worse of the two ratios. lock_time_us is the longest time to LOCKED with out_en. When a ratio never locks, it is counted in unlocked_ratios and lock_time_us is not printed, so the row fails as not measured.
 
 | Printed figure | Meaning |
 | --- | --- |
@@ -58,6 +58,7 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 | ring_gain_nN_mhz_per_v, fine_gain_nN_pct | df/dvring and one fine code's step at ratio N |
 | tracking_loop_gain_nN | linear gain a of the tracking loop |
 | bias_settle_us | DAC current within one fine step after bias_en |
+| bypass_step_lsb, bypass_largest_lsb | the DAC current's move, in fine steps, when ring_en rises and the gate line filter's bypass opens: its mean over 0.3 us at the end of a 2.5 us run, and its largest value after the edge |
 | lock_time_nN_us, lock_time_us | reset release to LOCKED with out_en |
 | bias_time_nN, unlocked_ratios | bias_time written for the run, and the ratios that never locked |
 | beta_nN, beta_used | β measured at ratio N, and the lower of the two |

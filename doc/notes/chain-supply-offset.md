@@ -1,6 +1,6 @@
 # Chain supply offset from vring
 
-This change is not in the product. Merged with the pseudo-differential chain of the note "Pulse generator over temperature", two of the ten mismatch samples of the dnl bench at tt stopped in their first free run (code 41, 64), one on a singular matrix at this loop's zero node (xvreg.czero) and one on a value out of range, and the flip over temperature, balanced against the old offset, moved again. Commit 61b496a puts back the regulator of commit 1db3e1b. The cause of the stopped samples was not found, and the figures below are from the change alone.
+This change is not in the product. Merged with the pseudo-differential chain of the note "Pulse generator over temperature", two of the ten mismatch samples of the dnl bench at tt stopped in their first free run (code 41, 64), one on a singular matrix at this loop's zero node (xvreg.czero) and one on a value out of range, and the flip over temperature, balanced against the old offset, moved again. Commit 61b496a puts back the regulator of commit 1db3e1b. The figures below are from the change alone. The same stop later met two other samples with the gate line filter of the bias (doc/notes/dnl-first-run-operating-point.md): it comes from the first free run's operating point under some mismatch draws, not from this loop.
 
 The regulator's second loop now copies vring to vchain, where it used to copy vctl. Its PMOS mirror (MC3, MC4) and its pass device (MCP) are the same low-threshold device, 1 µm by 0.5 µm a unit, at the same current: 2 µA a unit in the mirror (three units a side at 6 µA) and about 2 µA a unit in the pass device (21 units for the 24 µA bleed and the chain's mean current of 14 to 17 µA). The amplifier's output then rests at its diode's voltage at every corner and temperature, so the loop has no systematic offset. The main loop's own offset (vring - vctl) no longer reaches vchain. Tail, input pair, zero, bleed and decoupling are unchanged, and so is the quiescent current. The reason for each size is beside the device in circuits/vreg.sp.
 
