@@ -18,44 +18,47 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit 61b496a with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. The circuits of 61b496a are those of 0e05a11, and the loop, injection, tuning and dnl figures repeat that commit's CI run exactly. The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit 787661e with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. That run's specification check ended OPEN; its faults check failed (see Simulation cost). The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
-| range_low | f(0,0) at most 600 MHz | 469.9 MHz (slow); 440.0 (tt), 384.4 (fast) | extracted, tuning bench | met |
-| range_high | f(63,127) at least 800 MHz | 924.1 MHz (slow); 951.8 (tt), 959.6 (fast) | extracted, tuning bench | met |
-| band_overlap | at least 0.25 of the fine range | 0.4665 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
-| fine_step | at most 0.06% | 0.0421% (fast); 0.0334% (tt), 0.0286% (slow) | extracted, tuning bench | met |
-| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.195 LSB (sample 6); 0.114 to 0.181 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
-| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.159 LSB (slow); 0.125 (tt), 0.083 (fast) | extracted, dnl bench | met |
+| range_low | f(0,0) at most 600 MHz | 469.6 MHz (slow); 440.0 (tt), 384.4 (fast) | extracted, tuning bench | met |
+| range_high | f(63,127) at least 800 MHz | 923.6 MHz (slow); 951.8 (tt), 959.7 (fast) | extracted, tuning bench | met |
+| band_overlap | at least 0.25 of the fine range | 0.4667 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
+| fine_step | at most 0.06% | 0.0421% (fast); 0.0334% (tt), 0.0287% (slow) | extracted, tuning bench | met |
+| tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.229 LSB (sample 3); 0.110 to 0.180 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
+| tdc_dnl_corners | at most 0.3 LSB, every corner | 0.161 LSB (slow); 0.124 (tt), 0.089 (fast) | extracted, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 13.90 ps (fast, N = 16); 13.58 (fast, N = 12), 9.72 and 6.20 (tt), 6.84 and 8.46 (slow) | extracted, loop bench | met |
-| reference_spur | at most -35 dBc | -47.35 dBc (slow, N = 16); -62.96 (slow, N = 12), -58.07 and -58.36 (tt), -49.23 and -61.08 (fast) | extracted, loop bench | met |
+| edge_deviation | at most 20 ps peak to peak | 13.86 ps (fast, N = 16); 13.74 (fast, N = 12), 9.76 and 6.23 (tt), 5.31 and 2.73 (slow) | extracted, loop bench | met |
+| reference_spur | at most -35 dBc | -49.33 dBc (fast, N = 12); -61.08 (fast, N = 16), -57.92 and -58.18 (tt), -61.98 and -58.58 (slow) | extracted, loop bench | met |
 | power | at most 7 mW, tt, 800 MHz | 3.75 mW | extracted, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 6.84 and 8.46 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
-| lock_time | at most 20 us | 16.50 us (slow); 15.06 (tt), 14.64 (fast) | model, model bench | met |
-| random_jitter | at most 10 ps rms | 7.70 ps rms (fast); 6.74 (tt), 5.47 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
-| model_agreement | within 20% | 13.91% (fast, N = 12); 8.12% (fast, N = 16), 8.23 and 2.54% (tt), 5.76 and 3.56% (slow) | model against extracted, loop bench | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 5.31 and 2.73 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
+| lock_time | at most 20 us | 15.96 us (slow); 15.06 (tt), 14.16 (fast) | model, model bench | met |
+| random_jitter | at most 10 ps rms | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
+| model_agreement | within 20% | 8.46% (fast, N = 12); 8.25% (fast, N = 16), 7.30 and 2.87% (tt), 4.35 and 1.74% (slow) | model against extracted, loop bench | met |
 | logic_bench | no failed case | 0 failed of 33 cases and the reset test | model and logic, logic bench | met |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.362 and hold 0.755 ns (slow), setup 3.472 and hold 0.197 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
-| injection_beta (project) | at least 0.85 | 0.885 (slow, N = 16); 0.886 and 0.957 (tt), 1.135 (slow, N = 12), 0.947 (fast, N = 16); not measured at fast, N = 12, where the probe does not settle | extracted, injection bench | open at fast, N = 12 |
-| injection_trim_code (project) | 8 to 55 | 46 and 30 (tt), 53 and 27 (slow), 41 (fast, N = 16); not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
-| injection_zero_shift (project) | at most 1 code | 0.074 (slow, N = 12); 0.001 to 0.015 elsewhere; not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
-| injection_spread (project) | at most 3 ps | 6.39 ps (fast, N = 16); 0.10 and 0.42 (tt), 0.42 and 0.20 (slow); not measured at fast, N = 12 | extracted, injection bench | open at fast |
-| loop_drift (project) | within ±2 ps a cycle | +6.05 ps (fast, N = 12), -4.18 (slow, N = 16); +0.30 and -0.71 (tt), -0.67 (slow, N = 12), +0.11 (fast, N = 16) | extracted, loop bench | open at two of six |
-| dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.125 LSB | schematic, dac bench, tt | met |
+| injection_beta (project) | at least 0.85 | 0.885 (slow, N = 16); 0.889 and 0.957 (tt), 1.085 (slow, N = 12), 0.947 (fast, N = 16); not measured at fast, N = 12, where the probe does not settle | extracted, injection bench | open at fast, N = 12 |
+| injection_trim_code (project) | 8 to 55 | 46 and 30 (tt), 54 and 27 (slow), 41 (fast, N = 16); not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
+| injection_zero_shift (project) | at most 1 code | 0.079 (slow, N = 12); 0.000 to 0.016 elsewhere; not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
+| injection_spread (project) | at most 3 ps | 6.43 ps (fast, N = 16); 0.15 and 0.42 (tt), 0.41 and 0.21 (slow); not measured at fast, N = 12 | extracted, injection bench | open at fast |
+| loop_drift (project) | within ±2 ps a cycle | +5.95 ps (fast, N = 12), +2.48 (slow, N = 16); +0.23 and -0.75 (tt), -0.94 (slow, N = 12), +0.05 (fast, N = 16) | extracted, loop bench | open at two of six |
+| dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.088 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
+| rj_budget (project) | at most 7.5 ps rms, the plan's budget | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow) | model, model bench | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). The pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
 The injection switch departs from the specification's NMOS switch: it is a transmission gate, an NMOS and a PMOS of 10 µm each. An NMOS alone barely conducts near the upper node of stage 1 at the slow corner, so it left about 0.5 V across the stage during the pulse and removed only 70% of a phase error there (`doc/notes/injection-strength.md`). The PMOS half conducts near the upper node. At the fast corner the switch still fully equalises stage 1, and the held ring alternates from one reference cycle to the next. A 9 µm switch settled it on the injection bench, but moved the loop's flip off the null at fast with N = 12 (22.70 ps of edge deviation), and a gate driven from the ring's supply left the switch too weak, because its source sits halfway up the ring's swing (`doc/notes/injection-switch-fast.md`).
 
-The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 53 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 55 and 29 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.90 ps, and the drift between pulses is within 2 ps at four of the six. The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 54 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 54 and 25 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.86 ps, and the drift between pulses is within 2 ps at four of the six. The bang-bang integrator toggles evenly between the two codes about zero drift, so the mean drift is their midpoint, up to half of what one code moves the held ring (`doc/notes/loop-drift-dither.md`). The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
 In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.53 codes of the null, against 4.00 with the bit cleared (`make trim-track`). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C (injection bench on commit 5f1955e, extracted ring), but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C (injection bench on commit f48a5f5, extracted ring), and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
+
+The bias cell drives the DAC's gate line through 130 kΩ of res_high_po, whose pole with the line's 100 to 150 pF of gates lies near 10 kHz, so the bias core's flicker no longer reaches vring in the jitter band. A transmission gate shorts the resistor while ring_en is low, so the line settles in BIAS as fast as it did unfiltered, and half-size dummies take back the gate's charge as it opens, which moves the DAC current by at most 0.60 of a fine step (`doc/notes/bias-line-filter.md`). Random jitter fell from 7.70 to 5.14 ps at fast, within the plan's 7.5 ps at every corner (row rj_budget). Behind the filter the planted fault of a bias core drawn too small no longer fails random_jitter, so it stands in `signoff/pending` as a listed miss, and a planted fault of the filter's own resistor, drawn with its width and length swapped, fails rj_budget.
 
 The plan's own budgets that are missed stand in `signoff/pending` as the project's own rows (budget_*), with their figures. The block benches at the crossings of the corners are recorded in `doc/crossings.md` (schematic). The design notes in `doc/notes/` record every design failure met so far, with its cause and fix.
 
@@ -96,25 +99,29 @@ The transient uses the trap method with at most 1/50 of an output period a step 
 
 The two timing decks took the rest, under a minute. Two of the six loop benches took more than the plan's 20 CPU minutes, at tt and fast with N = 16 (budget_loop_cpu in `signoff/pending`), and the whole deck alone takes about half of each. In the CI runs of c3ad36d (fourteen slots) and e6879b2 (thirteen), the same benches took 20.7 to 36.2 and 22.3 to 36.5 CPU minutes. The model step takes under 0.1 minutes.
 
+### Decks that benches share
+
+The loop and injection benches start with the same free-running search at each corner and ratio, deck for deck. ilcm/deckcache.py keys every deck on what its simulation reads (its lines, the project files that it includes, the subcircuits that it reaches, the kit's files, .spiceinit and the ngspice binary), and a bench that meets a key that another bench has run copies that run's log and tables from build/deck-cache and says so in its log. A deck that could read or write anything else, such as the co-simulated loop, is always simulated (`doc/notes/shared-decks.md`). In the CI run of 787661e the five injection benches that printed their time took 44.7 CPU minutes against 68.1 in that of 61b496a on a machine of the same speed (loop benches 26.1 to 32.5 against 27.3 to 33.7), and the specification check 3599 s against 4043 s. The model bench queues its decks on three workers, so that under the planted faults, where it runs alone, its two injection curves run side by side.
+
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 0e05a11 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 787661e (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 9.55 | 11.31 | 11.43 | | 32.3 |
-| dnl | 4.56 | 4.47 | 4.98 | 10 runs, 3.85 to 4.41 | 56.0 |
-| loop, N = 12 | 18.12 | 18.24 | 19.71 | | 56.1 |
-| loop, N = 16 | 19.02 | 20.27 | 21.88 | | 61.2 |
-| injection, N = 12 | 8.46 | 9.36 | stopped, no figure | | 17.8 and the stopped run |
-| injection, N = 16 | 9.63 | 9.32 | 8.36 | | 27.3 |
-| model | 15.42 | 14.77 | 17.47 | | 47.7 |
-| flow (no corner) | 21.13 | | | | 21.1 |
-| dac | | | | 10 runs, 0.01 | 0.1 |
-| sampler | | | 1.96 | | 2.0 |
-| logic | 0.22 | | | | 0.2 |
+| tuning | 14.20 | 16.38 | 15.72 | | 46.3 |
+| dnl | 6.38 | 6.21 | 6.97 | 10 runs, 6.47 to 7.05 | 86.6 |
+| loop, N = 12 | 26.05 | 26.55 | 28.82 | | 81.4 |
+| loop, N = 16 | 27.91 | 29.48 | 32.46 | | 89.9 |
+| injection, N = 12 | 7.90 | 7.19 | stopped, no figure | | 15.1 and the stopped run |
+| injection, N = 16 | 10.45 | 9.26 | 9.89 | | 29.6 |
+| model | 20.40 | 20.38 | 23.74 | | 64.5 |
+| flow (no corner) | 35.35 | | | | 35.4 |
+| dac | | | | 10 runs, 0.01 to 0.02 | 0.2 |
+| sampler | | | 2.89 | | 2.9 |
+| logic | 0.76 | | | | 0.8 |
 
-The benches that printed their time took 321.9 CPU minutes in the specification check; the injection bench at fast with N = 12 stopped before it printed its own. The planted bias fault's three model benches took 44.5 more (13.97 at tt, 14.13 at slow, 16.41 at fast).
+The benches that printed their time took 452.7 CPU minutes in the specification check; the injection bench at fast with N = 12 stopped before it printed its own. The planted faults took 429 s. In that run the faults check failed: the new fault of the filter's resistor made the model bench stop at tt on an overflow of the kit's resistor expression, which signoff does not count as a catch, and the fault of the bias core is no longer caught behind the filter. Both stand in `signoff/pending`, and the run ended SIGNOFF FAIL for the IP because the first of them was not yet on that list; the commit after it adds the row and was not run whole.
 
 Seven whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
 
@@ -127,6 +134,7 @@ Seven whole runs of `.ci/run` were made on machines of this kind, in different s
 | b936984 | 13 | 21.7 CPU minutes | 3078 s | 392 s | 3515 s | 364.8 |
 | 0e05a11 | 13 | 21.1 CPU minutes | 2802 s | 501 s | 3343 s | 374.5 |
 | 61b496a | 13 | 34.6 CPU minutes | 4043 s | 643 s | 4729 s | 563.3 |
+| 787661e | 13, deck cache | 35.4 CPU minutes | 3599 s | 429 s, faults check failed | 4073 s | 512.0 |
 
 - The runs of cc4bbe3 and b936984 shared the machine with other simulations: the first with a separate run of the flow bench, the second for its first 30 minutes with up to four injection benches of a pulse generator study (`doc/notes/pulsegen-ring-timed.md`).
 - The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d, 86.4 in that of e6879b2 and 62.8 in that of b936984, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`). The specification check of b936984 took 328.5 CPU minutes against 503.1 in that of e6879b2, and its loop benches 116.1 against 170.4 although CAL now runs longer, so most of that difference lies in the machine or session, not in the decks.

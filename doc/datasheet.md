@@ -40,7 +40,7 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 Manual mode lets a test program step through the sequence by hand and read each block. The steps below follow the sequencer's own order, with the register addresses of the table under Registers:
 
 1. Hold rst_n low, then release it, and write 0x0 = 0x0000 at once (mode 0, all enables off), before the BIAS time ends.
-2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.49 to 6.02 us over the corners (model bench, CI run of fa278cc).
+2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.54 to 6.13 us over the corners (model bench, CI run of 787661e).
 3. Write the codes at 0x7 (coarse) and 0x8 (fine), then 0x0 = 0x000C (bias_en, ring_en). The ring runs free, and the TDC bits at 0xC follow its phase. Stepping coarse and fine gives the tuning curve. At 800 MHz a band moves the frequency by about 0.95% (the step that the dnl bench's search assumes, read from the extracted ring's tuning), and a fine code by 0.013% at tt (extracted ring, model bench in the CI run of c3ad36d, N = 16).
 4. Write 0x0 = 0x000D (acquire mode, bias_en and ring_en) to let the PI loop find the phase from the manual codes. Read the codes it settles at from 0xB, and the phase error from 0xD.
 5. Write the acquired codes back to 0x7 and 0x8, then write 0x0 = 0x001E (track mode, with inj_en). The bang-bang integrator now holds the fine code on the reference with injection on, and fine at 0xB dithers about the code where bb changes sign. Writing manual_trim at 0x9 moves the sampler's timing and so that code. CAL does the same search for the trim by itself in the sequence.
@@ -76,29 +76,29 @@ The table gives each row of the specification at the three sign-off corners: tt 
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
-| f(0,0) | at most 600 MHz | 440.0 MHz | 469.9 MHz | 384.4 MHz | extracted, tuning |
-| f(63,127) | at least 800 MHz | 951.8 MHz | 924.1 MHz | 959.6 MHz | extracted, tuning |
-| f(32,64) | none | 725.6 MHz | 729.5 MHz | 704.9 MHz | extracted, tuning |
-| smallest band overlap | at least 0.25 | 0.4766 | 0.4665 | 0.4766 | extracted, tuning |
-| largest fine step | at most 0.06% | 0.0334% | 0.0286% | 0.0421% | extracted, tuning |
+| f(0,0) | at most 600 MHz | 440.0 MHz | 469.6 MHz | 384.4 MHz | extracted, tuning |
+| f(63,127) | at least 800 MHz | 951.8 MHz | 923.6 MHz | 959.7 MHz | extracted, tuning |
+| f(32,64) | none | 725.6 MHz | 729.1 MHz | 704.9 MHz | extracted, tuning |
+| smallest band overlap | at least 0.25 | 0.4766 | 0.4667 | 0.4766 | extracted, tuning |
+| largest fine step | at most 0.06% | 0.0334% | 0.0287% | 0.0421% | extracted, tuning |
 | ring reach from a 1.36 V ring supply | at least 800 MHz | 985.5 MHz | 866.8 MHz | 1124.4 MHz | extracted, reach |
-| TDC DNL, injection on | at most 0.3 LSB | 0.125 LSB | 0.159 LSB | 0.083 LSB | extracted, dnl |
-| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.195 LSB (sample 6) | | | extracted, dnl |
+| TDC DNL, injection on | at most 0.3 LSB | 0.124 LSB | 0.161 LSB | 0.089 LSB | extracted, dnl |
+| TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.229 LSB (sample 3) | | | extracted, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | extracted, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 9.72 / 6.20 ps | 6.84 / 8.46 ps | 13.58 / 13.90 ps | extracted, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -58.07 / -58.36 dBc | -62.96 / -47.35 dBc | -49.23 / -61.08 dBc | extracted, loop |
+| edge deviation, N = 12 / 16 | at most 20 ps | 9.76 / 6.23 ps | 5.31 / 2.73 ps | 13.74 / 13.86 ps | extracted, loop |
+| reference spur, N = 12 / 16 | at most -35 dBc | -57.92 / -58.18 dBc | -61.98 / -58.58 dBc | -49.33 / -61.08 dBc | extracted, loop |
 | supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 8.23 / 2.54% | 5.76 / 3.56% | 13.91 / 8.12% | model and extracted, loop |
-| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.30 / -0.71 ps | -0.67 / -4.18 ps (missed) | +6.05 (missed) / +0.11 ps | extracted, loop |
-| lock time, reset release to LOCKED | at most 20 us | 15.06 us | 16.50 us | 14.64 us | model, model |
-| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms | 6.74 ps | 5.47 ps | 7.70 ps | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.886 / 0.957 | 1.135 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 53 / 27 | not measured (missed) / 41 | extracted, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.001 / 0.002 | 0.074 / 0.004 | not measured (missed) / 0.015 | extracted, injection |
-| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.10 / 0.42 ps | 0.42 / 0.20 ps | not measured (missed) / 6.39 ps (missed) | extracted, injection |
-| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 20.59 / 18.33 ps | 22.79 / 14.98 ps | not measured / 15.43 ps | extracted, injection |
-| CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 55 / 29 | 53 / 38 | extracted, loop |
-| fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.125 LSB | | | schematic, dac |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 7.30 / 2.87% | 4.35 / 1.74% | 8.46 / 8.25% | model and extracted, loop |
+| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.23 / -0.75 ps | -0.94 / +2.48 ps (missed) | +5.95 (missed) / +0.05 ps | extracted, loop |
+| lock time, reset release to LOCKED | at most 20 us | 15.06 us | 15.96 us | 14.16 us | model, model |
+| random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms, and the plan's 7.5 ps (project) | 4.64 ps | 3.43 ps | 5.14 ps | model, model |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.889 / 0.957 | 1.085 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 54 / 27 | not measured (missed) / 41 | extracted, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.000 / 0.002 | 0.079 / 0.015 | not measured (missed) / 0.016 | extracted, injection |
+| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.15 / 0.42 ps | 0.41 / 0.21 ps | not measured (missed) / 6.43 ps (missed) | extracted, injection |
+| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 20.50 / 18.23 ps | 20.20 / 14.70 ps | not measured / 15.38 ps | extracted, injection |
+| CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 54 / 25 | 53 / 38 | extracted, loop |
+| fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.088 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 0 of 33 | | | model and logic, logic |
 | logic setup slack, 5% derate | at least 0 ns | | 0.362 ns | 3.472 ns | routed logic, flow |
@@ -129,7 +129,7 @@ The model bench runs the whole sequence from reset at each corner, with the edge
 | slow | 6.02 us | 15.94 us | model, model bench |
 | fast | 4.49 us | 13.64 us | model, model bench |
 
-The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt and fast. At slow the settling on the drawn ring is 6.02 us, 0.02 us past it (budget_bias_settling in `signoff/pending`). The model bench sets its BIAS time from the measured settling, so its lock times include it. `doc/sequence.md` gives the cycles that each state takes.
+The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt and fast. At slow the settling on the drawn ring is 6.13 us, 0.13 us past it (budget_bias_settling in `signoff/pending`; model bench, CI run of 787661e). The gate line's filter is bypassed while ring_en is low, so it does not lengthen BIAS, and as the bypass opens at the start of RING the DAC current moves by at most 0.60 of a fine step. The model bench sets its BIAS time from the measured settling, so its lock times include it. `doc/sequence.md` gives the cycles that each state takes.
 
 ## Random jitter
 

@@ -67,26 +67,28 @@ The bias settling time is the time from bias_en rising until the DAC current, av
 
 ## Results
 
-The figures below are the model bench's in the CI run of 22e2e48 (`signoff run signoff/ilcm.toml`, schematic). Every figure is from the model fed by those runs, and the jitter figures are estimates.
+The figures below are the model bench's in the CI run of 787661e (`signoff run signoff/ilcm.toml`, extracted ring, the other blocks from their schematics), with the bias cell's gate line filter. Every figure is from the model fed by those runs, and the jitter figures are estimates.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| rj at N = 12 (ring, supply) | 7.33 ps (2.27, 6.95) | 4.88 ps (2.28, 4.26) | 9.98 ps (2.40, 9.65) |
-| rj at N = 16 (ring, supply) | 6.88 ps (1.67, 6.64) | 5.36 ps (1.74, 5.03) | 7.23 ps (1.62, 6.96) |
-| reference path and output path, worst | 0.63 and 0.14 ps | 0.66 and 0.16 ps | 1.07 and 0.17 ps |
-| df/dvring at N = 16 | 2168 MHz/V | 1605 MHz/V | 2967 MHz/V |
-| fine step at N = 12 and 16 | 0.0228% and 0.0169% | 0.0155% and 0.0138% | 0.0287% and 0.0203% |
-| β at N = 12 and 16 | 0.827 and 0.944 | 0.958 and 0.983 | 0.845 and 1.233 |
-| bias settling | 5.11 us | 5.84 us | 4.42 us |
-| lock time, worst of N = 12 to 16 | 14.46 us (N = 13 and 15) | 14.60 us (N = 12) | 13.66 us (N = 14) |
-| CPU time of the bench | 10.1 min | 10.2 min | 13.3 min |
+| rj at N = 12 (ring, supply) | 4.64 ps (2.01, 4.15) | 3.38 ps (1.93, 2.72) | 5.14 ps (1.96, 4.66) |
+| rj at N = 16 (ring, supply) | 3.89 ps (1.55, 3.53) | 3.43 ps (1.63, 2.98) | 4.24 ps (1.57, 3.84) |
+| reference path and output path, worst | 0.52 and 0.13 ps | 0.54 and 0.14 ps | 0.90 and 0.14 ps |
+| df/dvring at N = 16 | 1818 MHz/V | 1354 MHz/V | 2363 MHz/V |
+| fine step at N = 12 and 16 | 0.0195% and 0.0133% | 0.0147% and 0.0112% | 0.0225% and 0.0150% |
+| β at N = 12 and 16 | 0.935 and 0.947 | 1.112 and 0.889 | 1.122 and 1.040 |
+| bias settling | 5.27 us | 6.13 us | 4.54 us |
+| lock time, worst of N = 12 to 16 | 15.06 us (N = 14) | 15.96 us (N = 16) | 14.16 us (N = 14) |
+| CPU time of the bench | 20.4 min | 20.4 min | 23.7 min |
 
-Both random_jitter (10 ps) and lock_time (20 us) are met at every corner, random_jitter at fast with no margin. The supply's share is the largest source everywhere, and the bias cell gives most of it. A lower β lets more of it through, because the injection's high-pass corner follows β. At fast and N = 12 the bench's injection curve gave β = 0.845, where the injection bench reads 1.065 at the same corner. The likely cause, not proven, is that the ring held by the pulse moves from one cycle to the next near zero drift there (`doc/notes/injection-wander-fast.md`). The reference path now runs through the pulse generator's stage copies, which adds about 0.6 to 1.1 ps.
+random_jitter (10 ps), the plan's 7.5 ps (row rj_budget) and lock_time (20 us) are met at every corner. Before the filter the supply's share was 4.1 to 7.4 ps and rj 5.47 to 7.70 ps (CI run of 61b496a), and the bias cell gave most of the supply's share below 1 MHz (doc/notes/supply-noise-replica-flicker.md). The supply is still the largest source.
 
 Because the curve comes from the injection bench's deck and fit, the two benches' β differ only by their operating points: the code that each search ends at, the reference period and the supply state that the sweep starts from. `make beta-agreement` prints both at every corner and ratio of a signoff run (the CI run's folder by default, or the folders in AGREEMENT_RUNS) and fails where they differ by more than 5% or either is missing (`doc/notes/model-curve-from-injection-bench.md`).
 
-## Planted fault
+## Planted faults
 
-The patch tests/faults/circuit_bias_core_area.patch draws the bias cell's NMOS devices (the core pair and the output device that mirrors it) at 1.6/0.8 in place of 16/8, and signoff/ilcm.toml expects it to fail random_jitter. Applied to a copy of the worktree and run at tt with the command above, it raised rj_ps from 6.97 to 22.55 ps, and lock_time_us from 14.46 to 26.86 us. The larger noise lowers the tracking loop's gain from 0.091 to 0.031 a cycle, so the loop takes out less of the supply noise.
+The patch tests/faults/circuit_bias_filter_length.patch draws the gate line filter's resistor with its width and length swapped (420 by 1 µm), so the line is unfiltered, and signoff/ilcm.toml expects it to fail rj_budget. Applied to a copy of the tree of 183d595 and run at fast with the command above, it read rj_ps 7.704 ps against the plan's 7.5 ps, and random_jitter's 10 ps held.
 
-![Phase noise by source at tt, CI run of 22e2e48](img/phase_noise_tt.png)
+The older patch tests/faults/circuit_bias_core_area.patch draws the bias core's NMOS devices at 1.6/0.8 in place of 16/8, and is expected to fail random_jitter. Before the filter it raised rj_ps to 16.1 to 25.0 ps over the corners (CI run of 61b496a). Behind the filter the core's flicker stays under the pole, and the same run with this patch read 5.16 ps at fast and 4.61 ps at tt, so the fault is no longer caught. It stays in as a listed miss in `signoff/pending`.
+
+![Phase noise by source at tt, CI run of 787661e](img/phase_noise_tt.png)

@@ -39,3 +39,5 @@ A diagnostic script (in the session's run folder, not in the repository) ran the
 - The trim tracking in LOCKED (doc/notes/trim-tracking-locked.md) moves the trim toward the null after a net eight votes, one vote in 256 cycles. It takes at least 2048 cycles to move the trim one step, so the loop bench's 40 cycles of LOCKED show CAL's residual. In the model run of `make trim-track` the trim stays within 1.53 codes of the null. The loop bench does not run that long.
 - Cause 1 cannot be removed by CAL or the trim. The bang-bang integrator sees only the sign of one cycle's drift, so it cannot place the mean code between two codes. A mean drift within 2 ps at every corner needs either a fine step of at most about 4 ps a cycle at 20 ns (0.02% of frequency; at fast with N = 12 the band's fine gain is 0.0232%, 139 kHz a code, and the held ring moves 4.9 ps a cycle a code), a DAC whose code changes do not move the ring more than its steps, or a sampler that reads the drift summed over several cycles. Leaving out several pulses in a row would let it read that sum, but the ring would then run free for those cycles, which costs edge deviation and adds a spur. None of these is built. A finer fine step is part of the DAC work of the issue for the bias and range.
 - At fast with N = 12 the 14 ps step between the two codes comes mostly from the held ring's alternation. A switch that settles the held ring at fast would shrink it. The 9 µm switch did so on the injection bench, but in the loop the code pair moved one code higher and the drift rose to +11.33 ps (doc/notes/injection-switch-fast.md).
+
+In the CI run of 787661e, with the bias cell's gate line filter, CAL ended at trim 25 at slow with N = 16 against the injection bench's flip at 27, 2 codes the other way, and the drift there was +2.48 ps. At fast with N = 12 it was +5.95 ps with the same code pair.
