@@ -72,7 +72,7 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 61b496a, a run of `.ci/run` on a fresh clone recorded in the README, and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 787661e, a run of `.ci/run` on a fresh clone recorded in the README (its specification check ended OPEN and its faults check failed), and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ CAL ends with a null search that leaves out one pulse in three and moves the tri
 
 ## Power by block
 
-At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 13.30 mW at tt (CI run of 61b496a), uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 13.30 mW at tt (CI run of 787661e), uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
