@@ -14,6 +14,7 @@ all: cosim
 -include mk/trim.mk
 -include mk/fallback.mk
 -include mk/agreement.mk
+-include mk/band_hop.mk
 
 # unit tests of the measurement code and the logic
 test: cosim

@@ -226,9 +226,9 @@ def transient(stop, step_max, vectors, name, conditions=(), watched=()):
     ]) + "\n"
 
 
-def reference_edges(first_edge, count, step_from=None, step=0.0):
+def reference_edges(first_edge, count, step_from=None, step=0.0, period=T_REF):
     """Times of the reference's rising edges, those from index step_from on late by step."""
-    edges = first_edge + T_REF * np.arange(count)
+    edges = first_edge + period * np.arange(count)
     if step_from is not None:
         edges[step_from:] += step
     return edges
@@ -244,7 +244,7 @@ def reference_source(edges):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50\n"
 
 
-def calibrate(ratio, coarse, fine, state, timing, carry=False):
+def calibrate(ratio, coarse, fine, state, timing, carry=False, period=T_REF):
     """CAL through the logic on the injection deck, from the zero-detuning code.
 
     The deck is the one that found the code, so the ring runs as it did in
@@ -253,7 +253,7 @@ def calibrate(ratio, coarse, fine, state, timing, carry=False):
     writes the regulator's nets, and their mean over the last nanoseconds
     is returned as the injected ring's state, else None.
     """
-    edges = reference_edges(ringdeck.first_edge_time(timing, 0.0, FIRST_EDGE), CAL_CYCLES + 1)
+    edges = reference_edges(ringdeck.first_edge_time(timing, 0.0, FIRST_EDGE), CAL_CYCLES + 1, period=period)
     stop = edges[-1] + 2e-9
     preset = Preset(ratio=ratio, coarse=coarse, fine=fine, trim=TRIM_MID, start=START_CAL, skip=2,
                     trim_invert=TRIM_INVERT)
