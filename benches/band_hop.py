@@ -20,12 +20,16 @@ from ilcm.spice import SimulationError, cpu_minutes, read_table, run, run_folder
 RATIO = 16
 TARGET = RATIO * loop.F_REF
 HOP_FINE = 112
-# the zero-drift code climbs from ZERO_START to ZERO_END over CHIRP_CYCLES
-# reference cycles and then holds, about 0.001% of frequency a cycle
+# The zero-drift code, as the free-running line puts it, climbs from
+# ZERO_START to ZERO_END over CHIRP_CYCLES reference cycles and then holds,
+# about 0.0014% of frequency a cycle. The injected whole deck held its
+# zero drift about 1.5 codes below the free-running line in the first run
+# (a chirp to 111.5 never hopped), so the climb reaches well past the
+# threshold.
 ZERO_START = 110.5
-ZERO_END = 111.5
-CHIRP_CYCLES = 30
-CYCLES = 60
+ZERO_END = 115.5
+CHIRP_CYCLES = 50
+CYCLES = 75
 START_FINE = 110
 # fine codes of the band whose line gives the ring's frequency near the threshold
 LINE_CODES = (100, 124)

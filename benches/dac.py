@@ -4,12 +4,20 @@ import sys
 
 import numpy as np
 
+from ilcm.codes import band_step
 from ilcm.spice import SimulationError, corner, cpu_minutes, header, measures, netlist, run, supply
 
 COARSE = 32
 FINE_CODES = [0, 63, 64, 127]
 FINE_TOP = 127
 DRIVE_OHMS = 1000
+
+# The logic hops a band up when the fine code reaches HOP_HIGH and down
+# when it falls to HOP_LOW, and moves the fine code by its band step the
+# other way.
+HOP_LOW = 15
+HOP_HIGH = 112
+COARSE_TOP = 63
 
 # Hold the DAC's output and dump nodes at the replica's voltage near coarse
 # code 32, about 1.2 V at every corner. In saturation the DAC's current moves
@@ -20,13 +28,51 @@ CODE_PORTS = ([f"coarse{bit}" for bit in range(5, -1, -1)]
               + [f"fine{bit}" for bit in range(6, -1, -1)])
 
 
-def levels(fine):
-    bits = [(COARSE >> bit) & 1 for bit in range(5, -1, -1)]
+def levels(fine, coarse=COARSE):
+    bits = [(coarse >> bit) & 1 for bit in range(5, -1, -1)]
     bits += [(fine >> bit) & 1 for bit in range(6, -1, -1)]
     return dict(zip(CODE_PORTS, bits))
 
 
-def deck():
+def hop_pairs(step):
+    """Codes before and after every band hop: up from (c, HOP_HIGH) to
+    (c + 1, HOP_HIGH - step), down from (c + 1, HOP_LOW) to (c, HOP_LOW + step)."""
+    if not 0 < step <= min(HOP_HIGH, FINE_TOP - HOP_LOW):
+        raise SimulationError(f"band step {step} leaves the fine code outside 0 to {FINE_TOP}")
+    pairs = []
+    for band in range(COARSE_TOP):
+        pairs.append(("up", band, (band, HOP_HIGH), (band + 1, HOP_HIGH - step)))
+        pairs.append(("down", band, (band + 1, HOP_LOW), (band, HOP_LOW + step)))
+    return pairs
+
+
+def hop_steps(current, pairs, lsb):
+    """Move of the DAC current at each hop, in fine steps: (direction, band,
+    move). A missing or unusable current fails."""
+    if not np.isfinite(lsb) or lsb <= 0:
+        raise SimulationError(f"fine step of {lsb} A: no hop can be read against it")
+    steps = []
+    for direction, band, before, after in pairs:
+        for code in (before, after):
+            value = current.get(code)
+            if value is None or not np.isfinite(value) or value <= 0:
+                raise SimulationError(f"DAC current at codes {code} is {value}")
+        steps.append((direction, band, (current[after] - current[before]) / lsb))
+    return steps
+
+
+def worst_hop(steps):
+    """The hop whose move is largest either way."""
+    if not steps:
+        raise SimulationError("no hops measured")
+    return max(steps, key=lambda step: abs(step[2]))
+
+
+def hop_codes(pairs):
+    return sorted({code for _, _, before, after in pairs for code in (before, after)})
+
+
+def deck(hops=()):
     high = supply()
     lines = ["* fine DAC currents at coarse code 32",
              f".include {header()}",
@@ -51,15 +97,22 @@ def deck():
         lines += [f"alter Vidac dc={VCTL_HELD}", f"alter Vdump dc={VCTL_HELD}"]
         lines += [f"alter V{port} dc={high * level}" for port, level in levels(fine).items()]
         lines += ["op", f"let i_fine{fine} = i(vidac)", f"print i_fine{fine}"]
+    for coarse, fine in hops:
+        lines += [f"alter V{port} dc={high * level}" for port, level in levels(fine, coarse).items()]
+        lines += ["op", f"let i_hop_{coarse}_{fine} = i(vidac)", f"print i_hop_{coarse}_{fine}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def main():
-    print(f"dac bench, corner {corner()}, coarse code {COARSE}", flush=True)
-    log = run(deck(), "fine_msb")
+    step = band_step()
+    print(f"dac bench, corner {corner()}, coarse code {COARSE}, hops by {step} fine codes", flush=True)
+    pairs = hop_pairs(step)
+    codes = hop_codes(pairs)
+    log = run(deck(codes), "fine_msb")
     names = [f"i_fine{fine}" for fine in FINE_CODES]
-    current = measures(log, names)
+    hop_names = {code: f"i_hop_{code[0]}_{code[1]}" for code in codes}
+    current = measures(log, names + list(hop_names.values()))
     for name in names:
         if not np.isfinite(current[name]) or current[name] <= 0:
             raise SimulationError(f"{name} = {current[name]}: the DAC delivers no current")
@@ -74,6 +127,17 @@ def main():
     print(f"lsb_na = {lsb * 1e9:.5f}")
     print(f"msb_dnl_signed_lsb = {dnl:.5f}")
     print(f"msb_dnl_lsb = {abs(dnl):.5f}")
+
+    # band hops against the logic's band step
+    steps = hop_steps({code: current[name] for code, name in hop_names.items()}, pairs, lsb)
+    units = [step + move for direction, _, move in steps if direction == "up"]
+    direction, band, move = worst_hop(steps)
+    print(f"coarse unit over the {len(units)} band boundaries: {min(units):.3f} to {max(units):.3f} fine steps")
+    print(f"largest hop move: {move:+.4f} fine steps, {direction} from band {band if direction == 'up' else band + 1}")
+    print(f"coarse_unit_lsb = {np.mean(units):.3f}")
+    print(f"band_step = {step}")
+    print(f"hop_step_signed_lsb = {move:.4f}")
+    print(f"hop_step_lsb = {abs(move):.4f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

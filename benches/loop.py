@@ -77,7 +77,7 @@ DRIFT_BEFORE = 2e-9
 # loop take the step of the search and curve decks. A step of its own would
 # put the loop a few fine codes off the zero detuning that the search found.
 POINTS_PER_CYCLE = ringdeck.STEPS_PER_CYCLE
-COARSE_IN_FINE = 80
+COARSE_IN_FINE = ringdeck.COARSE_IN_FINE
 # worker processes for the decks that run beside each other, each running
 # one ngspice at a time
 WORKERS = 2
@@ -327,7 +327,7 @@ def loop_timing(coarse, fine, state):
 
 def settle_fit(target, slope, beta):
     """Behavioural block parameters fitted to this corner: the ring's fine
-    gain from its zero-detuning search, a band as 80 fine codes, and beta
+    gain from its zero-detuning search, a band as the logic's band step, and beta
     from the injection curve measured on the injection deck."""
     if not (slope > 0 and target > 0 and beta > 0):
         raise SimulationError(f"no behavioural fit from fine gain {slope} Hz, target {target} Hz, beta {beta}")
@@ -430,8 +430,8 @@ def model_response(ratio, band, slope, trim, curve, rows, lead_error, plan=WHOLE
     from model.cosim import Events, Start, run as run_model
 
     # The logic may settle in the band below the search's (fine code near 0
-    # moves to coarse - 1 and fine + 80), so the settled code counts the
-    # loop's own coarse code in fine units.
+    # moves to coarse - 1 and up by the band step), so the settled code
+    # counts the loop's own coarse code in fine units.
     window = rows[plan.first_judged - 1:plan.cycles]
     settled = np.mean([COARSE_IN_FINE * row["coarse"] + row["integrator"] / 64 for row in window])
     target = ratio * F_REF
@@ -667,7 +667,7 @@ def main():
               f" {row['trim']:5d} {row['bb']:3d} {row['slot']:5d}")
     window = trace[plan.first_judged - 1:plan.cycles]
     slots = sorted({row["slot"] for row in window})
-    settled = np.mean([80 * row["coarse"] + row["integrator"] / 64 for row in window])
+    settled = np.mean([COARSE_IN_FINE * row["coarse"] + row["integrator"] / 64 for row in window])
     rejected = [slot for slot in slots if not crossing_accepted(slot, Preset.target)]
     print(f"tdc slots in lock: {slots}, " + (f"slots {rejected} fail the logic's crossing check"
                                             if rejected else "every one passes the logic's crossing check"))
@@ -713,7 +713,7 @@ def main():
     print(f"trim = {trim}")
     print(f"cal_cycles = {cal_end}")
     print(f"cal_failed = {cal_error}")
-    print(f"settled_offset_codes = {settled - (80 * band + fine_zero):.2f}")
+    print(f"settled_offset_codes = {settled - (COARSE_IN_FINE * band + fine_zero):.2f}")
     print(f"bb_sign_changes = {sign_changes([row['bb'] for row in window])}")
     for name, value in settle.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

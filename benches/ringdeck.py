@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ilcm import deckcache, measure, phase
+from ilcm.codes import band_step
 from ilcm.spice import SimulationError, header, netlist, read_table, run, run_folder, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +39,9 @@ SETTLING = ["vring", "vchain"]
 MAX_AGAIN = 4
 FIRST_BRACKET = (16, 48)
 BAND_STEPS = 8
-# nominal coarse step in fine codes, for the first estimate of the fine gain
-COARSE_IN_FINE = 80
+# coarse step in fine codes, the logic's band step, for the first estimate
+# of the fine gain
+COARSE_IN_FINE = band_step()
 # least distance of two fine codes whose slope counts towards the fine gain
 SLOPE_SPAN = 8
 # fine-code steps in a band before the search gives up on converging there

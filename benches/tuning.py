@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from ilcm import measure
+from ilcm.codes import band_step
 from ilcm.spice import (SimulationError, corner, cpu_minutes, header, netlist, read_table, run, run_folder,
                         supply)
 
@@ -59,8 +60,9 @@ SETTLING_MARGIN = 0.9
 # fine MSB pair settling apart.
 CARRIED = ["vring", "xvreg.amp", "xvreg.gate", "xvreg.zero"]
 FINAL_WINDOW = 3e-9
-# nominal coarse unit in fine units, for the code's place along the curve
-COARSE_IN_FINE = 80
+# coarse unit in fine units, the logic's band step, for the code's place
+# along the curve
+COARSE_IN_FINE = band_step()
 
 # held replica voltages for the DC runs, below and above the ring curve
 HELD_POINTS = 25

@@ -272,6 +272,42 @@ def edge_deviation(rows):
     return max(values) - min(values)
 
 
+def hops_in_locked(rows):
+    """Indices of the cycles at which the logic moved the band while LOCKED
+    with out_en, the cycle before it LOCKED too."""
+    hops = []
+    for index in range(1, len(rows)):
+        row, before = rows[index], rows[index - 1]
+        try:
+            locked = row["state"] == before["state"] == LOCKED and row["out_en"]
+            moved = row["coarse"] != before["coarse"]
+        except KeyError as error:
+            raise LoopError(f"cycle {row.get('cycle', index)} has no {error}") from error
+        if locked and moved:
+            hops.append(index)
+    return hops
+
+
+def edge_deviation_after_hops(rows, span=50, window=10):
+    """Largest edge deviation over window cycles that start at or after a
+    band hop in LOCKED and end within span cycles of it, in seconds, with
+    the index of that hop. A hop with fewer than span cycles after it is
+    left out, and a run with no such hop fails."""
+    if window < 1 or span < window:
+        raise LoopError(f"a window of {window} cycles does not fit in {span}")
+    worst, worst_hop = None, None
+    for hop in hops_in_locked(rows):
+        if hop + span > len(rows):
+            continue
+        for start in range(hop, hop + span - window + 1):
+            value = edge_deviation(rows[start:start + window])
+            if worst is None or value > worst:
+                worst, worst_hop = value, hop
+    if worst is None:
+        raise LoopError(f"no band hop in LOCKED with {span} cycles after it")
+    return worst, worst_hop
+
+
 def sources(rtl=None):
     return sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
 

@@ -30,9 +30,8 @@ class Parameters:
     f_min_hz: float = 516e6
     f_max_hz: float = 1109e6
     alpha: float = 0.761
-    # The drawn coarse unit is 80 fine units, but the measured overlap of
-    # 0.386 of the fine range puts the effective unit at 78.
-    coarse_unit: float = 78.0
+    # coarse step of the DAC in fine steps (DAC bench, tt)
+    coarse_unit: float = 66.2
     fine_codes: int = 128
     coarse_codes: int = 64
     # measured band ends (f at fine 0, f at the top fine code), lowest band

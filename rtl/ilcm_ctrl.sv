@@ -41,7 +41,8 @@ module ilcm_ctrl (
     localparam logic signed [21:0] FINE_LOW = 22'sd16 <<< FRACTION;
     localparam logic signed [21:0] FINE_HIGH = 22'sd112 <<< FRACTION;
     localparam logic signed [21:0] FINE_MAX = (22'sd128 <<< FRACTION) - 22'sd1;
-    localparam logic signed [21:0] HOP = 22'sd80 <<< FRACTION;
+    localparam int BAND_STEP = 80;
+    localparam logic signed [21:0] HOP = 22'(BAND_STEP) <<< FRACTION;
     localparam logic [1:0] SKIPPED_SAMPLES = 2'd2;
     localparam logic signed [15:0] FINE_MIDDLE = 16'sd64 <<< FRACTION;
 

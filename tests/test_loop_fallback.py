@@ -3,6 +3,7 @@
 import pytest
 
 from benches import loop
+from ilcm.codes import band_step
 from ilcm.spice import SimulationError
 
 
@@ -24,10 +25,10 @@ def test_plans_judge_ten_cycles_before_the_step():
 
 
 def test_fit_from_fine_gain_and_beta():
-    print("800 MHz, 160 kHz a code, beta 0.9: 0.02% a code and 1.6% a band")
+    print("800 MHz, 160 kHz a code, beta 0.9: 0.02% a code and a band of the logic's band step")
     fit = loop.settle_fit(800e6, 160e3, 0.9)
     assert fit["fine_gain"] == pytest.approx(2e-4)
-    assert fit["band_gain"] == pytest.approx(80 * 2e-4)
+    assert fit["band_gain"] == pytest.approx(band_step() * 2e-4)
     assert fit["beta"] == pytest.approx(0.9)
     for bad in ((800e6, 0.0, 0.9), (800e6, 160e3, 0.0), (800e6, -160e3, 0.9)):
         with pytest.raises(SimulationError):

@@ -123,7 +123,7 @@ def test_curve_runs_from_the_predicted_state(monkeypatch):
     assert by_code[0, 0][2]["vring"] == pytest.approx(0.9)
     # later runs count as for the code before them
     assert by_code[6, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * 400e6)
-    assert by_code[13, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 54.4e6))
+    assert by_code[13, 64][1] == pytest.approx(tuning.LOWEST_MARGIN * (400e6 + 1e6 * tuning.place(6, 64) / 10))
     # the two runs ahead of a code put it on their line
     assert by_code[13, 64][2]["vring"] == pytest.approx(level(13, 64))
     assert "idac" not in by_code[13, 64][2]
@@ -143,7 +143,13 @@ def test_pairs_start_alike_from_the_operating_point(monkeypatch):
     assert set(pairs) == {(band, fine) for band in tuning.MSB_BANDS for fine in (63, 64)}
     by_code = {code: rest for code, *rest in calls}
     # counted as for the curve's frequency at the pair, less the margin
-    floors = {0: 500e6 + 80e6 * 63 / 544, 32: 740e6 + 100e6 * 879 / 880, 63: 1020e6 + 80e6 * 799 / 863}
+    def between(code, low, high):
+        share = (tuning.place(*code) - tuning.place(*low[0])) / (tuning.place(*high[0]) - tuning.place(*low[0]))
+        return low[1] + (high[1] - low[1]) * share
+
+    floors = {0: between((0, 63), ((0, 0), 500e6), ((6, 64), 580e6)),
+              32: between((32, 63), ((21, 64), 740e6), ((32, 64), 840e6)),
+              63: between((63, 63), ((53, 64), 1020e6), ((63, 127), 1100e6))}
     for band, floor in floors.items():
         below, above = by_code[band, 63], by_code[band, 64]
         assert below[:3] == above[:3]

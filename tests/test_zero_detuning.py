@@ -3,19 +3,21 @@
 import pytest
 
 from benches import model, ringdeck
+from ilcm.codes import band_step
 from ilcm.spice import SimulationError
 
 BASE = 560e6
 STEP = 120e3
+BAND = band_step()
 
 
 def code_frequency(coarse, fine):
-    return BASE + STEP * (80 * coarse + fine)
+    return BASE + STEP * (BAND * coarse + fine)
 
 
 class LinearRing:
-    """Free-running frequency that rises by STEP a fine code and 80 fine codes
-    a band; errors[k] is added to run k's reading, and moving[k] is how far
+    """Free-running frequency that rises by STEP a fine code and the logic's
+    band step a band; errors[k] is added to run k's reading, and moving[k] is how far
     its vring moves over its window."""
 
     def __init__(self, offset=0.0, errors=(), moving=()):
@@ -38,7 +40,7 @@ class LinearRing:
 def test_search_lands_on_the_nearest_code():
     print("searching a linear ring from 50 codes away", flush=True)
     ring = LinearRing()
-    target = BASE + STEP * (80 * 5 + 70.4)
+    target = BASE + STEP * (BAND * 5 + 70.4)
     coarse, fine, frequency, state = model.zero_detuning(ring, target, 5, 20, STEP)
     assert (coarse, fine) == (5, 70)
     assert frequency == pytest.approx(target - 0.4 * STEP)
@@ -60,10 +62,10 @@ def test_first_run_is_never_kept():
 
 
 def test_fine_code_past_a_rail_moves_the_band_both_ways():
-    print("searching two bands up and two down", flush=True)
-    for start, target_band in ((3, 5), (7, 5)):
+    print("searching three bands up and three down", flush=True)
+    for start, target_band in ((2, 5), (8, 5)):
         ring = LinearRing()
-        target = BASE + STEP * (80 * target_band + 64)
+        target = BASE + STEP * (BAND * target_band + 64)
         coarse, fine, _, _ = model.zero_detuning(ring, target, start, 64, STEP)
         assert (coarse, fine) == (target_band, 64)
         # The band move is a jump of over 3%, so the code found runs once more.
@@ -73,7 +75,7 @@ def test_fine_code_past_a_rail_moves_the_band_both_ways():
 def test_steps_from_the_local_gain():
     print("searching with a nominal gain half the true one", flush=True)
     ring = LinearRing()
-    target = BASE + STEP * (80 * 5 + 60)
+    target = BASE + STEP * (BAND * 5 + 60)
     coarse, fine, _, _ = model.zero_detuning(ring, target, 5, 20, STEP / 2)
     assert (coarse, fine) == (5, 60)
     # first code twice, a step twice as far as needed, then the secant lands
@@ -83,7 +85,7 @@ def test_steps_from_the_local_gain():
 def test_code_reruns_while_vring_moves():
     print("searching from runs whose vring still moves", flush=True)
     ring = LinearRing(errors=[0.05 * BASE, 0.02 * BASE, 0.0], moving=[-10e-3, -4e-3, 0.0])
-    target = BASE + STEP * (80 * 5 + 60)
+    target = BASE + STEP * (BAND * 5 + 60)
     coarse, fine, _, _ = model.zero_detuning(ring, target, 5, 20, STEP)
     assert (coarse, fine) == (5, 60)
     assert ring.runs == [(5, 20), (5, 20), (5, 20), (5, 60)]
@@ -93,7 +95,7 @@ def test_closest_run_is_kept_when_none_is_close():
     print("searching a ring whose readings scatter by 0.25%", flush=True)
     errors = [(-1) ** index * 0.0025 * 620e6 * (1 + index / 10) for index in range(model.SEARCH_RUNS)]
     ring = LinearRing(errors=errors)
-    target = BASE + STEP * (80 * 5 + 60)
+    target = BASE + STEP * (BAND * 5 + 60)
     coarse, fine, frequency, _ = model.zero_detuning(ring, target, 5, 20, STEP)
     assert len(ring.runs) == model.SEARCH_RUNS
     # the first run is never kept

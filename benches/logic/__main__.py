@@ -15,6 +15,8 @@ if str(ROOT) not in sys.path:
 
 from ilcm.spice import cpu_minutes  # noqa: E402
 MODULE = "benches.logic.cases"
+# figures that the cases report for rows, each printed as its worst value
+FIGURES = ["hop_edge_dev_pp_ps"]
 
 
 def fail(message):
@@ -110,11 +112,14 @@ def main():
             return fail(f"cases missing from the results: {', '.join(missing)}")
 
     # report
-    notes = {}
+    notes, values = {}, {}
     if figures.exists():
         for line in figures.read_text().splitlines():
             entry = json.loads(line)
-            notes.setdefault(entry["case"], []).append(entry["text"])
+            if "figure" in entry:
+                values.setdefault(entry["figure"], []).append((entry["value"], entry["case"]))
+            else:
+                notes.setdefault(entry["case"], []).append(entry["text"])
     for name, message in cases:
         print(f"{'pass' if message is None else 'FAIL'} {name}")
         key = name.replace("/ratio=", "_")
@@ -127,6 +132,13 @@ def main():
     for name in failed:
         print(f"failed case: {name}")
     print(f"failed_cases = {len(failed)}")
+    for name in FIGURES:
+        if name not in values:
+            print(f"{name} not measured: no case reported it")
+            continue
+        value, case = max(values[name])
+        print(f"{name} = {value:.2f}")
+        print(f"    worst in case {case}")
     print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     return 0
 

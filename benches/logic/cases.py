@@ -10,7 +10,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import Ring, from_dict
-from model.cosim import Events, Start, close_loop, edge_deviation
+from model.cosim import Events, LoopError, Start, close_loop, edge_deviation, edge_deviation_after_hops
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -31,6 +31,10 @@ SEQUENCE_HELD_TRIM = 0x0003
 # leaves out the next pulse, and their spacing
 TRACK_FIRST_SKIP = 254
 TRACK_PERIOD = 256
+
+# edge deviation after a band hop: windows of ten cycles in the 50 after it
+HOP_SPAN = 50
+HOP_WINDOW = 10
 
 
 # case parameters
@@ -88,6 +92,13 @@ class Checks:
         if path:
             with open(path, "a") as file:
                 file.write(json.dumps({"case": self.name, "text": text}) + "\n")
+
+    def value(self, name, number):
+        """A figure that the bench prints for a row, worst over the cases."""
+        path = os.environ.get(FIGURES)
+        if path:
+            with open(path, "a") as file:
+                file.write(json.dumps({"case": self.name, "figure": name, "value": number}) + "\n")
 
     def done(self):
         if self.misses:
@@ -533,16 +544,17 @@ async def calibration_search_at_trim_end(dut):
 # temperature ramp
 
 @cocotb.test()
-async def band_hops_over_temperature(dut):
+@cocotb.parametrize(ratio=[12, 16])
+async def band_hops_over_temperature(dut, ratio):
     """Lock at -40 C, ramp to 125 C and back: LOCKED and clk_out unbroken throughout."""
-    checks = Checks(dut, "band_hops_over_temperature")
+    checks = Checks(dut, f"band_hops_over_temperature_{ratio}")
     settle, ramp, hold = 1500, 6000, 500
     profile = [(0, -40.0), (settle, -40.0), (settle + ramp, 125.0),
                (settle + ramp + hold, 125.0), (settle + 2 * ramp + hold, -40.0)]
     cycles = settle + 2 * ramp + 2 * hold
-    rows = await run(dut, corner("tt"), cycles, 16, events=Events(temperature=profile),
+    rows = await run(dut, corner("tt"), cycles, ratio, events=Events(temperature=profile),
                      start=Start(temperature=-40.0))
-    index = check_locked(checks, rows, 16, least=cycles - settle)
+    index = check_locked(checks, rows, ratio, least=cycles - settle)
     checks.expect(index is not None and index < settle, "not LOCKED before the ramp")
     if index is not None:
         after = rows[index:]
@@ -551,6 +563,17 @@ async def band_hops_over_temperature(dut):
         checks.figure(f"{hops} band hops over bands {bands[0]} to {bands[-1]},"
                       f" lock flag low in {sum(1 for row in after if not row['lock'])} cycles")
         checks.expect(hops >= 2, f"only {hops} band hops")
+
+        # edges after each hop, for the bench's hop row
+        try:
+            worst, hop = edge_deviation_after_hops(after, HOP_SPAN, HOP_WINDOW)
+        except LoopError as error:
+            checks.expect(False, f"edge deviation after a hop not measured: {error}")
+        else:
+            checks.figure(f"edge deviation at most {worst * 1e12:.1f} ps over {HOP_WINDOW} cycles in the"
+                          f" {HOP_SPAN} after a hop, worst after the hop at cycle {after[hop]['cycle']}"
+                          f" to band {after[hop]['coarse']}")
+            checks.value("hop_edge_dev_pp_ps", worst * 1e12)
         trims = sorted({row["trim"] for row in after})
         farthest = max(abs(row["trim"] - row["null_trim"]) for row in after)
         checks.figure(f"trim {trims[0]} to {trims[-1]} against the null at {after[0]['null_trim']:.1f},"
