@@ -9,6 +9,7 @@ is read before and after the hop.
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -77,14 +78,88 @@ def whole_deck(band, trim, state, timing, frequency_at):
     return run(deck, "hop"), edges
 
 
-def window_deviations(reference, output, period):
+def grid_deviation(reference, edges):
+    """Peak-to-peak deviation of consecutive output edges from a grid that
+    starts on the first of them and steps by the period of the reference
+    cycle that it is in, over RATIO."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} output edges, at least 2 needed")
+    periods = np.diff(reference) / RATIO
+    ideal = [edges[0]]
+    for _ in range(edges.size - 1):
+        cycle = int(np.clip(np.searchsorted(reference, ideal[-1], side="right") - 1, 0, periods.size - 1))
+        ideal.append(ideal[-1] + periods[cycle])
+    residual = edges - np.array(ideal)
+    gaps = np.diff(residual) / periods.mean()
+    if np.any(np.abs(gaps) > 0.5):
+        raise ValueError(f"edges are not consecutive: a gap off the grid by {np.max(np.abs(gaps)):.3f} periods")
+    return float(residual.max() - residual.min())
+
+
+def window_deviations(reference, output):
     """Edge deviation of the output over each run of WINDOW reference cycles,
-    by the cycle that each starts at."""
+    by the cycle that each starts at, on a grid that follows the
+    reference's own period, which moves."""
     deviations = {}
     for start in range(len(reference) - WINDOW):
         inside = output[(output >= reference[start]) & (output < reference[start + WINDOW])]
-        deviations[start] = measure.edge_deviation_pp(inside, period)
+        deviations[start] = grid_deviation(reference, inside)
     return deviations
+
+
+def cycle_drifts(reference, output):
+    """Drift between pulses in each reference cycle, against that cycle's own period."""
+    drifts = []
+    for start in range(len(reference) - 1):
+        period = (reference[start + 1] - reference[start]) / RATIO
+        drifts.extend(measure.drift_between_pulses(reference[start:start + 2], output, RATIO, period,
+                                                   loop.DRIFT_AFTER, loop.DRIFT_BEFORE))
+    return np.array(drifts)
+
+
+def analyse(folder):
+    """Figures of the whole-deck run in folder: the trace, the hop and the windows."""
+    table = read_table(folder / "hop.txt")
+    log = (folder / "hop.log").read_text()
+    level = supply() / 2
+    reference = measure.crossings(table["time"], table["v(ref_in)"], level, "rise")
+    output = measure.crossings(table["time"], table["v(clk_out)"], level, "rise")
+    if len(reference) != CYCLES + 1:
+        raise SimulationError(f"{len(reference)} reference edges, expected {CYCLES + 1}")
+    trace = read_trace(log)
+    if len(trace) < CYCLES:
+        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES}")
+    drifts = cycle_drifts(reference, output)
+
+    # per-cycle trace
+    print("cycle  coarse  fine  integrator  bb  drift_ps")
+    for index, row in enumerate(trace[:CYCLES]):
+        print(f"{index:5d} {row['coarse']:7d} {row['fine']:5d} {row['integrator']:11d} {row['bb']:3d}"
+              f" {drifts[index] * 1e12:9.2f}")
+
+    # the hop and the windows on either side
+    hops = [index for index in range(1, CYCLES) if trace[index]["coarse"] != trace[index - 1]["coarse"]]
+    if not hops:
+        raise SimulationError(f"no band hop in {CYCLES} cycles")
+    hop = hops[0]
+    deviations = window_deviations(reference, output)
+    before = deviations.get(hop - WINDOW)
+    after = {start: value for start, value in deviations.items() if start >= hop}
+    worst = max(after, key=after.get)
+    print(f"hop at cycle {hop}: coarse {trace[hop - 1]['coarse']} fine {trace[hop - 1]['fine']}"
+          f" to coarse {trace[hop]['coarse']} fine {trace[hop]['fine']}", flush=True)
+    print(f"hop_cycle = {hop}")
+    print(f"hops = {len(hops)}")
+    if before is not None:
+        print(f"edge_dev_before_ps = {before * 1e12:.2f}")
+    else:
+        print(f"edge deviation before the hop not measured: the hop came at cycle {hop}, before {WINDOW} cycles")
+    print(f"edge_dev_after_ps = {after[worst] * 1e12:.2f}")
+    print(f"worst window after the hop: cycles {worst} to {worst + WINDOW - 1}")
+    print(f"drift_before_max_ps = {np.max(np.abs(drifts[:hop])) * 1e12:.2f}")
+    print(f"drift_after_max_ps = {np.max(np.abs(drifts[hop:])) * 1e12:.2f}")
+    print(f"cycles_after_hop = {CYCLES - hop}")
 
 
 def main():
@@ -115,53 +190,19 @@ def main():
 
     # the whole deck through the hop
     timing = loop.loop_timing(chosen, START_FINE, state)
-    log, edges = whole_deck(chosen, trim, state, timing, frequency_at)
-    table = read_table(run_folder() / "hop.txt")
-    level = supply() / 2
-    reference = measure.crossings(table["time"], table["v(ref_in)"], level, "rise")
-    output = measure.crossings(table["time"], table["v(clk_out)"], level, "rise")
-    if len(reference) != len(edges):
-        raise SimulationError(f"{len(reference)} reference edges, expected {len(edges)}")
-    period = float(np.mean(np.diff(reference))) / RATIO
-    trace = read_trace(log)
-    if len(trace) < CYCLES:
-        raise SimulationError(f"the logic traced {len(trace)} cycles, expected {CYCLES}")
-    drifts = measure.drift_between_pulses(reference, output, RATIO, period, loop.DRIFT_AFTER, loop.DRIFT_BEFORE)
-
-    # per-cycle trace
-    print("cycle  coarse  fine  integrator  bb  drift_ps")
-    for index, row in enumerate(trace[:CYCLES]):
-        drift = drifts[index] * 1e12 if index < len(drifts) else float("nan")
-        print(f"{index:5d} {row['coarse']:7d} {row['fine']:5d} {row['integrator']:11d} {row['bb']:3d} {drift:9.2f}")
-
-    # the hop and the windows on either side
-    hops = [index for index in range(1, CYCLES) if trace[index]["coarse"] != trace[index - 1]["coarse"]]
-    if not hops:
-        raise SimulationError(f"no band hop in {CYCLES} cycles")
-    hop = hops[0]
-    deviations = window_deviations(reference, output, period)
-    before = deviations.get(hop - WINDOW)
-    after = {start: value for start, value in deviations.items() if start >= hop}
-    worst = max(after, key=after.get)
-    print(f"hop at cycle {hop}: coarse {trace[hop - 1]['coarse']} fine {trace[hop - 1]['fine']}"
-          f" to coarse {trace[hop]['coarse']} fine {trace[hop]['fine']}", flush=True)
-    print(f"hop_cycle = {hop}")
-    print(f"hops = {len(hops)}")
-    if before is not None:
-        print(f"edge_dev_before_ps = {before * 1e12:.2f}")
-    else:
-        print(f"edge deviation before the hop not measured: the hop came at cycle {hop}, before {WINDOW} cycles")
-    print(f"edge_dev_after_ps = {after[worst] * 1e12:.2f}")
-    print(f"edge_dev_after_start = {worst}")
-    print(f"drift_after_max_ps = {np.max(np.abs(drifts[hop:])) * 1e12:.2f}")
+    whole_deck(chosen, trim, state, timing, frequency_at)
+    analyse(run_folder())
     print(f"trim = {trim}")
-    print(f"cycles_after_hop = {CYCLES - hop}")
     print(f"cpu_minutes = {cpu_minutes() - began:.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        # "analyse FOLDER" reads a finished run again
+        if len(sys.argv) == 3 and sys.argv[1] == "analyse":
+            analyse(Path(sys.argv[2]))
+        else:
+            main()
     except (SimulationError, ValueError) as error:
         print(f"band hop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -246,7 +246,7 @@ XMDcoarse0P coarse0_d coarse0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 XMDcoarse0N coarse0_d coarse0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
 XMEcoarse0P coarse0_o coarse0_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the switches are small
 XMEcoarse0N coarse0_o coarse0_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switches are small
-XMScoarse0 coarse0_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3 $ coarse unit, 3 devices make about 67 fine units so bands overlap by about 47%
+XMScoarse0 coarse0_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3 $ coarse unit, 3 devices make 65.9 to 66.2 fine units at the corners, the logic's band step of 66
 XMOcoarse0 idac coarse0_o coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch, drop under 10 mV at full current
 XMXcoarse0 dump coarse0_d coarse0_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, same as the output switch
 Ccoarse0_in coarse0 vss 7f $ wire

@@ -86,7 +86,7 @@ for b in range(5, -1, -1):
     weight = 2 ** b
     lines += bit(f"coarse{b}", weight, COARSE_W, COARSE_L, COARSE_M * weight, 1, max(1, weight // 4),
                  max(1, weight // 8), 12 + 4 * weight,
-                 (f"coarse unit, {COARSE_M} devices make about 67 fine units so bands overlap by about 47%" if b == 0
+                 (f"coarse unit, {COARSE_M} devices make 65.9 to 66.2 fine units at the corners, the logic's band step of 66" if b == 0
                   else f"{weight} coarse units"),
                  "output switch, drop under 10 mV at full current")
 

@@ -41,7 +41,9 @@ module ilcm_ctrl (
     localparam logic signed [21:0] FINE_LOW = 22'sd16 <<< FRACTION;
     localparam logic signed [21:0] FINE_HIGH = 22'sd112 <<< FRACTION;
     localparam logic signed [21:0] FINE_MAX = (22'sd128 <<< FRACTION) - 22'sd1;
-    localparam int BAND_STEP = 80;
+    // The DAC's coarse unit is 65.9 to 66.2 fine units at every corner, so a
+    // band hop moves the DAC current by under a quarter of a fine step.
+    localparam int BAND_STEP = 66;
     localparam logic signed [21:0] HOP = 22'(BAND_STEP) <<< FRACTION;
     localparam logic [1:0] SKIPPED_SAMPLES = 2'd2;
     localparam logic signed [15:0] FINE_MIDDLE = 16'sd64 <<< FRACTION;
@@ -303,7 +305,7 @@ module ilcm_ctrl (
     assign fine_next = bang_bang ? 7'(integrator_next >>> FRACTION) : 7'(fine_sum >>> FRACTION);
 
     // combined code, which a band hop leaves unchanged
-    assign code = 13'({coarse, 6'd0}) + 13'({coarse, 4'd0}) + 13'(fine);
+    assign code = 13'(coarse) * 13'(BAND_STEP) + 13'(fine);
     assign error_size = phase_error < 0 ? 16'(-phase_error) : 16'(phase_error);
 
     // Measure a search trial by adding raw increments modulo 256, so that a
@@ -391,13 +393,13 @@ module ilcm_ctrl (
 
     // CAL holds the fine code at the stored code in the present band
     always_comb begin
-        held_fine = $signed({2'b0, zero_code}) - $signed(15'({coarse, 6'd0}) + 15'({coarse, 4'd0}));
+        held_fine = $signed({2'b0, zero_code}) - $signed(15'(coarse) * 15'(BAND_STEP));
         held_coarse = coarse;
         if (held_fine > 15'sd127 && coarse != 6'd63) begin
-            held_fine = held_fine - 15'sd80;
+            held_fine = held_fine - 15'(BAND_STEP);
             held_coarse = coarse + 6'd1;
         end else if (held_fine < 15'sd0 && coarse != 6'd0) begin
-            held_fine = held_fine + 15'sd80;
+            held_fine = held_fine + 15'(BAND_STEP);
             held_coarse = coarse - 6'd1;
         end
         if (held_fine < 15'sd0)

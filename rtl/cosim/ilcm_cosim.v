@@ -160,7 +160,7 @@ module ilcm_cosim (
                 logic_top.registers.mode = 2'd3;
                 logic_top.sequence_active = 1'b1;
                 logic_top.state = logic_top.CAL;
-                logic_top.zero_code = 13'(80 * logic_top.coarse + logic_top.fine);
+                logic_top.zero_code = 13'(logic_top.BAND_STEP * logic_top.coarse + logic_top.fine);
                 {logic_top.bias_en, logic_top.ring_en, logic_top.inj_en, logic_top.out_en} = 4'b1110;
                 logic_top.skip = 2'd2;
                 logic_top.cal_changes = '0;

@@ -172,7 +172,7 @@ module test_modes;
         bb = 1'b1;
         cycles(1);
         check("hop coarse", coarse, 11);
-        check("hop fine", fine, 32);
+        check("hop fine", fine, 112 - dut.BAND_STEP);
 
         $display("range limit");
         write(4'h0, 16'b0000000);

@@ -55,8 +55,8 @@ module test_sequence;
         addr = 4'hC;
     endtask
 
-    // Ring model: 464 MHz + 0.14 MHz per step of 80 x coarse + fine, plus
-    // an offset for drift. Injection holds the phase at the crossing of
+    // Ring model: 464 MHz + 0.14 MHz per step of the combined code, the
+    // logic's band step x coarse + fine, plus an offset for drift. Injection holds the phase at the crossing of
     // stage 1 nearest the ring phase, slot 0 or 4, and bb is inverted on the
     // one that is not right_crossing.
     real phase = 0.0, offset = 0.0, frequency;
@@ -67,7 +67,7 @@ module test_sequence;
     integer crossing;
 
     function automatic real ring_frequency();
-        return 464.0 + 0.14 * (80 * coarse + fine) + offset;
+        return 464.0 + 0.14 * (dut.BAND_STEP * coarse + fine) + offset;
     endfunction
 
     task automatic drive(input integer value, input logic late);
@@ -175,11 +175,11 @@ module test_sequence;
         check("BIAS lasts 300 cycles", entered_ring, 302);
         check("RING lasts 8 cycles", entered_search - entered_ring, 8);
         check("every state up to LOCKED", seen, 16'b1_1111_1111);
-        check("search takes the band below", acquire_band, 29);
+        check("search takes the band below", acquire_band, 35);
         check("outputs in LOCKED", {bias_en, ring_en, inj_en, out_en}, 4'b1111);
         read(4'hF, value);
         check_within("zero-detuning code", value, 2398, 2402);
-        check_within("combined code", 80 * coarse + fine, 2396, 2404);
+        check_within("combined code", dut.BAND_STEP * coarse + fine, 2396, 2404);
         check_within("trim at the null", trk_trim, 39, 41);
         read(4'h9, value);
         check("trim read back", value[13:8], trk_trim);
@@ -202,7 +202,7 @@ module test_sequence;
         check_within("one pulse left out in 256 cycles", left_out, 7, 9);
         check("state after drift", dut.state, LOCKED);
         check_within("band moved up", coarse - start_band, 1, 3);
-        check_within("code follows the drift", 80 * coarse + fine, 2536, 2550);
+        check_within("code follows the drift", dut.BAND_STEP * coarse + fine, 2536, 2550);
 
         $display("loss of lock and search near the last band");
         start_band = coarse;
@@ -227,8 +227,8 @@ module test_sequence;
         search_low = 99;
         search_high = -1;
         wait_state(LOCKED, 3000, taken);
-        check("search takes the nearer band above", acquire_band, 25);
-        check_within("code at N = 15", 80 * coarse + fine, 2040, 2046);
+        check("search takes the nearer band above", acquire_band, 30);
+        check_within("code at N = 15", dut.BAND_STEP * coarse + fine, 2040, 2046);
 
         $display("wrong crossing of stage 1");
         restart();
@@ -260,7 +260,7 @@ module test_sequence;
         wait_state(LOCKED, 3000, taken);
 
         // A ratio outside 12 to 16 is ignored, so the ring model is moved
-        // instead: 400 MHz slow puts 800 MHz beyond band 63 (787 MHz at
+        // instead: 400 MHz slow puts 800 MHz beyond band 63 (664 MHz at
         // codes 63 and 127), as a write of 24 did at 1200 MHz.
         $display("target beyond band 63");
         restart();
@@ -293,16 +293,16 @@ module test_sequence;
         wait_state(LOCKED, 3000, taken);
         check("band 0 measured", zero_trial, 1);
         check("band 0 chosen", acquire_band, 0);
-        check_within("code at band 0", 80 * coarse + fine, 76, 81);
+        check_within("code at band 0", dut.BAND_STEP * coarse + fine, 76, 81);
 
         $display("fine code on its rail in ACQUIRE");
         restart();
         write(4'h5, 16'h0110);
         wait_state(ACQUIRE, 300, taken);
-        offset = -15.0;
+        offset = -10.0;
         wait_state(LOCKED, 3000, taken);
-        check_within("band moved up", coarse, 30, 31);
-        check_within("code past the first band", 80 * coarse + fine, 2503, 2511);
+        check_within("band moved up", coarse, 36, 37);
+        check_within("code past the first band", dut.BAND_STEP * coarse + fine, 2467, 2475);
 
         $display("ACQUIRE gives up after 500 cycles");
         restart();
