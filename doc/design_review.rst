@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V1, V2, V4, V5, V6 and V7 are covered below, V1 and V2 in part, and the others stand in ``signoff/pending``. Every fix below is in the architecture, and no requirement was eased.
+The plan was given, with the requirements, to reviewers who had no part in it. Each worked concrete cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run) and reported only faults that could be shown with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S5. A review of the first transistor loop added T1 to T6, a review of the revised plan added U1 to U5, and a review of the corners added V1 to V7, of which V1, V2, V4, V5, V6 and V7 are covered below, V1 and V2 in part, and the others stand in ``signoff/pending``. W1 came from a band hop on transistors. Every fix below is in the architecture, and no requirement was eased.
 
 The last column says whether the test or run that covers a finding exists in the project today. A finding whose test does not exist yet has a row in ``signoff/pending``.
 
@@ -24,7 +24,7 @@ The last column says whether the test or run that covers a finding exists in the
    * - R2
      - With the fine unit at 1/2000 of the base current, band 1 at the fast corner steps 0.046% before mismatch and 0.066% with 0.5 LSB of DNL at the fine MSB, over the 0.06% limit.
      - serious
-     - Fine step budget of 0.035% with DNL included, fine DNL of at most 0.25 LSB at the MSB transition under mismatch, and a coarse unit of 80 fine units.
+     - Fine step budget of 0.035% with DNL included, fine DNL of at most 0.25 LSB at the MSB transition under mismatch, and a coarse unit of 80 fine units (66 since W1).
      - tuning row fine_step, dac row dac_msb_dnl (fixed-seed mismatch)
      - yes
    * - R3
@@ -114,7 +114,7 @@ The last column says whether the test or run that covers a finding exists in the
    * - S2
      - A band hop while LOCKED moves the fine code by 80 with no change of frequency, but the lock rule (fine code within 2 of its mean) then fails, out_en drops and the SoC loses its clock, with no loss-of-lock condition to say what comes next. CAL compares codes across a hop in the same way.
      - serious
-     - The lock detector and CAL use 80 × coarse + fine, and out_en drops only on loss of lock, a ratio write or reset.
+     - The lock detector and CAL use the combined code, the band step × coarse + fine, and out_en drops only on loss of lock, a ratio write or reset.
      - logic case band_hops_over_temperature, which requires an unbroken clk_out
      - yes (logic case band_hops_over_temperature)
    * - S3
@@ -236,4 +236,10 @@ The last column says whether the test or run that covers a finding exists in the
      - moderate
      - A write outside 12 to 16 is ignored, so the running clock and its lock are kept, and status bit 12, ratio_error, is set until the next valid write.
      - logic bench cases ratio_outside_range (31 written in BIAS, then 11, 17 and 31 while locked at 16, then 14) and register_map (each ratio write read back with the flag)
+     - yes
+   * - W1
+     - A band hop moved the integrator 80 codes against the DAC's coarse unit of 66.2, so the ring drifted 40 ps a cycle after each hop.
+     - serious
+     - Band step of 66 codes.
+     - rows hop_edge_deviation, band_hop_step
      - yes

@@ -1,6 +1,6 @@
 # polyphase-ilcm
 
-polyphase-ilcm is an injection-locked clock multiplier for SKY130. It takes a 50 MHz reference and multiplies it by an integer ratio N of 12 to 16, giving 600 to 800 MHz in 50 MHz steps into a 100 fF clock tree, from 1.8 V ±5% over -40 to 125 °C.
+polyphase-ilcm is an injection-locked clock multiplier for SKY130. It takes a 50 MHz reference and multiplies it by an integer ratio N of 12 to 16, giving 600 to 800 MHz in 50 MHz steps into a 100 fF clock tree from a 1.8 V supply. It meets its tuning range at the three sign-off corners. At -40 °C on the tt process it does not reach 800 MHz (752.6 MHz), on the ff process at 1.71 V and 125 °C it does not reach 600 MHz (841.4 MHz), and at 125 °C on the tt process CAL fails at N = 12 (`signoff/pending`).
 
 A four-stage pseudo-differential ring runs from a regulated supply whose level 6-bit coarse and 7-bit fine current-steering DACs set through a replica load. It is acquired by a counter-based all-digital PLL whose TDC is the ring's own eight phases. Injection then takes over: every reference edge becomes a short pulse that shorts the first ring stage, a sense-amplifier flop, clocked ahead of the pulse through copies of a ring stage and a 6-bit trim, reads the crossing of stage 1 that precedes the pulse and so the sign of the ring's detuning (bb), and a bang-bang integrator keeps the fine code on the reference. The logic's sequencer takes the IP from reset to a locked clock and calibrates the trim itself.
 
@@ -22,22 +22,22 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit 787661e 
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
-| range_low | f(0,0) at most 600 MHz | 469.6 MHz (slow); 440.0 (tt), 384.4 (fast) | extracted, tuning bench | met |
-| range_high | f(63,127) at least 800 MHz | 923.6 MHz (slow); 951.8 (tt), 959.7 (fast) | extracted, tuning bench | met |
+| range_low | f(0,0) at most 600 MHz | 469.6 MHz (slow); 440.0 (tt), 384.4 (fast) | extracted, tuning bench | met at the sign-off corners, missed at the crossings (crossing_tuning_range) |
+| range_high | f(63,127) at least 800 MHz | 923.6 MHz (slow); 951.8 (tt), 959.7 (fast) | extracted, tuning bench | met at the sign-off corners, missed at the crossings (crossing_tuning_range) |
 | band_overlap | at least 0.25 of the fine range | 0.4667 (slow); 0.4766 (tt, fast) | extracted, tuning bench | met |
 | fine_step | at most 0.06% | 0.0421% (fast); 0.0334% (tt), 0.0287% (slow) | extracted, tuning bench | met |
 | tdc_dnl | at most 0.3 LSB, 10 mismatch samples | 0.229 LSB (sample 3); 0.110 to 0.180 in the other nine | extracted, dnl bench, fixed-seed mismatch | met |
 | tdc_dnl_corners | at most 0.3 LSB, every corner | 0.161 LSB (slow); 0.124 (tt), 0.089 (fast) | extracted, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 13.86 ps (fast, N = 16); 13.74 (fast, N = 12), 9.76 and 6.23 (tt), 5.31 and 2.73 (slow) | extracted, loop bench | met |
-| reference_spur | at most -35 dBc | -49.33 dBc (fast, N = 12); -61.08 (fast, N = 16), -57.92 and -58.18 (tt), -61.98 and -58.58 (slow) | extracted, loop bench | met |
-| power | at most 7 mW, tt, 800 MHz | 3.75 mW | extracted, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 5.31 and 2.73 ps (N = 12 and 16) | extracted, loop bench, slow | met, stretch, gates nothing |
+| edge_deviation | at most 20 ps peak to peak | 13.86 ps (fast, N = 16); 13.74 (fast, N = 12), 9.76 and 6.23 (tt), 5.31 and 2.73 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
+| reference_spur | at most -35 dBc | -49.33 dBc (fast, N = 12); -61.08 (fast, N = 16), -57.92 and -58.18 (tt), -61.98 and -58.58 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
+| power | at most 7 mW, tt, 800 MHz | 3.75 mW, analog top; the logic's 13.30 mW (default activity, flow bench) comes on top | extracted, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 5.31 and 2.73 ps (N = 12 and 16) | extracted, loop bench, slow, track mode | met, stretch, gates nothing |
 | lock_time | at most 20 us | 15.96 us (slow); 15.06 (tt), 14.16 (fast) | model, model bench | met |
 | random_jitter | at most 10 ps rms | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
 | model_agreement | within 20% | 8.46% (fast, N = 12); 8.25% (fast, N = 16), 7.30 and 2.87% (tt), 4.35 and 1.74% (slow) | model against extracted, loop bench | met |
-| logic_bench | no failed case | 0 failed of 33 cases and the reset test | model and logic, logic bench | met |
+| logic_bench | no failed case | 2 failed of 34 cases (calibration_from_late_sampler, calibration_off_zero_drift), the reset test passed | model and logic, logic bench | open |
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.362 and hold 0.755 ns (slow), setup 3.472 and hold 0.197 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
@@ -45,10 +45,12 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit 787661e 
 | injection_trim_code (project) | 8 to 55 | 46 and 30 (tt), 54 and 27 (slow), 41 (fast, N = 16); not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
 | injection_zero_shift (project) | at most 1 code | 0.079 (slow, N = 12); 0.000 to 0.016 elsewhere; not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
 | injection_spread (project) | at most 3 ps | 6.43 ps (fast, N = 16); 0.15 and 0.42 (tt), 0.41 and 0.21 (slow); not measured at fast, N = 12 | extracted, injection bench | open at fast |
-| loop_drift (project) | within ±2 ps a cycle | +5.95 ps (fast, N = 12), +2.48 (slow, N = 16); +0.23 and -0.75 (tt), -0.94 (slow, N = 12), +0.05 (fast, N = 16) | extracted, loop bench | open at two of six |
+| loop_drift (project) | within ±2 ps a cycle | +5.95 ps (fast, N = 12), +2.48 (slow, N = 16); +0.23 and -0.75 (tt), -0.94 (slow, N = 12), +0.05 (fast, N = 16) | extracted, loop bench, track mode | open at two of six |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.088 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 | rj_budget (project) | at most 7.5 ps rms, the plan's budget | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow) | model, model bench | met |
+| hop_edge_deviation (project) | at most 20 ps over ten cycles in the 50 after a band hop in LOCKED | 9.69 ps (N = 12); 8.3 (N = 16) | model and logic, logic bench | met |
+| band_hop_step (project) | a band hop moves the DAC current by at most 0.5 fine steps | 0.244 (fast); 0.226 (tt), 0.229 (slow) | schematic, dac bench | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). The pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
@@ -56,7 +58,9 @@ The injection switch departs from the specification's NMOS switch: it is a trans
 
 The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 54 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 54 and 25 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.86 ps, and the drift between pulses is within 2 ps at four of the six. The bang-bang integrator toggles evenly between the two codes about zero drift, so the mean drift is their midpoint, up to half of what one code moves the held ring (`doc/notes/loop-drift-dither.md`). The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
-In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.53 codes of the null, against 4.00 with the bit cleared (`make trim-track`). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C (injection bench on commit 5f1955e, extracted ring), but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C (injection bench on commit f48a5f5, extracted ring), and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
+In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.11 codes of the null, against 4.00 with the bit cleared (`make trim-track` on commit 96b22ba). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C (injection bench on commit 5f1955e, extracted ring), but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C (injection bench on commit f48a5f5, extracted ring), and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
+
+When the integer fine code leaves 16 to 111, the logic moves the coarse code one band and the fine code 66 codes the other way (a band hop), with injection on and out_en high. The band step of 66 is the DAC's coarse unit, 65.9 to 66.2 fine steps at the corners, so a hop moves the DAC current by at most 0.24 fine steps there (row band_hop_step). On the whole transistor deck at tt and N = 16, tracking a reference whose period shortens through the hop threshold, the edge deviation over ten cycles was 6.77 ps before the hop and at most 10.02 ps after it (`make band-hop` on commit 96b22ba, extracted ring), against 43.77 ps with the earlier band step of 80 (`doc/notes/band-hop-step.md`). The coarse unit follows the bias level, so at the crossings a hop moves the current by up to 6.33 fine steps and under DAC mismatch by up to 3.99 (crossing_band_hop and band_hop_mismatch in `signoff/pending`).
 
 The bias cell drives the DAC's gate line through 130 kΩ of res_high_po, whose pole with the line's 100 to 150 pF of gates lies near 10 kHz, so the bias core's flicker no longer reaches vring in the jitter band. A transmission gate shorts the resistor while ring_en is low, so the line settles in BIAS as fast as it did unfiltered, and half-size dummies take back the gate's charge as it opens, which moves the DAC current by at most 0.60 of a fine step (`doc/notes/bias-line-filter.md`). Random jitter fell from 7.70 to 5.14 ps at fast, within the plan's 7.5 ps at every corner (row rj_budget). Behind the filter the planted fault of a bias core drawn too small no longer fails random_jitter, so it stands in `signoff/pending` as a listed miss, and a planted fault of the filter's own resistor, drawn with its width and length swapped, fails rj_budget.
 
@@ -194,8 +198,9 @@ The figures come from the flow bench in the CI run of 61b496a (routed logic), wi
 | flow/ | the logic's OpenROAD flow: run.sh, config.mk, the constraints, the post-tree repair script, and the Magic and netgen scripts of its LVS |
 | model/ | the edge-by-edge model of the ring, injection, TDC and counter, and its closed loop with the logic through cocotb and Icarus |
 | benches/ | the sign-off benches (tuning, vreg, dac, sampler, injection, dnl, loop, model, logic, flow), the ring's reach deck in benches/decks/, the decks that injection and dnl share, and the behavioural loop |
-| ilcm/ | measurement code (waveforms, phase noise and jitter estimates), the ngspice runner that the benches share, and its deck cache, which runs a deck that two benches share once (build/deck-cache) |
+| ilcm/ | measurement code (waveforms, phase noise and jitter estimates), the logic's band step as the benches read it (codes.py), the ngspice runner that the benches share, and its deck cache, which runs a deck that two benches share once (build/deck-cache) |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps, with their generator |
+| studies/ | configurations of runs outside CI, such as band_hop.toml for `make band-hop` |
 | signoff/ | the sign-off configurations (ilcm.toml for the IP, ring.toml for the drawn ring), the locked limits and the pending list |
 | doc/ | design review, register map, lock sequence guide, model and noise guides, design notes, plots and their scripts |
 | tests/ | pytest tests of the measurements and the logic, with the logic's Icarus testbenches in tests/logic/ |

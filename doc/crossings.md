@@ -195,3 +195,25 @@ CPU time of the N = 12 runs:
 - the injection runs took 9.45 and 10.76.
 
 They ran four to six at a time on the eight cores.
+
+## DAC band hop at the crossings (commit 96b22ba)
+
+The DAC bench ran once at the four crossings and at tt_cold and tt_hot, with
+
+```
+signoff sim crossings/crossings.toml dac --corner CROSSING --samples 0
+```
+
+on commit 96b22ba (schematic of the bias and DAC). The coarse unit is the DAC current's step at each of the 63 band boundaries in fine steps, and the hop move is the current's change at a band hop with the logic's band step of 66, against the row band_hop_step's 0.5 fine steps.
+
+| Crossing | Coarse unit (fine steps) | Worst hop move (fine steps) |
+| --- | --- | --- |
+| slow_cold | 66.44 to 66.57 | -0.57, missed |
+| fast_hot | 69.30 to 69.93 | -3.93, missed |
+| slow_passives_low | 70.73 to 72.33 | -6.33, missed |
+| fast_passives_high | 64.32 to 64.37 | +1.68, missed |
+| tt_cold | 66.03 to 66.11 | +0.11 |
+| tt_hot | 67.91 to 68.08 | -2.08, missed |
+
+The coarse and fine unit devices differ in width, length and stacking, so their ratio follows the bias level, which the crossings move most (crossing_band_hop in `signoff/pending`, `doc/notes/band-hop-step.md`).
+

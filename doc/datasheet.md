@@ -1,6 +1,6 @@
 # polyphase-ilcm datasheet
 
-polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz, from 1.8 V ±5% over -40 to 125 °C on SKY130. A four-stage pseudo-differential ring runs from a regulated supply, vring, whose level the coarse and fine DACs set through a replica load. An all-digital PLL whose TDC is the ring's own eight phases acquires the frequency with injection off. Every reference edge then becomes a short pulse that shorts the first ring stage through a transmission gate, and a sampler clocked just ahead of that pulse reads the crossing of stage 1 that precedes it, which gives the sign of the ring's detuning, which a bang-bang integrator keeps at zero. The logic calibrates the sampler's timing itself at start-up.
+polyphase-ilcm multiplies a 50 MHz reference by an integer ratio N of 12 to 16 and drives a 100 fF clock tree at 600 to 800 MHz from a 1.8 V supply on SKY130. It meets its tuning range at the three sign-off corners. At -40 °C on the tt process it does not reach 800 MHz (752.6 MHz), on the ff process at 1.71 V and 125 °C it does not reach 600 MHz (841.4 MHz), and at 125 °C on the tt process CAL fails at N = 12 (`signoff/pending`). A four-stage pseudo-differential ring runs from a regulated supply, vring, whose level the coarse and fine DACs set through a replica load. An all-digital PLL whose TDC is the ring's own eight phases acquires the frequency with injection off. Every reference edge then becomes a short pulse that shorts the first ring stage through a transmission gate, and a sampler clocked just ahead of that pulse reads the crossing of stage 1 that precedes it, which gives the sign of the ring's detuning, which a bang-bang integrator keeps at zero. The logic calibrates the sampler's timing itself at start-up.
 
 Every figure on this page names the bench that made it and whether it comes from the model, the schematic (transistor netlists with junction areas and estimated wire loads, in ngspice with the PDK's models) or an extracted layout. The ring cell (the four stages, the injection switch, the tracking sampler and the sixteen phase buffers with their dummy loads) is drawn, and every deck that holds the ring simulates its extracted netlist (capacitance only), with the other blocks as schematics. Such figures are marked extracted. No other block is drawn yet.
 
@@ -85,11 +85,11 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | TDC DNL, injection on | at most 0.3 LSB | 0.124 LSB | 0.161 LSB | 0.089 LSB | extracted, dnl |
 | TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.229 LSB (sample 3) | | | extracted, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | extracted, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 9.76 / 6.23 ps | 5.31 / 2.73 ps | 13.74 / 13.86 ps | extracted, loop |
-| reference spur, N = 12 / 16 | at most -35 dBc | -57.92 / -58.18 dBc | -61.98 / -58.58 dBc | -49.33 / -61.08 dBc | extracted, loop |
-| supply power, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
+| edge deviation, N = 12 / 16 | at most 20 ps | 9.76 / 6.23 ps | 5.31 / 2.73 ps | 13.74 / 13.86 ps | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
+| reference spur, N = 12 / 16 | at most -35 dBc | -57.92 / -58.18 dBc | -61.98 / -58.58 dBc | -49.33 / -61.08 dBc | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
+| supply power of the analog part, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
 | model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 7.30 / 2.87% | 4.35 / 1.74% | 8.46 / 8.25% | model and extracted, loop |
-| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.23 / -0.75 ps | -0.94 / +2.48 ps (missed) | +5.95 (missed) / +0.05 ps | extracted, loop |
+| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.23 / -0.75 ps | -0.94 / +2.48 ps (missed) | +5.95 (missed) / +0.05 ps | extracted, loop, track mode |
 | lock time, reset release to LOCKED | at most 20 us | 15.06 us | 15.96 us | 14.16 us | model, model |
 | random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms, and the plan's 7.5 ps (project) | 4.64 ps | 3.43 ps | 5.14 ps | model, model |
 | injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.889 / 0.957 | 1.085 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
@@ -100,7 +100,9 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 54 / 25 | 53 / 38 | extracted, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.088 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
-| logic bench failed cases | 0 | 0 of 33 | | | model and logic, logic |
+| logic bench failed cases | 0 | 2 of 34 (missed) | | | model and logic, logic |
+| edge deviation after a band hop in LOCKED, N = 12 / 16 | at most 20 ps (project) | 9.69 / 8.3 ps | | | model and logic, logic |
+| DAC current's move at a band hop | at most 0.5 fine steps (project) | 0.226 | 0.229 | 0.244 | schematic, dac |
 | logic setup slack, 5% derate | at least 0 ns | | 0.362 ns | 3.472 ns | routed logic, flow |
 | logic hold slack, 5% derate | at least 0 ns | | 0.755 ns | 0.197 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |

@@ -16,13 +16,13 @@ The frequency law is f = f_min (1 + g (u × coarse + fine))^α × (1 + k (T − 
 
 ## Parameters
 
-Every parameter is a field of `model.Parameters`. The defaults come from the tuning bench at tt (schematic) in the CI run recorded in the datasheet, except where the table says otherwise. `model.load(path)` reads a JSON object of these fields, with defaults for the fields it leaves out, and raises `ParameterError` for an unknown field, a wrong type, a bad value or a file that cannot be read.
+Every parameter is a field of `model.Parameters`. The tuning defaults come from an earlier run of the tuning bench at tt on the schematic, and the coarse unit from the DAC bench at tt, except where the table says otherwise. The logic bench takes the present tuning and DAC figures of tt and slow from `tests/cases/model_tt.json` and `tests/cases/model_slow.json`. `model.load(path)` reads a JSON object of these fields, with defaults for the fields it leaves out, and raises `ParameterError` for an unknown field, a wrong type, a bad value or a file that cannot be read.
 
 | Field | Default | Meaning |
 | --- | --- | --- |
 | f_min_hz, f_max_hz | 516 MHz, 1109 MHz | f(0, 0) and f(63, 127) |
 | alpha | 0.761 | ring gain d ln f / d ln I |
-| coarse_unit | 78 | coarse step in fine units. The DAC is drawn with 80, and the measured band overlap of 0.386 gives 78 |
+| coarse_unit | 66.2 | coarse step of the DAC in fine steps (the DAC bench's coarse_unit_lsb, 66.20 at tt). The logic's band step is 66 |
 | bands | none | measured (f at fine 0, f at fine 127) of each band, lowest first |
 | temperature_coefficient | −600 ppm/K | estimate from the design review (4 to 9% over 100 K), not a run |
 | temperature_nominal | 27 °C | temperature of the tuning figures |
@@ -36,7 +36,7 @@ Every parameter is a field of `model.Parameters`. The defaults come from the tun
 | reference_hz | 50 MHz | reference frequency |
 | noise_rms, seed | 0 s, 1 | phase noise added each reference cycle |
 
-With these defaults the law gives a fine step of 0.026% at the bottom of the range, against the largest measured step of 0.0276%, which includes DAC nonlinearity.
+With these defaults the law gives a fine step of 0.031% at the bottom of the range.
 
 ## Running the loop
 
@@ -72,7 +72,7 @@ Each row holds the fields below.
 
 Run `python3 -m benches.logic` (or `signoff sim signoff/ilcm.toml logic --corner tt`). It compiles rtl/ with Icarus, runs every case in benches/logic/cases.py as a cocotb test, prints each case with its figures, and ends with `failed_cases = N`. It exits non-zero only when it cannot run, for example when Icarus is missing, the build fails, the simulation stops early or a case is missing from the results. Add `--case NAME` to run the cases whose names contain NAME.
 
-The cases take their model parameters from tests/cases/model_tt.json and model_slow.json, which hold the tuning figures of those corners with a 0.5 ps rms noise stimulus. A locked case passes when the state stays LOCKED with out_en, every reference cycle has exactly N output edges, and the phase error spans at most 20 ps over the last 100 cycles.
+The cases take their model parameters from tests/cases/model_tt.json and model_slow.json, which hold the tuning figures and the DAC's coarse unit of those corners with a 0.5 ps rms noise stimulus. A locked case passes when the state stays LOCKED with out_en, every reference cycle has exactly N output edges, and the phase error spans at most 20 ps over the last 100 cycles.
 
 | Case | Stimulus | Passes when |
 | --- | --- | --- |
@@ -92,11 +92,11 @@ The cases take their model parameters from tests/cases/model_tt.json and model_s
 | crossing_wrong | null half a ring cycle from the acquisition target | crossing_moved set, locked on the right crossing |
 | calibration_from_early_sampler, calibration_from_late_sampler | sampler offset of −20 and +20 ps | one CAL, residual offset at most 1.5 trim steps, locked |
 | calibration_null_outside_trim | sampler offset of +100 ps | calibration error, CAL twice with an acquisition between, FAIL |
-| band_hops_over_temperature | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000, null fixed at trim 32 | LOCKED and N edges in every cycle, at least two band hops, trim within one code of the null, inj_en low at the falling edges 254 + 256k cycles after LOCKED is entered and at no other in LOCKED |
+| band_hops_over_temperature (N = 12 and 16) | locked at −40 °C, ramp to 125 °C in 6000 cycles, back in 6000, null fixed at trim 32 | LOCKED and N edges in every cycle, at least two band hops, trim within one code of the null, inj_en low at the falling edges 254 + 256k cycles after LOCKED is entered and at no other in LOCKED; the largest edge deviation over ten cycles in the 50 after each hop in LOCKED is the bench's hop_edge_dev_pp_ps, worst of both ratios |
 | trim_follows_null_over_temperature | locked at −40 °C, ramp to 125 °C in 24000 cycles, null from trim 36 to 28 | LOCKED and N edges in every cycle, the same pulses left out, trim within 2 codes of the null at the end after moving at least 6 codes |
 | trim_held_with_tracking_off | the same with trim_track cleared in BIAS | LOCKED and N edges in every cycle, no pulse left out in LOCKED, trim unchanged |
 | loss_of_lock | ring frequency 2% up while locked | injection and out_en off within 40 cycles, search within ±2 bands, locked again |
 | ratio_written_while_locked | ratio 14 written while locked at 16 | SEARCH within two cycles, injection and out_en off until locked at 14 |
 | register_map | patterns 0xFFFF, 0x5555, 0xAAAA and 0 at every address | reset values, read-back of every writable field, read-only addresses unchanged |
 
-The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports eight failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, top_band_slow_gain, both top_band_late_capture cases, calibration_from_late_sampler and calibration_off_zero_drift), against none without it.
+The planted fault tests/faults/logic_search_choice.patch swaps the two bands of the search's final choice, so the search takes the farther band. With it applied, the bench reports six failed cases (search_ends_on_kept_band, search_ends_on_rejected_band, search_ends_on_band_0, top_band_slow_gain and both top_band_late_capture cases), against two without it (calibration_from_late_sampler and calibration_off_zero_drift, which stand in `signoff/pending`), so logic_bench fails either way and signoff counts no catch. The planted fault tests/faults/logic_band_step.patch leaves the band step at 80 fine codes. With it applied, hop_edge_dev_pp_ps reads 82.73 ps against 9.69 ps without it, and trim_follows_null_over_temperature slips a cycle after a hop (`python3 -m benches.logic` on a copy with each patch).

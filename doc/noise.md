@@ -40,7 +40,7 @@ e[k+1] = (1 - β) e[k] + w[k] + d[k], d[k+1] = d[k] - a e[k]
 
 where w[k] is the free-running ring's timing step over one reference cycle. The ring's own and supply noise see the resulting high-pass, and the reference path sees its complement. The loop gain a is the bang-bang gain for a sign detector that sees a Gaussian error (a quarter fine step a cycle after the second sign change, times the drift of one fine code, times √(2/π) over the error rms). The error rms is found by iteration and includes the lock's dither of 1.4 fine steps peak to peak.
 
-β and the phase-correction curve are measured in this bench, at its corner, on the injection bench's own deck and with its own fit (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run steps the fine code by the miss over the local gain of the last two readings at least four fine codes apart (the nominal gain when there are none), and the band by 80 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. The first code runs twice, because its regulator starts from a rough guess, and a code runs again while vring moves by more than 3 mV over its window. After nine runs the closest settled one is kept, and the bench stops when even that one misses by more than 1.5%. A timing run places the first reference edge so that the pulse holds the crossing that the loop holds. The injection bench's sweep then runs at a reference period of N free-running ring periods, as the last free run read them, so that the search's miss of the target does not move the ring off the null. It takes three settling edges and fifteen more, each moved against the ring by −150, +150, −70, +70, −40, +40, +40, −40, −20, +20, +20, −20, 0, 0 and 0 ps, and then three reference cycles with injection off, in which the same reading of the free ring gives the bias that is taken off every correction. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null. At least three of them must lie on each side of the null. Otherwise the sweep is run again at the period at which the injected ring holds still, read between the pulses of its last two cycles, and the bench fails after three sweeps. The injection bench's probe, which gives that bench its held correction, spread and trim period, is not run here. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
+β and the phase-correction curve are measured in this bench, at its corner, on the injection bench's own deck and with its own fit (reference buffer, pulse generator, bias, DAC, regulator and ring, with the TDC and output buffer as loads). At N = 12 and 16 the ring runs free on the regulator, starting at the code whose operating point gives the ratio's vring. Each run steps the fine code by the miss over the local gain of the last two readings at least four fine codes apart (the nominal gain when there are none), and the band by the logic's band step of 66 fine codes when the fine code would pass a rail, until the ring is within 0.1% of the target. The first code runs twice, because its regulator starts from a rough guess, and a code runs again while vring moves by more than 3 mV over its window. After nine runs the closest settled one is kept, and the bench stops when even that one misses by more than 1.5%. A timing run places the first reference edge so that the pulse holds the crossing that the loop holds. The injection bench's sweep then runs at a reference period of N free-running ring periods, as the last free run read them, so that the search's miss of the target does not move the ring off the null. It takes three settling edges and fifteen more, each moved against the ring by −150, +150, −70, +70, −40, +40, +40, −40, −20, +20, +20, −20, 0, 0 and 0 ps, and then three reference cycles with injection off, in which the same reading of the free ring gives the bias that is taken off every correction. The correction of each pulse is read against where the stage-1 crossing falls in the pulse, and β is minus the slope of a line through the points within 40 ps of the null. At least three of them must lie on each side of the null. Otherwise the sweep is run again at the period at which the injected ring holds still, read between the pulses of its last two cycles, and the bench fails after three sweeps. The injection bench's probe, which gives that bench its held correction, spread and trim period, is not run here. Each ratio's noise estimate uses its own β, and beta_used is the lower of the two.
 
 The lock-time runs take the same curve with its null moved to zero. Points within 40 ps of the null are replaced by the fitted line, so that the model's β equals the measured one, and the points beyond are kept. N = 12 and 13 use the curve of N = 12, N = 15 and 16 use that of N = 16, and N = 14 uses the one of lower β. The curve reaches about 150 ps either side of the null, and the model holds its end values beyond that.
 

@@ -19,7 +19,7 @@ In acquire mode the phase detector compares the ring phase with a reference accu
 
 In track mode with inj_en set, the proportional path stops and the integrator adds kbb_acquire, then kbb_track after the second sign change of bb, on every bb sample. bb high means the ring is slow and raises the fine code, unless bb_invert is set. The first two samples after injection is enabled are ignored. The integrator keeps six fractional bits, and the fine code is its integer part.
 
-In both bench modes, a fine code outside 16 to 111 moves the coarse code one band and the integrator 80 codes back in the same cycle. At coarse 0 or 63 the fine code is clamped to 0 to 127 instead, and the range error bit is set until you return to manual mode. The sequencer uses the stricter range error rule of the lock sequence document (ACQUIRE).
+In both bench modes, a fine code outside 16 to 111 moves the coarse code one band and the integrator 66 codes back in the same cycle. The band step of 66 fine codes is the DAC's coarse unit, so a hop leaves the DAC current within a quarter of a fine step of where it was. At coarse 0 or 63 the fine code is clamped to 0 to 127 instead, and the range error bit is set until you return to manual mode. The sequencer uses the stricter range error rule of the lock sequence document (ACQUIRE).
 
 ## Register map
 
@@ -41,7 +41,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0x5 | window | 7:0 | 16 | count window W of each search trial, reference cycles (3 or more, so that a late count capture at a window end is removed) |
 | 0x5 | bias_time | 15:8 | 75 | BIAS time in units of 4 reference cycles (75 is 6 us) |
 | 0x6 | settle_threshold | 3:0 | 1 | ACQUIRE settles when the phase error stays within this many eighths |
-| 0x6 | span_threshold | 7:4 | 2 | lock holds while 80 x coarse + fine stays within this of its mean |
+| 0x6 | span_threshold | 7:4 | 2 | lock holds while 66 x coarse + fine stays within this of its mean |
 | 0x6 | loss_threshold | 11:8 | 2 | loss of lock when the phase drifts by more eighths than this in 16 cycles |
 | 0x6 | sign_threshold | 15:12 | 2 | bb sign changes needed in each 16 cycles for lock |
 | 0x7 | manual_coarse | 5:0 | 32 | coarse code in manual mode and starting code of the bench modes |
@@ -60,7 +60,7 @@ In both bench modes, a fine code outside 16 to 111 moves the coarse code one ban
 | 0xC | ratio_error | 12 | 0 | the last write to the ratio was outside 12 to 16 and was ignored, so the running clock and its lock were kept; a valid write clears it (read only) |
 | 0xD | phase_error | 15:0 | 0 | signed phase error in eighths of a ring cycle (read only) |
 | 0xE | integrator | 15:0 | 4096 | fine integrator, 1/64 fine step (read only) |
-| 0xF | zero_code | 12:0 | 0 | zero-detuning code 80 x coarse + fine stored by ACQUIRE (read only) |
+| 0xF | zero_code | 12:0 | 0 | zero-detuning code 66 x coarse + fine stored by ACQUIRE (read only) |
 
 Bits that are not listed read 0 and ignore writes. The errors and crossing_moved are cleared by reset, by a ratio write in mode 3 and by leaving mode 3.
 

@@ -35,7 +35,7 @@ When every one of the six trials was too fast, a seventh trial measures band 0. 
 
 The phase detector restarts and aligns its reference to the phase target, and the PI filter drives the fine code as in the acquire bench mode. The loop does not hop bands in ACQUIRE, so the fine code can reach its rails. The state ends in three ways:
 
-- Once the phase error has stayed within ±settle_threshold eighths (1 at reset) for 32 cycles, the sequencer adds 80 x coarse + fine over the next 128 cycles and stores the mean as the zero-detuning code (S3). A sample outside the threshold starts the 32 cycles again. The stored code can be read back at address 0xF, and the state goes on to INJECT.
+- Once the phase error has stayed within ±settle_threshold eighths (1 at reset) for 32 cycles, the sequencer adds 66 x coarse + fine over the next 128 cycles and stores the mean as the zero-detuning code (S3). A sample outside the threshold starts the 32 cycles again. The stored code can be read back at address 0xF, and the state goes on to INJECT.
 - If the fine code sits on rail 0 or 127 for 16 cycles, the coarse code moves one band that way, the fine code returns to 64 and the acquisition starts again (R8). At band 0 with the fine code at 0 and at band 63 with the fine code at 127 there is no band to move to, and the 16 cycles count only toward the range error below.
 - After 500 cycles (10 us) in ACQUIRE without a stored code, the sequencer returns to a full SEARCH.
 
@@ -59,7 +59,7 @@ In the first step the trim is brought to where the held ring sits. The trim star
 
 The held ring sits on the null only if the stored code gives exactly zero drift with injection on. It never does exactly: the stored code is a whole code, a code is 4.5 to 7 ps of drift a cycle, and the injected ring can run off the free-running one. A ring that drifts d a cycle between pulses sits d/β from the null, where each pulse takes back d, so the first trim lies d/β off the null. The second step, the null search, measures that offset. One pulse in three is left out (inj_en low for one reference edge), and the sample at the next edge then carries one more cycle of uncorrected drift, so it sits at twice the held offset (for β = 1). The trim is stepped on those samples alone, by the same rule, and the rounded mean of the trims at four sign changes is the second trim. The null lies as far beyond the first trim as the second lies from it, so CAL ends with the trim at twice the first trim less the second, clamped to 0 to 63, and one cycle later the state goes on to TRACK. Taking β as 1 leaves at most (1/β - 1) of the held offset, about a sixth of it at β = 0.85. The search needs as much room beyond the first trim as the null lies on the other side of it. If its trim sits at 0 or 63 for 8 cycles, the null lies at least as far from the first trim as that end, so CAL ends at twice the first trim less the end. If it finds no fourth change within 60 cycles, CAL ends with the first trim, which is still a working calibration. Either way the state goes on to TRACK.
 
-The null search takes three cycles a step and walks as many steps as the held offset in trim steps, so it adds about 15 to 40 cycles to CAL. The calibration_off_zero_drift case of the logic bench speeds the model's ring up by 0.1% just before CAL, so that the stored code is about three codes off: the first trim is 24, the null search walks to 14, and CAL ends at 33, one step from the model's null at 32, after 63 cycles with 15 pulses left out The calibration_search_at_trim_end case puts the model's null at trim 10 with the same 0.1%: the first trim is 1, the search runs into code 0, and CAL ends at 2 (model and logic, `python3 -m benches.logic --case calibration`).
+The null search takes three cycles a step and walks as many steps as the held offset in trim steps, so it adds about 15 to 40 cycles to CAL. The calibration_off_zero_drift case of the logic bench speeds the model's ring up by 0.1% just before CAL, so that the stored code is several codes off: the first trim is 23, the null search walks to 14, and CAL ends at 29, three steps from the model's null at 32, after 58 cycles with 13 pulses left out. That is more than the case's 1.5 steps, and the case stands in `signoff/pending`, because CAL's residual depends on where zero drift falls between two fine codes (`doc/notes/band-hop-step.md`). The calibration_search_at_trim_end case puts the model's null at trim 10 with the same 0.1%: the first trim is 2, the search runs into code 0, and CAL ends at 4 (model and logic, `python3 -m benches.logic --case calibration`).
 
 CAL fails when 64 cycles pass without the fourth sign change, or when the trim has sat at 0 or 63 for 8 cycles (U3). On the right crossing this means that the null lies outside the trim range. On the wrong crossing bb is inverted, so the trim always runs away from the null to an end, and CAL fails too. A first failure is therefore taken as a sign of the wrong crossing. Injection is turned off, the phase target moves by four TDC steps (status bit crossing_moved) and ACQUIRE runs once more from the present codes. If the first failure was the wrong crossing, the ring is now acquired on the right one and CAL succeeds.
 
@@ -69,9 +69,9 @@ CAL finds the trim once, at the temperature of the lock. The sampler's flip move
 
 ### TRACK and LOCKED
 
-Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 80 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 80 with no change of frequency (S2). A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule sets the lock bit, and the next cycle takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 33 cycles.
+Tracking goes on with two ignored samples after CAL. The lock detector looks at blocks of 32 cycles and at the combined code 66 x coarse + fine, never at the fine code alone, because a band hop moves the fine code by 66 with no change of frequency (S2). The band step of 66 fine codes is the DAC's coarse unit, 65.9 to 66.2 fine steps at the corners, so a hop moves the DAC current by at most a quarter of a fine step there. A block meets the lock rule when every combined code in it lies within ±span_threshold (2) of the block's mean and bb changes sign at least sign_threshold (2) times in each half of 16 cycles (R3). The lock status bit shows the result of the last block. The first block that meets the rule sets the lock bit, and the next cycle takes TRACK to LOCKED and raises out_en, so LOCKED follows CAL by at least 33 cycles.
 
-In LOCKED a band hop (the integer fine code leaving 16 to 111) moves the coarse code one band and the integrator 80 codes the other way in the same cycle, and out_en stays high (R6). A block that misses the lock rule clears the lock bit but leaves out_en high, because out_en drops only on loss of lock, a ratio write or reset.
+In LOCKED a band hop (the integer fine code leaving 16 to 111) moves the coarse code one band and the integrator 66 codes the other way in the same cycle, and out_en stays high (R6). A block that misses the lock rule clears the lock bit but leaves out_en high, because out_en drops only on loss of lock, a ratio write or reset.
 
 ### Trim tracking
 
@@ -81,7 +81,7 @@ A step of the trim takes at least 8 x 256 cycles (41 us), so the trim can follow
 
 To hold the trim that CAL found, clear trim_track (bit 8 of the control register). No pulse is then left out. Note that a write to the control register sets this bit from wdata[8], so write 0x0103, not 0x0003, to return to the sequence with tracking on.
 
-In the logic bench's trim_follows_null_over_temperature case the model's null moves from trim 36 at -40 °C to 28 at 125 °C over 24000 cycles at N = 16. The trim follows from 37 (CAL) to 28 and stays within 1.9 codes of the null, with LOCKED, out_en and 16 output edges in every cycle. In trim_held_with_tracking_off the trim stays at 37, and the edge deviation over the last 1000 cycles is 23.8 ps against 7.9 ps with tracking (model and logic, `python3 -m benches.logic --case trim_`).
+In the logic bench's trim_follows_null_over_temperature case the model's null moves from trim 36 at -40 °C to 28 at 125 °C over 24000 cycles at N = 16. The trim follows from 36 (CAL) to 28 and stays within 2.1 codes of the null, with LOCKED, out_en and 16 output edges in every cycle. In trim_held_with_tracking_off the trim stays at 36, and the edge deviation over the last 1000 cycles is 22.4 ps against 6.3 ps with tracking (model and logic, `python3 -m benches.logic --case trim_`).
 
 ## Lock time
 
@@ -89,13 +89,13 @@ The table gives the cycles that each state took from the end of BIAS to LOCKED w
 
 | N | RING | SEARCH | ACQUIRE | INJECT | CAL | TRACK | After BIAS | Lock time with a 6 us BIAS |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 12 | 8 | 120 | 239 | 16 | 25 | 33 | 441 cycles (8.82 us) | 14.84 us |
-| 13 | 8 | 120 | 249 | 16 | 26 | 33 | 452 cycles (9.04 us) | 15.06 us |
-| 14 | 8 | 120 | 247 | 16 | 28 | 33 | 452 cycles (9.04 us) | 15.06 us |
-| 15 | 8 | 120 | 226 | 16 | 23 | 33 | 426 cycles (8.52 us) | 14.54 us |
-| 16 | 8 | 120 | 237 | 16 | 22 | 33 | 436 cycles (8.72 us) | 14.74 us |
+| 12 | 8 | 120 | 243 | 16 | 25 | 33 | 445 cycles (8.90 us) | 14.92 us |
+| 13 | 8 | 120 | 245 | 16 | 34 | 33 | 456 cycles (9.12 us) | 15.14 us |
+| 14 | 8 | 120 | 256 | 16 | 22 | 33 | 455 cycles (9.10 us) | 15.12 us |
+| 15 | 8 | 120 | 177 | 16 | 31 | 33 | 385 cycles (7.70 us) | 13.72 us |
+| 16 | 8 | 120 | 239 | 16 | 28 | 33 | 444 cycles (8.88 us) | 14.90 us |
 
-The specification's lock time of 20 us therefore needs a BIAS time of at most 10.9 us with this logic. CAL's null search adds 13 to 18 cycles to CAL here (9 and 10 before it), because the model's stored code lies within a code of zero drift. Every state but ACQUIRE runs for a fixed number of cycles set by a rule of the sequence. In ACQUIRE, 160 cycles are the settled 32 and the 128-cycle mean, and the rest (66 to 89 cycles here) is the PI loop pulling the ring from fine code 64 of the chosen band onto the reference. Each search trial takes W + 4 cycles rather than W + 2, because the TDC and the count are registered before use and the window is judged one cycle after its last increment, which keeps the logic paths within a cycle at the slow corner. Ending CAL on the cycle that counts the fourth sign change, and TRACK on the cycle that ends the qualifying block, would each save one cycle, but both put a long path past the cycle at the slow corner, so neither is taken. In an exploratory synthesis (Yosys with abc and the sky130_fd_sc_hd ss_100C_1v60 Liberty, then OpenROAD repair_design with no placement), the earlier TRACK exit left -1.56 ns between registers, and the two together left -0.38 ns from bb to the trim, against +0.97 ns and +1.08 ns without them.
+The specification's lock time of 20 us therefore needs a BIAS time of at most 10.8 us with this logic. CAL takes 22 to 34 cycles here, its null search included, because the model's stored code lies within a code of zero drift. Every state but ACQUIRE runs for a fixed number of cycles set by a rule of the sequence. In ACQUIRE, 160 cycles are the settled 32 and the 128-cycle mean, and the rest (17 to 96 cycles here) is the PI loop pulling the ring from fine code 64 of the chosen band onto the reference. Each search trial takes W + 4 cycles rather than W + 2, because the TDC and the count are registered before use and the window is judged one cycle after its last increment, which keeps the logic paths within a cycle at the slow corner. Ending CAL on the cycle that counts the fourth sign change, and TRACK on the cycle that ends the qualifying block, would each save one cycle, but both put a long path past the cycle at the slow corner, so neither is taken. In an exploratory synthesis (Yosys with abc and the sky130_fd_sc_hd ss_100C_1v60 Liberty, then OpenROAD repair_design with no placement), the earlier TRACK exit left -1.56 ns between registers, and the two together left -0.38 ns from bb to the trim, against +0.97 ns and +1.08 ns without them.
 
 When the first acquisition lands on the wrong crossing, the failed CAL and the second acquisition add about 300 cycles (crossing_wrong case of the logic bench).
 
