@@ -267,12 +267,16 @@ def free_running_code(ring, coarse, fine, frequency, state, target):
         runs = sorted((code, measured[0]) for (band, code), measured in ring.measured.items() if band == coarse)
         return [code for code, _ in runs], [value for _, value in runs]
 
-    # widen the band's runs to a span that the regulator's drift cannot upset
+    # widen the band's runs to a span that the regulator's drift cannot
+    # upset, with at least three codes for the line
     codes, frequencies = band_runs()
-    if max(codes) - min(codes) < GAIN_SPAN:
-        far = fine + GAIN_REACH if fine + GAIN_REACH <= 127 else fine - GAIN_REACH
-        ring.free_run(coarse, far)
-        codes, frequencies = band_runs()
+    reach = [fine + GAIN_REACH, fine - GAIN_REACH, fine + GAIN_REACH // 2, fine - GAIN_REACH // 2]
+    for far in reach:
+        if max(codes) - min(codes) >= GAIN_SPAN and len(set(codes)) >= 3:
+            break
+        if 0 <= far <= 127 and far not in codes:
+            ring.free_run(coarse, far)
+            codes, frequencies = band_runs()
     gain = phase.fine_gain(codes, frequencies, GAIN_SPAN)
     print(f"fine gain {gain / 1e3:.1f} kHz a code from fine codes " + " ".join(str(code) for code in codes),
           flush=True)

@@ -430,6 +430,7 @@ class Ring:
         # search the fine code, and the next band when it ends on a rail
         for _ in range(BAND_STEPS):
             fine = 64
+            ran = [fine]
             for _ in range(FINE_STEPS):
                 estimate = int(round(fine + (target - at(band, fine)) / slope))
                 estimate = min(max(estimate, 0), 127)
@@ -438,6 +439,11 @@ class Ring:
                 at(band, estimate)
                 slope = self.fitted_slope(band, band_slope)
                 fine = estimate
+                ran.append(fine)
+            else:
+                # An estimate that swings between two codes, as zero
+                # detuning between them makes it, ends on the nearer.
+                fine = min(ran, key=lambda code: abs(at(band, code) - target))
             if fine == 0 and band > 0 and at(band, 0) > target:
                 band -= 1
             elif fine == 127 and band < 63 and at(band, 127) < target:

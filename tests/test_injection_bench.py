@@ -92,3 +92,33 @@ def test_read_tail_positions_show_the_held_ring_alternating():
     table, starts, stops, virtual = ring_table(15e-12, 0.0)
     positions = injection.read_tail(table, starts, stops, virtual)[0]
     assert phase.largest_move(positions[-(injection.HELD_PULSES + 1):]) == pytest.approx(0.0, abs=0.3e-12)
+
+
+class BandRuns:
+    """Free runs of a linear band, 0.1 MHz a fine code."""
+
+    def __init__(self, runs):
+        self.measured = {code: (600e6 + 0.1e6 * (code[1] - 64), {}) for code in runs}
+        self.ran = []
+
+    def free_run(self, coarse, fine):
+        self.ran.append((coarse, fine))
+        self.measured[coarse, fine] = (600e6 + 0.1e6 * (fine - 64), {})
+        return self.measured[coarse, fine]
+
+
+def test_two_wide_codes_get_a_third_for_the_fine_gain():
+    print("band 43 ran at fine 64 and 95 only: one more code for the line")
+    ring = BandRuns([(43, 64), (43, 95), (44, 64)])
+    fine, _, gain, _ = injection.free_running_code(ring, 43, 95, 603.1e6 - 0.1e6 * 0, {}, 603.1e6)
+    assert ring.ran == [(43, 127)]
+    assert gain == pytest.approx(0.1e6)
+    assert fine == 95
+
+
+def test_narrow_runs_are_widened_on_the_side_with_room():
+    print("band 20 ran at fine 120 and 124: the far code lies below")
+    ring = BandRuns([(20, 120), (20, 124)])
+    _, _, gain, _ = injection.free_running_code(ring, 20, 124, 606.0e6, {}, 606.0e6)
+    assert ring.ran == [(20, 92)]
+    assert gain == pytest.approx(0.1e6)

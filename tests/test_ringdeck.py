@@ -81,6 +81,21 @@ def test_stale_first_reading_does_not_bend_the_fine_gain():
     assert 80e3 < slope < 250e3, f"fine gain {slope / 1e3:.1f} kHz a code"
 
 
+def test_swing_between_two_codes_ends_on_the_nearer():
+    print("searching a ring whose zero detuning lies between codes 31 and 32", flush=True)
+    # band 21 as read at fast and N = 12: code 31 is 144 kHz below the
+    # target and code 32 103 kHz above it, so the estimate swings between them
+    reads = {(16, 64): 557.273e6, (48, 64): 834.988e6, (20, 64): 595.185e6, (21, 64): 604.472e6,
+             (21, 32): 600.103e6, (21, 31): 599.856e6}
+
+    def between(coarse, fine):
+        return reads.get((coarse, fine), 604.472e6 + 9.29e6 * (coarse - 21) + 0.1383e6 * (fine - 64))
+
+    coarse, fine, frequency, _, _ = search(between, target=600e6)
+    assert (coarse, fine) == (21, 32), f"ended at coarse {coarse}, fine {fine}"
+    assert frequency == pytest.approx(600.103e6)
+
+
 def test_free_start_puts_the_compensation_node_at_the_amplifier():
     state = {"vring": 1.1, "xvreg.amp": 1.38, "xvreg.zero": 1.5}
     start = ringdeck.free_start(state)
