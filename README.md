@@ -18,7 +18,7 @@ A four-stage pseudo-differential ring runs from a regulated supply whose level 6
 
 Every row of the specification's limits is listed below with its figure. "Extracted" means a deck that holds the drawn ring's extracted netlist (capacitance only) with the other blocks as schematics. "Schematic" means the transistor netlists with junction areas and estimated wire loads alone. Both are simulated in ngspice with the kit's models. "Model" means the edge-by-edge model, with its parameters measured by the model bench on the extracted ring at the same corner, closed around the logic in Icarus. A row marked open stands in `signoff/pending` with its reason.
 
-Every figure comes from one run of `.ci/run` on a fresh clone of commit 787661e with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. That run's specification check ended OPEN; its faults check failed (see Simulation cost). The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
+Every figure comes from one run of `.ci/run` on a fresh clone of commit dfed795 with an empty HOME (the CI run of the section on simulation cost), except ring_reach, whose run is named in its row. That run ended SIGNOFF OPEN for the IP, with every miss in `signoff/pending`, and SIGNOFF PASS for the ring. The pulse generator timed by the ring (`doc/notes/pulsegen-ring-timed.md`) and CAL's null search (`doc/notes/cal-null-search.md`) moved every figure but the flow's against the CI run of e6879b2. Where a row holds at several corners or ratios, the worst figure is given, with the corner.
 
 | Row | Limit | Figure | Source and run | Status |
 | --- | --- | --- | --- | --- |
@@ -30,33 +30,33 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit 787661e 
 | tdc_dnl_corners | at most 0.3 LSB, every corner | 0.161 LSB (slow); 0.124 (tt), 0.089 (fast) | extracted, dnl bench | met |
 | lock_tt | 10 of the last 10 cycles locked, tt | 10 at N = 12, 10 at N = 16 | extracted, loop bench, tt | met |
 | lock_all | 10 of 10, every corner | 10 at every corner and ratio | extracted, loop bench | met |
-| edge_deviation | at most 20 ps peak to peak | 13.86 ps (fast, N = 16); 13.74 (fast, N = 12), 9.76 and 6.23 (tt), 5.31 and 2.73 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
-| reference_spur | at most -35 dBc | -49.33 dBc (fast, N = 12); -61.08 (fast, N = 16), -57.92 and -58.18 (tt), -61.98 and -58.58 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
-| power | at most 7 mW, tt, 800 MHz | 3.75 mW, analog top; the logic's 13.30 mW (default activity, flow bench) comes on top | extracted, loop bench, tt, N = 16 | met |
-| edge_deviation_stretch | at most 10 ps, slow, extracted | 5.31 and 2.73 ps (N = 12 and 16) | extracted, loop bench, slow, track mode | met, stretch, gates nothing |
+| edge_deviation | at most 20 ps peak to peak | 13.86 ps (fast, N = 16); 13.41 (fast, N = 12), 9.75 and 6.23 (tt), 5.31 and 5.22 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
+| reference_spur | at most -35 dBc | -49.29 dBc (fast, N = 12); -61.08 (fast, N = 16), -57.92 and -58.18 (tt), -61.98 and -53.91 (slow) | extracted, loop bench, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure | met |
+| power | at most 7 mW, tt, 800 MHz | 3.75 mW, analog top; the logic's 14.47 mW (default activity, flow bench) comes on top | extracted, loop bench, tt, N = 16 | met |
+| edge_deviation_stretch | at most 10 ps, slow, extracted | 5.31 and 5.22 ps (N = 12 and 16) | extracted, loop bench, slow, track mode | met, stretch, gates nothing |
 | lock_time | at most 20 us | 15.96 us (slow); 15.06 (tt), 14.16 (fast) | model, model bench | met |
 | random_jitter | at most 10 ps rms | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow), an estimate from simulated sensitivities and device noise | model, model bench | met |
-| model_agreement | within 20% | 8.46% (fast, N = 12); 8.25% (fast, N = 16), 7.30 and 2.87% (tt), 4.35 and 1.74% (slow) | model against extracted, loop bench | met |
+| model_agreement | within 20% | 11.21% (fast, N = 12); 9.79% (fast, N = 16), 7.30 and 3.34% (tt), 4.33 and 2.80% (slow) | model against extracted, loop bench | met |
 | logic_bench | no failed case | 2 failed of 34 cases (calibration_from_late_sampler, calibration_off_zero_drift), the reset test passed | model and logic, logic bench | open |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.362 and hold 0.755 ns (slow), setup 3.472 and hold 0.197 ns (fast) | routed logic, flow bench | met |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | setup 0.436 and hold 0.749 ns (slow), setup 3.570 and hold 0.198 ns (fast) | routed logic, flow bench | met |
 | route_violations | none | 0 | routed logic, flow bench | met |
 | ring_reach (ring configuration) | at least 800 MHz | 866.8 MHz (slow); 985.5 (tt), 1124.4 (fast) | extracted, reach deck, `signoff sim signoff/ring.toml reach` on commit fa278cc | met |
-| injection_beta (project) | at least 0.85 | 0.885 (slow, N = 16); 0.889 and 0.957 (tt), 1.085 (slow, N = 12), 0.947 (fast, N = 16); not measured at fast, N = 12, where the probe does not settle | extracted, injection bench | open at fast, N = 12 |
-| injection_trim_code (project) | 8 to 55 | 46 and 30 (tt), 54 and 27 (slow), 41 (fast, N = 16); not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
-| injection_zero_shift (project) | at most 1 code | 0.079 (slow, N = 12); 0.000 to 0.016 elsewhere; not measured at fast, N = 12 | extracted, injection bench | open at fast, N = 12 |
-| injection_spread (project) | at most 3 ps | 6.43 ps (fast, N = 16); 0.15 and 0.42 (tt), 0.41 and 0.21 (slow); not measured at fast, N = 12 | extracted, injection bench | open at fast |
-| loop_drift (project) | within ±2 ps a cycle | +5.95 ps (fast, N = 12), +2.48 (slow, N = 16); +0.23 and -0.75 (tt), -0.94 (slow, N = 12), +0.05 (fast, N = 16) | extracted, loop bench, track mode | open at two of six |
+| injection_beta (project) | at least 0.85 | 0.889 (tt, N = 12, and slow, N = 16); 0.956 (tt, N = 16), 1.086 (slow, N = 12), 1.065 and 0.947 (fast) | extracted, injection bench | met |
+| injection_trim_code (project) | 8 to 55 | 56 (fast, N = 12); 46 and 30 (tt), 54 and 27 (slow), 41 (fast, N = 16) | extracted, injection bench | open at fast, N = 12 |
+| injection_zero_shift (project) | at most 1 code | 0.079 (slow, N = 12); 0.067 (fast, N = 12), 0.000 to 0.016 elsewhere | extracted, injection bench | met |
+| injection_spread (project) | at most 3 ps | 6.19 ps (fast, N = 16); 2.30 (fast, N = 12), 0.13 and 0.41 (tt), 0.41 and 0.20 (slow) | extracted, injection bench | open at fast, N = 16 |
+| loop_drift (project) | within ±2 ps a cycle | +6.01 ps (fast, N = 12); +0.22 and -0.75 (tt), -0.94 and -1.45 (slow), +0.05 (fast, N = 16) | extracted, loop bench, track mode | open at fast, N = 12 |
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.088 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 | rj_budget (project) | at most 7.5 ps rms, the plan's budget | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow) | model, model bench | met |
-| hop_edge_deviation (project) | at most 20 ps over ten cycles in the 50 after a band hop in LOCKED | 9.69 ps (N = 12); 8.3 (N = 16) | model and logic, logic bench | met |
-| band_hop_step (project) | a band hop moves the DAC current by at most 0.5 fine steps | 0.244 (fast); 0.226 (tt), 0.229 (slow) | schematic, dac bench | met |
+| hop_edge_deviation (project) | at most 20 ps over ten cycles in the 50 after a band hop in LOCKED | 9.69 ps (N = 12); 8.3 (N = 16), 82.73 with the earlier band step of 80 | model and logic, logic bench | met |
+| band_hop_step (project) | a band hop moves the DAC current by at most 0.5 fine steps | 0.244 (fast); 0.226 (tt), 0.229 (slow); 1.04 to 3.99 over ten mismatch samples at tt, not judged (band_hop_mismatch) | schematic, dac bench | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). The pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).
 
 The injection switch departs from the specification's NMOS switch: it is a transmission gate, an NMOS and a PMOS of 10 µm each. An NMOS alone barely conducts near the upper node of stage 1 at the slow corner, so it left about 0.5 V across the stage during the pulse and removed only 70% of a phase error there (`doc/notes/injection-strength.md`). The PMOS half conducts near the upper node. At the fast corner the switch still fully equalises stage 1, and the held ring alternates from one reference cycle to the next. A 9 µm switch settled it on the injection bench, but moved the loop's flip off the null at fast with N = 12 (22.70 ps of edge deviation), and a gate driven from the ring's supply left the switch too weak, because its source sits halfway up the ring's swing (`doc/notes/injection-switch-fast.md`).
 
-The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 54 and 27 at slow and 41 at fast with N = 16, inside the middle three quarters of the trim, but at fast with N = 12 the held ring alternates from one pulse to the next and the injection bench gives no figure there. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 54 and 25 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.86 ps, and the drift between pulses is within 2 ps at four of the six. The bang-bang integrator toggles evenly between the two codes about zero drift, so the mean drift is their midpoint, up to half of what one code moves the held ring (`doc/notes/loop-drift-dither.md`). The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
+The tracking sampler is clocked ahead of the injection pulse and reads the crossing of stage 1 that precedes it, so it sees the whole of the ring's drift (`doc/notes/tracking-clock-before-injection.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both edges of the pulse, and it runs from vchain, a second copy of vctl in the regulator, so that its charge at each reference edge no longer bends the ring's phase (`doc/notes/pulsegen-ring-timed.md`). The pulse spans 1.24 to 1.35 ring stage delays at every corner and ratio. The untrimmed flip lies at codes 46 and 30 at tt, 54 and 27 at slow and 56 and 41 at fast, inside the middle three quarters of the trim but for fast with N = 12, one code past it, where the held ring alternates from one pulse to the next by up to 2.3 ps. CAL ends with a null search: one pulse in three is left out, and the sample after it, which carries one more cycle of drift, shows how far the held ring sits from the null (`doc/notes/cal-null-search.md`). In the loop bench CAL ends at trims 46 and 31 at tt, 54 and 27 at slow and 53 and 38 at fast, inside the trim at every corner and ratio. The edge deviation is at most 13.86 ps, and the drift between pulses is within 2 ps at five of the six. At fast with N = 12 the edge deviation follows which of the two codes about zero detuning the free-running search ends on (13.41 ps from fine 32, 21.41 ps from fine 31, `doc/notes/search-swing-nearer-code.md`). The bang-bang integrator toggles evenly between the two codes about zero drift, so the mean drift is their midpoint, up to half of what one code moves the held ring (`doc/notes/loop-drift-dither.md`). The held ring at the fast corner still moves from one reference cycle to the next near zero drift (`doc/notes/injection-wander-fast.md`). The TDC's stage-1 flop is clocked about 17 ps late to offset the injection switch's load on stage 1 (`doc/notes/tdc-dnl-switch-load.md`).
 
 In LOCKED the logic leaves out one injection pulse in 256, and the sample after it, which carries one more cycle of drift, votes for the side of the null on which the trim lies. After a net eight votes the trim moves one step toward the null (trim tracking, register bit trim_track, `doc/notes/trim-tracking-locked.md`). In the model closed around the logic, over a ramp from -40 to 125 °C that moves the null by 4 codes, the trim stays within 1.11 codes of the null, against 4.00 with the bit cleared (`make trim-track` on commit 96b22ba). The flip itself moves far more with temperature with the pulse generator timed by the ring than it did before. On the tt process at N = 12 it lies near code 28 at -40 °C and above 63 at 125 °C, so CAL fails at 125 °C there, and at -40 °C CAL's trim gives 20.98 ps of edge deviation (`make trim-temperature` and the injection bench at the crossings on commit 2ef0fb4, extracted ring, `doc/crossings.md`). A chain of pseudo-differential ring stage copies held the flip between codes 26 and 45 from -40 to 125 °C (injection bench on commit 5f1955e, extracted ring), but only while vchain fell below vring at 125 °C. With the chain supply fixed to copy vring the flip lay at 60 at -40 °C (injection bench on commit f48a5f5, extracted ring), and two mismatch samples of the dnl bench stopped in the new chain loop, so neither change was kept (`doc/notes/pulsegen-temperature.md`, `doc/notes/chain-supply-offset.md`). This stands in `signoff/pending` (review_trim_temperature, review_null_over_temperature).
 
@@ -109,25 +109,25 @@ The loop and injection benches start with the same free-running search at each c
 
 ### CPU time of a CI run
 
-Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of 787661e (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
+Every bench prints `cpu_minutes`, the user and system time of its own process and of every simulation that it ran. The table gives them for the CI run of dfed795 (a fresh clone, an empty HOME, eight cores, thirteen slots), by bench and corner. Mismatch samples run at tt.
 
 | Bench | tt | slow | fast | Mismatch samples | In all |
 | --- | --- | --- | --- | --- | --- |
-| tuning | 14.20 | 16.38 | 15.72 | | 46.3 |
-| dnl | 6.38 | 6.21 | 6.97 | 10 runs, 6.47 to 7.05 | 86.6 |
-| loop, N = 12 | 26.05 | 26.55 | 28.82 | | 81.4 |
-| loop, N = 16 | 27.91 | 29.48 | 32.46 | | 89.9 |
-| injection, N = 12 | 7.90 | 7.19 | stopped, no figure | | 15.1 and the stopped run |
-| injection, N = 16 | 10.45 | 9.26 | 9.89 | | 29.6 |
-| model | 20.40 | 20.38 | 23.74 | | 64.5 |
-| flow (no corner) | 35.35 | | | | 35.4 |
-| dac | | | | 10 runs, 0.01 to 0.02 | 0.2 |
-| sampler | | | 2.89 | | 2.9 |
-| logic | 0.76 | | | | 0.8 |
+| tuning | 11.72 | 13.61 | 12.72 | | 38.1 |
+| dnl | 5.22 | 5.12 | 6.02 | 10 runs, 4.55 to 5.19 | 65.6 |
+| loop, N = 12 | 22.03 | 22.00 | 23.68 | | 67.7 |
+| loop, N = 16 | 23.05 | 23.55 | 25.91 | | 72.5 |
+| injection, N = 12 | 7.15 | 6.67 | 5.86 | | 19.7 |
+| injection, N = 16 | 8.62 | 6.97 | 7.48 | | 23.1 |
+| model | 18.30 | 19.03 | 21.96 | | 59.3 |
+| flow (no corner) | 27.21 | | | | 27.2 |
+| dac | 0.47 | 0.47 | 0.64 | 10 runs, 0.40 to 0.49 | 6.1 |
+| sampler | | | 2.62 | | 2.6 |
+| logic | 0.60 | | | | 0.6 |
 
-The benches that printed their time took 452.7 CPU minutes in the specification check; the injection bench at fast with N = 12 stopped before it printed its own. The planted faults took 429 s. In that run the faults check failed: the new fault of the filter's resistor made the model bench stop at tt on an overflow of the kit's resistor expression, which signoff does not count as a catch, and the fault of the bias core is no longer caught behind the filter. Both stand in `signoff/pending`, and the run ended SIGNOFF FAIL for the IP because the first of them was not yet on that list; the commit after it adds the row and was not run whole.
+The benches took 382.4 CPU minutes in the specification check, which took 2986 s, and the planted faults 506 s. The DAC bench's band hops (252 operating points a run) take it from 0.02 to about 0.5 CPU minutes a run. The CI run of 3d18829, one commit earlier with the search's swing between two codes not yet mended, took 3434 s and 410.3 CPU minutes and ended SIGNOFF FAIL for the IP, on 21.41 ps of edge deviation at fast with N = 12 and the injection bench stopped at fast with N = 16 (`doc/notes/search-swing-nearer-code.md`).
 
-Seven whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF OPEN` for the IP and `SIGNOFF PASS` for the ring:
+These whole runs of `.ci/run` were made on machines of this kind, in different sessions, each on a fresh clone with an empty HOME. Each ended with `SIGNOFF PASS` for the ring, and with `SIGNOFF OPEN` for the IP unless the table says otherwise:
 
 | Commit | Slots | Flow bench | Specification check | Planted faults | Whole run | CPU minutes |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -139,6 +139,8 @@ Seven whole runs of `.ci/run` were made on machines of this kind, in different s
 | 0e05a11 | 13 | 21.1 CPU minutes | 2802 s | 501 s | 3343 s | 374.5 |
 | 61b496a | 13 | 34.6 CPU minutes | 4043 s | 643 s | 4729 s | 563.3 |
 | 787661e | 13, deck cache | 35.4 CPU minutes | 3599 s | 429 s, faults check failed | 4073 s | 512.0 |
+| 3d18829 | 13, deck cache | not kept | 2877 s, SIGNOFF FAIL on edge_deviation | 510 s | 3434 s | 410.3 |
+| dfed795 | 13, deck cache | 27.2 CPU minutes | 2986 s | 506 s | 3541 s | 427.2 |
 
 - The runs of cc4bbe3 and b936984 shared the machine with other simulations: the first with a separate run of the flow bench, the second for its first 30 minutes with up to four injection benches of a pulse generator study (`doc/notes/pulsegen-ring-timed.md`).
 - The same benches took different CPU time in different sessions: the dnl bench 70.2 CPU minutes in the run of c3ad36d, 86.4 in that of e6879b2 and 62.8 in that of b936984, with the same decks. Copies of one deck took up to 40% more CPU time in one series than in another on the same machine, while twelve or sixteen copies at once took no more each than eight (`doc/notes/ci-scheduling.md`). The specification check of b936984 took 328.5 CPU minutes against 503.1 in that of e6879b2, and its loop benches 116.1 against 170.4 although CAL now runs longer, so most of that difference lies in the machine or session, not in the decks.
@@ -178,15 +180,15 @@ Cell and net delays are derated by 5% early and late.
 
 | Figure | Value |
 | --- | --- |
-| setup slack, slow | 0.362 ns |
-| hold slack, slow | 0.755 ns |
-| setup slack, fast | 3.472 ns |
-| hold slack, fast | 0.197 ns |
+| setup slack, slow | 0.436 ns |
+| hold slack, slow | 0.749 ns |
+| setup slack, fast | 3.570 ns |
+| hold slack, fast | 0.198 ns |
 | routing violations | 0 |
 | LVS (Magic and netgen) | circuits match |
-| power at tt, OpenSTA's default activity | 13.30 mW |
+| power at tt, OpenSTA's default activity | 14.47 mW |
 
-The figures come from the flow bench in the CI run of 61b496a (routed logic), with trim tracking in the logic. CAL's null search lies on the path to the trim, which took the setup slack at slow from 1.085 ns in the CI run of e6879b2 to 0.374 ns in that of 0e05a11. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 62,857 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
+The figures come from the flow bench in the CI run of dfed795 (routed logic), with trim tracking and the band step of 66 in the logic. CAL's null search lies on the path to the trim, which took the setup slack at slow from 1.085 ns in the CI run of e6879b2 to 0.374 ns in that of 0e05a11. The flow pads each cell by two sites in global placement and one in detailed placement, which leaves the router room to reach the pins on met1: its first pass left 3,299 errors against 4,661, and the bench took 31.6 CPU minutes in that CI run against 63.4 in the run of c3ad36d without the padding (`doc/notes/flow-cost.md`). The routed design holds 63,692 µm² of standard cells at 45% of a 142,227 µm² die (the flow's final report). The power is an estimate with OpenSTA's default activity, not a simulated workload. It is over the plan's 1 mW for the logic. In the run of aa0504d the clock tree (80 clkbuf_16 cells) and the 562 flip-flops alone took 3.4 mW (budget_logic_power in `signoff/pending`, `doc/notes/flow-logic-power.md`).
 
 ## Layout of the repository
 

@@ -40,7 +40,7 @@ After reset the mode register reads 3 (sequence), and the sequencer takes the IP
 Manual mode lets a test program step through the sequence by hand and read each block. The steps below follow the sequencer's own order, with the register addresses of the table under Registers:
 
 1. Hold rst_n low, then release it, and write 0x0 = 0x0000 at once (mode 0, all enables off), before the BIAS time ends.
-2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.54 to 6.13 us over the corners (model bench, CI run of 787661e).
+2. Write the ratio at 0x1, then 0x0 = 0x0004 (bias_en). Wait at least 6.5 us: the DAC current settles within one fine step in 4.54 to 6.13 us over the corners (model bench, CI run of dfed795).
 3. Write the codes at 0x7 (coarse) and 0x8 (fine), then 0x0 = 0x000C (bias_en, ring_en). The ring runs free, and the TDC bits at 0xC follow its phase. Stepping coarse and fine gives the tuning curve. At 800 MHz a band moves the frequency by about 0.95% (the step that the dnl bench's search assumes, read from the extracted ring's tuning), and a fine code by 0.013% at tt (extracted ring, model bench in the CI run of c3ad36d, N = 16).
 4. Write 0x0 = 0x000D (acquire mode, bias_en and ring_en) to let the PI loop find the phase from the manual codes. Read the codes it settles at from 0xB, and the phase error from 0xD.
 5. Write the acquired codes back to 0x7 and 0x8, then write 0x0 = 0x001E (track mode, with inj_en). The bang-bang integrator now holds the fine code on the reference with injection on, and fine at 0xB dithers about the code where bb changes sign. Writing manual_trim at 0x9 moves the sampler's timing and so that code. CAL does the same search for the trim by itself in the sequence.
@@ -72,7 +72,7 @@ The full map is in `doc/registers.md`. These are the fields an integrator uses:
 
 ## Performance
 
-The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of 787661e, a run of `.ci/run` on a fresh clone recorded in the README (its specification check ended OPEN and its faults check failed), and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
+The table gives each row of the specification at the three sign-off corners: tt (27 °C, 1.8 V), slow (ss, 125 °C, 1.71 V, high resistors and capacitors) and fast (ff, -40 °C, 1.89 V, low). Where a row holds at N = 12 and 16, both are given as N = 12 / N = 16. Every figure comes from the CI run of dfed795, a run of `.ci/run` on a fresh clone recorded in the README (it ended SIGNOFF OPEN for the IP), and the ring's reach from `signoff sim signoff/ring.toml reach` on commit fa278cc. The pulse generator timed by the ring and CAL's null search moved the loop, injection, model and flow figures against the CI run of e6879b2. Rows that miss their limit are marked, and stand in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | Source, bench |
 | --- | --- | --- | --- | --- | --- |
@@ -85,33 +85,33 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | TDC DNL, injection on | at most 0.3 LSB | 0.124 LSB | 0.161 LSB | 0.089 LSB | extracted, dnl |
 | TDC DNL, worst of 10 mismatch samples | at most 0.3 LSB | 0.229 LSB (sample 3) | | | extracted, dnl |
 | last ten cycles locked, N = 12 / 16 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | extracted, loop |
-| edge deviation, N = 12 / 16 | at most 20 ps | 9.76 / 6.23 ps | 5.31 / 2.73 ps | 13.74 / 13.86 ps | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
-| reference spur, N = 12 / 16 | at most -35 dBc | -57.92 / -58.18 dBc | -61.98 / -58.58 dBc | -49.33 / -61.08 dBc | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
+| edge deviation, N = 12 / 16 | at most 20 ps | 9.75 / 6.23 ps | 5.31 / 5.22 ps | 13.41 / 13.86 ps | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
+| reference spur, N = 12 / 16 | at most -35 dBc | -57.92 / -58.18 dBc | -61.98 / -53.91 dBc | -49.29 / -61.08 dBc | extracted, loop, track mode; the pulse that trim tracking leaves out in LOCKED is not in this figure |
 | supply power of the analog part, N = 12 / 16 | at most 7 mW at 800 MHz | 2.88 / 3.75 mW | 2.77 / 3.66 mW | 3.07 / 3.93 mW | extracted, loop |
-| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 7.30 / 2.87% | 4.35 / 1.74% | 8.46 / 8.25% | model and extracted, loop |
-| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.23 / -0.75 ps | -0.94 / +2.48 ps (missed) | +5.95 (missed) / +0.05 ps | extracted, loop, track mode |
+| model against transistors after a 100 ps step, N = 12 / 16 | within 20% | 7.30 / 3.34% | 4.33 / 2.80% | 11.21 / 9.79% | model and extracted, loop |
+| drift between pulses, cycles 31 to 40, N = 12 / 16 | within ±2 ps (project) | +0.22 / -0.75 ps | -0.94 / -1.45 ps | +6.01 (missed) / +0.05 ps | extracted, loop, track mode |
 | lock time, reset release to LOCKED | at most 20 us | 15.06 us | 15.96 us | 14.16 us | model, model |
 | random jitter, 10 kHz to 25 MHz, estimate | at most 10 ps rms, and the plan's 7.5 ps (project) | 4.64 ps | 3.43 ps | 5.14 ps | model, model |
-| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.889 / 0.957 | 1.085 / 0.885 | not measured (missed) / 0.947 | extracted, injection |
-| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 54 / 27 | not measured (missed) / 41 | extracted, injection |
-| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.000 / 0.002 | 0.079 / 0.015 | not measured (missed) / 0.016 | extracted, injection |
-| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.15 / 0.42 ps | 0.41 / 0.21 ps | not measured (missed) / 6.43 ps (missed) | extracted, injection |
-| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 20.50 / 18.23 ps | 20.20 / 14.70 ps | not measured / 15.38 ps | extracted, injection |
-| CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 54 / 25 | 53 / 38 | extracted, loop |
+| injection strength beta, N = 12 / 16 | at least 0.85 (project) | 0.889 / 0.956 | 1.086 / 0.889 | 1.065 / 0.947 | extracted, injection |
+| sampler trim that nulls the offset, N = 12 / 16 | 8 to 55 (project) | 46 / 30 | 54 / 27 | 56 (missed) / 41 | extracted, injection |
+| zero-drift code, injection on against off, N = 12 / 16 | at most 1 code (project) | 0.000 / 0.002 | 0.079 / 0.002 | 0.067 / 0.016 | extracted, injection |
+| held crossing's largest move between reference cycles, N = 12 / 16 | at most 3 ps (project) | 0.13 / 0.41 ps | 0.41 / 0.20 ps | 2.30 / 6.19 ps (missed) | extracted, injection |
+| largest step of the correction curve within 40 ps of the null, N = 12 / 16 | none | 20.59 / 18.24 ps | 20.32 / 15.10 ps | 18.28 / 15.38 ps | extracted, injection |
+| CAL trim in the loop, N = 12 / 16 | none | 46 / 31 | 54 / 27 | 53 / 38 | extracted, loop |
 | fine DAC DNL at the MSB, worst of 10 mismatch samples | at most 0.25 LSB (project) | 0.088 LSB | | | schematic, dac |
 | sampler resolving 2 mV at the lowest vring | 2 ns (project) | | | 0.345 ns | schematic flop, sampler |
 | logic bench failed cases | 0 | 2 of 34 (missed) | | | model and logic, logic |
 | edge deviation after a band hop in LOCKED, N = 12 / 16 | at most 20 ps (project) | 9.69 / 8.3 ps | | | model and logic, logic |
 | DAC current's move at a band hop | at most 0.5 fine steps (project) | 0.226 | 0.229 | 0.244 | schematic, dac |
-| logic setup slack, 5% derate | at least 0 ns | | 0.362 ns | 3.472 ns | routed logic, flow |
-| logic hold slack, 5% derate | at least 0 ns | | 0.755 ns | 0.197 ns | routed logic, flow |
+| logic setup slack, 5% derate | at least 0 ns | | 0.436 ns | 3.570 ns | routed logic, flow |
+| logic hold slack, 5% derate | at least 0 ns | | 0.749 ns | 0.198 ns | routed logic, flow |
 | violations in the routed logic | 0 | 0 | | | routed logic, flow |
 
-CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, so the injection bench's probe does not settle there and gives no beta, zero shift or trim code. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. With the pulse generator timed by the ring (injection bench at the crossings and `make trim-temperature` on commit 2ef0fb4, extracted ring) the flip lies near code 28 at -40 °C and above 63 at 125 °C on the tt process at N = 12, so CAL fails at 125 °C there. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
+CAL ends with a null search that leaves out one pulse in three and moves the trim to where a pulse corrects nothing on average (`doc/sequence.md`). The pulse generator's chain of ring-stage copies sets trk_clk and both pulse edges from vchain, its own copy of the ring supply (`doc/notes/pulsegen-ring-timed.md`), and CAL now ends inside the trim at every corner and ratio. At fast and N = 12 the ring held by the pulse still moves from one reference cycle to the next near zero drift, by up to 2.3 ps, and the flip lies at trim 56, one code past the middle three quarters. On the schematic the sampler's offset moved by 8.6 to 12.2 ps between -40 and 125 °C at a fixed trim. With the previous pulse generator, on the drawn ring at N = 12 (loop and injection benches on the tt process, extracted), the flip moved 4 codes, about 4.9 ps (commit fba40d4). With the null search CAL ended at trim 42 at -40 °C and 55 at 125 °C (commit ac0d6b8), and each end's trim held edge deviation and spur at the other, but with its own trim at 125 °C the edge deviation was 29.13 ps against 20. With the pulse generator timed by the ring (injection bench at the crossings and `make trim-temperature` on commit 2ef0fb4, extracted ring) the flip lies near code 28 at -40 °C and above 63 at 125 °C on the tt process at N = 12, so CAL fails at 125 °C there. At -40 °C on the tt process the drawn ring does not reach 800 MHz (752.6 MHz at coarse 63, fine 64). Both runs are in `doc/crossings.md`.
 
 ## Power by block
 
-At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 13.30 mW at tt (CI run of 787661e), uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
+At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the loop bench, against the specification's 7 mW for the transistors. The logic comes on top of that. Its figure from the flow, 14.47 mW at tt (CI run of dfed795), uses OpenSTA's default switching activity on the inputs, propagated through the logic, not the activity of a simulated workload. Much of the logic (the band search, the phase detector and the PI filter) holds its values once locked. It is far over the plan's 1 mW (budget_logic_power in `signoff/pending`). In an earlier run of the flow (commit aa0504d, 15.75 mW in all) the clock tree and the flip-flops alone took 3.4 mW whatever the activity. The tuning bench gives the parts that it can separate:
 
 | Block | Power at tt | Source, bench |
 | --- | --- | --- |
@@ -119,7 +119,7 @@ At tt and N = 16 the analog part of the IP draws 3.75 mW from the supply in the 
 | regulator (replica, amplifier, bias of the amplifier, the chain's second loop) | 0.340 mW | extracted, tuning |
 | bias | 0.144 mW | extracted, tuning |
 | ring, phase buffers, refbuf, pulsegen, TDC, counter and output buffer | 2.86 mW | extracted, loop less the three rows above |
-| logic | 13.30 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
+| logic | 14.47 mW | routed logic, OpenSTA's report_power at tt with its default switching activity, flow bench |
 
 ## Lock sequence and time
 
@@ -131,7 +131,7 @@ The model bench runs the whole sequence from reset at each corner, with the edge
 | slow | 6.02 us | 15.94 us | model, model bench |
 | fast | 4.49 us | 13.64 us | model, model bench |
 
-The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt and fast. At slow the settling on the drawn ring is 6.13 us, 0.13 us past it (budget_bias_settling in `signoff/pending`; model bench, CI run of 787661e). The gate line's filter is bypassed while ring_en is low, so it does not lengthen BIAS, and as the bypass opens at the start of RING the DAC current moves by at most 0.60 of a fine step. The model bench sets its BIAS time from the measured settling, so its lock times include it. `doc/sequence.md` gives the cycles that each state takes.
+The register bias_time (reset value 300 cycles, 6 us) covers the measured settling at tt and fast. At slow the settling on the drawn ring is 6.13 us, 0.13 us past it (budget_bias_settling in `signoff/pending`; model bench, CI run of dfed795). The gate line's filter is bypassed while ring_en is low, so it does not lengthen BIAS, and as the bypass opens at the start of RING the DAC current moves by at most 0.60 of a fine step. The model bench sets its BIAS time from the measured settling, so its lock times include it. `doc/sequence.md` gives the cycles that each state takes.
 
 ## Random jitter
 

@@ -10,6 +10,6 @@ The search of the ring decks (benches/ringdeck.py) takes its first fine gain fro
 
 ## Fix
 
-A fine estimate that does not settle within the search's steps ends on the nearer of the codes it ran. The injection bench widens the band's runs until they span 24 codes and hold three codes. With both (`signoff sim signoff/ilcm.toml loop` and `injection --corner fast` on the commit that added this note) the search ends at fine 32 at fast with N = 12, and the loop reads 13.41 ps there. The injection bench at fast with N = 12 now also gives figures, because its search lands where the held ring settles: beta 1.0651, trim code 56, zero shift 0.067 codes and spread 2.3 ps. At fast with N = 16 it reads beta 0.9474, trim code 41 and spread 6.19 ps.
+A fine estimate that does not settle within the search's steps ends on the nearer of the codes it ran. The injection bench widens the band's runs until they span 24 codes and hold three codes. With both (CI run of dfed795, extracted ring) the search ends at fine 32 at fast with N = 12, and the loop reads 13.41 ps there. The injection bench at fast with N = 12 now also gives figures, because its search lands where the held ring settles: beta 1.0651, trim code 56, zero shift 0.067 codes and spread 2.3 ps. At fast with N = 16 it reads beta 0.9474, trim code 41 and spread 6.19 ps.
 
 The edge deviation at fast with N = 12 still follows which of two codes the search picks, because the held ring alternates there (injection_spread, `doc/notes/injection-wander-fast.md`).
