@@ -23,9 +23,8 @@ TARGET = RATIO * loop.F_REF
 HOP_FINE = 112
 # The zero-drift code, as the free-running line puts it, climbs from
 # ZERO_START to ZERO_END over CHIRP_CYCLES reference cycles and then holds,
-# about 0.0014% of frequency a cycle. The injected whole deck held its
-# zero drift about 1.5 codes below the free-running line in the first run
-# (a chirp to 111.5 never hopped), so the climb reaches well past the
+# about 0.0014% of frequency a cycle. The injected whole deck holds its zero
+# drift about 1.5 codes below that line, so the climb runs well past the
 # threshold.
 ZERO_START = 110.5
 ZERO_END = 115.5

@@ -25,8 +25,3 @@ def band_step(path=LOGIC):
     if not 0 < step < 128:
         raise CodeError(f"{path}: BAND_STEP {step} outside 1 to 127")
     return step
-
-
-def combined(coarse, fine, step=None):
-    """The logic's combined code, step x coarse + fine."""
-    return (band_step() if step is None else step) * coarse + fine

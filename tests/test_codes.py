@@ -2,14 +2,13 @@
 
 import pytest
 
-from ilcm.codes import CodeError, band_step, combined
+from ilcm.codes import CodeError, band_step
 
 
 def test_band_step_known_answer(tmp_path):
     path = tmp_path / "logic.sv"
     path.write_text("module m;\n    localparam int FRACTION = 6;\n    localparam int BAND_STEP = 66;\nendmodule\n")
     assert band_step(path) == 66
-    assert combined(41, 46, band_step(path)) == 66 * 41 + 46
 
 
 def test_band_step_of_the_shipped_logic_is_in_range():

@@ -49,7 +49,7 @@ Every figure comes from one run of `.ci/run` on a fresh clone of commit dfed795 
 | dac_msb_dnl (project) | at most 0.25 LSB, 10 mismatch samples | 0.088 LSB | schematic, dac bench, tt | met |
 | sampler_resolve (project) | 2 mV within 2 ns | 0.345 ns | schematic flop, sampler bench, fast | met |
 | rj_budget (project) | at most 7.5 ps rms, the plan's budget | 5.14 ps rms (fast); 4.64 (tt), 3.43 (slow) | model, model bench | met |
-| hop_edge_deviation (project) | at most 20 ps over ten cycles in the 50 after a band hop in LOCKED | 9.69 ps (N = 12); 8.3 (N = 16), 82.73 with the earlier band step of 80 | model and logic, logic bench | met |
+| hop_edge_deviation (project) | at most 20 ps over ten cycles in the 50 after a band hop in LOCKED | 9.69 ps (N = 12); 8.3 (N = 16); 82.73 with the earlier band step of 80 (logic bench on commit 4878239) | model and logic, logic bench | met |
 | band_hop_step (project) | a band hop moves the DAC current by at most 0.5 fine steps | 0.244 (fast); 0.226 (tt), 0.229 (slow); 1.04 to 3.99 over ten mismatch samples at tt, not judged (band_hop_mismatch) | schematic, dac bench | met |
 
 The ring cell is drawn by `layout/ring.py` and passes the kit's KLayout rules, Magic's full rules, LVS and capacitance extraction in `signoff run signoff/ring.toml`. Its area is 1733.8 µm². Its eight nodes carry 13.6 to 19.3 fF of wiring each, and from a 1.36 V ring supply the drawn ring runs at 0.74 to 0.77 of its bare schematic (`doc/notes/ring-layout-node-load.md`). The pulse generator's stage copies carry the drawn ring's node load, because the drawn ring needs a higher vring for the same frequency and the copies otherwise ran fast against it (`doc/notes/injection-on-drawn-ring.md`).

@@ -11,6 +11,8 @@ A band hop in LOCKED left the ring tens of picoseconds a cycle off the reference
 
 With the band step of 80, the integrator was still about 11 codes short of the new zero-drift code 48 cycles after the hop. With 66 the code after the hop dithers between 45 and 47 at once, and the worst window after it comes 19 cycles later, as the reference keeps moving. Each run took 15.4 and 18.4 CPU minutes. In the logic bench's model (band_hops_over_temperature at N = 12 and 16) the largest edge deviation over ten cycles in the 50 after a hop was 82.73 ps, and trim_follows_null_over_temperature slipped a cycle after a hop.
 
+The study bench failed twice before these runs. A first chirp that moved the zero-drift code from 110.5 to 111.5 on the free-running line never hopped, because the injected whole deck holds its zero drift about 1.5 codes below that line, so the climb now runs to 115.5. Its first reading of the edge deviation took one output period for the whole run, so the chirp alone added 27 to 32 ps to a window (75.39 ps after the hop against 43.77). Each window is now read on a grid that follows the reference's own period, and the drift in each cycle against that cycle's period.
+
 ## Cause
 
 When the integer fine code leaves 16 to 111, the logic moves the coarse code one band and the integrator the other way by its band step, which was 80 fine codes (the plan's coarse unit, design review R2). The DAC's coarse unit is three coarse devices (W = 3 µm, L = 8 µm), and since the fine unit became a stack of four 1 by 20 µm devices (`doc/notes/dac-fine-step-range-slow.md`) it is 65.9 to 66.2 fine steps at the corners. The DAC bench now prints it as coarse_unit_lsb, from the currents at every band boundary. Each hop therefore left the DAC current 13.8 to 14.1 fine steps off, and the bang-bang integrator took that back at a quarter code a cycle.
